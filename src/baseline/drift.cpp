@@ -1,0 +1,124 @@
+#include "baseline/drift.h"
+
+#include <cmath>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "util.h"
+
+namespace nadir {
+
+namespace {
+
+std::string describe(const Figure& figure) {
+  return figure.present() ? format_number(*figure.value) : "absent (" + figure.reason + ")";
+}
+
+// File name and section of each .lib card, to catch a corner loading another library.
+std::map<std::string, std::string> library_sections(const std::vector<std::string>& header) {
+  std::map<std::string, std::string> sections;
+  for (auto& line : header) {
+    std::istringstream words(line);
+    std::string card, path, section;
+    words >> card >> path >> section;
+    if (lower(card) != ".lib") continue;
+    auto slash = path.find_last_of('/');
+    sections[slash == std::string::npos ? path : path.substr(slash + 1)] = lower(section);
+  }
+  return sections;
+}
+
+}  // namespace
+
+double drift_tolerance(const std::string& figure) {
+  static const std::map<std::string, double> tolerances = {
+      {"vth_cc", 1e-3}, {"vth_lin", 1e-3}, {"vth_sat", 1e-3}, {"dvth_body", 1e-3},
+      {"dibl", 2.0},    {"ss_dec", 0.5},   {"ss_min", 0.5},   {"n_dec", 0.01},
+      {"n_min", 0.01},  {"vil", 1e-3},     {"vih", 1e-3},     {"vol", 1e-3},
+      {"voh", 1e-3},    {"vm", 1e-3},      {"nml", 1e-3},     {"nmh", 1e-3},
+      {"glitch_peak", 2e-3}, {"immunity_height", 5e-3}};
+  auto found = tolerances.find(figure);
+  if (found == tolerances.end()) throw InputError("no drift tolerance for figure " + figure);
+  return found->second;
+}
+
+Drift compare_baseline(const Results& run, const Results& baseline) {
+  Drift drift;
+
+  auto run_sections = library_sections(run.provenance.header);
+  auto base_sections = library_sections(baseline.provenance.header);
+  for (auto& [file, section] : base_sections) {
+    auto found = run_sections.find(file);
+    std::string now = found == run_sections.end() ? "none" : found->second;
+    if (now != section)
+      drift.flags.push_back({"header", file, "library section " + now + " where the baseline loaded " + section});
+  }
+  for (auto& [file, section] : run_sections)
+    if (!base_sections.count(file))
+      drift.flags.push_back({"header", file, "library section " + section + " that the baseline did not load"});
+
+  std::map<std::pair<std::string, std::string>, const Row*> base_rows;
+  for (auto& row : baseline.rows) base_rows[{row.key, row.figure}] = &row;
+  for (auto& row : run.rows) {
+    auto found = base_rows.find({row.key, row.figure});
+    if (found == base_rows.end()) {
+      drift.flags.push_back({row.key, row.figure, "not in the baseline"});
+      continue;
+    }
+    const Figure& before = found->second->value;
+    base_rows.erase(found);
+    const Figure& now = row.value;
+    if (before.present() != now.present()) {
+      drift.flags.push_back({row.key, row.figure, "baseline " + describe(before) + ", now " + describe(now)});
+      continue;
+    }
+    if (!now.present()) continue;
+    double tolerance = drift_tolerance(row.figure);
+    double shift = std::fabs(*now.value - *before.value);
+    double ratio = shift / tolerance;
+    if (ratio > drift.largest_ratio) {
+      drift.largest_ratio = ratio;
+      drift.largest_shift = row.key + " " + row.figure + " moved " + format_number(*now.value - *before.value) + " " +
+                            row.unit + " (tolerance " + format_number(tolerance) + ")";
+    }
+    // A relative guard keeps a move of exactly the tolerance from flagging on rounding.
+    if (shift > tolerance * (1 + 1e-9))
+      drift.flags.push_back({row.key, row.figure,
+                             "moved from " + describe(before) + " to " + describe(now) + " " + row.unit});
+  }
+  for (auto& [key, row] : base_rows) drift.flags.push_back({row->key, row->figure, "missing from this run"});
+
+  if (run.provenance.ngspice != baseline.provenance.ngspice)
+    drift.provenance_changes.push_back("ngspice " + baseline.provenance.ngspice + " -> " + run.provenance.ngspice);
+  if (run.provenance.temperature != baseline.provenance.temperature)
+    drift.provenance_changes.push_back("temperature " + baseline.provenance.temperature + " -> " +
+                                       run.provenance.temperature);
+  std::set<std::string> base_header(baseline.provenance.header.begin(), baseline.provenance.header.end());
+  std::set<std::string> run_header(run.provenance.header.begin(), run.provenance.header.end());
+  for (auto& line : base_header)
+    if (!run_header.count(line)) drift.provenance_changes.push_back("header line dropped: " + line);
+  for (auto& line : run_header)
+    if (!base_header.count(line)) drift.provenance_changes.push_back("header line added: " + line);
+  std::map<std::string, std::string> base_files(baseline.provenance.files.begin(), baseline.provenance.files.end());
+  std::map<std::string, std::string> run_files(run.provenance.files.begin(), run.provenance.files.end());
+  for (auto& [path, hash] : base_files) {
+    auto found = run_files.find(path);
+    if (found == run_files.end()) drift.provenance_changes.push_back("file no longer loaded: " + path);
+    else if (found->second != hash) drift.provenance_changes.push_back("file changed: " + path + " sha256 " + found->second);
+  }
+  for (auto& [path, hash] : run_files)
+    if (!base_files.count(path)) drift.provenance_changes.push_back("file newly loaded: " + path);
+
+  std::set<std::string> names;
+  for (auto& [name, value] : baseline.provenance.options) names.insert(name);
+  for (auto& [name, value] : run.provenance.options) names.insert(name);
+  for (auto& name : names) {
+    auto before = baseline.provenance.options.count(name) ? baseline.provenance.options.at(name) : "unset";
+    auto now = run.provenance.options.count(name) ? run.provenance.options.at(name) : "unset";
+    if (before != now) drift.option_changes.push_back(name + " " + before + " -> " + now);
+  }
+  return drift;
+}
+
+}  // namespace nadir

@@ -1,0 +1,39 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "extract/threshold.h"
+#include "kit/kit.h"
+
+namespace nadir {
+
+struct Row {
+  std::string study;
+  std::string key;
+  std::string figure;
+  Figure value;
+  std::string unit;
+};
+
+// One study at one corner: the rows and where they came from.
+struct Results {
+  std::string kit;
+  std::string corner;
+  std::string study;
+  std::string sample;
+  Provenance provenance;
+  std::vector<Row> rows;
+
+  const Row* find(const std::string& key, const std::string& figure) const;
+};
+
+std::string to_csv(const Results& results);
+
+// Reads a results table or baseline. A file without its closing row count, a
+// short row or an unparsed value is an input error naming the file and line.
+Results from_csv(const std::string& text, const std::string& what);
+Results read_results(const std::string& path);
+
+}  // namespace nadir

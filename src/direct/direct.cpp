@@ -1,0 +1,107 @@
+#include "direct/direct.h"
+
+#include <cmath>
+#include <regex>
+
+#include "util.h"
+
+namespace nadir {
+
+double Measures::required(const std::string& name) const {
+  auto found = values.find(name);
+  if (found == values.end()) throw InputError("direct deck " + deck + " printed no value for " + name);
+  return found->second;
+}
+
+Figure Measures::optional(const std::string& name, const std::string& reason) const {
+  auto found = values.find(name);
+  if (found != values.end()) return Figure::of(found->second);
+  if (out_of_interval.count(name)) return Figure::absent(reason);
+  throw InputError("direct deck " + deck + " neither printed nor failed measure " + name);
+}
+
+Measures parse_direct_output(const std::string& output, const std::string& deck) {
+  static const std::regex value_line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s.*)?$)");
+  static const std::regex measure_failed(R"(^Error: measure\s+([A-Za-z_][A-Za-z0-9_]*)\s)");
+  Measures measures;
+  measures.deck = deck;
+  bool done = false;
+  for (auto& line : split_lines(output)) {
+    std::smatch match;
+    if (trim(line) == "direct_done") {
+      done = true;
+    } else if (std::regex_search(line, match, measure_failed)) {
+      measures.out_of_interval.insert(lower(match[1]));
+    } else if (line.find("Error") != std::string::npos) {
+      throw InputError("direct deck " + deck + ": " + trim(line));
+    } else if (std::regex_match(line, match, value_line)) {
+      measures.values[lower(match[1])] = parse_number(match[2], "direct deck " + deck);
+    }
+  }
+  if (!done) throw InputError("direct deck " + deck + " stopped before its last line");
+  return measures;
+}
+
+Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
+  make_dirs(folder);
+  std::string init;
+  for (auto& path : kit.osdi) init += "osdi " + path + "\n";
+  write_file_atomic(folder + "/.spiceinit", init);
+  std::string text;
+  for (auto& line : deck) text += line + "\n";
+  write_file_atomic(folder + "/deck.sp", text);
+
+  auto result = run_process({"ngspice", "-b", "deck.sp"}, folder);
+  write_file_atomic(folder + "/deck.log", result.output);
+  if (result.status != 0)
+    throw InputError("direct deck " + folder + "/deck.sp exited with " + std::to_string(result.status));
+  return parse_direct_output(result.output, folder + "/deck.sp");
+}
+
+double direct_bound(const std::string& figure) {
+  static const std::map<std::string, double> bounds = {{"vth_cc", 0.5e-3}, {"vth_lin", 0.5e-3}};
+  auto found = bounds.find(figure);
+  if (found == bounds.end()) throw InputError("no direct bound for figure " + figure);
+  return found->second;
+}
+
+DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row>& direct) {
+  DirectReport report;
+  std::map<std::pair<std::string, std::string>, const Row*> direct_rows;
+  for (auto& row : direct) direct_rows[{row.key, row.figure}] = &row;
+
+  for (auto& row : bench) {
+    Comparison item;
+    item.key = row.key;
+    item.figure = row.figure;
+    item.bench = row.value;
+    item.bound = direct_bound(row.figure);
+    auto found = direct_rows.find({row.key, row.figure});
+    bool paired = found != direct_rows.end();
+    if (!paired) {
+      item.direct = Figure::absent("no direct figure");
+    } else {
+      item.direct = found->second->value;
+      direct_rows.erase(found);
+    }
+    if (item.bench.present() && item.direct.present()) {
+      item.difference = std::fabs(*item.bench.value - *item.direct.value);
+      item.agrees = item.difference <= item.bound;
+      report.worst_mv = std::max(report.worst_mv, item.difference * 1e3);
+      ++report.compared;
+    } else {
+      item.agrees = paired && !item.bench.present() && !item.direct.present();
+    }
+    if (!item.agrees) ++report.failed;
+    report.items.push_back(item);
+  }
+  for (auto& [key, row] : direct_rows) {
+    Comparison item{row->key, row->figure, Figure::absent("no bench figure"), row->value, 0, direct_bound(row->figure), false};
+    ++report.failed;
+    report.items.push_back(item);
+  }
+  if (report.compared == 0) throw InputError("no figure was present in both the bench and its direct decks");
+  return report;
+}
+
+}  // namespace nadir

@@ -1,0 +1,55 @@
+#pragma once
+
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "baseline/results.h"
+#include "kit/kit.h"
+
+namespace nadir {
+
+// What one direct deck printed.
+struct Measures {
+  std::string deck;
+  std::map<std::string, double> values;
+  std::set<std::string> out_of_interval;
+
+  double required(const std::string& name) const;
+  // A measure that ngspice reported out of interval is absent with `reason`;
+  // one that is neither printed nor reported is an error.
+  Figure optional(const std::string& name, const std::string& reason) const;
+};
+
+// Parses the output of `ngspice -b`. Any Error line other than a measure out of
+// interval, or a missing completion line, is an input error.
+Measures parse_direct_output(const std::string& output, const std::string& deck);
+
+// Writes the deck and a .spiceinit that loads the kit's OSDI files into
+// `folder`, runs it as its own ngspice process and parses what it printed.
+Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
+
+struct Comparison {
+  std::string key;
+  std::string figure;
+  Figure bench;
+  Figure direct;
+  double difference = 0;  // in the figure's unit, both present
+  double bound = 0;
+  bool agrees = false;
+};
+
+struct DirectReport {
+  std::vector<Comparison> items;
+  double worst_mv = 0;  // largest difference of a millivolt figure
+  int compared = 0;
+  int failed = 0;       // outside its bound, or absent on one side only
+};
+
+// Bound of a figure against its direct deck, in the figure's unit.
+double direct_bound(const std::string& figure);
+
+DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row>& direct);
+
+}  // namespace nadir

@@ -1,0 +1,63 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace nadir {
+
+struct Geometry {
+  std::string key;  // stable name of the instance in results and baselines
+  double w_um = 0;
+  double l_um = 0;
+};
+
+struct Device {
+  std::string type;   // nmos or pmos
+  std::string model;  // subcircuit name in the kit
+  std::vector<Geometry> geometries;
+};
+
+struct Bias {
+  double vds_low = 0;
+};
+
+struct Kit {
+  std::string name;
+  std::string root;  // the kit's folder, expanded
+  double vdd = 0;
+  double temperature = 27;
+  std::vector<std::string> osdi;
+  std::vector<std::string> header_template;
+  std::map<std::string, std::map<std::string, std::string>> corners;
+  std::vector<Device> devices;
+  Bias bias;
+  double sweep_step = 0.002;
+
+  // The header lines for a corner, as signoff writes them.
+  std::vector<std::string> header(const std::string& corner) const;
+};
+
+// Reads kits/NAME.toml. A kit that has no description or whose folder is not
+// on this machine is an error naming the kits that are.
+Kit load_kit(const std::string& kits_dir, const std::string& name);
+std::vector<std::string> kits_on_machine(const std::string& kits_dir);
+
+// The header's model and OSDI files, with the files they pull in, each with its hash.
+struct Provenance {
+  std::vector<std::string> header;                 // lines, $PDK_ROOT folded back
+  std::vector<std::pair<std::string, std::string>> files;  // path, sha256
+  std::map<std::string, std::string> options;      // from .option lines
+  std::string ngspice;
+  std::string temperature;
+};
+
+Provenance provenance_of(const std::vector<std::string>& header_lines, const std::vector<std::string>& osdi,
+                         const std::string& ngspice_version);
+
+// Paths of the .lib and .include lines of a header; each must exist.
+std::vector<std::string> header_files(const std::vector<std::string>& header_lines);
+
+std::string fold_pdk_root(const std::string& text);
+
+}  // namespace nadir

@@ -1,0 +1,169 @@
+#include "spice/session.h"
+
+#include <ngspice/sharedspice.h>
+
+#include <cstdlib>
+#include <cstring>
+#include <regex>
+
+#include "util.h"
+
+namespace nadir {
+
+namespace {
+
+int send_char(char* text, int, void* user) {
+  std::string line = text ? text : "";
+  for (const char* stream : {"stdout ", "stderr "})
+    if (starts_with(line, stream)) line = line.substr(std::strlen(stream));
+  static_cast<Session*>(user)->on_line(line);
+  return 0;
+}
+
+int send_stat(char*, int, void*) { return 0; }
+
+int controlled_exit(int status, NG_BOOL, NG_BOOL, int, void* user) {
+  static_cast<Session*>(user)->on_exit(status);
+  return 0;
+}
+
+int send_data(pvecvaluesall all, int count, int, void* user) {
+  std::vector<double> values(count);
+  int scale = -1;
+  for (int i = 0; i < count; ++i) {
+    values[i] = all->vecsa[i]->creal;
+    if (all->vecsa[i]->is_scale) scale = i;
+  }
+  static_cast<Session*>(user)->on_data(values, scale);
+  return 0;
+}
+
+int send_init_data(pvecinfoall info, int, void* user) {
+  std::vector<std::string> names;
+  for (int i = 0; i < info->veccount; ++i) names.push_back(lower(info->vecs[i]->vecname));
+  static_cast<Session*>(user)->on_init(names);
+  return 0;
+}
+
+int background(NG_BOOL, int, void*) { return 0; }
+
+}  // namespace
+
+const std::vector<double>& Table::column(const std::string& name) const {
+  for (size_t i = 0; i < names.size(); ++i)
+    if (names[i] == name) return columns[i];
+  throw PointError("vector " + name + " missing from the analysis");
+}
+
+Session& Session::get() {
+  static Session session;
+  return session;
+}
+
+Session::Session() {
+  // ngspice would otherwise start OpenMP threads that share the cores badly.
+  setenv("OMP_NUM_THREADS", "1", 1);
+  ngSpice_Init(send_char, send_stat, controlled_exit, send_data, send_init_data, background, this);
+  command("set num_threads=1");
+  command("version -s");
+  for (auto it = transcript_.rbegin(); it != transcript_.rend(); ++it) {
+    std::smatch match;
+    if (std::regex_search(*it, match, std::regex("ngspice-[0-9A-Za-z.+-]+"))) {
+      version_ = match.str();
+      break;
+    }
+  }
+  if (version_.empty()) throw PointError("libngspice did not report its version");
+}
+
+void Session::on_line(const std::string& line) { transcript_.push_back(line); }
+void Session::on_init(const std::vector<std::string>& names) {
+  init_names_ = names;
+  rows_.clear();
+}
+void Session::on_data(const std::vector<double>& values, int scale) {
+  rows_.push_back(values);
+  scale_index_ = scale;
+}
+void Session::on_exit(int status) {
+  exited_ = true;
+  exit_status_ = status;
+}
+
+void Session::check(const std::string& what, int status, size_t first_line) {
+  if (exited_)
+    throw PointError("ngspice asked to exit (status " + std::to_string(exit_status_) + ") during '" + what + "'");
+  for (size_t i = first_line; i < transcript_.size(); ++i)
+    if (transcript_[i].find("Error") != std::string::npos)
+      throw PointError("'" + what + "': " + trim(transcript_[i]));
+  if (status != 0) throw PointError("'" + what + "' returned " + std::to_string(status));
+}
+
+// The transcript holds only the last command's lines, so it stays small over
+// thousands of points.
+void Session::command(const std::string& line) {
+  transcript_.clear();
+  std::vector<char> buffer(line.begin(), line.end());
+  buffer.push_back('\0');
+  int status = ngSpice_Command(buffer.data());
+  check(line, status, 0);
+}
+
+void Session::load_osdi(const std::vector<std::string>& paths) {
+  for (auto& path : paths) {
+    if (!file_exists(path)) throw InputError("OSDI file not found: " + path);
+    command("osdi " + path);
+  }
+}
+
+void Session::load_deck(const std::vector<std::string>& lines) {
+  if (loaded_) command("remcirc");
+  transcript_.clear();
+  std::vector<std::vector<char>> storage;
+  std::vector<char*> pointers;
+  for (auto& line : lines) {
+    storage.emplace_back(line.begin(), line.end());
+    storage.back().push_back('\0');
+  }
+  for (auto& line : storage) pointers.push_back(line.data());
+  pointers.push_back(nullptr);
+  int status = ngSpice_Circ(pointers.data());
+  check("loading the deck", status, 0);
+  loaded_ = true;
+}
+
+Table Session::analyse(const std::string& line, size_t expected_points) {
+  init_names_.clear();
+  rows_.clear();
+  scale_index_ = -1;
+  command(line);
+
+  Table table;
+  table.names = init_names_;
+  table.columns.assign(init_names_.size(), {});
+  for (auto& row : rows_) {
+    if (row.size() != init_names_.size()) throw PointError("'" + line + "': ragged data row");
+    for (size_t i = 0; i < row.size(); ++i) table.columns[i].push_back(row[i]);
+  }
+  if (table.names.empty()) throw PointError("'" + line + "' delivered no vectors");
+  if (table.points() != expected_points)
+    throw PointError("'" + line + "' delivered " + std::to_string(table.points()) + " points, expected " +
+                     std::to_string(expected_points));
+  if (scale_index_ < 0 || scale_index_ >= static_cast<int>(table.names.size()))
+    throw PointError("'" + line + "' delivered no scale vector");
+  table.scale = table.names[scale_index_];
+  return table;
+}
+
+double Session::read_back(const std::string& expression) {
+  command("print " + expression);
+  std::regex pattern("^\\s*" + std::regex_replace(expression, std::regex(R"([\[\]\(\)@.])"), R"(\$&)") +
+                     R"(\s*=\s*([-+0-9.eE]+))");
+  for (auto& line : transcript_) {
+    std::smatch match;
+    if (std::regex_search(line, match, pattern)) return parse_number(match[1], "print " + expression);
+  }
+  throw PointError("no value printed for " + expression);
+}
+
+}  // namespace nadir

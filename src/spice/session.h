@@ -1,0 +1,65 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace nadir {
+
+// A point that ngspice could not simulate, or whose vectors cannot be trusted.
+struct PointError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// The saved vectors of one analysis, as delivered by the data callbacks.
+struct Table {
+  std::string scale;
+  std::vector<std::string> names;
+  std::vector<std::vector<double>> columns;
+
+  const std::vector<double>& column(const std::string& name) const;
+  size_t points() const { return columns.empty() ? 0 : columns.front().size(); }
+  const std::vector<double>& sweep() const { return column(scale); }
+};
+
+// The process's one libngspice instance.
+class Session {
+ public:
+  static Session& get();
+
+  void load_osdi(const std::vector<std::string>& paths);
+  void load_deck(const std::vector<std::string>& lines);
+  void command(const std::string& line);
+
+  // Runs one analysis and returns its vectors. Fails unless every saved vector
+  // has exactly the expected number of points.
+  Table analyse(const std::string& line, size_t expected_points);
+
+  // Prints an expression and returns its value, to read an altered source back.
+  double read_back(const std::string& expression);
+
+  const std::vector<std::string>& transcript() const { return transcript_; }
+  std::string version() const { return version_; }
+
+  // Callback state, public for the C callbacks only
+  void on_line(const std::string& line);
+  void on_init(const std::vector<std::string>& names);
+  void on_data(const std::vector<double>& values, int scale);
+  void on_exit(int status);
+
+ private:
+  Session();
+  void check(const std::string& what, int status, size_t first_line);
+
+  std::vector<std::string> transcript_;
+  std::vector<std::string> init_names_;
+  std::vector<std::vector<double>> rows_;
+  int scale_index_ = -1;
+  bool loaded_ = false;
+  bool exited_ = false;
+  int exit_status_ = 0;
+  std::string version_;
+};
+
+}  // namespace nadir

@@ -1,0 +1,152 @@
+#include "study/devices.h"
+
+#include <cmath>
+#include <map>
+#include <regex>
+#include <sstream>
+
+#include "direct/direct.h"
+#include "extract/threshold.h"
+#include "spice/session.h"
+#include "study/deck.h"
+#include "util.h"
+
+namespace nadir {
+
+namespace {
+
+std::string text_of(double value) {
+  std::ostringstream out;
+  out << value;
+  return out.str();
+}
+
+size_t sweep_points(const Kit& kit) { return static_cast<size_t>(std::llround(kit.vdd / kit.sweep_step)) + 1; }
+
+Fields deck_fields(const Kit& kit, const Device& device, const std::string& header_path) {
+  return {{"MODEL", device.model},
+          {"HEADER", header_path},
+          {"VMAX", text_of(kit.vdd)},
+          {"STEP", text_of(kit.sweep_step)}};
+}
+
+std::vector<Fields> instance_fields(const Device& device) {
+  std::vector<Fields> instances;
+  for (size_t n = 0; n < device.geometries.size(); ++n) {
+    auto& geometry = device.geometries[n];
+    instances.push_back({{"N", std::to_string(n)},
+                         {"W", text_of(geometry.w_um)},
+                         {"L", text_of(geometry.l_um)},
+                         {"TARGET", format_number(current_target(geometry))}});
+  }
+  return instances;
+}
+
+void add_thresholds(std::vector<Row>& rows, const Device& device, const Geometry& geometry, const BiasPoint& point,
+                    const Figure& vth_cc, const Figure& vth_lin) {
+  std::string key = device_key(device, geometry, point);
+  rows.push_back({"devices", key, "vth_cc", vth_cc, "V"});
+  rows.push_back({"devices", key, "vth_lin", vth_lin, "V"});
+}
+
+void expect_constant(const std::vector<double>& values, double expected, const std::string& what) {
+  for (double value : values)
+    if (std::fabs(value - expected) > 1e-9)
+      throw PointError(what + " is " + format_number(value) + " V, altered to " + format_number(expected) + " V");
+}
+
+}  // namespace
+
+std::vector<BiasPoint> device_points(const Kit& kit) { return {{kit.bias.vds_low, 0.0}}; }
+
+std::string device_key(const Device& device, const Geometry& geometry, const BiasPoint& point) {
+  return device.model + "/" + geometry.key + "/vds" + text_of(point.vds) + "/vsb" + text_of(point.vsb);
+}
+
+double current_target(const Geometry& geometry) { return 100e-9 * geometry.w_um / geometry.l_um; }
+
+std::vector<Row> run_devices_session(const Kit& kit, const Device& device, const std::string& header_path,
+                                     const std::string& decks_dir) {
+  auto& session = Session::get();
+  session.load_osdi(kit.osdi);
+  auto deck = fill_template(read_template(decks_dir + "/devices_" + device.type + ".sp"),
+                            deck_fields(kit, device, header_path), instance_fields(device), "devices deck");
+  session.load_deck(deck);
+
+  std::string saves = "save v(dd) v(b)";
+  for (size_t n = 0; n < device.geometries.size(); ++n) saves += " i(vid_" + std::to_string(n) + ")";
+  session.command(saves);
+
+  // Node voltages carry each type's sign; the sources hold magnitudes.
+  double sign = device.type == "nmos" ? 1.0 : -1.0;
+  size_t points = sweep_points(kit);
+  std::vector<Row> rows;
+  for (auto& point : device_points(kit)) {
+    std::string where = device.model + " at VDS " + text_of(point.vds) + " V, VSB " + text_of(point.vsb) + " V";
+    try {
+      session.command("alter vd dc=" + format_number(point.vds));
+      session.command("alter vb dc=" + format_number(point.vsb));
+      double vds = session.read_back("@vd[dc]");
+      double vsb = session.read_back("@vb[dc]");
+      if (std::fabs(vds - point.vds) > 1e-12 || std::fabs(vsb - point.vsb) > 1e-12)
+        throw PointError("alter was not applied (vd reads " + format_number(vds) + ", vb " + format_number(vsb) + ")");
+
+      Table table = session.analyse("dc vg 0 " + text_of(kit.vdd) + " " + text_of(kit.sweep_step), points);
+      const auto& vgs = table.sweep();
+      if (std::fabs(vgs.front()) > 1e-9 || std::fabs(vgs.back() - kit.vdd) > 1e-9)
+        throw PointError("gate sweep runs from " + format_number(vgs.front()) + " to " + format_number(vgs.back()) + " V");
+      expect_constant(table.column("dd"), sign * point.vds, "drain node");
+      expect_constant(table.column("b"), -sign * point.vsb, "body node");
+
+      for (size_t n = 0; n < device.geometries.size(); ++n) {
+        auto& geometry = device.geometries[n];
+        Sweep sweep{vgs, table.column("vid_" + std::to_string(n) + "#branch")};
+        for (auto& current : sweep.id) current = std::fabs(current);
+        add_thresholds(rows, device, geometry, point, vth_constant_current(sweep, current_target(geometry)),
+                       vth_linear(sweep, point.vds));
+      }
+      session.command("destroy all");
+    } catch (const PointError& error) {
+      throw PointError(where + ": " + error.what());
+    }
+  }
+  return rows;
+}
+
+std::vector<Row> run_devices_direct(const Kit& kit, const Device& device, const std::string& header_path,
+                                    const std::string& decks_dir, const std::string& work_dir) {
+  std::string text = read_template(decks_dir + "/direct/devices_" + device.type + ".sp");
+  std::vector<Row> rows;
+  for (auto& point : device_points(kit)) {
+    auto fields = deck_fields(kit, device, header_path);
+    fields["VDS"] = text_of(point.vds);
+    fields["VSB"] = text_of(point.vsb);
+    std::string name = device.type + "_vds" + text_of(point.vds) + "_vsb" + text_of(point.vsb);
+    auto deck = fill_template(text, fields, instance_fields(device), "direct devices deck");
+    auto measures = run_direct_deck(kit, deck, work_dir + "/" + name);
+
+    double last = kit.vdd;
+    for (size_t n = 0; n < device.geometries.size(); ++n) {
+      auto& geometry = device.geometries[n];
+      std::string index = std::to_string(n);
+      double target = current_target(geometry);
+
+      Figure vth_cc;
+      double leakage = measures.required("i0_" + index);
+      if (leakage >= target) vth_cc = Figure::absent("criterion met at first sample");
+      else if (leakage > kLeakageShare * target) vth_cc = Figure::absent("leakage at VGS = 0 above 1 % of target");
+      else vth_cc = measures.optional("vth_cc_" + index, "current never reaches target");
+
+      Figure vth_lin;
+      double peak_at = measures.required("v_pk_" + index);
+      if (peak_at < 1.5 * kit.sweep_step || peak_at > last - 1.5 * kit.sweep_step)
+        vth_lin = Figure::absent("gm peak at sweep end");
+      else vth_lin = Figure::of(measures.required("vth_lin_" + index));
+
+      add_thresholds(rows, device, geometry, point, vth_cc, vth_lin);
+    }
+  }
+  return rows;
+}
+
+}  // namespace nadir
