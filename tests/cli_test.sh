@@ -1,0 +1,129 @@
+#!/usr/bin/env bash
+# Command-line cases of nadir run and accept, each in a scratch copy of the project's inputs.
+set -u
+bin=$1
+root=$(pwd)
+passed=0
+failed=0
+
+scratch() {
+  local dir
+  dir=$(mktemp -d "${TMPDIR:-/tmp}/nadir-cli.XXXXXX")
+  cp -r "$root/kits" "$root/decks" "$root/baselines" "$root/tests" "$dir/"
+  echo "$dir"
+}
+
+check() {
+  local name=$1 condition=$2
+  if eval "$condition"; then
+    passed=$((passed + 1))
+  else
+    failed=$((failed + 1))
+    echo "FAIL: $name ($condition)"
+    [ -f "$work/out.txt" ] && sed 's/^/    /' "$work/out.txt" | tail -n 20
+  fi
+}
+
+run() {
+  (cd "$work" && "$bin" "$@" >out.txt 2>&1)
+  echo $?
+}
+
+# CLEAN RUN
+work=$(scratch)
+code=$(run run --corner tt -j 2)
+check "clean run exits 0" '[ "$code" = 0 ]'
+check "clean run flags nothing" 'grep -qx "drift_flagged = 0" "$work/out.txt"'
+rm -rf "$work"
+
+# UNKNOWN KIT
+work=$(scratch)
+code=$(run run --kit nokit --corner tt)
+check "nokit exits 2" '[ "$code" = 2 ]'
+check "nokit names the kits here" 'grep -q "kit .nokit. is not on this machine; kits here: .*ihp-sg13g2" "$work/out.txt"'
+rm -rf "$work"
+
+# GARBLED KIT DESCRIPTION
+work=$(scratch)
+sed -i 's/^\[sweep\]$/[sweep/' "$work/kits/ihp-sg13g2.toml"
+before=$(sha256sum "$work/baselines/ihp-sg13g2/ci/devices/tt.csv")
+code=$(run run --corner tt -j 2)
+check "garbled kit exits 2" '[ "$code" = 2 ]'
+check "garbled kit names file and line" 'grep -q "ihp-sg13g2.toml: .* at line" "$work/out.txt"'
+check "garbled kit writes no results" '[ ! -e "$work/build/runs/ihp-sg13g2/tt/devices/results.csv" ]'
+check "garbled kit leaves the baseline" '[ "$before" = "$(sha256sum "$work/baselines/ihp-sg13g2/ci/devices/tt.csv")" ]'
+rm -rf "$work"
+
+# MISSING MODEL FILE
+work=$(scratch)
+sed -i 's#cornerMOSlv.lib {mos}#cornerMOSlv_missing.lib {mos}#' "$work/kits/ihp-sg13g2.toml"
+code=$(run run --corner tt -j 2)
+check "missing model exits 2" '[ "$code" = 2 ]'
+check "missing model is named" 'grep -q "model file not found: .*cornerMOSlv_missing.lib" "$work/out.txt"'
+check "missing model writes no results" '[ ! -e "$work/build/runs/ihp-sg13g2/tt/devices/results.csv" ]'
+rm -rf "$work"
+
+# TRUNCATED BASELINE
+work=$(scratch)
+baseline="$work/baselines/ihp-sg13g2/ci/devices/tt.csv"
+head -n 60 "$root/baselines/ihp-sg13g2/ci/devices/tt.csv" >"$baseline"
+before=$(sha256sum "$baseline")
+code=$(run run --corner tt -j 2)
+check "truncated baseline exits 2" '[ "$code" = 2 ]'
+check "truncated baseline is named" 'grep -q "tt.csv: no closing row count; the file is truncated" "$work/out.txt"'
+check "truncated baseline is left as it was" '[ "$before" = "$(sha256sum "$baseline")" ]'
+rm -rf "$work"
+
+# ONE FIGURE MOVED BY 1.5 MV
+work=$(scratch)
+baseline="$work/baselines/ihp-sg13g2/ci/devices/tt.csv"
+awk -F, 'BEGIN{OFS=","} $2=="sg13_lv_nmos/cells/w0.74/vds0.05/vsb0" && $3=="vth_cc" {$4=$4+0.0015} {print}' \
+  "$root/baselines/ihp-sg13g2/ci/devices/tt.csv" >"$baseline"
+code=$(run run --corner tt -j 2)
+check "moved figure exits 1" '[ "$code" = 1 ]'
+check "moved figure flags exactly one" 'grep -qx "drift_flagged = 1" "$work/out.txt"'
+check "moved figure is named" 'grep -q "^drift: sg13_lv_nmos/cells/w0.74/vds0.05/vsb0 vth_cc: moved" "$work/out.txt"'
+rm -rf "$work"
+
+# ONE KEY REMOVED FROM THE BASELINE
+work=$(scratch)
+baseline="$work/baselines/ihp-sg13g2/ci/devices/tt.csv"
+grep -v '^devices,sg13_lv_pmos/length/l10/vds0.05/vsb0,vth_lin,' "$root/baselines/ihp-sg13g2/ci/devices/tt.csv" |
+  sed 's/^# rows = 64$/# rows = 63/' >"$baseline"
+code=$(run run --corner tt -j 2)
+check "removed key exits 1" '[ "$code" = 1 ]'
+check "removed key flags exactly one" 'grep -qx "drift_flagged = 1" "$work/out.txt"'
+rm -rf "$work"
+
+# ACCEPT IS STUDY BY STUDY
+work=$(scratch)
+mkdir -p "$work/baselines/ihp-sg13g2/ci/cells"
+cp "$root/tests/cases/other_study_baseline.csv" "$work/baselines/ihp-sg13g2/ci/cells/tt.csv"
+before=$(sha256sum "$work/baselines/ihp-sg13g2/ci/cells/tt.csv")
+code=$(run run --corner tt -j 2)
+code=$(run accept --corner tt --study devices)
+check "accept exits 0" '[ "$code" = 0 ]'
+check "accept leaves another study's baseline" '[ "$before" = "$(sha256sum "$work/baselines/ihp-sg13g2/ci/cells/tt.csv")" ]'
+check "accept leaves no temporary file" '[ -z "$(find "$work/baselines" -name "*.tmp.*")" ]'
+code=$(run accept --corner ss --study devices)
+check "accept of a corner never run exits 2" '[ "$code" = 2 ]'
+rm -rf "$work"
+
+# SWAPPED CORNER ON THE STANDALONE PATH
+work=$(scratch)
+(cd "$work" && patch -s -p1 <"$root/tests/faults/swapped_corner_standalone.patch")
+code=$(run run --corner ss --study devices -j 2)
+check "swapped corner exits 1" '[ "$code" = 1 ]'
+check "swapped corner flags the library section" 'grep -q "^drift: header cornerMOSlv.lib: library section mos_ff where the baseline loaded mos_ss" "$work/out.txt"'
+rm -rf "$work"
+
+# LOOSENED RELTOL IS REPORTED WITH ITS SHIFT
+work=$(scratch)
+sed -i 's/"\.option seed=1 ",/".option seed=1 reltol=1e-2",/' "$work/kits/ihp-sg13g2.toml"
+code=$(run run --corner tt -j 2)
+check "reltol change is stated" 'grep -qx "option changed: reltol unset -> 1e-2" "$work/out.txt"'
+check "reltol change reports its shift" 'grep -Eq "^(largest shift: .* moved .*|no figure shifted beyond its tolerance)$" "$work/out.txt"'
+rm -rf "$work"
+
+echo "$passed passed, $failed failed"
+[ "$failed" = 0 ]

@@ -1,0 +1,70 @@
+#include <catch2/catch_test_macros.hpp>
+
+#include "direct/direct.h"
+#include "util.h"
+
+using namespace nadir;
+
+namespace {
+
+std::vector<Row> rows(double a, double b) {
+  return {{"devices", "k1", "vth_cc", Figure::of(a), "V"}, {"devices", "k2", "vth_lin", Figure::of(b), "V"}};
+}
+
+}  // namespace
+
+TEST_CASE("direct output: measures, out-of-interval measures and the completion line") {
+  std::string output =
+      "Circuit: * deck\n"
+      "i0_0                =  3.588803e-12\n"
+      "vth_cc_0            =  4.552001e-01\n"
+      "Error: measure  vth_cc_1  when(WHEN) : out of interval\n"
+      " meas dc vth_cc_1 when lid_1=0.000000e+00 failed!\n"
+      "gm_pk_0             =  8.139621e-05 at=  8.960000e-01\n"
+      "vth_lin_0 = 5.511908e-01\n"
+      "direct_done\n";
+  auto measures = parse_direct_output(output, "deck");
+  CHECK(measures.required("vth_cc_0") == 0.4552001);
+  CHECK(measures.required("gm_pk_0") == 8.139621e-05);
+  CHECK_FALSE(measures.optional("vth_cc_1", "never").present());
+  CHECK(measures.optional("vth_cc_1", "never").reason == "never");
+  CHECK_THROWS_AS(measures.optional("vth_cc_2", "never"), InputError);
+  CHECK_THROWS_AS(measures.required("vth_lin_1"), InputError);
+}
+
+TEST_CASE("direct output with another error or no completion line fails") {
+  CHECK_THROWS_AS(parse_direct_output("Error: unknown subckt\ndirect_done\n", "deck"), InputError);
+  CHECK_THROWS_AS(parse_direct_output("vth_cc_0 = 0.45\n", "deck"), InputError);
+}
+
+TEST_CASE("direct comparison: bound either side of 0.5 mV") {
+  auto inside = compare_direct(rows(0.4, 0.5), rows(0.40049, 0.5));
+  CHECK(inside.failed == 0);
+  auto outside = compare_direct(rows(0.4, 0.5), rows(0.40051, 0.5));
+  CHECK(outside.failed == 1);
+  CHECK(outside.worst_mv > 0.5);
+}
+
+TEST_CASE("direct worst difference picks the greater in either order") {
+  auto first = compare_direct(rows(0.4, 0.5), rows(0.4003, 0.5001));
+  auto second = compare_direct(rows(0.4, 0.5), rows(0.4001, 0.5003));
+  CHECK(first.worst_mv == second.worst_mv);
+  CHECK(first.worst_mv > 0.29);
+  CHECK(first.worst_mv < 0.31);
+}
+
+TEST_CASE("direct comparison: absent on one side disagrees, absent on both agrees") {
+  auto bench = rows(0.4, 0.5);
+  auto direct = rows(0.4, 0.5);
+  direct[0].value = Figure::absent("current never reaches target");
+  auto one_side = compare_direct(bench, direct);
+  CHECK(one_side.failed == 1);
+  CHECK(one_side.worst_mv == 0);
+
+  bench[0].value = Figure::absent("current never reaches target");
+  CHECK(compare_direct(bench, direct).failed == 0);
+
+  auto missing = compare_direct(rows(0.4, 0.5), {rows(0.4, 0.5)[0]});
+  CHECK(missing.failed == 1);
+  CHECK_THROWS_AS(compare_direct({bench[0]}, {direct[0]}), InputError);  // nothing compared
+}
