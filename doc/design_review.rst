@@ -1,0 +1,131 @@
+Design review
+=============
+
+Each finding of the design review of the architecture is listed with its failing case, its severity, the fix taken into the design and the test or run that covers it.
+A finding whose part is not built yet names its row in ``signoff/pending``.
+Cases S1 to S4 come from the second review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - SKY130 calibration on SG13G2 geometries: no model bin below L = 0.15 µm, and one unbinned instance stops the whole deck.
+     - high
+     - Geometry sets belong to each kit description.
+     - Not built yet: ``plan:calibration``. The SG13G2 sets are in ``kits/ihp-sg13g2.toml``.
+   * - R2
+     - A swapped ``ss`` corner compared with a baseline picked by process would pass.
+     - high
+     - The baseline is picked by ``$SIGNOFF_CORNER``, and a changed library section is flagged.
+     - Fault ``swapped_corner_signoff`` fails ``spec:devices_drift`` at ss; the clean ``signoff run signoff/nadir.toml`` holds ``devices_drift`` at 0. Unit test "a changed library section is flagged whatever the figures do".
+   * - R3
+     - A good agreement such as 0.011 mV was refused as "not printed in mV".
+     - high
+     - The bench lists its millivolt figures in ``as_printed``.
+     - The clean sign-off run passes ``devices_direct`` with values near 0.0003 mV; fault ``direct_offset`` (a direct Vth_lin 0.6 mV low) fails it.
+   * - R4
+     - PMOS body bias forward-biased the junctions.
+     - high
+     - Body bias is a reverse magnitude with each type's sign; a threshold with leakage above 1 % of its target at VGS = 0 is absent.
+     - The PMOS deck puts the body above the source (``decks/devices_pmos.sp``) and the leakage rule has a unit test either side of its limit. The body-bias points are not built yet: ``plan:devices:body_bias``.
+   * - R5
+     - One unity-gain crossing gave VIL = VIH at 0.12 V.
+     - high
+     - The pair is valid only with \|g\| < 1 at both ends and an even number of crossings.
+     - Not built yet: ``plan:cells``.
+   * - R6
+     - One baseline per corner against one run per study.
+     - high
+     - Baselines are kept per study and corner, and accept works study by study.
+     - ``tests/cli_test.sh``: a clean device run flags 0, a baseline with one key removed flags exactly 1, and accepting a device run leaves another study's baseline byte-identical.
+   * - R7
+     - The lowest functional supply flipped inside the NM tolerance.
+     - medium
+     - It is reported, and drift is judged on the margins.
+     - Not built yet: ``plan:cells``.
+   * - R8
+     - The rebuild in a fault copy compiled nothing.
+     - high
+     - A fault that patches C++ configures afresh inside the copy by relative path.
+     - Fault ``dropped_vds_half`` is caught by ``spec:devices_drift``; its build log in ``build/signoff/nadir/faults/dropped_vds_half/build.log`` shows ``threshold.cpp`` compiled.
+   * - R9
+     - Full-run baselines would be bulk results.
+     - medium
+     - Only the CI sample's baselines are committed.
+     - ``make check`` runs ``nadir check-baselines baselines``; unit test "baseline size limit, either side of 200 kB".
+   * - R10
+     - Budgets left out the direct decks' process starts.
+     - medium
+     - One process start is counted per direct deck.
+     - The CI log prints its time. The full run is not built yet: ``plan:sample:full``.
+   * - R11
+     - libngspice kept every plot in memory.
+     - medium
+     - Only probed nodes are saved, and ``destroy all`` follows every point.
+     - ctest ``session_memory``: resident memory after 1,000 DC points against 100 points.
+   * - R12
+     - The glitch window missed slow paths.
+     - medium
+     - The window ends 20 τ after the glitch.
+     - Not built yet: ``plan:noise``.
+   * - R13
+     - The two ideality factors were one quantity.
+     - medium
+     - One slope over a decade of current and one smallest local slope.
+     - Not built yet: ``plan:devices:slopes``.
+   * - R14
+     - Some derived figures had no second simulation or hand calculation.
+     - medium
+     - Direct decks and hand calculations for each.
+     - Vth_lin has the hand calculation "Vth_lin by hand" in ``tests/test_threshold.cpp``. The cell and noise figures are not built yet: ``plan:cells``, ``plan:noise``.
+   * - R15
+     - The standalone header lacked lines that signoff writes.
+     - small
+     - The standalone header writes the same lines, and the options are read from ``.option``.
+     - Unit test "the standalone header equals the one signoff writes", against a header copied from a signoff run.
+   * - R16
+     - Signoff gives each bench command one core.
+     - small
+     - The bench runs one worker.
+     - ``nadir bench`` sets one worker (``src/main.cpp``).
+   * - R17
+     - Absence on both sides, and a direct ``meas`` out of interval.
+     - small
+     - Absent on both sides agrees, and an out-of-interval measure is absent.
+     - Unit tests "direct comparison: absent on one side disagrees, absent on both agrees" and "direct output: measures, out-of-interval measures and the completion line".
+   * - R18
+     - The sense of an arc from the local gain sign.
+     - small
+     - The sense comes from the truth table.
+     - Not built yet: ``plan:cells``.
+   * - R19
+     - Exit codes of ``nadir run``.
+     - small
+     - 1 on any flag, 2 on a failed point or unreadable input.
+     - ``tests/cli_test.sh``: a moved figure exits 1; a truncated baseline, a garbled kit, a missing model file and ``nokit`` exit 2.
+   * - S1
+     - The cells and noise benches had no row for the peak gain bound, for a figure absent on one side only, or for the immunity check, so a missed accuracy gate could pass CI.
+     - high
+     - Every bench prints ``direct_failed``, the count of figures outside their own bound or absent on one side only, held at 0 by a ``[[spec]]`` row.
+     - Row ``devices_direct_failed`` in ``signoff/nadir.toml``; unit test "direct comparison: absent on one side disagrees, absent on both agrees". The cells and noise rows come with ``plan:cells`` and ``plan:noise``.
+   * - S2
+     - Linear interpolation between glitch heights cannot place the half-supply crossing within 5 % of the supply in weak inversion.
+     - high
+     - The grid brackets the crossing and further transients bisect it.
+     - Not built yet: ``plan:noise:immunity_bisection``.
+   * - S3
+     - A window fixed by the tt delay leaves slow ss outputs unsettled, absent on both sides and passing.
+     - high
+     - The window extends until the output settles, and an output that never settles fails its point.
+     - Not built yet: ``plan:noise:settling_window``.
+   * - S4
+     - On a non-inverting arc the first Vout = Vin crossing lies near 0 V, and VM drift would go unseen.
+     - medium
+     - VM is the crossing between VIL and VIH.
+     - Not built yet: ``plan:cells:vm``.

@@ -1,0 +1,36 @@
+# nadir-watch
+
+nadir-watch is a regression bench for the static noise margins of SG13G2 logic run far below its nominal supply.
+It measures device thresholds with ngspice through the libngspice shared API, compares every figure with a stored baseline for each process corner, and checks each figure against a direct `ngspice -b` deck.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine, from a clone of this repository, as root:
+
+| purpose | command |
+|---|---|
+| the main job: the CI sample of the device study on ihp-sg13g2 at tt | `make run` |
+| the tests: build, unit and command-line tests, `signoff run` and the pending list, as CI runs them | `make check` |
+
+Both install the Debian packages the build needs (CMake, g++, toml++, Catch2, patch, rsync) when they are missing.
+ngspice 45 with libngspice is taken from the machine; where no ngspice is installed, Debian's `ngspice` and `libngspice0-dev` are installed instead, and the report then names the version change against the baselines.
+The process kits are read from `$PDK_ROOT`.
+
+The project needs the `signoff` tool on the machine. It is the project's sign-off, and only its last line `SIGNOFF PASS` is signed off.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `build/nadir run --kit K --corner C --study devices [-j N]` | runs a study at one corner, writes `build/runs/K/C/STUDY/results.csv`, `direct.csv` and `report.md`, and compares with `baselines/K/ci/STUDY/C.csv` |
+| `build/nadir accept --kit K --corner C --study S` | takes the last complete run of that study and corner as its new baseline |
+| `build/nadir bench devices` | the command of the devices bench under `signoff run` |
+| `build/nadir check-baselines baselines` | fails when a baseline file is over 200 kB |
+| `build/nadir check-pending signoff/pending` | fails when a pending row names an accuracy check |
+
+`nadir run` exits 0 when nothing moved, 1 when a figure drifted or disagrees with its direct deck, and 2 when a point failed or an input could not be read.
+
+## Layout
+
+Sources are under `src/` (libngspice session, kits, extraction, studies, direct decks, baselines, reports), deck templates under `decks/`, kit descriptions under `kits/`, the stored CI baselines under `baselines/`, the sign-off configuration and its pending list under `signoff/`, and the tests under `tests/`.
+The method is described in `doc/method.md`, and the design review findings with their tests in `doc/design_review.rst`.
