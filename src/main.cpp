@@ -1,5 +1,6 @@
 #include <unistd.h>
 
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
@@ -13,6 +14,7 @@
 #include "kit/kit.h"
 #include "report/report.h"
 #include "spice/session.h"
+#include "study/cells.h"
 #include "study/devices.h"
 #include "util.h"
 
@@ -21,9 +23,9 @@ using namespace nadir;
 namespace {
 
 const char* kUsage = R"(usage:
-  nadir run [--kit K] [--corner C] [--study devices] [--sample ci] [-j N] [--baselines DIR] [--out DIR]
+  nadir run [--kit K] [--corner C] [--study devices|cells] [--sample ci] [-j N] [--baselines DIR] [--out DIR]
   nadir accept [--kit K] [--corner C] [--study devices] [--sample ci] [--run DIR] [--baselines DIR]
-  nadir bench devices          under signoff run, from $SIGNOFF_* settings
+  nadir bench devices|cells    under signoff run, from $SIGNOFF_* settings
   nadir check-pending FILE     fails when a row names an accuracy check
   nadir check-baselines DIR    fails when a file is over 200 kB
 )";
@@ -61,6 +63,7 @@ struct Setting {
   std::string study = "devices";
   std::string sample = "ci";
   std::string header_path;  // written by us standalone, given by signoff on a bench
+  std::string netlist_path; // the kit's cell netlist standalone, given by signoff on a bench
   std::string out;
   std::string baselines = "baselines";
   int workers = 1;
@@ -82,7 +85,8 @@ std::vector<std::string> read_header(const std::string& path) {
 
 // RUN
 Outcome run_study(const Setting& setting) {
-  if (setting.study != "devices") throw InputError("study '" + setting.study + "' is not built yet");
+  if (setting.study != "devices" && setting.study != "cells")
+    throw InputError("study '" + setting.study + "' is not built yet");
   Kit kit = load_kit("kits", setting.kit_name);
   make_dirs(setting.out);
 
@@ -96,12 +100,25 @@ Outcome run_study(const Setting& setting) {
   auto header = read_header(header_path);
   header_path = absolute_path(header_path);
 
+  std::vector<std::string> parts;
+  std::string netlist_path;
+  if (setting.study == "devices") {
+    for (auto& device : kit.devices) parts.push_back(device.type);
+  } else {
+    netlist_path = setting.netlist_path.empty() ? kit.cells.netlist : setting.netlist_path;
+    if (!file_exists(netlist_path)) throw InputError("cell netlist not found: " + netlist_path);
+    netlist_path = absolute_path(netlist_path);
+    parts = load_cell_study("studies/cells.toml", setting.sample).cells;
+  }
+
   std::vector<Job> jobs;
-  for (auto& device : kit.devices) {
-    std::string folder = setting.out + "/" + device.type;
-    jobs.push_back({{self_path(), "shard", "--kit", kit.name, "--header", header_path, "--device", device.type,
-                     "--out", folder},
-                    folder + "/shard.log"});
+  for (auto& part : parts) {
+    std::string folder = setting.out + "/" + part;
+    std::vector<std::string> argv = {self_path(), "shard", "--kit", kit.name, "--study", setting.study,
+                                     "--sample", setting.sample, "--header", header_path, "--part", part};
+    if (!netlist_path.empty()) argv.insert(argv.end(), {"--netlist", netlist_path});
+    argv.insert(argv.end(), {"--out", folder});
+    jobs.push_back({argv, folder + "/shard.log"});
   }
   auto status = run_jobs(jobs, setting.workers);
 
@@ -129,6 +146,7 @@ Outcome run_study(const Setting& setting) {
   results.study = setting.study;
   results.sample = setting.sample;
   results.provenance = provenance_of(header, kit.osdi, ngspice);
+  if (!netlist_path.empty()) results.provenance.files.emplace_back(fold_pdk_root(netlist_path), sha256_file(netlist_path));
   write_file_atomic(setting.out + "/results.csv", to_csv(results));
 
   outcome.direct = compare_direct(results.rows, direct_rows);
@@ -147,22 +165,34 @@ Outcome run_study(const Setting& setting) {
 
 int shard(const Options& options) {
   Kit kit = load_kit("kits", options.get("kit", ""));
-  std::string type = options.get("device", "");
+  std::string study = options.get("study", "");
+  std::string part = options.get("part", "");
   std::string out = options.get("out", "");
   std::string header = options.get("header", "");
-  if (out.empty() || header.empty()) throw InputError("shard needs --out and --header");
-  for (auto& device : kit.devices) {
-    if (device.type != type) continue;
-    Results bench;
-    bench.provenance.ngspice = Session::get().version();
-    bench.rows = run_devices_session(kit, device, header, "decks");
+  if (out.empty() || header.empty() || part.empty()) throw InputError("shard needs --part, --out and --header");
+
+  Results bench, direct;
+  bench.provenance.ngspice = Session::get().version();
+  if (study == "devices") {
+    const Device* found = nullptr;
+    for (auto& device : kit.devices)
+      if (device.type == part) found = &device;
+    if (!found) throw InputError("kit " + kit.name + " has no device of type '" + part + "'");
+    bench.rows = run_devices_session(kit, *found, header, "decks");
     write_file_atomic(out + "/bench.csv", to_csv(bench));
-    Results direct;
-    direct.rows = run_devices_direct(kit, device, header, "decks", out + "/direct");
-    write_file_atomic(out + "/direct.csv", to_csv(direct));
-    return 0;
+    direct.rows = run_devices_direct(kit, *found, header, "decks", out + "/direct");
+  } else if (study == "cells") {
+    std::string netlist = options.get("netlist", "");
+    auto supplies = load_cell_study("studies/cells.toml", options.get("sample", "ci")).supplies;
+    std::vector<Arc> arcs;
+    bench.rows = run_cells_session(kit, part, supplies, header, netlist, "decks", arcs);
+    write_file_atomic(out + "/bench.csv", to_csv(bench));
+    direct.rows = run_cells_direct(kit, part, arcs, supplies, header, netlist, "decks", out + "/direct");
+  } else {
+    throw InputError("study '" + study + "' is not built yet");
   }
-  throw InputError("kit " + kit.name + " has no device of type '" + type + "'");
+  write_file_atomic(out + "/direct.csv", to_csv(direct));
+  return 0;
 }
 
 std::string joined_command(int argc, char** argv) {
@@ -229,6 +259,7 @@ int bench(const Options& options, const std::string& command) {
   setting.kit_name = options.get("kit", "ihp-sg13g2");
   setting.corner = env_or("SIGNOFF_CORNER", "");
   setting.header_path = env_or("SIGNOFF_HEADER", "");
+  setting.netlist_path = env_or("SIGNOFF_NETLIST", "");
   std::string dir = env_or("SIGNOFF_DIR", "");
   if (setting.corner.empty() || setting.header_path.empty() || dir.empty())
     throw InputError("bench runs under signoff: SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_DIR must be set");
@@ -238,10 +269,19 @@ int bench(const Options& options, const std::string& command) {
   auto outcome = run_study(setting);
   print_drift(outcome);
 
-  for (auto& row : outcome.results.rows)
-    if (starts_with(row.key.substr(row.key.find('/') + 1), "cells/") && row.value.present())
-      std::cout << row.figure << "_" << row.key.substr(0, row.key.find('/')) << "_mv = "
-                << format_number(*row.value.value * 1e3) << "\n";
+  for (auto& row : outcome.results.rows) {
+    if (!row.value.present()) continue;
+    auto parts = split(row.key, '/');
+    if (setting.study == "devices" && parts.size() > 1 && parts[1] == "cells")
+      std::cout << row.figure << "_" << parts[0] << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
+    if (setting.study == "cells" && row.figure == "nm_worst") {
+      std::string supply = parts[1].substr(3);
+      std::replace(supply.begin(), supply.end(), '.', 'v');
+      std::cout << "nm_" << parts[0] << "_" << supply << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
+    }
+    if (setting.study == "cells" && row.figure == "lowest_supply" && parts.size() == 1)
+      std::cout << "lowest_supply_" << parts[0] << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
+  }
   std::cout << "drift_flagged = " << outcome.drift.flags.size() << "\n";
   std::cout << "direct_worst_mv = " << format_number(outcome.direct.worst_mv) << "\n";
   std::cout << "direct_failed = " << outcome.direct.failed << "\n";

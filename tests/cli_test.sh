@@ -9,7 +9,7 @@ failed=0
 scratch() {
   local dir
   dir=$(mktemp -d "${TMPDIR:-/tmp}/nadir-cli.XXXXXX")
-  cp -r "$root/kits" "$root/decks" "$root/baselines" "$root/tests" "$dir/"
+  cp -r "$root/kits" "$root/decks" "$root/baselines" "$root/studies" "$root/tests" "$dir/"
   echo "$dir"
 }
 
@@ -107,6 +107,18 @@ check "accept leaves another study's baseline" '[ "$before" = "$(sha256sum "$wor
 check "accept leaves no temporary file" '[ -z "$(find "$work/baselines" -name "*.tmp.*")" ]'
 code=$(run accept --corner ss --study devices)
 check "accept of a corner never run exits 2" '[ "$code" = 2 ]'
+rm -rf "$work"
+
+# ACCEPTING A CELLS RUN LEAVES THE DEVICES BASELINE
+work=$(scratch)
+before=$(sha256sum "$work/baselines/ihp-sg13g2/ci/devices/tt.csv")
+code=$(run run --study cells --corner tt -j 2)
+check "clean cells run exits 0" '[ "$code" = 0 ]'
+code=$(run accept --study cells --corner tt)
+check "cells accept exits 0" '[ "$code" = 0 ]'
+check "cells accept leaves the devices baseline" '[ "$before" = "$(sha256sum "$work/baselines/ihp-sg13g2/ci/devices/tt.csv")" ]'
+code=$(run run --study devices --corner tt -j 2)
+check "devices run after a cells accept flags nothing" 'grep -qx "drift_flagged = 0" "$work/out.txt"'
 rm -rf "$work"
 
 # SWAPPED CORNER ON THE STANDALONE PATH

@@ -130,8 +130,9 @@ TEST_CASE("provenance changes are named, and an option change reports its larges
 
 TEST_CASE("a figure without a drift tolerance is an error") {
   CHECK_THROWS_AS(drift_tolerance("no_such_figure"), InputError);
-  CHECK(drift_tolerance("vth_lin") == 1e-3);
-  CHECK(drift_tolerance("dibl") == 2.0);
+  CHECK(*drift_tolerance("vth_lin") == 1e-3);
+  CHECK(*drift_tolerance("dibl") == 2.0);
+  CHECK_FALSE(drift_tolerance("lowest_supply"));
 }
 
 TEST_CASE("pending rows that name an accuracy check are found") {

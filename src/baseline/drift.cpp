@@ -31,16 +31,18 @@ std::map<std::string, std::string> library_sections(const std::vector<std::strin
 
 }  // namespace
 
-double drift_tolerance(const std::string& figure) {
+std::optional<double> drift_tolerance(const std::string& figure) {
   static const std::map<std::string, double> tolerances = {
       {"vth_cc", 1e-3}, {"vth_lin", 1e-3}, {"vth_sat", 1e-3}, {"dvth_body", 1e-3},
       {"dibl", 2.0},    {"ss_dec", 0.5},   {"ss_min", 0.5},   {"n_dec", 0.01},
       {"n_min", 0.01},  {"vil", 1e-3},     {"vih", 1e-3},     {"vol", 1e-3},
       {"voh", 1e-3},    {"vm", 1e-3},      {"nml", 1e-3},     {"nmh", 1e-3},
-      {"glitch_peak", 2e-3}, {"immunity_height", 5e-3}};
+      {"nm", 1e-3},     {"nm_worst", 1e-3}, {"glitch_peak", 2e-3}, {"immunity_height", 5e-3}};
+  static const std::set<std::string> not_compared = {"lowest_supply", "gain_peak"};
   auto found = tolerances.find(figure);
-  if (found == tolerances.end()) throw InputError("no drift tolerance for figure " + figure);
-  return found->second;
+  if (found != tolerances.end()) return found->second;
+  if (not_compared.count(figure)) return std::nullopt;
+  throw InputError("no drift tolerance for figure " + figure);
 }
 
 Drift compare_baseline(const Results& run, const Results& baseline) {
@@ -69,12 +71,14 @@ Drift compare_baseline(const Results& run, const Results& baseline) {
     const Figure& before = found->second->value;
     base_rows.erase(found);
     const Figure& now = row.value;
+    auto limit = drift_tolerance(row.figure);
+    if (!limit) continue;
     if (before.present() != now.present()) {
       drift.flags.push_back({row.key, row.figure, "baseline " + describe(before) + ", now " + describe(now)});
       continue;
     }
     if (!now.present()) continue;
-    double tolerance = drift_tolerance(row.figure);
+    double tolerance = *limit;
     double shift = std::fabs(*now.value - *before.value);
     double ratio = shift / tolerance;
     if (ratio > drift.largest_ratio) {

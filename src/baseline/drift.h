@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -21,8 +22,10 @@ struct Drift {
   double largest_ratio = 0;                     // that move over its tolerance
 };
 
-// Drift tolerance of a figure, in its unit. An unknown figure is an error.
-double drift_tolerance(const std::string& figure);
+// Drift tolerance of a figure, in its unit. The lowest functional supply and
+// the peak gain have none: drift is judged on the margins, and the peak gain
+// against its direct deck. An unknown figure is an error.
+std::optional<double> drift_tolerance(const std::string& figure);
 
 Drift compare_baseline(const Results& run, const Results& baseline);
 

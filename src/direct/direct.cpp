@@ -1,6 +1,8 @@
 #include "direct/direct.h"
 
+#include <algorithm>
 #include <cmath>
+#include <set>
 #include <regex>
 
 #include "util.h"
@@ -58,11 +60,16 @@ Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, c
   return parse_direct_output(result.output, folder + "/deck.sp");
 }
 
-double direct_bound(const std::string& figure) {
-  static const std::map<std::string, double> bounds = {{"vth_cc", 0.5e-3}, {"vth_lin", 0.5e-3}};
+std::optional<Bound> direct_bound(const std::string& figure) {
+  static const std::map<std::string, Bound> bounds = {
+      {"vth_cc", {0.5e-3}}, {"vth_lin", {0.5e-3}}, {"vil", {1e-3}}, {"vih", {1e-3}}, {"vol", {1e-3}},
+      {"voh", {1e-3}},      {"vm", {1e-3}},      {"nml", {1e-3}}, {"nmh", {1e-3}}, {"nm", {1e-3}},
+      {"gain_peak", {0.01, true}}};
+  static const std::set<std::string> derived = {"nm_worst", "lowest_supply"};
   auto found = bounds.find(figure);
-  if (found == bounds.end()) throw InputError("no direct bound for figure " + figure);
-  return found->second;
+  if (found != bounds.end()) return found->second;
+  if (derived.count(figure)) return std::nullopt;
+  throw InputError("no direct bound for figure " + figure);
 }
 
 DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row>& direct) {
@@ -71,11 +78,13 @@ DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row
   for (auto& row : direct) direct_rows[{row.key, row.figure}] = &row;
 
   for (auto& row : bench) {
+    auto bound = direct_bound(row.figure);
+    if (!bound) continue;
     Comparison item;
     item.key = row.key;
     item.figure = row.figure;
     item.bench = row.value;
-    item.bound = direct_bound(row.figure);
+    item.bound = *bound;
     auto found = direct_rows.find({row.key, row.figure});
     bool paired = found != direct_rows.end();
     if (!paired) {
@@ -85,9 +94,14 @@ DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row
       direct_rows.erase(found);
     }
     if (item.bench.present() && item.direct.present()) {
-      item.difference = std::fabs(*item.bench.value - *item.direct.value);
-      item.agrees = item.difference <= item.bound;
-      report.worst_mv = std::max(report.worst_mv, item.difference * 1e3);
+      double difference = std::fabs(*item.bench.value - *item.direct.value);
+      if (item.bound.relative) {
+        item.difference = difference / std::fabs(*item.direct.value);
+      } else {
+        item.difference = difference;
+        report.worst_mv = std::max(report.worst_mv, difference * 1e3);
+      }
+      item.agrees = item.difference <= item.bound.value;
       ++report.compared;
     } else {
       item.agrees = paired && !item.bench.present() && !item.direct.present();
@@ -96,7 +110,9 @@ DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row
     report.items.push_back(item);
   }
   for (auto& [key, row] : direct_rows) {
-    Comparison item{row->key, row->figure, Figure::absent("no bench figure"), row->value, 0, direct_bound(row->figure), false};
+    auto bound = direct_bound(row->figure);
+    if (!bound) continue;
+    Comparison item{row->key, row->figure, Figure::absent("no bench figure"), row->value, 0, *bound, false};
     ++report.failed;
     report.items.push_back(item);
   }

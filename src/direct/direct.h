@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <vector>
@@ -30,13 +31,18 @@ Measures parse_direct_output(const std::string& output, const std::string& deck)
 // `folder`, runs it as its own ngspice process and parses what it printed.
 Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
 
+struct Bound {
+  double value = 0;
+  bool relative = false;  // a share of the direct value, not an absolute difference
+};
+
 struct Comparison {
   std::string key;
   std::string figure;
   Figure bench;
   Figure direct;
-  double difference = 0;  // in the figure's unit, both present
-  double bound = 0;
+  double difference = 0;  // in the figure's unit, or relative with a relative bound
+  Bound bound;
   bool agrees = false;
 };
 
@@ -47,8 +53,10 @@ struct DirectReport {
   int failed = 0;       // outside its bound, or absent on one side only
 };
 
-// Bound of a figure against its direct deck, in the figure's unit.
-double direct_bound(const std::string& figure);
+// Bound of a figure against its direct deck. Figures derived from others
+// (a cell's worst margin, a lowest supply) have none and are not compared; an
+// unknown figure is an error.
+std::optional<Bound> direct_bound(const std::string& figure);
 
 DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row>& direct);
 

@@ -96,6 +96,13 @@ Kit load_kit(const std::string& kits_dir, const std::string& name) {
   kit.sweep_step = required<double>(table["sweep"]["step"], "sweep.step", file);
   kit.bias.vds_low = required<double>(table["bias"]["vds_low"], "bias.vds_low", file);
 
+  if (table["cells"]) {
+    kit.cells.netlist = expand_env(required<std::string>(table["cells"]["netlist"], "cells.netlist", file));
+    kit.cells.supply = required<std::string>(table["cells"]["supply"], "cells.supply", file);
+    kit.cells.ground = required<std::string>(table["cells"]["ground"], "cells.ground", file);
+    kit.cells.outputs = string_list(table["cells"]["outputs"], "cells.outputs", file);
+  }
+
   auto* corners = table["corner"].as_table();
   if (!corners || corners->empty()) throw InputError(file + ": no [corner.*] tables");
   for (auto& [corner, fields] : *corners) {

@@ -22,6 +22,13 @@ struct Bias {
   double vds_low = 0;
 };
 
+struct CellPins {
+  std::string netlist;  // the kit's cell netlist, expanded
+  std::string supply;
+  std::string ground;
+  std::vector<std::string> outputs;
+};
+
 struct Kit {
   std::string name;
   std::string root;  // the kit's folder, expanded
@@ -32,6 +39,7 @@ struct Kit {
   std::map<std::string, std::map<std::string, std::string>> corners;
   std::vector<Device> devices;
   Bias bias;
+  CellPins cells;
   double sweep_step = 0.002;
 
   // The header lines for a corner, as signoff writes them.

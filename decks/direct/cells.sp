@@ -1,0 +1,30 @@
+* nadir-watch direct transfer deck, {{CELL}} input {{INPUT}} ({{SIDE}}) at VDD = {{VDD}} V
+.include {{HEADER}}
+.include {{NETLIST}}
+vdd vdd 0 dc {{VDD}}
+vss vss 0 dc 0
+*repeat v_{{PIN}} in_{{PIN}} 0 dc {{LEVEL}}
+x1 {{PORTS}} {{CELL}}
+.control
+set num_threads=1
+dc v_{{INPUT}} 0 {{VDD}} {{STEP}}
+let g = deriv(v(out))
+let g_first = g[0]
+let g_last = g[{{LAST}}]
+print g_first g_last
+let gain = abs(g)
+meas dc gain_peak max gain
+let above = g gt {{TARGET}}
+let changes = abs(above[1,{{LAST}}] - above[0,{{BEFORE_LAST}}])
+let crossings = mean(changes) * length(changes)
+print crossings
+if crossings > 0
+  meas dc vil when g={{TARGET}} cross=1
+  meas dc vih when g={{TARGET}} cross=last
+  meas dc out_il find v(out) at=$&vil
+  meas dc out_ih find v(out) at=$&vih
+  meas dc vm when v(out)=v(in_{{INPUT}}) from=$&vil to=$&vih
+end
+echo direct_done
+.endc
+.end

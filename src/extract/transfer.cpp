@@ -1,0 +1,142 @@
+#include "extract/transfer.h"
+
+#include <algorithm>
+#include <cmath>
+
+namespace nadir {
+
+namespace {
+
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, size_t i, double at_x) {
+  double share = (at_x - x[i]) / (x[i + 1] - x[i]);
+  return y[i] + share * (y[i + 1] - y[i]);
+}
+
+// Where f crosses zero between samples i and i+1, by linear interpolation.
+double zero_between(const std::vector<double>& x, const std::vector<double>& f, size_t i) {
+  if (f[i + 1] == f[i]) return x[i];
+  return x[i] + (0.0 - f[i]) / (f[i + 1] - f[i]) * (x[i + 1] - x[i]);
+}
+
+}  // namespace
+
+std::vector<double> gain_of(const std::vector<double>& vin, const std::vector<double>& vout) {
+  size_t n = vin.size();
+  std::vector<double> gain(n, 0.0);
+  if (n < 3) return gain;
+  for (size_t i = 1; i + 1 < n; ++i) gain[i] = (vout[i + 1] - vout[i - 1]) / (vin[i + 1] - vin[i - 1]);
+  double first = vin[1] - vin[0];
+  double last = vin[n - 1] - vin[n - 2];
+  gain[0] = (-3 * vout[0] + 4 * vout[1] - vout[2]) / (2 * first);
+  gain[n - 1] = (3 * vout[n - 1] - 4 * vout[n - 2] + vout[n - 3]) / (2 * last);
+  return gain;
+}
+
+int count_crossings(const std::vector<double>& gain, double target) {
+  int count = 0;
+  for (size_t i = 1; i < gain.size(); ++i)
+    if ((gain[i] > target) != (gain[i - 1] > target)) ++count;
+  return count;
+}
+
+std::string pair_fault(double gain_first, double gain_last, double gain_peak, int crossings) {
+  if (gain_peak < 1.0) return kNoGain;
+  if (std::fabs(gain_first) >= 1.0 || std::fabs(gain_last) >= 1.0 || crossings % 2 != 0 || crossings == 0)
+    return kSteepEnd;
+  return "";
+}
+
+void form_margins(Transfer& transfer) {
+  transfer.nml = Figure::of(*transfer.vil.value - *transfer.vol.value);
+  transfer.nmh = Figure::of(*transfer.voh.value - *transfer.vih.value);
+  transfer.nm = Figure::of(std::min(*transfer.nml.value, *transfer.nmh.value));
+  transfer.functional = *transfer.nm.value > 0;
+}
+
+Transfer extract_transfer(const std::vector<double>& vin, const std::vector<double>& vout, bool inverting) {
+  Transfer transfer;
+  auto absent_all = [&](const std::string& reason) {
+    for (auto* figure : {&transfer.vil, &transfer.vih, &transfer.vol, &transfer.voh, &transfer.vm, &transfer.nml,
+                         &transfer.nmh, &transfer.nm})
+      *figure = Figure::absent(reason);
+    if (!transfer.gain_peak.present()) transfer.gain_peak = Figure::absent(reason);
+    transfer.functional = false;
+    return transfer;
+  };
+  if (vin.size() < 3 || vin.size() != vout.size()) return absent_all("sweep too short");
+
+  auto gain = gain_of(vin, vout);
+  double peak = 0;
+  for (double g : gain) peak = std::max(peak, std::fabs(g));
+  transfer.gain_peak = Figure::of(peak);
+
+  double target = inverting ? -1.0 : 1.0;
+  int crossings = count_crossings(gain, target);
+  std::string fault = pair_fault(gain.front(), gain.back(), peak, crossings);
+  if (!fault.empty()) return absent_all(fault);
+
+  // Outermost pair: first and last crossing of g through the target.
+  std::vector<double> offset(gain.size());
+  for (size_t i = 0; i < gain.size(); ++i) offset[i] = gain[i] - target;
+  size_t first = 0, last = 0;
+  bool found = false;
+  for (size_t i = 0; i + 1 < gain.size(); ++i) {
+    if ((gain[i] > target) == (gain[i + 1] > target)) continue;
+    if (!found) first = i;
+    last = i;
+    found = true;
+  }
+  double vil = zero_between(vin, offset, first);
+  double vih = zero_between(vin, offset, last);
+  double out_il = interpolate(vin, vout, first, vil);
+  double out_ih = interpolate(vin, vout, last, vih);
+  transfer.vil = Figure::of(vil);
+  transfer.vih = Figure::of(vih);
+  transfer.voh = Figure::of(inverting ? out_il : out_ih);
+  transfer.vol = Figure::of(inverting ? out_ih : out_il);
+  form_margins(transfer);
+
+  // VM is the Vout = Vin crossing between VIL and VIH; near the rails a
+  // non-inverting curve meets Vout = Vin as well.
+  transfer.vm = Figure::absent("no Vout = Vin crossing between VIL and VIH");
+  std::vector<double> difference(vin.size());
+  for (size_t i = 0; i < vin.size(); ++i) difference[i] = vout[i] - vin[i];
+  for (size_t i = first; i <= last && i + 1 < vin.size(); ++i) {
+    if ((difference[i] > 0) == (difference[i + 1] > 0)) continue;
+    double at = zero_between(vin, difference, i);
+    if (at < vil || at > vih) continue;
+    transfer.vm = Figure::of(at);
+    break;
+  }
+  return transfer;
+}
+
+Figure lowest_functional_supply(const std::map<double, bool>& functional_by_supply) {
+  for (auto& [supply, functional] : functional_by_supply)  // ascending
+    if (functional) return Figure::of(supply);
+  return Figure::absent("not functional at any supply step");
+}
+
+Figure worst_margin(const std::vector<std::pair<std::string, Figure>>& margins) {
+  if (margins.empty()) return Figure::absent("no arcs");
+  double least = 0;
+  bool first = true;
+  for (auto& [arc, margin] : margins) {
+    if (!margin.present()) return Figure::absent("arc " + arc + " has no margin");
+    if (first || *margin.value < least) least = *margin.value;
+    first = false;
+  }
+  return Figure::of(least);
+}
+
+Figure worst_supply(const std::vector<std::pair<std::string, Figure>>& supplies) {
+  if (supplies.empty()) return Figure::absent("no arcs");
+  double highest = 0;
+  for (auto& [arc, supply] : supplies) {
+    if (!supply.present()) return Figure::absent("arc " + arc + " is not functional at any supply step");
+    highest = std::max(highest, *supply.value);
+  }
+  return Figure::of(highest);
+}
+
+}  // namespace nadir

@@ -1,0 +1,58 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "baseline/results.h"
+#include "kit/kit.h"
+
+namespace nadir {
+
+struct CellPorts {
+  std::string name;
+  std::vector<std::string> ports;   // in subcircuit order
+  std::vector<std::string> inputs;  // in subcircuit order
+  std::string output;
+};
+
+// Ports of a subcircuit in a SPICE netlist, with continuation lines.
+CellPorts read_cell_ports(const std::string& netlist_text, const std::string& cell, const CellPins& pins);
+
+// Output level (0 or 1) for each input vector, bit i of the index being input i.
+using TruthTable = std::vector<int>;
+
+struct Arc {
+  std::string cell;
+  std::string pin;
+  std::map<std::string, int> side;  // the other inputs
+  bool inverting = true;
+
+  std::string key() const;
+};
+
+// An arc is an input with a side state in which toggling the input toggles the output.
+std::vector<Arc> discover_arcs(const CellPorts& cell, const TruthTable& table);
+
+struct CellStudy {
+  std::vector<std::string> cells;
+  std::vector<double> supplies;
+};
+
+CellStudy load_cell_study(const std::string& path, const std::string& sample);
+
+std::string supply_key(double supply);
+
+// Transfer curves of every arc of one cell at every supply, from one deck
+// loaded once. The arcs found are returned through `arcs`.
+std::vector<Row> run_cells_session(const Kit& kit, const std::string& cell, const std::vector<double>& supplies,
+                                   const std::string& header_path, const std::string& netlist_path,
+                                   const std::string& decks_dir, std::vector<Arc>& arcs);
+
+// The same arc figures from one direct deck per arc and supply.
+std::vector<Row> run_cells_direct(const Kit& kit, const std::string& cell, const std::vector<Arc>& arcs,
+                                  const std::vector<double>& supplies, const std::string& header_path,
+                                  const std::string& netlist_path, const std::string& decks_dir,
+                                  const std::string& work_dir);
+
+}  // namespace nadir

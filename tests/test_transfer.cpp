@@ -1,0 +1,223 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <cmath>
+
+#include "baseline/drift.h"
+#include "baseline/results.h"
+#include "extract/transfer.h"
+#include "study/cells.h"
+
+using namespace nadir;
+
+namespace {
+
+struct Curve {
+  std::vector<double> vin, vout;
+};
+
+// Sum of tanh steps on a 2,001-point sweep of a 1 V supply.
+Curve steps(const std::vector<std::pair<double, double>>& centres_and_heights, double k, bool inverting,
+            double offset = 0) {
+  Curve curve;
+  for (int i = 0; i <= 2000; ++i) {
+    double x = i / 2000.0;
+    double y = offset;
+    for (auto& [centre, height] : centres_and_heights)
+      y += height * (inverting ? 1 - std::tanh(k * (x - centre)) : 1 + std::tanh(k * (x - centre)));
+    curve.vin.push_back(x);
+    curve.vout.push_back(y);
+  }
+  return curve;
+}
+
+TruthTable table_of(int inputs, int (*function)(int)) {
+  TruthTable table(size_t{1} << inputs);
+  for (size_t v = 0; v < table.size(); ++v) table[v] = function(static_cast<int>(v));
+  return table;
+}
+
+CellPorts ports(const std::string& name, std::vector<std::string> inputs) {
+  CellPorts cell;
+  cell.name = name;
+  cell.inputs = inputs;
+  cell.output = "Y";
+  return cell;
+}
+
+int bit(int v, int i) { return (v >> i) & 1; }
+
+}  // namespace
+
+// For 0.5 (1 - tanh(k (x - m))) the gain is -0.5 k sech^2, so |g| = 1 at
+// x = m -+ acosh(sqrt(k / 2)) / k.
+TEST_CASE("inverting curve with two crossings, by hand") {
+  auto curve = steps({{0.5, 0.5}}, 10, true);
+  auto t = extract_transfer(curve.vin, curve.vout, true);
+  double half_width = std::acosh(std::sqrt(5.0)) / 10;
+  double high = 0.5 * (1 + std::tanh(10 * half_width));
+  REQUIRE(t.vil.present());
+  CHECK(*t.vil.value == Catch::Approx(0.5 - half_width).margin(1e-5));
+  CHECK(*t.vih.value == Catch::Approx(0.5 + half_width).margin(1e-5));
+  CHECK(*t.voh.value == Catch::Approx(high).margin(1e-5));
+  CHECK(*t.vol.value == Catch::Approx(1 - high).margin(1e-5));
+  CHECK(*t.nml.value == Catch::Approx(0.5 - half_width - (1 - high)).margin(2e-5));
+  CHECK(*t.nmh.value == Catch::Approx(high - 0.5 - half_width).margin(2e-5));
+  CHECK(*t.vm.value == Catch::Approx(0.5).margin(1e-5));
+  CHECK(*t.gain_peak.value == Catch::Approx(5.0).margin(1e-3));
+  CHECK(t.functional);
+}
+
+TEST_CASE("inverting curve with four crossings takes the outermost pair") {
+  auto curve = steps({{0.3, 0.25}, {0.7, 0.25}}, 20, true);
+  CHECK(count_crossings(gain_of(curve.vin, curve.vout), -1.0) == 4);
+  auto t = extract_transfer(curve.vin, curve.vout, true);
+  double half_width = std::acosh(std::sqrt(5.0)) / 20;
+  REQUIRE(t.vil.present());
+  CHECK(*t.vil.value == Catch::Approx(0.3 - half_width).margin(1e-4));
+  CHECK(*t.vih.value == Catch::Approx(0.7 + half_width).margin(1e-4));
+}
+
+TEST_CASE("one crossing with a steep end is absent") {
+  auto curve = steps({{0.95, 0.5}}, 10, true);
+  auto gain = gain_of(curve.vin, curve.vout);
+  CHECK(std::fabs(gain.back()) > 1);
+  CHECK(count_crossings(gain, -1.0) == 1);
+  auto t = extract_transfer(curve.vin, curve.vout, true);
+  CHECK_FALSE(t.vil.present());
+  CHECK(t.vil.reason == kSteepEnd);
+  CHECK(t.nm.reason == kSteepEnd);
+  CHECK(t.gain_peak.present());
+  CHECK_FALSE(t.functional);
+}
+
+TEST_CASE("a curve whose peak gain stays below 1 has no margins") {
+  auto curve = steps({{0.5, 0.5}}, 1.5, true);
+  auto t = extract_transfer(curve.vin, curve.vout, true);
+  CHECK_FALSE(t.vih.present());
+  CHECK(t.vih.reason == kNoGain);
+  CHECK(*t.gain_peak.value == Catch::Approx(0.75).margin(1e-3));
+  CHECK_FALSE(t.functional);
+}
+
+TEST_CASE("non-inverting curve: VOL at VIL, VOH at VIH, and VM between them") {
+  // Leakage keeps the output 2 mV inside each rail, so Vout = Vin is met near
+  // 0 V, at the switching point and near the supply.
+  double swing = 0.996;
+  auto curve = steps({{0.5, 0.5 * swing}}, 10, false, 0.002);
+  int equal_points = 0;
+  for (size_t i = 1; i < curve.vin.size(); ++i)
+    if ((curve.vout[i] > curve.vin[i]) != (curve.vout[i - 1] > curve.vin[i - 1])) ++equal_points;
+  CHECK(equal_points == 3);
+  auto t = extract_transfer(curve.vin, curve.vout, false);
+  double half_width = std::acosh(std::sqrt(5.0 * swing)) / 10;
+  double low = 0.002 + 0.5 * swing * (1 - std::tanh(10 * half_width));
+  double high = 0.002 + 0.5 * swing * (1 + std::tanh(10 * half_width));
+  REQUIRE(t.vil.present());
+  CHECK(*t.vil.value == Catch::Approx(0.5 - half_width).margin(1e-5));
+  CHECK(*t.vih.value == Catch::Approx(0.5 + half_width).margin(1e-5));
+  CHECK(*t.vol.value == Catch::Approx(low).margin(1e-5));
+  CHECK(*t.voh.value == Catch::Approx(high).margin(1e-5));
+  CHECK(*t.vm.value == Catch::Approx(0.5).margin(1e-3));
+}
+
+TEST_CASE("non-inverting curve with a steep end, and one with no gain") {
+  auto steep = steps({{0.95, 0.5}}, 10, false);
+  CHECK(extract_transfer(steep.vin, steep.vout, false).vil.reason == kSteepEnd);
+  auto flat = steps({{0.5, 0.5}}, 1.5, false);
+  CHECK(extract_transfer(flat.vin, flat.vout, false).vil.reason == kNoGain);
+}
+
+TEST_CASE("the sense is taken as given, not from the local gain") {
+  // An inverting curve judged as non-inverting finds no g = +1 crossing.
+  auto curve = steps({{0.5, 0.5}}, 10, true);
+  CHECK(extract_transfer(curve.vin, curve.vout, false).vil.reason == kSteepEnd);
+}
+
+TEST_CASE("a garbled transfer curve is refused") {
+  CHECK_FALSE(extract_transfer({0.0, 0.1}, {1.0}, true).vil.present());
+}
+
+TEST_CASE("lowest functional supply on a synthetic grid, by hand") {
+  // Works at 0.15 V but not at 0.2 V: the lowest working step is still 0.15 V.
+  std::map<double, bool> grid = {{0.1, false}, {0.12, false}, {0.15, true}, {0.2, false},
+                                 {0.25, true}, {0.6, true},   {1.2, true}};
+  CHECK(*lowest_functional_supply(grid).value == 0.15);
+  std::map<double, bool> never = {{0.1, false}, {1.2, false}};
+  CHECK_FALSE(lowest_functional_supply(never).present());
+}
+
+TEST_CASE("a cell's worst margin is the least of its arcs, in either order") {
+  CHECK(*worst_margin({{"a", Figure::of(0.02)}, {"b", Figure::of(0.01)}}).value == 0.01);
+  CHECK(*worst_margin({{"a", Figure::of(0.01)}, {"b", Figure::of(0.02)}}).value == 0.01);
+  CHECK(*worst_margin({{"a", Figure::of(-0.004)}, {"b", Figure::of(0.02)}}).value == -0.004);
+  CHECK_FALSE(worst_margin({{"a", Figure::of(0.01)}, {"b", Figure::absent(kNoGain)}}).present());
+  CHECK_FALSE(worst_margin({}).present());
+}
+
+TEST_CASE("a cell's lowest supply is the highest of its arcs, in either order") {
+  CHECK(*worst_supply({{"a", Figure::of(0.15)}, {"b", Figure::of(0.25)}}).value == 0.25);
+  CHECK(*worst_supply({{"a", Figure::of(0.25)}, {"b", Figure::of(0.15)}}).value == 0.25);
+  CHECK_FALSE(worst_supply({{"a", Figure::of(0.15)}, {"b", Figure::absent("never")}}).present());
+}
+
+TEST_CASE("arcs from truth tables of the six functions") {
+  auto inv = discover_arcs(ports("inv", {"A"}), table_of(1, [](int v) { return 1 - bit(v, 0); }));
+  auto nand2 = discover_arcs(ports("nand2", {"A", "B"}), table_of(2, [](int v) { return 1 - (bit(v, 0) & bit(v, 1)); }));
+  auto nor3 = discover_arcs(ports("nor3", {"A", "B", "C"}),
+                            table_of(3, [](int v) { return 1 - (bit(v, 0) | bit(v, 1) | bit(v, 2)); }));
+  auto a21oi = discover_arcs(ports("a21oi", {"A1", "A2", "B1"}),
+                             table_of(3, [](int v) { return 1 - ((bit(v, 0) & bit(v, 1)) | bit(v, 2)); }));
+  auto xor2 = discover_arcs(ports("xor2", {"A", "B"}), table_of(2, [](int v) { return bit(v, 0) ^ bit(v, 1); }));
+  auto mux2 = discover_arcs(ports("mux2", {"A0", "A1", "S"}),
+                            table_of(3, [](int v) { return bit(v, 2) ? bit(v, 1) : bit(v, 0); }));
+  CHECK(inv.size() == 1);
+  CHECK(nand2.size() == 2);
+  CHECK(nor3.size() == 3);
+  CHECK(a21oi.size() == 5);
+  CHECK(xor2.size() == 4);
+  CHECK(mux2.size() == 6);
+  CHECK(inv.size() + nand2.size() + nor3.size() + a21oi.size() + xor2.size() + mux2.size() == 21);
+
+  CHECK(nand2[0].key() == "nand2/A/B=1");
+  CHECK(nand2[0].inverting);
+  CHECK(nor3[2].key() == "nor3/C/A=0&B=0");
+  int xor_inverting = 0;
+  for (auto& arc : xor2) xor_inverting += arc.inverting;
+  CHECK(xor_inverting == 2);
+  bool select_found = false;
+  for (auto& arc : mux2) {
+    if (arc.key() == "mux2/S/A0=1&A1=0") {
+      select_found = true;
+      CHECK(arc.inverting);
+    }
+    if (arc.key() == "mux2/S/A0=0&A1=1") CHECK_FALSE(arc.inverting);
+  }
+  CHECK(select_found);
+  CHECK_THROWS(discover_arcs(ports("bad", {"A", "B"}), TruthTable(3)));
+}
+
+TEST_CASE("cell ports from a netlist, with a continuation line") {
+  CellPins pins{"", "VDD", "VSS", {"X", "Y"}};
+  auto cell = read_cell_ports("* lib\n.subckt my_mux X A0\n+ A1 S VDD VSS\nXN0 X A0 VSS VSS n\n.ends\n", "my_mux", pins);
+  CHECK(cell.output == "X");
+  CHECK(cell.inputs == std::vector<std::string>{"A0", "A1", "S"});
+  CHECK(cell.ports.size() == 6);
+  CHECK_THROWS(read_cell_ports(".subckt other Y A VDD VSS\n", "my_mux", pins));
+}
+
+TEST_CASE("NMH moved inside its tolerance flags nothing, and past it flags exactly that NMH") {
+  auto baseline = read_results("baselines/ihp-sg13g2/ci/cells/tt.csv");
+  for (auto [move, flags] : {std::pair{0.0003, 0}, std::pair{0.0015, 1}}) {
+    auto copy = baseline;
+    bool moved = false;
+    for (auto& row : copy.rows)
+      if (row.key == "sg13g2_inv_1/A/-/vdd0.15" && row.figure == "nmh") {
+        *row.value.value += move;
+        moved = true;
+      }
+    REQUIRE(moved);
+    auto drift = compare_baseline(copy, baseline);
+    REQUIRE(drift.flags.size() == static_cast<size_t>(flags));
+    if (flags) CHECK(drift.flags[0].figure == "nmh");
+  }
+}
