@@ -38,7 +38,7 @@ Cases S1 to S4 come from the second review of the plan.
      - One unity-gain crossing gave VIL = VIH at 0.12 V.
      - high
      - The pair is valid only with \|g\| < 1 at both ends and an even number of crossings.
-     - Not built yet: ``plan:cells``.
+     - Unit tests "one crossing with a steep end is absent" and "non-inverting curve with a steep end, and one with no gain"; the direct cell deck applies the same end-gain and crossing-count rule. The nand2_2 case at 0.12 V waits for that cell: ``plan:cells:five_cells``.
    * - R6
      - One baseline per corner against one run per study.
      - high
@@ -48,7 +48,7 @@ Cases S1 to S4 come from the second review of the plan.
      - The lowest functional supply flipped inside the NM tolerance.
      - medium
      - It is reported, and drift is judged on the margins.
-     - Not built yet: ``plan:cells``.
+     - Unit test "NMH moved inside its tolerance flags nothing, and past it flags exactly that NMH", on a copy of the stored tt cells baseline; the lowest supply has no drift tolerance.
    * - R8
      - The rebuild in a fault copy compiled nothing.
      - high
@@ -83,7 +83,7 @@ Cases S1 to S4 come from the second review of the plan.
      - Some derived figures had no second simulation or hand calculation.
      - medium
      - Direct decks and hand calculations for each.
-     - Vth_lin has the hand calculation "Vth_lin by hand" in ``tests/test_threshold.cpp``. The cell and noise figures are not built yet: ``plan:cells``, ``plan:noise``.
+     - Hand calculations "Vth_lin by hand", "inverting curve with two crossings, by hand" and "lowest functional supply on a synthetic grid, by hand"; the direct cell deck measures VM and the peak gain, and NML and NMH are formed from its figures. The noise figures are not built yet: ``plan:noise``.
    * - R15
      - The standalone header lacked lines that signoff writes.
      - small
@@ -103,7 +103,7 @@ Cases S1 to S4 come from the second review of the plan.
      - The sense of an arc from the local gain sign.
      - small
      - The sense comes from the truth table.
-     - Not built yet: ``plan:cells``.
+     - The sense comes from the truth table and is passed to the extraction. Unit tests "arcs from truth tables of the six functions" (the mux2 select arc with A0 = 1 and A1 = 0 is inverting) and "the sense is taken as given, not from the local gain".
    * - R19
      - Exit codes of ``nadir run``.
      - small
@@ -113,7 +113,7 @@ Cases S1 to S4 come from the second review of the plan.
      - The cells and noise benches had no row for the peak gain bound, for a figure absent on one side only, or for the immunity check, so a missed accuracy gate could pass CI.
      - high
      - Every bench prints ``direct_failed``, the count of figures outside their own bound or absent on one side only, held at 0 by a ``[[spec]]`` row.
-     - Row ``devices_direct_failed`` in ``signoff/nadir.toml``; unit test "direct comparison: absent on one side disagrees, absent on both agrees". The cells and noise rows come with ``plan:cells`` and ``plan:noise``.
+     - Rows ``devices_direct_failed`` and ``cells_direct_failed`` in ``signoff/nadir.toml``, the peak gain counted at 1 %; unit test "direct comparison: absent on one side disagrees, absent on both agrees". The noise row comes with ``plan:noise``.
    * - S2
      - Linear interpolation between glitch heights cannot place the half-supply crossing within 5 % of the supply in weak inversion.
      - high
@@ -128,4 +128,4 @@ Cases S1 to S4 come from the second review of the plan.
      - On a non-inverting arc the first Vout = Vin crossing lies near 0 V, and VM drift would go unseen.
      - medium
      - VM is the crossing between VIL and VIH.
-     - Not built yet: ``plan:cells:vm``.
+     - Unit test "non-inverting curve: VOL at VIL, VOH at VIH, and VM between them", on a curve that meets Vout = Vin three times; the direct deck measures VM with ``from`` and ``to`` at its own VIL and VIH.

@@ -27,6 +27,26 @@ A threshold is absent, with its reason in the results table, when the target is 
 
 High drain voltage (Vth_sat, DIBL), body bias and the subthreshold slopes are not built yet and stand in `signoff/pending`.
 
+## Cell study
+
+The truth table of a cell comes from a DC operating point at the nominal supply for every input vector, with the output within 10 % of a rail.
+An arc is an input with a side state in which toggling the input toggles the output, and its sense comes from the table.
+The cell deck is loaded once. At each supply step the supply and side inputs are altered and the input is swept from 0 to the supply in 2,000 steps, with the output unloaded.
+The steps of each sample are in `studies/cells.toml`.
+
+| figure | definition |
+|---|---|
+| VIL, VIH | first and last crossing of the gain through −1 (inverting arc) or +1 (non-inverting arc) |
+| VOH, VOL | Vout at VIL and VIH on an inverting arc, the other way round on a non-inverting one |
+| NML, NMH, NM | VIL − VOL, VOH − VIH, and the lesser of the two |
+| VM | the Vout = Vin crossing between VIL and VIH |
+| peak gain | the largest \|dVout/dVin\| |
+| lowest supply | lowest step with both unity-gain points and NM > 0; for a cell, the highest over its arcs |
+
+The gain uses central differences inside the sweep and second-order one-sided differences at its ends, as ngspice's `deriv` does.
+The pair is valid only when \|g\| < 1 at both ends and the crossings are even in number. Otherwise VIL, VIH and the margins are absent with "gain above 1 at sweep end", or with "peak gain below 1" when the gain never reaches 1.
+Drift is judged on the margins, not on the lowest supply, and the peak gain is held against its direct deck at 1 %.
+
 ## Direct decks
 
 Each bias point of each device type is also run as a fresh `ngspice -b` process from `decks/direct/`, with a `.spiceinit` in its run folder that loads the OSDI files.
@@ -40,7 +60,9 @@ A figure absent on both sides agrees, and one absent on one side only is a disag
 | `direct_failed` | figures outside their bound, or absent on one side only | 0 |
 | `drift_flagged` | figures beyond their drift tolerance, keys on one side only, a changed library section | 0 |
 
-The cells and noise benches will carry the same three rows. Their `direct_failed` will also count a peak gain outside 1 % and a noise immunity height whose direct transient misses half the supply by more than 5 % of the supply, since neither is a millivolt figure.
+The cells bench carries the same three rows, with bounds of 1 mV for its voltages, and its `direct_failed` also counts a peak gain outside 1 %, which is not a millivolt figure.
+Each arc and supply step of a cell has its own direct deck, loaded afresh, which measures the end gains and the crossing count with vector expressions, VIL and VIH with `meas ... when ... cross=1` and `cross=last`, VOH and VOL with `find ... at`, VM with `when v(out)=v(in) from to`, and the peak gain with `meas ... max`.
+The noise bench will carry them too, and its `direct_failed` will count a noise immunity height whose direct transient misses half the supply by more than 5 % of the supply.
 
 ## Baselines
 
@@ -50,8 +72,7 @@ A changed option is reported with the largest shift it caused against its tolera
 
 ## Rules for the parts not built yet
 
-These rules come from the second review of the plan and will hold when the cell and noise studies are built.
+These rules come from the second review of the plan and will hold when the noise study is built.
 
-- VM of an arc is the Vout = Vin crossing between VIL and VIH. On a non-inverting arc leakage lifts Vout above Vin at Vin = 0, so the curve meets Vout = Vin near each rail as well, and a first crossing would lie near 0 V. The direct deck measures VM in the same window.
 - The noise immunity height is bracketed by the height grid and then bisected with further transients until the output peak lies within the bound of half the supply. Linear interpolation between grid heights is not used, because the peak grows exponentially with height in weak inversion.
 - The glitch window is extended, in the bench and in the direct deck alike, until the output has settled within 1 mV of its static level. An output that never settles fails its point instead of being reported absent on both sides.
