@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Command-line cases of nadir run and accept, each in a scratch copy of the project's inputs.
 set -u
 bin=$1
 root=$(pwd)
@@ -131,10 +130,96 @@ rm -rf "$work"
 
 # LOOSENED RELTOL IS REPORTED WITH ITS SHIFT
 work=$(scratch)
-sed -i 's/"\.option seed=1 ",/".option seed=1 reltol=1e-2",/' "$work/kits/ihp-sg13g2.toml"
-code=$(run run --corner tt -j 2)
+code=$(run run --corner tt -j 2 --option reltol=1e-2)
 check "reltol change is stated" 'grep -qx "option changed: reltol unset -> 1e-2" "$work/out.txt"'
 check "reltol change reports its shift" 'grep -Eq "^(largest shift: .* moved .*|no figure shifted beyond its tolerance)$" "$work/out.txt"'
+check "reltol is on the header's option line" 'grep -qx ".option seed=1 reltol=1e-2" "$work/build/runs/ihp-sg13g2/tt/devices/header.spice"'
+code=$(run run --corner tt -j 2 --option reltol)
+check "an option without a value exits 2" '[ "$code" = 2 ]'
+rm -rf "$work"
+
+# ACCEPT REFUSES A FAILED RUN AFTER A DRIFTED ONE
+work=$(scratch)
+baseline="$work/baselines/ihp-sg13g2/ci/devices/tt.csv"
+awk -F, 'BEGIN{OFS=","} $2=="sg13_lv_nmos/cells/w0.74/vds0.05/vsb0" && $3=="vth_cc" {$4=$4+0.0015} {print}' \
+  "$root/baselines/ihp-sg13g2/ci/devices/tt.csv" >"$baseline"
+before=$(sha256sum "$baseline")
+code=$(run run --corner tt -j 2)
+check "drifted run exits 1" '[ "$code" = 1 ]'
+pdk="$work/pdk/ihp-sg13g2"
+mkdir -p "$pdk/libs.tech/ngspice"
+ln -s "$PDK_ROOT/ihp-sg13g2/libs.ref" "$pdk/libs.ref"
+ln -s "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi" "$pdk/libs.tech/ngspice/osdi"
+cp -r "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" "$pdk/libs.tech/ngspice/"
+rm "$pdk/libs.tech/ngspice/models/sg13g2_moslv_mod.lib"
+code=$( (cd "$work" && PDK_ROOT="$work/pdk" "$bin" run --corner tt -j 2 >out.txt 2>&1); echo $?)
+check "a run missing a model file exits 2" '[ "$code" = 2 ]'
+check "the missing file is named from ngspice" 'grep -q "Could not find include file sg13g2_moslv_mod.lib" "$work/out.txt"'
+check "the failed run's report names the failure" 'grep -q "^The run failed: " "$work/build/runs/ihp-sg13g2/tt/devices/report.md"'
+check "the failed run leaves no results" '[ ! -e "$work/build/runs/ihp-sg13g2/tt/devices/results.csv" ]'
+code=$(run accept --corner tt --study devices)
+check "accept after a failed run exits 2" '[ "$code" = 2 ]'
+check "accept after a failed run says so" 'grep -q "failed" "$work/out.txt"'
+check "accept after a failed run leaves the baseline" '[ "$before" = "$(sha256sum "$baseline")" ]'
+rm -rf "$work"
+
+# ACCEPT REFUSES A RUN THAT DISAGREES WITH ITS DIRECT DECKS
+work=$(scratch)
+baseline="$work/baselines/ihp-sg13g2/ci/devices/tt.csv"
+before=$(sha256sum "$baseline")
+(cd "$work" && patch -s -p1 <"$root/tests/faults/direct_offset.patch")
+code=$(run run --corner tt -j 2)
+check "direct offset run exits 1" '[ "$code" = 1 ]'
+check "direct offset run counts 16 disagreements" 'grep -qx "direct_failed = 16" "$work/out.txt"'
+code=$(run accept --corner tt --study devices)
+check "accept of a disagreeing run exits 2" '[ "$code" = 2 ]'
+check "accept of a disagreeing run names the count" 'grep -q "disagrees with its direct decks in 16 figures" "$work/out.txt"'
+check "accept of a disagreeing run leaves the baseline" '[ "$before" = "$(sha256sum "$baseline")" ]'
+rm -rf "$work"
+
+# A CHANGED CELL IS NAMED IN THE PROVENANCE
+work=$(scratch)
+netlist="$work/sg13g2_stdcell.spice"
+awk '/^\.subckt sg13g2_inv_1 /{inside=1} inside && /^XN0 /{sub(/w=740.00n/, "w=800.00n")} /^\.ends/{inside=0} {print}' \
+  "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" >"$netlist"
+check "the copy differs in one width" '[ "$(diff "$netlist" "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" | grep -c "^<")" = 1 ]'
+sed -i "s#^netlist = .*#netlist = \"$netlist\"#" "$work/kits/ihp-sg13g2.toml"
+code=$(run run --study cells --corner tt -j 2)
+check "changed cell run exits 1" '[ "$code" = 1 ]'
+check "changed cell is named" 'grep -qx "provenance: cell netlist changed: sg13g2_inv_1" "$work/out.txt"'
+check "no netlist file is reported as newly loaded" '! grep -q "file newly loaded" "$work/out.txt"'
+rm -rf "$work"
+
+# A CLEAN CELLS RUN WITH A TRAILING SLASH ON PDK_ROOT
+work=$(scratch)
+code=$( (cd "$work" && PDK_ROOT="$PDK_ROOT/" "$bin" run --study cells --corner tt -j 2 >out.txt 2>&1); echo $?)
+check "trailing slash on PDK_ROOT runs clean" '[ "$code" = 0 ]'
+check "trailing slash on PDK_ROOT changes no provenance" '! grep -q "^provenance:" "$work/out.txt"'
+rm -rf "$work"
+
+# BENCH TEMPERATURE AGAINST THE HEADER
+work=$(scratch)
+code=$(run run --corner tt -j 2)
+header="$work/build/runs/ihp-sg13g2/tt/devices/header.spice"
+cp "$header" "$work/header.spice"
+code=$( (cd "$work" && SIGNOFF_CORNER=tt SIGNOFF_HEADER="$work/header.spice" SIGNOFF_TEMP=125 SIGNOFF_DIR="$work/bench" \
+  "$bin" bench devices >out.txt 2>&1); echo $?)
+check "bench with SIGNOFF_TEMP off the header exits 2" '[ "$code" = 2 ]'
+check "bench names both temperatures" 'grep -q "SIGNOFF_TEMP is 125 but the header.s .temp line sets 27" "$work/out.txt"'
+code=$( (cd "$work" && SIGNOFF_CORNER=tt SIGNOFF_HEADER="$work/header.spice" SIGNOFF_TEMP=27 SIGNOFF_DIR="$work/bench" \
+  "$bin" bench devices >out.txt 2>&1); echo $?)
+check "bench with a matching SIGNOFF_TEMP exits 0" '[ "$code" = 0 ]'
+rm -rf "$work"
+
+# USAGE AND THE PROJECT ROOT
+work=$(mktemp -d "${TMPDIR:-/tmp}/nadir-cli.XXXXXX")
+code=$(run help)
+check "help exits 0" '[ "$code" = 0 ] && grep -q "^usage:" "$work/out.txt"'
+code=$(run --help)
+check "--help exits 0" '[ "$code" = 0 ] && grep -q "^usage:" "$work/out.txt"'
+code=$(run run --corner tt)
+check "a run outside the project's root exits 2" '[ "$code" = 2 ]'
+check "a run outside the project's root says where to run" 'grep -q "runs from the project.s root" "$work/out.txt"'
 rm -rf "$work"
 
 echo "$passed passed, $failed failed"

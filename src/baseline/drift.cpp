@@ -29,6 +29,8 @@ std::map<std::string, std::string> library_sections(const std::vector<std::strin
   return sections;
 }
 
+std::string or_none(const std::string& text) { return text.empty() ? "none recorded" : text; }
+
 }  // namespace
 
 std::optional<double> drift_tolerance(const std::string& figure) {
@@ -95,6 +97,9 @@ Drift compare_baseline(const Results& run, const Results& baseline) {
 
   if (run.provenance.ngspice != baseline.provenance.ngspice)
     drift.provenance_changes.push_back("ngspice " + baseline.provenance.ngspice + " -> " + run.provenance.ngspice);
+  if (run.provenance.ngspice_direct != baseline.provenance.ngspice_direct)
+    drift.provenance_changes.push_back("ngspice of the direct decks " + or_none(baseline.provenance.ngspice_direct) +
+                                       " -> " + or_none(run.provenance.ngspice_direct));
   if (run.provenance.temperature != baseline.provenance.temperature)
     drift.provenance_changes.push_back("temperature " + baseline.provenance.temperature + " -> " +
                                        run.provenance.temperature);
@@ -113,6 +118,13 @@ Drift compare_baseline(const Results& run, const Results& baseline) {
   }
   for (auto& [path, hash] : run_files)
     if (!base_files.count(path)) drift.provenance_changes.push_back("file newly loaded: " + path);
+  for (auto& [cell, hash] : baseline.provenance.cells) {
+    auto found = run.provenance.cells.find(cell);
+    if (found == run.provenance.cells.end()) drift.provenance_changes.push_back("cell no longer studied: " + cell);
+    else if (found->second != hash) drift.provenance_changes.push_back("cell netlist changed: " + cell);
+  }
+  for (auto& [cell, hash] : run.provenance.cells)
+    if (!baseline.provenance.cells.count(cell)) drift.provenance_changes.push_back("cell newly studied: " + cell);
 
   std::set<std::string> names;
   for (auto& [name, value] : baseline.provenance.options) names.insert(name);

@@ -31,10 +31,13 @@ std::string to_csv(const Results& results) {
   out << "# study = " << results.study << "\n";
   out << "# sample = " << results.sample << "\n";
   out << "# ngspice = " << results.provenance.ngspice << "\n";
+  if (!results.provenance.ngspice_direct.empty())
+    out << "# ngspice_direct = " << results.provenance.ngspice_direct << "\n";
   out << "# temperature = " << results.provenance.temperature << "\n";
   for (auto& [name, value] : results.provenance.options) out << "# option = " << name << "=" << value << "\n";
   for (auto& line : results.provenance.header) out << "# header = " << line << "\n";
   for (auto& [path, hash] : results.provenance.files) out << "# file = " << hash << " " << path << "\n";
+  for (auto& [cell, hash] : results.provenance.cells) out << "# cell = " << hash << " " << cell << "\n";
   out << kColumns << "\n";
   for (auto& row : results.rows) {
     for (auto* cell : {&row.study, &row.key, &row.figure, &row.value.reason, &row.unit}) check_cell(*cell, "results cell");
@@ -66,6 +69,7 @@ Results from_csv(const std::string& text, const std::string& what) {
       else if (name == "study") results.study = value;
       else if (name == "sample") results.sample = value;
       else if (name == "ngspice") results.provenance.ngspice = value;
+      else if (name == "ngspice_direct") results.provenance.ngspice_direct = value;
       else if (name == "temperature") results.provenance.temperature = value;
       else if (name == "header") results.provenance.header.push_back(value);
       else if (name == "option") {
@@ -76,6 +80,10 @@ Results from_csv(const std::string& text, const std::string& what) {
         auto space = value.find(' ');
         if (space == std::string::npos) throw InputError(where + ": file line without a path");
         results.provenance.files.emplace_back(value.substr(space + 1), value.substr(0, space));
+      } else if (name == "cell") {
+        auto space = value.find(' ');
+        if (space == std::string::npos) throw InputError(where + ": cell line without a name");
+        results.provenance.cells[value.substr(space + 1)] = value.substr(0, space);
       } else if (name == "rows") {
         declared_rows = static_cast<long>(parse_number(value, where));
       }

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "extract/threshold.h"
+#include "extract/figure.h"
 #include "kit/kit.h"
 
 namespace nadir {

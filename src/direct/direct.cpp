@@ -60,6 +60,15 @@ Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, c
   return parse_direct_output(result.output, folder + "/deck.sp");
 }
 
+std::string direct_ngspice_version() {
+  auto result = run_process({"ngspice", "-v"}, "");
+  std::smatch match;
+  static const std::regex version("ngspice-[0-9A-Za-z.+-]+");
+  if (result.status != 0 || !std::regex_search(result.output, match, version))
+    throw InputError("ngspice -v did not report a version (exit " + std::to_string(result.status) + ")");
+  return match.str();
+}
+
 std::optional<Bound> direct_bound(const std::string& figure) {
   static const std::map<std::string, Bound> bounds = {
       {"vth_cc", {0.5e-3}}, {"vth_lin", {0.5e-3}}, {"vil", {1e-3}}, {"vih", {1e-3}}, {"vol", {1e-3}},

@@ -31,6 +31,9 @@ Measures parse_direct_output(const std::string& output, const std::string& deck)
 // `folder`, runs it as its own ngspice process and parses what it printed.
 Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
 
+// The version that `ngspice -v` reports, such as ngspice-45.
+std::string direct_ngspice_version();
+
 struct Bound {
   double value = 0;
   bool relative = false;  // a share of the direct value, not an absolute difference

@@ -4,17 +4,9 @@
 #include <string>
 #include <vector>
 
+#include "extract/figure.h"
+
 namespace nadir {
-
-// A figure, or the reason it has none.
-struct Figure {
-  std::optional<double> value;
-  std::string reason;
-
-  static Figure of(double value) { return {value, ""}; }
-  static Figure absent(const std::string& why) { return {std::nullopt, why}; }
-  bool present() const { return value.has_value(); }
-};
 
 // One gate sweep of one device, as magnitudes (VGS or VSG, |ID|).
 struct Sweep {

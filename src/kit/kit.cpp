@@ -39,12 +39,6 @@ std::vector<std::string> string_list(const toml::node_view<toml::node>& node, co
   return out;
 }
 
-std::string format_volts(double value) {
-  std::ostringstream out;
-  out << value;
-  return out.str();
-}
-
 }  // namespace
 
 std::vector<std::string> kits_on_machine(const std::string& kits_dir) {
@@ -158,8 +152,8 @@ std::vector<std::string> Kit::header(const std::string& corner) const {
   std::map<std::string, std::string> fields = found->second;
   fields["corner"] = corner;
   fields["root"] = root;
-  fields["temp"] = format_volts(temperature);
-  fields["vdd"] = format_volts(vdd);
+  fields["temp"] = format_number(temperature);
+  fields["vdd"] = format_number(vdd);
 
   std::vector<std::string> lines;
   for (auto line : header_template) {

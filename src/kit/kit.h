@@ -56,7 +56,9 @@ struct Provenance {
   std::vector<std::string> header;                 // lines, $PDK_ROOT folded back
   std::vector<std::pair<std::string, std::string>> files;  // path, sha256
   std::map<std::string, std::string> options;      // from .option lines
-  std::string ngspice;
+  std::map<std::string, std::string> cells;        // studied cell, sha256 of its .subckt text
+  std::string ngspice;                             // the library's version
+  std::string ngspice_direct;                      // the version of ngspice -b that runs the direct decks
   std::string temperature;
 };
 

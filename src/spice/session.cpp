@@ -2,6 +2,7 @@
 
 #include <ngspice/sharedspice.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <cstring>
 #include <regex>
@@ -49,6 +50,12 @@ int background(NG_BOOL, int, void*) { return 0; }
 
 }  // namespace
 
+void expect_constant(const std::vector<double>& values, double expected, const std::string& what) {
+  for (double value : values)
+    if (std::fabs(value - expected) > 1e-9)
+      throw PointError(what + " is " + format_number(value) + " V, set to " + format_number(expected) + " V");
+}
+
 const std::vector<double>& Table::column(const std::string& name) const {
   for (size_t i = 0; i < names.size(); ++i)
     if (names[i] == name) return columns[i];
@@ -91,8 +98,14 @@ void Session::on_exit(int status) {
 }
 
 void Session::check(const std::string& what, int status, size_t first_line) {
-  if (exited_)
-    throw PointError("ngspice asked to exit (status " + std::to_string(exit_status_) + ") during '" + what + "'");
+  if (exited_) {
+    // ngspice's own lines before the exit usually name the file or card at fault.
+    std::string said;
+    size_t start = transcript_.size() > first_line + 6 ? transcript_.size() - 6 : first_line;
+    for (size_t i = start; i < transcript_.size(); ++i)
+      if (!trim(transcript_[i]).empty()) said += "\n  ngspice: " + trim(transcript_[i]);
+    throw PointError("ngspice asked to exit (status " + std::to_string(exit_status_) + ") during '" + what + "'" + said);
+  }
   for (size_t i = first_line; i < transcript_.size(); ++i)
     if (transcript_[i].find("Error") != std::string::npos)
       throw PointError("'" + what + "': " + trim(transcript_[i]));

@@ -23,6 +23,9 @@ struct Table {
   const std::vector<double>& sweep() const { return column(scale); }
 };
 
+// Fails the point unless every sample holds the value a source was set to.
+void expect_constant(const std::vector<double>& values, double expected, const std::string& what);
+
 // The process's one libngspice instance.
 class Session {
  public:

@@ -42,12 +42,6 @@ void add_transfer(std::vector<Row>& rows, const std::string& key, const Transfer
   rows.push_back({"cells", key, "gain_peak", transfer.gain_peak, "V/V"});
 }
 
-void expect_constant(const std::vector<double>& values, double expected, const std::string& what) {
-  for (double value : values)
-    if (std::fabs(value - expected) > 1e-9)
-      throw PointError(what + " is " + format_number(value) + " V, set to " + format_number(expected) + " V");
-}
-
 CellPorts ports_from_file(const Kit& kit, const std::string& netlist_path, const std::string& cell) {
   return read_cell_ports(read_file(netlist_path), cell, kit.cells);
 }
@@ -90,6 +84,29 @@ CellPorts read_cell_ports(const std::string& netlist_text, const std::string& ce
     if (ports.output.empty()) throw InputError("cell " + cell + " has no output among the kit's output names");
     if (ports.inputs.empty()) throw InputError("cell " + cell + " has no inputs");
     return ports;
+  }
+  throw InputError("cell " + cell + " is not in the netlist");
+}
+
+std::string subckt_text(const std::string& netlist_text, const std::string& cell) {
+  auto lines = split_lines(netlist_text);
+  for (size_t i = 0; i < lines.size(); ++i) {
+    std::istringstream words(lines[i]);
+    std::string card, name;
+    words >> card >> name;
+    if (lower(card) != ".subckt" || name != cell) continue;
+    std::string text;
+    for (size_t j = i; j < lines.size(); ++j) {
+      std::istringstream line(lines[j]);
+      std::string word, folded;
+      line >> word;
+      if (lower(word) == ".ends") return text;
+      if (word.empty() || word[0] == '*') continue;
+      folded = word;
+      while (line >> word) folded += " " + word;
+      text += folded + "\n";
+    }
+    throw InputError("cell " + cell + " has no .ends in the netlist");
   }
   throw InputError("cell " + cell + " is not in the netlist");
 }

@@ -19,6 +19,10 @@ struct CellPorts {
 // Ports of a subcircuit in a SPICE netlist, with continuation lines.
 CellPorts read_cell_ports(const std::string& netlist_text, const std::string& cell, const CellPins& pins);
 
+// A cell's .subckt text up to its .ends, with blanks folded, so that the kit's
+// netlist and the copy that signoff writes hash alike.
+std::string subckt_text(const std::string& netlist_text, const std::string& cell);
+
 // Output level (0 or 1) for each input vector, bit i of the index being input i.
 using TruthTable = std::vector<int>;
 

@@ -15,19 +15,13 @@ namespace nadir {
 
 namespace {
 
-std::string text_of(double value) {
-  std::ostringstream out;
-  out << value;
-  return out.str();
-}
-
 size_t sweep_points(const Kit& kit) { return static_cast<size_t>(std::llround(kit.vdd / kit.sweep_step)) + 1; }
 
 Fields deck_fields(const Kit& kit, const Device& device, const std::string& header_path) {
   return {{"MODEL", device.model},
           {"HEADER", header_path},
-          {"VMAX", text_of(kit.vdd)},
-          {"STEP", text_of(kit.sweep_step)}};
+          {"VMAX", format_number(kit.vdd)},
+          {"STEP", format_number(kit.sweep_step)}};
 }
 
 std::vector<Fields> instance_fields(const Device& device) {
@@ -35,8 +29,8 @@ std::vector<Fields> instance_fields(const Device& device) {
   for (size_t n = 0; n < device.geometries.size(); ++n) {
     auto& geometry = device.geometries[n];
     instances.push_back({{"N", std::to_string(n)},
-                         {"W", text_of(geometry.w_um)},
-                         {"L", text_of(geometry.l_um)},
+                         {"W", format_number(geometry.w_um)},
+                         {"L", format_number(geometry.l_um)},
                          {"TARGET", format_number(current_target(geometry))}});
   }
   return instances;
@@ -49,18 +43,12 @@ void add_thresholds(std::vector<Row>& rows, const Device& device, const Geometry
   rows.push_back({"devices", key, "vth_lin", vth_lin, "V"});
 }
 
-void expect_constant(const std::vector<double>& values, double expected, const std::string& what) {
-  for (double value : values)
-    if (std::fabs(value - expected) > 1e-9)
-      throw PointError(what + " is " + format_number(value) + " V, altered to " + format_number(expected) + " V");
-}
-
 }  // namespace
 
 std::vector<BiasPoint> device_points(const Kit& kit) { return {{kit.bias.vds_low, 0.0}}; }
 
 std::string device_key(const Device& device, const Geometry& geometry, const BiasPoint& point) {
-  return device.model + "/" + geometry.key + "/vds" + text_of(point.vds) + "/vsb" + text_of(point.vsb);
+  return device.model + "/" + geometry.key + "/vds" + format_number(point.vds) + "/vsb" + format_number(point.vsb);
 }
 
 double current_target(const Geometry& geometry) { return 100e-9 * geometry.w_um / geometry.l_um; }
@@ -82,7 +70,7 @@ std::vector<Row> run_devices_session(const Kit& kit, const Device& device, const
   size_t points = sweep_points(kit);
   std::vector<Row> rows;
   for (auto& point : device_points(kit)) {
-    std::string where = device.model + " at VDS " + text_of(point.vds) + " V, VSB " + text_of(point.vsb) + " V";
+    std::string where = device.model + " at VDS " + format_number(point.vds) + " V, VSB " + format_number(point.vsb) + " V";
     try {
       session.command("alter vd dc=" + format_number(point.vds));
       session.command("alter vb dc=" + format_number(point.vsb));
@@ -91,7 +79,7 @@ std::vector<Row> run_devices_session(const Kit& kit, const Device& device, const
       if (std::fabs(vds - point.vds) > 1e-12 || std::fabs(vsb - point.vsb) > 1e-12)
         throw PointError("alter was not applied (vd reads " + format_number(vds) + ", vb " + format_number(vsb) + ")");
 
-      Table table = session.analyse("dc vg 0 " + text_of(kit.vdd) + " " + text_of(kit.sweep_step), points);
+      Table table = session.analyse("dc vg 0 " + format_number(kit.vdd) + " " + format_number(kit.sweep_step), points);
       const auto& vgs = table.sweep();
       if (std::fabs(vgs.front()) > 1e-9 || std::fabs(vgs.back() - kit.vdd) > 1e-9)
         throw PointError("gate sweep runs from " + format_number(vgs.front()) + " to " + format_number(vgs.back()) + " V");
@@ -119,9 +107,9 @@ std::vector<Row> run_devices_direct(const Kit& kit, const Device& device, const 
   std::vector<Row> rows;
   for (auto& point : device_points(kit)) {
     auto fields = deck_fields(kit, device, header_path);
-    fields["VDS"] = text_of(point.vds);
-    fields["VSB"] = text_of(point.vsb);
-    std::string name = device.type + "_vds" + text_of(point.vds) + "_vsb" + text_of(point.vsb);
+    fields["VDS"] = format_number(point.vds);
+    fields["VSB"] = format_number(point.vsb);
+    std::string name = device.type + "_vds" + format_number(point.vds) + "_vsb" + format_number(point.vsb);
     auto deck = fill_template(text, fields, instance_fields(device), "direct devices deck");
     auto measures = run_direct_deck(kit, deck, work_dir + "/" + name);
 

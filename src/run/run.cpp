@@ -1,0 +1,331 @@
+#include "run/run.h"
+
+#include <dirent.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cstdio>
+#include <regex>
+#include <sstream>
+
+#include "kit/kit.h"
+#include "report/report.h"
+#include "spice/session.h"
+#include "study/cells.h"
+#include "study/devices.h"
+#include "util.h"
+
+namespace nadir {
+
+namespace {
+
+const char* kRunMarker = ".nadir-run";
+const char* kFailedLine = "The run failed: ";
+const char* kDisagreementRow = "| direct disagreements | ";
+
+void remove_tree(const std::string& path) {
+  DIR* dir = opendir(path.c_str());
+  if (dir) {
+    while (auto* entry = readdir(dir)) {
+      std::string name = entry->d_name;
+      if (name == "." || name == "..") continue;
+      remove_tree(path + "/" + name);
+    }
+    closedir(dir);
+    if (rmdir(path.c_str()) != 0) throw InputError("cannot remove folder " + path);
+  } else if (std::remove(path.c_str()) != 0) {
+    throw InputError("cannot remove " + path);
+  }
+}
+
+bool folder_is_empty(const std::string& path) {
+  DIR* dir = opendir(path.c_str());
+  if (!dir) throw InputError("cannot read folder " + path);
+  bool empty = true;
+  while (auto* entry = readdir(dir)) {
+    std::string name = entry->d_name;
+    if (name != "." && name != "..") empty = false;
+  }
+  closedir(dir);
+  return empty;
+}
+
+// Only a folder that a run made, or an empty one, is emptied, so that a
+// mistyped --out never deletes anything else.
+void prepare_run_folder(const std::string& folder) {
+  if (file_exists(folder)) {
+    if (!file_exists(folder + "/" + kRunMarker) && !folder_is_empty(folder))
+      throw InputError("run folder " + folder + " holds files that no run wrote; name an empty or new folder");
+    remove_tree(folder);
+  }
+  make_dirs(folder);
+  write_file_atomic(folder + "/" + kRunMarker, "");
+}
+
+std::vector<std::string> read_header(const std::string& path) {
+  auto lines = split_lines(read_file(path));
+  header_files(lines);
+  return lines;
+}
+
+std::string failed_report(const Setting& setting, const std::string& message) {
+  std::ostringstream out;
+  out << "# " << setting.study << " at " << setting.corner << "\n\n";
+  out << kFailedLine << message << "\n\n";
+  out << "Made by `" << setting.command << "`. No figure of this run may be accepted as a baseline.\n";
+  return out.str();
+}
+
+Outcome run_steps(const Setting& setting) {
+  if (setting.study != "devices" && setting.study != "cells")
+    throw InputError("study '" + setting.study + "' is not built yet");
+  Kit kit = load_kit("kits", setting.kit_name);
+
+  std::string header_path = setting.header_path;
+  if (header_path.empty()) {
+    header_path = setting.out + "/header.spice";
+    std::string text;
+    for (auto& line : with_options(kit.header(setting.corner), setting.options)) text += line + "\n";
+    write_file_atomic(header_path, text);
+  } else if (!setting.options.empty()) {
+    throw InputError("--option applies to a standalone run; under signoff the header is signoff's");
+  }
+  auto header = read_header(header_path);
+  header_path = absolute_path(header_path);
+
+  std::vector<std::string> parts;
+  std::string netlist_path;
+  if (setting.study == "devices") {
+    for (auto& device : kit.devices) parts.push_back(device.type);
+  } else {
+    netlist_path = setting.netlist_path.empty() ? kit.cells.netlist : setting.netlist_path;
+    if (!file_exists(netlist_path)) throw InputError("cell netlist not found: " + netlist_path);
+    netlist_path = absolute_path(netlist_path);
+    parts = load_cell_study("studies/cells.toml", setting.sample).cells;
+  }
+
+  std::vector<Job> jobs;
+  std::vector<std::string> folders;
+  for (auto& part : parts) {
+    std::string folder = setting.out + "/" + part;
+    std::vector<std::string> argv = {self_path(), "shard", "--kit", kit.name, "--study", setting.study,
+                                     "--sample", setting.sample, "--header", header_path, "--part", part};
+    if (!netlist_path.empty()) argv.insert(argv.end(), {"--netlist", netlist_path});
+    argv.insert(argv.end(), {"--out", folder});
+    jobs.push_back({argv, folder + "/shard.log"});
+    folders.push_back(folder);
+  }
+  auto status = run_jobs(jobs, setting.workers);
+
+  Outcome outcome;
+  std::vector<Row> direct_rows;
+  std::string ngspice;
+  for (size_t i = 0; i < jobs.size(); ++i) {
+    if (status[i] != 0) {
+      auto lines = split_lines(file_exists(jobs[i].log_path) ? trim(read_file(jobs[i].log_path)) : "");
+      size_t first = lines.empty() ? 0 : lines.size() - 1;
+      while (first > 0 && !starts_with(lines[first], "nadir:")) --first;
+      std::string said;
+      for (size_t line = first; line < lines.size(); ++line) said += (said.empty() ? "" : "\n") + lines[line];
+      throw PointError("shard " + folders[i] + " failed (" + std::to_string(status[i]) + "): " +
+                       (said.empty() ? "no output" : said));
+    }
+    auto bench = read_results(folders[i] + "/bench.csv");
+    auto direct = read_results(folders[i] + "/direct.csv");
+    ngspice = bench.provenance.ngspice;
+    outcome.results.rows.insert(outcome.results.rows.end(), bench.rows.begin(), bench.rows.end());
+    direct_rows.insert(direct_rows.end(), direct.rows.begin(), direct.rows.end());
+  }
+
+  auto& results = outcome.results;
+  results.kit = kit.name;
+  results.corner = setting.corner;
+  results.study = setting.study;
+  results.sample = setting.sample;
+  results.provenance = provenance_of(header, kit.osdi, ngspice);
+  results.provenance.ngspice_direct = direct_ngspice_version();
+  if (!netlist_path.empty()) {
+    std::string netlist = read_file(netlist_path);
+    for (auto& cell : parts) results.provenance.cells[cell] = sha256_hex(subckt_text(netlist, cell));
+  }
+  write_file_atomic(setting.out + "/results.csv", to_csv(results));
+
+  outcome.direct = compare_direct(results.rows, direct_rows);
+  write_file_atomic(setting.out + "/direct.csv", direct_csv(outcome.direct));
+
+  std::string path = baseline_path(setting.baselines, kit.name, setting.sample, setting.study, setting.corner);
+  if (file_exists(path)) {
+    outcome.drift = compare_baseline(results, read_results(path));
+    outcome.compared = true;
+  }
+  return outcome;
+}
+
+}  // namespace
+
+Outcome run_study(const Setting& setting) {
+  prepare_run_folder(setting.out);
+  try {
+    auto outcome = run_steps(setting);
+    write_file_atomic(setting.out + "/report.md",
+                      summary_markdown(outcome.results, outcome.compared ? &outcome.drift : nullptr, outcome.direct,
+                                       setting.command));
+    return outcome;
+  } catch (const std::exception& error) {
+    write_file_atomic(setting.out + "/report.md", failed_report(setting, error.what()));
+    throw;
+  }
+}
+
+void run_shard(const ShardSetting& shard) {
+  if (shard.out.empty() || shard.header_path.empty() || shard.part.empty())
+    throw InputError("shard needs --part, --out and --header");
+  Kit kit = load_kit("kits", shard.kit_name);
+
+  Results bench, direct;
+  bench.provenance.ngspice = Session::get().version();
+  if (shard.study == "devices") {
+    const Device* found = nullptr;
+    for (auto& device : kit.devices)
+      if (device.type == shard.part) found = &device;
+    if (!found) throw InputError("kit " + kit.name + " has no device of type '" + shard.part + "'");
+    bench.rows = run_devices_session(kit, *found, shard.header_path, "decks");
+    write_file_atomic(shard.out + "/bench.csv", to_csv(bench));
+    direct.rows = run_devices_direct(kit, *found, shard.header_path, "decks", shard.out + "/direct");
+  } else if (shard.study == "cells") {
+    auto supplies = load_cell_study("studies/cells.toml", shard.sample).supplies;
+    std::vector<Arc> arcs;
+    bench.rows = run_cells_session(kit, shard.part, supplies, shard.header_path, shard.netlist_path, "decks", arcs);
+    write_file_atomic(shard.out + "/bench.csv", to_csv(bench));
+    direct.rows = run_cells_direct(kit, shard.part, arcs, supplies, shard.header_path, shard.netlist_path, "decks",
+                                   shard.out + "/direct");
+  } else {
+    throw InputError("study '" + shard.study + "' is not built yet");
+  }
+  write_file_atomic(shard.out + "/direct.csv", to_csv(direct));
+}
+
+std::string baseline_path(const std::string& baselines, const std::string& kit, const std::string& sample,
+                          const std::string& study, const std::string& corner) {
+  return baselines + "/" + kit + "/" + sample + "/" + study + "/" + corner + ".csv";
+}
+
+void accept_run(const std::string& run_folder, const Results& expected, const std::string& path) {
+  std::string report_path = run_folder + "/report.md";
+  if (!file_exists(report_path))
+    throw InputError("no report in " + run_folder + "; the last run did not finish, and the baseline is left as it was");
+  for (auto& line : split_lines(read_file(report_path))) {
+    if (starts_with(line, kFailedLine))
+      throw InputError("the last run in " + run_folder + " failed (" + line.substr(std::string(kFailedLine).size()) +
+                       "); the baseline is left as it was");
+  }
+  bool counted = false;
+  for (auto& line : split_lines(read_file(report_path))) {
+    if (!starts_with(line, kDisagreementRow)) continue;
+    std::string count = line.substr(std::string(kDisagreementRow).size());
+    count = trim(count.substr(0, count.find('|')));
+    if (parse_number(count, report_path) != 0)
+      throw InputError("the last run in " + run_folder + " disagrees with its direct decks in " + count +
+                       " figures; the baseline is left as it was");
+    counted = true;
+  }
+  if (!counted) throw InputError(report_path + " has no direct disagreement count");
+
+  auto results = read_results(run_folder + "/results.csv");
+  if (results.kit != expected.kit || results.corner != expected.corner || results.study != expected.study ||
+      results.sample != expected.sample)
+    throw InputError(run_folder + "/results.csv holds " + results.kit + " " + results.corner + " " + results.study +
+                     " " + results.sample + ", not " + expected.kit + " " + expected.corner + " " + expected.study +
+                     " " + expected.sample);
+  write_file_atomic(path, to_csv(results));
+}
+
+std::vector<std::string> with_options(const std::vector<std::string>& header, const std::vector<std::string>& options) {
+  if (options.empty()) return header;
+  static const std::regex setting(R"(^([A-Za-z][A-Za-z0-9_]*)=(\S+)$)");
+  std::vector<std::pair<std::string, std::string>> added;
+  for (auto& option : options) {
+    std::smatch match;
+    if (!std::regex_match(option, match, setting))
+      throw InputError("--option takes NAME=VALUE, not '" + option + "'");
+    added.emplace_back(lower(match[1]), match[2]);
+  }
+
+  auto lines = header;
+  auto is_option = [](const std::string& line) {
+    std::istringstream words(line);
+    std::string card;
+    words >> card;
+    card = lower(card);
+    return card == ".option" || card == ".options";
+  };
+  auto found = std::find_if(lines.begin(), lines.end(), is_option);
+  if (found == lines.end()) found = lines.insert(lines.end(), ".option");
+
+  std::istringstream words(*found);
+  std::string card, word;
+  words >> card;
+  std::vector<std::pair<std::string, std::string>> settings;
+  while (words >> word) {
+    auto equals = word.find('=');
+    settings.emplace_back(lower(word.substr(0, equals)), equals == std::string::npos ? "" : word.substr(equals));
+  }
+  for (auto& [name, value] : added) {
+    auto same = std::find_if(settings.begin(), settings.end(), [&](auto& entry) { return entry.first == name; });
+    if (same != settings.end()) same->second = "=" + value;
+    else settings.emplace_back(name, "=" + value);
+  }
+  std::string line = card;
+  for (auto& [name, value] : settings) line += " " + name + value;
+  *found = line;
+  return lines;
+}
+
+double header_temperature(const std::vector<std::string>& header, const std::string& what) {
+  for (auto& line : header) {
+    std::istringstream words(line);
+    std::string card, value;
+    words >> card >> value;
+    if (lower(card) == ".temp") return parse_number(value, what + " .temp line");
+  }
+  throw InputError(what + " has no .temp line");
+}
+
+void print_drift(const Outcome& outcome, std::ostream& out) {
+  for (auto& flag : outcome.drift.flags) out << "drift: " << flag.key << " " << flag.figure << ": " << flag.what << "\n";
+  for (auto& change : outcome.drift.provenance_changes) out << "provenance: " << change << "\n";
+  for (auto& change : outcome.drift.option_changes) out << "option changed: " << change << "\n";
+  if (!outcome.drift.option_changes.empty()) {
+    if (outcome.drift.largest_ratio > 1 + 1e-9) out << "largest shift: " << outcome.drift.largest_shift << "\n";
+    else out << "no figure shifted beyond its tolerance\n";
+  }
+  for (auto& item : outcome.direct.items)
+    if (!item.agrees)
+      out << "direct: " << item.key << " " << item.figure << " bench "
+          << (item.bench.present() ? format_number(*item.bench.value) : item.bench.reason) << ", direct "
+          << (item.direct.present() ? format_number(*item.direct.value) : item.direct.reason) << "\n";
+}
+
+void print_summary(const Outcome& outcome, std::ostream& out) {
+  out << "drift_flagged = " << outcome.drift.flags.size() << "\n";
+  out << "direct_worst_mv = " << format_number(outcome.direct.worst_mv) << "\n";
+  out << "direct_failed = " << outcome.direct.failed << "\n";
+}
+
+void print_bench_figures(const std::string& study, const Outcome& outcome, std::ostream& out) {
+  for (auto& row : outcome.results.rows) {
+    if (!row.value.present()) continue;
+    auto parts = split(row.key, '/');
+    if (study == "devices" && parts.size() > 1 && parts[1] == "cells")
+      out << row.figure << "_" << parts[0] << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
+    if (study == "cells" && row.figure == "nm_worst") {
+      std::string supply = parts[1].substr(3);
+      std::replace(supply.begin(), supply.end(), '.', 'v');
+      out << "nm_" << parts[0] << "_" << supply << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
+    }
+    if (study == "cells" && row.figure == "lowest_supply" && parts.size() == 1)
+      out << "lowest_supply_" << parts[0] << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
+  }
+}
+
+}  // namespace nadir

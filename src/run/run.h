@@ -1,0 +1,68 @@
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "baseline/drift.h"
+#include "baseline/results.h"
+#include "direct/direct.h"
+
+namespace nadir {
+
+struct Setting {
+  std::string kit_name = "ihp-sg13g2";
+  std::string corner = "tt";
+  std::string study = "devices";
+  std::string sample = "ci";
+  std::string header_path;           // written here standalone, given by signoff on a bench
+  std::string netlist_path;          // the kit's cell netlist standalone, given by signoff on a bench
+  std::vector<std::string> options;  // NAME=VALUE, put on the header's .option line
+  std::string out;
+  std::string baselines = "baselines";
+  int workers = 1;
+  std::string command;
+};
+
+struct Outcome {
+  Results results;
+  DirectReport direct;
+  Drift drift;
+  bool compared = false;  // false when the corner has no baseline yet
+};
+
+// Runs one study at one corner in its run folder, which is emptied first. The
+// report is written last, and a failed run's report names where it stopped.
+Outcome run_study(const Setting& setting);
+
+struct ShardSetting {
+  std::string kit_name;
+  std::string study;
+  std::string sample;
+  std::string part;  // a device type or a cell
+  std::string header_path;
+  std::string netlist_path;
+  std::string out;
+};
+
+// One worker process: one device type or one cell, its session and its direct decks.
+void run_shard(const ShardSetting& shard);
+
+std::string baseline_path(const std::string& baselines, const std::string& kit, const std::string& sample,
+                          const std::string& study, const std::string& corner);
+
+// Writes the last run of a study and corner as its baseline. A run that failed,
+// never finished or disagrees with its direct decks is refused.
+void accept_run(const std::string& run_folder, const Results& expected, const std::string& path);
+
+// The corner header with each NAME=VALUE set on its .option line.
+std::vector<std::string> with_options(const std::vector<std::string>& header, const std::vector<std::string>& options);
+
+void print_drift(const Outcome& outcome, std::ostream& out);
+void print_summary(const Outcome& outcome, std::ostream& out);
+void print_bench_figures(const std::string& study, const Outcome& outcome, std::ostream& out);
+
+// The .temp value of a header; a header without one is an error.
+double header_temperature(const std::vector<std::string>& header, const std::string& what);
+
+}  // namespace nadir
