@@ -1,6 +1,3 @@
-# Set-up, build and checks of nadir-watch. `make run` and `make check` each start
-# from a fresh machine of this kind.
-
 APT_PACKAGES := cmake g++ make patch rsync libtomlplusplus-dev catch2
 JOBS := $(shell nproc)
 

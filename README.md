@@ -22,12 +22,15 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 
 | command | what it does |
 |---|---|
-| `build/nadir run --kit K --corner C --study devices [-j N]` | runs a study at one corner, writes `build/runs/K/C/STUDY/results.csv`, `direct.csv` and `report.md`, and compares with `baselines/K/ci/STUDY/C.csv` |
-| `build/nadir accept --kit K --corner C --study S` | takes the last complete run of that study and corner as its new baseline |
-| `build/nadir bench devices` | the command of the devices bench under `signoff run` |
+| `build/nadir run --kit K --corner C --study devices\|cells [--sample ci\|full] [-j N]` | runs a study at one corner, writes `build/runs/K/C/STUDY/results.csv`, `direct.csv` and `report.md`, and compares with `baselines/K/SAMPLE/STUDY/C.csv` |
+| `build/nadir run ... --option NAME=VALUE` | the same with a simulator option set on the header's `.option` line (repeatable); the report states the change and the largest shift it caused |
+| `build/nadir accept --kit K --corner C --study S` | takes the last run of that study and corner as its new baseline; a run that failed or disagrees with its direct decks is refused |
+| `build/nadir bench devices\|cells` | the command of a bench under `signoff run` |
+| `build/nadir help` | the usage |
 | `build/nadir check-baselines baselines` | fails when a baseline file is over 200 kB |
 | `build/nadir check-pending signoff/pending` | fails when a pending row names an accuracy check |
 
+The binary runs from the project's root, where `kits/`, `decks/` and `studies/` are.
 `nadir run` exits 0 when nothing moved, 1 when a figure drifted or disagrees with its direct deck, and 2 when a point failed or an input could not be read.
 
 ## Layout

@@ -1,21 +1,27 @@
 # Method
 
-nadir-watch measures SG13G2 devices and cells with one libngspice session per worker process.
-Each deck is loaded once, every later point is reached with `alter`, and the vectors of each analysis arrive through the `SendInitData` and `SendData` callbacks.
-No raw file is written or read.
+We measure SG13G2 devices and cells with one libngspice session per worker process.
+Each deck is loaded once and every later point is reached with `alter`.
+The vectors of each analysis arrive through the `SendInitData` and `SendData` callbacks, so no raw file is written or read.
+Every figure is also measured by a direct deck, run as its own `ngspice -b` process, and compared with a stored baseline of its corner.
 
 ## Session
 
-The kit's OSDI files are loaded with `osdi` commands before the deck, because the library does not read the kit's `.spiceinit`.
-A point fails when ngspice prints a line with `Error`, asks to exit, returns non-zero from a command, or delivers a vector shorter or longer than the requested sweep.
-After each `alter` the source is read back with `print @SOURCE[dc]`, and the saved drain and body nodes must hold the altered value at every sample, so a stale alter cannot pass.
-Only the probed nodes and ammeter branches are saved, and `destroy all` follows every point.
+The library does not read the kit's `.spiceinit`, so we load the OSDI files with `osdi` commands before the deck.
+Commands name sources in lower case, because the shared library does not fold the case of their arguments.
+
+A point fails when ngspice prints a line with `Error`, asks to exit, returns non-zero from a command, or delivers a vector whose length differs from the requested sweep.
+When ngspice asks to exit, the message carries its last lines, which usually name the file or card at fault (a missing `sg13g2_moslv_mod.lib`, say).
+After each `alter` we read the source back with `print @SOURCE[dc]`, and the saved nodes must hold the altered value at every sample, so a stale alter cannot pass.
+
+We save only the probed nodes and ammeter branches, and `destroy all` follows every point.
+Without it the library keeps every plot.
 `OMP_NUM_THREADS=1` and `set num_threads=1` keep each run on one core.
 
 ## Device study
 
 Each device type is one deck with every geometry of the kit as its own instance, and each drain is fed through its own zero-volt ammeter.
-The PMOS deck writes its sources from the node to ground, so every source holds a magnitude (VSD, VSG, VBS with the body above the source) and the ammeters read |ID|.
+The PMOS deck writes its sources from the node to ground, so every source holds a magnitude (VSD, VSG, and VBS with the body above the source) and the ammeters read |ID|.
 The gate is swept from 0 to the nominal supply in 2 mV steps.
 
 | figure | definition |
@@ -23,15 +29,23 @@ The gate is swept from 0 to the nominal supply in 2 mV steps.
 | Vth_cc | gate voltage at which \|ID\| reaches 100 nA × W/L, linear in log \|ID\| between samples |
 | Vth_lin | at the low drain voltage, VGS at peak gm less ID/gm there, less VDS/2, with gm from central differences |
 
-A threshold is absent, with its reason in the results table, when the target is met at the first sample, when |ID| at VGS = 0 is above 1 % of the target, when the current never reaches the target, or when the gm peak lies at a sweep end.
+A threshold is absent, with its reason in the results table, in these cases:
+
+- the target is already met at the first sample
+- |ID| at VGS = 0 is above 1 % of the target, because junction leakage then dominates
+- the current never reaches the target
+- the gm peak lies at the first or last interior sample
 
 High drain voltage (Vth_sat, DIBL), body bias and the subthreshold slopes are not built yet and stand in `signoff/pending`.
 
 ## Cell study
 
-The truth table of a cell comes from a DC operating point at the nominal supply for every input vector, with the output within 10 % of a rail.
-An arc is an input with a side state in which toggling the input toggles the output, and its sense comes from the table.
-The cell deck is loaded once. At each supply step the supply and side inputs are altered and the input is swept from 0 to the supply in 2,000 steps, with the output unloaded.
+The truth table of a cell comes from a DC operating point at the nominal supply for every input vector, and the output must settle within 10 % of a rail.
+An arc is an input with a side state in which toggling the input toggles the output.
+Its sense comes from the truth table, never from the local sign of the gain, which can flip near a rail at the lowest steps.
+
+The cell deck is loaded once.
+At each supply step we alter the supply and the side inputs and sweep the input from 0 to the supply in 2,000 steps, with the output unloaded.
 The steps of each sample are in `studies/cells.toml`.
 
 | figure | definition |
@@ -44,35 +58,54 @@ The steps of each sample are in `studies/cells.toml`.
 | lowest supply | lowest step with both unity-gain points and NM > 0; for a cell, the highest over its arcs |
 
 The gain uses central differences inside the sweep and second-order one-sided differences at its ends, as ngspice's `deriv` does.
-The pair is valid only when \|g\| < 1 at both ends and the crossings are even in number. Otherwise VIL, VIH and the margins are absent with "gain above 1 at sweep end", or with "peak gain below 1" when the gain never reaches 1.
-Drift is judged on the margins, not on the lowest supply, and the peak gain is held against its direct deck at 1 %.
+The pair is valid only when |g| < 1 at both ends and the crossings are even in number.
+Otherwise VIL, VIH and the margins are absent with "gain above 1 at sweep end", or with "peak gain below 1" when the gain never reaches 1.
+An end gain of exactly 1 counts as steep.
 
 ## Direct decks
 
-Each bias point of each device type is also run as a fresh `ngspice -b` process from `decks/direct/`, with a `.spiceinit` in its run folder that loads the OSDI files.
-The deck measures Vth_cc with `meas dc ... when` on ln |ID|, and Vth_lin from `deriv`, `meas ... max` and `max_at`.
-The same absence rules are applied to its figures.
+Each bias point of each device type, and each arc and supply step of a cell, is also written from `decks/direct/` and run as a fresh `ngspice -b` process.
+A `.spiceinit` in its run folder loads the OSDI files.
+
+- The device deck measures Vth_cc with `meas dc ... when` on ln |ID|, and Vth_lin from `deriv`, `meas ... max` and `max_at`.
+- The cell deck measures the end gains and the crossing count with vector expressions, VIL and VIH with `meas ... when ... cross=1` and `cross=last`, VOH and VOL with `find ... at`, VM with `when v(out)=v(in)` between its own VIL and VIH, and the peak gain with `meas ... max`. NML and NMH are formed from its figures.
+
+The same absence rules are applied to the direct figures.
 A figure absent on both sides agrees, and one absent on one side only is a disagreement.
 
 | bench row | meaning | limit |
 |---|---|---|
-| `direct_worst_mv` | largest difference of a threshold | 0.5 mV |
-| `direct_failed` | figures outside their bound, or absent on one side only | 0 |
+| `direct_worst_mv` | largest difference of a millivolt figure | 0.5 mV for thresholds, 1 mV for cell levels |
+| `direct_failed` | figures outside their bound (the peak gain at 1 %), or absent on one side only | 0 |
 | `drift_flagged` | figures beyond their drift tolerance, keys on one side only, a changed library section | 0 |
 
-The cells bench carries the same three rows, with bounds of 1 mV for its voltages, and its `direct_failed` also counts a peak gain outside 1 %, which is not a millivolt figure.
-Each arc and supply step of a cell has its own direct deck, loaded afresh, which measures the end gains and the crossing count with vector expressions, VIL and VIH with `meas ... when ... cross=1` and `cross=last`, VOH and VOL with `find ... at`, VM with `when v(out)=v(in) from to`, and the peak gain with `meas ... max`.
-The noise bench will carry them too, and its `direct_failed` will count a noise immunity height whose direct transient misses half the supply by more than 5 % of the supply.
+## Baselines and drift
 
-## Baselines
+A baseline is kept per kit, sample, study and corner (`baselines/KIT/SAMPLE/STUDY/CORNER.csv`).
+It is picked by the corner's name, never by its process, and a `.lib` section that differs from the baseline's is flagged whatever the figures do.
 
-A baseline is kept per kit, sample, study and corner (`baselines/KIT/SAMPLE/STUDY/CORNER.csv`) and carries its provenance: the header lines with `$PDK_ROOT` folded back, the SHA-256 of every model and OSDI file the header pulls in, the ngspice version, the temperature and the `.option` settings.
-The baseline is picked by the corner's name, never by its process, and a `.lib` section that differs from the baseline's is flagged whatever the figures do.
+Each baseline carries its provenance:
+
+- the header lines with `$PDK_ROOT` folded back, and the `.option` settings and `.temp` read from them
+- the SHA-256 of every model and OSDI file the header pulls in
+- the SHA-256 of each studied cell's `.subckt` text, with blanks folded, so that the kit's netlist and the copy that signoff writes compare alike and a changed cell is named
+- the version of the library and of the `ngspice` that runs the direct decks
+
+A results table, baseline or direct table that repeats a key and figure is refused.
+Each drift tolerance carries its unit, and a row in another unit is an error.
+The peak gain drifts by at most 1 % of its value.
+The lowest functional supply is not compared on its own, because a margin within 1 mV of zero would flip it on a move inside the margin's tolerance, so drift is judged on the margins it comes from.
+
+`nadir run --option NAME=VALUE` puts a simulator option on the header's `.option` line for one run.
 A changed option is reported with the largest shift it caused against its tolerance, or with the statement that no figure shifted beyond its tolerance.
+
+A run empties its folder when it starts and writes its report last.
+A failed run's report says that it failed and where.
+`nadir accept` refuses, and leaves the baseline as it was, when the last run of that study and corner failed, never finished, or disagrees with its direct decks.
 
 ## Rules for the parts not built yet
 
-These rules come from the second review of the plan and will hold when the noise study is built.
+These rules will hold when the noise study is built.
 
-- The noise immunity height is bracketed by the height grid and then bisected with further transients until the output peak lies within the bound of half the supply. Linear interpolation between grid heights is not used, because the peak grows exponentially with height in weak inversion.
+- The noise immunity height is bracketed by the height grid and then bisected with further transients until the output peak lies within 1 % of the supply of half the supply. Linear interpolation between grid heights is not used, because in weak inversion the peak grows exponentially with height.
 - The glitch window is extended, in the bench and in the direct deck alike, until the output has settled within 1 mV of its static level. An output that never settles fails its point instead of being reported absent on both sides.
