@@ -290,7 +290,9 @@ int bench(const Options& options, const std::string& command) {
 
 int check_pending(const Options& options) {
   if (options.words.empty()) throw InputError("check-pending needs the pending file");
-  auto rows = accuracy_rows(read_file(options.words.front()));
+  const std::string& pending = options.words.front();
+  std::string folder = dir_of(pending).empty() ? "." : dir_of(pending);
+  auto rows = accuracy_rows(read_file(pending), read_spec_rows(folder));
   for (auto& row : rows) std::cout << "accuracy check on the pending list: " << row << "\n";
   return rows.empty() ? 0 : 1;
 }

@@ -43,6 +43,20 @@ check "nokit exits 2" '[ "$code" = 2 ]'
 check "nokit names the kits here" 'grep -q "kit .nokit. is not on this machine; kits here: .*ihp-sg13g2" "$work/out.txt"'
 rm -rf "$work"
 
+# PENDING LIST: A SPEC ROW BY ITS KEY IS REFUSED, A GARBLED CONFIGURATION IS AN ERROR
+work=$(scratch)
+cp -r "$root/signoff" "$work/"
+code=$(run check-pending signoff/pending)
+check "the project's pending list passes" '[ "$code" = 0 ]'
+echo "nadir:spec:devices_direct   0.7 mV at ss" >>"$work/signoff/pending"
+code=$(run check-pending signoff/pending)
+check "a pending spec row exits 1" '[ "$code" = 1 ]'
+check "a pending spec row is named" 'grep -q "^accuracy check on the pending list: nadir:spec:devices_direct .*names spec row devices_direct" "$work/out.txt"'
+printf '[[spec]\nname = "x"\n' >"$work/signoff/broken.toml"
+code=$(run check-pending signoff/pending)
+check "a garbled configuration beside the pending list exits 2" '[ "$code" = 2 ]'
+rm -rf "$work"
+
 # GARBLED KIT DESCRIPTION
 work=$(scratch)
 sed -i 's/^\[sweep\]$/[sweep/' "$work/kits/ihp-sg13g2.toml"

@@ -31,14 +31,18 @@ std::map<std::string, std::string> library_sections(const std::vector<std::strin
 
 }  // namespace
 
-std::optional<double> drift_tolerance(const std::string& figure) {
-  static const std::map<std::string, double> tolerances = {
-      {"vth_cc", 1e-3}, {"vth_lin", 1e-3}, {"vth_sat", 1e-3}, {"dvth_body", 1e-3},
-      {"dibl", 2.0},    {"ss_dec", 0.5},   {"ss_min", 0.5},   {"n_dec", 0.01},
-      {"n_min", 0.01},  {"vil", 1e-3},     {"vih", 1e-3},     {"vol", 1e-3},
-      {"voh", 1e-3},    {"vm", 1e-3},      {"nml", 1e-3},     {"nmh", 1e-3},
-      {"nm", 1e-3},     {"nm_worst", 1e-3}, {"glitch_peak", 2e-3}, {"immunity_height", 5e-3}};
-  static const std::set<std::string> not_compared = {"lowest_supply", "gain_peak"};
+double Tolerance::limit(double before) const { return relative ? amount * std::fabs(before) : amount; }
+
+std::optional<Tolerance> drift_tolerance(const std::string& figure) {
+  static const std::map<std::string, Tolerance> tolerances = {
+      {"vth_cc", {1e-3, "V"}},       {"vth_lin", {1e-3, "V"}},         {"vth_sat", {1e-3, "V"}},
+      {"dvth_body", {1e-3, "V"}},    {"dibl", {2e-3, "V/V"}},          {"ss_dec", {5e-4, "V/dec"}},
+      {"ss_min", {5e-4, "V/dec"}},   {"n_dec", {0.01, "1"}},           {"n_min", {0.01, "1"}},
+      {"vil", {1e-3, "V"}},          {"vih", {1e-3, "V"}},             {"vol", {1e-3, "V"}},
+      {"voh", {1e-3, "V"}},          {"vm", {1e-3, "V"}},              {"nml", {1e-3, "V"}},
+      {"nmh", {1e-3, "V"}},          {"nm", {1e-3, "V"}},              {"nm_worst", {1e-3, "V"}},
+      {"glitch_peak", {2e-3, "V"}},  {"immunity_height", {5e-3, "V"}}, {"gain_peak", {0.01, "V/V", true}}};
+  static const std::set<std::string> not_compared = {"lowest_supply"};
   auto found = tolerances.find(figure);
   if (found != tolerances.end()) return found->second;
   if (not_compared.count(figure)) return std::nullopt;
@@ -68,23 +72,31 @@ Drift compare_baseline(const Results& run, const Results& baseline) {
       drift.flags.push_back({row.key, row.figure, "not in the baseline"});
       continue;
     }
-    const Figure& before = found->second->value;
+    const Row& base_row = *found->second;
+    const Figure& before = base_row.value;
     base_rows.erase(found);
     const Figure& now = row.value;
     auto limit = drift_tolerance(row.figure);
     if (!limit) continue;
+    for (auto* side : {&row, &base_row})
+      if (side->unit != limit->unit)
+        throw InputError("drift: " + row.key + " " + row.figure + " is in '" + side->unit + "' " +
+                         (side == &row ? "in this run" : "in the baseline") + " where its tolerance is in '" +
+                         limit->unit + "'");
     if (before.present() != now.present()) {
       drift.flags.push_back({row.key, row.figure, "baseline " + describe(before) + ", now " + describe(now)});
       continue;
     }
     if (!now.present()) continue;
-    double tolerance = *limit;
+    double tolerance = limit->limit(*before.value);
     double shift = std::fabs(*now.value - *before.value);
-    double ratio = shift / tolerance;
+    double ratio = tolerance > 0 ? shift / tolerance : (shift > 0 ? HUGE_VAL : 0);
     if (ratio > drift.largest_ratio) {
       drift.largest_ratio = ratio;
       drift.largest_shift = row.key + " " + row.figure + " moved " + format_number(*now.value - *before.value) + " " +
-                            row.unit + " (tolerance " + format_number(tolerance) + ")";
+                            row.unit + " (tolerance " + format_number(tolerance) +
+                            (limit->relative ? ", " + format_number(limit->amount * 100) + " % of the baseline" : "") +
+                            ")";
     }
     // A relative guard keeps a move of exactly the tolerance from flagging on rounding.
     if (shift > tolerance * (1 + 1e-9))

@@ -22,10 +22,23 @@ struct Drift {
   double largest_ratio = 0;                     // that move over its tolerance
 };
 
-// Drift tolerance of a figure, in its unit. The lowest functional supply and
-// the peak gain have none: drift is judged on the margins, and the peak gain
-// against its direct deck. An unknown figure is an error.
-std::optional<double> drift_tolerance(const std::string& figure);
+// How far a figure may move from its baseline. Each tolerance carries the unit
+// the figure is stored in; a row in another unit is an input error.
+struct Tolerance {
+  double amount = 0;      // in `unit`, or a fraction of the baseline's magnitude when relative
+  std::string unit;
+  bool relative = false;
+
+  // The allowed move from a baseline value.
+  double limit(double before) const;
+};
+
+// Drift tolerance of a figure. Levels, thresholds and margins: 1 mV in V (the
+// body-effect shift and the worst margin too, a glitch peak 2 mV, an immunity
+// height 5 mV); DIBL 0.002 V/V; SS_dec and SS_min 0.0005 V/dec; n_dec and n_min
+// 0.01 in "1"; the peak gain 1 % of its baseline, in V/V. The lowest functional
+// supply has none: its drift is judged on the margins. An unknown figure is an error.
+std::optional<Tolerance> drift_tolerance(const std::string& figure);
 
 Drift compare_baseline(const Results& run, const Results& baseline);
 

@@ -1,5 +1,6 @@
 #include "baseline/results.h"
 
+#include <map>
 #include <sstream>
 
 #include "util.h"
@@ -51,6 +52,7 @@ Results from_csv(const std::string& text, const std::string& what) {
   auto lines = split_lines(text);
   bool columns_seen = false;
   long declared_rows = -1;
+  std::map<std::pair<std::string, std::string>, size_t> first_line;  // (key, figure) -> line
   for (size_t number = 1; number <= lines.size(); ++number) {
     const std::string& line = lines[number - 1];
     std::string where = what + " line " + std::to_string(number);
@@ -99,6 +101,10 @@ Results from_csv(const std::string& text, const std::string& what) {
     } else {
       row.value = Figure::of(parse_number(cells[3], where));
     }
+    auto [seen, fresh] = first_line.emplace(std::make_pair(row.key, row.figure), number);
+    if (!fresh)
+      throw InputError(what + " lines " + std::to_string(seen->second) + " and " + std::to_string(number) + ": key " +
+                       row.key + " figure " + row.figure + " stands twice");
     results.rows.push_back(row);
   }
   if (!columns_seen) throw InputError(what + ": no column line; the file is empty or not a results table");

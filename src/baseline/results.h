@@ -32,7 +32,8 @@ struct Results {
 std::string to_csv(const Results& results);
 
 // Reads a results table or baseline. A file without its closing row count, a
-// short row or an unparsed value is an input error naming the file and line.
+// short row, an unparsed value or a (key, figure) that stands twice is an input
+// error naming the file and line (both lines for a repeated row).
 Results from_csv(const std::string& text, const std::string& what);
 Results read_results(const std::string& path);
 

@@ -45,7 +45,7 @@ The steps of each sample are in `studies/cells.toml`.
 
 The gain uses central differences inside the sweep and second-order one-sided differences at its ends, as ngspice's `deriv` does.
 The pair is valid only when \|g\| < 1 at both ends and the crossings are even in number. Otherwise VIL, VIH and the margins are absent with "gain above 1 at sweep end", or with "peak gain below 1" when the gain never reaches 1.
-Drift is judged on the margins, not on the lowest supply, and the peak gain is held against its direct deck at 1 %.
+Drift is judged on the margins, not on the lowest supply, and the peak gain is held against its direct deck at 1 % and against its baseline at 1 % of the baseline value.
 
 ## Direct decks
 
@@ -69,6 +69,8 @@ The noise bench will carry them too, and its `direct_failed` will count a noise 
 A baseline is kept per kit, sample, study and corner (`baselines/KIT/SAMPLE/STUDY/CORNER.csv`) and carries its provenance: the header lines with `$PDK_ROOT` folded back, the SHA-256 of every model and OSDI file the header pulls in, the ngspice version, the temperature and the `.option` settings.
 The baseline is picked by the corner's name, never by its process, and a `.lib` section that differs from the baseline's is flagged whatever the figures do.
 A changed option is reported with the largest shift it caused against its tolerance, or with the statement that no figure shifted beyond its tolerance.
+Every figure is stored in volts, and each drift tolerance carries its unit: 1 mV in V for thresholds, levels and margins (the body-effect shift and the worst margin too), 2 mV for a glitch peak, 5 mV for an immunity height, 0.002 V/V for DIBL, 0.0005 V/dec for SS_dec and SS_min, 0.01 in "1" for n_dec and n_min, and 1 % of the baseline value for the peak gain in V/V; a row stored in another unit than its tolerance is an input error.
+A results table, direct table or baseline that holds a (key, figure) twice is refused, with both line numbers.
 
 ## Rules for the parts not built yet
 
