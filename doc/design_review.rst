@@ -38,7 +38,7 @@ Cases S1 to S4 come from the second review of the plan.
      - One unity-gain crossing gave VIL = VIH at 0.12 V.
      - high
      - The pair is valid only with \|g\| < 1 at both ends and an even number of crossings.
-     - Unit tests "one crossing with a steep end is absent" and "non-inverting curve with a steep end, and one with no gain"; the direct cell deck applies the same end-gain and crossing-count rule. The nand2_2 case at 0.12 V waits for that cell: ``plan:cells:five_cells``.
+     - Unit tests "one crossing with a steep end is absent", "non-inverting curve with a steep end, and one with no gain", and end gains of 0.999, 1.0 and 1.001 at either end in "unity end gain either side of 1 in the pair rule, \|g\| = 1.0 exactly at an end being a fault" and "unity end gain either side of 1 through the extraction, \|g\| = 1.0 exactly at an end being a fault"; the direct cell deck applies the same end-gain and crossing-count rule. The nand2_2 case at 0.12 V waits for that cell: ``plan:cells:five_cells``.
    * - R6
      - One baseline per corner against one run per study.
      - high
@@ -48,7 +48,7 @@ Cases S1 to S4 come from the second review of the plan.
      - The lowest functional supply flipped inside the NM tolerance.
      - medium
      - It is reported, and drift is judged on the margins.
-     - Unit test "NMH moved inside its tolerance flags nothing, and past it flags exactly that NMH", on a copy of the stored tt cells baseline; the lowest supply has no drift tolerance.
+     - Unit test "NMH moved inside its tolerance flags nothing, and past it flags exactly that NMH", on a copy of the stored tt cells baseline, and "lowest supply of nand2_2 at tt flips with NMH -0.25 mV at 0.15 V moved inside the NM tolerance, and past it flags that NMH only", on synthetic margins; the lowest supply has no drift tolerance.
    * - R8
      - The rebuild in a fault copy compiled nothing.
      - high
@@ -68,7 +68,7 @@ Cases S1 to S4 come from the second review of the plan.
      - libngspice kept every plot in memory.
      - medium
      - Only probed nodes are saved, and ``destroy all`` follows every point.
-     - ctest ``session_memory``: resident memory after 1,000 DC points against 100 points.
+     - ctest ``session_memory``: the cell study's own session loop (``run_cells_session``) on sg13g2_inv_1 over 200 supplies after a warm-up of 10 fails when the resident memory grows by more than 4 MB; it grew by about 0.8 MB, and by about 9.5 MB with the transfer curves' ``destroy all`` removed.
    * - R12
      - The glitch window missed slow paths.
      - medium
@@ -113,7 +113,7 @@ Cases S1 to S4 come from the second review of the plan.
      - The cells and noise benches had no row for the peak gain bound, for a figure absent on one side only, or for the immunity check, so a missed accuracy gate could pass CI.
      - high
      - Every bench prints ``direct_failed``, the count of figures outside their own bound or absent on one side only, held at 0 by a ``[[spec]]`` row.
-     - Rows ``devices_direct_failed`` and ``cells_direct_failed`` in ``signoff/nadir.toml``, the peak gain counted at 1 %; unit test "direct comparison: absent on one side disagrees, absent on both agrees". The noise row comes with ``plan:noise``.
+     - Rows ``devices_direct_failed`` and ``cells_direct_failed`` in ``signoff/nadir.toml``, the peak gain counted at 1 %; unit tests "direct comparison: absent on one side disagrees, absent on both agrees" and "direct comparison: peak gain bound of 1 % of the direct value, either side, bench above and below". The noise row comes with ``plan:noise``.
    * - S2
      - Linear interpolation between glitch heights cannot place the half-supply crossing within 5 % of the supply in weak inversion.
      - high

@@ -1,3 +1,4 @@
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
 #include "direct/direct.h"
@@ -67,4 +68,39 @@ TEST_CASE("direct comparison: absent on one side disagrees, absent on both agree
   auto missing = compare_direct(rows(0.4, 0.5), {rows(0.4, 0.5)[0]});
   CHECK(missing.failed == 1);
   CHECK_THROWS_AS(compare_direct({bench[0]}, {direct[0]}), InputError);  // nothing compared
+}
+
+namespace {
+
+std::vector<Row> gain_rows(double gain_peak) {
+  return {{"cells", "c/A/-/vdd0.4", "gain_peak", Figure::of(gain_peak), "V/V"}};
+}
+
+}  // namespace
+
+TEST_CASE("direct comparison: peak gain bound of 1 % of the direct value, either side, bench above and below") {
+  // Direct gain 10: the bound is 0.1 V/V either way.
+  for (double bench : {10.099, 9.901}) {
+    auto report = compare_direct(gain_rows(bench), gain_rows(10.0));
+    CHECK(report.compared == 1);
+    CHECK(report.failed == 0);
+    REQUIRE(report.items.size() == 1);
+    CHECK(report.items[0].agrees);
+    CHECK(report.items[0].bound.relative);
+    CHECK(report.items[0].difference == Catch::Approx(0.0099).margin(1e-9));
+    CHECK(report.worst_mv == 0);  // a peak gain is not a millivolt figure
+  }
+  for (double bench : {10.101, 9.899}) {
+    auto report = compare_direct(gain_rows(bench), gain_rows(10.0));
+    CHECK(report.compared == 1);
+    CHECK(report.failed == 1);
+    REQUIRE(report.items.size() == 1);
+    CHECK_FALSE(report.items[0].agrees);
+    CHECK(report.items[0].difference == Catch::Approx(0.0101).margin(1e-9));
+    CHECK(report.worst_mv == 0);
+  }
+  // The share is of the direct value: 10.1005 against 10 is 1.005 % outside,
+  // though it is 0.995 % of the bench value.
+  CHECK(compare_direct(gain_rows(10.1005), gain_rows(10.0)).failed == 1);
+  CHECK(compare_direct(gain_rows(9.9005), gain_rows(10.0)).failed == 0);
 }

@@ -1,12 +1,29 @@
+// ctest session_memory: the cell study's own session loop over 200 supply
+// points must not grow the resident memory by more than 4 MB.
+#include <cmath>
 #include <cstdio>
 #include <string>
+#include <vector>
 
 #include "kit/kit.h"
-#include "spice/session.h"
-#include "study/deck.h"
+#include "study/cells.h"
 #include "util.h"
 
 using namespace nadir;
+
+namespace {
+
+constexpr long kLimitKb = 4 * 1024;
+
+// `count` supplies from 0.3 V up in steps of 4.5 mV, each with four decimals
+// so that the altered source reads back exactly.
+std::vector<double> supplies(int count) {
+  std::vector<double> values;
+  for (int i = 0; i < count; ++i) values.push_back(std::round((0.3 + 0.0045 * i) * 1e4) / 1e4);
+  return values;
+}
+
+}  // namespace
 
 int main() {
   try {
@@ -15,28 +32,28 @@ int main() {
     std::string header_text;
     for (auto& line : kit.header("tt")) header_text += line + "\n";
     write_file_atomic("build/test-memory/header.spice", header_text);
+    std::string header = absolute_path("build/test-memory/header.spice");
+    if (!file_exists(kit.cells.netlist)) throw InputError("cell netlist not found: " + kit.cells.netlist);
 
-    auto& session = Session::get();
-    session.load_osdi(kit.osdi);
-    auto deck = fill_template(read_template("decks/devices_nmos.sp"),
-                              {{"MODEL", "sg13_lv_nmos"}, {"HEADER", absolute_path("build/test-memory/header.spice")}},
-                              {{{"N", "0"}, {"W", "0.74"}, {"L", "0.13"}}}, "memory deck");
-    session.load_deck(deck);
-    session.command("save v(dd) v(b) i(vid_0)");
+    const std::string cell = "sg13g2_inv_1";
+    std::vector<Arc> arcs;
+    auto warm = run_cells_session(kit, cell, supplies(10), header, kit.cells.netlist, "decks", arcs);
+    long before = resident_kb();
+    auto rows = run_cells_session(kit, cell, supplies(200), header, kit.cells.netlist, "decks", arcs);
+    long after = resident_kb();
 
-    long after_100 = 0;
-    for (int point = 1; point <= 1000; ++point) {
-      session.command("alter vd dc=" + std::to_string(0.05 + 0.001 * (point % 7)));
-      session.analyse("dc vg 0 1.2 0.002", 601);
-      session.command("destroy all");
-      if (point == 100) after_100 = resident_kb();
+    // One arc, 200 transfer curves: nine figures each, a lowest supply for the
+    // arc and the cell, and a worst margin per supply.
+    size_t expected = 200 * 9 + 2 + 200;
+    if (arcs.size() != 1 || warm.size() != 10 * 9 + 2 + 10 || rows.size() != expected) {
+      std::printf("FAIL: %zu arcs and %zu rows, expected 1 arc and %zu rows\n", arcs.size(), rows.size(), expected);
+      return 1;
     }
-    long after_1000 = resident_kb();
-    long growth = after_1000 - after_100;
-    std::printf("resident after 100 points %ld kB, after 1000 points %ld kB, growth %ld kB\n", after_100, after_1000,
-                growth);
-    if (growth >= 20 * 1024) {
-      std::printf("FAIL: grew by 20 MB or more\n");
+    long growth = after - before;
+    std::printf("resident after 10 warm-up supplies %ld kB, after 200 more supplies %ld kB, growth %ld kB\n", before,
+                after, growth);
+    if (growth > kLimitKb) {
+      std::printf("FAIL: grew by more than 4 MB over 200 supply points\n");
       return 1;
     }
     return 0;

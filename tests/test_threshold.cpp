@@ -119,3 +119,56 @@ TEST_CASE("Vth_cc rejects a garbled sweep") {
   CHECK_FALSE(vth_constant_current(sweep, 1e-6).present());
   CHECK_FALSE(vth_linear(Sweep{}, 0.05).present());
 }
+
+namespace {
+
+// A sweep built from its current steps: the first steps are given, and every
+// later step is a small constant, so gm is set by hand near the first end.
+Sweep from_steps(const std::vector<double>& first_steps) {
+  Sweep sweep = grid(0.002, 1.2);
+  double id = 1e-9;
+  for (size_t i = 0; i < sweep.vgs.size(); ++i) {
+    if (i > 0) id += i <= first_steps.size() ? first_steps[i - 1] : 0.1e-9;
+    sweep.id.push_back(id);
+  }
+  return sweep;
+}
+
+}  // namespace
+
+TEST_CASE("Vth_lin with the gm peak at the first interior sample is absent, one sample further in is present") {
+  // gm[i] = (step i + step i+1) / 2 dV: steps 3, 2, 1 nA give gm 5, 3 nA / 4 mV at i = 1, 2.
+  auto at_first = from_steps({3e-9, 2e-9, 1e-9, 0.5e-9});
+  auto peak = peak_gm(at_first);
+  REQUIRE(peak);
+  CHECK(peak->index == 1);
+  auto absent = vth_linear(at_first, 0.05);
+  CHECK_FALSE(absent.present());
+  CHECK(absent.reason == "gm peak at sweep end");
+
+  // Steps 1, 2, 3, 1 nA give gm 3, 5, 4 nA / 4 mV at i = 1, 2, 3.
+  auto at_second = from_steps({1e-9, 2e-9, 3e-9, 1e-9, 0.5e-9});
+  peak = peak_gm(at_second);
+  REQUIRE(peak);
+  CHECK(peak->index == 2);
+  CHECK(peak->gm == Catch::Approx(5e-9 / 0.004).epsilon(1e-12));
+  auto present = vth_linear(at_second, 0.05);
+  REQUIRE(present.present());
+  // ID = 4 nA at 4 mV, gm = 1.25 uS: the tangent meets zero at 4 mV - 3.2 mV, less 25 mV.
+  CHECK(*present.value == Catch::Approx(0.004 - 4e-9 / 1.25e-6 - 0.025).margin(1e-12));
+}
+
+TEST_CASE("Vth_lin with the gm peak one sample inside the last interior sample is present") {
+  Sweep sweep = grid(0.002, 1.2);
+  size_t n = sweep.vgs.size();
+  // gm rises to index n - 3 and falls after it: ID grows by 1 nA a step, then 3 nA, then 1 nA.
+  double id = 1e-9;
+  for (size_t i = 0; i < n; ++i) {
+    if (i > 0) id += (i == n - 3 || i == n - 2) ? 3e-9 : 1e-9;
+    sweep.id.push_back(id);
+  }
+  auto peak = peak_gm(sweep);
+  REQUIRE(peak);
+  CHECK(peak->index + 3 == n);
+  CHECK(vth_linear(sweep, 0.05).present());
+}

@@ -221,3 +221,172 @@ TEST_CASE("NMH moved inside its tolerance flags nothing, and past it flags exact
     if (flags) CHECK(drift.flags[0].figure == "nmh");
   }
 }
+
+TEST_CASE("unity end gain either side of 1 in the pair rule, |g| = 1.0 exactly at an end being a fault") {
+  // A valid pair otherwise: peak gain 5, two crossings.
+  for (double sign : {-1.0, 1.0}) {
+    CHECK(pair_fault(sign * 0.999, sign * 0.5, 5.0, 2).empty());
+    CHECK(pair_fault(sign * 0.5, sign * 0.999, 5.0, 2).empty());
+    CHECK(pair_fault(sign * 1.001, sign * 0.5, 5.0, 2) == kSteepEnd);
+    CHECK(pair_fault(sign * 0.5, sign * 1.001, 5.0, 2) == kSteepEnd);
+    CHECK(pair_fault(sign * 1.0, sign * 0.5, 5.0, 2) == kSteepEnd);
+    CHECK(pair_fault(sign * 0.5, sign * 1.0, 5.0, 2) == kSteepEnd);
+  }
+  // A steep end of the other sign counts as well: the rule is on |g|.
+  CHECK(pair_fault(1.001, -0.5, 5.0, 2) == kSteepEnd);
+  CHECK(pair_fault(-0.5, 1.001, 5.0, 2) == kSteepEnd);
+}
+
+namespace {
+
+// Piecewise-linear inverting curve on 2,049 points 2^-11 V apart, from 1 V
+// down: an end segment of slope -first, a shallow stretch, a steep step, a
+// shallow stretch and an end segment of slope -last. Dyadic slopes keep every
+// sample and every end gain exact.
+Curve piecewise(double first, double last) {
+  const double h = 1.0 / 2048;
+  const std::pair<int, double> segments[] = {{100, -first}, {800, -0.5}, {128, -4.0}, {920, -0.5}, {100, -last}};
+  Curve curve;
+  curve.vin.push_back(0);
+  curve.vout.push_back(1);
+  int i = 0;
+  for (auto& [length, slope] : segments)
+    for (int k = 0; k < length; ++k) {
+      ++i;
+      curve.vin.push_back(i * h);
+      curve.vout.push_back(curve.vout.back() + slope * h);
+    }
+  return curve;
+}
+
+}  // namespace
+
+TEST_CASE("unity end gain either side of 1 through the extraction, |g| = 1.0 exactly at an end being a fault") {
+  auto valid = piecewise(0.999, 0.999);
+  REQUIRE(valid.vin.size() == 2049);
+  auto gain = gain_of(valid.vin, valid.vout);
+  CHECK(gain.front() == Catch::Approx(-0.999).margin(1e-9));
+  CHECK(gain.back() == Catch::Approx(-0.999).margin(1e-9));
+  CHECK(count_crossings(gain, -1.0) == 2);
+  auto t = extract_transfer(valid.vin, valid.vout, true);
+  REQUIRE(t.vil.present());
+  CHECK(*t.gain_peak.value == Catch::Approx(4.0).margin(1e-9));
+
+  for (auto [first, last] : {std::pair{1.001, 0.999}, std::pair{0.999, 1.001}, std::pair{1.0, 0.999},
+                             std::pair{0.999, 1.0}}) {
+    auto curve = piecewise(first, last);
+    auto steep = extract_transfer(curve.vin, curve.vout, true);
+    CAPTURE(first, last);
+    CHECK_FALSE(steep.vil.present());
+    CHECK(steep.vil.reason == kSteepEnd);
+    CHECK(steep.nmh.reason == kSteepEnd);
+    CHECK_FALSE(steep.functional);
+  }
+
+  // With both ends steep the crossings are even (four), so only the end rule
+  // refuses the pair; at exactly |g| = 1.0 it still does.
+  for (double end : {1.001, 1.0}) {
+    auto curve = piecewise(end, end);
+    auto both = gain_of(curve.vin, curve.vout);
+    CAPTURE(end);
+    CHECK(std::fabs(both.front()) == Catch::Approx(end).margin(1e-9));
+    CHECK(std::fabs(both.back()) == Catch::Approx(end).margin(1e-9));
+    CHECK(count_crossings(both, -1.0) == 4);
+    auto steep = extract_transfer(curve.vin, curve.vout, true);
+    CHECK_FALSE(steep.vil.present());
+    CHECK(steep.vil.reason == kSteepEnd);
+  }
+  auto exact = piecewise(1.0, 1.0);
+  auto exact_gain = gain_of(exact.vin, exact.vout);
+  CHECK(exact_gain.front() == -1.0);  // exactly, not by rounding
+  CHECK(exact_gain.back() == -1.0);
+}
+
+namespace {
+
+// Levels of one arc at one supply; the margins come from form_margins.
+struct Levels {
+  double supply, vil, vih, vol, voh;
+};
+
+Transfer transfer_of(const Levels& levels) {
+  Transfer t;
+  t.vil = Figure::of(levels.vil);
+  t.vih = Figure::of(levels.vih);
+  t.vol = Figure::of(levels.vol);
+  t.voh = Figure::of(levels.voh);
+  form_margins(t);
+  return t;
+}
+
+// Rows as the cell study writes them for one arc: the levels and margins per
+// supply, and the arc's lowest functional supply.
+Results cell_results(const Arc& arc, const std::vector<Levels>& grid) {
+  Results results;
+  results.kit = "ihp-sg13g2";
+  results.corner = "tt";
+  results.study = "cells";
+  results.sample = "ci";
+  std::map<double, bool> functional;
+  for (auto& levels : grid) {
+    auto t = transfer_of(levels);
+    std::string key = arc.key() + "/" + supply_key(levels.supply);
+    const std::pair<const char*, const Figure*> figures[] = {{"vil", &t.vil}, {"vih", &t.vih}, {"vol", &t.vol},
+                                                             {"voh", &t.voh}, {"nml", &t.nml}, {"nmh", &t.nmh},
+                                                             {"nm", &t.nm}};
+    for (auto& [name, figure] : figures) results.rows.push_back({"cells", key, name, *figure, "V"});
+    functional[levels.supply] = t.functional;
+  }
+  results.rows.push_back({"cells", arc.key(), "lowest_supply", lowest_functional_supply(functional), "V"});
+  return results;
+}
+
+// NMH at 0.15 V raised by `move`: VOH up and VIH down by half of it each.
+std::vector<Levels> nand2_grid(double move) {
+  return {{0.15, 0.0700, 0.08000 - move / 2, 0.0694, 0.07975 + move / 2},
+          {0.25, 0.1100, 0.13500, 0.0150, 0.23000},
+          {0.4, 0.1700, 0.21000, 0.0060, 0.39400},
+          {0.6, 0.2500, 0.31000, 0.0030, 0.59700},
+          {1.2, 0.4800, 0.62000, 0.0010, 1.19900}};
+}
+
+double value_of(const Results& results, const std::string& key, const std::string& figure) {
+  auto* row = results.find(key, figure);
+  REQUIRE(row);
+  REQUIRE(row->value.present());
+  return *row->value.value;
+}
+
+}  // namespace
+
+TEST_CASE("lowest supply of nand2_2 at tt flips with NMH -0.25 mV at 0.15 V moved inside the NM tolerance, and past it flags that NMH only") {
+  Arc arc;
+  arc.cell = "sg13g2_nand2_2";
+  arc.pin = "A";
+  arc.side = {{"B", 1}};
+  std::string low = arc.key() + "/vdd0.15";
+
+  auto baseline = cell_results(arc, nand2_grid(0));
+  CHECK(value_of(baseline, low, "nmh") == Catch::Approx(-0.25e-3).margin(1e-12));
+  CHECK(value_of(baseline, low, "nml") == Catch::Approx(0.6e-3).margin(1e-12));
+  CHECK(value_of(baseline, low, "nm") == Catch::Approx(-0.25e-3).margin(1e-12));
+  CHECK(value_of(baseline, arc.key(), "lowest_supply") == 0.25);
+
+  // +0.3 mV: NMH = +0.05 mV, so the arc works at 0.15 V, and nothing drifts.
+  auto inside = cell_results(arc, nand2_grid(0.3e-3));
+  CHECK(value_of(inside, low, "nmh") == Catch::Approx(0.05e-3).margin(1e-12));
+  CHECK(value_of(inside, arc.key(), "lowest_supply") == 0.15);
+  auto drift = compare_baseline(inside, baseline);
+  CHECK(drift.flags.empty());
+  CHECK(drift.largest_shift.find(low + " nm") == 0);  // NMH or NM, each 0.3 mV
+
+  // +1.5 mV: NMH flags; VOH and VIH move 0.75 mV each, and NM moves from
+  // -0.25 mV to NML = 0.6 mV, 0.85 mV, all inside 1 mV.
+  auto outside = cell_results(arc, nand2_grid(1.5e-3));
+  CHECK(value_of(outside, low, "nmh") == Catch::Approx(1.25e-3).margin(1e-12));
+  CHECK(value_of(outside, low, "nm") == Catch::Approx(0.6e-3).margin(1e-12));
+  auto flagged = compare_baseline(outside, baseline);
+  REQUIRE(flagged.flags.size() == 1);
+  CHECK(flagged.flags[0].key == low);
+  CHECK(flagged.flags[0].figure == "nmh");
+}
