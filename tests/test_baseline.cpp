@@ -409,3 +409,21 @@ TEST_CASE("sha256 of a known message") {
   CHECK(sha256_hex("abc") == "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
   CHECK(sha256_hex("") == "e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855");
 }
+
+TEST_CASE("a changed cell netlist or direct ngspice is named in the provenance") {
+  auto baseline = sample_results();
+  baseline.provenance.cells = {{"sg13g2_inv_1", "aa"}, {"sg13g2_nand2_2", "bb"}};
+  baseline.provenance.ngspice_direct = "ngspice-45";
+  auto run = baseline;
+  run.provenance.cells["sg13g2_inv_1"] = "ab";
+  run.provenance.ngspice_direct = "ngspice-44.2";
+  auto drift = compare_baseline(run, baseline);
+  CHECK(drift.flags.empty());
+  REQUIRE(drift.provenance_changes.size() == 2);
+  CHECK(drift.provenance_changes[0] == "ngspice of the direct decks ngspice-45 -> ngspice-44.2");
+  CHECK(drift.provenance_changes[1] == "cell netlist changed: sg13g2_inv_1");
+
+  auto back = from_csv(to_csv(run), "memory");
+  CHECK(back.provenance.cells == run.provenance.cells);
+  CHECK(back.provenance.ngspice_direct == "ngspice-44.2");
+}

@@ -1,6 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include "kit/kit.h"
+#include "study/cells.h"
 #include "study/deck.h"
 #include "util.h"
 
@@ -54,4 +55,15 @@ TEST_CASE("deck templates repeat instance lines and refuse unfilled placeholders
   CHECK(lines[1] == "x0 d0 g 0 b m");
   CHECK(lines[2] == "x1 d1 g 0 b m");
   CHECK_THROWS_AS(fill_template("{{MISSING}}\n", {}, {}, "test"), InputError);
+}
+
+TEST_CASE("a cell's .subckt text hashes alike in the kit's netlist and in signoff's copy") {
+  Kit kit = load_kit("kits", "ihp-sg13g2");
+  auto ours = subckt_text(read_file(kit.cells.netlist), "sg13g2_inv_1");
+  auto theirs = subckt_text(read_file("tests/fixtures/signoff_cells_inv_1.spice"), "sg13g2_inv_1");
+  CHECK(ours == theirs);
+  CHECK(ours.find("XN0 Y A VSS VSS sg13_lv_nmos w=740.00n") != std::string::npos);
+  CHECK(subckt_text(read_file(kit.cells.netlist), "sg13g2_inv_2") != ours);
+  CHECK_THROWS_AS(subckt_text(".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\n", "sg13g2_inv_1"), InputError);
+  CHECK_THROWS_AS(subckt_text(read_file(kit.cells.netlist), "nokit_cell"), InputError);
 }
