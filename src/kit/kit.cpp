@@ -89,6 +89,16 @@ Kit load_kit(const std::string& kits_dir, const std::string& name) {
   kit.header_template = string_list(table["header"], "header", file);
   kit.sweep_step = required<double>(table["sweep"]["step"], "sweep.step", file);
   kit.bias.vds_low = required<double>(table["bias"]["vds_low"], "bias.vds_low", file);
+  kit.bias.vds_high = required<double>(table["bias"]["vds_high"], "bias.vds_high", file);
+  auto* body = table["bias"]["reverse_body"].as_array();
+  if (!body) throw InputError(file + ": missing or mistyped 'bias.reverse_body'");
+  for (auto& item : *body) {
+    auto value = item.value<double>();
+    if (!value || *value <= 0) throw InputError(file + ": bias.reverse_body holds a value that is not a positive number");
+    kit.bias.reverse_body.push_back(*value);
+  }
+  if (kit.bias.vds_low <= 0 || kit.bias.vds_high <= kit.bias.vds_low || kit.bias.vds_high > kit.vdd + 1e-12)
+    throw InputError(file + ": the drain voltages must satisfy 0 < vds_low < vds_high <= vdd");
 
   if (table["cells"]) {
     kit.cells.netlist = expand_env(required<std::string>(table["cells"]["netlist"], "cells.netlist", file));

@@ -20,6 +20,8 @@ struct Device {
 
 struct Bias {
   double vds_low = 0;
+  double vds_high = 0;
+  std::vector<double> reverse_body;  // magnitudes, applied with each type's sign
 };
 
 struct CellPins {
