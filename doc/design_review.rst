@@ -32,8 +32,8 @@ Cases S1 to S4 come from the second review of the plan.
    * - R4
      - PMOS body bias forward-biased the junctions.
      - high
-     - Body bias is a reverse magnitude with each type's sign; a threshold with leakage above 1 % of its target at VGS = 0 is absent.
-     - The PMOS deck puts the body above the source (``decks/devices_pmos.sp``) and the leakage rule has a unit test either side of its limit. The body-bias points are not built yet: ``plan:devices:body_bias``.
+     - Body bias is a reverse magnitude with each type's sign; a threshold whose target is met at the first sample, or with leakage above 1 % of its target at VGS = 0, is absent.
+     - The PMOS deck puts the body above the source (``decks/devices_pmos.sp``). ``tests/cli_test.sh`` reads the clean tt run: \|Vth_cc\| of the 1/10 µm PMOS is 350.4, 417.8 and 475.7 mV at 0, 0.4 and 0.8 V of reverse bias, each present, so \|ID\| at VGS = 0 stayed under 1 % of its target. The leakage rule has unit tests either side of its limit.
    * - R5
      - One unity-gain crossing gave VIL = VIH at 0.12 V.
      - high
@@ -77,8 +77,8 @@ Cases S1 to S4 come from the second review of the plan.
    * - R13
      - The two ideality factors were one quantity.
      - medium
-     - One slope over a decade of current and one smallest local slope.
-     - Not built yet: ``plan:devices:slopes``.
+     - One slope over a decade of current (1 to 10 nA × W/L) and one smallest local slope (ln 10 / max(gm/ID) between 10 pA and 10 nA × W/L), and n from each.
+     - Unit test "SS_dec, SS_min, n_dec and n_min by hand on an exponential with n = 1.5": n_dec is 1.5, and SS_min is the hand value of two-sample central differences. On the 0.74/0.13 µm NMOS at tt and 50 mV the two differ by the measured curvature (n_dec 1.436, n_min 1.424, ``build/nadir run --corner tt --study devices``). SS_dec is also measured by two ``when`` measures in the direct deck.
    * - R14
      - Some derived figures had no second simulation or hand calculation.
      - medium

@@ -6,6 +6,8 @@
 #include <map>
 
 #include "baseline/checks.h"
+#include "kit/kit.h"
+#include "report/report.h"
 #include "run/run.h"
 #include "spice/session.h"
 #include "util.h"
@@ -19,6 +21,8 @@ const char* kUsage = R"(usage:
             [--baselines DIR] [--out DIR]
   nadir accept [--kit K] [--corner C] [--study devices|cells] [--sample ci|full] [--run DIR] [--baselines DIR]
   nadir bench devices|cells [--kit K]   under signoff run, from the $SIGNOFF_* settings
+  nadir report width [--kit K] [--corners tt,ss,ff] [--out FILE]
+                                        Vth_cc against W from the last device run of each corner
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -137,7 +141,7 @@ int bench(const Options& options, const std::string& command) {
   print_drift(outcome, std::cout);
   if (!outcome.compared)
     throw InputError("no baseline for " + setting.study + " at corner " + setting.corner);
-  print_bench_figures(setting.study, outcome, std::cout);
+  print_bench_figures(setting.study, load_kit("kits", setting.kit_name).bias.vds_low, outcome, std::cout);
   print_summary(outcome, std::cout);
   return 0;
 }
@@ -152,6 +156,19 @@ int shard(const Options& options) {
   shard.netlist_path = options.get("netlist", "");
   shard.out = options.get("out", "");
   run_shard(shard);
+  return 0;
+}
+
+int report(const Options& options, const std::string& command) {
+  if (options.words.empty() || options.words.front() != "width") throw InputError("report takes: width");
+  Kit kit = load_kit("kits", options.get("kit", "ihp-sg13g2"));
+  std::vector<Results> corners;
+  for (auto& corner : split(options.get("corners", "tt,ss,ff"), ','))
+    corners.push_back(completed_run("build/runs/" + kit.name + "/" + corner + "/devices"));
+  std::string text = width_report(kit, corners, command);
+  std::string out = options.get("out", "");
+  if (out.empty()) std::cout << text;
+  else write_file_atomic(out, text);
   return 0;
 }
 
@@ -190,6 +207,7 @@ int main(int argc, char** argv) {
     if (options.command == "accept") return accept(options);
     if (options.command == "bench") return bench(options, command);
     if (options.command == "shard") return shard(options);
+    if (options.command == "report") return report(options, command);
     throw InputError("unknown command '" + options.command + "'\n" + kUsage);
   } catch (const PointError& error) {
     std::cerr << "nadir: failed point: " << error.what() << "\n";

@@ -33,6 +33,14 @@ work=$(scratch)
 code=$(run run --corner tt -j 2)
 check "clean run exits 0" '[ "$code" = 0 ]'
 check "clean run flags nothing" 'grep -qx "drift_flagged = 0" "$work/out.txt"'
+results="$work/build/runs/ihp-sg13g2/tt/devices/results.csv"
+pmos_vth() { awk -F, -v key="sg13_lv_pmos/length/l10/vds0.05/vsb$1" '$2==key && $3=="vth_cc" {print $4}' "$results"; }
+# The PMOS body sits above its source: |Vth| of the 1/10 um device rises with
+# reverse bias (about 0.350, 0.418, 0.476 V), and a figure present means |ID| at
+# VGS = 0 stayed under 1 % of the target.
+check "PMOS 1/10 |Vth_cc| at 0 V body bias" 'awk -v v="$(pmos_vth 0)" "BEGIN{exit !(v > 0.345 && v < 0.355)}"'
+check "PMOS 1/10 |Vth_cc| at 0.4 V body bias" 'awk -v v="$(pmos_vth 0.4)" "BEGIN{exit !(v > 0.413 && v < 0.423)}"'
+check "PMOS 1/10 |Vth_cc| at 0.8 V body bias" 'awk -v v="$(pmos_vth 0.8)" "BEGIN{exit !(v > 0.471 && v < 0.481)}"'
 rm -rf "$work"
 
 # UNKNOWN KIT
@@ -102,7 +110,7 @@ rm -rf "$work"
 work=$(scratch)
 baseline="$work/baselines/ihp-sg13g2/ci/devices/tt.csv"
 grep -v '^devices,sg13_lv_pmos/length/l10/vds0.05/vsb0,vth_lin,' "$root/baselines/ihp-sg13g2/ci/devices/tt.csv" |
-  sed 's/^# rows = 64$/# rows = 63/' >"$baseline"
+  awk '/^# rows = /{print "# rows = " $4 - 1; next} {print}' >"$baseline"
 code=$(run run --corner tt -j 2)
 check "removed key exits 1" '[ "$code" = 1 ]'
 check "removed key flags exactly one" 'grep -qx "drift_flagged = 1" "$work/out.txt"'
@@ -136,7 +144,8 @@ rm -rf "$work"
 
 # SWAPPED CORNER ON THE STANDALONE PATH
 work=$(scratch)
-(cd "$work" && patch -s -p1 <"$root/tests/faults/swapped_corner_standalone.patch")
+code=$( (cd "$work" && patch -s -p1 <"$root/tests/faults/swapped_corner_standalone.patch"); echo $?)
+check "swapped_corner_standalone patch applies" '[ "$code" = 0 ]'
 code=$(run run --corner ss --study devices -j 2)
 check "swapped corner exits 1" '[ "$code" = 1 ]'
 check "swapped corner flags the library section" 'grep -q "^drift: header cornerMOSlv.lib: library section mos_ff where the baseline loaded mos_ss" "$work/out.txt"'
@@ -181,13 +190,14 @@ rm -rf "$work"
 work=$(scratch)
 baseline="$work/baselines/ihp-sg13g2/ci/devices/tt.csv"
 before=$(sha256sum "$baseline")
-(cd "$work" && patch -s -p1 <"$root/tests/faults/direct_offset.patch")
+code=$( (cd "$work" && patch -s -p1 <"$root/tests/faults/direct_offset.patch"); echo $?)
+check "direct_offset patch applies" '[ "$code" = 0 ]'
 code=$(run run --corner tt -j 2)
 check "direct offset run exits 1" '[ "$code" = 1 ]'
-check "direct offset run counts 16 disagreements" 'grep -qx "direct_failed = 16" "$work/out.txt"'
+check "direct offset run counts 48 disagreements" 'grep -qx "direct_failed = 48" "$work/out.txt"'
 code=$(run accept --corner tt --study devices)
 check "accept of a disagreeing run exits 2" '[ "$code" = 2 ]'
-check "accept of a disagreeing run names the count" 'grep -q "disagrees with its direct decks in 16 figures" "$work/out.txt"'
+check "accept of a disagreeing run names the count" 'grep -q "disagrees with its direct decks in 48 figures" "$work/out.txt"'
 check "accept of a disagreeing run leaves the baseline" '[ "$before" = "$(sha256sum "$baseline")" ]'
 rm -rf "$work"
 

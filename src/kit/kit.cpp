@@ -190,6 +190,16 @@ std::vector<std::string> header_files(const std::vector<std::string>& header_lin
   return files;
 }
 
+double header_temperature(const std::vector<std::string>& header, const std::string& what) {
+  for (auto& line : header) {
+    std::istringstream words(line);
+    std::string card, value;
+    words >> card >> value;
+    if (lower(card) == ".temp") return parse_number(value, what + " .temp line");
+  }
+  throw InputError(what + " has no .temp line");
+}
+
 std::string fold_pdk_root(const std::string& text) {
   std::string root = env_or("PDK_ROOT", "");
   if (root.empty()) return text;

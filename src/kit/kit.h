@@ -72,4 +72,7 @@ std::vector<std::string> header_files(const std::vector<std::string>& header_lin
 
 std::string fold_pdk_root(const std::string& text);
 
+// The .temp value of a header; a header without one is an error.
+double header_temperature(const std::vector<std::string>& header, const std::string& what);
+
 }  // namespace nadir

@@ -210,28 +210,33 @@ std::string baseline_path(const std::string& baselines, const std::string& kit, 
   return baselines + "/" + kit + "/" + sample + "/" + study + "/" + corner + ".csv";
 }
 
-void accept_run(const std::string& run_folder, const Results& expected, const std::string& path) {
+Results completed_run(const std::string& run_folder) {
   std::string report_path = run_folder + "/report.md";
-  if (!file_exists(report_path))
-    throw InputError("no report in " + run_folder + "; the last run did not finish, and the baseline is left as it was");
-  for (auto& line : split_lines(read_file(report_path))) {
+  if (!file_exists(report_path)) throw InputError("no report in " + run_folder + "; the last run did not finish");
+  auto lines = split_lines(read_file(report_path));
+  for (auto& line : lines)
     if (starts_with(line, kFailedLine))
-      throw InputError("the last run in " + run_folder + " failed (" + line.substr(std::string(kFailedLine).size()) +
-                       "); the baseline is left as it was");
-  }
+      throw InputError("the last run in " + run_folder + " failed (" + line.substr(std::string(kFailedLine).size()) + ")");
   bool counted = false;
-  for (auto& line : split_lines(read_file(report_path))) {
+  for (auto& line : lines) {
     if (!starts_with(line, kDisagreementRow)) continue;
     std::string count = line.substr(std::string(kDisagreementRow).size());
     count = trim(count.substr(0, count.find('|')));
     if (parse_number(count, report_path) != 0)
-      throw InputError("the last run in " + run_folder + " disagrees with its direct decks in " + count +
-                       " figures; the baseline is left as it was");
+      throw InputError("the last run in " + run_folder + " disagrees with its direct decks in " + count + " figures");
     counted = true;
   }
   if (!counted) throw InputError(report_path + " has no direct disagreement count");
+  return read_results(run_folder + "/results.csv");
+}
 
-  auto results = read_results(run_folder + "/results.csv");
+void accept_run(const std::string& run_folder, const Results& expected, const std::string& path) {
+  Results results;
+  try {
+    results = completed_run(run_folder);
+  } catch (const InputError& error) {
+    throw InputError(std::string(error.what()) + "; the baseline is left as it was");
+  }
   if (results.kit != expected.kit || results.corner != expected.corner || results.study != expected.study ||
       results.sample != expected.sample)
     throw InputError(run_folder + "/results.csv holds " + results.kit + " " + results.corner + " " + results.study +
@@ -281,16 +286,6 @@ std::vector<std::string> with_options(const std::vector<std::string>& header, co
   return lines;
 }
 
-double header_temperature(const std::vector<std::string>& header, const std::string& what) {
-  for (auto& line : header) {
-    std::istringstream words(line);
-    std::string card, value;
-    words >> card >> value;
-    if (lower(card) == ".temp") return parse_number(value, what + " .temp line");
-  }
-  throw InputError(what + " has no .temp line");
-}
-
 void print_drift(const Outcome& outcome, std::ostream& out) {
   for (auto& flag : outcome.drift.flags) out << "drift: " << flag.key << " " << flag.figure << ": " << flag.what << "\n";
   for (auto& change : outcome.drift.provenance_changes) out << "provenance: " << change << "\n";
@@ -312,17 +307,41 @@ void print_summary(const Outcome& outcome, std::ostream& out) {
   out << "direct_failed = " << outcome.direct.failed << "\n";
 }
 
-void print_bench_figures(const std::string& study, const Outcome& outcome, std::ostream& out) {
+namespace {
+
+std::string volts_name(std::string text) {
+  std::replace(text.begin(), text.end(), '.', 'v');
+  return text;
+}
+
+// Cell-device figures under names that carry the bias and the printed unit,
+// such as dvth_body_sg13_lv_nmos_vsb0v4_mv.
+void print_device_figure(const Row& row, const std::vector<std::string>& parts, const std::string& low_drain,
+                         std::ostream& out) {
+  std::string name = row.figure + "_" + parts[0];
+  if (parts.size() == 5) {
+    if (parts[3] != low_drain) name += "_" + volts_name(parts[3]);
+    if (parts[4] != "vsb0") name += "_" + volts_name(parts[4]);
+  }
+  double scale = 1e3;
+  if (row.unit == "V") name += "_mv";
+  else if (row.unit == "V/V") name += "_mv_per_v";
+  else if (row.unit == "V/dec") name += "_mv_per_dec";
+  else scale = 1;
+  out << name << " = " << format_number(*row.value.value * scale) << "\n";
+}
+
+}  // namespace
+
+void print_bench_figures(const std::string& study, double vds_low, const Outcome& outcome, std::ostream& out) {
+  std::string low_drain = "vds" + format_number(vds_low);
   for (auto& row : outcome.results.rows) {
     if (!row.value.present()) continue;
     auto parts = split(row.key, '/');
-    if (study == "devices" && parts.size() > 1 && parts[1] == "cells")
-      out << row.figure << "_" << parts[0] << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
-    if (study == "cells" && row.figure == "nm_worst") {
-      std::string supply = parts[1].substr(3);
-      std::replace(supply.begin(), supply.end(), '.', 'v');
-      out << "nm_" << parts[0] << "_" << supply << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
-    }
+    if (study == "devices" && parts.size() > 1 && parts[1] == "cells") print_device_figure(row, parts, low_drain, out);
+    if (study == "cells" && row.figure == "nm_worst")
+      out << "nm_" << parts[0] << "_" << volts_name(parts[1].substr(3)) << "_mv = "
+          << format_number(*row.value.value * 1e3) << "\n";
     if (study == "cells" && row.figure == "lowest_supply" && parts.size() == 1)
       out << "lowest_supply_" << parts[0] << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
   }

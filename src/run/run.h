@@ -51,6 +51,9 @@ void run_shard(const ShardSetting& shard);
 std::string baseline_path(const std::string& baselines, const std::string& kit, const std::string& sample,
                           const std::string& study, const std::string& corner);
 
+// The results of a run folder whose run finished and agrees with its direct decks.
+Results completed_run(const std::string& run_folder);
+
 // Writes the last run of a study and corner as its baseline. A run that failed,
 // never finished or disagrees with its direct decks is refused.
 void accept_run(const std::string& run_folder, const Results& expected, const std::string& path);
@@ -60,9 +63,6 @@ std::vector<std::string> with_options(const std::vector<std::string>& header, co
 
 void print_drift(const Outcome& outcome, std::ostream& out);
 void print_summary(const Outcome& outcome, std::ostream& out);
-void print_bench_figures(const std::string& study, const Outcome& outcome, std::ostream& out);
-
-// The .temp value of a header; a header without one is an error.
-double header_temperature(const std::vector<std::string>& header, const std::string& what);
+void print_bench_figures(const std::string& study, double vds_low, const Outcome& outcome, std::ostream& out);
 
 }  // namespace nadir

@@ -31,21 +31,56 @@ std::vector<Fields> instance_fields(const Device& device) {
     instances.push_back({{"N", std::to_string(n)},
                          {"W", format_number(geometry.w_um)},
                          {"L", format_number(geometry.l_um)},
-                         {"TARGET", format_number(current_target(geometry))}});
+                         {"TARGET", format_number(current_target(geometry))},
+                         {"DECADE_LOW", format_number(kDecadeLow * geometry.w_um / geometry.l_um)},
+                         {"DECADE_HIGH", format_number(kDecadeHigh * geometry.w_um / geometry.l_um)}});
   }
   return instances;
 }
 
-void add_thresholds(std::vector<Row>& rows, const Device& device, const Geometry& geometry, const BiasPoint& point,
-                    const Figure& vth_cc, const Figure& vth_lin) {
+// The tangent threshold is Vth_lin at the low drain voltage and Vth_sat at the high one.
+struct PointFigures {
+  Figure vth_cc, tangent, ss_dec, ss_min;
+};
+
+void add_point(std::vector<Row>& rows, const Kit& kit, const Device& device, const Geometry& geometry,
+               const BiasPoint& point, const PointFigures& figures, double celsius, bool session) {
   std::string key = device_key(device, geometry, point);
-  rows.push_back({"devices", key, "vth_cc", vth_cc, "V"});
-  rows.push_back({"devices", key, "vth_lin", vth_lin, "V"});
+  bool low = point.vds == kit.bias.vds_low;
+  rows.push_back({"devices", key, "vth_cc", figures.vth_cc, "V"});
+  rows.push_back({"devices", key, low ? "vth_lin" : "vth_sat", figures.tangent, "V"});
+  if (point.vsb != 0.0) return;
+  rows.push_back({"devices", key, "ss_dec", figures.ss_dec, "V/dec"});
+  if (!session) return;
+  rows.push_back({"devices", key, "ss_min", figures.ss_min, "V/dec"});
+  rows.push_back({"devices", key, "n_dec", ideality(figures.ss_dec, celsius), "1"});
+  rows.push_back({"devices", key, "n_min", ideality(figures.ss_min, celsius), "1"});
+}
+
+// DIBL of each geometry, and the body-effect shift at each reverse bias.
+void add_derived(std::vector<Row>& rows, const Kit& kit, const Device& device) {
+  std::map<std::string, Figure> vth_cc;
+  for (auto& row : rows)
+    if (row.figure == "vth_cc") vth_cc[row.key] = row.value;
+  for (auto& geometry : device.geometries) {
+    std::string unbiased = device_key(device, geometry, {kit.bias.vds_low, 0.0});
+    std::string high = device_key(device, geometry, {kit.bias.vds_high, 0.0});
+    rows.push_back({"devices", device.model + "/" + geometry.key, "dibl",
+                    dibl(vth_cc.at(unbiased), vth_cc.at(high), kit.bias.vds_low, kit.bias.vds_high), "V/V"});
+    for (double vsb : kit.bias.reverse_body) {
+      std::string biased = device_key(device, geometry, {kit.bias.vds_low, vsb});
+      rows.push_back({"devices", biased, "dvth_body", body_shift(vth_cc.at(biased), vth_cc.at(unbiased)), "V"});
+    }
+  }
 }
 
 }  // namespace
 
-std::vector<BiasPoint> device_points(const Kit& kit) { return {{kit.bias.vds_low, 0.0}}; }
+std::vector<BiasPoint> device_points(const Kit& kit) {
+  std::vector<BiasPoint> points = {{kit.bias.vds_low, 0.0}, {kit.bias.vds_high, 0.0}};
+  for (double vsb : kit.bias.reverse_body) points.push_back({kit.bias.vds_low, vsb});
+  return points;
+}
 
 std::string device_key(const Device& device, const Geometry& geometry, const BiasPoint& point) {
   return device.model + "/" + geometry.key + "/vds" + format_number(point.vds) + "/vsb" + format_number(point.vsb);
@@ -55,6 +90,7 @@ double current_target(const Geometry& geometry) { return 100e-9 * geometry.w_um 
 
 std::vector<Row> run_devices_session(const Kit& kit, const Device& device, const std::string& header_path,
                                      const std::string& decks_dir) {
+  double celsius = header_temperature(split_lines(read_file(header_path)), header_path);
   auto& session = Session::get();
   session.load_osdi(kit.osdi);
   auto deck = fill_template(read_template(decks_dir + "/devices_" + device.type + ".sp"),
@@ -90,14 +126,19 @@ std::vector<Row> run_devices_session(const Kit& kit, const Device& device, const
         auto& geometry = device.geometries[n];
         Sweep sweep{vgs, table.column("vid_" + std::to_string(n) + "#branch")};
         for (auto& current : sweep.id) current = std::fabs(current);
-        add_thresholds(rows, device, geometry, point, vth_constant_current(sweep, current_target(geometry)),
-                       vth_linear(sweep, point.vds));
+        PointFigures figures;
+        figures.vth_cc = vth_constant_current(sweep, current_target(geometry));
+        figures.tangent = point.vds == kit.bias.vds_low ? vth_linear(sweep, point.vds) : vth_saturation(sweep);
+        figures.ss_dec = ss_decade(sweep, geometry.w_um / geometry.l_um);
+        figures.ss_min = ss_minimum(sweep, geometry.w_um / geometry.l_um);
+        add_point(rows, kit, device, geometry, point, figures, celsius, true);
       }
       session.command("destroy all");
     } catch (const PointError& error) {
       throw PointError(where + ": " + error.what());
     }
   }
+  add_derived(rows, kit, device);
   return rows;
 }
 
@@ -119,19 +160,28 @@ std::vector<Row> run_devices_direct(const Kit& kit, const Device& device, const 
       std::string index = std::to_string(n);
       double target = current_target(geometry);
 
-      Figure vth_cc;
       double leakage = measures.required("i0_" + index);
-      if (leakage >= target) vth_cc = Figure::absent("criterion met at first sample");
-      else if (leakage > kLeakageShare * target) vth_cc = Figure::absent("leakage at VGS = 0 above 1 % of target");
-      else vth_cc = measures.optional("vth_cc_" + index, "current never reaches target");
+      PointFigures figures;
+      if (leakage >= target) figures.vth_cc = Figure::absent("criterion met at first sample");
+      else if (leakage > kLeakageShare * target) figures.vth_cc = Figure::absent("leakage at VGS = 0 above 1 % of target");
+      else figures.vth_cc = measures.optional("vth_cc_" + index, "current never reaches target");
 
-      Figure vth_lin;
-      double peak_at = measures.required("v_pk_" + index);
+      bool low = point.vds == kit.bias.vds_low;
+      std::string tangent = low ? "lin" : "sat";
+      double peak_at = measures.required("v" + tangent + "_pk_" + index);
       if (peak_at < 1.5 * kit.sweep_step || peak_at > last - 1.5 * kit.sweep_step)
-        vth_lin = Figure::absent("gm peak at sweep end");
-      else vth_lin = Figure::of(measures.required("vth_lin_" + index));
+        figures.tangent = Figure::absent("gm peak at sweep end");
+      else figures.tangent = Figure::of(measures.required("vth_" + tangent + "_" + index));
 
-      add_thresholds(rows, device, geometry, point, vth_cc, vth_lin);
+      double decade_low = kDecadeLow * geometry.w_um / geometry.l_um;
+      if (leakage > kLeakageShare * decade_low) {
+        figures.ss_dec = Figure::absent("leakage at VGS = 0 above 1 % of 1 nA x W/L");
+      } else {
+        auto start = measures.optional("v1n_" + index, "current never reaches target");
+        auto end = measures.optional("v10n_" + index, "current never reaches target");
+        figures.ss_dec = !start.present() ? start : !end.present() ? end : Figure::of(*end.value - *start.value);
+      }
+      add_point(rows, kit, device, geometry, point, figures, 0.0, false);
     }
   }
   return rows;
