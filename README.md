@@ -26,6 +26,7 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 | `build/nadir run ... --option NAME=VALUE` | the same with a simulator option set on the header's `.option` line (repeatable); the report states the change and the largest shift it caused |
 | `build/nadir accept --kit K --corner C --study S` | takes the last run of that study and corner as its new baseline; a run that failed or disagrees with its direct decks is refused |
 | `build/nadir bench devices\|cells` | the command of a bench under `signoff run` |
+| `build/nadir report width --out doc/vth_width.md` | writes the table of Vth_cc against W from the last device run at tt, ss and ff |
 | `build/nadir help` | the usage |
 | `build/nadir check-baselines baselines` | fails when a baseline file is over 200 kB |
 | `build/nadir check-pending signoff/pending` | fails when a pending row names an accuracy check |

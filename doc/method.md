@@ -22,21 +22,39 @@ Without it the library keeps every plot.
 
 Each device type is one deck with every geometry of the kit as its own instance, and each drain is fed through its own zero-volt ammeter.
 The PMOS deck writes its sources from the node to ground, so every source holds a magnitude (VSD, VSG, and VBS with the body above the source) and the ammeters read |ID|.
-The gate is swept from 0 to the nominal supply in 2 mV steps.
+The gate is swept from 0 to the nominal supply in 2 mV steps, once at each bias point, and the drain and body sources are altered between sweeps.
 
-| figure | definition |
-|---|---|
-| Vth_cc | gate voltage at which \|ID\| reaches 100 nA × W/L, linear in log \|ID\| between samples |
-| Vth_lin | at the low drain voltage, VGS at peak gm less ID/gm there, less VDS/2, with gm from central differences |
+| bias point | SG13G2 | SKY130 |
+|---|---|---|
+| low drain voltage | 50 mV | 50 mV |
+| high drain voltage | 1.2 V | 1.8 V |
+| reverse body bias, at the low drain voltage | 0.4 and 0.8 V | 0.5 and 1.0 V |
+
+Body bias is a reverse-bias magnitude, so the NMOS body sits below its source and the PMOS body above it.
+
+| figure | taken at | definition |
+|---|---|---|
+| Vth_cc | every bias | gate voltage at which \|ID\| reaches 100 nA × W/L, linear in log \|ID\| between samples |
+| Vth_lin | low drain voltage | VGS at peak gm less ID/gm there, less VDS/2, with gm from central differences |
+| Vth_sat | high drain voltage | the same tangent on sqrt(\|ID\|), with no VDS/2 term |
+| DIBL | per geometry | (Vth_cc at the low drain voltage − Vth_cc at the high one) / their difference, stored in V/V |
+| body-effect shift | each reverse bias | Vth_cc under the bias less Vth_cc without it |
+| SS_dec | both drain voltages | gate voltage step from 1 nA × W/L to 10 nA × W/L, stored in V/dec |
+| SS_min | both drain voltages | ln 10 / max(gm/ID), gm from central differences over two samples either side, where \|ID\| lies between 10 pA × W/L and 10 nA × W/L |
+| n_dec, n_min | both drain voltages | SS / (ln 10 × kT/q), with T from the header's `.temp` |
 
 A threshold is absent, with its reason in the results table, in these cases:
 
 - the target is already met at the first sample
 - |ID| at VGS = 0 is above 1 % of the target, because junction leakage then dominates
 - the current never reaches the target
-- the gm peak lies at the first or last interior sample
+- the steepest point of the tangent's curve lies at the first or last interior sample
 
-High drain voltage (Vth_sat, DIBL), body bias and the subthreshold slopes are not built yet and stand in `signoff/pending`.
+The slopes follow the same leakage rule with the lower end of their range, so SS_dec is absent when |ID| at VGS = 0 is above 10 pA × W/L, and so is SS_min.
+At tt this drops the slopes of the 1 µm wide NMOS of 0.5 µm and longer at 50 mV, of those of 0.18 µm and longer at 1.2 V, and of the 1/10 µm PMOS at 1.2 V.
+DIBL and the body-effect shift are absent when either threshold they are formed from is absent.
+
+`nadir report width` writes `doc/vth_width.md`, the Vth_cc of the width set at each corner, from the last device run of each corner.
 
 ## Cell study
 
@@ -67,7 +85,7 @@ An end gain of exactly 1 counts as steep.
 Each bias point of each device type, and each arc and supply step of a cell, is also written from `decks/direct/` and run as a fresh `ngspice -b` process.
 A `.spiceinit` in its run folder loads the OSDI files.
 
-- The device deck measures Vth_cc with `meas dc ... when` on ln |ID|, and Vth_lin from `deriv`, `meas ... max` and `max_at`.
+- The device deck measures Vth_cc with `meas dc ... when` on ln |ID|, Vth_lin and Vth_sat from `deriv` of |ID| and of its square root with `meas ... max` and `max_at`, and SS_dec from two `when` measures at 1 nA and 10 nA × W/L. SS_min, n, DIBL and the body-effect shift have hand-calculated unit tests instead.
 - The cell deck measures the end gains and the crossing count with vector expressions, VIL and VIH with `meas ... when ... cross=1` and `cross=last`, VOH and VOL with `find ... at`, VM with `when v(out)=v(in)` between its own VIL and VIH, and the peak gain with `meas ... max`. NML and NMH are formed from its figures.
 
 The same absence rules are applied to the direct figures.
@@ -75,7 +93,7 @@ A figure absent on both sides agrees, and one absent on one side only is a disag
 
 | bench row | meaning | limit |
 |---|---|---|
-| `direct_worst_mv` | largest difference of a millivolt figure | 0.5 mV for thresholds, 1 mV for cell levels |
+| `direct_worst_mv` | largest difference of a millivolt figure | 0.5 mV for thresholds and SS_dec, 1 mV for cell levels |
 | `direct_failed` | figures outside their bound (the peak gain at 1 %), or absent on one side only | 0 |
 | `drift_flagged` | figures beyond their drift tolerance, keys on one side only, a changed library section | 0 |
 
