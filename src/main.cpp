@@ -18,7 +18,7 @@ namespace {
 
 const char* kUsage = R"(usage:
   nadir run [--kit K] [--corner C] [--study devices|cells] [--sample ci|full] [-j N] [--option NAME=VALUE]...
-            [--baselines DIR] [--out DIR]
+            [--cell-study FILE] [--baselines DIR] [--out DIR]
   nadir accept [--kit K] [--corner C] [--study devices|cells] [--sample ci|full] [--run DIR] [--baselines DIR]
   nadir bench devices|cells [--kit K]   under signoff run, from the $SIGNOFF_* settings
   nadir report width [--kit K] [--corners tt,ss,ff] [--out FILE]
@@ -85,6 +85,7 @@ int run(const Options& options, const std::string& command) {
   setting.corner = options.get("corner", setting.corner);
   setting.study = options.get("study", setting.study);
   setting.sample = options.get("sample", setting.sample);
+  setting.cell_study = options.get("cell-study", setting.cell_study);
   setting.baselines = options.get("baselines", setting.baselines);
   setting.options = options.options;
   setting.workers = static_cast<int>(parse_number(options.get("jobs", std::to_string(sysconf(_SC_NPROCESSORS_ONLN))), "-j"));
@@ -151,6 +152,7 @@ int shard(const Options& options) {
   shard.kit_name = options.get("kit", "");
   shard.study = options.get("study", "");
   shard.sample = options.get("sample", "ci");
+  shard.cell_study = options.get("cell-study", "studies/cells.toml");
   shard.part = options.get("part", "");
   shard.header_path = options.get("header", "");
   shard.netlist_path = options.get("netlist", "");

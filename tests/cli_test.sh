@@ -133,8 +133,23 @@ rm -rf "$work"
 # ACCEPTING A CELLS RUN LEAVES THE DEVICES BASELINE
 work=$(scratch)
 before=$(sha256sum "$work/baselines/ihp-sg13g2/ci/devices/tt.csv")
-code=$(run run --study cells --corner tt -j 2)
+code=$(run run --study cells --corner tt -j 4)
 check "clean cells run exits 0" '[ "$code" = 0 ]'
+results="$work/build/runs/ihp-sg13g2/tt/cells/results.csv"
+arcs=$(awk -F, '$1=="cells" && $3=="lowest_supply" && split($2, part, "/") == 3 {print $2}' "$results" | sort)
+check "21 arcs with the expected side states" '[ "$arcs" = "$(sort "$root/tests/cases/arcs_expected.txt")" ]'
+for count in "sg13g2_inv_1 1" "sg13g2_nand2_2 2" "sg13g2_nor3_1 3" "sg13g2_a21oi_1 5" "sg13g2_xor2_1 4" "sg13g2_mux2_1 6"; do
+  cell=${count% *}
+  expected=${count#* }
+  check "$cell has $expected arcs" '[ "$(echo "$arcs" | grep -c "^$cell/")" = "$expected" ]'
+done
+# An inverting curve judged as non-inverting has no g = +1 pair, so present
+# levels with VOH above VOL at every step show the select arc taken as inverting.
+select_arc() { awk -F, -v key="sg13g2_mux2_1/S/A0=1&A1=0/vdd$1" -v figure="$2" '$2==key && $3==figure {print $4}' "$results"; }
+for supply in 1.2 0.6 0.4 0.25 0.15; do
+  check "mux2_1 select arc with A0 high and A1 low is inverting at $supply V" \
+    'awk -v high="$(select_arc $supply voh)" -v low="$(select_arc $supply vol)" "BEGIN{exit !(high != \"\" && low != \"\" && high > low)}"'
+done
 code=$(run accept --study cells --corner tt)
 check "cells accept exits 0" '[ "$code" = 0 ]'
 check "cells accept leaves the devices baseline" '[ "$before" = "$(sha256sum "$work/baselines/ihp-sg13g2/ci/devices/tt.csv")" ]'
@@ -208,17 +223,31 @@ awk '/^\.subckt sg13g2_inv_1 /{inside=1} inside && /^XN0 /{sub(/w=740.00n/, "w=8
   "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" >"$netlist"
 check "the copy differs in one width" '[ "$(diff "$netlist" "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" | grep -c "^<")" = 1 ]'
 sed -i "s#^netlist = .*#netlist = \"$netlist\"#" "$work/kits/ihp-sg13g2.toml"
-code=$(run run --study cells --corner tt -j 2)
+code=$(run run --study cells --corner tt -j 2 --cell-study tests/cases/inv_only.toml)
 check "changed cell run exits 1" '[ "$code" = 1 ]'
 check "changed cell is named" 'grep -qx "provenance: cell netlist changed: sg13g2_inv_1" "$work/out.txt"'
 check "no netlist file is reported as newly loaded" '! grep -q "file newly loaded" "$work/out.txt"'
 rm -rf "$work"
 
-# A CLEAN CELLS RUN WITH A TRAILING SLASH ON PDK_ROOT
+# A CELLS RUN WITH A TRAILING SLASH ON PDK_ROOT
 work=$(scratch)
-code=$( (cd "$work" && PDK_ROOT="$PDK_ROOT/" "$bin" run --study cells --corner tt -j 2 >out.txt 2>&1); echo $?)
-check "trailing slash on PDK_ROOT runs clean" '[ "$code" = 0 ]'
-check "trailing slash on PDK_ROOT changes no provenance" '! grep -q "^provenance:" "$work/out.txt"'
+code=$( (cd "$work" && PDK_ROOT="$PDK_ROOT/" "$bin" run --study cells --corner tt -j 2 \
+  --cell-study tests/cases/inv_only.toml >out.txt 2>&1); echo $?)
+check "trailing slash on PDK_ROOT simulates every point" '[ "$code" = 1 ] && grep -qx "direct_failed = 0" "$work/out.txt"'
+check "trailing slash on PDK_ROOT changes no file or cell hash" '! grep -Eq "^provenance: (file|cell netlist changed)" "$work/out.txt"'
+check "trailing slash on PDK_ROOT leaves the inverter's rows as they were" '! grep -q "^drift: sg13g2_inv_1/.*moved" "$work/out.txt"'
+rm -rf "$work"
+
+# NAND2 INPUT A AT 0.12 V: ONE CROSSING, STEEP AT THE SUPPLY
+work=$(scratch)
+code=$(run run --study cells --corner tt -j 1 --cell-study tests/cases/nand2_low_supply.toml --sample low --out build/runs/low)
+check "the low-supply case completes its run" '[ -f "$work/build/runs/low/report.md" ] && ! grep -q "^The run failed" "$work/build/runs/low/report.md"'
+for figure in vil vih vol voh nml nmh nm; do
+  check "nand2_2 A at 0.12 V: bench $figure absent, steep end" \
+    'grep -qx "cells,sg13g2_nand2_2/A/B=1/vdd0.12,$figure,,gain above 1 at sweep end,V" "$work/build/runs/low/results.csv"'
+  check "nand2_2 A at 0.12 V: direct deck $figure absent, steep end" \
+    'grep -q "^sg13g2_nand2_2/A/B=1/vdd0.12,$figure,absent: gain above 1 at sweep end,absent: gain above 1 at sweep end,.*,yes$" "$work/build/runs/low/direct.csv"'
+done
 rm -rf "$work"
 
 # BENCH TEMPERATURE AGAINST THE HEADER

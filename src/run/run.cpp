@@ -101,7 +101,7 @@ Outcome run_steps(const Setting& setting) {
     netlist_path = setting.netlist_path.empty() ? kit.cells.netlist : setting.netlist_path;
     if (!file_exists(netlist_path)) throw InputError("cell netlist not found: " + netlist_path);
     netlist_path = absolute_path(netlist_path);
-    parts = load_cell_study("studies/cells.toml", setting.sample).cells;
+    parts = load_cell_study(setting.cell_study, setting.sample).cells;
   }
 
   std::vector<Job> jobs;
@@ -110,7 +110,7 @@ Outcome run_steps(const Setting& setting) {
     std::string folder = setting.out + "/" + part;
     std::vector<std::string> argv = {self_path(), "shard", "--kit", kit.name, "--study", setting.study,
                                      "--sample", setting.sample, "--header", header_path, "--part", part};
-    if (!netlist_path.empty()) argv.insert(argv.end(), {"--netlist", netlist_path});
+    if (!netlist_path.empty()) argv.insert(argv.end(), {"--netlist", netlist_path, "--cell-study", setting.cell_study});
     argv.insert(argv.end(), {"--out", folder});
     jobs.push_back({argv, folder + "/shard.log"});
     folders.push_back(folder);
@@ -193,7 +193,7 @@ void run_shard(const ShardSetting& shard) {
     write_file_atomic(shard.out + "/bench.csv", to_csv(bench));
     direct.rows = run_devices_direct(kit, *found, shard.header_path, "decks", shard.out + "/direct");
   } else if (shard.study == "cells") {
-    auto supplies = load_cell_study("studies/cells.toml", shard.sample).supplies;
+    auto supplies = load_cell_study(shard.cell_study, shard.sample).supplies;
     std::vector<Arc> arcs;
     bench.rows = run_cells_session(kit, shard.part, supplies, shard.header_path, shard.netlist_path, "decks", arcs);
     write_file_atomic(shard.out + "/bench.csv", to_csv(bench));

@@ -15,6 +15,7 @@ struct Setting {
   std::string corner = "tt";
   std::string study = "devices";
   std::string sample = "ci";
+  std::string cell_study = "studies/cells.toml";
   std::string header_path;           // written here standalone, given by signoff on a bench
   std::string netlist_path;          // the kit's cell netlist standalone, given by signoff on a bench
   std::vector<std::string> options;  // NAME=VALUE, put on the header's .option line
@@ -39,6 +40,7 @@ struct ShardSetting {
   std::string kit_name;
   std::string study;
   std::string sample;
+  std::string cell_study;
   std::string part;  // a device type or a cell
   std::string header_path;
   std::string netlist_path;
