@@ -4,5 +4,5 @@ vd dd 0 dc 0
 vg g 0 dc 0
 vb 0 b dc 0
 *repeat vid_{{N}} dd d_{{N}} dc 0
-*repeat x{{N}} d_{{N}} g 0 b {{MODEL}} w={{W}}u l={{L}}u
+*repeat x{{N}} d_{{N}} g 0 b {{MODEL}} w={{W}}{{SIZE_SUFFIX}} l={{L}}{{SIZE_SUFFIX}}
 .end

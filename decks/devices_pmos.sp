@@ -6,5 +6,5 @@ vd 0 dd dc 0
 vg 0 g dc 0
 vb b 0 dc 0
 *repeat vid_{{N}} d_{{N}} dd dc 0
-*repeat x{{N}} d_{{N}} g 0 b {{MODEL}} w={{W}}u l={{L}}u
+*repeat x{{N}} d_{{N}} g 0 b {{MODEL}} w={{W}}{{SIZE_SUFFIX}} l={{L}}{{SIZE_SUFFIX}}
 .end

@@ -4,7 +4,7 @@ vd dd 0 dc {{VDS}}
 vg g 0 dc 0
 vb 0 b dc {{VSB}}
 *repeat vid_{{N}} dd d_{{N}} dc 0
-*repeat x{{N}} d_{{N}} g 0 b {{MODEL}} w={{W}}u l={{L}}u
+*repeat x{{N}} d_{{N}} g 0 b {{MODEL}} w={{W}}{{SIZE_SUFFIX}} l={{L}}{{SIZE_SUFFIX}}
 .control
 set num_threads=1
 dc vg 0 {{VMAX}} {{STEP}}

@@ -5,7 +5,7 @@ vd 0 dd dc {{VDS}}
 vg 0 g dc 0
 vb b 0 dc {{VSB}}
 *repeat vid_{{N}} d_{{N}} dd dc 0
-*repeat x{{N}} d_{{N}} g 0 b {{MODEL}} w={{W}}u l={{L}}u
+*repeat x{{N}} d_{{N}} g 0 b {{MODEL}} w={{W}}{{SIZE_SUFFIX}} l={{L}}{{SIZE_SUFFIX}}
 .control
 set num_threads=1
 dc vg 0 {{VMAX}} {{STEP}}

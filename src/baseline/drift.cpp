@@ -115,6 +115,14 @@ Drift compare_baseline(const Results& run, const Results& baseline) {
   if (run.provenance.temperature != baseline.provenance.temperature)
     drift.provenance_changes.push_back("temperature " + baseline.provenance.temperature + " -> " +
                                        run.provenance.temperature);
+  auto init_text = [](const std::vector<std::string>& lines) {
+    std::string text;
+    for (auto& line : lines) text += (text.empty() ? "" : "; ") + line;
+    return or_none(text);
+  };
+  if (run.provenance.init != baseline.provenance.init)
+    drift.provenance_changes.push_back("session init " + init_text(baseline.provenance.init) + " -> " +
+                                       init_text(run.provenance.init));
   std::set<std::string> base_header(baseline.provenance.header.begin(), baseline.provenance.header.end());
   std::set<std::string> run_header(run.provenance.header.begin(), run.provenance.header.end());
   for (auto& line : base_header)

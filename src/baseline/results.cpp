@@ -36,6 +36,7 @@ std::string to_csv(const Results& results) {
     out << "# ngspice_direct = " << results.provenance.ngspice_direct << "\n";
   out << "# temperature = " << results.provenance.temperature << "\n";
   for (auto& [name, value] : results.provenance.options) out << "# option = " << name << "=" << value << "\n";
+  for (auto& line : results.provenance.init) out << "# init = " << line << "\n";
   for (auto& line : results.provenance.header) out << "# header = " << line << "\n";
   for (auto& [path, hash] : results.provenance.files) out << "# file = " << hash << " " << path << "\n";
   for (auto& [cell, hash] : results.provenance.cells) out << "# cell = " << hash << " " << cell << "\n";
@@ -74,6 +75,7 @@ Results from_csv(const std::string& text, const std::string& what) {
       else if (name == "ngspice_direct") results.provenance.ngspice_direct = value;
       else if (name == "temperature") results.provenance.temperature = value;
       else if (name == "header") results.provenance.header.push_back(value);
+      else if (name == "init") results.provenance.init.push_back(value);
       else if (name == "option") {
         auto split_at = value.find('=');
         results.provenance.options[value.substr(0, split_at)] =

@@ -47,6 +47,7 @@ Measures parse_direct_output(const std::string& output, const std::string& deck)
 Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
   make_dirs(folder);
   std::string init;
+  for (auto& line : kit.init) init += line + "\n";
   for (auto& path : kit.osdi) init += "osdi " + path + "\n";
   write_file_atomic(folder + "/.spiceinit", init);
   std::string text;

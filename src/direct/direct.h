@@ -27,8 +27,9 @@ struct Measures {
 // interval, or a missing completion line, is an input error.
 Measures parse_direct_output(const std::string& output, const std::string& deck);
 
-// Writes the deck and a .spiceinit that loads the kit's OSDI files into
-// `folder`, runs it as its own ngspice process and parses what it printed.
+// Writes the deck and a .spiceinit that holds the kit's init commands and loads
+// its OSDI files into `folder`, runs it as its own ngspice process and parses
+// what it printed.
 Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
 
 // The version that `ngspice -v` reports, such as ngspice-45.

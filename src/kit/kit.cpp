@@ -86,6 +86,10 @@ Kit load_kit(const std::string& kits_dir, const std::string& name) {
   kit.vdd = required<double>(table["vdd"], "vdd", file);
   kit.temperature = required<double>(table["temperature"], "temperature", file);
   for (auto& path : string_list(table["osdi"], "osdi", file)) kit.osdi.push_back(expand_env(path));
+  if (table["init"]) kit.init = string_list(table["init"], "init", file);
+  kit.size_suffix = required<std::string>(table["size_suffix"], "size_suffix", file);
+  if (kit.size_suffix != "" && kit.size_suffix != "u")
+    throw InputError(file + ": size_suffix is \"u\" or \"\", not '" + kit.size_suffix + "'");
   kit.header_template = string_list(table["header"], "header", file);
   kit.sweep_step = required<double>(table["sweep"]["step"], "sweep.step", file);
   kit.bias.vds_low = required<double>(table["bias"]["vds_low"], "bias.vds_low", file);
@@ -170,9 +174,79 @@ std::vector<std::string> Kit::header(const std::string& corner) const {
     for (auto& [key, value] : fields) line = replace_all(line, "{" + key + "}", value);
     if (line.find('{') != std::string::npos)
       throw InputError("kit " + name + ": header line '" + line + "' keeps a field corner " + corner + " does not set");
-    lines.push_back(line);
+    if (!starts_with(line, "*section ")) {
+      lines.push_back(line);
+      continue;
+    }
+    std::istringstream words(line);
+    std::string marker, path, section, extra;
+    words >> marker >> path >> section;
+    if (section.empty() || (words >> extra))
+      throw InputError("kit " + name + ": header line '" + line + "' is not '*section FILE NAME'");
+    for (auto& card : library_section(path, section)) lines.push_back(card);
   }
   return lines;
+}
+
+namespace {
+
+// A path joined and tidied as Python's pathlib does it: repeated slashes and
+// "." parts go, ".." stays.
+std::string joined_path(const std::string& folder, const std::string& name) {
+  std::string whole = folder.empty() || (!name.empty() && name.front() == '/') ? name : folder + "/" + name;
+  if (whole.empty()) return ".";
+  std::string out;
+  for (auto& part : split(whole, '/')) {
+    if (part.empty() || part == ".") continue;
+    out += "/" + part;
+  }
+  if (out.empty()) return whole.front() == '/' ? "/" : ".";
+  if (whole.front() != '/') out.erase(0, 1);
+  return out;
+}
+
+void append_section(const std::string& path, const std::string& name, int depth, std::vector<std::string>& cards) {
+  if (depth > 16) throw InputError("library sections nest more than 16 deep at " + path + " section " + name);
+  if (!file_exists(path)) throw InputError("model file not found: " + path);
+  auto lines = split_lines(read_file(path));
+  std::string opening = ".lib " + name;
+  size_t start = 0;
+  while (start < lines.size() &&
+         !(starts_with(lines[start], opening) &&
+           lines[start].find_first_not_of(" \t", opening.size()) == std::string::npos))
+    ++start;
+  if (start == lines.size()) throw InputError(path + " has no section '" + name + "'");
+  ++start;
+  std::string folder = dir_of(path);
+  for (size_t at = start;; ++at) {
+    if (at == lines.size()) throw InputError(path + ": section '" + name + "' has no .endl");
+    const std::string& line = lines[at];
+    if (starts_with(line, ".endl")) break;
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;) {
+      auto first = word.find_first_not_of("\"'");
+      auto last = word.find_last_not_of("\"'");
+      words.push_back(first == std::string::npos ? "" : word.substr(first, last - first + 1));
+    }
+    if (starts_with(line, ".lib ")) {
+      if (words.size() < 3) throw InputError(path + ": '" + line + "' names no file and section");
+      append_section(joined_path(folder, words[1]), words[2], depth + 1, cards);
+    } else if (starts_with(line, ".include ")) {
+      if (words.size() < 2) throw InputError(path + ": '" + line + "' names no file");
+      cards.push_back(".include " + joined_path(folder, words[1]));
+    } else if (starts_with(line, ".")) {
+      cards.push_back(line);
+    }
+  }
+}
+
+}  // namespace
+
+std::vector<std::string> library_section(const std::string& path, const std::string& name) {
+  std::vector<std::string> cards;
+  append_section(joined_path("", path), name, 0, cards);
+  return cards;
 }
 
 std::vector<std::string> header_files(const std::vector<std::string>& header_lines) {

@@ -37,6 +37,8 @@ struct Kit {
   double vdd = 0;
   double temperature = 27;
   std::vector<std::string> osdi;
+  std::vector<std::string> init;  // commands ahead of every deck, in the session and in each direct deck's .spiceinit
+  std::string size_suffix;        // appended to W and L on instance lines
   std::vector<std::string> header_template;
   std::map<std::string, std::map<std::string, std::string>> corners;
   std::vector<Device> devices;
@@ -44,9 +46,16 @@ struct Kit {
   CellPins cells;
   double sweep_step = 0.002;
 
-  // The header lines for a corner, as signoff writes them.
+  // The header lines for a corner, as signoff writes them. A template line
+  // "*section FILE NAME" stands for the cards of that library section.
   std::vector<std::string> header(const std::string& corner) const;
 };
+
+// The cards of section `name` of a model library, as signoff writes them: a
+// nested ".lib FILE SECTION" is written out in place, ".include FILE" gets its
+// path made whole against the library's folder, other dot cards are kept and
+// everything else is dropped.
+std::vector<std::string> library_section(const std::string& path, const std::string& name);
 
 // Reads kits/NAME.toml. A kit that has no description or whose folder is not
 // on this machine is an error naming the kits that are.
@@ -59,6 +68,7 @@ struct Provenance {
   std::vector<std::pair<std::string, std::string>> files;  // path, sha256
   std::map<std::string, std::string> options;      // from .option lines
   std::map<std::string, std::string> cells;        // studied cell, sha256 of its .subckt text
+  std::vector<std::string> init;                   // the kit's session commands
   std::string ngspice;                             // the library's version
   std::string ngspice_direct;                      // the version of ngspice -b that runs the direct decks
   std::string temperature;

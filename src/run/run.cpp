@@ -144,6 +144,7 @@ Outcome run_steps(const Setting& setting) {
   results.sample = setting.sample;
   results.provenance = provenance_of(header, kit.osdi, ngspice);
   results.provenance.ngspice_direct = direct_ngspice_version();
+  results.provenance.init = kit.init;
   if (!netlist_path.empty()) {
     std::string netlist = read_file(netlist_path);
     for (auto& cell : parts) results.provenance.cells[cell] = sha256_hex(subckt_text(netlist, cell));
@@ -183,7 +184,9 @@ void run_shard(const ShardSetting& shard) {
   Kit kit = load_kit("kits", shard.kit_name);
 
   Results bench, direct;
-  bench.provenance.ngspice = Session::get().version();
+  auto& session = Session::get();
+  for (auto& line : kit.init) session.command(line);
+  bench.provenance.ngspice = session.version();
   if (shard.study == "devices") {
     const Device* found = nullptr;
     for (auto& device : kit.devices)

@@ -20,6 +20,7 @@ size_t sweep_points(const Kit& kit) { return static_cast<size_t>(std::llround(ki
 Fields deck_fields(const Kit& kit, const Device& device, const std::string& header_path) {
   return {{"MODEL", device.model},
           {"HEADER", header_path},
+          {"SIZE_SUFFIX", kit.size_suffix},
           {"VMAX", format_number(kit.vdd)},
           {"STEP", format_number(kit.sweep_step)}};
 }
