@@ -74,7 +74,7 @@ std::optional<Bound> direct_bound(const std::string& figure) {
   static const std::map<std::string, Bound> bounds = {
       {"vth_cc", {0.5e-3}}, {"vth_lin", {0.5e-3}}, {"vil", {1e-3}}, {"vih", {1e-3}}, {"vol", {1e-3}},
       {"voh", {1e-3}},      {"vm", {1e-3}},      {"nml", {1e-3}}, {"nmh", {1e-3}}, {"nm", {1e-3}},
-      {"gain_peak", {0.01, true}}};
+      {"gain_peak", {0.01, true}}, {"gm_peak", {0.01, true}}, {"vgs_gm_peak", {0.5e-3}}};
   static const std::set<std::string> derived = {"nm_worst", "lowest_supply"};
   auto found = bounds.find(figure);
   if (found != bounds.end()) return found->second;

@@ -88,6 +88,7 @@ Kit load_kit(const std::string& kits_dir, const std::string& name) {
   for (auto& path : string_list(table["osdi"], "osdi", file)) kit.osdi.push_back(expand_env(path));
   if (table["init"]) kit.init = string_list(table["init"], "init", file);
   kit.size_suffix = required<std::string>(table["size_suffix"], "size_suffix", file);
+  if (table["gm_peak"]) kit.gm_peak = required<bool>(table["gm_peak"], "gm_peak", file);
   if (kit.size_suffix != "" && kit.size_suffix != "u")
     throw InputError(file + ": size_suffix is \"u\" or \"\", not '" + kit.size_suffix + "'");
   kit.header_template = string_list(table["header"], "header", file);

@@ -39,6 +39,7 @@ struct Kit {
   std::vector<std::string> osdi;
   std::vector<std::string> init;  // commands ahead of every deck, in the session and in each direct deck's .spiceinit
   std::string size_suffix;        // appended to W and L on instance lines
+  bool gm_peak = false;           // the device study also reports the peak gm and its gate voltage
   std::vector<std::string> header_template;
   std::map<std::string, std::map<std::string, std::string>> corners;
   std::vector<Device> devices;

@@ -44,6 +44,14 @@ void add_thresholds(std::vector<Row>& rows, const Device& device, const Geometry
   rows.push_back({"devices", key, "vth_lin", vth_lin, "V"});
 }
 
+// Absent wherever the tangent threshold is, since both stand on the same peak.
+void add_gm_peak(std::vector<Row>& rows, const Device& device, const Geometry& geometry, const BiasPoint& point,
+                 const Figure& vth_lin, double gm, double vgs) {
+  std::string key = device_key(device, geometry, point);
+  rows.push_back({"devices", key, "gm_peak", vth_lin.present() ? Figure::of(gm) : vth_lin, "A/V"});
+  rows.push_back({"devices", key, "vgs_gm_peak", vth_lin.present() ? Figure::of(vgs) : vth_lin, "V"});
+}
+
 }  // namespace
 
 std::vector<BiasPoint> device_points(const Kit& kit) { return {{kit.bias.vds_low, 0.0}}; }
@@ -91,8 +99,11 @@ std::vector<Row> run_devices_session(const Kit& kit, const Device& device, const
         auto& geometry = device.geometries[n];
         Sweep sweep{vgs, table.column("vid_" + std::to_string(n) + "#branch")};
         for (auto& current : sweep.id) current = std::fabs(current);
-        add_thresholds(rows, device, geometry, point, vth_constant_current(sweep, current_target(geometry)),
-                       vth_linear(sweep, point.vds));
+        auto vth_lin = vth_linear(sweep, point.vds);
+        add_thresholds(rows, device, geometry, point, vth_constant_current(sweep, current_target(geometry)), vth_lin);
+        auto peak = peak_gm(sweep);
+        if (kit.gm_peak && point.vds == kit.bias.vds_low)
+          add_gm_peak(rows, device, geometry, point, vth_lin, peak ? peak->gm : 0, peak ? vgs[peak->index] : 0);
       }
       session.command("destroy all");
     } catch (const PointError& error) {
@@ -133,6 +144,8 @@ std::vector<Row> run_devices_direct(const Kit& kit, const Device& device, const 
       else vth_lin = Figure::of(measures.required("vth_lin_" + index));
 
       add_thresholds(rows, device, geometry, point, vth_cc, vth_lin);
+      if (kit.gm_peak && point.vds == kit.bias.vds_low)
+        add_gm_peak(rows, device, geometry, point, vth_lin, measures.required("gm_pk_" + index), peak_at);
     }
   }
   return rows;
