@@ -15,10 +15,11 @@ using namespace nadir;
 namespace {
 
 const char* kUsage = R"(usage:
-  nadir run [--kit K] [--corner C] [--study devices|cells] [--sample ci|full] [-j N] [--option NAME=VALUE]...
-            [--baselines DIR] [--out DIR]
-  nadir accept [--kit K] [--corner C] [--study devices|cells] [--sample ci|full] [--run DIR] [--baselines DIR]
-  nadir bench devices|cells [--kit K]   under signoff run, from the $SIGNOFF_* settings
+  nadir run [--kit K] [--corner C] [--study devices|cells|calibration] [--sample ci|full] [-j N]
+            [--option NAME=VALUE]... [--baselines DIR] [--out DIR] [--doc FILE]
+  nadir accept [--kit K] [--corner C] [--study devices|cells|calibration] [--sample ci|full] [--run DIR]
+            [--baselines DIR]
+  nadir bench devices|cells|calibration [--kit K]   under signoff run, from the $SIGNOFF_* settings
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -83,6 +84,9 @@ int run(const Options& options, const std::string& command) {
   setting.sample = options.get("sample", setting.sample);
   setting.baselines = options.get("baselines", setting.baselines);
   setting.options = options.options;
+  setting.doc_path = options.get("doc", "");
+  if (!setting.doc_path.empty() && setting.study != "calibration")
+    throw InputError("--doc applies to the calibration study only");
   setting.workers = static_cast<int>(parse_number(options.get("jobs", std::to_string(sysconf(_SC_NPROCESSORS_ONLN))), "-j"));
   setting.out = options.get("out", "build/runs/" + setting.kit_name + "/" + setting.corner + "/" + setting.study);
   setting.command = command;
@@ -90,12 +94,14 @@ int run(const Options& options, const std::string& command) {
   auto outcome = run_study(setting);
   print_drift(outcome, std::cout);
   std::cout << "results: " << setting.out << "/results.csv\n";
+  if (outcome.calibration) std::cout << "calibration: " << setting.out << "/calibration.md\n";
   print_summary(outcome, std::cout);
   if (!outcome.compared)
     throw InputError("no baseline at " +
                      baseline_path(setting.baselines, setting.kit_name, setting.sample, setting.study, setting.corner) +
                      "; the run is complete in " + setting.out + " for nadir accept");
-  return outcome.drift.flags.empty() && outcome.direct.failed == 0 ? 0 : 1;
+  bool calibrated = !outcome.calibration || within_reference(*outcome.calibration);
+  return outcome.drift.flags.empty() && outcome.direct.failed == 0 && calibrated ? 0 : 1;
 }
 
 int accept(const Options& options) {

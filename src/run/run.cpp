@@ -76,10 +76,45 @@ std::string failed_report(const Setting& setting, const std::string& message) {
   return out.str();
 }
 
+// The reference notes against the device study's rows.
+void calibrate_run(const Setting& setting, const CalibrationPlan& plan, const Reference& reference,
+                   Outcome& outcome) {
+  auto calibration = calibrate(reference, plan, outcome.results.rows);
+  std::ostringstream summary;
+  if (outcome.compared)
+    summary << "Against the stored baseline " << outcome.drift.flags.size() << " figures are flagged. ";
+  else
+    summary << "There is no stored baseline for this corner yet. ";
+  summary << "Against the direct decks the largest voltage difference is " << format_number(outcome.direct.worst_mv)
+          << " mV, and " << outcome.direct.failed << " figures are outside their bound or absent on one side.\n";
+  auto text = calibration_markdown(calibration, setting.command, outcome.results.provenance.ngspice, summary.str());
+  write_file_atomic(setting.out + "/calibration.md", text);
+  if (!setting.doc_path.empty()) write_file_atomic(setting.doc_path, text);
+
+  if (!calibration.missing.empty()) {
+    std::string names;
+    for (auto& line : calibration.missing) names += "\n  " + line;
+    throw InputError("calibration: " + std::to_string(calibration.missing.size()) +
+                     " reference figures have no figure of ours:" + names);
+  }
+  outcome.calibration = calibration;
+}
+
 Outcome run_steps(const Setting& setting) {
-  if (setting.study != "devices" && setting.study != "cells")
-    throw InputError("study '" + setting.study + "' is not built yet");
+  // The calibration runs the device study itself and keeps its baseline.
+  bool calibrating = setting.study == "calibration";
+  std::string study = calibrating ? "devices" : setting.study;
+  if (study != "devices" && study != "cells") throw InputError("study '" + setting.study + "' is not built yet");
   Kit kit = load_kit("kits", setting.kit_name);
+
+  CalibrationPlan plan;
+  Reference reference;
+  if (calibrating) {
+    plan = load_calibration_plan("studies/calibration.toml");
+    if (plan.kit != kit.name)
+      throw InputError("the calibration runs on kit " + plan.kit + ", not on " + kit.name);
+    reference = parse_reference(read_file(plan.reference), plan.reference);
+  }
 
   std::string header_path = setting.header_path;
   if (header_path.empty()) {
@@ -95,7 +130,7 @@ Outcome run_steps(const Setting& setting) {
 
   std::vector<std::string> parts;
   std::string netlist_path;
-  if (setting.study == "devices") {
+  if (study == "devices") {
     for (auto& device : kit.devices) parts.push_back(device.type);
   } else {
     netlist_path = setting.netlist_path.empty() ? kit.cells.netlist : setting.netlist_path;
@@ -108,7 +143,7 @@ Outcome run_steps(const Setting& setting) {
   std::vector<std::string> folders;
   for (auto& part : parts) {
     std::string folder = setting.out + "/" + part;
-    std::vector<std::string> argv = {self_path(), "shard", "--kit", kit.name, "--study", setting.study,
+    std::vector<std::string> argv = {self_path(), "shard", "--kit", kit.name, "--study", study,
                                      "--sample", setting.sample, "--header", header_path, "--part", part};
     if (!netlist_path.empty()) argv.insert(argv.end(), {"--netlist", netlist_path});
     argv.insert(argv.end(), {"--out", folder});
@@ -140,7 +175,7 @@ Outcome run_steps(const Setting& setting) {
   auto& results = outcome.results;
   results.kit = kit.name;
   results.corner = setting.corner;
-  results.study = setting.study;
+  results.study = study;
   results.sample = setting.sample;
   results.provenance = provenance_of(header, kit.osdi, ngspice);
   results.provenance.ngspice_direct = direct_ngspice_version();
@@ -154,11 +189,12 @@ Outcome run_steps(const Setting& setting) {
   outcome.direct = compare_direct(results.rows, direct_rows);
   write_file_atomic(setting.out + "/direct.csv", direct_csv(outcome.direct));
 
-  std::string path = baseline_path(setting.baselines, kit.name, setting.sample, setting.study, setting.corner);
+  std::string path = baseline_path(setting.baselines, kit.name, setting.sample, study, setting.corner);
   if (file_exists(path)) {
     outcome.drift = compare_baseline(results, read_results(path));
     outcome.compared = true;
   }
+  if (calibrating) calibrate_run(setting, plan, reference, outcome);
   return outcome;
 }
 
@@ -313,9 +349,16 @@ void print_summary(const Outcome& outcome, std::ostream& out) {
   out << "drift_flagged = " << outcome.drift.flags.size() << "\n";
   out << "direct_worst_mv = " << format_number(outcome.direct.worst_mv) << "\n";
   out << "direct_failed = " << outcome.direct.failed << "\n";
+  if (outcome.calibration) out << "reference_worst_mv = " << format_number(outcome.calibration->worst_mv) << "\n";
 }
 
 void print_bench_figures(const std::string& study, const Outcome& outcome, std::ostream& out) {
+  if (study == "calibration" && outcome.calibration) {
+    for (auto& item : outcome.calibration->thresholds)
+      out << item.name << "_mv = " << format_number(*item.ours.value * 1e3) << "\n";
+    out << "gm_peak_us = " << format_number(*outcome.calibration->gm_peak.ours.value * 1e6) << "\n";
+    out << "vgs_gm_peak_mv = " << format_number(*outcome.calibration->vgs_gm_peak.ours.value * 1e3) << "\n";
+  }
   for (auto& row : outcome.results.rows) {
     if (!row.value.present()) continue;
     auto parts = split(row.key, '/');

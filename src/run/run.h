@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -7,6 +8,7 @@
 #include "baseline/drift.h"
 #include "baseline/results.h"
 #include "direct/direct.h"
+#include "study/calibration.h"
 
 namespace nadir {
 
@@ -20,6 +22,7 @@ struct Setting {
   std::vector<std::string> options;  // NAME=VALUE, put on the header's .option line
   std::string out;
   std::string baselines = "baselines";
+  std::string doc_path;              // a copy of the calibration report, when asked for
   int workers = 1;
   std::string command;
 };
@@ -29,6 +32,7 @@ struct Outcome {
   DirectReport direct;
   Drift drift;
   bool compared = false;  // false when the corner has no baseline yet
+  std::optional<Calibration> calibration;
 };
 
 // Runs one study at one corner in its run folder, which is emptied first. The
