@@ -1,0 +1,2 @@
+* parameters
+.param q=2

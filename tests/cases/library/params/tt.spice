@@ -1,0 +1,2 @@
+* parameters
+.param p=1
