@@ -201,7 +201,12 @@ TEST_CASE("a difference just past 1 mV fails the calibration, and one just insid
 
 TEST_CASE("the calibration report is marked as generated and lists every figure") {
   auto calibration = calibrate(two_thresholds(0.5, 0.6), two_mapped(), two_rows(0.5003, 0.6));
-  auto text = calibration_markdown(calibration, "build/nadir run --study calibration", "ngspice-45", "");
+  Results run;
+  run.kit = "sky130";
+  run.corner = "tt";
+  run.provenance.temperature = "27";
+  run.provenance.ngspice = "ngspice-45";
+  auto text = calibration_markdown(calibration, "build/nadir run --study calibration", run, "");
   auto lines = split_lines(text);
   REQUIRE(lines.size() > 3);
   CHECK(lines[0].find("Generated") != std::string::npos);
@@ -209,4 +214,5 @@ TEST_CASE("the calibration report is marked as generated and lists every figure"
   CHECK(text.find("| vta | nfet/a/vds0.05/vsb0 | vth_cc | 0.5 | 0.5003000 | +0.300 |") != std::string::npos);
   CHECK(text.find("| vtb |") != std::string::npos);
   CHECK(text.find("| gm peak (µS) | 100 | 101.00 |") != std::string::npos);
+  CHECK(text.find("sky130 thresholds at tt and 27 °C") != std::string::npos);
 }

@@ -87,7 +87,7 @@ void calibrate_run(const Setting& setting, const CalibrationPlan& plan, const Re
     summary << "There is no stored baseline for this corner yet. ";
   summary << "Against the direct decks the largest voltage difference is " << format_number(outcome.direct.worst_mv)
           << " mV, and " << outcome.direct.failed << " figures are outside their bound or absent on one side.\n";
-  auto text = calibration_markdown(calibration, setting.command, outcome.results.provenance.ngspice, summary.str());
+  auto text = calibration_markdown(calibration, setting.command, outcome.results, summary.str());
   write_file_atomic(setting.out + "/calibration.md", text);
   if (!setting.doc_path.empty()) write_file_atomic(setting.doc_path, text);
 

@@ -65,7 +65,9 @@ Calibration calibrate(const Reference& reference, const CalibrationPlan& plan, c
 // True when nothing is missing and the worst difference is within the bound.
 bool within_reference(const Calibration& calibration);
 
-std::string calibration_markdown(const Calibration& calibration, const std::string& command,
-                                 const std::string& ngspice, const std::string& summary);
+// The report, generated: `run` gives the corner, temperature and ngspice version,
+// and `summary` closes it.
+std::string calibration_markdown(const Calibration& calibration, const std::string& command, const Results& run,
+                                 const std::string& summary);
 
 }  // namespace nadir
