@@ -25,6 +25,7 @@ test: build
 check: test
 	build/nadir check-baselines baselines
 	signoff run signoff/nadir.toml
+	signoff run signoff/calibration.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	build/nadir check-pending signoff/pending

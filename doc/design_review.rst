@@ -18,7 +18,7 @@ Cases S1 to S4 come from the second review of the plan.
      - SKY130 calibration on SG13G2 geometries: no model bin below L = 0.15 µm, and one unbinned instance stops the whole deck.
      - high
      - Geometry sets belong to each kit description.
-     - Not built yet: ``plan:calibration``. The SG13G2 sets are in ``kits/ihp-sg13g2.toml``.
+     - ``kits/sky130.toml`` holds the notes' nine devices; unit test "the sky130 kit: reference devices, biases, init and unsuffixed sizes". ``tests/cli_test.sh`` "clean sky130 device run exits 0" loads both SKY130 decks with no ``Error`` line. ``signoff run signoff/calibration.toml`` holds the fourteen thresholds within 1 mV of the notes (``calibration_reference``); it fails until the device study has its high-drain and body-bias points, because four of them have no row yet (``plan:calibration``), and the command-line test "the calibration run exits 0" fails with it.
    * - R2
      - A swapped ``ss`` corner compared with a baseline picked by process would pass.
      - high
@@ -88,7 +88,7 @@ Cases S1 to S4 come from the second review of the plan.
      - The standalone header lacked lines that signoff writes.
      - small
      - The standalone header writes the same lines, and the options are read from ``.option``.
-     - Unit test "the standalone header equals the one signoff writes", against a header copied from a signoff run.
+     - Unit tests "the standalone header equals the one signoff writes" and "the standalone sky130 tt header equals the one signoff writes", each against a header copied from a signoff run, and "a library section is written out as signoff writes it".
    * - R16
      - Signoff gives each bench command one core.
      - small

@@ -2,6 +2,7 @@
 
 nadir-watch is a regression bench for the static noise margins of SG13G2 logic run far below its nominal supply.
 It measures device thresholds with ngspice through the libngspice shared API, compares every figure with a stored baseline for each process corner, and checks each figure against a direct `ngspice -b` deck.
+The same device study runs on SKY130 as a calibration against the threshold table of the reference notes "Threshold and the regions".
 
 ## Set-up and use
 
@@ -10,7 +11,7 @@ Two commands do all set-up on a fresh machine, from a clone of this repository, 
 | purpose | command |
 |---|---|
 | the main job: the CI sample of the device study on ihp-sg13g2 at tt | `make run` |
-| the tests: build, unit and command-line tests, `signoff run` and the pending list, as CI runs them | `make check` |
+| the tests: build, unit and command-line tests, `signoff run` on both configurations and the pending list, as CI runs them | `make check` |
 
 Both install the Debian packages the build needs (CMake, g++, toml++, Catch2, patch, rsync) when they are missing.
 ngspice 45 with libngspice is taken from the machine; where no ngspice is installed, Debian's `ngspice` and `libngspice0-dev` are installed instead, and the report then names the version change against the baselines.
@@ -25,15 +26,21 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 | `build/nadir run --kit K --corner C --study devices\|cells [--sample ci\|full] [-j N]` | runs a study at one corner, writes `build/runs/K/C/STUDY/results.csv`, `direct.csv` and `report.md`, and compares with `baselines/K/SAMPLE/STUDY/C.csv` |
 | `build/nadir run ... --option NAME=VALUE` | the same with a simulator option set on the header's `.option` line (repeatable); the report states the change and the largest shift it caused |
 | `build/nadir accept --kit K --corner C --study S` | takes the last run of that study and corner as its new baseline; a run that failed or disagrees with its direct decks is refused |
-| `build/nadir bench devices\|cells` | the command of a bench under `signoff run` |
+| `build/nadir run --kit sky130 --corner tt --study calibration [--doc doc/calibration.md]` | runs the SKY130 device study, compares it with `baselines/sky130/ci/devices/tt.csv` and its direct decks, and compares the thresholds with the reference notes "Threshold and the regions"; writes `calibration.md` in its run folder and, with `--doc`, at that path |
+| `build/nadir bench devices\|cells\|calibration` | the command of a bench under `signoff run` |
 | `build/nadir help` | the usage |
 | `build/nadir check-baselines baselines` | fails when a baseline file is over 200 kB |
 | `build/nadir check-pending signoff/pending` | fails when a pending row names an accuracy check |
 
 The binary runs from the project's root, where `kits/`, `decks/` and `studies/` are.
 `nadir run` exits 0 when nothing moved, 1 when a figure drifted or disagrees with its direct deck, and 2 when a point failed or an input could not be read.
+The calibration also exits 1 when a threshold lies more than 1 mV from the notes, and 2 when a reference figure has no figure of ours.
+
+`make check` runs, in order, the build, the unit and command-line tests (`ctest`), `nadir check-baselines`, `signoff run signoff/nadir.toml`, `signoff run signoff/calibration.toml`, and `nadir check-pending` on the pending list.
+The calibration configuration holds the worst difference from the notes at 1 mV (`calibration_reference`), and its fault `dropped_vds_half` must fail that row.
 
 ## Layout
 
-Sources are under `src/` (libngspice session, kits, extraction, studies, direct decks, baselines, reports), deck templates under `decks/`, kit descriptions under `kits/`, the stored CI baselines under `baselines/`, the sign-off configuration and its pending list under `signoff/`, and the tests under `tests/`.
+Sources are under `src/` (libngspice session, kits, extraction, studies, direct decks, baselines, reports), deck templates under `decks/`, kit descriptions under `kits/`, the stored CI baselines under `baselines/`, the sign-off configurations and their pending list under `signoff/`, and the tests under `tests/`.
 The method is described in `doc/method.md`, and the design review findings with their tests in `doc/design_review.rst`.
+`doc/calibration.md` is the report of the last calibration run written with `--doc`.

@@ -28,6 +28,7 @@ The gate is swept from 0 to the nominal supply in 2 mV steps.
 |---|---|
 | Vth_cc | gate voltage at which \|ID\| reaches 100 nA × W/L, linear in log \|ID\| between samples |
 | Vth_lin | at the low drain voltage, VGS at peak gm less ID/gm there, less VDS/2, with gm from central differences |
+| gm_peak, vgs_gm_peak | the peak gm at the low drain voltage and its gate voltage, for kits that set `gm_peak` (SKY130); absent wherever Vth_lin is |
 
 A threshold is absent, with its reason in the results table, in these cases:
 
@@ -67,7 +68,7 @@ An end gain of exactly 1 counts as steep.
 Each bias point of each device type, and each arc and supply step of a cell, is also written from `decks/direct/` and run as a fresh `ngspice -b` process.
 A `.spiceinit` in its run folder loads the OSDI files.
 
-- The device deck measures Vth_cc with `meas dc ... when` on ln |ID|, and Vth_lin from `deriv`, `meas ... max` and `max_at`.
+- The device deck measures Vth_cc with `meas dc ... when` on ln |ID|, and Vth_lin, the peak gm and its gate voltage from `deriv`, `meas ... max` and `max_at`.
 - The cell deck measures the end gains and the crossing count with vector expressions, VIL and VIH with `meas ... when ... cross=1` and `cross=last`, VOH and VOL with `find ... at`, VM with `when v(out)=v(in)` between its own VIL and VIH, and the peak gain with `meas ... max`. NML and NMH are formed from its figures.
 
 The same absence rules are applied to the direct figures.
@@ -75,8 +76,8 @@ A figure absent on both sides agrees, and one absent on one side only is a disag
 
 | bench row | meaning | limit |
 |---|---|---|
-| `direct_worst_mv` | largest difference of a millivolt figure | 0.5 mV for thresholds, 1 mV for cell levels |
-| `direct_failed` | figures outside their bound (the peak gain at 1 %), or absent on one side only | 0 |
+| `direct_worst_mv` | largest difference of a millivolt figure | 0.5 mV for thresholds and the gate voltage of the peak gm, 1 mV for cell levels |
+| `direct_failed` | figures outside their bound (the peak gain and the peak gm at 1 %), or absent on one side only | 0 |
 | `drift_flagged` | figures beyond their drift tolerance, keys on one side only, a changed library section | 0 |
 
 ## Baselines and drift
@@ -109,3 +110,25 @@ These rules will hold when the noise study is built.
 
 - The noise immunity height is bracketed by the height grid and then bisected with further transients until the output peak lies within 1 % of the supply of half the supply. Linear interpolation between grid heights is not used, because in weak inversion the peak grows exponentially with height.
 - The glitch window is extended, in the bench and in the direct deck alike, until the output has settled within 1 mV of its static level. An output that never settles fails its point instead of being reported absent on both sides.
+
+## SKY130 calibration
+
+The SKY130 kit description holds the devices of the threshold table in the reference notes "Threshold and the regions": NMOS 2/0.15, 2/0.5, 2/1, 2/4, 7/8 and 7/0.15, and PMOS 2/0.15, 2/1 and 2/4 (W/L in µm).
+Its header is the tt section of the combined library written out card by card, as signoff writes it, followed by `.option seed=1`, `.temp` and `.param vdd`.
+The combined models set `.option scale=1.0u`, so the instance sizes carry no unit suffix.
+
+The session issues `set ngbehavior=hsa` before the deck, and each direct deck's `.spiceinit` starts with it, as the kit's start-up file and signoff's do.
+Without it the 2/0.15 NMOS threshold reads 34 µV higher, which no drift tolerance would catch, so the provenance records the kit's init commands.
+
+`nadir run --kit sky130 --study calibration` runs the device study and compares it with the stored SKY130 baseline and the direct decks as usual.
+It then pairs each name of the notes' expected measurements, and the tangent threshold of their 2/0.15 NMOS in section "Two ways to extract a threshold" (which we call `vtn_015_lin`), with one of our rows, as mapped in `studies/calibration.toml`.
+The values are parsed from the copy of the notes in `tests/fixtures`, and a missing or garbled line fails the run.
+
+| bench figure | meaning | limit |
+|---|---|---|
+| `reference_worst_mv` | largest \|ours − notes\| over the fourteen thresholds | 1 mV |
+| `NAME_mv` | our figure for each reference name | reported |
+| `gm_peak_us`, `vgs_gm_peak_mv` | peak gm of the 2/0.15 NMOS at 50 mV and its gate voltage | reported |
+
+A reference name with no row of ours, or with an absent figure, fails the run.
+The gm peak is set beside the notes' value in the report but not bounded, because the notes give it to three digits.
