@@ -98,7 +98,8 @@ int run(const Options& options, const std::string& command) {
   print_summary(outcome, std::cout);
   if (!outcome.compared)
     throw InputError("no baseline at " +
-                     baseline_path(setting.baselines, setting.kit_name, setting.sample, setting.study, setting.corner) +
+                     baseline_path(setting.baselines, setting.kit_name, setting.sample, baseline_study(setting.study),
+                                   setting.corner) +
                      "; the run is complete in " + setting.out + " for nadir accept");
   bool calibrated = !outcome.calibration || within_reference(*outcome.calibration);
   return outcome.drift.flags.empty() && outcome.direct.failed == 0 && calibrated ? 0 : 1;
@@ -108,9 +109,10 @@ int accept(const Options& options) {
   Results expected;
   expected.kit = options.get("kit", "ihp-sg13g2");
   expected.corner = options.get("corner", "tt");
-  expected.study = options.get("study", "devices");
+  std::string study = options.get("study", "devices");
+  expected.study = baseline_study(study);
   expected.sample = options.get("sample", "ci");
-  std::string folder = options.get("run", "build/runs/" + expected.kit + "/" + expected.corner + "/" + expected.study);
+  std::string folder = options.get("run", "build/runs/" + expected.kit + "/" + expected.corner + "/" + study);
   std::string path = baseline_path(options.get("baselines", "baselines"), expected.kit, expected.sample,
                                    expected.study, expected.corner);
   accept_run(folder, expected, path);

@@ -267,6 +267,10 @@ check "a mapped key with no row exits 2" '[ "$code" = 2 ]'
 check "a mapped key with no row is named" 'grep -q "vtp_4: no row sky130_fd_pr__pfet_01v8/notes/w2_l8/vds0.05/vsb0 vth_cc" "$work/out.txt"'
 check "a failed calibration prints no worst difference" '! grep -q "^reference_worst_mv" "$work/out.txt"'
 check "a failed calibration's report says the run failed" 'grep -q "^The run failed" "$work/build/runs/sky130/tt/calibration/report.md"'
+before=$(sha256sum "$work/baselines/sky130/ci/devices/tt.csv")
+code=$(run accept --kit sky130 --corner tt --study calibration)
+check "accept of a failed calibration exits 2" '[ "$code" = 2 ]'
+check "accept of a failed calibration leaves the device baseline" '[ "$before" = "$(sha256sum "$work/baselines/sky130/ci/devices/tt.csv")" ]'
 rm -rf "$work"
 
 # A GARBLED OR MISSING REFERENCE FAILS BEFORE ANY SIMULATION

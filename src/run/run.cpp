@@ -101,9 +101,8 @@ void calibrate_run(const Setting& setting, const CalibrationPlan& plan, const Re
 }
 
 Outcome run_steps(const Setting& setting) {
-  // The calibration runs the device study itself and keeps its baseline.
   bool calibrating = setting.study == "calibration";
-  std::string study = calibrating ? "devices" : setting.study;
+  std::string study = baseline_study(setting.study);
   if (study != "devices" && study != "cells") throw InputError("study '" + setting.study + "' is not built yet");
   Kit kit = load_kit("kits", setting.kit_name);
 
@@ -243,6 +242,8 @@ void run_shard(const ShardSetting& shard) {
   }
   write_file_atomic(shard.out + "/direct.csv", to_csv(direct));
 }
+
+std::string baseline_study(const std::string& study) { return study == "calibration" ? "devices" : study; }
 
 std::string baseline_path(const std::string& baselines, const std::string& kit, const std::string& sample,
                           const std::string& study, const std::string& corner) {

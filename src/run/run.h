@@ -52,6 +52,10 @@ struct ShardSetting {
 // One worker process: one device type or one cell, its session and its direct decks.
 void run_shard(const ShardSetting& shard);
 
+// The study whose baseline a study compares with: the calibration keeps the
+// device study's.
+std::string baseline_study(const std::string& study);
+
 std::string baseline_path(const std::string& baselines, const std::string& kit, const std::string& sample,
                           const std::string& study, const std::string& corner);
 
