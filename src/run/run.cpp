@@ -93,9 +93,9 @@ void calibrate_run(const Setting& setting, const CalibrationPlan& plan, const Re
 
   if (!calibration.missing.empty()) {
     std::string names;
-    for (auto& line : calibration.missing) names += "\n  " + line;
+    for (auto& line : calibration.missing) names += (names.empty() ? "" : "; ") + line;
     throw InputError("calibration: " + std::to_string(calibration.missing.size()) +
-                     " reference figures have no figure of ours:" + names);
+                     " reference figures have no figure of ours: " + names);
   }
   outcome.calibration = calibration;
 }
