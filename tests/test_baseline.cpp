@@ -237,6 +237,34 @@ TEST_CASE("drift of each kind of tolerance, just past and just inside") {
   CHECK(flags_after("lowest_supply", 0.15, 0.05, "V") == 0);
 }
 
+TEST_CASE("drift of the peak gm (1 % of the baseline) and its gate voltage (1 mV), just past and just inside") {
+  double gm = 155.300523e-6;
+  for (double sign : {1.0, -1.0}) {
+    CHECK(flags_after("gm_peak", gm, sign * 0.01 * gm * 1.001, "A/V") == 1);
+    CHECK(flags_after("gm_peak", gm, sign * 0.01 * gm * 0.999, "A/V") == 0);
+    CHECK(flags_after("vgs_gm_peak", 0.938, sign * 1.001e-3, "V") == 1);
+    CHECK(flags_after("vgs_gm_peak", 0.938, sign * 0.999e-3, "V") == 0);
+  }
+  CHECK(flags_after("vgs_gm_peak", 0.938, 2e-3, "V") == 1);
+  CHECK_THROWS_AS(compare_baseline(one_row("gm_peak", gm, "S"), one_row("gm_peak", gm, "S")), InputError);
+}
+
+TEST_CASE("the kit's init commands round-trip and a change is named in the provenance") {
+  auto baseline = sample_results();
+  baseline.provenance.init = {"set ngbehavior=hsa"};
+  auto back = from_csv(to_csv(baseline), "memory");
+  CHECK(back.provenance.init == baseline.provenance.init);
+  CHECK(compare_baseline(back, baseline).provenance_changes.empty());
+
+  auto run = baseline;
+  run.provenance.init.clear();
+  auto drift = compare_baseline(run, baseline);
+  CHECK(drift.flags.empty());
+  REQUIRE(drift.provenance_changes.size() == 1);
+  CHECK(drift.provenance_changes[0] == "session init set ngbehavior=hsa -> none recorded");
+  CHECK(to_csv(sample_results()).find("# init") == std::string::npos);
+}
+
 TEST_CASE("a figure stored in another unit than its tolerance is an error") {
   auto baseline = sample_results();
   auto run = baseline;

@@ -104,3 +104,29 @@ TEST_CASE("direct comparison: peak gain bound of 1 % of the direct value, either
   CHECK(compare_direct(gain_rows(10.1005), gain_rows(10.0)).failed == 1);
   CHECK(compare_direct(gain_rows(9.9005), gain_rows(10.0)).failed == 0);
 }
+
+namespace {
+
+std::vector<Row> peak_rows(double gm, double vgs) {
+  return {{"devices", "n/a/vds0.05/vsb0", "gm_peak", Figure::of(gm), "A/V"},
+          {"devices", "n/a/vds0.05/vsb0", "vgs_gm_peak", Figure::of(vgs), "V"}};
+}
+
+}  // namespace
+
+TEST_CASE("direct comparison: peak gm within 1 % of the direct value, its gate voltage within 0.5 mV") {
+  double gm = 100e-6;
+  for (double bench : {gm * 1.0099, gm * 0.9901}) CHECK(compare_direct(peak_rows(bench, 0.938), peak_rows(gm, 0.938)).failed == 0);
+  for (double bench : {gm * 1.0101, gm * 0.9899}) CHECK(compare_direct(peak_rows(bench, 0.938), peak_rows(gm, 0.938)).failed == 1);
+  for (double bench : {0.93849, 0.93751}) {
+    auto report = compare_direct(peak_rows(gm, bench), peak_rows(gm, 0.938));
+    CHECK(report.failed == 0);
+    CHECK(report.worst_mv < 0.5);
+  }
+  for (double bench : {0.93851, 0.93749}) {
+    auto report = compare_direct(peak_rows(gm, bench), peak_rows(gm, 0.938));
+    CHECK(report.failed == 1);
+    CHECK(report.worst_mv > 0.5);
+  }
+  CHECK(compare_direct(peak_rows(gm * 1.005, 0.938), peak_rows(gm, 0.938)).worst_mv == 0);
+}

@@ -73,11 +73,25 @@ TEST_CASE("a library section is written out as signoff writes it") {
   CHECK(library_section(folder + "/models.lib", "ff") == std::vector<std::string>{".param corner_factor=2"});
 }
 
-TEST_CASE("a missing library section, an unclosed one or a missing file fails") {
+TEST_CASE("a missing library section, an unclosed one, one that calls itself or a missing file fails") {
   std::string folder = absolute_path("tests/cases/library");
   CHECK_THROWS_AS(library_section(folder + "/models.lib", "ss"), InputError);
   CHECK_THROWS_AS(library_section(folder + "/models.lib", "open"), InputError);
   CHECK_THROWS_AS(library_section(folder + "/nokit.lib", "tt"), InputError);
+  CHECK_THROWS_AS(library_section(folder + "/models.lib", "tt_loop"), InputError);
+}
+
+TEST_CASE("a section line without its section name fails") {
+  make_dirs("build/test-kits");
+  std::string text = read_file("kits/sky130.toml");
+  const std::string line = "sky130.lib.spice {process}\",";
+  auto at = text.find(line);
+  REQUIRE(at != std::string::npos);
+  write_file_atomic("build/test-kits/sky130.toml",
+                    text.substr(0, at) + "sky130.lib.spice\"," + text.substr(at + line.size()));
+  CHECK_THROWS_AS(load_kit("build/test-kits", "sky130").header("tt"), InputError);
+  write_file_atomic("build/test-kits/sky130.toml", text);
+  CHECK_NOTHROW(load_kit("build/test-kits", "sky130").header("tt"));
 }
 
 TEST_CASE("a kit description without its size suffix, or with another one, fails") {

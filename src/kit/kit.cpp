@@ -206,8 +206,12 @@ std::string joined_path(const std::string& folder, const std::string& name) {
   return out;
 }
 
-void append_section(const std::string& path, const std::string& name, int depth, std::vector<std::string>& cards) {
-  if (depth > 16) throw InputError("library sections nest more than 16 deep at " + path + " section " + name);
+using SectionStack = std::vector<std::pair<std::string, std::string>>;
+
+void append_section(const std::string& path, const std::string& name, SectionStack& open,
+                    std::vector<std::string>& cards) {
+  if (std::find(open.begin(), open.end(), std::make_pair(path, name)) != open.end())
+    throw InputError(path + ": section '" + name + "' calls itself");
   if (!file_exists(path)) throw InputError("model file not found: " + path);
   auto lines = split_lines(read_file(path));
   std::string opening = ".lib " + name;
@@ -232,7 +236,9 @@ void append_section(const std::string& path, const std::string& name, int depth,
     }
     if (starts_with(line, ".lib ")) {
       if (words.size() < 3) throw InputError(path + ": '" + line + "' names no file and section");
-      append_section(joined_path(folder, words[1]), words[2], depth + 1, cards);
+      open.emplace_back(path, name);
+      append_section(joined_path(folder, words[1]), words[2], open, cards);
+      open.pop_back();
     } else if (starts_with(line, ".include ")) {
       if (words.size() < 2) throw InputError(path + ": '" + line + "' names no file");
       cards.push_back(".include " + joined_path(folder, words[1]));
@@ -246,7 +252,8 @@ void append_section(const std::string& path, const std::string& name, int depth,
 
 std::vector<std::string> library_section(const std::string& path, const std::string& name) {
   std::vector<std::string> cards;
-  append_section(joined_path("", path), name, 0, cards);
+  SectionStack open;
+  append_section(joined_path("", path), name, open, cards);
   return cards;
 }
 

@@ -12,5 +12,9 @@ x1 a b c d sub
 .param corner_factor=2
 .endl ff
 
+.lib tt_loop
+.lib ./nested.lib loop
+.endl tt_loop
+
 .lib open
 .param never_closed=1
