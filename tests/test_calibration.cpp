@@ -164,7 +164,8 @@ TEST_CASE("the plan file maps every name once, and a garbled plan fails") {
   CHECK(plan.peak_key == "sky130_fd_pr__nfet_01v8/notes/w2_l0.15/vds0.05/vsb0");
   make_dirs("build/test-calibration");
   std::string text = read_file("studies/calibration.toml");
-  write_file_atomic("build/test-calibration/twice.toml", text + "\n[[threshold]]\nname = \"vtn_015\"\nkey = \"k\"\nfigure = \"vth_cc\"\n");
+  write_file_atomic("build/test-calibration/twice.toml",
+                    text + "\n[[threshold]]\nname = \"vtn_015\"\nkey = \"k\"\nfigure = \"vth_cc\"\n");
   CHECK_THROWS_AS(load_calibration_plan("build/test-calibration/twice.toml"), InputError);
   write_file_atomic("build/test-calibration/garbled.toml", "kit = \"sky130\"\n[[threshold]\n");
   CHECK_THROWS_AS(load_calibration_plan("build/test-calibration/garbled.toml"), InputError);

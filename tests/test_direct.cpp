@@ -116,8 +116,10 @@ std::vector<Row> peak_rows(double gm, double vgs) {
 
 TEST_CASE("direct comparison: peak gm within 1 % of the direct value, its gate voltage within 0.5 mV") {
   double gm = 100e-6;
-  for (double bench : {gm * 1.0099, gm * 0.9901}) CHECK(compare_direct(peak_rows(bench, 0.938), peak_rows(gm, 0.938)).failed == 0);
-  for (double bench : {gm * 1.0101, gm * 0.9899}) CHECK(compare_direct(peak_rows(bench, 0.938), peak_rows(gm, 0.938)).failed == 1);
+  for (double bench : {gm * 1.0099, gm * 0.9901})
+    CHECK(compare_direct(peak_rows(bench, 0.938), peak_rows(gm, 0.938)).failed == 0);
+  for (double bench : {gm * 1.0101, gm * 0.9899})
+    CHECK(compare_direct(peak_rows(bench, 0.938), peak_rows(gm, 0.938)).failed == 1);
   for (double bench : {0.93849, 0.93751}) {
     auto report = compare_direct(peak_rows(gm, bench), peak_rows(gm, 0.938));
     CHECK(report.failed == 0);

@@ -25,7 +25,8 @@ double number_in_section(const std::vector<std::string>& lines, size_t from, con
     if (lines[at].find(marker) == std::string::npos) continue;
     std::smatch match;
     if (!std::regex_search(lines[at], match, std::regex(pattern)))
-      throw InputError(what + " line " + std::to_string(at + 1) + ": '" + marker + "' is not followed by a value in the expected form");
+      throw InputError(what + " line " + std::to_string(at + 1) + ": '" + marker +
+                       "' is not followed by a value in the expected form");
     return parse_number(match[1], what + " line " + std::to_string(at + 1));
   }
   throw InputError(what + ": no line with '" + marker + "' in section \"" + kTangentSection + "\"");
@@ -78,7 +79,7 @@ Reference parse_reference(const std::string& text, const std::string& what) {
   if (names.count(kTangentName)) throw InputError(where + ": " + kTangentName + " is the name kept for the tangent");
 
   size_t section = lines.size();
-  for (size_t at = 0; at < lines.size(); ++at)
+  for (size_t at = 0; at < lines.size() && section == lines.size(); ++at)
     if (trim(lines[at]) == kTangentSection) section = at;
   if (section == lines.size()) throw InputError(what + ": no section \"" + kTangentSection + "\"");
 
