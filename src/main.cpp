@@ -17,10 +17,11 @@ using namespace nadir;
 namespace {
 
 const char* kUsage = R"(usage:
-  nadir run [--kit K] [--corner C] [--study devices|cells] [--sample ci|full] [-j N] [--option NAME=VALUE]...
-            [--cell-study FILE] [--baselines DIR] [--out DIR]
-  nadir accept [--kit K] [--corner C] [--study devices|cells] [--sample ci|full] [--run DIR] [--baselines DIR]
-  nadir bench devices|cells [--kit K]   under signoff run, from the $SIGNOFF_* settings
+  nadir run [--kit K] [--corner C] [--study devices|cells|calibration] [--sample ci|full] [-j N]
+            [--option NAME=VALUE]... [--cell-study FILE] [--baselines DIR] [--out DIR] [--doc FILE]
+  nadir accept [--kit K] [--corner C] [--study devices|cells|calibration] [--sample ci|full] [--run DIR]
+            [--baselines DIR]
+  nadir bench devices|cells|calibration [--kit K]   under signoff run, from the $SIGNOFF_* settings
   nadir report width [--kit K] [--corners tt,ss,ff] [--out FILE]
                                         Vth_cc against W from the last device run of each corner
   nadir check-pending FILE              fails when a pending row names an accuracy check
@@ -88,6 +89,9 @@ int run(const Options& options, const std::string& command) {
   setting.cell_study = options.get("cell-study", setting.cell_study);
   setting.baselines = options.get("baselines", setting.baselines);
   setting.options = options.options;
+  setting.doc_path = options.get("doc", "");
+  if (!setting.doc_path.empty() && setting.study != "calibration")
+    throw InputError("--doc applies to the calibration study only");
   setting.workers = static_cast<int>(parse_number(options.get("jobs", std::to_string(sysconf(_SC_NPROCESSORS_ONLN))), "-j"));
   setting.out = options.get("out", "build/runs/" + setting.kit_name + "/" + setting.corner + "/" + setting.study);
   setting.command = command;
@@ -95,21 +99,25 @@ int run(const Options& options, const std::string& command) {
   auto outcome = run_study(setting);
   print_drift(outcome, std::cout);
   std::cout << "results: " << setting.out << "/results.csv\n";
+  if (outcome.calibration) std::cout << "calibration: " << setting.out << "/calibration.md\n";
   print_summary(outcome, std::cout);
   if (!outcome.compared)
     throw InputError("no baseline at " +
-                     baseline_path(setting.baselines, setting.kit_name, setting.sample, setting.study, setting.corner) +
+                     baseline_path(setting.baselines, setting.kit_name, setting.sample, baseline_study(setting.study),
+                                   setting.corner) +
                      "; the run is complete in " + setting.out + " for nadir accept");
-  return outcome.drift.flags.empty() && outcome.direct.failed == 0 ? 0 : 1;
+  bool calibrated = !outcome.calibration || within_reference(*outcome.calibration);
+  return outcome.drift.flags.empty() && outcome.direct.failed == 0 && calibrated ? 0 : 1;
 }
 
 int accept(const Options& options) {
   Results expected;
   expected.kit = options.get("kit", "ihp-sg13g2");
   expected.corner = options.get("corner", "tt");
-  expected.study = options.get("study", "devices");
+  std::string study = options.get("study", "devices");
+  expected.study = baseline_study(study);
   expected.sample = options.get("sample", "ci");
-  std::string folder = options.get("run", "build/runs/" + expected.kit + "/" + expected.corner + "/" + expected.study);
+  std::string folder = options.get("run", "build/runs/" + expected.kit + "/" + expected.corner + "/" + study);
   std::string path = baseline_path(options.get("baselines", "baselines"), expected.kit, expected.sample,
                                    expected.study, expected.corner);
   accept_run(folder, expected, path);

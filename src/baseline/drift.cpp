@@ -43,7 +43,8 @@ std::optional<Tolerance> drift_tolerance(const std::string& figure) {
       {"vil", {1e-3, "V"}},          {"vih", {1e-3, "V"}},             {"vol", {1e-3, "V"}},
       {"voh", {1e-3, "V"}},          {"vm", {1e-3, "V"}},              {"nml", {1e-3, "V"}},
       {"nmh", {1e-3, "V"}},          {"nm", {1e-3, "V"}},              {"nm_worst", {1e-3, "V"}},
-      {"glitch_peak", {2e-3, "V"}},  {"immunity_height", {5e-3, "V"}}, {"gain_peak", {0.01, "V/V", true}}};
+      {"glitch_peak", {2e-3, "V"}},  {"immunity_height", {5e-3, "V"}}, {"gain_peak", {0.01, "V/V", true}},
+      {"gm_peak", {0.01, "A/V", true}}, {"vgs_gm_peak", {1e-3, "V"}}};
   static const std::set<std::string> not_compared = {"lowest_supply"};
   auto found = tolerances.find(figure);
   if (found != tolerances.end()) return found->second;
@@ -115,6 +116,14 @@ Drift compare_baseline(const Results& run, const Results& baseline) {
   if (run.provenance.temperature != baseline.provenance.temperature)
     drift.provenance_changes.push_back("temperature " + baseline.provenance.temperature + " -> " +
                                        run.provenance.temperature);
+  auto init_text = [](const std::vector<std::string>& lines) {
+    std::string text;
+    for (auto& line : lines) text += (text.empty() ? "" : "; ") + line;
+    return or_none(text);
+  };
+  if (run.provenance.init != baseline.provenance.init)
+    drift.provenance_changes.push_back("session init " + init_text(baseline.provenance.init) + " -> " +
+                                       init_text(run.provenance.init));
   std::set<std::string> base_header(baseline.provenance.header.begin(), baseline.provenance.header.end());
   std::set<std::string> run_header(run.provenance.header.begin(), run.provenance.header.end());
   for (auto& line : base_header)

@@ -47,6 +47,7 @@ Measures parse_direct_output(const std::string& output, const std::string& deck)
 Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
   make_dirs(folder);
   std::string init;
+  for (auto& line : kit.init) init += line + "\n";
   for (auto& path : kit.osdi) init += "osdi " + path + "\n";
   write_file_atomic(folder + "/.spiceinit", init);
   std::string text;
@@ -73,7 +74,8 @@ std::optional<Bound> direct_bound(const std::string& figure) {
   static const std::map<std::string, Bound> bounds = {
       {"vth_cc", {0.5e-3}}, {"vth_lin", {0.5e-3}}, {"vil", {1e-3}}, {"vih", {1e-3}}, {"vol", {1e-3}},
       {"voh", {1e-3}},      {"vm", {1e-3}},      {"nml", {1e-3}}, {"nmh", {1e-3}}, {"nm", {1e-3}},
-      {"gain_peak", {0.01, true}}, {"vth_sat", {0.5e-3}}, {"ss_dec", {0.5e-3}}};
+      {"gain_peak", {0.01, true}}, {"vth_sat", {0.5e-3}}, {"ss_dec", {0.5e-3}},
+      {"gm_peak", {0.01, true}},   {"vgs_gm_peak", {0.5e-3}}};
   // Checked by hand calculations, or formed from figures that are compared
   static const std::set<std::string> derived = {"nm_worst", "lowest_supply", "ss_min", "n_dec",
                                                 "n_min",    "dibl",          "dvth_body"};

@@ -76,10 +76,44 @@ std::string failed_report(const Setting& setting, const std::string& message) {
   return out.str();
 }
 
+// The reference notes against the device study's rows.
+void calibrate_run(const Setting& setting, const CalibrationPlan& plan, const Reference& reference,
+                   Outcome& outcome) {
+  auto calibration = calibrate(reference, plan, outcome.results.rows);
+  std::ostringstream summary;
+  if (outcome.compared)
+    summary << "Against the stored baseline " << outcome.drift.flags.size() << " figures are flagged. ";
+  else
+    summary << "There is no stored baseline for this corner yet. ";
+  summary << "Against the direct decks the largest voltage difference is " << format_number(outcome.direct.worst_mv)
+          << " mV, and " << outcome.direct.failed << " figures are outside their bound or absent on one side.\n";
+  auto text = calibration_markdown(calibration, setting.command, outcome.results, summary.str());
+  write_file_atomic(setting.out + "/calibration.md", text);
+  if (!setting.doc_path.empty()) write_file_atomic(setting.doc_path, text);
+
+  if (!calibration.missing.empty()) {
+    std::string names;
+    for (auto& line : calibration.missing) names += (names.empty() ? "" : "; ") + line;
+    throw InputError("calibration: " + std::to_string(calibration.missing.size()) +
+                     " reference figures have no figure of ours: " + names);
+  }
+  outcome.calibration = calibration;
+}
+
 Outcome run_steps(const Setting& setting) {
-  if (setting.study != "devices" && setting.study != "cells")
-    throw InputError("study '" + setting.study + "' is not built yet");
+  bool calibrating = setting.study == "calibration";
+  std::string study = baseline_study(setting.study);
+  if (study != "devices" && study != "cells") throw InputError("study '" + setting.study + "' is not built yet");
   Kit kit = load_kit("kits", setting.kit_name);
+
+  CalibrationPlan plan;
+  Reference reference;
+  if (calibrating) {
+    plan = load_calibration_plan("studies/calibration.toml");
+    if (plan.kit != kit.name)
+      throw InputError("the calibration runs on kit " + plan.kit + ", not on " + kit.name);
+    reference = parse_reference(read_file(plan.reference), plan.reference);
+  }
 
   std::string header_path = setting.header_path;
   if (header_path.empty()) {
@@ -95,7 +129,7 @@ Outcome run_steps(const Setting& setting) {
 
   std::vector<std::string> parts;
   std::string netlist_path;
-  if (setting.study == "devices") {
+  if (study == "devices") {
     for (auto& device : kit.devices) parts.push_back(device.type);
   } else {
     netlist_path = setting.netlist_path.empty() ? kit.cells.netlist : setting.netlist_path;
@@ -108,7 +142,7 @@ Outcome run_steps(const Setting& setting) {
   std::vector<std::string> folders;
   for (auto& part : parts) {
     std::string folder = setting.out + "/" + part;
-    std::vector<std::string> argv = {self_path(), "shard", "--kit", kit.name, "--study", setting.study,
+    std::vector<std::string> argv = {self_path(), "shard", "--kit", kit.name, "--study", study,
                                      "--sample", setting.sample, "--header", header_path, "--part", part};
     if (!netlist_path.empty()) argv.insert(argv.end(), {"--netlist", netlist_path, "--cell-study", setting.cell_study});
     argv.insert(argv.end(), {"--out", folder});
@@ -140,10 +174,11 @@ Outcome run_steps(const Setting& setting) {
   auto& results = outcome.results;
   results.kit = kit.name;
   results.corner = setting.corner;
-  results.study = setting.study;
+  results.study = study;
   results.sample = setting.sample;
   results.provenance = provenance_of(header, kit.osdi, ngspice);
   results.provenance.ngspice_direct = direct_ngspice_version();
+  results.provenance.init = kit.init;
   if (!netlist_path.empty()) {
     std::string netlist = read_file(netlist_path);
     for (auto& cell : parts) results.provenance.cells[cell] = sha256_hex(subckt_text(netlist, cell));
@@ -153,11 +188,12 @@ Outcome run_steps(const Setting& setting) {
   outcome.direct = compare_direct(results.rows, direct_rows);
   write_file_atomic(setting.out + "/direct.csv", direct_csv(outcome.direct));
 
-  std::string path = baseline_path(setting.baselines, kit.name, setting.sample, setting.study, setting.corner);
+  std::string path = baseline_path(setting.baselines, kit.name, setting.sample, study, setting.corner);
   if (file_exists(path)) {
     outcome.drift = compare_baseline(results, read_results(path));
     outcome.compared = true;
   }
+  if (calibrating) calibrate_run(setting, plan, reference, outcome);
   return outcome;
 }
 
@@ -183,7 +219,9 @@ void run_shard(const ShardSetting& shard) {
   Kit kit = load_kit("kits", shard.kit_name);
 
   Results bench, direct;
-  bench.provenance.ngspice = Session::get().version();
+  auto& session = Session::get();
+  for (auto& line : kit.init) session.command(line);
+  bench.provenance.ngspice = session.version();
   if (shard.study == "devices") {
     const Device* found = nullptr;
     for (auto& device : kit.devices)
@@ -204,6 +242,8 @@ void run_shard(const ShardSetting& shard) {
   }
   write_file_atomic(shard.out + "/direct.csv", to_csv(direct));
 }
+
+std::string baseline_study(const std::string& study) { return study == "calibration" ? "devices" : study; }
 
 std::string baseline_path(const std::string& baselines, const std::string& kit, const std::string& sample,
                           const std::string& study, const std::string& corner) {
@@ -305,6 +345,7 @@ void print_summary(const Outcome& outcome, std::ostream& out) {
   out << "drift_flagged = " << outcome.drift.flags.size() << "\n";
   out << "direct_worst_mv = " << format_number(outcome.direct.worst_mv) << "\n";
   out << "direct_failed = " << outcome.direct.failed << "\n";
+  if (outcome.calibration) out << "reference_worst_mv = " << format_number(outcome.calibration->worst_mv) << "\n";
 }
 
 namespace {
@@ -335,6 +376,12 @@ void print_device_figure(const Row& row, const std::vector<std::string>& parts, 
 
 void print_bench_figures(const std::string& study, double vds_low, const Outcome& outcome, std::ostream& out) {
   std::string low_drain = "vds" + format_number(vds_low);
+  if (study == "calibration" && outcome.calibration) {
+    for (auto& item : outcome.calibration->thresholds)
+      out << item.name << "_mv = " << format_number(*item.ours.value * 1e3) << "\n";
+    out << "gm_peak_us = " << format_number(*outcome.calibration->gm_peak.ours.value * 1e6) << "\n";
+    out << "vgs_gm_peak_mv = " << format_number(*outcome.calibration->vgs_gm_peak.ours.value * 1e3) << "\n";
+  }
   for (auto& row : outcome.results.rows) {
     if (!row.value.present()) continue;
     auto parts = split(row.key, '/');

@@ -20,6 +20,7 @@ size_t sweep_points(const Kit& kit) { return static_cast<size_t>(std::llround(ki
 Fields deck_fields(const Kit& kit, const Device& device, const std::string& header_path) {
   return {{"MODEL", device.model},
           {"HEADER", header_path},
+          {"SIZE_SUFFIX", kit.size_suffix},
           {"VMAX", format_number(kit.vdd)},
           {"STEP", format_number(kit.sweep_step)}};
 }
@@ -72,6 +73,14 @@ void add_derived(std::vector<Row>& rows, const Kit& kit, const Device& device) {
       rows.push_back({"devices", biased, "dvth_body", body_shift(vth_cc.at(biased), vth_cc.at(unbiased)), "V"});
     }
   }
+}
+
+// Absent wherever the tangent threshold is, since both stand on the same peak.
+void add_gm_peak(std::vector<Row>& rows, const Device& device, const Geometry& geometry, const BiasPoint& point,
+                 const Figure& vth_lin, double gm, double vgs) {
+  std::string key = device_key(device, geometry, point);
+  rows.push_back({"devices", key, "gm_peak", vth_lin.present() ? Figure::of(gm) : vth_lin, "A/V"});
+  rows.push_back({"devices", key, "vgs_gm_peak", vth_lin.present() ? Figure::of(vgs) : vth_lin, "V"});
 }
 
 }  // namespace
@@ -132,6 +141,10 @@ std::vector<Row> run_devices_session(const Kit& kit, const Device& device, const
         figures.ss_dec = ss_decade(sweep, geometry.w_um / geometry.l_um);
         figures.ss_min = ss_minimum(sweep, geometry.w_um / geometry.l_um);
         add_point(rows, kit, device, geometry, point, figures, celsius, true);
+        if (point.vds == kit.bias.vds_low && point.vsb == 0.0) {
+          auto peak = peak_gm(sweep);
+          add_gm_peak(rows, device, geometry, point, figures.tangent, peak ? peak->gm : 0, peak ? vgs[peak->index] : 0);
+        }
       }
       session.command("destroy all");
     } catch (const PointError& error) {
@@ -182,6 +195,8 @@ std::vector<Row> run_devices_direct(const Kit& kit, const Device& device, const 
         figures.ss_dec = !start.present() ? start : !end.present() ? end : Figure::of(*end.value - *start.value);
       }
       add_point(rows, kit, device, geometry, point, figures, 0.0, false);
+      if (low && point.vsb == 0.0)
+        add_gm_peak(rows, device, geometry, point, figures.tangent, measures.required("gm_pk_" + index), peak_at);
     }
   }
   return rows;
