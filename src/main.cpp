@@ -22,8 +22,9 @@ const char* kUsage = R"(usage:
   nadir accept [--kit K] [--corner C] [--study devices|cells|calibration] [--sample ci|full] [--run DIR]
             [--baselines DIR]
   nadir bench devices|cells|calibration [--kit K]   under signoff run, from the $SIGNOFF_* settings
-  nadir report width [--kit K] [--corners tt,ss,ff] [--out FILE]
-                                        Vth_cc against W from the last device run of each corner
+  nadir report width|margins [--kit K] [--sample S] [--corners tt,ss,ff] [--out FILE]
+                                        Vth_cc against W, or each cell's worst NM and lowest
+                                        supply, from the last run of each corner
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -93,7 +94,7 @@ int run(const Options& options, const std::string& command) {
   if (!setting.doc_path.empty() && setting.study != "calibration")
     throw InputError("--doc applies to the calibration study only");
   setting.workers = static_cast<int>(parse_number(options.get("jobs", std::to_string(sysconf(_SC_NPROCESSORS_ONLN))), "-j"));
-  setting.out = options.get("out", "build/runs/" + setting.kit_name + "/" + setting.corner + "/" + setting.study);
+  setting.out = options.get("out", run_folder(setting.kit_name, setting.sample, setting.corner, setting.study));
   setting.command = command;
 
   auto outcome = run_study(setting);
@@ -117,7 +118,7 @@ int accept(const Options& options) {
   std::string study = options.get("study", "devices");
   expected.study = baseline_study(study);
   expected.sample = options.get("sample", "ci");
-  std::string folder = options.get("run", "build/runs/" + expected.kit + "/" + expected.corner + "/" + study);
+  std::string folder = options.get("run", run_folder(expected.kit, expected.sample, expected.corner, study));
   std::string path = baseline_path(options.get("baselines", "baselines"), expected.kit, expected.sample,
                                    expected.study, expected.corner);
   accept_run(folder, expected, path);
@@ -170,12 +171,25 @@ int shard(const Options& options) {
 }
 
 int report(const Options& options, const std::string& command) {
-  if (options.words.empty() || options.words.front() != "width") throw InputError("report takes: width");
+  std::string what = options.words.empty() ? "" : options.words.front();
   Kit kit = load_kit("kits", options.get("kit", "ihp-sg13g2"));
-  std::vector<Results> corners;
-  for (auto& corner : split(options.get("corners", "tt,ss,ff"), ','))
-    corners.push_back(completed_run("build/runs/" + kit.name + "/" + corner + "/devices"));
-  std::string text = width_report(kit, corners, command);
+  std::string sample = options.get("sample", what == "margins" ? "full" : "ci");
+  auto corners = split(options.get("corners", "tt,ss,ff"), ',');
+  std::string text;
+  if (what == "width") {
+    std::vector<Results> runs;
+    for (auto& corner : corners) runs.push_back(completed_run(run_folder(kit.name, sample, corner, "devices")));
+    text = width_report(kit, runs, command);
+  } else if (what == "margins") {
+    std::vector<CellRun> runs;
+    for (auto& corner : corners) {
+      std::string folder = run_folder(kit.name, sample, corner, "cells");
+      runs.push_back({completed_run(folder, true), read_direct_csv(folder + "/direct.csv")});
+    }
+    text = margins_report(runs, command);
+  } else {
+    throw InputError("report takes width or margins");
+  }
   std::string out = options.get("out", "");
   if (out.empty()) std::cout << text;
   else write_file_atomic(out, text);

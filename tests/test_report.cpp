@@ -44,3 +44,54 @@ TEST_CASE("width report fails on a run missing a row, and with no runs") {
   CHECK_THROWS_AS(width_report(small_kit(), {run("tt", 0.4), partial}, "x"), InputError);
   CHECK_THROWS_AS(width_report(small_kit(), {}, "x"), InputError);
 }
+
+namespace {
+
+CellRun cell_run(const std::string& corner, double nand_offset) {
+  CellRun run;
+  run.results.kit = "ihp-sg13g2";
+  run.results.corner = corner;
+  run.results.sample = "full";
+  for (std::string cell : {"sg13g2_inv_1", "sg13g2_nand2_2"}) {
+    double offset = cell == "sg13g2_nand2_2" ? nand_offset : 0;
+    run.results.rows.push_back({"cells", cell + "/vdd1.2", "nm_worst", Figure::of(0.47 + offset), "V"});
+    run.results.rows.push_back({"cells", cell + "/vdd0.15", "nm_worst", Figure::of(0.016 + offset), "V"});
+    run.results.rows.push_back({"cells", cell + "/vdd0.1", "nm_worst", Figure::absent("arc has no margin"), "V"});
+    run.results.rows.push_back({"cells", cell, "lowest_supply", Figure::of(0.15), "V"});
+    run.direct.push_back({cell + "/A/-/vdd1.2", "vil", "0.5", "0.5", true});
+  }
+  return run;
+}
+
+}  // namespace
+
+TEST_CASE("margins report: a table per cell with the supplies falling and the corners as columns") {
+  auto text = margins_report({cell_run("tt", -0.02), cell_run("ss", 0.01)}, "build/nadir report margins");
+  CHECK(text.find("## sg13g2_inv_1\n\n| VDD (V) | tt | ss |") != std::string::npos);
+  CHECK(text.find("| 1.2 | 470.0 | 470.0 |\n| 0.15 | 16.0 | 16.0 |\n| 0.1 | absent | absent |") != std::string::npos);
+  CHECK(text.find("| 1.2 | 450.0 | 480.0 |\n| 0.15 | -4.0 | 26.0 |") != std::string::npos);
+  CHECK(text.find("| lowest functional supply (mV) | 150.0 | 150.0 |") != std::string::npos);
+  CHECK(text.find("Left out") == std::string::npos);
+}
+
+TEST_CASE("margins report leaves out a cell that disagrees with its direct decks at that corner only") {
+  auto ss = cell_run("ss", 0.01);
+  ss.direct.push_back({"sg13g2_nand2_2/B/A=1/vdd0.15", "vih", "0.1", "0.2", false});
+  auto text = margins_report({cell_run("tt", -0.02), ss}, "x");
+  CHECK(text.find("| 1.2 | 450.0 | left out |") != std::string::npos);
+  CHECK(text.find("| 1.2 | 470.0 | 470.0 |") != std::string::npos);
+  CHECK(text.find("- sg13g2_nand2_2 at ss") != std::string::npos);
+}
+
+TEST_CASE("margins report fails on no runs, and the direct table reader on a garbled line") {
+  CHECK_THROWS_AS(margins_report({}, "x"), InputError);
+  auto empty = cell_run("tt", 0);
+  empty.results.rows.clear();
+  CHECK_THROWS_AS(margins_report({empty}, "x"), InputError);
+  make_dirs("build/test-report");
+  write_file_atomic("build/test-report/direct.csv", "key,figure,bench,direct,difference,bound,agrees\nk,vil,1,1,0,0.001,maybe\n");
+  CHECK_THROWS_AS(read_direct_csv("build/test-report/direct.csv"), InputError);
+  write_file_atomic("build/test-report/direct.csv", "key,figure,bench,direct,difference,bound,agrees\nk,vil,1,1,0,0.001,yes\n");
+  CHECK(read_direct_csv("build/test-report/direct.csv").size() == 1);
+  CHECK_THROWS_AS(read_direct_csv("build/test-report/none.csv"), InputError);
+}

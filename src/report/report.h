@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "baseline/drift.h"
 #include "baseline/results.h"
@@ -13,6 +14,26 @@ std::string summary_markdown(const Results& results, const Drift* drift, const D
                              const std::string& command);
 
 std::string direct_csv(const DirectReport& direct);
+
+// A row of the table direct_csv writes.
+struct DirectRow {
+  std::string key;
+  std::string figure;
+  std::string bench;
+  std::string direct;
+  bool agrees = false;
+};
+std::vector<DirectRow> read_direct_csv(const std::string& path);
+
+struct CellRun {
+  Results results;
+  std::vector<DirectRow> direct;
+};
+
+// Each cell's worst NM at each supply step and its lowest functional supply,
+// one column per corner. A cell with any direct disagreement at a corner is
+// left out of that corner's column and named below the table.
+std::string margins_report(const std::vector<CellRun>& corners, const std::string& command);
 
 // Vth_cc against W at the width set's length, at the low drain voltage, one
 // column per device type and corner. Every corner's run must hold every row.

@@ -245,12 +245,17 @@ void run_shard(const ShardSetting& shard) {
 
 std::string baseline_study(const std::string& study) { return study == "calibration" ? "devices" : study; }
 
+std::string run_folder(const std::string& kit, const std::string& sample, const std::string& corner,
+                       const std::string& study) {
+  return "build/runs/" + kit + "/" + (sample == "ci" ? "" : sample + "/") + corner + "/" + study;
+}
+
 std::string baseline_path(const std::string& baselines, const std::string& kit, const std::string& sample,
                           const std::string& study, const std::string& corner) {
   return baselines + "/" + kit + "/" + sample + "/" + study + "/" + corner + ".csv";
 }
 
-Results completed_run(const std::string& run_folder) {
+Results completed_run(const std::string& run_folder, bool disagreeing) {
   std::string report_path = run_folder + "/report.md";
   if (!file_exists(report_path)) throw InputError("no report in " + run_folder + "; the last run did not finish");
   auto lines = split_lines(read_file(report_path));
@@ -262,7 +267,7 @@ Results completed_run(const std::string& run_folder) {
     if (!starts_with(line, kDisagreementRow)) continue;
     std::string count = line.substr(std::string(kDisagreementRow).size());
     count = trim(count.substr(0, count.find('|')));
-    if (parse_number(count, report_path) != 0)
+    if (parse_number(count, report_path) != 0 && !disagreeing)
       throw InputError("the last run in " + run_folder + " disagrees with its direct decks in " + count + " figures");
     counted = true;
   }

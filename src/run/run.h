@@ -58,11 +58,16 @@ void run_shard(const ShardSetting& shard);
 // device study's.
 std::string baseline_study(const std::string& study);
 
+// build/runs/KIT/CORNER/STUDY for the CI sample, build/runs/KIT/SAMPLE/CORNER/STUDY for another.
+std::string run_folder(const std::string& kit, const std::string& sample, const std::string& corner,
+                       const std::string& study);
+
 std::string baseline_path(const std::string& baselines, const std::string& kit, const std::string& sample,
                           const std::string& study, const std::string& corner);
 
-// The results of a run folder whose run finished and agrees with its direct decks.
-Results completed_run(const std::string& run_folder);
+// The results of a run folder whose run finished and agrees with its direct
+// decks; with `disagreeing` set, disagreements are allowed.
+Results completed_run(const std::string& run_folder, bool disagreeing = false);
 
 // Writes the last run of a study and corner as its baseline. A run that failed,
 // never finished or disagrees with its direct decks is refused.
