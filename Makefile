@@ -17,7 +17,8 @@ build: deps
 	cmake --build build/cmake -j $(JOBS)
 
 run: build
-	build/nadir run --kit ihp-sg13g2 --corner tt --sample ci
+	build/nadir run --kit ihp-sg13g2 --corner tt --study devices
+	build/nadir run --kit ihp-sg13g2 --corner tt --study cells
 
 test: build
 	ctest --test-dir build/cmake --output-on-failure

@@ -18,7 +18,7 @@ Cases S1 to S4 come from the second review of the plan.
      - SKY130 calibration on SG13G2 geometries: no model bin below L = 0.15 µm, and one unbinned instance stops the whole deck.
      - high
      - Geometry sets belong to each kit description.
-     - ``kits/sky130.toml`` holds the notes' nine devices; unit test "the sky130 kit: reference devices, biases, init and unsuffixed sizes". ``tests/cli_test.sh`` "clean sky130 device run exits 0" loads both SKY130 decks with no ``Error`` line. ``signoff run signoff/calibration.toml`` holds the fourteen thresholds within 1 mV of the notes (``calibration_reference``); it fails until the device study has its high-drain and body-bias points, because four of them have no row yet (``plan:calibration``), and the command-line test "the calibration run exits 0" fails with it.
+     - ``kits/sky130.toml`` holds the notes' nine devices; unit test "the sky130 kit: reference devices, biases, init and unsuffixed sizes". ``tests/cli_test.sh`` "clean sky130 device run exits 0" loads both SKY130 decks with no ``Error`` line. ``signoff run signoff/calibration.toml`` holds the fourteen thresholds within 1 mV of the notes (``calibration_reference``); the worst is the 2/0.15 tangent threshold, 0.280 mV off (``build/nadir run --kit sky130 --corner tt --study calibration``), and fault ``dropped_vds_half`` fails the row there.
    * - R2
      - A swapped ``ss`` corner compared with a baseline picked by process would pass.
      - high
@@ -38,7 +38,7 @@ Cases S1 to S4 come from the second review of the plan.
      - One unity-gain crossing gave VIL = VIH at 0.12 V.
      - high
      - The pair is valid only with \|g\| < 1 at both ends and an even number of crossings.
-     - Unit tests "one crossing with a steep end is absent", "non-inverting curve with a steep end, and one with no gain", and end gains of 0.999, 1.0 and 1.001 at either end in "unity end gain either side of 1 in the pair rule, \|g\| = 1.0 exactly at an end being a fault" and "unity end gain either side of 1 through the extraction, \|g\| = 1.0 exactly at an end being a fault"; the direct cell deck applies the same end-gain and crossing-count rule. The nand2_2 case at 0.12 V waits for that cell: ``plan:cells:five_cells``.
+     - Unit tests "one crossing with a steep end is absent", "non-inverting curve with a steep end, and one with no gain", and end gains of 0.999, 1.0 and 1.001 at either end in "unity end gain either side of 1 in the pair rule, \|g\| = 1.0 exactly at an end being a fault" and "unity end gain either side of 1 through the extraction, \|g\| = 1.0 exactly at an end being a fault"; the direct cell deck applies the same end-gain and crossing-count rule. ``tests/cli_test.sh`` runs ``tests/cases/nand2_low_supply.toml``: sg13g2_nand2_2 input A at 0.12 V, tt, is absent with "gain above 1 at sweep end" in the bench and in its direct deck for every level and margin.
    * - R6
      - One baseline per corner against one run per study.
      - high
@@ -103,7 +103,7 @@ Cases S1 to S4 come from the second review of the plan.
      - The sense of an arc from the local gain sign.
      - small
      - The sense comes from the truth table.
-     - The sense comes from the truth table and is passed to the extraction. Unit tests "arcs from truth tables of the six functions" (the mux2 select arc with A0 = 1 and A1 = 0 is inverting) and "the sense is taken as given, not from the local gain".
+     - The sense comes from the truth table and is passed to the extraction. Unit tests "arcs from truth tables of the six functions" (the mux2 select arc with A0 = 1 and A1 = 0 is inverting) and "the sense is taken as given, not from the local gain". ``tests/cli_test.sh`` reads the clean tt cells run: the 21 arcs and their side states equal ``tests/cases/arcs_expected.txt``, and the mux2_1 select arc with A0 high and A1 low has both levels with VOH above VOL at 1.2, 0.6, 0.4, 0.25 and 0.15 V, which a non-inverting reading could not give.
    * - R19
      - Exit codes of ``nadir run``.
      - small

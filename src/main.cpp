@@ -10,6 +10,7 @@
 #include "report/report.h"
 #include "run/run.h"
 #include "spice/session.h"
+#include "study/noise.h"
 #include "util.h"
 
 using namespace nadir;
@@ -17,14 +18,16 @@ using namespace nadir;
 namespace {
 
 const char* kUsage = R"(usage:
-  nadir run [--kit K] [--corner C] [--study devices|cells|calibration] [--sample ci|full] [-j N]
+  nadir run [--kit K] [--corner C] [--study devices|cells|noise|calibration] [--sample ci|full] [-j N]
             [--option NAME=VALUE]... [--cell-study FILE] [--baselines DIR] [--out DIR] [--doc FILE]
-  nadir accept [--kit K] [--corner C] [--study devices|cells|calibration] [--sample ci|full] [--run DIR]
+  nadir accept [--kit K] [--corner C] [--study devices|cells|noise|calibration] [--sample ci|full] [--run DIR]
             [--baselines DIR]
-  nadir bench devices|cells|calibration [--kit K]   under signoff run, from the $SIGNOFF_* settings
+  nadir bench devices|cells|noise|calibration [--kit K]   under signoff run, from the $SIGNOFF_* settings
   nadir report width|margins [--kit K] [--sample S] [--corners tt,ss,ff] [--out FILE]
                                         Vth_cc against W, or each cell's worst NM and lowest
                                         supply, from the last run of each corner
+  nadir tau [--kit K] [--update studies/noise.toml]
+                                        measures tau at every supply step at tt and writes its table
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -88,6 +91,7 @@ int run(const Options& options, const std::string& command) {
   setting.study = options.get("study", setting.study);
   setting.sample = options.get("sample", setting.sample);
   setting.cell_study = options.get("cell-study", setting.cell_study);
+  setting.noise_study = options.get("noise-study", setting.noise_study);
   setting.baselines = options.get("baselines", setting.baselines);
   setting.options = options.options;
   setting.doc_path = options.get("doc", "");
@@ -162,6 +166,7 @@ int shard(const Options& options) {
   shard.study = options.get("study", "");
   shard.sample = options.get("sample", "ci");
   shard.cell_study = options.get("cell-study", "studies/cells.toml");
+  shard.noise_study = options.get("noise-study", "studies/noise.toml");
   shard.part = options.get("part", "");
   shard.header_path = options.get("header", "");
   shard.netlist_path = options.get("netlist", "");
@@ -193,6 +198,23 @@ int report(const Options& options, const std::string& command) {
   std::string out = options.get("out", "");
   if (out.empty()) std::cout << text;
   else write_file_atomic(out, text);
+  return 0;
+}
+
+int tau(const Options& options, const std::string& command) {
+  Kit kit = load_kit("kits", options.get("kit", "ihp-sg13g2"));
+  std::string study_path = options.get("update", "studies/noise.toml");
+  auto supplies = load_noise_study_supplies(study_path, "full");
+  std::string folder = "build/runs/" + kit.name + "/tau";
+  make_dirs(folder);
+  std::string header;
+  for (auto& line : kit.header("tt")) header += line + "\n";
+  write_file_atomic(folder + "/header.spice", header);
+  auto delays = measure_tau(kit, supplies, absolute_path(folder + "/header.spice"), kit.cells.netlist, "decks");
+  for (auto& delay : delays)
+    std::cout << "tau at " << format_number(delay.supply) << " V = " << format_number(delay.tau()) << " s (fall "
+              << format_number(delay.fall) << ", rise " << format_number(delay.rise) << ")\n";
+  write_file_atomic(study_path, with_tau_table(read_file(study_path), delays, command, Session::get().version()));
   return 0;
 }
 
@@ -232,6 +254,7 @@ int main(int argc, char** argv) {
     if (options.command == "bench") return bench(options, command);
     if (options.command == "shard") return shard(options);
     if (options.command == "report") return report(options, command);
+    if (options.command == "tau") return tau(options, command);
     throw InputError("unknown command '" + options.command + "'\n" + kUsage);
   } catch (const PointError& error) {
     std::cerr << "nadir: failed point: " << error.what() << "\n";

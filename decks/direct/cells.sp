@@ -23,7 +23,12 @@ if crossings > 0
   meas dc vih when g={{TARGET}} cross=last
   meas dc out_il find v(out) at=$&vil
   meas dc out_ih find v(out) at=$&vih
-  meas dc vm when v(out)=v(in_{{INPUT}}) from=$&vil to=$&vih
+* meas with from= misses a crossing in the first sample interval after it (a
+* mux2_1 select arc at ss and 1 V, gain 1000), so the window opens one step
+* early and the bench side keeps only a crossing between VIL and VIH.
+  let vm_from = vil - {{STEP}}
+  let vm_to = vih + {{STEP}}
+  meas dc vm when v(out)=v(in_{{INPUT}}) from=$&vm_from to=$&vm_to
 end
 echo direct_done
 .endc

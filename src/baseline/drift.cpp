@@ -43,9 +43,9 @@ std::optional<Tolerance> drift_tolerance(const std::string& figure) {
       {"vil", {1e-3, "V"}},          {"vih", {1e-3, "V"}},             {"vol", {1e-3, "V"}},
       {"voh", {1e-3, "V"}},          {"vm", {1e-3, "V"}},              {"nml", {1e-3, "V"}},
       {"nmh", {1e-3, "V"}},          {"nm", {1e-3, "V"}},              {"nm_worst", {1e-3, "V"}},
-      {"glitch_peak", {2e-3, "V"}},  {"immunity_height", {5e-3, "V"}}, {"gain_peak", {0.01, "V/V", true}},
+      {"glitch_peak", {2e-3, "V"}},  {"immunity_height", {5e-3, "V"}}, {"immunity_peak", {2e-3, "V"}}, {"gain_peak", {0.01, "V/V", true}},
       {"gm_peak", {0.01, "A/V", true}}, {"vgs_gm_peak", {1e-3, "V"}}};
-  static const std::set<std::string> not_compared = {"lowest_supply"};
+  static const std::set<std::string> not_compared = {"lowest_supply", "window_doublings"};
   auto found = tolerances.find(figure);
   if (found != tolerances.end()) return found->second;
   if (not_compared.count(figure)) return std::nullopt;

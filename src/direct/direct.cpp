@@ -75,10 +75,12 @@ std::optional<Bound> direct_bound(const std::string& figure) {
       {"vth_cc", {0.5e-3}}, {"vth_lin", {0.5e-3}}, {"vil", {1e-3}}, {"vih", {1e-3}}, {"vol", {1e-3}},
       {"voh", {1e-3}},      {"vm", {1e-3}},      {"nml", {1e-3}}, {"nmh", {1e-3}}, {"nm", {1e-3}},
       {"gain_peak", {0.01, true}}, {"vth_sat", {0.5e-3}}, {"ss_dec", {0.5e-3}},
-      {"gm_peak", {0.01, true}},   {"vgs_gm_peak", {0.5e-3}}};
+      {"gm_peak", {0.01, true}},   {"vgs_gm_peak", {0.5e-3}},       {"glitch_peak", {2e-3}},
+      {"immunity_peak", {2e-3}}};
   // Checked by hand calculations, or formed from figures that are compared
   static const std::set<std::string> derived = {"nm_worst", "lowest_supply", "ss_min", "n_dec",
-                                                "n_min",    "dibl",          "dvth_body"};
+                                                "n_min",    "dibl",          "dvth_body",
+                                                "immunity_height", "window_doublings"};
   auto found = bounds.find(figure);
   if (found != bounds.end()) return found->second;
   if (derived.count(figure)) return std::nullopt;

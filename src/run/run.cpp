@@ -4,6 +4,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <regex>
 #include <sstream>
@@ -13,6 +14,7 @@
 #include "spice/session.h"
 #include "study/cells.h"
 #include "study/devices.h"
+#include "study/noise.h"
 #include "util.h"
 
 namespace nadir {
@@ -103,7 +105,8 @@ void calibrate_run(const Setting& setting, const CalibrationPlan& plan, const Re
 Outcome run_steps(const Setting& setting) {
   bool calibrating = setting.study == "calibration";
   std::string study = baseline_study(setting.study);
-  if (study != "devices" && study != "cells") throw InputError("study '" + setting.study + "' is not built yet");
+  if (study != "devices" && study != "cells" && study != "noise")
+    throw InputError("study '" + setting.study + "' is not built yet");
   Kit kit = load_kit("kits", setting.kit_name);
 
   CalibrationPlan plan;
@@ -135,7 +138,8 @@ Outcome run_steps(const Setting& setting) {
     netlist_path = setting.netlist_path.empty() ? kit.cells.netlist : setting.netlist_path;
     if (!file_exists(netlist_path)) throw InputError("cell netlist not found: " + netlist_path);
     netlist_path = absolute_path(netlist_path);
-    parts = load_cell_study(setting.cell_study, setting.sample).cells;
+    parts = study == "cells" ? load_cell_study(setting.cell_study, setting.sample).cells
+                             : load_noise_study(setting.noise_study, setting.sample).cells;
   }
 
   std::vector<Job> jobs;
@@ -144,7 +148,9 @@ Outcome run_steps(const Setting& setting) {
     std::string folder = setting.out + "/" + part;
     std::vector<std::string> argv = {self_path(), "shard", "--kit", kit.name, "--study", study,
                                      "--sample", setting.sample, "--header", header_path, "--part", part};
-    if (!netlist_path.empty()) argv.insert(argv.end(), {"--netlist", netlist_path, "--cell-study", setting.cell_study});
+    if (!netlist_path.empty())
+      argv.insert(argv.end(), {"--netlist", netlist_path, "--cell-study", setting.cell_study, "--noise-study",
+                               setting.noise_study});
     argv.insert(argv.end(), {"--out", folder});
     jobs.push_back({argv, folder + "/shard.log"});
     folders.push_back(folder);
@@ -236,6 +242,13 @@ void run_shard(const ShardSetting& shard) {
     bench.rows = run_cells_session(kit, shard.part, supplies, shard.header_path, shard.netlist_path, "decks", arcs);
     write_file_atomic(shard.out + "/bench.csv", to_csv(bench));
     direct.rows = run_cells_direct(kit, shard.part, arcs, supplies, shard.header_path, shard.netlist_path, "decks",
+                                   shard.out + "/direct");
+  } else if (shard.study == "noise") {
+    auto study = load_noise_study(shard.noise_study, shard.sample);
+    std::vector<DirectGlitch> points;
+    bench.rows = run_noise_session(kit, study, shard.part, shard.header_path, shard.netlist_path, "decks", points);
+    write_file_atomic(shard.out + "/bench.csv", to_csv(bench));
+    direct.rows = run_noise_direct(kit, shard.part, points, shard.header_path, shard.netlist_path, "decks",
                                    shard.out + "/direct");
   } else {
     throw InputError("study '" + shard.study + "' is not built yet");
@@ -381,6 +394,29 @@ void print_device_figure(const Row& row, const std::vector<std::string>& parts, 
 
 void print_bench_figures(const std::string& study, double vds_low, const Outcome& outcome, std::ostream& out) {
   std::string low_drain = "vds" + format_number(vds_low);
+  if (study == "noise") {
+    double worst = -1;
+    for (auto& row : outcome.results.rows) {
+      if (!row.value.present() || (row.figure != "immunity_peak" && row.figure != "immunity_height")) continue;
+      double supply = 0;
+      std::string name;
+      for (auto& part : split(row.key, '/')) {
+        if (starts_with(part, "vdd")) supply = parse_number(part.substr(3), "supply of " + row.key);
+        if (part == "-") continue;
+        std::string clean;
+        for (char c : part)
+          if (c == '.') clean += 'v';
+          else if (c == '&') clean += '_';
+          else if (c != '=') clean += c;
+        name += (name.empty() ? "" : "_") + clean;
+      }
+      if (row.figure == "immunity_height")
+        out << "immunity_" << name << "_mv = " << format_number(*row.value.value * 1e3) << "\n";
+      else
+        worst = std::max(worst, std::fabs(*row.value.value - supply / 2) / supply * 100);
+    }
+    if (worst >= 0) out << "immunity_off_pct = " << format_number(worst) << "\n";
+  }
   if (study == "calibration" && outcome.calibration) {
     for (auto& item : outcome.calibration->thresholds)
       out << item.name << "_mv = " << format_number(*item.ours.value * 1e3) << "\n";

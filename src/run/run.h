@@ -18,6 +18,7 @@ struct Setting {
   std::string study = "devices";
   std::string sample = "ci";
   std::string cell_study = "studies/cells.toml";
+  std::string noise_study = "studies/noise.toml";
   std::string header_path;           // written here standalone, given by signoff on a bench
   std::string netlist_path;          // the kit's cell netlist standalone, given by signoff on a bench
   std::vector<std::string> options;  // NAME=VALUE, put on the header's .option line
@@ -45,6 +46,7 @@ struct ShardSetting {
   std::string study;
   std::string sample;
   std::string cell_study;
+  std::string noise_study;
   std::string part;  // a device type or a cell
   std::string header_path;
   std::string netlist_path;

@@ -145,7 +145,7 @@ void Session::load_deck(const std::vector<std::string>& lines) {
   loaded_ = true;
 }
 
-Table Session::analyse(const std::string& line, size_t expected_points) {
+Table Session::collect(const std::string& line) {
   init_names_.clear();
   rows_.clear();
   scale_index_ = -1;
@@ -159,13 +159,35 @@ Table Session::analyse(const std::string& line, size_t expected_points) {
     for (size_t i = 0; i < row.size(); ++i) table.columns[i].push_back(row[i]);
   }
   if (table.names.empty()) throw PointError("'" + line + "' delivered no vectors");
-  if (table.points() != expected_points)
-    throw PointError("'" + line + "' delivered " + std::to_string(table.points()) + " points, expected " +
-                     std::to_string(expected_points));
   if (scale_index_ < 0 || scale_index_ >= static_cast<int>(table.names.size()))
     throw PointError("'" + line + "' delivered no scale vector");
   table.scale = table.names[scale_index_];
   return table;
+}
+
+Table Session::analyse(const std::string& line, size_t expected_points) {
+  Table table = collect(line);
+  if (table.points() != expected_points)
+    throw PointError("'" + line + "' delivered " + std::to_string(table.points()) + " points, expected " +
+                     std::to_string(expected_points));
+  return table;
+}
+
+Table Session::transient(const std::string& line, double stop) {
+  Table table = collect(line);
+  const auto& time = table.sweep();
+  if (time.size() < 3 || time.front() != 0.0 || std::fabs(time.back() - stop) > 1e-6 * stop)
+    throw PointError("'" + line + "' delivered " + std::to_string(time.size()) + " points ending at " +
+                     format_number(time.empty() ? 0.0 : time.back()) + " s, expected the run to end at " +
+                     format_number(stop) + " s");
+  return table;
+}
+
+void Session::set_dc(const std::string& source, double volts) {
+  command("alter " + source + " dc=" + format_number(volts));
+  double read = read_back("@" + source + "[dc]");
+  if (std::fabs(read - volts) > 1e-12)
+    throw PointError("alter of " + source + " was not applied (reads " + format_number(read) + " V)");
 }
 
 double Session::read_back(const std::string& expression) {

@@ -39,6 +39,13 @@ class Session {
   // has exactly the expected number of points.
   Table analyse(const std::string& line, size_t expected_points);
 
+  // Runs a transient and returns its vectors at the simulator's own time
+  // points. Fails unless the time vector runs from 0 to `stop`.
+  Table transient(const std::string& line, double stop);
+
+  // Sets a source's DC value with alter and reads it back.
+  void set_dc(const std::string& source, double volts);
+
   // Prints an expression and returns its value, to read an altered source back.
   double read_back(const std::string& expression);
 
@@ -54,6 +61,7 @@ class Session {
  private:
   Session();
   void check(const std::string& what, int status, size_t first_line);
+  Table collect(const std::string& line);
 
   std::vector<std::string> transcript_;
   std::vector<std::string> init_names_;

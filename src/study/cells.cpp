@@ -24,13 +24,6 @@ std::string node_of(const CellPorts& cell, const CellPins& pins, const std::stri
   return "in_" + lower(port);
 }
 
-Fields cell_fields(const CellPorts& cell, const CellPins& pins, const std::string& header,
-                   const std::string& netlist, double supply) {
-  std::string ports;
-  for (auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + node_of(cell, pins, port);
-  return {{"CELL", cell.name}, {"HEADER", header}, {"NETLIST", netlist}, {"PORTS", ports},
-          {"VDD", format_number(supply)}};
-}
 
 std::string arc_supply_key(const Arc& arc, double supply) { return arc.key() + "/" + supply_key(supply); }
 
@@ -42,9 +35,6 @@ void add_transfer(std::vector<Row>& rows, const std::string& key, const Transfer
   rows.push_back({"cells", key, "gain_peak", transfer.gain_peak, "V/V"});
 }
 
-CellPorts ports_from_file(const Kit& kit, const std::string& netlist_path, const std::string& cell) {
-  return read_cell_ports(read_file(netlist_path), cell, kit.cells);
-}
 
 }  // namespace
 
@@ -88,6 +78,18 @@ CellPorts read_cell_ports(const std::string& netlist_text, const std::string& ce
   throw InputError("cell " + cell + " is not in the netlist");
 }
 
+Fields cell_fields(const CellPorts& cell, const CellPins& pins, const std::string& header,
+                   const std::string& netlist, double supply) {
+  std::string ports;
+  for (auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + node_of(cell, pins, port);
+  return {{"CELL", cell.name}, {"HEADER", header}, {"NETLIST", netlist}, {"PORTS", ports},
+          {"VDD", format_number(supply)}};
+}
+
+CellPorts ports_from_file(const Kit& kit, const std::string& netlist_path, const std::string& cell) {
+  return read_cell_ports(read_file(netlist_path), cell, kit.cells);
+}
+
 std::string subckt_text(const std::string& netlist_text, const std::string& cell) {
   auto lines = split_lines(netlist_text);
   for (size_t i = 0; i < lines.size(); ++i) {
@@ -109,6 +111,30 @@ std::string subckt_text(const std::string& netlist_text, const std::string& cell
     throw InputError("cell " + cell + " has no .ends in the netlist");
   }
   throw InputError("cell " + cell + " is not in the netlist");
+}
+
+TruthTable read_truth_table(const CellPorts& cell, double vdd) {
+  auto& session = Session::get();
+  TruthTable table(size_t{1} << cell.inputs.size());
+  session.set_dc("vdd", vdd);
+  for (size_t vector = 0; vector < table.size(); ++vector) {
+    std::string where = cell.name + " truth table row " + std::to_string(vector);
+    try {
+      for (size_t i = 0; i < cell.inputs.size(); ++i)
+        session.set_dc("v_" + lower(cell.inputs[i]), ((vector >> i) & 1) * vdd);
+      Table op = session.analyse("op", 1);
+      for (size_t i = 0; i < cell.inputs.size(); ++i)
+        expect_constant(op.column("in_" + lower(cell.inputs[i])), ((vector >> i) & 1) * vdd, "input");
+      double out = op.column("out").front();
+      if (out > 0.9 * vdd) table[vector] = 1;
+      else if (out < 0.1 * vdd) table[vector] = 0;
+      else throw PointError("output settles at " + format_number(out) + " V, not within 10 % of a rail");
+      session.command("destroy all");
+    } catch (const PointError& error) {
+      throw PointError(where + ": " + error.what());
+    }
+  }
+  return table;
 }
 
 std::string Arc::key() const {
@@ -181,35 +207,10 @@ std::vector<Row> run_cells_session(const Kit& kit, const std::string& cell_name,
   for (auto& input : cell.inputs) saves += " v(in_" + lower(input) + ")";
   session.command(saves);
 
-  auto set_level = [&](const std::string& pin, double volts) {
-    session.command("alter v_" + lower(pin) + " dc=" + format_number(volts));
-    double read = session.read_back("@v_" + lower(pin) + "[dc]");
-    if (std::fabs(read - volts) > 1e-12) throw PointError("alter of v_" + lower(pin) + " was not applied");
-  };
-  auto set_supply = [&](double volts) {
-    session.command("alter vdd dc=" + format_number(volts));
-    if (std::fabs(session.read_back("@vdd[dc]") - volts) > 1e-12) throw PointError("alter of vdd was not applied");
-  };
+  auto set_level = [&](const std::string& pin, double volts) { session.set_dc("v_" + lower(pin), volts); };
+  auto set_supply = [&](double volts) { session.set_dc("vdd", volts); };
 
-  // TRUTH TABLE
-  TruthTable table(size_t{1} << cell.inputs.size());
-  set_supply(kit.vdd);
-  for (size_t vector = 0; vector < table.size(); ++vector) {
-    std::string where = cell.name + " truth table row " + std::to_string(vector);
-    try {
-      for (size_t i = 0; i < cell.inputs.size(); ++i) set_level(cell.inputs[i], ((vector >> i) & 1) * kit.vdd);
-      Table op = session.analyse("op", 1);
-      for (size_t i = 0; i < cell.inputs.size(); ++i)
-        expect_constant(op.column("in_" + lower(cell.inputs[i])), ((vector >> i) & 1) * kit.vdd, "input");
-      double out = op.column("out").front();
-      if (out > 0.9 * kit.vdd) table[vector] = 1;
-      else if (out < 0.1 * kit.vdd) table[vector] = 0;
-      else throw PointError("output settles at " + format_number(out) + " V, not within 10 % of a rail");
-      session.command("destroy all");
-    } catch (const PointError& error) {
-      throw PointError(where + ": " + error.what());
-    }
-  }
+  auto table = read_truth_table(cell, kit.vdd);
   arcs = discover_arcs(cell, table);
 
   // TRANSFER CURVES
@@ -297,6 +298,8 @@ std::vector<Row> run_cells_direct(const Kit& kit, const std::string& cell_name, 
         transfer.vol = Figure::of(arc.inverting ? out_ih : out_il);
         form_margins(transfer);
         transfer.vm = measures.optional("vm", "no Vout = Vin crossing between VIL and VIH");
+        if (transfer.vm.present() && (*transfer.vm.value < *transfer.vil.value || *transfer.vm.value > *transfer.vih.value))
+          transfer.vm = Figure::absent("no Vout = Vin crossing between VIL and VIH");
       }
       add_transfer(rows, arc_supply_key(arc, supply), transfer);
     }

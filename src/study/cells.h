@@ -35,6 +35,10 @@ struct Arc {
   std::string key() const;
 };
 
+// The output level of every input vector, each from a DC operating point at
+// the supply, on a deck loaded in the session with sources v_PIN and node out.
+TruthTable read_truth_table(const CellPorts& cell, double vdd);
+
 // An arc is an input with a side state in which toggling the input toggles the output.
 std::vector<Arc> discover_arcs(const CellPorts& cell, const TruthTable& table);
 
@@ -46,6 +50,13 @@ struct CellStudy {
 CellStudy load_cell_study(const std::string& path, const std::string& sample);
 
 std::string supply_key(double supply);
+
+// Ports of a cell read from a netlist file.
+CellPorts ports_from_file(const Kit& kit, const std::string& netlist_path, const std::string& cell);
+
+// Fields of a cell deck template: CELL, HEADER, NETLIST, PORTS and VDD.
+std::map<std::string, std::string> cell_fields(const CellPorts& cell, const CellPins& pins, const std::string& header,
+                                               const std::string& netlist, double supply);
 
 // Transfer curves of every arc of one cell at every supply, from one deck
 // loaded once. The arcs found are returned through `arcs`.

@@ -1,0 +1,46 @@
+#pragma once
+
+#include <functional>
+#include <vector>
+
+#include "extract/figure.h"
+
+namespace nadir {
+
+// A trapezoid glitch of width w at half height: edges of w/5 and a flat top of
+// 4w/5, starting at t = 0.
+struct GlitchShape {
+  double edge = 0;
+  double flat = 0;
+  double end = 0;  // when the input is back at its static level
+};
+GlitchShape glitch_shape(double width);
+
+inline constexpr double kSettleVolts = 1e-3;
+
+// Largest deviation of the output from its level at t = 0, counted toward the
+// other rail: downward when the output rests high, upward when it rests low.
+double glitch_peak(const std::vector<double>& out, bool rests_high);
+
+// The output ends within 1 mV of its level at t = 0.
+bool settled(const std::vector<double>& out);
+
+// GLITCH HEIGHT FOR HALF THE SUPPLY
+inline constexpr double kImmunityShare = 0.01;  // of the supply, around half the supply
+inline constexpr int kBisectionSteps = 20;
+
+struct Immunity {
+  Figure height;     // as a share of the supply
+  double peak = 0;   // output peak at that height, V
+  int steps = 0;     // further transients run
+};
+
+// The grid's heights (shares of the supply, ascending) and their peaks bracket
+// the height at which the peak reaches half the supply, and `peak_at` bisects
+// the bracket until the peak lies within 1 % of the supply of half the supply.
+// The immunity is absent where no grid height reaches half the supply; a
+// bisection that does not meet its bound in its steps throws PointError.
+Immunity bisect_immunity(const std::vector<double>& heights, const std::vector<double>& peaks, double supply,
+                         const std::function<double(double)>& peak_at);
+
+}  // namespace nadir

@@ -1,0 +1,420 @@
+#include "study/noise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <sstream>
+#include <toml++/toml.hpp>
+
+#include "direct/direct.h"
+#include "extract/glitch.h"
+#include "spice/session.h"
+#include "study/deck.h"
+#include "util.h"
+
+namespace nadir {
+
+namespace {
+
+const char* kTauBegin = "# BEGIN TAU";
+const char* kTauEnd = "# END TAU";
+
+std::vector<double> numbers(const toml::node_view<const toml::node>& node, const std::string& what) {
+  auto* array = node.as_array();
+  if (!array || array->empty()) throw InputError(what + " is missing or empty");
+  std::vector<double> out;
+  for (auto& item : *array) {
+    auto value = item.value<double>();
+    if (!value || *value <= 0) throw InputError(what + " holds a value that is not a positive number");
+    out.push_back(*value);
+  }
+  return out;
+}
+
+NoiseSample read_sample(const toml::node_view<const toml::node>& node, const std::string& what) {
+  if (!node.as_table()) throw InputError(what + " is missing");
+  NoiseSample sample;
+  if (auto* arcs = node["arcs"].as_array())
+    for (auto& item : *arcs) {
+      auto key = item.value<std::string>();
+      if (!key) throw InputError(what + ".arcs holds a value that is not an arc key");
+      sample.arcs.push_back(*key);
+    }
+  sample.supplies = numbers(node["supplies"], what + ".supplies");
+  sample.widths = numbers(node["widths"], what + ".widths");
+  sample.heights = numbers(node["heights"], what + ".heights");
+  for (size_t i = 1; i < sample.heights.size(); ++i)
+    if (sample.heights[i] <= sample.heights[i - 1]) throw InputError(what + ".heights must rise");
+  if (sample.heights.back() != 1.0) throw InputError(what + ".heights must end at 1, the full supply");
+  return sample;
+}
+
+bool contains(const std::vector<double>& values, double value) {
+  return std::any_of(values.begin(), values.end(), [&](double entry) { return std::fabs(entry - value) < 1e-12; });
+}
+
+std::string pulse_of(double base, double top, const GlitchShape& shape, double period) {
+  return format_number(base) + " " + format_number(top) + " 0 " + format_number(shape.edge) + " " +
+         format_number(shape.edge) + " " + format_number(shape.flat) + " " + format_number(period);
+}
+
+// The simulator's step stays below a twentieth of the glitch and of tau.
+std::string tran_line(const GlitchPoint& point, double stop) {
+  double step = std::min(point.width_tau, 1.0) * point.tau / 20;
+  return "tran " + format_number(step) + " " + format_number(stop) + " 0 " + format_number(step);
+}
+
+double input_level(const Arc& arc, const std::string& pin, const GlitchPoint& point) {
+  return (pin == arc.pin ? point.level : arc.side.at(pin)) * point.supply;
+}
+
+double glitch_top(const GlitchPoint& point) {
+  double base = point.level * point.supply;
+  return point.level == 0 ? base + point.height * point.supply : base - point.height * point.supply;
+}
+
+// Time at which v crosses `level` between samples i and i+1.
+double crossing_time(const std::vector<double>& time, const std::vector<double>& v, size_t i, double level) {
+  return time[i] + (level - v[i]) / (v[i + 1] - v[i]) * (time[i + 1] - time[i]);
+}
+
+// The input must show the glitch that was altered in: its static level at
+// t = 0, its top, and its width at half height.
+void check_input(const Table& table, const std::string& node, const GlitchPoint& point) {
+  const auto& time = table.sweep();
+  const auto& v = table.column(node);
+  double base = point.level * point.supply;
+  double top = glitch_top(point);
+  if (std::fabs(v.front() - base) > 1e-9) throw PointError(node + " starts at " + format_number(v.front()) + " V");
+  double extreme = point.level == 0 ? *std::max_element(v.begin(), v.end()) : *std::min_element(v.begin(), v.end());
+  if (std::fabs(extreme - top) > 1e-6 * point.supply)
+    throw PointError(node + " reaches " + format_number(extreme) + " V, altered to " + format_number(top) + " V");
+  double half = (base + top) / 2;
+  std::vector<double> crossings;
+  for (size_t i = 0; i + 1 < v.size(); ++i)
+    if ((v[i] - half) * (v[i + 1] - half) < 0 || (v[i] == half && v[i + 1] != half)) crossings.push_back(crossing_time(time, v, i, half));
+  double width = point.width_tau * point.tau;
+  if (crossings.size() != 2 || std::fabs(crossings[1] - crossings[0] - width) > 1e-3 * width)
+    throw PointError(node + " is not one glitch of width " + format_number(width) + " s at half height");
+}
+
+Fields noise_fields(const CellPorts& cell, const Kit& kit, const std::string& header, const std::string& netlist,
+                    double supply) {
+  auto fields = cell_fields(cell, kit.cells, header, netlist, supply);
+  fields["LOAD"] = "sg13g2_inv_1";
+  return fields;
+}
+
+}  // namespace
+
+namespace {
+
+toml::table parse_study(const std::string& path) {
+  try {
+    return toml::parse_file(path);
+  } catch (const toml::parse_error& error) {
+    std::ostringstream message;
+    message << path << ": " << error.description() << " at line " << error.source().begin.line;
+    throw InputError(message.str());
+  }
+}
+
+}  // namespace
+
+std::vector<double> load_noise_study_supplies(const std::string& path, const std::string& sample) {
+  auto table = parse_study(path);
+  const toml::node_view<const toml::node> root{table};
+  return read_sample(root["sample"][sample], path + ": sample." + sample).supplies;
+}
+
+NoiseStudy load_noise_study(const std::string& path, const std::string& sample) {
+  auto table = parse_study(path);
+  NoiseStudy study;
+  const toml::node_view<const toml::node> root{table};
+  auto* cells = table["cells"].as_array();
+  if (!cells) throw InputError(path + ": needs cells");
+  for (auto& cell : *cells) {
+    auto name = cell.value<std::string>();
+    if (!name) throw InputError(path + ": a cell name is not a string");
+    study.cells.push_back(*name);
+  }
+  auto* tau = table["tau"].as_table();
+  if (!tau) throw InputError(path + ": needs the [tau] table that build/nadir tau writes");
+  for (auto& [supply, value] : *tau) {
+    auto seconds = value.value<double>();
+    if (!seconds || *seconds <= 0) throw InputError(path + ": tau." + std::string(supply.str()) + " is not positive");
+    study.tau[parse_number(std::string(supply.str()), path + " tau")] = *seconds;
+  }
+  study.sample = read_sample(root["sample"][sample], path + ": sample." + sample);
+  if (root["sample"][sample]["direct"]) study.direct = read_sample(root["sample"][sample]["direct"], path + ": sample." + sample + ".direct");
+  else study.direct = study.sample;
+  for (double supply : study.sample.supplies)
+    if (!study.tau.count(supply)) throw InputError(path + ": no tau at " + format_number(supply) + " V");
+  return study;
+}
+
+std::string curve_key(const GlitchPoint& point) {
+  return point.arc.key() + "/level" + std::to_string(point.level) + "/vdd" + format_number(point.supply) + "/w" +
+         format_number(point.width_tau);
+}
+
+std::string glitch_key(const GlitchPoint& point) { return curve_key(point) + "/h" + format_number(point.height); }
+
+bool output_rests_high(const Arc& arc, int level) { return arc.inverting ? level == 0 : level == 1; }
+
+GlitchRun run_glitch(const NoiseStudy& study, const GlitchPoint& point) {
+  auto& session = Session::get();
+  auto shape = glitch_shape(point.width_tau * point.tau);
+  std::string node = "in_" + lower(point.arc.pin);
+  double base = point.level * point.supply;
+  bool high = output_rests_high(point.arc, point.level);
+
+  GlitchRun run;
+  double window = study.window_tau * point.tau;
+  for (run.doublings = 0; run.doublings <= study.doublings; ++run.doublings, window *= 2) {
+    run.stop = shape.end + window;
+    session.command("alter @v_" + lower(point.arc.pin) + "[pulse] = [ " +
+                    pulse_of(base, glitch_top(point), shape, 10 * run.stop) + " ]");
+    Table table = session.transient(tran_line(point, run.stop), run.stop);
+    check_input(table, node, point);
+    const auto& out = table.column("out");
+    bool done = settled(out);
+    if (done) run.peak = glitch_peak(out, high);
+    session.command("destroy all");
+    if (done) return run;
+  }
+  throw PointError("output not settled within 1 mV after " + format_number(window / 2 / point.tau) +
+                   " tau behind the glitch");
+}
+
+std::vector<Row> run_noise_session(const Kit& kit, const NoiseStudy& study, const std::string& cell_name,
+                                   const std::string& header_path, const std::string& netlist_path,
+                                   const std::string& decks_dir, std::vector<DirectGlitch>& direct) {
+  auto cell = ports_from_file(kit, netlist_path, cell_name);
+  auto& session = Session::get();
+  session.load_osdi(kit.osdi);
+  std::vector<Fields> pins;
+  for (auto& input : cell.inputs) pins.push_back({{"PIN", lower(input)}});
+  session.load_deck(fill_template(read_template(decks_dir + "/noise.sp"),
+                                  noise_fields(cell, kit, header_path, netlist_path, kit.vdd), pins, "noise deck"));
+  std::string saves = "save v(out)";
+  for (auto& input : cell.inputs) saves += " v(in_" + lower(input) + ")";
+  session.command(saves);
+
+  auto arcs = discover_arcs(cell, read_truth_table(cell, kit.vdd));
+  std::vector<Arc> chosen;
+  std::set<std::string> listed;
+  for (auto& key : study.sample.arcs)
+    if (starts_with(key, cell.name + "/")) listed.insert(key);
+  for (auto& arc : arcs)
+    if (study.sample.arcs.empty() || listed.erase(arc.key())) chosen.push_back(arc);
+  if (!listed.empty()) throw InputError("arc " + *listed.begin() + " of the noise study is not an arc of " + cell.name);
+  if (chosen.empty()) throw InputError("the noise study names no arc of " + cell.name);
+
+  std::vector<Row> rows;
+  for (auto& arc : chosen) {
+    for (int level : {0, 1}) {
+      for (double supply : study.sample.supplies) {
+        GlitchPoint point{arc, level, supply, study.tau.at(supply), 0, 0};
+        std::string where = arc.key() + " level " + std::to_string(level) + " at " + format_number(supply) + " V";
+        try {
+          session.set_dc("vdd", supply);
+          for (auto& input : cell.inputs) {
+            double volts = input_level(arc, input, point);
+            session.set_dc("v_" + lower(input), volts);
+            session.command("alter @v_" + lower(input) + "[pulse] = [ " + pulse_of(volts, volts, glitch_shape(point.tau), 1) + " ]");
+          }
+        } catch (const PointError& error) {
+          throw PointError(where + ": " + error.what());
+        }
+
+        for (double width : study.sample.widths) {
+          point.width_tau = width;
+          bool direct_curve = contains(study.direct.supplies, supply) && contains(study.direct.widths, width);
+          int doublings = 0;
+          std::vector<double> peaks, stops;
+          for (double height : study.sample.heights) {
+            point.height = height;
+            try {
+              auto run = run_glitch(study, point);
+              peaks.push_back(run.peak);
+              stops.push_back(run.stop);
+              doublings = std::max(doublings, run.doublings);
+              rows.push_back({"noise", glitch_key(point), "glitch_peak", Figure::of(run.peak), "V"});
+              if (direct_curve && contains(study.direct.heights, height))
+                direct.push_back({point, glitch_key(point), "glitch_peak", run.stop});
+            } catch (const PointError& error) {
+              throw PointError(glitch_key(point) + ": " + error.what());
+            }
+          }
+
+          GlitchPoint probe = point;
+          double probe_stop = 0;
+          auto immunity = bisect_immunity(study.sample.heights, peaks, supply, [&](double height) {
+            probe.height = height;
+            try {
+              auto run = run_glitch(study, probe);
+              doublings = std::max(doublings, run.doublings);
+              probe_stop = run.stop;
+              return run.peak;
+            } catch (const PointError& error) {
+              throw PointError(glitch_key(probe) + ": " + error.what());
+            }
+          });
+          std::string key = curve_key(point);
+          if (immunity.height.present()) {
+            rows.push_back({"noise", key, "immunity_height", Figure::of(*immunity.height.value * supply), "V"});
+            rows.push_back({"noise", key, "immunity_peak", Figure::of(immunity.peak), "V"});
+            if (direct_curve) {
+              probe.height = *immunity.height.value;
+              if (immunity.steps == 0) {
+                auto grid = std::find(study.sample.heights.begin(), study.sample.heights.end(), probe.height);
+                probe_stop = stops[grid - study.sample.heights.begin()];
+              }
+              direct.push_back({probe, key, "immunity_peak", probe_stop});
+            }
+          } else {
+            rows.push_back({"noise", key, "immunity_height", immunity.height, "V"});
+          }
+          rows.push_back({"noise", key, "window_doublings", Figure::of(doublings), "1"});
+        }
+      }
+    }
+  }
+  return rows;
+}
+
+std::vector<Row> run_noise_direct(const Kit& kit, const std::string& cell_name,
+                                  const std::vector<DirectGlitch>& points, const std::string& header_path,
+                                  const std::string& netlist_path, const std::string& decks_dir,
+                                  const std::string& work_dir) {
+  auto cell = ports_from_file(kit, netlist_path, cell_name);
+  std::string text = read_template(decks_dir + "/direct/noise.sp");
+  std::vector<Row> rows;
+  int index = 0;
+  for (auto& entry : points) {
+    const auto& point = entry.point;
+    auto shape = glitch_shape(point.width_tau * point.tau);
+    auto fields = noise_fields(cell, kit, header_path, netlist_path, point.supply);
+    fields["KEY"] = entry.key;
+    fields["TRAN"] = tran_line(point, entry.stop);
+    std::vector<Fields> pins;
+    for (auto& input : cell.inputs) {
+      double volts = input_level(point.arc, input, point);
+      double top = input == point.arc.pin ? glitch_top(point) : volts;
+      pins.push_back({{"PIN", lower(input)},
+                      {"LEVEL", format_number(volts)},
+                      {"PULSE", pulse_of(volts, top, shape, 10 * entry.stop)}});
+    }
+    auto deck = fill_template(text, fields, pins, "direct noise deck");
+    auto measures = run_direct_deck(kit, deck, work_dir + "/glitch" + std::to_string(index++));
+
+    double start = measures.required("out_start");
+    if (std::fabs(measures.required("t_end") - entry.stop) > 1e-6 * entry.stop)
+      throw InputError("direct deck " + entry.key + " ended at " + format_number(measures.required("t_end")) + " s");
+    Figure peak;
+    if (std::fabs(measures.required("out_end") - start) > kSettleVolts) {
+      peak = Figure::absent("output not settled");
+    } else {
+      bool high = output_rests_high(point.arc, point.level);
+      peak = Figure::of(std::max(0.0, high ? start - measures.required("out_min") : measures.required("out_max") - start));
+    }
+    rows.push_back({"noise", entry.key, entry.figure, peak, "V"});
+  }
+  return rows;
+}
+
+// TAU
+std::vector<Delay> measure_tau(const Kit& kit, const std::vector<double>& supplies, const std::string& header_path,
+                               const std::string& netlist_path, const std::string& decks_dir) {
+  auto& session = Session::get();
+  session.load_osdi(kit.osdi);
+  Fields fields = {{"HEADER", header_path}, {"NETLIST", netlist_path}, {"VDD", format_number(kit.vdd)}};
+  session.load_deck(fill_template(read_template(decks_dir + "/tau.sp"), fields, {}, "tau deck"));
+  session.command("save v(a) v(b)");
+
+  std::vector<Delay> delays;
+  double guess = 50e-12;
+  for (double supply : supplies) {
+    std::string where = "tau at " + format_number(supply) + " V";
+    Delay delay;
+    delay.supply = supply;
+    bool measured = false;
+    for (int attempt = 0; attempt < 12 && !measured; ++attempt) {
+      double half = 50 * guess;
+      double stop = 3 * half;
+      double step = guess / 20;
+      try {
+        session.set_dc("vdd", supply);
+        session.command("alter @vin[pulse] = [ 0 " + format_number(supply) + " " + format_number(half) + " " +
+                        format_number(guess / 10) + " " + format_number(guess / 10) + " " +
+                        format_number(half - guess / 10) + " " + format_number(4 * half) + " ]");
+        Table table = session.transient("tran " + format_number(step) + " " + format_number(stop) + " 0 " +
+                                            format_number(step),
+                                        stop);
+        const auto& time = table.sweep();
+        const auto& a = table.column("a");
+        const auto& b = table.column("b");
+        session.command("destroy all");
+
+        // Both inverters must have come to rest before each input edge and at the
+        // end: over the last tenth of each half period neither moves by 0.1 % of the supply.
+        auto at = [&](const std::vector<double>& v, double t) {
+          size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+          return v[std::min(i, v.size()) - 1];
+        };
+        bool rested = true;
+        for (double edge : {half, 2 * half, stop})
+          for (auto* v : {&a, &b})
+            rested = rested && std::fabs(at(*v, edge) - at(*v, edge - half / 10)) < 1e-3 * supply;
+        if (!rested) {
+          guess *= 2;
+          continue;
+        }
+        auto first_crossing = [&](const std::vector<double>& v, double after) {
+          double level = supply / 2;
+          for (size_t i = 0; i + 1 < v.size(); ++i)
+            if (time[i + 1] > after && (v[i] - level) * (v[i + 1] - level) <= 0 && v[i] != v[i + 1])
+              return crossing_time(time, v, i, level);
+          throw PointError("no crossing of half the supply after " + format_number(after) + " s");
+        };
+        delay.rise = first_crossing(b, half) - first_crossing(a, half);
+        delay.fall = first_crossing(b, 2 * half) - first_crossing(a, 2 * half);
+        if (delay.rise <= 0 || delay.fall <= 0) throw PointError("a delay is not positive");
+        if (step > delay.tau() / 20) {
+          guess = delay.tau();
+          continue;
+        }
+        measured = true;
+      } catch (const PointError& error) {
+        throw PointError(where + ": " + error.what());
+      }
+    }
+    if (!measured) throw PointError(where + ": the chain did not settle within 12 attempts");
+    delays.push_back(delay);
+    guess = delay.tau();
+  }
+  return delays;
+}
+
+std::string with_tau_table(const std::string& study_text, const std::vector<Delay>& delays,
+                           const std::string& command, const std::string& ngspice) {
+  auto begin = study_text.find(kTauBegin);
+  auto end = study_text.find(kTauEnd);
+  if (begin == std::string::npos || end == std::string::npos || end < begin)
+    throw InputError("the noise study has no '" + std::string(kTauBegin) + "' ... '" + kTauEnd + "' block");
+  std::ostringstream table;
+  table << kTauBegin << "\n";
+  table << "# Generated by `" << command << "` (" << ngspice << ", tt, 27 C). Do not edit.\n";
+  table << "# tt delay of an sg13g2_inv_1 driven by one and driving one, (rise + fall) / 2, in s.\n";
+  table << "[tau]\n";
+  for (auto& delay : delays) {
+    char line[128];
+    std::snprintf(line, sizeof line, "\"%s\" = %.4e  # fall %.4e, rise %.4e\n", format_number(delay.supply).c_str(),
+                  delay.tau(), delay.fall, delay.rise);
+    table << line;
+  }
+  return study_text.substr(0, begin) + table.str() + study_text.substr(end);
+}
+
+}  // namespace nadir

@@ -1,0 +1,98 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "baseline/results.h"
+#include "kit/kit.h"
+#include "study/cells.h"
+
+namespace nadir {
+
+// One sample of the noise study: the arcs, supply steps and the grid of
+// glitch heights (shares of the supply) and widths (multiples of tau).
+struct NoiseSample {
+  std::vector<std::string> arcs;  // arc keys, or every arc when empty
+  std::vector<double> supplies;
+  std::vector<double> widths;
+  std::vector<double> heights;
+};
+
+struct NoiseStudy {
+  std::vector<std::string> cells;
+  std::map<double, double> tau;  // tt delay of sg13g2_inv_1 into sg13g2_inv_1, by supply
+  NoiseSample sample;
+  NoiseSample direct;            // the points also run as direct decks
+  double window_tau = 20;        // after the glitch, before any doubling
+  int doublings = 5;
+};
+
+// Reads studies/noise.toml for one sample. Every supply needs its tau, and the
+// heights must rise to 1.
+NoiseStudy load_noise_study(const std::string& path, const std::string& sample);
+
+// The supplies of one sample, read before any tau exists.
+std::vector<double> load_noise_study_supplies(const std::string& path, const std::string& sample);
+
+struct GlitchPoint {
+  Arc arc;
+  int level = 0;       // static level of the glitched input
+  double supply = 0;
+  double tau = 0;
+  double width_tau = 0;
+  double height = 0;   // share of the supply
+};
+
+std::string glitch_key(const GlitchPoint& point);  // ARC/levelL/vddS/wK/hH
+std::string curve_key(const GlitchPoint& point);   // ARC/levelL/vddS/wK
+
+// Whether the arc's output rests high for this level of its input.
+bool output_rests_high(const Arc& arc, int level);
+
+struct GlitchRun {
+  double peak = 0;
+  double stop = 0;    // end of the final window, s
+  int doublings = 0;
+};
+
+// One glitch transient in the session's loaded noise deck, its window doubled
+// until the output settles within 1 mV. An output that never settles fails the point.
+GlitchRun run_glitch(const NoiseStudy& study, const GlitchPoint& point);
+
+// A point to run again as a direct deck, with the session's final window.
+struct DirectGlitch {
+  GlitchPoint point;
+  std::string key;
+  std::string figure;
+  double stop = 0;
+};
+
+// Glitch peaks and noise immunity of one cell's arcs, from one deck loaded once.
+std::vector<Row> run_noise_session(const Kit& kit, const NoiseStudy& study, const std::string& cell,
+                                   const std::string& header_path, const std::string& netlist_path,
+                                   const std::string& decks_dir, std::vector<DirectGlitch>& direct);
+
+// The same peaks from one fresh `ngspice -b` process per point.
+std::vector<Row> run_noise_direct(const Kit& kit, const std::string& cell,
+                                  const std::vector<DirectGlitch>& points, const std::string& header_path,
+                                  const std::string& netlist_path, const std::string& decks_dir,
+                                  const std::string& work_dir);
+
+// TAU
+struct Delay {
+  double supply = 0;
+  double fall = 0;  // input rising, output falling
+  double rise = 0;
+  double tau() const { return (fall + rise) / 2; }
+};
+
+// Delay of an sg13g2_inv_1 driven by one and driving one, at each supply.
+std::vector<Delay> measure_tau(const Kit& kit, const std::vector<double>& supplies, const std::string& header_path,
+                               const std::string& netlist_path, const std::string& decks_dir);
+
+// studies/noise.toml with its generated tau table replaced.
+std::string with_tau_table(const std::string& study_text, const std::vector<Delay>& delays,
+                           const std::string& command, const std::string& ngspice);
+
+}  // namespace nadir

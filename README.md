@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine, from a clone of this repository, 
 
 | purpose | command |
 |---|---|
-| the main job: the CI sample of the device study on ihp-sg13g2 at tt | `make run` |
+| the main job: the CI sample of the device and cell studies on ihp-sg13g2 at tt, each against its baseline and direct decks | `make run` |
 | the tests: build, unit and command-line tests, `signoff run` on both configurations and the pending list, as CI runs them | `make check` |
 
 Both install the Debian packages the build needs (CMake, g++, toml++, Catch2, patch, rsync) when they are missing.
@@ -29,6 +29,7 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 | `build/nadir run --kit sky130 --corner tt --study calibration [--doc doc/calibration.md]` | runs the SKY130 device study, compares it with `baselines/sky130/ci/devices/tt.csv` and its direct decks, and compares the thresholds with the reference notes "Threshold and the regions"; writes `calibration.md` in its run folder and, with `--doc`, at that path |
 | `build/nadir bench devices\|cells\|calibration` | the command of a bench under `signoff run` |
 | `build/nadir report width --out doc/vth_width.md` | writes the table of Vth_cc against W from the last device run at tt, ss and ff |
+| `build/nadir report margins --out doc/noise_margins.md` | writes each cell's worst NM at each step and its lowest functional supply from the last full cells run (`--sample full`) at tt, ss and ff |
 | `build/nadir help` | the usage |
 | `build/nadir check-baselines baselines` | fails when a baseline file is over 200 kB |
 | `build/nadir check-pending signoff/pending` | fails when a pending row names an accuracy check |

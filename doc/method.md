@@ -63,9 +63,13 @@ The truth table of a cell comes from a DC operating point at the nominal supply 
 An arc is an input with a side state in which toggling the input toggles the output.
 Its sense comes from the truth table, never from the local sign of the gain, which can flip near a rail at the lowest steps.
 
+We study six cells of the kit's netlist: `sg13g2_inv_1`, `sg13g2_nand2_2`, `sg13g2_nor3_1`, `sg13g2_a21oi_1`, `sg13g2_xor2_1` and `sg13g2_mux2_1`.
+Their truth tables give 21 arcs (1, 2, 3, 5, 4 and 6).
+The xor2 arcs with the other input low and the mux2 data arcs do not invert, and the mux2 select arc inverts when A0 is high and A1 low.
+
 The cell deck is loaded once.
 At each supply step we alter the supply and the side inputs and sweep the input from 0 to the supply in 2,000 steps, with the output unloaded.
-The steps of each sample are in `studies/cells.toml`.
+The steps of each sample are in `studies/cells.toml`: the CI sample takes 1.2, 0.6, 0.4, 0.25 and 0.15 V, and the full sample all 13 steps from 1.2 V down to 0.1 V.
 
 | figure | definition |
 |---|---|
@@ -80,6 +84,9 @@ The gain uses central differences inside the sweep and second-order one-sided di
 The pair is valid only when |g| < 1 at both ends and the crossings are even in number.
 Otherwise VIL, VIH and the margins are absent with "gain above 1 at sweep end", or with "peak gain below 1" when the gain never reaches 1.
 An end gain of exactly 1 counts as steep.
+
+`nadir report margins` writes `doc/noise_margins.md`, the worst NM of each cell at each step and its lowest functional supply at tt, ss and ff, from the last full run of each corner.
+A cell that disagrees with its direct decks at a corner is left out of that corner's column and named under the table.
 
 ## Direct decks
 
