@@ -97,21 +97,27 @@ TEST_CASE("SS_min takes the steepest part of the window, with the bends in eithe
   }
 }
 
-TEST_CASE("slope leakage limits, either side") {
+TEST_CASE("SS_dec absent when 1 nA x W/L is met at the first sample, either side") {
   double w_over_l = 2.0;
-  double slope = 0.09;
-  // SS_dec: 1 % of 1 nA x W/L at VGS = 0
-  auto under = ss_decade(exponential(0.9999e-11 * w_over_l, slope), w_over_l);
-  auto over = ss_decade(exponential(1.0001e-11 * w_over_l, slope), w_over_l);
-  CHECK(under.present());
+  auto under = ss_decade(exponential(0.9999e-9 * w_over_l, 0.09), w_over_l);
+  auto over = ss_decade(exponential(1.0001e-9 * w_over_l, 0.09), w_over_l);
+  REQUIRE(under.present());
+  CHECK(*under.value == Catch::Approx(0.09).margin(1e-9));
   CHECK_FALSE(over.present());
-  CHECK(over.reason == "leakage at VGS = 0 above 1 % of 1 nA x W/L");
-  // SS_min: 10 pA x W/L at VGS = 0
-  auto inside = ss_minimum(exponential(0.9999e-11 * w_over_l, slope), w_over_l);
-  auto outside = ss_minimum(exponential(1.0001e-11 * w_over_l, slope), w_over_l);
-  CHECK(inside.present());
-  CHECK_FALSE(outside.present());
-  CHECK(outside.reason == "leakage at VGS = 0 above 10 pA x W/L");
+  CHECK(over.reason == "criterion met at first sample");
+}
+
+TEST_CASE("SS_min over a leakage floor keeps the slope of the channel") {
+  // 80 mV/dec over a floor of 100 pA x W/L: the floor flattens the low end,
+  // and the smallest local slope lies at the top of the window, where the
+  // floor is 1 % of the current, so it reads at most 1 % above 80 mV/dec.
+  double w_over_l = 2.0;
+  Sweep sweep = grid(1.2);
+  for (double v : sweep.vgs) sweep.id.push_back(100e-12 * w_over_l + 1e-12 * std::pow(10.0, v / 0.08));
+  auto minimum = ss_minimum(sweep, w_over_l);
+  REQUIRE(minimum.present());
+  CHECK(*minimum.value > 0.08);
+  CHECK(*minimum.value < 0.0808);
 }
 
 TEST_CASE("slopes absent when the current never reaches the decade, and on a garbled sweep") {

@@ -74,9 +74,7 @@ Figure vth_saturation(const Sweep& sweep) {
 
 Figure ss_decade(const Sweep& sweep, double w_over_l) {
   if (sweep.vgs.size() < 2 || sweep.vgs.size() != sweep.id.size()) return Figure::absent("sweep too short");
-  double low = kDecadeLow * w_over_l;
-  if (sweep.id.front() > kLeakageShare * low) return Figure::absent("leakage at VGS = 0 above 1 % of 1 nA x W/L");
-  auto start = crossing(sweep, low);
+  auto start = crossing(sweep, kDecadeLow * w_over_l);
   auto end = crossing(sweep, kDecadeHigh * w_over_l);
   if (!start.present()) return start;
   if (!end.present()) return end;
@@ -89,7 +87,6 @@ Figure ss_minimum(const Sweep& sweep, double w_over_l) {
   if (v.size() < 5 || v.size() != id.size()) return Figure::absent("sweep too short");
   double low = kWindowLow * w_over_l;
   double high = kDecadeHigh * w_over_l;
-  if (id.front() > low) return Figure::absent("leakage at VGS = 0 above 10 pA x W/L");
 
   double best = 0.0;
   bool found = false;

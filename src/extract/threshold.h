@@ -45,6 +45,8 @@ Figure ss_decade(const Sweep& sweep, double w_over_l);
 
 // ln 10 / max(gm/ID), gm from central differences over two samples either
 // side, searched where |ID| lies between 10 pA and 10 nA times W/L, in V/dec.
+// Neither slope has a leakage rule: a leakage floor only flattens the curve,
+// so it cannot make the smallest local slope.
 Figure ss_minimum(const Sweep& sweep, double w_over_l);
 
 // SS / (ln 10 kT/q) at the given temperature in degrees Celsius.

@@ -186,9 +186,8 @@ std::vector<Row> run_devices_direct(const Kit& kit, const Device& device, const 
         figures.tangent = Figure::absent("gm peak at sweep end");
       else figures.tangent = Figure::of(measures.required("vth_" + tangent + "_" + index));
 
-      double decade_low = kDecadeLow * geometry.w_um / geometry.l_um;
-      if (leakage > kLeakageShare * decade_low) {
-        figures.ss_dec = Figure::absent("leakage at VGS = 0 above 1 % of 1 nA x W/L");
+      if (leakage >= kDecadeLow * geometry.w_um / geometry.l_um) {
+        figures.ss_dec = Figure::absent("criterion met at first sample");
       } else {
         auto start = measures.optional("v1n_" + index, "current never reaches target");
         auto end = measures.optional("v10n_" + index, "current never reaches target");

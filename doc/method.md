@@ -51,8 +51,8 @@ A threshold is absent, with its reason in the results table, in these cases:
 - the current never reaches the target
 - the steepest point of the tangent's curve lies at the first or last interior sample
 
-The slopes follow the same leakage rule with the lower end of their range, so SS_dec is absent when |ID| at VGS = 0 is above 10 pA × W/L, and so is SS_min.
-At tt this drops the slopes of the 1 µm wide NMOS of 0.5 µm and longer at 50 mV, of those of 0.18 µm and longer at 1.2 V, and of the 1/10 µm PMOS at 1.2 V.
+The slopes take the current as measured, with no leakage rule. A leakage floor only flattens the low end of the curve, so it cannot make the smallest local slope, and it moves SS_dec only where it is a sizeable share of 1 nA × W/L.
+SS_dec is absent when 1 nA × W/L is already met at the first sample or 10 nA × W/L is never reached, and SS_min when no sample lies in its window.
 DIBL and the body-effect shift are absent when either threshold they are formed from is absent.
 
 `nadir report width` writes `doc/vth_width.md`, the Vth_cc of the width set at each corner, from the last device run of each corner.
