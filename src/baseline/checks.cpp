@@ -11,6 +11,7 @@
 #include <sstream>
 #include <toml++/toml.hpp>
 
+#include "toml_file.h"
 #include "util.h"
 
 namespace nadir {
@@ -77,14 +78,7 @@ ConfigFile parse_config(const std::string& folder, const std::string& base) {
   ConfigFile config;
   config.base = base;
   config.path = folder + "/" + base;
-  std::string text = read_file(config.path);
-  try {
-    config.table = toml::parse(text, config.path);
-  } catch (const toml::parse_error& error) {
-    std::ostringstream message;
-    message << config.path << ": " << error.description() << " at line " << error.source().begin.line;
-    throw InputError(message.str());
-  }
+  config.table = read_toml(config.path);
   return config;
 }
 

@@ -7,6 +7,7 @@
 #include <sstream>
 #include <toml++/toml.hpp>
 
+#include "toml_file.h"
 #include "util.h"
 
 namespace nadir {
@@ -69,14 +70,7 @@ Kit load_kit(const std::string& kits_dir, const std::string& name) {
   };
   if (!file_exists(file)) throw unknown();
 
-  toml::table table;
-  try {
-    table = toml::parse_file(file);
-  } catch (const toml::parse_error& error) {
-    std::ostringstream message;
-    message << file << ": " << error.description() << " at line " << error.source().begin.line;
-    throw InputError(message.str());
-  }
+  toml::table table = read_toml(file);
 
   Kit kit;
   kit.name = required<std::string>(table["name"], "name", file);

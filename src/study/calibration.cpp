@@ -8,6 +8,7 @@
 #include <sstream>
 #include <toml++/toml.hpp>
 
+#include "toml_file.h"
 #include "util.h"
 
 namespace nadir {
@@ -96,14 +97,7 @@ Reference parse_reference(const std::string& text, const std::string& what) {
 
 CalibrationPlan load_calibration_plan(const std::string& path) {
   if (!file_exists(path)) throw InputError("calibration plan not found: " + path);
-  toml::table table;
-  try {
-    table = toml::parse_file(path);
-  } catch (const toml::parse_error& error) {
-    std::ostringstream message;
-    message << path << ": " << error.description() << " at line " << error.source().begin.line;
-    throw InputError(message.str());
-  }
+  toml::table table = read_toml(path);
   auto text = [&](const toml::node_view<toml::node>& node, const std::string& name) {
     auto value = node.value<std::string>();
     if (!value || value->empty()) throw InputError(path + ": missing or mistyped '" + name + "'");

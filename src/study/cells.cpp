@@ -9,6 +9,7 @@
 #include "extract/transfer.h"
 #include "spice/session.h"
 #include "study/deck.h"
+#include "toml_file.h"
 #include "util.h"
 
 namespace nadir {
@@ -36,46 +37,55 @@ void add_transfer(std::vector<Row>& rows, const std::string& key, const Transfer
 }
 
 
-}  // namespace
-
-CellPorts read_cell_ports(const std::string& netlist_text, const std::string& cell, const CellPins& pins) {
-  auto lines = split_lines(netlist_text);
+// Line of a cell's .subckt card, or the line count when there is none.
+size_t find_subckt(const std::vector<std::string>& lines, const std::string& cell) {
   for (size_t i = 0; i < lines.size(); ++i) {
     std::istringstream words(lines[i]);
     std::string card, name;
     words >> card >> name;
-    if (lower(card) != ".subckt" || name != cell) continue;
-    CellPorts ports;
-    ports.name = cell;
-    std::string word;
-    auto take = [&](std::istringstream& stream) {
-      while (stream >> word) {
-        if (word.find('=') != std::string::npos) return false;
-        ports.ports.push_back(word);
-      }
-      return true;
-    };
-    bool more = take(words);
-    for (size_t j = i + 1; more && j < lines.size() && starts_with(trim(lines[j]), "+"); ++j) {
-      std::istringstream next(trim(lines[j]).substr(1));
-      more = take(next);
-    }
-    for (auto& port : ports.ports) {
-      if (port == pins.supply || port == pins.ground) continue;
-      bool is_output = false;
-      for (auto& output : pins.outputs) is_output = is_output || port == output;
-      if (is_output) {
-        if (!ports.output.empty()) throw InputError("cell " + cell + " has more than one output");
-        ports.output = port;
-      } else {
-        ports.inputs.push_back(port);
-      }
-    }
-    if (ports.output.empty()) throw InputError("cell " + cell + " has no output among the kit's output names");
-    if (ports.inputs.empty()) throw InputError("cell " + cell + " has no inputs");
-    return ports;
+    if (lower(card) == ".subckt" && name == cell) return i;
   }
-  throw InputError("cell " + cell + " is not in the netlist");
+  return lines.size();
+}
+
+}  // namespace
+
+CellPorts read_cell_ports(const std::string& netlist_text, const std::string& cell, const CellPins& pins) {
+  auto lines = split_lines(netlist_text);
+  size_t i = find_subckt(lines, cell);
+  if (i == lines.size()) throw InputError("cell " + cell + " is not in the netlist");
+  std::istringstream words(lines[i]);
+  std::string card, name;
+  words >> card >> name;
+  CellPorts ports;
+  ports.name = cell;
+  std::string word;
+  auto take = [&](std::istringstream& stream) {
+    while (stream >> word) {
+      if (word.find('=') != std::string::npos) return false;
+      ports.ports.push_back(word);
+    }
+    return true;
+  };
+  bool more = take(words);
+  for (size_t j = i + 1; more && j < lines.size() && starts_with(trim(lines[j]), "+"); ++j) {
+    std::istringstream next(trim(lines[j]).substr(1));
+    more = take(next);
+  }
+  for (auto& port : ports.ports) {
+    if (port == pins.supply || port == pins.ground) continue;
+    bool is_output = false;
+    for (auto& output : pins.outputs) is_output = is_output || port == output;
+    if (is_output) {
+      if (!ports.output.empty()) throw InputError("cell " + cell + " has more than one output");
+      ports.output = port;
+    } else {
+      ports.inputs.push_back(port);
+    }
+  }
+  if (ports.output.empty()) throw InputError("cell " + cell + " has no output among the kit's output names");
+  if (ports.inputs.empty()) throw InputError("cell " + cell + " has no inputs");
+  return ports;
 }
 
 Fields cell_fields(const CellPorts& cell, const CellPins& pins, const std::string& header,
@@ -92,25 +102,31 @@ CellPorts ports_from_file(const Kit& kit, const std::string& netlist_path, const
 
 std::string subckt_text(const std::string& netlist_text, const std::string& cell) {
   auto lines = split_lines(netlist_text);
-  for (size_t i = 0; i < lines.size(); ++i) {
-    std::istringstream words(lines[i]);
-    std::string card, name;
-    words >> card >> name;
-    if (lower(card) != ".subckt" || name != cell) continue;
-    std::string text;
-    for (size_t j = i; j < lines.size(); ++j) {
-      std::istringstream line(lines[j]);
-      std::string word, folded;
-      line >> word;
-      if (lower(word) == ".ends") return text;
-      if (word.empty() || word[0] == '*') continue;
-      folded = word;
-      while (line >> word) folded += " " + word;
-      text += folded + "\n";
-    }
-    throw InputError("cell " + cell + " has no .ends in the netlist");
+  size_t i = find_subckt(lines, cell);
+  if (i == lines.size()) throw InputError("cell " + cell + " is not in the netlist");
+  std::string text;
+  for (size_t j = i; j < lines.size(); ++j) {
+    std::istringstream line(lines[j]);
+    std::string word, folded;
+    line >> word;
+    if (lower(word) == ".ends") return text;
+    if (word.empty() || word[0] == '*') continue;
+    folded = word;
+    while (line >> word) folded += " " + word;
+    text += folded + "\n";
   }
-  throw InputError("cell " + cell + " is not in the netlist");
+  throw InputError("cell " + cell + " has no .ends in the netlist");
+}
+
+void load_cell_deck(const Kit& kit, const CellPorts& cell, const std::string& template_path, const Fields& fields) {
+  auto& session = Session::get();
+  session.load_osdi(kit.osdi);
+  std::vector<Fields> pins;
+  for (auto& input : cell.inputs) pins.push_back({{"PIN", lower(input)}});
+  session.load_deck(fill_template(read_template(template_path), fields, pins, template_path));
+  std::string saves = "save v(out) v(vdd)";
+  for (auto& input : cell.inputs) saves += " v(in_" + lower(input) + ")";
+  session.command(saves);
 }
 
 TruthTable read_truth_table(const CellPorts& cell, double vdd) {
@@ -166,14 +182,7 @@ std::vector<Arc> discover_arcs(const CellPorts& cell, const TruthTable& table) {
 }
 
 CellStudy load_cell_study(const std::string& path, const std::string& sample) {
-  toml::table table;
-  try {
-    table = toml::parse_file(path);
-  } catch (const toml::parse_error& error) {
-    std::ostringstream message;
-    message << path << ": " << error.description() << " at line " << error.source().begin.line;
-    throw InputError(message.str());
-  }
+  toml::table table = read_toml(path);
   CellStudy study;
   auto* cells = table["cells"].as_array();
   auto* supplies = table["sample"][sample]["supplies"].as_array();
@@ -198,14 +207,7 @@ std::vector<Row> run_cells_session(const Kit& kit, const std::string& cell_name,
                                    const std::string& decks_dir, std::vector<Arc>& arcs) {
   auto cell = ports_from_file(kit, netlist_path, cell_name);
   auto& session = Session::get();
-  session.load_osdi(kit.osdi);
-  std::vector<Fields> pins;
-  for (auto& input : cell.inputs) pins.push_back({{"PIN", lower(input)}});
-  session.load_deck(fill_template(read_template(decks_dir + "/cells.sp"),
-                                  cell_fields(cell, kit.cells, header_path, netlist_path, kit.vdd), pins, "cell deck"));
-  std::string saves = "save v(out) v(vdd)";
-  for (auto& input : cell.inputs) saves += " v(in_" + lower(input) + ")";
-  session.command(saves);
+  load_cell_deck(kit, cell, decks_dir + "/cells.sp", cell_fields(cell, kit.cells, header_path, netlist_path, kit.vdd));
 
   auto set_level = [&](const std::string& pin, double volts) { session.set_dc("v_" + lower(pin), volts); };
   auto set_supply = [&](double volts) { session.set_dc("vdd", volts); };

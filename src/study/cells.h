@@ -35,6 +35,11 @@ struct Arc {
   std::string key() const;
 };
 
+// Loads a cell deck template into the session, with one source v_PIN per
+// input, and saves the output, the supply and the inputs.
+void load_cell_deck(const Kit& kit, const CellPorts& cell, const std::string& template_path,
+                    const std::map<std::string, std::string>& fields);
+
 // The output level of every input vector, each from a DC operating point at
 // the supply, on a deck loaded in the session with sources v_PIN and node out.
 TruthTable read_truth_table(const CellPorts& cell, double vdd);

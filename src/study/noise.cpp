@@ -10,6 +10,7 @@
 #include "extract/glitch.h"
 #include "spice/session.h"
 #include "study/deck.h"
+#include "toml_file.h"
 #include "util.h"
 
 namespace nadir {
@@ -107,28 +108,14 @@ Fields noise_fields(const CellPorts& cell, const Kit& kit, const std::string& he
 
 }  // namespace
 
-namespace {
-
-toml::table parse_study(const std::string& path) {
-  try {
-    return toml::parse_file(path);
-  } catch (const toml::parse_error& error) {
-    std::ostringstream message;
-    message << path << ": " << error.description() << " at line " << error.source().begin.line;
-    throw InputError(message.str());
-  }
-}
-
-}  // namespace
-
 std::vector<double> load_noise_study_supplies(const std::string& path, const std::string& sample) {
-  auto table = parse_study(path);
+  auto table = read_toml(path);
   const toml::node_view<const toml::node> root{table};
   return read_sample(root["sample"][sample], path + ": sample." + sample).supplies;
 }
 
 NoiseStudy load_noise_study(const std::string& path, const std::string& sample) {
-  auto table = parse_study(path);
+  auto table = read_toml(path);
   NoiseStudy study;
   const toml::node_view<const toml::node> root{table};
   auto* cells = table["cells"].as_array();
@@ -192,14 +179,7 @@ std::vector<Row> run_noise_session(const Kit& kit, const NoiseStudy& study, cons
                                    const std::string& decks_dir, std::vector<DirectGlitch>& direct) {
   auto cell = ports_from_file(kit, netlist_path, cell_name);
   auto& session = Session::get();
-  session.load_osdi(kit.osdi);
-  std::vector<Fields> pins;
-  for (auto& input : cell.inputs) pins.push_back({{"PIN", lower(input)}});
-  session.load_deck(fill_template(read_template(decks_dir + "/noise.sp"),
-                                  noise_fields(cell, kit, header_path, netlist_path, kit.vdd), pins, "noise deck"));
-  std::string saves = "save v(out)";
-  for (auto& input : cell.inputs) saves += " v(in_" + lower(input) + ")";
-  session.command(saves);
+  load_cell_deck(kit, cell, decks_dir + "/noise.sp", noise_fields(cell, kit, header_path, netlist_path, kit.vdd));
 
   auto arcs = discover_arcs(cell, read_truth_table(cell, kit.vdd));
   std::vector<Arc> chosen;
