@@ -1,0 +1,106 @@
+// ctest glitch_pwl: the session's glitch peaks of sg13g2_inv_1 at 0.6 V, tt,
+// width 1 tau from the low level, against a hand-built deck that draws the
+// same glitch with a PWL source, within 2 mV. At height 0.5 the peak is mostly
+// the input edges coupled through the gate, so height 0.8, where the channel
+// responds, is compared as well.
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "direct/direct.h"
+#include "kit/kit.h"
+#include "study/deck.h"
+#include "study/noise.h"
+#include "util.h"
+
+using namespace nadir;
+
+namespace {
+
+constexpr double kSupply = 0.6;
+constexpr double kBoundVolts = 2e-3;
+const std::vector<double> kHeights = {0.5, 0.8};
+
+const Row* find_row(const std::vector<Row>& rows, const std::string& key, const std::string& figure) {
+  for (auto& row : rows)
+    if (row.key == key && row.figure == figure) return &row;
+  throw InputError("the session gave no " + figure + " for " + key);
+}
+
+}  // namespace
+
+int main() {
+  int failures = 0;
+  auto expect = [&](bool condition, const std::string& what) {
+    if (!condition) {
+      std::printf("FAIL: %s\n", what.c_str());
+      ++failures;
+    }
+  };
+
+  try {
+    Kit kit = load_kit("kits", "ihp-sg13g2");
+    make_dirs("build/test-pwl");
+    std::string header_text;
+    for (auto& line : kit.header("tt")) header_text += line + "\n";
+    write_file_atomic("build/test-pwl/header.spice", header_text);
+    std::string header = absolute_path("build/test-pwl/header.spice");
+    if (!file_exists(kit.cells.netlist)) throw InputError("cell netlist not found: " + kit.cells.netlist);
+    double tau = load_noise_study("studies/noise.toml", "ci").tau.at(kSupply);
+
+    // SESSION
+    NoiseStudy study;
+    study.cells = {"sg13g2_inv_1"};
+    study.tau = {{kSupply, tau}};
+    study.sample.arcs = {"sg13g2_inv_1/A/-"};
+    study.sample.supplies = {kSupply};
+    study.sample.widths = {1};
+    study.sample.heights = kHeights;
+    study.direct = study.sample;
+    std::vector<DirectGlitch> points;
+    auto rows = run_noise_session(kit, study, "sg13g2_inv_1", header, kit.cells.netlist, "decks", points);
+
+    for (double height : kHeights) {
+      std::string key = "sg13g2_inv_1/A/-/level0/vdd0.6/w1/h" + format_number(height);
+      const Row* peak = find_row(rows, key, "glitch_peak");
+      if (!peak->value.present()) throw InputError("the session's peak for " + key + " is absent");
+      double stop = -1;
+      for (auto& point : points)
+        if (point.key == key && point.figure == "glitch_peak") stop = point.stop;
+      if (stop < 0) throw InputError("the session gave no window for " + key);
+
+      // HAND-BUILT DECK
+      Fields fields = {{"HEADER", header},
+                       {"NETLIST", kit.cells.netlist},
+                       {"TAU", format_number(tau)},
+                       {"HEIGHT", format_number(height)},
+                       {"HALF", format_number(height * kSupply / 2)}};
+      auto deck = fill_template(read_template("tests/cases/glitch_pwl.sp"), fields, {}, "PWL glitch deck");
+      auto measures = run_direct_deck(kit, deck, "build/test-pwl/h" + format_number(height));
+      double start = measures.required("out_start");
+      double deck_peak = start - measures.required("out_min");
+      double difference = *peak->value.value - deck_peak;
+      std::printf("glitch peak %s: session %.4f mV, PWL deck %.4f mV, difference %.4f mV, window %.4g s\n",
+                  key.c_str(), *peak->value.value * 1e3, deck_peak * 1e3, difference * 1e3, stop);
+      expect(std::fabs(difference) <= kBoundVolts, key + ": session and PWL deck differ by more than 2 mV");
+
+      // The deck's own glitch and window against the hand values
+      double hand_stop = 1.2 * tau + 20 * tau;
+      expect(std::fabs(stop - hand_stop) <= 1e-6 * hand_stop,
+             key + ": the session's final window ends at " + format_number(stop / tau) + " tau, by hand 21.2 tau");
+      expect(std::fabs(measures.required("t_end") - hand_stop) <= 1e-6 * hand_stop,
+             key + ": the deck ends 21.2 tau after 0");
+      expect(std::fabs(measures.required("out_end") - start) <= 1e-3, key + ": the deck's output settles within 1 mV");
+      expect(std::fabs(measures.required("in_max") - height * kSupply) <= 1e-6,
+             key + ": the PWL glitch reaches " + format_number(height * kSupply) + " V");
+      double width = measures.required("in_fall") - measures.required("in_rise");
+      expect(std::fabs(width - tau) <= 1e-3 * tau,
+             key + ": the PWL glitch is 1 tau wide at half height, not " + format_number(width / tau) + " tau");
+    }
+  } catch (const std::exception& error) {
+    std::printf("FAIL: %s\n", error.what());
+    return 1;
+  }
+  return failures == 0 ? 0 : 1;
+}

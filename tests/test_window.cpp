@@ -1,0 +1,91 @@
+// ctest glitch_window: the doubling window of the noise study's own session
+// loop on sg13g2_inv_1 at 0.6 V, tt, height 1.0 and width 1 tau.
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+#include "spice/session.h"
+#include "study/noise.h"
+#include "util.h"
+
+using namespace nadir;
+
+namespace {
+
+const std::string kCurve = "sg13g2_inv_1/A/-/level0/vdd0.6/w1";
+
+NoiseStudy full_height(double tau, double window_tau) {
+  NoiseStudy study;
+  study.cells = {"sg13g2_inv_1"};
+  study.tau = {{0.6, tau}};
+  study.sample.arcs = {"sg13g2_inv_1/A/-"};
+  study.sample.supplies = {0.6};
+  study.sample.widths = {1};
+  study.sample.heights = {1.0};
+  study.direct = study.sample;
+  study.direct.supplies.clear();
+  study.window_tau = window_tau;
+  return study;
+}
+
+double figure(const std::vector<Row>& rows, const std::string& key, const std::string& name) {
+  for (auto& row : rows)
+    if (row.key == key && row.figure == name && row.value.present()) return *row.value.value;
+  throw InputError("no " + name + " for " + key);
+}
+
+}  // namespace
+
+int main() {
+  int failures = 0;
+  auto expect = [&](bool condition, const std::string& what) {
+    if (!condition) {
+      std::printf("FAIL: %s\n", what.c_str());
+      ++failures;
+    }
+  };
+
+  try {
+    Kit kit = load_kit("kits", "ihp-sg13g2");
+    make_dirs("build/test-window");
+    std::string header_text;
+    for (auto& line : kit.header("tt")) header_text += line + "\n";
+    write_file_atomic("build/test-window/header.spice", header_text);
+    std::string header = absolute_path("build/test-window/header.spice");
+    if (!file_exists(kit.cells.netlist)) throw InputError("cell netlist not found: " + kit.cells.netlist);
+    double tau = load_noise_study("studies/noise.toml", "ci").tau.at(0.6);
+    std::vector<DirectGlitch> direct;
+
+    // 20 TAU, AND 1 TAU DOUBLED UNTIL SETTLED
+    auto plain = run_noise_session(kit, full_height(tau, 20), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
+    auto doubled = run_noise_session(kit, full_height(tau, 1), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
+    double plain_peak = figure(plain, kCurve + "/h1", "glitch_peak");
+    double doubled_peak = figure(doubled, kCurve + "/h1", "glitch_peak");
+    int plain_doublings = static_cast<int>(figure(plain, kCurve, "window_doublings"));
+    int doublings = static_cast<int>(figure(doubled, kCurve, "window_doublings"));
+    std::printf("full-height peak %.4f mV with a 20 tau window (%d doublings), %.4f mV with a 1 tau window "
+                "doubled %d times\n",
+                plain_peak * 1e3, plain_doublings, doubled_peak * 1e3, doublings);
+    expect(plain_doublings == 0, "the 20 tau window needed a doubling");
+    expect(doublings >= 1 && doublings <= 5, "the 1 tau window was not doubled to settle");
+    expect(std::fabs(doubled_peak - plain_peak) <= 1e-4, "the doubled window changed the peak by more than 0.1 mV");
+
+    // A WINDOW THAT NEVER SETTLES
+    // 0.01 tau doubled five times is 0.32 tau, too short for the full-height glitch to die away.
+    try {
+      run_noise_session(kit, full_height(tau, 0.01), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
+      expect(false, "a window of 0.01 tau doubled five times gave a peak");
+    } catch (const PointError& error) {
+      std::string message = error.what();
+      std::printf("a window of 0.01 tau fails its point: %s\n", message.c_str());
+      expect(message.find("output not settled within 1 mV") != std::string::npos,
+             "the unsettled point does not say so");
+    }
+  } catch (const std::exception& error) {
+    std::printf("FAIL: %s\n", error.what());
+    return 1;
+  }
+  return failures == 0 ? 0 : 1;
+}
