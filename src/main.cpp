@@ -23,9 +23,10 @@ const char* kUsage = R"(usage:
   nadir accept [--kit K] [--corner C] [--study devices|cells|noise|calibration] [--sample ci|full] [--run DIR]
             [--baselines DIR]
   nadir bench devices|cells|noise|calibration [--kit K]   under signoff run, from the $SIGNOFF_* settings
-  nadir report width|margins [--kit K] [--sample S] [--corners tt,ss,ff] [--out FILE]
-                                        Vth_cc against W, or each cell's worst NM and lowest
-                                        supply, from the last run of each corner
+  nadir report width|margins|immunity [--kit K] [--sample S] [--corners tt,ss,ff] [--out FILE]
+                                        Vth_cc against W, each cell's worst NM and lowest supply,
+                                        or each cell's noise immunity height, from the last run
+                                        of each corner
   nadir tau [--kit K] [--update studies/noise.toml]
                                         measures tau at every supply step at tt and writes its table
   nadir check-pending FILE              fails when a pending row names an accuracy check
@@ -192,8 +193,16 @@ int report(const Options& options, const std::string& command) {
       runs.push_back({completed_run(folder, true), read_direct_csv(folder + "/direct.csv")});
     }
     text = margins_report(runs, command);
+  } else if (what == "immunity") {
+    std::vector<NoiseRun> runs;
+    for (auto& corner : corners) {
+      std::string folder = run_folder(kit.name, sample, corner, "noise");
+      runs.push_back({completed_run(folder), run_command(folder)});
+    }
+    text = immunity_report(runs, load_noise_study(options.get("noise-study", "studies/noise.toml"), sample).tau,
+                           command);
   } else {
-    throw InputError("report takes width or margins");
+    throw InputError("report takes width, margins or immunity");
   }
   std::string out = options.get("out", "");
   if (out.empty()) std::cout << text;

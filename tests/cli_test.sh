@@ -332,6 +332,16 @@ code=$(run run --corner tt -j 2 --doc doc/devices.md)
 check "--doc on the device study exits 2" '[ "$code" = 2 ] && [ ! -e "$work/doc/devices.md" ]'
 rm -rf "$work"
 
+# IMMUNITY REPORT WITHOUT NOISE RUNS
+work=$(scratch)
+code=$(run report immunity --out doc/noise_immunity.md)
+check "an immunity report without noise runs exits 2" '[ "$code" = 2 ]'
+check "an immunity report without noise runs names the missing run" 'grep -q "no report in build/runs/ihp-sg13g2/tt/noise" "$work/out.txt"'
+check "an immunity report without noise runs writes no report" '[ ! -e "$work/doc/noise_immunity.md" ]'
+code=$(run report timing)
+check "an unknown report exits 2 and names the three" '[ "$code" = 2 ] && grep -q "report takes width, margins or immunity" "$work/out.txt"'
+rm -rf "$work"
+
 # USAGE AND THE PROJECT ROOT
 work=$(mktemp -d "${TMPDIR:-/tmp}/nadir-cli.XXXXXX")
 code=$(run help)

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -38,5 +39,17 @@ std::string margins_report(const std::vector<CellRun>& corners, const std::strin
 // Vth_cc against W at the width set's length, at the low drain voltage, one
 // column per device type and corner. Every corner's run must hold every row.
 std::string width_report(const Kit& kit, const std::vector<Results>& corners, const std::string& command);
+
+// A noise run of one corner and the command that made it.
+struct NoiseRun {
+  Results results;
+  std::string command;
+};
+
+// The immunity height of each cell's arcs in mV, at every supply, level and
+// width of the runs, one column per corner. Every corner's run must hold every
+// curve and its full-height peak, and an absent immunity shows its reason.
+std::string immunity_report(const std::vector<NoiseRun>& corners, const std::map<double, double>& tau,
+                            const std::string& command);
 
 }  // namespace nadir

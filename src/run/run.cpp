@@ -288,6 +288,15 @@ Results completed_run(const std::string& run_folder, bool disagreeing) {
   return read_results(run_folder + "/results.csv");
 }
 
+std::string run_command(const std::string& run_folder) {
+  static const std::regex made_by("made by `([^`]+)`");
+  std::string report_path = run_folder + "/report.md";
+  std::smatch match;
+  std::string text = file_exists(report_path) ? read_file(report_path) : "";
+  if (!std::regex_search(text, match, made_by)) throw InputError(report_path + " names no command that made the run");
+  return match[1];
+}
+
 void accept_run(const std::string& run_folder, const Results& expected, const std::string& path) {
   Results results;
   try {

@@ -71,6 +71,9 @@ std::string baseline_path(const std::string& baselines, const std::string& kit, 
 // decks; with `disagreeing` set, disagreements are allowed.
 Results completed_run(const std::string& run_folder, bool disagreeing = false);
 
+// The command that made the run, as its report names it.
+std::string run_command(const std::string& run_folder);
+
 // Writes the last run of a study and corner as its baseline. A run that failed,
 // never finished or disagrees with its direct decks is refused.
 void accept_run(const std::string& run_folder, const Results& expected, const std::string& path);
