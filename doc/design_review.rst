@@ -3,7 +3,7 @@ Design review
 
 Each finding of the design review of the architecture is listed with its failing case, its severity, the fix taken into the design and the test or run that covers it.
 A finding whose part is not built yet names its row in ``signoff/pending``.
-Cases S1 to S4 come from the second review of the plan.
+Cases S1 to S4 come from the second review of the plan, and R20 and R21 from the review of the noise study revision.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +72,8 @@ Cases S1 to S4 come from the second review of the plan.
    * - R12
      - The glitch window missed slow paths.
      - medium
-     - The window ends 20 τ after the glitch.
-     - Not built yet: ``plan:noise``.
+     - The window ends 20 τ after the glitch and is doubled, at most five times, until the output settles within 1 mV. The direct deck runs the session's final window, and an output that never settles fails its point.
+     - ctest ``glitch_window``: the full-height peak of inv_1 at 0.6 V, tt and 1 τ is 575.09 mV with a 20 τ window and 575.06 mV with a 1 τ window doubled once, and a 0.01 τ window fails its point with "output not settled". Unit test "settled within 1 mV of the level at t = 0, either side of the limit". The CI noise runs (``build/nadir run --study noise --corner C -j 3`` at tt, ss and ff) give every glitch peak of the mux2_1 select arc with A0 high and A1 low, at 0.5 to 16 τ, settled and within 0.095 mV of its direct deck. The review's 0.25 τ width is in the full sample, which has not been run.
    * - R13
      - The two ideality factors were one quantity.
      - medium
@@ -109,6 +109,16 @@ Cases S1 to S4 come from the second review of the plan.
      - small
      - 1 on any flag, 2 on a failed point or unreadable input.
      - ``tests/cli_test.sh``: a moved figure exits 1; a truncated baseline, a garbled kit, a missing model file and ``nokit`` exit 2.
+   * - R20
+     - The CI heights stopped at 0.8 and gave no immunity bracket at 0.6 V, tt and 1 τ.
+     - high
+     - The CI heights are 0.3, 0.5, 0.8 and 1.0.
+     - ``doc/noise_immunity.md`` (``build/nadir report immunity --out doc/noise_immunity.md``) gives the immunity of every CI arc at 0.6 and 0.25 V, both levels and every CI width, at tt, ss and ff. inv_1 at 0.6 V, tt and 1 τ from the low level has 528.8 mV (0.88 of the supply), between its peaks of 142.2 mV at height 0.8 and 575.1 mV at 1.0. At 0.25 V and 1 τ, tt gives immunities for inv_1 from both levels and for nand2_2 and a21oi_1 from the high level, and ss gives none, each absence with a full-height peak of at most 104.2 mV. The report refuses an absent immunity whose full-height peak reaches half the supply (unit test "immunity report: an absent immunity with a full-height peak at half the supply fails, just below passes"), and the three CI runs pass that rule.
+   * - R21
+     - Widths from the tt delay left the slow corner without immunity at 0.25 V.
+     - high
+     - The shared width grid runs to 64 τ, and the CI widths are 0.5, 1, 4 and 16 τ.
+     - The same report at ss: at 0.25 V and 16 τ there are immunities for inv_1 (220.3 and 185.9 mV from the low and high level), nand2_2 (237.5 and 176.6 mV), nor3_1 from the low level (246.1 mV) and a21oi_1 from the high level (222.7 mV). The xor2_1 and mux2_1 arcs from both levels, nor3_1 from the high level and a21oi_1 from the low level are still absent there, with full-height peaks of 0.1 to 110 mV. The 32 τ and 64 τ widths are in the full sample, which has not been run.
    * - S1
      - The cells and noise benches had no row for the peak gain bound, for a figure absent on one side only, or for the immunity check, so a missed accuracy gate could pass CI.
      - high
@@ -118,12 +128,12 @@ Cases S1 to S4 come from the second review of the plan.
      - Linear interpolation between glitch heights cannot place the half-supply crossing within 5 % of the supply in weak inversion.
      - high
      - The grid brackets the crossing and further transients bisect it.
-     - Not built yet: ``plan:noise:immunity_bisection``.
+     - Unit test "immunity by bisection on an exponential peak curve, where the linear crossing misses by far": the bisected height lies within the hand bound of the curve's inverse, where the linear crossing leaves the peak 77 mV (31 % of a 0.25 V supply) short; unit test "immunity bisection that cannot meet its bound in 20 steps fails the point". Fault ``immunity_linear``, applied to a copy and run with ``build/nadir run --study noise --corner tt -j 3``, puts an immunity peak 56.6 % of the supply away from half the supply while every direct deck still agrees. The clean CI runs stay within 0.978 % (tt), 0.992 % (ss) and 0.974 % (ff).
    * - S3
      - A window fixed by the tt delay leaves slow ss outputs unsettled, absent on both sides and passing.
      - high
      - The window extends until the output settles, and an output that never settles fails its point.
-     - Not built yet: ``plan:noise:settling_window``.
+     - ctest ``glitch_window`` fails a point whose window never settles. The ss CI run (``build/nadir run --study noise --corner ss -j 3``) doubled the window on 11 curves at 0.25 V, at most three times, and every glitch peak settled and agreed with its direct deck, which ran the same final window.
    * - S4
      - On a non-inverting arc the first Vout = Vin crossing lies near 0 V, and VM drift would go unseen.
      - medium

@@ -24,12 +24,15 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 | command | what it does |
 |---|---|
 | `build/nadir run --kit K --corner C --study devices\|cells [--sample ci\|full] [-j N]` | runs a study at one corner, writes `build/runs/K/C/STUDY/results.csv`, `direct.csv` and `report.md`, and compares with `baselines/K/SAMPLE/STUDY/C.csv` |
+| `build/nadir run --kit ihp-sg13g2 --corner C --study noise [-j N]` | runs the glitch transients and the immunity bisection of the noise study at one corner, each point also as a direct `ngspice -b` deck, and compares with `baselines/ihp-sg13g2/ci/noise/C.csv`; until a baseline is accepted it exits 2 after writing the complete run. The CI sample took about 2 minutes a corner with `-j 3` |
+| `build/nadir tau [--update studies/noise.toml]` | measures the tt delay τ of an `sg13g2_inv_1` driven by one and driving one at every supply step and writes it into the noise study's tau table, on which its glitch widths are based |
 | `build/nadir run ... --option NAME=VALUE` | the same with a simulator option set on the header's `.option` line (repeatable); the report states the change and the largest shift it caused |
 | `build/nadir accept --kit K --corner C --study S` | takes the last run of that study and corner as its new baseline; a run that failed or disagrees with its direct decks is refused |
 | `build/nadir run --kit sky130 --corner tt --study calibration [--doc doc/calibration.md]` | runs the SKY130 device study, compares it with `baselines/sky130/ci/devices/tt.csv` and its direct decks, and compares the thresholds with the reference notes "Threshold and the regions"; writes `calibration.md` in its run folder and, with `--doc`, at that path |
 | `build/nadir bench devices\|cells\|calibration` | the command of a bench under `signoff run` |
 | `build/nadir report width --out doc/vth_width.md` | writes the table of Vth_cc against W from the last device run at tt, ss and ff |
 | `build/nadir report margins --out doc/noise_margins.md` | writes each cell's worst NM at each step and its lowest functional supply from the last full cells run (`--sample full`) at tt, ss and ff |
+| `build/nadir report immunity --out doc/noise_immunity.md` | writes each cell's noise immunity height at every CI supply, level and width from the last CI noise run at tt, ss and ff |
 | `build/nadir help` | the usage |
 | `build/nadir check-baselines baselines` | fails when a baseline file is over 200 kB |
 | `build/nadir check-pending signoff/pending` | fails when a pending row names an accuracy check |
@@ -46,3 +49,4 @@ The calibration configuration holds the worst difference from the notes at 1 mV 
 Sources are under `src/` (libngspice session, kits, extraction, studies, direct decks, baselines, reports), deck templates under `decks/`, kit descriptions under `kits/`, the stored CI baselines under `baselines/`, the sign-off configurations and their pending list under `signoff/`, and the tests under `tests/`.
 The method is described in `doc/method.md`, and the design review findings with their tests in `doc/design_review.rst`.
 `doc/calibration.md` is the report of the last calibration run written with `--doc`.
+`doc/noise_immunity.md` is written by `nadir report immunity` from the last CI noise runs.

@@ -101,7 +101,7 @@ A figure absent on both sides agrees, and one absent on one side only is a disag
 
 | bench row | meaning | limit |
 |---|---|---|
-| `direct_worst_mv` | largest difference of a millivolt figure | 0.5 mV for thresholds, SS_dec and the gate voltage of the peak gm, 1 mV for cell levels |
+| `direct_worst_mv` | largest difference of a millivolt figure | 0.5 mV for thresholds, SS_dec and the gate voltage of the peak gm, 1 mV for cell levels, 2 mV for glitch and immunity peaks |
 | `direct_failed` | figures outside their bound (the peak gain and the peak gm at 1 %), or absent on one side only | 0 |
 | `drift_flagged` | figures beyond their drift tolerance, keys on one side only, a changed library section | 0 |
 
@@ -129,12 +129,70 @@ A run empties its folder when it starts and writes its report last.
 A failed run's report says that it failed and where.
 `nadir accept` refuses, and leaves the baseline as it was, when the last run of that study and corner failed, never finished, or disagrees with its direct decks.
 
-## Rules for the parts not built yet
+## Noise study
 
-These rules will hold when the noise study is built.
+Each arc is driven from a static input level, low and then high, and a trapezoid glitch toward the other rail is added on its input.
+The output drives one `sg13g2_inv_1` as a real load.
+The noise deck is loaded once per cell, and every glitch is altered into the pulse source of its input.
 
-- The noise immunity height is bracketed by the height grid and then bisected with further transients until the output peak lies within 1 % of the supply of half the supply. Linear interpolation between grid heights is not used, because in weak inversion the peak grows exponentially with height.
-- The glitch window is extended, in the bench and in the direct deck alike, until the output has settled within 1 mV of its static level. An output that never settles fails its point instead of being reported absent on both sides.
+| grid | CI sample | full sample |
+|---|---|---|
+| arcs | one a cell | all 21 |
+| supplies (V) | 0.6, 0.25 | the 13 steps of the cell study |
+| heights (share of the supply) | 0.3, 0.5, 0.8, 1.0 | 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0 |
+| widths (τ) | 0.5, 1, 4, 16 | 0.25, 0.5, 1, 2, 4, 8, 16, 32, 64 |
+| direct decks | every grid point and every immunity height | every arc at 1.2, 0.4 and 0.2 V, widths 0.5, 2 and 16 τ, heights 0.3, 0.6 and 1.0, and the immunity height of those curves |
+
+The CI arcs are inv_1 A, nand2_2 A with B high, nor3_1 A with B and C low, a21oi_1 A1 with A2 high and B1 low, xor2_1 A with B low, and the mux2_1 select arc with A0 high and A1 low, which passes through three stages.
+
+The width is taken at half height, and each edge takes a fifth of it, so the input is back at its static level after 1.2 widths.
+Widths are multiples of τ, the tt delay of an `sg13g2_inv_1` driven by one and driving one, at each supply step.
+`nadir tau` measures τ at tt and writes it into `studies/noise.toml` with the command that made it, so every corner is compared on the same absolute widths.
+τ is 0.263 ns at 0.6 V and 188 ns at 0.25 V.
+
+Before the output is read, the session checks that the input shows the glitch that was altered in: its static level at t = 0, its top, and its width at half height within 0.1 %.
+
+### Window and peak
+
+The transient runs from the glitch start to 20 τ after the glitch ends, with a step of τ/20, or of a twentieth of the width when the width is below τ.
+When the output does not end within 1 mV of its level at t = 0, the window is doubled and the transient run again, at most five times.
+An output that has still not settled fails its point, because a slow corner at a low step is exactly where a cut-off window would hide a peak.
+In the CI sample tt and ff never doubled, and ss doubled 11 curves at 0.25 V, none more than three times.
+
+The glitch peak is the largest deviation of the output from its level at t = 0, counted toward the other rail.
+At low heights the peak comes mostly from the input edges coupling through the gate capacitance, so it need not grow with the height.
+On inv_1 at 0.6 V, tt and 1 τ from the low level, height 0.3 gives 27.1 mV and height 0.5 gives 24.5 mV, and a glitch of height 0.5 toward ground, which never turns the channel on, gives 26.8 mV.
+
+### Immunity
+
+The immunity height of a curve is the input height at which the peak reaches half the supply.
+The grid heights bracket it, from 0 when the lowest height already reaches half the supply.
+Further transients then bisect the bracket until the peak lies within 1 % of the supply of half the supply, and a grid height already within that bound is taken as it is.
+We do not interpolate between grid heights, because in weak inversion the peak grows exponentially with the height.
+A bisection that has not met its bound after 20 steps fails the point.
+The immunity is absent, with "no height up to the supply reaches half the supply", when the full-height glitch leaves the output short of half the supply.
+
+| figure | key | value |
+|---|---|---|
+| `glitch_peak` | ARC/levelL/vddS/wK/hH | output peak, V |
+| `immunity_height` | ARC/levelL/vddS/wK | immunity height times the supply, V |
+| `immunity_peak` | ARC/levelL/vddS/wK | output peak at the immunity height, V |
+| `window_doublings` | ARC/levelL/vddS/wK | the most doublings any transient of the curve needed |
+
+### Checks
+
+- Each direct point is written from `decks/direct/noise.sp` with the session's final window and run as its own process. Glitch peaks and immunity peaks must agree within 2 mV, and a direct output that does not itself settle within 1 mV makes the figure absent on that side. The CI runs agreed within 0.064 mV at tt, 0.027 mV at ss and 0.095 mV at ff.
+- `nadir bench noise` prints `immunity_off_pct`, the largest distance of an immunity peak from half the supply in percent of the supply. In the CI runs that distance is at most 0.978 % at tt, 0.992 % at ss and 0.974 % at ff. The planted fault `immunity_linear` replaces the bisection by one transient at the linearly interpolated height, which puts an immunity peak 56.6 % of the supply away at tt while every direct deck still agrees.
+- Unit tests bisect a synthetic exponential peak curve (5 mV at height 0.5, 200 mV at 0.8, on 0.25 V) and find the hand value of its inverse within the bound, where the straight line between the two grid heights would leave the peak 77 mV (31 % of the supply) short.
+- ctest `glitch_pwl` runs inv_1 at 0.6 V, tt and 1 τ from the low level in the session and in a hand-written deck that draws the glitch with a PWL source. At height 0.5 both give 24.45 mV, and at height 0.8 both give 142.24 mV. Because the peak at height 0.5 comes mostly from coupling, that point cannot tell a width taken at the base (22.9 mV) or a glitch toward the wrong rail (26.8 mV) from the right one within 2 mV, so height 0.8 is compared too, where those give 109.2 and 37.0 mV.
+- ctest `glitch_window` gives the full-height peak at 0.6 V with a 20 τ window and with a 1 τ window that doubles until the output settles, and fails a point whose window of 0.01 τ never settles.
+- ctest `noise_session_memory` runs 200 glitch transients of inv_1 at 0.6 V in one session after a warm-up of 20 and fails when the resident memory grows by more than 4 MB. It grew by about 1.1 MB, and by 6.8 MB with the `destroy all` after each transient removed.
+
+`nadir report immunity` writes `doc/noise_immunity.md`, the immunity height of each cell's arc at every supply, level and width of the last CI noise run of tt, ss and ff.
+An absent entry carries its reason and the output peak at full height, and the report refuses a run that failed, disagrees with its direct decks or lacks a row, and an absent immunity whose full-height peak reaches half the supply.
+
+At 0.25 V and ss no cell has an immunity at 1 τ, and at 16 τ the xor2_1 and mux2_1 arcs still have none from either level, nor3_1 none from the high level and a21oi_1 none from the low level.
+Their full-height peaks there lie between 0.1 and 110 mV. The CI widths stop at 16 τ, and the 32 τ and 64 τ widths of the full sample have not been run.
 
 ## SKY130 calibration
 
