@@ -63,7 +63,7 @@ Cases S1 to S4 come from the second review of the plan, and R20 and R21 from the
      - Budgets left out the direct decks' process starts.
      - medium
      - One process start is counted per direct deck.
-     - The CI log prints its time. The full run is not built yet: ``plan:sample:full``.
+     - ``.ci/run`` prints its time. The full cell sample of one corner took 303 s on one core (``build/nadir run --study cells --sample full --corner tt -j 1``); the full noise sample is timed in the closing note of the noise study.
    * - R11
      - libngspice kept every plot in memory.
      - medium
@@ -83,7 +83,7 @@ Cases S1 to S4 come from the second review of the plan, and R20 and R21 from the
      - Some derived figures had no second simulation or hand calculation.
      - medium
      - Direct decks and hand calculations for each.
-     - Hand calculations "Vth_lin by hand", "inverting curve with two crossings, by hand" and "lowest functional supply on a synthetic grid, by hand"; the direct cell deck measures VM and the peak gain, and NML and NMH are formed from its figures. The noise figures are not built yet: ``plan:noise``.
+     - Hand calculations "Vth_lin by hand", "inverting curve with two crossings, by hand" and "lowest functional supply on a synthetic grid, by hand"; the direct cell deck measures VM and the peak gain, and NML and NMH are formed from its figures. The glitch peak is compared with a hand-written PWL deck (ctest ``glitch_pwl``), and each immunity height has a direct transient at the bisected height and unit tests of the bisection on a synthetic exponential peak curve.
    * - R15
      - The standalone header lacked lines that signoff writes.
      - small
@@ -123,7 +123,7 @@ Cases S1 to S4 come from the second review of the plan, and R20 and R21 from the
      - The cells and noise benches had no row for the peak gain bound, for a figure absent on one side only, or for the immunity check, so a missed accuracy gate could pass CI.
      - high
      - Every bench prints ``direct_failed``, the count of figures outside their own bound or absent on one side only, held at 0 by a ``[[spec]]`` row.
-     - Rows ``devices_direct_failed`` and ``cells_direct_failed`` in ``signoff/nadir.toml``, the peak gain counted at 1 %; unit tests "direct comparison: absent on one side disagrees, absent on both agrees" and "direct comparison: peak gain bound of 1 % of the direct value, either side, bench above and below". The noise row comes with ``plan:noise``.
+     - Rows ``devices_direct_failed`` and ``cells_direct_failed`` in ``signoff/nadir.toml``, the peak gain counted at 1 %; unit tests "direct comparison: absent on one side disagrees, absent on both agrees" and "direct comparison: peak gain bound of 1 % of the direct value, either side, bench above and below". The noise bench has ``noise_direct_failed``, which counts a peak settled or present on one side only.
    * - S2
      - Linear interpolation between glitch heights cannot place the half-supply crossing within 5 % of the supply in weak inversion.
      - high
@@ -138,4 +138,4 @@ Cases S1 to S4 come from the second review of the plan, and R20 and R21 from the
      - On a non-inverting arc the first Vout = Vin crossing lies near 0 V, and VM drift would go unseen.
      - medium
      - VM is the crossing between VIL and VIH.
-     - Unit test "non-inverting curve: VOL at VIL, VOH at VIH, and VM between them", on a curve that meets Vout = Vin three times; the direct deck measures VM with ``from`` and ``to`` at its own VIL and VIH.
+     - Unit test "non-inverting curve: VOL at VIL, VOH at VIH, and VM between them", on a curve that meets Vout = Vin three times; the direct deck measures VM with ``from`` and ``to`` one sweep step outside its own VIL and VIH, because ``meas ... from=`` missed the crossing in the first interval after it on the mux2_1 select arc at 1 V (tt and ss, full sample), and keeps only a crossing between VIL and VIH.
