@@ -1,7 +1,8 @@
 # nadir-watch
 
 nadir-watch is a regression bench for the static noise margins of SG13G2 logic run far below its nominal supply.
-It measures device thresholds with ngspice through the libngspice shared API, compares every figure with a stored baseline for each process corner, and checks each figure against a direct `ngspice -b` deck.
+It measures device thresholds, the transfer curves and noise margins of six cells as the supply steps down, and their glitch propagation and noise immunity, with ngspice through the libngspice shared API.
+Every figure is compared with a stored baseline for each process corner and checked against a direct `ngspice -b` deck.
 The same device study runs on SKY130 as a calibration against the threshold table of the reference notes "Threshold and the regions".
 
 ## Set-up and use
@@ -29,7 +30,7 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 | `build/nadir run ... --option NAME=VALUE` | the same with a simulator option set on the header's `.option` line (repeatable); the report states the change and the largest shift it caused |
 | `build/nadir accept --kit K --corner C --study S` | takes the last run of that study and corner as its new baseline; a run that failed or disagrees with its direct decks is refused |
 | `build/nadir run --kit sky130 --corner tt --study calibration [--doc doc/calibration.md]` | runs the SKY130 device study, compares it with `baselines/sky130/ci/devices/tt.csv` and its direct decks, and compares the thresholds with the reference notes "Threshold and the regions"; writes `calibration.md` in its run folder and, with `--doc`, at that path |
-| `build/nadir bench devices\|cells\|calibration` | the command of a bench under `signoff run` |
+| `build/nadir bench devices\|cells\|noise\|calibration` | the command of a bench under `signoff run` |
 | `build/nadir report width --out doc/vth_width.md` | writes the table of Vth_cc against W from the last device run at tt, ss and ff |
 | `build/nadir report margins --out doc/noise_margins.md` | writes each cell's worst NM at each step and its lowest functional supply from the last full cells run (`--sample full`) at tt, ss and ff |
 | `build/nadir report immunity --out doc/noise_immunity.md` | writes each cell's noise immunity height at every CI supply, level and width from the last CI noise run at tt, ss and ff |
