@@ -216,10 +216,8 @@ int tau(const Options& options, const std::string& command) {
   auto supplies = load_noise_study_supplies(study_path, "full");
   std::string folder = "build/runs/" + kit.name + "/tau";
   make_dirs(folder);
-  std::string header;
-  for (auto& line : kit.header("tt")) header += line + "\n";
-  write_file_atomic(folder + "/header.spice", header);
-  auto delays = measure_tau(kit, supplies, absolute_path(folder + "/header.spice"), kit.cells.netlist, "decks");
+  std::string header = write_header_file(kit.header("tt"), folder + "/header.spice");
+  auto delays = measure_tau(kit, supplies, header, kit.cells.netlist, "decks");
   for (auto& delay : delays)
     std::cout << "tau at " << format_number(delay.supply) << " V = " << format_number(delay.tau()) << " s (fall "
               << format_number(delay.fall) << ", rise " << format_number(delay.rise) << ")\n";

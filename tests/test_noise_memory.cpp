@@ -57,10 +57,7 @@ int main() {
   try {
     Kit kit = load_kit("kits", "ihp-sg13g2");
     make_dirs("build/test-noise-memory");
-    std::string header_text;
-    for (auto& line : kit.header("tt")) header_text += line + "\n";
-    write_file_atomic("build/test-noise-memory/header.spice", header_text);
-    std::string header = absolute_path("build/test-noise-memory/header.spice");
+    std::string header = write_header_file(kit.header("tt"), "build/test-noise-memory/header.spice");
     if (!file_exists(kit.cells.netlist)) throw InputError("cell netlist not found: " + kit.cells.netlist);
     double tau = load_noise_study("studies/noise.toml", "ci").tau.at(0.6);
 

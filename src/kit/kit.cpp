@@ -265,6 +265,13 @@ std::vector<std::string> header_files(const std::vector<std::string>& header_lin
   return files;
 }
 
+std::string write_header_file(const std::vector<std::string>& lines, const std::string& path) {
+  std::string text;
+  for (auto& line : lines) text += line + "\n";
+  write_file_atomic(path, text);
+  return absolute_path(path);
+}
+
 double header_temperature(const std::vector<std::string>& header, const std::string& what) {
   for (auto& line : header) {
     std::istringstream words(line);

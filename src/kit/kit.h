@@ -82,6 +82,9 @@ std::vector<std::string> header_files(const std::vector<std::string>& header_lin
 
 std::string fold_pdk_root(const std::string& text);
 
+// Writes header lines to a file and returns its absolute path.
+std::string write_header_file(const std::vector<std::string>& lines, const std::string& path);
+
 // The .temp value of a header; a header without one is an error.
 double header_temperature(const std::vector<std::string>& header, const std::string& what);
 

@@ -120,10 +120,8 @@ Outcome run_steps(const Setting& setting) {
 
   std::string header_path = setting.header_path;
   if (header_path.empty()) {
-    header_path = setting.out + "/header.spice";
-    std::string text;
-    for (auto& line : with_options(kit.header(setting.corner), setting.options)) text += line + "\n";
-    write_file_atomic(header_path, text);
+    header_path = write_header_file(with_options(kit.header(setting.corner), setting.options),
+                                    setting.out + "/header.spice");
   } else if (!setting.options.empty()) {
     throw InputError("--option applies to a standalone run; under signoff the header is signoff's");
   }
