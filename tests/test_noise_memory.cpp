@@ -8,6 +8,7 @@
 
 #include "kit/kit.h"
 #include "study/noise.h"
+#include "session_setup.h"
 #include "util.h"
 
 using namespace nadir;
@@ -22,16 +23,10 @@ constexpr int kHeights = 5;
 // inverter's immunity, so that the grid alone sets the transient count.
 // Wide glitches are used because a plot kept by mistake then holds 500 to
 // 2,000 time points, which 200 transients must show above the 4 MB limit.
-NoiseStudy small_study(double tau, int widths) {
-  NoiseStudy study;
-  study.cells = {"sg13g2_inv_1"};
-  study.tau = {{0.6, tau}};
-  study.sample.arcs = {"sg13g2_inv_1/A/-"};
-  study.sample.supplies = {0.6};
+NoiseStudy small_study(int widths) {
+  NoiseStudy study = inverter_study(0.6);
   for (int i = 1; i <= widths; ++i) study.sample.widths.push_back(3.2 * i);
   for (int i = 1; i <= kHeights; ++i) study.sample.heights.push_back(0.08 * i);
-  study.direct = study.sample;
-  study.direct.supplies.clear();
   return study;
 }
 
@@ -55,20 +50,16 @@ Count count(const std::vector<Row>& rows) {
 
 int main() {
   try {
-    Kit kit = load_kit("kits", "ihp-sg13g2");
-    make_dirs("build/test-noise-memory");
-    std::string header = write_header_file(kit.header("tt"), "build/test-noise-memory/header.spice");
-    if (!file_exists(kit.cells.netlist)) throw InputError("cell netlist not found: " + kit.cells.netlist);
-    double tau = load_noise_study("studies/noise.toml", "ci").tau.at(0.6);
+    auto [kit, header] = session_setup("build/test-noise-memory");
 
     // Free heap pages go back to the system before each reading. Loading the
     // deck leaves several MB free in the heap, and plots kept by mistake would
     // otherwise fill that space first and stay hidden from the resident size.
     std::vector<DirectGlitch> direct;
-    auto warm = run_noise_session(kit, small_study(tau, 2), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
+    auto warm = run_noise_session(kit, small_study(2), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
     malloc_trim(0);
     long before = resident_kb();
-    auto rows = run_noise_session(kit, small_study(tau, 20), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
+    auto rows = run_noise_session(kit, small_study(20), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
     malloc_trim(0);
     long after = resident_kb();
 

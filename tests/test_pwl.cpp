@@ -12,6 +12,7 @@
 #include "kit/kit.h"
 #include "study/deck.h"
 #include "study/noise.h"
+#include "session_setup.h"
 #include "util.h"
 
 using namespace nadir;
@@ -40,18 +41,11 @@ int main() {
   };
 
   try {
-    Kit kit = load_kit("kits", "ihp-sg13g2");
-    make_dirs("build/test-pwl");
-    std::string header = write_header_file(kit.header("tt"), "build/test-pwl/header.spice");
-    if (!file_exists(kit.cells.netlist)) throw InputError("cell netlist not found: " + kit.cells.netlist);
-    double tau = load_noise_study("studies/noise.toml", "ci").tau.at(kSupply);
+    auto [kit, header] = session_setup("build/test-pwl");
 
     // SESSION
-    NoiseStudy study;
-    study.cells = {"sg13g2_inv_1"};
-    study.tau = {{kSupply, tau}};
-    study.sample.arcs = {"sg13g2_inv_1/A/-"};
-    study.sample.supplies = {kSupply};
+    NoiseStudy study = inverter_study(kSupply);
+    double tau = study.tau.at(kSupply);
     study.sample.widths = {1};
     study.sample.heights = kHeights;
     study.direct = study.sample;

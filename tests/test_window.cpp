@@ -8,6 +8,7 @@
 #include "kit/kit.h"
 #include "spice/session.h"
 #include "study/noise.h"
+#include "session_setup.h"
 #include "util.h"
 
 using namespace nadir;
@@ -16,16 +17,10 @@ namespace {
 
 const std::string kCurve = "sg13g2_inv_1/A/-/level0/vdd0.6/w1";
 
-NoiseStudy full_height(double tau, double window_tau) {
-  NoiseStudy study;
-  study.cells = {"sg13g2_inv_1"};
-  study.tau = {{0.6, tau}};
-  study.sample.arcs = {"sg13g2_inv_1/A/-"};
-  study.sample.supplies = {0.6};
+NoiseStudy full_height(double window_tau) {
+  NoiseStudy study = inverter_study(0.6);
   study.sample.widths = {1};
   study.sample.heights = {1.0};
-  study.direct = study.sample;
-  study.direct.supplies.clear();
   study.window_tau = window_tau;
   return study;
 }
@@ -48,16 +43,12 @@ int main() {
   };
 
   try {
-    Kit kit = load_kit("kits", "ihp-sg13g2");
-    make_dirs("build/test-window");
-    std::string header = write_header_file(kit.header("tt"), "build/test-window/header.spice");
-    if (!file_exists(kit.cells.netlist)) throw InputError("cell netlist not found: " + kit.cells.netlist);
-    double tau = load_noise_study("studies/noise.toml", "ci").tau.at(0.6);
+    auto [kit, header] = session_setup("build/test-window");
     std::vector<DirectGlitch> direct;
 
     // 20 TAU, AND 1 TAU DOUBLED UNTIL SETTLED
-    auto plain = run_noise_session(kit, full_height(tau, 20), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
-    auto doubled = run_noise_session(kit, full_height(tau, 1), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
+    auto plain = run_noise_session(kit, full_height(20), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
+    auto doubled = run_noise_session(kit, full_height(1), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
     double plain_peak = figure(plain, kCurve + "/h1", "glitch_peak");
     double doubled_peak = figure(doubled, kCurve + "/h1", "glitch_peak");
     int plain_doublings = static_cast<int>(figure(plain, kCurve, "window_doublings"));
@@ -72,7 +63,7 @@ int main() {
     // A WINDOW THAT NEVER SETTLES
     // 0.01 tau doubled five times is 0.32 tau, too short for the full-height glitch to die away.
     try {
-      run_noise_session(kit, full_height(tau, 0.01), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
+      run_noise_session(kit, full_height(0.01), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
       expect(false, "a window of 0.01 tau doubled five times gave a peak");
     } catch (const PointError& error) {
       std::string message = error.what();
