@@ -1,6 +1,8 @@
 #pragma once
 
+#include <cstdio>
 #include <string>
+#include <vector>
 
 #include "kit/kit.h"
 #include "study/noise.h"
@@ -33,5 +35,22 @@ inline NoiseStudy inverter_study(double supply) {
   study.direct.supplies.clear();
   return study;
 }
+
+// A present figure of the session's rows; a missing or absent one is an error.
+inline double present_figure(const std::vector<Row>& rows, const std::string& key, const std::string& name) {
+  for (auto& row : rows)
+    if (row.key == key && row.figure == name && row.value.present()) return *row.value.value;
+  throw InputError("the session gave no " + name + " for " + key);
+}
+
+// Prints each failed expectation and counts them.
+struct Expectations {
+  int failures = 0;
+  void operator()(bool condition, const std::string& what) {
+    if (condition) return;
+    std::printf("FAIL: %s\n", what.c_str());
+    ++failures;
+  }
+};
 
 }  // namespace nadir

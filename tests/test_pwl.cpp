@@ -23,22 +23,11 @@ constexpr double kSupply = 0.6;
 constexpr double kBoundVolts = 2e-3;
 const std::vector<double> kHeights = {0.5, 0.8};
 
-const Row* find_row(const std::vector<Row>& rows, const std::string& key, const std::string& figure) {
-  for (auto& row : rows)
-    if (row.key == key && row.figure == figure) return &row;
-  throw InputError("the session gave no " + figure + " for " + key);
-}
 
 }  // namespace
 
 int main() {
-  int failures = 0;
-  auto expect = [&](bool condition, const std::string& what) {
-    if (!condition) {
-      std::printf("FAIL: %s\n", what.c_str());
-      ++failures;
-    }
-  };
+  Expectations expect;
 
   try {
     auto [kit, header] = session_setup("build/test-pwl");
@@ -54,8 +43,7 @@ int main() {
 
     for (double height : kHeights) {
       std::string key = "sg13g2_inv_1/A/-/level0/vdd0.6/w1/h" + format_number(height);
-      const Row* peak = find_row(rows, key, "glitch_peak");
-      if (!peak->value.present()) throw InputError("the session's peak for " + key + " is absent");
+      double peak = present_figure(rows, key, "glitch_peak");
       double stop = -1;
       for (auto& point : points)
         if (point.key == key && point.figure == "glitch_peak") stop = point.stop;
@@ -71,9 +59,9 @@ int main() {
       auto measures = run_direct_deck(kit, deck, "build/test-pwl/h" + format_number(height));
       double start = measures.required("out_start");
       double deck_peak = start - measures.required("out_min");
-      double difference = *peak->value.value - deck_peak;
+      double difference = peak - deck_peak;
       std::printf("glitch peak %s: session %.4f mV, PWL deck %.4f mV, difference %.4f mV, window %.4g s\n",
-                  key.c_str(), *peak->value.value * 1e3, deck_peak * 1e3, difference * 1e3, stop);
+                  key.c_str(), peak * 1e3, deck_peak * 1e3, difference * 1e3, stop);
       expect(std::fabs(difference) <= kBoundVolts, key + ": session and PWL deck differ by more than 2 mV");
 
       // The deck's own glitch and window against the hand values
@@ -93,5 +81,5 @@ int main() {
     std::printf("FAIL: %s\n", error.what());
     return 1;
   }
-  return failures == 0 ? 0 : 1;
+  return expect.failures == 0 ? 0 : 1;
 }

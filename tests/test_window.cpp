@@ -25,22 +25,11 @@ NoiseStudy full_height(double window_tau) {
   return study;
 }
 
-double figure(const std::vector<Row>& rows, const std::string& key, const std::string& name) {
-  for (auto& row : rows)
-    if (row.key == key && row.figure == name && row.value.present()) return *row.value.value;
-  throw InputError("no " + name + " for " + key);
-}
 
 }  // namespace
 
 int main() {
-  int failures = 0;
-  auto expect = [&](bool condition, const std::string& what) {
-    if (!condition) {
-      std::printf("FAIL: %s\n", what.c_str());
-      ++failures;
-    }
-  };
+  Expectations expect;
 
   try {
     auto [kit, header] = session_setup("build/test-window");
@@ -49,10 +38,10 @@ int main() {
     // 20 TAU, AND 1 TAU DOUBLED UNTIL SETTLED
     auto plain = run_noise_session(kit, full_height(20), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
     auto doubled = run_noise_session(kit, full_height(1), "sg13g2_inv_1", header, kit.cells.netlist, "decks", direct);
-    double plain_peak = figure(plain, kCurve + "/h1", "glitch_peak");
-    double doubled_peak = figure(doubled, kCurve + "/h1", "glitch_peak");
-    int plain_doublings = static_cast<int>(figure(plain, kCurve, "window_doublings"));
-    int doublings = static_cast<int>(figure(doubled, kCurve, "window_doublings"));
+    double plain_peak = present_figure(plain, kCurve + "/h1", "glitch_peak");
+    double doubled_peak = present_figure(doubled, kCurve + "/h1", "glitch_peak");
+    int plain_doublings = static_cast<int>(present_figure(plain, kCurve, "window_doublings"));
+    int doublings = static_cast<int>(present_figure(doubled, kCurve, "window_doublings"));
     std::printf("full-height peak %.4f mV with a 20 tau window (%d doublings), %.4f mV with a 1 tau window "
                 "doubled %d times\n",
                 plain_peak * 1e3, plain_doublings, doubled_peak * 1e3, doublings);
@@ -75,5 +64,5 @@ int main() {
     std::printf("FAIL: %s\n", error.what());
     return 1;
   }
-  return failures == 0 ? 0 : 1;
+  return expect.failures == 0 ? 0 : 1;
 }
