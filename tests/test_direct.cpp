@@ -132,3 +132,19 @@ TEST_CASE("direct comparison: peak gm within 1 % of the direct value, its gate v
   }
   CHECK(compare_direct(peak_rows(gm * 1.005, 0.938), peak_rows(gm, 0.938)).worst_mv == 0);
 }
+
+TEST_CASE("direct comparison: only a row marked as outside the fixed sample excuses a missing direct figure") {
+  std::vector<Row> bench = {{"noise", "g1", "glitch_peak", Figure::of(0.1), "V"},
+                            {"noise", "g2", "glitch_peak", Figure::of(0.2), "V"},
+                            {"noise", "g3", "glitch_peak", Figure::of(0.3), "V"}};
+  std::vector<Row> direct = {{"noise", "g1", "glitch_peak", Figure::of(0.1005), "V"},
+                             {"noise", "g2", "glitch_peak", Figure::absent(kNotSampled), "V"}};
+  auto report = compare_direct(bench, direct);
+  CHECK(report.compared == 1);
+  CHECK(report.unsampled == 1);
+  CHECK(report.failed == 1);  // g3 has no direct row at all
+  direct.push_back({"noise", "g3", "glitch_peak", Figure::absent("output not settled"), "V"});
+  auto settled_once = compare_direct(bench, direct);
+  CHECK(settled_once.failed == 1);
+  CHECK(settled_once.unsampled == 1);
+}

@@ -107,6 +107,10 @@ DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row
     } else {
       item.direct = found->second->value;
       direct_rows.erase(found);
+      if (!item.direct.present() && item.direct.reason == kNotSampled) {
+        ++report.unsampled;
+        continue;
+      }
     }
     if (item.bench.present() && item.direct.present()) {
       double difference = std::fabs(*item.bench.value - *item.direct.value);

@@ -35,6 +35,11 @@ Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, c
 // The version that `ngspice -v` reports, such as ngspice-45.
 std::string direct_ngspice_version();
 
+// The reason a shard gives a figure that its fixed direct sample leaves out.
+// Only such a row, written by the shard, keeps a bench figure from needing a
+// direct figure.
+inline const char* kNotSampled = "not in the direct sample";
+
 struct Bound {
   double value = 0;
   bool relative = false;  // a share of the direct value, not an absolute difference
@@ -55,6 +60,7 @@ struct DirectReport {
   double worst_mv = 0;  // largest difference of a millivolt figure
   int compared = 0;
   int failed = 0;       // outside its bound, or absent on one side only
+  int unsampled = 0;    // left out of a fixed direct sample by the shard that ran it
 };
 
 // Bound of a figure against its direct deck. Figures derived from others

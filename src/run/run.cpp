@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <regex>
+#include <set>
 #include <sstream>
 
 #include "kit/kit.h"
@@ -248,6 +249,11 @@ void run_shard(const ShardSetting& shard) {
     write_file_atomic(shard.out + "/bench.csv", to_csv(bench));
     direct.rows = run_noise_direct(kit, shard.part, points, shard.header_path, shard.netlist_path, "decks",
                                    shard.out + "/direct");
+    std::set<std::pair<std::string, std::string>> sampled;
+    for (auto& point : points) sampled.insert({point.key, point.figure});
+    for (auto& row : bench.rows)
+      if ((row.figure == "glitch_peak" || row.figure == "immunity_peak") && !sampled.count({row.key, row.figure}))
+        direct.rows.push_back({"noise", row.key, row.figure, Figure::absent(kNotSampled), "V"});
   } else {
     throw InputError("study '" + shard.study + "' is not built yet");
   }
