@@ -73,7 +73,7 @@ Cases S1 to S4 come from the second review of the plan, and R20 and R21 from the
      - The glitch window missed slow paths.
      - medium
      - The window ends 20 τ after the glitch and is doubled, at most five times, until the output settles within 1 mV. The direct deck runs the session's final window, and an output that never settles fails its point.
-     - ctest ``glitch_window``: the full-height peak of inv_1 at 0.6 V, tt and 1 τ is 575.09 mV with a 20 τ window and 575.06 mV with a 1 τ window doubled once, and a 0.01 τ window fails its point with "output not settled". Unit test "settled within 1 mV of the level at t = 0, either side of the limit". The CI noise runs (``build/nadir run --study noise --corner C -j 3`` at tt, ss and ff) give every glitch peak of the mux2_1 select arc with A0 high and A1 low, at 0.5 to 16 τ, settled and within 0.095 mV of its direct deck. The review's 0.25 τ width is in the full sample, which has not been run.
+     - ctest ``glitch_window``: the full-height peak of inv_1 at 0.6 V, tt and 1 τ is 575.09 mV with a 20 τ window and 575.06 mV with a 1 τ window doubled once, and a 0.01 τ window fails its point with "output not settled". Unit test "settled within 1 mV of the level at t = 0, either side of the limit". The CI noise runs (``build/nadir run --study noise --corner C -j 3`` at tt, ss and ff) give every glitch peak of the mux2_1 select arc with A0 high and A1 low, at 0.5 to 16 τ, settled and within 0.095 mV of its direct deck. The review's 0.25 τ width: ``build/nadir run --study noise --corner tt --noise-study tests/cases/noise_mux2_quarter_tau.toml --sample quarter -j 1`` gives every peak of that arc at 0.6 and 0.25 V, both levels, settled with no doubling and within 0.0001 mV of its direct deck (2.15 mV at 0.6 V and full height from the low level). The full tt sample (``--sample full``) runs that width on every arc, with direct decks only on its fixed sample.
    * - R13
      - The two ideality factors were one quantity.
      - medium
