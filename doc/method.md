@@ -181,6 +181,7 @@ The immunity is absent, with "no height up to the supply reaches half the supply
 
 ### Checks
 
+- In the full sample the shard writes, for each peak outside its fixed direct sample, a direct row marked "not in the direct sample". The comparison skips exactly those rows and counts them in the report, and any other peak without a direct figure is a disagreement.
 - Each direct point is written from `decks/direct/noise.sp` with the session's final window and run as its own process. Glitch peaks and immunity peaks must agree within 2 mV, and a direct output that does not itself settle within 1 mV makes the figure absent on that side. The CI runs agreed within 0.064 mV at tt, 0.027 mV at ss and 0.095 mV at ff.
 - `nadir bench noise` prints `immunity_off_pct`, the largest distance of an immunity peak from half the supply in percent of the supply. In the CI runs that distance is at most 0.978 % at tt, 0.992 % at ss and 0.974 % at ff. The planted fault `immunity_linear` replaces the bisection by one transient at the linearly interpolated height, which puts an immunity peak 56.6 % of the supply away at tt while every direct deck still agrees.
 - Unit tests bisect a synthetic exponential peak curve (5 mV at height 0.5, 200 mV at 0.8, on 0.25 V) and find the hand value of its inverse within the bound, where the straight line between the two grid heights would leave the peak 77 mV (31 % of the supply) short.
