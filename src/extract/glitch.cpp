@@ -10,16 +10,19 @@ namespace nadir {
 
 GlitchShape glitch_shape(double width) { return {width / 5, 0.8 * width, 1.2 * width}; }
 
-double glitch_peak(const std::vector<double>& out, bool rests_high) {
-  if (out.empty()) throw PointError("no output samples");
-  double peak = 0;
-  for (double value : out) peak = std::max(peak, rests_high ? out.front() - value : value - out.front());
-  return peak;
+double glitch_peak(double start, double lowest, double highest, bool rests_high) {
+  return std::max(0.0, rests_high ? start - lowest : highest - start);
 }
 
-bool settled(const std::vector<double>& out) {
-  return !out.empty() && std::fabs(out.back() - out.front()) <= kSettleVolts;
+double glitch_peak(const std::vector<double>& out, bool rests_high) {
+  if (out.empty()) throw PointError("no output samples");
+  auto [lowest, highest] = std::minmax_element(out.begin(), out.end());
+  return glitch_peak(out.front(), *lowest, *highest, rests_high);
 }
+
+bool settled(double start, double end) { return std::fabs(end - start) <= kSettleVolts; }
+
+bool settled(const std::vector<double>& out) { return !out.empty() && settled(out.front(), out.back()); }
 
 Immunity bisect_immunity(const std::vector<double>& heights, const std::vector<double>& peaks, double supply,
                          const std::function<double(double)>& peak_at) {

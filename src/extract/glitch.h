@@ -22,8 +22,12 @@ inline constexpr double kSettleVolts = 1e-3;
 // other rail: downward when the output rests high, upward when it rests low.
 double glitch_peak(const std::vector<double>& out, bool rests_high);
 
+// The same from the output's level at t = 0 and its extremes, as a direct deck measures them.
+double glitch_peak(double start, double lowest, double highest, bool rests_high);
+
 // The output ends within 1 mV of its level at t = 0.
 bool settled(const std::vector<double>& out);
+bool settled(double start, double end);
 
 // GLITCH HEIGHT FOR HALF THE SUPPLY
 inline constexpr double kImmunityShare = 0.01;  // of the supply, around half the supply

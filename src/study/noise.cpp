@@ -292,13 +292,10 @@ std::vector<Row> run_noise_direct(const Kit& kit, const std::string& cell_name,
     double start = measures.required("out_start");
     if (std::fabs(measures.required("t_end") - entry.stop) > 1e-6 * entry.stop)
       throw InputError("direct deck " + entry.key + " ended at " + format_number(measures.required("t_end")) + " s");
-    Figure peak;
-    if (std::fabs(measures.required("out_end") - start) > kSettleVolts) {
-      peak = Figure::absent("output not settled");
-    } else {
-      bool high = output_rests_high(point.arc, point.level);
-      peak = Figure::of(std::max(0.0, high ? start - measures.required("out_min") : measures.required("out_max") - start));
-    }
+    Figure peak = Figure::absent("output not settled");
+    if (settled(start, measures.required("out_end")))
+      peak = Figure::of(glitch_peak(start, measures.required("out_min"), measures.required("out_max"),
+                                    output_rests_high(point.arc, point.level)));
     rows.push_back({"noise", entry.key, entry.figure, peak, "V"});
   }
   return rows;
