@@ -237,6 +237,17 @@ TEST_CASE("drift of each kind of tolerance, just past and just inside") {
   CHECK(flags_after("lowest_supply", 0.15, 0.05, "V") == 0);
 }
 
+TEST_CASE("drift of the output glitch width (5 % of the baseline or 2 ps), just past and just inside") {
+  for (double sign : {1.0, -1.0}) {
+    CHECK(flags_after("glitch_width", 1e-9, sign * 50.1e-12, "s") == 1);
+    CHECK(flags_after("glitch_width", 1e-9, sign * 49.9e-12, "s") == 0);
+    CHECK(flags_after("glitch_width", 10e-12, sign * 2.01e-12, "s") == 1);
+    CHECK(flags_after("glitch_width", 10e-12, sign * 1.99e-12, "s") == 0);
+  }
+  CHECK(drift_tolerance("glitch_width")->limit(40e-12) == Catch::Approx(2e-12));
+  CHECK(drift_tolerance("glitch_width")->limit(-1e-9) == Catch::Approx(50e-12));
+}
+
 TEST_CASE("drift of the peak gm (1 % of the baseline) and its gate voltage (1 mV), just past and just inside") {
   double gm = 155.300523e-6;
   for (double sign : {1.0, -1.0}) {

@@ -133,6 +133,26 @@ TEST_CASE("direct comparison: peak gm within 1 % of the direct value, its gate v
   CHECK(compare_direct(peak_rows(gm * 1.005, 0.938), peak_rows(gm, 0.938)).worst_mv == 0);
 }
 
+namespace {
+
+std::vector<Row> width_rows(double width) {
+  return {{"noise", "inv/A/-/level0/vdd0.6/w1/h0.8", "glitch_width", Figure::of(width), "s"}};
+}
+
+}  // namespace
+
+TEST_CASE("direct comparison: output glitch width within 5 % of the direct value or 2 ps, whichever is larger") {
+  // 1 ns: the bound is 50 ps either way
+  for (double bench : {1.0499e-9, 0.9501e-9}) CHECK(compare_direct(width_rows(bench), width_rows(1e-9)).failed == 0);
+  for (double bench : {1.0501e-9, 0.9499e-9}) CHECK(compare_direct(width_rows(bench), width_rows(1e-9)).failed == 1);
+  // 20 ps: 5 % is 1 ps, so the 2 ps floor holds
+  for (double bench : {21.99e-12, 18.01e-12}) CHECK(compare_direct(width_rows(bench), width_rows(20e-12)).failed == 0);
+  for (double bench : {22.01e-12, 17.99e-12}) CHECK(compare_direct(width_rows(bench), width_rows(20e-12)).failed == 1);
+  auto report = compare_direct(width_rows(21e-12), width_rows(20e-12));
+  CHECK(report.worst_mv == 0);  // a width is not a millivolt figure
+  CHECK(report.items[0].difference == Catch::Approx(0.05));
+}
+
 TEST_CASE("direct comparison: only a row marked as outside the fixed sample excuses a missing direct figure") {
   std::vector<Row> bench = {{"noise", "g1", "glitch_peak", Figure::of(0.1), "V"},
                             {"noise", "g2", "glitch_peak", Figure::of(0.2), "V"},

@@ -1,7 +1,8 @@
 // ctest noise_direct_step: the noise study's direct glitch decks are converged.
 // On one arc a cell, from both levels and at both CI supplies, the full-height
-// glitch of 1 tau is run at the study's direct step and at half of it, and no
-// peak may move by more than 0.1 mV.
+// glitch of 1 tau is run at the study's direct step and at half of it, no peak
+// may move by more than 0.1 mV and no output width by more than 0.5 % or 0.2 ps,
+// a tenth of its direct bound.
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -50,6 +51,7 @@ int main() {
     expect(arcs.size() == 6, "the CI noise sample holds one arc a cell");
 
     double worst = 0;
+    double worst_width = 0;  // of the width's move over its 0.5 % or 0.2 ps
     int compared = 0;
     for (auto& arc : arcs) {
       std::vector<DirectGlitch> points;
@@ -60,12 +62,37 @@ int main() {
           points.push_back({point, glitch_key(point), "glitch_peak", stop});
         }
       std::string folder = "build/test-direct-step/" + arc.cell;
-      auto coarse = run_noise_direct(kit, arc.cell, study.direct_step, points, header, kit.cells.netlist, "decks",
-                                     folder + "/step");
-      auto fine = run_noise_direct(kit, arc.cell, 2 * study.direct_step, points, header, kit.cells.netlist, "decks",
-                                   folder + "/half");
+      auto coarse_rows = run_noise_direct(kit, arc.cell, study.direct_step, points, header, kit.cells.netlist, "decks",
+                                          folder + "/step");
+      auto fine_rows = run_noise_direct(kit, arc.cell, 2 * study.direct_step, points, header, kit.cells.netlist,
+                                        "decks", folder + "/half");
+      auto figures = [](const std::vector<Row>& rows, const std::string& name) {
+        std::vector<Row> chosen;
+        for (auto& row : rows)
+          if (row.figure == name) chosen.push_back(row);
+        return chosen;
+      };
+      auto coarse = figures(coarse_rows, "glitch_peak");
+      auto fine = figures(fine_rows, "glitch_peak");
+      auto coarse_widths = figures(coarse_rows, "glitch_width");
+      auto fine_widths = figures(fine_rows, "glitch_width");
+      if (coarse.size() != points.size() || fine.size() != points.size() || coarse_widths.size() != points.size() ||
+          fine_widths.size() != points.size())
+        throw InputError("the direct decks of " + arc.cell + " gave no peak and width for every point");
       for (size_t i = 0; i < points.size(); ++i) {
         const auto& key = points[i].key;
+        const auto& before = coarse_widths[i].value;
+        const auto& after = fine_widths[i].value;
+        if (before.present() != after.present()) {
+          expect(false, key + ": an output width is absent at one step only (" + before.reason + after.reason + ")");
+        } else if (before.present()) {
+          double moved = *after.value - *before.value;
+          worst_width = std::max(worst_width, std::fabs(moved) / std::max(0.005 * *before.value, 0.2e-12));
+          std::printf("%s: width %.4f ps at min(w, tau)/%g, %.4f ps at half that step\n", key.c_str(),
+                      *before.value * 1e12, study.direct_step, *after.value * 1e12);
+          expect(std::fabs(moved) <= std::max(0.005 * *before.value, 0.2e-12),
+                 key + ": halving the direct step moved the width by more than 0.5 % or 0.2 ps");
+        }
         if (!coarse[i].value.present() || !fine[i].value.present()) {
           expect(false, key + ": a direct deck did not settle (" + coarse[i].value.reason + fine[i].value.reason + ")");
           continue;
@@ -79,6 +106,7 @@ int main() {
       }
     }
     std::printf("worst move of %d peaks on halving the direct step: %.4f mV\n", compared, worst * 1e3);
+    std::printf("worst move of a width on halving the direct step: %.3f of 0.5 %% or 0.2 ps\n", worst_width);
     expect(compared == 24, "24 peaks were compared");
   } catch (const std::exception& error) {
     std::printf("FAIL: %s\n", error.what());

@@ -297,6 +297,116 @@ TEST_CASE("glitch shape by hand: edges of w/5, a flat top of 4w/5, and width w a
   CHECK(shape.end - 0 == Catch::Approx(1.2 * width));
 }
 
+// OUTPUT GLITCH WIDTH
+
+namespace {
+
+// A triangular dip or rise of `peak` from `start`, down from t = 1 to t = 3 and
+// back by t = 5, sampled every `step`: half the peak is crossed at 2 and 4.
+std::vector<double> triangle(double start, double peak, double sign, double step, std::vector<double>& time) {
+  std::vector<double> out;
+  time.clear();
+  for (double t = 0; t <= 8 + 1e-9; t += step) {
+    double share = t < 1 || t > 5 ? 0 : (t < 3 ? (t - 1) / 2 : (5 - t) / 2);
+    time.push_back(t);
+    out.push_back(start + sign * peak * share);
+  }
+  return out;
+}
+
+}  // namespace
+
+TEST_CASE("output glitch width of a dip from a high rest, taken at half its peak") {
+  std::vector<double> time;
+  auto out = triangle(0.6, 0.2, -1, 0.3, time);
+  auto width = glitch_width(time, out, true);
+  REQUIRE(width.present());
+  CHECK(*width.value == Catch::Approx(2.0).margin(1e-12));
+  CHECK(glitch_peak(out, true) == Catch::Approx(0.2));
+}
+
+TEST_CASE("output glitch width of a rise from a low rest, and a coupling kick the other way first") {
+  std::vector<double> time;
+  auto out = triangle(0.0, 0.1, +1, 0.25, time);
+  // A kick of 50 mV below the rest, as the input edge couples through the gate
+  out[2] = -0.05;
+  auto width = glitch_width(time, out, false);
+  REQUIRE(width.present());
+  CHECK(*width.value == Catch::Approx(2.0).margin(1e-12));
+}
+
+namespace {
+
+// Two humps from a low rest, from 1 to 2 and from 4 to 6, of the given heights
+std::vector<double> two_humps(double first, double second, std::vector<double>& time) {
+  std::vector<double> out;
+  time.clear();
+  for (int i = 0; i <= 64; ++i) {
+    double t = i * 0.125;
+    double hump = 0;
+    if (t >= 1 && t <= 2) hump = first * (1 - std::fabs(t - 1.5) * 2);
+    if (t >= 4 && t <= 6) hump = second * (1 - std::fabs(t - 5));
+    time.push_back(t);
+    out.push_back(hump);
+  }
+  return out;
+}
+
+}  // namespace
+
+TEST_CASE("output glitch width adds the stretch of each hump beyond half the peak, in either order of the humps") {
+  // Half of 100 mV: the 100 mV hump from 1 to 2 lies beyond it from 1.25 to
+  // 1.75, and the 80 mV hump from 4 to 6 from 4.625 to 5.375.
+  std::vector<double> time;
+  auto width = glitch_width(time, two_humps(0.1, 0.08, time), false);
+  REQUIRE(width.present());
+  CHECK(*width.value == Catch::Approx(0.5 + 0.75).margin(1e-12));
+  // Half of 100 mV: from 1.3125 to 1.6875 on the 80 mV hump, and 4.5 to 5.5 on the other
+  width = glitch_width(time, two_humps(0.08, 0.1, time), false);
+  REQUIRE(width.present());
+  CHECK(*width.value == Catch::Approx(0.375 + 1.0).margin(1e-12));
+  // A second hump just under half the peak adds nothing
+  width = glitch_width(time, two_humps(0.1, 0.0499, time), false);
+  CHECK(*width.value == Catch::Approx(0.5).margin(1e-12));
+}
+
+TEST_CASE("a peak under 2 mV has no output width, one just over it has") {
+  std::vector<double> time;
+  auto below = triangle(0.6, 0.00199, -1, 0.25, time);
+  auto width = glitch_width(time, below, true);
+  CHECK_FALSE(width.present());
+  CHECK_THAT(width.reason, Catch::Matchers::ContainsSubstring("under 2 mV"));
+  auto above = triangle(0.6, 0.00201, -1, 0.25, time);
+  CHECK(glitch_width(time, above, true).present());
+}
+
+TEST_CASE("an output that never comes back across half its peak fails the width") {
+  std::vector<double> time;
+  auto out = triangle(0.6, 0.2, -1, 0.25, time);
+  for (size_t i = 0; i < time.size(); ++i)
+    if (time[i] > 3) out[i] = 0.4;
+  CHECK_THROWS_AS(glitch_width(time, out, true), PointError);
+  CHECK_THROWS_AS(glitch_width({0, 1}, {0.6}, true), PointError);
+}
+
+TEST_CASE("output glitch width from the crossings a direct deck measures") {
+  auto none = Figure::absent("out of interval");
+  auto width = glitch_width(0.2, {Figure::of(2e-9), none}, {Figure::of(4.5e-9), none}, false);
+  REQUIRE(width.present());
+  CHECK(*width.value == Catch::Approx(2.5e-9));
+  width = glitch_width(0.2, {Figure::of(2e-9), Figure::of(6e-9)}, {Figure::of(4.5e-9), Figure::of(6.5e-9)}, false);
+  REQUIRE(width.present());
+  CHECK(*width.value == Catch::Approx(3e-9));
+  CHECK_FALSE(glitch_width(0.0019, {Figure::of(2e-9)}, {Figure::of(4.5e-9)}, false).present());
+  auto missing = glitch_width(0.2, {Figure::of(2e-9)}, {none}, false);
+  CHECK_FALSE(missing.present());
+  CHECK_THAT(missing.reason, Catch::Matchers::ContainsSubstring("back"));
+  CHECK_FALSE(glitch_width(0.2, {none}, {none}, false).present());
+  auto more = glitch_width(0.2, {Figure::of(2e-9)}, {Figure::of(4.5e-9)}, true);
+  CHECK_FALSE(more.present());
+  CHECK_THAT(more.reason, Catch::Matchers::ContainsSubstring("more than 1"));
+}
+
 // STUDY FILE
 
 TEST_CASE("the noise study loader reads tau by supply and the heights up to 1") {

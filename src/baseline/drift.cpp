@@ -1,5 +1,6 @@
 #include "baseline/drift.h"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <set>
@@ -33,7 +34,9 @@ std::string or_none(const std::string& text) { return text.empty() ? "none recor
 
 }  // namespace
 
-double Tolerance::limit(double before) const { return relative ? amount * std::fabs(before) : amount; }
+double Tolerance::limit(double before) const {
+  return relative ? std::max(amount * std::fabs(before), floor) : amount;
+}
 
 std::optional<Tolerance> drift_tolerance(const std::string& figure) {
   static const std::map<std::string, Tolerance> tolerances = {
@@ -44,7 +47,7 @@ std::optional<Tolerance> drift_tolerance(const std::string& figure) {
       {"voh", {1e-3, "V"}},          {"vm", {1e-3, "V"}},              {"nml", {1e-3, "V"}},
       {"nmh", {1e-3, "V"}},          {"nm", {1e-3, "V"}},              {"nm_worst", {1e-3, "V"}},
       {"glitch_peak", {2e-3, "V"}},  {"immunity_height", {5e-3, "V"}}, {"immunity_peak", {2e-3, "V"}}, {"gain_peak", {0.01, "V/V", true}},
-      {"gm_peak", {0.01, "A/V", true}}, {"vgs_gm_peak", {1e-3, "V"}}};
+      {"gm_peak", {0.01, "A/V", true}}, {"vgs_gm_peak", {1e-3, "V"}}, {"glitch_width", {0.05, "s", true, 2e-12}}};
   static const std::set<std::string> not_compared = {"lowest_supply", "window_doublings"};
   auto found = tolerances.find(figure);
   if (found != tolerances.end()) return found->second;

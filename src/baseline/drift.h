@@ -28,6 +28,7 @@ struct Tolerance {
   double amount = 0;      // in `unit`, or a fraction of the baseline's magnitude when relative
   std::string unit;
   bool relative = false;
+  double floor = 0;       // with a relative tolerance, the move always allowed, in `unit`
 
   // The allowed move from a baseline value.
   double limit(double before) const;
@@ -35,7 +36,7 @@ struct Tolerance {
 
 // Drift tolerance of a figure. Levels, thresholds and margins: 1 mV in V (the
 // body-effect shift and the worst margin too, a glitch peak 2 mV, an immunity
-// height 5 mV); DIBL 0.002 V/V; SS_dec and SS_min 0.0005 V/dec; n_dec and n_min
+// height 5 mV); the output glitch width 5 % or 2 ps; DIBL 0.002 V/V; SS_dec and SS_min 0.0005 V/dec; n_dec and n_min
 // 0.01 in "1"; the peak gain 1 % of its baseline, in V/V, and the peak gm 1 %
 // in A/V with its gate voltage 1 mV. The lowest functional supply has none: its
 // drift is judged on the margins. An unknown figure is an error.

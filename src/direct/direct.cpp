@@ -76,7 +76,7 @@ std::optional<Bound> direct_bound(const std::string& figure) {
       {"voh", {1e-3}},      {"vm", {1e-3}},      {"nml", {1e-3}}, {"nmh", {1e-3}}, {"nm", {1e-3}},
       {"gain_peak", {0.01, true}}, {"vth_sat", {0.5e-3}}, {"ss_dec", {0.5e-3}},
       {"gm_peak", {0.01, true}},   {"vgs_gm_peak", {0.5e-3}},       {"glitch_peak", {2e-3}},
-      {"immunity_peak", {2e-3}}};
+      {"immunity_peak", {2e-3}},   {"glitch_width", {0.05, true, 2e-12}}};
   // Checked by hand calculations, or formed from figures that are compared
   static const std::set<std::string> derived = {"nm_worst", "lowest_supply", "ss_min", "n_dec",
                                                 "n_min",    "dibl",          "dvth_body",
@@ -120,7 +120,9 @@ DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row
         item.difference = difference;
         report.worst_mv = std::max(report.worst_mv, difference * 1e3);
       }
-      item.agrees = item.difference <= item.bound.value;
+      item.agrees = item.bound.relative ? difference <= std::max(item.bound.value * std::fabs(*item.direct.value),
+                                                                  item.bound.floor)
+                                        : difference <= item.bound.value;
       ++report.compared;
     } else {
       item.agrees = paired && !item.bench.present() && !item.direct.present();

@@ -43,6 +43,7 @@ inline const char* kNotSampled = "not in the direct sample";
 struct Bound {
   double value = 0;
   bool relative = false;  // a share of the direct value, not an absolute difference
+  double floor = 0;       // with a relative bound, the absolute difference always allowed, in the figure's unit
 };
 
 struct Comparison {

@@ -24,6 +24,63 @@ bool settled(double start, double end) { return std::fabs(end - start) <= kSettl
 
 bool settled(const std::vector<double>& out) { return !out.empty() && settled(out.front(), out.back()); }
 
+// OUTPUT GLITCH WIDTH
+namespace {
+
+Figure too_small(double peak) {
+  return Figure::absent("no width at half a peak of " + format_number(peak * 1e3) + " mV under " +
+                        format_number(kWidthPeakVolts * 1e3) + " mV");
+}
+
+}  // namespace
+
+Figure glitch_width(const std::vector<double>& time, const std::vector<double>& out, bool rests_high) {
+  if (out.size() < 2 || time.size() != out.size()) throw PointError("the output's vectors are short or ragged");
+  double peak = glitch_peak(out, rests_high);
+  if (peak < kWidthPeakVolts) return too_small(peak);
+
+  // Deviation toward the other rail, and each stretch of it beyond half the peak
+  std::vector<double> toward(out.size());
+  for (size_t i = 0; i < out.size(); ++i) toward[i] = rests_high ? out.front() - out[i] : out[i] - out.front();
+  double half = peak / 2;
+  auto crossing = [&](size_t i) {
+    return time[i] + (half - toward[i]) / (toward[i + 1] - toward[i]) * (time[i + 1] - time[i]);
+  };
+  double width = 0;
+  double away = 0;
+  bool beyond = false;
+  for (size_t i = 0; i + 1 < out.size(); ++i) {
+    if (!beyond && toward[i] < half && toward[i + 1] >= half) {
+      away = crossing(i);
+      beyond = true;
+    } else if (beyond && toward[i] >= half && toward[i + 1] < half) {
+      width += crossing(i) - away;
+      beyond = false;
+    }
+  }
+  if (beyond)
+    throw PointError("the output does not come back across half its peak of " + format_number(peak * 1e3) +
+                     " mV before the end of the window");
+  return Figure::of(width);
+}
+
+Figure glitch_width(double peak, const std::vector<Figure>& away, const std::vector<Figure>& back, bool more) {
+  if (peak < kWidthPeakVolts) return too_small(peak);
+  if (away.size() != back.size() || away.empty()) throw InputError("a width needs as many crossings back as away");
+  if (more)
+    return Figure::absent("more than " + std::to_string(away.size()) + " stretches beyond half the peak of " +
+                          format_number(peak * 1e3) + " mV");
+  double width = 0;
+  for (size_t k = 0; k < away.size(); ++k) {
+    if (!away[k].present() && !back[k].present() && k > 0) break;
+    if (!away[k].present() || !back[k].present())
+      return Figure::absent("no crossing " + std::string(away[k].present() ? "back" : "away") + " of half the peak of " +
+                            format_number(peak * 1e3) + " mV in stretch " + std::to_string(k + 1));
+    width += *back[k].value - *away[k].value;
+  }
+  return Figure::of(width);
+}
+
 Immunity search_immunity(const std::vector<double>& heights, const std::vector<double>& peaks, double supply,
                          const std::function<double(double)>& peak_at) {
   if (heights.empty() || heights.size() != peaks.size()) throw InputError("immunity needs one peak per grid height");

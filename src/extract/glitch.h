@@ -29,6 +29,28 @@ double glitch_peak(double start, double lowest, double highest, bool rests_high)
 bool settled(const std::vector<double>& out);
 bool settled(double start, double end);
 
+// OUTPUT GLITCH WIDTH
+// Half a peak under 1 mV lies inside the settle bound, where a settled output
+// may end on either side of it.
+inline constexpr double kWidthPeakVolts = 2 * kSettleVolts;
+
+// The time the output spends beyond the level half its peak away from its
+// level at t = 0, each crossing interpolated between samples. For a glitch of
+// one hump this is the time between its two crossings of that level. Where a
+// second hump passes the level its own stretch is added, so that the width
+// grows from zero as that hump grows and never jumps, as a width taken from the
+// first to the last crossing, or around the peak alone, does. The width is
+// absent for a peak under kWidthPeakVolts, and an output that never comes back
+// across that level throws PointError.
+Figure glitch_width(const std::vector<double>& time, const std::vector<double>& out, bool rests_high);
+
+// The same from a peak and the crossing times a direct deck measures with
+// `meas when`, the k-th crossing away and the k-th back for each stretch, and
+// whether it found one more crossing away than it measured. A stretch with one
+// crossing and not the other, or more stretches than measured, leaves the
+// width absent with its reason.
+Figure glitch_width(double peak, const std::vector<Figure>& away, const std::vector<Figure>& back, bool more);
+
 // GLITCH HEIGHT FOR HALF THE SUPPLY
 inline constexpr double kImmunityShare = 0.0005;  // of the supply, around half the supply
 inline constexpr int kImmunitySteps = 20;

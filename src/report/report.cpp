@@ -29,7 +29,8 @@ std::string direct_csv(const DirectReport& direct) {
   out << "key,figure,bench,direct,difference,bound,agrees\n";
   for (auto& item : direct.items)
     out << item.key << "," << item.figure << "," << cell(item.bench) << "," << cell(item.direct) << ","
-        << format_number(item.difference) << "," << format_number(item.bound.value) << (item.bound.relative ? " relative" : "") << "," << (item.agrees ? "yes" : "no")
+        << format_number(item.difference) << "," << format_number(item.bound.value) << (item.bound.relative ? " relative" : "")
+        << (item.bound.floor > 0 ? " or " + format_number(item.bound.floor) : "") << "," << (item.agrees ? "yes" : "no")
         << "\n";
   return out.str();
 }

@@ -341,10 +341,14 @@ void run_shard(const ShardSetting& shard) {
     direct.rows = run_noise_direct(kit, cell, study.direct_step, points, shard.header_path, shard.netlist_path,
                                    "decks", shard.out + "/direct");
     std::set<std::pair<std::string, std::string>> sampled;
-    for (auto& point : points) sampled.insert({point.key, point.figure});
+    for (auto& point : points) {
+      sampled.insert({point.key, point.figure});
+      if (point.figure == "glitch_peak") sampled.insert({point.key, "glitch_width"});
+    }
     for (auto& row : bench.rows)
-      if ((row.figure == "glitch_peak" || row.figure == "immunity_peak") && !sampled.count({row.key, row.figure}))
-        direct.rows.push_back({"noise", row.key, row.figure, Figure::absent(kNotSampled), "V"});
+      if ((row.figure == "glitch_peak" || row.figure == "glitch_width" || row.figure == "immunity_peak") &&
+          !sampled.count({row.key, row.figure}))
+        direct.rows.push_back({"noise", row.key, row.figure, Figure::absent(kNotSampled), row.unit});
   } else {
     throw InputError("study '" + shard.study + "' is not built yet");
   }

@@ -18,6 +18,7 @@ namespace nadir {
 namespace {
 
 const char* kTauBegin = "# BEGIN TAU";
+constexpr int kDirectStretches = 4;  // of decks/direct/noise.sp, beyond half the peak
 const char* kTauEnd = "# END TAU";
 
 std::vector<double> numbers(const toml::node_view<const toml::node>& node, const std::string& what) {
@@ -115,9 +116,23 @@ std::vector<double> load_noise_study_supplies(const std::string& path, const std
   return read_sample(root["sample"][sample], path + ": sample." + sample).supplies;
 }
 
+NoiseStudy load_noise_settings(const std::string& path) {
+  auto table = read_toml(path);
+  const toml::node_view<const toml::node> root{table};
+  NoiseStudy study;
+  for (auto [name, divisor] : {std::pair{"session", &study.session_step}, std::pair{"direct", &study.direct_step}}) {
+    auto value = root["step"][name].value<double>();
+    if (!value || *value < 1)
+      throw InputError(path + ": step." + name + ", the divisor of min(w, tau) that gives the maximum time step, "
+                       "is missing or below 1");
+    *divisor = *value;
+  }
+  return study;
+}
+
 NoiseStudy load_noise_study(const std::string& path, const std::string& sample) {
   auto table = read_toml(path);
-  NoiseStudy study;
+  NoiseStudy study = load_noise_settings(path);
   const toml::node_view<const toml::node> root{table};
   auto* cells = table["cells"].as_array();
   if (!cells) throw InputError(path + ": needs cells");
@@ -132,13 +147,6 @@ NoiseStudy load_noise_study(const std::string& path, const std::string& sample) 
     auto seconds = value.value<double>();
     if (!seconds || *seconds <= 0) throw InputError(path + ": tau." + std::string(supply.str()) + " is not positive");
     study.tau[parse_number(std::string(supply.str()), path + " tau")] = *seconds;
-  }
-  for (auto [name, divisor] : {std::pair{"session", &study.session_step}, std::pair{"direct", &study.direct_step}}) {
-    auto value = root["step"][name].value<double>();
-    if (!value || *value < 1)
-      throw InputError(path + ": step." + name + ", the divisor of min(w, tau) that gives the maximum time step, "
-                       "is missing or below 1");
-    *divisor = *value;
   }
   study.sample = read_sample(root["sample"][sample], path + ": sample." + sample);
   if (root["sample"][sample]["direct"]) study.direct = read_sample(root["sample"][sample]["direct"], path + ": sample." + sample + ".direct");
@@ -157,6 +165,23 @@ std::string glitch_key(const GlitchPoint& point) { return curve_key(point) + "/h
 
 bool output_rests_high(const Arc& arc, int level) { return arc.inverting ? level == 0 : level == 1; }
 
+std::vector<Arc> load_noise_deck(const Kit& kit, const CellPorts& cell, double supply, const std::string& header_path,
+                                 const std::string& netlist_path, const std::string& decks_dir) {
+  load_cell_deck(kit, cell, decks_dir + "/noise.sp", noise_fields(cell, kit, header_path, netlist_path, kit.vdd));
+  return discover_arcs(cell, read_truth_table(cell, supply));
+}
+
+void set_static_level(const CellPorts& cell, const GlitchPoint& point) {
+  auto& session = Session::get();
+  session.set_dc("vdd", point.supply);
+  for (auto& input : cell.inputs) {
+    double volts = input_level(point.arc, input, point);
+    session.set_dc("v_" + lower(input), volts);
+    session.command("alter @v_" + lower(input) + "[pulse] = [ " + pulse_of(volts, volts, glitch_shape(point.tau), 1) +
+                    " ]");
+  }
+}
+
 GlitchRun run_glitch(const NoiseStudy& study, const GlitchPoint& point) {
   auto& session = Session::get();
   auto shape = glitch_shape(point.width_tau * point.tau);
@@ -174,7 +199,10 @@ GlitchRun run_glitch(const NoiseStudy& study, const GlitchPoint& point) {
     check_input(table, node, point);
     const auto& out = table.column("out");
     bool done = settled(out);
-    if (done) run.peak = glitch_peak(out, high);
+    if (done) {
+      run.peak = glitch_peak(out, high);
+      run.width = glitch_width(table.sweep(), out, high);
+    }
     session.command("destroy all");
     if (done) return run;
   }
@@ -221,10 +249,7 @@ std::vector<Row> run_noise_session(const Kit& kit, const NoiseStudy& study, cons
                                    const std::string& header_path, const std::string& netlist_path,
                                    const std::string& decks_dir, std::vector<DirectGlitch>& direct) {
   auto cell = ports_from_file(kit, netlist_path, cell_name);
-  auto& session = Session::get();
-  load_cell_deck(kit, cell, decks_dir + "/noise.sp", noise_fields(cell, kit, header_path, netlist_path, kit.vdd));
-
-  auto arcs = discover_arcs(cell, read_truth_table(cell, kit.vdd));
+  auto arcs = load_noise_deck(kit, cell, kit.vdd, header_path, netlist_path, decks_dir);
   std::vector<Arc> chosen;
   std::set<std::string> listed;
   for (auto& key : study.sample.arcs)
@@ -241,12 +266,7 @@ std::vector<Row> run_noise_session(const Kit& kit, const NoiseStudy& study, cons
         GlitchPoint point{arc, level, supply, study.tau.at(supply), 0, 0};
         std::string where = arc.key() + " level " + std::to_string(level) + " at " + format_number(supply) + " V";
         try {
-          session.set_dc("vdd", supply);
-          for (auto& input : cell.inputs) {
-            double volts = input_level(arc, input, point);
-            session.set_dc("v_" + lower(input), volts);
-            session.command("alter @v_" + lower(input) + "[pulse] = [ " + pulse_of(volts, volts, glitch_shape(point.tau), 1) + " ]");
-          }
+          set_static_level(cell, point);
         } catch (const PointError& error) {
           throw PointError(where + ": " + error.what());
         }
@@ -264,6 +284,7 @@ std::vector<Row> run_noise_session(const Kit& kit, const NoiseStudy& study, cons
               stops.push_back(run.stop);
               doublings = std::max(doublings, run.doublings);
               rows.push_back({"noise", glitch_key(point), "glitch_peak", Figure::of(run.peak), "V"});
+              rows.push_back({"noise", glitch_key(point), "glitch_width", run.width, "s"});
               if (direct_curve && contains(study.direct.heights, height))
                 direct.push_back({point, glitch_key(point), "glitch_peak", run.stop});
             } catch (const PointError& error) {
@@ -318,9 +339,13 @@ std::vector<Row> run_noise_direct(const Kit& kit, const std::string& cell_name, 
   for (auto& entry : points) {
     const auto& point = entry.point;
     auto shape = glitch_shape(point.width_tau * point.tau);
+    bool high = output_rests_high(point.arc, point.level);
     auto fields = noise_fields(cell, kit, header_path, netlist_path, point.supply);
     fields["KEY"] = entry.key;
     fields["TRAN"] = tran_line(point, entry.stop, step_divisor);
+    fields["HALF"] = high ? "out_start - (out_start - out_min) / 2" : "out_start + (out_max - out_start) / 2";
+    fields["AWAY"] = high ? "fall" : "rise";
+    fields["BACK"] = high ? "rise" : "fall";
     std::vector<Fields> pins;
     for (auto& input : cell.inputs) {
       double volts = input_level(point.arc, input, point);
@@ -336,10 +361,20 @@ std::vector<Row> run_noise_direct(const Kit& kit, const std::string& cell_name, 
     if (std::fabs(measures.required("t_end") - entry.stop) > 1e-6 * entry.stop)
       throw InputError("direct deck " + entry.key + " ended at " + format_number(measures.required("t_end")) + " s");
     Figure peak = Figure::absent("output not settled");
-    if (settled(start, measures.required("out_end")))
-      peak = Figure::of(glitch_peak(start, measures.required("out_min"), measures.required("out_max"),
-                                    output_rests_high(point.arc, point.level)));
+    Figure width = peak;
+    if (settled(start, measures.required("out_end"))) {
+      double volts = glitch_peak(start, measures.required("out_min"), measures.required("out_max"), high);
+      peak = Figure::of(volts);
+      std::vector<Figure> away, back;
+      for (int k = 1; k <= kDirectStretches; ++k) {
+        away.push_back(measures.optional("t_away" + std::to_string(k), "no crossing away"));
+        back.push_back(measures.optional("t_back" + std::to_string(k), "no crossing back"));
+      }
+      std::string more = "t_away" + std::to_string(kDirectStretches + 1);
+      width = glitch_width(volts, away, back, measures.optional(more, "none").present());
+    }
     rows.push_back({"noise", entry.key, entry.figure, peak, "V"});
+    if (entry.figure == "glitch_peak") rows.push_back({"noise", entry.key, "glitch_width", width, "s"});
   }
   return rows;
 }

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "baseline/results.h"
+#include "extract/figure.h"
 #include "kit/kit.h"
 #include "study/cells.h"
 
@@ -34,6 +35,10 @@ struct NoiseStudy {
 // heights must rise to 1.
 NoiseStudy load_noise_study(const std::string& path, const std::string& sample);
 
+// The same file's settings of every sample: the session and direct time steps,
+// with the window and its doublings; no cells, tau or grid.
+NoiseStudy load_noise_settings(const std::string& path);
+
 // The supplies of one sample, read before any tau exists.
 std::vector<double> load_noise_study_supplies(const std::string& path, const std::string& sample);
 
@@ -54,9 +59,19 @@ bool output_rests_high(const Arc& arc, int level);
 
 struct GlitchRun {
   double peak = 0;
+  Figure width;       // output width at half the peak, s
   double stop = 0;    // end of the final window, s
   int doublings = 0;
 };
+
+// Loads decks/noise.sp for one cell, its output driving one sg13g2_inv_1, and
+// returns the cell's arcs from its truth table at `supply`.
+std::vector<Arc> load_noise_deck(const Kit& kit, const CellPorts& cell, double supply, const std::string& header_path,
+                                 const std::string& netlist_path, const std::string& decks_dir);
+
+// Sets the supply and every input of the loaded noise deck to its static level
+// for the point's arc, level and supply, with no glitch.
+void set_static_level(const CellPorts& cell, const GlitchPoint& point);
 
 // One glitch transient in the session's loaded noise deck, its window doubled
 // until the output settles within 1 mV. An output that never settles fails the point.
