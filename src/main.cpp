@@ -83,7 +83,8 @@ const std::map<std::string, Grammar>& grammars() {
       {"map", {{"out"}, 1}},
       {"liberty", {{"kit", "corner", "sample", "jobs"}}},
       {"map-corners", {{"sample"}}},
-      {"liberty-shard", {{"kit", "corner", "limits", "part", "header", "netlist", "tau", "tau-nominal", "out"}}},
+      {"liberty-shard", {{"kit", "corner", "limits", "part", "header", "netlist", "tau", "tau-nominal", "study",
+                          "sample", "noise-study", "out"}}},
       {"check-pending", {{}, 1}},
       {"check-baselines", {{}, 1}},
   };
@@ -362,10 +363,17 @@ int liberty(const Options& options, const std::string& command) {
   for (auto& cell : outcome.library.cells)
     for (auto& group : cell.timing)
       std::cout << "table " << cell.name << " " << group.related_pin << " " << group.cell_rise.transitions.size()
-                << " x " << group.cell_rise.loads.size() << "\n";
+                << " x " << group.cell_rise.loads.size() << ", noise immunity widths "
+                << group.noise_immunity_low.widths.size() << " low, " << group.noise_immunity_high.widths.size()
+                << " high, propagated heights " << group.propagated_noise_height_low.heights.size() << " and "
+                << group.propagated_noise_width_low.heights.size() << " low, "
+                << group.propagated_noise_height_high.heights.size() << " and "
+                << group.propagated_noise_width_high.heights.size() << " high\n";
   for (auto& line : outcome.left_out) std::cout << "left out: " << line << "\n";
   std::cout << "session work: " << outcome.transients << " transients in " << format_number(outcome.session_seconds)
             << " s of processor time, summed over the shards\n";
+  std::cout << "noise tables: " << outcome.noise_transients << " transients in "
+            << format_number(outcome.noise_seconds) << " s of processor time, summed over the noise shards\n";
   if (outcome.library.cells.empty()) std::cout << "no cell left: no library written at " << setting.library << "\n";
   else std::cout << "library: " << setting.library << "\n";
   return 0;
@@ -381,6 +389,9 @@ int liberty_shard(const Options& options) {
   shard.netlist_path = options.get("netlist", "");
   shard.tau = parse_number(options.get("tau", ""), "--tau");
   shard.tau_nominal = parse_number(options.get("tau-nominal", ""), "--tau-nominal");
+  shard.study = options.get("study", shard.study);
+  shard.sample = options.get("sample", shard.sample);
+  shard.noise_study = options.get("noise-study", shard.noise_study);
   shard.out = options.get("out", "");
   run_liberty_shard(shard);
   return 0;

@@ -35,6 +35,23 @@ inline Library hand_library() {
   return library;
 }
 
+// The hand-worked noise case of tests/cases: the inverter of hand_library at
+// 0.6 V with one point in each of its six noise tables, in SI units.
+inline Library noise_hand_library() {
+  Library library = hand_library();
+  library.name = "noise_hand_case";
+  library.corner = {"tt_0p60V_27C", "tt", 0.6, 27, true};
+  library.generated_by = "tests/liberty_cases.h noise_hand_library";
+  TimingGroup& group = library.cells[0].timing[0];
+  group.noise_immunity_low = {{0.25e-9}, 3.4e-15, {0.2955}};
+  group.noise_immunity_high = {{0.5e-9}, 3.4e-15, {0.3172}};
+  group.propagated_noise_height_low = {{0.25e-9}, {0.33}, {{24.66e-3}}};
+  group.propagated_noise_height_high = {{0.5e-9}, {0.39}, {{34.15e-3}}};
+  group.propagated_noise_width_low = {{0.25e-9}, {0.33}, {{27.85e-12}}};
+  group.propagated_noise_width_high = {{0.5e-9}, {0.39}, {{33.77e-12}}};
+  return library;
+}
+
 // A two-input cell with one group per side state of each input, and tables
 // whose indices are refined past the template's 2 x 2.
 inline Library refined_library() {

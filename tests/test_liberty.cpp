@@ -1,5 +1,6 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
 #include <functional>
@@ -207,6 +208,95 @@ TEST_CASE("a cell with no timing group, or a group that disagrees with the cell,
 }
 
 // LEF AREA
+
+// NOISE TABLES
+
+TEST_CASE("the hand-worked noise case is written exactly as worked out") {
+  CHECK(write_liberty(noise_hand_library()) == read_file("tests/cases/liberty_noise_hand.lib"));
+}
+
+TEST_CASE("a library without noise tables writes no noise template") {
+  std::string text = write_liberty(hand_library());
+  CHECK_FALSE(holds(text, "noise_lut_template"));
+  CHECK_FALSE(holds(text, "propagation_lut_template"));
+  CHECK_FALSE(holds(text, "noise_immunity"));
+}
+
+TEST_CASE("each noise table writes its own index, with a template for each shape") {
+  Library library = noise_hand_library();
+  TimingGroup& group = library.cells[0].timing[0];
+  group.noise_immunity_high = {{0.25e-9, 1e-9}, 3.4e-15, {0.33, 0.29}};
+  group.propagated_noise_width_high = {{0.25e-9, 1e-9}, {0.12, 0.33, 0.39},
+                                       {{40e-12, 30e-12, 35e-12}, {120e-12, 130e-12, 200e-12}}};
+  std::string text = write_liberty(library);
+  CHECK(holds(text, "  noise_lut_template (noise_template_2x1) {\n    variable_1 : input_noise_width;\n"
+                    "    variable_2 : total_output_net_capacitance;\n    index_1 (\"0.25, 1\");\n"
+                    "    index_2 (\"0.0034\");\n"));
+  CHECK(holds(text, "  propagation_lut_template (propagation_template_2x3) {\n    variable_1 : input_noise_width;\n"
+                    "    variable_2 : input_noise_height;\n    index_1 (\"0.25, 1\");\n"
+                    "    index_2 (\"0.12, 0.33, 0.39\");\n"));
+  CHECK(holds(text, "        noise_immunity_high (noise_template_2x1) {\n          index_1 (\"0.25, 1\");\n"
+                    "          index_2 (\"0.0034\");\n          values (\"0.33\", \\\n"
+                    "                  \"0.29\");\n"));
+  CHECK(holds(text, "        propagated_noise_width_high (propagation_template_2x3) {\n"
+                    "          index_1 (\"0.25, 1\");\n          index_2 (\"0.12, 0.33, 0.39\");\n"
+                    "          values (\"0.04, 0.03, 0.035\", \\\n                  \"0.12, 0.13, 0.2\");\n"));
+  CHECK(holds(text, "        propagated_noise_height_low (propagation_template_1x1) {\n"));
+}
+
+TEST_CASE("an absent entry inside a noise table fails the writer") {
+  auto fails = [](const std::function<void(TimingGroup&)>& change) {
+    Library library = noise_hand_library();
+    change(library.cells[0].timing[0]);
+    CHECK_THROWS_AS(write_liberty(library), InputError);
+  };
+  double absent = std::nan("");
+  fails([&](TimingGroup& g) { g.noise_immunity_low = {{0.25e-9, 1e-9}, 3.4e-15, {0.33, absent}}; });
+  fails([&](TimingGroup& g) { g.noise_immunity_high.heights[0] = absent; });
+  fails([&](TimingGroup& g) { g.propagated_noise_height_low.values[0][0] = absent; });
+  fails([&](TimingGroup& g) {
+    g.propagated_noise_width_high = {{0.25e-9, 1e-9}, {0.12, 0.33}, {{40e-12, 30e-12}, {120e-12, absent}}};
+  });
+  fails([&](TimingGroup& g) { g.propagated_noise_width_low.values[0][0] = std::numeric_limits<double>::infinity(); });
+  CHECK_THROWS_WITH(
+      [] {
+        Library library = noise_hand_library();
+        library.cells[0].timing[0].noise_immunity_low.heights[0] = std::nan("");
+        write_liberty(library);
+      }(),
+      Catch::Matchers::ContainsSubstring("noise_immunity_low value 0 is absent"));
+}
+
+TEST_CASE("a noise table that is empty, short, unordered or without its load fails the writer") {
+  auto fails = [](const std::function<void(TimingGroup&)>& change) {
+    Library library = noise_hand_library();
+    change(library.cells[0].timing[0]);
+    CHECK_THROWS_AS(write_liberty(library), InputError);
+  };
+  fails([](TimingGroup& g) { g.noise_immunity_low = {}; });
+  fails([](TimingGroup& g) { g.propagated_noise_width_high = {}; });
+  fails([](TimingGroup& g) { g.noise_immunity_low.load = 0; });
+  fails([](TimingGroup& g) { g.noise_immunity_low.heights.push_back(0.3); });
+  fails([](TimingGroup& g) { g.propagated_noise_height_high.values[0].push_back(0.03); });
+  fails([](TimingGroup& g) { g.propagated_noise_height_high.values.push_back({0.03}); });
+  fails([](TimingGroup& g) { g.propagated_noise_height_high.heights = {}; });
+  fails([](TimingGroup& g) {
+    g.propagated_noise_height_high = {{0.5e-9}, {0.39, 0.33}, {{0.03, 0.02}}};
+  });
+  // A group with no noise table at all is written without them
+  Library library = noise_hand_library();
+  TimingGroup& group = library.cells[0].timing[0];
+  group.noise_immunity_low = {};
+  group.noise_immunity_high = {};
+  group.propagated_noise_height_low = {};
+  group.propagated_noise_height_high = {};
+  group.propagated_noise_width_low = {};
+  group.propagated_noise_width_high = {};
+  std::string text = write_liberty(library);
+  CHECK_FALSE(holds(text, "noise_immunity"));
+  CHECK_FALSE(holds(text, "propagated_noise"));
+  CHECK_FALSE(holds(text, "noise_lut_template"));
+}
 
 TEST_CASE("area is the SIZE of a MACRO in um2, never a site's") {
   std::string lef = read_file(kLef);

@@ -1,6 +1,6 @@
 // ctest liberty_readers: OpenSTA reads the writer's output for the hand-worked
-// case and for a case with refined table indices with no warning, and Yosys
-// reads both. A reader that is missing or does not start fails the test.
+// case, for a case with refined table indices and for the hand-worked noise
+// case with no warning, and Yosys reads all three. A reader that is missing or does not start fails the test.
 #include <cstdio>
 #include <string>
 
@@ -58,6 +58,7 @@ int main() {
     make_dirs(folder);
     read_back(hand_library(), folder, expect);
     read_back(refined_library(), folder, expect);
+    read_back(noise_hand_library(), folder, expect);
 
     // The complaint check must see a warning: the hand case with its template
     // index reversed draws OpenSTA's non-increasing index warning.

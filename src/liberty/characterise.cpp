@@ -13,6 +13,8 @@
 #include "run/run.h"
 #include "spice/session.h"
 #include "study/cells.h"
+#include "study/noise.h"
+#include "study/noise_tables.h"
 #include "study/pins.h"
 #include "study/timing.h"
 #include "toml_file.h"
@@ -23,6 +25,7 @@ namespace nadir {
 namespace {
 
 const char* kNominalCorner = "tt_1p20V_25C";
+const char* kLoadCell = "sg13g2_inv_1";
 
 LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::string& name,
                           const std::string& limits) {
@@ -86,6 +89,62 @@ TimingTable timing_table_of(const toml::node_view<const toml::node>& node, const
                      std::to_string(table.transitions.size()) + " transitions");
   for (auto& row : table.values)
     if (row.size() != table.loads.size()) throw InputError(what + " has a row that does not match its loads");
+  return table;
+}
+
+// An absent noise table entry stands as nan.
+std::vector<double> noise_numbers_of(const toml::node_view<const toml::node>& node, const std::string& what) {
+  auto* array = node.as_array();
+  if (!array) throw InputError(what + " is missing");
+  std::vector<double> values;
+  for (auto& item : *array) {
+    auto value = item.value<double>();
+    if (!value || std::isinf(*value)) throw InputError(what + " holds a value that is not a number or nan");
+    values.push_back(*value);
+  }
+  return values;
+}
+
+toml::table immunity_of(const NoiseImmunityTable& table) {
+  return toml::table{{"widths", number_array(table.widths)},
+                     {"load", table.load},
+                     {"heights", number_array(table.heights)}};
+}
+
+NoiseImmunityTable immunity_table_of(const toml::node_view<const toml::node>& node, const std::string& what) {
+  NoiseImmunityTable table;
+  table.widths = numbers_of(node["widths"], what + ".widths");
+  auto load = node["load"].value<double>();
+  if (!load || !std::isfinite(*load)) throw InputError(what + ".load is missing");
+  table.load = *load;
+  table.heights = noise_numbers_of(node["heights"], what + ".heights");
+  if (table.heights.size() != table.widths.size())
+    throw InputError(what + " has " + std::to_string(table.heights.size()) + " heights for " +
+                     std::to_string(table.widths.size()) + " widths");
+  return table;
+}
+
+toml::table propagated_of(const PropagatedNoiseTable& table) {
+  toml::array rows;
+  for (auto& row : table.values) rows.push_back(number_array(row));
+  return toml::table{{"widths", number_array(table.widths)},
+                     {"heights", number_array(table.heights)},
+                     {"values", rows}};
+}
+
+PropagatedNoiseTable propagated_table_of(const toml::node_view<const toml::node>& node, const std::string& what) {
+  PropagatedNoiseTable table;
+  table.widths = numbers_of(node["widths"], what + ".widths");
+  table.heights = numbers_of(node["heights"], what + ".heights");
+  auto* rows = node["values"].as_array();
+  if (!rows) throw InputError(what + ".values is missing");
+  for (auto& row : *rows)
+    table.values.push_back(noise_numbers_of(toml::node_view<const toml::node>(row), what + ".values"));
+  if (table.values.size() != table.widths.size())
+    throw InputError(what + " has " + std::to_string(table.values.size()) + " rows for " +
+                     std::to_string(table.widths.size()) + " widths");
+  for (auto& row : table.values)
+    if (row.size() != table.heights.size()) throw InputError(what + " has a row that does not match its heights");
   return table;
 }
 
@@ -155,6 +214,50 @@ std::vector<TimingGroup> read_timing_groups(const std::string& path) {
     group.cell_fall = timing_table_of(node["cell_fall"], what + ".cell_fall");
     group.rise_transition = timing_table_of(node["rise_transition"], what + ".rise_transition");
     group.fall_transition = timing_table_of(node["fall_transition"], what + ".fall_transition");
+    groups.push_back(group);
+  }
+  return groups;
+}
+
+void write_noise_groups(const std::string& path, const std::vector<TimingGroup>& groups) {
+  toml::array list;
+  for (auto& group : groups) {
+    list.push_back(toml::table{{"related_pin", group.related_pin},
+                               {"side", levels_of(group.side)},
+                               {"inverting", group.inverting},
+                               {"miss", group.miss},
+                               {"noise_immunity_low", immunity_of(group.noise_immunity_low)},
+                               {"noise_immunity_high", immunity_of(group.noise_immunity_high)},
+                               {"propagated_noise_height_low", propagated_of(group.propagated_noise_height_low)},
+                               {"propagated_noise_height_high", propagated_of(group.propagated_noise_height_high)},
+                               {"propagated_noise_width_low", propagated_of(group.propagated_noise_width_low)},
+                               {"propagated_noise_width_high", propagated_of(group.propagated_noise_width_high)}});
+  }
+  write_toml(path, toml::table{{"group", list}});
+}
+
+std::vector<TimingGroup> read_noise_groups(const std::string& path) {
+  auto file = read_toml(path);
+  auto* list = file["group"].as_array();
+  if (!list || list->empty()) throw InputError(path + ": no noise group");
+  std::vector<TimingGroup> groups;
+  for (auto& item : *list) {
+    toml::node_view<const toml::node> node(item);
+    std::string what = path + ": group " + std::to_string(groups.size() + 1);
+    TimingGroup group;
+    group.related_pin = required_text(node["related_pin"], what + ".related_pin");
+    group.side = levels_from(node["side"], what + ".side");
+    auto inverting = node["inverting"].value<bool>();
+    if (!inverting) throw InputError(what + ".inverting is missing");
+    group.inverting = *inverting;
+    group.miss = required_text(node["miss"], what + ".miss");
+    group.noise_immunity_low = immunity_table_of(node["noise_immunity_low"], what + ".noise_immunity_low");
+    group.noise_immunity_high = immunity_table_of(node["noise_immunity_high"], what + ".noise_immunity_high");
+    for (auto [name, table] : {std::pair{"propagated_noise_height_low", &group.propagated_noise_height_low},
+                               std::pair{"propagated_noise_height_high", &group.propagated_noise_height_high},
+                               std::pair{"propagated_noise_width_low", &group.propagated_noise_width_low},
+                               std::pair{"propagated_noise_width_high", &group.propagated_noise_width_high}})
+      *table = propagated_table_of(node[name], what + "." + name);
     groups.push_back(group);
   }
   return groups;
@@ -245,19 +348,25 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   outcome.tau = measure_corner_tau(kit, corner, header, netlist_path, "decks");
   outcome.tau_nominal = measure_corner_tau(kit, nominal, nominal_header, netlist_path, "decks");
 
-  std::vector<std::pair<size_t, std::string>> timing_parts;
+  std::vector<std::pair<size_t, std::string>> noise_parts, timing_parts;
   std::vector<std::string> parts;
   for (auto& cell_name : cells) {
     auto cell = ports_from_file(kit, netlist_path, cell_name);
     load_cell_deck(kit, cell, "decks/cells.sp", cell_fields(cell, kit.cells, header, netlist_path, corner.vdd));
     auto arcs = discover_arcs(cell, read_truth_table(cell, corner.vdd));
     if (arcs.empty()) throw InputError("cell " + cell_name + " has no arc at " + corner.name);
-    for (auto& arc : arcs) timing_parts.emplace_back(device_count(netlist, cell_name), "timing:" + arc.key());
+    for (auto& arc : arcs) {
+      noise_parts.emplace_back(device_count(netlist, cell_name), "noise:" + arc.key());
+      timing_parts.emplace_back(device_count(netlist, cell_name), "timing:" + arc.key());
+    }
     parts.push_back("pins:" + cell_name);
   }
-  std::stable_sort(timing_parts.begin(), timing_parts.end(), [](auto& a, auto& b) { return a.first > b.first; });
+  // The noise shards run the most transients, so they start first.
   std::vector<std::string> ordered;
-  for (auto& part : timing_parts) ordered.push_back(part.second);
+  for (auto* list : {&noise_parts, &timing_parts}) {
+    std::stable_sort(list->begin(), list->end(), [](auto& a, auto& b) { return a.first > b.first; });
+    for (auto& part : *list) ordered.push_back(part.second);
+  }
   ordered.insert(ordered.end(), parts.begin(), parts.end());
 
   // SHARDS
@@ -267,7 +376,8 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     std::string folder = setting.out + "/shard" + std::to_string(i);
     jobs.push_back({{self_path(), "liberty-shard", "--kit", kit.name, "--corner", corner.name, "--limits",
                      setting.limits, "--part", ordered[i], "--header", header, "--netlist", netlist_path, "--tau",
-                     format_number(outcome.tau), "--tau-nominal", format_number(outcome.tau_nominal), "--out", folder},
+                     format_number(outcome.tau), "--tau-nominal", format_number(outcome.tau_nominal), "--study",
+                     setting.study, "--sample", setting.sample, "--noise-study", setting.noise_study, "--out", folder},
                     folder + "/shard.log"});
     folders.push_back(folder);
   }
@@ -277,7 +387,23 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     auto work = shard_work(folders[i]);
     outcome.transients += work.transients;
     outcome.session_seconds += work.session_seconds;
+    if (starts_with(ordered[i], "noise:")) {
+      outcome.noise_transients += work.transients;
+      outcome.noise_seconds += work.session_seconds;
+    }
   }
+  auto folder_of = [&](const std::string& part) {
+    auto found = std::find(ordered.begin(), ordered.end(), part);
+    if (found == ordered.end()) throw InputError("no shard ran " + part);
+    return folders[found - ordered.begin()];
+  };
+
+  // The immunity tables' load: one sg13g2_inv_1 input at this corner
+  if (std::find(cells.begin(), cells.end(), kLoadCell) == cells.end())
+    throw InputError("the noise tables are loaded by one " + std::string(kLoadCell) + " input, which sample " +
+                     setting.sample + " does not hold");
+  const auto load_pin = read_pin_model(folder_of("pins:" + std::string(kLoadCell)) + "/pins.toml").inputs.at(0);
+  double load = std::max(load_pin.rise_capacitance, load_pin.fall_capacitance);
 
   // LIBRARY
   Library& library = outcome.library;
@@ -285,15 +411,27 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   library.corner = corner;
   library.generated_by = setting.command;
   for (auto& cell_name : cells) {
-    auto found = std::find(ordered.begin(), ordered.end(), "pins:" + cell_name);
-    CellModel cell = read_pin_model(folders[found - ordered.begin()] + "/pins.toml");
+    CellModel cell = read_pin_model(folder_of("pins:" + cell_name) + "/pins.toml");
     if (cell.name != cell_name) throw InputError("the pins shard of " + cell_name + " holds " + cell.name);
     cell.area = lef_macro_area_from_file(kit.cells.lef, cell_name);
     std::string misses;
     for (size_t i = 0; i < ordered.size(); ++i) {
       if (!starts_with(ordered[i], "timing:" + cell_name + "/")) continue;
+      auto noise = read_noise_groups(folder_of("noise:" + ordered[i].substr(7)) + "/noise.toml");
       for (auto& group : read_timing_groups(folders[i] + "/timing.toml")) {
-        if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
+        auto found = std::find_if(noise.begin(), noise.end(), [&](const TimingGroup& other) {
+          return other.related_pin == group.related_pin && other.side == group.side;
+        });
+        if (found == noise.end()) throw InputError("no noise tables for " + ordered[i]);
+        for (auto* table : {&found->noise_immunity_low, &found->noise_immunity_high}) table->load = load;
+        group.noise_immunity_low = found->noise_immunity_low;
+        group.noise_immunity_high = found->noise_immunity_high;
+        group.propagated_noise_height_low = found->propagated_noise_height_low;
+        group.propagated_noise_height_high = found->propagated_noise_height_high;
+        group.propagated_noise_width_low = found->propagated_noise_width_low;
+        group.propagated_noise_width_high = found->propagated_noise_width_high;
+        for (auto* miss : {&group.miss, &found->miss})
+          if (!miss->empty()) misses += (misses.empty() ? "" : "; ") + *miss;
         cell.timing.push_back(group);
       }
     }
@@ -339,8 +477,16 @@ void run_liberty_shard(const LibertyShard& shard) {
                                      {arc});
     transients = session.transients();
     write_timing_groups(shard.out + "/timing.toml", groups);
+  } else if (starts_with(shard.part, "noise:")) {
+    std::string arc = shard.part.substr(6);
+    std::string cell_name = arc.substr(0, arc.find('/'));
+    auto groups = run_noise_tables(kit, cell_name, corner, shard.tau, load_noise_grid(shard.study, shard.sample),
+                                   load_noise_settings(shard.noise_study), shard.header_path, shard.netlist_path,
+                                   "decks", {arc});
+    transients = session.transients();
+    write_noise_groups(shard.out + "/noise.toml", groups);
   } else {
-    throw InputError("liberty-shard part '" + shard.part + "' is neither pins:CELL nor timing:ARC");
+    throw InputError("liberty-shard part '" + shard.part + "' is neither pins:CELL, timing:ARC nor noise:ARC");
   }
   write_shard_work(shard.out, std::max(transients, session.transients()),
                    static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC);

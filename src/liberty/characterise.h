@@ -14,6 +14,7 @@ struct LibertySetting {
   std::string sample = "ci";
   std::string limits = "signoff/liberty.limits.toml";
   std::string study = "studies/liberty.toml";
+  std::string noise_study = "studies/noise.toml";  // the noise study's time steps
   int workers = 1;
   std::string out;      // the run folder
   std::string library;  // the .lib to write
@@ -27,6 +28,8 @@ struct LibertyOutcome {
   double tau_nominal = 0;             // the same at tt_1p20V_25C
   long transients = 0;
   double session_seconds = 0;
+  long noise_transients = 0;        // of the noise shards alone
+  double noise_seconds = 0;
 };
 
 // The cells of one sample of studies/liberty.toml.
@@ -36,21 +39,26 @@ std::vector<std::string> load_liberty_cells(const std::string& path, const std::
 std::string liberty_path(const std::string& sample, const std::string& corner);
 
 // Characterises the sample's cells at one Liberty corner, one shard a cell for
-// the pins and leakage and one an arc for the timing tables, and writes the
-// library. A cell with an arc whose tables miss their middle-point bound is
-// left out of the library and named in the outcome; when every cell is left
-// out no library is written.
+// the pins and leakage and one an arc for the timing tables and one for the
+// noise tables, and writes the library. The immunity tables' load is the input
+// capacitance of sg13g2_inv_1 at the corner, which the sample must hold. A cell
+// with an arc whose tables miss their middle-point bound is left out of the
+// library and named in the outcome; when every cell is left out no library is
+// written.
 LibertyOutcome run_liberty(const LibertySetting& setting);
 
 struct LibertyShard {
   std::string kit_name;
   std::string corner;
   std::string limits;
-  std::string part;  // pins:CELL or timing:ARC
+  std::string part;  // pins:CELL, timing:ARC or noise:ARC
   std::string header_path;
   std::string netlist_path;
   double tau = 0;
   double tau_nominal = 0;
+  std::string study = "studies/liberty.toml";
+  std::string sample = "ci";
+  std::string noise_study = "studies/noise.toml";
   std::string out;
 };
 
@@ -60,6 +68,10 @@ void run_liberty_shard(const LibertyShard& shard);
 // Shard results, written as TOML so that the parent reads them back whole.
 void write_timing_groups(const std::string& path, const std::vector<TimingGroup>& groups);
 std::vector<TimingGroup> read_timing_groups(const std::string& path);
+// The noise tables of timing groups, with their related pin, side state and
+// miss; an absent table entry is written and read back as nan.
+void write_noise_groups(const std::string& path, const std::vector<TimingGroup>& groups);
+std::vector<TimingGroup> read_noise_groups(const std::string& path);
 void write_pin_model(const std::string& path, const CellModel& cell);
 CellModel read_pin_model(const std::string& path);
 

@@ -27,6 +27,24 @@ struct TimingTable {
   std::vector<std::vector<double>> values;
 };
 
+// The input glitch height (V) at which the output reaches half the supply,
+// against input_noise_width (index_1, s) at one output load (index_2, F).
+// An entry that is not a finite number is absent and fails the writer.
+struct NoiseImmunityTable {
+  std::vector<double> widths;
+  double load = 0;
+  std::vector<double> heights;  // one for each width
+};
+
+// Output peak (V) or output width at half that peak (s) against
+// input_noise_width (index_1, s) and input_noise_height (index_2, V);
+// values[i][j] belongs to widths[i] and heights[j].
+struct PropagatedNoiseTable {
+  std::vector<double> widths;
+  std::vector<double> heights;
+  std::vector<std::vector<double>> values;
+};
+
 // One timing group: an input pin to the output in one side state.
 struct TimingGroup {
   std::string related_pin;
@@ -34,6 +52,12 @@ struct TimingGroup {
   bool inverting = true;            // negative_unate, else positive_unate
   TimingTable cell_rise, cell_fall, rise_transition, fall_transition;
   std::string miss;  // the worst middle point when refinement could not meet the bound; empty when the tables hold
+
+  // Noise tables, all six or none. Low and high name the static level of the
+  // related pin, on which the input glitch rides toward the other rail.
+  NoiseImmunityTable noise_immunity_low, noise_immunity_high;
+  PropagatedNoiseTable propagated_noise_height_low, propagated_noise_height_high;
+  PropagatedNoiseTable propagated_noise_width_low, propagated_noise_width_high;
 };
 
 struct InputPin {

@@ -147,6 +147,60 @@ void expect_table(const TimingTable& table, const std::string& what) {
   }
 }
 
+void expect_values(const std::vector<double>& values, const std::string& what) {
+  for (size_t i = 0; i < values.size(); ++i)
+    if (!std::isfinite(values[i])) throw InputError(what + " value " + std::to_string(i) + " is absent or not a finite number");
+}
+
+void expect_immunity(const NoiseImmunityTable& table, const std::string& what) {
+  expect_index(table.widths, what + " index_1");
+  positive(table.load, what + " load");
+  if (table.heights.size() != table.widths.size())
+    throw InputError(what + " has " + std::to_string(table.heights.size()) + " values for " +
+                     std::to_string(table.widths.size()) + " widths");
+  expect_values(table.heights, what);
+}
+
+void expect_propagated(const PropagatedNoiseTable& table, const std::string& what) {
+  expect_index(table.widths, what + " index_1");
+  expect_index(table.heights, what + " index_2");
+  if (table.values.size() != table.widths.size())
+    throw InputError(what + " has " + std::to_string(table.values.size()) + " rows for " +
+                     std::to_string(table.widths.size()) + " widths");
+  for (size_t i = 0; i < table.values.size(); ++i) {
+    if (table.values[i].size() != table.heights.size())
+      throw InputError(what + " row " + std::to_string(i) + " has " + std::to_string(table.values[i].size()) +
+                       " values for " + std::to_string(table.heights.size()) + " heights");
+    expect_values(table.values[i], what + " row " + std::to_string(i));
+  }
+}
+
+// NOISE TABLES
+struct NoiseTables {
+  std::vector<std::pair<const char*, const NoiseImmunityTable*>> immunity;
+  std::vector<std::pair<const char*, const PropagatedNoiseTable*>> propagated;
+};
+
+NoiseTables noise_tables(const TimingGroup& group) {
+  return {{{"noise_immunity_low", &group.noise_immunity_low}, {"noise_immunity_high", &group.noise_immunity_high}},
+          {{"propagated_noise_height_low", &group.propagated_noise_height_low},
+           {"propagated_noise_height_high", &group.propagated_noise_height_high},
+           {"propagated_noise_width_low", &group.propagated_noise_width_low},
+           {"propagated_noise_width_high", &group.propagated_noise_width_high}}};
+}
+
+// Whether the group carries its noise tables: all six, or none.
+bool has_noise(const TimingGroup& group, const std::string& what) {
+  auto tables = noise_tables(group);
+  int written = 0;
+  for (auto& [name, table] : tables.immunity) written += !table->widths.empty() || !table->heights.empty();
+  for (auto& [name, table] : tables.propagated)
+    written += !table->widths.empty() || !table->heights.empty() || !table->values.empty();
+  if (written != 0 && written != 6)
+    throw InputError(what + " carries " + std::to_string(written) + " of its six noise tables");
+  return written == 6;
+}
+
 size_t input_index(const CellModel& cell, const std::string& pin, const std::string& what) {
   for (size_t i = 0; i < cell.inputs.size(); ++i)
     if (cell.inputs[i].name == pin) return i;
@@ -215,16 +269,49 @@ std::string template_of(const TimingTable& table) {
   return "delay_template_" + std::to_string(table.transitions.size()) + "x" + std::to_string(table.loads.size());
 }
 
+std::string template_of(const NoiseImmunityTable& table) {
+  return "noise_template_" + std::to_string(table.widths.size()) + "x1";
+}
+
+std::string template_of(const PropagatedNoiseTable& table) {
+  return "propagation_template_" + std::to_string(table.widths.size()) + "x" + std::to_string(table.heights.size());
+}
+
+void write_values(std::ostringstream& out, const std::string& pad, const std::vector<std::vector<double>>& rows,
+                  double scale) {
+  std::string lead = pad + "  values (";
+  for (size_t i = 0; i < rows.size(); ++i) {
+    out << (i == 0 ? lead : std::string(lead.size(), ' ')) << "\"" << number_list(rows[i], scale) << "\"";
+    out << (i + 1 < rows.size() ? ", \\\n" : ");\n");
+  }
+}
+
+void write_noise_table(std::ostringstream& out, const char* kind, const NoiseImmunityTable& table) {
+  const std::string pad = "        ";
+  out << pad << kind << " (" << template_of(table) << ") {\n";
+  out << pad << "  index_1 (\"" << number_list(table.widths, kNanoseconds) << "\");\n";
+  out << pad << "  index_2 (\"" << number(table.load * kPicofarads) << "\");\n";
+  std::vector<std::vector<double>> rows;
+  for (double height : table.heights) rows.push_back({height});
+  write_values(out, pad, rows, 1);
+  out << pad << "}\n";
+}
+
+void write_noise_table(std::ostringstream& out, const char* kind, const PropagatedNoiseTable& table, double scale) {
+  const std::string pad = "        ";
+  out << pad << kind << " (" << template_of(table) << ") {\n";
+  out << pad << "  index_1 (\"" << number_list(table.widths, kNanoseconds) << "\");\n";
+  out << pad << "  index_2 (\"" << number_list(table.heights, 1) << "\");\n";
+  write_values(out, pad, table.values, scale);
+  out << pad << "}\n";
+}
+
 void write_table(std::ostringstream& out, const char* kind, const TimingTable& table, double scale) {
   const std::string pad = "        ";
   out << pad << kind << " (" << template_of(table) << ") {\n";
   out << pad << "  index_1 (\"" << number_list(table.transitions, kNanoseconds) << "\");\n";
   out << pad << "  index_2 (\"" << number_list(table.loads, kPicofarads) << "\");\n";
-  std::string lead = pad + "  values (";
-  for (size_t i = 0; i < table.values.size(); ++i) {
-    out << (i == 0 ? lead : std::string(lead.size(), ' ')) << "\"" << number_list(table.values[i], scale) << "\"";
-    out << (i + 1 < table.values.size() ? ", \\\n" : ");\n");
-  }
+  write_values(out, pad, table.values, scale);
   out << pad << "}\n";
 }
 
@@ -260,6 +347,11 @@ void check_cell(const CellModel& cell) {
     expect_table(group.rise_transition, what + " rise_transition");
     expect_table(group.cell_fall, what + " cell_fall");
     expect_table(group.fall_transition, what + " fall_transition");
+    if (has_noise(group, what)) {
+      auto tables = noise_tables(group);
+      for (auto& [name, table] : tables.immunity) expect_immunity(*table, what + " " + name);
+      for (auto& [name, table] : tables.propagated) expect_propagated(*table, what + " " + name);
+    }
   }
 
   if (cell.leakage.size() != states)
@@ -332,6 +424,14 @@ void write_cell(std::ostringstream& out, const CellModel& cell) {
     write_table(out, "rise_transition", group.rise_transition, kNanoseconds);
     write_table(out, "cell_fall", group.cell_fall, kNanoseconds);
     write_table(out, "fall_transition", group.fall_transition, kNanoseconds);
+    if (has_noise(group, "")) {
+      write_noise_table(out, "noise_immunity_low", group.noise_immunity_low);
+      write_noise_table(out, "noise_immunity_high", group.noise_immunity_high);
+      write_noise_table(out, "propagated_noise_height_low", group.propagated_noise_height_low, 1);
+      write_noise_table(out, "propagated_noise_height_high", group.propagated_noise_height_high, 1);
+      write_noise_table(out, "propagated_noise_width_low", group.propagated_noise_width_low, kNanoseconds);
+      write_noise_table(out, "propagated_noise_width_high", group.propagated_noise_width_high, kNanoseconds);
+    }
     out << "      }\n";
   }
   out << "    }\n";
@@ -396,6 +496,26 @@ std::string write_liberty(const Library& library) {
         if (templates.emplace(template_of(*table), table).second) template_order.push_back(template_of(*table));
       }
 
+  // The same for the noise tables, checked first so that a bad table is named
+  std::map<std::string, const NoiseImmunityTable*> immunity_templates;
+  std::map<std::string, const PropagatedNoiseTable*> propagation_templates;
+  std::vector<std::string> immunity_order, propagation_order;
+  for (auto& cell : library.cells)
+    for (auto& group : cell.timing) {
+      std::string what = "cell " + cell.name + " pin " + group.related_pin;
+      if (!has_noise(group, what)) continue;
+      auto tables = noise_tables(group);
+      for (auto& [name, table] : tables.immunity) {
+        expect_immunity(*table, what + " " + name);
+        if (immunity_templates.emplace(template_of(*table), table).second) immunity_order.push_back(template_of(*table));
+      }
+      for (auto& [name, table] : tables.propagated) {
+        expect_propagated(*table, what + " " + name);
+        if (propagation_templates.emplace(template_of(*table), table).second)
+          propagation_order.push_back(template_of(*table));
+      }
+    }
+
   std::ostringstream out;
   out << "/* Generated by `" << library.generated_by << "`. Do not edit. */\n\n";
   out << "library (" << library.name << ") {\n";
@@ -426,6 +546,22 @@ std::string write_liberty(const Library& library) {
     out << "    variable_2 : total_output_net_capacitance;\n";
     out << "    index_1 (\"" << number_list(templates.at(name)->transitions, kNanoseconds) << "\");\n";
     out << "    index_2 (\"" << number_list(templates.at(name)->loads, kPicofarads) << "\");\n";
+    out << "  }\n";
+  }
+  for (auto& name : immunity_order) {
+    out << "  noise_lut_template (" << name << ") {\n";
+    out << "    variable_1 : input_noise_width;\n";
+    out << "    variable_2 : total_output_net_capacitance;\n";
+    out << "    index_1 (\"" << number_list(immunity_templates.at(name)->widths, kNanoseconds) << "\");\n";
+    out << "    index_2 (\"" << number(immunity_templates.at(name)->load * kPicofarads) << "\");\n";
+    out << "  }\n";
+  }
+  for (auto& name : propagation_order) {
+    out << "  propagation_lut_template (" << name << ") {\n";
+    out << "    variable_1 : input_noise_width;\n";
+    out << "    variable_2 : input_noise_height;\n";
+    out << "    index_1 (\"" << number_list(propagation_templates.at(name)->widths, kNanoseconds) << "\");\n";
+    out << "    index_2 (\"" << number_list(propagation_templates.at(name)->heights, 1) << "\");\n";
     out << "  }\n";
   }
 

@@ -80,24 +80,6 @@ void check_axis(const std::vector<double>& axis, const std::string& what) {
       throw InputError("the " + what + " of a timing table must be positive and rise");
 }
 
-void check_corner_header(const std::string& header_path, const LibertyCorner& corner) {
-  auto lines = split_lines(read_file(header_path));
-  if (lines.empty() || trim(lines.front()) != "* " + corner.name)
-    throw InputError(header_path + " is not the header of corner " + corner.name);
-  double temperature = header_temperature(lines, header_path);
-  if (std::fabs(temperature - corner.temperature) > 1e-9)
-    throw InputError(header_path + " sets .temp " + format_number(temperature) + ", corner " + corner.name + " " +
-                     format_number(corner.temperature));
-  for (auto& line : lines)
-    if (starts_with(trim(line), ".param vdd=")) {
-      double vdd = parse_number(trim(line).substr(11), header_path + " .param vdd");
-      if (std::fabs(vdd - corner.vdd) > 1e-9)
-        throw InputError(header_path + " sets vdd=" + format_number(vdd) + ", corner " + corner.name + " " +
-                         format_number(corner.vdd));
-      return;
-    }
-  throw InputError(header_path + " has no .param vdd line");
-}
 
 std::string pulse_of(double base, double top, const PulseShape& shape) {
   return format_number(base) + " " + format_number(top) + " 0 " + format_number(shape.ramp) + " " +
@@ -119,6 +101,25 @@ std::array<TimingTable, 4> tables_of(const TimingAxes& axes,
 }
 
 }  // namespace
+
+void check_corner_header(const std::string& header_path, const LibertyCorner& corner) {
+  auto lines = split_lines(read_file(header_path));
+  if (lines.empty() || trim(lines.front()) != "* " + corner.name)
+    throw InputError(header_path + " is not the header of corner " + corner.name);
+  double temperature = header_temperature(lines, header_path);
+  if (std::fabs(temperature - corner.temperature) > 1e-9)
+    throw InputError(header_path + " sets .temp " + format_number(temperature) + ", corner " + corner.name + " " +
+                     format_number(corner.temperature));
+  for (auto& line : lines)
+    if (starts_with(trim(line), ".param vdd=")) {
+      double vdd = parse_number(trim(line).substr(11), header_path + " .param vdd");
+      if (std::fabs(vdd - corner.vdd) > 1e-9)
+        throw InputError(header_path + " sets vdd=" + format_number(vdd) + ", corner " + corner.name + " " +
+                         format_number(corner.vdd));
+      return;
+    }
+  throw InputError(header_path + " has no .param vdd line");
+}
 
 // AXES
 TimingAxes timing_axes(const LibertyCorner& corner, double tau, double tau_nominal) {

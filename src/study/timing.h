@@ -24,6 +24,10 @@ struct TimingAxes {
 // at the corner and at tt_1p20V_25C.
 TimingAxes timing_axes(const LibertyCorner& corner, double tau, double tau_nominal);
 
+// The header must be the corner's: its first line names it, and its .temp and
+// .param vdd are the corner's.
+void check_corner_header(const std::string& header_path, const LibertyCorner& corner);
+
 // The inverter delay of decks/tau.sp at the corner's supply, under its header.
 double measure_corner_tau(const Kit& kit, const LibertyCorner& corner, const std::string& header_path,
                           const std::string& netlist_path, const std::string& decks_dir);

@@ -1,0 +1,265 @@
+#include "study/noise_tables.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <map>
+#include <set>
+#include <toml++/toml.hpp>
+
+#include "extract/glitch.h"
+#include "spice/session.h"
+#include "study/timing.h"
+#include "toml_file.h"
+#include "util.h"
+
+namespace nadir {
+
+namespace {
+
+constexpr double kAbsent = std::numeric_limits<double>::quiet_NaN();
+
+std::vector<double> rising_numbers(const toml::node_view<const toml::node>& node, const std::string& what) {
+  auto* array = node.as_array();
+  if (!array || array->size() < 2) throw InputError(what + " needs two values or more");
+  std::vector<double> values;
+  for (auto& item : *array) {
+    auto value = item.value<double>();
+    if (!value || !(*value > 0)) throw InputError(what + " holds a value that is not a positive number");
+    if (!values.empty() && *value <= values.back()) throw InputError(what + " must rise");
+    values.push_back(*value);
+  }
+  return values;
+}
+
+PropagatedNoiseTable table_of(const std::vector<double>& widths, const std::vector<double>& heights,
+                              const NoiseValue& value, double tau, double supply) {
+  PropagatedNoiseTable table;
+  for (double width : widths) table.widths.push_back(width * tau);
+  for (double height : heights) table.heights.push_back(height * supply);
+  for (size_t i = 0; i < widths.size(); ++i) {
+    table.values.emplace_back();
+    for (double height : heights) table.values.back().push_back(value(i, height));
+  }
+  return table;
+}
+
+}  // namespace
+
+NoiseGrid load_noise_grid(const std::string& path, const std::string& sample) {
+  auto file = read_toml(path);
+  const toml::node_view<const toml::node> root{file};
+  auto node = root["sample"][sample]["noise"];
+  std::string what = path + ": sample." + sample + ".noise";
+  if (!node.as_table()) throw InputError(what + " is missing");
+  NoiseGrid grid{rising_numbers(node["widths"], what + ".widths"), rising_numbers(node["heights"], what + ".heights")};
+  if (grid.heights.back() != 1.0) throw InputError(what + ".heights must end at 1, the full supply");
+  return grid;
+}
+
+// INDEX RULES
+NoiseImmunityTable immunity_table(const std::vector<double>& widths, const std::vector<Figure>& immunity,
+                                  double load) {
+  if (widths.size() != immunity.size()) throw InputError("an immunity table needs one immunity for each width");
+  NoiseImmunityTable table;
+  table.load = load;
+  size_t first = 0;
+  while (first < immunity.size() && !immunity[first].present()) ++first;
+  for (size_t i = first; i < widths.size(); ++i) {
+    table.widths.push_back(widths[i]);
+    table.heights.push_back(immunity[i].present() ? *immunity[i].value : kAbsent);
+  }
+  return table;
+}
+
+std::vector<double> present_from(const std::vector<double>& heights, size_t widths, const NoiseValue& value) {
+  auto everywhere = [&](double height) {
+    for (size_t i = 0; i < widths; ++i)
+      if (std::isnan(value(i, height))) return false;
+    return true;
+  };
+  auto first = std::find_if(heights.begin(), heights.end(), everywhere);
+  return {first, heights.end()};
+}
+
+RefinedHeights refine_heights(const std::vector<double>& start, const std::vector<double>& widths,
+                              const NoiseValue& value, double floor, const std::string& what, int max_added) {
+  for (size_t j = 1; j < start.size(); ++j)
+    if (!(start[j] > start[j - 1])) throw InputError("the heights of " + what + " must rise");
+  bool volts = floor == kNoiseMiddleVolts;
+  double scale = volts ? 1e3 : 1e12;
+  const char* unit = volts ? "mV" : "ps";
+
+  RefinedHeights result;
+  result.heights = start;
+  std::set<std::pair<double, double>> passed;
+  while (result.heights.size() >= 2) {
+    const auto& heights = result.heights;
+    std::vector<double> excess(heights.size() - 1, 0);
+    double worst = 0;
+    std::string worst_text;
+    for (size_t j = 0; j + 1 < heights.size(); ++j) {
+      if (passed.count({heights[j], heights[j + 1]})) continue;
+      double middle = (heights[j] + heights[j + 1]) / 2;
+      for (size_t i = 0; i < widths.size(); ++i) {
+        double low = value(i, heights[j]);
+        double high = value(i, heights[j + 1]);
+        double simulated = value(i, middle);
+        if (std::isnan(low) || std::isnan(high) || std::isnan(simulated)) continue;
+        ++result.middles;
+        double line = (low + high) / 2;
+        double off = line - simulated;
+        double share = std::fabs(off) / std::max(kNoiseMiddleShare * std::fabs(simulated), floor);
+        excess[j] = std::max(excess[j], share);
+        if (share > worst) {
+          worst = share;
+          char text[320];
+          std::snprintf(text, sizeof text,
+                        "%s at width %.4g tau and height %.4g of the supply: table %.4g %s, simulation %.4g %s, "
+                        "off by %.4g %s against 2.5 %% or 1 %s",
+                        what.c_str(), widths[i], middle, line * scale, unit, simulated * scale, unit,
+                        std::fabs(off) * scale, unit, unit);
+          worst_text = text;
+        }
+      }
+      if (excess[j] <= 1) passed.insert({heights[j], heights[j + 1]});
+    }
+
+    // The worst intervals first, as many as the table may still gain
+    std::vector<size_t> missing;
+    for (size_t j = 0; j < excess.size(); ++j)
+      if (excess[j] > 1) missing.push_back(j);
+    if (missing.empty()) break;
+    int allowed = max_added - result.added;
+    if (allowed <= 0) {
+      result.miss = worst_text + ", with " + std::to_string(result.added) + " heights added of at most " +
+                    std::to_string(max_added);
+      break;
+    }
+    std::stable_sort(missing.begin(), missing.end(), [&](size_t a, size_t b) { return excess[a] > excess[b]; });
+    if (missing.size() > static_cast<size_t>(allowed)) missing.resize(allowed);
+    std::vector<double> refined;
+    for (size_t j = 0; j < heights.size(); ++j) {
+      refined.push_back(heights[j]);
+      if (std::find(missing.begin(), missing.end(), j) != missing.end())
+        refined.push_back((heights[j] + heights[j + 1]) / 2);
+    }
+    result.added += static_cast<int>(missing.size());
+    result.heights = refined;
+  }
+  return result;
+}
+
+// SESSION
+std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cell_name, const LibertyCorner& corner,
+                                          double tau, const NoiseGrid& grid, const NoiseStudy& settings,
+                                          const std::string& header_path, const std::string& netlist_path,
+                                          const std::string& decks_dir, const std::vector<std::string>& only) {
+  check_corner_header(header_path, corner);
+  if (!(tau > 0)) throw InputError("the noise tables of " + corner.name + " need the corner's tau");
+  auto cell = ports_from_file(kit, netlist_path, cell_name);
+  auto arcs = load_noise_deck(kit, cell, corner.vdd, header_path, netlist_path, decks_dir);
+  if (arcs.empty()) throw InputError("cell " + cell.name + " has no arc at " + corner.name);
+  if (!only.empty()) {
+    std::vector<Arc> chosen;
+    for (auto& key : only) {
+      auto found = std::find_if(arcs.begin(), arcs.end(), [&](const Arc& arc) { return arc.key() == key; });
+      if (found == arcs.end()) throw InputError(key + " is not an arc of " + cell.name + " at " + corner.name);
+      chosen.push_back(*found);
+    }
+    arcs = chosen;
+  }
+
+  NoiseStudy study = settings;
+  study.tau = {{corner.vdd, tau}};
+  study.sample = {{}, {corner.vdd}, grid.widths, grid.heights};
+  study.direct = {};
+
+  std::vector<TimingGroup> groups;
+  for (auto& arc : arcs) {
+    TimingGroup group;
+    group.related_pin = arc.pin;
+    group.side = arc.side;
+    group.inverting = arc.inverting;
+    std::vector<std::string> misses;
+
+    for (int level : {0, 1}) {
+      GlitchPoint point{arc, level, corner.vdd, tau, 0, 0};
+      std::string where = arc.key() + " at " + corner.name + " level " + std::to_string(level);
+      try {
+        set_static_level(cell, point);
+      } catch (const PointError& error) {
+        throw PointError(where + ": " + error.what());
+      }
+
+      std::map<std::pair<double, double>, GlitchRun> runs;
+      auto run_at = [&](double width, double height) -> const GlitchRun& {
+        auto found = runs.find({width, height});
+        if (found != runs.end()) return found->second;
+        point.width_tau = width;
+        point.height = height;
+        try {
+          return runs.emplace(std::make_pair(width, height), run_glitch(study, point)).first->second;
+        } catch (const PointError& error) {
+          throw PointError(glitch_key(point) + " at " + corner.name + ": " + error.what());
+        }
+      };
+      for (double width : grid.widths)
+        for (double height : grid.heights) run_at(width, height);
+
+      // IMMUNITY
+      std::vector<Figure> immunity;
+      double least = grid.heights.back();
+      for (double width : grid.widths) {
+        std::vector<double> peaks;
+        for (double height : grid.heights) peaks.push_back(run_at(width, height).peak);
+        auto found =
+            search_immunity(grid.heights, peaks, corner.vdd, [&](double height) { return run_at(width, height).peak; });
+        if (found.height.present()) least = std::min(least, *found.height.value);
+        immunity.push_back(found.height.present() ? Figure::of(*found.height.value * corner.vdd) : found.height);
+      }
+
+      // PROPAGATED NOISE
+      // Above the least immunity over the widths the output passes half the
+      // supply at the widest width, which the immunity table covers.
+      std::vector<double> start;
+      for (double height : grid.heights)
+        if (height < least) start.push_back(height);
+      start.push_back(least);
+      NoiseValue peak = [&](size_t i, double height) { return run_at(grid.widths[i], height).peak; };
+      NoiseValue output_width = [&](size_t i, double height) {
+        const auto& run = run_at(grid.widths[i], height);
+        return run.width.present() ? *run.width.value : kAbsent;
+      };
+      std::string low_high = level == 0 ? "_low" : "_high";
+      auto peak_heights =
+          refine_heights(start, grid.widths, peak, kNoiseMiddleVolts, "propagated_noise_height" + low_high);
+      auto width_heights = refine_heights(present_from(start, grid.widths.size(), output_width), grid.widths,
+                                          output_width, kNoiseMiddleSeconds, "propagated_noise_width" + low_high);
+      for (auto* refined : {&peak_heights, &width_heights})
+        if (!refined->miss.empty()) misses.push_back(where + ": " + refined->miss);
+
+      std::vector<double> widths;
+      for (double width : grid.widths) widths.push_back(width * tau);
+
+      auto immunity_heights = immunity_table(widths, immunity, 0);
+      auto heights = table_of(grid.widths, peak_heights.heights, peak, tau, corner.vdd);
+      auto output_widths = table_of(grid.widths, width_heights.heights, output_width, tau, corner.vdd);
+      if (level == 0) {
+        group.noise_immunity_low = immunity_heights;
+        group.propagated_noise_height_low = heights;
+        group.propagated_noise_width_low = output_widths;
+      } else {
+        group.noise_immunity_high = immunity_heights;
+        group.propagated_noise_height_high = heights;
+        group.propagated_noise_width_high = output_widths;
+      }
+    }
+    for (auto& miss : misses) group.miss += (group.miss.empty() ? "" : "; ") + miss;
+    groups.push_back(group);
+  }
+  return groups;
+}
+
+}  // namespace nadir

@@ -1,0 +1,81 @@
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "extract/figure.h"
+#include "kit/kit.h"
+#include "liberty/model.h"
+#include "study/noise.h"
+
+namespace nadir {
+
+// Glitch widths in multiples of the corner's tau and heights as shares of its
+// supply, both rising, the heights ending at 1.
+struct NoiseGrid {
+  std::vector<double> widths;
+  std::vector<double> heights;
+};
+
+// The [sample.SAMPLE.noise] grid of studies/liberty.toml.
+NoiseGrid load_noise_grid(const std::string& path, const std::string& sample);
+
+// INDEX RULES
+// Half the playback bound of 5 % or 2 mV, and for widths 5 % or 2 ps
+inline constexpr double kNoiseMiddleShare = 0.025;
+inline constexpr double kNoiseMiddleVolts = 1e-3;
+inline constexpr double kNoiseMiddleSeconds = 1e-12;
+inline constexpr int kMaxAddedHeights = 24;  // on each table
+
+// An immunity table from the narrowest width whose immunity is present to the
+// widest width of the grid. An absent immunity at a wider width stays in the
+// table as NaN, so that the writer refuses it; with none present the table is empty.
+NoiseImmunityTable immunity_table(const std::vector<double>& widths, const std::vector<Figure>& immunity,
+                                  double load);
+
+// One figure of a run, a peak (V) or an output width (s), NaN where absent.
+using NoiseValue = std::function<double(size_t width, double height)>;
+
+struct RefinedHeights {
+  std::vector<double> heights;
+  int added = 0;
+  int middles = 0;   // middle points compared
+  std::string miss;  // the worst middle point when the heights could not be refined enough
+};
+
+// The height index of one propagated-noise table over the grid's widths (in
+// tau, for the miss text only), in shares of the supply. From the
+// start heights, the middle of every interval is run at every width and
+// compared with the straight line between its ends. Where one differs by more
+// than 2.5 % of the run or `floor`, whichever is larger, the middle joins the
+// index and the two new intervals are checked in turn, the worst first, until
+// max_added heights are added; a table that still misses carries its worst
+// middle point in `miss`. An interval with an absent end or middle is not split.
+RefinedHeights refine_heights(const std::vector<double>& start, const std::vector<double>& widths,
+                              const NoiseValue& value, double floor, const std::string& what,
+                              int max_added = kMaxAddedHeights);
+
+// The lowest heights whose value is absent at some width are left out, so that
+// a table starts at its lowest height present at every width; an absent value
+// above that stays as NaN for the writer to refuse.
+std::vector<double> present_from(const std::vector<double>& heights, size_t widths, const NoiseValue& value);
+
+// SESSION
+// The six noise tables of each arc of one cell at a Liberty corner, or of the
+// arcs named in `only`, in the deck and session loop of the noise study: its
+// output drives one sg13g2_inv_1, its window, doublings and session step are
+// those of `settings`, and tau is the corner's. Low and high are the input's
+// static level 0 and 1. The grid is run at every width and height, the
+// immunity searched at every width, and the propagated-noise tables run from
+// the grid's lowest height to the least immunity over the widths, or to the
+// full supply where no width has one, before their heights are refined.
+// Widths are in s and heights in V; the immunity tables' load is left for the
+// caller. The groups carry no timing tables, and `miss` names the propagated
+// tables that missed their bound.
+std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cell, const LibertyCorner& corner,
+                                          double tau, const NoiseGrid& grid, const NoiseStudy& settings,
+                                          const std::string& header_path, const std::string& netlist_path,
+                                          const std::string& decks_dir, const std::vector<std::string>& only = {});
+
+}  // namespace nadir

@@ -1,0 +1,237 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cmath>
+#include <functional>
+#include <limits>
+#include <map>
+
+#include "liberty/characterise.h"
+#include "study/noise_tables.h"
+#include "util.h"
+
+using namespace nadir;
+
+namespace {
+
+const double kAbsent = std::nan("");
+const std::vector<double> kWidths = {0.5, 1, 4};
+
+// A value that counts its calls by height
+struct Counted {
+  std::function<double(size_t, double)> value;
+  std::map<double, int> calls;
+
+  NoiseValue callback() {
+    return [this](size_t width, double height) {
+      ++calls[height];
+      return value(width, height);
+    };
+  }
+};
+
+bool near(double a, double b) { return std::fabs(a - b) < 1e-12; }
+
+bool holds(const std::vector<double>& values, double value) {
+  for (double entry : values)
+    if (std::fabs(entry - value) < 1e-12) return true;
+  return false;
+}
+
+}  // namespace
+
+// IMMUNITY TABLE
+
+TEST_CASE("an immunity table starts at its narrowest width whose immunity is present") {
+  std::vector<double> widths = {0.1e-9, 0.2e-9, 0.8e-9, 3.2e-9};
+  auto table = immunity_table(widths, {Figure::absent("none"), Figure::of(0.52), Figure::of(0.44), Figure::of(0.39)},
+                              3.4e-15);
+  CHECK(table.widths == std::vector<double>{0.2e-9, 0.8e-9, 3.2e-9});
+  CHECK(table.heights == std::vector<double>{0.52, 0.44, 0.39});
+  CHECK(table.load == 3.4e-15);
+
+  auto whole = immunity_table(widths, {Figure::of(0.6), Figure::of(0.52), Figure::of(0.44), Figure::of(0.39)}, 1e-15);
+  CHECK(whole.widths == widths);
+}
+
+TEST_CASE("an absent immunity at a wider width stays inside the table as absent") {
+  std::vector<double> widths = {0.1e-9, 0.2e-9, 0.8e-9};
+  auto table = immunity_table(widths, {Figure::of(0.6), Figure::absent("none"), Figure::of(0.44)}, 3.4e-15);
+  REQUIRE(table.heights.size() == 3);
+  CHECK(std::isnan(table.heights[1]));
+  auto empty = immunity_table(widths, {Figure::absent("a"), Figure::absent("b"), Figure::absent("c")}, 3.4e-15);
+  CHECK(empty.widths.empty());
+  CHECK(empty.heights.empty());
+  CHECK_THROWS_AS(immunity_table(widths, {Figure::of(0.6)}, 3.4e-15), InputError);
+}
+
+// PRESENT HEIGHTS
+
+TEST_CASE("a propagated table starts at its lowest height present at every width") {
+  // Width 1 has no value at 0.2 and 0.4, width 0 none at 0.2
+  NoiseValue value = [](size_t width, double height) {
+    if (height < 0.3 && width <= 1) return kAbsent;
+    if (height < 0.5 && width == 1) return kAbsent;
+    return height;
+  };
+  CHECK(present_from({0.2, 0.4, 0.6, 1.0}, 3, value) == std::vector<double>{0.6, 1.0});
+  CHECK(present_from({0.6, 1.0}, 3, value) == std::vector<double>{0.6, 1.0});
+  // An absent value above the start stays for the writer to refuse
+  NoiseValue gap = [](size_t, double height) { return height == 0.6 ? kAbsent : height; };
+  CHECK(present_from({0.2, 0.4, 0.6, 1.0}, 3, gap) == std::vector<double>{0.2, 0.4, 0.6, 1.0});
+  NoiseValue none = [](size_t, double) { return kAbsent; };
+  CHECK(present_from({0.2, 1.0}, 3, none).empty());
+}
+
+// ADDED HEIGHTS
+
+TEST_CASE("a table on a straight line gains no height, and runs one middle per interval and width") {
+  Counted line{[](size_t width, double height) { return 0.1 * (width + 1) * height; }, {}};
+  auto refined = refine_heights({0.2, 0.4, 0.6, 1.0}, kWidths, line.callback(), kNoiseMiddleVolts, "line");
+  CHECK(refined.heights == std::vector<double>{0.2, 0.4, 0.6, 1.0});
+  CHECK(refined.added == 0);
+  CHECK(refined.middles == 9);
+  CHECK(refined.miss.empty());
+  CHECK(line.calls.size() == 7);
+}
+
+TEST_CASE("a middle 2.5 % off the line, just past and just inside, of the run's value") {
+  // The ends are 100 mV and 300 mV, so the line gives 200 mV in the middle;
+  // the value runs straight from each end to the middle, so that the two
+  // halves hold once the middle is added.
+  for (auto [middle, added] : {std::pair{200e-3 / 1.0251, 1}, std::pair{200e-3 / 1.0249, 0},
+                               std::pair{200e-3 / 0.9749, 1}, std::pair{200e-3 / 0.9751, 0}}) {
+    INFO(middle);
+    NoiseValue value = [middle = middle](size_t, double height) {
+      return height <= 0.3 ? 0.1 + (middle - 0.1) * (height - 0.2) / 0.1 : middle + (0.3 - middle) * (height - 0.3) / 0.1;
+    };
+    auto refined = refine_heights({0.2, 0.4}, kWidths, value, kNoiseMiddleVolts, "share");
+    CHECK(refined.added == added);
+    CHECK(holds(refined.heights, 0.3) == (added == 1));
+  }
+}
+
+TEST_CASE("a small value is held to 1 mV, and a width to 1 ps, either side of the floor") {
+  for (auto [off, added] : {std::pair{1.01e-3, 1}, std::pair{0.99e-3, 0}, std::pair{-1.01e-3, 1}}) {
+    NoiseValue value = [off = off](size_t, double height) { return near(height, 0.3) ? 10e-3 - off : 10e-3; };
+    CHECK(refine_heights({0.2, 0.4}, kWidths, value, kNoiseMiddleVolts, "floor").added == added);
+  }
+  for (auto [off, added] : {std::pair{1.01e-12, 1}, std::pair{0.99e-12, 0}}) {
+    NoiseValue value = [off = off](size_t, double height) { return near(height, 0.3) ? 20e-12 + off : 20e-12; };
+    CHECK(refine_heights({0.2, 0.4}, kWidths, value, kNoiseMiddleSeconds, "floor").added == added);
+  }
+}
+
+TEST_CASE("a steep peak gains the middles that miss until each interval holds") {
+  // peak = 50 mV exp(4 h) at every width: the line misses the run by
+  // cosh(2 d) - 1 on an interval d wide, so intervals 0.4 and 0.2 wide miss
+  // (34 % and 8.1 %) and 0.1 wide ones hold (2.0 %).
+  NoiseValue peak = [](size_t, double height) { return 50e-3 * std::exp(4 * height); };
+  auto refined = refine_heights({0.2, 0.6, 1.0}, kWidths, peak, kNoiseMiddleVolts, "exponential");
+  REQUIRE(refined.heights.size() == 9);
+  for (size_t j = 0; j < 9; ++j) CHECK(refined.heights[j] == Catch::Approx(0.2 + 0.1 * j));
+  CHECK(refined.added == 6);
+  CHECK(refined.miss.empty());
+}
+
+TEST_CASE("an interval with an absent end or middle is not split") {
+  // A peak of 1 V at 0.3 falling straight to 0.1 V at 0.2 and 0.4, absent at width 1
+  NoiseValue value = [](size_t width, double height) {
+    if (near(height, 0.3) && width == 1) return kAbsent;
+    return 0.1 + 0.9 * std::max(0.0, 1 - std::fabs(height - 0.3) / 0.1);
+  };
+  // Widths 0 and 2 miss at 0.3, so the interval is split.
+  CHECK(refine_heights({0.2, 0.4}, kWidths, value, kNoiseMiddleVolts, "gap").added == 1);
+  NoiseValue all_absent = [](size_t, double height) { return near(height, 0.3) ? kAbsent : 0.1 + height; };
+  auto refined = refine_heights({0.2, 0.4}, kWidths, all_absent, kNoiseMiddleVolts, "gap");
+  CHECK(refined.added == 0);
+  CHECK(refined.middles == 0);
+}
+
+TEST_CASE("a table that still misses after the fixed cap carries its worst middle") {
+  // A step at 0.55 never meets the bound however the interval is split.
+  NoiseValue step = [](size_t, double height) { return height < 0.55 ? 0.02 : 0.3; };
+  auto refined = refine_heights({0.2, 1.0}, kWidths, step, kNoiseMiddleVolts, "propagated_noise_height_low", 5);
+  CHECK(refined.added == 5);
+  CHECK(refined.heights.size() == 7);
+  CHECK_THAT(refined.miss, Catch::Matchers::ContainsSubstring("propagated_noise_height_low at width"));
+  CHECK_THAT(refined.miss, Catch::Matchers::ContainsSubstring("with 5 heights added of at most 5"));
+  auto capped = refine_heights({0.2, 1.0}, kWidths, step, kNoiseMiddleVolts, "step");
+  CHECK(capped.added == kMaxAddedHeights);
+  CHECK_FALSE(capped.miss.empty());
+}
+
+TEST_CASE("where more intervals miss than the cap allows, the worst is split first, in either order") {
+  // Two intervals miss, one by more; only one height may be added.
+  for (bool first_worse : {true, false}) {
+    NoiseValue value = [first_worse](size_t, double height) {
+      if (near(height, 0.3)) return first_worse ? 0.5 : 0.3;
+      if (near(height, 0.5)) return first_worse ? 0.3 : 0.5;
+      return 0.1;
+    };
+    auto refined = refine_heights({0.2, 0.4, 0.6}, kWidths, value, kNoiseMiddleVolts, "order", 1);
+    CHECK(refined.added == 1);
+    CHECK(holds(refined.heights, first_worse ? 0.3 : 0.5));
+    CHECK_FALSE(holds(refined.heights, first_worse ? 0.5 : 0.3));
+    CHECK_FALSE(refined.miss.empty());
+  }
+}
+
+TEST_CASE("heights that do not rise are an input error") {
+  NoiseValue value = [](size_t, double height) { return height; };
+  CHECK_THROWS_AS(refine_heights({0.4, 0.2}, kWidths, value, kNoiseMiddleVolts, "bad"), InputError);
+  CHECK_THROWS_AS(refine_heights({0.2, 0.2}, kWidths, value, kNoiseMiddleVolts, "bad"), InputError);
+}
+
+// GRID
+
+TEST_CASE("the noise grid of each sample of studies/liberty.toml") {
+  auto ci = load_noise_grid("studies/liberty.toml", "ci");
+  CHECK(ci.widths == std::vector<double>{0.5, 1, 4});
+  CHECK(ci.heights.back() == 1.0);
+  auto full = load_noise_grid("studies/liberty.toml", "full");
+  CHECK(full.widths.size() > ci.widths.size());
+}
+
+TEST_CASE("a noise grid that is missing, garbled, unordered or short of the full supply is an input error") {
+  for (auto name : {"short_heights", "falling_widths", "no_grid", "garbled", "one_width", "missing"}) {
+    INFO(name);
+    CHECK_THROWS_AS(load_noise_grid(std::string("tests/cases/noise_grid/") + name + ".toml", "ci"), InputError);
+  }
+  CHECK_THROWS_AS(load_noise_grid("studies/liberty.toml", "nosuch"), InputError);
+}
+
+// SHARD EXCHANGE
+
+TEST_CASE("noise groups round-trip through their shard file, an absent entry as nan") {
+  TimingGroup group;
+  group.related_pin = "A";
+  group.side = {{"B", 1}};
+  group.inverting = true;
+  group.miss = "";
+  group.noise_immunity_low = {{0.1e-9, 0.4e-9}, 0, {0.52, kAbsent}};
+  group.noise_immunity_high = {{0.4e-9}, 0, {0.41}};
+  group.propagated_noise_height_low = {{0.1e-9, 0.4e-9}, {0.12, 0.24}, {{0.02, 0.03}, {0.01, 0.2}}};
+  group.propagated_noise_height_high = {{0.1e-9}, {0.12}, {{0.02}}};
+  group.propagated_noise_width_low = {{0.1e-9}, {0.12, 0.24}, {{30e-12, kAbsent}}};
+  group.propagated_noise_width_high = {{0.1e-9}, {0.12}, {{31e-12}}};
+  make_dirs("build/test-noise-groups");
+  std::string path = "build/test-noise-groups/noise.toml";
+  write_noise_groups(path, {group});
+  auto back = read_noise_groups(path);
+  REQUIRE(back.size() == 1);
+  CHECK(back[0].related_pin == "A");
+  CHECK(back[0].side == group.side);
+  CHECK(back[0].noise_immunity_low.widths == group.noise_immunity_low.widths);
+  CHECK(back[0].noise_immunity_low.heights[0] == 0.52);
+  CHECK(std::isnan(back[0].noise_immunity_low.heights[1]));
+  CHECK(back[0].propagated_noise_height_low.values == group.propagated_noise_height_low.values);
+  CHECK(std::isnan(back[0].propagated_noise_width_low.values[0][1]));
+  CHECK(back[0].propagated_noise_width_high.values[0][0] == 31e-12);
+
+  write_file_atomic(path, "[[group]]\nrelated_pin = \"A\"\n");
+  CHECK_THROWS_AS(read_noise_groups(path), InputError);
+  write_file_atomic(path, "group = [\n");
+  CHECK_THROWS_AS(read_noise_groups(path), InputError);
+}
