@@ -181,6 +181,12 @@ An output that has still not settled fails its point, because a slow corner at a
 In the CI sample tt and ff never doubled, and ss doubled 11 curves at 0.25 V, none more than three times.
 
 The glitch peak is the largest deviation of the output from its level at t = 0, counted toward the other rail.
+The output width is the time the output spends beyond half the peak, with each crossing interpolated between samples.
+For a glitch of one hump that is the time between its two crossings of half the peak.
+Where a second hump passes half the peak its own stretch is added, so that the width grows from zero as that hump grows.
+A width taken from the first crossing to the last, or around the peak alone, jumps when a second hump passes half the peak or overtakes the first, and a table over such a width cannot meet its bound (see Noise tables).
+A peak under 2 mV has no width, because half of it lies inside the 1 mV settle bound, where a settled output may end on either side.
+An output that does not come back across half its peak fails its point.
 At low heights the peak comes mostly from the input edges coupling through the gate capacitance, so it need not grow with the height.
 On inv_1 at 0.6 V, tt and 1 τ from the low level, height 0.3 gives 27.1 mV and height 0.5 gives 24.5 mV, and a glitch of height 0.5 toward ground, which never turns the channel on, gives 26.8 mV.
 
@@ -189,6 +195,7 @@ On inv_1 at 0.6 V, tt and 1 τ from the low level, height 0.3 gives 27.1 mV and 
 The direct decks are the reference, so their step must be converged on its own.
 ctest `noise_direct_step` runs the full-height glitch of 1 τ on each CI arc, from both levels and at both CI supplies, as a direct deck at the direct step and at half of it, and fails when a peak moves by more than 0.1 mV.
 At min(w, τ)/200 the nand2_2 arc at 0.6 V from the low level moved by 0.163 mV, so the direct step is min(w, τ)/400, where the worst move is 0.074 mV.
+The same test holds each output width to 0.5 % or 0.2 ps, a tenth of its direct bound. At min(w, τ)/400 the worst of the 22 widths moved by 0.101 of that (xor2_1, low level, 0.6 V: 200.50 against 200.60 ps), and the two mux2_1 points at 0.25 V whose peaks lie under 2 mV have no width at either step.
 
 The session's step is the largest whose CI peaks all lie within 1 mV, half the 2 mV bound, of those direct decks.
 We ran the CI sample at tt with each step, the direct decks at min(w, τ)/400 (`build/nadir run --study noise --corner tt -j 2 --noise-study COPY --out build/runs/conv/sN`, where COPY is `studies/noise.toml` with `session = N`):
@@ -218,6 +225,7 @@ The immunity is absent, with "no height up to the supply reaches half the supply
 | figure | key | value |
 |---|---|---|
 | `glitch_peak` | ARC/levelL/vddS/wK/hH | output peak, V |
+| `glitch_width` | ARC/levelL/vddS/wK/hH | output width at half the peak, s |
 | `immunity_height` | ARC/levelL/vddS/wK | immunity height times the supply, V |
 | `immunity_peak` | ARC/levelL/vddS/wK | output peak at the immunity height, V |
 | `window_doublings` | ARC/levelL/vddS/wK | the most doublings any transient of the curve needed |
@@ -226,6 +234,7 @@ The immunity is absent, with "no height up to the supply reaches half the supply
 
 - In the full sample the shard writes, for each peak outside its fixed direct sample, a direct row marked "not in the direct sample". The comparison skips exactly those rows and counts them in the report, and any other peak without a direct figure is a disagreement.
 - Each direct point is written from `decks/direct/noise.sp` with the session's final window and run as its own process. Glitch peaks and immunity peaks must agree within 2 mV, and a direct output that does not itself settle within 1 mV makes the figure absent on that side. The CI runs (`build/nadir run --study noise --corner C -j 2`) agreed within 0.819 mV at tt, 0.287 mV at ss and 0.573 mV at ff.
+- The direct deck measures the output width with `meas tran ... when v(out)=HALF fall=K` and `rise=K` (the other way round for an output resting low) for the first four stretches, and fails the width when it finds a fifth crossing away. Widths must agree within 5 % of the direct value or 2 ps, whichever is larger, and the drift tolerance of a width is the same. In the CI noise runs (`build/nadir run --study noise --corner C -j 2`) the widths agreed within 1.44 % at tt (nor3_1, high level, 0.6 V, 0.5 τ, full height: 335.67 against 330.91 ps), 1.16 % at ss and 1.09 % at ff. Of the 384 widths of each run 68 at tt, 109 at ss and 62 at ff are absent on both sides, for a peak under 2 mV.
 - `nadir bench noise` prints `immunity_off_pct`, the largest distance of an immunity peak from half the supply in percent of the supply, and the sign-off row `noise_immunity` holds it at 0.05 at most. In the CI noise runs (`build/nadir run --study noise --corner C -j 2`, the distance taken from each `results.csv` as the bench takes it) that distance is at most 0.0494 % at tt, 0.0465 % at ss and 0.0453 % at ff. The planted fault `immunity_linear` replaces the search by one transient at the linearly interpolated height. Applied to a copy and run with the same command, it puts an immunity peak 56.6 % of the supply away at tt while every direct deck still agrees within 0.064 mV.
 - Unit tests search a synthetic exponential peak curve (5 mV at height 0.5, 200 mV at 0.8, on 0.25 V) and find the hand value of its inverse within the bound in 5 steps. The first step is the straight line between the two grid heights, which leaves the peak 77 mV (31 % of the supply) short. On a convex curve that stays near 120 mV and rises to the full supply at 0.8, plain regula falsi, written out in the test, holds the upper end and is still more than 1 % of the supply off after 20 steps, while the search meets its bound in 9.
 - ctest `glitch_pwl` runs inv_1 at 0.6 V, tt and 1 τ from the low level in the session and in a hand-written deck that draws the glitch with a PWL source. At height 0.5 both give 24.45 mV, and at height 0.8 both give 142.24 mV. Because the peak at height 0.5 comes mostly from coupling, that point cannot tell a width taken at the base (22.9 mV) or a glitch toward the wrong rail (26.8 mV) from the right one within 2 mV, so height 0.8 is compared too, where those give 109.2 and 37.0 mV.
@@ -244,7 +253,7 @@ Their full-height peaks there lie between 0.1 and 110 mV. The CI widths stop at 
 The cells are those of `studies/liberty.toml`: `sg13g2_inv_1`, `sg13g2_nand2_2` and `sg13g2_buf_1` in the CI sample, and those three with `nor3_1`, `a21oi_1`, `xor2_1` and `mux2_1` in the full one (`--sample full`, written to `build/liberty/full/`).
 The buffer is in both because Yosys's `abc -liberty` refuses a library of two cell classes and crashes on one without a buffer, so no library without it can be mapped.
 
-The run measures τ at the corner and at `tt_1p20V_25C` in its own session, finds each cell's arcs from its truth table at the corner's supply, and starts one shard an arc for the timing tables and one a cell for the pin capacitances and leakage.
+The run measures τ at the corner and at `tt_1p20V_25C` in its own session, finds each cell's arcs from its truth table at the corner's supply, and starts one shard an arc for the noise tables, one an arc for the timing tables and one a cell for the pin capacitances and leakage.
 The library is assembled from the shards' results with the area of each cell read from the kit's LEF.
 A cell with an arc whose tables still miss their middle-point bound after refinement is left out of the library and named on a `left out:` line with its worst point, and a corner with no cell left writes no library.
 Such a cell or corner must stand in `signoff/pending` under the key `liberty:liberty:CELL/CORNER/present` or `liberty:liberty:CORNER/present`.
@@ -420,6 +429,86 @@ That deck drives A with a 20 ps PWL ramp, integrates with the default trapezoida
 
 Both decks solve the same operating point, so the leakage agrees exactly. That comparison checks the source whose current is counted, its sign and the unit, not the model.
 
+## Noise tables
+
+Each `timing ()` group carries six noise tables from the noise study's deck and session loop run at the Liberty corner: the output drives one `sg13g2_inv_1`, each glitch is altered into the input's pulse source, and the window, its doublings and the session step min(w, τ)/80 are those of the noise study.
+The corner's own header, supply and temperature are used, and the widths are multiples of τ measured at that corner (`measure_corner_tau`).
+One shard an arc runs both static levels of the input.
+
+| group | template | index_1 | index_2 | value |
+|---|---|---|---|---|
+| `noise_immunity_low`, `noise_immunity_high` | `noise_lut_template` | `input_noise_width`, ns | `total_output_net_capacitance`, pF, one value | immunity height, V |
+| `propagated_noise_height_low`, `propagated_noise_height_high` | `propagation_lut_template` | `input_noise_width`, ns | `input_noise_height`, V | output peak, V |
+| `propagated_noise_width_low`, `propagated_noise_width_high` | `propagation_lut_template` | `input_noise_width`, ns | `input_noise_height`, V | output width at half that peak, ns |
+
+The load of the immunity tables is the `capacitance` of `sg13g2_inv_1` at the corner, the greater of its rise and fall capacitance from the pin study, because the noise deck loads the output with one such input.
+The names `propagated_noise_low` and `propagated_noise_high` belong to the CCS noise stages and are not used.
+
+### Sources and our reading
+
+The Liberty Reference Manual, Version 2013.03, defines these groups in its sections on the `noise_lut_template` and `propagation_lut_template` groups of the library group and on the `timing` group of the pin group, and the Liberty User Guide, Vol. 1, Version 2013.03, describes them in its chapter on modeling noise.
+We could not read the manual's own text on the noise groups in the sources at hand.
+What we use was taken from public Liberty readers, which accept the six groups inside `timing ()` and the variables `input_noise_width`, `input_noise_height` and `total_output_net_capacitance`, and from a public summary of the reference manual's template groups, which gives `input_noise_width` and `total_output_net_capacitance` as the variables of `noise_lut_template`, and those two with `input_noise_height` as the variables of `propagation_lut_template`.
+The Synopsys PrimeTime SI command reference, on `set_noise_immunity_curve` and `set_noise_margin`, gives the height of a noise bump at a cell input in the library's voltage unit and its width in the library's time unit, with `-low` for noise on a net at the ground rail and `-high` for noise on a net at the power rail.
+
+None of these says whether low and high name the input's level or the output's for the propagated tables.
+We take, for all six tables, the static level of the related pin: low is the input resting at 0 V with a glitch toward the supply, and high the input resting at the supply with a glitch toward ground.
+That is the command reference's reading for noise at a cell input, and keeping it for the propagated tables makes the six tables of one level come from the same runs.
+For an inverting arc, `propagated_noise_height_low` is then the dip of an output resting at the supply.
+The templates have no `total_output_net_capacitance` on the propagated tables, whose load is the same one input.
+
+### Grid
+
+The grid is in `studies/liberty.toml` under `[sample.ci.noise]` and `[sample.full.noise]`.
+
+| grid | CI sample | full sample |
+|---|---|---|
+| widths (τ of the corner) | 0.5, 1, 4 | 0.25, 0.5, 1, 2, 4 |
+| start heights (share of the supply) | 0.2, 0.4, 0.6, 0.8, 1.0 | 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0 |
+| heights added to a propagated table | at most 24 | at most 24 |
+
+The widths stop at 4 τ because at 8 τ the width table of inv_1 at `tt_1p20V_25C` from the high level still missed its bound after 24 added heights (8 τ and 0.392 of the supply: table 43.34 ps, simulation 40.48 ps; `build/noise_tables_sample sg13g2_inv_1 tt_1p20V_25C 1,4,8 0.2,0.4,0.6,0.8,1`, a test driver in `tests/`).
+The full sample's grid has not been run.
+
+### Index rules
+
+- **Immunity.** The immunity is searched at every width as in the noise study, bracketed by the grid heights. An immunity table starts at its narrowest width whose immunity is present and ends at the widest width of the grid, the last at which the propagated tables still meet their bound. An absent immunity at a wider width stays in the table as absent and fails the writer. A table with no immunity at any width is empty and fails the writer too.
+- **Propagated heights.** A propagated-noise table runs from the lowest grid height to the least immunity over the widths, or to the full supply where no width has one. Above that height the output of the widest width passes half the supply, which is a failure that the immunity table describes, not propagated noise. Without this end, in a first trial that also took widths from the first crossing to the last, the width table of buf_1 at `ss_0p40V_27C` missed above its immunity at 0.974 of the supply (19.5 ns against 3.1 ns at 0.5 τ).
+- **Width table start.** A width table starts at its lowest height whose peak is 2 mV or more at every width, so that every entry has a width. An absent width above that stays and fails the writer.
+- **Added heights.** The middle of every height interval is run at every width and compared with the straight line between its ends. Where one differs by more than half the playback bound, 2.5 % of the run or 1 mV for a peak and 2.5 % or 1 ps for a width, whichever is larger, the middle joins that table's index and the two new intervals are checked in turn, the worst intervals first. Each table gains its own heights from the same runs, so the peak and width tables of one level can have different indices.
+- **Cap.** A table gains at most 24 heights. A table that still misses gives its worst middle point, and its cell is left out of the library and named on a `left out:` line, as for the timing tables.
+
+Unit tests hold the start width, the start height of a width table, the added heights on a synthetic exponential peak, a middle just past and just inside 2.5 % and the 1 mV and 1 ps floors, the worst interval first in both orders, the cap, and an absent entry that fails the writer.
+
+### The output width and the bound
+
+The first CI trial took the output width from the first crossing of half the peak to the last, and then around the peak alone, and both missed at the cap where the output has two humps (`build/noise_tables_sample CELL CORNER 0.5,1,4 0.2,0.4,0.6,0.8,1`).
+On buf_1 at `ss_0p40V_27C`, 1 τ and the low level the output peaks at about 4 mV, and the first-to-last width jumped from 6.26 to 52.97 ns within 0.1 mV of input height at 336.1 mV, when a later hump passed half the peak.
+The width around the peak jumped from 5.97 to 8.81 ns at 356.2 mV, when the later hump overtook the first.
+The time beyond half the peak grows from zero as a second hump passes half the peak, and with it the same table met its bound with 17 heights added.
+
+### The case of the issue
+
+On inv_1 at `tt_0p60V_27C`, 1 τ and the low level, ctest `noise_table_heights` runs the table from the noise study's CI heights 0.3, 0.5, 0.8 and 1.0.
+ngspice gives 24.66 mV at 0.55 of the supply and 34.15 mV at 0.65 (the issue's 24.7 and 34.2), where the straight line from 0.5 to 0.8 reads 44.70 and 84.17 mV.
+The issue's 44.1 and 83.3 mV match peaks of 24.45 and 142.24 mV at 0.5 and 0.8, the figures this file gives for ctest `glitch_pwl`, while the session at the converged step and the committed tt noise baseline give 24.96 and 143.36 mV.
+The refined table gains 0.4, 0.575, 0.6125, 0.65, 0.6875, 0.725, 0.7625 and 0.8395 and ends at the immunity, 0.879 of the supply, and its straight lines read 25.20 mV at 0.55 and 34.15 mV at 0.65, within the playback bound of 5 % or 2 mV.
+
+### CI cost
+
+The CI libraries at the five corners, each written by `build/nadir liberty --corner C -j 2` on two cores with the other shards of the corner:
+
+| corner | noise transients | noise processor time (s) | all shards' transients | all shards' processor time (s) | wall time at -j 2 (s) |
+|---|---|---|---|---|---|
+| `tt_1p20V_25C` | 911 | 133.3 | 2,564 | 218.2 | 116.9 |
+| `ss_1p08V_125C` | 891 | 122.6 | 2,549 | 206.7 | 110.3 |
+| `ff_1p32V_m40C` | 913 | 126.1 | 2,611 | 207.7 | 113.8 |
+| `tt_0p60V_27C` | 971 | 137.3 | 3,054 | 255.6 | 139.4 |
+| `ss_0p40V_27C` | 889 | 122.0 | 4,140 | 323.9 | 170.9 |
+
+Every table met its bound and no cell was left out. The noise tables stay under the 1,450 transients a corner of the budget, and the longest noise shard was buf_1 at `tt_0p60V_27C` (350 transients, started when the first shard ended at 30 s and done at 81 s).
+`signoff run signoff/liberty.toml -j 2` on these libraries passed in 160 s with the faults, and signoff notes the noise tables as entry types it does not simulate.
+
 ## Liberty writer
 
 `write_liberty` writes one library from the model of `src/liberty/model.h`, converting the program's SI units to ns, pF and pW.
@@ -429,23 +518,27 @@ The header follows the kit's conventions: the units, thresholds of 50 % for dela
 Each table shape has its own `lu_table_template` over `input_net_transition` and `total_output_net_capacitance`, named after its size, such as `delay_template_12x11`, with the index of the first table of that shape.
 Each table also writes its own `index_1` and `index_2`, because the refined indices of two tables of one shape can differ.
 OpenSTA 3.1.0 reads a table whose index differs from its template's with no warning, but the Liberty reader of Yosys's ABC stops on an assertion when a table's index length differs from its template's, so a single template for every table cannot serve.
+The noise tables follow the same rule: each immunity shape gets a `noise_lut_template` over `input_noise_width` and `total_output_net_capacitance`, such as `noise_template_3x1`, and each propagated shape a `propagation_lut_template` over `input_noise_width` and `input_noise_height`, such as `propagation_template_3x12`.
+Widths are written in ns, heights, immunity heights and peaks in V, output widths in ns and the load in pF.
+A group carries all six noise tables or none, and a group with some of them only is an input error.
 
 | group | attributes |
 |---|---|
 | cell | `area` from the kit's LEF, `cell_leakage_power` as the mean of the states, one `leakage_power` with its `when` per input vector |
 | input pin | `direction`, `capacitance` as the greater of rise and fall, `rise_capacitance`, `fall_capacitance` |
 | output pin | `direction`, `function` |
-| `timing ()` | `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and `sdf_cond` for a group with side inputs, `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` |
+| `timing ()` | `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and `sdf_cond` for a group with side inputs, `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`, then `noise_immunity_low`, `noise_immunity_high`, `propagated_noise_height_low`, `propagated_noise_height_high`, `propagated_noise_width_low`, `propagated_noise_width_high` |
 
 The function is the minimal sum of products of the truth table, from its prime implicants and the smallest cover with the fewest literals, written with `!`, `&` and `|` and a product in parentheses when there is more than one.
 nand2 reads `!A | !B`, a21oi `(!A1&!B1) | (!A2&!B1)` and mux2 `(A0&!S) | (A1&S)`.
 
 The writer fills nothing.
-An absent or non-finite value, a table whose value count does not match its index, an index that does not increase, a cell with no timing group, a leakage list that misses or repeats an input vector, and a group whose side state or sense disagrees with the truth table are input errors.
+An absent or non-finite value, a noise table entry left absent by its index rules, a table whose value count does not match its index, an index that does not increase, a cell with no timing group, a leakage list that misses or repeats an input vector, and a group whose side state or sense disagrees with the truth table are input errors.
 The area is the `SIZE W BY H` of the cell's `MACRO` in the LEF, in um2, and a missing macro or a garbled `SIZE` is an input error.
 
 The hand-worked case `tests/cases/liberty_hand.lib` holds one inverter with a 2 × 2 table, two leakage states and unequal pin capacitances, and the writer's output must match it exactly.
-ctest `liberty_readers` has OpenSTA read that case and one with refined indices and `when` conditions, and fails on any warning or error line, on a missing reader and on a wrong cell count. Yosys must read both with `read_liberty -lib`.
+The hand-worked noise case `tests/cases/liberty_noise_hand.lib` is that inverter at `tt_0p60V_27C` with one point in each noise table, and `tests/cases/liberty_noise_hand.md` works out each value with its units.
+ctest `liberty_readers` has OpenSTA read both hand-worked cases and one with refined indices and `when` conditions, and fails on any warning or error line, on a missing reader and on a wrong cell count. Yosys must read all three with `read_liberty -lib`.
 A copy with its template index reversed draws OpenSTA's warning 1178, which shows that the check sees a warning.
 
 ## SKY130 calibration
