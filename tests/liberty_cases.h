@@ -9,7 +9,8 @@ inline TimingTable table_2x2(double a, double b, double c, double d) {
 }
 
 // The hand-worked case of tests/cases: one inverter, one timing group on a
-// 2 x 2 table, two leakage states and unequal pin capacitances.
+// 2 x 2 table, two leakage states, unequal pin capacitances and its voltage
+// groups.
 inline Library hand_library() {
   Library library;
   library.name = "hand_case";
@@ -19,8 +20,10 @@ inline Library hand_library() {
   CellModel cell;
   cell.name = "test_inv";
   cell.area = 1.5;
-  cell.inputs = {{"A", 3.1e-15, 3.4e-15}};
+  cell.inputs = {{"A", 3.1e-15, 3.4e-15, 0.52, 0.68}};
   cell.output = "Y";
+  cell.vol = 0.045;
+  cell.voh = 1.15;
   cell.truth_table = {1, 0};
   TimingGroup group;
   group.related_pin = "A";
@@ -44,8 +47,10 @@ inline Library refined_library() {
   CellModel cell;
   cell.name = "test_nand2";
   cell.area = 2.5;
-  cell.inputs = {{"A", 4.5e-15, 4.2e-15}, {"B", 4.0e-15, 4.6e-15}};
+  cell.inputs = {{"A", 4.5e-15, 4.2e-15, 0.53, 0.69}, {"B", 4.0e-15, 4.6e-15, 0.55, 0.68}};
   cell.output = "Y";
+  cell.vol = 0.049;
+  cell.voh = 1.149;
   cell.truth_table = {1, 1, 1, 0};
   for (const char* pin : {"A", "B"}) {
     TimingGroup group;

@@ -74,7 +74,7 @@ TEST_CASE("the hand-worked inverter is written exactly as worked out") {
 TEST_CASE("capacitance is the greater of rise and fall, in either order") {
   Library library = hand_library();
   CHECK(holds(write_liberty(library), "      capacitance : 0.0034;\n"));
-  library.cells[0].inputs[0] = {"A", 3.4e-15, 3.1e-15};
+  library.cells[0].inputs[0] = {"A", 3.4e-15, 3.1e-15, 0.52, 0.68};
   std::string text = write_liberty(library);
   CHECK(holds(text, "      capacitance : 0.0034;\n"));
   CHECK(holds(text, "      rise_capacitance : 0.0034;\n"));
@@ -92,7 +92,7 @@ TEST_CASE("a group with side inputs carries when and sdf_cond in the cell's inpu
   Library library = refined_library();
   CellModel& cell = library.cells[1];
   cell.name = "test_a21oi";
-  cell.inputs = {{"A1", 4e-15, 4e-15}, {"A2", 4e-15, 4e-15}, {"B1", 4e-15, 4e-15}};
+  cell.inputs = {{"A1", 4e-15, 4e-15, 0.5, 0.7}, {"A2", 4e-15, 4e-15, 0.5, 0.7}, {"B1", 4e-15, 4e-15, 0.5, 0.7}};
   cell.truth_table = table_of(3, [](const std::vector<bool>& b) { return !((b[0] && b[1]) || b[2]); });
   cell.timing.resize(1);
   cell.timing[0].related_pin = "A2";

@@ -9,6 +9,7 @@
 #include <toml++/toml.hpp>
 
 #include "liberty/lef.h"
+#include "liberty/levels.h"
 #include "liberty/writer.h"
 #include "run/run.h"
 #include "spice/session.h"
@@ -119,6 +120,42 @@ std::string required_text(const toml::node_view<const toml::node>& node, const s
   return *text;
 }
 
+// A figure as NAME = value, or NAME_absent = reason
+void insert_figure(toml::table& table, const std::string& name, const Figure& figure) {
+  if (figure.present()) table.insert(name, *figure.value);
+  else table.insert(name + "_absent", figure.reason.empty() ? std::string("no reason given") : figure.reason);
+}
+
+Figure figure_from(const toml::node_view<const toml::node>& node, const std::string& name, const std::string& what) {
+  auto value = node[name].value<double>();
+  auto reason = node[name + "_absent"].value<std::string>();
+  if (value && reason) throw InputError(what + " holds both " + name + " and its absence");
+  if (value) {
+    if (!std::isfinite(*value)) throw InputError(what + "." + name + " is not a finite number");
+    return Figure::of(*value);
+  }
+  if (reason && !reason->empty()) return Figure::absent(*reason);
+  throw InputError(what + "." + name + " is missing");
+}
+
+// The transfer-curve figures of each arc from the rows of the cell study
+std::vector<ArcTransfer> transfers_of(const std::vector<Arc>& arcs, const std::vector<Row>& rows, double supply) {
+  std::vector<ArcTransfer> transfers;
+  for (auto& arc : arcs) {
+    ArcTransfer transfer{arc.key(), arc.pin, arc.side, {}, {}, {}, {}};
+    std::string key = arc.key() + "/" + supply_key(supply);
+    for (auto [name, figure] : {std::pair{"vil", &transfer.vil}, std::pair{"vih", &transfer.vih},
+                                std::pair{"vol", &transfer.vol}, std::pair{"voh", &transfer.voh}}) {
+      auto found = std::find_if(rows.begin(), rows.end(),
+                                [&](const Row& row) { return row.key == key && row.figure == name; });
+      if (found == rows.end()) throw InputError("the cell study gave no " + std::string(name) + " for " + key);
+      *figure = found->value;
+    }
+    transfers.push_back(transfer);
+  }
+  return transfers;
+}
+
 }  // namespace
 
 void write_timing_groups(const std::string& path, const std::vector<TimingGroup>& groups) {
@@ -206,6 +243,84 @@ CellModel read_pin_model(const std::string& path) {
   return cell;
 }
 
+void write_arc_transfers(const std::string& path, const std::vector<ArcTransfer>& arcs) {
+  toml::array list;
+  for (auto& arc : arcs) {
+    toml::table entry{{"key", arc.key}, {"pin", arc.pin}, {"side", levels_of(arc.side)}};
+    insert_figure(entry, "vil", arc.vil);
+    insert_figure(entry, "vih", arc.vih);
+    insert_figure(entry, "vol", arc.vol);
+    insert_figure(entry, "voh", arc.voh);
+    list.push_back(entry);
+  }
+  write_toml(path, toml::table{{"arc", list}});
+}
+
+std::vector<ArcTransfer> read_arc_transfers(const std::string& path) {
+  auto file = read_toml(path);
+  auto* list = file["arc"].as_array();
+  if (!list || list->empty()) throw InputError(path + ": no arc");
+  std::vector<ArcTransfer> arcs;
+  for (auto& item : *list) {
+    toml::node_view<const toml::node> node(item);
+    std::string what = path + ": arc " + std::to_string(arcs.size() + 1);
+    ArcTransfer arc;
+    arc.key = required_text(node["key"], what + ".key");
+    arc.pin = required_text(node["pin"], what + ".pin");
+    arc.side = levels_from(node["side"], what + ".side");
+    arc.vil = figure_from(node, "vil", what);
+    arc.vih = figure_from(node, "vih", what);
+    arc.vol = figure_from(node, "vol", what);
+    arc.voh = figure_from(node, "voh", what);
+    arcs.push_back(arc);
+  }
+  return arcs;
+}
+
+std::string set_cell_levels(CellModel& cell, const std::vector<ArcTransfer>& arcs, const std::string& corner) {
+  for (auto& group : cell.timing) {
+    bool found = std::any_of(arcs.begin(), arcs.end(), [&](const ArcTransfer& arc) {
+      return arc.pin == group.related_pin && arc.side == group.side;
+    });
+    if (!found) throw InputError("cell " + cell.name + ": the timing group of " + group.related_pin + " has no transfer curve");
+  }
+
+  std::string misses;
+  std::vector<ArcLevels> levels;
+  for (auto& arc : arcs) {
+    bool timed = std::any_of(cell.timing.begin(), cell.timing.end(), [&](const TimingGroup& group) {
+      return arc.pin == group.related_pin && arc.side == group.side;
+    });
+    if (!timed) throw InputError("cell " + cell.name + ": arc " + arc.key + " has no timing group");
+    std::string absent;
+    for (auto [name, figure] : {std::pair{"VIL", &arc.vil}, std::pair{"VIH", &arc.vih}, std::pair{"VOL", &arc.vol},
+                                std::pair{"VOH", &arc.voh}})
+      if (!figure->present()) absent += (absent.empty() ? "" : "/") + std::string(name);
+    if (!absent.empty()) {
+      std::string reason = !arc.vil.present() ? arc.vil.reason : !arc.vih.present() ? arc.vih.reason
+                           : !arc.vol.present() ? arc.vol.reason : arc.voh.reason;
+      misses += (misses.empty() ? "" : "; ") + arc.key + " has no " + absent + " at " + corner + " (" + reason + ")";
+      continue;
+    }
+    levels.push_back({arc.pin, *arc.vil.value, *arc.vih.value, *arc.vol.value, *arc.voh.value});
+  }
+  if (!misses.empty()) {
+    for (auto& pin : cell.inputs) pin.vil = pin.vih = kUnmeasured;
+    cell.vol = cell.voh = kUnmeasured;
+    return misses;
+  }
+
+  for (auto& pin : cell.inputs) {
+    auto input = pick_input_levels(levels, pin.name);
+    pin.vil = input.vil;
+    pin.vih = input.vih;
+  }
+  auto output = pick_output_levels(levels);
+  cell.vol = output.vol;
+  cell.voh = output.voh;
+  return "";
+}
+
 std::vector<std::string> load_liberty_cells(const std::string& path, const std::string& sample) {
   auto table = read_toml(path);
   auto* cells = table["sample"][sample]["cells"].as_array();
@@ -254,6 +369,7 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     if (arcs.empty()) throw InputError("cell " + cell_name + " has no arc at " + corner.name);
     for (auto& arc : arcs) timing_parts.emplace_back(device_count(netlist, cell_name), "timing:" + arc.key());
     parts.push_back("pins:" + cell_name);
+    parts.push_back("cells:" + cell_name);
   }
   std::stable_sort(timing_parts.begin(), timing_parts.end(), [](auto& a, auto& b) { return a.first > b.first; });
   std::vector<std::string> ordered;
@@ -297,6 +413,10 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
         cell.timing.push_back(group);
       }
     }
+    auto transfers = std::find(ordered.begin(), ordered.end(), "cells:" + cell_name);
+    std::string absent = set_cell_levels(cell, read_arc_transfers(folders[transfers - ordered.begin()] + "/cells.toml"),
+                                         corner.name);
+    if (!absent.empty()) misses += (misses.empty() ? "" : "; ") + absent;
     if (!misses.empty()) outcome.left_out.push_back(cell_name + ": " + misses);
     else library.cells.push_back(cell);
   }
@@ -331,6 +451,11 @@ void run_liberty_shard(const LibertyShard& shard) {
     cell.leakage = figures.leakage;
     transients = figures.transients;
     write_pin_model(shard.out + "/pins.toml", cell);
+  } else if (starts_with(shard.part, "cells:")) {
+    std::string cell_name = shard.part.substr(6);
+    std::vector<Arc> arcs;
+    auto rows = run_cells_session(kit, cell_name, {corner.vdd}, shard.header_path, shard.netlist_path, "decks", arcs);
+    write_arc_transfers(shard.out + "/cells.toml", transfers_of(arcs, rows, corner.vdd));
   } else if (starts_with(shard.part, "timing:")) {
     std::string arc = shard.part.substr(7);
     std::string cell_name = arc.substr(0, arc.find('/'));
@@ -340,7 +465,7 @@ void run_liberty_shard(const LibertyShard& shard) {
     transients = session.transients();
     write_timing_groups(shard.out + "/timing.toml", groups);
   } else {
-    throw InputError("liberty-shard part '" + shard.part + "' is neither pins:CELL nor timing:ARC");
+    throw InputError("liberty-shard part '" + shard.part + "' is not pins:CELL, cells:CELL or timing:ARC");
   }
   write_shard_work(shard.out, std::max(transients, session.transients()),
                    static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC);

@@ -1,8 +1,10 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
+#include "extract/figure.h"
 #include "kit/kit.h"
 #include "liberty/model.h"
 
@@ -36,17 +38,18 @@ std::vector<std::string> load_liberty_cells(const std::string& path, const std::
 std::string liberty_path(const std::string& sample, const std::string& corner);
 
 // Characterises the sample's cells at one Liberty corner, one shard a cell for
-// the pins and leakage and one an arc for the timing tables, and writes the
-// library. A cell with an arc whose tables miss their middle-point bound is
-// left out of the library and named in the outcome; when every cell is left
-// out no library is written.
+// the pins and leakage, one a cell for the transfer curves and one an arc for
+// the timing tables, and writes the library. A cell with an arc whose tables
+// miss their middle-point bound, or whose transfer curve has no VIL and VIH at
+// the corner, is left out of the library and named in the outcome; when every
+// cell is left out no library is written.
 LibertyOutcome run_liberty(const LibertySetting& setting);
 
 struct LibertyShard {
   std::string kit_name;
   std::string corner;
   std::string limits;
-  std::string part;  // pins:CELL or timing:ARC
+  std::string part;  // pins:CELL, cells:CELL or timing:ARC
   std::string header_path;
   std::string netlist_path;
   double tau = 0;
@@ -57,10 +60,27 @@ struct LibertyShard {
 // One worker process of run_liberty.
 void run_liberty_shard(const LibertyShard& shard);
 
+// The transfer-curve levels of one arc at the corner, each a figure or the
+// reason it has none.
+struct ArcTransfer {
+  std::string key;  // CELL/PIN/SIDE
+  std::string pin;
+  std::map<std::string, int> side;
+  Figure vil, vih, vol, voh;
+};
+
+// The pins' input_voltage and the output's output_voltage levels of a cell
+// from its arcs' transfer curves. An arc without VIL, VIH, VOL or VOH gives
+// its reason and leaves the levels unmeasured, so the writer refuses them; an arc whose pin and side state no
+// timing group names, or a group without its arc, is an input error.
+std::string set_cell_levels(CellModel& cell, const std::vector<ArcTransfer>& arcs, const std::string& corner);
+
 // Shard results, written as TOML so that the parent reads them back whole.
 void write_timing_groups(const std::string& path, const std::vector<TimingGroup>& groups);
 std::vector<TimingGroup> read_timing_groups(const std::string& path);
 void write_pin_model(const std::string& path, const CellModel& cell);
 CellModel read_pin_model(const std::string& path);
+void write_arc_transfers(const std::string& path, const std::vector<ArcTransfer>& arcs);
+std::vector<ArcTransfer> read_arc_transfers(const std::string& path);
 
 }  // namespace nadir

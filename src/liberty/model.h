@@ -1,5 +1,6 @@
 #pragma once
 
+#include <limits>
 #include <map>
 #include <string>
 #include <vector>
@@ -36,10 +37,15 @@ struct TimingGroup {
   std::string miss;  // the worst middle point when refinement could not meet the bound; empty when the tables hold
 };
 
+// A level not yet measured, which the writer refuses
+inline constexpr double kUnmeasured = std::numeric_limits<double>::quiet_NaN();
+
 struct InputPin {
   std::string name;
   double rise_capacitance = 0;  // F, charge over swing
   double fall_capacitance = 0;
+  double vil = kUnmeasured;     // V, the pin's input_voltage group at the corner's supply
+  double vih = kUnmeasured;
 };
 
 // Leakage of one input state, from a DC operating point.
@@ -53,6 +59,8 @@ struct CellModel {
   double area = 0;                  // um2, from the kit's LEF
   std::vector<InputPin> inputs;     // in subcircuit order
   std::string output;
+  double vol = kUnmeasured;         // V, the output's output_voltage group at the corner's supply
+  double voh = kUnmeasured;
   std::vector<int> truth_table;     // output level per input vector, bit i of the index being input i
   std::vector<TimingGroup> timing;
   std::vector<LeakageState> leakage;

@@ -228,7 +228,21 @@ void write_table(std::ostringstream& out, const char* kind, const TimingTable& t
   out << pad << "}\n";
 }
 
-void check_cell(const CellModel& cell) {
+// A level must lie inside the supply, and the low level below the high one
+void expect_levels(double low, double high, double supply, const std::string& low_name, const std::string& high_name,
+                   const std::string& what) {
+  finite(low, what + " " + low_name);
+  finite(high, what + " " + high_name);
+  if (low < 0 || high > supply)
+    throw InputError(what + " " + low_name + " " + number(low) + " or " + high_name + " " + number(high) +
+                     " lies outside the supply of " + number(supply) + " V");
+  if (!(low < high)) throw InputError(what + " " + low_name + " " + number(low) + " is not below " + high_name + " " + number(high));
+}
+
+// Library-level voltage groups are named after the cell and pin they belong to
+std::string voltage_group_name(const CellModel& cell, const std::string& pin) { return cell.name + "_" + pin; }
+
+void check_cell(const CellModel& cell, double supply) {
   expect_name(cell.name, "cell name");
   std::string where = "cell " + cell.name;
   positive(cell.area, where + " area");
@@ -240,6 +254,7 @@ void check_cell(const CellModel& cell) {
     if (!names.insert(pin.name).second) throw InputError(where + " lists input " + pin.name + " twice");
     positive(pin.rise_capacitance, where + " pin " + pin.name + " rise_capacitance");
     positive(pin.fall_capacitance, where + " pin " + pin.name + " fall_capacitance");
+    expect_levels(pin.vil, pin.vih, supply, "VIL", "VIH", where + " pin " + pin.name);
   }
   size_t states = size_t{1} << cell.inputs.size();
   if (cell.truth_table.size() != states)
@@ -249,6 +264,7 @@ void check_cell(const CellModel& cell) {
     if (level != 0 && level != 1) throw InputError(where + " has a truth table entry that is not 0 or 1");
   expect_name(cell.output, where + " output");
   if (names.count(cell.output)) throw InputError(where + " output " + cell.output + " is also an input");
+  expect_levels(cell.vol, cell.voh, supply, "VOL", "VOH", where + " output " + cell.output);
   if (cell.timing.empty()) throw InputError(where + " has no timing group");
 
   std::set<std::pair<std::string, std::map<std::string, int>>> groups;
@@ -279,8 +295,24 @@ void check_cell(const CellModel& cell) {
   }
 }
 
+void write_voltage_groups(std::ostringstream& out, const CellModel& cell, double supply) {
+  for (auto& pin : cell.inputs) {
+    out << "  input_voltage (" << voltage_group_name(cell, pin.name) << ") {\n";
+    out << "    vil : " << number(pin.vil) << ";\n";
+    out << "    vih : " << number(pin.vih) << ";\n";
+    out << "    vimin : 0;\n";
+    out << "    vimax : " << number(supply) << ";\n";
+    out << "  }\n";
+  }
+  out << "  output_voltage (" << voltage_group_name(cell, cell.output) << ") {\n";
+  out << "    vol : " << number(cell.vol) << ";\n";
+  out << "    voh : " << number(cell.voh) << ";\n";
+  out << "    vomin : 0;\n";
+  out << "    vomax : " << number(supply) << ";\n";
+  out << "  }\n";
+}
+
 void write_cell(std::ostringstream& out, const CellModel& cell) {
-  check_cell(cell);
   std::vector<std::string> input_names;
   for (auto& pin : cell.inputs) input_names.push_back(pin.name);
   std::string function = liberty_function(input_names, cell.truth_table);
@@ -312,12 +344,14 @@ void write_cell(std::ostringstream& out, const CellModel& cell) {
     out << "      capacitance : " << number(std::max(pin.rise_capacitance, pin.fall_capacitance) * kPicofarads) << ";\n";
     out << "      rise_capacitance : " << number(pin.rise_capacitance * kPicofarads) << ";\n";
     out << "      fall_capacitance : " << number(pin.fall_capacitance * kPicofarads) << ";\n";
+    out << "      input_voltage : " << voltage_group_name(cell, pin.name) << ";\n";
     out << "    }\n";
   }
 
   out << "    pin (" << cell.output << ") {\n";
   out << "      direction : output;\n";
   out << "      function : \"" << function << "\";\n";
+  out << "      output_voltage : " << voltage_group_name(cell, cell.output) << ";\n";
   for (auto& group : cell.timing) {
     auto levels = side_levels(cell, group.side);
     out << "      timing () {\n";
@@ -432,8 +466,10 @@ std::string write_liberty(const Library& library) {
   std::set<std::string> cells;
   for (auto& cell : library.cells) {
     if (!cells.insert(cell.name).second) throw InputError("cell " + cell.name + " is written twice");
-    write_cell(out, cell);
+    check_cell(cell, library.corner.vdd);
+    write_voltage_groups(out, cell, library.corner.vdd);
   }
+  for (auto& cell : library.cells) write_cell(out, cell);
   out << "}\n";
   return out.str();
 }
