@@ -2,7 +2,7 @@ APT_PACKAGES := cmake g++ make patch rsync libtomlplusplus-dev catch2
 JOBS := $(shell nproc)
 LIBERTY_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p60V_27C ss_0p40V_27C
 
-.PHONY: deps build run test liberty check
+.PHONY: deps build run test liberty playback check
 
 deps:
 	@missing=""; \
@@ -29,7 +29,15 @@ test: build
 liberty: build
 	for corner in $(LIBERTY_CORNERS); do build/nadir liberty --corner $$corner -j $(JOBS) || exit 1; done
 
-check: test liberty
+# Every corner whose library is written; one left out stands in signoff/pending
+playback: build
+	for corner in $(LIBERTY_CORNERS); do \
+	  library=build/liberty/sg13g2_nadir_$$corner.lib; \
+	  if [ -f $$library ]; then build/nadir playback --corner $$corner -j $(JOBS) || exit 1; \
+	  else echo "playback: $$library is not written, so $$corner is not played back"; fi; \
+	done
+
+check: test liberty playback
 	build/nadir check-baselines baselines
 	signoff run signoff/nadir.toml
 	signoff run signoff/calibration.toml

@@ -1,6 +1,7 @@
 #include <unistd.h>
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <iostream>
 #include <map>
@@ -9,6 +10,7 @@
 #include "baseline/checks.h"
 #include "kit/kit.h"
 #include "liberty/characterise.h"
+#include "liberty/playback.h"
 #include "report/report.h"
 #include "run/run.h"
 #include "spice/session.h"
@@ -40,6 +42,10 @@ const char* kUsage = R"(usage:
                                         corner of signoff/liberty.limits.toml and writes
                                         build/liberty/sg13g2_nadir_C.lib (build/liberty/SAMPLE/ for another
                                         sample); a cell whose tables miss is left out and named
+  nadir playback --corner C [--sample ci|full] [--library FILE] [-j N]
+                                        reads the library written for the corner back and runs its
+                                        voltage groups and noise tables against direct ngspice decks
+                                        at points the tables never held; exits 1 on a miss
   nadir map LIBERTY [--out DIR]         maps sta/adder4.v onto the library's cells with Yosys and fails on
                                         a warning, a cell or logic outside the library, or a wrong sum;
                                         writes build/sta/LIBRARY unless --out names a folder
@@ -83,6 +89,7 @@ const std::map<std::string, Grammar>& grammars() {
       {"map", {{"out"}, 1}},
       {"liberty", {{"kit", "corner", "sample", "jobs"}}},
       {"map-corners", {{"sample"}}},
+      {"playback", {{"kit", "corner", "sample", "library", "jobs"}}},
       {"liberty-shard", {{"kit", "corner", "limits", "part", "header", "netlist", "tau", "tau-nominal", "out"}}},
       {"check-pending", {{}, 1}},
       {"check-baselines", {{}, 1}},
@@ -371,6 +378,54 @@ int liberty(const Options& options, const std::string& command) {
   return 0;
 }
 
+// Four significant digits, in ps for a width and mV for the rest
+std::string playback_figure(const std::string& kind, double value) {
+  bool width = kind == "propagated_noise_width";
+  char text[40];
+  std::snprintf(text, sizeof text, "%.4g %s", value * (width ? 1e12 : 1e3), width ? "ps" : "mV");
+  return text;
+}
+
+int playback(const Options& options) {
+  PlaybackSetting setting;
+  setting.kit_name = options.get("kit", setting.kit_name);
+  setting.corner = options.get("corner", "");
+  if (setting.corner.empty()) throw InputError("playback needs --corner");
+  std::string sample = options.get("sample", "ci");
+  setting.library = options.get("library", liberty_path(sample, setting.corner));
+  setting.workers = worker_count(options);
+  setting.out = run_folder(setting.kit_name, sample, setting.corner, "playback");
+  auto outcome = run_playback(setting);
+
+  std::cout << "library: " << outcome.library << "\n";
+  std::cout << "direct decks: " << outcome.decks << "\n";
+  for (auto& group : outcome.without_tables) std::cout << "no noise table: " << group << "\n";
+  bool passed = true;
+  for (auto& kind : playback_kinds()) {
+    const PlaybackItem* worst = nullptr;
+    int count = 0;
+    for (auto& item : outcome.items) {
+      if (item.kind != kind) continue;
+      ++count;
+      if (!worst || item.error / item.bound > worst->error / worst->bound) worst = &item;
+    }
+    std::cout << "worst " << kind << " at " << setting.corner << ": ";
+    if (!worst) std::cout << "no item\n";
+    else std::cout << playback_figure(kind, worst->error) << " against " << playback_figure(kind, worst->bound) << " at "
+                   << worst->where << " (" << count << " items)\n";
+  }
+  for (auto& item : outcome.items) {
+    if (item.agrees()) continue;
+    passed = false;
+    std::cout << "miss: " << setting.corner << " " << item.kind << " " << item.where << ": library "
+              << playback_figure(item.kind, item.library) << ", ngspice " << playback_figure(item.kind, item.simulated)
+              << ", error " << playback_figure(item.kind, item.error) << " against "
+              << playback_figure(item.kind, item.bound) << "\n";
+  }
+  std::cout << (passed ? "playback passed\n" : "playback failed\n");
+  return passed ? 0 : 1;
+}
+
 int liberty_shard(const Options& options) {
   LibertyShard shard;
   shard.kit_name = options.get("kit", "");
@@ -426,6 +481,7 @@ int main(int argc, char** argv) {
     if (options.command == "liberty") return liberty(options, command);
     if (options.command == "map-corners") return map_corners(options);
     if (options.command == "liberty-shard") return liberty_shard(options);
+    if (options.command == "playback") return playback(options);
     throw InputError("unknown command '" + options.command + "'\n" + kUsage);
   } catch (const PointError& error) {
     std::cerr << "nadir: failed point: " << error.what() << "\n";

@@ -44,7 +44,9 @@ Measures parse_direct_output(const std::string& output, const std::string& deck)
   return measures;
 }
 
-Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
+namespace {
+
+void write_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
   make_dirs(folder);
   std::string init;
   for (auto& line : kit.init) init += line + "\n";
@@ -53,7 +55,23 @@ Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, c
   std::string text;
   for (auto& line : deck) text += line + "\n";
   write_file_atomic(folder + "/deck.sp", text);
+}
 
+}  // namespace
+
+Job direct_deck_job(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
+  write_direct_deck(kit, deck, folder);
+  // The shell enters the folder so that ngspice reads the deck's own .spiceinit
+  return {{"/bin/sh", "-c", "cd \"$0\" && exec ngspice -b deck.sp", absolute_path(folder)}, folder + "/deck.log"};
+}
+
+Measures read_direct_job(const std::string& folder, int status) {
+  if (status != 0) throw InputError("direct deck " + folder + "/deck.sp exited with " + std::to_string(status));
+  return parse_direct_output(read_file(folder + "/deck.log"), folder + "/deck.sp");
+}
+
+Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
+  write_direct_deck(kit, deck, folder);
   auto result = run_process({"ngspice", "-b", "deck.sp"}, folder);
   write_file_atomic(folder + "/deck.log", result.output);
   if (result.status != 0)

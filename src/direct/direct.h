@@ -8,6 +8,7 @@
 
 #include "baseline/results.h"
 #include "kit/kit.h"
+#include "util.h"
 
 namespace nadir {
 
@@ -31,6 +32,13 @@ Measures parse_direct_output(const std::string& output, const std::string& deck)
 // its OSDI files into `folder`, runs it as its own ngspice process and parses
 // what it printed.
 Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
+
+// The same deck written into `folder` as a job for run_jobs, which runs it as
+// its own ngspice process with its output in folder/deck.log.
+Job direct_deck_job(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
+
+// What the job's deck printed, once run_jobs gave its exit status.
+Measures read_direct_job(const std::string& folder, int status);
 
 // The version that `ngspice -v` reports, such as ngspice-45.
 std::string direct_ngspice_version();

@@ -1,0 +1,522 @@
+#include "liberty/playback.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <cstdio>
+#include <optional>
+
+#include "direct/direct.h"
+#include "extract/glitch.h"
+#include "kit/kit.h"
+#include "liberty/model.h"
+#include "run/run.h"
+#include "spice/session.h"
+#include "study/cells.h"
+#include "study/deck.h"
+#include "study/noise.h"
+#include "study/timing.h"
+#include "util.h"
+
+namespace nadir {
+
+namespace {
+
+constexpr double kNearShare = 1.0 / 3;
+constexpr double kLastShare = 2.0 / 3;
+constexpr double kInfinite = std::numeric_limits<double>::infinity();
+
+// The _low and _high tables are those of the glitched input's static level,
+// the level of the noise study's glitch points
+const char* kLevelNames[] = {"low", "high"};
+
+double inside(const std::vector<double>& index, size_t interval, double share) {
+  return index[interval] + share * (index[interval + 1] - index[interval]);
+}
+
+// Steps of the table along one axis, every other axis held at `at`
+std::vector<double> values_along(const LibertyTable& table, size_t axis, std::vector<size_t> at) {
+  std::vector<double> values;
+  for (size_t i = 0; i < table.indices[axis].size(); ++i) {
+    at[axis] = i;
+    size_t flat = 0;
+    for (size_t a = 0; a < at.size(); ++a) flat = flat * table.indices[a].size() + at[a];
+    values.push_back(table.values.at(flat));
+  }
+  return values;
+}
+
+std::string mv(double volts) { return format_number(std::round(volts * 1e6) / 1e3) + " mV"; }
+
+std::string ps(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4g ps", seconds * 1e12);
+  return text;
+}
+
+// DIRECT GLITCH DECKS
+
+std::string pulse_text(double base, double top, const GlitchShape& shape, double period) {
+  return format_number(base) + " " + format_number(top) + " 0 " + format_number(shape.edge) + " " +
+         format_number(shape.edge) + " " + format_number(shape.flat) + " " + format_number(period);
+}
+
+std::vector<std::string> glitch_deck(const Kit& kit, const CellPorts& cell, const GlitchSpec& spec, double supply,
+                                     double tau, double divisor, double stop, const std::string& header,
+                                     const std::string& netlist, const std::string& decks_dir) {
+  auto shape = glitch_shape(spec.width);
+  auto fields = cell_fields(cell, kit.cells, header, netlist, supply);
+  fields["LOAD"] = "sg13g2_inv_1";
+  fields["KEY"] = spec.key;
+  double step = std::min(spec.width, tau) / divisor;
+  fields["TRAN"] = "tran " + format_number(step) + " " + format_number(stop) + " 0 " + format_number(step);
+  double base = spec.level * supply;
+  double top = spec.level == 0 ? base + spec.height * supply : base - spec.height * supply;
+  std::vector<Fields> pins;
+  for (auto& input : cell.inputs) {
+    double volts = input == spec.arc.pin ? base : spec.arc.side.at(input) * supply;
+    pins.push_back({{"PIN", lower(input)},
+                    {"LEVEL", format_number(volts)},
+                    {"PULSE", pulse_text(volts, input == spec.arc.pin ? top : volts, shape, 10 * stop)}});
+  }
+  return fill_template(read_template(decks_dir + "/direct/noise.sp"), fields, pins, "direct noise deck");
+}
+
+double required_measure(const Measures& measures, const std::string& name, const std::string& key) {
+  auto found = measures.values.find(name);
+  if (found == measures.values.end()) throw PointError(key + ": the direct deck gave no " + name);
+  return found->second;
+}
+
+}  // namespace
+
+std::vector<GlitchResult> run_glitches(const Kit& kit, const NoiseStudy& study, const std::vector<GlitchSpec>& specs,
+                                       double supply, double tau, const std::string& header,
+                                       const std::string& netlist, const std::string& folder, int workers,
+                                       int& decks) {
+  std::map<std::string, CellPorts> cells;
+  for (auto& spec : specs)
+    if (!cells.count(spec.arc.cell)) cells.emplace(spec.arc.cell, ports_from_file(kit, netlist, spec.arc.cell));
+
+  std::vector<std::optional<GlitchResult>> results(specs.size());
+  std::vector<int> doubled(specs.size(), 0);
+  std::vector<size_t> pending(specs.size());
+  for (size_t i = 0; i < specs.size(); ++i) pending[i] = i;
+  while (!pending.empty()) {
+    std::vector<Job> jobs;
+    std::vector<std::string> folders;
+    std::vector<double> stops;
+    for (size_t i : pending) {
+      const auto& spec = specs[i];
+      double stop = glitch_shape(spec.width).end + study.window_tau * tau * std::pow(2.0, doubled[i]);
+      std::string deck_folder = folder + "/glitch" + std::to_string(i) + "_window" + std::to_string(doubled[i]);
+      jobs.push_back(direct_deck_job(kit,
+                                     glitch_deck(kit, cells.at(spec.arc.cell), spec, supply, tau, study.direct_step,
+                                                 stop, header, netlist, "decks"),
+                                     deck_folder));
+      folders.push_back(deck_folder);
+      stops.push_back(stop);
+    }
+    auto status = run_jobs(jobs, workers);
+    decks += static_cast<int>(jobs.size());
+
+    std::vector<size_t> next;
+    for (size_t k = 0; k < pending.size(); ++k) {
+      size_t i = pending[k];
+      const auto& spec = specs[i];
+      auto measures = read_direct_job(folders[k], status[k]);
+      double end_time = required_measure(measures, "t_end", spec.key);
+      if (std::fabs(end_time - stops[k]) > 1e-6 * stops[k])
+        throw InputError("direct deck " + folders[k] + " ended at " + format_number(end_time) + " s");
+      double start = required_measure(measures, "out_start", spec.key);
+      if (!settled(start, required_measure(measures, "out_end", spec.key))) {
+        if (doubled[i] >= study.doublings)
+          throw PointError(spec.key + ": output not settled within 1 mV " + format_number(stops[k] / tau) +
+                           " tau after the glitch starts");
+        ++doubled[i];
+        next.push_back(i);
+        continue;
+      }
+      bool rests_high = output_rests_high(spec.arc, spec.level);
+      GlitchResult result;
+      result.peak = glitch_peak(start, required_measure(measures, "out_min", spec.key),
+                                required_measure(measures, "out_max", spec.key), rests_high);
+      std::string side = rests_high ? "down" : "up";
+      double first = required_measure(measures, side + "_first", spec.key);
+      double last = required_measure(measures, side + "_last", spec.key);
+      if (!(last > first)) throw PointError(spec.key + ": the output crosses half its peak only once");
+      result.width = last - first;
+      results[i] = result;
+    }
+    pending = next;
+  }
+
+  std::vector<GlitchResult> done;
+  for (auto& result : results) done.push_back(*result);
+  return done;
+}
+
+namespace {
+
+// A table coordinate as a glitch: its width in s and its height as a share of the supply
+struct TablePoint {
+  double width = -1;
+  double height = -1;
+};
+
+TablePoint table_point(const LibertyTable& table, const std::vector<double>& point, const LibertyView& view,
+                       double supply, const std::string& where) {
+  TablePoint glitch;
+  for (size_t axis = 0; axis < table.variables.size(); ++axis) {
+    const auto& variable = table.variables[axis];
+    if (variable == "input_noise_width") {
+      glitch.width = point[axis] * view.time_unit;
+    } else if (variable == "input_noise_height") {
+      glitch.height = point[axis] * view.voltage_unit / supply;
+    } else if (variable == "total_output_net_capacitance") {
+      if (table.indices[axis].size() != 1)
+        throw InputError(where + " " + table.kind + " runs over " + std::to_string(table.indices[axis].size()) +
+                         " loads, and the playback's deck drives the one load of an sg13g2_inv_1");
+    } else {
+      throw InputError(where + " " + table.kind + " has the variable " + variable + ", which the playback does not run");
+    }
+  }
+  if (glitch.width <= 0) throw InputError(where + " " + table.kind + " has no input_noise_width");
+  return glitch;
+}
+
+// ARCS OF A CELL
+
+struct CellArcs {
+  const LibertyCell* cell = nullptr;
+  std::vector<std::string> inputs;
+  const LibertyPin* output = nullptr;
+  std::vector<Arc> arcs;  // one per timing group of the output, in its order
+};
+
+CellArcs arcs_of(const LibertyCell& cell, const std::string& what) {
+  CellArcs found;
+  found.cell = &cell;
+  for (auto& pin : cell.pins) {
+    if (pin.direction == "input") {
+      found.inputs.push_back(pin.name);
+    } else if (pin.direction == "output") {
+      if (found.output) throw InputError(what + " cell " + cell.name + " has more than one output");
+      found.output = &pin;
+    }
+  }
+  if (!found.output || found.inputs.empty()) throw InputError(what + " cell " + cell.name + " lacks an input or output pin");
+  if (found.output->timing.empty()) throw InputError(what + " cell " + cell.name + " has no timing group");
+  for (auto& timing : found.output->timing) {
+    Arc arc;
+    arc.cell = cell.name;
+    arc.pin = timing.related_pin;
+    if (std::find(found.inputs.begin(), found.inputs.end(), arc.pin) == found.inputs.end())
+      throw InputError(what + " cell " + cell.name + " has a timing group of " + arc.pin + ", which is no input");
+    arc.side = side_from_when(timing.when, found.inputs, arc.pin);
+    if (timing.timing_sense == "negative_unate") arc.inverting = true;
+    else if (timing.timing_sense == "positive_unate") arc.inverting = false;
+    else throw InputError(what + " " + arc.key() + " has timing_sense '" + timing.timing_sense + "', neither unate");
+    found.arcs.push_back(arc);
+  }
+  return found;
+}
+
+// VOLTAGE GROUPS
+
+void play_levels(const Kit& kit, const CellArcs& cell, const LibertyView& view, double supply,
+                 const std::string& header, const std::string& netlist, const std::string& folder,
+                 PlaybackOutcome& outcome) {
+  auto rows = run_cells_direct(kit, cell.cell->name, cell.arcs, {supply}, header, netlist, "decks", folder);
+  outcome.decks += static_cast<int>(cell.arcs.size());
+  auto figure_of = [&](const Arc& arc, const std::string& name) {
+    std::string key = arc.key() + "/" + supply_key(supply);
+    for (auto& row : rows)
+      if (row.key == key && row.figure == name) return row.value;
+    throw InputError("the direct transfer deck of " + key + " gave no " + name);
+  };
+
+  auto add = [&](const std::string& kind, const std::string& where, double group, const std::vector<const Arc*>& arcs,
+                 const std::string& figure, bool low) {
+    std::vector<double> levels;
+    std::string absent;
+    for (auto* arc : arcs) {
+      auto value = figure_of(*arc, figure);
+      if (value.present()) levels.push_back(*value.value);
+      else absent = arc->key() + " has no direct " + figure + " (" + value.reason + ")";
+    }
+    PlaybackItem item{kind, where + " " + figure, group, 0, 0, kLevelBound};
+    if (!absent.empty()) {
+      item.simulated = std::nan("");
+      item.error = kInfinite;
+      item.where += ": " + absent;
+    } else {
+      item.simulated = low ? *std::min_element(levels.begin(), levels.end()) : *std::max_element(levels.begin(), levels.end());
+      item.error = low ? low_level_error(group, levels) : high_level_error(group, levels);
+    }
+    outcome.items.push_back(item);
+  };
+
+  const auto& name = cell.cell->name;
+  for (auto& pin : cell.cell->pins) {
+    if (pin.direction != "input") continue;
+    std::string where = name + "/" + pin.name;
+    if (pin.input_voltage.empty()) throw InputError("pin " + where + " has no input_voltage group");
+    std::vector<const Arc*> through;
+    for (auto& arc : cell.arcs)
+      if (arc.pin == pin.name) through.push_back(&arc);
+    if (through.empty()) throw InputError("pin " + where + " has no timing group through it");
+    const auto& group = view.input_voltages.at(pin.input_voltage);
+    add("input_voltage", where, group.low * view.voltage_unit, through, "vil", true);
+    add("input_voltage", where, group.high * view.voltage_unit, through, "vih", false);
+  }
+  std::string where = name + "/" + cell.output->name;
+  if (cell.output->output_voltage.empty()) throw InputError("pin " + where + " has no output_voltage group");
+  std::vector<const Arc*> all;
+  for (auto& arc : cell.arcs) all.push_back(&arc);
+  const auto& group = view.output_voltages.at(cell.output->output_voltage);
+  add("output_voltage", where, group.low * view.voltage_unit, all, "vol", false);
+  add("output_voltage", where, group.high * view.voltage_unit, all, "voh", true);
+}
+
+// NOISE TABLES
+
+const char* kNoiseTables[] = {"noise_immunity", "propagated_noise_height", "propagated_noise_width"};
+
+// A comparison waiting for its glitch
+struct PendingItem {
+  PlaybackItem item;
+  size_t glitch = 0;
+  bool immunity = false;
+  bool width = false;
+};
+
+}  // namespace
+
+const std::vector<std::string>& playback_kinds() {
+  static const std::vector<std::string> kinds = {"input_voltage", "output_voltage", "noise_immunity",
+                                                 "propagated_noise_height", "propagated_noise_width"};
+  return kinds;
+}
+
+double peak_bound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-3); }
+double width_bound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-12); }
+double immunity_bound(double supply) { return std::max(0.05 * supply / 2, 2e-3); }
+
+double low_level_error(double group, const std::vector<double>& arcs) {
+  if (arcs.empty()) throw InputError("a level with no arc to compare");
+  double excess = -kInfinite, nearest = kInfinite;
+  for (double arc : arcs) {
+    excess = std::max(excess, group - arc);
+    nearest = std::min(nearest, std::fabs(group - arc));
+  }
+  return std::max(excess, nearest);
+}
+
+double high_level_error(double group, const std::vector<double>& arcs) {
+  if (arcs.empty()) throw InputError("a level with no arc to compare");
+  double excess = -kInfinite, nearest = kInfinite;
+  for (double arc : arcs) {
+    excess = std::max(excess, arc - group);
+    nearest = std::min(nearest, std::fabs(group - arc));
+  }
+  return std::max(excess, nearest);
+}
+
+std::vector<std::vector<double>> playback_points(const LibertyTable& table) {
+  size_t axes = table.indices.size();
+  bool varies = false;
+  for (auto& index : table.indices) varies = varies || index.size() > 1;
+  if (!varies) throw InputError(table.kind + " has one entry on every axis, so no point lies off its grid");
+
+  struct Placement {
+    bool last = false;   // the last interval, else the middle or first one
+    bool first = false;
+    double share = 0;
+  };
+  const Placement placements[] = {{false, false, kNearShare}, {true, false, kLastShare}, {false, true, kLastShare}};
+
+  std::vector<std::vector<double>> points;
+  for (auto& placement : placements) {
+    std::vector<size_t> interval(axes, 0);
+    for (size_t axis = 0; axis < axes; ++axis) {
+      size_t count = table.indices[axis].size();
+      if (count == 1) continue;
+      interval[axis] = placement.last ? count - 2 : placement.first ? 0 : (count - 2) / 2;
+    }
+
+    // The steepest height interval short of the last, along the height at the other axes' lower entries
+    for (size_t axis = 0; axis < axes; ++axis) {
+      const auto& index = table.indices[axis];
+      if (placement.last || table.variables[axis] != "input_noise_height" || index.size() < 3) continue;
+      auto values = values_along(table, axis, interval);
+      size_t steepest = 0;
+      for (size_t i = 1; i + 2 < index.size(); ++i)
+        if (std::fabs(values[i + 1] - values[i]) > std::fabs(values[steepest + 1] - values[steepest])) steepest = i;
+      interval[axis] = steepest;
+    }
+
+    std::vector<double> point(axes);
+    for (size_t axis = 0; axis < axes; ++axis) {
+      const auto& index = table.indices[axis];
+      point[axis] = index.size() == 1 ? index.front() : inside(index, interval[axis], placement.share);
+    }
+    if (std::find(points.begin(), points.end(), point) == points.end()) points.push_back(point);
+  }
+  return points;
+}
+
+std::map<std::string, int> side_from_when(const std::string& when, const std::vector<std::string>& inputs,
+                                          const std::string& related_pin) {
+  std::map<std::string, int> side;
+  std::string text = trim(when);
+  if (!text.empty()) {
+    for (auto& term : split(text, '&')) {
+      std::string name = trim(term);
+      int level = 1;
+      if (!name.empty() && name[0] == '!') {
+        level = 0;
+        name = trim(name.substr(1));
+      }
+      if (name == related_pin) throw InputError("when '" + when + "' names the related pin " + related_pin);
+      if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
+        throw InputError("when '" + when + "' names '" + name + "', which is no input of the cell");
+      if (!side.emplace(name, level).second) throw InputError("when '" + when + "' names " + name + " twice");
+    }
+  }
+  for (auto& input : inputs)
+    if (input != related_pin && !side.count(input))
+      throw InputError("the timing group of " + related_pin + (text.empty() ? " has no when" : " has when '" + when + "'") +
+                       " and leaves the level of input " + input + " open");
+  return side;
+}
+
+PlaybackOutcome run_playback(const PlaybackSetting& setting) {
+  Kit kit = load_kit("kits", setting.kit_name);
+  if (kit.cells.netlist.empty()) throw InputError("kit " + kit.name + " names no cell netlist");
+  LibertyCorner corner;
+  bool known = false;
+  for (auto& entry : load_liberty_corners(setting.limits))
+    if (entry.name == setting.corner) {
+      corner = entry;
+      known = true;
+    }
+  if (!known) throw InputError("corner '" + setting.corner + "' is not in " + setting.limits);
+  auto view = read_liberty_view_file(setting.library);
+  if (std::fabs(view.nom_voltage - corner.vdd) > 1e-6)
+    throw InputError(setting.library + " states nom_voltage " + format_number(view.nom_voltage) + " for corner " +
+                     corner.name + " of " + format_number(corner.vdd) + " V");
+  if (view.cells.empty()) throw InputError(setting.library + " holds no cell");
+  auto study = load_noise_study(setting.noise_study, "ci");
+
+  PlaybackOutcome outcome;
+  outcome.library = setting.library;
+  std::string netlist = absolute_path(kit.cells.netlist);
+  prepare_run_folder(setting.out);
+  std::string header = absolute_path(write_header_file(
+      kit.header(corner.name, corner.process, corner.vdd, corner.temperature), setting.out + "/header.spice"));
+
+  std::vector<CellArcs> cells;
+  for (auto& cell : view.cells) cells.push_back(arcs_of(cell, setting.library));
+
+  // VOLTAGE GROUPS
+  for (auto& cell : cells)
+    play_levels(kit, cell, view, corner.vdd, header, netlist, setting.out + "/transfer/" + cell.cell->name, outcome);
+
+  // NOISE TABLES
+  std::vector<GlitchSpec> specs;
+  std::map<std::string, size_t> spec_index;
+  std::vector<PendingItem> pending;
+  auto glitch_of = [&](const Arc& arc, int level, double width, double height) {
+    GlitchSpec spec{arc, level, width, height, ""};
+    spec.key = arc.key() + "/" + kLevelNames[level] + "/w" + format_number(width) + "/h" + format_number(height);
+    auto found = spec_index.emplace(spec.key, specs.size());
+    if (found.second) specs.push_back(spec);
+    return found.first->second;
+  };
+
+  for (auto& cell : cells) {
+    const auto& timings = cell.output->timing;
+    for (size_t g = 0; g < timings.size(); ++g) {
+      const Arc& arc = cell.arcs[g];
+      const auto& tables = timings[g].tables;
+      int present = 0;
+      for (const char* kind : kNoiseTables)
+        for (const char* level : kLevelNames) present += tables.count(std::string(kind) + "_" + level);
+      if (present == 0) {
+        outcome.without_tables.push_back(arc.key());
+        continue;
+      }
+      if (present != 6)
+        throw InputError(setting.library + ": " + arc.key() + " carries " + std::to_string(present) +
+                         " of the six noise tables");
+
+      for (int level = 0; level < 2; ++level) {
+        std::string suffix = std::string("_") + kLevelNames[level];
+        std::string where = arc.key() + " " + kLevelNames[level];
+
+        // Immunity: the table's height at an unseen width must give a peak of half the supply
+        const auto& immunity = tables.at("noise_immunity" + suffix);
+        for (auto& point : playback_points(immunity)) {
+          auto glitch = table_point(immunity, point, view, corner.vdd, where);
+          if (glitch.height >= 0) throw InputError(where + " noise_immunity" + suffix + " runs over input_noise_height");
+          double height = lookup(immunity, point) * view.voltage_unit;
+          if (!(height > 0 && height <= corner.vdd))
+            throw InputError(where + " noise_immunity" + suffix + " reads " + mv(height) + ", outside the supply");
+          PendingItem entry;
+          entry.item = {"noise_immunity", where + " w " + ps(glitch.width) + " at " + mv(height),
+                        corner.vdd / 2, 0, 0, immunity_bound(corner.vdd)};
+          entry.glitch = glitch_of(arc, level, glitch.width, height / corner.vdd);
+          entry.immunity = true;
+          pending.push_back(entry);
+        }
+
+        // Propagated noise: peak and width at unseen heights and widths
+        for (const char* kind : {"propagated_noise_height", "propagated_noise_width"}) {
+          const auto& table = tables.at(kind + suffix);
+          for (auto& point : playback_points(table)) {
+            auto glitch = table_point(table, point, view, corner.vdd, where);
+            if (glitch.height < 0) throw InputError(where + " " + kind + suffix + " has no input_noise_height");
+            bool width = std::string(kind) == "propagated_noise_width";
+            double value = lookup(table, point) * (width ? view.time_unit : view.voltage_unit);
+            PendingItem entry;
+            entry.item = {kind,
+                          where + " w " + ps(glitch.width) + " h " + mv(glitch.height * corner.vdd),
+                          value, 0, 0, 0};
+            entry.glitch = glitch_of(arc, level, glitch.width, glitch.height);
+            entry.width = width;
+            pending.push_back(entry);
+          }
+        }
+      }
+    }
+  }
+
+  if (!specs.empty()) {
+    auto& session = Session::get();
+    for (auto& line : kit.init) session.command(line);
+    double tau = measure_corner_tau(kit, corner, header, netlist, "decks");
+    auto results = run_glitches(kit, study, specs, corner.vdd, tau, header, netlist, setting.out + "/noise",
+                                setting.workers, outcome.decks);
+    for (auto& entry : pending) {
+      auto item = entry.item;
+      const auto& result = results[entry.glitch];
+      if (entry.immunity) {
+        item.simulated = result.peak;
+        item.error = std::fabs(result.peak - corner.vdd / 2);
+      } else if (entry.width) {
+        item.simulated = result.width;
+        item.error = std::fabs(item.library - result.width);
+        item.bound = width_bound(result.width);
+      } else {
+        item.simulated = result.peak;
+        item.error = std::fabs(item.library - result.peak);
+        item.bound = peak_bound(result.peak);
+      }
+      outcome.items.push_back(item);
+    }
+  }
+  return outcome;
+}
+
+}  // namespace nadir

@@ -1,0 +1,122 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <cmath>
+#include <string>
+
+#include "liberty/playback.h"
+#include "liberty/reader.h"
+#include "util.h"
+
+using namespace nadir;
+using Catch::Approx;
+
+namespace {
+
+LibertyTable propagation(std::vector<double> widths, std::vector<double> heights, std::vector<double> values) {
+  return {"propagated_noise_height_low", "t", {"input_noise_width", "input_noise_height", "total_output_net_capacitance"},
+          {widths, heights, {0.004}}, values};
+}
+
+bool on_grid(const std::vector<double>& index, double x) {
+  for (double entry : index)
+    if (std::fabs(entry - x) < 1e-12) return true;
+  return false;
+}
+
+}  // namespace
+
+// PLAYBACK CHECKS
+
+TEST_CASE("a low level must lie at or below every arc's and on one of them, in either order") {
+  CHECK(low_level_error(0.527, {0.527, 0.531}) == Approx(0));
+  CHECK(low_level_error(0.527, {0.531, 0.527}) == Approx(0));
+  // The greater picked by mistake lies 4 mV above the other arc
+  CHECK(low_level_error(0.531, {0.527, 0.531}) == Approx(0.004));
+  CHECK(low_level_error(0.531, {0.531, 0.527}) == Approx(0.004));
+  // Below every arc but on none of them
+  CHECK(low_level_error(0.520, {0.527, 0.531}) == Approx(0.007));
+  // Just inside and just past the 1 mV bound
+  CHECK(low_level_error(0.5279, {0.527, 0.540}) <= kLevelBound);
+  CHECK(low_level_error(0.5281, {0.527, 0.540}) > kLevelBound);
+  CHECK_THROWS_AS(low_level_error(0.5, {}), InputError);
+}
+
+TEST_CASE("a high level must lie at or above every arc's and on one of them, in either order") {
+  // nand2_2 at 1.2 V tt: VOL 47.1 and 49.1 mV, so the group's VOL is 49.1 mV
+  CHECK(high_level_error(0.0491, {0.0471, 0.0491}) == Approx(0));
+  CHECK(high_level_error(0.0491, {0.0491, 0.0471}) == Approx(0));
+  CHECK(high_level_error(0.0471, {0.0471, 0.0491}) == Approx(0.002));
+  CHECK(high_level_error(0.0471, {0.0491, 0.0471}) == Approx(0.002));
+  CHECK(high_level_error(0.0500, {0.0471, 0.0491}) == Approx(0.0009));
+  CHECK(high_level_error(0.0481, {0.0471, 0.0491}) > kLevelBound);
+  CHECK(high_level_error(0.0482, {0.0471, 0.0491}) <= kLevelBound);
+}
+
+TEST_CASE("the bounds are 5 % or their floor, whichever is larger") {
+  CHECK(peak_bound(0.030) == Approx(0.002));
+  CHECK(peak_bound(0.050) == Approx(0.0025));
+  CHECK(peak_bound(-0.050) == Approx(0.0025));
+  CHECK(width_bound(30e-12) == Approx(2e-12));
+  CHECK(width_bound(100e-12) == Approx(5e-12));
+  CHECK(immunity_bound(0.6) == Approx(0.015));
+  CHECK(immunity_bound(0.04) == Approx(0.002));
+}
+
+TEST_CASE("playback points lie off the grid, in the steepest height interval and in the last and first intervals") {
+  // Peaks rise fastest between heights 0.4 and 0.5 at width 2, the lower entry of the middle width interval,
+  // and between 0.3 and 0.4 at width 1, the lower entry of the first
+  auto table = propagation({1, 2, 4, 8}, {0.2, 0.3, 0.4, 0.5, 0.6},
+                           {0.01, 0.02, 0.10, 0.12, 0.15,  //
+                            0.01, 0.02, 0.05, 0.25, 0.30,  //
+                            0.01, 0.03, 0.10, 0.30, 0.35,  //
+                            0.02, 0.05, 0.20, 0.40, 0.45});
+  auto points = playback_points(table);
+  REQUIRE(points.size() == 3);
+  CHECK(points[0][0] == Approx(2 + 2.0 / 3));
+  CHECK(points[0][1] == Approx(0.4 + 0.1 / 3));
+  CHECK(points[0][2] == 0.004);
+  CHECK(points[1][0] == Approx(4 + 4 * 2.0 / 3));
+  CHECK(points[1][1] == Approx(0.5 + 0.1 * 2.0 / 3));
+  CHECK(points[2][0] == Approx(1 + 2.0 / 3));
+  CHECK(points[2][1] == Approx(0.3 + 0.1 * 2.0 / 3));
+  for (auto& point : points) {
+    CHECK_FALSE(on_grid(table.indices[0], point[0]));
+    CHECK_FALSE(on_grid(table.indices[1], point[1]));
+    CHECK_NOTHROW(lookup(table, point));
+  }
+
+  // The steepest interval short of the last is taken whichever way the steps are ordered
+  auto flipped = propagation({1, 2, 4, 8}, {0.2, 0.3, 0.4, 0.5, 0.6},
+                             {0.01, 0.11, 0.12, 0.13, 0.14,  //
+                              0.01, 0.21, 0.25, 0.27, 0.30,  //
+                              0.01, 0.03, 0.10, 0.30, 0.35,  //
+                              0.02, 0.05, 0.20, 0.40, 0.45});
+  CHECK(playback_points(flipped)[0][1] == Approx(0.2 + 0.1 / 3));
+  CHECK(playback_points(flipped)[2][1] == Approx(0.2 + 0.1 * 2.0 / 3));
+
+  // Two entries: a third and two thirds into the one interval, the repeat kept once
+  LibertyTable immunity{"noise_immunity_low", "t", {"input_noise_width", "total_output_net_capacitance"},
+                        {{1, 3}, {0.004}}, {0.6, 0.5}};
+  points = playback_points(immunity);
+  REQUIRE(points.size() == 2);
+  CHECK(points[0][0] == Approx(1 + 2.0 / 3));
+  CHECK(points[1][0] == Approx(1 + 4.0 / 3));
+  CHECK(points[1][1] == 0.004);
+
+  LibertyTable single{"noise_immunity_low", "t", {"input_noise_width", "total_output_net_capacitance"},
+                      {{1}, {0.004}}, {0.6}};
+  CHECK_THROWS_AS(playback_points(single), InputError);
+}
+
+TEST_CASE("a side state comes from when, and one left open or named wrongly fails") {
+  std::vector<std::string> inputs = {"A1", "A2", "B1"};
+  CHECK(side_from_when("A1&!B1", inputs, "A2") == std::map<std::string, int>{{"A1", 1}, {"B1", 0}});
+  CHECK(side_from_when(" !B1 & A1 ", inputs, "A2") == std::map<std::string, int>{{"A1", 1}, {"B1", 0}});
+  CHECK(side_from_when("", {"A"}, "A").empty());
+  CHECK_THROWS_AS(side_from_when("A1", inputs, "A2"), InputError);
+  CHECK_THROWS_AS(side_from_when("", inputs, "A2"), InputError);
+  CHECK_THROWS_AS(side_from_when("A1&!B1&A2", inputs, "A2"), InputError);
+  CHECK_THROWS_AS(side_from_when("A1&!A1&B1", inputs, "A2"), InputError);
+  CHECK_THROWS_AS(side_from_when("A1&!C", inputs, "A2"), InputError);
+}

@@ -29,6 +29,7 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 | `build/nadir run --kit K --corner C --study devices\|cells [--sample ci\|full] [-j N]` | runs a study at one corner, writes `results.csv`, `direct.csv` and `report.md` into `build/runs/K/C/STUDY/` for the CI sample or `build/runs/K/full/C/STUDY/` for the full sample (`--out` names another folder), and compares with `baselines/K/SAMPLE/STUDY/C.csv` |
 | `build/nadir run --kit ihp-sg13g2 --corner C --study noise [-j N]` | runs the glitch transients and the immunity search of the noise study at one corner, one shard an arc, each point also as a direct `ngspice -b` deck, and compares with `baselines/ihp-sg13g2/ci/noise/C.csv`; until a baseline is accepted it exits 2 after writing the complete run |
 | `build/nadir liberty --corner C [--sample ci\|full] [-j N]` | characterises the cells of `studies/liberty.toml` at one corner of `signoff/liberty.limits.toml` and writes `build/liberty/sg13g2_nadir_C.lib` (`build/liberty/full/` for the full sample); a cell whose tables miss their bound is left out and named |
+| `build/nadir playback --corner C [--sample ci\|full] [-j N]` | reads the corner's written library back and runs its voltage groups and noise tables against direct ngspice decks at points the tables never held; exits 1 on a miss |
 | `build/nadir map-corners` | maps `sta/adder4.v` onto every written CI library that holds the cells it needs, checks the mapped netlist and its sums, and names each other corner with its pending key |
 | `build/nadir map LIBERTY` | the same mapping onto one library |
 | `build/nadir tau [--update studies/noise.toml]` | measures the tt delay τ of an `sg13g2_inv_1` driven by one and driving one at every supply step and writes it into the noise study's tau table, on which its glitch widths are based |
@@ -49,7 +50,7 @@ A flag that the command does not take, a flag given twice (other than `--option`
 A run holds a lock on its folder while it runs, so a second run into the same folder exits 2 and `nadir accept` takes only a run that has ended.
 The calibration also exits 1 when a threshold lies more than 1 mV from the notes, and 2 when a reference figure has no figure of ours.
 
-`make check` runs, in order, the build, the unit and command-line tests (`ctest`), `nadir liberty` at the five Liberty corners, `nadir check-baselines`, `signoff run signoff/nadir.toml`, `signoff run signoff/calibration.toml`, `signoff run signoff/liberty.toml`, `nadir map-corners`, and `nadir check-pending` on the pending list.
+`make check` runs, in order, the build, the unit and command-line tests (`ctest`), `nadir liberty` at the five Liberty corners, `nadir playback` at each corner whose library is written, `nadir check-baselines`, `signoff run signoff/nadir.toml`, `signoff run signoff/calibration.toml`, `signoff run signoff/liberty.toml`, `nadir map-corners`, and `nadir check-pending` on the pending list.
 The calibration configuration holds the worst difference from the notes at 1 mV (`calibration_reference`), and its fault `dropped_vds_half` must fail that row.
 The Liberty configuration has signoff read each library with OpenSTA and Yosys, simulate its delay and transition tables again, compare the kit corners with the kit's tables, and compare the libraries just built with those committed under `liberty/ci/`.
 

@@ -244,9 +244,9 @@ Their full-height peaks there lie between 0.1 and 110 mV. The CI widths stop at 
 The cells are those of `studies/liberty.toml`: `sg13g2_inv_1`, `sg13g2_nand2_2` and `sg13g2_buf_1` in the CI sample, and those three with `nor3_1`, `a21oi_1`, `xor2_1` and `mux2_1` in the full one (`--sample full`, written to `build/liberty/full/`).
 The buffer is in both because Yosys's `abc -liberty` refuses a library of two cell classes and crashes on one without a buffer, so no library without it can be mapped.
 
-The run measures τ at the corner and at `tt_1p20V_25C` in its own session, finds each cell's arcs from its truth table at the corner's supply, and starts one shard an arc for the timing tables and one a cell for the pin capacitances and leakage.
+The run measures τ at the corner and at `tt_1p20V_25C` in its own session, finds each cell's arcs from its truth table at the corner's supply, and starts one shard an arc for the timing tables, one a cell for the pin capacitances and leakage, and one a cell for the transfer curves of its arcs.
 The library is assembled from the shards' results with the area of each cell read from the kit's LEF.
-A cell with an arc whose tables still miss their middle-point bound after refinement is left out of the library and named on a `left out:` line with its worst point, and a corner with no cell left writes no library.
+A cell with an arc whose tables still miss their middle-point bound after refinement, or whose transfer curve has no VIL and VIH at the corner, is left out of the library and named on a `left out:` line with its worst point or the reason, and a corner with no cell left writes no library.
 Such a cell or corner must stand in `signoff/pending` under the key `liberty:liberty:CELL/CORNER/present` or `liberty:liberty:CORNER/present`.
 
 `signoff/liberty.toml` names each corner's library and the kit's LEF, so that signoff reads each library with OpenSTA and Yosys, simulates its tables again and compares the kit corners with the kit's own tables.
@@ -258,6 +258,113 @@ Its `[[rebuilt]]` entry compares the libraries just built with the ones committe
 A mapping fails when Yosys or ABC prints a warning, when the netlist keeps a cell or any logic outside the library, or when Yosys's `eval` of the mapped netlist differs from the arithmetic sum at any of the 512 input vectors.
 A corner left out is printed as `not run` with the key of its pending row, and a key with no row fails the command.
 ABC's default script for a Liberty library is run without `scorr` and `dretime`, which act on latches only, because `scorr` prints a warning on every network without them.
+
+### Voltage groups
+
+Each input pin has an `input_voltage` group and each output an `output_voltage` group, with the meaning that the Liberty Reference Manual gives them in its chapter "Library Group Description and Syntax" (sections "input_voltage Group" and "output_voltage Group").
+The groups stand at library level and the pin names its own with its `input_voltage` or `output_voltage` attribute (chapter "pin Group Description and Syntax", simple attributes `input_voltage` and `output_voltage`).
+A group is named after its cell and pin, such as `sg13g2_nand2_2_A`.
+
+| attribute | value |
+|---|---|
+| `vil` | the least VIL over the arcs through the pin |
+| `vih` | the greatest VIH over the arcs through the pin |
+| `vimin`, `vimax` | 0 and the corner's supply, the range the input is swept over |
+| `vol` | the greatest VOL over the arcs to the output |
+| `voh` | the least VOH over the arcs to the output |
+| `vomin`, `vomax` | 0 and the corner's supply |
+
+The levels come from the transfer curves of the cell study (`run_cells_session`, `extract_transfer`), run by the cells shard of each cell at the corner's own header and supply, so the same unity-gain rules hold as in the cell study.
+Taking the least VIL and the greatest VIH makes the input group hold for every arc through the pin, and the greatest VOL and least VOH make the output group hold for every arc to the output.
+An arc without a valid pair at the corner (VIL and VIH absent, for a gain above 1 at the sweep end or a peak gain below 1) leaves its cell out of the library with that reason, as a timing miss does, and no level is filled.
+The writer refuses an unmeasured level, a level outside the supply and a low level that is not below its high one.
+
+The pick rules are `pick_input_levels` and `pick_output_levels` in `src/liberty/levels.cpp`.
+In the CI sample each input pin has one arc, so the input pick cannot show on a written library, and unit tests hold both picks with unequal values in both orders, including arcs where the greater VIL comes with the lesser VIH.
+
+The two arcs to the output of `sg13g2_nand2_2` differ as follows (cells shards of `build/nadir liberty --corner C -j 2`).
+
+| corner | VOL, A and B arcs | VOH, A and B arcs |
+|---|---|---|
+| `tt_1p20V_25C` | 47.09, 49.10 mV | 1149.85, 1153.71 mV |
+| `ss_1p08V_125C` | 39.41, 40.70 mV | 1037.87, 1040.36 mV |
+| `ff_1p32V_m40C` | 64.20, 68.15 mV | 1255.41, 1260.51 mV |
+| `tt_0p60V_27C` | 15.261, 15.283 mV | 584.609, 584.564 mV |
+| `ss_0p40V_27C` | 13.932, 13.933 mV | 385.958, 385.882 mV |
+
+The planted fault `output_pick_swapped` (`tests/faults/output_pick_swapped.patch`) takes the least VOL and the greatest VOH.
+Its `[[fault]]` entry in `signoff/liberty.toml` rebuilds the binary in the copy, writes the `tt_1p20V_25C` library again and requires `nadir playback --corner tt_1p20V_25C` to fail with a miss on the VOL of `sg13g2_nand2_2/Y`, because the arcs differ there by more than the 1 mV bound.
+At the two low-supply corners they differ by less than 0.1 mV, so the fault could not show there.
+
+### Playback
+
+`nadir playback --corner C [--sample ci|full] [--library FILE] [-j N]` reads the library written for the corner back with the Liberty reader of `src/liberty/reader.cpp` and runs it against direct `ngspice -b` decks on the kit's transistor netlist, at the corner's own header.
+It prints the worst error of each kind at the corner with its bound and place, a `miss:` line for each item outside its bound, and exits 1 on a miss and 2 on an input it cannot read or a deck that fails.
+CI runs it at every corner whose library is written (`make playback`, part of `make check`), and a miss fails CI.
+
+| kind | what is simulated | bound |
+|---|---|---|
+| `input_voltage` | a direct transfer deck (`decks/direct/cells.sp`) per arc through the pin | 1 mV |
+| `output_voltage` | a direct transfer deck per arc to the output | 1 mV |
+| `noise_immunity` | a glitch at the height the table interpolates at an unseen width, whose output peak must reach half the supply | 5 % of half the supply or 2 mV, whichever is larger |
+| `propagated_noise_height` | the output peak of a glitch at an unseen width and height | 5 % of the simulated peak or 2 mV |
+| `propagated_noise_width` | the output width at half that peak, from the same glitch | 5 % of the simulated width or 2 ps |
+
+A group's low level (VIL, VOH) must lie at or below the direct level of every arc, and its high level (VIH, VOL) at or above, each within 1 mV, and it must lie within 1 mV of one arc's level.
+The error is the larger of the worst excess and the distance to the nearest arc.
+The check states the property the pick gives the group, without calling the pick, so a fault in the pick shows in the playback.
+
+The glitch decks are written from `decks/direct/noise.sp`, the noise study's direct deck, with its trapezoid glitch of edges w/5, one `sg13g2_inv_1` as the load, the side inputs held as the timing group's `when` states them, and a maximum step of min(w, τ)/400, the direct divisor of `studies/noise.toml`, with τ measured at the corner.
+The window runs 20 τ past the glitch and is doubled until the output is back within 1 mV, at most five times, as in the noise study.
+The deck measures the output's crossings of half its peak, and the width is the time from the first to the last.
+The decks run as separate processes, `-j N` at a time.
+
+Each noise table is played back at three points that no table entry holds.
+
+| point | width | height (propagated tables) |
+|---|---|---|
+| 1 | a third into the middle width interval | a third into the interval with the steepest rise short of the last, at the lower width |
+| 2 | two thirds into the last width interval | two thirds into the last height interval |
+| 3 | two thirds into the first width interval | two thirds into the steepest interval short of the last, at that width |
+
+The steepest interval lies at the knee of the peak's rise with height, where a straight line between grid heights was found far off the simulation (R23).
+None of the points is an interval's midpoint, where the writer's own refinement runs.
+A load axis (`total_output_net_capacitance`) must hold the one entry of the `sg13g2_inv_1` load, because the deck drives that load and nothing else; a table over more loads is an input error.
+A timing group with some but not all six noise tables is an input error, and one with none is named on a `no noise table:` line.
+
+Until the writer adds the noise tables, the CI libraries carry only the voltage groups.
+Their playback (`build/nadir playback --corner C -j 2`, 4 transfer decks a corner, about 1 s) gave these worst errors against the 1 mV bound.
+
+| corner | input_voltage | output_voltage |
+|---|---|---|
+| `tt_1p20V_25C` | 0.0004 mV | 0.003 mV |
+| `ss_1p08V_125C` | 0.0004 mV | 0.004 mV |
+| `ff_1p32V_m40C` | 0.0005 mV | 0.003 mV |
+| `tt_0p60V_27C` | 0.0004 mV | 0.0005 mV |
+| `ss_0p40V_27C` | 0.0005 mV | 0.0005 mV |
+
+The table playback runs in ctest `noise_playback` on the hand-written case `tests/cases/playback/inv_tt_0p60V_27C.lib`: `sg13g2_inv_1` at `tt_0p60V_27C` with its six noise tables printed from direct decks by the driver `build/playback_tables` (its command line is in the file).
+On 7 widths (0.5 to 4 τ) and 19 heights the case passes (`build/nadir playback --corner tt_0p60V_27C --library tests/cases/playback/inv_tt_0p60V_27C.lib -j 2`).
+
+| kind | worst error | bound there | point |
+|---|---|---|---|
+| `noise_immunity` | 6.77 mV | 15 mV | high level, 0.67 τ |
+| `propagated_noise_height` | 4.49 mV | 7.51 mV | high level, 1.17 τ, 0.46 V |
+| `propagated_noise_width` | 1.90 ps | 5.06 ps | low level, 0.67 τ, 0.58 V |
+
+Coarser grids of the same kind missed, which is what the playback is for.
+On 4 widths (0.5, 1, 2 and 4 τ) and 15 heights the immunity at 1.33 τ gave peaks 18.6 mV (low level) and 20.0 mV (high) from half the supply against 15 mV, and the peak table missed by 39.0 mV at 0.55 V (against 24.3 mV) and 30.7 mV at 0.52 V (against 21.4 mV), so a width axis in doubling steps needs points between them as the height axis does.
+On 7 widths and the same 15 heights the width table missed by 4.74 ps against 4.06 ps at 0.67 τ and 0.56 V, and four more heights near the knee (0.825 to 0.975 of the supply) cleared it.
+The test also requires misses on a copy with the low peak table 10 % high, the high width table 20 % long, the low immunity 5 % low and VIL 2 mV high, and exit 2 on a table over two loads, a group with five of its six tables, a missing semicolon, a library of another supply and a missing file.
+
+The reader (`parse_liberty`, `read_liberty_view`) keeps groups, simple and complex attributes, quoted strings, comments and line continuations.
+It refuses unbalanced braces, a missing semicolon, an unclosed comment or string, a table that names an unknown template or a template of another kind, an index that does not increase, a value count that does not match the index, a reference to a voltage group that is not there and a number that does not parse.
+`lookup` is linear along each axis in the interval around the point, the last interval taking its upper entry, so it is bilinear on 2-D tables and linear on 1-D ones, and a point outside an index fails.
+Its unit tests use a 3 × 3 table whose entries all differ, off the grid in both axes, in the last interval of both with unequal shares along each, and outside either index.
+
+With six noise tables in each of the four CI timing groups the playback runs 48 glitch decks and 4 transfer decks a corner.
+On stand-in libraries with the CI grid of the noise study (widths 0.5, 1, 4 and 16 τ, heights 0.3, 0.5, 0.8 and 1.0 of the supply, made-up values that only set where the decks run) it took 22 s a corner at `-j 2` (about 40 s of processor time, 52 decks), 112 s for the five corners.
+On 8 cores that is about 6 s of glitch decks, 2 s of transfer decks and τ a corner, roughly 40 s for the five corners, which is an estimate and not a run.
 
 ## Timing study
 
@@ -433,8 +540,9 @@ OpenSTA 3.1.0 reads a table whose index differs from its template's with no warn
 | group | attributes |
 |---|---|
 | cell | `area` from the kit's LEF, `cell_leakage_power` as the mean of the states, one `leakage_power` with its `when` per input vector |
-| input pin | `direction`, `capacitance` as the greater of rise and fall, `rise_capacitance`, `fall_capacitance` |
-| output pin | `direction`, `function` |
+| library | an `input_voltage` group for each input pin and an `output_voltage` group for each output, after the templates |
+| input pin | `direction`, `capacitance` as the greater of rise and fall, `rise_capacitance`, `fall_capacitance`, `input_voltage` |
+| output pin | `direction`, `function`, `output_voltage` |
 | `timing ()` | `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and `sdf_cond` for a group with side inputs, `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` |
 
 The function is the minimal sum of products of the truth table, from its prime implicants and the smallest cover with the fewest literals, written with `!`, `&` and `|` and a product in parentheses when there is more than one.
