@@ -294,7 +294,8 @@ The two arcs to the output of `sg13g2_nand2_2` differ as follows (cells shards o
 
 The planted fault `output_pick_swapped` (`tests/faults/output_pick_swapped.patch`) takes the least VOL and the greatest VOH.
 Its `[[fault]]` entry in `signoff/liberty.toml` rebuilds the binary in the copy, writes the `tt_1p20V_25C` library again and requires `nadir playback --corner tt_1p20V_25C` to fail with a miss on the VOL of `sg13g2_nand2_2/Y`, because the arcs differ there by more than the 1 mV bound.
-At the two low-supply corners they differ by less than 0.1 mV, so the fault could not show there.
+In `signoff run signoff/liberty.toml -j 2` (whole, 155 s, every check passed) the copy's playback exited 1 with the VOL of `sg13g2_nand2_2/Y` 2.017 mV and its VOH 3.863 mV from the direct curves, against 1 mV.
+At the two low-supply corners the arcs differ by less than 0.1 mV, so the fault could not show there.
 
 ### Playback
 
@@ -329,7 +330,7 @@ Each noise table is played back at three points that no table entry holds.
 
 The steepest interval lies at the knee of the peak's rise with height, where a straight line between grid heights was found far off the simulation (R23).
 None of the points is an interval's midpoint, where the writer's own refinement runs.
-A load axis (`total_output_net_capacitance`) must hold the one entry of the `sg13g2_inv_1` load, because the deck drives that load and nothing else; a table over more loads is an input error.
+A load axis (`total_output_net_capacitance`) must hold the one entry of the `sg13g2_inv_1` load, because the deck drives that load and nothing else, and a table over more loads is an input error.
 A timing group with some but not all six noise tables is an input error, and one with none is named on a `no noise table:` line.
 
 Until the writer adds the noise tables, the CI libraries carry only the voltage groups.
@@ -352,7 +353,7 @@ On 7 widths (0.5 to 4 τ) and 19 heights the case passes (`build/nadir playback 
 | `propagated_noise_height` | 4.49 mV | 7.51 mV | high level, 1.17 τ, 0.46 V |
 | `propagated_noise_width` | 1.90 ps | 5.06 ps | low level, 0.67 τ, 0.58 V |
 
-Coarser grids of the same kind missed, which is what the playback is for.
+On coarser grids the playback found misses.
 On 4 widths (0.5, 1, 2 and 4 τ) and 15 heights the immunity at 1.33 τ gave peaks 18.6 mV (low level) and 20.0 mV (high) from half the supply against 15 mV, and the peak table missed by 39.0 mV at 0.55 V (against 24.3 mV) and 30.7 mV at 0.52 V (against 21.4 mV), so a width axis in doubling steps needs points between them as the height axis does.
 On 7 widths and the same 15 heights the width table missed by 4.74 ps against 4.06 ps at 0.67 τ and 0.56 V, and four more heights near the knee (0.825 to 0.975 of the supply) cleared it.
 The test also requires misses on a copy with the low peak table 10 % high, the high width table 20 % long, the low immunity 5 % low and VIL 2 mV high, and exit 2 on a table over two loads, a group with five of its six tables, a missing semicolon, a library of another supply and a missing file.
