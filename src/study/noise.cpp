@@ -328,53 +328,66 @@ std::vector<Row> run_noise_session(const Kit& kit, const NoiseStudy& study, cons
   return rows;
 }
 
+std::vector<std::string> direct_noise_deck(const Kit& kit, const CellPorts& cell, const GlitchPoint& point,
+                                           double stop, double step_divisor, const std::string& key,
+                                           const std::string& header_path, const std::string& netlist_path,
+                                           const std::string& decks_dir) {
+  auto shape = glitch_shape(point.width_tau * point.tau);
+  bool high = output_rests_high(point.arc, point.level);
+  auto fields = noise_fields(cell, kit, header_path, netlist_path, point.supply);
+  fields["KEY"] = key;
+  fields["TRAN"] = tran_line(point, stop, step_divisor);
+  fields["HALF"] = high ? "out_start - (out_start - out_min) / 2" : "out_start + (out_max - out_start) / 2";
+  fields["AWAY"] = high ? "fall" : "rise";
+  fields["BACK"] = high ? "rise" : "fall";
+  std::vector<Fields> pins;
+  for (auto& input : cell.inputs) {
+    double volts = input_level(point.arc, input, point);
+    double top = input == point.arc.pin ? glitch_top(point) : volts;
+    pins.push_back({{"PIN", lower(input)},
+                    {"LEVEL", format_number(volts)},
+                    {"PULSE", pulse_of(volts, top, shape, 10 * stop)}});
+  }
+  return fill_template(read_template(decks_dir + "/direct/noise.sp"), fields, pins, "direct noise deck");
+}
+
+DirectNoise read_direct_noise(const Measures& measures, const GlitchPoint& point, double stop,
+                              const std::string& key) {
+  DirectNoise result;
+  result.start = measures.required("out_start");
+  if (std::fabs(measures.required("t_end") - stop) > 1e-6 * stop)
+    throw InputError("direct deck " + key + " ended at " + format_number(measures.required("t_end")) + " s");
+  result.settled = settled(result.start, measures.required("out_end"));
+  result.peak = Figure::absent("output not settled");
+  result.width = result.peak;
+  if (!result.settled) return result;
+  double volts = glitch_peak(result.start, measures.required("out_min"), measures.required("out_max"),
+                             output_rests_high(point.arc, point.level));
+  result.peak = Figure::of(volts);
+  std::vector<Figure> away, back;
+  for (int k = 1; k <= kDirectStretches; ++k) {
+    away.push_back(measures.optional("t_away" + std::to_string(k), "no crossing away"));
+    back.push_back(measures.optional("t_back" + std::to_string(k), "no crossing back"));
+  }
+  std::string more = "t_away" + std::to_string(kDirectStretches + 1);
+  result.width = glitch_width(volts, away, back, measures.optional(more, "none").present());
+  return result;
+}
+
 std::vector<Row> run_noise_direct(const Kit& kit, const std::string& cell_name, double step_divisor,
                                   const std::vector<DirectGlitch>& points, const std::string& header_path,
                                   const std::string& netlist_path, const std::string& decks_dir,
                                   const std::string& work_dir) {
   auto cell = ports_from_file(kit, netlist_path, cell_name);
-  std::string text = read_template(decks_dir + "/direct/noise.sp");
   std::vector<Row> rows;
   int index = 0;
   for (auto& entry : points) {
-    const auto& point = entry.point;
-    auto shape = glitch_shape(point.width_tau * point.tau);
-    bool high = output_rests_high(point.arc, point.level);
-    auto fields = noise_fields(cell, kit, header_path, netlist_path, point.supply);
-    fields["KEY"] = entry.key;
-    fields["TRAN"] = tran_line(point, entry.stop, step_divisor);
-    fields["HALF"] = high ? "out_start - (out_start - out_min) / 2" : "out_start + (out_max - out_start) / 2";
-    fields["AWAY"] = high ? "fall" : "rise";
-    fields["BACK"] = high ? "rise" : "fall";
-    std::vector<Fields> pins;
-    for (auto& input : cell.inputs) {
-      double volts = input_level(point.arc, input, point);
-      double top = input == point.arc.pin ? glitch_top(point) : volts;
-      pins.push_back({{"PIN", lower(input)},
-                      {"LEVEL", format_number(volts)},
-                      {"PULSE", pulse_of(volts, top, shape, 10 * entry.stop)}});
-    }
-    auto deck = fill_template(text, fields, pins, "direct noise deck");
+    auto deck = direct_noise_deck(kit, cell, entry.point, entry.stop, step_divisor, entry.key, header_path,
+                                  netlist_path, decks_dir);
     auto measures = run_direct_deck(kit, deck, work_dir + "/glitch" + std::to_string(index++));
-
-    double start = measures.required("out_start");
-    if (std::fabs(measures.required("t_end") - entry.stop) > 1e-6 * entry.stop)
-      throw InputError("direct deck " + entry.key + " ended at " + format_number(measures.required("t_end")) + " s");
-    Figure peak = Figure::absent("output not settled");
-    Figure width = peak;
-    if (settled(start, measures.required("out_end"))) {
-      double volts = glitch_peak(start, measures.required("out_min"), measures.required("out_max"), high);
-      peak = Figure::of(volts);
-      std::vector<Figure> away, back;
-      for (int k = 1; k <= kDirectStretches; ++k) {
-        away.push_back(measures.optional("t_away" + std::to_string(k), "no crossing away"));
-        back.push_back(measures.optional("t_back" + std::to_string(k), "no crossing back"));
-      }
-      std::string more = "t_away" + std::to_string(kDirectStretches + 1);
-      width = glitch_width(volts, away, back, measures.optional(more, "none").present());
-    }
-    rows.push_back({"noise", entry.key, entry.figure, peak, "V"});
-    if (entry.figure == "glitch_peak") rows.push_back({"noise", entry.key, "glitch_width", width, "s"});
+    auto result = read_direct_noise(measures, entry.point, entry.stop, entry.key);
+    rows.push_back({"noise", entry.key, entry.figure, result.peak, "V"});
+    if (entry.figure == "glitch_peak") rows.push_back({"noise", entry.key, "glitch_width", result.width, "s"});
   }
   return rows;
 }

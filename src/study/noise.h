@@ -6,6 +6,7 @@
 
 #include "baseline/results.h"
 #include "extract/figure.h"
+#include "direct/direct.h"
 #include "kit/kit.h"
 #include "study/cells.h"
 
@@ -95,6 +96,24 @@ std::vector<std::string> noise_shards(const Kit& kit, const NoiseStudy& study, c
 std::vector<Row> run_noise_session(const Kit& kit, const NoiseStudy& study, const std::string& cell,
                                    const std::string& header_path, const std::string& netlist_path,
                                    const std::string& decks_dir, std::vector<DirectGlitch>& direct);
+
+// The direct deck of one glitch point, its window ending at `stop` and its
+// maximum time step min(w, tau) / step_divisor.
+std::vector<std::string> direct_noise_deck(const Kit& kit, const CellPorts& cell, const GlitchPoint& point,
+                                           double stop, double step_divisor, const std::string& key,
+                                           const std::string& header_path, const std::string& netlist_path,
+                                           const std::string& decks_dir);
+
+// What a direct noise deck measured: the output peak and its width at half the
+// peak, both absent when the output has not settled. A deck that ended
+// elsewhere than `stop` is an input error.
+struct DirectNoise {
+  double start = 0;
+  bool settled = false;
+  Figure peak, width;
+};
+DirectNoise read_direct_noise(const Measures& measures, const GlitchPoint& point, double stop,
+                              const std::string& key);
 
 // The same peaks from one fresh `ngspice -b` process per point, at a maximum
 // time step of min(w, tau) / step_divisor.
