@@ -35,6 +35,7 @@ check: test liberty
 	signoff run signoff/calibration.toml
 	signoff run signoff/liberty.toml
 	build/nadir map-corners
+	build/nadir paths -j $(JOBS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	build/nadir check-pending signoff/pending

@@ -1,6 +1,8 @@
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <iostream>
 #include <map>
@@ -13,6 +15,7 @@
 #include "run/run.h"
 #include "spice/session.h"
 #include "sta/mapping.h"
+#include "sta/paths.h"
 #include "study/noise.h"
 #include "util.h"
 
@@ -47,6 +50,12 @@ const char* kUsage = R"(usage:
                                         written and holds the cells it needs, prints each other corner as
                                         not run with its pending key, and fails when a mapping fails or a
                                         key has no row in signoff/pending
+  nadir paths [--corner C] [--sample ci|full] [-j N]
+                                        reports the three longest paths of the mapped adder in OpenSTA at
+                                        every corner that map-corners runs (or at C alone), runs each whole
+                                        path at transistor level in ngspice at two time steps, and fails
+                                        when a path misses OpenSTA by more than 10 % or halving the step
+                                        moves its delay by more than 1 %; writes build/paths/CORNER
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -83,6 +92,7 @@ const std::map<std::string, Grammar>& grammars() {
       {"map", {{"out"}, 1}},
       {"liberty", {{"kit", "corner", "sample", "jobs"}}},
       {"map-corners", {{"sample"}}},
+      {"paths", {{"corner", "sample", "jobs"}}},
       {"liberty-shard", {{"kit", "corner", "limits", "part", "header", "netlist", "tau", "tau-nominal", "out"}}},
       {"check-pending", {{}, 1}},
       {"check-baselines", {{}, 1}},
@@ -345,6 +355,83 @@ int map_corners(const Options& options) {
   return passed ? 0 : 1;
 }
 
+std::string seconds_text(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4g", seconds);
+  return text;
+}
+
+std::string percent_text(double share) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%+.2f %%", 100 * share);
+  return text;
+}
+
+int paths(const Options& options) {
+  std::string sample = options.get("sample", "ci");
+  auto corners = load_liberty_corners("signoff/liberty.limits.toml");
+  std::string only = options.get("corner", "");
+  if (!only.empty() && std::none_of(corners.begin(), corners.end(), [&](auto& corner) { return corner.name == only; }))
+    throw InputError("corner " + only + " is not in signoff/liberty.limits.toml");
+  std::map<std::string, std::set<std::string>> written;
+  for (auto& corner : corners) {
+    std::string path = liberty_path(sample, corner.name);
+    if (file_exists(path)) written[corner.name] = liberty_cell_names(read_file(path), path);
+  }
+  auto selection = select_mapping_corners(corners, written, kAdderCells);
+  if (!only.empty()) {
+    selection.run.erase(std::remove_if(selection.run.begin(), selection.run.end(),
+                                       [&](auto& corner) { return corner != only; }),
+                        selection.run.end());
+    selection.left_out.erase(std::remove_if(selection.left_out.begin(), selection.left_out.end(),
+                                            [&](auto& left) { return left.corner != only; }),
+                             selection.left_out.end());
+  }
+
+  PathsSetting setting;
+  std::string sta_dir = "build/sta/" + (sample == "ci" ? "" : sample + "/");
+  for (auto& corner : selection.run) {
+    setting.corners.push_back(corner);
+    setting.libraries[corner] = liberty_path(sample, corner);
+    setting.netlists[corner] = sta_dir + corner + "/adder4_mapped.v";
+  }
+  setting.work_dir = "build/paths" + (sample == "ci" ? "" : "/" + sample);
+  setting.workers = worker_count(options);
+  auto results = run_paths(setting);
+
+  bool passed = true;
+  for (auto& corner : results) {
+    std::cout << "corner " << corner.corner << ": input transition " << seconds_text(corner.transition)
+              << " s, output load " << seconds_text(corner.load) << " F\n";
+    for (size_t i = 0; i < corner.paths.size(); ++i) {
+      auto& run = corner.paths[i];
+      auto& reported = run.reported;
+      std::cout << "  path " << i + 1 << ": " << reported.start << (reported.points.front().rising ? " rise" : " fall")
+                << " to " << reported.end << (reported.points.back().rising ? " rise" : " fall") << ", "
+                << (reported.points.size() - 2) / 2 << " stages";
+      if (run.sensitisation) {
+        std::cout << ", " << run.sensitisation->vectors << " side vectors sensitise it, held";
+        for (auto& [input, level] : run.sensitisation->held) std::cout << " " << input << "=" << level;
+      }
+      std::cout << "\n";
+      if (run.ngspice > 0)
+        std::cout << "    opensta " << seconds_text(reported.delay()) << " s, ngspice " << seconds_text(run.ngspice)
+                  << " s at step " << seconds_text(run.step) << " s (" << seconds_text(run.ngspice_coarse)
+                  << " s at twice the step, " << percent_text(run.step_change) << "), error "
+                  << percent_text(run.error) << "\n";
+      for (auto& fault : run.faults) std::cout << "fault: " << corner.corner << " path " << i + 1 << ": " << fault << "\n";
+      passed = passed && run.faults.empty();
+    }
+  }
+  for (auto& left : selection.left_out) std::cout << left.line() << "\n";
+  for (auto& key : keys_without_row(selection, read_file("signoff/pending"))) {
+    std::cout << "fault: " << key << " is left out with no row in signoff/pending\n";
+    passed = false;
+  }
+  std::cout << (passed ? "paths passed\n" : "paths failed\n");
+  return passed ? 0 : 1;
+}
+
 int liberty(const Options& options, const std::string& command) {
   LibertySetting setting;
   setting.kit_name = options.get("kit", setting.kit_name);
@@ -425,6 +512,7 @@ int main(int argc, char** argv) {
     if (options.command == "map") return map(options);
     if (options.command == "liberty") return liberty(options, command);
     if (options.command == "map-corners") return map_corners(options);
+    if (options.command == "paths") return paths(options);
     if (options.command == "liberty-shard") return liberty_shard(options);
     throw InputError("unknown command '" + options.command + "'\n" + kUsage);
   } catch (const PointError& error) {

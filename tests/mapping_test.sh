@@ -69,6 +69,24 @@ check "no yosys exits 2" '[ "$code" = 2 ]'
 check "no yosys is named" 'grep -q "yosys could not be started" "$work/out.txt"'
 rm -rf "$work"
 
+# PATHS: A LIBRARY WITHOUT ITS MAPPED NETLIST, NO LIBRARY AT ALL, AN UNKNOWN CORNER
+work=$(scratch)
+cp -r "$root/signoff" "$work/"
+mkdir -p "$work/build/liberty"
+cp "$root/liberty/ci/sg13g2_nadir_tt_1p20V_25C.lib" "$work/build/liberty/"
+code=$(cd "$work" && "$bin" paths --corner tt_1p20V_25C >out.txt 2>&1; echo $?)
+check "paths without a mapped netlist exit 2" '[ "$code" = 2 ]'
+check "paths name the missing netlist" 'grep -q "there is no mapped netlist build/sta/tt_1p20V_25C/adder4_mapped.v" "$work/out.txt"'
+rm -r "$work/build/liberty"
+code=$(cd "$work" && "$bin" paths >out.txt 2>&1; echo $?)
+check "paths with no library fail" '[ "$code" = 1 ]'
+check "paths print a corner left out as not run" 'grep -qx "not run: liberty:liberty:ss_0p40V_27C/present" "$work/out.txt"'
+check "paths fail on a key with no pending row" \
+  'grep -qx "fault: liberty:liberty:ss_0p40V_27C/present is left out with no row in signoff/pending" "$work/out.txt"'
+code=$(cd "$work" && "$bin" paths --corner nosuch >out.txt 2>&1; echo $?)
+check "paths at an unknown corner exit 2" '[ "$code" = 2 ]'
+rm -rf "$work"
+
 # PLANTED FAULTS
 fault() {
   expected=$2

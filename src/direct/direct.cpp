@@ -44,7 +44,7 @@ Measures parse_direct_output(const std::string& output, const std::string& deck)
   return measures;
 }
 
-Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
+void write_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
   make_dirs(folder);
   std::string init;
   for (auto& line : kit.init) init += line + "\n";
@@ -53,7 +53,10 @@ Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, c
   std::string text;
   for (auto& line : deck) text += line + "\n";
   write_file_atomic(folder + "/deck.sp", text);
+}
 
+Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
+  write_direct_deck(kit, deck, folder);
   auto result = run_process({"ngspice", "-b", "deck.sp"}, folder);
   write_file_atomic(folder + "/deck.log", result.output);
   if (result.status != 0)

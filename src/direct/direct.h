@@ -27,6 +27,10 @@ struct Measures {
 // interval, or a missing completion line, is an input error.
 Measures parse_direct_output(const std::string& output, const std::string& deck);
 
+// Writes the deck as deck.sp and a .spiceinit that holds the kit's init
+// commands and loads its OSDI files into `folder`.
+void write_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
+
 // Writes the deck and a .spiceinit that holds the kit's init commands and loads
 // its OSDI files into `folder`, runs it as its own ngspice process and parses
 // what it printed.

@@ -1,0 +1,118 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace nadir {
+
+// LIBERTY GROUPS
+
+// A Liberty group with its simple attributes (name : value) and complex
+// attributes (name (values)), quotes removed, in the order of the text.
+struct LibertyGroup {
+  std::string kind;
+  std::vector<std::string> names;
+  std::vector<std::pair<std::string, std::string>> simple;
+  std::vector<std::pair<std::string, std::vector<std::string>>> complex;
+  std::vector<LibertyGroup> groups;
+
+  std::optional<std::string> attribute(const std::string& name) const;
+};
+
+// The library group of a Liberty text. An unbalanced brace or parenthesis, an
+// open string or comment, or a statement of another form is an input error.
+LibertyGroup read_liberty_groups(const std::string& text, const std::string& path);
+
+// CELL FUNCTIONS
+
+struct CellLogic {
+  std::string name;
+  std::vector<std::string> inputs;  // in the order of the pin groups
+  std::string output;
+  std::vector<int> truth_table;     // output level per input vector, bit i of the index being input i
+};
+
+// The output level of a Liberty function for each vector of `inputs`. The
+// operators are ! and ' for not, & * and a blank for and, ^ for exclusive or,
+// | and + for or, with the constants 0 and 1.
+std::vector<int> function_truth_table(const std::string& function, const std::vector<std::string>& inputs);
+
+// Cells with one output and a function, by name
+std::map<std::string, CellLogic> liberty_cell_logic(const LibertyGroup& library, const std::string& path);
+
+// The least first and greatest last index of the timing tables of a library
+struct IndexSpan {
+  double low = 0;
+  double high = 0;
+};
+
+struct TableSpans {
+  IndexSpan transition;  // index_1, in the library's time unit
+  IndexSpan load;        // index_2, in the library's capacitance unit
+};
+
+// The span that every cell_rise, cell_fall, rise_transition and
+// fall_transition table of the library covers.
+TableSpans common_table_spans(const LibertyGroup& library, const std::string& path);
+
+// MAPPED NETLIST
+
+struct Instance {
+  std::string name;
+  std::string cell;
+  std::map<std::string, std::string> pins;  // pin to net
+};
+
+// A netlist of one module with its ports by bit (a[0]), each assign of one net
+// to another folded so that every net bears one name, a port's where it has one.
+struct GateNetlist {
+  std::vector<std::string> inputs;   // bits, in the order of declaration, high bit first
+  std::vector<std::string> outputs;
+  std::vector<Instance> instances;   // in the order of the text
+};
+
+// A statement of any other form, such as a constant, a concatenation or a
+// connection by position, is an input error.
+GateNetlist read_gate_netlist(const std::string& verilog_text, const std::string& top);
+
+// LOGIC
+
+// Net levels for one input vector, bit i of `vector` being input i.
+std::map<std::string, int> evaluate(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                                    unsigned vector);
+
+// SENSITISATION
+
+// One stage of a path: an instance, the input pin its edge enters by and the
+// output pin it leaves by, with the edge at each.
+struct PathStage {
+  std::string instance;
+  std::string input;
+  bool input_rising = false;
+  std::string output;
+  bool output_rising = false;
+};
+
+struct PathEdges {
+  std::string start;  // input port bit
+  bool start_rising = false;
+  std::string end;  // output port bit
+  bool end_rising = false;
+  std::vector<PathStage> stages;
+};
+
+struct Sensitisation {
+  std::map<std::string, int> held;  // level of every other input
+  int vectors = 0;                  // how many side vectors sensitise the path
+};
+
+// The side inputs that sensitise a path statically: each net on the path takes
+// the edge the path gives it, and every other input of each stage holds its
+// level. Of the vectors that do, the lowest (bit i being the i-th other input)
+// is returned; none when no vector does.
+std::optional<Sensitisation> sensitise(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                                       const PathEdges& path);
+
+}  // namespace nadir

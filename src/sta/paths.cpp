@@ -1,0 +1,470 @@
+#include "sta/paths.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include "direct/direct.h"
+#include "study/deck.h"
+#include "util.h"
+
+namespace nadir {
+
+// OPENSTA REPORT
+
+namespace {
+
+const char* kNumber = R"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)";
+
+double unit_scale(const std::string& number, const std::string& prefix, const std::string& line) {
+  static const std::map<std::string, double> prefixes = {{"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9},
+                                                         {"u", 1e-6},  {"m", 1e-3},  {"", 1.0}};
+  auto found = prefixes.find(prefix);
+  if (found == prefixes.end()) throw InputError("the path report has a unit it does not know: " + trim(line));
+  return (number.empty() ? 1.0 : parse_number(number, "a unit of the path report")) * found->second;
+}
+
+class ReportParser {
+ public:
+  explicit ReportParser(const std::string& text) : lines_(split_lines(text)) {}
+
+  std::vector<ReportedPath> read() {
+    static const std::regex time_unit(std::string(R"(^\s*time\s+()") + kNumber + R"()?([fpnum]?)s\s*$)");
+    static const std::regex other_unit(R"(^\s*(capacitance|resistance|voltage|current|power|distance)\s+\S+\s*$)");
+    std::vector<ReportedPath> paths;
+    for (at_ = 0; at_ < lines_.size(); ++at_) {
+      const std::string& line = lines_[at_];
+      std::smatch found;
+      if (trim(line).empty() || std::regex_match(line, other_unit)) continue;
+      if (std::regex_match(line, found, time_unit)) {
+        scale_ = unit_scale(found[1].str(), found[2].str(), line);
+        continue;
+      }
+      if (starts_with(line, "Startpoint:")) {
+        if (scale_ == 0) fail("a path comes before the time unit");
+        paths.push_back(path());
+        continue;
+      }
+      fail("a line outside any path");
+    }
+    if (scale_ == 0) throw InputError("the path report gives no time unit");
+    if (paths.empty()) throw InputError("the path report holds no path");
+    return paths;
+  }
+
+ private:
+  [[noreturn]] void fail(const std::string& what) const {
+    std::string line = at_ < lines_.size() ? "line " + std::to_string(at_ + 1) + " '" + trim(lines_[at_]) + "'" : "its end";
+    throw InputError("the path report: " + what + " at " + line);
+  }
+
+  const std::string& next() {
+    if (++at_ >= lines_.size()) fail("a path is cut short");
+    return lines_[at_];
+  }
+
+  std::string port(const std::string& line, const std::string& label, const std::string& kind) {
+    std::smatch found;
+    std::regex form("^" + label + R"(: (\S+) \()" + kind + R"( port\)\s*$)");
+    if (!std::regex_match(line, found, form)) fail(label + " of an " + kind + " port expected");
+    return found[1].str();
+  }
+
+  void expect(const std::string& line, const std::regex& form, const std::string& what) {
+    if (!std::regex_match(line, form)) fail(what + " expected");
+  }
+
+  ReportedPath path() {
+    static const std::regex group(R"(^Path Group: unconstrained\s*$)");
+    static const std::regex type(R"(^Path Type: max\s*$)");
+    static const std::regex columns(R"(^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$)");
+    static const std::regex dashes(R"(^-{20,}\s*$)");
+    static const std::regex external(std::string(R"(^\s*)") + kNumber + R"(\s+()" + kNumber +
+                                     R"()\s+[v^]\s+input external delay\s*$)");
+    static const std::regex pin(std::string(R"(^\s*((?:)") + kNumber + R"(\s+){3,4})([v^])\s+(\S+)\s+\((\S+)\)\s*$)");
+    static const std::regex arrival(std::string(R"(^\s*()") + kNumber + R"()\s+data arrival time\s*$)");
+    static const std::regex unconstrained(R"(^\(Path is unconstrained\)\s*$)");
+
+    ReportedPath path;
+    path.start = port(lines_[at_], "Startpoint", "input");
+    path.end = port(next(), "Endpoint", "output");
+    expect(next(), group, "Path Group: unconstrained");
+    expect(next(), type, "Path Type: max");
+    if (!trim(next()).empty()) fail("a blank line expected");
+    expect(next(), columns, "the columns Cap Slew Delay Time Description");
+    expect(next(), dashes, "a rule");
+    std::smatch found;
+    if (!std::regex_match(next(), found, external)) fail("the input external delay expected");
+    double external_at = parse_number(found[1].str(), "the path report") * scale_;
+
+    while (true) {
+      const std::string& line = next();
+      if (std::regex_match(line, found, arrival)) {
+        path.arrival = parse_number(found[1].str(), "the path report") * scale_;
+        break;
+      }
+      if (!std::regex_match(line, found, pin)) fail("a pin line expected");
+      std::istringstream numbers(found[1].str());
+      std::vector<double> values;
+      for (std::string word; numbers >> word;) values.push_back(parse_number(word, "the path report") * scale_);
+      ReportPoint point;
+      point.rising = found[2].str() == "^";
+      point.pin = found[3].str();
+      point.cell = found[4].str();
+      point.arrival = values.back();
+      point.slew = values[values.size() - 3];
+      if (!path.points.empty() && point.arrival < path.points.back().arrival) fail("an arrival earlier than its driver's");
+      path.points.push_back(point);
+    }
+    expect(next(), dashes, "a rule");
+    expect(next(), unconstrained, "(Path is unconstrained)");
+
+    if (path.points.size() < 2) fail("a path without its ports");
+    auto& first = path.points.front();
+    auto& last = path.points.back();
+    if (first.pin != path.start || first.cell != "in") fail("a path whose first pin is not its start port");
+    if (last.pin != path.end || last.cell != "out") fail("a path whose last pin is not its end port");
+    if (first.arrival != external_at) fail("a start port whose arrival is not the input external delay");
+    if (path.arrival != last.arrival) fail("a data arrival time other than the end port's");
+    for (size_t i = 1; i + 1 < path.points.size(); ++i)
+      if (path.points[i].cell == "in" || path.points[i].cell == "out") fail("a port inside a path");
+    return path;
+  }
+
+  std::vector<std::string> lines_;
+  size_t at_ = 0;
+  double scale_ = 0;
+};
+
+std::pair<std::string, std::string> instance_pin(const std::string& name) {
+  auto slash = name.rfind('/');
+  if (slash == std::string::npos || slash == 0 || slash + 1 == name.size())
+    throw InputError("the path pin " + name + " is not INSTANCE/PIN");
+  return {name.substr(0, slash), name.substr(slash + 1)};
+}
+
+}  // namespace
+
+std::vector<ReportedPath> parse_path_report(const std::string& text) { return ReportParser(text).read(); }
+
+PathEdges path_edges(const ReportedPath& path) {
+  PathEdges edges;
+  edges.start = path.start;
+  edges.start_rising = path.points.front().rising;
+  edges.end = path.end;
+  edges.end_rising = path.points.back().rising;
+  size_t inner = path.points.size() - 2;
+  if (inner == 0 || inner % 2 != 0)
+    throw InputError("the path from " + path.start + " to " + path.end + " does not pair each input pin with an output");
+  for (size_t i = 1; i + 1 < path.points.size(); i += 2) {
+    auto [instance, input] = instance_pin(path.points[i].pin);
+    auto [driver, output] = instance_pin(path.points[i + 1].pin);
+    if (driver != instance)
+      throw InputError("the path enters " + instance + " and leaves by " + path.points[i + 1].pin);
+    edges.stages.push_back({instance, input, path.points[i].rising, output, path.points[i + 1].rising});
+  }
+  return edges;
+}
+
+std::vector<std::string> sta_complaints(const std::string& log) {
+  static const std::regex complaint(R"(^\s*(Warning|Error)\b)", std::regex::icase);
+  std::vector<std::string> lines;
+  for (auto& line : split_lines(log))
+    if (std::regex_search(line, complaint)) lines.push_back(trim(line));
+  return lines;
+}
+
+// THE PATH DECK
+
+std::string spice_node(const std::string& net) {
+  std::string node = "n_";
+  for (char c : net) node += std::isalnum(static_cast<unsigned char>(c)) || c == '_' ? c : '_';
+  return node;
+}
+
+namespace {
+
+std::string level_text(double volts) { return format_number(volts); }
+
+}  // namespace
+
+std::vector<std::string> path_deck(const std::string& template_text, const PathDeck& deck, const GateNetlist& netlist,
+                                   const std::map<std::string, CellPorts>& cells, const CellPins& pins) {
+  if (!(deck.supply > 0) || !(deck.transition > 0) || !(deck.load > 0) || !(deck.step > 0) || !(deck.edge_at >= 0) ||
+      !(deck.stop > deck.edge_at + deck.transition / 0.6))
+    throw InputError("a path deck needs a positive supply, transition, load and step, and a stop after the ramp");
+
+  // Nodes, one name a net
+  std::map<std::string, std::string> nodes;
+  std::map<std::string, std::string> nets_of_node;
+  auto node_of = [&](const std::string& net) {
+    auto known = nodes.find(net);
+    if (known != nodes.end()) return known->second;
+    std::string node = spice_node(net);
+    auto taken = nets_of_node.emplace(node, net);
+    if (!taken.second) throw InputError("nets " + taken.first->second + " and " + net + " share SPICE node " + node);
+    return nodes[net] = node;
+  };
+
+  std::vector<Fields> elements;
+  auto element = [&](const std::string& line) { elements.push_back({{"ELEMENT", line}}); };
+
+  // Inputs
+  bool started = false;
+  for (auto& input : netlist.inputs) {
+    std::string name = "v_" + node_of(input).substr(2) + " " + node_of(input) + " 0 ";
+    if (input == deck.start) {
+      double from = deck.start_rising ? 0 : deck.supply, to = deck.supply - from;
+      double end = deck.edge_at + deck.transition / 0.6;
+      element(name + "pwl(0 " + level_text(from) + " " + format_number(deck.edge_at) + " " + level_text(from) + " " +
+              format_number(end) + " " + level_text(to) + ")");
+      started = true;
+      continue;
+    }
+    auto held = deck.held.find(input);
+    if (held == deck.held.end()) throw InputError("the path deck holds no level for input " + input);
+    element(name + "dc " + level_text(held->second * deck.supply));
+  }
+  if (!started) throw InputError("the path deck's start " + deck.start + " is not an input");
+  if (deck.held.size() + 1 != netlist.inputs.size()) throw InputError("the path deck holds a level for a net that is no input");
+
+  // Instances
+  for (auto& instance : netlist.instances) {
+    auto cell = cells.find(instance.cell);
+    if (cell == cells.end()) throw InputError("no subcircuit ports for cell " + instance.cell);
+    std::string line = "x" + spice_node(instance.name).substr(2);
+    for (auto& port : cell->second.ports) {
+      auto connected = instance.pins.find(port);
+      if (port == pins.supply) line += " vdd";
+      else if (port == pins.ground) line += " vss";
+      else if (connected != instance.pins.end()) line += " " + node_of(connected->second);
+      else if (port == cell->second.output) line += " " + node_of(instance.name + "/" + port);
+      else throw InputError("input " + port + " of instance " + instance.name + " is open");
+    }
+    for (auto& [pin, net] : instance.pins)
+      if (std::find(cell->second.ports.begin(), cell->second.ports.end(), pin) == cell->second.ports.end())
+        throw InputError("instance " + instance.name + " connects pin " + pin + ", which subcircuit " + instance.cell + " lacks");
+    element(line + " " + instance.cell);
+  }
+
+  // Loads
+  for (auto& output : netlist.outputs) element("c_" + node_of(output).substr(2) + " " + node_of(output) + " 0 " + format_number(deck.load));
+  if (!nodes.count(deck.end) || std::find(netlist.outputs.begin(), netlist.outputs.end(), deck.end) == netlist.outputs.end())
+    throw InputError("the path deck's end " + deck.end + " is not an output");
+
+  Fields fields = {
+      {"TITLE", deck.title},
+      {"HEADER", deck.header_path},
+      {"NETLIST", deck.netlist_path},
+      {"VDD", format_number(deck.supply)},
+      {"STEP", format_number(deck.step)},
+      {"STOP", format_number(deck.stop)},
+      {"HALF", format_number(deck.supply / 2)},
+      {"START", nodes.at(deck.start)},
+      {"START_EDGE", deck.start_rising ? "rise" : "fall"},
+      {"END", nodes.at(deck.end)},
+      {"END_EDGE", deck.end_rising ? "rise" : "fall"},
+  };
+  return fill_template(template_text, fields, elements, "the path deck");
+}
+
+// THE CHECK
+
+double middle_of_span(double low, double high) {
+  if (!(low > 0) || !(high > low)) throw InputError("a span needs 0 < low < high");
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4g", std::sqrt(low * high));
+  return std::strtod(text, nullptr);
+}
+
+namespace {
+
+double unit_of(const LibertyGroup& library, const std::string& path, const std::string& name, const std::string& base) {
+  std::string text;
+  if (name == "capacitive_load_unit") {
+    for (auto& [key, values] : library.complex)
+      if (key == name && values.size() == 2) text = values[0] + lower(values[1]);
+  } else {
+    text = lower(library.attribute(name).value_or(""));
+  }
+  std::regex form(std::string("^(") + kNumber + ")([fpnum]?)" + base + "$");
+  std::smatch found;
+  if (!std::regex_match(text, found, form)) throw InputError(path + ": " + name + " is missing or not in " + base);
+  return unit_scale(found[1].str(), found[2].str(), text);
+}
+
+struct DeckRun {
+  size_t corner = 0;
+  size_t path = 0;
+  std::string fine;
+  std::string coarse;
+};
+
+struct DeckResult {
+  double delay = 0;
+  double end_level = 0;
+};
+
+DeckResult read_deck_result(const std::string& folder, int status) {
+  std::string log = folder + "/deck.log";
+  if (status != 0) throw InputError("ngspice -b " + folder + "/deck.sp exited with " + std::to_string(status));
+  auto measures = parse_direct_output(read_file(log), folder + "/deck.sp");
+  return {measures.required("path_delay"), measures.required("end_level")};
+}
+
+std::string edge_word(bool rising) { return rising ? "rise" : "fall"; }
+
+std::string percent(double share) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%+.2f %%", 100 * share);
+  return text;
+}
+
+}  // namespace
+
+std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
+  Kit kit = load_kit("kits", setting.kit_name);
+  auto corners = load_liberty_corners(setting.limits);
+  std::string cells_path = absolute_path(kit.cells.netlist);
+  std::string cells_text = read_file(cells_path);
+  std::string deck_template = read_template(setting.decks_dir + "/direct/path.sp");
+  if (!file_exists(setting.script)) throw InputError("there is no file " + setting.script);
+  std::string script = absolute_path(setting.script);
+
+  std::vector<CornerPaths> results;
+  std::vector<Job> jobs;
+  std::vector<DeckRun> runs;
+  std::vector<double> supplies;
+  for (auto& name : setting.corners) {
+    auto corner = std::find_if(corners.begin(), corners.end(), [&](const LibertyCorner& c) { return c.name == name; });
+    if (corner == corners.end()) throw InputError("corner " + name + " is not in " + setting.limits);
+
+    // Library and netlist
+    std::string liberty = setting.libraries.at(name), netlist_path = setting.netlists.at(name);
+    if (!file_exists(liberty)) throw InputError("there is no file " + liberty);
+    if (!file_exists(netlist_path)) throw InputError("there is no mapped netlist " + netlist_path + "; run nadir map-corners");
+    auto library = read_liberty_groups(read_file(liberty), liberty);
+    auto logic = liberty_cell_logic(library, liberty);
+    auto spans = common_table_spans(library, liberty);
+    double time_unit = unit_of(library, liberty, "time_unit", "s");
+    double capacitance_unit = unit_of(library, liberty, "capacitive_load_unit", "f");
+    auto netlist = read_gate_netlist(read_file(netlist_path), "adder4");
+    std::map<std::string, CellPorts> ports;
+    for (auto& instance : netlist.instances)
+      if (!ports.count(instance.cell)) ports[instance.cell] = read_cell_ports(cells_text, instance.cell, kit.cells);
+
+    CornerPaths corner_paths;
+    corner_paths.corner = name;
+    corner_paths.transition = middle_of_span(spans.transition.low * time_unit, spans.transition.high * time_unit);
+    corner_paths.load = middle_of_span(spans.load.low * capacitance_unit, spans.load.high * capacitance_unit);
+
+    // OpenSTA
+    std::string folder = setting.work_dir + "/" + name;
+    make_dirs(folder);
+    std::string header = absolute_path(
+        write_header_file(kit.header(name, corner->process, corner->vdd, corner->temperature), folder + "/header.spice"));
+    std::ostringstream run_script;
+    run_script << "set liberty {" << absolute_path(liberty) << "}\n"
+               << "set netlist {" << absolute_path(netlist_path) << "}\n"
+               << "set transition " << format_number(corner_paths.transition / time_unit) << "\n"
+               << "set load " << format_number(corner_paths.load / capacitance_unit) << "\n"
+               << "source {" << script << "}\n";
+    write_file_atomic(folder + "/run.tcl", run_script.str());
+    auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(folder + "/run.tcl")}, "");
+    write_file_atomic(folder + "/sta.log", sta.output);
+    if (sta.status == 126 || sta.status == 127) throw InputError("sta could not be started; is OpenSTA on the PATH?");
+    if (sta.status != 0) throw InputError("sta exited with " + std::to_string(sta.status) + ", log " + folder + "/sta.log");
+    auto complaints = sta_complaints(sta.output);
+    if (!complaints.empty()) throw InputError("sta at " + name + ": " + complaints.front());
+    auto reported = parse_path_report(sta.output);
+    if (reported.size() != 3)
+      throw InputError("sta reported " + std::to_string(reported.size()) + " paths at " + name + ", not three");
+    std::set<std::string> ends;
+    for (auto& path : reported) ends.insert(path.end);
+    if (ends.size() != reported.size()) throw InputError("two of the paths at " + name + " share an endpoint");
+
+    // Decks
+    for (size_t i = 0; i < reported.size(); ++i) {
+      PathRun run;
+      run.reported = reported[i];
+      auto edges = path_edges(run.reported);
+      run.sensitisation = sensitise(netlist, logic, edges);
+      if (!run.sensitisation) {
+        run.faults.push_back("no vector of the other inputs sensitises the path");
+        corner_paths.paths.push_back(run);
+        continue;
+      }
+      double least_slew = corner_paths.transition;
+      for (auto& point : run.reported.points) least_slew = std::min(least_slew, point.slew);
+      double coarse = least_slew / kPathStepDivisor;
+      run.step = coarse / 2;
+
+      PathDeck deck;
+      deck.header_path = header;
+      deck.netlist_path = cells_path;
+      deck.supply = corner->vdd;
+      deck.transition = corner_paths.transition;
+      deck.load = corner_paths.load;
+      deck.start = edges.start;
+      deck.start_rising = edges.start_rising;
+      deck.end = edges.end;
+      deck.end_rising = edges.end_rising;
+      deck.held = run.sensitisation->held;
+      deck.edge_at = corner_paths.transition;
+      deck.stop = deck.edge_at + deck.transition / 0.6 + 3 * run.reported.delay();
+
+      DeckRun deck_run{results.size(), i, folder + "/path" + std::to_string(i + 1) + "/fine",
+                       folder + "/path" + std::to_string(i + 1) + "/coarse"};
+      for (auto [step, where] : {std::pair{run.step, deck_run.fine}, std::pair{coarse, deck_run.coarse}}) {
+        deck.step = step;
+        deck.title = "adder4 at " + name + ", path " + std::to_string(i + 1) + " " + edges.start + " " +
+                     edge_word(edges.start_rising) + " to " + edges.end + " " + edge_word(edges.end_rising) + ", step " +
+                     format_number(step) + " s";
+        write_direct_deck(kit, path_deck(deck_template, deck, netlist, ports, kit.cells), where);
+        jobs.push_back({{"/bin/sh", "-c", "cd \"$0\" && exec ngspice -b deck.sp", where}, where + "/deck.log"});
+      }
+      runs.push_back(deck_run);
+      corner_paths.paths.push_back(run);
+    }
+    results.push_back(corner_paths);
+    supplies.push_back(corner->vdd);
+  }
+
+  // NGSPICE
+  auto status = run_jobs(jobs, setting.workers);
+  for (size_t j = 0; j < runs.size(); ++j) {
+    auto& deck_run = runs[j];
+    auto& run = results[deck_run.corner].paths[deck_run.path];
+    double supply = supplies[deck_run.corner];
+    try {
+      auto fine = read_deck_result(deck_run.fine, status[2 * j]);
+      auto coarse = read_deck_result(deck_run.coarse, status[2 * j + 1]);
+      run.ngspice = fine.delay;
+      run.ngspice_coarse = coarse.delay;
+      double rail = run.reported.points.back().rising ? supply : 0;
+      if (std::fabs(fine.end_level - rail) > 0.1 * supply)
+        run.faults.push_back("the end output stands at " + format_number(fine.end_level) + " V at the stop time");
+      if (!(run.ngspice > 0)) {
+        run.faults.push_back("ngspice gives a delay of " + format_number(run.ngspice) + " s");
+        continue;
+      }
+      run.error = run.reported.delay() / run.ngspice - 1;
+      run.step_change = run.ngspice_coarse / run.ngspice - 1;
+      if (!(std::fabs(run.step_change) <= kPathStepBound))
+        run.faults.push_back("halving the step moves the delay by " + percent(run.step_change) + ", more than " +
+                             format_number(100 * kPathStepBound) + " %");
+      if (!(std::fabs(run.error) <= kPathBound))
+        run.faults.push_back("OpenSTA misses ngspice by " + percent(run.error) + ", more than " +
+                             format_number(100 * kPathBound) + " %");
+    } catch (const InputError& error) {
+      run.faults.push_back(error.what());
+    }
+  }
+  return results;
+}
+
+}  // namespace nadir

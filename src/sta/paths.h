@@ -1,0 +1,124 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+#include "liberty/model.h"
+#include "sta/netlist.h"
+#include "study/cells.h"
+
+namespace nadir {
+
+// The agreement a whole path's delay needs with OpenSTA's, and the most that
+// halving the time step may move it: a tenth of that bound.
+constexpr double kPathBound = 0.10;
+constexpr double kPathStepBound = 0.01;
+
+// The coarse time step is the least slew on the path over this, and the fine one half of it
+constexpr double kPathStepDivisor = 20;
+
+// OPENSTA REPORT
+
+struct ReportPoint {
+  std::string pin;   // a port bit such as b[0], or INSTANCE/PIN
+  std::string cell;  // the cell, or in and out for a port
+  bool rising = false;
+  double slew = 0;     // s
+  double arrival = 0;  // s
+};
+
+struct ReportedPath {
+  std::string start;
+  std::string end;
+  std::vector<ReportPoint> points;  // the start port, each stage's input and output pin, the end port
+  double arrival = 0;               // data arrival time, s
+
+  double delay() const { return arrival - points.front().arrival; }
+};
+
+// The paths of `report_checks -fields {input_pin slew cap}` after `report_units`,
+// for unconstrained paths from an input port to an output port. A report
+// without its units, a path cut short or a line the parser does not know is an
+// input error.
+std::vector<ReportedPath> parse_path_report(const std::string& text);
+
+// The stages and edges of a reported path
+PathEdges path_edges(const ReportedPath& path);
+
+// Lines of an OpenSTA log that report a warning or an error
+std::vector<std::string> sta_complaints(const std::string& log);
+
+// THE PATH DECK
+
+struct PathDeck {
+  std::string title;
+  std::string header_path;
+  std::string netlist_path;  // the kit's cell netlist
+  double supply = 0;
+  double transition = 0;  // s, 20 % to 80 %
+  double load = 0;        // F, on every output
+  std::string start;
+  bool start_rising = false;
+  std::string end;
+  bool end_rising = false;
+  std::map<std::string, int> held;  // level of every other input
+  double edge_at = 0;               // s, where the start input leaves its rail
+  double stop = 0;                  // s
+  double step = 0;                  // s
+};
+
+// Deck lines from decks/direct/path.sp: every instance as an X line of the
+// kit's subcircuit with its ports in subcircuit order, the start input a
+// straight ramp, every other input a DC level and every output the load.
+std::vector<std::string> path_deck(const std::string& template_text, const PathDeck& deck, const GateNetlist& netlist,
+                                   const std::map<std::string, CellPorts>& cells, const CellPins& pins);
+
+// The SPICE node of a netlist bit, such as n_a_0_ for a[0]
+std::string spice_node(const std::string& net);
+
+// THE CHECK
+
+struct PathRun {
+  ReportedPath reported;
+  std::optional<Sensitisation> sensitisation;
+  double step = 0;             // s, of the fine run
+  double ngspice = 0;          // s, at the fine step
+  double ngspice_coarse = 0;   // s, at twice the fine step
+  double error = 0;            // OpenSTA over ngspice, less one
+  double step_change = 0;      // coarse over fine, less one
+  std::vector<std::string> faults;
+};
+
+struct CornerPaths {
+  std::string corner;
+  double transition = 0;  // s
+  double load = 0;        // F
+  std::vector<PathRun> paths;
+};
+
+struct PathsSetting {
+  std::string kit_name = "ihp-sg13g2";
+  std::string limits = "signoff/liberty.limits.toml";
+  std::string script = "sta/paths.tcl";
+  std::string decks_dir = "decks";
+  std::vector<std::string> corners;
+  std::map<std::string, std::string> libraries;  // corner to its Liberty file
+  std::map<std::string, std::string> netlists;   // corner to its mapped adder
+  std::string work_dir;
+  int workers = 1;
+};
+
+// The transition and load of a corner: the geometric middle of the span that
+// every timing table of its library covers, to four significant figures, in SI
+double middle_of_span(double low, double high);
+
+// Runs OpenSTA on each corner's library and mapped adder, sensitises each of
+// the three longest paths, and runs each whole path in ngspice at two steps.
+// An unreadable library, netlist or report is an input error; a path that
+// cannot be sensitised, a deck that fails and a miss are faults of its run.
+std::vector<CornerPaths> run_paths(const PathsSetting& setting);
+
+}  // namespace nadir

@@ -1,0 +1,335 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "kit/kit.h"
+#include "sta/paths.h"
+#include "study/deck.h"
+#include "util.h"
+
+using namespace nadir;
+using Catch::Approx;
+
+namespace {
+
+const std::string kCases = "tests/cases/paths/";
+const std::string kTtReport = "tests/fixtures/opensta_paths_tt_1p20V_25C.txt";
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  REQUIRE(at != std::string::npos);
+  return text.replace(at, from.size(), to);
+}
+
+std::map<std::string, CellLogic> hand_logic() {
+  return liberty_cell_logic(read_liberty_groups(read_file(kCases + "hand.lib"), "hand.lib"), "hand.lib");
+}
+
+GateNetlist hand_netlist() { return read_gate_netlist(read_file(kCases + "hand.v"), "hand"); }
+
+PathStage stage(const std::string& instance, const std::string& input, bool input_rising, bool output_rising) {
+  return {instance, input, input_rising, "Y", output_rising};
+}
+
+}  // namespace
+
+// REPORT
+
+TEST_CASE("the three paths of a report from our own OpenSTA run") {
+  auto paths = parse_path_report(read_file(kTtReport));
+  REQUIRE(paths.size() == 3);
+
+  auto& first = paths[0];
+  CHECK(first.start == "b[0]");
+  CHECK(first.end == "sum[3]");
+  REQUIRE(first.points.size() == 34);
+  CHECK(first.points[0].pin == "b[0]");
+  CHECK(first.points[0].cell == "in");
+  CHECK_FALSE(first.points[0].rising);
+  CHECK(first.points[0].slew == Approx(0.2236e-9));
+  CHECK(first.points[1].pin == "_50_/A");
+  CHECK(first.points[1].cell == "sg13g2_inv_1");
+  CHECK(first.points[2].pin == "_50_/Y");
+  CHECK(first.points[2].rising);
+  CHECK(first.points[2].arrival == Approx(0.098687e-9).margin(1e-15));
+  CHECK(first.points.back().pin == "sum[3]");
+  CHECK(first.arrival == Approx(0.877199e-9).margin(1e-15));
+  CHECK(first.delay() == first.arrival);
+
+  CHECK(paths[1].end == "cout");
+  CHECK(paths[1].arrival == Approx(0.8144e-9).margin(1e-15));
+  CHECK(paths[2].end == "sum[2]");
+  CHECK(paths[2].points.back().rising);
+  CHECK(paths[2].arrival == Approx(0.643986e-9).margin(1e-15));
+}
+
+TEST_CASE("the stages of a reported path pair each input pin with its instance's output") {
+  auto edges = path_edges(parse_path_report(read_file(kTtReport))[0]);
+  CHECK(edges.start == "b[0]");
+  CHECK_FALSE(edges.start_rising);
+  CHECK(edges.end == "sum[3]");
+  CHECK_FALSE(edges.end_rising);
+  REQUIRE(edges.stages.size() == 16);
+  CHECK(edges.stages[0].instance == "_50_");
+  CHECK(edges.stages[0].input == "A");
+  CHECK_FALSE(edges.stages[0].input_rising);
+  CHECK(edges.stages[0].output == "Y");
+  CHECK(edges.stages[0].output_rising);
+  CHECK(edges.stages[1].instance == "_55_");
+  CHECK(edges.stages[1].input == "B");
+  CHECK(edges.stages.back().instance == "_92_");
+}
+
+TEST_CASE("a garbled report is refused") {
+  CHECK_THROWS_AS(parse_path_report(read_file(kCases + "garbled_report.txt")), InputError);
+
+  std::string report = read_file(kTtReport);
+  SECTION("without its units") { CHECK_THROWS_AS(parse_path_report(replaced(report, " time 1ns\n", "")), InputError); }
+  SECTION("cut short inside a path") {
+    CHECK_THROWS_AS(parse_path_report(report.substr(0, report.find("data arrival time"))), InputError);
+  }
+  SECTION("an edge mark it does not know") {
+    CHECK_THROWS_AS(parse_path_report(replaced(report, "^ _50_/Y", "~ _50_/Y")), InputError);
+  }
+  SECTION("an arrival other than the end port's") {
+    CHECK_THROWS_AS(parse_path_report(replaced(report, "0.877199   data arrival time", "0.877200   data arrival time")),
+                    InputError);
+  }
+  SECTION("a clocked path") {
+    CHECK_THROWS_AS(parse_path_report(replaced(report, "Path Group: unconstrained", "Path Group: clk")), InputError);
+  }
+  SECTION("a line outside any path") {
+    CHECK_THROWS_AS(parse_path_report("Warning: no paths\n" + report), InputError);
+  }
+  SECTION("nothing") { CHECK_THROWS_AS(parse_path_report(""), InputError); }
+}
+
+TEST_CASE("OpenSTA's warnings and errors are found") {
+  CHECK(sta_complaints(read_file(kTtReport)).empty());
+  auto lines = sta_complaints(" time 1ns\nWarning: adder4_mapped.v line 3, module foo not found.\nError: x\n");
+  CHECK(lines.size() == 2);
+}
+
+// LIBERTY
+
+TEST_CASE("Liberty functions give each cell's truth table") {
+  CHECK(function_truth_table("!A | !B", {"A", "B"}) == std::vector<int>{1, 1, 1, 0});
+  CHECK(function_truth_table("A B", {"A", "B"}) == std::vector<int>{0, 0, 0, 1});
+  CHECK(function_truth_table("(A*B)+C'", {"A", "B", "C"}) == std::vector<int>{1, 1, 1, 1, 0, 0, 0, 1});
+  CHECK(function_truth_table("A ^ B & 1", {"A", "B"}) == std::vector<int>{0, 1, 1, 0});
+  CHECK(function_truth_table("!(A | B) | 0", {"A", "B"}) == std::vector<int>{1, 0, 0, 0});
+
+  auto cells = hand_logic();
+  REQUIRE(cells.size() == 2);
+  CHECK(cells.at("sg13g2_nand2_2").inputs == std::vector<std::string>{"A", "B"});
+  CHECK(cells.at("sg13g2_nand2_2").output == "Y");
+  CHECK(cells.at("sg13g2_inv_1").truth_table == std::vector<int>{1, 0});
+}
+
+TEST_CASE("a garbled function or library is refused") {
+  CHECK_THROWS_AS(function_truth_table("A &", {"A"}), InputError);
+  CHECK_THROWS_AS(function_truth_table("(A | B", {"A", "B"}), InputError);
+  CHECK_THROWS_AS(function_truth_table("A | C", {"A", "B"}), InputError);
+  CHECK_THROWS_AS(function_truth_table("A ) B", {"A", "B"}), InputError);
+
+  std::string text = read_file(kCases + "hand.lib");
+  CHECK_THROWS_AS(read_liberty_groups(text.substr(0, text.rfind('}')), "open.lib"), InputError);
+  CHECK_THROWS_AS(read_liberty_groups(replaced(text, "direction : input;", "direction : input"), "x.lib"), InputError);
+  CHECK_THROWS_AS(read_liberty_groups(replaced(text, "\"!A\"", "\"!A"), "x.lib"), InputError);
+  auto no_function = read_liberty_groups(replaced(text, "function : \"!A\";", ""), "x.lib");
+  CHECK_THROWS_AS(liberty_cell_logic(no_function, "x.lib"), InputError);
+}
+
+TEST_CASE("the common span takes the greatest first and least last index over the tables") {
+  // The inverter's table has the lower first transition and the higher first
+  // load, and the NAND's the higher last transition and the lower last load.
+  std::string text = read_file(kCases + "hand.lib");
+  auto spans = common_table_spans(read_liberty_groups(text, "hand.lib"), "hand.lib");
+  CHECK(spans.transition.low == 0.02);
+  CHECK(spans.transition.high == 2);
+  CHECK(spans.load.low == 0.002);
+  CHECK(spans.load.high == 0.2);
+
+  // The same with the tables' indices swapped between the cells
+  std::string swapped = replaced(text, "index_1 (\"0.01, 0.1, 2\")", "index_1 (\"SWAP\")");
+  swapped = replaced(swapped, "index_1 (\"0.02, 0.2, 2.5\")", "index_1 (\"0.01, 0.1, 2\")");
+  swapped = replaced(swapped, "index_1 (\"SWAP\")", "index_1 (\"0.02, 0.2, 2.5\")");
+  swapped = replaced(swapped, "index_2 (\"0.002, 0.3\")", "index_2 (\"SWAP\")");
+  swapped = replaced(swapped, "index_2 (\"0.001, 0.2\")", "index_2 (\"0.002, 0.3\")");
+  swapped = replaced(swapped, "index_2 (\"SWAP\")", "index_2 (\"0.001, 0.2\")");
+  auto again = common_table_spans(read_liberty_groups(swapped, "swapped.lib"), "swapped.lib");
+  CHECK(again.transition.low == 0.02);
+  CHECK(again.transition.high == 2);
+  CHECK(again.load.low == 0.002);
+  CHECK(again.load.high == 0.2);
+
+  CHECK(middle_of_span(0.02e-9, 2.5e-9) == 0.2236e-9);
+  CHECK(middle_of_span(0.001e-12, 0.3e-12) == 0.01732e-12);
+  CHECK_THROWS_AS(middle_of_span(0.3, 0.3), InputError);
+}
+
+TEST_CASE("a library whose tables share no span, or hold none, is refused") {
+  std::string text = read_file(kCases + "hand.lib");
+  auto apart = replaced(text, "index_1 (\"0.02, 0.2, 2.5\")", "index_1 (\"3, 4, 5\")");
+  CHECK_THROWS_AS(common_table_spans(read_liberty_groups(apart, "apart.lib"), "apart.lib"), InputError);
+  auto falling = replaced(text, "index_2 (\"0.001, 0.2\")", "index_2 (\"0.2, 0.001\")");
+  CHECK_THROWS_AS(common_table_spans(read_liberty_groups(falling, "falling.lib"), "falling.lib"), InputError);
+  auto none = replaced(replaced(text, "cell_rise (delay_template)", "other (delay_template)"), "cell_fall (delay_template)",
+                       "other (delay_template)");
+  CHECK_THROWS_AS(common_table_spans(read_liberty_groups(none, "none.lib"), "none.lib"), InputError);
+}
+
+// NETLIST AND LOGIC
+
+TEST_CASE("the hand netlist is read with its assign folded into the port's name") {
+  auto netlist = hand_netlist();
+  CHECK(netlist.inputs == std::vector<std::string>{"a", "b", "c"});
+  CHECK(netlist.outputs == std::vector<std::string>{"y", "z"});
+  REQUIRE(netlist.instances.size() == 4);
+  CHECK(netlist.instances[2].name == "u3");
+  CHECK(netlist.instances[2].pins.at("Y") == "y");
+
+  auto cells = hand_logic();
+  for (unsigned vector = 0; vector < 8; ++vector) {
+    int a = vector & 1, b = (vector >> 1) & 1, c = (vector >> 2) & 1;
+    auto levels = evaluate(netlist, cells, vector);
+    CHECK(levels.at("y") == a);
+    CHECK(levels.at("z") == !(!(a && b) && c));
+  }
+}
+
+TEST_CASE("bus bits are named as OpenSTA names them") {
+  auto netlist = read_gate_netlist(read_file("tests/fixtures/adder4_mapped_tt_1p20V_25C.v"), "adder4");
+  CHECK(netlist.inputs == std::vector<std::string>{"a[3]", "a[2]", "a[1]", "a[0]", "b[3]", "b[2]", "b[1]", "b[0]", "cin"});
+  CHECK(netlist.outputs == std::vector<std::string>{"sum[3]", "sum[2]", "sum[1]", "sum[0]", "cout"});
+}
+
+TEST_CASE("a netlist outside the reader's form is refused") {
+  std::string text = read_file(kCases + "hand.v");
+  CHECK_THROWS_AS(read_gate_netlist(text, "adder4"), InputError);
+  CHECK_THROWS_AS(read_gate_netlist(replaced(text, "assign y = n3;", "assign y = 1'b0;"), "hand"), InputError);
+  CHECK_THROWS_AS(read_gate_netlist(replaced(text, ".A(a),\n    .B(b),", "a,\n    b,"), "hand"), InputError);
+  CHECK_THROWS_AS(read_gate_netlist(replaced(text, ".B(c),", ".B(q),"), "hand"), InputError);
+  CHECK_THROWS_AS(read_gate_netlist(replaced(text, "endmodule", ""), "hand"), InputError);
+  CHECK_THROWS_AS(read_gate_netlist(replaced(text, ".B(c),", ".B(c[1]),"), "hand"), InputError);
+
+  auto cells = hand_logic();
+  auto looped = read_gate_netlist(replaced(text, ".B(b),", ".B(n3),"), "hand");
+  CHECK_THROWS_AS(evaluate(looped, cells, 0), InputError);
+  auto two_drivers = read_gate_netlist(replaced(text, ".Y(n2)", ".Y(n1)"), "hand");
+  CHECK_THROWS_AS(evaluate(two_drivers, cells, 0), InputError);
+}
+
+// SENSITISATION
+
+TEST_CASE("a path through u1 and u4 is sensitised with a and c held high") {
+  auto netlist = hand_netlist();
+  auto cells = hand_logic();
+  for (bool rising : {true, false}) {
+    PathEdges path{"b", rising, "z", rising, {stage("u1", "B", rising, !rising), stage("u4", "A", !rising, rising)}};
+    auto found = sensitise(netlist, cells, path);
+    REQUIRE(found);
+    CHECK(found->held == std::map<std::string, int>{{"a", 1}, {"c", 1}});
+    CHECK(found->vectors == 1);
+  }
+}
+
+TEST_CASE("a path whose branches meet again cannot be sensitised") {
+  // y follows a, but u3's other input n2 switches with it
+  auto netlist = hand_netlist();
+  auto cells = hand_logic();
+  PathEdges path{"a", true, "y", true, {stage("u1", "A", true, false), stage("u3", "A", false, true)}};
+  CHECK_FALSE(sensitise(netlist, cells, path));
+}
+
+TEST_CASE("a path with an edge the logic never gives cannot be sensitised") {
+  auto netlist = hand_netlist();
+  auto cells = hand_logic();
+  PathEdges path{"b", true, "z", false, {stage("u1", "B", true, false), stage("u4", "A", false, false)}};
+  CHECK_FALSE(sensitise(netlist, cells, path));
+}
+
+TEST_CASE("a path that does not follow the netlist is refused") {
+  auto netlist = hand_netlist();
+  auto cells = hand_logic();
+  PathEdges skipped{"b", true, "z", true, {stage("u4", "A", true, true)}};
+  CHECK_THROWS_AS(sensitise(netlist, cells, skipped), InputError);
+  PathEdges wrong_edge{"b", true, "z", true, {stage("u1", "B", false, true), stage("u4", "A", true, false)}};
+  CHECK_THROWS_AS(sensitise(netlist, cells, wrong_edge), InputError);
+  PathEdges unknown{"b", true, "z", true, {stage("u9", "B", true, false), stage("u4", "A", false, true)}};
+  CHECK_THROWS_AS(sensitise(netlist, cells, unknown), InputError);
+  PathEdges from_output{"y", true, "z", true, {stage("u4", "A", true, true)}};
+  CHECK_THROWS_AS(sensitise(netlist, cells, from_output), InputError);
+}
+
+TEST_CASE("OpenSTA's paths on the mapped adder: all three at tt_1p20V_25C, the carry's false paths at ss_0p40V_27C") {
+  auto logic_at = [](const std::string& corner) {
+    std::string path = "liberty/ci/sg13g2_nadir_" + corner + ".lib";
+    return liberty_cell_logic(read_liberty_groups(read_file(path), path), path);
+  };
+
+  auto tt = read_gate_netlist(read_file("tests/fixtures/adder4_mapped_tt_1p20V_25C.v"), "adder4");
+  auto tt_logic = logic_at("tt_1p20V_25C");
+  std::vector<int> counts;
+  for (auto& path : parse_path_report(read_file(kTtReport))) {
+    auto found = sensitise(tt, tt_logic, path_edges(path));
+    REQUIRE(found);
+    counts.push_back(found->vectors);
+  }
+  CHECK(counts == std::vector<int>{4, 4, 16});
+
+  // b[0] rising with a[0] high pulls _54_ low, which holds _59_ high before
+  // the edge through _58_ arrives, so the carry out of bit 0 never switches.
+  auto ss = read_gate_netlist(read_file("tests/fixtures/adder4_mapped_ss_0p40V_27C.v"), "adder4");
+  auto ss_logic = logic_at("ss_0p40V_27C");
+  auto paths = parse_path_report(read_file("tests/fixtures/opensta_paths_ss_0p40V_27C.txt"));
+  REQUIRE(paths.size() == 3);
+  CHECK_FALSE(sensitise(ss, ss_logic, path_edges(paths[0])));
+  CHECK_FALSE(sensitise(ss, ss_logic, path_edges(paths[1])));
+  auto third = sensitise(ss, ss_logic, path_edges(paths[2]));
+  REQUIRE(third);
+  CHECK(third->vectors == 16);
+}
+
+// DECK
+
+TEST_CASE("the deck of the hand netlist's path from b to z") {
+  CellPins pins;
+  pins.supply = "VDD";
+  pins.ground = "VSS";
+  pins.outputs = {"X", "Y"};
+  std::string spice = read_file(kCases + "hand_cells.spice");
+  std::map<std::string, CellPorts> cells = {{"sg13g2_inv_1", read_cell_ports(spice, "sg13g2_inv_1", pins)},
+                                            {"sg13g2_nand2_2", read_cell_ports(spice, "sg13g2_nand2_2", pins)}};
+  PathDeck deck;
+  deck.title = "hand, b fall to z fall";
+  deck.header_path = "/corner/header.spice";
+  deck.netlist_path = "/kit/cells.spice";
+  deck.supply = 0.6;
+  deck.transition = 3e-10;
+  deck.load = 1.5e-14;
+  deck.start = "b";
+  deck.start_rising = false;
+  deck.end = "z";
+  deck.end_rising = false;
+  deck.held = {{"a", 1}, {"c", 1}};
+  deck.edge_at = 3e-10;
+  deck.stop = 4e-9;
+  deck.step = 1e-12;
+
+  std::string text = read_template("decks/direct/path.sp");
+  auto lines = path_deck(text, deck, hand_netlist(), cells, pins);
+  auto expected = split_lines(read_file(kCases + "hand_deck.sp"));
+  while (!expected.empty() && starts_with(expected.front(), "**")) expected.erase(expected.begin());
+  CHECK(lines == expected);
+
+  auto unheld = deck;
+  unheld.held.erase("c");
+  CHECK_THROWS_AS(path_deck(text, unheld, hand_netlist(), cells, pins), InputError);
+  auto short_stop = deck;
+  short_stop.stop = 7e-10;
+  CHECK_THROWS_AS(path_deck(text, short_stop, hand_netlist(), cells, pins), InputError);
+  auto no_cell = cells;
+  no_cell.erase("sg13g2_inv_1");
+  CHECK_THROWS_AS(path_deck(text, deck, hand_netlist(), no_cell, pins), InputError);
+  CHECK(spice_node("a[0]") == "n_a_0_");
+}
