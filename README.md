@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine, from a clone of this repository, 
 | purpose | command |
 |---|---|
 | the main job: the CI sample of the device and cell studies on ihp-sg13g2 at tt, each against its baseline and direct decks | `make run` |
-| the tests: build, unit and command-line tests, the Liberty views of the CI sample, `signoff run` on the three configurations, the mapping and the pending list, as CI runs them | `make check` |
+| the tests: build, unit and command-line tests, the Liberty views of the CI sample, `signoff run` on the three configurations, the mapping, the timed paths and the pending list, as CI runs them | `make check` |
 
 Both install the Debian packages the build needs (CMake, g++, toml++, Catch2, patch, rsync, and Yosys where none is on the machine) when they are missing.
 OpenSTA (`sta`) must be on the machine, as signoff needs it too, and `make` stops with a message where it is not.
@@ -31,6 +31,7 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 | `build/nadir liberty --corner C [--sample ci\|full] [-j N]` | characterises the cells of `studies/liberty.toml` at one corner of `signoff/liberty.limits.toml` and writes `build/liberty/sg13g2_nadir_C.lib` (`build/liberty/full/` for the full sample); a cell whose tables miss their bound is left out and named |
 | `build/nadir map-corners` | maps `sta/adder4.v` onto every written CI library that holds the cells it needs, checks the mapped netlist and its sums, and names each other corner with its pending key |
 | `build/nadir map LIBERTY` | the same mapping onto one library |
+| `build/nadir paths [--corner C] [-j N]` | reports the three longest paths of the mapped adder in OpenSTA at every corner that map-corners runs, simulates each whole at transistor level in ngspice with its side inputs held to sensitise it, and fails when a path misses OpenSTA by more than 10 %, cannot be sensitised, or moves by more than 1 % when the time step is halved |
 | `build/nadir tau [--update studies/noise.toml]` | measures the tt delay τ of an `sg13g2_inv_1` driven by one and driving one at every supply step and writes it into the noise study's tau table, on which its glitch widths are based |
 | `build/nadir run ... --option NAME=VALUE` | the same with a simulator option set on the header's `.option` line (repeatable); the report states the change and the largest shift it caused |
 | `build/nadir accept --kit K --corner C --study S` | takes the last run of that study and corner as its new baseline; a run that failed or disagrees with its direct decks is refused |
@@ -49,7 +50,7 @@ A flag that the command does not take, a flag given twice (other than `--option`
 A run holds a lock on its folder while it runs, so a second run into the same folder exits 2 and `nadir accept` takes only a run that has ended.
 The calibration also exits 1 when a threshold lies more than 1 mV from the notes, and 2 when a reference figure has no figure of ours.
 
-`make check` runs, in order, the build, the unit and command-line tests (`ctest`), `nadir liberty` at the five Liberty corners, `nadir check-baselines`, `signoff run signoff/nadir.toml`, `signoff run signoff/calibration.toml`, `signoff run signoff/liberty.toml`, `nadir map-corners`, and `nadir check-pending` on the pending list.
+`make check` runs, in order, the build, the unit and command-line tests (`ctest`), `nadir liberty` at the five Liberty corners, `nadir check-baselines`, `signoff run signoff/nadir.toml`, `signoff run signoff/calibration.toml`, `signoff run signoff/liberty.toml`, `nadir map-corners`, `nadir paths`, and `nadir check-pending` on the pending list.
 The calibration configuration holds the worst difference from the notes at 1 mV (`calibration_reference`), and its fault `dropped_vds_half` must fail that row.
 The Liberty configuration has signoff read each library with OpenSTA and Yosys, simulate its delay and transition tables again, compare the kit corners with the kit's tables, and compare the libraries just built with those committed under `liberty/ci/`.
 
@@ -59,4 +60,4 @@ Sources are under `src/` (libngspice session, kits, extraction, studies, direct 
 The method is described in `doc/method.md`, and the design review findings with their tests in `doc/design_review.rst`.
 `doc/calibration.md` is the report of the last calibration run written with `--doc`.
 `doc/noise_immunity.md` is written by `nadir report immunity` from the last CI noise runs.
-The libraries under `liberty/ci/` are written by `nadir liberty` at each corner and are committed as the Liberty's own drift reference. The mapping script and the adder are under `sta/`.
+The libraries under `liberty/ci/` are written by `nadir liberty` at each corner and are committed as the Liberty's own drift reference. The mapping and path scripts and the adder are under `sta/`.

@@ -259,6 +259,80 @@ A mapping fails when Yosys or ABC prints a warning, when the netlist keeps a cel
 A corner left out is printed as `not run` with the key of its pending row, and a key with no row fails the command.
 ABC's default script for a Liberty library is run without `scorr` and `dretime`, which act on latches only, because `scorr` prints a warning on every network without them.
 
+### Timed paths
+
+`nadir paths` times the mapped adder in OpenSTA at every corner that `nadir map-corners` runs, and simulates the same paths whole at transistor level in ngspice.
+`sta/paths.tcl` reads the corner's library and `build/sta/CORNER/adder4_mapped.v`, sets one input transition on every input (`set_input_transition`, no driving cell, so an ideal ramp) and one load on every output (`set_load`), and reports the three longest unconstrained paths with `report_checks -path_delay max -unconstrained -group_path_count 3 -endpoint_path_count 1`.
+One path an endpoint keeps the three paths distinct.
+The report is read in `src/sta/paths.cpp`, and any OpenSTA warning or error, a line the reader does not know, or a count other than three exits 2.
+
+The transition and the load are the geometric middle of the span that every delay and transition table of the corner's library covers, to four significant figures.
+The load spans 1 fF to 300 fF at every corner, and the transition 20 ps to 2.5 ns at the kit corners, scaled at the two low-supply corners by their τ over that of tt_1p20V_25C.
+
+| corner | input transition (20 % to 80 %) | output load |
+|---|---|---|
+| tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_m40C | 0.2236 ns | 17.32 fF |
+| tt_0p60V_27C | 2.352 ns | 17.32 fF |
+| ss_0p40V_27C | 345.4 ns | 17.32 fF |
+
+Each path is sensitised from the mapped netlist's own logic, with the cells' functions read from the library.
+Of the 256 levels of the eight other inputs, a level sensitises the path when every net on it takes the edge OpenSTA reports and every other input of each stage holds its level while the start input switches.
+The lowest such level is taken. A path that no level sensitises cannot be simulated as reported, and it fails.
+
+The deck (`decks/direct/path.sp`) holds the corner's header, the kit's cell netlist, every instance as an X line of the kit's subcircuit, a straight ramp on the start input that spans the transition from 20 % to 80 % (full ramp the transition over 0.6), DC levels on the other inputs and the load as a capacitor on every output.
+The delay runs from the start input's 50 % to the end output's 50 %, as OpenSTA's does.
+Each deck runs as its own `ngspice -b` process at two maximum time steps, the least slew on the path over 20 and over 40, and the finer gives the delay.
+
+A path passes when OpenSTA's delay lies within 10 % of ngspice's and halving the step moves ngspice's delay by at most 1 %, a tenth of that bound.
+The end output must also lie within 10 % of the supply of its rail at the stop time, which is the ramp plus three times OpenSTA's delay after the edge starts.
+`nadir paths` exits 1 on any miss and 2 on an input it cannot read.
+
+We ran the fine deck of the first path at tt_1p20V_25C again with its `tran` step replaced, and its delay moved against the gate's fine step as follows.
+
+| step, least slew over | move |
+|---|---|
+| 1 | +1.93 % |
+| 2 | +0.54 % |
+| 5 | +0.08 % |
+| 10 | +0.02 % |
+| 20 (the gate's coarse step) | +0.00 % |
+
+The errors below come from these commands on the CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69).
+
+```
+for c in tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p60V_27C ss_0p40V_27C; do build/nadir liberty --corner $c -j 2; done
+build/nadir map-corners
+build/nadir paths -j 2
+```
+
+The error is OpenSTA's delay over ngspice's, less one. Halving the step moved no delay by more than 0.005 %.
+
+| corner | path | OpenSTA | ngspice | error |
+|---|---|---|---|---|
+| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 877.2 ps | 827.1 ps | +6.06 % |
+| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 814.4 ps | 758.9 ps | +7.31 % |
+| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 644.0 ps | 601.3 ps | +7.10 % |
+| ss_1p08V_125C | b[0] fall to sum[3] fall | 1.318 ns | 1.275 ns | +3.41 % |
+| ss_1p08V_125C | b[0] fall to cout fall | 1.219 ns | 1.169 ns | +4.31 % |
+| ss_1p08V_125C | b[0] fall to sum[2] rise | 956.5 ps | 916.3 ps | +4.38 % |
+| ff_1p32V_m40C | b[0] fall to sum[3] fall | 613.6 ps | 563.5 ps | +8.87 % |
+| ff_1p32V_m40C | b[0] fall to cout fall | 570.2 ps | 517.7 ps | +10.15 %, a miss |
+| ff_1p32V_m40C | b[0] rise to sum[2] fall | 452.9 ps | 414.8 ps | +9.18 % |
+| tt_0p60V_27C | b[0] fall to sum[3] fall | 10.27 ns | 10.17 ns | +0.95 % |
+| tt_0p60V_27C | b[0] fall to cout fall | 9.742 ns | 9.474 ns | +2.83 % |
+| tt_0p60V_27C | a[0] rise to sum[2] fall | 7.775 ns | 7.673 ns | +1.33 % |
+| ss_0p40V_27C | b[0] rise to sum[3] fall, 15 stages | 1.705 µs | none | not sensitised, a miss |
+| ss_0p40V_27C | b[0] rise to cout fall, 13 stages | 1.637 µs | none | not sensitised, a miss |
+| ss_0p40V_27C | a[0] rise to sum[2] fall | 1.285 µs | 1.314 µs | -2.26 % |
+
+OpenSTA is slower than ngspice at every corner but ss_0p40V_27C, by the most at ff_1p32V_m40C, where the carry path to `cout` misses the bound.
+Both longer paths at ss_0p40V_27C enter bit 0's carry through the NAND of a[0] and b[0]. With a[0] high, b[0] rising pulls that NAND low, and it holds bit 0's carry NAND high before the edge through the propagate branch arrives, so the carry never switches and no level of the other inputs sensitises either path.
+We also had OpenSTA report thirty paths at that corner, up to six an endpoint (`-group_path_count 30 -endpoint_path_count 6`), and ran the same search on them. The longest that can be sensitised is b[0] fall to sum[3] fall at 1.689 µs, 1 % shorter than the first.
+Both misses stand and fail `nadir paths`, and so `make check`.
+
+`make check` runs `nadir paths -j $(JOBS)` after `nadir map-corners`.
+At `-j 2` the five corners took 100 s of wall time and 194 s of processor time, nearly all of it in the 26 decks that ran, so on 8 cores we expect about 35 s, bounded below by the longest deck, 18 s at ss_0p40V_27C.
+
 ## Timing study
 
 The timing study gives the delay and transition tables of a Liberty view, for one cell at one Liberty corner, with the corner's own process, supply and temperature in its header.
