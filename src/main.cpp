@@ -51,11 +51,13 @@ const char* kUsage = R"(usage:
                                         not run with its pending key, and fails when a mapping fails or a
                                         key has no row in signoff/pending
   nadir paths [--corner C] [--sample ci|full] [-j N]
-                                        reports the three longest paths of the mapped adder in OpenSTA at
-                                        every corner that map-corners runs (or at C alone), runs each whole
-                                        path at transistor level in ngspice at two time steps, and fails
-                                        when a path misses OpenSTA by more than 10 % or halving the step
-                                        moves its delay by more than 1 %; writes build/paths/CORNER
+                                        times the three longest paths of the mapped adder that can be
+                                        sensitised, each to its own endpoint, in OpenSTA at every corner
+                                        that map-corners runs (or at C alone), runs each whole path at
+                                        transistor level in ngspice for every side vector that sensitises
+                                        it, and fails when OpenSTA misses the slowest by more than 10 %,
+                                        halving the step moves that delay by more than 1 %, or a corner has
+                                        fewer than three true paths; writes build/paths/CORNER
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -361,6 +363,19 @@ std::string seconds_text(double seconds) {
   return text;
 }
 
+// Enough digits to tell the side vectors apart
+std::string fine_seconds_text(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.7g", seconds);
+  return text;
+}
+
+std::string ppm_text(double share) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.2g", 1e6 * share);
+  return text;
+}
+
 std::string percent_text(double share) {
   char text[32];
   std::snprintf(text, sizeof text, "%+.2f %%", 100 * share);
@@ -399,29 +414,54 @@ int paths(const Options& options) {
   setting.workers = worker_count(options);
   auto results = run_paths(setting);
 
+  auto path_text = [](const ReportedPath& path) {
+    return path.start + (path.points.front().rising ? " rise" : " fall") + " to " + path.end +
+           (path.points.back().rising ? " rise" : " fall") + ", " + std::to_string((path.points.size() - 2) / 2) +
+           " stages";
+  };
+  auto side_text = [](const SideVector& side) {
+    std::string text = "side vector " + std::to_string(side.bits) + " (";
+    for (auto& [input, level] : side.held) text += (text.back() == '(' ? "" : " ") + input + "=" + std::to_string(level);
+    return text + ")";
+  };
+
   bool passed = true;
   for (auto& corner : results) {
     std::cout << "corner " << corner.corner << ": input transition " << seconds_text(corner.transition)
-              << " s, output load " << seconds_text(corner.load) << " F\n";
+              << " s, output load " << seconds_text(corner.load) << " F, " << corner.reported
+              << " paths reported\n";
+    for (auto& path : corner.false_paths) {
+      std::cout << "  false path, not simulated: " << path_text(path) << ", opensta " << seconds_text(path.delay())
+                << " s, through";
+      for (size_t i = 1; i + 1 < path.points.size(); i += 2) std::cout << " " << path.points[i].pin;
+      std::cout << "\n";
+    }
+    if (corner.same_endpoint > 0)
+      std::cout << "  " << corner.same_endpoint << " longer paths to an endpoint already timed, not simulated\n";
     for (size_t i = 0; i < corner.paths.size(); ++i) {
       auto& run = corner.paths[i];
-      auto& reported = run.reported;
-      std::cout << "  path " << i + 1 << ": " << reported.start << (reported.points.front().rising ? " rise" : " fall")
-                << " to " << reported.end << (reported.points.back().rising ? " rise" : " fall") << ", "
-                << (reported.points.size() - 2) / 2 << " stages";
-      if (run.sensitisation) {
-        std::cout << ", " << run.sensitisation->vectors << " side vectors sensitise it, held";
-        for (auto& [input, level] : run.sensitisation->held) std::cout << " " << input << "=" << level;
+      std::cout << "  path " << i + 1 << ": " << path_text(run.reported) << ", " << run.sensitising
+                << " side vectors sensitise it, " << run.vectors.size() << " simulated\n";
+      if (run.ngspice > 0) {
+        auto& slowest = run.vectors[run.spread.slowest];
+        auto& fastest = run.vectors[run.spread.fastest];
+        std::cout << "    opensta " << seconds_text(run.reported.delay()) << " s, slowest ngspice "
+                  << fine_seconds_text(slowest.delay) << " s, " << side_text(slowest.side) << "\n"
+                  << "    fastest ngspice " << fine_seconds_text(fastest.delay) << " s, " << side_text(fastest.side)
+                  << ", the slowest " << ppm_text(slowest.delay / fastest.delay - 1) << " ppm above it\n"
+                  << "    error " << percent_text(run.error) << " against the slowest ("
+                  << percent_text(run.reported.delay() / fastest.delay - 1) << " against the fastest), step "
+                  << seconds_text(run.step) << " s";
+        if (run.ngspice_coarse > 0)
+          std::cout << ", slowest " << seconds_text(run.ngspice_coarse) << " s at twice the step ("
+                    << percent_text(run.step_change) << ")";
+        std::cout << "\n";
       }
-      std::cout << "\n";
-      if (run.ngspice > 0)
-        std::cout << "    opensta " << seconds_text(reported.delay()) << " s, ngspice " << seconds_text(run.ngspice)
-                  << " s at step " << seconds_text(run.step) << " s (" << seconds_text(run.ngspice_coarse)
-                  << " s at twice the step, " << percent_text(run.step_change) << "), error "
-                  << percent_text(run.error) << "\n";
       for (auto& fault : run.faults) std::cout << "fault: " << corner.corner << " path " << i + 1 << ": " << fault << "\n";
       passed = passed && run.faults.empty();
     }
+    for (auto& fault : corner.faults) std::cout << "fault: " << corner.corner << ": " << fault << "\n";
+    passed = passed && corner.faults.empty();
   }
   for (auto& left : selection.left_out) std::cout << left.line() << "\n";
   for (auto& key : keys_without_row(selection, read_file("signoff/pending"))) {

@@ -1,8 +1,9 @@
-# Reports the three longest paths of the mapped adder at one corner. The
-# caller sets liberty, netlist, transition (library time unit, 20 % to 80 %)
-# and load (library capacitance unit) and then sources this script:
+# Reports the longest paths of the mapped adder at one corner in order of
+# delay. The caller sets liberty, netlist, transition (library time unit,
+# 20 % to 80 %), load (library capacitance unit), path_count and
+# endpoint_path_count and then sources this script:
 #   sta -no_splash -no_init -exit RUN.tcl
-foreach name {liberty netlist transition load} {
+foreach name {liberty netlist transition load path_count endpoint_path_count} {
   if {![info exists $name]} {
     error "paths.tcl needs $name set"
   }
@@ -17,6 +18,7 @@ report_units
 set_input_transition $transition [all_inputs]
 set_load $load [all_outputs]
 
-# One path an endpoint, so that the three paths are distinct
-report_checks -path_delay max -unconstrained -group_path_count 3 -endpoint_path_count 1 \
-  -fields {input_pin slew cap} -digits 6
+# Enough paths that the three longest true ones, each to its own endpoint, lie
+# among them when some of the longer ones are false
+report_checks -path_delay max -unconstrained -group_path_count $path_count \
+  -endpoint_path_count $endpoint_path_count -fields {input_pin slew cap} -digits 6

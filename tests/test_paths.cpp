@@ -30,6 +30,41 @@ PathStage stage(const std::string& instance, const std::string& input, bool inpu
   return {instance, input, input_rising, "Y", output_rising};
 }
 
+// A reported path as the parser gives it, its whole delay on the end port
+ReportedPath reported(const PathEdges& edges, double delay) {
+  ReportedPath path;
+  path.start = edges.start;
+  path.end = edges.end;
+  path.points.push_back({edges.start, "in", edges.start_rising, 1e-10, 0});
+  for (auto& stage : edges.stages) {
+    path.points.push_back({stage.instance + "/" + stage.input, "cell", stage.input_rising, 1e-10, 0});
+    path.points.push_back({stage.instance + "/" + stage.output, "cell", stage.output_rising, 1e-10, 0});
+  }
+  path.points.push_back({edges.end, "out", edges.end_rising, 1e-10, delay});
+  path.arrival = delay;
+  return path;
+}
+
+// The paths of tests/cases/paths/four_ends.v, longest first
+struct FourEnds {
+  GateNetlist netlist = read_gate_netlist(read_file(kCases + "four_ends.v"), "four_ends");
+  std::map<std::string, CellLogic> cells = hand_logic();
+  PathEdges a_to_y_false{"a", true, "y", true, {stage("u1", "A", true, false), stage("u3", "A", false, true)}};
+  PathEdges b_to_z_rise{"b", true, "z", true, {stage("u1", "B", true, false), stage("u4", "A", false, true)}};
+  PathEdges b_to_z_fall{"b", false, "z", false, {stage("u1", "B", false, true), stage("u4", "A", true, false)}};
+  PathEdges a_to_y_true{"a", true, "y", true, {stage("u2", "A", true, false), stage("u3", "B", false, true)}};
+  PathEdges b_to_x{"b", true, "x", true, {stage("u1", "B", true, false), stage("u5", "A", false, true)}};
+  PathEdges c_to_w{"c", true, "w", false, {stage("u6", "A", true, false)}};
+
+  std::vector<size_t> tried;
+  std::function<bool(size_t)> judge(const std::vector<ReportedPath>& report) {
+    return [this, &report](size_t i) {
+      tried.push_back(i);
+      return !sensitising_vectors(netlist, cells, path_edges(report[i])).empty();
+    };
+  }
+};
+
 }  // namespace
 
 // REPORT
@@ -226,10 +261,10 @@ TEST_CASE("a path through u1 and u4 is sensitised with a and c held high") {
   auto cells = hand_logic();
   for (bool rising : {true, false}) {
     PathEdges path{"b", rising, "z", rising, {stage("u1", "B", rising, !rising), stage("u4", "A", !rising, rising)}};
-    auto found = sensitise(netlist, cells, path);
-    REQUIRE(found);
-    CHECK(found->held == std::map<std::string, int>{{"a", 1}, {"c", 1}});
-    CHECK(found->vectors == 1);
+    auto found = sensitising_vectors(netlist, cells, path);
+    REQUIRE(found.size() == 1);
+    CHECK(found[0].held == std::map<std::string, int>{{"a", 1}, {"c", 1}});
+    CHECK(found[0].bits == 3);
   }
 }
 
@@ -238,27 +273,27 @@ TEST_CASE("a path whose branches meet again cannot be sensitised") {
   auto netlist = hand_netlist();
   auto cells = hand_logic();
   PathEdges path{"a", true, "y", true, {stage("u1", "A", true, false), stage("u3", "A", false, true)}};
-  CHECK_FALSE(sensitise(netlist, cells, path));
+  CHECK(sensitising_vectors(netlist, cells, path).empty());
 }
 
 TEST_CASE("a path with an edge the logic never gives cannot be sensitised") {
   auto netlist = hand_netlist();
   auto cells = hand_logic();
   PathEdges path{"b", true, "z", false, {stage("u1", "B", true, false), stage("u4", "A", false, false)}};
-  CHECK_FALSE(sensitise(netlist, cells, path));
+  CHECK(sensitising_vectors(netlist, cells, path).empty());
 }
 
 TEST_CASE("a path that does not follow the netlist is refused") {
   auto netlist = hand_netlist();
   auto cells = hand_logic();
   PathEdges skipped{"b", true, "z", true, {stage("u4", "A", true, true)}};
-  CHECK_THROWS_AS(sensitise(netlist, cells, skipped), InputError);
+  CHECK_THROWS_AS(sensitising_vectors(netlist, cells, skipped), InputError);
   PathEdges wrong_edge{"b", true, "z", true, {stage("u1", "B", false, true), stage("u4", "A", true, false)}};
-  CHECK_THROWS_AS(sensitise(netlist, cells, wrong_edge), InputError);
+  CHECK_THROWS_AS(sensitising_vectors(netlist, cells, wrong_edge), InputError);
   PathEdges unknown{"b", true, "z", true, {stage("u9", "B", true, false), stage("u4", "A", false, true)}};
-  CHECK_THROWS_AS(sensitise(netlist, cells, unknown), InputError);
+  CHECK_THROWS_AS(sensitising_vectors(netlist, cells, unknown), InputError);
   PathEdges from_output{"y", true, "z", true, {stage("u4", "A", true, true)}};
-  CHECK_THROWS_AS(sensitise(netlist, cells, from_output), InputError);
+  CHECK_THROWS_AS(sensitising_vectors(netlist, cells, from_output), InputError);
 }
 
 TEST_CASE("OpenSTA's paths on the mapped adder: all three at tt_1p20V_25C, the carry's false paths at ss_0p40V_27C") {
@@ -271,9 +306,7 @@ TEST_CASE("OpenSTA's paths on the mapped adder: all three at tt_1p20V_25C, the c
   auto tt_logic = logic_at("tt_1p20V_25C");
   std::vector<int> counts;
   for (auto& path : parse_path_report(read_file(kTtReport))) {
-    auto found = sensitise(tt, tt_logic, path_edges(path));
-    REQUIRE(found);
-    counts.push_back(found->vectors);
+    counts.push_back(static_cast<int>(sensitising_vectors(tt, tt_logic, path_edges(path)).size()));
   }
   CHECK(counts == std::vector<int>{4, 4, 16});
 
@@ -283,11 +316,119 @@ TEST_CASE("OpenSTA's paths on the mapped adder: all three at tt_1p20V_25C, the c
   auto ss_logic = logic_at("ss_0p40V_27C");
   auto paths = parse_path_report(read_file("tests/fixtures/opensta_paths_ss_0p40V_27C.txt"));
   REQUIRE(paths.size() == 3);
-  CHECK_FALSE(sensitise(ss, ss_logic, path_edges(paths[0])));
-  CHECK_FALSE(sensitise(ss, ss_logic, path_edges(paths[1])));
-  auto third = sensitise(ss, ss_logic, path_edges(paths[2]));
-  REQUIRE(third);
-  CHECK(third->vectors == 16);
+  CHECK(sensitising_vectors(ss, ss_logic, path_edges(paths[0])).empty());
+  CHECK(sensitising_vectors(ss, ss_logic, path_edges(paths[1])).empty());
+  CHECK(sensitising_vectors(ss, ss_logic, path_edges(paths[2])).size() == 16);
+}
+
+TEST_CASE("every sensitising side vector is given, in ascending order") {
+  FourEnds four;
+  auto to_w = sensitising_vectors(four.netlist, four.cells, four.c_to_w);
+  REQUIRE(to_w.size() == 4);
+  for (unsigned i = 0; i < 4; ++i) CHECK(to_w[i].bits == i);
+  CHECK(to_w[2].held == std::map<std::string, int>{{"a", 0}, {"b", 1}});
+
+  // a is bit 0 and c bit 1 of b's side vectors, and a must be high
+  auto to_x = sensitising_vectors(four.netlist, four.cells, four.b_to_x);
+  REQUIRE(to_x.size() == 2);
+  CHECK(to_x[0].bits == 1);
+  CHECK(to_x[1].bits == 3);
+  CHECK(sensitising_vectors(four.netlist, four.cells, four.a_to_y_false).empty());
+}
+
+TEST_CASE("a spanning subset keeps the first and last vector and spreads the rest evenly") {
+  CHECK(spanning_subset(0, 32).empty());
+  CHECK(spanning_subset(5, 32) == std::vector<size_t>{0, 1, 2, 3, 4});
+  auto all = spanning_subset(32, 32);
+  REQUIRE(all.size() == 32);
+  CHECK(all.back() == 31);
+
+  auto just_over = spanning_subset(33, 32);
+  REQUIRE(just_over.size() == 32);
+  CHECK(just_over.front() == 0);
+  CHECK(just_over.back() == 32);
+  CHECK(just_over[15] == 15);
+  CHECK(just_over[16] == 17);
+
+  auto wide = spanning_subset(256, 32);
+  REQUIRE(wide.size() == 32);
+  CHECK(wide.front() == 0);
+  CHECK(wide[1] == 8);
+  CHECK(wide.back() == 255);
+  for (size_t i = 1; i < wide.size(); ++i) CHECK(wide[i] > wide[i - 1]);
+  CHECK_THROWS_AS(spanning_subset(10, 1), InputError);
+}
+
+TEST_CASE("the fastest and slowest delays are picked in either order") {
+  auto rising = delay_spread({1.0e-9, 3.0e-9, 2.0e-9});
+  CHECK(rising.fastest == 0);
+  CHECK(rising.slowest == 1);
+  auto falling = delay_spread({3.0e-9, 1.0e-9, 2.0e-9});
+  CHECK(falling.fastest == 1);
+  CHECK(falling.slowest == 0);
+  auto single = delay_spread({2.0e-9});
+  CHECK(single.fastest == 0);
+  CHECK(single.slowest == 0);
+  CHECK_THROWS_AS(delay_spread({}), InputError);
+}
+
+// THE PATHS TIMED
+
+TEST_CASE("a report whose first path is false times the next true paths, one an endpoint") {
+  FourEnds four;
+  std::vector<ReportedPath> report = {reported(four.a_to_y_false, 0.9e-9), reported(four.b_to_z_rise, 0.8e-9),
+                                      reported(four.b_to_z_fall, 0.7e-9),  reported(four.a_to_y_true, 0.6e-9),
+                                      reported(four.b_to_x, 0.5e-9),       reported(four.c_to_w, 0.4e-9)};
+  auto selection = select_paths(report, four.judge(report), 3, 2);
+  CHECK(selection.timed == std::vector<size_t>{1, 3, 4});
+  CHECK(selection.false_paths == std::vector<size_t>{0});
+  CHECK(selection.same_endpoint == 1);
+  CHECK(selection.faults.empty());
+
+  // The second path to z is left out untried, and w is never reached
+  CHECK(four.tried == std::vector<size_t>{0, 1, 3, 4});
+}
+
+TEST_CASE("a report with fewer than three true paths cannot run the check") {
+  FourEnds four;
+  std::vector<ReportedPath> report = {reported(four.a_to_y_false, 0.9e-9), reported(four.b_to_z_rise, 0.8e-9),
+                                      reported(four.b_to_z_fall, 0.7e-9), reported(four.a_to_y_true, 0.6e-9)};
+  auto selection = select_paths(report, four.judge(report), 3, 2);
+  CHECK(selection.timed == std::vector<size_t>{1, 3});
+  CHECK(selection.false_paths == std::vector<size_t>{0});
+  REQUIRE(selection.faults.size() == 1);
+  CHECK(selection.faults[0].find("only 2 of the 4") != std::string::npos);
+
+  std::vector<ReportedPath> all_false = {reported(four.a_to_y_false, 0.9e-9)};
+  auto none = select_paths(all_false, four.judge(all_false), 3, 2);
+  CHECK(none.timed.empty());
+  CHECK(none.faults.size() == 1);
+}
+
+TEST_CASE("an endpoint whose reported paths are all false and no shorter than the last path timed fails") {
+  // With one path an endpoint, y's true path through u2 lies beyond the report
+  FourEnds four;
+  std::vector<ReportedPath> report = {reported(four.b_to_z_rise, 0.8e-9), reported(four.b_to_x, 0.5e-9),
+                                      reported(four.c_to_w, 0.4e-9), reported(four.a_to_y_false, 0.4e-9)};
+  auto equal = select_paths(report, four.judge(report), 3, 1);
+  CHECK(equal.timed == std::vector<size_t>{0, 1, 2});
+  REQUIRE(equal.faults.size() == 1);
+  CHECK(equal.faults[0].find(" to y ") != std::string::npos);
+
+  report.back() = reported(four.a_to_y_false, 0.399e-9);
+  auto shorter = select_paths(report, four.judge(report), 3, 1);
+  CHECK(shorter.timed == std::vector<size_t>{0, 1, 2});
+  CHECK(shorter.faults.empty());
+
+  // Under the cap the report holds every path to y that is longer
+  report.back() = reported(four.a_to_y_false, 0.4e-9);
+  CHECK(select_paths(report, four.judge(report), 3, 2).faults.empty());
+}
+
+TEST_CASE("a report out of order of delay is refused") {
+  FourEnds four;
+  std::vector<ReportedPath> report = {reported(four.b_to_z_rise, 0.5e-9), reported(four.b_to_x, 0.6e-9)};
+  CHECK_THROWS_AS(select_paths(report, four.judge(report), 3, 2), InputError);
 }
 
 // DECK

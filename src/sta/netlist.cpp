@@ -659,8 +659,8 @@ std::map<std::string, int> evaluate(const GateNetlist& netlist, const std::map<s
 
 // SENSITISATION
 
-std::optional<Sensitisation> sensitise(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
-                                       const PathEdges& path) {
+std::vector<SideVector> sensitising_vectors(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                                            const PathEdges& path) {
   auto start = std::find(netlist.inputs.begin(), netlist.inputs.end(), path.start);
   if (start == netlist.inputs.end()) throw InputError("path start " + path.start + " is not an input of the netlist");
   if (std::find(netlist.outputs.begin(), netlist.outputs.end(), path.end) == netlist.outputs.end())
@@ -704,8 +704,7 @@ std::optional<Sensitisation> sensitise(const GateNetlist& netlist, const std::ma
     if (i != start_bit) others.push_back(i);
   if (others.size() > 20) throw InputError("a search over " + std::to_string(others.size()) + " side inputs is too large");
 
-  std::optional<Sensitisation> found;
-  int count = 0;
+  std::vector<SideVector> found;
   for (unsigned side = 0; side < (1u << others.size()); ++side) {
     unsigned vector = 0;
     for (size_t i = 0; i < others.size(); ++i) vector |= ((side >> i) & 1u) << others[i];
@@ -722,15 +721,24 @@ std::optional<Sensitisation> sensitise(const GateNetlist& netlist, const std::ma
       if (!sensitised) break;
     }
     if (!sensitised) continue;
-    ++count;
-    if (!found) {
-      Sensitisation chosen;
-      for (size_t i : others) chosen.held[netlist.inputs[i]] = (vector >> i) & 1u;
-      found = chosen;
-    }
+    SideVector chosen;
+    chosen.bits = side;
+    for (size_t i : others) chosen.held[netlist.inputs[i]] = (vector >> i) & 1u;
+    found.push_back(chosen);
   }
-  if (found) found->vectors = count;
   return found;
+}
+
+std::vector<size_t> spanning_subset(size_t count, size_t most) {
+  if (most < 2) throw InputError("a spanning subset needs room for at least two positions");
+  std::vector<size_t> positions;
+  if (count <= most) {
+    for (size_t i = 0; i < count; ++i) positions.push_back(i);
+    return positions;
+  }
+  for (size_t i = 0; i < most; ++i)
+    positions.push_back(static_cast<size_t>(std::floor(static_cast<double>(i * (count - 1)) / (most - 1) + 0.5)));
+  return positions;
 }
 
 }  // namespace nadir

@@ -103,16 +103,22 @@ struct PathEdges {
   std::vector<PathStage> stages;
 };
 
-struct Sensitisation {
+// One level of the inputs other than the path's start
+struct SideVector {
+  unsigned bits = 0;                // bit i being the i-th other input, in the netlist's order
   std::map<std::string, int> held;  // level of every other input
-  int vectors = 0;                  // how many side vectors sensitise the path
 };
 
-// The side inputs that sensitise a path statically: each net on the path takes
-// the edge the path gives it, and every other input of each stage holds its
-// level. Of the vectors that do, the lowest (bit i being the i-th other input)
-// is returned; none when no vector does.
-std::optional<Sensitisation> sensitise(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
-                                       const PathEdges& path);
+// The side vectors that sensitise a path statically: each net on the path
+// takes the edge the path gives it, and every other input of each stage holds
+// its level. All of them, in ascending order of their bits; none when no
+// vector does.
+std::vector<SideVector> sensitising_vectors(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                                            const PathEdges& path);
+
+// Positions of `most` vectors spread evenly over `count` in order, the i-th at
+// round(i (count - 1) / (most - 1)), so that the first and last are both in;
+// every position when count is at most `most`.
+std::vector<size_t> spanning_subset(size_t count, size_t most);
 
 }  // namespace nadir

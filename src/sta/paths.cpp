@@ -178,6 +178,61 @@ std::vector<std::string> sta_complaints(const std::string& log) {
   return lines;
 }
 
+// THE PATHS TIMED
+
+PathSelection select_paths(const std::vector<ReportedPath>& report, const std::function<bool(size_t)>& true_path,
+                           size_t wanted, size_t per_endpoint) {
+  for (size_t i = 1; i < report.size(); ++i)
+    if (report[i].delay() > report[i - 1].delay())
+      throw InputError("the path report is not in order of delay: path " + std::to_string(i + 1) + " to " +
+                       report[i].end + " is longer than path " + std::to_string(i));
+
+  PathSelection selection;
+  std::set<std::string> timed_ends;
+  for (size_t i = 0; i < report.size() && selection.timed.size() < wanted; ++i) {
+    if (timed_ends.count(report[i].end)) {
+      ++selection.same_endpoint;
+      continue;
+    }
+    if (true_path(i)) {
+      selection.timed.push_back(i);
+      timed_ends.insert(report[i].end);
+    } else {
+      selection.false_paths.push_back(i);
+    }
+  }
+  if (selection.timed.size() < wanted) {
+    selection.faults.push_back("only " + std::to_string(selection.timed.size()) + " of the " +
+                               std::to_string(report.size()) +
+                               " reported paths can be sensitised with distinct endpoints, fewer than " +
+                               std::to_string(wanted) + ", so the check cannot run");
+    return selection;
+  }
+
+  // Endpoints cut off by the report
+  double last = report[selection.timed.back()].delay();
+  std::map<std::string, std::vector<size_t>> by_end;
+  for (size_t i = 0; i < report.size(); ++i) by_end[report[i].end].push_back(i);
+  for (auto& [end, positions] : by_end) {
+    if (timed_ends.count(end) || positions.size() < per_endpoint) continue;
+    if (report[positions.back()].delay() >= last)
+      selection.faults.push_back("the " + std::to_string(positions.size()) + " reported paths to " + end +
+                                 " are none of them timed and none shorter than the last path timed, so a longer "
+                                 "true path to it may lie beyond the report");
+  }
+  return selection;
+}
+
+DelaySpread delay_spread(const std::vector<double>& delays) {
+  if (delays.empty()) throw InputError("a path has no delay to spread");
+  DelaySpread spread;
+  for (size_t i = 1; i < delays.size(); ++i) {
+    if (delays[i] < delays[spread.fastest]) spread.fastest = i;
+    if (delays[i] > delays[spread.slowest]) spread.slowest = i;
+  }
+  return spread;
+}
+
 // THE PATH DECK
 
 std::string spice_node(const std::string& net) {
@@ -300,8 +355,9 @@ double unit_of(const LibertyGroup& library, const std::string& path, const std::
 struct DeckRun {
   size_t corner = 0;
   size_t path = 0;
-  std::string fine;
-  std::string coarse;
+  size_t vector = 0;
+  std::string folder;
+  double cost = 0;  // time steps, for the order of the jobs
 };
 
 struct DeckResult {
@@ -324,6 +380,30 @@ std::string percent(double share) {
   return text;
 }
 
+// The longest decks go first, so that the last worker does not end alone on one
+std::vector<int> run_decks(const std::vector<DeckRun>& decks, int workers) {
+  std::vector<size_t> order(decks.size());
+  for (size_t i = 0; i < order.size(); ++i) order[i] = i;
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return decks[a].cost > decks[b].cost; });
+  std::vector<Job> jobs;
+  for (size_t i : order)
+    jobs.push_back({{"/bin/sh", "-c", "cd \"$0\" && exec ngspice -b deck.sp", decks[i].folder}, decks[i].folder + "/deck.log"});
+  auto ordered = run_jobs(jobs, workers);
+  std::vector<int> status(decks.size());
+  for (size_t j = 0; j < order.size(); ++j) status[order[j]] = ordered[j];
+  return status;
+}
+
+// Everything a corner's decks need
+struct CornerDecks {
+  std::string name;
+  double supply = 0;
+  std::string header;
+  GateNetlist netlist;
+  std::map<std::string, CellPorts> ports;
+  std::string folder;
+};
+
 }  // namespace
 
 std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
@@ -336,9 +416,32 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
   std::string script = absolute_path(setting.script);
 
   std::vector<CornerPaths> results;
-  std::vector<Job> jobs;
-  std::vector<DeckRun> runs;
-  std::vector<double> supplies;
+  std::vector<CornerDecks> contexts;
+  std::vector<DeckRun> fine_runs;
+
+  auto path_deck_for = [&](const CornerPaths& corner_paths, const CornerDecks& context, const PathRun& run,
+                           const SideVector& side, double step) {
+    auto edges = path_edges(run.reported);
+    PathDeck deck;
+    deck.header_path = context.header;
+    deck.netlist_path = cells_path;
+    deck.supply = context.supply;
+    deck.transition = corner_paths.transition;
+    deck.load = corner_paths.load;
+    deck.start = edges.start;
+    deck.start_rising = edges.start_rising;
+    deck.end = edges.end;
+    deck.end_rising = edges.end_rising;
+    deck.held = side.held;
+    deck.edge_at = corner_paths.transition;
+    deck.stop = deck.edge_at + deck.transition / 0.6 + 3 * run.reported.delay();
+    deck.step = step;
+    deck.title = "adder4 at " + context.name + ", " + edges.start + " " + edge_word(edges.start_rising) + " to " +
+                 edges.end + " " + edge_word(edges.end_rising) + ", side vector " + std::to_string(side.bits) +
+                 ", step " + format_number(step) + " s";
+    return std::pair{path_deck(deck_template, deck, context.netlist, context.ports, kit.cells), deck.stop / step};
+  };
+
   for (auto& name : setting.corners) {
     auto corner = std::find_if(corners.begin(), corners.end(), [&](const LibertyCorner& c) { return c.name == name; });
     if (corner == corners.end()) throw InputError("corner " + name + " is not in " + setting.limits);
@@ -352,10 +455,13 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     auto spans = common_table_spans(library, liberty);
     double time_unit = unit_of(library, liberty, "time_unit", "s");
     double capacitance_unit = unit_of(library, liberty, "capacitive_load_unit", "f");
-    auto netlist = read_gate_netlist(read_file(netlist_path), "adder4");
-    std::map<std::string, CellPorts> ports;
-    for (auto& instance : netlist.instances)
-      if (!ports.count(instance.cell)) ports[instance.cell] = read_cell_ports(cells_text, instance.cell, kit.cells);
+    CornerDecks context;
+    context.name = name;
+    context.supply = corner->vdd;
+    context.netlist = read_gate_netlist(read_file(netlist_path), "adder4");
+    for (auto& instance : context.netlist.instances)
+      if (!context.ports.count(instance.cell))
+        context.ports[instance.cell] = read_cell_ports(cells_text, instance.cell, kit.cells);
 
     CornerPaths corner_paths;
     corner_paths.corner = name;
@@ -363,103 +469,117 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     corner_paths.load = middle_of_span(spans.load.low * capacitance_unit, spans.load.high * capacitance_unit);
 
     // OpenSTA
-    std::string folder = setting.work_dir + "/" + name;
-    make_dirs(folder);
-    std::string header = absolute_path(
-        write_header_file(kit.header(name, corner->process, corner->vdd, corner->temperature), folder + "/header.spice"));
+    context.folder = setting.work_dir + "/" + name;
+    make_dirs(context.folder);
+    context.header = absolute_path(write_header_file(kit.header(name, corner->process, corner->vdd, corner->temperature),
+                                                     context.folder + "/header.spice"));
     std::ostringstream run_script;
     run_script << "set liberty {" << absolute_path(liberty) << "}\n"
                << "set netlist {" << absolute_path(netlist_path) << "}\n"
                << "set transition " << format_number(corner_paths.transition / time_unit) << "\n"
                << "set load " << format_number(corner_paths.load / capacitance_unit) << "\n"
+               << "set path_count " << kReportedPaths << "\n"
+               << "set endpoint_path_count " << kPathsPerEndpoint << "\n"
                << "source {" << script << "}\n";
-    write_file_atomic(folder + "/run.tcl", run_script.str());
-    auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(folder + "/run.tcl")}, "");
-    write_file_atomic(folder + "/sta.log", sta.output);
+    write_file_atomic(context.folder + "/run.tcl", run_script.str());
+    auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(context.folder + "/run.tcl")}, "");
+    write_file_atomic(context.folder + "/sta.log", sta.output);
     if (sta.status == 126 || sta.status == 127) throw InputError("sta could not be started; is OpenSTA on the PATH?");
-    if (sta.status != 0) throw InputError("sta exited with " + std::to_string(sta.status) + ", log " + folder + "/sta.log");
+    if (sta.status != 0)
+      throw InputError("sta exited with " + std::to_string(sta.status) + ", log " + context.folder + "/sta.log");
     auto complaints = sta_complaints(sta.output);
     if (!complaints.empty()) throw InputError("sta at " + name + ": " + complaints.front());
     auto reported = parse_path_report(sta.output);
-    if (reported.size() != 3)
-      throw InputError("sta reported " + std::to_string(reported.size()) + " paths at " + name + ", not three");
-    std::set<std::string> ends;
-    for (auto& path : reported) ends.insert(path.end);
-    if (ends.size() != reported.size()) throw InputError("two of the paths at " + name + " share an endpoint");
+    if (reported.size() > kReportedPaths)
+      throw InputError("sta reported " + std::to_string(reported.size()) + " paths at " + name + ", more than asked for");
+    corner_paths.reported = reported.size();
 
-    // Decks
-    for (size_t i = 0; i < reported.size(); ++i) {
+    // The paths timed
+    std::map<size_t, std::vector<SideVector>> sides;
+    auto true_path = [&](size_t i) {
+      sides[i] = sensitising_vectors(context.netlist, logic, path_edges(reported[i]));
+      return !sides[i].empty();
+    };
+    auto selection = select_paths(reported, true_path, kTimedPaths, kPathsPerEndpoint);
+    for (size_t i : selection.false_paths) corner_paths.false_paths.push_back(reported[i]);
+    corner_paths.same_endpoint = selection.same_endpoint;
+    corner_paths.faults = selection.faults;
+
+    // Fine decks, one a side vector
+    for (size_t i : selection.timed) {
       PathRun run;
       run.reported = reported[i];
-      auto edges = path_edges(run.reported);
-      run.sensitisation = sensitise(netlist, logic, edges);
-      if (!run.sensitisation) {
-        run.faults.push_back("no vector of the other inputs sensitises the path");
-        corner_paths.paths.push_back(run);
-        continue;
-      }
+      run.sensitising = sides.at(i).size();
       double least_slew = corner_paths.transition;
       for (auto& point : run.reported.points) least_slew = std::min(least_slew, point.slew);
-      double coarse = least_slew / kPathStepDivisor;
-      run.step = coarse / 2;
-
-      PathDeck deck;
-      deck.header_path = header;
-      deck.netlist_path = cells_path;
-      deck.supply = corner->vdd;
-      deck.transition = corner_paths.transition;
-      deck.load = corner_paths.load;
-      deck.start = edges.start;
-      deck.start_rising = edges.start_rising;
-      deck.end = edges.end;
-      deck.end_rising = edges.end_rising;
-      deck.held = run.sensitisation->held;
-      deck.edge_at = corner_paths.transition;
-      deck.stop = deck.edge_at + deck.transition / 0.6 + 3 * run.reported.delay();
-
-      DeckRun deck_run{results.size(), i, folder + "/path" + std::to_string(i + 1) + "/fine",
-                       folder + "/path" + std::to_string(i + 1) + "/coarse"};
-      for (auto [step, where] : {std::pair{run.step, deck_run.fine}, std::pair{coarse, deck_run.coarse}}) {
-        deck.step = step;
-        deck.title = "adder4 at " + name + ", path " + std::to_string(i + 1) + " " + edges.start + " " +
-                     edge_word(edges.start_rising) + " to " + edges.end + " " + edge_word(edges.end_rising) + ", step " +
-                     format_number(step) + " s";
-        write_direct_deck(kit, path_deck(deck_template, deck, netlist, ports, kit.cells), where);
-        jobs.push_back({{"/bin/sh", "-c", "cd \"$0\" && exec ngspice -b deck.sp", where}, where + "/deck.log"});
+      run.step = least_slew / kPathStepDivisor / 2;
+      for (size_t position : spanning_subset(run.sensitising, kMostSideVectors)) {
+        VectorRun vector;
+        vector.side = sides.at(i)[position];
+        std::string folder = context.folder + "/path" + std::to_string(corner_paths.paths.size() + 1) + "/side" +
+                             std::to_string(vector.side.bits);
+        auto [lines, cost] = path_deck_for(corner_paths, context, run, vector.side, run.step);
+        write_direct_deck(kit, lines, folder);
+        fine_runs.push_back({results.size(), corner_paths.paths.size(), run.vectors.size(), folder, cost});
+        run.vectors.push_back(vector);
       }
-      runs.push_back(deck_run);
       corner_paths.paths.push_back(run);
     }
     results.push_back(corner_paths);
-    supplies.push_back(corner->vdd);
+    contexts.push_back(context);
   }
 
-  // NGSPICE
-  auto status = run_jobs(jobs, setting.workers);
-  for (size_t j = 0; j < runs.size(); ++j) {
-    auto& deck_run = runs[j];
+  // NGSPICE, EVERY SIDE VECTOR AT THE FINE STEP
+  auto fine_status = run_decks(fine_runs, setting.workers);
+  for (size_t j = 0; j < fine_runs.size(); ++j) {
+    auto& deck_run = fine_runs[j];
     auto& run = results[deck_run.corner].paths[deck_run.path];
-    double supply = supplies[deck_run.corner];
+    auto& vector = run.vectors[deck_run.vector];
+    double supply = contexts[deck_run.corner].supply;
     try {
-      auto fine = read_deck_result(deck_run.fine, status[2 * j]);
-      auto coarse = read_deck_result(deck_run.coarse, status[2 * j + 1]);
-      run.ngspice = fine.delay;
-      run.ngspice_coarse = coarse.delay;
+      auto fine = read_deck_result(deck_run.folder, fine_status[j]);
+      vector.delay = fine.delay;
+      vector.end_level = fine.end_level;
       double rail = run.reported.points.back().rising ? supply : 0;
       if (std::fabs(fine.end_level - rail) > 0.1 * supply)
-        run.faults.push_back("the end output stands at " + format_number(fine.end_level) + " V at the stop time");
-      if (!(run.ngspice > 0)) {
-        run.faults.push_back("ngspice gives a delay of " + format_number(run.ngspice) + " s");
-        continue;
-      }
+        run.faults.push_back("side vector " + std::to_string(vector.side.bits) + ": the end output stands at " +
+                             format_number(fine.end_level) + " V at the stop time");
+      if (!(fine.delay > 0))
+        run.faults.push_back("side vector " + std::to_string(vector.side.bits) + ": ngspice gives a delay of " +
+                             format_number(fine.delay) + " s");
+    } catch (const InputError& error) {
+      run.faults.push_back(error.what());
+    }
+  }
+
+  // The slowest side vector again at the coarse step
+  std::vector<DeckRun> coarse_runs;
+  for (size_t c = 0; c < results.size(); ++c)
+    for (size_t p = 0; p < results[c].paths.size(); ++p) {
+      auto& run = results[c].paths[p];
+      if (!run.faults.empty()) continue;
+      std::vector<double> delays;
+      for (auto& vector : run.vectors) delays.push_back(vector.delay);
+      run.spread = delay_spread(delays);
+      run.ngspice = run.vectors[run.spread.slowest].delay;
       run.error = run.reported.delay() / run.ngspice - 1;
+      if (!(std::fabs(run.error) <= kPathBound))
+        run.faults.push_back("OpenSTA misses the slowest ngspice delay by " + percent(run.error) + ", more than " +
+                             format_number(100 * kPathBound) + " %");
+      std::string folder = contexts[c].folder + "/path" + std::to_string(p + 1) + "/coarse";
+      auto [lines, cost] = path_deck_for(results[c], contexts[c], run, run.vectors[run.spread.slowest].side, 2 * run.step);
+      write_direct_deck(kit, lines, folder);
+      coarse_runs.push_back({c, p, run.spread.slowest, folder, cost});
+    }
+  auto coarse_status = run_decks(coarse_runs, setting.workers);
+  for (size_t j = 0; j < coarse_runs.size(); ++j) {
+    auto& run = results[coarse_runs[j].corner].paths[coarse_runs[j].path];
+    try {
+      run.ngspice_coarse = read_deck_result(coarse_runs[j].folder, coarse_status[j]).delay;
       run.step_change = run.ngspice_coarse / run.ngspice - 1;
       if (!(std::fabs(run.step_change) <= kPathStepBound))
-        run.faults.push_back("halving the step moves the delay by " + percent(run.step_change) + ", more than " +
-                             format_number(100 * kPathStepBound) + " %");
-      if (!(std::fabs(run.error) <= kPathBound))
-        run.faults.push_back("OpenSTA misses ngspice by " + percent(run.error) + ", more than " +
-                             format_number(100 * kPathBound) + " %");
+        run.faults.push_back("halving the step moves the slowest delay by " + percent(run.step_change) +
+                             ", more than " + format_number(100 * kPathStepBound) + " %");
     } catch (const InputError& error) {
       run.faults.push_back(error.what());
     }

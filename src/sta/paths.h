@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <map>
 #include <optional>
 #include <string>
@@ -19,6 +20,17 @@ constexpr double kPathStepBound = 0.01;
 
 // The coarse time step is the least slew on the path over this, and the fine one half of it
 constexpr double kPathStepDivisor = 20;
+
+// Paths timed a corner, each to its own endpoint
+constexpr size_t kTimedPaths = 3;
+
+// OpenSTA reports this many paths in order of delay, at most kPathsPerEndpoint
+// to one endpoint, for the search for the longest true paths.
+constexpr size_t kReportedPaths = 200;
+constexpr size_t kPathsPerEndpoint = 40;
+
+// A path with more sensitising side vectors runs a spanning subset of this many
+constexpr size_t kMostSideVectors = 32;
 
 // OPENSTA REPORT
 
@@ -47,6 +59,35 @@ std::vector<ReportedPath> parse_path_report(const std::string& text);
 
 // The stages and edges of a reported path
 PathEdges path_edges(const ReportedPath& path);
+
+// THE PATHS TIMED
+
+// The longest paths of a report that can be sensitised, one an endpoint. The
+// report must be in order of delay, longest first. A path is tried only when
+// no longer one to its endpoint is timed. The paths tried and found false
+// before the last one timed are kept for the report.
+struct PathSelection {
+  std::vector<size_t> timed;        // positions in the report, longest first
+  std::vector<size_t> false_paths;  // longer than the last timed path, no side vector sensitises them
+  size_t same_endpoint = 0;         // longer paths left out because their endpoint is timed
+  std::vector<std::string> faults;  // why the check cannot run
+};
+
+// `true_path` says whether a reported path can be sensitised. Fewer than
+// `wanted` true paths with distinct endpoints in the report is a fault, and
+// so is an endpoint whose `per_endpoint` reported paths are all false and no
+// shorter than the last path timed, since a true path to it that is longer
+// than that path may lie beyond the report.
+PathSelection select_paths(const std::vector<ReportedPath>& report, const std::function<bool(size_t)>& true_path,
+                           size_t wanted, size_t per_endpoint);
+
+// The fastest and the slowest of a path's delays over its side vectors
+struct DelaySpread {
+  size_t fastest = 0;
+  size_t slowest = 0;
+};
+
+DelaySpread delay_spread(const std::vector<double>& delays);
 
 // Lines of an OpenSTA log that report a warning or an error
 std::vector<std::string> sta_complaints(const std::string& log);
@@ -81,14 +122,23 @@ std::string spice_node(const std::string& net);
 
 // THE CHECK
 
+// The fine run of one side vector
+struct VectorRun {
+  SideVector side;
+  double delay = 0;       // s
+  double end_level = 0;   // V, at the stop time
+};
+
 struct PathRun {
   ReportedPath reported;
-  std::optional<Sensitisation> sensitisation;
-  double step = 0;             // s, of the fine run
-  double ngspice = 0;          // s, at the fine step
-  double ngspice_coarse = 0;   // s, at twice the fine step
-  double error = 0;            // OpenSTA over ngspice, less one
-  double step_change = 0;      // coarse over fine, less one
+  size_t sensitising = 0;          // side vectors that sensitise the path
+  std::vector<VectorRun> vectors;  // those simulated, in vector order
+  DelaySpread spread;              // into vectors
+  double step = 0;                 // s, of the fine runs
+  double ngspice = 0;              // s, the slowest vector's delay at the fine step
+  double ngspice_coarse = 0;       // s, the slowest vector's delay at twice the fine step
+  double error = 0;                // OpenSTA over the slowest, less one
+  double step_change = 0;          // coarse over fine, less one
   std::vector<std::string> faults;
 };
 
@@ -96,6 +146,10 @@ struct CornerPaths {
   std::string corner;
   double transition = 0;  // s
   double load = 0;        // F
+  size_t reported = 0;    // paths in OpenSTA's report
+  std::vector<ReportedPath> false_paths;
+  size_t same_endpoint = 0;
+  std::vector<std::string> faults;  // the corner's check cannot run
   std::vector<PathRun> paths;
 };
 
@@ -115,10 +169,12 @@ struct PathsSetting {
 // every timing table of its library covers, to four significant figures, in SI
 double middle_of_span(double low, double high);
 
-// Runs OpenSTA on each corner's library and mapped adder, sensitises each of
-// the three longest paths, and runs each whole path in ngspice at two steps.
-// An unreadable library, netlist or report is an input error; a path that
-// cannot be sensitised, a deck that fails and a miss are faults of its run.
+// Runs OpenSTA on each corner's library and mapped adder, picks the three
+// longest paths that can be sensitised, runs each whole path in ngspice for
+// every sensitising side vector (or a spanning subset) at the fine step and
+// the slowest again at the coarse step. An unreadable library, netlist or
+// report is an input error. Fewer than three true paths is a fault of the
+// corner, and a deck that fails and a miss are faults of the path's run.
 std::vector<CornerPaths> run_paths(const PathsSetting& setting);
 
 }  // namespace nadir
