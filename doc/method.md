@@ -261,10 +261,10 @@ ABC's default script for a Liberty library is run without `scorr` and `dretime`,
 
 ### Timed paths
 
-`nadir paths` times the mapped adder in OpenSTA at every corner that `nadir map-corners` runs, and simulates the same paths whole at transistor level in ngspice.
-`sta/paths.tcl` reads the corner's library and `build/sta/CORNER/adder4_mapped.v`, sets one input transition on every input (`set_input_transition`, no driving cell, so an ideal ramp) and one load on every output (`set_load`), and reports the three longest unconstrained paths with `report_checks -path_delay max -unconstrained -group_path_count 3 -endpoint_path_count 1`.
-One path an endpoint keeps the three paths distinct.
-The report is read in `src/sta/paths.cpp`, and any OpenSTA warning or error, a line the reader does not know, or a count other than three exits 2.
+`nadir paths` times the mapped adder in OpenSTA at every corner that `nadir map-corners` runs, and simulates the longest paths that can switch, each whole at transistor level, in ngspice.
+`sta/paths.tcl` reads the corner's library and `build/sta/CORNER/adder4_mapped.v`, sets one input transition on every input (`set_input_transition`, no driving cell, so an ideal ramp) and one load on every output (`set_load`).
+It reports paths in order of delay with `report_checks -path_delay max -unconstrained -group_path_count 200 -endpoint_path_count 40`, up to 200 paths and up to 40 to one endpoint.
+The report is read in `src/sta/paths.cpp`, and any OpenSTA warning or error, a line the reader does not know, or paths out of order of delay exit 2.
 
 The transition and the load are the geometric middle of the span that every delay and transition table of the corner's library covers, to four significant figures.
 The load spans 1 fF to 300 fF at every corner, and the transition 20 ps to 2.5 ns at the kit corners, scaled at the two low-supply corners by their τ over that of tt_1p20V_25C.
@@ -275,17 +275,38 @@ The load spans 1 fF to 300 fF at every corner, and the transition 20 ps to 2.5 n
 | tt_0p60V_27C | 2.352 ns | 17.32 fF |
 | ss_0p40V_27C | 345.4 ns | 17.32 fF |
 
+#### Paths timed
+
+We time the three longest paths that can be sensitised, each to its own endpoint.
+The report is read from its longest path down.
+A path to an endpoint that already has a path timed is left out untried.
+Any other path is sensitised as below, and a path that no side vector sensitises is a false path. It is printed as "false path, not simulated" with its start and end, their edges, its stage count, OpenSTA's delay and the input pin of every stage, and the next path is tried.
+The search stops at the third true path.
+
+The check cannot run, and the corner fails, when the report holds fewer than three true paths with distinct endpoints.
+It also cannot run when an endpoint without a timed path has its 40 reported paths all at least as long as the third path timed, since a true path to it longer than that path may lie beyond the report.
+
+#### Sensitisation
+
 Each path is sensitised from the mapped netlist's own logic, with the cells' functions read from the library.
-Of the 256 levels of the eight other inputs, a level sensitises the path when every net on it takes the edge OpenSTA reports and every other input of each stage holds its level while the start input switches.
-The lowest such level is taken. A path that no level sensitises cannot be simulated as reported, and it fails.
+A side vector is one of the 256 levels of the eight inputs other than the path's start, bit i being the i-th of them in the netlist's order.
+It sensitises the path when every net on the path takes the edge OpenSTA reports and every other input of each stage holds its level while the start input switches.
 
-The deck (`decks/direct/path.sp`) holds the corner's header, the kit's cell netlist, every instance as an X line of the kit's subcircuit, a straight ramp on the start input that spans the transition from 20 % to 80 % (full ramp the transition over 0.6), DC levels on the other inputs and the load as a capacitor on every output.
+OpenSTA's max delay of a path is a bound over every state in which the path switches, so we compare it with the slowest of those states and not with an arbitrary one.
+The side vectors differ in which fanout gates switch, and so carry Miller charge, and in the levels held inside the stacks.
+Every side vector that sensitises a path is therefore simulated.
+A path with more than 32 such vectors would run 32 of its n, the i-th at position round(i (n − 1) / 31) in vector order, so the lowest and the highest are both run. No path of the adder has more than 16, so none was cut.
+
+#### Deck and pass
+
+The deck (`decks/direct/path.sp`) holds the corner's header, the kit's cell netlist, every instance as an X line of the kit's subcircuit, a straight ramp on the start input that spans the transition from 20 % to 80 % (full ramp the transition over 0.6), DC levels of the side vector on the other inputs and the load as a capacitor on every output.
 The delay runs from the start input's 50 % to the end output's 50 %, as OpenSTA's does.
-Each deck runs as its own `ngspice -b` process at two maximum time steps, the least slew on the path over 20 and over 40, and the finer gives the delay.
+Each deck runs as its own `ngspice -b` process.
+Every side vector runs at the fine maximum time step, the least slew on the path over 40. The side vector with the slowest delay runs again at the coarse step, the least slew over 20.
 
-A path passes when OpenSTA's delay lies within 10 % of ngspice's and halving the step moves ngspice's delay by at most 1 %, a tenth of that bound.
-The end output must also lie within 10 % of the supply of its rail at the stop time, which is the ramp plus three times OpenSTA's delay after the edge starts.
-`nadir paths` exits 1 on any miss and 2 on an input it cannot read.
+A path passes when OpenSTA's delay lies within 10 % of the slowest ngspice delay and halving the step moves that delay by at most 1 %, a tenth of that bound.
+The end output must also lie within 10 % of the supply of its rail at the stop time in every side vector's run. The stop time is the ramp plus three times OpenSTA's delay after the edge starts.
+`nadir paths` prints the fastest and the slowest delay of each path with their side vectors, and exits 1 on any miss and 2 on an input it cannot read.
 
 We ran the fine deck of the first path at tt_1p20V_25C again with its `tran` step replaced, and its delay moved against the gate's fine step as follows.
 
@@ -297,41 +318,58 @@ We ran the fine deck of the first path at tt_1p20V_25C again with its `tran` ste
 | 10 | +0.02 % |
 | 20 (the gate's coarse step) | +0.00 % |
 
-The errors below come from these commands on the CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69).
+#### Results
+
+The figures below come from these commands on the CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69).
 
 ```
-for c in tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p60V_27C ss_0p40V_27C; do build/nadir liberty --corner $c -j 2; done
+for c in tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p60V_27C ss_0p40V_27C; do build/nadir liberty --corner $c -j 3; done
 build/nadir map-corners
-build/nadir paths -j 2
+build/nadir paths -j 3
 ```
 
-The error is OpenSTA's delay over ngspice's, less one. Halving the step moved no delay by more than 0.005 %.
+The error is OpenSTA's delay over the slowest ngspice delay, less one.
+The vectors column gives the side vectors that sensitise the path, all of which were run.
 
-| corner | path | OpenSTA | ngspice | error |
-|---|---|---|---|---|
-| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 877.2 ps | 827.1 ps | +6.06 % |
-| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 814.4 ps | 758.9 ps | +7.31 % |
-| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 644.0 ps | 601.3 ps | +7.10 % |
-| ss_1p08V_125C | b[0] fall to sum[3] fall | 1.318 ns | 1.275 ns | +3.41 % |
-| ss_1p08V_125C | b[0] fall to cout fall | 1.219 ns | 1.169 ns | +4.31 % |
-| ss_1p08V_125C | b[0] fall to sum[2] rise | 956.5 ps | 916.3 ps | +4.38 % |
-| ff_1p32V_m40C | b[0] fall to sum[3] fall | 613.6 ps | 563.5 ps | +8.87 % |
-| ff_1p32V_m40C | b[0] fall to cout fall | 570.2 ps | 517.7 ps | +10.15 %, a miss |
-| ff_1p32V_m40C | b[0] rise to sum[2] fall | 452.9 ps | 414.8 ps | +9.18 % |
-| tt_0p60V_27C | b[0] fall to sum[3] fall | 10.27 ns | 10.17 ns | +0.95 % |
-| tt_0p60V_27C | b[0] fall to cout fall | 9.742 ns | 9.474 ns | +2.83 % |
-| tt_0p60V_27C | a[0] rise to sum[2] fall | 7.775 ns | 7.673 ns | +1.33 % |
-| ss_0p40V_27C | b[0] rise to sum[3] fall, 15 stages | 1.705 µs | none | not sensitised, a miss |
-| ss_0p40V_27C | b[0] rise to cout fall, 13 stages | 1.637 µs | none | not sensitised, a miss |
-| ss_0p40V_27C | a[0] rise to sum[2] fall | 1.285 µs | 1.314 µs | -2.26 % |
+| corner | path | vectors | OpenSTA | slowest ngspice | fastest ngspice | error |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 4 | 877.2 ps | 827.0783 ps | 827.0766 ps | +6.06 % |
+| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 4 | 814.4 ps | 758.9419 ps | 758.9402 ps | +7.31 % |
+| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 16 | 644.0 ps | 601.2814 ps | 601.2771 ps | +7.10 % |
+| ss_1p08V_125C | b[0] fall to sum[3] fall | 4 | 1.318 ns | 1.274725 ns | 1.274724 ns | +3.41 % |
+| ss_1p08V_125C | b[0] fall to cout fall | 4 | 1.219 ns | 1.168595 ns | 1.168594 ns | +4.31 % |
+| ss_1p08V_125C | b[0] fall to sum[2] rise | 16 | 956.5 ps | 916.3134 ps | 916.3069 ps | +4.38 % |
+| ff_1p32V_m40C | b[0] fall to sum[3] fall | 4 | 613.6 ps | 563.5507 ps | 563.5495 ps | +8.87 % |
+| ff_1p32V_m40C | b[0] fall to cout fall | 4 | 570.2 ps | 517.6699 ps | 517.6686 ps | +10.15 %, a miss |
+| ff_1p32V_m40C | b[0] rise to sum[2] fall | 16 | 452.9 ps | 414.7820 ps | 414.7808 ps | +9.18 % |
+| tt_0p60V_27C | b[0] fall to sum[3] fall | 4 | 10.27 ns | 10.16966 ns | 10.16964 ns | +0.95 % |
+| tt_0p60V_27C | b[0] fall to cout fall | 4 | 9.742 ns | 9.474240 ns | 9.474229 ns | +2.83 % |
+| tt_0p60V_27C | a[0] rise to sum[2] fall | 16 | 7.775 ns | 7.672965 ns | 7.672942 ns | +1.33 % |
+| ss_0p40V_27C | b[0] fall to sum[3] fall, 16 stages | 4 | 1.6895 µs | 1.689697 µs | 1.689697 µs | -0.01 % |
+| ss_0p40V_27C | b[0] fall to cout fall, 14 stages | 4 | 1.621 µs | 1.592424 µs | 1.592423 µs | +1.82 % |
+| ss_0p40V_27C | a[0] rise to sum[2] fall | 16 | 1.285 µs | 1.314284 µs | 1.314283 µs | -2.26 % |
 
-OpenSTA is slower than ngspice at every corner but ss_0p40V_27C, by the most at ff_1p32V_m40C, where the carry path to `cout` misses the bound.
-Both longer paths at ss_0p40V_27C enter bit 0's carry through the NAND of a[0] and b[0]. With a[0] high, b[0] rising pulls that NAND low, and it holds bit 0's carry NAND high before the edge through the propagate branch arrives, so the carry never switches and no level of the other inputs sensitises either path.
-We also had OpenSTA report thirty paths at that corner, up to six an endpoint (`-group_path_count 30 -endpoint_path_count 6`), and ran the same search on them. The longest that can be sensitised is b[0] fall to sum[3] fall at 1.689 µs, 1 % shorter than the first.
-Both misses stand and fail `nadir paths`, and so `make check`.
+At ss_0p40V_27C two longer paths were skipped, and they are the only false paths before the third true path at any corner.
+
+| corner | false path, not simulated | OpenSTA |
+|---|---|---|
+| ss_0p40V_27C | b[0] rise to sum[3] fall, 15 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _88_/A _89_/A _91_/B _92_/B` | 1.705 µs |
+| ss_0p40V_27C | b[0] rise to cout fall, 13 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _86_/B _87_/B` | 1.637 µs |
+
+Both enter bit 0's carry through the NAND of a[0] and b[0]. With a[0] high, b[0] rising pulls that NAND low, and it holds bit 0's carry NAND high before the edge through the propagate branch arrives, so the carry never switches.
+The next paths in the report to those two endpoints are true, and they are timed above.
+At each corner 59 to 62 longer paths went to an endpoint already timed and were left out untried.
+
+The slowest and the fastest side vector of a path lie at most 7.2 ppm apart (tt_1p20V_25C, path to sum[2]), and ngspice prints a measure to seven significant figures, so a spread under about 1 ppm is at its resolution.
+We evaluated the netlist's logic at every side vector of the fifteen paths. For each path to sum[3] and to cout, all its side vectors switch the same nets and hold the same levels on every input of every gate that a switching net drives, so they differ only inside gates whose inputs all hold still.
+For each path to sum[2] they fall into four such patterns, which differ in whether the carry into bit 3 goes on to switch the gates towards sum[3] and cout, and so in the Miller charge on the path's fanout. These move the delay by at most 7.2 ppm.
+The choice of side vector therefore does not account for OpenSTA being slower than ngspice by 3.4 % to 10.2 % at the three kit corners.
+The carry path to `cout` at ff_1p32V_m40C misses the bound by 0.15 % against the slowest of its four side vectors, as it did against one. The miss stands and fails `nadir paths`, and so `make check`.
+Halving the step moved the slowest delay of no path by more than 0.005 %.
 
 `make check` runs `nadir paths -j $(JOBS)` after `nadir map-corners`.
-At `-j 2` the five corners took 100 s of wall time and 194 s of processor time, nearly all of it in the 26 decks that ran, so on 8 cores we expect about 35 s, bounded below by the longest deck, 18 s at ss_0p40V_27C.
+At `-j 3` the five corners took 443 s of wall time and 1,321 s of processor time, nearly all of it in the 135 decks (120 side vectors at the fine step and 15 at the coarse), on a machine that other jobs were also loading.
+A side vector of the first path at ss_0p40V_27C, the deck with the most time steps, took 20 s on its own. On 8 free cores we therefore expect about 3 minutes, against about 35 s when one side vector a path was run.
 
 ## Timing study
 
