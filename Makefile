@@ -55,3 +55,4 @@ signoff-models: liberty
 	signoff run signoff/liberty.toml
 	build/nadir map-corners
 	$(MAKE) --no-print-directory playback
+	build/nadir paths -j $(JOBS)

@@ -1,5 +1,6 @@
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -15,6 +16,7 @@
 #include "run/run.h"
 #include "spice/session.h"
 #include "sta/mapping.h"
+#include "sta/paths.h"
 #include "study/noise.h"
 #include "util.h"
 
@@ -53,6 +55,14 @@ const char* kUsage = R"(usage:
                                         written and holds the cells it needs, prints each other corner as
                                         not run with its pending key, and fails when a mapping fails or a
                                         key has no row in signoff/pending
+  nadir paths [--corner C] [--sample ci|full] [-j N]
+                                        times the three longest paths of the mapped adder that can be
+                                        sensitised, each to its own endpoint, in OpenSTA at every corner
+                                        that map-corners runs (or at C alone), runs each whole path at
+                                        transistor level in ngspice for every side vector that sensitises
+                                        it, and fails when OpenSTA misses the slowest by more than 10 %,
+                                        halving the step moves that delay by more than 1 %, or a corner has
+                                        fewer than three true paths; writes build/paths/CORNER
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -90,6 +100,7 @@ const std::map<std::string, Grammar>& grammars() {
       {"liberty", {{"kit", "corner", "sample", "jobs"}}},
       {"map-corners", {{"sample"}}},
       {"playback", {{"kit", "corner", "sample", "library", "jobs"}}},
+      {"paths", {{"corner", "sample", "jobs"}}},
       {"liberty-shard", {{"kit", "corner", "limits", "part", "header", "netlist", "tau", "tau-nominal", "study",
                           "sample", "noise-study", "out"}}},
       {"check-pending", {{}, 1}},
@@ -353,6 +364,121 @@ int map_corners(const Options& options) {
   return passed ? 0 : 1;
 }
 
+std::string seconds_text(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4g", seconds);
+  return text;
+}
+
+// Enough digits to tell the side vectors apart
+std::string fine_seconds_text(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.7g", seconds);
+  return text;
+}
+
+std::string ppm_text(double share) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.2g", 1e6 * share);
+  return text;
+}
+
+std::string percent_text(double share) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%+.2f %%", 100 * share);
+  return text;
+}
+
+int paths(const Options& options) {
+  std::string sample = options.get("sample", "ci");
+  auto corners = load_liberty_corners("signoff/liberty.limits.toml");
+  std::string only = options.get("corner", "");
+  if (!only.empty() && std::none_of(corners.begin(), corners.end(), [&](auto& corner) { return corner.name == only; }))
+    throw InputError("corner " + only + " is not in signoff/liberty.limits.toml");
+  std::map<std::string, std::set<std::string>> written;
+  for (auto& corner : corners) {
+    std::string path = liberty_path(sample, corner.name);
+    if (file_exists(path)) written[corner.name] = liberty_cell_names(read_file(path), path);
+  }
+  auto selection = select_mapping_corners(corners, written, kAdderCells);
+  if (!only.empty()) {
+    selection.run.erase(std::remove_if(selection.run.begin(), selection.run.end(),
+                                       [&](auto& corner) { return corner != only; }),
+                        selection.run.end());
+    selection.left_out.erase(std::remove_if(selection.left_out.begin(), selection.left_out.end(),
+                                            [&](auto& left) { return left.corner != only; }),
+                             selection.left_out.end());
+  }
+
+  PathsSetting setting;
+  std::string sta_dir = "build/sta/" + (sample == "ci" ? "" : sample + "/");
+  for (auto& corner : selection.run) {
+    setting.corners.push_back(corner);
+    setting.libraries[corner] = liberty_path(sample, corner);
+    setting.netlists[corner] = sta_dir + corner + "/adder4_mapped.v";
+  }
+  setting.work_dir = "build/paths" + (sample == "ci" ? "" : "/" + sample);
+  setting.workers = worker_count(options);
+  auto results = run_paths(setting);
+
+  auto path_text = [](const ReportedPath& path) {
+    return path.start + (path.points.front().rising ? " rise" : " fall") + " to " + path.end +
+           (path.points.back().rising ? " rise" : " fall") + ", " + std::to_string((path.points.size() - 2) / 2) +
+           " stages";
+  };
+  auto side_text = [](const SideVector& side) {
+    std::string text = "side vector " + std::to_string(side.bits) + " (";
+    for (auto& [input, level] : side.held) text += (text.back() == '(' ? "" : " ") + input + "=" + std::to_string(level);
+    return text + ")";
+  };
+
+  bool passed = true;
+  for (auto& corner : results) {
+    std::cout << "corner " << corner.corner << ": input transition " << seconds_text(corner.transition)
+              << " s, output load " << seconds_text(corner.load) << " F, " << corner.reported
+              << " paths reported\n";
+    for (auto& path : corner.false_paths) {
+      std::cout << "  false path, not simulated: " << path_text(path) << ", opensta " << seconds_text(path.delay())
+                << " s, through";
+      for (size_t i = 1; i + 1 < path.points.size(); i += 2) std::cout << " " << path.points[i].pin;
+      std::cout << "\n";
+    }
+    if (corner.same_endpoint > 0)
+      std::cout << "  " << corner.same_endpoint << " longer paths to an endpoint already timed, not simulated\n";
+    for (size_t i = 0; i < corner.paths.size(); ++i) {
+      auto& run = corner.paths[i];
+      std::cout << "  path " << i + 1 << ": " << path_text(run.reported) << ", " << run.sensitising
+                << " side vectors sensitise it, " << run.vectors.size() << " simulated\n";
+      if (run.ngspice > 0) {
+        auto& slowest = run.vectors[run.spread.slowest];
+        auto& fastest = run.vectors[run.spread.fastest];
+        std::cout << "    opensta " << seconds_text(run.reported.delay()) << " s, slowest ngspice "
+                  << fine_seconds_text(slowest.delay) << " s, " << side_text(slowest.side) << "\n"
+                  << "    fastest ngspice " << fine_seconds_text(fastest.delay) << " s, " << side_text(fastest.side)
+                  << ", the slowest " << ppm_text(slowest.delay / fastest.delay - 1) << " ppm above it\n"
+                  << "    error " << percent_text(run.error) << " against the slowest ("
+                  << percent_text(run.reported.delay() / fastest.delay - 1) << " against the fastest), step "
+                  << seconds_text(run.step) << " s";
+        if (run.ngspice_coarse > 0)
+          std::cout << ", slowest " << seconds_text(run.ngspice_coarse) << " s at twice the step ("
+                    << percent_text(run.step_change) << ")";
+        std::cout << "\n";
+      }
+      for (auto& fault : run.faults) std::cout << "fault: " << corner.corner << " path " << i + 1 << ": " << fault << "\n";
+      passed = passed && run.faults.empty();
+    }
+    for (auto& fault : corner.faults) std::cout << "fault: " << corner.corner << ": " << fault << "\n";
+    passed = passed && corner.faults.empty();
+  }
+  for (auto& left : selection.left_out) std::cout << left.line() << "\n";
+  for (auto& key : keys_without_row(selection, read_file("signoff/pending"))) {
+    std::cout << "fault: " << key << " is left out with no row in signoff/pending\n";
+    passed = false;
+  }
+  std::cout << (passed ? "paths passed\n" : "paths failed\n");
+  return passed ? 0 : 1;
+}
+
 int liberty(const Options& options, const std::string& command) {
   LibertySetting setting;
   setting.kit_name = options.get("kit", setting.kit_name);
@@ -491,6 +617,7 @@ int main(int argc, char** argv) {
     if (options.command == "map") return map(options);
     if (options.command == "liberty") return liberty(options, command);
     if (options.command == "map-corners") return map_corners(options);
+    if (options.command == "paths") return paths(options);
     if (options.command == "liberty-shard") return liberty_shard(options);
     if (options.command == "playback") return playback(options);
     throw InputError("unknown command '" + options.command + "'\n" + kUsage);

@@ -45,6 +45,10 @@ inline Library noise_hand_library() {
   library.name = "noise_hand_case";
   library.corner = {"tt_0p60V_27C", "tt", 0.6, 27, true};
   library.generated_by = "tests/liberty_cases.h noise_hand_library";
+  library.cells[0].inputs[0].vil = 0.26;
+  library.cells[0].inputs[0].vih = 0.34;
+  library.cells[0].vol = 0.02;
+  library.cells[0].voh = 0.58;
   TimingGroup& group = library.cells[0].timing[0];
   group.noise_immunity_low = {{0.25e-9}, 3.4e-15, {0.2955}};
   group.noise_immunity_high = {{0.5e-9}, 3.4e-15, {0.3172}};

@@ -44,8 +44,6 @@ Measures parse_direct_output(const std::string& output, const std::string& deck)
   return measures;
 }
 
-namespace {
-
 void write_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
   make_dirs(folder);
   std::string init;
@@ -56,8 +54,6 @@ void write_direct_deck(const Kit& kit, const std::vector<std::string>& deck, con
   for (auto& line : deck) text += line + "\n";
   write_file_atomic(folder + "/deck.sp", text);
 }
-
-}  // namespace
 
 Job direct_deck_job(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
   write_direct_deck(kit, deck, folder);

@@ -337,6 +337,12 @@ const LibertyAttribute* LibertyGroup::find(const std::string& attribute) const {
   return nullptr;
 }
 
+std::optional<std::string> LibertyGroup::simple(const std::string& attribute) const {
+  auto* found = find(attribute);
+  if (!found || found->complex || found->values.size() != 1) return std::nullopt;
+  return found->values.front();
+}
+
 std::vector<const LibertyGroup*> LibertyGroup::children(const std::string& child_kind) const {
   std::vector<const LibertyGroup*> found;
   for (auto& group : groups)

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -26,6 +27,7 @@ struct LibertyGroup {
 
   std::string name() const;  // the first name, or empty
   const LibertyAttribute* find(const std::string& attribute) const;
+  std::optional<std::string> simple(const std::string& attribute) const;  // the value of a simple attribute
   std::vector<const LibertyGroup*> children(const std::string& kind) const;
 };
 
