@@ -1,5 +1,7 @@
 #include "sta/mapping.h"
 
+#include "liberty/reader.h"
+
 #include <cctype>
 #include <chrono>
 #include <cstdio>
@@ -39,11 +41,9 @@ std::string without_comments(const std::string& text, const std::string& path) {
 }  // namespace
 
 std::set<std::string> liberty_cell_names(const std::string& liberty_text, const std::string& path) {
-  static const std::regex cell(R"re((^|[^A-Za-z0-9_])cell\s*\(\s*"?([^"()\s]+)"?\s*\))re");
-  std::string text = without_comments(liberty_text, path);
   std::set<std::string> names;
-  for (auto it = std::sregex_iterator(text.begin(), text.end(), cell); it != std::sregex_iterator(); ++it)
-    names.insert((*it)[2].str());
+  auto library = parse_liberty(liberty_text, path);
+  for (auto* cell : library.children("cell")) names.insert(cell->name());
   if (names.empty()) throw InputError(path + " holds no cell group");
   return names;
 }
