@@ -276,3 +276,23 @@ The findings of the later reviews of the plan, with the test or run that covers 
      - high
      - Mapping and paths run at every corner whose library is written and holds the cells the adder needs, and each other corner is printed as not run with the key of its pending row.
      - Unit tests "a corner left out is not run, with its present key", "a cell left out stops its corner, with the cell's present key" and "a left-out key needs a row of the pending list".
+   * - R23
+     - Propagated-noise tables missed their own playback bound between grid heights.
+     - high
+     - Each table gains heights where a run at the middle of an interval misses the straight line by more than half the playback bound, and is written with its own index.
+     - Unit tests in ``tests/test_noise_tables.cpp`` ("a middle 2.5 % off the line, just past and just inside, of the run's value", "a steep peak gains the middles that miss until each interval holds"); ctest ``noise_table_heights`` on the inverter at 0.6 V, tt, 1 τ from the low level; ``nadir playback`` at unseen heights, widths and the last interval of every written corner in CI.
+   * - R24
+     - The kit corners had no cell or noise study point of their own.
+     - medium
+     - The cell, noise and timing studies run at each Liberty corner's own process, supply and temperature.
+     - ``nadir playback`` compares every pin's VIL, VIH, VOL and VOH with a direct transfer curve at the corner within 1 mV, at every written corner in CI.
+   * - R26
+     - A swapped input-voltage pick could not fail on the CI sample.
+     - high
+     - The planted fault swaps the output group's pick, and the input pick is held by unit tests.
+     - Fault ``output_pick_swapped`` in ``signoff/liberty.toml``, caught by ``nadir playback`` at tt_1p20V_25C; unit tests "an input's VIL is the least and VIH the greatest over its arcs, in either order" and "the output's VOL is the greatest and VOH the least over the arcs, in either order".
+   * - R27
+     - The propagated-noise tables had the names of another model.
+     - high
+     - The timing group carries ``noise_immunity_low`` and ``_high`` and ``propagated_noise_height_low``, ``_high``, ``propagated_noise_width_low`` and ``_high``, in volts and the library's time unit.
+     - The hand-worked case ``tests/cases/liberty_noise_hand.lib`` that the writer's output must match, and the playback.
