@@ -1,7 +1,6 @@
 APT_PACKAGES := cmake g++ make patch rsync libtomlplusplus-dev catch2
 JOBS := $(shell nproc)
-# ff_1p32V_m40C is left out, with its row in signoff/pending
-LIBERTY_CORNERS := tt_1p20V_25C ss_1p08V_125C tt_0p60V_27C ss_0p40V_27C
+LIBERTY_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p60V_27C ss_0p40V_27C
 
 .PHONY: deps build run test liberty playback check signoff-noise signoff-models
 

@@ -296,3 +296,23 @@ The findings of the later reviews of the plan, with the test or run that covers 
      - high
      - The timing group carries ``noise_immunity_low`` and ``_high`` and ``propagated_noise_height_low``, ``_high``, ``propagated_noise_width_low`` and ``_high``, in volts and the library's time unit.
      - The hand-worked case ``tests/cases/liberty_noise_hand.lib`` that the writer's output must match, and the playback.
+
+Liberty views, noise and paths
+------------------------------
+
+A case found while building the timed paths, with the change and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - OpenSTA's delay of the carry path to ``cout`` at ff_1p32V_m40C, with no case set, was 10.15 % above the slowest ngspice run of its side vectors, and the corner was left out for it. Read stage by stage against ngspice, the gap came from slews that OpenSTA merges into a pin from an input that the vector holds: ``_58_/Y`` rose with a slew of 64.2 ps in OpenSTA against 26.3 ps in ngspice, from ``cin`` ramping in OpenSTA and held in ngspice. The installed OpenSTA 3.1.0 keeps merging such a slew under ``set_case_analysis``.
+     - high
+     - Each simulated side vector is timed again in OpenSTA as ngspice runs it, with every other input held by ``set_case_analysis`` and every arc from a held pin disabled by ``set_disable_timing`` (``sta/path_vector.tcl``), and each vector's delay must lie within 10 % of its ngspice delay on the reported route. OpenSTA's delay with no case set is printed beside it. ff_1p32V_m40C is written again, and its pending row is gone.
+     - Unit tests "a vector's case holds every other input and disables the arcs from constant pins", "OpenSTA under a vector's case: a held input's slow slew stays off the path, 0.12 ns by hand" (0.4 ns under ``set_case_analysis`` alone), "two reports take the same route only with the same pins and edges", "the worst error is the farthest from zero, in either order" and "a path error just past 10 % in either sense misses"; ``build/nadir paths -j 4`` at the five corners, worst error +4.54 % (ff_1p32V_m40C, path to sum[2]).

@@ -452,12 +452,16 @@ int paths(const Options& options) {
       if (run.ngspice > 0) {
         auto& slowest = run.vectors[run.spread.slowest];
         auto& fastest = run.vectors[run.spread.fastest];
-        std::cout << "    opensta " << seconds_text(run.reported.delay()) << " s, slowest ngspice "
+        auto& worst = run.vectors[run.worst];
+        if (worst.opensta.points.size() > 0)
+          std::cout << "    error " << percent_text(worst.error) << " at worst, under " << side_text(worst.side)
+                    << ": opensta under its case " << seconds_text(worst.opensta.delay()) << " s, ngspice "
+                    << fine_seconds_text(worst.delay) << " s\n";
+        std::cout << "    opensta with no case set " << seconds_text(run.reported.delay()) << " s, "
+                  << percent_text(run.graph_error) << " against the slowest ngspice "
                   << fine_seconds_text(slowest.delay) << " s, " << side_text(slowest.side) << "\n"
                   << "    fastest ngspice " << fine_seconds_text(fastest.delay) << " s, " << side_text(fastest.side)
-                  << ", the slowest " << ppm_text(slowest.delay / fastest.delay - 1) << " ppm above it\n"
-                  << "    error " << percent_text(run.error) << " against the slowest ("
-                  << percent_text(run.reported.delay() / fastest.delay - 1) << " against the fastest), step "
+                  << ", the slowest " << ppm_text(slowest.delay / fastest.delay - 1) << " ppm above it, step "
                   << seconds_text(run.step) << " s";
         if (run.ngspice_coarse > 0)
           std::cout << ", slowest " << seconds_text(run.ngspice_coarse) << " s at twice the step ("

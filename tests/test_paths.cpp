@@ -1,5 +1,6 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <cmath>
 
 #include "kit/kit.h"
 #include "sta/paths.h"
@@ -370,6 +371,131 @@ TEST_CASE("the fastest and slowest delays are picked in either order") {
   CHECK(single.fastest == 0);
   CHECK(single.slowest == 0);
   CHECK_THROWS_AS(delay_spread({}), InputError);
+}
+
+// OPENSTA UNDER ONE SIDE VECTOR
+
+TEST_CASE("a vector's case holds every other input and disables the arcs from constant pins") {
+  // b to z with a and c high: a, c, n2 (= !a) and n3 (= !(n1 & n2)) stay put
+  auto netlist = hand_netlist();
+  auto cells = hand_logic();
+  PathEdges path{"b", false, "z", false, {stage("u1", "B", false, true), stage("u4", "A", true, false)}};
+  SideVector side{3, {{"a", 1}, {"c", 1}}};
+  auto found = vector_case(netlist, cells, path, side);
+  CHECK(found.held == side.held);
+  std::vector<VectorCase::Arc> expected = {{"u1", "A", "Y"}, {"u2", "A", "Y"}, {"u3", "B", "Y"}, {"u4", "B", "Y"}};
+  CHECK(found.disabled == expected);
+
+  auto unheld = side;
+  unheld.held.erase("c");
+  CHECK_THROWS_AS(vector_case(netlist, cells, path, unheld), InputError);
+  auto garbled = side;
+  garbled.held["c"] = 2;
+  CHECK_THROWS_AS(vector_case(netlist, cells, path, garbled), InputError);
+  auto extra = side;
+  extra.held["d"] = 0;
+  CHECK_THROWS_AS(vector_case(netlist, cells, path, extra), InputError);
+  // With a low, n1 stays high and the path's own pin u4/A is constant
+  SideVector blocking{2, {{"a", 0}, {"c", 1}}};
+  CHECK_THROWS_AS(vector_case(netlist, cells, path, blocking), InputError);
+}
+
+TEST_CASE("the Tcl of a vector's case names every held input and disabled arc in braces") {
+  VectorCase vector;
+  vector.held = {{"a[0]", 1}, {"cin", 0}};
+  vector.disabled = {{"_44_", "A", "Y"}};
+  PathEdges path{"b[0]", false, "cout", true, {}};
+  VectorRunFiles files{"/lib/x.lib", "/sta/adder4_mapped.v", "adder4", "/sta/path_vector.tcl"};
+  auto text = vector_case_tcl(vector, path, files, 0.2236, 0.01732);
+  CHECK(text ==
+        "set liberty {/lib/x.lib}\n"
+        "set netlist {/sta/adder4_mapped.v}\n"
+        "set design {adder4}\n"
+        "set transition 0.2236\n"
+        "set load 0.01732\n"
+        "set start {b[0]}\n"
+        "set start_edge fall\n"
+        "set end {cout}\n"
+        "set end_edge rise\n"
+        "set held [list {a[0]} 1 {cin} 0]\n"
+        "set disabled [list {_44_} {A} {Y}]\n"
+        "source {/sta/path_vector.tcl}\n");
+  auto braced = vector;
+  braced.held["a}b"] = 0;
+  CHECK_THROWS_AS(vector_case_tcl(braced, path, files, 0.2236, 0.01732), InputError);
+  CHECK_THROWS_AS(vector_case_tcl(vector, path, files, 0, 0.01732), InputError);
+  CHECK_THROWS_AS(vector_case_tcl(vector, path, files, 0.2236, -1), InputError);
+}
+
+TEST_CASE("OpenSTA under a vector's case: a held input's slow slew stays off the path, 0.12 ns by hand") {
+  // tests/cases/paths/held_slew.lib works the delays by hand: 0.12 ns with u1's
+  // arc from c disabled; 0.4 ns were c's slew merged at z
+  auto netlist = read_gate_netlist(read_file(kCases + "held_slew.v"), "held_slew");
+  auto cells = liberty_cell_logic(parse_liberty(read_file(kCases + "held_slew.lib"), "held_slew.lib"), "held_slew.lib");
+  PathEdges path{"b", false, "y", false, {stage("u1", "B", false, true), stage("u2", "A", true, false)}};
+  auto sides = sensitising_vectors(netlist, cells, path);
+  REQUIRE(sides.size() == 1);
+  auto vector = vector_case(netlist, cells, path, sides[0]);
+  CHECK(vector.disabled == std::vector<VectorCase::Arc>{{"u1", "A", "Y"}});
+
+  std::string folder = "build/tests/held_slew";
+  make_dirs(folder);
+  auto time = [&](const VectorCase& with, const std::string& name) {
+    VectorRunFiles files{absolute_path(kCases + "held_slew.lib"), absolute_path(kCases + "held_slew.v"), "held_slew",
+                         absolute_path("sta/path_vector.tcl")};
+    write_file_atomic(folder + "/" + name, vector_case_tcl(with, path, files, 0.8, 0.01));
+    auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(folder + "/" + name)}, "");
+    REQUIRE(sta.status == 0);
+    CHECK(sta_complaints(sta.output).empty());
+    auto paths = parse_path_report(sta.output);
+    REQUIRE(paths.size() == 1);
+    return paths[0];
+  };
+  auto held = time(vector, "held.tcl");
+  CHECK(held.delay() == Approx(0.12e-9).margin(1e-15));
+  CHECK(held.points[2].slew == Approx(0.05e-9).margin(1e-15));
+
+  // The installed OpenSTA merges c's slew at z under set_case_analysis alone,
+  // which is why the arc is disabled
+  auto case_only = vector;
+  case_only.disabled.clear();
+  CHECK(time(case_only, "case_only.tcl").delay() == Approx(0.4e-9).margin(1e-15));
+}
+
+TEST_CASE("two reports take the same route only with the same pins and edges") {
+  PathEdges path{"b", true, "z", true, {stage("u1", "B", true, false), stage("u4", "A", false, true)}};
+  auto one = reported(path, 1e-9);
+  CHECK(same_route(one, reported(path, 2e-9)));
+  auto flipped = path;
+  flipped.end_rising = false;
+  flipped.stages[1].output_rising = false;
+  CHECK_FALSE(same_route(one, reported(flipped, 1e-9)));
+  CHECK_FALSE(same_route(reported(flipped, 1e-9), one));
+  auto other = path;
+  other.stages[1].instance = "u5";
+  CHECK_FALSE(same_route(one, reported(other, 1e-9)));
+  auto shorter = path;
+  shorter.stages.pop_back();
+  CHECK_FALSE(same_route(one, reported(shorter, 1e-9)));
+  CHECK_FALSE(same_route(reported(shorter, 1e-9), one));
+}
+
+TEST_CASE("the worst error is the farthest from zero, in either order") {
+  CHECK(worst_error({0.02, -0.05}) == 1);
+  CHECK(worst_error({-0.05, 0.02}) == 0);
+  CHECK(worst_error({0.03, 0.01}) == 0);
+  CHECK(worst_error({0.01, 0.03}) == 1);
+  CHECK(worst_error({0.04}) == 0);
+  CHECK_THROWS_AS(worst_error({}), InputError);
+  CHECK_THROWS_AS(worst_error({0.01, std::nan("")}), InputError);
+}
+
+TEST_CASE("a path error just past 10 % in either sense misses") {
+  CHECK(within_path_bound(0.0999));
+  CHECK(within_path_bound(-0.0999));
+  CHECK_FALSE(within_path_bound(0.1001));
+  CHECK_FALSE(within_path_bound(-0.1001));
+  CHECK_FALSE(within_path_bound(std::nan("")));
 }
 
 // THE PATHS TIMED

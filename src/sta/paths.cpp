@@ -233,6 +233,99 @@ DelaySpread delay_spread(const std::vector<double>& delays) {
   return spread;
 }
 
+// OPENSTA UNDER ONE SIDE VECTOR
+
+VectorCase vector_case(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                       const PathEdges& path, const SideVector& side) {
+  auto start = std::find(netlist.inputs.begin(), netlist.inputs.end(), path.start);
+  if (start == netlist.inputs.end()) throw InputError("path start " + path.start + " is not an input of the netlist");
+  unsigned low = 0;
+  for (size_t i = 0; i < netlist.inputs.size(); ++i) {
+    if (netlist.inputs[i] == path.start) continue;
+    auto held = side.held.find(netlist.inputs[i]);
+    if (held == side.held.end()) throw InputError("side vector " + std::to_string(side.bits) + " holds no level for input " + netlist.inputs[i]);
+    if (held->second != 0 && held->second != 1)
+      throw InputError("side vector " + std::to_string(side.bits) + " holds input " + netlist.inputs[i] + " at " +
+                       std::to_string(held->second));
+    low |= static_cast<unsigned>(held->second) << i;
+  }
+  if (side.held.size() + 1 != netlist.inputs.size())
+    throw InputError("side vector " + std::to_string(side.bits) + " holds a net that is no input");
+  unsigned high = low | (1u << (start - netlist.inputs.begin()));
+  auto at_low = evaluate(netlist, cells, low);
+  auto at_high = evaluate(netlist, cells, high);
+
+  VectorCase result;
+  result.held = side.held;
+  for (auto& instance : netlist.instances) {
+    auto cell = cells.find(instance.cell);
+    if (cell == cells.end()) throw InputError("cell " + instance.cell + " of instance " + instance.name + " has no function");
+    for (auto& input : cell->second.inputs) {
+      auto& net = instance.pins.at(input);
+      if (at_low.at(net) == at_high.at(net)) result.disabled.push_back({instance.name, input, cell->second.output});
+    }
+  }
+  for (auto& stage : path.stages)
+    if (std::find(result.disabled.begin(), result.disabled.end(),
+                  VectorCase::Arc{stage.instance, stage.input, stage.output}) != result.disabled.end())
+      throw InputError("side vector " + std::to_string(side.bits) + " holds the path's own pin " + stage.instance + "/" +
+                       stage.input + " constant");
+  return result;
+}
+
+namespace {
+
+// A Tcl word in braces, for names such as a[0] that hold no brace
+std::string braced(const std::string& word) {
+  if (word.empty() || word.find_first_of("{}\\\n") != std::string::npos)
+    throw InputError("the name '" + word + "' cannot be given to OpenSTA in braces");
+  return "{" + word + "}";
+}
+
+std::string edge_name(bool rising) { return rising ? "rise" : "fall"; }
+
+}  // namespace
+
+std::string vector_case_tcl(const VectorCase& vector, const PathEdges& path, const VectorRunFiles& files,
+                            double transition, double load) {
+  if (!(transition > 0) || !(load > 0)) throw InputError("a vector's OpenSTA run needs a positive transition and load");
+  std::ostringstream text;
+  text << "set liberty " << braced(files.liberty) << "\n"
+       << "set netlist " << braced(files.netlist) << "\n"
+       << "set design " << braced(files.design) << "\n"
+       << "set transition " << format_number(transition) << "\n"
+       << "set load " << format_number(load) << "\n"
+       << "set start " << braced(path.start) << "\n"
+       << "set start_edge " << edge_name(path.start_rising) << "\n"
+       << "set end " << braced(path.end) << "\n"
+       << "set end_edge " << edge_name(path.end_rising) << "\n"
+       << "set held [list";
+  for (auto& [input, level] : vector.held) text << " " << braced(input) << " " << level;
+  text << "]\nset disabled [list";
+  for (auto& arc : vector.disabled) text << " " << braced(arc.instance) << " " << braced(arc.from) << " " << braced(arc.to);
+  text << "]\nsource " << braced(files.script) << "\n";
+  return text.str();
+}
+
+bool same_route(const ReportedPath& one, const ReportedPath& other) {
+  if (one.start != other.start || one.end != other.end || one.points.size() != other.points.size()) return false;
+  for (size_t i = 0; i < one.points.size(); ++i)
+    if (one.points[i].pin != other.points[i].pin || one.points[i].rising != other.points[i].rising) return false;
+  return true;
+}
+
+bool within_path_bound(double error) { return std::fabs(error) <= kPathBound; }
+
+size_t worst_error(const std::vector<double>& errors) {
+  if (errors.empty()) throw InputError("a path has no error to pick from");
+  size_t worst = 0;
+  for (size_t i = 0; i < errors.size(); ++i) {
+    if (!std::isfinite(errors[i])) throw InputError("a path error is not a number");
+    if (std::fabs(errors[i]) > std::fabs(errors[worst])) worst = i;
+  }
+  return worst;
+}
+
 // THE PATH DECK
 
 std::string spice_node(const std::string& net) {
@@ -399,6 +492,11 @@ struct CornerDecks {
   std::string name;
   double supply = 0;
   std::string header;
+  std::string liberty;       // absolute
+  std::string netlist_path;  // absolute
+  std::map<std::string, CellLogic> logic;
+  double time_unit = 1;         // s
+  double capacitance_unit = 1;  // F
   GateNetlist netlist;
   std::map<std::string, CellPorts> ports;
   std::string folder;
@@ -414,6 +512,8 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
   std::string deck_template = read_template(setting.decks_dir + "/direct/path.sp");
   if (!file_exists(setting.script)) throw InputError("there is no file " + setting.script);
   std::string script = absolute_path(setting.script);
+  if (!file_exists(setting.vector_script)) throw InputError("there is no file " + setting.vector_script);
+  std::string vector_script = absolute_path(setting.vector_script);
 
   std::vector<CornerPaths> results;
   std::vector<CornerDecks> contexts;
@@ -458,6 +558,11 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     CornerDecks context;
     context.name = name;
     context.supply = corner->vdd;
+    context.liberty = absolute_path(liberty);
+    context.netlist_path = absolute_path(netlist_path);
+    context.logic = logic;
+    context.time_unit = time_unit;
+    context.capacitance_unit = capacitance_unit;
     context.netlist = read_gate_netlist(read_file(netlist_path), "adder4");
     for (auto& instance : context.netlist.instances)
       if (!context.ports.count(instance.cell))
@@ -552,20 +657,55 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     }
   }
 
+  // OpenSTA under each simulated vector's case, against that vector's ngspice delay
+  for (size_t c = 0; c < results.size(); ++c)
+    for (size_t p = 0; p < results[c].paths.size(); ++p) {
+      auto& run = results[c].paths[p];
+      if (!run.faults.empty()) continue;
+      auto& context = contexts[c];
+      auto edges = path_edges(run.reported);
+      std::vector<double> errors;
+      for (auto& vector : run.vectors) {
+        std::string folder = context.folder + "/path" + std::to_string(p + 1) + "/side" + std::to_string(vector.side.bits);
+        auto tcl = vector_case_tcl(vector_case(context.netlist, context.logic, edges, vector.side), edges,
+                                   {context.liberty, context.netlist_path, "adder4", vector_script},
+                                   results[c].transition / context.time_unit, results[c].load / context.capacitance_unit);
+        write_file_atomic(folder + "/opensta.tcl", tcl);
+        auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(folder + "/opensta.tcl")}, "");
+        write_file_atomic(folder + "/opensta.log", sta.output);
+        std::string where = "side vector " + std::to_string(vector.side.bits) + ": ";
+        if (sta.status != 0)
+          throw InputError("sta exited with " + std::to_string(sta.status) + ", log " + folder + "/opensta.log");
+        auto complaints = sta_complaints(sta.output);
+        if (!complaints.empty()) throw InputError("sta at " + context.name + ", " + where + complaints.front());
+        auto paths = parse_path_report(sta.output);
+        if (paths.size() != 1)
+          throw InputError("sta gave " + std::to_string(paths.size()) + " paths for one vector, log " + folder + "/opensta.log");
+        vector.opensta = paths.front();
+        vector.error = vector.opensta.delay() / vector.delay - 1;
+        errors.push_back(vector.error);
+        if (!same_route(vector.opensta, run.reported))
+          run.faults.push_back(where + "OpenSTA times another route than the reported path under the vector's case");
+        if (!within_path_bound(vector.error))
+          run.faults.push_back(where + "OpenSTA under the vector's case misses its ngspice delay by " +
+                               percent(vector.error) + ", more than " + format_number(100 * kPathBound) + " %");
+      }
+      run.worst = worst_error(errors);
+    }
+
   // The slowest side vector again at the coarse step
   std::vector<DeckRun> coarse_runs;
   for (size_t c = 0; c < results.size(); ++c)
     for (size_t p = 0; p < results[c].paths.size(); ++p) {
       auto& run = results[c].paths[p];
-      if (!run.faults.empty()) continue;
+      if (run.vectors.empty() || std::any_of(run.vectors.begin(), run.vectors.end(),
+                                              [](const VectorRun& vector) { return !(vector.delay > 0); }))
+        continue;
       std::vector<double> delays;
       for (auto& vector : run.vectors) delays.push_back(vector.delay);
       run.spread = delay_spread(delays);
       run.ngspice = run.vectors[run.spread.slowest].delay;
-      run.error = run.reported.delay() / run.ngspice - 1;
-      if (!(std::fabs(run.error) <= kPathBound))
-        run.faults.push_back("OpenSTA misses the slowest ngspice delay by " + percent(run.error) + ", more than " +
-                             format_number(100 * kPathBound) + " %");
+      run.graph_error = run.reported.delay() / run.ngspice - 1;
       std::string folder = contexts[c].folder + "/path" + std::to_string(p + 1) + "/coarse";
       auto [lines, cost] = path_deck_for(results[c], contexts[c], run, run.vectors[run.spread.slowest].side, 2 * run.step);
       write_direct_deck(kit, lines, folder);

@@ -122,11 +122,63 @@ std::string spice_node(const std::string& net);
 
 // THE CHECK
 
-// The fine run of one side vector
+// OPENSTA UNDER ONE SIDE VECTOR
+
+// What OpenSTA is told of one side vector: the level of each held input, for
+// set_case_analysis, and each arc of an instance whose input pin the vector
+// holds constant, for set_disable_timing. OpenSTA 3.1.0, as installed, still
+// merges the slew of an arc from a constant pin into the pin it drives (the
+// fault that OpenSTA's pull request "dcalc: no slew merge for constant disabled
+// arcs" repairs), so the arc is disabled outright: a held input's ramp never
+// reaches the timed path, as in ngspice, where it is a DC level.
+struct VectorCase {
+  std::map<std::string, int> held;
+  struct Arc {
+    std::string instance;
+    std::string from;
+    std::string to;
+    bool operator==(const Arc& other) const {
+      return instance == other.instance && from == other.from && to == other.to;
+    }
+  };
+  std::vector<Arc> disabled;  // in netlist order, then the cell's input order
+};
+
+// A net is constant under the vector when it takes one level with the start
+// input at either rail. A stage of the path whose input is constant, or an
+// input the vector does not hold, is an input error.
+VectorCase vector_case(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                       const PathEdges& path, const SideVector& side);
+
+// The Tcl lines that set the variables of sta/path_vector.tcl and source it:
+// the library, the netlist and its top module, the transition and load in the
+// library's units, the path's start and end ports and edges, the held inputs
+// and the disabled arcs.
+struct VectorRunFiles {
+  std::string liberty;
+  std::string netlist;
+  std::string design;
+  std::string script;
+};
+std::string vector_case_tcl(const VectorCase& vector, const PathEdges& path, const VectorRunFiles& files,
+                            double transition, double load);
+
+// Whether a path's error lies within kPathBound
+bool within_path_bound(double error);
+
+// Whether two reports follow the same pins with the same edges
+bool same_route(const ReportedPath& one, const ReportedPath& other);
+
+// The position of the error farthest from zero, the first on a tie
+size_t worst_error(const std::vector<double>& errors);
+
+// The fine run of one side vector, and OpenSTA's path under it
 struct VectorRun {
   SideVector side;
   double delay = 0;       // s
   double end_level = 0;   // V, at the stop time
+  ReportedPath opensta;   // OpenSTA's path under the vector's case
+  double error = 0;       // OpenSTA under the vector over ngspice, less one
 };
 
 struct PathRun {
@@ -137,7 +189,8 @@ struct PathRun {
   double step = 0;                 // s, of the fine runs
   double ngspice = 0;              // s, the slowest vector's delay at the fine step
   double ngspice_coarse = 0;       // s, the slowest vector's delay at twice the fine step
-  double error = 0;                // OpenSTA over the slowest, less one
+  double graph_error = 0;          // OpenSTA's reported path, with no case set, over the slowest, less one
+  size_t worst = 0;                // into vectors, the farthest error under a vector's case
   double step_change = 0;          // coarse over fine, less one
   std::vector<std::string> faults;
 };
@@ -157,6 +210,7 @@ struct PathsSetting {
   std::string kit_name = "ihp-sg13g2";
   std::string limits = "signoff/liberty.limits.toml";
   std::string script = "sta/paths.tcl";
+  std::string vector_script = "sta/path_vector.tcl";
   std::string decks_dir = "decks";
   std::vector<std::string> corners;
   std::map<std::string, std::string> libraries;  // corner to its Liberty file
@@ -172,9 +226,13 @@ double middle_of_span(double low, double high);
 // Runs OpenSTA on each corner's library and mapped adder, picks the three
 // longest paths that can be sensitised, runs each whole path in ngspice for
 // every sensitising side vector (or a spanning subset) at the fine step and
-// the slowest again at the coarse step. An unreadable library, netlist or
-// report is an input error. Fewer than three true paths is a fault of the
-// corner, and a deck that fails and a miss are faults of the path's run.
+// the slowest again at the coarse step, and times each simulated vector again
+// in OpenSTA under its case. The check is each vector's OpenSTA delay against
+// its ngspice delay; the reported path's delay with no case set is kept
+// beside it. An unreadable library, netlist or report is an input error.
+// Fewer than three true paths is a fault of the corner, and a deck that fails,
+// a vector whose OpenSTA path leaves the reported route and a miss are faults
+// of the path's run.
 std::vector<CornerPaths> run_paths(const PathsSetting& setting);
 
 }  // namespace nadir

@@ -421,9 +421,16 @@ The delay runs from the start input's 50 % to the end output's 50 %, as OpenSTA'
 Each deck runs as its own `ngspice -b` process.
 Every side vector runs at the fine maximum time step, the least slew on the path over 40. The side vector with the slowest delay runs again at the coarse step, the least slew over 20.
 
-A path passes when OpenSTA's delay lies within 10 % of the slowest ngspice delay and halving the step moves that delay by at most 1 %, a tenth of that bound.
+Each simulated side vector is then timed again in OpenSTA as ngspice runs it (`sta/path_vector.tcl`): every other input is held at its level with `set_case_analysis`, and every arc whose input pin the vector holds constant is disabled with `set_disable_timing`.
+The disabling is needed because OpenSTA 3.1.0, as installed, still merges into a pin the slew of an arc from a pin that `set_case_analysis` holds, which OpenSTA's pull request "dcalc: no slew merge for constant disabled arcs" repairs upstream.
+A held input then still carries the corner's input transition into the path through the gate it drives. The unit test "OpenSTA under a vector's case: a held input's slow slew stays off the path, 0.12 ns by hand" runs both forms on a two-cell case whose delays are worked by hand in `tests/cases/paths/held_slew.lib`: 0.12 ns with the arc disabled and 0.4 ns with `set_case_analysis` alone.
+OpenSTA's path under the vector must follow the reported path's pins and edges, or the path fails.
+
+A path passes when OpenSTA's delay under each simulated side vector lies within 10 % of that vector's ngspice delay, and halving the step moves the slowest vector's delay by at most 1 %, a tenth of that bound.
 The end output must also lie within 10 % of the supply of its rail at the stop time in every side vector's run. The stop time is the ramp plus three times OpenSTA's delay after the edge starts.
-`nadir paths` prints the fastest and the slowest delay of each path with their side vectors, and exits 1 on any miss and 2 on an input it cannot read.
+`nadir paths` prints each path's worst error over its vectors with the vector, OpenSTA's delay with no case set against the slowest ngspice delay, and the fastest and the slowest delay with their side vectors. It exits 1 on any miss and 2 on an input it cannot read.
+
+OpenSTA's delay with no case set is what a user's run of the adder reports. It is printed beside the check and is not the check, since in it every input ramps and each held input's slew reaches the path, which no single vector of ngspice does.
 
 We ran the fine deck of the first path at tt_1p20V_25C again with its `tran` step replaced, and its delay moved against the gate's fine step as follows.
 
@@ -437,34 +444,35 @@ We ran the fine deck of the first path at tt_1p20V_25C again with its `tran` ste
 
 #### Results
 
-The figures below come from these commands on the CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69).
+The figures below come from these commands on the CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), run on 23 December 2026 beside a full-sample Liberty run on four other cores.
 
 ```
-for c in tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p60V_27C ss_0p40V_27C; do build/nadir liberty --corner $c -j 3; done
+make liberty JOBS=4
 build/nadir map-corners
-build/nadir paths -j 3
+build/nadir paths -j 4
 ```
 
-The error is OpenSTA's delay over the slowest ngspice delay, less one.
-The vectors column gives the side vectors that sensitise the path, all of which were run.
+The check is the worst error over a path's simulated side vectors, OpenSTA's delay under the vector's case over that vector's ngspice delay, less one.
+The last column is OpenSTA's delay with no case set over the slowest ngspice delay, less one, which is printed and not judged.
+Every side vector that sensitises a path was run: 4 for each path to sum[3] and cout, 16 for each path to sum[2].
 
-| corner | path | vectors | OpenSTA | slowest ngspice | fastest ngspice | error |
+| corner | path | worst vector | OpenSTA under it | its ngspice | error | no case set |
 |---|---|---|---|---|---|---|
-| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 4 | 877.2 ps | 827.0783 ps | 827.0766 ps | +6.06 % |
-| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 4 | 814.4 ps | 758.9419 ps | 758.9402 ps | +7.31 % |
-| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 16 | 644.0 ps | 601.2814 ps | 601.2771 ps | +7.10 % |
-| ss_1p08V_125C | b[0] fall to sum[3] fall | 4 | 1.318 ns | 1.274725 ns | 1.274724 ns | +3.41 % |
-| ss_1p08V_125C | b[0] fall to cout fall | 4 | 1.219 ns | 1.168595 ns | 1.168594 ns | +4.31 % |
-| ss_1p08V_125C | b[0] fall to sum[2] rise | 16 | 956.5 ps | 916.3134 ps | 916.3069 ps | +4.38 % |
-| ff_1p32V_m40C | b[0] fall to sum[3] fall | 4 | 613.6 ps | 563.5507 ps | 563.5495 ps | +8.87 % |
-| ff_1p32V_m40C | b[0] fall to cout fall | 4 | 570.2 ps | 517.6699 ps | 517.6686 ps | +10.15 %, a miss |
-| ff_1p32V_m40C | b[0] rise to sum[2] fall | 16 | 452.9 ps | 414.7820 ps | 414.7808 ps | +9.18 % |
-| tt_0p60V_27C | b[0] fall to sum[3] fall | 4 | 10.27 ns | 10.16966 ns | 10.16964 ns | +0.95 % |
-| tt_0p60V_27C | b[0] fall to cout fall | 4 | 9.742 ns | 9.474240 ns | 9.474229 ns | +2.83 % |
-| tt_0p60V_27C | a[0] rise to sum[2] fall | 16 | 7.775 ns | 7.672965 ns | 7.672942 ns | +1.33 % |
-| ss_0p40V_27C | b[0] fall to sum[3] fall, 16 stages | 4 | 1.6895 µs | 1.689697 µs | 1.689697 µs | -0.01 % |
-| ss_0p40V_27C | b[0] fall to cout fall, 14 stages | 4 | 1.621 µs | 1.592424 µs | 1.592423 µs | +1.82 % |
-| ss_0p40V_27C | a[0] rise to sum[2] fall | 16 | 1.285 µs | 1.314284 µs | 1.314283 µs | -2.26 % |
+| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 194 | 846.6 ps | 827.0766 ps | +2.36 % | +6.06 % |
+| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 135 | 777.0 ps | 758.9402 ps | +2.38 % | +7.31 % |
+| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 164 | 622.5 ps | 601.2771 ps | +3.53 % | +7.10 % |
+| ss_1p08V_125C | b[0] fall to sum[3] fall | 134 | 1.293 ns | 1.274724 ns | +1.47 % | +3.41 % |
+| ss_1p08V_125C | b[0] fall to cout fall | 135 | 1.186 ns | 1.168594 ns | +1.45 % | +4.31 % |
+| ss_1p08V_125C | b[0] fall to sum[2] rise | 164 | 939.0 ps | 916.3069 ps | +2.48 % | +4.38 % |
+| ff_1p32V_m40C | b[0] fall to sum[3] fall | 134 | 582.0 ps | 563.5495 ps | +3.27 % | +8.87 % |
+| ff_1p32V_m40C | b[0] fall to cout fall | 135 | 535.2 ps | 517.6686 ps | +3.38 % | +10.15 % |
+| ff_1p32V_m40C | b[0] rise to sum[2] fall | 151 | 433.6 ps | 414.7808 ps | +4.54 % | +9.18 % |
+| tt_0p60V_27C | b[0] fall to sum[3] fall | 134 | 10.03 ns | 10.16966 ns | −1.37 % | +0.95 % |
+| tt_0p60V_27C | b[0] fall to cout fall | 135 | 9.334 ns | 9.474240 ns | −1.48 % | +2.83 % |
+| tt_0p60V_27C | a[0] rise to sum[2] fall | 162 | 7.673 ns | 7.672942 ns | +0.00 % | +1.33 % |
+| ss_0p40V_27C | b[0] fall to sum[3] fall | 134 | 1.651 µs | 1.689697 µs | −2.27 % | −0.01 % |
+| ss_0p40V_27C | b[0] fall to cout fall | 135 | 1.555 µs | 1.592424 µs | −2.37 % | +1.82 % |
+| ss_0p40V_27C | a[0] rise to sum[2] fall | 142 | 1.278 µs | 1.314284 µs | −2.79 % | −2.26 % |
 
 At ss_0p40V_27C two longer paths were skipped, and they are the only false paths before the third true path at any corner.
 
@@ -476,20 +484,15 @@ At ss_0p40V_27C two longer paths were skipped, and they are the only false paths
 Both enter bit 0's carry through the NAND of a[0] and b[0]. With a[0] high, b[0] rising pulls that NAND low, and it holds bit 0's carry NAND high before the edge through the propagate branch arrives, so the carry never switches.
 The next paths in the report to those two endpoints are true, and they are timed above.
 At each corner 59 to 62 longer paths went to an endpoint already timed and were left out untried.
-
-The slowest and the fastest side vector of a path lie at most 7.2 ppm apart (tt_1p20V_25C, path to sum[2]), and ngspice prints a measure to seven significant figures, so a spread under about 1 ppm is at its resolution.
-We evaluated the netlist's logic at every side vector of the fifteen paths. For each path to sum[3] and to cout, all its side vectors switch the same nets and hold the same levels on every input of every gate that a switching net drives, so they differ only inside gates whose inputs all hold still.
-For each path to sum[2] they fall into four such patterns, which differ in whether the carry into bit 3 goes on to switch the gates towards sum[3] and cout, and so in the Miller charge on the path's fanout. These move the delay by at most 7.2 ppm.
-The choice of side vector therefore does not account for OpenSTA being slower than ngspice by 3.4 % to 10.2 % at the three kit corners.
-The carry path to `cout` at ff_1p32V_m40C misses the bound by 0.15 % against the slowest of its four side vectors, as it did against one.
-The tables are not the cause, since signoff holds them within 2.2 % of ngspice at that corner. The lumped pin capacitance, charge over the full swing as Liberty and signoff define it, carries the Miller charge that flows after the driver's own edge: scaling every input capacitance of the ff library by 0.78 lowered the three OpenSTA delays by about 12 %, and the kit's own fast library gives 575.8 ps on the same mapped netlist and settings.
-So the model misses there, and as a model that misses must be, ff_1p32V_m40C is left out of the written libraries: `make check` does not write it, `signoff/liberty.toml` gives it no library, and it stands in `signoff/pending` under `liberty:liberty:ff_1p32V_m40C/present` with this error. Its mapping, playback and timed paths print as not run with that key.
-The figures of the ff rows above come from the run before it was left out.
 Halving the step moved the slowest delay of no path by more than 0.005 %.
 
+The slowest and the fastest side vector of a path lie at most 7.2 ppm apart in ngspice (tt_1p20V_25C, path to sum[2]), so the choice of vector does not account for the gap between OpenSTA with no case set and ngspice, which reaches +10.15 % on the carry path at ff_1p32V_m40C.
+That gap is OpenSTA's slew merging, not the tables. In the deck of that path with side vector 225, run again with a `meas` of each net's 50 %, 20 % and 80 % crossings added, OpenSTA with no case set gives `_58_/Y` a rising slew of 64.2 ps where ngspice gives 26.3 ps, since its other input `cin` ramps over 0.2236 ns in OpenSTA and is held in ngspice. The next stage, `_59_`, then takes 50.2 ps in OpenSTA against 36.8 ps in ngspice.
+With the vector's case and the arcs from held pins disabled, the same path takes 535.2 ps, +3.4 %.
+
 `make check` runs `nadir paths -j $(JOBS)` after `nadir map-corners`.
-At `-j 3` the five corners took 443 s of wall time and 1,321 s of processor time, nearly all of it in the 135 decks (120 side vectors at the fine step and 15 at the coarse), on a machine that other jobs were also loading.
-A side vector of the first path at ss_0p40V_27C, the deck with the most time steps, took 20 s on its own. On 8 free cores we therefore expect about 3 minutes, against about 35 s when one side vector a path was run.
+In the run above, at `-j 4`, the five corners took 424 s of wall time and 1,645 s of processor time, nearly all of it in the 135 decks (120 side vectors at the fine step and 15 at the coarse); the 120 OpenSTA runs under a vector's case take well under a second each.
+A side vector of the first path at ss_0p40V_27C, the deck with the most time steps, took 20 s on its own in an earlier run.
 
 ## Timing study
 
