@@ -189,9 +189,22 @@ TEST_CASE("heights that do not rise are an input error") {
 TEST_CASE("the noise grid of each sample of studies/liberty.toml") {
   auto ci = load_noise_grid("studies/liberty.toml", "ci");
   CHECK(ci.widths == std::vector<double>{0.5, 1, 4});
+  CHECK(ci.immunity_widths == std::vector<double>{0.5, 1, 2, 4});
   CHECK(ci.heights.back() == 1.0);
   auto full = load_noise_grid("studies/liberty.toml", "full");
   CHECK(full.widths.size() > ci.widths.size());
+}
+
+TEST_CASE("the immunity widths default to the widths and must hold each of them") {
+  auto same = load_noise_grid("tests/cases/noise_grid/no_immunity_widths.toml", "ci");
+  CHECK(same.immunity_widths == same.widths);
+  auto more = load_noise_grid("tests/cases/noise_grid/immunity_widths.toml", "ci");
+  CHECK(more.widths == std::vector<double>{0.5, 1, 4});
+  CHECK(more.immunity_widths == std::vector<double>{0.5, 1, 2, 4});
+  for (auto name : {"immunity_widths_short", "immunity_widths_falling", "immunity_widths_garbled", "unknown_key"}) {
+    INFO(name);
+    CHECK_THROWS_AS(load_noise_grid(std::string("tests/cases/noise_grid/") + name + ".toml", "ci"), InputError);
+  }
 }
 
 TEST_CASE("a noise grid that is missing, garbled, unordered or short of the full supply is an input error") {

@@ -53,8 +53,19 @@ NoiseGrid load_noise_grid(const std::string& path, const std::string& sample) {
   auto node = root["sample"][sample]["noise"];
   std::string what = path + ": sample." + sample + ".noise";
   if (!node.as_table()) throw InputError(what + " is missing");
-  NoiseGrid grid{rising_numbers(node["widths"], what + ".widths"), rising_numbers(node["heights"], what + ".heights")};
+  NoiseGrid grid{rising_numbers(node["widths"], what + ".widths"), rising_numbers(node["heights"], what + ".heights"), {}};
   if (grid.heights.back() != 1.0) throw InputError(what + ".heights must end at 1, the full supply");
+  if (node["immunity_widths"]) {
+    grid.immunity_widths = rising_numbers(node["immunity_widths"], what + ".immunity_widths");
+    for (double width : grid.widths)
+      if (std::find(grid.immunity_widths.begin(), grid.immunity_widths.end(), width) == grid.immunity_widths.end())
+        throw InputError(what + ".immunity_widths leaves out the width " + format_number(width) + " of the widths");
+  } else {
+    grid.immunity_widths = grid.widths;
+  }
+  for (auto& [key, value] : *node.as_table())
+    if (key != "widths" && key != "heights" && key != "immunity_widths")
+      throw InputError(what + " has a key it does not know: " + std::string(key.str()));
   return grid;
 }
 
@@ -205,13 +216,13 @@ std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cel
           throw PointError(glitch_key(point) + " at " + corner.name + ": " + error.what());
         }
       };
-      for (double width : grid.widths)
+      for (double width : grid.immunity_widths)
         for (double height : grid.heights) run_at(width, height);
 
       // IMMUNITY
       std::vector<Figure> immunity;
       double least = grid.heights.back();
-      for (double width : grid.widths) {
+      for (double width : grid.immunity_widths) {
         std::vector<double> peaks;
         for (double height : grid.heights) peaks.push_back(run_at(width, height).peak);
         auto found =
@@ -240,10 +251,10 @@ std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cel
       for (auto* refined : {&peak_heights, &width_heights})
         if (!refined->miss.empty()) misses.push_back(where + ": " + refined->miss);
 
-      std::vector<double> widths;
-      for (double width : grid.widths) widths.push_back(width * tau);
+      std::vector<double> immunity_widths;
+      for (double width : grid.immunity_widths) immunity_widths.push_back(width * tau);
 
-      auto immunity_heights = immunity_table(widths, immunity, 0);
+      auto immunity_heights = immunity_table(immunity_widths, immunity, 0);
       auto heights = table_of(grid.widths, peak_heights.heights, peak, tau, corner.vdd);
       auto output_widths = table_of(grid.widths, width_heights.heights, output_width, tau, corner.vdd);
       if (level == 0) {

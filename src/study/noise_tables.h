@@ -12,13 +12,18 @@
 namespace nadir {
 
 // Glitch widths in multiples of the corner's tau and heights as shares of its
-// supply, both rising, the heights ending at 1.
+// supply, both rising, the heights ending at 1. The propagated-noise tables
+// run at `widths`; the immunity is searched at `immunity_widths`, which hold
+// every one of `widths` and may hold more.
 struct NoiseGrid {
   std::vector<double> widths;
   std::vector<double> heights;
+  std::vector<double> immunity_widths;
 };
 
-// The [sample.SAMPLE.noise] grid of studies/liberty.toml.
+// The [sample.SAMPLE.noise] grid of studies/liberty.toml. Without
+// immunity_widths the immunity widths are the widths; immunity widths that
+// leave out one of the widths are an input error.
 NoiseGrid load_noise_grid(const std::string& path, const std::string& sample);
 
 // INDEX RULES
@@ -66,10 +71,11 @@ std::vector<double> present_from(const std::vector<double>& heights, size_t widt
 // arcs named in `only`, in the deck and session loop of the noise study: its
 // output drives one sg13g2_inv_1, its window, doublings and session step are
 // those of `settings`, and tau is the corner's. Low and high are the input's
-// static level 0 and 1. The grid is run at every width and height, the
-// immunity searched at every width, and the propagated-noise tables run from
-// the grid's lowest height to the least immunity over the widths, or to the
-// full supply where no width has one, before their heights are refined.
+// static level 0 and 1. The grid is run at every immunity width and height,
+// the immunity searched at every immunity width, and the propagated-noise
+// tables run at the widths from the grid's lowest height to the least immunity
+// over the immunity widths, or to the full supply where no width has one,
+// before their heights are refined.
 // Widths are in s and heights in V; the immunity tables' load is left for the
 // caller. The groups carry no timing tables, and `miss` names the propagated
 // tables that missed their bound.

@@ -1,0 +1,7 @@
+[sample.ci]
+cells = ["sg13g2_inv_1"]
+
+[sample.ci.noise]
+widths = [0.5, 1, 4]
+immunity_widths = [0.5, "one", 2, 4]
+heights = [0.2, 0.4, 1.0]

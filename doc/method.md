@@ -689,12 +689,13 @@ The grid is in `studies/liberty.toml` under `[sample.ci.noise]` and `[sample.ful
 
 | grid | CI sample | full sample |
 |---|---|---|
-| widths (τ of the corner) | 0.5, 1, 4 | 0.25, 0.5, 1, 2, 4 |
+| widths (τ of the corner) | 0.5, 1, 2, 4 | 0.25, 0.5, 1, 2, 4 |
 | start heights (share of the supply) | 0.2, 0.4, 0.6, 0.8, 1.0 | 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0 |
 | heights added to a propagated table | at most 24 | at most 24 |
 
 The widths stop at 4 τ because at 8 τ the width table of inv_1 at `tt_1p20V_25C` from the high level still missed its bound after 24 added heights (8 τ and 0.392 of the supply: table 43.34 ps, simulation 40.48 ps; `build/noise_tables_sample sg13g2_inv_1 tt_1p20V_25C 1,4,8 0.2,0.4,0.6,0.8,1`, a test driver in `tests/`).
-The full sample's grid has not been run.
+The CI grid first had the widths 0.5, 1 and 4 τ. On it the immunity tables of buf_1 at every corner, and of nand2_2 at `ss_0p40V_27C` from the low level, held one width, since a glitch of 0.5 or 1 τ at full height does not carry through, and the playback cannot place a point off a grid of one entry, so it refused them.
+With 2 τ added, `build/noise_tables_sample CELL CORNER 0.5,1,2,4 0.2,0.4,0.6,0.8,1` gave buf_1 immunities at 2 and 4 τ at `tt_1p20V_25C` (993 and 808 mV low) and at 2 and 4 τ low, 1, 2 and 4 τ high at `ss_0p40V_27C`, and nand2_2 at `ss_0p40V_27C` immunities at 2 and 4 τ low on both arcs.
 
 ### Index rules
 
