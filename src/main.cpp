@@ -507,6 +507,7 @@ int liberty(const Options& options, const std::string& command) {
                 << group.propagated_noise_height_high.heights.size() << " and "
                 << group.propagated_noise_width_high.heights.size() << " high\n";
   for (auto& line : outcome.left_out) std::cout << "left out: " << line << "\n";
+  for (auto& line : outcome.noise_left_out) std::cout << "noise tables left out: " << line << "\n";
   std::cout << "session work: " << outcome.transients << " transients in " << format_number(outcome.session_seconds)
             << " s of processor time, summed over the shards\n";
   std::cout << "noise tables: " << outcome.noise_transients << " transients in "
@@ -539,6 +540,10 @@ int playback(const Options& options) {
   std::cout << "direct decks: " << outcome.decks << "\n";
   for (auto& group : outcome.without_tables) std::cout << "no noise table: " << group << "\n";
   bool passed = true;
+  for (auto& key : noise_keys_without_row(outcome.without_tables, setting.corner, read_file("signoff/pending"))) {
+    std::cout << "fault: " << key << " has no noise table and no row in signoff/pending\n";
+    passed = false;
+  }
   for (auto& kind : playback_kinds()) {
     const PlaybackItem* worst = nullptr;
     int count = 0;

@@ -66,7 +66,7 @@ int main(int argc, char** argv) {
     make_dirs(folder);
     std::string header = write_header_file(kit.header(corner.name, corner.process, corner.vdd, corner.temperature),
                                            folder + "/header.spice");
-    NoiseGrid grid = argc == 5 ? NoiseGrid{numbers(argv[3]), numbers(argv[4])}
+    NoiseGrid grid = argc == 5 ? NoiseGrid{numbers(argv[3]), numbers(argv[4]), numbers(argv[3])}
                                : load_noise_grid("studies/liberty.toml", "ci");
     NoiseStudy settings = load_noise_study("studies/noise.toml", "ci");
 

@@ -184,6 +184,85 @@ TEST_CASE("heights that do not rise are an input error") {
   CHECK_THROWS_AS(refine_heights({0.2, 0.2}, kWidths, value, kNoiseMiddleVolts, "bad"), InputError);
 }
 
+// WIDTHS
+
+namespace {
+
+// A peak that rises steeply in width between 1 and 2 tau and in proportion to the height
+double knee(double width, double height) { return 0.6 * height / (1 + std::exp(-3 * (width - 1.5))); }
+
+// The straight line of a refined table at a width between its entries
+double across_widths(const RefinedTable& table, double width, double height) {
+  for (size_t i = 0; i + 1 < table.widths.size(); ++i)
+    if (width >= table.widths[i] && width <= table.widths[i + 1]) {
+      double share = (width - table.widths[i]) / (table.widths[i + 1] - table.widths[i]);
+      return (1 - share) * knee(table.widths[i], height) + share * knee(table.widths[i + 1], height);
+    }
+  return std::nan("");
+}
+
+}  // namespace
+
+TEST_CASE("a table with a knee in width gains widths there until the line meets the bound") {
+  auto refined = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, knee, kNoiseMiddleVolts, "knee");
+  CHECK(refined.miss.empty());
+  CHECK(refined.added_heights == 0);
+  CHECK(refined.added_widths > 0);
+  CHECK(refined.widths.front() == 0.5);
+  CHECK(refined.widths.back() == 4);
+  for (double width : {1.25, 1.5, 2.0, 2.5, 3.25})
+    for (double height : {0.2, 0.6, 1.0}) {
+      INFO(width << " tau, " << height);
+      double simulated = knee(width, height);
+      CHECK(std::fabs(across_widths(refined, width, height) - simulated) <=
+            2 * std::max(0.025 * simulated, kNoiseMiddleVolts));
+    }
+
+  // A plane gains nothing
+  auto plane = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, [](double w, double h) { return 0.01 * w + 0.3 * h; },
+                            kNoiseMiddleVolts, "plane");
+  CHECK(plane.added_widths == 0);
+  CHECK(plane.added_heights == 0);
+  CHECK(plane.miss.empty());
+}
+
+TEST_CASE("a table refined in width misses past its cap of widths or rounds") {
+  auto capped = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, knee, kNoiseMiddleVolts, "knee", kMaxAddedHeights, 1);
+  CHECK(capped.added_widths == 1);
+  CHECK(capped.miss.find("1 widths added of at most 1") != std::string::npos);
+
+  // One round adds widths and may not add more
+  auto one_round = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, knee, kNoiseMiddleVolts, "knee", kMaxAddedHeights,
+                                kMaxAddedWidths, 1);
+  CHECK(one_round.miss.find("round 1 of at most 1") != std::string::npos);
+  auto two_rounds = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, knee, kNoiseMiddleVolts, "knee", kMaxAddedHeights,
+                                 kMaxAddedWidths, 2);
+  CHECK(two_rounds.miss.empty());
+
+  CHECK_THROWS_AS(refine_table({1, 0.5, 4}, {0.2, 1.0}, knee, kNoiseMiddleVolts, "falling"), InputError);
+}
+
+TEST_CASE("an immunity table gains widths only between widths with an immunity") {
+  // Absent below 1 tau, then falling steeply towards 2 tau
+  auto immunity = [](double width) {
+    return width < 1 ? std::nan("") : 0.3 + 0.5 * std::exp(-3 * (width - 1));
+  };
+  auto refined = refine_immunity_widths({0.5, 1, 2, 4}, immunity, "noise_immunity_low");
+  CHECK(refined.miss.empty());
+  CHECK(refined.added > 0);
+  for (double width : refined.heights) CHECK((width == 0.5 || width >= 1));
+  for (size_t i = 1; i + 1 < refined.heights.size(); ++i) {
+    if (refined.heights[i] < 1) continue;
+    double middle = (refined.heights[i] + refined.heights[i + 1]) / 2;
+    double line = (immunity(refined.heights[i]) + immunity(refined.heights[i + 1])) / 2;
+    CHECK(std::fabs(line - immunity(middle)) <= std::max(0.025 * immunity(middle), kNoiseMiddleVolts));
+  }
+  auto capped = refine_immunity_widths({0.5, 1, 2, 4}, immunity, "noise_immunity_low", 1);
+  CHECK(capped.miss.find("noise_immunity_low at width") != std::string::npos);
+  auto flat = refine_immunity_widths({0.5, 1, 2, 4}, [](double) { return 0.4; }, "flat");
+  CHECK(flat.added == 0);
+}
+
 // GRID
 
 TEST_CASE("the noise grid of each sample of studies/liberty.toml") {

@@ -120,3 +120,15 @@ TEST_CASE("a side state comes from when, and one left open or named wrongly fail
   CHECK_THROWS_AS(side_from_when("A1&!A1&B1", inputs, "A2"), InputError);
   CHECK_THROWS_AS(side_from_when("A1&!C", inputs, "A2"), InputError);
 }
+
+TEST_CASE("a timing group written without noise tables needs its row in the pending list") {
+  std::vector<std::string> arcs = {"sg13g2_buf_1/A/-", "sg13g2_nand2_2/B/A=1"};
+  std::string pending = "plan:hbt   HBT devices are not built yet\n"
+                        "noise_tables:playback:tt_1p20V_25C/sg13g2_buf_1/A/-   width table misses\n";
+  CHECK(noise_keys_without_row(arcs, "tt_1p20V_25C", pending) ==
+        std::vector<std::string>{"noise_tables:playback:tt_1p20V_25C/sg13g2_nand2_2/B/A=1"});
+  CHECK(noise_keys_without_row(arcs, "ss_0p40V_27C", pending).size() == 2);
+  CHECK(noise_keys_without_row(arcs, "tt_1p20V_25C", pending + "noise_tables:playback:*/sg13g2_nand2_2/*   x\n").empty());
+  CHECK(noise_keys_without_row({}, "tt_1p20V_25C", "").empty());
+  CHECK(noise_keys_without_row(arcs, "tt_1p20V_25C", "").size() == 2);
+}

@@ -539,16 +539,22 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
           return other.related_pin == group.related_pin && other.side == group.side;
         });
         if (found == noise.end()) throw InputError("no noise tables for " + ordered[i]);
-        for (auto* table : {&found->noise_immunity_low, &found->noise_immunity_high}) table->load = load;
-        group.noise_immunity_low = found->noise_immunity_low;
-        group.noise_immunity_high = found->noise_immunity_high;
-        group.propagated_noise_height_low = found->propagated_noise_height_low;
-        group.propagated_noise_height_high = found->propagated_noise_height_high;
-        group.propagated_noise_width_low = found->propagated_noise_width_low;
-        group.propagated_noise_width_high = found->propagated_noise_width_high;
-        for (auto* miss : {&group.miss, &found->miss})
-          if (!miss->empty()) misses += (misses.empty() ? "" : "; ") + *miss;
+        if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
         cell.timing.push_back(group);
+
+        // Noise tables that miss leave the arc's six out, and the cell in
+        if (!found->miss.empty()) {
+          outcome.noise_left_out.push_back(ordered[i].substr(7) + ": " + found->miss);
+          continue;
+        }
+        auto& written = cell.timing.back();
+        for (auto* table : {&found->noise_immunity_low, &found->noise_immunity_high}) table->load = load;
+        written.noise_immunity_low = found->noise_immunity_low;
+        written.noise_immunity_high = found->noise_immunity_high;
+        written.propagated_noise_height_low = found->propagated_noise_height_low;
+        written.propagated_noise_height_high = found->propagated_noise_height_high;
+        written.propagated_noise_width_low = found->propagated_noise_width_low;
+        written.propagated_noise_width_high = found->propagated_noise_width_high;
       }
     }
     auto transfers = std::find(ordered.begin(), ordered.end(), "cells:" + cell_name);

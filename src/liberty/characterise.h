@@ -26,6 +26,9 @@ struct LibertySetting {
 struct LibertyOutcome {
   Library library;
   std::vector<std::string> left_out;  // CELL: the arcs whose tables miss, with their worst middle point
+  // ARC: the noise tables that miss, with their worst middle point. The
+  // arc's timing group is written without its six noise tables.
+  std::vector<std::string> noise_left_out;
   double tau = 0;                     // inverter delay at the corner, s
   double tau_nominal = 0;             // the same at tt_1p20V_25C
   long transients = 0;

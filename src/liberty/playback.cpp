@@ -1,11 +1,14 @@
 #include "liberty/playback.h"
 
+#include "baseline/checks.h"
+
 #include <algorithm>
 #include <cmath>
 #include <limits>
 #include <cstdio>
 #include <optional>
 
+#include "baseline/checks.h"
 #include "direct/direct.h"
 #include "extract/glitch.h"
 #include "kit/kit.h"
@@ -257,6 +260,24 @@ struct PendingItem {
 };
 
 }  // namespace
+
+std::vector<std::string> noise_keys_without_row(const std::vector<std::string>& arcs, const std::string& corner,
+                                                const std::string& pending_text) {
+  std::vector<std::string> row_keys;
+  for (auto& line : split_lines(pending_text)) {
+    std::string row = trim(line);
+    if (row.empty() || row[0] == '#') continue;
+    row_keys.push_back(row.substr(0, row.find_first_of(" \t")));
+  }
+  std::vector<std::string> missing;
+  for (auto& arc : arcs) {
+    std::string key = "noise_tables:playback:" + corner + "/" + arc;
+    bool listed = false;
+    for (auto& row : row_keys) listed = listed || glob_match(row, key);
+    if (!listed) missing.push_back(key);
+  }
+  return missing;
+}
 
 const std::vector<std::string>& playback_kinds() {
   static const std::vector<std::string> kinds = {"input_voltage", "output_voltage", "noise_immunity",

@@ -39,6 +39,12 @@ struct PlaybackOutcome {
   int decks = 0;
 };
 
+// The pending keys, noise_tables:playback:CORNER/ARC, of the timing groups
+// written without noise tables that no row of the pending list names, a row's
+// key being matched with * as a wildcard.
+std::vector<std::string> noise_keys_without_row(const std::vector<std::string>& arcs, const std::string& corner,
+                                                const std::string& pending_text);
+
 // The kinds of playback item in the order they are printed.
 const std::vector<std::string>& playback_kinds();
 

@@ -94,10 +94,17 @@ std::vector<double> present_from(const std::vector<double>& heights, size_t widt
   return {first, heights.end()};
 }
 
-RefinedHeights refine_heights(const std::vector<double>& start, const std::vector<double>& widths,
-                              const NoiseValue& value, double floor, const std::string& what, int max_added) {
+namespace {
+
+// One axis of a table refined across the entries of the other; `across` holds
+// the other axis's entries, `value` takes this axis's value and an index into
+// `across`, and `at` words a point for the miss text.
+RefinedHeights refine_axis(const std::vector<double>& start, size_t across,
+                           const std::function<double(double, size_t)>& value, double floor, const std::string& what,
+                           int max_added, const std::string& entries,
+                           const std::function<std::string(double, size_t)>& at) {
   for (size_t j = 1; j < start.size(); ++j)
-    if (!(start[j] > start[j - 1])) throw InputError("the heights of " + what + " must rise");
+    if (!(start[j] > start[j - 1])) throw InputError("the " + entries + " of " + what + " must rise");
   bool volts = floor == kNoiseMiddleVolts;
   double scale = volts ? 1e3 : 1e12;
   const char* unit = volts ? "mV" : "ps";
@@ -113,10 +120,10 @@ RefinedHeights refine_heights(const std::vector<double>& start, const std::vecto
     for (size_t j = 0; j + 1 < heights.size(); ++j) {
       if (passed.count({heights[j], heights[j + 1]})) continue;
       double middle = (heights[j] + heights[j + 1]) / 2;
-      for (size_t i = 0; i < widths.size(); ++i) {
-        double low = value(i, heights[j]);
-        double high = value(i, heights[j + 1]);
-        double simulated = value(i, middle);
+      for (size_t i = 0; i < across; ++i) {
+        double low = value(heights[j], i);
+        double high = value(heights[j + 1], i);
+        double simulated = value(middle, i);
         if (std::isnan(low) || std::isnan(high) || std::isnan(simulated)) continue;
         ++result.middles;
         double line = (low + high) / 2;
@@ -127,11 +134,9 @@ RefinedHeights refine_heights(const std::vector<double>& start, const std::vecto
           worst = share;
           char text[320];
           std::snprintf(text, sizeof text,
-                        "%s at width %.4g tau and height %.4g of the supply: table %.4g %s, simulation %.4g %s, "
-                        "off by %.4g %s against 2.5 %% or 1 %s",
-                        what.c_str(), widths[i], middle, line * scale, unit, simulated * scale, unit,
-                        std::fabs(off) * scale, unit, unit);
-          worst_text = text;
+                        ": table %.4g %s, simulation %.4g %s, off by %.4g %s against 2.5 %% or 1 %s",
+                        line * scale, unit, simulated * scale, unit, std::fabs(off) * scale, unit, unit);
+          worst_text = what + " at " + at(middle, i) + text;
         }
       }
       if (excess[j] <= 1) passed.insert({heights[j], heights[j + 1]});
@@ -144,7 +149,7 @@ RefinedHeights refine_heights(const std::vector<double>& start, const std::vecto
     if (missing.empty()) break;
     int allowed = max_added - result.added;
     if (allowed <= 0) {
-      result.miss = worst_text + ", with " + std::to_string(result.added) + " heights added of at most " +
+      result.miss = worst_text + ", with " + std::to_string(result.added) + " " + entries + " added of at most " +
                     std::to_string(max_added);
       break;
     }
@@ -160,6 +165,68 @@ RefinedHeights refine_heights(const std::vector<double>& start, const std::vecto
     result.heights = refined;
   }
   return result;
+}
+
+std::string share_text(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4g", value);
+  return text;
+}
+
+}  // namespace
+
+RefinedHeights refine_heights(const std::vector<double>& start, const std::vector<double>& widths,
+                              const NoiseValue& value, double floor, const std::string& what, int max_added) {
+  return refine_axis(
+      start, widths.size(), [&](double height, size_t i) { return value(i, height); }, floor, what, max_added,
+      "heights", [&](double height, size_t i) {
+        return "width " + share_text(widths[i]) + " tau and height " + share_text(height) + " of the supply";
+      });
+}
+
+RefinedHeights refine_immunity_widths(const std::vector<double>& widths, const std::function<double(double)>& immunity,
+                                      const std::string& what, int max_added) {
+  return refine_axis(
+      widths, 1, [&](double width, size_t) { return immunity(width); }, kNoiseMiddleVolts, what, max_added, "widths",
+      [&](double width, size_t) { return "width " + share_text(width) + " tau"; });
+}
+
+RefinedTable refine_table(const std::vector<double>& widths, const std::vector<double>& heights,
+                          const GridValue& value, double floor, const std::string& what, int max_heights,
+                          int max_widths, int max_rounds) {
+  RefinedTable table;
+  table.widths = widths;
+  table.heights = heights;
+  for (int round = 0;; ++round) {
+    auto by_index = [&](size_t i, double height) { return value(table.widths[i], height); };
+    auto along_heights = refine_heights(table.heights, table.widths, by_index, floor, what, max_heights - table.added_heights);
+    table.heights = along_heights.heights;
+    table.added_heights += along_heights.added;
+    table.middles += along_heights.middles;
+    if (!along_heights.miss.empty()) {
+      table.miss = along_heights.miss;
+      return table;
+    }
+
+    auto along_widths = refine_axis(
+        table.widths, table.heights.size(), [&](double width, size_t j) { return value(width, table.heights[j]); },
+        floor, what, max_widths - table.added_widths, "widths", [&](double width, size_t j) {
+          return "width " + share_text(width) + " tau and height " + share_text(table.heights[j]) + " of the supply";
+        });
+    table.widths = along_widths.heights;
+    table.added_widths += along_widths.added;
+    table.middles += along_widths.middles;
+    if (!along_widths.miss.empty()) {
+      table.miss = along_widths.miss;
+      return table;
+    }
+    if (along_widths.added == 0) return table;
+    if (round + 1 >= max_rounds) {
+      table.miss = what + " still gained widths in round " + std::to_string(round + 1) + " of at most " +
+                   std::to_string(max_rounds);
+      return table;
+    }
+  }
 }
 
 // SESSION
@@ -220,15 +287,32 @@ std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cel
         for (double height : grid.heights) run_at(width, height);
 
       // IMMUNITY
-      std::vector<Figure> immunity;
-      double least = grid.heights.back();
-      for (double width : grid.immunity_widths) {
+      std::map<double, Figure> searched;
+      auto immunity_at = [&](double width) -> const Figure& {
+        auto found = searched.find(width);
+        if (found != searched.end()) return found->second;
         std::vector<double> peaks;
         for (double height : grid.heights) peaks.push_back(run_at(width, height).peak);
-        auto found =
+        auto result =
             search_immunity(grid.heights, peaks, corner.vdd, [&](double height) { return run_at(width, height).peak; });
-        if (found.height.present()) least = std::min(least, *found.height.value);
-        immunity.push_back(found.height.present() ? Figure::of(*found.height.value * corner.vdd) : found.height);
+        return searched.emplace(width, result.height.present() ? Figure::of(*result.height.value * corner.vdd)
+                                                               : result.height)
+            .first->second;
+      };
+      std::string low_high = level == 0 ? "_low" : "_high";
+      auto immunity_widths = refine_immunity_widths(
+          grid.immunity_widths,
+          [&](double width) {
+            const auto& figure = immunity_at(width);
+            return figure.present() ? *figure.value : kAbsent;
+          },
+          "noise_immunity" + low_high);
+      if (!immunity_widths.miss.empty()) misses.push_back(where + ": " + immunity_widths.miss);
+      std::vector<Figure> immunity;
+      double least = grid.heights.back();
+      for (double width : immunity_widths.heights) {
+        immunity.push_back(immunity_at(width));
+        if (immunity.back().present()) least = std::min(least, *immunity.back().value / corner.vdd);
       }
 
       // PROPAGATED NOISE
@@ -238,25 +322,29 @@ std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cel
       for (double height : grid.heights)
         if (height < least) start.push_back(height);
       start.push_back(least);
-      NoiseValue peak = [&](size_t i, double height) { return run_at(grid.widths[i], height).peak; };
-      NoiseValue output_width = [&](size_t i, double height) {
-        const auto& run = run_at(grid.widths[i], height);
+      GridValue peak = [&](double width, double height) { return run_at(width, height).peak; };
+      GridValue output_width = [&](double width, double height) {
+        const auto& run = run_at(width, height);
         return run.width.present() ? *run.width.value : kAbsent;
       };
-      std::string low_high = level == 0 ? "_low" : "_high";
-      auto peak_heights =
-          refine_heights(start, grid.widths, peak, kNoiseMiddleVolts, "propagated_noise_height" + low_high);
-      auto width_heights = refine_heights(present_from(start, grid.widths.size(), output_width), grid.widths,
-                                          output_width, kNoiseMiddleSeconds, "propagated_noise_width" + low_high);
-      for (auto* refined : {&peak_heights, &width_heights})
+      auto peak_table = refine_table(grid.widths, start, peak, kNoiseMiddleVolts, "propagated_noise_height" + low_high);
+      NoiseValue width_by_index = [&](size_t i, double height) { return output_width(grid.widths[i], height); };
+      auto width_table = refine_table(grid.widths, present_from(start, grid.widths.size(), width_by_index),
+                                      output_width, kNoiseMiddleSeconds, "propagated_noise_width" + low_high);
+      for (auto* refined : {&peak_table, &width_table})
         if (!refined->miss.empty()) misses.push_back(where + ": " + refined->miss);
 
-      std::vector<double> immunity_widths;
-      for (double width : grid.immunity_widths) immunity_widths.push_back(width * tau);
+      // A width added below a table's first height may have no output width there
+      NoiseValue refined_width = [&](size_t i, double height) { return output_width(width_table.widths[i], height); };
+      width_table.heights = present_from(width_table.heights, width_table.widths.size(), refined_width);
 
-      auto immunity_heights = immunity_table(immunity_widths, immunity, 0);
-      auto heights = table_of(grid.widths, peak_heights.heights, peak, tau, corner.vdd);
-      auto output_widths = table_of(grid.widths, width_heights.heights, output_width, tau, corner.vdd);
+      std::vector<double> immunity_seconds;
+      for (double width : immunity_widths.heights) immunity_seconds.push_back(width * tau);
+      auto immunity_heights = immunity_table(immunity_seconds, immunity, 0);
+      auto heights = table_of(peak_table.widths, peak_table.heights,
+                              [&](size_t i, double height) { return peak(peak_table.widths[i], height); }, tau,
+                              corner.vdd);
+      auto output_widths = table_of(width_table.widths, width_table.heights, refined_width, tau, corner.vdd);
       if (level == 0) {
         group.noise_immunity_low = immunity_heights;
         group.propagated_noise_height_low = heights;

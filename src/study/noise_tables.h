@@ -32,6 +32,8 @@ inline constexpr double kNoiseMiddleShare = 0.025;
 inline constexpr double kNoiseMiddleVolts = 1e-3;
 inline constexpr double kNoiseMiddleSeconds = 1e-12;
 inline constexpr int kMaxAddedHeights = 24;  // on each table
+inline constexpr int kMaxAddedWidths = 24;   // on each table
+inline constexpr int kMaxRefineRounds = 4;   // of heights then widths
 
 // An immunity table from the narrowest width whose immunity is present to the
 // widest width of the grid. An absent immunity at a wider width stays in the
@@ -60,6 +62,35 @@ struct RefinedHeights {
 RefinedHeights refine_heights(const std::vector<double>& start, const std::vector<double>& widths,
                               const NoiseValue& value, double floor, const std::string& what,
                               int max_added = kMaxAddedHeights);
+
+// One figure of a run by its width (tau) and height (share of the supply)
+using GridValue = std::function<double(double width, double height)>;
+
+struct RefinedTable {
+  std::vector<double> widths;   // tau
+  std::vector<double> heights;  // shares of the supply
+  int added_widths = 0;
+  int added_heights = 0;
+  int middles = 0;
+  std::string miss;
+};
+
+// Both indices of one propagated-noise table. The heights are refined across
+// the widths as refine_heights does, then the widths across the heights by the
+// same rule on the middle of each width interval, and again in turn until a
+// round adds no width. A table that misses after max_widths added widths, or
+// still gains widths in round max_rounds, carries that in `miss`.
+RefinedTable refine_table(const std::vector<double>& widths, const std::vector<double>& heights,
+                          const GridValue& value, double floor, const std::string& what,
+                          int max_heights = kMaxAddedHeights, int max_widths = kMaxAddedWidths,
+                          int max_rounds = kMaxRefineRounds);
+
+// The widths of an immunity table (tau): the immunity (V, NaN where absent)
+// is searched at the middle of each width interval whose ends both have one,
+// and the middle joins the widths where the straight line misses it by more
+// than 2.5 % or 1 mV, the worst first, until max_added widths are added.
+RefinedHeights refine_immunity_widths(const std::vector<double>& widths, const std::function<double(double)>& immunity,
+                                      const std::string& what, int max_added = kMaxAddedWidths);
 
 // The lowest heights whose value is absent at some width are left out, so that
 // a table starts at its lowest height present at every width; an absent value
