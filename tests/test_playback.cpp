@@ -2,8 +2,11 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include <cmath>
+#include <functional>
 #include <string>
+#include <vector>
 
+#include "extract/glitch.h"
 #include "liberty/playback.h"
 #include "liberty/reader.h"
 #include "util.h"
@@ -59,8 +62,167 @@ TEST_CASE("the bounds are 5 % or their floor, whichever is larger") {
   CHECK(peak_bound(-0.050) == Approx(0.0025));
   CHECK(width_bound(30e-12) == Approx(2e-12));
   CHECK(width_bound(100e-12) == Approx(5e-12));
-  CHECK(immunity_bound(0.6) == Approx(0.015));
+  CHECK(immunity_bound(0.5) == Approx(0.025));
   CHECK(immunity_bound(0.04) == Approx(0.002));
+  CHECK(immunity_bound(0.0399) == Approx(0.002));
+  CHECK(immunity_bound(0.0401) == Approx(0.002005));
+}
+
+// IMMUNITY HEIGHT
+
+namespace {
+
+constexpr double kSupply = 1.2;
+constexpr double kHalf = kSupply / 2;
+constexpr double kSearchBound = 0.0005 * kSupply;
+
+// An output peak rising through half the supply at `crossing` with a gain of 60
+std::function<double(double)> rising_through(double crossing) {
+  return [crossing](double height) { return kHalf * std::exp(100 * (height - crossing)); };
+}
+
+ImmunityCheck check_against(double table, const std::function<double(double)>& peak) {
+  double bound = immunity_bound(table);
+  return check_immunity(table, kSupply, peak(table - bound), peak(table + bound), peak);
+}
+
+PlaybackItem item_of(double table, const ImmunityCheck& check) {
+  return {"noise_immunity", "case", table, check.height, check.error, immunity_bound(table)};
+}
+
+// Peaks 1.01 search bounds short of half the supply until call `meets`, and
+// 0.99 above it from then on
+struct Countdown {
+  int meets = 0;
+  int calls = 0;
+
+  std::function<double(double)> callback() {
+    return [this](double) {
+      ++calls;
+      return calls < meets ? kHalf - 1.01 * kSearchBound : kHalf + 0.99 * kSearchBound;
+    };
+  }
+};
+
+}  // namespace
+
+TEST_CASE("playback immunity: a true height just inside the bound agrees and one just past misses, on both sides") {
+  // A table height of 500 mV has the bound 25 mV
+  auto above_inside = check_against(0.5, rising_through(0.524));
+  CHECK(above_inside.miss.empty());
+  CHECK(above_inside.height == Approx(0.524).margin(1e-4));
+  CHECK(above_inside.error == Approx(0.024).margin(1e-4));
+  CHECK(item_of(0.5, above_inside).agrees());
+
+  auto above_past = check_against(0.5, rising_through(0.526));
+  CHECK(above_past.miss.find("true height lies above") != std::string::npos);
+  CHECK(std::isnan(above_past.height));
+  CHECK(above_past.error > immunity_bound(0.5));
+  CHECK(above_past.steps == 0);
+  CHECK_FALSE(item_of(0.5, above_past).agrees());
+
+  auto below_inside = check_against(0.5, rising_through(0.476));
+  CHECK(below_inside.miss.empty());
+  CHECK(below_inside.height == Approx(0.476).margin(1e-4));
+  CHECK(below_inside.error == Approx(0.024).margin(1e-4));
+  CHECK(item_of(0.5, below_inside).agrees());
+
+  auto below_past = check_against(0.5, rising_through(0.474));
+  CHECK(below_past.miss.find("true height lies below") != std::string::npos);
+  CHECK(below_past.error > immunity_bound(0.5));
+  CHECK_FALSE(item_of(0.5, below_past).agrees());
+
+  // At 30 mV the 2 mV floor holds
+  CHECK(check_against(0.030, rising_through(0.0319)).miss.empty());
+  CHECK_FALSE(check_against(0.030, rising_through(0.0321)).miss.empty());
+}
+
+TEST_CASE("playback immunity: the bracket holds for a peak under half the supply below and at or above it above") {
+  CHECK(immunity_bracket(0.3, 0.9, kSupply) == ImmunityBracket::inside);
+  CHECK(immunity_bracket(0.9, 0.3, kSupply) == ImmunityBracket::below);
+  CHECK(immunity_bracket(0.3, 0.6, kSupply) == ImmunityBracket::inside);
+  CHECK(immunity_bracket(0.6, 0.9, kSupply) == ImmunityBracket::below);
+  CHECK(immunity_bracket(0.3, 0.5999, kSupply) == ImmunityBracket::above);
+  CHECK(immunity_bracket(0.5999, 0.3, kSupply) == ImmunityBracket::above);
+
+  // A peak that falls with height through half the supply is no bracket
+  auto falling = [](double height) { return kHalf * std::exp(-100 * (height - 0.5)); };
+  auto check = check_against(0.5, falling);
+  CHECK_FALSE(check.miss.empty());
+  CHECK_FALSE(item_of(0.5, check).agrees());
+}
+
+TEST_CASE("playback immunity: the search stays inside the bracket, and replayed by rounds it gives the same height") {
+  auto peak = rising_through(0.51);
+  std::vector<double> asked;
+  auto direct = check_immunity(0.5, kSupply, peak(0.475), peak(0.525), [&](double height) {
+    asked.push_back(height);
+    return peak(height);
+  });
+  REQUIRE(direct.miss.empty());
+  CHECK(std::fabs(peak(direct.height) - kHalf) <= kSearchBound);
+  CHECK(direct.steps == static_cast<int>(asked.size()));
+  CHECK(direct.steps > 1);
+  for (double height : asked) {
+    CHECK(height > 0.475);
+    CHECK(height < 0.525);
+  }
+
+  std::vector<double> searched;
+  ImmunityCheck replayed;
+  for (int round = 0; round <= kImmunitySteps; ++round) {
+    auto next = immunity_step(0.5, kSupply, peak(0.475), peak(0.525), searched, replayed);
+    if (!next) break;
+    REQUIRE(searched.size() < asked.size());
+    CHECK(*next == asked[searched.size()]);
+    searched.push_back(peak(*next));
+  }
+  CHECK(searched.size() == asked.size());
+  CHECK(replayed.height == direct.height);
+  CHECK(replayed.steps == direct.steps);
+
+  // More peaks than the search asked for
+  searched.push_back(kHalf);
+  CHECK_THROWS_AS(immunity_step(0.5, kSupply, peak(0.475), peak(0.525), searched, replayed), InputError);
+}
+
+TEST_CASE("playback immunity: a search meeting its bound at step 20 agrees, one needing a 21st step misses") {
+  Countdown twenty{20};
+  auto met = check_immunity(0.5, kSupply, 0.3, 0.9, twenty.callback());
+  CHECK(met.miss.empty());
+  CHECK(met.steps == 20);
+  // Every step falls short, so the search ends on the bracket's upper end
+  CHECK(met.height == Approx(0.525));
+  CHECK(item_of(0.5, met).agrees());
+
+  Countdown past{21};
+  auto missed = check_immunity(0.5, kSupply, 0.3, 0.9, past.callback());
+  CHECK(past.calls == 20);
+  CHECK(missed.steps == 20);
+  CHECK(missed.miss.find("in 20 steps") != std::string::npos);
+  CHECK(std::isnan(missed.height));
+  CHECK_FALSE(item_of(0.5, missed).agrees());
+
+  // Replayed, the failed search asks for no 21st glitch
+  std::vector<double> short_peaks(20, kHalf - 1.01 * kSearchBound);
+  ImmunityCheck replayed;
+  CHECK_FALSE(immunity_step(0.5, kSupply, 0.3, 0.9, short_peaks, replayed).has_value());
+  CHECK_FALSE(replayed.miss.empty());
+  CHECK_FALSE(item_of(0.5, replayed).agrees());
+}
+
+TEST_CASE("playback immunity: a garbled or absent peak fails the check") {
+  auto peak = rising_through(0.51);
+  double nan = std::nan("");
+  CHECK_THROWS_AS(immunity_bracket(nan, 0.9, kSupply), InputError);
+  CHECK_THROWS_AS(immunity_bracket(0.3, nan, kSupply), InputError);
+  CHECK_THROWS_AS(immunity_bracket(-0.1, 0.9, kSupply), InputError);
+  CHECK_THROWS_AS(immunity_bracket(0.3, INFINITY, kSupply), InputError);
+  CHECK_THROWS_AS(check_immunity(0.5, kSupply, nan, peak(0.525), peak), InputError);
+  CHECK_THROWS_AS(check_immunity(0.5, kSupply, peak(0.475), peak(0.525), [](double) { return std::nan(""); }),
+                  InputError);
+  ImmunityCheck check;
+  CHECK_THROWS_AS(immunity_step(0.5, kSupply, peak(0.475), peak(0.525), {nan}, check), InputError);
 }
 
 TEST_CASE("playback points lie off the grid, in the steepest height interval and in the last and first intervals") {

@@ -248,12 +248,35 @@ void play_levels(const Kit& kit, const CellArcs& cell, const LibertyView& view, 
 
 const char* kNoiseTables[] = {"noise_immunity", "propagated_noise_height", "propagated_noise_width"};
 
-// A comparison waiting for its glitch
+// A comparison waiting for its glitch, or for its immunity search
 struct PendingItem {
   PlaybackItem item;
-  size_t glitch = 0;
+  size_t glitch = 0;  // the immunity entry's index for an immunity item
   bool immunity = false;
   bool width = false;
+};
+
+// An immunity item between rounds of decks
+struct ImmunityEntry {
+  Arc arc;
+  int level = 0;
+  double width = 0;
+  double table = 0;
+  size_t low_glitch = 0;
+  size_t high_glitch = 0;
+  std::vector<double> searched;  // peaks of the search's steps so far
+  ImmunityCheck check;
+};
+
+double checked_peak(double peak, const std::string& where) {
+  if (!std::isfinite(peak) || peak < 0)
+    throw InputError("the immunity glitch " + where + " gave the peak '" + format_number(peak) + "', which is no peak");
+  return peak;
+}
+
+// Thrown by a replayed search at the first step whose peak has not been run
+struct AwaitPeak {
+  double height = 0;
 };
 
 }  // namespace
@@ -266,7 +289,76 @@ const std::vector<std::string>& playback_kinds() {
 
 double peak_bound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-3); }
 double width_bound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-12); }
-double immunity_bound(double supply) { return std::max(0.05 * supply / 2, 2e-3); }
+double immunity_bound(double height) { return std::max(0.05 * std::fabs(height), 2e-3); }
+
+// IMMUNITY HEIGHT
+
+ImmunityBracket immunity_bracket(double low_peak, double high_peak, double supply) {
+  checked_peak(low_peak, "at h - b");
+  checked_peak(high_peak, "at h + b");
+  double half = supply / 2;
+  if (low_peak >= half) return ImmunityBracket::below;
+  if (high_peak < half) return ImmunityBracket::above;
+  return ImmunityBracket::inside;
+}
+
+ImmunityCheck check_immunity(double table, double supply, double low_peak, double high_peak,
+                             const std::function<double(double)>& peak_at) {
+  double bound = immunity_bound(table);
+  double low = table - bound;
+  double high = table + bound;
+  ImmunityCheck check;
+  check.height = std::nan("");
+  check.error = kInfinite;
+
+  switch (immunity_bracket(low_peak, high_peak, supply)) {
+    case ImmunityBracket::above:
+      check.miss = "no bracket, the peak at " + mv(high) + " is " + mv(high_peak) +
+                   ", under half the supply, so the true height lies above";
+      return check;
+    case ImmunityBracket::below:
+      check.miss = "no bracket, the peak at " + mv(low) + " is " + mv(low_peak) +
+                   ", half the supply or more, so the true height lies below";
+      return check;
+    case ImmunityBracket::inside:
+      break;
+  }
+
+  // The search only interpolates between its heights, so they are given in V
+  // and the true height comes back without a round trip through the supply.
+  auto counted = [&](double height) {
+    ++check.steps;
+    return checked_peak(peak_at(height), "at " + mv(height));
+  };
+  try {
+    auto found = search_immunity({low, high}, {low_peak, high_peak}, supply, counted);
+    check.height = *found.height.value;
+
+    // Taken from the bracket's ends, so that a height on an end reads the bound
+    // itself and not the bound and a rounding over it
+    check.error = check.height >= table ? bound - (high - check.height) : bound - (check.height - low);
+  } catch (const PointError& error) {
+    check.miss = error.what();
+  }
+  return check;
+}
+
+std::optional<double> immunity_step(double table, double supply, double low_peak, double high_peak,
+                                    const std::vector<double>& searched, ImmunityCheck& check) {
+  size_t given = 0;
+  try {
+    check = check_immunity(table, supply, low_peak, high_peak, [&](double height) {
+      if (given == searched.size()) throw AwaitPeak{height};
+      return searched[given++];
+    });
+  } catch (const AwaitPeak& await) {
+    return await.height;
+  }
+  if (given != searched.size())
+    throw InputError("the immunity search ended after " + std::to_string(given) + " of the " +
+                     std::to_string(searched.size()) + " peaks it was given");
+  return std::nullopt;
+}
 
 double low_level_error(double group, const std::vector<double>& arcs) {
   if (arcs.empty()) throw InputError("a level with no arc to compare");
@@ -392,6 +484,7 @@ PlaybackOutcome run_playback(const PlaybackSetting& setting) {
   std::vector<GlitchSpec> specs;
   std::map<std::string, size_t> spec_index;
   std::vector<PendingItem> pending;
+  std::vector<ImmunityEntry> immunities;
   auto glitch_of = [&](const Arc& arc, int level, double width, double height) {
     GlitchSpec spec{arc, level, width, height, ""};
     spec.key = arc.key() + "/" + kLevelNames[level] + "/w" + format_number(width) + "/h" + format_number(height);
@@ -420,19 +513,28 @@ PlaybackOutcome run_playback(const PlaybackSetting& setting) {
         std::string suffix = std::string("_") + kLevelNames[level];
         std::string where = arc.key() + " " + kLevelNames[level];
 
-        // Immunity: the table's height at an unseen width must give a peak of half the supply
+        // Immunity: the table's height at an unseen width against the true immunity there
         const auto& immunity = tables.at("noise_immunity" + suffix);
         for (auto& point : playback_points(immunity)) {
           auto glitch = table_point(immunity, point, view, corner.vdd, where);
           if (glitch.height >= 0) throw InputError(where + " noise_immunity" + suffix + " runs over input_noise_height");
           double height = lookup(immunity, point) * view.voltage_unit;
-          if (!(height > 0 && height <= corner.vdd))
-            throw InputError(where + " noise_immunity" + suffix + " reads " + mv(height) + ", outside the supply");
+          double bound = immunity_bound(height);
+          if (!(height - bound > 0 && height <= corner.vdd))
+            throw InputError(where + " noise_immunity" + suffix + " reads " + mv(height) +
+                             ", outside the supply or within its bound of zero");
+          ImmunityEntry search;
+          search.arc = arc;
+          search.level = level;
+          search.width = glitch.width;
+          search.table = height;
+          search.low_glitch = glitch_of(arc, level, glitch.width, (height - bound) / corner.vdd);
+          search.high_glitch = glitch_of(arc, level, glitch.width, (height + bound) / corner.vdd);
           PendingItem entry;
-          entry.item = {"noise_immunity", where + " w " + ps(glitch.width) + " at " + mv(height),
-                        corner.vdd / 2, 0, 0, immunity_bound(corner.vdd)};
-          entry.glitch = glitch_of(arc, level, glitch.width, height / corner.vdd);
+          entry.item = {"noise_immunity", where + " w " + ps(glitch.width), height, 0, 0, bound};
+          entry.glitch = immunities.size();
           entry.immunity = true;
+          immunities.push_back(search);
           pending.push_back(entry);
         }
 
@@ -461,15 +563,47 @@ PlaybackOutcome run_playback(const PlaybackSetting& setting) {
     auto& session = Session::get();
     for (auto& line : kit.init) session.command(line);
     double tau = measure_corner_tau(kit, corner, header, netlist, "decks");
-    auto results = run_glitches(kit, study, specs, corner.vdd, tau, header, netlist, setting.out + "/noise",
+    auto results = run_glitches(kit, study, specs, corner.vdd, tau, header, netlist, setting.out + "/noise/round0",
                                 setting.workers, outcome.decks);
+
+    // IMMUNITY SEARCH
+    // Every open search's next step runs in one batch, so that the workers
+    // stay busy, and each search is replayed over the peaks it has been given.
+    std::vector<size_t> open(immunities.size());
+    for (size_t i = 0; i < open.size(); ++i) open[i] = i;
+    for (int round = 1;; ++round) {
+      std::vector<GlitchSpec> steps;
+      std::vector<size_t> asking;
+      for (size_t i : open) {
+        auto& search = immunities[i];
+        auto next = immunity_step(search.table, corner.vdd, results[search.low_glitch].peak,
+                                  results[search.high_glitch].peak, search.searched, search.check);
+        if (!next) continue;
+        GlitchSpec spec{search.arc, search.level, search.width, *next / corner.vdd, ""};
+        spec.key = search.arc.key() + "/" + kLevelNames[search.level] + "/w" + format_number(search.width) + "/search" +
+                   std::to_string(search.searched.size() + 1) + "/h" + format_number(spec.height);
+        steps.push_back(spec);
+        asking.push_back(i);
+      }
+      if (steps.empty()) break;
+      auto found = run_glitches(kit, study, steps, corner.vdd, tau, header, netlist,
+                                setting.out + "/noise/round" + std::to_string(round), setting.workers, outcome.decks);
+      for (size_t k = 0; k < asking.size(); ++k) immunities[asking[k]].searched.push_back(found[k].peak);
+      open = asking;
+    }
+
     for (auto& entry : pending) {
       auto item = entry.item;
-      const auto& result = results[entry.glitch];
       if (entry.immunity) {
-        item.simulated = result.peak;
-        item.error = std::fabs(result.peak - corner.vdd / 2);
-      } else if (entry.width) {
+        const auto& check = immunities[entry.glitch].check;
+        item.simulated = check.height;
+        item.error = check.error;
+        if (!check.miss.empty()) item.where += ": " + check.miss;
+        outcome.items.push_back(item);
+        continue;
+      }
+      const auto& result = results[entry.glitch];
+      if (entry.width) {
         item.simulated = result.width;
         item.error = std::fabs(item.library - result.width);
         item.bound = width_bound(result.width);

@@ -1,6 +1,8 @@
 #pragma once
 
+#include <functional>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -45,10 +47,12 @@ const std::vector<std::string>& playback_kinds();
 // THE CHECKS
 
 // Bounds: 1 mV for the voltage groups, 5 % or 2 mV for a peak, 5 % or 2 ps for
-// a width, and 5 % of half the supply or 2 mV for the immunity's peak.
+// a width, and 5 % or 2 mV for an immunity height. The immunity's bound is
+// taken of the table's height, because the glitches that bracket the true
+// height are run at that bound before the true height is known.
 double peak_bound(double simulated);
 double width_bound(double simulated);
-double immunity_bound(double supply);
+double immunity_bound(double height);
 inline constexpr double kLevelBound = 1e-3;
 
 // How far a pin's group level lies from the arcs' direct levels. A low level
@@ -71,6 +75,44 @@ std::vector<std::vector<double>> playback_points(const LibertyTable& table);
 // input but the related pin named once. A cell of one input needs none.
 std::map<std::string, int> side_from_when(const std::string& when, const std::vector<std::string>& inputs,
                                           const std::string& related_pin);
+
+// IMMUNITY HEIGHT
+// A table's immunity height h at a width is judged against the true immunity
+// there, the input height whose output peak reaches half the supply. Glitches
+// at h - b and h + b, b the bound, bracket the true height when the peak lies
+// under half the supply at h - b and at or above it at h + b.
+
+enum class ImmunityBracket {
+  inside,
+  above,  // the peak at h + b is under half the supply
+  below,  // the peak at h - b already reaches half the supply
+};
+
+// A peak that is not a finite number at or above zero throws InputError.
+ImmunityBracket immunity_bracket(double low_peak, double high_peak, double supply);
+
+struct ImmunityCheck {
+  double height = 0;  // true height, V, NaN where none was found
+  double error = 0;   // V, infinite where no true height was found
+  int steps = 0;      // glitches run inside the bracket
+  std::string miss;   // why no true height was found
+};
+
+// The true height inside the bracket by search_immunity, the noise study's
+// regula falsi with the Illinois modification, which stops when the peak lies
+// within 0.05 % of the supply of half the supply and fails after 20 steps.
+// `table` is h in V, the peaks are those at h - b and h + b, and `peak_at`
+// gives the output peak at a height in V. Without a bracket, or with a search
+// that fails, the true height is unknown and the error infinite, so that the
+// item misses. A garbled peak throws InputError.
+ImmunityCheck check_immunity(double table, double supply, double low_peak, double high_peak,
+                             const std::function<double(double)>& peak_at);
+
+// The same check replayed over the peaks `searched` its first steps were
+// given, so that the steps of many items can run as one batch of decks: the
+// height in V the next step asks for, or none when `check` holds the outcome.
+std::optional<double> immunity_step(double table, double supply, double low_peak, double high_peak,
+                                    const std::vector<double>& searched, ImmunityCheck& check);
 
 // DIRECT GLITCHES
 

@@ -316,13 +316,45 @@ CI runs it at every corner whose library is written (`make playback`, part of `m
 |---|---|---|
 | `input_voltage` | a direct transfer deck (`decks/direct/cells.sp`) per arc through the pin | 1 mV |
 | `output_voltage` | a direct transfer deck per arc to the output | 1 mV |
-| `noise_immunity` | a glitch at the height the table interpolates at an unseen width, whose output peak must reach half the supply | 5 % of half the supply or 2 mV, whichever is larger |
+| `noise_immunity` | the true immunity height at an unseen width, searched with glitches around the height the table interpolates there | 5 % of the table's height or 2 mV, whichever is larger |
 | `propagated_noise_height` | the output peak of a glitch at an unseen width and height | 5 % of the simulated peak or 2 mV |
 | `propagated_noise_width` | the output width at half that peak, from the same glitch | 5 % of the simulated width or 2 ps |
 
 A group's low level (VIL, VOH) must lie at or below the direct level of every arc, and its high level (VIH, VOL) at or above, each within 1 mV, and it must lie within 1 mV of one arc's level.
 The error is the larger of the worst excess and the distance to the nearest arc.
 The check states the property the pick gives the group, without calling the pick, so a fault in the pick shows in the playback.
+
+The immunity item compares heights.
+The true immunity at a width is the input height whose output peak reaches half the supply, as the noise study defines it.
+With h the table's height and b its bound, glitches are run at h − b and h + b.
+They bracket the true height when the peak lies under half the supply at h − b and at or above it at h + b.
+The true height is then searched inside the bracket with the noise study's search, regula falsi with the Illinois modification, until the peak lies within 0.05 % of the supply of half the supply.
+The error is the distance from h to the true height.
+
+- Without a bracket the true height lies more than b from h, and the item misses with an infinite error and the side on which the true height lies.
+- A search that does not meet its bound in 20 steps is a miss with the search's reason.
+- A peak that is not a finite number at or above zero is an input error.
+
+The first two glitches of every immunity item run in one batch with the glitches of the propagated tables.
+Each round of search steps then runs for all open items as one batch.
+
+We dropped the former measure, which ran one glitch at h and compared its output peak with half the supply against 5 % of half the supply or 2 mV.
+Its error is the height error times the slope of the peak with height near the immunity, and that slope differs from item to item.
+For `sg13g2_inv_1/A` at the low level and 33.37 ps at `tt_1p20V_25C`, the table gives 881.3 mV, and the direct deck at that height peaked at 636.0 mV, 36.0 mV over half the supply against 30 mV.
+The search puts the true height at 868.1 mV, so 13.2 mV of height read as 36.0 mV of peak, a slope of 2.7.
+Over the 44 immunity items of `tt_1p20V_25C` and `tt_0p60V_27C`, the slope between the two decks nearest the true height, read from the playback's deck logs, lay between 1.8 and 16.9.
+One bound on the peak thus allowed height errors a factor of nine apart.
+
+We ran the playback (`-j 3`) on libraries written with noise tables for these two corners.
+Every immunity item bracketed its true height, and each search ended within four rounds.
+
+| corner | immunity items | worst error | bound there | point | direct decks in all |
+|---|---|---|---|---|---|
+| `tt_1p20V_25C` | 22 | 33.73 mV | 48.26 mV | `sg13g2_buf_1/A`, high level, 66.74 ps | 135 |
+| `tt_0p60V_27C` | 22 | 9.47 mV | 27.04 mV | `sg13g2_nand2_2/A` with B high, low level, 351.1 ps | 160 |
+
+In all 44 items the table's height lay above the true height, by 10.0 to 33.7 mV at `tt_1p20V_25C` and 2.7 to 9.5 mV at `tt_0p60V_27C`.
+These tables thus state more immunity than the cells have, within the bound.
 
 The glitch decks are written from `decks/direct/noise.sp`, the noise study's direct deck, with its trapezoid glitch of edges w/5, one `sg13g2_inv_1` as the load, the side inputs held as the timing group's `when` states them, and a maximum step of min(w, τ)/400, the direct divisor of `studies/noise.toml`, with τ measured at the corner.
 The window runs 20 τ past the glitch and is doubled until the output is back within 1 mV, at most five times, as in the noise study.
@@ -354,18 +386,20 @@ Their playback (`build/nadir playback --corner C -j 2`, 4 transfer decks a corne
 | `ss_0p40V_27C` | 0.0005 mV | 0.0005 mV |
 
 The table playback runs in ctest `noise_playback` on the hand-written case `tests/cases/playback/inv_tt_0p60V_27C.lib`: `sg13g2_inv_1` at `tt_0p60V_27C` with its six noise tables printed from direct decks by the driver `build/playback_tables` (its command line is in the file).
-On 7 widths (0.5 to 4 τ) and 19 heights the case passes (`build/nadir playback --corner tt_0p60V_27C --library tests/cases/playback/inv_tt_0p60V_27C.lib -j 2`).
+On 7 widths (0.5 to 4 τ) and 19 heights the case passes (`build/nadir playback --corner tt_0p60V_27C --library tests/cases/playback/inv_tt_0p60V_27C.lib -j 3`).
 
 | kind | worst error | bound there | point |
 |---|---|---|---|
-| `noise_immunity` | 6.77 mV | 15 mV | high level, 0.67 τ |
+| `noise_immunity` | 1.87 mV | 27.16 mV | high level, 0.67 τ |
 | `propagated_noise_height` | 4.49 mV | 7.51 mV | high level, 1.17 τ, 0.46 V |
 | `propagated_noise_width` | 1.90 ps | 5.06 ps | low level, 0.67 τ, 0.58 V |
 
 On coarser grids the playback found misses.
-On 4 widths (0.5, 1, 2 and 4 τ) and 15 heights the immunity at 1.33 τ gave peaks 18.6 mV (low level) and 20.0 mV (high) from half the supply against 15 mV, and the peak table missed by 39.0 mV at 0.55 V (against 24.3 mV) and 30.7 mV at 0.52 V (against 21.4 mV), so a width axis in doubling steps needs points between them as the height axis does.
+On 4 widths (0.5, 1, 2 and 4 τ) and 15 heights the former output-peak measure of the immunity at 1.33 τ gave peaks 18.6 mV (low level) and 20.0 mV (high) from half the supply against 15 mV, and the peak table missed by 39.0 mV at 0.55 V (against 24.3 mV) and 30.7 mV at 0.52 V (against 21.4 mV), so a width axis in doubling steps needs points between them as the height axis does.
 On 7 widths and the same 15 heights the width table missed by 4.74 ps against 4.06 ps at 0.67 τ and 0.56 V, and four more heights near the knee (0.825 to 0.975 of the supply) cleared it.
 The test also requires misses on a copy with the low peak table 10 % high, the high width table 20 % long, the low immunity 5 % low and VIL 2 mV high, and exit 2 on a table over two loads, a group with five of its six tables, a missing semicolon, a library of another supply and a missing file.
+A table 5 % low lies at the immunity's bound itself.
+In a run of that copy (`-j 3`) two of the three low points passed, at 26.12 mV against 26.45 mV and 24.52 mV against 24.65 mV, and the third missed without a bracket, its peak at h + b 3.4 mV under half the supply.
 
 The reader (`parse_liberty`, `read_liberty_view`) keeps groups, simple and complex attributes, quoted strings, comments and line continuations.
 It refuses unbalanced braces, a missing semicolon, an unclosed comment or string, a table that names an unknown template or a template of another kind, an index that does not increase, a value count that does not match the index, a reference to a voltage group that is not there and a number that does not parse.
