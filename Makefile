@@ -1,8 +1,12 @@
 APT_PACKAGES := cmake g++ make patch rsync libtomlplusplus-dev catch2
 JOBS := $(shell nproc)
 LIBERTY_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p60V_27C ss_0p40V_27C
+# The Liberty corners run side by side, since the longest noise shard of a
+# corner runs for minutes on one core after its other shards are done.
+LIBERTY_RUNS := $(LIBERTY_CORNERS:%=liberty-%)
+LIBERTY_WORKERS := 2
 
-.PHONY: deps build run test liberty playback check signoff-noise signoff-models
+.PHONY: deps build run test liberty $(LIBERTY_RUNS) playback check signoff-noise signoff-models
 
 deps:
 	@missing=""; \
@@ -27,7 +31,10 @@ test: build
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 
 liberty: build
-	for corner in $(LIBERTY_CORNERS); do build/nadir liberty --corner $$corner -j $(JOBS) || exit 1; done
+	$(MAKE) --no-print-directory -j $(words $(LIBERTY_CORNERS)) --output-sync=target $(LIBERTY_RUNS)
+
+$(LIBERTY_RUNS): liberty-%:
+	build/nadir liberty --corner $* -j $(LIBERTY_WORKERS)
 
 # Every corner whose library is written; one left out stands in signoff/pending
 playback: liberty

@@ -1,5 +1,5 @@
-// Test driver, not a ctest: the noise tables of one cell at one Liberty corner,
-// run as `build/noise_tables_sample CELL CORNER [WIDTHS HEIGHTS]` from the
+// Test driver, also run by ctest noise_finer_step: the noise tables of one
+// cell at one Liberty corner, run as `build/noise_tables_sample CELL CORNER [WIDTHS HEIGHTS]` from the
 // project's root, with the grid of the CI sample or the comma-separated widths
 // (tau) and heights (shares of the supply) given. It prints the corner's tau,
 // each table of each arc, the heights added, the misses, the transients run

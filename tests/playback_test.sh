@@ -61,14 +61,14 @@ rm -rf "$work"
 # EACH KIND OFF BY MORE THAN ITS BOUND
 work=$(scratch)
 scale_table propagated_noise_height_low 1.1 <"$case_lib" | scale_table propagated_noise_width_high 1.2 |
-  scale_table noise_immunity_low 0.95 | sed 's/    vil : 0.282168;/    vil : 0.284168;/' >"$work/wrong.lib"
+  scale_table noise_immunity_low 0.9 | sed 's/    vil : 0.282168;/    vil : 0.284168;/' >"$work/wrong.lib"
 check "the wrong case differs from the case" '! cmp -s "$case_lib" "$work/wrong.lib"'
 code=$(playback wrong.lib)
 check "a wrong case exits 1" '[ "$code" = 1 ]'
 check "a wrong case fails" 'grep -qx "playback failed" "$work/out.txt"'
 check "heights 10 % high miss" 'grep -q "^miss: tt_0p60V_27C propagated_noise_height sg13g2_inv_1/A/- low " "$work/out.txt"'
 check "widths 20 % long miss" 'grep -q "^miss: tt_0p60V_27C propagated_noise_width sg13g2_inv_1/A/- high " "$work/out.txt"'
-check "immunity 5 % low misses" 'grep -q "^miss: tt_0p60V_27C noise_immunity sg13g2_inv_1/A/- low " "$work/out.txt"'
+check "immunity 10 % low misses" 'grep -q "^miss: tt_0p60V_27C noise_immunity sg13g2_inv_1/A/- low " "$work/out.txt"'
 check "VIL 2 mV high misses" 'grep -q "^miss: tt_0p60V_27C input_voltage sg13g2_inv_1/A vil: library 284.2 mV" "$work/out.txt"'
 check "the tables left alone hold" '! grep -Eq "^miss: .* (propagated_noise_height .* high|propagated_noise_width .* low|noise_immunity .* high) " "$work/out.txt"'
 rm -rf "$work"

@@ -175,12 +175,17 @@ Table Session::analyse(const std::string& line, size_t expected_points) {
 
 Table Session::transient(const std::string& line, double stop) {
   ++transients_;
+  size_t said = transcript_.size();
   Table table = collect(line);
   const auto& time = table.sweep();
-  if (time.size() < 3 || time.front() != 0.0 || std::fabs(time.back() - stop) > 1e-6 * stop)
+  if (time.size() < 3 || time.front() != 0.0 || std::fabs(time.back() - stop) > 1e-6 * stop) {
+    std::string complaint;
+    for (size_t i = said; i < transcript_.size(); ++i)
+      if (!trim(transcript_[i]).empty()) complaint += (complaint.empty() ? "" : " / ") + trim(transcript_[i]);
     throw PointError("'" + line + "' delivered " + std::to_string(time.size()) + " points ending at " +
                      format_number(time.empty() ? 0.0 : time.back()) + " s, expected the run to end at " +
-                     format_number(stop) + " s");
+                     format_number(stop) + " s" + (complaint.empty() ? "" : "; ngspice: " + complaint));
+  }
   return table;
 }
 

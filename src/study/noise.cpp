@@ -182,6 +182,25 @@ void set_static_level(const CellPorts& cell, const GlitchPoint& point) {
   }
 }
 
+namespace {
+
+// At some glitch widths ngspice stops at the glitch's first corner with
+// "Timestep too small", a rounding error short of the corner on the step grid.
+// The run is made again once at a step 0.1 % finer, which steps past it.
+Table glitch_transient(const GlitchPoint& point, GlitchRun& run, double divisor) {
+  auto& session = Session::get();
+  try {
+    return session.transient(tran_line(point, run.stop, divisor), run.stop);
+  } catch (const PointError& error) {
+    if (std::string(error.what()).find("Timestep too small") == std::string::npos) throw;
+  }
+  session.command("destroy all");
+  run.finer_step = true;
+  return session.transient(tran_line(point, run.stop, divisor * kFinerStep), run.stop);
+}
+
+}  // namespace
+
 GlitchRun run_glitch(const NoiseStudy& study, const GlitchPoint& point) {
   auto& session = Session::get();
   auto shape = glitch_shape(point.width_tau * point.tau);
@@ -195,7 +214,7 @@ GlitchRun run_glitch(const NoiseStudy& study, const GlitchPoint& point) {
     run.stop = shape.end + window;
     session.command("alter @v_" + lower(point.arc.pin) + "[pulse] = [ " +
                     pulse_of(base, glitch_top(point), shape, 10 * run.stop) + " ]");
-    Table table = session.transient(tran_line(point, run.stop, study.session_step), run.stop);
+    Table table = glitch_transient(point, run, study.session_step);
     check_input(table, node, point);
     const auto& out = table.column("out");
     bool done = settled(out);

@@ -737,9 +737,13 @@ With 2 τ added, `build/noise_tables_sample CELL CORNER 0.5,1,2,4 0.2,0.4,0.6,0.
 - **Propagated heights.** A propagated-noise table runs from the lowest grid height to the least immunity over the widths, or to the full supply where no width has one. Above that height the output of the widest width passes half the supply, which is a failure that the immunity table describes, not propagated noise. Without this end, in a first trial that also took widths from the first crossing to the last, the width table of buf_1 at `ss_0p40V_27C` missed above its immunity at 0.974 of the supply (19.5 ns against 3.1 ns at 0.5 τ).
 - **Width table start.** A width table starts at its lowest height whose peak is 2 mV or more at every width, so that every entry has a width. An absent width above that stays and fails the writer.
 - **Added heights.** The middle of every height interval is run at every width and compared with the straight line between its ends. Where one differs by more than half the playback bound, 2.5 % of the run or 1 mV for a peak and 2.5 % or 1 ps for a width, whichever is larger, the middle joins that table's index and the two new intervals are checked in turn, the worst intervals first. Each table gains its own heights from the same runs, so the peak and width tables of one level can have different indices.
-- **Cap.** A table gains at most 24 heights. A table that still misses gives its worst middle point, and its cell is left out of the library and named on a `left out:` line, as for the timing tables.
+- **Added widths.** Once its heights are refined, a propagated-noise table's widths are refined by the same rule: the middle of every width interval is run at every height of the table and joins the widths where it misses the straight line by more than half the playback bound. The heights are then refined again across the new widths, and so on until a round adds no width. An immunity table gains widths the same way, with the immunity searched at the middle of each interval whose ends both have one, against 2.5 % of the immunity or 1 mV.
+- **Cap.** A table gains at most 24 heights and 24 widths in at most 4 rounds. A table that still misses gives its worst middle point. The arc's timing group is then written without its six noise tables, the arc is named on a `noise tables left out:` line, and it must stand in `signoff/pending` under `noise_tables:playback:CORNER/ARC`, which `nadir playback` checks. A cell stays in the library for its timing.
 
 Unit tests hold the start width, the start height of a width table, the added heights on a synthetic exponential peak, a middle just past and just inside 2.5 % and the 1 mV and 1 ps floors, the worst interval first in both orders, the cap, and an absent entry that fails the writer.
+Further unit tests hold the added widths on a synthetic peak with a knee in width, the caps of widths and rounds just past their limits, the immunity's added widths only between widths that have one, and the pending row of an arc written without noise tables.
+
+The widths were added after the playback of the CI libraries, which had only refined heights, missed at unseen widths near the knee. On buf_1 at `tt_1p20V_25C` from the low level, at 3 τ and 800.7 mV the height table read 362.8 mV by its straight line between 1 and 4 τ, where ngspice gave 141.4 mV (`build/nadir playback --corner tt_1p20V_25C -j 8`).
 
 ### The output width and the bound
 
