@@ -231,6 +231,11 @@ TEST_CASE("a table refined in width misses past its cap of widths or rounds") {
   CHECK(capped.added_widths == 1);
   CHECK(capped.miss.find("1 widths added of at most 1") != std::string::npos);
 
+  // The heights' cap counts every round's heights
+  auto bowl = [](double width, double height) { return 0.6 * height * height * height / (1 + std::exp(-3 * (width - 1.5))); };
+  auto few = refine_table({0.5, 1, 4}, {0.2, 1.0}, bowl, kNoiseMiddleVolts, "bowl", 2);
+  CHECK(few.miss.find(std::to_string(few.added_heights) + " heights added of at most 2") != std::string::npos);
+
   // One round adds widths and may not add more
   auto one_round = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, knee, kNoiseMiddleVolts, "knee", kMaxAddedHeights,
                                 kMaxAddedWidths, 1);

@@ -204,7 +204,8 @@ RefinedTable refine_table(const std::vector<double>& widths, const std::vector<d
     table.added_heights += along_heights.added;
     table.middles += along_heights.middles;
     if (!along_heights.miss.empty()) {
-      table.miss = along_heights.miss;
+      table.miss = along_heights.miss.substr(0, along_heights.miss.rfind(", with ")) + ", with " +
+                   std::to_string(table.added_heights) + " heights added of at most " + std::to_string(max_heights);
       return table;
     }
 
@@ -217,7 +218,8 @@ RefinedTable refine_table(const std::vector<double>& widths, const std::vector<d
     table.added_widths += along_widths.added;
     table.middles += along_widths.middles;
     if (!along_widths.miss.empty()) {
-      table.miss = along_widths.miss;
+      table.miss = along_widths.miss.substr(0, along_widths.miss.rfind(", with ")) + ", with " +
+                   std::to_string(table.added_widths) + " widths added of at most " + std::to_string(max_widths);
       return table;
     }
     if (along_widths.added == 0) return table;

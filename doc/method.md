@@ -374,16 +374,16 @@ None of the points is an interval's midpoint, where the writer's own refinement 
 A load axis (`total_output_net_capacitance`) must hold the one entry of the `sg13g2_inv_1` load, because the deck drives that load and nothing else, and a table over more loads is an input error.
 A timing group with some but not all six noise tables is an input error, and one with none is named on a `no noise table:` line.
 
-Until the writer adds the noise tables, the CI libraries carry only the voltage groups.
-Their playback (`build/nadir playback --corner C -j 2`, 4 transfer decks a corner, about 1 s) gave these worst errors against the 1 mV bound.
+The playback of the CI libraries written by `make liberty` (`build/nadir playback --corner C -j 8`, 16 to 20 s a corner) passed at every corner.
+Each cell gives the worst error of its kind with the bound at that item in brackets. The three timing groups of inv_1 and nand2_2 carry their noise tables, 18 items of each table kind a corner (16 immunity items at `ss_0p40V_27C`, where the low immunity tables of nand2_2 start at 2 τ), and buf_1's group is written without them and stands in `signoff/pending` (see "Noise tables").
 
-| corner | input_voltage | output_voltage |
-|---|---|---|
-| `tt_1p20V_25C` | 0.0004 mV | 0.003 mV |
-| `ss_1p08V_125C` | 0.0004 mV | 0.004 mV |
-| `ff_1p32V_m40C` | 0.0005 mV | 0.003 mV |
-| `tt_0p60V_27C` | 0.0004 mV | 0.0005 mV |
-| `ss_0p40V_27C` | 0.0005 mV | 0.0005 mV |
+| corner | input_voltage | output_voltage | noise_immunity | propagated_noise_height | propagated_noise_width | direct decks |
+|---|---|---|---|---|---|---|
+| `tt_1p20V_25C` | 0.0004 mV (1 mV) | 0.003 mV (1 mV) | 19.72 mV (49.07 mV) | 0.8113 mV (2 mV) | 0.9881 ps (2 ps) | 110 |
+| `ss_1p08V_125C` | 0.0004 mV (1 mV) | 0.004 mV (1 mV) | 19 mV (42.36 mV) | 0.8922 mV (2.824 mV) | 0.7729 ps (2 ps) | 110 |
+| `ff_1p32V_m40C` | 0.0005 mV (1 mV) | 0.003 mV (1 mV) | 15.95 mV (40.43 mV) | 0.8286 mV (4.393 mV) | 0.9152 ps (2 ps) | 111 |
+| `tt_0p60V_27C` | 0.0004 mV (1 mV) | 0.0005 mV (1 mV) | 9.467 mV (27.04 mV) | 1.798 mV (4.528 mV) | 10.27 ps (13.05 ps) | 130 |
+| `ss_0p40V_27C` | 0.0005 mV (1 mV) | 0.00053 mV (1 mV) | 3.334 mV (17.31 mV) | 0.7825 mV (2 mV) | 260.8 ps (642.5 ps) | 132 |
 
 The table playback runs in ctest `noise_playback` on the hand-written case `tests/cases/playback/inv_tt_0p60V_27C.lib`: `sg13g2_inv_1` at `tt_0p60V_27C` with its six noise tables printed from direct decks by the driver `build/playback_tables` (its command line is in the file).
 On 7 widths (0.5 to 4 τ) and 19 heights the case passes (`build/nadir playback --corner tt_0p60V_27C --library tests/cases/playback/inv_tt_0p60V_27C.lib -j 3`).
@@ -397,18 +397,13 @@ On 7 widths (0.5 to 4 τ) and 19 heights the case passes (`build/nadir playback 
 On coarser grids the playback found misses.
 On 4 widths (0.5, 1, 2 and 4 τ) and 15 heights the former output-peak measure of the immunity at 1.33 τ gave peaks 18.6 mV (low level) and 20.0 mV (high) from half the supply against 15 mV, and the peak table missed by 39.0 mV at 0.55 V (against 24.3 mV) and 30.7 mV at 0.52 V (against 21.4 mV), so a width axis in doubling steps needs points between them as the height axis does.
 On 7 widths and the same 15 heights the width table missed by 4.74 ps against 4.06 ps at 0.67 τ and 0.56 V, and four more heights near the knee (0.825 to 0.975 of the supply) cleared it.
-The test also requires misses on a copy with the low peak table 10 % high, the high width table 20 % long, the low immunity 5 % low and VIL 2 mV high, and exit 2 on a table over two loads, a group with five of its six tables, a missing semicolon, a library of another supply and a missing file.
-A table 5 % low lies at the immunity's bound itself.
-In a run of that copy (`-j 3`) two of the three low points passed, at 26.12 mV against 26.45 mV and 24.52 mV against 24.65 mV, and the third missed without a bracket, its peak at h + b 3.4 mV under half the supply.
+The test also requires misses on a copy with the low peak table 10 % high, the high width table 20 % long, the low immunity 10 % low and VIL 2 mV high, and exit 2 on a table over two loads, a group with five of its six tables, a missing semicolon, a library of another supply and a missing file.
+The immunity was first scaled by 0.95, which lies at its bound itself once the bound is 5 % of the table's height: in a run of that copy (`-j 3`) two of the three low points passed, at 26.12 mV against 26.45 mV and 24.52 mV against 24.65 mV. The unit tests hold the bound just inside and just past it.
 
 The reader (`parse_liberty`, `read_liberty_view`) keeps groups, simple and complex attributes, quoted strings, comments and line continuations.
 It refuses unbalanced braces, a missing semicolon, an unclosed comment or string, a table that names an unknown template or a template of another kind, an index that does not increase, a value count that does not match the index, a reference to a voltage group that is not there and a number that does not parse.
 `lookup` is linear along each axis in the interval around the point, the last interval taking its upper entry, so it is bilinear on 2-D tables and linear on 1-D ones, and a point outside an index fails.
 Its unit tests use a 3 × 3 table whose entries all differ, off the grid in both axes, in the last interval of both with unequal shares along each, and outside either index.
-
-With six noise tables in each of the four CI timing groups the playback runs 48 glitch decks and 4 transfer decks a corner.
-On stand-in libraries with the CI grid of the noise study (widths 0.5, 1, 4 and 16 τ, heights 0.3, 0.5, 0.8 and 1.0 of the supply, made-up values that only set where the decks run) it took 22 s a corner at `-j 2` (about 40 s of processor time, 52 decks), 112 s for the five corners.
-On 8 cores that is about 6 s of glitch decks, 2 s of transfer decks and τ a corner, roughly 40 s for the five corners, which is an estimate and not a run.
 
 ### Timed paths
 
@@ -761,18 +756,19 @@ The refined table gains 0.4, 0.575, 0.6125, 0.65, 0.6875, 0.725, 0.7625 and 0.83
 
 ### CI cost
 
-The CI libraries at the five corners, each written by `build/nadir liberty --corner C -j 2` on two cores with the other shards of the corner:
+`make liberty` writes the five CI libraries side by side, each corner by `build/nadir liberty --corner C -j 2`, ten shards at a time on the 8 cores.
+In the run whose libraries are committed under `liberty/ci/` it took 14.6 minutes of wall time and 96 minutes of processor time.
 
-| corner | noise transients | noise processor time (s) | all shards' transients | all shards' processor time (s) | wall time at -j 2 (s) |
-|---|---|---|---|---|---|
-| `tt_1p20V_25C` | 911 | 133.3 | 2,564 | 218.2 | 116.9 |
-| `ss_1p08V_125C` | 891 | 122.6 | 2,549 | 206.7 | 110.3 |
-| `ff_1p32V_m40C` | 913 | 126.1 | 2,611 | 207.7 | 113.8 |
-| `tt_0p60V_27C` | 971 | 137.3 | 3,054 | 255.6 | 139.4 |
-| `ss_0p40V_27C` | 889 | 122.0 | 4,140 | 323.9 | 170.9 |
+| corner | noise transients | noise processor time (s) | all shards' transients | all shards' processor time (s) |
+|---|---|---|---|---|
+| `tt_1p20V_25C` | 8,355 | 1,027 | 10,008 | 1,119 |
+| `ss_1p08V_125C` | 10,174 | 1,259 | 11,832 | 1,365 |
+| `ff_1p32V_m40C` | 9,409 | 1,192 | 11,107 | 1,277 |
+| `tt_0p60V_27C` | 8,063 | 1,027 | 10,146 | 1,154 |
+| `ss_0p40V_27C` | 6,477 | 835 | 9,728 | 1,069 |
 
-Every table met its bound and no cell was left out. The noise tables stay under the 1,450 transients a corner of the budget, and the longest noise shard was buf_1 at `tt_0p60V_27C` (350 transients, started when the first shard ended at 30 s and done at 81 s).
-`signoff run signoff/liberty.toml -j 2` on these libraries passed in 160 s with the faults, and signoff notes the noise tables as entry types it does not simulate.
+The refinement in width raised the noise transients from about 1,000 a corner to 6,500 to 10,200, against about 1,450 in the budget of the design, and most of the rise is buf_1, whose tables run to their caps and are then left out.
+The last shard of each corner to end was buf_1's noise shard, 738 to 872 s after the corner started, and it set the wall time.
 
 ## Liberty writer
 
