@@ -316,3 +316,23 @@ A case found while building the timed paths, with the change and the test or run
      - high
      - Each simulated side vector is timed again in OpenSTA as ngspice runs it, with every other input held by ``set_case_analysis`` and every arc from a held pin disabled by ``set_disable_timing`` (``sta/path_vector.tcl``), and each vector's delay must lie within 10 % of its ngspice delay on the reported route. OpenSTA's delay with no case set is printed beside it. ff_1p32V_m40C is written again, and its pending row is gone.
      - Unit tests "a vector's case holds every other input and disables the arcs from constant pins", "OpenSTA under a vector's case: a held input's slow slew stays off the path, 0.12 ns by hand" (0.4 ns under ``set_case_analysis`` alone), "two reports take the same route only with the same pins and edges", "the worst error is the farthest from zero, in either order" and "a path error just past 10 % in either sense misses"; ``build/nadir paths -j 4`` at the five corners, worst error +4.54 % (ff_1p32V_m40C, path to sum[2]).
+   * - P2
+     - On the CI grid of 0.5, 1 and 4 τ the immunity tables of buf_1 at every corner, and of nand2_2 at ss_0p40V_27C from the low level, held one width, and ``nadir playback`` cannot place a point off a grid of one entry, so it refused every CI library.
+     - high
+     - The immunity is searched at its own widths, ``immunity_widths`` of ``studies/liberty.toml``, which hold the propagated tables' widths and add 2 τ in the CI sample.
+     - Unit tests "the immunity widths default to the widths and must hold each of them" and "the noise grid of each sample of studies/liberty.toml"; ``nadir playback`` at the five corners in CI.
+   * - P3
+     - With refined heights only, the propagated-noise tables missed their playback bound at unseen widths near the knee: buf_1 at tt_1p20V_25C, low level, 3 τ and 800.7 mV read 362.8 mV where ngspice gave 141.4 mV.
+     - high
+     - Each propagated-noise table is refined in width by the same middle-point rule as in height, in turns, and each immunity table in width with the immunity searched at the middles. An arc whose tables still miss at the caps is written without its six noise tables and needs a ``noise_tables:playback`` row in ``signoff/pending``, which the playback checks. buf_1 stands there at all five corners.
+     - Unit tests "a table with a knee in width gains widths there until the line meets the bound", "a table refined in width misses past its cap of widths or rounds", "an immunity table gains widths only between widths with an immunity" and "a timing group written without noise tables needs its row in the pending list"; ``nadir playback`` at the five corners, every item within its bound.
+   * - P4
+     - The playback judged an immunity table by the output peak of one glitch at the table's height against half the supply, an error that is the height error times a slope of 1.8 to 16.9 near the immunity.
+     - medium
+     - The true immunity at the unseen width is searched between the table's height less and plus its bound, and the error is the distance in height, against 5 % of the table's height or 2 mV.
+     - Unit tests "playback immunity: ..." in ``tests/test_playback.cpp``; ctest ``noise_playback`` with the immunity 10 % low.
+   * - P5
+     - At 1.84375 τ on nand2_2 at ss_1p08V_125C ngspice stopped with "Timestep too small" at the glitch's first corner, and the shard failed.
+     - medium
+     - A glitch stopped that way runs once more at a step 0.1 % finer, and the session names ngspice's complaint when a transient ends short.
+     - ctest ``noise_finer_step``, which failed before the change.
