@@ -1,6 +1,8 @@
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <iostream>
 #include <map>
@@ -9,10 +11,12 @@
 #include "baseline/checks.h"
 #include "kit/kit.h"
 #include "liberty/characterise.h"
+#include "liberty/playback.h"
 #include "report/report.h"
 #include "run/run.h"
 #include "spice/session.h"
 #include "sta/mapping.h"
+#include "sta/paths.h"
 #include "study/noise.h"
 #include "util.h"
 
@@ -40,6 +44,10 @@ const char* kUsage = R"(usage:
                                         corner of signoff/liberty.limits.toml and writes
                                         build/liberty/sg13g2_nadir_C.lib (build/liberty/SAMPLE/ for another
                                         sample); a cell whose tables miss is left out and named
+  nadir playback --corner C [--sample ci|full] [--library FILE] [-j N]
+                                        reads the library written for the corner back and runs its
+                                        voltage groups and noise tables against direct ngspice decks
+                                        at points the tables never held; exits 1 on a miss
   nadir map LIBERTY [--out DIR]         maps sta/adder4.v onto the library's cells with Yosys and fails on
                                         a warning, a cell or logic outside the library, or a wrong sum;
                                         writes build/sta/LIBRARY unless --out names a folder
@@ -47,6 +55,14 @@ const char* kUsage = R"(usage:
                                         written and holds the cells it needs, prints each other corner as
                                         not run with its pending key, and fails when a mapping fails or a
                                         key has no row in signoff/pending
+  nadir paths [--corner C] [--sample ci|full] [-j N]
+                                        times the three longest paths of the mapped adder that can be
+                                        sensitised, each to its own endpoint, in OpenSTA at every corner
+                                        that map-corners runs (or at C alone), runs each whole path at
+                                        transistor level in ngspice for every side vector that sensitises
+                                        it, and fails when OpenSTA misses the slowest by more than 10 %,
+                                        halving the step moves that delay by more than 1 %, or a corner has
+                                        fewer than three true paths; writes build/paths/CORNER
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -83,7 +99,10 @@ const std::map<std::string, Grammar>& grammars() {
       {"map", {{"out"}, 1}},
       {"liberty", {{"kit", "corner", "sample", "jobs"}}},
       {"map-corners", {{"sample"}}},
-      {"liberty-shard", {{"kit", "corner", "limits", "part", "header", "netlist", "tau", "tau-nominal", "out"}}},
+      {"playback", {{"kit", "corner", "sample", "library", "jobs"}}},
+      {"paths", {{"corner", "sample", "jobs"}}},
+      {"liberty-shard", {{"kit", "corner", "limits", "part", "header", "netlist", "tau", "tau-nominal", "study",
+                          "sample", "noise-study", "out"}}},
       {"check-pending", {{}, 1}},
       {"check-baselines", {{}, 1}},
   };
@@ -345,6 +364,125 @@ int map_corners(const Options& options) {
   return passed ? 0 : 1;
 }
 
+std::string seconds_text(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4g", seconds);
+  return text;
+}
+
+// Enough digits to tell the side vectors apart
+std::string fine_seconds_text(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.7g", seconds);
+  return text;
+}
+
+std::string ppm_text(double share) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.2g", 1e6 * share);
+  return text;
+}
+
+std::string percent_text(double share) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%+.2f %%", 100 * share);
+  return text;
+}
+
+int paths(const Options& options) {
+  std::string sample = options.get("sample", "ci");
+  auto corners = load_liberty_corners("signoff/liberty.limits.toml");
+  std::string only = options.get("corner", "");
+  if (!only.empty() && std::none_of(corners.begin(), corners.end(), [&](auto& corner) { return corner.name == only; }))
+    throw InputError("corner " + only + " is not in signoff/liberty.limits.toml");
+  std::map<std::string, std::set<std::string>> written;
+  for (auto& corner : corners) {
+    std::string path = liberty_path(sample, corner.name);
+    if (file_exists(path)) written[corner.name] = liberty_cell_names(read_file(path), path);
+  }
+  auto selection = select_mapping_corners(corners, written, kAdderCells);
+  if (!only.empty()) {
+    selection.run.erase(std::remove_if(selection.run.begin(), selection.run.end(),
+                                       [&](auto& corner) { return corner != only; }),
+                        selection.run.end());
+    selection.left_out.erase(std::remove_if(selection.left_out.begin(), selection.left_out.end(),
+                                            [&](auto& left) { return left.corner != only; }),
+                             selection.left_out.end());
+  }
+
+  PathsSetting setting;
+  std::string sta_dir = "build/sta/" + (sample == "ci" ? "" : sample + "/");
+  for (auto& corner : selection.run) {
+    setting.corners.push_back(corner);
+    setting.libraries[corner] = liberty_path(sample, corner);
+    setting.netlists[corner] = sta_dir + corner + "/adder4_mapped.v";
+  }
+  setting.work_dir = "build/paths" + (sample == "ci" ? "" : "/" + sample);
+  setting.workers = worker_count(options);
+  auto results = run_paths(setting);
+
+  auto path_text = [](const ReportedPath& path) {
+    return path.start + (path.points.front().rising ? " rise" : " fall") + " to " + path.end +
+           (path.points.back().rising ? " rise" : " fall") + ", " + std::to_string((path.points.size() - 2) / 2) +
+           " stages";
+  };
+  auto side_text = [](const SideVector& side) {
+    std::string text = "side vector " + std::to_string(side.bits) + " (";
+    for (auto& [input, level] : side.held) text += (text.back() == '(' ? "" : " ") + input + "=" + std::to_string(level);
+    return text + ")";
+  };
+
+  bool passed = true;
+  for (auto& corner : results) {
+    std::cout << "corner " << corner.corner << ": input transition " << seconds_text(corner.transition)
+              << " s, output load " << seconds_text(corner.load) << " F, " << corner.reported
+              << " paths reported\n";
+    for (auto& path : corner.false_paths) {
+      std::cout << "  false path, not simulated: " << path_text(path) << ", opensta " << seconds_text(path.delay())
+                << " s, through";
+      for (size_t i = 1; i + 1 < path.points.size(); i += 2) std::cout << " " << path.points[i].pin;
+      std::cout << "\n";
+    }
+    if (corner.same_endpoint > 0)
+      std::cout << "  " << corner.same_endpoint << " longer paths to an endpoint already timed, not simulated\n";
+    for (size_t i = 0; i < corner.paths.size(); ++i) {
+      auto& run = corner.paths[i];
+      std::cout << "  path " << i + 1 << ": " << path_text(run.reported) << ", " << run.sensitising
+                << " side vectors sensitise it, " << run.vectors.size() << " simulated\n";
+      if (run.ngspice > 0) {
+        auto& slowest = run.vectors[run.spread.slowest];
+        auto& fastest = run.vectors[run.spread.fastest];
+        auto& worst = run.vectors[run.worst];
+        if (worst.opensta.points.size() > 0)
+          std::cout << "    error " << percent_text(worst.error) << " at worst, under " << side_text(worst.side)
+                    << ": opensta under its case " << seconds_text(worst.opensta.delay()) << " s, ngspice "
+                    << fine_seconds_text(worst.delay) << " s\n";
+        std::cout << "    opensta with no case set " << seconds_text(run.reported.delay()) << " s, "
+                  << percent_text(run.graph_error) << " against the slowest ngspice "
+                  << fine_seconds_text(slowest.delay) << " s, " << side_text(slowest.side) << "\n"
+                  << "    fastest ngspice " << fine_seconds_text(fastest.delay) << " s, " << side_text(fastest.side)
+                  << ", the slowest " << ppm_text(slowest.delay / fastest.delay - 1) << " ppm above it, step "
+                  << seconds_text(run.step) << " s";
+        if (run.ngspice_coarse > 0)
+          std::cout << ", slowest " << seconds_text(run.ngspice_coarse) << " s at twice the step ("
+                    << percent_text(run.step_change) << ")";
+        std::cout << "\n";
+      }
+      for (auto& fault : run.faults) std::cout << "fault: " << corner.corner << " path " << i + 1 << ": " << fault << "\n";
+      passed = passed && run.faults.empty();
+    }
+    for (auto& fault : corner.faults) std::cout << "fault: " << corner.corner << ": " << fault << "\n";
+    passed = passed && corner.faults.empty();
+  }
+  for (auto& left : selection.left_out) std::cout << left.line() << "\n";
+  for (auto& key : keys_without_row(selection, read_file("signoff/pending"))) {
+    std::cout << "fault: " << key << " is left out with no row in signoff/pending\n";
+    passed = false;
+  }
+  std::cout << (passed ? "paths passed\n" : "paths failed\n");
+  return passed ? 0 : 1;
+}
+
 int liberty(const Options& options, const std::string& command) {
   LibertySetting setting;
   setting.kit_name = options.get("kit", setting.kit_name);
@@ -362,13 +500,73 @@ int liberty(const Options& options, const std::string& command) {
   for (auto& cell : outcome.library.cells)
     for (auto& group : cell.timing)
       std::cout << "table " << cell.name << " " << group.related_pin << " " << group.cell_rise.transitions.size()
-                << " x " << group.cell_rise.loads.size() << "\n";
+                << " x " << group.cell_rise.loads.size() << ", noise immunity widths "
+                << group.noise_immunity_low.widths.size() << " low, " << group.noise_immunity_high.widths.size()
+                << " high, propagated heights " << group.propagated_noise_height_low.heights.size() << " and "
+                << group.propagated_noise_width_low.heights.size() << " low, "
+                << group.propagated_noise_height_high.heights.size() << " and "
+                << group.propagated_noise_width_high.heights.size() << " high\n";
   for (auto& line : outcome.left_out) std::cout << "left out: " << line << "\n";
+  for (auto& line : outcome.noise_left_out) std::cout << "noise tables left out: " << line << "\n";
   std::cout << "session work: " << outcome.transients << " transients in " << format_number(outcome.session_seconds)
             << " s of processor time, summed over the shards\n";
+  std::cout << "noise tables: " << outcome.noise_transients << " transients in "
+            << format_number(outcome.noise_seconds) << " s of processor time, summed over the noise shards\n";
   if (outcome.library.cells.empty()) std::cout << "no cell left: no library written at " << setting.library << "\n";
   else std::cout << "library: " << setting.library << "\n";
   return 0;
+}
+
+// Four significant digits, in ps for a width and mV for the rest
+std::string playback_figure(const std::string& kind, double value) {
+  bool width = kind == "propagated_noise_width";
+  char text[40];
+  std::snprintf(text, sizeof text, "%.4g %s", value * (width ? 1e12 : 1e3), width ? "ps" : "mV");
+  return text;
+}
+
+int playback(const Options& options) {
+  PlaybackSetting setting;
+  setting.kit_name = options.get("kit", setting.kit_name);
+  setting.corner = options.get("corner", "");
+  if (setting.corner.empty()) throw InputError("playback needs --corner");
+  std::string sample = options.get("sample", "ci");
+  setting.library = options.get("library", liberty_path(sample, setting.corner));
+  setting.workers = worker_count(options);
+  setting.out = run_folder(setting.kit_name, sample, setting.corner, "playback");
+  auto outcome = run_playback(setting);
+
+  std::cout << "library: " << outcome.library << "\n";
+  std::cout << "direct decks: " << outcome.decks << "\n";
+  for (auto& group : outcome.without_tables) std::cout << "no noise table: " << group << "\n";
+  bool passed = true;
+  for (auto& key : noise_keys_without_row(outcome.without_tables, setting.corner, read_file("signoff/pending"))) {
+    std::cout << "fault: " << key << " has no noise table and no row in signoff/pending\n";
+    passed = false;
+  }
+  for (auto& kind : playback_kinds()) {
+    const PlaybackItem* worst = nullptr;
+    int count = 0;
+    for (auto& item : outcome.items) {
+      if (item.kind != kind) continue;
+      ++count;
+      if (!worst || item.error / item.bound > worst->error / worst->bound) worst = &item;
+    }
+    std::cout << "worst " << kind << " at " << setting.corner << ": ";
+    if (!worst) std::cout << "no item\n";
+    else std::cout << playback_figure(kind, worst->error) << " against " << playback_figure(kind, worst->bound) << " at "
+                   << worst->where << " (" << count << " items)\n";
+  }
+  for (auto& item : outcome.items) {
+    if (item.agrees()) continue;
+    passed = false;
+    std::cout << "miss: " << setting.corner << " " << item.kind << " " << item.where << ": library "
+              << playback_figure(item.kind, item.library) << ", ngspice " << playback_figure(item.kind, item.simulated)
+              << ", error " << playback_figure(item.kind, item.error) << " against "
+              << playback_figure(item.kind, item.bound) << "\n";
+  }
+  std::cout << (passed ? "playback passed\n" : "playback failed\n");
+  return passed ? 0 : 1;
 }
 
 int liberty_shard(const Options& options) {
@@ -381,6 +579,9 @@ int liberty_shard(const Options& options) {
   shard.netlist_path = options.get("netlist", "");
   shard.tau = parse_number(options.get("tau", ""), "--tau");
   shard.tau_nominal = parse_number(options.get("tau-nominal", ""), "--tau-nominal");
+  shard.study = options.get("study", shard.study);
+  shard.sample = options.get("sample", shard.sample);
+  shard.noise_study = options.get("noise-study", shard.noise_study);
   shard.out = options.get("out", "");
   run_liberty_shard(shard);
   return 0;
@@ -425,7 +626,9 @@ int main(int argc, char** argv) {
     if (options.command == "map") return map(options);
     if (options.command == "liberty") return liberty(options, command);
     if (options.command == "map-corners") return map_corners(options);
+    if (options.command == "paths") return paths(options);
     if (options.command == "liberty-shard") return liberty_shard(options);
+    if (options.command == "playback") return playback(options);
     throw InputError("unknown command '" + options.command + "'\n" + kUsage);
   } catch (const PointError& error) {
     std::cerr << "nadir: failed point: " << error.what() << "\n";

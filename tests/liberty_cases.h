@@ -9,7 +9,8 @@ inline TimingTable table_2x2(double a, double b, double c, double d) {
 }
 
 // The hand-worked case of tests/cases: one inverter, one timing group on a
-// 2 x 2 table, two leakage states and unequal pin capacitances.
+// 2 x 2 table, two leakage states, unequal pin capacitances and its voltage
+// groups.
 inline Library hand_library() {
   Library library;
   library.name = "hand_case";
@@ -19,8 +20,10 @@ inline Library hand_library() {
   CellModel cell;
   cell.name = "test_inv";
   cell.area = 1.5;
-  cell.inputs = {{"A", 3.1e-15, 3.4e-15}};
+  cell.inputs = {{"A", 3.1e-15, 3.4e-15, 0.52, 0.68}};
   cell.output = "Y";
+  cell.vol = 0.045;
+  cell.voh = 1.15;
   cell.truth_table = {1, 0};
   TimingGroup group;
   group.related_pin = "A";
@@ -35,6 +38,27 @@ inline Library hand_library() {
   return library;
 }
 
+// The hand-worked noise case of tests/cases: the inverter of hand_library at
+// 0.6 V with one point in each of its six noise tables, in SI units.
+inline Library noise_hand_library() {
+  Library library = hand_library();
+  library.name = "noise_hand_case";
+  library.corner = {"tt_0p60V_27C", "tt", 0.6, 27, true};
+  library.generated_by = "tests/liberty_cases.h noise_hand_library";
+  library.cells[0].inputs[0].vil = 0.26;
+  library.cells[0].inputs[0].vih = 0.34;
+  library.cells[0].vol = 0.02;
+  library.cells[0].voh = 0.58;
+  TimingGroup& group = library.cells[0].timing[0];
+  group.noise_immunity_low = {{0.25e-9}, 3.4e-15, {0.2955}};
+  group.noise_immunity_high = {{0.5e-9}, 3.4e-15, {0.3172}};
+  group.propagated_noise_height_low = {{0.25e-9}, {0.33}, {{24.66e-3}}};
+  group.propagated_noise_height_high = {{0.5e-9}, {0.39}, {{34.15e-3}}};
+  group.propagated_noise_width_low = {{0.25e-9}, {0.33}, {{27.85e-12}}};
+  group.propagated_noise_width_high = {{0.5e-9}, {0.39}, {{33.77e-12}}};
+  return library;
+}
+
 // A two-input cell with one group per side state of each input, and tables
 // whose indices are refined past the template's 2 x 2.
 inline Library refined_library() {
@@ -44,8 +68,10 @@ inline Library refined_library() {
   CellModel cell;
   cell.name = "test_nand2";
   cell.area = 2.5;
-  cell.inputs = {{"A", 4.5e-15, 4.2e-15}, {"B", 4.0e-15, 4.6e-15}};
+  cell.inputs = {{"A", 4.5e-15, 4.2e-15, 0.53, 0.69}, {"B", 4.0e-15, 4.6e-15, 0.55, 0.68}};
   cell.output = "Y";
+  cell.vol = 0.049;
+  cell.voh = 1.149;
   cell.truth_table = {1, 1, 1, 0};
   for (const char* pin : {"A", "B"}) {
     TimingGroup group;

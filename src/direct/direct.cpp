@@ -44,7 +44,7 @@ Measures parse_direct_output(const std::string& output, const std::string& deck)
   return measures;
 }
 
-Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
+void write_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
   make_dirs(folder);
   std::string init;
   for (auto& line : kit.init) init += line + "\n";
@@ -53,7 +53,21 @@ Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, c
   std::string text;
   for (auto& line : deck) text += line + "\n";
   write_file_atomic(folder + "/deck.sp", text);
+}
 
+Job direct_deck_job(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
+  write_direct_deck(kit, deck, folder);
+  // The shell enters the folder so that ngspice reads the deck's own .spiceinit
+  return {{"/bin/sh", "-c", "cd \"$0\" && exec ngspice -b deck.sp", absolute_path(folder)}, folder + "/deck.log"};
+}
+
+Measures read_direct_job(const std::string& folder, int status) {
+  if (status != 0) throw InputError("direct deck " + folder + "/deck.sp exited with " + std::to_string(status));
+  return parse_direct_output(read_file(folder + "/deck.log"), folder + "/deck.sp");
+}
+
+Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder) {
+  write_direct_deck(kit, deck, folder);
   auto result = run_process({"ngspice", "-b", "deck.sp"}, folder);
   write_file_atomic(folder + "/deck.log", result.output);
   if (result.status != 0)
@@ -76,7 +90,7 @@ std::optional<Bound> direct_bound(const std::string& figure) {
       {"voh", {1e-3}},      {"vm", {1e-3}},      {"nml", {1e-3}}, {"nmh", {1e-3}}, {"nm", {1e-3}},
       {"gain_peak", {0.01, true}}, {"vth_sat", {0.5e-3}}, {"ss_dec", {0.5e-3}},
       {"gm_peak", {0.01, true}},   {"vgs_gm_peak", {0.5e-3}},       {"glitch_peak", {2e-3}},
-      {"immunity_peak", {2e-3}}};
+      {"immunity_peak", {2e-3}},   {"glitch_width", {0.05, true, 2e-12}}};
   // Checked by hand calculations, or formed from figures that are compared
   static const std::set<std::string> derived = {"nm_worst", "lowest_supply", "ss_min", "n_dec",
                                                 "n_min",    "dibl",          "dvth_body",
@@ -120,7 +134,9 @@ DirectReport compare_direct(const std::vector<Row>& bench, const std::vector<Row
         item.difference = difference;
         report.worst_mv = std::max(report.worst_mv, difference * 1e3);
       }
-      item.agrees = item.difference <= item.bound.value;
+      item.agrees = item.bound.relative ? difference <= std::max(item.bound.value * std::fabs(*item.direct.value),
+                                                                  item.bound.floor)
+                                        : difference <= item.bound.value;
       ++report.compared;
     } else {
       item.agrees = paired && !item.bench.present() && !item.direct.present();

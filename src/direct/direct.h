@@ -8,6 +8,7 @@
 
 #include "baseline/results.h"
 #include "kit/kit.h"
+#include "util.h"
 
 namespace nadir {
 
@@ -27,10 +28,21 @@ struct Measures {
 // interval, or a missing completion line, is an input error.
 Measures parse_direct_output(const std::string& output, const std::string& deck);
 
+// Writes the deck as deck.sp and a .spiceinit that holds the kit's init
+// commands and loads its OSDI files into `folder`.
+void write_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
+
 // Writes the deck and a .spiceinit that holds the kit's init commands and loads
 // its OSDI files into `folder`, runs it as its own ngspice process and parses
 // what it printed.
 Measures run_direct_deck(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
+
+// The same deck written into `folder` as a job for run_jobs, which runs it as
+// its own ngspice process with its output in folder/deck.log.
+Job direct_deck_job(const Kit& kit, const std::vector<std::string>& deck, const std::string& folder);
+
+// What the job's deck printed, once run_jobs gave its exit status.
+Measures read_direct_job(const std::string& folder, int status);
 
 // The version that `ngspice -v` reports, such as ngspice-45.
 std::string direct_ngspice_version();
@@ -43,6 +55,7 @@ inline const char* kNotSampled = "not in the direct sample";
 struct Bound {
   double value = 0;
   bool relative = false;  // a share of the direct value, not an absolute difference
+  double floor = 0;       // with a relative bound, the absolute difference always allowed, in the figure's unit
 };
 
 struct Comparison {

@@ -9,10 +9,13 @@
 #include <toml++/toml.hpp>
 
 #include "liberty/lef.h"
+#include "liberty/levels.h"
 #include "liberty/writer.h"
 #include "run/run.h"
 #include "spice/session.h"
 #include "study/cells.h"
+#include "study/noise.h"
+#include "study/noise_tables.h"
 #include "study/pins.h"
 #include "study/timing.h"
 #include "toml_file.h"
@@ -23,6 +26,7 @@ namespace nadir {
 namespace {
 
 const char* kNominalCorner = "tt_1p20V_25C";
+const char* kLoadCell = "sg13g2_inv_1";
 
 LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::string& name,
                           const std::string& limits) {
@@ -89,6 +93,62 @@ TimingTable timing_table_of(const toml::node_view<const toml::node>& node, const
   return table;
 }
 
+// An absent noise table entry stands as nan.
+std::vector<double> noise_numbers_of(const toml::node_view<const toml::node>& node, const std::string& what) {
+  auto* array = node.as_array();
+  if (!array) throw InputError(what + " is missing");
+  std::vector<double> values;
+  for (auto& item : *array) {
+    auto value = item.value<double>();
+    if (!value || std::isinf(*value)) throw InputError(what + " holds a value that is not a number or nan");
+    values.push_back(*value);
+  }
+  return values;
+}
+
+toml::table immunity_of(const NoiseImmunityTable& table) {
+  return toml::table{{"widths", number_array(table.widths)},
+                     {"load", table.load},
+                     {"heights", number_array(table.heights)}};
+}
+
+NoiseImmunityTable immunity_table_of(const toml::node_view<const toml::node>& node, const std::string& what) {
+  NoiseImmunityTable table;
+  table.widths = numbers_of(node["widths"], what + ".widths");
+  auto load = node["load"].value<double>();
+  if (!load || !std::isfinite(*load)) throw InputError(what + ".load is missing");
+  table.load = *load;
+  table.heights = noise_numbers_of(node["heights"], what + ".heights");
+  if (table.heights.size() != table.widths.size())
+    throw InputError(what + " has " + std::to_string(table.heights.size()) + " heights for " +
+                     std::to_string(table.widths.size()) + " widths");
+  return table;
+}
+
+toml::table propagated_of(const PropagatedNoiseTable& table) {
+  toml::array rows;
+  for (auto& row : table.values) rows.push_back(number_array(row));
+  return toml::table{{"widths", number_array(table.widths)},
+                     {"heights", number_array(table.heights)},
+                     {"values", rows}};
+}
+
+PropagatedNoiseTable propagated_table_of(const toml::node_view<const toml::node>& node, const std::string& what) {
+  PropagatedNoiseTable table;
+  table.widths = numbers_of(node["widths"], what + ".widths");
+  table.heights = numbers_of(node["heights"], what + ".heights");
+  auto* rows = node["values"].as_array();
+  if (!rows) throw InputError(what + ".values is missing");
+  for (auto& row : *rows)
+    table.values.push_back(noise_numbers_of(toml::node_view<const toml::node>(row), what + ".values"));
+  if (table.values.size() != table.widths.size())
+    throw InputError(what + " has " + std::to_string(table.values.size()) + " rows for " +
+                     std::to_string(table.widths.size()) + " widths");
+  for (auto& row : table.values)
+    if (row.size() != table.heights.size()) throw InputError(what + " has a row that does not match its heights");
+  return table;
+}
+
 toml::table levels_of(const std::map<std::string, int>& levels) {
   toml::table table;
   for (auto& [pin, level] : levels) table.insert(pin, level);
@@ -117,6 +177,42 @@ std::string required_text(const toml::node_view<const toml::node>& node, const s
   auto text = node.value<std::string>();
   if (!text) throw InputError(what + " is missing");
   return *text;
+}
+
+// A figure as NAME = value, or NAME_absent = reason
+void insert_figure(toml::table& table, const std::string& name, const Figure& figure) {
+  if (figure.present()) table.insert(name, *figure.value);
+  else table.insert(name + "_absent", figure.reason.empty() ? std::string("no reason given") : figure.reason);
+}
+
+Figure figure_from(const toml::node_view<const toml::node>& node, const std::string& name, const std::string& what) {
+  auto value = node[name].value<double>();
+  auto reason = node[name + "_absent"].value<std::string>();
+  if (value && reason) throw InputError(what + " holds both " + name + " and its absence");
+  if (value) {
+    if (!std::isfinite(*value)) throw InputError(what + "." + name + " is not a finite number");
+    return Figure::of(*value);
+  }
+  if (reason && !reason->empty()) return Figure::absent(*reason);
+  throw InputError(what + "." + name + " is missing");
+}
+
+// The transfer-curve figures of each arc from the rows of the cell study
+std::vector<ArcTransfer> transfers_of(const std::vector<Arc>& arcs, const std::vector<Row>& rows, double supply) {
+  std::vector<ArcTransfer> transfers;
+  for (auto& arc : arcs) {
+    ArcTransfer transfer{arc.key(), arc.pin, arc.side, {}, {}, {}, {}};
+    std::string key = arc.key() + "/" + supply_key(supply);
+    for (auto [name, figure] : {std::pair{"vil", &transfer.vil}, std::pair{"vih", &transfer.vih},
+                                std::pair{"vol", &transfer.vol}, std::pair{"voh", &transfer.voh}}) {
+      auto found = std::find_if(rows.begin(), rows.end(),
+                                [&](const Row& row) { return row.key == key && row.figure == name; });
+      if (found == rows.end()) throw InputError("the cell study gave no " + std::string(name) + " for " + key);
+      *figure = found->value;
+    }
+    transfers.push_back(transfer);
+  }
+  return transfers;
 }
 
 }  // namespace
@@ -155,6 +251,50 @@ std::vector<TimingGroup> read_timing_groups(const std::string& path) {
     group.cell_fall = timing_table_of(node["cell_fall"], what + ".cell_fall");
     group.rise_transition = timing_table_of(node["rise_transition"], what + ".rise_transition");
     group.fall_transition = timing_table_of(node["fall_transition"], what + ".fall_transition");
+    groups.push_back(group);
+  }
+  return groups;
+}
+
+void write_noise_groups(const std::string& path, const std::vector<TimingGroup>& groups) {
+  toml::array list;
+  for (auto& group : groups) {
+    list.push_back(toml::table{{"related_pin", group.related_pin},
+                               {"side", levels_of(group.side)},
+                               {"inverting", group.inverting},
+                               {"miss", group.miss},
+                               {"noise_immunity_low", immunity_of(group.noise_immunity_low)},
+                               {"noise_immunity_high", immunity_of(group.noise_immunity_high)},
+                               {"propagated_noise_height_low", propagated_of(group.propagated_noise_height_low)},
+                               {"propagated_noise_height_high", propagated_of(group.propagated_noise_height_high)},
+                               {"propagated_noise_width_low", propagated_of(group.propagated_noise_width_low)},
+                               {"propagated_noise_width_high", propagated_of(group.propagated_noise_width_high)}});
+  }
+  write_toml(path, toml::table{{"group", list}});
+}
+
+std::vector<TimingGroup> read_noise_groups(const std::string& path) {
+  auto file = read_toml(path);
+  auto* list = file["group"].as_array();
+  if (!list || list->empty()) throw InputError(path + ": no noise group");
+  std::vector<TimingGroup> groups;
+  for (auto& item : *list) {
+    toml::node_view<const toml::node> node(item);
+    std::string what = path + ": group " + std::to_string(groups.size() + 1);
+    TimingGroup group;
+    group.related_pin = required_text(node["related_pin"], what + ".related_pin");
+    group.side = levels_from(node["side"], what + ".side");
+    auto inverting = node["inverting"].value<bool>();
+    if (!inverting) throw InputError(what + ".inverting is missing");
+    group.inverting = *inverting;
+    group.miss = required_text(node["miss"], what + ".miss");
+    group.noise_immunity_low = immunity_table_of(node["noise_immunity_low"], what + ".noise_immunity_low");
+    group.noise_immunity_high = immunity_table_of(node["noise_immunity_high"], what + ".noise_immunity_high");
+    for (auto [name, table] : {std::pair{"propagated_noise_height_low", &group.propagated_noise_height_low},
+                               std::pair{"propagated_noise_height_high", &group.propagated_noise_height_high},
+                               std::pair{"propagated_noise_width_low", &group.propagated_noise_width_low},
+                               std::pair{"propagated_noise_width_high", &group.propagated_noise_width_high}})
+      *table = propagated_table_of(node[name], what + "." + name);
     groups.push_back(group);
   }
   return groups;
@@ -206,6 +346,84 @@ CellModel read_pin_model(const std::string& path) {
   return cell;
 }
 
+void write_arc_transfers(const std::string& path, const std::vector<ArcTransfer>& arcs) {
+  toml::array list;
+  for (auto& arc : arcs) {
+    toml::table entry{{"key", arc.key}, {"pin", arc.pin}, {"side", levels_of(arc.side)}};
+    insert_figure(entry, "vil", arc.vil);
+    insert_figure(entry, "vih", arc.vih);
+    insert_figure(entry, "vol", arc.vol);
+    insert_figure(entry, "voh", arc.voh);
+    list.push_back(entry);
+  }
+  write_toml(path, toml::table{{"arc", list}});
+}
+
+std::vector<ArcTransfer> read_arc_transfers(const std::string& path) {
+  auto file = read_toml(path);
+  auto* list = file["arc"].as_array();
+  if (!list || list->empty()) throw InputError(path + ": no arc");
+  std::vector<ArcTransfer> arcs;
+  for (auto& item : *list) {
+    toml::node_view<const toml::node> node(item);
+    std::string what = path + ": arc " + std::to_string(arcs.size() + 1);
+    ArcTransfer arc;
+    arc.key = required_text(node["key"], what + ".key");
+    arc.pin = required_text(node["pin"], what + ".pin");
+    arc.side = levels_from(node["side"], what + ".side");
+    arc.vil = figure_from(node, "vil", what);
+    arc.vih = figure_from(node, "vih", what);
+    arc.vol = figure_from(node, "vol", what);
+    arc.voh = figure_from(node, "voh", what);
+    arcs.push_back(arc);
+  }
+  return arcs;
+}
+
+std::string set_cell_levels(CellModel& cell, const std::vector<ArcTransfer>& arcs, const std::string& corner) {
+  for (auto& group : cell.timing) {
+    bool found = std::any_of(arcs.begin(), arcs.end(), [&](const ArcTransfer& arc) {
+      return arc.pin == group.related_pin && arc.side == group.side;
+    });
+    if (!found) throw InputError("cell " + cell.name + ": the timing group of " + group.related_pin + " has no transfer curve");
+  }
+
+  std::string misses;
+  std::vector<ArcLevels> levels;
+  for (auto& arc : arcs) {
+    bool timed = std::any_of(cell.timing.begin(), cell.timing.end(), [&](const TimingGroup& group) {
+      return arc.pin == group.related_pin && arc.side == group.side;
+    });
+    if (!timed) throw InputError("cell " + cell.name + ": arc " + arc.key + " has no timing group");
+    std::string absent;
+    for (auto [name, figure] : {std::pair{"VIL", &arc.vil}, std::pair{"VIH", &arc.vih}, std::pair{"VOL", &arc.vol},
+                                std::pair{"VOH", &arc.voh}})
+      if (!figure->present()) absent += (absent.empty() ? "" : "/") + std::string(name);
+    if (!absent.empty()) {
+      std::string reason = !arc.vil.present() ? arc.vil.reason : !arc.vih.present() ? arc.vih.reason
+                           : !arc.vol.present() ? arc.vol.reason : arc.voh.reason;
+      misses += (misses.empty() ? "" : "; ") + arc.key + " has no " + absent + " at " + corner + " (" + reason + ")";
+      continue;
+    }
+    levels.push_back({arc.pin, *arc.vil.value, *arc.vih.value, *arc.vol.value, *arc.voh.value});
+  }
+  if (!misses.empty()) {
+    for (auto& pin : cell.inputs) pin.vil = pin.vih = kUnmeasured;
+    cell.vol = cell.voh = kUnmeasured;
+    return misses;
+  }
+
+  for (auto& pin : cell.inputs) {
+    auto input = pick_input_levels(levels, pin.name);
+    pin.vil = input.vil;
+    pin.vih = input.vih;
+  }
+  auto output = pick_output_levels(levels);
+  cell.vol = output.vol;
+  cell.voh = output.voh;
+  return "";
+}
+
 std::vector<std::string> load_liberty_cells(const std::string& path, const std::string& sample) {
   auto table = read_toml(path);
   auto* cells = table["sample"][sample]["cells"].as_array();
@@ -245,19 +463,26 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   outcome.tau = measure_corner_tau(kit, corner, header, netlist_path, "decks");
   outcome.tau_nominal = measure_corner_tau(kit, nominal, nominal_header, netlist_path, "decks");
 
-  std::vector<std::pair<size_t, std::string>> timing_parts;
+  std::vector<std::pair<size_t, std::string>> noise_parts, timing_parts;
   std::vector<std::string> parts;
   for (auto& cell_name : cells) {
     auto cell = ports_from_file(kit, netlist_path, cell_name);
     load_cell_deck(kit, cell, "decks/cells.sp", cell_fields(cell, kit.cells, header, netlist_path, corner.vdd));
     auto arcs = discover_arcs(cell, read_truth_table(cell, corner.vdd));
     if (arcs.empty()) throw InputError("cell " + cell_name + " has no arc at " + corner.name);
-    for (auto& arc : arcs) timing_parts.emplace_back(device_count(netlist, cell_name), "timing:" + arc.key());
+    for (auto& arc : arcs) {
+      noise_parts.emplace_back(device_count(netlist, cell_name), "noise:" + arc.key());
+      timing_parts.emplace_back(device_count(netlist, cell_name), "timing:" + arc.key());
+    }
     parts.push_back("pins:" + cell_name);
+    parts.push_back("cells:" + cell_name);
   }
-  std::stable_sort(timing_parts.begin(), timing_parts.end(), [](auto& a, auto& b) { return a.first > b.first; });
+  // The noise shards run the most transients, so they start first.
   std::vector<std::string> ordered;
-  for (auto& part : timing_parts) ordered.push_back(part.second);
+  for (auto* list : {&noise_parts, &timing_parts}) {
+    std::stable_sort(list->begin(), list->end(), [](auto& a, auto& b) { return a.first > b.first; });
+    for (auto& part : *list) ordered.push_back(part.second);
+  }
   ordered.insert(ordered.end(), parts.begin(), parts.end());
 
   // SHARDS
@@ -267,7 +492,8 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     std::string folder = setting.out + "/shard" + std::to_string(i);
     jobs.push_back({{self_path(), "liberty-shard", "--kit", kit.name, "--corner", corner.name, "--limits",
                      setting.limits, "--part", ordered[i], "--header", header, "--netlist", netlist_path, "--tau",
-                     format_number(outcome.tau), "--tau-nominal", format_number(outcome.tau_nominal), "--out", folder},
+                     format_number(outcome.tau), "--tau-nominal", format_number(outcome.tau_nominal), "--study",
+                     setting.study, "--sample", setting.sample, "--noise-study", setting.noise_study, "--out", folder},
                     folder + "/shard.log"});
     folders.push_back(folder);
   }
@@ -277,7 +503,23 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     auto work = shard_work(folders[i]);
     outcome.transients += work.transients;
     outcome.session_seconds += work.session_seconds;
+    if (starts_with(ordered[i], "noise:")) {
+      outcome.noise_transients += work.transients;
+      outcome.noise_seconds += work.session_seconds;
+    }
   }
+  auto folder_of = [&](const std::string& part) {
+    auto found = std::find(ordered.begin(), ordered.end(), part);
+    if (found == ordered.end()) throw InputError("no shard ran " + part);
+    return folders[found - ordered.begin()];
+  };
+
+  // The immunity tables' load: one sg13g2_inv_1 input at this corner
+  if (std::find(cells.begin(), cells.end(), kLoadCell) == cells.end())
+    throw InputError("the noise tables are loaded by one " + std::string(kLoadCell) + " input, which sample " +
+                     setting.sample + " does not hold");
+  const auto load_pin = read_pin_model(folder_of("pins:" + std::string(kLoadCell)) + "/pins.toml").inputs.at(0);
+  double load = std::max(load_pin.rise_capacitance, load_pin.fall_capacitance);
 
   // LIBRARY
   Library& library = outcome.library;
@@ -285,18 +527,40 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   library.corner = corner;
   library.generated_by = setting.command;
   for (auto& cell_name : cells) {
-    auto found = std::find(ordered.begin(), ordered.end(), "pins:" + cell_name);
-    CellModel cell = read_pin_model(folders[found - ordered.begin()] + "/pins.toml");
+    CellModel cell = read_pin_model(folder_of("pins:" + cell_name) + "/pins.toml");
     if (cell.name != cell_name) throw InputError("the pins shard of " + cell_name + " holds " + cell.name);
     cell.area = lef_macro_area_from_file(kit.cells.lef, cell_name);
     std::string misses;
     for (size_t i = 0; i < ordered.size(); ++i) {
       if (!starts_with(ordered[i], "timing:" + cell_name + "/")) continue;
+      auto noise = read_noise_groups(folder_of("noise:" + ordered[i].substr(7)) + "/noise.toml");
       for (auto& group : read_timing_groups(folders[i] + "/timing.toml")) {
+        auto found = std::find_if(noise.begin(), noise.end(), [&](const TimingGroup& other) {
+          return other.related_pin == group.related_pin && other.side == group.side;
+        });
+        if (found == noise.end()) throw InputError("no noise tables for " + ordered[i]);
         if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
         cell.timing.push_back(group);
+
+        // Noise tables that miss leave the arc's six out, and the cell in
+        if (!found->miss.empty()) {
+          outcome.noise_left_out.push_back(ordered[i].substr(7) + ": " + found->miss);
+          continue;
+        }
+        auto& written = cell.timing.back();
+        for (auto* table : {&found->noise_immunity_low, &found->noise_immunity_high}) table->load = load;
+        written.noise_immunity_low = found->noise_immunity_low;
+        written.noise_immunity_high = found->noise_immunity_high;
+        written.propagated_noise_height_low = found->propagated_noise_height_low;
+        written.propagated_noise_height_high = found->propagated_noise_height_high;
+        written.propagated_noise_width_low = found->propagated_noise_width_low;
+        written.propagated_noise_width_high = found->propagated_noise_width_high;
       }
     }
+    auto transfers = std::find(ordered.begin(), ordered.end(), "cells:" + cell_name);
+    std::string absent = set_cell_levels(cell, read_arc_transfers(folders[transfers - ordered.begin()] + "/cells.toml"),
+                                         corner.name);
+    if (!absent.empty()) misses += (misses.empty() ? "" : "; ") + absent;
     if (!misses.empty()) outcome.left_out.push_back(cell_name + ": " + misses);
     else library.cells.push_back(cell);
   }
@@ -331,6 +595,11 @@ void run_liberty_shard(const LibertyShard& shard) {
     cell.leakage = figures.leakage;
     transients = figures.transients;
     write_pin_model(shard.out + "/pins.toml", cell);
+  } else if (starts_with(shard.part, "cells:")) {
+    std::string cell_name = shard.part.substr(6);
+    std::vector<Arc> arcs;
+    auto rows = run_cells_session(kit, cell_name, {corner.vdd}, shard.header_path, shard.netlist_path, "decks", arcs);
+    write_arc_transfers(shard.out + "/cells.toml", transfers_of(arcs, rows, corner.vdd));
   } else if (starts_with(shard.part, "timing:")) {
     std::string arc = shard.part.substr(7);
     std::string cell_name = arc.substr(0, arc.find('/'));
@@ -339,8 +608,16 @@ void run_liberty_shard(const LibertyShard& shard) {
                                      {arc});
     transients = session.transients();
     write_timing_groups(shard.out + "/timing.toml", groups);
+  } else if (starts_with(shard.part, "noise:")) {
+    std::string arc = shard.part.substr(6);
+    std::string cell_name = arc.substr(0, arc.find('/'));
+    auto groups = run_noise_tables(kit, cell_name, corner, shard.tau, load_noise_grid(shard.study, shard.sample),
+                                   load_noise_settings(shard.noise_study), shard.header_path, shard.netlist_path,
+                                   "decks", {arc});
+    transients = session.transients();
+    write_noise_groups(shard.out + "/noise.toml", groups);
   } else {
-    throw InputError("liberty-shard part '" + shard.part + "' is neither pins:CELL nor timing:ARC");
+    throw InputError("liberty-shard part '" + shard.part + "' is not pins:CELL, cells:CELL, timing:ARC or noise:ARC");
   }
   write_shard_work(shard.out, std::max(transients, session.transients()),
                    static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC);

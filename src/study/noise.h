@@ -5,6 +5,8 @@
 #include <vector>
 
 #include "baseline/results.h"
+#include "extract/figure.h"
+#include "direct/direct.h"
 #include "kit/kit.h"
 #include "study/cells.h"
 
@@ -34,6 +36,10 @@ struct NoiseStudy {
 // heights must rise to 1.
 NoiseStudy load_noise_study(const std::string& path, const std::string& sample);
 
+// The same file's settings of every sample: the session and direct time steps,
+// with the window and its doublings; no cells, tau or grid.
+NoiseStudy load_noise_settings(const std::string& path);
+
 // The supplies of one sample, read before any tau exists.
 std::vector<double> load_noise_study_supplies(const std::string& path, const std::string& sample);
 
@@ -54,9 +60,23 @@ bool output_rests_high(const Arc& arc, int level);
 
 struct GlitchRun {
   double peak = 0;
+  Figure width;       // output width at half the peak, s
   double stop = 0;    // end of the final window, s
   int doublings = 0;
+  bool finer_step = false;  // a window ran again at the step over kFinerStep
 };
+
+// The divisor of the step a glitch runs at again after "Timestep too small"
+inline constexpr double kFinerStep = 1.001;
+
+// Loads decks/noise.sp for one cell, its output driving one sg13g2_inv_1, and
+// returns the cell's arcs from its truth table at `supply`.
+std::vector<Arc> load_noise_deck(const Kit& kit, const CellPorts& cell, double supply, const std::string& header_path,
+                                 const std::string& netlist_path, const std::string& decks_dir);
+
+// Sets the supply and every input of the loaded noise deck to its static level
+// for the point's arc, level and supply, with no glitch.
+void set_static_level(const CellPorts& cell, const GlitchPoint& point);
 
 // One glitch transient in the session's loaded noise deck, its window doubled
 // until the output settles within 1 mV. An output that never settles fails the point.
@@ -80,6 +100,24 @@ std::vector<std::string> noise_shards(const Kit& kit, const NoiseStudy& study, c
 std::vector<Row> run_noise_session(const Kit& kit, const NoiseStudy& study, const std::string& cell,
                                    const std::string& header_path, const std::string& netlist_path,
                                    const std::string& decks_dir, std::vector<DirectGlitch>& direct);
+
+// The direct deck of one glitch point, its window ending at `stop` and its
+// maximum time step min(w, tau) / step_divisor.
+std::vector<std::string> direct_noise_deck(const Kit& kit, const CellPorts& cell, const GlitchPoint& point,
+                                           double stop, double step_divisor, const std::string& key,
+                                           const std::string& header_path, const std::string& netlist_path,
+                                           const std::string& decks_dir);
+
+// What a direct noise deck measured: the output peak and its width at half the
+// peak, both absent when the output has not settled. A deck that ended
+// elsewhere than `stop` is an input error.
+struct DirectNoise {
+  double start = 0;
+  bool settled = false;
+  Figure peak, width;
+};
+DirectNoise read_direct_noise(const Measures& measures, const GlitchPoint& point, double stop,
+                              const std::string& key);
 
 // The same peaks from one fresh `ngspice -b` process per point, at a maximum
 // time step of min(w, tau) / step_divisor.

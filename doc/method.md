@@ -181,6 +181,12 @@ An output that has still not settled fails its point, because a slow corner at a
 In the CI sample tt and ff never doubled, and ss doubled 11 curves at 0.25 V, none more than three times.
 
 The glitch peak is the largest deviation of the output from its level at t = 0, counted toward the other rail.
+The output width is the time the output spends beyond half the peak, with each crossing interpolated between samples.
+For a glitch of one hump that is the time between its two crossings of half the peak.
+Where a second hump passes half the peak its own stretch is added, so that the width grows from zero as that hump grows.
+A width taken from the first crossing to the last, or around the peak alone, jumps when a second hump passes half the peak or overtakes the first, and a table over such a width cannot meet its bound (see Noise tables).
+A peak under 2 mV has no width, because half of it lies inside the 1 mV settle bound, where a settled output may end on either side.
+An output that does not come back across half its peak fails its point.
 At low heights the peak comes mostly from the input edges coupling through the gate capacitance, so it need not grow with the height.
 On inv_1 at 0.6 V, tt and 1 τ from the low level, height 0.3 gives 27.1 mV and height 0.5 gives 24.5 mV, and a glitch of height 0.5 toward ground, which never turns the channel on, gives 26.8 mV.
 
@@ -189,6 +195,7 @@ On inv_1 at 0.6 V, tt and 1 τ from the low level, height 0.3 gives 27.1 mV and 
 The direct decks are the reference, so their step must be converged on its own.
 ctest `noise_direct_step` runs the full-height glitch of 1 τ on each CI arc, from both levels and at both CI supplies, as a direct deck at the direct step and at half of it, and fails when a peak moves by more than 0.1 mV.
 At min(w, τ)/200 the nand2_2 arc at 0.6 V from the low level moved by 0.163 mV, so the direct step is min(w, τ)/400, where the worst move is 0.074 mV.
+The same test holds each output width to 0.5 % or 0.2 ps, a tenth of its direct bound. At min(w, τ)/400 the worst of the 22 widths moved by 0.101 of that (xor2_1, low level, 0.6 V: 200.50 against 200.60 ps), and the two mux2_1 points at 0.25 V whose peaks lie under 2 mV have no width at either step.
 
 The session's step is the largest whose CI peaks all lie within 1 mV, half the 2 mV bound, of those direct decks.
 We ran the CI sample at tt with each step, the direct decks at min(w, τ)/400 (`build/nadir run --study noise --corner tt -j 2 --noise-study COPY --out build/runs/conv/sN`, where COPY is `studies/noise.toml` with `session = N`):
@@ -218,6 +225,7 @@ The immunity is absent, with "no height up to the supply reaches half the supply
 | figure | key | value |
 |---|---|---|
 | `glitch_peak` | ARC/levelL/vddS/wK/hH | output peak, V |
+| `glitch_width` | ARC/levelL/vddS/wK/hH | output width at half the peak, s |
 | `immunity_height` | ARC/levelL/vddS/wK | immunity height times the supply, V |
 | `immunity_peak` | ARC/levelL/vddS/wK | output peak at the immunity height, V |
 | `window_doublings` | ARC/levelL/vddS/wK | the most doublings any transient of the curve needed |
@@ -226,6 +234,7 @@ The immunity is absent, with "no height up to the supply reaches half the supply
 
 - In the full sample the shard writes, for each peak outside its fixed direct sample, a direct row marked "not in the direct sample". The comparison skips exactly those rows and counts them in the report, and any other peak without a direct figure is a disagreement.
 - Each direct point is written from `decks/direct/noise.sp` with the session's final window and run as its own process. Glitch peaks and immunity peaks must agree within 2 mV, and a direct output that does not itself settle within 1 mV makes the figure absent on that side. The CI runs (`build/nadir run --study noise --corner C -j 2`) agreed within 0.819 mV at tt, 0.287 mV at ss and 0.573 mV at ff.
+- The direct deck measures the output width with `meas tran ... when v(out)=HALF fall=K` and `rise=K` (the other way round for an output resting low) for the first four stretches, and fails the width when it finds a fifth crossing away. Widths must agree within 5 % of the direct value or 2 ps, whichever is larger, and the drift tolerance of a width is the same. In the CI noise runs (`build/nadir run --study noise --corner C -j 2`) the widths agreed within 1.44 % at tt (nor3_1, high level, 0.6 V, 0.5 τ, full height: 335.67 against 330.91 ps), 1.16 % at ss and 1.09 % at ff. Of the 384 widths of each run 68 at tt, 109 at ss and 62 at ff are absent on both sides, for a peak under 2 mV.
 - `nadir bench noise` prints `immunity_off_pct`, the largest distance of an immunity peak from half the supply in percent of the supply, and the sign-off row `noise_immunity` holds it at 0.05 at most. In the CI noise runs (`build/nadir run --study noise --corner C -j 2`, the distance taken from each `results.csv` as the bench takes it) that distance is at most 0.0494 % at tt, 0.0465 % at ss and 0.0453 % at ff. The planted fault `immunity_linear` replaces the search by one transient at the linearly interpolated height. Applied to a copy and run with the same command, it puts an immunity peak 56.6 % of the supply away at tt while every direct deck still agrees within 0.064 mV.
 - Unit tests search a synthetic exponential peak curve (5 mV at height 0.5, 200 mV at 0.8, on 0.25 V) and find the hand value of its inverse within the bound in 5 steps. The first step is the straight line between the two grid heights, which leaves the peak 77 mV (31 % of the supply) short. On a convex curve that stays near 120 mV and rises to the full supply at 0.8, plain regula falsi, written out in the test, holds the upper end and is still more than 1 % of the supply off after 20 steps, while the search meets its bound in 9.
 - ctest `glitch_pwl` runs inv_1 at 0.6 V, tt and 1 τ from the low level in the session and in a hand-written deck that draws the glitch with a PWL source. At height 0.5 both give 24.45 mV, and at height 0.8 both give 142.24 mV. Because the peak at height 0.5 comes mostly from coupling, that point cannot tell a width taken at the base (22.9 mV) or a glitch toward the wrong rail (26.8 mV) from the right one within 2 mV, so height 0.8 is compared too, where those give 109.2 and 37.0 mV.
@@ -244,9 +253,9 @@ Their full-height peaks there lie between 0.1 and 110 mV. The CI widths stop at 
 The cells are those of `studies/liberty.toml`: `sg13g2_inv_1`, `sg13g2_nand2_2` and `sg13g2_buf_1` in the CI sample, and those three with `nor3_1`, `a21oi_1`, `xor2_1` and `mux2_1` in the full one (`--sample full`, written to `build/liberty/full/`).
 The buffer is in both because Yosys's `abc -liberty` refuses a library of two cell classes and crashes on one without a buffer, so no library without it can be mapped.
 
-The run measures τ at the corner and at `tt_1p20V_25C` in its own session, finds each cell's arcs from its truth table at the corner's supply, and starts one shard an arc for the timing tables and one a cell for the pin capacitances and leakage.
+The run measures τ at the corner and at `tt_1p20V_25C` in its own session, finds each cell's arcs from its truth table at the corner's supply, and starts one shard an arc for the noise tables, one an arc for the timing tables, one a cell for the pin capacitances and leakage, and one a cell for the transfer curves of its arcs.
 The library is assembled from the shards' results with the area of each cell read from the kit's LEF.
-A cell with an arc whose tables still miss their middle-point bound after refinement is left out of the library and named on a `left out:` line with its worst point, and a corner with no cell left writes no library.
+A cell with an arc whose tables still miss their middle-point bound after refinement, or whose transfer curve has no VIL and VIH at the corner, is left out of the library and named on a `left out:` line with its worst point or the reason, and a corner with no cell left writes no library.
 Such a cell or corner must stand in `signoff/pending` under the key `liberty:liberty:CELL/CORNER/present` or `liberty:liberty:CORNER/present`.
 
 `signoff/liberty.toml` names each corner's library and the kit's LEF, so that signoff reads each library with OpenSTA and Yosys, simulates its tables again and compares the kit corners with the kit's own tables.
@@ -258,6 +267,261 @@ Its `[[rebuilt]]` entry compares the libraries just built with the ones committe
 A mapping fails when Yosys or ABC prints a warning, when the netlist keeps a cell or any logic outside the library, or when Yosys's `eval` of the mapped netlist differs from the arithmetic sum at any of the 512 input vectors.
 A corner left out is printed as `not run` with the key of its pending row, and a key with no row fails the command.
 ABC's default script for a Liberty library is run without `scorr` and `dretime`, which act on latches only, because `scorr` prints a warning on every network without them.
+
+### Voltage groups
+
+Each input pin has an `input_voltage` group and each output an `output_voltage` group, with the meaning that the Liberty Reference Manual gives them in its chapter "Library Group Description and Syntax" (sections "input_voltage Group" and "output_voltage Group").
+The groups stand at library level and the pin names its own with its `input_voltage` or `output_voltage` attribute (chapter "pin Group Description and Syntax", simple attributes `input_voltage` and `output_voltage`).
+A group is named after its cell and pin, such as `sg13g2_nand2_2_A`.
+
+| attribute | value |
+|---|---|
+| `vil` | the least VIL over the arcs through the pin |
+| `vih` | the greatest VIH over the arcs through the pin |
+| `vimin`, `vimax` | 0 and the corner's supply, the range the input is swept over |
+| `vol` | the greatest VOL over the arcs to the output |
+| `voh` | the least VOH over the arcs to the output |
+| `vomin`, `vomax` | 0 and the corner's supply |
+
+The levels come from the transfer curves of the cell study (`run_cells_session`, `extract_transfer`), run by the cells shard of each cell at the corner's own header and supply, so the same unity-gain rules hold as in the cell study.
+Taking the least VIL and the greatest VIH makes the input group hold for every arc through the pin, and the greatest VOL and least VOH make the output group hold for every arc to the output.
+An arc without a valid pair at the corner (VIL and VIH absent, for a gain above 1 at the sweep end or a peak gain below 1) leaves its cell out of the library with that reason, as a timing miss does, and no level is filled.
+The writer refuses an unmeasured level, a level outside the supply and a low level that is not below its high one.
+
+The pick rules are `pick_input_levels` and `pick_output_levels` in `src/liberty/levels.cpp`.
+In the CI sample each input pin has one arc, so the input pick cannot show on a written library, and unit tests hold both picks with unequal values in both orders, including arcs where the greater VIL comes with the lesser VIH.
+
+The two arcs to the output of `sg13g2_nand2_2` differ as follows (cells shards of `build/nadir liberty --corner C -j 2`).
+
+| corner | VOL, A and B arcs | VOH, A and B arcs |
+|---|---|---|
+| `tt_1p20V_25C` | 47.09, 49.10 mV | 1149.85, 1153.71 mV |
+| `ss_1p08V_125C` | 39.41, 40.70 mV | 1037.87, 1040.36 mV |
+| `ff_1p32V_m40C` | 64.20, 68.15 mV | 1255.41, 1260.51 mV |
+| `tt_0p60V_27C` | 15.261, 15.283 mV | 584.609, 584.564 mV |
+| `ss_0p40V_27C` | 13.932, 13.933 mV | 385.958, 385.882 mV |
+
+The planted fault `output_pick_swapped` (`tests/faults/output_pick_swapped.patch`) takes the least VOL and the greatest VOH.
+Its `[[fault]]` entry in `signoff/liberty.toml` rebuilds the binary in the copy, writes the `tt_1p20V_25C` library again and requires `nadir playback --corner tt_1p20V_25C` to fail with a miss on the VOL of `sg13g2_nand2_2/Y`, because the arcs differ there by more than the 1 mV bound.
+In `signoff run signoff/liberty.toml -j 2` (whole, 155 s, every check passed) the copy's playback exited 1 with the VOL of `sg13g2_nand2_2/Y` 2.017 mV and its VOH 3.863 mV from the direct curves, against 1 mV.
+At the two low-supply corners the arcs differ by less than 0.1 mV, so the fault could not show there.
+
+### Playback
+
+`nadir playback --corner C [--sample ci|full] [--library FILE] [-j N]` reads the library written for the corner back with the Liberty reader of `src/liberty/reader.cpp` and runs it against direct `ngspice -b` decks on the kit's transistor netlist, at the corner's own header.
+It prints the worst error of each kind at the corner with its bound and place, a `miss:` line for each item outside its bound, and exits 1 on a miss and 2 on an input it cannot read or a deck that fails.
+CI runs it at every corner whose library is written (`make playback`, part of `make check`), and a miss fails CI.
+
+| kind | what is simulated | bound |
+|---|---|---|
+| `input_voltage` | a direct transfer deck (`decks/direct/cells.sp`) per arc through the pin | 1 mV |
+| `output_voltage` | a direct transfer deck per arc to the output | 1 mV |
+| `noise_immunity` | the true immunity height at an unseen width, searched with glitches around the height the table interpolates there | 5 % of the table's height or 2 mV, whichever is larger |
+| `propagated_noise_height` | the output peak of a glitch at an unseen width and height | 5 % of the simulated peak or 2 mV |
+| `propagated_noise_width` | the output width at half that peak, from the same glitch | 5 % of the simulated width or 2 ps |
+
+A group's low level (VIL, VOH) must lie at or below the direct level of every arc, and its high level (VIH, VOL) at or above, each within 1 mV, and it must lie within 1 mV of one arc's level.
+The error is the larger of the worst excess and the distance to the nearest arc.
+The check states the property the pick gives the group, without calling the pick, so a fault in the pick shows in the playback.
+
+The immunity item compares heights.
+The true immunity at a width is the input height whose output peak reaches half the supply, as the noise study defines it.
+With h the table's height and b its bound, glitches are run at h − b and h + b.
+They bracket the true height when the peak lies under half the supply at h − b and at or above it at h + b.
+The true height is then searched inside the bracket with the noise study's search, regula falsi with the Illinois modification, until the peak lies within 0.05 % of the supply of half the supply.
+The error is the distance from h to the true height.
+
+- Without a bracket the true height lies more than b from h, and the item misses with an infinite error and the side on which the true height lies.
+- A search that does not meet its bound in 20 steps is a miss with the search's reason.
+- A peak that is not a finite number at or above zero is an input error.
+
+The first two glitches of every immunity item run in one batch with the glitches of the propagated tables.
+Each round of search steps then runs for all open items as one batch.
+
+We dropped the former measure, which ran one glitch at h and compared its output peak with half the supply against 5 % of half the supply or 2 mV.
+Its error is the height error times the slope of the peak with height near the immunity, and that slope differs from item to item.
+For `sg13g2_inv_1/A` at the low level and 33.37 ps at `tt_1p20V_25C`, the table gives 881.3 mV, and the direct deck at that height peaked at 636.0 mV, 36.0 mV over half the supply against 30 mV.
+The search puts the true height at 868.1 mV, so 13.2 mV of height read as 36.0 mV of peak, a slope of 2.7.
+Over the 44 immunity items of `tt_1p20V_25C` and `tt_0p60V_27C`, the slope between the two decks nearest the true height, read from the playback's deck logs, lay between 1.8 and 16.9.
+One bound on the peak thus allowed height errors a factor of nine apart.
+
+We ran the playback (`-j 3`) on libraries written with noise tables for these two corners.
+Every immunity item bracketed its true height, and each search ended within four rounds.
+
+| corner | immunity items | worst error | bound there | point | direct decks in all |
+|---|---|---|---|---|---|
+| `tt_1p20V_25C` | 22 | 33.73 mV | 48.26 mV | `sg13g2_buf_1/A`, high level, 66.74 ps | 135 |
+| `tt_0p60V_27C` | 22 | 9.47 mV | 27.04 mV | `sg13g2_nand2_2/A` with B high, low level, 351.1 ps | 160 |
+
+In all 44 items the table's height lay above the true height, by 10.0 to 33.7 mV at `tt_1p20V_25C` and 2.7 to 9.5 mV at `tt_0p60V_27C`.
+These tables thus state more immunity than the cells have, within the bound.
+
+The glitch decks are written from `decks/direct/noise.sp`, the noise study's direct deck, with its trapezoid glitch of edges w/5, one `sg13g2_inv_1` as the load, the side inputs held as the timing group's `when` states them, and a maximum step of min(w, τ)/400, the direct divisor of `studies/noise.toml`, with τ measured at the corner.
+The window runs 20 τ past the glitch and is doubled until the output is back within 1 mV, at most five times, as in the noise study.
+The deck measures the output's crossings of half its peak, and the width is the time from the first to the last.
+The decks run as separate processes, `-j N` at a time.
+
+Each noise table is played back at three points that no table entry holds.
+
+| point | width | height (propagated tables) |
+|---|---|---|
+| 1 | a third into the middle width interval | a third into the interval with the steepest rise short of the last, at the lower width |
+| 2 | two thirds into the last width interval | two thirds into the last height interval |
+| 3 | two thirds into the first width interval | two thirds into the steepest interval short of the last, at that width |
+
+The steepest interval lies at the knee of the peak's rise with height, where a straight line between grid heights was found far off the simulation (R23).
+None of the points is an interval's midpoint, where the writer's own refinement runs.
+A load axis (`total_output_net_capacitance`) must hold the one entry of the `sg13g2_inv_1` load, because the deck drives that load and nothing else, and a table over more loads is an input error.
+A timing group with some but not all six noise tables is an input error, and one with none is named on a `no noise table:` line.
+
+The playback of the CI libraries written by `make liberty` (`build/nadir playback --corner C -j 8`, 16 to 20 s a corner) passed at every corner.
+Each cell gives the worst error of its kind with the bound at that item in brackets. The three timing groups of inv_1 and nand2_2 carry their noise tables, 18 items of each table kind a corner (16 immunity items at `ss_0p40V_27C`, where the low immunity tables of nand2_2 start at 2 τ), and buf_1's group is written without them and stands in `signoff/pending` (see "Noise tables").
+
+| corner | input_voltage | output_voltage | noise_immunity | propagated_noise_height | propagated_noise_width | direct decks |
+|---|---|---|---|---|---|---|
+| `tt_1p20V_25C` | 0.0004 mV (1 mV) | 0.003 mV (1 mV) | 19.72 mV (49.07 mV) | 0.8113 mV (2 mV) | 0.9881 ps (2 ps) | 110 |
+| `ss_1p08V_125C` | 0.0004 mV (1 mV) | 0.004 mV (1 mV) | 19 mV (42.36 mV) | 0.8922 mV (2.824 mV) | 0.7729 ps (2 ps) | 110 |
+| `ff_1p32V_m40C` | 0.0005 mV (1 mV) | 0.003 mV (1 mV) | 15.95 mV (40.43 mV) | 0.8286 mV (4.393 mV) | 0.9152 ps (2 ps) | 111 |
+| `tt_0p60V_27C` | 0.0004 mV (1 mV) | 0.0005 mV (1 mV) | 9.467 mV (27.04 mV) | 1.798 mV (4.528 mV) | 10.27 ps (13.05 ps) | 130 |
+| `ss_0p40V_27C` | 0.0005 mV (1 mV) | 0.00053 mV (1 mV) | 3.334 mV (17.31 mV) | 0.7825 mV (2 mV) | 260.8 ps (642.5 ps) | 132 |
+
+The table playback runs in ctest `noise_playback` on the hand-written case `tests/cases/playback/inv_tt_0p60V_27C.lib`: `sg13g2_inv_1` at `tt_0p60V_27C` with its six noise tables printed from direct decks by the driver `build/playback_tables` (its command line is in the file).
+On 7 widths (0.5 to 4 τ) and 19 heights the case passes (`build/nadir playback --corner tt_0p60V_27C --library tests/cases/playback/inv_tt_0p60V_27C.lib -j 3`).
+
+| kind | worst error | bound there | point |
+|---|---|---|---|
+| `noise_immunity` | 1.87 mV | 27.16 mV | high level, 0.67 τ |
+| `propagated_noise_height` | 4.49 mV | 7.51 mV | high level, 1.17 τ, 0.46 V |
+| `propagated_noise_width` | 1.90 ps | 5.06 ps | low level, 0.67 τ, 0.58 V |
+
+On coarser grids the playback found misses.
+On 4 widths (0.5, 1, 2 and 4 τ) and 15 heights the former output-peak measure of the immunity at 1.33 τ gave peaks 18.6 mV (low level) and 20.0 mV (high) from half the supply against 15 mV, and the peak table missed by 39.0 mV at 0.55 V (against 24.3 mV) and 30.7 mV at 0.52 V (against 21.4 mV), so a width axis in doubling steps needs points between them as the height axis does.
+On 7 widths and the same 15 heights the width table missed by 4.74 ps against 4.06 ps at 0.67 τ and 0.56 V, and four more heights near the knee (0.825 to 0.975 of the supply) cleared it.
+The test also requires misses on a copy with the low peak table 10 % high, the high width table 20 % long, the low immunity 10 % low and VIL 2 mV high, and exit 2 on a table over two loads, a group with five of its six tables, a missing semicolon, a library of another supply and a missing file.
+The immunity was first scaled by 0.95, which lies at its bound itself once the bound is 5 % of the table's height: in a run of that copy (`-j 3`) two of the three low points passed, at 26.12 mV against 26.45 mV and 24.52 mV against 24.65 mV. The unit tests hold the bound just inside and just past it.
+
+The reader (`parse_liberty`, `read_liberty_view`) keeps groups, simple and complex attributes, quoted strings, comments and line continuations.
+It refuses unbalanced braces, a missing semicolon, an unclosed comment or string, a table that names an unknown template or a template of another kind, an index that does not increase, a value count that does not match the index, a reference to a voltage group that is not there and a number that does not parse.
+`lookup` is linear along each axis in the interval around the point, the last interval taking its upper entry, so it is bilinear on 2-D tables and linear on 1-D ones, and a point outside an index fails.
+Its unit tests use a 3 × 3 table whose entries all differ, off the grid in both axes, in the last interval of both with unequal shares along each, and outside either index.
+
+### Timed paths
+
+`nadir paths` times the mapped adder in OpenSTA at every corner that `nadir map-corners` runs, and simulates the longest paths that can switch, each whole at transistor level, in ngspice.
+`sta/paths.tcl` reads the corner's library and `build/sta/CORNER/adder4_mapped.v`, sets one input transition on every input (`set_input_transition`, no driving cell, so an ideal ramp) and one load on every output (`set_load`).
+It reports paths in order of delay with `report_checks -path_delay max -unconstrained -group_path_count 200 -endpoint_path_count 40`, up to 200 paths and up to 40 to one endpoint.
+The report is read in `src/sta/paths.cpp`, and any OpenSTA warning or error, a line the reader does not know, or paths out of order of delay exit 2.
+
+The transition and the load are the geometric middle of the span that every delay and transition table of the corner's library covers, to four significant figures.
+The load spans 1 fF to 300 fF at every corner, and the transition 20 ps to 2.5 ns at the kit corners, scaled at the two low-supply corners by their τ over that of tt_1p20V_25C.
+
+| corner | input transition (20 % to 80 %) | output load |
+|---|---|---|
+| tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_m40C | 0.2236 ns | 17.32 fF |
+| tt_0p60V_27C | 2.352 ns | 17.32 fF |
+| ss_0p40V_27C | 345.4 ns | 17.32 fF |
+
+#### Paths timed
+
+We time the three longest paths that can be sensitised, each to its own endpoint.
+The report is read from its longest path down.
+A path to an endpoint that already has a path timed is left out untried.
+Any other path is sensitised as below, and a path that no side vector sensitises is a false path. It is printed as "false path, not simulated" with its start and end, their edges, its stage count, OpenSTA's delay and the input pin of every stage, and the next path is tried.
+The search stops at the third true path.
+
+The check cannot run, and the corner fails, when the report holds fewer than three true paths with distinct endpoints.
+It also cannot run when an endpoint without a timed path has its 40 reported paths all at least as long as the third path timed, since a true path to it longer than that path may lie beyond the report.
+
+#### Sensitisation
+
+Each path is sensitised from the mapped netlist's own logic, with the cells' functions read from the library.
+A side vector is one of the 256 levels of the eight inputs other than the path's start, bit i being the i-th of them in the netlist's order.
+It sensitises the path when every net on the path takes the edge OpenSTA reports and every other input of each stage holds its level while the start input switches.
+
+OpenSTA's max delay of a path is a bound over every state in which the path switches, so we compare it with the slowest of those states and not with an arbitrary one.
+The side vectors differ in which fanout gates switch, and so carry Miller charge, and in the levels held inside the stacks.
+Every side vector that sensitises a path is therefore simulated.
+A path with more than 32 such vectors would run 32 of its n, the i-th at position round(i (n − 1) / 31) in vector order, so the lowest and the highest are both run. No path of the adder has more than 16, so none was cut.
+
+#### Deck and pass
+
+The deck (`decks/direct/path.sp`) holds the corner's header, the kit's cell netlist, every instance as an X line of the kit's subcircuit, a straight ramp on the start input that spans the transition from 20 % to 80 % (full ramp the transition over 0.6), DC levels of the side vector on the other inputs and the load as a capacitor on every output.
+The delay runs from the start input's 50 % to the end output's 50 %, as OpenSTA's does.
+Each deck runs as its own `ngspice -b` process.
+Every side vector runs at the fine maximum time step, the least slew on the path over 40. The side vector with the slowest delay runs again at the coarse step, the least slew over 20.
+
+Each simulated side vector is then timed again in OpenSTA as ngspice runs it (`sta/path_vector.tcl`): every other input is held at its level with `set_case_analysis`, and every arc whose input pin the vector holds constant is disabled with `set_disable_timing`.
+The disabling is needed because OpenSTA 3.1.0, as installed, still merges into a pin the slew of an arc from a pin that `set_case_analysis` holds, which OpenSTA's pull request "dcalc: no slew merge for constant disabled arcs" repairs upstream.
+A held input then still carries the corner's input transition into the path through the gate it drives. The unit test "OpenSTA under a vector's case: a held input's slow slew stays off the path, 0.12 ns by hand" runs both forms on a two-cell case whose delays are worked by hand in `tests/cases/paths/held_slew.lib`: 0.12 ns with the arc disabled and 0.4 ns with `set_case_analysis` alone.
+OpenSTA's path under the vector must follow the reported path's pins and edges, or the path fails.
+
+A path passes when OpenSTA's delay under each simulated side vector lies within 10 % of that vector's ngspice delay, and halving the step moves the slowest vector's delay by at most 1 %, a tenth of that bound.
+The end output must also lie within 10 % of the supply of its rail at the stop time in every side vector's run. The stop time is the ramp plus three times OpenSTA's delay after the edge starts.
+`nadir paths` prints each path's worst error over its vectors with the vector, OpenSTA's delay with no case set against the slowest ngspice delay, and the fastest and the slowest delay with their side vectors. It exits 1 on any miss and 2 on an input it cannot read.
+
+OpenSTA's delay with no case set is what a user's run of the adder reports. It is printed beside the check and is not the check, since in it every input ramps and each held input's slew reaches the path, which no single vector of ngspice does.
+
+We ran the fine deck of the first path at tt_1p20V_25C again with its `tran` step replaced, and its delay moved against the gate's fine step as follows.
+
+| step, least slew over | move |
+|---|---|
+| 1 | +1.93 % |
+| 2 | +0.54 % |
+| 5 | +0.08 % |
+| 10 | +0.02 % |
+| 20 (the gate's coarse step) | +0.00 % |
+
+#### Results
+
+The figures below come from these commands on the CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), run on 23 December 2026 beside a full-sample Liberty run on four other cores.
+
+```
+make liberty JOBS=4
+build/nadir map-corners
+build/nadir paths -j 4
+```
+
+The check is the worst error over a path's simulated side vectors, OpenSTA's delay under the vector's case over that vector's ngspice delay, less one.
+The last column is OpenSTA's delay with no case set over the slowest ngspice delay, less one, which is printed and not judged.
+Every side vector that sensitises a path was run: 4 for each path to sum[3] and cout, 16 for each path to sum[2].
+
+| corner | path | worst vector | OpenSTA under it | its ngspice | error | no case set |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 194 | 846.6 ps | 827.0766 ps | +2.36 % | +6.06 % |
+| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 135 | 777.0 ps | 758.9402 ps | +2.38 % | +7.31 % |
+| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 164 | 622.5 ps | 601.2771 ps | +3.53 % | +7.10 % |
+| ss_1p08V_125C | b[0] fall to sum[3] fall | 134 | 1.293 ns | 1.274724 ns | +1.47 % | +3.41 % |
+| ss_1p08V_125C | b[0] fall to cout fall | 135 | 1.186 ns | 1.168594 ns | +1.45 % | +4.31 % |
+| ss_1p08V_125C | b[0] fall to sum[2] rise | 164 | 939.0 ps | 916.3069 ps | +2.48 % | +4.38 % |
+| ff_1p32V_m40C | b[0] fall to sum[3] fall | 134 | 582.0 ps | 563.5495 ps | +3.27 % | +8.87 % |
+| ff_1p32V_m40C | b[0] fall to cout fall | 135 | 535.2 ps | 517.6686 ps | +3.38 % | +10.15 % |
+| ff_1p32V_m40C | b[0] rise to sum[2] fall | 151 | 433.6 ps | 414.7808 ps | +4.54 % | +9.18 % |
+| tt_0p60V_27C | b[0] fall to sum[3] fall | 134 | 10.03 ns | 10.16966 ns | −1.37 % | +0.95 % |
+| tt_0p60V_27C | b[0] fall to cout fall | 135 | 9.334 ns | 9.474240 ns | −1.48 % | +2.83 % |
+| tt_0p60V_27C | a[0] rise to sum[2] fall | 162 | 7.673 ns | 7.672942 ns | +0.00 % | +1.33 % |
+| ss_0p40V_27C | b[0] fall to sum[3] fall | 134 | 1.651 µs | 1.689697 µs | −2.27 % | −0.01 % |
+| ss_0p40V_27C | b[0] fall to cout fall | 135 | 1.555 µs | 1.592424 µs | −2.37 % | +1.82 % |
+| ss_0p40V_27C | a[0] rise to sum[2] fall | 142 | 1.278 µs | 1.314284 µs | −2.79 % | −2.26 % |
+
+At ss_0p40V_27C two longer paths were skipped, and they are the only false paths before the third true path at any corner.
+
+| corner | false path, not simulated | OpenSTA |
+|---|---|---|
+| ss_0p40V_27C | b[0] rise to sum[3] fall, 15 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _88_/A _89_/A _91_/B _92_/B` | 1.705 µs |
+| ss_0p40V_27C | b[0] rise to cout fall, 13 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _86_/B _87_/B` | 1.637 µs |
+
+Both enter bit 0's carry through the NAND of a[0] and b[0]. With a[0] high, b[0] rising pulls that NAND low, and it holds bit 0's carry NAND high before the edge through the propagate branch arrives, so the carry never switches.
+The next paths in the report to those two endpoints are true, and they are timed above.
+At each corner 59 to 62 longer paths went to an endpoint already timed and were left out untried.
+Halving the step moved the slowest delay of no path by more than 0.005 %.
+
+The slowest and the fastest side vector of a path lie at most 7.2 ppm apart in ngspice (tt_1p20V_25C, path to sum[2]), so the choice of vector does not account for the gap between OpenSTA with no case set and ngspice, which reaches +10.15 % on the carry path at ff_1p32V_m40C.
+That gap is OpenSTA's slew merging, not the tables. In the deck of that path with side vector 225, run again with a `meas` of each net's 50 %, 20 % and 80 % crossings added, OpenSTA with no case set gives `_58_/Y` a rising slew of 64.2 ps where ngspice gives 26.3 ps, since its other input `cin` ramps over 0.2236 ns in OpenSTA and is held in ngspice. The next stage, `_59_`, then takes 50.2 ps in OpenSTA against 36.8 ps in ngspice.
+With the vector's case and the arcs from held pins disabled, the same path takes 535.2 ps, +3.4 %.
+
+`make check` runs `nadir paths -j $(JOBS)` after `nadir map-corners`.
+In the run above, at `-j 4`, the five corners took 424 s of wall time and 1,645 s of processor time, nearly all of it in the 135 decks (120 side vectors at the fine step and 15 at the coarse); the 120 OpenSTA runs under a vector's case take well under a second each.
+A side vector of the first path at ss_0p40V_27C, the deck with the most time steps, took 20 s on its own in an earlier run.
 
 ## Timing study
 
@@ -420,6 +684,92 @@ That deck drives A with a 20 ps PWL ramp, integrates with the default trapezoida
 
 Both decks solve the same operating point, so the leakage agrees exactly. That comparison checks the source whose current is counted, its sign and the unit, not the model.
 
+## Noise tables
+
+Each `timing ()` group carries six noise tables from the noise study's deck and session loop run at the Liberty corner: the output drives one `sg13g2_inv_1`, each glitch is altered into the input's pulse source, and the window, its doublings and the session step min(w, τ)/80 are those of the noise study.
+The corner's own header, supply and temperature are used, and the widths are multiples of τ measured at that corner (`measure_corner_tau`).
+One shard an arc runs both static levels of the input.
+
+| group | template | index_1 | index_2 | value |
+|---|---|---|---|---|
+| `noise_immunity_low`, `noise_immunity_high` | `noise_lut_template` | `input_noise_width`, ns | `total_output_net_capacitance`, pF, one value | immunity height, V |
+| `propagated_noise_height_low`, `propagated_noise_height_high` | `propagation_lut_template` | `input_noise_width`, ns | `input_noise_height`, V | output peak, V |
+| `propagated_noise_width_low`, `propagated_noise_width_high` | `propagation_lut_template` | `input_noise_width`, ns | `input_noise_height`, V | output width at half that peak, ns |
+
+The load of the immunity tables is the `capacitance` of `sg13g2_inv_1` at the corner, the greater of its rise and fall capacitance from the pin study, because the noise deck loads the output with one such input.
+The names `propagated_noise_low` and `propagated_noise_high` belong to the CCS noise stages and are not used.
+
+### Sources and our reading
+
+The Liberty Reference Manual, Version 2013.03, defines these groups in its sections on the `noise_lut_template` and `propagation_lut_template` groups of the library group and on the `timing` group of the pin group, and the Liberty User Guide, Vol. 1, Version 2013.03, describes them in its chapter on modeling noise.
+We could not read the manual's own text on the noise groups in the sources at hand.
+What we use was taken from public Liberty readers, which accept the six groups inside `timing ()` and the variables `input_noise_width`, `input_noise_height` and `total_output_net_capacitance`, and from a public summary of the reference manual's template groups, which gives `input_noise_width` and `total_output_net_capacitance` as the variables of `noise_lut_template`, and those two with `input_noise_height` as the variables of `propagation_lut_template`.
+The Synopsys PrimeTime SI command reference, on `set_noise_immunity_curve` and `set_noise_margin`, gives the height of a noise bump at a cell input in the library's voltage unit and its width in the library's time unit, with `-low` for noise on a net at the ground rail and `-high` for noise on a net at the power rail.
+
+None of these says whether low and high name the input's level or the output's for the propagated tables.
+We take, for all six tables, the static level of the related pin: low is the input resting at 0 V with a glitch toward the supply, and high the input resting at the supply with a glitch toward ground.
+That is the command reference's reading for noise at a cell input, and keeping it for the propagated tables makes the six tables of one level come from the same runs.
+For an inverting arc, `propagated_noise_height_low` is then the dip of an output resting at the supply.
+The templates have no `total_output_net_capacitance` on the propagated tables, whose load is the same one input.
+
+### Grid
+
+The grid is in `studies/liberty.toml` under `[sample.ci.noise]` and `[sample.full.noise]`.
+
+| grid | CI sample | full sample |
+|---|---|---|
+| widths (τ of the corner) | 0.5, 1, 2, 4 | 0.25, 0.5, 1, 2, 4 |
+| start heights (share of the supply) | 0.2, 0.4, 0.6, 0.8, 1.0 | 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0 |
+| heights added to a propagated table | at most 24 | at most 24 |
+
+The widths stop at 4 τ because at 8 τ the width table of inv_1 at `tt_1p20V_25C` from the high level still missed its bound after 24 added heights (8 τ and 0.392 of the supply: table 43.34 ps, simulation 40.48 ps; `build/noise_tables_sample sg13g2_inv_1 tt_1p20V_25C 1,4,8 0.2,0.4,0.6,0.8,1`, a test driver in `tests/`).
+The CI grid first had the widths 0.5, 1 and 4 τ. On it the immunity tables of buf_1 at every corner, and of nand2_2 at `ss_0p40V_27C` from the low level, held one width, since a glitch of 0.5 or 1 τ at full height does not carry through, and the playback cannot place a point off a grid of one entry, so it refused them.
+With 2 τ added, `build/noise_tables_sample CELL CORNER 0.5,1,2,4 0.2,0.4,0.6,0.8,1` gave buf_1 immunities at 2 and 4 τ at `tt_1p20V_25C` (993 and 808 mV low) and at 2 and 4 τ low, 1, 2 and 4 τ high at `ss_0p40V_27C`, and nand2_2 at `ss_0p40V_27C` immunities at 2 and 4 τ low on both arcs.
+
+### Index rules
+
+- **Immunity.** The immunity is searched at every width as in the noise study, bracketed by the grid heights. An immunity table starts at its narrowest width whose immunity is present and ends at the widest width of the grid, the last at which the propagated tables still meet their bound. An absent immunity at a wider width stays in the table as absent and fails the writer. A table with no immunity at any width is empty and fails the writer too.
+- **Propagated heights.** A propagated-noise table runs from the lowest grid height to the least immunity over the widths, or to the full supply where no width has one. Above that height the output of the widest width passes half the supply, which is a failure that the immunity table describes, not propagated noise. Without this end, in a first trial that also took widths from the first crossing to the last, the width table of buf_1 at `ss_0p40V_27C` missed above its immunity at 0.974 of the supply (19.5 ns against 3.1 ns at 0.5 τ).
+- **Width table start.** A width table starts at its lowest height whose peak is 2 mV or more at every width, so that every entry has a width. An absent width above that stays and fails the writer.
+- **Added heights.** The middle of every height interval is run at every width and compared with the straight line between its ends. Where one differs by more than half the playback bound, 2.5 % of the run or 1 mV for a peak and 2.5 % or 1 ps for a width, whichever is larger, the middle joins that table's index and the two new intervals are checked in turn, the worst intervals first. Each table gains its own heights from the same runs, so the peak and width tables of one level can have different indices.
+- **Added widths.** Once its heights are refined, a propagated-noise table's widths are refined by the same rule: the middle of every width interval is run at every height of the table and joins the widths where it misses the straight line by more than half the playback bound. The heights are then refined again across the new widths, and so on until a round adds no width. An immunity table gains widths the same way, with the immunity searched at the middle of each interval whose ends both have one, against 2.5 % of the immunity or 1 mV.
+- **Cap.** A table gains at most 24 heights and 24 widths in at most 4 rounds. A table that still misses gives its worst middle point. The arc's timing group is then written without its six noise tables, the arc is named on a `noise tables left out:` line, and it must stand in `signoff/pending` under `noise_tables:playback:CORNER/ARC`, which `nadir playback` checks. A cell stays in the library for its timing.
+
+Unit tests hold the start width, the start height of a width table, the added heights on a synthetic exponential peak, a middle just past and just inside 2.5 % and the 1 mV and 1 ps floors, the worst interval first in both orders, the cap, and an absent entry that fails the writer.
+Further unit tests hold the added widths on a synthetic peak with a knee in width, the caps of widths and rounds just past their limits, the immunity's added widths only between widths that have one, and the pending row of an arc written without noise tables.
+
+The widths were added after the playback of the CI libraries, which had only refined heights, missed at unseen widths near the knee. On buf_1 at `tt_1p20V_25C` from the low level, at 3 τ and 800.7 mV the height table read 362.8 mV by its straight line between 1 and 4 τ, where ngspice gave 141.4 mV (`build/nadir playback --corner tt_1p20V_25C -j 8`).
+
+### The output width and the bound
+
+The first CI trial took the output width from the first crossing of half the peak to the last, and then around the peak alone, and both missed at the cap where the output has two humps (`build/noise_tables_sample CELL CORNER 0.5,1,4 0.2,0.4,0.6,0.8,1`).
+On buf_1 at `ss_0p40V_27C`, 1 τ and the low level the output peaks at about 4 mV, and the first-to-last width jumped from 6.26 to 52.97 ns within 0.1 mV of input height at 336.1 mV, when a later hump passed half the peak.
+The width around the peak jumped from 5.97 to 8.81 ns at 356.2 mV, when the later hump overtook the first.
+The time beyond half the peak grows from zero as a second hump passes half the peak, and with it the same table met its bound with 17 heights added.
+
+### The case of the issue
+
+On inv_1 at `tt_0p60V_27C`, 1 τ and the low level, ctest `noise_table_heights` runs the table from the noise study's CI heights 0.3, 0.5, 0.8 and 1.0.
+ngspice gives 24.66 mV at 0.55 of the supply and 34.15 mV at 0.65 (the issue's 24.7 and 34.2), where the straight line from 0.5 to 0.8 reads 44.70 and 84.17 mV.
+The issue's 44.1 and 83.3 mV match peaks of 24.45 and 142.24 mV at 0.5 and 0.8, the figures this file gives for ctest `glitch_pwl`, while the session at the converged step and the committed tt noise baseline give 24.96 and 143.36 mV.
+The refined table gains 0.4, 0.575, 0.6125, 0.65, 0.6875, 0.725, 0.7625 and 0.8395 and ends at the immunity, 0.879 of the supply, and its straight lines read 25.20 mV at 0.55 and 34.15 mV at 0.65, within the playback bound of 5 % or 2 mV.
+
+### CI cost
+
+`make liberty` writes the five CI libraries side by side, each corner by `build/nadir liberty --corner C -j 2`, ten shards at a time on the 8 cores.
+In the run whose libraries are committed under `liberty/ci/` it took 14.6 minutes of wall time and 96 minutes of processor time.
+
+| corner | noise transients | noise processor time (s) | all shards' transients | all shards' processor time (s) |
+|---|---|---|---|---|
+| `tt_1p20V_25C` | 8,355 | 1,027 | 10,008 | 1,119 |
+| `ss_1p08V_125C` | 10,174 | 1,259 | 11,832 | 1,365 |
+| `ff_1p32V_m40C` | 9,409 | 1,192 | 11,107 | 1,277 |
+| `tt_0p60V_27C` | 8,063 | 1,027 | 10,146 | 1,154 |
+| `ss_0p40V_27C` | 6,477 | 835 | 9,728 | 1,069 |
+
+The refinement in width raised the noise transients from about 1,000 a corner to 6,500 to 10,200, against about 1,450 in the budget of the design, and most of the rise is buf_1, whose tables run to their caps and are then left out.
+The last shard of each corner to end was buf_1's noise shard, 738 to 872 s after the corner started, and it set the wall time.
+
 ## Liberty writer
 
 `write_liberty` writes one library from the model of `src/liberty/model.h`, converting the program's SI units to ns, pF and pW.
@@ -429,23 +779,28 @@ The header follows the kit's conventions: the units, thresholds of 50 % for dela
 Each table shape has its own `lu_table_template` over `input_net_transition` and `total_output_net_capacitance`, named after its size, such as `delay_template_12x11`, with the index of the first table of that shape.
 Each table also writes its own `index_1` and `index_2`, because the refined indices of two tables of one shape can differ.
 OpenSTA 3.1.0 reads a table whose index differs from its template's with no warning, but the Liberty reader of Yosys's ABC stops on an assertion when a table's index length differs from its template's, so a single template for every table cannot serve.
+The noise tables follow the same rule: each immunity shape gets a `noise_lut_template` over `input_noise_width` and `total_output_net_capacitance`, such as `noise_template_3x1`, and each propagated shape a `propagation_lut_template` over `input_noise_width` and `input_noise_height`, such as `propagation_template_3x12`.
+Widths are written in ns, heights, immunity heights and peaks in V, output widths in ns and the load in pF.
+A group carries all six noise tables or none, and a group with some of them only is an input error.
 
 | group | attributes |
 |---|---|
 | cell | `area` from the kit's LEF, `cell_leakage_power` as the mean of the states, one `leakage_power` with its `when` per input vector |
-| input pin | `direction`, `capacitance` as the greater of rise and fall, `rise_capacitance`, `fall_capacitance` |
-| output pin | `direction`, `function` |
-| `timing ()` | `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and `sdf_cond` for a group with side inputs, `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` |
+| library | an `input_voltage` group for each input pin and an `output_voltage` group for each output, after the templates |
+| input pin | `direction`, `capacitance` as the greater of rise and fall, `rise_capacitance`, `fall_capacitance`, `input_voltage` |
+| output pin | `direction`, `function`, `output_voltage` |
+| `timing ()` | `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and `sdf_cond` for a group with side inputs, `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`, then `noise_immunity_low`, `noise_immunity_high`, `propagated_noise_height_low`, `propagated_noise_height_high`, `propagated_noise_width_low`, `propagated_noise_width_high` |
 
 The function is the minimal sum of products of the truth table, from its prime implicants and the smallest cover with the fewest literals, written with `!`, `&` and `|` and a product in parentheses when there is more than one.
 nand2 reads `!A | !B`, a21oi `(!A1&!B1) | (!A2&!B1)` and mux2 `(A0&!S) | (A1&S)`.
 
 The writer fills nothing.
-An absent or non-finite value, a table whose value count does not match its index, an index that does not increase, a cell with no timing group, a leakage list that misses or repeats an input vector, and a group whose side state or sense disagrees with the truth table are input errors.
+An absent or non-finite value, a noise table entry left absent by its index rules, a table whose value count does not match its index, an index that does not increase, a cell with no timing group, a leakage list that misses or repeats an input vector, and a group whose side state or sense disagrees with the truth table are input errors.
 The area is the `SIZE W BY H` of the cell's `MACRO` in the LEF, in um2, and a missing macro or a garbled `SIZE` is an input error.
 
 The hand-worked case `tests/cases/liberty_hand.lib` holds one inverter with a 2 × 2 table, two leakage states and unequal pin capacitances, and the writer's output must match it exactly.
-ctest `liberty_readers` has OpenSTA read that case and one with refined indices and `when` conditions, and fails on any warning or error line, on a missing reader and on a wrong cell count. Yosys must read both with `read_liberty -lib`.
+The hand-worked noise case `tests/cases/liberty_noise_hand.lib` is that inverter at `tt_0p60V_27C` with one point in each noise table, and `tests/cases/liberty_noise_hand.md` works out each value with its units.
+ctest `liberty_readers` has OpenSTA read both hand-worked cases and one with refined indices and `when` conditions, and fails on any warning or error line, on a missing reader and on a wrong cell count. Yosys must read all three with `read_liberty -lib`.
 A copy with its template index reversed draws OpenSTA's warning 1178, which shows that the check sees a warning.
 
 ## SKY130 calibration
