@@ -478,3 +478,9 @@ TEST_CASE("a changed cell netlist or direct ngspice is named in the provenance")
   CHECK(back.provenance.cells == run.provenance.cells);
   CHECK(back.provenance.ngspice_direct == "ngspice-44.2");
 }
+
+TEST_CASE("the keys of a pending list leave out blank lines and comments") {
+  CHECK(pending_keys("plan:hbt   not built\n\n# a comment\n  noise_tables:playback:*/x\treason\nbare\n") ==
+        std::vector<std::string>{"plan:hbt", "noise_tables:playback:*/x", "bare"});
+  CHECK(pending_keys("").empty());
+}

@@ -332,3 +332,13 @@ TEST_CASE("noise groups round-trip through their shard file, an absent entry as 
   write_file_atomic(path, "group = [\n");
   CHECK_THROWS_AS(read_noise_groups(path), InputError);
 }
+
+TEST_CASE("the arcs a shard is named for, in the order named") {
+  std::vector<Arc> arcs = {{"sg13g2_nand2_2", "A", {{"B", 1}}, true}, {"sg13g2_nand2_2", "B", {{"A", 1}}, true}};
+  CHECK(arcs_named(arcs, {}, "sg13g2_nand2_2", "tt_1p20V_25C").size() == 2);
+  auto chosen = arcs_named(arcs, {arcs[1].key(), arcs[0].key()}, "sg13g2_nand2_2", "tt_1p20V_25C");
+  REQUIRE(chosen.size() == 2);
+  CHECK(chosen[0].pin == "B");
+  CHECK(chosen[1].pin == "A");
+  CHECK_THROWS_AS(arcs_named(arcs, {"sg13g2_nand2_2/C/-"}, "sg13g2_nand2_2", "tt_1p20V_25C"), InputError);
+}

@@ -223,6 +223,16 @@ const SpecRow* named_spec_row(const std::string& key, const std::vector<SpecRow>
 
 }  // namespace
 
+std::vector<std::string> pending_keys(const std::string& pending_text) {
+  std::vector<std::string> keys;
+  for (auto& line : split_lines(pending_text)) {
+    std::string row = trim(line);
+    if (row.empty() || row[0] == '#') continue;
+    keys.push_back(row.substr(0, row.find_first_of(" \t")));
+  }
+  return keys;
+}
+
 std::vector<std::string> accuracy_rows(const std::string& pending_text, const std::vector<SpecRow>& spec_rows) {
   static const std::regex accuracy(
       R"(\b(direct_worst_mv|direct_failed|reference_worst_mv|drift_flagged|immunity_off_pct)\b|^\S+:(arcs|reference)(:|\s|$))");

@@ -33,6 +33,9 @@ std::vector<std::string> accuracy_rows(const std::string& pending_text, const st
 // Whether text matches pattern, where * stands for any run of characters.
 bool glob_match(const std::string& pattern, const std::string& text);
 
+// The key of every row of a pending list, blank lines and comments left out
+std::vector<std::string> pending_keys(const std::string& pending_text);
+
 inline constexpr long kBaselineLimitBytes = 200 * 1024;
 
 // Files under the baselines folder larger than the limit. A missing folder is an error.

@@ -286,12 +286,7 @@ struct AwaitPeak {
 
 std::vector<std::string> noise_keys_without_row(const std::vector<std::string>& arcs, const std::string& corner,
                                                 const std::string& pending_text) {
-  std::vector<std::string> row_keys;
-  for (auto& line : split_lines(pending_text)) {
-    std::string row = trim(line);
-    if (row.empty() || row[0] == '#') continue;
-    row_keys.push_back(row.substr(0, row.find_first_of(" \t")));
-  }
+  auto row_keys = pending_keys(pending_text);
   std::vector<std::string> missing;
   for (auto& arc : arcs) {
     std::string key = "noise_tables:playback:" + corner + "/" + arc;

@@ -436,12 +436,7 @@ CornerSelection select_mapping_corners(const std::vector<LibertyCorner>& corners
 }
 
 std::vector<std::string> keys_without_row(const CornerSelection& selection, const std::string& pending_text) {
-  std::vector<std::string> row_keys;
-  for (auto& line : split_lines(pending_text)) {
-    std::string row = trim(line);
-    if (row.empty() || row[0] == '#') continue;
-    row_keys.push_back(row.substr(0, row.find_first_of(" \t")));
-  }
+  auto row_keys = pending_keys(pending_text);
   std::vector<std::string> missing;
   for (auto& left : selection.left_out) {
     bool listed = false;

@@ -341,4 +341,16 @@ std::vector<Row> run_cells_direct(const Kit& kit, const std::string& cell_name, 
   return rows;
 }
 
+std::vector<Arc> arcs_named(const std::vector<Arc>& arcs, const std::vector<std::string>& only,
+                            const std::string& cell, const std::string& corner) {
+  if (only.empty()) return arcs;
+  std::vector<Arc> chosen;
+  for (auto& key : only) {
+    auto found = std::find_if(arcs.begin(), arcs.end(), [&](const Arc& arc) { return arc.key() == key; });
+    if (found == arcs.end()) throw InputError(key + " is not an arc of " + cell + " at " + corner);
+    chosen.push_back(*found);
+  }
+  return chosen;
+}
+
 }  // namespace nadir

@@ -47,6 +47,11 @@ TruthTable read_truth_table(const CellPorts& cell, double vdd);
 // An arc is an input with a side state in which toggling the input toggles the output.
 std::vector<Arc> discover_arcs(const CellPorts& cell, const TruthTable& table);
 
+// The arcs whose keys `only` names, in its order, or all of them when it names
+// none; a key that is no arc of the cell at the corner is an input error.
+std::vector<Arc> arcs_named(const std::vector<Arc>& arcs, const std::vector<std::string>& only,
+                            const std::string& cell, const std::string& corner);
+
 struct CellStudy {
   std::vector<std::string> cells;
   std::vector<double> supplies;

@@ -417,15 +417,7 @@ std::vector<TimingGroup> run_timing_session(const Kit& kit, const std::string& c
   auto cell = ports_from_file(kit, netlist_path, cell_name);
   auto arcs = load_timing_deck(kit, cell, corner.vdd, header_path, netlist_path, decks_dir);
   if (arcs.empty()) throw InputError("cell " + cell.name + " has no timing arc at " + corner.name);
-  if (!only.empty()) {
-    std::vector<Arc> chosen;
-    for (auto& key : only) {
-      auto found = std::find_if(arcs.begin(), arcs.end(), [&](const Arc& arc) { return arc.key() == key; });
-      if (found == arcs.end()) throw InputError(key + " is not an arc of " + cell.name + " at " + corner.name);
-      chosen.push_back(*found);
-    }
-    arcs = chosen;
-  }
+  arcs = arcs_named(arcs, only, cell.name, corner.name);
 
   std::vector<TimingGroup> groups;
   for (auto& arc : arcs) {
