@@ -36,8 +36,9 @@ liberty: build
 $(LIBERTY_RUNS): liberty-%:
 	build/nadir liberty --corner $* -j $(LIBERTY_WORKERS)
 
-# Every corner whose library is written; one left out stands in signoff/pending
-playback: liberty
+# Every corner whose library is written; one left out stands in signoff/pending.
+# It plays back the libraries already written and writes none itself.
+playback: build
 	for corner in $(LIBERTY_CORNERS); do \
 	  library=build/liberty/sg13g2_nadir_$$corner.lib; \
 	  if [ -f $$library ]; then build/nadir playback --corner $$corner -j $(JOBS) || exit 1; \

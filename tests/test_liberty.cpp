@@ -6,6 +6,7 @@
 #include <functional>
 #include <limits>
 
+#include "liberty/characterise.h"
 #include "liberty/lef.h"
 #include "liberty/writer.h"
 #include "liberty_cases.h"
@@ -311,4 +312,14 @@ TEST_CASE("a missing macro or a garbled SIZE is an input error") {
                             "cell_two_sizes", "cell_zero_width", "cell_unended"})
     CHECK_THROWS_AS(lef_macro_area(lef, macro, kLef), InputError);
   CHECK_THROWS_AS(lef_macro_area_from_file("tests/cases/absent.lef", "cell_narrow"), InputError);
+}
+
+TEST_CASE("the cells a sample writes without noise tables") {
+  const std::string cases = "tests/cases/liberty_study/";
+  CHECK(load_cells_without_noise(cases + "without_noise.toml", "ci") == std::vector<std::string>{"sg13g2_buf_1"});
+  CHECK(load_cells_without_noise(cases + "all_noise.toml", "ci").empty());
+  CHECK_THROWS_AS(load_cells_without_noise(cases + "without_noise_unknown.toml", "ci"), InputError);
+  CHECK_THROWS_AS(load_cells_without_noise(cases + "without_noise_garbled.toml", "ci"), InputError);
+  CHECK(load_cells_without_noise("studies/liberty.toml", "ci") == std::vector<std::string>{"sg13g2_buf_1"});
+  CHECK(load_cells_without_noise("studies/liberty.toml", "full").empty());
 }

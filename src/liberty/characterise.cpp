@@ -437,6 +437,23 @@ std::vector<std::string> load_liberty_cells(const std::string& path, const std::
   return names;
 }
 
+std::vector<std::string> load_cells_without_noise(const std::string& path, const std::string& sample) {
+  auto table = read_toml(path);
+  auto node = table["sample"][sample]["without_noise"];
+  if (!node) return {};
+  auto* cells = node.as_array();
+  if (!cells) throw InputError(path + ": sample." + sample + ".without_noise is not a list");
+  auto known = load_liberty_cells(path, sample);
+  std::vector<std::string> names;
+  for (auto& cell : *cells) {
+    auto name = cell.value<std::string>();
+    if (!name || std::find(known.begin(), known.end(), *name) == known.end())
+      throw InputError(path + ": sample." + sample + ".without_noise names a cell outside the sample's cells");
+    names.push_back(*name);
+  }
+  return names;
+}
+
 std::string liberty_path(const std::string& sample, const std::string& corner) {
   return "build/liberty/" + (sample == "ci" ? "" : sample + "/") + "sg13g2_nadir_" + corner + ".lib";
 }
@@ -449,6 +466,10 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   auto corner = find_corner(corners, setting.corner, setting.limits);
   auto nominal = find_corner(corners, kNominalCorner, setting.limits);
   auto cells = load_liberty_cells(setting.study, setting.sample);
+  auto without_noise = load_cells_without_noise(setting.study, setting.sample);
+  auto noise_of = [&](const std::string& cell) {
+    return std::find(without_noise.begin(), without_noise.end(), cell) == without_noise.end();
+  };
   std::string netlist_path = absolute_path(kit.cells.netlist);
   std::string netlist = read_file(netlist_path);
 
@@ -471,7 +492,7 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     auto arcs = discover_arcs(cell, read_truth_table(cell, corner.vdd));
     if (arcs.empty()) throw InputError("cell " + cell_name + " has no arc at " + corner.name);
     for (auto& arc : arcs) {
-      noise_parts.emplace_back(device_count(netlist, cell_name), "noise:" + arc.key());
+      if (noise_of(cell_name)) noise_parts.emplace_back(device_count(netlist, cell_name), "noise:" + arc.key());
       timing_parts.emplace_back(device_count(netlist, cell_name), "timing:" + arc.key());
     }
     parts.push_back("pins:" + cell_name);
@@ -533,6 +554,15 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     std::string misses;
     for (size_t i = 0; i < ordered.size(); ++i) {
       if (!starts_with(ordered[i], "timing:" + cell_name + "/")) continue;
+      if (!noise_of(cell_name)) {
+        for (auto& group : read_timing_groups(folders[i] + "/timing.toml")) {
+          if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
+          cell.timing.push_back(group);
+        }
+        outcome.noise_left_out.push_back(ordered[i].substr(7) + ": not run, the cell is in sample." + setting.sample +
+                                         ".without_noise of " + setting.study);
+        continue;
+      }
       auto noise = read_noise_groups(folder_of("noise:" + ordered[i].substr(7)) + "/noise.toml");
       for (auto& group : read_timing_groups(folders[i] + "/timing.toml")) {
         auto found = std::find_if(noise.begin(), noise.end(), [&](const TimingGroup& other) {

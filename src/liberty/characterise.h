@@ -40,6 +40,11 @@ struct LibertyOutcome {
 // The cells of one sample of studies/liberty.toml.
 std::vector<std::string> load_liberty_cells(const std::string& path, const std::string& sample);
 
+// The sample's cells written without noise tables (sample.SAMPLE.without_noise),
+// none when the key is absent; a name that is not one of the sample's cells is
+// an input error.
+std::vector<std::string> load_cells_without_noise(const std::string& path, const std::string& sample);
+
 // build/liberty/sg13g2_nadir_CORNER.lib for the CI sample, build/liberty/SAMPLE/... for another.
 std::string liberty_path(const std::string& sample, const std::string& corner);
 

@@ -1,0 +1,2 @@
+[sample.ci]
+cells = ["sg13g2_inv_1", "sg13g2_buf_1"]

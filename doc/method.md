@@ -734,6 +734,7 @@ With 2 τ added, `build/noise_tables_sample CELL CORNER 0.5,1,2,4 0.2,0.4,0.6,0.
 - **Added heights.** The middle of every height interval is run at every width and compared with the straight line between its ends. Where one differs by more than half the playback bound, 2.5 % of the run or 1 mV for a peak and 2.5 % or 1 ps for a width, whichever is larger, the middle joins that table's index and the two new intervals are checked in turn, the worst intervals first. Each table gains its own heights from the same runs, so the peak and width tables of one level can have different indices.
 - **Added widths.** Once its heights are refined, a propagated-noise table's widths are refined by the same rule: the middle of every width interval is run at every height of the table and joins the widths where it misses the straight line by more than half the playback bound. The heights are then refined again across the new widths, and so on until a round adds no width. An immunity table gains widths the same way, with the immunity searched at the middle of each interval whose ends both have one, against 2.5 % of the immunity or 1 mV.
 - **Cap.** A table gains at most 24 heights and 24 widths in at most 4 rounds. A table that still misses gives its worst middle point. The arc's timing group is then written without its six noise tables, the arc is named on a `noise tables left out:` line, and it must stand in `signoff/pending` under `noise_tables:playback:CORNER/ARC`, which `nadir playback` checks. A cell stays in the library for its timing.
+- **Cells without noise tables.** A sample's `without_noise` list names cells whose timing groups are written without noise tables and whose noise shards are not run. They need the same pending rows. The CI sample names buf_1: in `make liberty` at commit 32552b1 its width tables missed at the caps at all five corners, and its noise shard was the last of each corner to end, 738 to 872 s after the corner started.
 
 Unit tests hold the start width, the start height of a width table, the added heights on a synthetic exponential peak, a middle just past and just inside 2.5 % and the 1 mV and 1 ps floors, the worst interval first in both orders, the cap, and an absent entry that fails the writer.
 Further unit tests hold the added widths on a synthetic peak with a knee in width, the caps of widths and rounds just past their limits, the immunity's added widths only between widths that have one, and the pending row of an arc written without noise tables.
@@ -767,8 +768,10 @@ In the run whose libraries are committed under `liberty/ci/` it took 14.6 minute
 | `tt_0p60V_27C` | 8,063 | 1,027 | 10,146 | 1,154 |
 | `ss_0p40V_27C` | 6,477 | 835 | 9,728 | 1,069 |
 
-The refinement in width raised the noise transients from about 1,000 a corner to 6,500 to 10,200, against about 1,450 in the budget of the design, and most of the rise is buf_1, whose tables run to their caps and are then left out.
+These figures are from the run with buf_1's noise shards, before the CI sample named buf_1 in `without_noise`.
+The refinement in width raised the noise transients from about 1,000 a corner to 6,500 to 10,200, against about 1,450 in the budget of the design.
 The last shard of each corner to end was buf_1's noise shard, 738 to 872 s after the corner started, and it set the wall time.
+The two Liberty faults of `signoff/liberty.toml` each write the `tt_1p20V_25C` library again, so in CI that shard also set the time of the faults.
 
 ## Liberty writer
 
