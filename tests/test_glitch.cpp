@@ -8,6 +8,7 @@
 #include "extract/glitch.h"
 #include "spice/session.h"
 #include "study/noise.h"
+#include "immunity_countdown.h"
 #include "util.h"
 
 using namespace nadir;
@@ -116,34 +117,16 @@ TEST_CASE("on a strongly convex curve plain regula falsi holds one end and misse
   }
 }
 
-namespace {
-
-// Peaks 1.01 bounds short of half the supply until call `meets`, and 0.99 bounds
-// above it from then on.
-struct Countdown {
-  int meets = 0;
-  int calls = 0;
-
-  std::function<double(double)> callback() {
-    return [this](double) {
-      ++calls;
-      return calls < meets ? kHalf - 1.01 * kBound : kHalf + 0.99 * kBound;
-    };
-  }
-};
-
-}  // namespace
-
 TEST_CASE("an immunity search meeting its bound at step 20 passes, one meeting it at step 21 fails the point") {
   const std::vector<double> peaks = {0.01, 0.05, 0.2, 0.24};
 
-  Countdown twenty{20};
+  Countdown twenty{20, kHalf, kBound};
   auto immunity = search_immunity(kHeights, peaks, kSupply, twenty.callback());
   REQUIRE(immunity.height.present());
   CHECK(immunity.steps == 20);
   CHECK(immunity.peak == kHalf + 0.99 * kBound);
 
-  Countdown past{21};
+  Countdown past{21, kHalf, kBound};
   std::string message;
   try {
     search_immunity(kHeights, peaks, kSupply, past.callback());

@@ -9,6 +9,7 @@
 #include "extract/glitch.h"
 #include "liberty/playback.h"
 #include "liberty/reader.h"
+#include "immunity_countdown.h"
 #include "util.h"
 
 using namespace nadir;
@@ -89,20 +90,6 @@ ImmunityCheck check_against(double table, const std::function<double(double)>& p
 PlaybackItem item_of(double table, const ImmunityCheck& check) {
   return {"noise_immunity", "case", table, check.height, check.error, immunity_bound(table)};
 }
-
-// Peaks 1.01 search bounds short of half the supply until call `meets`, and
-// 0.99 above it from then on
-struct Countdown {
-  int meets = 0;
-  int calls = 0;
-
-  std::function<double(double)> callback() {
-    return [this](double) {
-      ++calls;
-      return calls < meets ? kHalf - 1.01 * kSearchBound : kHalf + 0.99 * kSearchBound;
-    };
-  }
-};
 
 }  // namespace
 
@@ -187,7 +174,7 @@ TEST_CASE("playback immunity: the search stays inside the bracket, and replayed 
 }
 
 TEST_CASE("playback immunity: a search meeting its bound at step 20 agrees, one needing a 21st step misses") {
-  Countdown twenty{20};
+  Countdown twenty{20, kHalf, kSearchBound};
   auto met = check_immunity(0.5, kSupply, 0.3, 0.9, twenty.callback());
   CHECK(met.miss.empty());
   CHECK(met.steps == 20);
@@ -195,7 +182,7 @@ TEST_CASE("playback immunity: a search meeting its bound at step 20 agrees, one 
   CHECK(met.height == Approx(0.525));
   CHECK(item_of(0.5, met).agrees());
 
-  Countdown past{21};
+  Countdown past{21, kHalf, kSearchBound};
   auto missed = check_immunity(0.5, kSupply, 0.3, 0.9, past.callback());
   CHECK(past.calls == 20);
   CHECK(missed.steps == 20);

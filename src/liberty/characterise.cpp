@@ -554,23 +554,22 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     std::string misses;
     for (size_t i = 0; i < ordered.size(); ++i) {
       if (!starts_with(ordered[i], "timing:" + cell_name + "/")) continue;
-      if (!noise_of(cell_name)) {
-        for (auto& group : read_timing_groups(folders[i] + "/timing.toml")) {
-          if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
-          cell.timing.push_back(group);
-        }
+      bool with_noise = noise_of(cell_name);
+      std::vector<TimingGroup> noise;
+      if (with_noise)
+        noise = read_noise_groups(folder_of("noise:" + ordered[i].substr(7)) + "/noise.toml");
+      else
         outcome.noise_left_out.push_back(ordered[i].substr(7) + ": not run, the cell is in sample." + setting.sample +
                                          ".without_noise of " + setting.study);
-        continue;
-      }
-      auto noise = read_noise_groups(folder_of("noise:" + ordered[i].substr(7)) + "/noise.toml");
       for (auto& group : read_timing_groups(folders[i] + "/timing.toml")) {
+        if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
+        cell.timing.push_back(group);
+        if (!with_noise) continue;
+
         auto found = std::find_if(noise.begin(), noise.end(), [&](const TimingGroup& other) {
           return other.related_pin == group.related_pin && other.side == group.side;
         });
         if (found == noise.end()) throw InputError("no noise tables for " + ordered[i]);
-        if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
-        cell.timing.push_back(group);
 
         // Noise tables that miss leave the arc's six out, and the cell in
         if (!found->miss.empty()) {

@@ -1,7 +1,5 @@
 #include "liberty/playback.h"
 
-#include "baseline/checks.h"
-
 #include <algorithm>
 #include <cmath>
 #include <limits>

@@ -487,6 +487,17 @@ std::vector<int> run_decks(const std::vector<DeckRun>& decks, int workers) {
   return status;
 }
 
+// OpenSTA on one script, its log beside it; `where` names the run in a complaint
+std::vector<ReportedPath> sta_paths(const std::string& script, const std::string& log, const std::string& where) {
+  auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(script)}, "");
+  write_file_atomic(log, sta.output);
+  if (sta.status == 126 || sta.status == 127) throw InputError("sta could not be started; is OpenSTA on the PATH?");
+  if (sta.status != 0) throw InputError("sta exited with " + std::to_string(sta.status) + ", log " + log);
+  auto complaints = sta_complaints(sta.output);
+  if (!complaints.empty()) throw InputError("sta at " + where + ": " + complaints.front());
+  return parse_path_report(sta.output);
+}
+
 // Everything a corner's decks need
 struct CornerDecks {
   std::string name;
@@ -587,14 +598,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
                << "set endpoint_path_count " << kPathsPerEndpoint << "\n"
                << "source {" << script << "}\n";
     write_file_atomic(context.folder + "/run.tcl", run_script.str());
-    auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(context.folder + "/run.tcl")}, "");
-    write_file_atomic(context.folder + "/sta.log", sta.output);
-    if (sta.status == 126 || sta.status == 127) throw InputError("sta could not be started; is OpenSTA on the PATH?");
-    if (sta.status != 0)
-      throw InputError("sta exited with " + std::to_string(sta.status) + ", log " + context.folder + "/sta.log");
-    auto complaints = sta_complaints(sta.output);
-    if (!complaints.empty()) throw InputError("sta at " + name + ": " + complaints.front());
-    auto reported = parse_path_report(sta.output);
+    auto reported = sta_paths(context.folder + "/run.tcl", context.folder + "/sta.log", name);
     if (reported.size() > kReportedPaths)
       throw InputError("sta reported " + std::to_string(reported.size()) + " paths at " + name + ", more than asked for");
     corner_paths.reported = reported.size();
@@ -671,14 +675,9 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
                                    {context.liberty, context.netlist_path, "adder4", vector_script},
                                    results[c].transition / context.time_unit, results[c].load / context.capacitance_unit);
         write_file_atomic(folder + "/opensta.tcl", tcl);
-        auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(folder + "/opensta.tcl")}, "");
-        write_file_atomic(folder + "/opensta.log", sta.output);
         std::string where = "side vector " + std::to_string(vector.side.bits) + ": ";
-        if (sta.status != 0)
-          throw InputError("sta exited with " + std::to_string(sta.status) + ", log " + folder + "/opensta.log");
-        auto complaints = sta_complaints(sta.output);
-        if (!complaints.empty()) throw InputError("sta at " + context.name + ", " + where + complaints.front());
-        auto paths = parse_path_report(sta.output);
+        auto paths = sta_paths(folder + "/opensta.tcl", folder + "/opensta.log",
+                               context.name + ", side vector " + std::to_string(vector.side.bits));
         if (paths.size() != 1)
           throw InputError("sta gave " + std::to_string(paths.size()) + " paths for one vector, log " + folder + "/opensta.log");
         vector.opensta = paths.front();

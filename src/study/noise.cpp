@@ -187,7 +187,7 @@ namespace {
 // At some glitch widths ngspice stops at the glitch's first corner with
 // "Timestep too small", a rounding error short of the corner on the step grid.
 // The run is made again once at a step 0.1 % finer, which steps past it.
-Table glitch_transient(const GlitchPoint& point, GlitchRun& run, double divisor) {
+Table glitch_transient(const GlitchPoint& point, const GlitchRun& run, double divisor) {
   auto& session = Session::get();
   try {
     return session.transient(tran_line(point, run.stop, divisor), run.stop);
@@ -195,7 +195,6 @@ Table glitch_transient(const GlitchPoint& point, GlitchRun& run, double divisor)
     if (std::string(error.what()).find("Timestep too small") == std::string::npos) throw;
   }
   session.command("destroy all");
-  run.finer_step = true;
   return session.transient(tran_line(point, run.stop, divisor * kFinerStep), run.stop);
 }
 

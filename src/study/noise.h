@@ -63,7 +63,6 @@ struct GlitchRun {
   Figure width;       // output width at half the peak, s
   double stop = 0;    // end of the final window, s
   int doublings = 0;
-  bool finer_step = false;  // a window ran again at the step over kFinerStep
 };
 
 // The divisor of the step a glitch runs at again after "Timestep too small"

@@ -98,10 +98,11 @@ namespace {
 
 // One axis of a table refined across the entries of the other; `across` holds
 // the other axis's entries, `value` takes this axis's value and an index into
-// `across`, and `at` words a point for the miss text.
+// `across`, and `at` words a point for the miss text. `before` entries were
+// added in earlier rounds and count against `max_added`.
 RefinedHeights refine_axis(const std::vector<double>& start, size_t across,
                            const std::function<double(double, size_t)>& value, double floor, const std::string& what,
-                           int max_added, const std::string& entries,
+                           int max_added, int before, const std::string& entries,
                            const std::function<std::string(double, size_t)>& at) {
   for (size_t j = 1; j < start.size(); ++j)
     if (!(start[j] > start[j - 1])) throw InputError("the " + entries + " of " + what + " must rise");
@@ -147,10 +148,10 @@ RefinedHeights refine_axis(const std::vector<double>& start, size_t across,
     for (size_t j = 0; j < excess.size(); ++j)
       if (excess[j] > 1) missing.push_back(j);
     if (missing.empty()) break;
-    int allowed = max_added - result.added;
+    int allowed = max_added - before - result.added;
     if (allowed <= 0) {
-      result.miss = worst_text + ", with " + std::to_string(result.added) + " " + entries + " added of at most " +
-                    std::to_string(max_added);
+      result.miss = worst_text + ", with " + std::to_string(before + result.added) + " " + entries +
+                    " added of at most " + std::to_string(max_added);
       break;
     }
     std::stable_sort(missing.begin(), missing.end(), [&](size_t a, size_t b) { return excess[a] > excess[b]; });
@@ -173,21 +174,29 @@ std::string share_text(double value) {
   return text;
 }
 
+std::string grid_point(double width, double height) {
+  return "width " + share_text(width) + " tau and height " + share_text(height) + " of the supply";
+}
+
+RefinedHeights refine_heights_after(const std::vector<double>& start, const std::vector<double>& widths,
+                                    const NoiseValue& value, double floor, const std::string& what, int max_added,
+                                    int before) {
+  return refine_axis(
+      start, widths.size(), [&](double height, size_t i) { return value(i, height); }, floor, what, max_added, before,
+      "heights", [&](double height, size_t i) { return grid_point(widths[i], height); });
+}
+
 }  // namespace
 
 RefinedHeights refine_heights(const std::vector<double>& start, const std::vector<double>& widths,
                               const NoiseValue& value, double floor, const std::string& what, int max_added) {
-  return refine_axis(
-      start, widths.size(), [&](double height, size_t i) { return value(i, height); }, floor, what, max_added,
-      "heights", [&](double height, size_t i) {
-        return "width " + share_text(widths[i]) + " tau and height " + share_text(height) + " of the supply";
-      });
+  return refine_heights_after(start, widths, value, floor, what, max_added, 0);
 }
 
 RefinedHeights refine_immunity_widths(const std::vector<double>& widths, const std::function<double(double)>& immunity,
                                       const std::string& what, int max_added) {
   return refine_axis(
-      widths, 1, [&](double width, size_t) { return immunity(width); }, kNoiseMiddleVolts, what, max_added, "widths",
+      widths, 1, [&](double width, size_t) { return immunity(width); }, kNoiseMiddleVolts, what, max_added, 0, "widths",
       [&](double width, size_t) { return "width " + share_text(width) + " tau"; });
 }
 
@@ -199,29 +208,23 @@ RefinedTable refine_table(const std::vector<double>& widths, const std::vector<d
   table.heights = heights;
   for (int round = 0;; ++round) {
     auto by_index = [&](size_t i, double height) { return value(table.widths[i], height); };
-    auto along_heights = refine_heights(table.heights, table.widths, by_index, floor, what, max_heights - table.added_heights);
+    auto along_heights =
+        refine_heights_after(table.heights, table.widths, by_index, floor, what, max_heights, table.added_heights);
     table.heights = along_heights.heights;
     table.added_heights += along_heights.added;
     table.middles += along_heights.middles;
-    if (!along_heights.miss.empty()) {
-      table.miss = along_heights.miss.substr(0, along_heights.miss.rfind(", with ")) + ", with " +
-                   std::to_string(table.added_heights) + " heights added of at most " + std::to_string(max_heights);
-      return table;
-    }
+    table.miss = along_heights.miss;
+    if (!table.miss.empty()) return table;
 
     auto along_widths = refine_axis(
         table.widths, table.heights.size(), [&](double width, size_t j) { return value(width, table.heights[j]); },
-        floor, what, max_widths - table.added_widths, "widths", [&](double width, size_t j) {
-          return "width " + share_text(width) + " tau and height " + share_text(table.heights[j]) + " of the supply";
-        });
+        floor, what, max_widths, table.added_widths, "widths",
+        [&](double width, size_t j) { return grid_point(width, table.heights[j]); });
     table.widths = along_widths.heights;
     table.added_widths += along_widths.added;
     table.middles += along_widths.middles;
-    if (!along_widths.miss.empty()) {
-      table.miss = along_widths.miss.substr(0, along_widths.miss.rfind(", with ")) + ", with " +
-                   std::to_string(table.added_widths) + " widths added of at most " + std::to_string(max_widths);
-      return table;
-    }
+    table.miss = along_widths.miss;
+    if (!table.miss.empty()) return table;
     if (along_widths.added == 0) return table;
     if (round + 1 >= max_rounds) {
       table.miss = what + " still gained widths in round " + std::to_string(round + 1) + " of at most " +
