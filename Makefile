@@ -1,5 +1,8 @@
 APT_PACKAGES := cmake g++ make patch rsync libtomlplusplus-dev catch2
 JOBS := $(shell nproc)
+SHELL := /bin/bash
+# Each part of CI prints its wall and processor time, children included
+COST = TIMEFORMAT="cost $@: %R s wall, %U s user, %S s system"; time
 LIBERTY_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p60V_27C ss_0p40V_27C
 # The Liberty corners run side by side, since the longest noise shard of a
 # corner runs for minutes on one core after its other shards are done.
@@ -20,21 +23,20 @@ deps:
 	@command -v sta >/dev/null 2>&1 || { echo "OpenSTA (sta) is not on PATH; the Liberty checks need it"; exit 1; }
 
 build: deps
-	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
-	cmake --build build/cmake -j $(JOBS)
+	$(COST) { cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake -j $(JOBS); }
 
 run: build
 	build/nadir run --kit ihp-sg13g2 --corner tt --study devices
 	build/nadir run --kit ihp-sg13g2 --corner tt --study cells
 
 test: build
-	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
+	$(COST) ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 
 liberty: build
 	$(MAKE) --no-print-directory -j $(words $(LIBERTY_CORNERS)) --output-sync=target $(LIBERTY_RUNS)
 
 $(LIBERTY_RUNS): liberty-%:
-	build/nadir liberty --corner $* -j $(LIBERTY_WORKERS)
+	$(COST) build/nadir liberty --corner $* -j $(LIBERTY_WORKERS)
 
 # Every corner whose library is written; one left out stands in signoff/pending.
 # It plays back the libraries already written and writes none itself.
@@ -55,12 +57,12 @@ check: test
 	build/nadir check-pending signoff/pending
 
 signoff-noise:
-	signoff run signoff/noise.toml
+	$(COST) signoff run signoff/noise.toml
 
 signoff-models: liberty
-	signoff run signoff/nadir.toml
-	signoff run signoff/calibration.toml
-	signoff run signoff/liberty.toml
-	build/nadir map-corners
-	$(MAKE) --no-print-directory playback
-	build/nadir paths -j $(JOBS)
+	$(COST) signoff run signoff/nadir.toml
+	$(COST) signoff run signoff/calibration.toml
+	$(COST) signoff run signoff/liberty.toml
+	$(COST) build/nadir map-corners
+	$(COST) $(MAKE) --no-print-directory playback
+	$(COST) build/nadir paths -j $(JOBS)
