@@ -1,5 +1,8 @@
 #include "util.h"
 
+#include <dirent.h>
+#include <signal.h>
+#include <sys/prctl.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -60,10 +63,24 @@ std::string read_file(const std::string& path) {
   return content.str();
 }
 
+namespace {
+
+// Hidden and never ending in the target's suffix, so that a glob such as
+// build/liberty/*.lib cannot take a half-written or abandoned file for a library.
+std::string temporary_prefix(const std::string& path) {
+  auto slash = path.find_last_of('/');
+  std::string folder = slash == std::string::npos ? "" : path.substr(0, slash + 1);
+  return folder + "." + path.substr(folder.size()) + ".tmp.";
+}
+
+}  // namespace
+
+std::string temporary_path(const std::string& path) { return temporary_prefix(path) + std::to_string(getpid()); }
+
 // Writes beside the target and renames, so a reader never sees a partial file.
 void write_file_atomic(const std::string& path, const std::string& content) {
   make_dirs(dir_of(path));
-  std::string temporary = path + ".tmp." + std::to_string(getpid());
+  std::string temporary = temporary_path(path);
   {
     std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
     if (!out) throw InputError("cannot write " + temporary);
@@ -80,6 +97,25 @@ void write_file_atomic(const std::string& path, const std::string& content) {
 bool file_exists(const std::string& path) {
   struct stat info;
   return stat(path.c_str(), &info) == 0;
+}
+
+// A killed writer can leave its temporary behind, under another process's id.
+void remove_written_file(const std::string& path) {
+  if (std::remove(path.c_str()) != 0 && errno != ENOENT) throw InputError("cannot remove " + path);
+  std::string prefix = temporary_prefix(path);
+  std::string folder = dir_of(prefix);
+  std::string stem = prefix.substr(folder.empty() ? 0 : folder.size() + 1);
+  DIR* dir = opendir(folder.empty() ? "." : folder.c_str());
+  if (!dir) {
+    if (errno == ENOENT) return;
+    throw InputError("cannot read folder " + folder);
+  }
+  std::vector<std::string> left;
+  while (auto* entry = readdir(dir))
+    if (starts_with(entry->d_name, stem)) left.push_back((folder.empty() ? "" : folder + "/") + entry->d_name);
+  closedir(dir);
+  for (auto& name : left)
+    if (std::remove(name.c_str()) != 0 && errno != ENOENT) throw InputError("cannot remove " + name);
 }
 
 void make_dirs(const std::string& path) {
@@ -202,12 +238,25 @@ double parse_number(const std::string& text, const std::string& what) {
   return value;
 }
 
+namespace {
+
+// In a child just forked: it is killed when its parent dies, so that no shard,
+// deck or tool outlives a killed run and keeps the run folder's lock. A parent
+// that died before the signal was set has already left the child to init.
+void end_with_parent(pid_t parent) {
+  if (prctl(PR_SET_PDEATHSIG, SIGKILL) != 0 || getppid() != parent) _exit(127);
+}
+
+}  // namespace
+
 ProcessResult run_process(const std::vector<std::string>& argv, const std::string& workdir) {
   int pipe_fd[2];
   if (pipe(pipe_fd) != 0) throw std::runtime_error("pipe failed");
+  pid_t parent = getpid();
   pid_t pid = fork();
   if (pid < 0) throw std::runtime_error("fork failed");
   if (pid == 0) {
+    end_with_parent(parent);
     dup2(pipe_fd[1], 1);
     dup2(pipe_fd[1], 2);
     close(pipe_fd[0]);
@@ -254,13 +303,16 @@ std::vector<int> run_jobs(const std::vector<Job>& jobs, int workers, const std::
     while (next < jobs.size() && static_cast<int>(running.size()) < std::max(1, workers)) {
       const Job& job = jobs[next];
       make_dirs(dir_of(job.log_path));
+      pid_t parent = getpid();
       pid_t pid = fork();
       if (pid < 0) throw std::runtime_error("fork failed");
       if (pid == 0) {
+        end_with_parent(parent);
         int log = open(job.log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
         if (log < 0) _exit(127);
         dup2(log, 1);
         dup2(log, 2);
+        if (log > 2) close(log);
         std::vector<char*> args;
         for (auto& arg : job.argv) args.push_back(const_cast<char*>(arg.c_str()));
         args.push_back(nullptr);

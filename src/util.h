@@ -21,6 +21,8 @@ bool starts_with(const std::string& text, const std::string& prefix);
 
 std::string read_file(const std::string& path);
 void write_file_atomic(const std::string& path, const std::string& content);
+std::string temporary_path(const std::string& path);  // where write_file_atomic writes first
+void remove_written_file(const std::string& path);     // the file and any temporary left of it
 bool file_exists(const std::string& path);
 void make_dirs(const std::string& path);
 std::string dir_of(const std::string& path);

@@ -461,6 +461,28 @@ TEST_CASE("sha256 of a known message") {
   CHECK(sha256_hex("") == "e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855");
 }
 
+TEST_CASE("a temporary of a library is hidden beside it and never ends in .lib") {
+  auto temporary = temporary_path("build/liberty/sg13g2_nadir_tt_1p20V_25C.lib");
+  CHECK(starts_with(temporary, "build/liberty/.sg13g2_nadir_tt_1p20V_25C.lib.tmp."));
+  CHECK(temporary.substr(temporary.size() - 4) != ".lib");
+  CHECK(starts_with(temporary_path("tt.lib"), ".tt.lib.tmp."));
+}
+
+TEST_CASE("removing a written file takes its abandoned temporaries and nothing else") {
+  std::string folder = "build/test-written";
+  make_dirs(folder);
+  for (auto name : {"a.lib", ".a.lib.tmp.1", ".a.lib.tmp.22", "a.lib.old", ".b.lib.tmp.1", "b.lib"})
+    write_file_atomic(folder + "/" + name, "x");
+  remove_written_file(folder + "/a.lib");
+  for (auto name : {"a.lib", ".a.lib.tmp.1", ".a.lib.tmp.22"}) CHECK_FALSE(file_exists(folder + "/" + name));
+  for (auto name : {"a.lib.old", ".b.lib.tmp.1", "b.lib"}) {
+    CHECK(file_exists(folder + "/" + name));
+    std::remove((folder + "/" + name).c_str());
+  }
+  CHECK_NOTHROW(remove_written_file(folder + "/a.lib"));
+  CHECK_NOTHROW(remove_written_file("build/no-such-folder/a.lib"));
+}
+
 TEST_CASE("a changed cell netlist or direct ngspice is named in the provenance") {
   auto baseline = sample_results();
   baseline.provenance.cells = {{"sg13g2_inv_1", "aa"}, {"sg13g2_nand2_2", "bb"}};

@@ -459,12 +459,19 @@ std::string liberty_path(const std::string& sample, const std::string& corner) {
 }
 
 LibertyOutcome run_liberty(const LibertySetting& setting) {
-  Kit kit = load_kit("kits", setting.kit_name);
-  if (kit.cells.netlist.empty() || kit.cells.lef.empty())
-    throw InputError("kit " + kit.name + " names no cell netlist and LEF for a Liberty view");
   auto corners = load_liberty_corners(setting.limits);
   auto corner = find_corner(corners, setting.corner, setting.limits);
   auto nominal = find_corner(corners, kNominalCorner, setting.limits);
+
+  // The earlier library goes before anything can fail, so that a run that
+  // fails or is killed leaves none that a later check could take as current.
+  // A run refused for the lock leaves it to the run that holds the lock.
+  prepare_run_folder(setting.out);
+  remove_written_file(setting.library);
+
+  Kit kit = load_kit("kits", setting.kit_name);
+  if (kit.cells.netlist.empty() || kit.cells.lef.empty())
+    throw InputError("kit " + kit.name + " names no cell netlist and LEF for a Liberty view");
   auto cells = load_liberty_cells(setting.study, setting.sample);
   auto without_noise = load_cells_without_noise(setting.study, setting.sample);
   auto noise_of = [&](const std::string& cell) {
@@ -473,7 +480,6 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   std::string netlist_path = absolute_path(kit.cells.netlist);
   std::string netlist = read_file(netlist_path);
 
-  prepare_run_folder(setting.out);
   std::string header = absolute_path(corner_header(kit, corner, setting.out + "/header.spice"));
   std::string nominal_header = absolute_path(corner_header(kit, nominal, setting.out + "/nominal_header.spice"));
 
@@ -593,12 +599,7 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     if (!misses.empty()) outcome.left_out.push_back(cell_name + ": " + misses);
     else library.cells.push_back(cell);
   }
-  if (library.cells.empty()) {
-    if (file_exists(setting.library) && std::remove(setting.library.c_str()) != 0)
-      throw InputError("cannot remove the earlier " + setting.library);
-  } else {
-    write_file_atomic(setting.library, write_liberty(library));
-  }
+  if (!library.cells.empty()) write_file_atomic(setting.library, write_liberty(library));
   return outcome;
 }
 

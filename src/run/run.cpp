@@ -59,7 +59,9 @@ void remove_tree(const std::string& path) {
 
 // A run holds its folder's lock for its whole life, and its shards inherit it,
 // so that a second run into the same folder is refused instead of mixing its
-// results in. Readers of a finished run take it shared.
+// results in. The shards die with the run (run_jobs sets the parent-death
+// signal), so a killed run frees the lock at once. Readers of a finished run
+// take it shared.
 void lock_run_folder(const std::string& folder, bool shared) {
   int handle = open(folder.c_str(), O_RDONLY | O_DIRECTORY);
   if (handle < 0) throw InputError("cannot open run folder " + folder);
