@@ -43,7 +43,9 @@ const char* kUsage = R"(usage:
                                         characterises the sample's cells of studies/liberty.toml at one
                                         corner of signoff/liberty.limits.toml and writes
                                         build/liberty/sg13g2_nadir_C.lib (build/liberty/SAMPLE/ for another
-                                        sample); a cell whose tables miss is left out and named
+                                        sample); a cell whose tables miss is left out and named, and
+                                        each input that differs from the provenance of the library
+                                        committed under liberty/SAMPLE/ is named
   nadir playback --corner C [--sample ci|full] [--library FILE] [-j N]
                                         reads the library written for the corner back and runs its
                                         voltage groups and noise tables against direct ngspice decks
@@ -492,6 +494,7 @@ int liberty(const Options& options, const std::string& command) {
   setting.workers = worker_count(options);
   setting.out = run_folder(setting.kit_name, setting.sample, setting.corner, "liberty");
   setting.library = liberty_path(setting.sample, setting.corner);
+  setting.committed = committed_liberty_path(setting.sample, setting.corner);
   setting.command = command;
   auto outcome = run_liberty(setting);
 
@@ -514,6 +517,18 @@ int liberty(const Options& options, const std::string& command) {
             << format_number(outcome.noise_seconds) << " s of processor time, summed over the noise shards\n";
   if (outcome.library.cells.empty()) std::cout << "no cell left: no library written at " << setting.library << "\n";
   else std::cout << "library: " << setting.library << "\n";
+
+  // Named as the bench names them, with the exit status left at 0: signoff's
+  // [[rebuilt]] judges the tables, and its fault builds run this command.
+  auto& check = outcome.provenance;
+  if (!check.not_compared.empty()) {
+    std::cout << "provenance not compared: " << check.not_compared << "\n";
+  } else {
+    for (auto& change : check.changes.inputs) std::cout << "provenance: " << change << "\n";
+    for (auto& change : check.changes.options) std::cout << "option changed: " << change << "\n";
+    if (check.changes.inputs.empty() && check.changes.options.empty())
+      std::cout << "provenance: no input changed since " << check.committed << "\n";
+  }
   return 0;
 }
 

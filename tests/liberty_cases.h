@@ -1,11 +1,27 @@
 #pragma once
 
 #include "liberty/model.h"
+#include "util.h"
 
 namespace nadir {
 
 inline TimingTable table_2x2(double a, double b, double c, double d) {
   return {{0.02e-9, 0.5e-9}, {1e-15, 0.1e-12}, {{a, b}, {c, d}}};
+}
+
+// The provenance of the hand cases: one model file and the cell, their hashes
+// taken of short stand-in texts.
+inline Provenance hand_provenance(const std::string& corner, const std::string& temperature,
+                                  const std::string& supply) {
+  Provenance provenance;
+  provenance.ngspice = "ngspice-45";
+  provenance.temperature = temperature;
+  provenance.options = {{"seed", "1"}};
+  provenance.header = {"* " + corner, ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+                       ".option seed=1", ".temp " + temperature, ".param vdd=" + supply};
+  provenance.files = {{"$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib", sha256_hex("cornerMOSlv")}};
+  provenance.cells = {{"test_inv", sha256_hex(".subckt test_inv A Y VDD VSS")}};
+  return provenance;
 }
 
 // The hand-worked case of tests/cases: one inverter, one timing group on a
@@ -16,6 +32,7 @@ inline Library hand_library() {
   library.name = "hand_case";
   library.corner = {"tt_1p20V_25C", "tt", 1.2, 25, false};
   library.generated_by = "tests/liberty_cases.h hand_library";
+  library.provenance = hand_provenance("tt_1p20V_25C", "25", "1.2");
 
   CellModel cell;
   cell.name = "test_inv";
@@ -45,6 +62,7 @@ inline Library noise_hand_library() {
   library.name = "noise_hand_case";
   library.corner = {"tt_0p60V_27C", "tt", 0.6, 27, true};
   library.generated_by = "tests/liberty_cases.h noise_hand_library";
+  library.provenance = hand_provenance("tt_0p60V_27C", "27", "0.6");
   library.cells[0].inputs[0].vil = 0.26;
   library.cells[0].inputs[0].vih = 0.34;
   library.cells[0].vol = 0.02;

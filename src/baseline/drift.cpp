@@ -55,6 +55,81 @@ std::optional<Tolerance> drift_tolerance(const std::string& figure) {
   throw InputError("no drift tolerance for figure " + figure);
 }
 
+ProvenanceChanges compare_provenance(const Provenance& now, const Provenance& before) {
+  ProvenanceChanges changes;
+  auto& inputs = changes.inputs;
+  if (now.ngspice != before.ngspice) inputs.push_back("ngspice " + before.ngspice + " -> " + now.ngspice);
+  if (now.ngspice_direct != before.ngspice_direct)
+    inputs.push_back("ngspice of the direct decks " + or_none(before.ngspice_direct) + " -> " +
+                     or_none(now.ngspice_direct));
+  if (now.temperature != before.temperature)
+    inputs.push_back("temperature " + before.temperature + " -> " + now.temperature);
+  auto init_text = [](const std::vector<std::string>& lines) {
+    std::string text;
+    for (auto& line : lines) text += (text.empty() ? "" : "; ") + line;
+    return or_none(text);
+  };
+  if (now.init != before.init)
+    inputs.push_back("session init " + init_text(before.init) + " -> " + init_text(now.init));
+  std::set<std::string> base_header(before.header.begin(), before.header.end());
+  std::set<std::string> run_header(now.header.begin(), now.header.end());
+  for (auto& line : base_header)
+    if (!run_header.count(line)) inputs.push_back("header line dropped: " + line);
+  for (auto& line : run_header)
+    if (!base_header.count(line)) inputs.push_back("header line added: " + line);
+  std::map<std::string, std::string> base_files(before.files.begin(), before.files.end());
+  std::map<std::string, std::string> run_files(now.files.begin(), now.files.end());
+  for (auto& [path, hash] : base_files) {
+    auto found = run_files.find(path);
+    if (found == run_files.end()) inputs.push_back("file no longer loaded: " + path);
+    else if (found->second != hash) inputs.push_back("file changed: " + path + " sha256 " + found->second);
+  }
+  for (auto& [path, hash] : run_files)
+    if (!base_files.count(path)) inputs.push_back("file newly loaded: " + path);
+  for (auto& [cell, hash] : before.cells) {
+    auto found = now.cells.find(cell);
+    if (found == now.cells.end()) inputs.push_back("cell no longer studied: " + cell);
+    else if (found->second != hash) inputs.push_back("cell netlist changed: " + cell);
+  }
+  for (auto& [cell, hash] : now.cells)
+    if (!before.cells.count(cell)) inputs.push_back("cell newly studied: " + cell);
+
+  // A changed tau moves every glitch width of its supply, so it is named like a model file.
+  std::set<double> supplies;
+  for (auto& [supply, tau] : before.tau) supplies.insert(supply);
+  for (auto& [supply, tau] : now.tau) supplies.insert(supply);
+  auto tau_text = [](const std::map<double, double>& table, double supply) {
+    auto found = table.find(supply);
+    return found == table.end() ? std::string("none recorded") : format_number(found->second);
+  };
+  for (double supply : supplies) {
+    std::string was = tau_text(before.tau, supply), is = tau_text(now.tau, supply);
+    if (was != is) inputs.push_back("tau at " + format_number(supply) + " V " + was + " -> " + is + " s");
+  }
+
+  std::set<std::string> settings;
+  for (auto& [name, value] : before.settings) settings.insert(name);
+  for (auto& [name, value] : now.settings) settings.insert(name);
+  for (auto& name : settings) {
+    auto text = [&](const std::map<std::string, double>& table) {
+      auto found = table.find(name);
+      return found == table.end() ? std::string("none recorded") : format_number(found->second);
+    };
+    std::string was = text(before.settings), is = text(now.settings);
+    if (was != is) inputs.push_back("study setting " + name + " " + was + " -> " + is);
+  }
+
+  std::set<std::string> names;
+  for (auto& [name, value] : before.options) names.insert(name);
+  for (auto& [name, value] : now.options) names.insert(name);
+  for (auto& name : names) {
+    auto was = before.options.count(name) ? before.options.at(name) : "unset";
+    auto is = now.options.count(name) ? now.options.at(name) : "unset";
+    if (was != is) changes.options.push_back(name + " " + was + " -> " + is);
+  }
+  return changes;
+}
+
 Drift compare_baseline(const Results& run, const Results& baseline) {
   Drift drift;
 
@@ -111,79 +186,9 @@ Drift compare_baseline(const Results& run, const Results& baseline) {
   }
   for (auto& [key, row] : base_rows) drift.flags.push_back({row->key, row->figure, "missing from this run"});
 
-  if (run.provenance.ngspice != baseline.provenance.ngspice)
-    drift.provenance_changes.push_back("ngspice " + baseline.provenance.ngspice + " -> " + run.provenance.ngspice);
-  if (run.provenance.ngspice_direct != baseline.provenance.ngspice_direct)
-    drift.provenance_changes.push_back("ngspice of the direct decks " + or_none(baseline.provenance.ngspice_direct) +
-                                       " -> " + or_none(run.provenance.ngspice_direct));
-  if (run.provenance.temperature != baseline.provenance.temperature)
-    drift.provenance_changes.push_back("temperature " + baseline.provenance.temperature + " -> " +
-                                       run.provenance.temperature);
-  auto init_text = [](const std::vector<std::string>& lines) {
-    std::string text;
-    for (auto& line : lines) text += (text.empty() ? "" : "; ") + line;
-    return or_none(text);
-  };
-  if (run.provenance.init != baseline.provenance.init)
-    drift.provenance_changes.push_back("session init " + init_text(baseline.provenance.init) + " -> " +
-                                       init_text(run.provenance.init));
-  std::set<std::string> base_header(baseline.provenance.header.begin(), baseline.provenance.header.end());
-  std::set<std::string> run_header(run.provenance.header.begin(), run.provenance.header.end());
-  for (auto& line : base_header)
-    if (!run_header.count(line)) drift.provenance_changes.push_back("header line dropped: " + line);
-  for (auto& line : run_header)
-    if (!base_header.count(line)) drift.provenance_changes.push_back("header line added: " + line);
-  std::map<std::string, std::string> base_files(baseline.provenance.files.begin(), baseline.provenance.files.end());
-  std::map<std::string, std::string> run_files(run.provenance.files.begin(), run.provenance.files.end());
-  for (auto& [path, hash] : base_files) {
-    auto found = run_files.find(path);
-    if (found == run_files.end()) drift.provenance_changes.push_back("file no longer loaded: " + path);
-    else if (found->second != hash) drift.provenance_changes.push_back("file changed: " + path + " sha256 " + found->second);
-  }
-  for (auto& [path, hash] : run_files)
-    if (!base_files.count(path)) drift.provenance_changes.push_back("file newly loaded: " + path);
-  for (auto& [cell, hash] : baseline.provenance.cells) {
-    auto found = run.provenance.cells.find(cell);
-    if (found == run.provenance.cells.end()) drift.provenance_changes.push_back("cell no longer studied: " + cell);
-    else if (found->second != hash) drift.provenance_changes.push_back("cell netlist changed: " + cell);
-  }
-  for (auto& [cell, hash] : run.provenance.cells)
-    if (!baseline.provenance.cells.count(cell)) drift.provenance_changes.push_back("cell newly studied: " + cell);
-
-  // A changed tau moves every glitch width of its supply, so it is named like a model file.
-  std::set<double> supplies;
-  for (auto& [supply, tau] : baseline.provenance.tau) supplies.insert(supply);
-  for (auto& [supply, tau] : run.provenance.tau) supplies.insert(supply);
-  auto tau_text = [](const std::map<double, double>& table, double supply) {
-    auto found = table.find(supply);
-    return found == table.end() ? std::string("none recorded") : format_number(found->second);
-  };
-  for (double supply : supplies) {
-    std::string was = tau_text(baseline.provenance.tau, supply);
-    std::string now = tau_text(run.provenance.tau, supply);
-    if (was != now) drift.provenance_changes.push_back("tau at " + format_number(supply) + " V " + was + " -> " + now + " s");
-  }
-
-  std::set<std::string> settings;
-  for (auto& [name, value] : baseline.provenance.settings) settings.insert(name);
-  for (auto& [name, value] : run.provenance.settings) settings.insert(name);
-  for (auto& name : settings) {
-    auto text = [&](const std::map<std::string, double>& table) {
-      auto found = table.find(name);
-      return found == table.end() ? std::string("none recorded") : format_number(found->second);
-    };
-    std::string was = text(baseline.provenance.settings), now = text(run.provenance.settings);
-    if (was != now) drift.provenance_changes.push_back("study setting " + name + " " + was + " -> " + now);
-  }
-
-  std::set<std::string> names;
-  for (auto& [name, value] : baseline.provenance.options) names.insert(name);
-  for (auto& [name, value] : run.provenance.options) names.insert(name);
-  for (auto& name : names) {
-    auto before = baseline.provenance.options.count(name) ? baseline.provenance.options.at(name) : "unset";
-    auto now = run.provenance.options.count(name) ? run.provenance.options.at(name) : "unset";
-    if (before != now) drift.option_changes.push_back(name + " " + before + " -> " + now);
-  }
+  auto changes = compare_provenance(run.provenance, baseline.provenance);
+  drift.provenance_changes = changes.inputs;
+  drift.option_changes = changes.options;
   return drift;
 }
 

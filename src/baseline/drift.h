@@ -42,6 +42,15 @@ struct Tolerance {
 // drift is judged on the margins. An unknown figure is an error.
 std::optional<Tolerance> drift_tolerance(const std::string& figure);
 
+// The inputs that differ between two provenances, each named, and the
+// .option settings apart.
+struct ProvenanceChanges {
+  std::vector<std::string> inputs;
+  std::vector<std::string> options;
+};
+
+ProvenanceChanges compare_provenance(const Provenance& now, const Provenance& before);
+
 Drift compare_baseline(const Results& run, const Results& baseline);
 
 }  // namespace nadir

@@ -24,6 +24,54 @@ const Row* Results::find(const std::string& key, const std::string& figure) cons
   return nullptr;
 }
 
+std::vector<std::string> provenance_lines(const Provenance& provenance) {
+  std::vector<std::string> lines;
+  lines.push_back("ngspice = " + provenance.ngspice);
+  if (!provenance.ngspice_direct.empty()) lines.push_back("ngspice_direct = " + provenance.ngspice_direct);
+  lines.push_back("temperature = " + provenance.temperature);
+  for (auto& [name, value] : provenance.options) lines.push_back("option = " + name + "=" + value);
+  for (auto& line : provenance.init) lines.push_back("init = " + line);
+  for (auto& line : provenance.header) lines.push_back("header = " + line);
+  for (auto& [path, hash] : provenance.files) lines.push_back("file = " + hash + " " + path);
+  for (auto& [cell, hash] : provenance.cells) lines.push_back("cell = " + hash + " " + cell);
+  for (auto& [name, value] : provenance.settings) lines.push_back("setting = " + name + " " + format_number(value));
+  for (auto& [supply, tau] : provenance.tau)
+    lines.push_back("tau = " + format_number(supply) + " " + format_number(tau));
+  return lines;
+}
+
+bool read_provenance_line(const std::string& name, const std::string& value, Provenance& provenance,
+                          const std::string& where) {
+  if (name == "ngspice") provenance.ngspice = value;
+  else if (name == "ngspice_direct") provenance.ngspice_direct = value;
+  else if (name == "temperature") provenance.temperature = value;
+  else if (name == "header") provenance.header.push_back(value);
+  else if (name == "init") provenance.init.push_back(value);
+  else if (name == "option") {
+    auto split_at = value.find('=');
+    provenance.options[value.substr(0, split_at)] = split_at == std::string::npos ? "" : value.substr(split_at + 1);
+  } else if (name == "file") {
+    auto space = value.find(' ');
+    if (space == std::string::npos) throw InputError(where + ": file line without a path");
+    provenance.files.emplace_back(value.substr(space + 1), value.substr(0, space));
+  } else if (name == "cell") {
+    auto space = value.find(' ');
+    if (space == std::string::npos) throw InputError(where + ": cell line without a name");
+    provenance.cells[value.substr(space + 1)] = value.substr(0, space);
+  } else if (name == "setting") {
+    auto space = value.find(' ');
+    if (space == std::string::npos) throw InputError(where + ": setting line without a name and a value");
+    provenance.settings[value.substr(0, space)] = parse_number(value.substr(space + 1), where);
+  } else if (name == "tau") {
+    auto space = value.find(' ');
+    if (space == std::string::npos) throw InputError(where + ": tau line without a supply and a value");
+    provenance.tau[parse_number(value.substr(0, space), where)] = parse_number(value.substr(space + 1), where);
+  } else {
+    return false;
+  }
+  return true;
+}
+
 std::string to_csv(const Results& results) {
   std::ostringstream out;
   out << "# nadir-watch results, written by build/nadir\n";
@@ -31,19 +79,7 @@ std::string to_csv(const Results& results) {
   out << "# corner = " << results.corner << "\n";
   out << "# study = " << results.study << "\n";
   out << "# sample = " << results.sample << "\n";
-  out << "# ngspice = " << results.provenance.ngspice << "\n";
-  if (!results.provenance.ngspice_direct.empty())
-    out << "# ngspice_direct = " << results.provenance.ngspice_direct << "\n";
-  out << "# temperature = " << results.provenance.temperature << "\n";
-  for (auto& [name, value] : results.provenance.options) out << "# option = " << name << "=" << value << "\n";
-  for (auto& line : results.provenance.init) out << "# init = " << line << "\n";
-  for (auto& line : results.provenance.header) out << "# header = " << line << "\n";
-  for (auto& [path, hash] : results.provenance.files) out << "# file = " << hash << " " << path << "\n";
-  for (auto& [cell, hash] : results.provenance.cells) out << "# cell = " << hash << " " << cell << "\n";
-  for (auto& [name, value] : results.provenance.settings)
-    out << "# setting = " << name << " " << format_number(value) << "\n";
-  for (auto& [supply, tau] : results.provenance.tau)
-    out << "# tau = " << format_number(supply) << " " << format_number(tau) << "\n";
+  for (auto& line : provenance_lines(results.provenance)) out << "# " << line << "\n";
   out << kColumns << "\n";
   for (auto& row : results.rows) {
     for (auto* cell : {&row.study, &row.key, &row.figure, &row.value.reason, &row.unit}) check_cell(*cell, "results cell");
@@ -75,34 +111,8 @@ Results from_csv(const std::string& text, const std::string& what) {
       else if (name == "corner") results.corner = value;
       else if (name == "study") results.study = value;
       else if (name == "sample") results.sample = value;
-      else if (name == "ngspice") results.provenance.ngspice = value;
-      else if (name == "ngspice_direct") results.provenance.ngspice_direct = value;
-      else if (name == "temperature") results.provenance.temperature = value;
-      else if (name == "header") results.provenance.header.push_back(value);
-      else if (name == "init") results.provenance.init.push_back(value);
-      else if (name == "option") {
-        auto split_at = value.find('=');
-        results.provenance.options[value.substr(0, split_at)] =
-            split_at == std::string::npos ? "" : value.substr(split_at + 1);
-      } else if (name == "file") {
-        auto space = value.find(' ');
-        if (space == std::string::npos) throw InputError(where + ": file line without a path");
-        results.provenance.files.emplace_back(value.substr(space + 1), value.substr(0, space));
-      } else if (name == "cell") {
-        auto space = value.find(' ');
-        if (space == std::string::npos) throw InputError(where + ": cell line without a name");
-        results.provenance.cells[value.substr(space + 1)] = value.substr(0, space);
-      } else if (name == "setting") {
-        auto space = value.find(' ');
-        if (space == std::string::npos) throw InputError(where + ": setting line without a name and a value");
-        results.provenance.settings[value.substr(0, space)] = parse_number(value.substr(space + 1), where);
-      } else if (name == "tau") {
-        auto space = value.find(' ');
-        if (space == std::string::npos) throw InputError(where + ": tau line without a supply and a value");
-        results.provenance.tau[parse_number(value.substr(0, space), where)] = parse_number(value.substr(space + 1), where);
-      } else if (name == "rows") {
-        declared_rows = static_cast<long>(parse_number(value, where));
-      }
+      else if (name == "rows") declared_rows = static_cast<long>(parse_number(value, where));
+      else read_provenance_line(name, value, results.provenance, where);
       continue;
     }
     if (line == kColumns) {

@@ -29,6 +29,14 @@ struct Results {
   const Row* find(const std::string& key, const std::string& figure) const;
 };
 
+// Provenance as NAME = VALUE lines, in the order a results table holds them.
+std::vector<std::string> provenance_lines(const Provenance& provenance);
+
+// Reads one NAME = VALUE line into `provenance`, false for a name that is not
+// provenance. A line without its parts is an input error naming `where`.
+bool read_provenance_line(const std::string& name, const std::string& value, Provenance& provenance,
+                          const std::string& where);
+
 std::string to_csv(const Results& results);
 
 // Reads a results table or baseline. A file without its closing row count, a

@@ -10,6 +10,7 @@
 
 #include "liberty/lef.h"
 #include "liberty/levels.h"
+#include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "run/run.h"
 #include "spice/session.h"
@@ -458,6 +459,43 @@ std::string liberty_path(const std::string& sample, const std::string& corner) {
   return "build/liberty/" + (sample == "ci" ? "" : sample + "/") + "sg13g2_nadir_" + corner + ".lib";
 }
 
+std::string committed_liberty_path(const std::string& sample, const std::string& corner) {
+  return "liberty/" + sample + "/sg13g2_nadir_" + corner + ".lib";
+}
+
+Provenance library_provenance(const Kit& kit, const std::vector<std::string>& header,
+                              const std::vector<std::string>& cells, const NoiseStudy& noise,
+                              const std::string& ngspice) {
+  Provenance provenance = provenance_of(header, kit.osdi, ngspice);
+  provenance.init = kit.init;
+  for (auto& path : {kit.cells.netlist, kit.cells.lef}) {
+    if (!file_exists(path)) throw InputError("cell file not found: " + path);
+    provenance.files.emplace_back(fold_pdk_root(path), sha256_file(path));
+  }
+  std::string netlist = read_file(kit.cells.netlist);
+  for (auto& cell : cells) provenance.cells[cell] = sha256_hex(subckt_text(netlist, cell));
+  provenance.settings["noise.session_step"] = noise.session_step;
+  provenance.settings["noise.window_tau"] = noise.window_tau;
+  provenance.settings["noise.doublings"] = noise.doublings;
+  return provenance;
+}
+
+ProvenanceCheck check_provenance(const Provenance& now, const std::string& committed) {
+  ProvenanceCheck check;
+  check.committed = committed;
+  if (!file_exists(committed)) {
+    check.not_compared = "no library is committed at " + committed;
+    return check;
+  }
+  // A committed library that names no provenance is reported, not taken as unchanged
+  try {
+    check.changes = compare_provenance(now, read_liberty_provenance(read_file(committed), committed));
+  } catch (const InputError& error) {
+    check.not_compared = error.what();
+  }
+  return check;
+}
+
 LibertyOutcome run_liberty(const LibertySetting& setting) {
   Kit kit = load_kit("kits", setting.kit_name);
   if (kit.cells.netlist.empty() || kit.cells.lef.empty())
@@ -474,12 +512,19 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   std::string netlist = read_file(netlist_path);
 
   prepare_run_folder(setting.out);
-  std::string header = absolute_path(corner_header(kit, corner, setting.out + "/header.spice"));
+  auto header_lines = kit.header(corner.name, corner.process, corner.vdd, corner.temperature);
+  std::string header = absolute_path(write_header_file(header_lines, setting.out + "/header.spice"));
   std::string nominal_header = absolute_path(corner_header(kit, nominal, setting.out + "/nominal_header.spice"));
 
-  // TAU AND ARCS
+  // PROVENANCE
+  // The inputs are hashed before any shard runs, so that the library names what it was made from.
   LibertyOutcome outcome;
   auto& session = Session::get();
+  Provenance provenance = library_provenance(kit, header_lines, cells, load_noise_settings(setting.noise_study),
+                                             session.version());
+  outcome.provenance = check_provenance(provenance, setting.committed);
+
+  // TAU AND ARCS
   for (auto& line : kit.init) session.command(line);
   outcome.tau = measure_corner_tau(kit, corner, header, netlist_path, "decks");
   outcome.tau_nominal = measure_corner_tau(kit, nominal, nominal_header, netlist_path, "decks");
@@ -547,6 +592,7 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   library.name = "sg13g2_nadir_" + corner.name;
   library.corner = corner;
   library.generated_by = setting.command;
+  library.provenance = provenance;
   for (auto& cell_name : cells) {
     CellModel cell = read_pin_model(folder_of("pins:" + cell_name) + "/pins.toml");
     if (cell.name != cell_name) throw InputError("the pins shard of " + cell_name + " holds " + cell.name);

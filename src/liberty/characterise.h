@@ -4,9 +4,11 @@
 #include <string>
 #include <vector>
 
+#include "baseline/drift.h"
 #include "extract/figure.h"
 #include "kit/kit.h"
 #include "liberty/model.h"
+#include "study/noise.h"
 
 namespace nadir {
 
@@ -18,9 +20,19 @@ struct LibertySetting {
   std::string study = "studies/liberty.toml";
   std::string noise_study = "studies/noise.toml";  // the noise study's time steps
   int workers = 1;
-  std::string out;      // the run folder
-  std::string library;  // the .lib to write
+  std::string out;        // the run folder
+  std::string library;    // the .lib to write
+  std::string committed;  // the .lib of liberty/ whose provenance this one is compared with
   std::string command;
+};
+
+// A library's provenance against that of the committed library: each changed
+// input, or why the two could not be compared (the committed library is not
+// there, records no provenance or a garbled one).
+struct ProvenanceCheck {
+  std::string committed;
+  std::string not_compared;
+  ProvenanceChanges changes;
 };
 
 struct LibertyOutcome {
@@ -35,6 +47,7 @@ struct LibertyOutcome {
   double session_seconds = 0;
   long noise_transients = 0;        // of the noise shards alone
   double noise_seconds = 0;
+  ProvenanceCheck provenance;
 };
 
 // The cells of one sample of studies/liberty.toml.
@@ -48,6 +61,20 @@ std::vector<std::string> load_cells_without_noise(const std::string& path, const
 // build/liberty/sg13g2_nadir_CORNER.lib for the CI sample, build/liberty/SAMPLE/... for another.
 std::string liberty_path(const std::string& sample, const std::string& corner);
 
+// liberty/SAMPLE/sg13g2_nadir_CORNER.lib, the library committed for a sample.
+std::string committed_liberty_path(const std::string& sample, const std::string& corner);
+
+// What a library of these cells is made from: the corner's header with every
+// model and OSDI file it loads, the cell netlist and LEF as whole files and
+// each cell's .subckt text, the kit's session commands, the noise study's
+// window and step, and the ngspice version.
+Provenance library_provenance(const Kit& kit, const std::vector<std::string>& header,
+                              const std::vector<std::string>& cells, const NoiseStudy& noise,
+                              const std::string& ngspice);
+
+// Reads the committed library's provenance and compares this one with it.
+ProvenanceCheck check_provenance(const Provenance& now, const std::string& committed);
+
 // Characterises the sample's cells at one Liberty corner, one shard a cell for
 // the pins and leakage, one a cell for the transfer curves, one an arc for the
 // timing tables and one an arc for the noise tables, and writes the library.
@@ -55,7 +82,8 @@ std::string liberty_path(const std::string& sample, const std::string& corner);
 // corner, which the sample must hold. A cell with an arc whose tables miss their
 // bound, or whose transfer curve has no VIL and VIH at the corner, is left out of
 // the library and named in the outcome; when every cell is left out no library
-// is written.
+// is written. The library's provenance is compared with the committed one's
+// whether or not it is written.
 LibertyOutcome run_liberty(const LibertySetting& setting);
 
 struct LibertyShard {

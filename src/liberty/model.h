@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "kit/kit.h"
+
 namespace nadir {
 
 // One corner of signoff/liberty.limits.toml.
@@ -94,6 +96,7 @@ struct Library {
   std::string name;  // sg13g2_nadir_CORNER
   LibertyCorner corner;
   std::string generated_by;  // the command that wrote it
+  Provenance provenance;     // what it was made from, for its opening comment
   std::vector<CellModel> cells;
 };
 

@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <set>
 
+#include "baseline/results.h"
 #include "util.h"
 
 namespace nadir {
@@ -461,6 +462,47 @@ LibertyView read_liberty_view(const std::string& text, const std::string& what) 
 LibertyView read_liberty_view_file(const std::string& path) {
   if (!file_exists(path)) throw InputError("Liberty file not found: " + path);
   return read_liberty_view(read_file(path), path);
+}
+
+Provenance read_liberty_provenance(const std::string& text, const std::string& what) {
+  size_t open = text.find_first_not_of(" \t\r\n");
+  if (open == std::string::npos || text.compare(open, 2, "/*") != 0)
+    throw InputError(what + ": no opening comment, so no provenance");
+  size_t close = text.find("*/", open + 2);
+  if (close == std::string::npos) throw InputError(what + ": the opening comment is not closed");
+  int line = 1;
+  for (size_t i = 0; i < open; ++i) line += text[i] == '\n';
+  auto lines = split_lines(text.substr(open + 2, close - open - 2));
+
+  Provenance provenance;
+  bool any = false;
+  for (size_t i = 1; i < lines.size(); ++i) {
+    std::string entry = trim(lines[i]);
+    if (entry.empty()) continue;
+    std::string where = what + " line " + std::to_string(line + static_cast<int>(i));
+    auto equals = entry.find(" = ");
+    if (equals == std::string::npos || !read_provenance_line(entry.substr(0, equals), entry.substr(equals + 3),
+                                                             provenance, where))
+      throw InputError(where + ": '" + entry + "' is not a provenance line");
+    any = true;
+  }
+  if (!any) throw InputError(what + ": the opening comment records no provenance");
+
+  // Every hash a SHA-256, so that a cut or mistyped one is not taken for a change
+  auto is_hash = [](const std::string& hash) {
+    return hash.size() == 64 && hash.find_first_not_of("0123456789abcdef") == std::string::npos;
+  };
+  for (auto& [path, hash] : provenance.files)
+    if (!is_hash(hash)) throw InputError(what + ": the hash of " + path + " is not a SHA-256");
+  for (auto& [cell, hash] : provenance.cells)
+    if (!is_hash(hash)) throw InputError(what + ": the hash of cell " + cell + " is not a SHA-256");
+  for (auto [absent, part] : {std::pair{provenance.ngspice.empty(), "ngspice version"},
+                              std::pair{provenance.temperature.empty(), "temperature"},
+                              std::pair{provenance.header.empty(), "header lines"},
+                              std::pair{provenance.files.empty(), "model files"},
+                              std::pair{provenance.cells.empty(), "cell netlists"}})
+    if (absent) throw InputError(what + ": the opening comment names no " + part);
+  return provenance;
 }
 
 }  // namespace nadir

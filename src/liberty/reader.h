@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "kit/kit.h"
+
 namespace nadir {
 
 // PARSED TEXT
@@ -103,5 +105,14 @@ struct LibertyView {
 // parse are input errors.
 LibertyView read_liberty_view(const std::string& text, const std::string& what);
 LibertyView read_liberty_view_file(const std::string& path);
+
+// PROVENANCE
+
+// The provenance in a library's opening comment: after the line naming the
+// command, one line of a results table's provenance each. Text that opens
+// with no comment, a comment without provenance, a line that is not
+// provenance, a hash that is not a SHA-256, and a provenance without its
+// ngspice version, temperature, header, model files or cells are input errors.
+Provenance read_liberty_provenance(const std::string& text, const std::string& what);
 
 }  // namespace nadir
