@@ -110,9 +110,10 @@ LibertyView read_liberty_view_file(const std::string& path);
 
 // The provenance in a library's opening comment: after the line naming the
 // command, one line of a results table's provenance each. Text that opens
-// with no comment, a comment without provenance, a line that is not
-// provenance, a hash that is not a SHA-256, and a provenance without its
-// ngspice version, temperature, header, model files or cells are input errors.
+// with no comment, a comment that does not open with the command or holds no
+// provenance, a line that is not provenance, a hash that is not a SHA-256, and
+// a provenance without its ngspice version, temperature, header, model files
+// or cells are input errors.
 Provenance read_liberty_provenance(const std::string& text, const std::string& what);
 
 }  // namespace nadir
