@@ -49,12 +49,17 @@ rm -rf "$work"
 
 # ABC REFUSES TWO CELL CLASSES AND CRASHES WITHOUT A BUFFER
 work=$(scratch)
-code=$(map "$cases/two_cells.lib" --out out)
+code=$(map "$cases/buffer_inverter.lib" --out out)
 check "two cells fail" '[ "$code" = 1 ]'
 check "two cells name the refusal" 'grep -q "Library with only 2 cell classes cannot be used" "$work/out.txt"'
-code=$(map "$cases/no_buffer.lib" --out out)
-check "no buffer fails" '[ "$code" = 1 ]'
-check "no buffer names Yosys's exit" 'grep -q "fault: mapping exited with status" "$work/out.txt"'
+no_buffer="fault: the library holds no buffer, a cell whose function is its one input such as sg13g2_buf_1, and ABC cannot map without one"
+for case in two_cells no_buffer; do
+  rm -rf "$work/out"
+  code=$(map "$cases/$case.lib" --out out)
+  check "$case fails" '[ "$code" = 1 ]'
+  check "$case names the missing buffer" 'grep -qxF "$no_buffer" "$work/out.txt"'
+  check "$case runs no Yosys" '[ ! -e "$work/out/map.log" ]'
+done
 rm -rf "$work"
 
 # MISSING LIBRARY, MISSING YOSYS

@@ -160,6 +160,63 @@ TEST_CASE("an unknown template, a wrong value count or a missing group fails the
 
 // LOOKUP
 
+// FUNCTIONS
+
+TEST_CASE("a function reads as the truth table of its inputs, inversion before xor before and before or") {
+  std::vector<std::string> abc = {"A", "B", "C"};
+  auto table = [](auto rule) {
+    std::vector<int> rows;
+    for (unsigned r = 0; r < 8; ++r) rows.push_back(rule(r & 1, (r >> 1) & 1, (r >> 2) & 1) ? 1 : 0);
+    return rows;
+  };
+  CHECK(function_truth_table("A | B & C", abc) == table([](int a, int b, int c) { return a || (b && c); }));
+  CHECK(function_truth_table("A & B | C", abc) == table([](int a, int b, int c) { return (a && b) || c; }));
+  CHECK(function_truth_table("A ^ B & C", abc) == table([](int a, int b, int c) { return (a ^ b) && c; }));
+  CHECK(function_truth_table("A & B ^ C", abc) == table([](int a, int b, int c) { return a && (b ^ c); }));
+  CHECK(function_truth_table("!A & B", abc) == table([](int a, int b, int) { return !a && b; }));
+  CHECK(function_truth_table("!(A & B)", abc) == table([](int a, int b, int) { return !(a && b); }));
+  CHECK(function_truth_table("(A B)' + C*1", abc) == table([](int a, int b, int c) { return !(a && b) || c; }));
+  CHECK(function_truth_table("A + 0", abc) == table([](int a, int, int) { return a; }));
+  CHECK(function_truth_table("!!A", abc) == table([](int a, int, int) { return a; }));
+  CHECK(function_truth_table("B", {"A", "B"}) == std::vector<int>{0, 0, 1, 1});
+}
+
+TEST_CASE("the writer's functions read back as their truth tables") {
+  std::vector<std::string> names = {"A0", "A1", "S"};
+  for (unsigned rule = 1; rule < 255; rule += 7) {
+    std::vector<int> rows;
+    for (unsigned r = 0; r < 8; ++r) rows.push_back((rule >> r) & 1);
+    INFO(liberty_function(names, rows));
+    CHECK(function_truth_table(liberty_function(names, rows), names) == rows);
+  }
+}
+
+TEST_CASE("a function that does not parse fails the view with its line") {
+  auto fails = [](const std::string& function, const std::string& says) {
+    std::string text = changed("function : \"!A\";", "function : \"" + function + "\";");
+    try {
+      read_liberty_view(text, "case");
+      FAIL("read: " + function);
+    } catch (const InputError& error) {
+      INFO(error.what());
+      CHECK(std::string(error.what()).find("case line 49: ") == 0);
+      CHECK(std::string(error.what()).find(says) != std::string::npos);
+    }
+  };
+  fails("!(A", "a parenthesis is not closed");
+  fails("!A)", "a closing parenthesis with none open");
+  fails("~A", "unknown operator '~'");
+  fails("A % A", "unknown operator '%'");
+  fails("!B", "names B, which is no input pin of the cell");
+  fails("!Y", "names Y, which is no input pin of the cell");
+  fails("!A &", "an operand is missing at the end");
+  fails("& !A", "an operand is missing before '&'");
+  fails("!(A|)", "an operand is missing before ')'");
+  fails("A || A", "an operand is missing before '|'");
+  fails("!()", "a pair of parentheses holds nothing");
+  fails("  ", "the function is empty");
+}
+
 TEST_CASE("a 2-D lookup is bilinear in the right interval, off the grid and in the last interval") {
   auto view = read_liberty_view_file(kCase);
   const auto& delay = table(view, "cell_rise");

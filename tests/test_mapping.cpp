@@ -52,6 +52,32 @@ TEST_CASE("a Liberty text without cells or with an open comment is refused") {
   CHECK_THROWS_AS(liberty_cell_names("", "blank.lib"), InputError);
 }
 
+TEST_CASE("a buffer is a cell whose function is its one input, however written") {
+  auto logic = [](const std::string& function, std::vector<std::string> inputs) {
+    return CellLogic{"cell", inputs, "X", function_truth_table(function, inputs)};
+  };
+  std::map<std::string, CellLogic> cells = {{"inv", logic("!A", {"A"})},
+                                            {"and2", logic("A&B", {"A", "B"})},
+                                            {"first_of_two", logic("A", {"A", "B"})},
+                                            {"tied", logic("1", {"A"})}};
+  CHECK(buffer_cells(cells).empty());
+  cells["double_inversion"] = logic("!!A", {"A"});
+  cells["plain"] = logic("(A)", {"A"});
+  CHECK(buffer_cells(cells) == std::vector<std::string>{"double_inversion", "plain"});
+}
+
+TEST_CASE("the mapping cases with and without a buffer") {
+  auto buffers = [](const std::string& name) {
+    std::string path = "tests/cases/mapping/" + name + ".lib";
+    return buffer_cells(liberty_cell_logic(parse_liberty(read_file(path), path), path));
+  };
+  CHECK(buffers("three_cells") == std::vector<std::string>{"sg13g2_buf_1"});
+  CHECK(buffers("seven_cells") == std::vector<std::string>{"sg13g2_buf_1"});
+  CHECK(buffers("buffer_inverter") == std::vector<std::string>{"sg13g2_buf_1"});
+  CHECK(buffers("two_cells").empty());
+  CHECK(buffers("no_buffer").empty());
+}
+
 // NETLIST
 
 TEST_CASE("a netlist of library cells passes and is counted") {

@@ -1,8 +1,10 @@
 #include "liberty/reader.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
+#include <cstring>
 #include <set>
 
 #include "util.h"
@@ -327,7 +329,153 @@ LibertyVoltage voltage_of(const LibertyGroup& group, const char* prefix, const s
   return voltage;
 }
 
+// FUNCTIONS
+
+constexpr size_t kMostFunctionInputs = 16;
+
+// A function parsed into nodes, each evaluated over one row of inputs
+class FunctionParser {
+ public:
+  FunctionParser(const std::string& text, const std::vector<std::string>& inputs) : text_(text), inputs_(inputs) {}
+
+  std::vector<int> table() {
+    skip_blanks();
+    if (done()) fail("the function is empty");
+    int root = any();
+    skip_blanks();
+    if (!done()) {
+      if (text_[at_] == ')') fail("a closing parenthesis with none open");
+      fail("unknown operator '" + std::string(1, text_[at_]) + "'");
+    }
+    std::vector<int> rows;
+    for (unsigned row = 0; row < (1u << inputs_.size()); ++row) rows.push_back(value(root, row));
+    return rows;
+  }
+
+ private:
+  struct Node {
+    char op = 0;  // 'i' an input, 'c' a constant, '!', '^', '&', '|'
+    int left = -1;
+    int right = -1;
+    int index = 0;  // the input, or the constant's value
+  };
+
+  [[noreturn]] void fail(const std::string& message) const {
+    throw InputError("function '" + text_ + "': " + message);
+  }
+
+  bool done() const { return at_ >= text_.size(); }
+
+  bool skip_blanks() {
+    size_t from = at_;
+    while (!done() && std::isspace(static_cast<unsigned char>(text_[at_]))) ++at_;
+    return at_ > from;
+  }
+
+  bool take(const char* operators) {
+    skip_blanks();
+    if (done() || !std::strchr(operators, text_[at_])) return false;
+    ++at_;
+    return true;
+  }
+
+  static bool is_name_char(char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; }
+
+  // A term starts here, so that two terms side by side are an and
+  bool term_follows() {
+    skip_blanks();
+    return !done() && (is_name_char(text_[at_]) || text_[at_] == '(' || text_[at_] == '!');
+  }
+
+  int node(char op, int left, int right = -1) {
+    nodes_.push_back({op, left, right, 0});
+    return static_cast<int>(nodes_.size()) - 1;
+  }
+
+  int any() {
+    int left = conjunction();
+    while (take("|+")) left = node('|', left, conjunction());
+    return left;
+  }
+
+  int conjunction() {
+    int left = exclusive();
+    while (true) {
+      if (take("&*") || term_follows()) left = node('&', left, exclusive());
+      else return left;
+    }
+  }
+
+  int exclusive() {
+    int left = inverted();
+    while (take("^")) left = node('^', left, inverted());
+    return left;
+  }
+
+  int inverted() {
+    if (take("!")) return node('!', inverted());
+    int term = primary();
+    while (take("'")) term = node('!', term);
+    return term;
+  }
+
+  int primary() {
+    skip_blanks();
+    if (done()) fail("an operand is missing at the end");
+    char c = text_[at_];
+    if (c == '(') {
+      ++at_;
+      skip_blanks();
+      if (!done() && text_[at_] == ')') fail("a pair of parentheses holds nothing");
+      int inside = any();
+      if (!take(")")) {
+        if (done()) fail("a parenthesis is not closed");
+        fail("unknown operator '" + std::string(1, text_[at_]) + "'");
+      }
+      return inside;
+    }
+    if (std::strchr("&*|+^')", c)) fail("an operand is missing before '" + std::string(1, c) + "'");
+    if (!is_name_char(c)) fail("unknown operator '" + std::string(1, c) + "'");
+    std::string name;
+    while (!done() && is_name_char(text_[at_])) name += text_[at_++];
+    if (name == "0" || name == "1") {
+      int constant = node('c', -1);
+      nodes_[constant].index = name == "1";
+      return constant;
+    }
+    auto input = std::find(inputs_.begin(), inputs_.end(), name);
+    if (input == inputs_.end()) fail("names " + name + ", which is no input pin of the cell");
+    int leaf = node('i', -1);
+    nodes_[leaf].index = static_cast<int>(input - inputs_.begin());
+    return leaf;
+  }
+
+  int value(int at, unsigned row) const {
+    const Node& n = nodes_[at];
+    switch (n.op) {
+      case 'i': return (row >> n.index) & 1;
+      case 'c': return n.index;
+      case '!': return !value(n.left, row);
+      case '^': return value(n.left, row) ^ value(n.right, row);
+      case '&': return value(n.left, row) & value(n.right, row);
+      default: return value(n.left, row) | value(n.right, row);
+    }
+  }
+
+  const std::string& text_;
+  const std::vector<std::string>& inputs_;
+  std::vector<Node> nodes_;
+  size_t at_ = 0;
+};
+
 }  // namespace
+
+std::vector<int> function_truth_table(const std::string& function, const std::vector<std::string>& inputs) {
+  if (inputs.size() > kMostFunctionInputs)
+    throw InputError("function '" + function + "': " + std::to_string(inputs.size()) + " inputs, more than the " +
+                     std::to_string(kMostFunctionInputs) + " the reader tabulates");
+  return FunctionParser(function, inputs).table();
+}
 
 std::string LibertyGroup::name() const { return names.empty() ? "" : names.front(); }
 
@@ -427,11 +575,24 @@ LibertyView read_liberty_view(const std::string& text, const std::string& what) 
     LibertyCell cell;
     cell.name = cell_group->name();
     std::string where = what + " cell " + cell.name;
+    std::vector<std::string> inputs;
+    for (auto* pin_group : cell_group->children("pin"))
+      if (simple_value(*pin_group, "direction", where + " pin " + pin_group->name()) == "input")
+        inputs.push_back(pin_group->name());
     for (auto* pin_group : cell_group->children("pin")) {
       LibertyPin pin;
       pin.name = pin_group->name();
       std::string at = where + " pin " + pin.name;
       pin.direction = simple_value(*pin_group, "direction", at);
+      if (const LibertyAttribute* function = pin_group->find("function")) {
+        pin.function = simple_value(*pin_group, "function", at);
+        try {
+          pin.truth_table = function_truth_table(pin.function, inputs);
+        } catch (const InputError& error) {
+          throw InputError(what + " line " + std::to_string(function->line) + ": cell " + cell.name + " pin " +
+                           pin.name + " " + error.what());
+        }
+      }
       pin.input_voltage = optional_value(*pin_group, "input_voltage", at);
       pin.output_voltage = optional_value(*pin_group, "output_voltage", at);
       if (!pin.input_voltage.empty() && !view.input_voltages.count(pin.input_voltage))

@@ -48,6 +48,13 @@ std::set<std::string> liberty_cell_names(const std::string& liberty_text, const 
   return names;
 }
 
+std::vector<std::string> buffer_cells(const std::map<std::string, CellLogic>& cells) {
+  std::vector<std::string> buffers;
+  for (auto& [name, cell] : cells)
+    if (cell.inputs.size() == 1 && cell.truth_table == std::vector<int>{0, 1}) buffers.push_back(name);
+  return buffers;
+}
+
 // THE MAPPED NETLIST
 
 int NetlistCheck::total() const {
@@ -360,12 +367,19 @@ MappingOutcome run_mapping(const std::string& liberty_path, const std::string& d
     require_plain_path(path);
   }
   require_plain_path(work_dir);
-  auto library_cells = liberty_cell_names(read_file(liberty_path), liberty_path);
+  auto cells = liberty_cell_logic(parse_liberty(read_file(liberty_path), liberty_path), liberty_path);
+  std::set<std::string> library_cells;
+  for (auto& [name, cell] : cells) library_cells.insert(name);
 
   MappingOutcome outcome;
   make_dirs(work_dir);
   outcome.netlist_path = work_dir + "/adder4_mapped.v";
   std::remove(outcome.netlist_path.c_str());
+  if (buffer_cells(cells).empty()) {
+    outcome.faults.push_back("the library holds no buffer, a cell whose function is its one input such as "
+                             "sg13g2_buf_1, and ABC cannot map without one");
+    return outcome;
+  }
   auto start = std::chrono::steady_clock::now();
   auto stop_clock = [&]() {
     outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

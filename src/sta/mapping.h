@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "liberty/model.h"
+#include "sta/netlist.h"
 
 namespace nadir {
 
@@ -16,6 +17,9 @@ inline const std::set<std::string> kAdderCells = {"sg13g2_buf_1", "sg13g2_inv_1"
 // CELLS OF A LIBERTY FILE
 
 std::set<std::string> liberty_cell_names(const std::string& liberty_text, const std::string& path);
+
+// Cells whose function is their one input
+std::vector<std::string> buffer_cells(const std::map<std::string, CellLogic>& cells);
 
 // THE MAPPED NETLIST
 
@@ -64,7 +68,9 @@ struct MappingOutcome {
   double seconds = 0;               // wall time of both Yosys runs
 };
 
-// A missing library, script or Yosys is an input error
+// A library without a buffer fails before Yosys runs, since ABC's own message
+// for it names no cell. A missing library, script or Yosys and a cell whose
+// function does not parse are input errors.
 MappingOutcome run_mapping(const std::string& liberty_path, const std::string& design_dir,
                            const std::string& work_dir);
 

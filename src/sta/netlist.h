@@ -18,11 +18,6 @@ struct CellLogic {
   std::vector<int> truth_table;     // output level per input vector, bit i of the index being input i
 };
 
-// The output level of a Liberty function for each vector of `inputs`. The
-// operators are ! and ' for not, & * and a blank for and, ^ for exclusive or,
-// | and + for or, with the constants 0 and 1.
-std::vector<int> function_truth_table(const std::string& function, const std::vector<std::string>& inputs);
-
 // Cells with one output and a function, by name
 std::map<std::string, CellLogic> liberty_cell_logic(const LibertyGroup& library, const std::string& path);
 
