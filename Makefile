@@ -38,14 +38,13 @@ liberty: build
 $(LIBERTY_RUNS): liberty-%:
 	$(COST) build/nadir liberty --corner $* -j $(LIBERTY_WORKERS)
 
-# Every corner whose library is written; one left out stands in signoff/pending.
-# It plays back the libraries already written and writes none itself.
+# Plays back the libraries already written and writes none itself. A corner
+# whose library is not written fails unless its row stands in signoff/pending.
+# Every corner runs before the target fails, so that one run names each miss.
 playback: build
-	for corner in $(LIBERTY_CORNERS); do \
-	  library=build/liberty/sg13g2_nadir_$$corner.lib; \
-	  if [ -f $$library ]; then build/nadir playback --corner $$corner -j $(JOBS) || exit 1; \
-	  else echo "playback: $$library is not written, so $$corner is not played back"; fi; \
-	done
+	status=0; \
+	for corner in $(LIBERTY_CORNERS); do build/nadir playback --corner $$corner -j $(JOBS) || status=1; done; \
+	exit $$status
 
 # The noise configuration runs beside the others, because most of its time is
 # three corners of one bench, each on one core.

@@ -47,7 +47,9 @@ const char* kUsage = R"(usage:
   nadir playback --corner C [--sample ci|full] [--library FILE] [-j N]
                                         reads the library written for the corner back and runs its
                                         voltage groups and noise tables against direct ngspice decks
-                                        at points the tables never held; exits 1 on a miss
+                                        at points the tables never held; exits 1 on a miss, and on a
+                                        library not written unless liberty:liberty:C/present stands
+                                        in signoff/pending
   nadir map LIBERTY [--out DIR]         maps sta/adder4.v onto the library's cells with Yosys and fails on
                                         a warning, a cell or logic outside the library, or a wrong sum;
                                         writes build/sta/LIBRARY unless --out names a folder
@@ -534,6 +536,19 @@ int playback(const Options& options) {
   setting.library = options.get("library", liberty_path(sample, setting.corner));
   setting.workers = worker_count(options);
   setting.out = run_folder(setting.kit_name, sample, setting.corner, "playback");
+
+  // A corner's library not written fails unless its pending row stands
+  if (!options.flags.count("library") && !file_exists(setting.library)) {
+    find_corner(load_liberty_corners(setting.limits), setting.corner, setting.limits);
+    std::string key = corner_present_key(setting.corner);
+    if (keys_without_row({key}, read_file("signoff/pending")).empty()) {
+      std::cout << "not played back: " << key << ": " << setting.library << " is not written\n";
+      return 0;
+    }
+    std::cout << "fault: " << key << ": " << setting.library << " is not written and no row stands in signoff/pending\n";
+    std::cout << "playback failed\n";
+    return 1;
+  }
   auto outcome = run_playback(setting);
 
   std::cout << "library: " << outcome.library << "\n";

@@ -109,5 +109,76 @@ code=$(playback missing.lib)
 check "a missing library exits 2" '[ "$code" = 2 ]'
 rm -rf "$work"
 
+# FOUR OF THE SIX NOISE TABLES: REFUSED BEFORE ANY DECK RUNS
+work=$(scratch)
+awk '/(noise_immunity_high|propagated_noise_width_high) \(/ { skip = 1 } skip && /^        }/ { skip = 0; next } !skip' \
+  "$case_lib" >"$work/four.lib"
+check "the four-table case holds four noise tables" '[ "$(grep -Ec "(noise_immunity|propagated_noise_(height|width))_(low|high) \(" "$work/four.lib")" = 4 ]'
+run="$work/build/runs/ihp-sg13g2/tt_0p60V_27C/playback"
+mkdir -p "$run"
+touch "$run/.nadir-run" "$run/earlier.txt"
+code=$(playback four.lib)
+check "four of the six tables exit 2" '[ "$code" = 2 ]'
+check "four of the six tables say so" 'grep -q "carries 4 of the six noise tables" "$work/out.txt"'
+check "four of the six tables run no deck" '[ -z "$(find "$run" -name "*.log" -o -name header.spice -o -name transfer)" ]'
+check "four of the six tables leave the run folder as it was" '[ -f "$run/earlier.txt" ] && [ "$(ls -A "$run" | wc -l)" = 2 ]'
+rm -rf "$work"
+
+# A CORNER WHOSE LIBRARY IS NOT WRITTEN, IN A TREE THAT HOLDS ONE LIBRARY
+work=$(scratch)
+mkdir -p "$work/build/liberty"
+cp "$root/liberty/ci/sg13g2_nadir_tt_1p20V_25C.lib" "$work/build/liberty/"
+grep -v '^liberty:liberty:' "$root/signoff/pending" >"$work/signoff/pending"
+unwritten() {
+  (cd "$work" && "$bin" playback --corner "$1" -j 2 >out.txt 2>&1)
+  echo $?
+}
+code=$(unwritten ss_0p40V_27C)
+check "a library not written and no row exit 1" '[ "$code" = 1 ]'
+check "a library not written and no row name the key" \
+  'grep -qx "fault: liberty:liberty:ss_0p40V_27C/present: build/liberty/sg13g2_nadir_ss_0p40V_27C.lib is not written and no row stands in signoff/pending" "$work/out.txt"'
+check "a library not written and no row fail" 'grep -qx "playback failed" "$work/out.txt"'
+check "a library not written runs no deck" '[ ! -e "$work/build/runs" ]'
+echo "liberty:liberty:ss_0p40V_27C/present   the library is not written yet" >>"$work/signoff/pending"
+code=$(unwritten ss_0p40V_27C)
+check "a library not written with its row exits 0" '[ "$code" = 0 ]'
+check "a library not written with its row is not played back, by its key" \
+  'grep -qx "not played back: liberty:liberty:ss_0p40V_27C/present: build/liberty/sg13g2_nadir_ss_0p40V_27C.lib is not written" "$work/out.txt"'
+code=$(unwritten ff_1p32V_m40C)
+check "the row of another corner does not stand for this one" '[ "$code" = 1 ]'
+echo "liberty:liberty:*/present   no library is written yet" >>"$work/signoff/pending"
+code=$(unwritten ff_1p32V_m40C)
+check "a row with a wildcard stands for its corners" '[ "$code" = 0 ]'
+code=$(unwritten nosuch)
+check "an unknown corner exits 2 with its library not written" '[ "$code" = 2 ]'
+rm -rf "$work"
+
+# MAKE PLAYBACK: EVERY CORNER, ONE LIBRARY WRITTEN
+work=$(scratch)
+cp "$root/Makefile" "$work/"
+mkdir -p "$work/build/liberty"
+ln -s "$bin" "$work/build/nadir"
+cp "$case_lib" "$work/build/liberty/sg13g2_nadir_tt_0p60V_27C.lib"
+grep -v '^liberty:liberty:' "$root/signoff/pending" >"$work/signoff/pending"
+make_playback() {
+  (cd "$work" && make --no-print-directory -o build playback JOBS=2 >out.txt 2>&1)
+  echo $?
+}
+code=$(make_playback)
+check "make playback without rows fails" '[ "$code" != 0 ]'
+for corner in tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C ss_0p40V_27C; do
+  check "make playback names $corner's key" \
+    'grep -qx "fault: liberty:liberty:$corner/present: build/liberty/sg13g2_nadir_$corner.lib is not written and no row stands in signoff/pending" "$work/out.txt"'
+done
+check "make playback plays back the library written" 'grep -qx "library: build/liberty/sg13g2_nadir_tt_0p60V_27C.lib" "$work/out.txt"'
+for corner in tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C ss_0p40V_27C; do
+  echo "liberty:liberty:$corner/present   the library is not written in this tree" >>"$work/signoff/pending"
+done
+code=$(make_playback)
+check "make playback with a row for each library not written passes" '[ "$code" = 0 ]'
+check "make playback prints each corner not played back" '[ "$(grep -c "^not played back: liberty:liberty:" "$work/out.txt")" = 4 ]'
+check "make playback passes the library written" 'grep -qx "playback passed" "$work/out.txt"'
+rm -rf "$work"
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]

@@ -484,3 +484,17 @@ TEST_CASE("the keys of a pending list leave out blank lines and comments") {
         std::vector<std::string>{"plan:hbt", "noise_tables:playback:*/x", "bare"});
   CHECK(pending_keys("").empty());
 }
+
+TEST_CASE("a key without a pending row is named, a row's key read as a pattern and never the other way") {
+  std::string pending = "liberty:liberty:ss_0p40V_27C/present   not written\n"
+                        "# liberty:liberty:ff_1p32V_m40C/present   a comment stands for no key\n"
+                        "liberty:liberty:tt_*/present   not written\n";
+  std::vector<std::string> keys = {"liberty:liberty:ss_0p40V_27C/present", "liberty:liberty:ff_1p32V_m40C/present",
+                                   "liberty:liberty:tt_0p60V_27C/present", "liberty:liberty:ss_1p08V_125C/present"};
+  CHECK(keys_without_row(keys, pending) ==
+        std::vector<std::string>{"liberty:liberty:ff_1p32V_m40C/present", "liberty:liberty:ss_1p08V_125C/present"});
+  CHECK(keys_without_row({"liberty:liberty:*/present"}, "liberty:liberty:ss_0p40V_27C/present   x\n") ==
+        std::vector<std::string>{"liberty:liberty:*/present"});
+  CHECK(keys_without_row(keys, "") == keys);
+  CHECK(keys_without_row({}, pending).empty());
+}

@@ -233,6 +233,17 @@ std::vector<std::string> pending_keys(const std::string& pending_text) {
   return keys;
 }
 
+std::vector<std::string> keys_without_row(const std::vector<std::string>& keys, const std::string& pending_text) {
+  auto rows = pending_keys(pending_text);
+  std::vector<std::string> missing;
+  for (auto& key : keys) {
+    bool listed = false;
+    for (auto& row : rows) listed = listed || glob_match(row, key);
+    if (!listed) missing.push_back(key);
+  }
+  return missing;
+}
+
 std::vector<std::string> accuracy_rows(const std::string& pending_text, const std::vector<SpecRow>& spec_rows) {
   static const std::regex accuracy(
       R"(\b(direct_worst_mv|direct_failed|reference_worst_mv|drift_flagged|immunity_off_pct)\b|^\S+:(arcs|reference)(:|\s|$))");

@@ -36,6 +36,9 @@ bool glob_match(const std::string& pattern, const std::string& text);
 // The key of every row of a pending list, blank lines and comments left out
 std::vector<std::string> pending_keys(const std::string& pending_text);
 
+// The keys that no row of a pending list covers, a row's key matched with * as a wildcard
+std::vector<std::string> keys_without_row(const std::vector<std::string>& keys, const std::string& pending_text);
+
 inline constexpr long kBaselineLimitBytes = 200 * 1024;
 
 // Files under the baselines folder larger than the limit. A missing folder is an error.

@@ -28,16 +28,6 @@ namespace {
 const char* kNominalCorner = "tt_1p20V_25C";
 const char* kLoadCell = "sg13g2_inv_1";
 
-LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::string& name,
-                          const std::string& limits) {
-  std::string known;
-  for (auto& corner : corners) {
-    if (corner.name == name) return corner;
-    known += (known.empty() ? "" : ", ") + corner.name;
-  }
-  throw InputError("corner '" + name + "' is not in " + limits + "; its corners: " + known);
-}
-
 std::string corner_header(const Kit& kit, const LibertyCorner& corner, const std::string& path) {
   return write_header_file(kit.header(corner.name, corner.process, corner.vdd, corner.temperature), path);
 }

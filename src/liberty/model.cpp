@@ -45,4 +45,14 @@ std::vector<LibertyCorner> load_liberty_corners(const std::string& path) {
   return corners;
 }
 
+LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::string& name,
+                          const std::string& limits) {
+  std::string known;
+  for (auto& corner : corners) {
+    if (corner.name == name) return corner;
+    known += (known.empty() ? "" : ", ") + corner.name;
+  }
+  throw InputError("corner '" + name + "' is not in " + limits + "; its corners: " + known);
+}
+
 }  // namespace nadir

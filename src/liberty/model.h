@@ -20,6 +20,10 @@ struct LibertyCorner {
 // or a corner without its process, supply or temperature, is an input error.
 std::vector<LibertyCorner> load_liberty_corners(const std::string& path);
 
+// The corner of that name; one the limits file `limits` lacks is an input error.
+LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::string& name,
+                          const std::string& limits);
+
 // A table over input transition (index_1, s) and output load (index_2, F), in
 // SI units; values[i][j] belongs to index_1[i] and index_2[j].
 struct TimingTable {

@@ -188,9 +188,63 @@ CellArcs arcs_of(const LibertyCell& cell, const std::string& what) {
   return found;
 }
 
+std::string names_text(const std::vector<std::string>& names) {
+  std::string text;
+  for (auto& name : names) text += (text.empty() ? "" : ", ") + name;
+  return text;
+}
+
+// Every input and output the kit's netlist gives the cell, and no other
+void check_ports(const Kit& kit, const std::string& netlist, const CellArcs& cell, const std::string& what) {
+  auto ports = ports_from_file(kit, netlist, cell.cell->name);
+  auto library = cell.inputs;
+  auto kit_inputs = ports.inputs;
+  std::sort(library.begin(), library.end());
+  std::sort(kit_inputs.begin(), kit_inputs.end());
+  if (library != kit_inputs || ports.output != cell.output->name)
+    throw InputError(what + " cell " + cell.cell->name + " has the inputs " + names_text(library) + " and the output " +
+                     cell.output->name + ", where the kit's netlist has " + names_text(kit_inputs) + " and " +
+                     ports.output);
+}
+
 // VOLTAGE GROUPS
 
-void play_levels(const Kit& kit, const CellArcs& cell, const LibertyView& view, double supply,
+// A pin's group level against the direct levels of the arcs through the pin
+struct LevelCheck {
+  std::string kind;
+  std::string where;
+  double group = 0;          // V
+  std::vector<size_t> arcs;  // into the cell's arcs
+  std::string figure;        // vil, vih, vol or voh
+  bool low = false;          // the group level must lie at or below every arc's
+};
+
+std::vector<LevelCheck> level_checks(const CellArcs& cell, const LibertyView& view) {
+  std::vector<LevelCheck> checks;
+  const auto& name = cell.cell->name;
+  for (auto& pin : cell.cell->pins) {
+    if (pin.direction != "input") continue;
+    std::string where = name + "/" + pin.name;
+    if (pin.input_voltage.empty()) throw InputError("pin " + where + " has no input_voltage group");
+    std::vector<size_t> through;
+    for (size_t i = 0; i < cell.arcs.size(); ++i)
+      if (cell.arcs[i].pin == pin.name) through.push_back(i);
+    if (through.empty()) throw InputError("pin " + where + " has no timing group through it");
+    const auto& group = view.input_voltages.at(pin.input_voltage);
+    checks.push_back({"input_voltage", where, group.low * view.voltage_unit, through, "vil", true});
+    checks.push_back({"input_voltage", where, group.high * view.voltage_unit, through, "vih", false});
+  }
+  std::string where = name + "/" + cell.output->name;
+  if (cell.output->output_voltage.empty()) throw InputError("pin " + where + " has no output_voltage group");
+  std::vector<size_t> all;
+  for (size_t i = 0; i < cell.arcs.size(); ++i) all.push_back(i);
+  const auto& group = view.output_voltages.at(cell.output->output_voltage);
+  checks.push_back({"output_voltage", where, group.low * view.voltage_unit, all, "vol", false});
+  checks.push_back({"output_voltage", where, group.high * view.voltage_unit, all, "voh", true});
+  return checks;
+}
+
+void play_levels(const Kit& kit, const CellArcs& cell, const std::vector<LevelCheck>& checks, double supply,
                  const std::string& header, const std::string& netlist, const std::string& folder,
                  PlaybackOutcome& outcome) {
   auto rows = run_cells_direct(kit, cell.cell->name, cell.arcs, {supply}, header, netlist, "decks", folder);
@@ -202,47 +256,27 @@ void play_levels(const Kit& kit, const CellArcs& cell, const LibertyView& view, 
     throw InputError("the direct transfer deck of " + key + " gave no " + name);
   };
 
-  auto add = [&](const std::string& kind, const std::string& where, double group, const std::vector<const Arc*>& arcs,
-                 const std::string& figure, bool low) {
+  for (auto& check : checks) {
     std::vector<double> levels;
     std::string absent;
-    for (auto* arc : arcs) {
-      auto value = figure_of(*arc, figure);
+    for (size_t i : check.arcs) {
+      const Arc& arc = cell.arcs[i];
+      auto value = figure_of(arc, check.figure);
       if (value.present()) levels.push_back(*value.value);
-      else absent = arc->key() + " has no direct " + figure + " (" + value.reason + ")";
+      else absent = arc.key() + " has no direct " + check.figure + " (" + value.reason + ")";
     }
-    PlaybackItem item{kind, where + " " + figure, group, 0, 0, kLevelBound};
+    PlaybackItem item{check.kind, check.where + " " + check.figure, check.group, 0, 0, kLevelBound};
     if (!absent.empty()) {
       item.simulated = std::nan("");
       item.error = kInfinite;
       item.where += ": " + absent;
     } else {
-      item.simulated = low ? *std::min_element(levels.begin(), levels.end()) : *std::max_element(levels.begin(), levels.end());
-      item.error = low ? low_level_error(group, levels) : high_level_error(group, levels);
+      item.simulated = check.low ? *std::min_element(levels.begin(), levels.end())
+                                 : *std::max_element(levels.begin(), levels.end());
+      item.error = check.low ? low_level_error(check.group, levels) : high_level_error(check.group, levels);
     }
     outcome.items.push_back(item);
-  };
-
-  const auto& name = cell.cell->name;
-  for (auto& pin : cell.cell->pins) {
-    if (pin.direction != "input") continue;
-    std::string where = name + "/" + pin.name;
-    if (pin.input_voltage.empty()) throw InputError("pin " + where + " has no input_voltage group");
-    std::vector<const Arc*> through;
-    for (auto& arc : cell.arcs)
-      if (arc.pin == pin.name) through.push_back(&arc);
-    if (through.empty()) throw InputError("pin " + where + " has no timing group through it");
-    const auto& group = view.input_voltages.at(pin.input_voltage);
-    add("input_voltage", where, group.low * view.voltage_unit, through, "vil", true);
-    add("input_voltage", where, group.high * view.voltage_unit, through, "vih", false);
   }
-  std::string where = name + "/" + cell.output->name;
-  if (cell.output->output_voltage.empty()) throw InputError("pin " + where + " has no output_voltage group");
-  std::vector<const Arc*> all;
-  for (auto& arc : cell.arcs) all.push_back(&arc);
-  const auto& group = view.output_voltages.at(cell.output->output_voltage);
-  add("output_voltage", where, group.low * view.voltage_unit, all, "vol", false);
-  add("output_voltage", where, group.high * view.voltage_unit, all, "voh", true);
 }
 
 // NOISE TABLES
@@ -280,19 +314,21 @@ struct AwaitPeak {
   double height = 0;
 };
 
+// Every glitch the noise tables ask for, and the comparisons that wait for them
+struct NoisePlan {
+  std::vector<GlitchSpec> specs;
+  std::vector<PendingItem> pending;
+  std::vector<ImmunityEntry> immunities;
+  std::vector<std::string> without_tables;
+};
+
 }  // namespace
 
 std::vector<std::string> noise_keys_without_row(const std::vector<std::string>& arcs, const std::string& corner,
                                                 const std::string& pending_text) {
-  auto row_keys = pending_keys(pending_text);
-  std::vector<std::string> missing;
-  for (auto& arc : arcs) {
-    std::string key = "noise_tables:playback:" + corner + "/" + arc;
-    bool listed = false;
-    for (auto& row : row_keys) listed = listed || glob_match(row, key);
-    if (!listed) missing.push_back(key);
-  }
-  return missing;
+  std::vector<std::string> keys;
+  for (auto& arc : arcs) keys.push_back("noise_tables:playback:" + corner + "/" + arc);
+  return keys_without_row(keys, pending_text);
 }
 
 const std::vector<std::string>& playback_kinds() {
@@ -462,48 +498,17 @@ std::map<std::string, int> side_from_when(const std::string& when, const std::ve
   return side;
 }
 
-PlaybackOutcome run_playback(const PlaybackSetting& setting) {
-  Kit kit = load_kit("kits", setting.kit_name);
-  if (kit.cells.netlist.empty()) throw InputError("kit " + kit.name + " names no cell netlist");
-  LibertyCorner corner;
-  bool known = false;
-  for (auto& entry : load_liberty_corners(setting.limits))
-    if (entry.name == setting.corner) {
-      corner = entry;
-      known = true;
-    }
-  if (!known) throw InputError("corner '" + setting.corner + "' is not in " + setting.limits);
-  auto view = read_liberty_view_file(setting.library);
-  if (std::fabs(view.nom_voltage - corner.vdd) > 1e-6)
-    throw InputError(setting.library + " states nom_voltage " + format_number(view.nom_voltage) + " for corner " +
-                     corner.name + " of " + format_number(corner.vdd) + " V");
-  if (view.cells.empty()) throw InputError(setting.library + " holds no cell");
-  auto study = load_noise_study(setting.noise_study, "ci");
+namespace {
 
-  PlaybackOutcome outcome;
-  outcome.library = setting.library;
-  std::string netlist = absolute_path(kit.cells.netlist);
-  prepare_run_folder(setting.out);
-  std::string header = absolute_path(write_header_file(
-      kit.header(corner.name, corner.process, corner.vdd, corner.temperature), setting.out + "/header.spice"));
-
-  std::vector<CellArcs> cells;
-  for (auto& cell : view.cells) cells.push_back(arcs_of(cell, setting.library));
-
-  // VOLTAGE GROUPS
-  for (auto& cell : cells)
-    play_levels(kit, cell, view, corner.vdd, header, netlist, setting.out + "/transfer/" + cell.cell->name, outcome);
-
-  // NOISE TABLES
-  std::vector<GlitchSpec> specs;
+NoisePlan plan_noise(const std::vector<CellArcs>& cells, const LibertyView& view, double supply,
+                     const std::string& library) {
+  NoisePlan plan;
   std::map<std::string, size_t> spec_index;
-  std::vector<PendingItem> pending;
-  std::vector<ImmunityEntry> immunities;
   auto glitch_of = [&](const Arc& arc, int level, double width, double height) {
     GlitchSpec spec{arc, level, width, height, ""};
     spec.key = arc.key() + "/" + kLevelNames[level] + "/w" + format_number(width) + "/h" + format_number(height);
-    auto found = spec_index.emplace(spec.key, specs.size());
-    if (found.second) specs.push_back(spec);
+    auto found = spec_index.emplace(spec.key, plan.specs.size());
+    if (found.second) plan.specs.push_back(spec);
     return found.first->second;
   };
 
@@ -516,12 +521,11 @@ PlaybackOutcome run_playback(const PlaybackSetting& setting) {
       for (const char* kind : kNoiseTables)
         for (const char* level : kLevelNames) present += tables.count(std::string(kind) + "_" + level);
       if (present == 0) {
-        outcome.without_tables.push_back(arc.key());
+        plan.without_tables.push_back(arc.key());
         continue;
       }
       if (present != 6)
-        throw InputError(setting.library + ": " + arc.key() + " carries " + std::to_string(present) +
-                         " of the six noise tables");
+        throw InputError(library + ": " + arc.key() + " carries " + std::to_string(present) + " of the six noise tables");
 
       for (int level = 0; level < 2; ++level) {
         std::string suffix = std::string("_") + kLevelNames[level];
@@ -530,11 +534,11 @@ PlaybackOutcome run_playback(const PlaybackSetting& setting) {
         // Immunity: the table's height at an unseen width against the true immunity there
         const auto& immunity = tables.at("noise_immunity" + suffix);
         for (auto& point : playback_points(immunity)) {
-          auto glitch = table_point(immunity, point, view, corner.vdd, where);
+          auto glitch = table_point(immunity, point, view, supply, where);
           if (glitch.height >= 0) throw InputError(where + " noise_immunity" + suffix + " runs over input_noise_height");
           double height = lookup(immunity, point) * view.voltage_unit;
           double bound = immunity_bound(height);
-          if (!(height - bound > 0 && height <= corner.vdd))
+          if (!(height - bound > 0 && height <= supply))
             throw InputError(where + " noise_immunity" + suffix + " reads " + mv(height) +
                              ", outside the supply or within its bound of zero");
           ImmunityEntry search;
@@ -542,37 +546,78 @@ PlaybackOutcome run_playback(const PlaybackSetting& setting) {
           search.level = level;
           search.width = glitch.width;
           search.table = height;
-          search.low_glitch = glitch_of(arc, level, glitch.width, (height - bound) / corner.vdd);
-          search.high_glitch = glitch_of(arc, level, glitch.width, (height + bound) / corner.vdd);
+          search.low_glitch = glitch_of(arc, level, glitch.width, (height - bound) / supply);
+          search.high_glitch = glitch_of(arc, level, glitch.width, (height + bound) / supply);
           PendingItem entry;
           entry.item = {"noise_immunity", where + " w " + ps(glitch.width), height, 0, 0, bound};
-          entry.glitch = immunities.size();
+          entry.glitch = plan.immunities.size();
           entry.immunity = true;
-          immunities.push_back(search);
-          pending.push_back(entry);
+          plan.immunities.push_back(search);
+          plan.pending.push_back(entry);
         }
 
         // Propagated noise: peak and width at unseen heights and widths
         for (const char* kind : {"propagated_noise_height", "propagated_noise_width"}) {
           const auto& table = tables.at(kind + suffix);
           for (auto& point : playback_points(table)) {
-            auto glitch = table_point(table, point, view, corner.vdd, where);
+            auto glitch = table_point(table, point, view, supply, where);
             if (glitch.height < 0) throw InputError(where + " " + kind + suffix + " has no input_noise_height");
             bool width = std::string(kind) == "propagated_noise_width";
             double value = lookup(table, point) * (width ? view.time_unit : view.voltage_unit);
             PendingItem entry;
-            entry.item = {kind,
-                          where + " w " + ps(glitch.width) + " h " + mv(glitch.height * corner.vdd),
-                          value, 0, 0, 0};
+            entry.item = {kind, where + " w " + ps(glitch.width) + " h " + mv(glitch.height * supply), value, 0, 0, 0};
             entry.glitch = glitch_of(arc, level, glitch.width, glitch.height);
             entry.width = width;
-            pending.push_back(entry);
+            plan.pending.push_back(entry);
           }
         }
       }
     }
   }
+  return plan;
+}
 
+}  // namespace
+
+PlaybackOutcome run_playback(const PlaybackSetting& setting) {
+  Kit kit = load_kit("kits", setting.kit_name);
+  if (kit.cells.netlist.empty()) throw InputError("kit " + kit.name + " names no cell netlist");
+  auto corner = find_corner(load_liberty_corners(setting.limits), setting.corner, setting.limits);
+  auto view = read_liberty_view_file(setting.library);
+  if (std::fabs(view.nom_voltage - corner.vdd) > 1e-6)
+    throw InputError(setting.library + " states nom_voltage " + format_number(view.nom_voltage) + " for corner " +
+                     corner.name + " of " + format_number(corner.vdd) + " V");
+  if (view.cells.empty()) throw InputError(setting.library + " holds no cell");
+  auto study = load_noise_study(setting.noise_study, "ci");
+  std::string netlist = absolute_path(kit.cells.netlist);
+
+  // THE WHOLE LIBRARY
+  // Every group and table is checked before the run folder is emptied and
+  // any deck runs, so that a library that cannot be played back costs no run.
+  std::vector<CellArcs> cells;
+  std::vector<std::vector<LevelCheck>> levels;
+  for (auto& cell : view.cells) {
+    cells.push_back(arcs_of(cell, setting.library));
+    check_ports(kit, netlist, cells.back(), setting.library);
+    levels.push_back(level_checks(cells.back(), view));
+  }
+  auto plan = plan_noise(cells, view, corner.vdd, setting.library);
+
+  PlaybackOutcome outcome;
+  outcome.library = setting.library;
+  outcome.without_tables = plan.without_tables;
+  prepare_run_folder(setting.out);
+  std::string header = absolute_path(write_header_file(
+      kit.header(corner.name, corner.process, corner.vdd, corner.temperature), setting.out + "/header.spice"));
+
+  // VOLTAGE GROUPS
+  for (size_t i = 0; i < cells.size(); ++i)
+    play_levels(kit, cells[i], levels[i], corner.vdd, header, netlist,
+                setting.out + "/transfer/" + cells[i].cell->name, outcome);
+
+  // NOISE TABLES
+  auto& specs = plan.specs;
+  auto& immunities = plan.immunities;
   if (!specs.empty()) {
     auto& session = Session::get();
     for (auto& line : kit.init) session.command(line);
@@ -606,7 +651,7 @@ PlaybackOutcome run_playback(const PlaybackSetting& setting) {
       open = asking;
     }
 
-    for (auto& entry : pending) {
+    for (auto& entry : plan.pending) {
       auto item = entry.item;
       if (entry.immunity) {
         const auto& check = immunities[entry.glitch].check;

@@ -147,8 +147,11 @@ std::vector<GlitchResult> run_glitches(const Kit& kit, const NoiseStudy& study, 
 
 // Reads the library written for the corner back and runs every pin's voltage
 // levels against direct transfer decks and every timing group's noise tables
-// against direct glitch decks. An unreadable library, one written for another
-// supply, or a deck that fails is an input error.
+// against direct glitch decks. The library is read and checked whole, each
+// cell against the kit's netlist and each group with its tables, before the
+// run folder is emptied and the first deck runs. An unreadable library, one
+// written for another supply, a group that cannot be played back or a deck
+// that fails is an input error.
 PlaybackOutcome run_playback(const PlaybackSetting& setting);
 
 }  // namespace nadir

@@ -450,14 +450,9 @@ CornerSelection select_mapping_corners(const std::vector<LibertyCorner>& corners
 }
 
 std::vector<std::string> keys_without_row(const CornerSelection& selection, const std::string& pending_text) {
-  auto row_keys = pending_keys(pending_text);
-  std::vector<std::string> missing;
-  for (auto& left : selection.left_out) {
-    bool listed = false;
-    for (auto& key : row_keys) listed = listed || glob_match(key, left.key);
-    if (!listed) missing.push_back(left.key);
-  }
-  return missing;
+  std::vector<std::string> keys;
+  for (auto& left : selection.left_out) keys.push_back(left.key);
+  return keys_without_row(keys, pending_text);
 }
 
 }  // namespace nadir
