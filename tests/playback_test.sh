@@ -102,6 +102,14 @@ sed 's/      direction : input;/      direction : input/' "$case_lib" >"$work/ga
 code=$(playback garbled.lib)
 check "a missing semicolon exits 2" '[ "$code" = 2 ]'
 check "a missing semicolon is named" 'grep -q "missing semicolon after attribute direction" "$work/out.txt"'
+sed -e 's/    pin (A) {/    pin (B) {/' -e 's/function : "!A";/function : "!B";/' -e 's/related_pin : "A";/related_pin : "B";/' \
+  "$case_lib" >"$work/pins.lib"
+rm -rf "$work/build/runs"
+code=$(playback pins.lib)
+check "pins other than the netlist's exit 2" '[ "$code" = 2 ]'
+check "pins other than the netlist's are named" \
+  'grep -q "cell sg13g2_inv_1 has the inputs B and the output Y, where the kit.s netlist has A and Y" "$work/out.txt"'
+check "pins other than the netlist's run no deck" '[ ! -e "$work/build/runs/ihp-sg13g2/tt_0p60V_27C/playback/transfer" ]'
 sed 's/  nom_voltage : 0.6;/  nom_voltage : 0.4;/' "$case_lib" >"$work/supply.lib"
 code=$(playback supply.lib)
 check "another supply exits 2" '[ "$code" = 2 ]'
