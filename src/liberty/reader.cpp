@@ -366,10 +366,8 @@ class FunctionParser {
 
   bool done() const { return at_ >= text_.size(); }
 
-  bool skip_blanks() {
-    size_t from = at_;
+  void skip_blanks() {
     while (!done() && std::isspace(static_cast<unsigned char>(text_[at_]))) ++at_;
-    return at_ > from;
   }
 
   bool take(const char* operators) {

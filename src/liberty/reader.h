@@ -74,9 +74,9 @@ struct LibertyTiming {
 struct LibertyPin {
   std::string name;
   std::string direction;
-  std::string function;            // as written, or empty
-  std::vector<int> truth_table;    // of the function over the cell's inputs, empty without one
-  std::string input_voltage;   // the name of a library-level group, or empty
+  std::string function;          // as written, or empty
+  std::vector<int> truth_table;  // of the function over the cell's inputs, empty without one
+  std::string input_voltage;     // the name of a library-level group, or empty
   std::string output_voltage;
   std::vector<LibertyTiming> timing;
 };
@@ -100,7 +100,7 @@ struct LibertyView {
 // FUNCTIONS
 
 // A pin's function as a truth table over the cell's inputs in their order,
-// row r setting input i to bit i of r, as liberty_function reads its table.
+// row r setting input i to bit i of r, the order of liberty_function's table.
 // Inversion (! before a term, ' after it) binds first, then ^, then and (&, *
 // or a blank between two terms), then or (| or +), with parentheses and the
 // constants 0 and 1. A parenthesis left open or closed with none open, an
@@ -110,11 +110,11 @@ std::vector<int> function_truth_table(const std::string& function, const std::ve
 
 // Reads the units, the input_voltage and output_voltage groups, and each
 // cell's pins with their references to those groups, their functions and
-// every table of their timing groups. A table naming an unknown template or a template of another
-// kind, an index that does not increase, a value count that does not match the
-// index, a reference to a group that is not there, a number that does not
-// parse and a function that does not parse are input errors, the function's
-// naming its line.
+// every table of their timing groups. A table naming an unknown template or a
+// template of another kind, an index that does not increase, a value count
+// that does not match the index, a reference to a group that is not there, a
+// number that does not parse and a function that does not parse are input
+// errors, the function's naming its line.
 LibertyView read_liberty_view(const std::string& text, const std::string& what);
 LibertyView read_liberty_view_file(const std::string& path);
 
