@@ -424,6 +424,31 @@ std::string set_cell_levels(CellModel& cell, const std::vector<ArcTransfer>& arc
   return "";
 }
 
+std::vector<std::string> merge_noise_groups(std::vector<TimingGroup>& timing, const std::vector<TimingGroup>& noise,
+                                            const std::string& arc, double load, double, double) {
+  std::vector<std::string> left_out;
+  for (auto& group : timing) {
+    auto found = std::find_if(noise.begin(), noise.end(), [&](const TimingGroup& other) {
+      return other.related_pin == group.related_pin && other.side == group.side;
+    });
+    if (found == noise.end()) throw InputError("no noise tables for " + arc);
+
+    // Noise tables that miss leave the arc's six out, and the cell in
+    if (!found->miss.empty()) {
+      left_out.push_back(arc + ": " + found->miss);
+      continue;
+    }
+    group.noise_immunity_low = found->noise_immunity_low;
+    group.noise_immunity_high = found->noise_immunity_high;
+    for (auto* table : {&group.noise_immunity_low, &group.noise_immunity_high}) table->load = load;
+    group.propagated_noise_height_low = found->propagated_noise_height_low;
+    group.propagated_noise_height_high = found->propagated_noise_height_high;
+    group.propagated_noise_width_low = found->propagated_noise_width_low;
+    group.propagated_noise_width_high = found->propagated_noise_width_high;
+  }
+  return left_out;
+}
+
 std::vector<std::string> load_liberty_cells(const std::string& path, const std::string& sample) {
   auto table = read_toml(path);
   auto* cells = table["sample"][sample]["cells"].as_array();
@@ -561,30 +586,13 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
       else
         outcome.noise_left_out.push_back(ordered[i].substr(7) + ": not run, the cell is in sample." + setting.sample +
                                          ".without_noise of " + setting.study);
-      for (auto& group : read_timing_groups(folders[i] + "/timing.toml")) {
+      auto groups = read_timing_groups(folders[i] + "/timing.toml");
+      for (auto& group : groups)
         if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
-        cell.timing.push_back(group);
-        if (!with_noise) continue;
-
-        auto found = std::find_if(noise.begin(), noise.end(), [&](const TimingGroup& other) {
-          return other.related_pin == group.related_pin && other.side == group.side;
-        });
-        if (found == noise.end()) throw InputError("no noise tables for " + ordered[i]);
-
-        // Noise tables that miss leave the arc's six out, and the cell in
-        if (!found->miss.empty()) {
-          outcome.noise_left_out.push_back(ordered[i].substr(7) + ": " + found->miss);
-          continue;
-        }
-        auto& written = cell.timing.back();
-        for (auto* table : {&found->noise_immunity_low, &found->noise_immunity_high}) table->load = load;
-        written.noise_immunity_low = found->noise_immunity_low;
-        written.noise_immunity_high = found->noise_immunity_high;
-        written.propagated_noise_height_low = found->propagated_noise_height_low;
-        written.propagated_noise_height_high = found->propagated_noise_height_high;
-        written.propagated_noise_width_low = found->propagated_noise_width_low;
-        written.propagated_noise_width_high = found->propagated_noise_width_high;
-      }
+      if (with_noise)
+        for (auto& line : merge_noise_groups(groups, noise, ordered[i].substr(7), load, outcome.tau, corner.vdd))
+          outcome.noise_left_out.push_back(line);
+      cell.timing.insert(cell.timing.end(), groups.begin(), groups.end());
     }
     auto transfers = std::find(ordered.begin(), ordered.end(), "cells:" + cell_name);
     std::string absent = set_cell_levels(cell, read_arc_transfers(folders[transfers - ordered.begin()] + "/cells.toml"),

@@ -91,6 +91,15 @@ struct ArcTransfer {
 // timing group names, or a group without its arc, is an input error.
 std::string set_cell_levels(CellModel& cell, const std::vector<ArcTransfer>& arcs, const std::string& corner);
 
+// The noise groups of one arc's noise shard merged into the timing groups of
+// its timing shard, each matched by related pin and side state, with the
+// immunity tables' load (F). The corner's tau (s) and supply (V) word the
+// reasons. A group whose noise tables carry a miss keeps none of its six and
+// gives one line ARC: REASON; a timing group without its noise group is an
+// input error.
+std::vector<std::string> merge_noise_groups(std::vector<TimingGroup>& timing, const std::vector<TimingGroup>& noise,
+                                            const std::string& arc, double load, double tau, double supply);
+
 // Shard results, written as TOML so that the parent reads them back whole.
 void write_timing_groups(const std::string& path, const std::vector<TimingGroup>& groups);
 std::vector<TimingGroup> read_timing_groups(const std::string& path);

@@ -234,6 +234,19 @@ RefinedTable refine_table(const std::vector<double>& widths, const std::vector<d
   }
 }
 
+RefinedTable refine_width_table(const std::vector<double>& widths, const std::vector<double>& start,
+                                const GridValue& width, const std::string& what, int max_heights, int max_widths,
+                                int max_rounds) {
+  NoiseValue by_index = [&](size_t i, double height) { return width(widths[i], height); };
+  auto table = refine_table(widths, present_from(start, widths.size(), by_index), width, kNoiseMiddleSeconds, what,
+                            max_heights, max_widths, max_rounds);
+
+  // A width added below a table's first height may have no output width there
+  NoiseValue refined = [&](size_t i, double height) { return width(table.widths[i], height); };
+  table.heights = present_from(table.heights, table.widths.size(), refined);
+  return table;
+}
+
 // SESSION
 std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cell_name, const LibertyCorner& corner,
                                           double tau, const NoiseGrid& grid, const NoiseStudy& settings,
@@ -325,15 +338,10 @@ std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cel
         return run.width.present() ? *run.width.value : kAbsent;
       };
       auto peak_table = refine_table(grid.widths, start, peak, kNoiseMiddleVolts, "propagated_noise_height" + low_high);
-      NoiseValue width_by_index = [&](size_t i, double height) { return output_width(grid.widths[i], height); };
-      auto width_table = refine_table(grid.widths, present_from(start, grid.widths.size(), width_by_index),
-                                      output_width, kNoiseMiddleSeconds, "propagated_noise_width" + low_high);
+      auto width_table = refine_width_table(grid.widths, start, output_width, "propagated_noise_width" + low_high);
       for (auto* refined : {&peak_table, &width_table})
         if (!refined->miss.empty()) misses.push_back(where + ": " + refined->miss);
-
-      // A width added below a table's first height may have no output width there
       NoiseValue refined_width = [&](size_t i, double height) { return output_width(width_table.widths[i], height); };
-      width_table.heights = present_from(width_table.heights, width_table.widths.size(), refined_width);
 
       std::vector<double> immunity_seconds;
       for (double width : immunity_widths.heights) immunity_seconds.push_back(width * tau);

@@ -85,6 +85,14 @@ RefinedTable refine_table(const std::vector<double>& widths, const std::vector<d
                           int max_heights = kMaxAddedHeights, int max_widths = kMaxAddedWidths,
                           int max_rounds = kMaxRefineRounds);
 
+// The index of a propagated_noise_width table from the start heights, whose
+// output width (s) is NaN where absent, refined as refine_table does with a
+// floor of 1 ps.
+RefinedTable refine_width_table(const std::vector<double>& widths, const std::vector<double>& start,
+                                const GridValue& width, const std::string& what,
+                                int max_heights = kMaxAddedHeights, int max_widths = kMaxAddedWidths,
+                                int max_rounds = kMaxRefineRounds);
+
 // The widths of an immunity table (tau): the immunity (V, NaN where absent)
 // is searched at the middle of each width interval whose ends both have one,
 // and the middle joins the widths where the straight line misses it by more
