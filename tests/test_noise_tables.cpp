@@ -7,7 +7,10 @@
 #include <limits>
 #include <map>
 
+#include "extract/glitch.h"
 #include "liberty/characterise.h"
+#include "liberty/writer.h"
+#include "liberty_cases.h"
 #include "study/noise_tables.h"
 #include "util.h"
 
@@ -68,7 +71,7 @@ TEST_CASE("an absent immunity at a wider width stays inside the table as absent"
 
 // PRESENT HEIGHTS
 
-TEST_CASE("a propagated table starts at its lowest height present at every width") {
+TEST_CASE("a propagated table starts above its highest height absent at any width") {
   // Width 1 has no value at 0.2 and 0.4, width 0 none at 0.2
   NoiseValue value = [](size_t width, double height) {
     if (height < 0.3 && width <= 1) return kAbsent;
@@ -77,11 +80,80 @@ TEST_CASE("a propagated table starts at its lowest height present at every width
   };
   CHECK(present_from({0.2, 0.4, 0.6, 1.0}, 3, value) == std::vector<double>{0.6, 1.0});
   CHECK(present_from({0.6, 1.0}, 3, value) == std::vector<double>{0.6, 1.0});
-  // An absent value above the start stays for the writer to refuse
   NoiseValue gap = [](size_t, double height) { return height == 0.6 ? kAbsent : height; };
-  CHECK(present_from({0.2, 0.4, 0.6, 1.0}, 3, gap) == std::vector<double>{0.2, 0.4, 0.6, 1.0});
+  CHECK(present_from({0.2, 0.4, 0.6, 1.0}, 3, gap) == std::vector<double>{1.0});
   NoiseValue none = [](size_t, double) { return kAbsent; };
   CHECK(present_from({0.2, 1.0}, 3, none).empty());
+  NoiseValue top = [](size_t width, double height) { return height == 1.0 && width == 2 ? kAbsent : height; };
+  CHECK(present_from({0.2, 0.6, 1.0}, 3, top).empty());
+}
+
+namespace {
+
+// The output width of a peak (V), absent under 2 mV as glitch_width leaves it
+double width_of_peak(double peak, double seconds) { return peak < kWidthPeakVolts ? kAbsent : seconds; }
+
+// A coupled peak at one width: 5 mV at 0.2, down to `dip` at 0.4, then growing with height
+double coupled_peak(double height, double dip) {
+  if (near(height, 0.2)) return 5e-3;
+  if (near(height, 0.3)) return 3e-3;
+  if (near(height, 0.4)) return dip;
+  return 20e-3 * height;
+}
+
+}  // namespace
+
+TEST_CASE("a peak under 2 mV above the lowest height moves the width table's start above it, at either width") {
+  const std::vector<double> heights = {0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0};
+  for (size_t dipped : {size_t{0}, size_t{2}})
+    for (auto [dip, start] : {std::pair{1.999e-3, 0.5}, std::pair{2.0e-3, 0.2}}) {
+      INFO("width " << dipped << ", dip " << dip);
+      NoiseValue width = [dipped, dip = dip](size_t i, double height) {
+        double peak = i == dipped ? coupled_peak(height, dip) : 50e-3 * height;
+        return width_of_peak(peak, 100e-12 * (i + 1) * height);
+      };
+      auto kept = present_from(heights, 3, width);
+      REQUIRE_FALSE(kept.empty());
+      CHECK(kept.front() == start);
+      CHECK(kept.back() == 1.0);
+    }
+}
+
+TEST_CASE("a width added by refinement with a peak under 2 mV moves the width table's start above that height") {
+  // The output width has a knee between 0.5 and 1 tau, so 0.75 tau joins the
+  // widths; its peak lies under 2 mV at 0.6, and that of 0.5 tau at 0.4.
+  auto knee = [](double width) {
+    if (width <= 0.75) return 0.5 + 0.4 * (width - 0.5);
+    if (width <= 1) return 0.6 + 1.6 * (width - 0.75);
+    return width;
+  };
+  auto peak = [](double width, double height) {
+    if ((near(width, 0.5) && near(height, 0.4)) || (near(width, 0.75) && near(height, 0.6))) return 1.5e-3;
+    return 10e-3;
+  };
+  GridValue width = [&](double tau, double height) {
+    return width_of_peak(peak(tau, height), 100e-12 * height * knee(tau));
+  };
+  auto table = refine_width_table({0.5, 1, 4}, {0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0}, width,
+                                  "propagated_noise_width_high");
+  CHECK(table.miss.empty());
+  CHECK(holds(table.widths, 0.75));
+  CHECK(table.heights == std::vector<double>{0.7, 0.8, 1.0});
+  for (double tau : table.widths)
+    for (double height : table.heights) {
+      INFO(tau << " tau, " << height);
+      CHECK_FALSE(std::isnan(width(tau, height)));
+    }
+}
+
+TEST_CASE("a width table whose every height has a width under 2 mV is left empty with its miss") {
+  GridValue width = [](double tau, double height) {
+    return width_of_peak(near(tau, 4) && near(height, 1.0) ? 1.5e-3 : 10e-3, 100e-12 * height * tau);
+  };
+  auto table = refine_width_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, width, "propagated_noise_width_low");
+  CHECK(table.heights.empty());
+  CHECK_THAT(table.miss, Catch::Matchers::ContainsSubstring("propagated_noise_width_low has no height"));
+  CHECK_THAT(table.miss, Catch::Matchers::ContainsSubstring("up to height 1 of the supply"));
 }
 
 // ADDED HEIGHTS
@@ -298,6 +370,117 @@ TEST_CASE("a noise grid that is missing, garbled, unordered or short of the full
   }
   CHECK_THROWS_AS(load_noise_grid("studies/liberty.toml", "nosuch"), InputError);
 }
+
+// ABSENT ENTRIES
+
+TEST_CASE("an absent entry in any of the six noise tables is named with its table, width and height") {
+  const double tau = 2.6334e-10;
+  TimingGroup whole = read_noise_groups("tests/cases/noise_merge/noise_A.toml").at(0);
+  CHECK(absent_noise_entries(whole, tau, 0.6).empty());
+
+  double absent = std::nan("");
+  std::vector<std::pair<std::string, std::function<void(TimingGroup&)>>> changes = {
+      {"noise_immunity_low is absent at width 1 tau (263.3 ps)",
+       [&](TimingGroup& g) { g.noise_immunity_low.heights[1] = absent; }},
+      {"noise_immunity_high is absent at width 4 tau (1053 ps)",
+       [&](TimingGroup& g) { g.noise_immunity_high.heights[2] = absent; }},
+      {"propagated_noise_height_low is absent at width 0.5 tau (131.7 ps) and height 0.3 of the supply (180 mV)",
+       [&](TimingGroup& g) { g.propagated_noise_height_low.values[0][0] = absent; }},
+      {"propagated_noise_height_high is absent at width 4 tau (1053 ps) and height 0.5 of the supply (300 mV)",
+       [&](TimingGroup& g) { g.propagated_noise_height_high.values[2][4] = absent; }},
+      {"propagated_noise_width_low is absent at width 1 tau (263.3 ps) and height 0.4 of the supply (240 mV)",
+       [&](TimingGroup& g) { g.propagated_noise_width_low.values[1][2] = std::numeric_limits<double>::infinity(); }},
+      {"propagated_noise_width_high holds no entry", [&](TimingGroup& g) { g.propagated_noise_width_high = {}; }},
+      {"noise_immunity_low holds no entry", [&](TimingGroup& g) { g.noise_immunity_low = {}; }},
+  };
+  for (auto& [text, change] : changes) {
+    INFO(text);
+    TimingGroup group = whole;
+    change(group);
+    auto entries = absent_noise_entries(group, tau, 0.6);
+    REQUIRE(entries.size() == 1);
+    CHECK(entries[0] == text);
+  }
+
+  // The first absent entry of each table, in the order of the index
+  TimingGroup two = whole;
+  two.propagated_noise_width_high.values[2][1] = absent;
+  two.propagated_noise_width_high.values[1][3] = absent;
+  two.noise_immunity_high.heights[0] = absent;
+  auto entries = absent_noise_entries(two, tau, 0.6);
+  REQUIRE(entries.size() == 2);
+  CHECK_THAT(entries[0], Catch::Matchers::StartsWith("noise_immunity_high is absent at width 0.5 tau"));
+  CHECK_THAT(entries[1], Catch::Matchers::ContainsSubstring("width 1 tau (263.3 ps) and height 0.45 of the supply"));
+}
+
+TEST_CASE("the merge keeps a noise shard's own miss ahead of an absent entry") {
+  const std::string folder = "tests/cases/noise_merge/";
+  auto groups = read_timing_groups(folder + "timing_B.toml");
+  auto noise = read_noise_groups(folder + "noise_B.toml");
+  noise[0].miss = "propagated_noise_height_high at width 0.5 tau: off by 3 mV";
+  auto left_out = merge_noise_groups(groups, noise, "test_nand2/B/A=1", 3.4e-15, 2.6334e-10, 0.6);
+  REQUIRE(left_out.size() == 1);
+  CHECK(left_out[0] == "test_nand2/B/A=1: propagated_noise_height_high at width 0.5 tau: off by 3 mV");
+  CHECK(groups[0].propagated_noise_width_high.values.empty());
+}
+
+TEST_CASE("an absent entry that reaches the merge leaves its arc's six noise tables out, and the library is written") {
+  const std::string folder = "tests/cases/noise_merge/";
+  const double tau = 2.6334e-10;
+  const double load = 3.4e-15;
+  Library library = refined_library();
+  library.corner = {"tt_0p60V_27C", "tt", 0.6, 27, true};
+  for (auto& cell : library.cells) {
+    for (auto& pin : cell.inputs) {
+      pin.vil = 0.26;
+      pin.vih = 0.34;
+    }
+    cell.vol = 0.02;
+    cell.voh = 0.58;
+  }
+  CellModel& nand = library.cells.at(1);
+  nand.timing.clear();
+  std::vector<std::string> left_out;
+  for (std::string pin : {"A", "B"}) {
+    std::string arc = "test_nand2/" + pin + (pin == "A" ? "/B=1" : "/A=1");
+    auto groups = read_timing_groups(folder + "timing_" + pin + ".toml");
+    auto noise = read_noise_groups(folder + "noise_" + pin + ".toml");
+    for (auto& line : merge_noise_groups(groups, noise, arc, load, tau, 0.6)) left_out.push_back(line);
+    nand.timing.insert(nand.timing.end(), groups.begin(), groups.end());
+  }
+
+  REQUIRE(left_out.size() == 1);
+  CHECK_THAT(left_out[0], Catch::Matchers::StartsWith("test_nand2/B/A=1: "));
+  CHECK_THAT(left_out[0], Catch::Matchers::ContainsSubstring("propagated_noise_width_high"));
+  CHECK_THAT(left_out[0], Catch::Matchers::ContainsSubstring("width 0.5 tau"));
+  CHECK_THAT(left_out[0], Catch::Matchers::ContainsSubstring("height 0.45 of the supply"));
+  REQUIRE(nand.timing.size() == 2);
+  CHECK(nand.timing[0].propagated_noise_width_high.values.size() == 3);
+  CHECK(nand.timing[0].noise_immunity_low.load == load);
+  CHECK(nand.timing[0].noise_immunity_high.load == load);
+  CHECK(nand.timing[1].noise_immunity_low.widths.empty());
+  CHECK(nand.timing[1].propagated_noise_width_high.values.empty());
+
+  std::string text;
+  REQUIRE_NOTHROW(text = write_liberty(library));
+  auto count = [&](const std::string& part) {
+    size_t found = 0;
+    for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++found;
+    return found;
+  };
+  CHECK(count("cell (test_inv)") == 1);
+  CHECK(count("cell (test_nand2)") == 1);
+  CHECK(count("related_pin : \"B\"") == 1);
+  CHECK(count("propagated_noise_width_high (") == 1);
+  CHECK(count("noise_immunity_low (") == 1);
+
+  // A timing group whose noise shard holds another arc
+  auto groups = read_timing_groups(folder + "timing_B.toml");
+  CHECK_THROWS_AS(merge_noise_groups(groups, read_noise_groups(folder + "noise_A.toml"), "test_nand2/B/A=1", load, tau,
+                                     0.6),
+                  InputError);
+}
+
 
 // SHARD EXCHANGE
 

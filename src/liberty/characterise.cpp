@@ -425,7 +425,7 @@ std::string set_cell_levels(CellModel& cell, const std::vector<ArcTransfer>& arc
 }
 
 std::vector<std::string> merge_noise_groups(std::vector<TimingGroup>& timing, const std::vector<TimingGroup>& noise,
-                                            const std::string& arc, double load, double, double) {
+                                            const std::string& arc, double load, double tau, double supply) {
   std::vector<std::string> left_out;
   for (auto& group : timing) {
     auto found = std::find_if(noise.begin(), noise.end(), [&](const TimingGroup& other) {
@@ -433,9 +433,16 @@ std::vector<std::string> merge_noise_groups(std::vector<TimingGroup>& timing, co
     });
     if (found == noise.end()) throw InputError("no noise tables for " + arc);
 
-    // Noise tables that miss leave the arc's six out, and the cell in
+    // Noise tables that miss, or hold an absent entry, leave the arc's six out and the cell in
     if (!found->miss.empty()) {
       left_out.push_back(arc + ": " + found->miss);
+      continue;
+    }
+    auto absent = absent_noise_entries(*found, tau, supply);
+    if (!absent.empty()) {
+      std::string text;
+      for (auto& entry : absent) text += (text.empty() ? "" : "; ") + entry;
+      left_out.push_back(arc + ": " + text);
       continue;
     }
     group.noise_immunity_low = found->noise_immunity_low;

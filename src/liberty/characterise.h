@@ -26,8 +26,8 @@ struct LibertySetting {
 struct LibertyOutcome {
   Library library;
   std::vector<std::string> left_out;  // CELL: the arcs whose tables miss, with their worst middle point
-  // ARC: the noise tables that miss, with their worst middle point. The
-  // arc's timing group is written without its six noise tables.
+  // ARC: the noise tables that miss, with their worst middle point or their
+  // absent entry. The arc's timing group is written without its six noise tables.
   std::vector<std::string> noise_left_out;
   double tau = 0;                     // inverter delay at the corner, s
   double tau_nominal = 0;             // the same at tt_1p20V_25C
@@ -94,9 +94,9 @@ std::string set_cell_levels(CellModel& cell, const std::vector<ArcTransfer>& arc
 // The noise groups of one arc's noise shard merged into the timing groups of
 // its timing shard, each matched by related pin and side state, with the
 // immunity tables' load (F). The corner's tau (s) and supply (V) word the
-// reasons. A group whose noise tables carry a miss keeps none of its six and
-// gives one line ARC: REASON; a timing group without its noise group is an
-// input error.
+// reasons. A group whose noise tables carry a miss, or an absent or empty
+// table entry (never filled), keeps none of its six and gives one line
+// ARC: REASON; a timing group without its noise group is an input error.
 std::vector<std::string> merge_noise_groups(std::vector<TimingGroup>& timing, const std::vector<TimingGroup>& noise,
                                             const std::string& arc, double load, double tau, double supply);
 

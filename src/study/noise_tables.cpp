@@ -85,13 +85,13 @@ NoiseImmunityTable immunity_table(const std::vector<double>& widths, const std::
 }
 
 std::vector<double> present_from(const std::vector<double>& heights, size_t widths, const NoiseValue& value) {
-  auto everywhere = [&](double height) {
+  auto absent = [&](double height) {
     for (size_t i = 0; i < widths; ++i)
-      if (std::isnan(value(i, height))) return false;
-    return true;
+      if (std::isnan(value(i, height))) return true;
+    return false;
   };
-  auto first = std::find_if(heights.begin(), heights.end(), everywhere);
-  return {first, heights.end()};
+  auto last = std::find_if(heights.rbegin(), heights.rend(), absent);
+  return {last.base(), heights.end()};
 }
 
 namespace {
@@ -237,14 +237,85 @@ RefinedTable refine_table(const std::vector<double>& widths, const std::vector<d
 RefinedTable refine_width_table(const std::vector<double>& widths, const std::vector<double>& start,
                                 const GridValue& width, const std::string& what, int max_heights, int max_widths,
                                 int max_rounds) {
-  NoiseValue by_index = [&](size_t i, double height) { return width(widths[i], height); };
-  auto table = refine_table(widths, present_from(start, widths.size(), by_index), width, kNoiseMiddleSeconds, what,
+  // Every height at which a run for this table, at any width, had no output width
+  std::set<double> absent;
+  GridValue recorded = [&](double tau, double height) {
+    double value = width(tau, height);
+    if (std::isnan(value)) absent.insert(height);
+    return value;
+  };
+  auto above_absent = [&](const std::vector<double>& heights) {
+    std::vector<double> kept;
+    for (double height : heights)
+      if (absent.empty() || height > *absent.rbegin()) kept.push_back(height);
+    return kept;
+  };
+
+  NoiseValue by_index = [&](size_t i, double height) { return recorded(widths[i], height); };
+  auto table = refine_table(widths, present_from(start, widths.size(), by_index), recorded, kNoiseMiddleSeconds, what,
                             max_heights, max_widths, max_rounds);
 
-  // A width added below a table's first height may have no output width there
-  NoiseValue refined = [&](size_t i, double height) { return width(table.widths[i], height); };
-  table.heights = present_from(table.heights, table.widths.size(), refined);
+  // A width or middle of the refinement may have no output width above the start
+  NoiseValue refined = [&](size_t i, double height) { return recorded(table.widths[i], height); };
+  for (size_t i = 0; i < table.widths.size(); ++i)
+    for (double height : table.heights) refined(i, height);
+  table.heights = above_absent(table.heights);
+  if (table.heights.empty()) {
+    std::string text = what + " has no height with an output width at every width";
+    if (!absent.empty())
+      text += ", the peak of some width lying under 2 mV up to height " + share_text(*absent.rbegin()) +
+              " of the supply";
+    table.miss += (table.miss.empty() ? "" : "; ") + text;
+  }
   return table;
+}
+
+// ABSENT ENTRIES
+namespace {
+
+std::string width_text(double seconds, double tau) {
+  char text[64];
+  std::snprintf(text, sizeof text, "width %.4g tau (%.4g ps)", seconds / tau, seconds * 1e12);
+  return text;
+}
+
+std::string height_text(double volts, double supply) {
+  char text[64];
+  std::snprintf(text, sizeof text, "height %.4g of the supply (%.4g mV)", volts / supply, volts * 1e3);
+  return text;
+}
+
+}  // namespace
+
+std::string absent_entry(const std::string& name, const NoiseImmunityTable& table, double tau, double) {
+  if (table.widths.empty() || table.heights.empty()) return name + " holds no entry";
+  for (size_t i = 0; i < table.heights.size() && i < table.widths.size(); ++i)
+    if (!std::isfinite(table.heights[i])) return name + " is absent at " + width_text(table.widths[i], tau);
+  return "";
+}
+
+std::string absent_entry(const std::string& name, const PropagatedNoiseTable& table, double tau, double supply) {
+  if (table.widths.empty() || table.heights.empty() || table.values.empty()) return name + " holds no entry";
+  for (size_t i = 0; i < table.values.size() && i < table.widths.size(); ++i)
+    for (size_t j = 0; j < table.values[i].size() && j < table.heights.size(); ++j)
+      if (!std::isfinite(table.values[i][j]))
+        return name + " is absent at " + width_text(table.widths[i], tau) + " and " +
+               height_text(table.heights[j], supply);
+  return "";
+}
+
+std::vector<std::string> absent_noise_entries(const TimingGroup& group, double tau, double supply) {
+  std::vector<std::string> entries;
+  auto note = [&](const std::string& text) {
+    if (!text.empty()) entries.push_back(text);
+  };
+  note(absent_entry("noise_immunity_low", group.noise_immunity_low, tau, supply));
+  note(absent_entry("noise_immunity_high", group.noise_immunity_high, tau, supply));
+  note(absent_entry("propagated_noise_height_low", group.propagated_noise_height_low, tau, supply));
+  note(absent_entry("propagated_noise_height_high", group.propagated_noise_height_high, tau, supply));
+  note(absent_entry("propagated_noise_width_low", group.propagated_noise_width_low, tau, supply));
+  note(absent_entry("propagated_noise_width_high", group.propagated_noise_width_high, tau, supply));
+  return entries;
 }
 
 // SESSION
@@ -350,6 +421,20 @@ std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cel
                               [&](size_t i, double height) { return peak(peak_table.widths[i], height); }, tau,
                               corner.vdd);
       auto output_widths = table_of(width_table.widths, width_table.heights, refined_width, tau, corner.vdd);
+
+      // An absent entry is never filled, so the arc is written without its tables
+      auto absent = absent_entry("noise_immunity" + low_high, immunity_heights, tau, corner.vdd);
+      if (!absent.empty()) {
+        auto present = [](const Figure& figure) { return figure.present(); };
+        auto first = std::find_if(immunity.begin(), immunity.end(), present);
+        auto gap = std::find_if_not(first == immunity.end() ? immunity.begin() : first, immunity.end(), present);
+        misses.push_back(where + ": " + absent + (gap == immunity.end() ? "" : " (" + gap->reason + ")"));
+      }
+      for (auto [name, table] : {std::pair{"propagated_noise_height", &heights},
+                                 std::pair{"propagated_noise_width", &output_widths}}) {
+        absent = absent_entry(name + low_high, *table, tau, corner.vdd);
+        if (!absent.empty()) misses.push_back(where + ": " + absent);
+      }
       if (level == 0) {
         group.noise_immunity_low = immunity_heights;
         group.propagated_noise_height_low = heights;

@@ -37,7 +37,8 @@ inline constexpr int kMaxRefineRounds = 4;   // of heights then widths
 
 // An immunity table from the narrowest width whose immunity is present to the
 // widest width of the grid. An absent immunity at a wider width stays in the
-// table as NaN, so that the writer refuses it; with none present the table is empty.
+// table as NaN, which run_noise_tables names as the arc's miss and the writer
+// refuses; with none present the table is empty.
 NoiseImmunityTable immunity_table(const std::vector<double>& widths, const std::vector<Figure>& immunity,
                                   double load);
 
@@ -86,8 +87,12 @@ RefinedTable refine_table(const std::vector<double>& widths, const std::vector<d
                           int max_rounds = kMaxRefineRounds);
 
 // The index of a propagated_noise_width table from the start heights, whose
-// output width (s) is NaN where absent, refined as refine_table does with a
-// floor of 1 ps.
+// output width (s) is NaN where absent (a peak under 2 mV), refined as
+// refine_table does with a floor of 1 ps. At low heights the peak comes from
+// coupling and can dip under 2 mV above the lowest height, so the table keeps
+// only the heights above the highest one at which any run for it, at a grid
+// width, an added width or a middle, had no output width. A table left
+// without a height carries that in `miss`.
 RefinedTable refine_width_table(const std::vector<double>& widths, const std::vector<double>& start,
                                 const GridValue& width, const std::string& what,
                                 int max_heights = kMaxAddedHeights, int max_widths = kMaxAddedWidths,
@@ -100,10 +105,18 @@ RefinedTable refine_width_table(const std::vector<double>& widths, const std::ve
 RefinedHeights refine_immunity_widths(const std::vector<double>& widths, const std::function<double(double)>& immunity,
                                       const std::string& what, int max_added = kMaxAddedWidths);
 
-// The lowest heights whose value is absent at some width are left out, so that
-// a table starts at its lowest height present at every width; an absent value
-// above that stays as NaN for the writer to refuse.
+// The heights above the highest one whose value is absent at some width.
 std::vector<double> present_from(const std::vector<double>& heights, size_t widths, const NoiseValue& value);
+
+// ABSENT ENTRIES
+// The first absent entry of a noise table (widths in s, heights in V), named
+// by its table, its width in tau and its height as a share of the supply, or
+// "NAME holds no entry" for an empty table; empty where every entry is present.
+std::string absent_entry(const std::string& name, const NoiseImmunityTable& table, double tau, double supply);
+std::string absent_entry(const std::string& name, const PropagatedNoiseTable& table, double tau, double supply);
+
+// The same for each of a group's six noise tables that has one.
+std::vector<std::string> absent_noise_entries(const TimingGroup& group, double tau, double supply);
 
 // SESSION
 // The six noise tables of each arc of one cell at a Liberty corner, or of the
@@ -117,7 +130,7 @@ std::vector<double> present_from(const std::vector<double>& heights, size_t widt
 // before their heights are refined.
 // Widths are in s and heights in V; the immunity tables' load is left for the
 // caller. The groups carry no timing tables, and `miss` names the propagated
-// tables that missed their bound.
+// tables that missed their bound and every table left with an absent entry.
 std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cell, const LibertyCorner& corner,
                                           double tau, const NoiseGrid& grid, const NoiseStudy& settings,
                                           const std::string& header_path, const std::string& netlist_path,
