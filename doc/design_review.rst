@@ -336,3 +336,59 @@ A case found while building the timed paths, with the change and the test or run
      - medium
      - A glitch stopped that way runs once more at a step 0.1 % finer, and the session names ngspice's complaint when a transient ends short.
      - ctest ``noise_finer_step``, which failed before the change.
+
+Repairs from the third review
+-----------------------------
+
+A review of landed main at commit c69bded, run as a new user would with probes on clones, found the cases below.
+Each case is a test in ``make check``, and each test but T5 was run on the code before the repair and failed there (the commit messages of the branches ``fix-proc``, ``fix-playback``, ``fix-prov`` and ``fix-noisetab`` say how).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - With ``build/liberty/`` holding only the ``tt_1p20V_25C`` library and no pending rows, ``make playback`` printed four corners as not played back and exited 0.
+     - high
+     - ``nadir playback --corner C`` fails on a library that is not written unless ``liberty:liberty:C/present`` stands in ``signoff/pending``, and then prints the corner as not played back with that key. ``make playback`` runs it at every corner and fails at the end when one failed. One reader of pending keys serves the mapping, the noise-table rows and the unwritten library.
+     - ctest ``noise_playback``: a tree holding one library, with no row, its own row, another corner's row and a wildcard row, and ``make -o build playback`` on a tree holding one library, which fails naming four keys and passes with their four rows. Unit test "a key without a pending row is named, a row's key read as a pattern and never the other way".
+   * - T2
+     - ``nadir liberty`` killed with SIGKILL left its shards running under init with the run folder's lock, so the next run was refused as "in use by another run".
+     - high
+     - Every child (the shards of ``nadir liberty`` and ``nadir run``, their ``ngspice -b`` decks, Yosys and OpenSTA) gets the parent-death signal right after fork and exits at once when its parent is already gone, so a killed run frees its lock.
+     - ctest ``killed_runs``: a liberty run and a cells run are killed once their shards start, every process of the scratch folder must end within 20 polls, and the next run into the same folder must start its shards.
+   * - T3
+     - The killed run left the earlier library byte-identical in place, for the playback and signoff to take as current.
+     - high
+     - ``nadir liberty`` takes its folder's lock and removes its corner's library, with any temporary left of an earlier write, before it loads the kit, and writes the new one through a hidden temporary file and a rename.
+     - ctest ``killed_runs`` (the killed run and a run that fails on a missing model file both leave no library). Unit tests "a temporary of a library is hidden beside it and never ends in .lib" and "removing a written file takes its abandoned temporaries and nothing else".
+   * - T4
+     - A PMOS ``vfbo`` raised by 1 % in a kit copy moved 518 of 904 delay entries and nothing named the changed file.
+     - high
+     - The library's opening comment carries the provenance of a baseline (ngspice version, temperature, options, init, header lines, the SHA-256 of every model and OSDI file the header loads, of the cell netlist and LEF, and of each cell's ``.subckt`` text, and the noise study's window and step). ``nadir liberty`` compares it with the committed library of the same corner and prints each changed input in the bench's words, or why it could not compare.
+     - Unit tests ``[provenance]`` in ``tests/test_liberty_provenance.cpp``, among them "a raised PMOS vfbo in a kit copy names exactly the PSP parameter file". ``tests/cli_test.sh`` "A LIBRARY NAMES THE MODEL FILE THAT CHANGED SINCE THE COMMITTED ONE", which names exactly ``sg13g2_moslv_parm.lib``.
+   * - T5
+     - The review read the playback's output width as taken from the first crossing of half the peak to the last.
+     - medium
+     - No product change. The playback has run the noise study's direct deck since the merge of the playback with the noise study's decks, and that deck sums every stretch beyond half the peak (at most four, a fifth leaving the width absent with its reason). The first-to-last width was the playback's first version.
+     - ctest ``playback_width``: a stand-in cell whose output is a PWL source with two and four humps gives 1.25 ns and 2 ns through the playback's deck against 7.125 ns and 9.5 ns first to last, equal to the session's ``glitch_width`` on the same waveform, and five humps fail the point. The test passes on the code before, and fails on a copy whose deck ends the first stretch at the last crossing back.
+   * - T6
+     - ``nadir map`` on a library without a buffer failed with ABC's message, which names no cell. The Liberty reader took ``function : "!(A";``. A group with four of its six noise tables was refused only after the playback had emptied its folder and run transfer decks.
+     - medium
+     - ``nadir map`` looks for a buffer by truth table before Yosys runs and says that none is there. One function parser, in the Liberty reader, refuses a function that does not parse with its line and serves the view, the paths and the mapping. The playback reads and checks the whole library, pins against the kit's netlist included, before any deck runs.
+     - ctest ``adder_mapping`` (``two_cells.lib`` and ``no_buffer.lib`` name the missing buffer). Unit tests "a function that does not parse fails the view with its line" and "a buffer is a cell whose function is its one input, however written". ctest ``noise_playback``: four of six tables exits 2 with no deck run and the run folder untouched.
+   * - T7
+     - The full ``tt_0p60V_27C`` run wrote no library at all on one absent entry, ``propagated_noise_width_high`` of nand2_2 B, row 0 value 3.
+     - high
+     - An absent entry in any of the six tables is the arc's miss, named with its table, width and height, so only that arc's six tables are left out (with its pending row) and the rest of the library is written. A width table starts above the highest height at which any run made for it, at a grid width, an added width or a middle, has a peak under 2 mV.
+     - Unit tests "a peak under 2 mV above the lowest height moves the width table's start above it, at either width", "a width added by refinement with a peak under 2 mV moves the width table's start above that height" and "an absent entry that reaches the merge leaves its arc's six noise tables out, and the library is written". ``build/noise_tables_sample sg13g2_nand2_2 tt_0p60V_27C 0.25,0.5,1,2,4 0.2,0.3,0.4,0.5,0.6,0.7,0.8,1.0`` on c69bded's code gives the absent entry at 0.25 τ and 0.4 of the supply, peak 1.802 mV, where the peak falls from a coupled 6.44 mV at 0.2 to 0.52 mV at 0.5. The same run on the repair gives B all six tables, the width table from 0.7 of the supply.
+   * - T8
+     - Two unmet figures had no row in ``signoff/pending``: the full noise run's goal and the peak gains not resolved on CI curves.
+     - medium
+     - Rows ``goals:noise_full_run:tt`` and ``cells:peak_gain:tt``, ``:ss`` and ``:ff``, each with its measured figure and the run that made it.
+     - ``make check`` prints the list.

@@ -141,6 +141,7 @@ A failed run's report says that it failed and where.
 `nadir run` starts its shards as worker processes, each with its own libngspice session and run folder: one a device type, one a cell for the cell study, and one an arc for the noise study, whose cells with more devices start first.
 A line on standard error reports each shard as it ends, with the shards done of all, the transients run so far and the elapsed time, and the run ends with the session transients and their processor time summed over the shards.
 A run holds a lock on its folder while it runs, so a second run into the same folder is refused, and emptying the folder removes a symbolic link without following it.
+Every child process (a shard, its `ngspice -b` decks, Yosys and OpenSTA) gets the parent-death signal as it starts and exits at once when its parent is already gone, so a killed run leaves no orphan holding the lock (ctest `killed_runs`).
 
 ## Noise study
 
@@ -255,6 +256,8 @@ The buffer is in both because Yosys's `abc -liberty` refuses a library of two ce
 
 The run measures τ at the corner and at `tt_1p20V_25C` in its own session, finds each cell's arcs from its truth table at the corner's supply, and starts one shard an arc for the noise tables, one an arc for the timing tables, one a cell for the pin capacitances and leakage, and one a cell for the transfer curves of its arcs.
 The library is assembled from the shards' results with the area of each cell read from the kit's LEF.
+The run removes its corner's library as soon as it holds its folder's lock and writes the new one through a hidden temporary file and a rename at its end, so a run that fails or is killed leaves no library that a later check could take as current.
+Before any shard runs it hashes its inputs and compares them with the opening comment of the library committed for the same corner under `liberty/SAMPLE/`. It prints each changed input as the bench prints a changed model file (`provenance: ...`), `provenance: no input changed since ...`, or `provenance not compared:` with the reason, such as a committed library that records no provenance. The comparison traces a moved table to its cause, and signoff's `[[rebuilt]]` judges the tables themselves, so the exit status does not depend on it.
 A cell with an arc whose tables still miss their middle-point bound after refinement, or whose transfer curve has no VIL and VIH at the corner, is left out of the library and named on a `left out:` line with its worst point or the reason, and a corner with no cell left writes no library.
 Such a cell or corner must stand in `signoff/pending` under the key `liberty:liberty:CELL/CORNER/present` or `liberty:liberty:CORNER/present`.
 
@@ -310,7 +313,9 @@ At the two low-supply corners the arcs differ by less than 0.1 mV, so the fault 
 
 `nadir playback --corner C [--sample ci|full] [--library FILE] [-j N]` reads the library written for the corner back with the Liberty reader of `src/liberty/reader.cpp` and runs it against direct `ngspice -b` decks on the kit's transistor netlist, at the corner's own header.
 It prints the worst error of each kind at the corner with its bound and place, a `miss:` line for each item outside its bound, and exits 1 on a miss and 2 on an input it cannot read or a deck that fails.
-CI runs it at every corner whose library is written (`make playback`, part of `make check`), and a miss fails CI.
+CI runs it at every corner (`make playback`, part of `make check`), and a miss fails CI.
+A corner whose library is not written fails unless its `liberty:liberty:CORNER/present` row stands in `signoff/pending`, and is then printed as not played back with that key.
+The whole library is read and checked before any deck runs: every cell's arcs, its pins against the kit's netlist, the voltage groups, and each timing group's six noise tables with their points, so a group with four of its six tables is refused with the run folder untouched.
 
 | kind | what is simulated | bound |
 |---|---|---|
@@ -728,9 +733,10 @@ With 2 τ added, `build/noise_tables_sample CELL CORNER 0.5,1,2,4 0.2,0.4,0.6,0.
 
 ### Index rules
 
-- **Immunity.** The immunity is searched at every width as in the noise study, bracketed by the grid heights. An immunity table starts at its narrowest width whose immunity is present and ends at the widest width of the grid, the last at which the propagated tables still meet their bound. An absent immunity at a wider width stays in the table as absent and fails the writer. A table with no immunity at any width is empty and fails the writer too.
+- **Immunity.** The immunity is searched at every width as in the noise study, bracketed by the grid heights. An immunity table starts at its narrowest width whose immunity is present and ends at the widest width of the grid, the last at which the propagated tables still meet their bound.
+- **Absent entries.** An entry is never filled. An absent immunity above a table's first width, an empty table, or an absent peak or width anywhere is the arc's miss, named with its table, width and height, so the arc's six noise tables are left out as at the cap below and the rest of the library is written. The writer still refuses an absent entry as a last guard.
 - **Propagated heights.** A propagated-noise table runs from the lowest grid height to the least immunity over the widths, or to the full supply where no width has one. Above that height the output of the widest width passes half the supply, which is a failure that the immunity table describes, not propagated noise. Without this end, in a first trial that also took widths from the first crossing to the last, the width table of buf_1 at `ss_0p40V_27C` missed above its immunity at 0.974 of the supply (19.5 ns against 3.1 ns at 0.5 τ).
-- **Width table start.** A width table starts at its lowest height whose peak is 2 mV or more at every width, so that every entry has a width. An absent width above that stays and fails the writer.
+- **Width table start.** A width table starts above the highest height at which any run made for it, at a grid width, an added width or a middle, has a peak under 2 mV, because at low heights the peak comes from coupling and need not grow with height. From the high level of nand2_2 B at `tt_0p60V_27C`, 0.25 τ gives 6.44 mV at 0.2 of the supply, 1.80 mV at 0.4 and 0.52 mV at 0.5, so that table starts at 0.7 (`build/noise_tables_sample sg13g2_nand2_2 tt_0p60V_27C 0.25,0.5,1,2,4 0.2,0.3,0.4,0.5,0.6,0.7,0.8,1.0`). A table left without a height is a miss.
 - **Added heights.** The middle of every height interval is run at every width and compared with the straight line between its ends. Where one differs by more than half the playback bound, 2.5 % of the run or 1 mV for a peak and 2.5 % or 1 ps for a width, whichever is larger, the middle joins that table's index and the two new intervals are checked in turn, the worst intervals first. Each table gains its own heights from the same runs, so the peak and width tables of one level can have different indices.
 - **Added widths.** Once its heights are refined, a propagated-noise table's widths are refined by the same rule: the middle of every width interval is run at every height of the table and joins the widths where it misses the straight line by more than half the playback bound. The heights are then refined again across the new widths, and so on until a round adds no width. An immunity table gains widths the same way, with the immunity searched at the middle of each interval whose ends both have one, against 2.5 % of the immunity or 1 mV.
 - **Cap.** A table gains at most 24 heights and 24 widths in at most 4 rounds. A table that still misses gives its worst middle point. The arc's timing group is then written without its six noise tables, the arc is named on a `noise tables left out:` line, and it must stand in `signoff/pending` under `noise_tables:playback:CORNER/ARC`, which `nadir playback` checks. A cell stays in the library for its timing.
@@ -747,6 +753,7 @@ The first CI trial took the output width from the first crossing of half the pea
 On buf_1 at `ss_0p40V_27C`, 1 τ and the low level the output peaks at about 4 mV, and the first-to-last width jumped from 6.26 to 52.97 ns within 0.1 mV of input height at 336.1 mV, when a later hump passed half the peak.
 The width around the peak jumped from 5.97 to 8.81 ns at 356.2 mV, when the later hump overtook the first.
 The time beyond half the peak grows from zero as a second hump passes half the peak, and with it the same table met its bound with 17 heights added.
+The playback measures the same figure: its direct deck measures four stretches away from the level and back and sums them, and a fifth stretch leaves the width absent with its reason. ctest `playback_width` runs the deck on a stand-in cell whose output is a PWL source with two and four humps (1.25 ns and 2 ns, against 7.125 and 9.5 ns from the first crossing to the last) and holds it to the session's `glitch_width` on the same waveform.
 
 ### The case of the issue
 
@@ -776,7 +783,7 @@ The two Liberty faults of `signoff/liberty.toml` each write the `tt_1p20V_25C` l
 ## Liberty writer
 
 `write_liberty` writes one library from the model of `src/liberty/model.h`, converting the program's SI units to ns, pF and pW.
-The file opens with a block comment that says it is generated and names the command that wrote it.
+The file opens with a block comment that says it is generated and names the command that wrote it, followed by its provenance in the lines of a results table: the ngspice version, temperature, options and session init, the header lines, the SHA-256 of every model and OSDI file the header loads, of the cell netlist and LEF as whole files and of each cell's `.subckt` text, and the noise study's window and step. The reader refuses a comment without them, and `nadir liberty` compares them with the committed library (Liberty views).
 
 The header follows the kit's conventions: the units, thresholds of 50 % for delay and 20 % and 80 % for slew with `slew_derate_from_library` 1, `nom_process` 1 with the corner's `nom_voltage` and `nom_temperature`, and one `operating_conditions` group named after the corner and named by `default_operating_conditions`.
 Each table shape has its own `lu_table_template` over `input_net_transition` and `total_output_net_capacitance`, named after its size, such as `delay_template_12x11`, with the index of the first table of that shape.
