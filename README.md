@@ -28,8 +28,8 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 |---|---|
 | `build/nadir run --kit K --corner C --study devices\|cells [--sample ci\|full] [-j N]` | runs a study at one corner, writes `results.csv`, `direct.csv` and `report.md` into `build/runs/K/C/STUDY/` for the CI sample or `build/runs/K/full/C/STUDY/` for the full sample (`--out` names another folder), and compares with `baselines/K/SAMPLE/STUDY/C.csv` |
 | `build/nadir run --kit ihp-sg13g2 --corner C --study noise [-j N]` | runs the glitch transients and the immunity search of the noise study at one corner, one shard an arc, each point also as a direct `ngspice -b` deck, and compares with `baselines/ihp-sg13g2/ci/noise/C.csv`; until a baseline is accepted it exits 2 after writing the complete run |
-| `build/nadir liberty --corner C [--sample ci\|full] [-j N]` | characterises the cells of `studies/liberty.toml` at one corner of `signoff/liberty.limits.toml`, with their timing and noise tables, and writes `build/liberty/sg13g2_nadir_C.lib` (`build/liberty/full/` for the full sample); a cell whose tables miss their bound is left out and named |
-| `build/nadir playback --corner C [--sample ci\|full] [-j N]` | reads the corner's written library back and runs its voltage groups and noise tables against direct ngspice decks at points the tables never held; exits 1 on a miss, or on a timing group written without noise tables that has no row in `signoff/pending` |
+| `build/nadir liberty --corner C [--sample ci\|full] [-j N]` | characterises the cells of `studies/liberty.toml` at one corner of `signoff/liberty.limits.toml`, with their timing and noise tables, and writes `build/liberty/sg13g2_nadir_C.lib` (`build/liberty/full/` for the full sample), removing the earlier one when it starts; a cell whose tables miss their bound is left out and named, and each input changed since the library committed under `liberty/` is named |
+| `build/nadir playback --corner C [--sample ci\|full] [-j N]` | reads the corner's written library back and runs its voltage groups and noise tables against direct ngspice decks at points the tables never held; exits 1 on a miss, on a timing group written without noise tables that has no row in `signoff/pending`, and on a corner whose library is not written unless `liberty:liberty:C/present` stands there |
 | `build/nadir map-corners` | maps `sta/adder4.v` onto every written CI library that holds the cells it needs, checks the mapped netlist and its sums, and names each other corner with its pending key |
 | `build/nadir map LIBERTY` | the same mapping onto one library |
 | `build/nadir paths [--corner C] [-j N]` | times the three longest paths of the mapped adder that can be sensitised, one an endpoint, in OpenSTA at every corner that map-corners runs, simulates each whole at transistor level in ngspice for every side vector that sensitises it, times each such vector again in OpenSTA with its other inputs held, and fails when OpenSTA misses a vector's ngspice delay by more than 10 %, that delay moves by more than 1 % when the time step is halved, or a corner has fewer than three true paths |
@@ -52,7 +52,7 @@ A run holds a lock on its folder while it runs, so a second run into the same fo
 The calibration also exits 1 when a threshold lies more than 1 mV from the notes, and 2 when a reference figure has no figure of ours.
 
 `make check` runs the build, the unit and command-line tests (`ctest`) and `nadir check-baselines`, then two lanes side by side, and last `nadir check-pending` on the pending list.
-One lane is `signoff run signoff/noise.toml`. The other is `signoff run signoff/nadir.toml` and `signoff run signoff/calibration.toml`, then `nadir liberty` at the five Liberty corners, `signoff run signoff/liberty.toml`, `nadir map-corners`, `nadir playback` at each corner whose library is written and `nadir paths`.
+One lane is `signoff run signoff/noise.toml`. The other is `signoff run signoff/nadir.toml` and `signoff run signoff/calibration.toml`, then `nadir liberty` at the five Liberty corners, `signoff run signoff/liberty.toml`, `nadir map-corners`, `nadir playback` at every corner and `nadir paths`.
 The noise bench has its own configuration, `signoff/noise.toml`, on the corners of `signoff/nadir.limits.toml`: signoff shares the cores among a configuration's faults, and among the eight faults of one configuration the noise fault's three corners ran one after another on one core.
 The calibration configuration holds the worst difference from the notes at 1 mV (`calibration_reference`), and its fault `dropped_vds_half` must fail that row.
 The Liberty configuration has signoff read each library with OpenSTA and Yosys, simulate its delay and transition tables again, compare the kit corners with the kit's tables, and compare the libraries just built with those committed under `liberty/ci/`.
