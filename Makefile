@@ -3,6 +3,11 @@ JOBS := $(shell nproc)
 SHELL := /bin/bash
 # Each part of CI prints its wall and processor time, children included
 COST = TIMEFORMAT="cost $@: %R s wall, %U s user, %S s system"; time
+cost = TIMEFORMAT="cost $(1): %R s wall, %U s user, %S s system"; time
+# On fewer than four cores the two lanes of make check run one after the
+# other: side by side on two cores the noise benches starved behind ten
+# Liberty shards and passed signoff's time-out of 30 minutes.
+LANES := $(shell [ $(JOBS) -ge 4 ] && echo 2 || echo 1)
 LIBERTY_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_0p60V_27C ss_0p40V_27C
 # The Liberty corners run side by side, since the longest noise shard of a
 # corner runs for minutes on one core after its other shards are done.
@@ -46,22 +51,22 @@ playback: build
 	for corner in $(LIBERTY_CORNERS); do build/nadir playback --corner $$corner -j $(JOBS) || status=1; done; \
 	exit $$status
 
-# The noise configuration runs beside the others, because most of its time is
-# three corners of one bench, each on one core.
+# The noise configuration runs beside the others where the cores allow,
+# because most of its time is three corners of one bench, each on one core.
 check: test
 	build/nadir check-baselines baselines
-	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-noise signoff-models
+	$(MAKE) --no-print-directory -j $(LANES) --output-sync=target signoff-noise signoff-models
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	build/nadir check-pending signoff/pending
 
 signoff-noise:
-	$(COST) signoff run signoff/noise.toml
+	$(call cost,signoff noise) signoff run signoff/noise.toml
 
 signoff-models: liberty
-	$(COST) signoff run signoff/nadir.toml
-	$(COST) signoff run signoff/calibration.toml
-	$(COST) signoff run signoff/liberty.toml
-	$(COST) build/nadir map-corners
-	$(COST) $(MAKE) --no-print-directory playback
-	$(COST) build/nadir paths -j $(JOBS)
+	$(call cost,signoff nadir) signoff run signoff/nadir.toml
+	$(call cost,signoff calibration) signoff run signoff/calibration.toml
+	$(call cost,signoff liberty) signoff run signoff/liberty.toml
+	$(call cost,map-corners) build/nadir map-corners
+	$(call cost,playback) $(MAKE) --no-print-directory playback
+	$(call cost,paths) build/nadir paths -j $(JOBS)
