@@ -32,7 +32,9 @@ const char* kUsage = R"(usage:
                                         build/runs/K/SAMPLE/C/STUDY for another, unless --out names a folder
   nadir accept [--kit K] [--corner C] [--study devices|cells|noise|calibration] [--sample ci|full] [--run DIR]
             [--baselines DIR]
-  nadir bench devices|cells|noise|calibration [--kit K]   under signoff run, from the $SIGNOFF_* settings
+  nadir bench devices|cells|noise|noise_direct|calibration [--kit K]
+                                        under signoff run, from the $SIGNOFF_* settings; noise runs the
+                                        session alone, noise_direct the session and its direct decks
   nadir report width|margins|immunity [--kit K] [--sample S] [--corners tt,ss,ff] [--out FILE]
                                         Vth_cc against W, each cell's worst NM and lowest supply,
                                         or each cell's noise immunity height, from the last run
@@ -97,7 +99,7 @@ const std::map<std::string, Grammar>& grammars() {
                 "doc"}}},
       {"accept", {{"kit", "corner", "study", "sample", "run", "baselines"}}},
       {"bench", {{"kit"}, 1}},
-      {"shard", {{"kit", "study", "sample", "cell-study", "noise-study", "part", "header", "netlist", "out"}}},
+      {"shard", {{"kit", "study", "sample", "cell-study", "noise-study", "part", "header", "netlist", "out", "direct"}}},
       {"report", {{"kit", "sample", "corners", "out", "noise-study"}, 1}},
       {"tau", {{"kit", "update"}}},
       {"map", {{"out"}, 1}},
@@ -230,6 +232,10 @@ int bench(const Options& options, const std::string& command) {
   if (options.words.empty()) throw InputError("bench needs a name");
   Setting setting;
   setting.study = options.words.front();
+  // The noise bench's direct decks are a bench of their own, so that a fault
+  // aimed at the session's rows reruns the session alone.
+  if (setting.study == "noise_direct") setting.study = "noise";
+  else if (setting.study == "noise") setting.direct = false;
   setting.kit_name = options.get("kit", setting.kit_name);
   setting.corner = env_or("SIGNOFF_CORNER", "");
   setting.header_path = env_or("SIGNOFF_HEADER", "");
@@ -266,6 +272,9 @@ int shard(const Options& options) {
   shard.header_path = options.get("header", "");
   shard.netlist_path = options.get("netlist", "");
   shard.out = options.get("out", "");
+  std::string direct = options.get("direct", "yes");
+  if (direct != "yes" && direct != "no") throw InputError("--direct takes yes or no, not '" + direct + "'");
+  shard.direct = direct == "yes";
   run_shard(shard);
   return 0;
 }

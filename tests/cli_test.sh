@@ -460,5 +460,31 @@ check "the raised vfbo moves the delay tables" \
   '! diff -q <(sed "0,/\*\//d" "$written") <(sed "0,/\*\//d" "$committed") >/dev/null'
 rm -rf "$work"
 
+# THE NOISE BENCH RUNS ITS SESSION ALONE, AND NOISE_DIRECT ITS DIRECT DECKS TOO
+work=$(scratch)
+code=$(run run --corner tt -j 2)
+cp "$work/build/runs/ihp-sg13g2/tt/devices/header.spice" "$work/header.spice"
+awk '/^\[sample.ci\]$/{print; print "arcs = [\"sg13g2_inv_1/A/-\"]"; print "supplies = [0.25]"; print "widths = [16]";
+  print "heights = [0.3, 1.0]"; skip=1; next} skip && /^\[/{skip=0} /^cells = /{print "cells = [\"sg13g2_inv_1\"]"; next}
+  !skip {print}' "$root/studies/noise.toml" >"$work/studies/noise.toml"
+bench() {
+  (cd "$work" && SIGNOFF_CORNER=tt SIGNOFF_HEADER="$work/header.spice" SIGNOFF_TEMP=27 SIGNOFF_DIR="$work/$1" \
+    "$bin" bench "$1" >out.txt 2>&1)
+  echo $?
+}
+code=$(bench noise)
+check "the session-only noise bench exits 0" '[ "$code" = 0 ]'
+check "the session-only noise bench prints its drift and immunity" 'grep -q "^drift_flagged = " "$work/out.txt" && grep -q "^immunity_off_pct = " "$work/out.txt"'
+check "the session-only noise bench prints no direct figure" '! grep -q "^direct_" "$work/out.txt"'
+check "the session-only noise bench runs no direct deck" '[ -z "$(find "$work/noise" -name deck.sp)" ]'
+check "the session-only report says its direct decks are left to noise_direct" 'grep -q "direct decks | not run, left to the bench noise_direct" "$work/noise/run/report.md"'
+code=$(run accept --study noise --corner tt --run noise/run --baselines probe_baselines)
+check "a run without its direct decks is not accepted" '[ "$code" = 2 ] && grep -q "ran without its direct decks" "$work/out.txt"'
+code=$(bench noise_direct)
+check "the noise_direct bench exits 0" '[ "$code" = 0 ]'
+check "the noise_direct bench agrees with its direct decks" 'grep -qx "direct_failed = 0" "$work/out.txt" && grep -q "^direct_worst_mv = " "$work/out.txt"'
+check "the noise_direct bench runs its direct decks" '[ -n "$(find "$work/noise_direct" -name deck.sp)" ]'
+rm -rf "$work"
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]

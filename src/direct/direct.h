@@ -74,6 +74,7 @@ struct DirectReport {
   int compared = 0;
   int failed = 0;       // outside its bound, or absent on one side only
   int unsampled = 0;    // left out of a fixed direct sample by the shard that ran it
+  bool run = true;      // false for a bench that leaves the direct decks to another bench
 };
 
 // Bound of a figure against its direct deck. Figures derived from others

@@ -45,10 +45,14 @@ std::string summary_markdown(const Results& results, const Drift* drift, const D
       << ", made by `" << command << "`.\n\n";
   out << "| item | value |\n|---|---|\n";
   out << "| figures | " << results.rows.size() << " (" << absent << " absent) |\n";
-  out << "| direct figures compared | " << direct.compared << " |\n";
-  if (direct.unsampled) out << "| figures outside the fixed direct sample | " << direct.unsampled << " |\n";
-  out << "| direct worst difference | " << format_number(direct.worst_mv) << " mV |\n";
-  out << "| direct disagreements | " << direct.failed << " |\n";
+  if (direct.run) {
+    out << "| direct figures compared | " << direct.compared << " |\n";
+    if (direct.unsampled) out << "| figures outside the fixed direct sample | " << direct.unsampled << " |\n";
+    out << "| direct worst difference | " << format_number(direct.worst_mv) << " mV |\n";
+    out << "| direct disagreements | " << direct.failed << " |\n";
+  } else {
+    out << "| " << kDirectNotRun << " |\n";
+  }
   if (drift) out << "| drift flags | " << drift->flags.size() << " |\n";
   out << "\n";
 

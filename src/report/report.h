@@ -11,6 +11,9 @@
 
 namespace nadir {
 
+// The report's row of a run whose direct decks another bench runs
+inline constexpr const char* kDirectNotRun = "direct decks | not run, left to the bench noise_direct";
+
 std::string summary_markdown(const Results& results, const Drift* drift, const DirectReport& direct,
                              const std::string& command);
 

@@ -171,6 +171,7 @@ Outcome run_steps(const Setting& setting) {
     if (!netlist_path.empty())
       argv.insert(argv.end(), {"--netlist", netlist_path, "--cell-study", setting.cell_study, "--noise-study",
                                setting.noise_study});
+    if (!setting.direct) argv.insert(argv.end(), {"--direct", "no"});
     argv.insert(argv.end(), {"--out", folder});
     jobs.push_back({argv, folder + "/shard.log"});
     folders.push_back(folder);
@@ -215,8 +216,12 @@ Outcome run_steps(const Setting& setting) {
   }
   write_file_atomic(setting.out + "/results.csv", to_csv(results));
 
-  outcome.direct = compare_direct(results.rows, direct_rows);
-  write_file_atomic(setting.out + "/direct.csv", direct_csv(outcome.direct));
+  if (setting.direct) {
+    outcome.direct = compare_direct(results.rows, direct_rows);
+    write_file_atomic(setting.out + "/direct.csv", direct_csv(outcome.direct));
+  } else {
+    outcome.direct.run = false;
+  }
 
   std::string path = baseline_path(setting.baselines, kit.name, setting.sample, study, setting.corner);
   if (file_exists(path)) {
@@ -304,6 +309,7 @@ Outcome run_study(const Setting& setting) {
 void run_shard(const ShardSetting& shard) {
   if (shard.out.empty() || shard.header_path.empty() || shard.part.empty())
     throw InputError("shard needs --part, --out and --header");
+  if (!shard.direct && shard.study != "noise") throw InputError("only the noise study runs without its direct decks");
   Kit kit = load_kit("kits", shard.kit_name);
 
   Results bench, direct;
@@ -340,6 +346,10 @@ void run_shard(const ShardSetting& shard) {
     bench.rows = run_noise_session(kit, study, cell, shard.header_path, shard.netlist_path, "decks", points);
     session_done();
     write_file_atomic(shard.out + "/bench.csv", to_csv(bench));
+    if (!shard.direct) {
+      write_file_atomic(shard.out + "/direct.csv", to_csv(direct));
+      return;
+    }
     direct.rows = run_noise_direct(kit, cell, study.direct_step, points, shard.header_path, shard.netlist_path,
                                    "decks", shard.out + "/direct");
     std::set<std::pair<std::string, std::string>> sampled;
@@ -374,6 +384,9 @@ Results completed_run(const std::string& run_folder, bool disagreeing) {
   if (!file_exists(report_path)) throw InputError("no report in " + run_folder + "; the last run did not finish");
   lock_run_folder(run_folder, true);
   auto lines = split_lines(read_file(report_path));
+  for (auto& line : lines)
+    if (line.find(kDirectNotRun) != std::string::npos)
+      throw InputError("the last run in " + run_folder + " ran without its direct decks");
   for (auto& line : lines)
     if (starts_with(line, kFailedLine))
       throw InputError("the last run in " + run_folder + " failed (" + line.substr(std::string(kFailedLine).size()) + ")");
@@ -472,8 +485,10 @@ void print_drift(const Outcome& outcome, std::ostream& out) {
 
 void print_summary(const Outcome& outcome, std::ostream& out) {
   out << "drift_flagged = " << outcome.drift.flags.size() << "\n";
-  out << "direct_worst_mv = " << format_number(outcome.direct.worst_mv) << "\n";
-  out << "direct_failed = " << outcome.direct.failed << "\n";
+  if (outcome.direct.run) {
+    out << "direct_worst_mv = " << format_number(outcome.direct.worst_mv) << "\n";
+    out << "direct_failed = " << outcome.direct.failed << "\n";
+  }
   if (outcome.calibration) out << "reference_worst_mv = " << format_number(outcome.calibration->worst_mv) << "\n";
 }
 

@@ -28,6 +28,7 @@ struct Setting {
   std::string doc_path;              // a copy of the calibration report, when asked for
   int workers = 1;
   std::string command;
+  bool direct = true;  // false: the session alone, its direct decks left to another bench
 };
 
 struct Outcome {
@@ -76,6 +77,7 @@ struct ShardSetting {
   std::string header_path;
   std::string netlist_path;
   std::string out;
+  bool direct = true;
 };
 
 // One worker process: one device type, one cell or one noise arc, its session and its direct decks.
