@@ -548,6 +548,7 @@ int playback(const Options& options) {
   setting.corner = options.get("corner", "");
   if (setting.corner.empty()) throw InputError("playback needs --corner");
   std::string sample = options.get("sample", "ci");
+  setting.sample = playback_sample(sample);
   setting.library = options.get("library", liberty_path(sample, setting.corner));
   setting.workers = worker_count(options);
   setting.out = run_folder(setting.kit_name, sample, setting.corner, "playback");
@@ -567,6 +568,7 @@ int playback(const Options& options) {
   auto outcome = run_playback(setting);
 
   std::cout << "library: " << outcome.library << "\n";
+  std::cout << "sample: " << sample << "\n";
   std::cout << "direct decks: " << outcome.decks << "\n";
   for (auto& group : outcome.without_tables) std::cout << "no noise table: " << group << "\n";
   bool passed = true;

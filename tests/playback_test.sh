@@ -54,7 +54,13 @@ check "the case passes" 'grep -qx "playback passed" "$work/out.txt"'
 for kind in input_voltage output_voltage noise_immunity propagated_noise_height propagated_noise_width; do
   check "the case has $kind items" 'grep -Eq "^worst $kind at tt_0p60V_27C: .* \([0-9]+ items\)$" "$work/out.txt"'
 done
-check "two levels of three points each" 'grep -Eq "^worst noise_immunity at .*\(6 items\)$" "$work/out.txt"'
+check "the CI sample is played" 'grep -qx "sample: ci" "$work/out.txt"'
+# Seven widths give six intervals: the three points, the last interval and four more, at two levels
+check "two levels of eight immunity points each" 'grep -Eq "^worst noise_immunity at .*\(16 items\)$" "$work/out.txt"'
+# The three points and five cells of each 7 by 19 table
+for kind in propagated_noise_height propagated_noise_width; do
+  check "two levels of eight $kind points each" 'grep -Eq "^worst $kind at .*\(16 items\)$" "$work/out.txt"'
+done
 check "the transfer deck and twelve glitch decks or more" '[ "$(sed -n "s/^direct decks: //p" "$work/out.txt")" -ge 13 ]'
 rm -rf "$work"
 
@@ -115,6 +121,11 @@ code=$(playback supply.lib)
 check "another supply exits 2" '[ "$code" = 2 ]'
 code=$(playback missing.lib)
 check "a missing library exits 2" '[ "$code" = 2 ]'
+rm -rf "$work/build/runs"
+code=$( (cd "$work" && "$bin" playback --corner tt_0p60V_27C --library "$case_lib" --sample nosuch -j 2 >out.txt 2>&1); echo $?)
+check "a sample neither ci nor full exits 2" '[ "$code" = 2 ]'
+check "a sample neither ci nor full is named" 'grep -q "the sample .nosuch. is neither ci nor full" "$work/out.txt"'
+check "a sample neither ci nor full runs no deck" '[ ! -e "$work/build/runs" ]'
 rm -rf "$work"
 
 # FOUR OF THE SIX NOISE TABLES: REFUSED BEFORE ANY DECK RUNS

@@ -1,6 +1,7 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <string>
@@ -280,4 +281,206 @@ TEST_CASE("a timing group written without noise tables needs its row in the pend
   CHECK(noise_keys_without_row(arcs, "tt_1p20V_25C", pending + "noise_tables:playback:*/sg13g2_nand2_2/*   x\n").empty());
   CHECK(noise_keys_without_row({}, "tt_1p20V_25C", "").empty());
   CHECK(noise_keys_without_row(arcs, "tt_1p20V_25C", "").size() == 2);
+}
+
+// CELLS INSIDE A TABLE
+
+namespace {
+
+// A propagated-noise table of given twist in each cell: f = 1 mV a width step, 4.3 mV a height step, an offset
+// a width entry, and the twists of the cells below and left of each entry, so that every corner differs
+// and cell (a, b) has the twist twists[a][b] exactly
+LibertyTable twisted(const std::vector<double>& widths, const std::vector<double>& heights,
+                     const std::vector<double>& offsets, const std::vector<std::vector<double>>& twists) {
+  std::vector<double> values;
+  for (size_t i = 0; i < widths.size(); ++i)
+    for (size_t j = 0; j < heights.size(); ++j) {
+      double value = 0.001 * i + 0.0043 * j + offsets[i];
+      for (size_t a = 0; a < i; ++a)
+        for (size_t b = 0; b < j; ++b) value += twists[a][b];
+      values.push_back(value);
+    }
+  return propagation(widths, heights, values);
+}
+
+bool chosen(const std::vector<TableCell>& cells, TableCell cell) {
+  cell.push_back(0);  // the one load
+  return std::find(cells.begin(), cells.end(), cell) != cells.end();
+}
+
+bool distinct(std::vector<double> values) {
+  std::sort(values.begin(), values.end());
+  return std::adjacent_find(values.begin(), values.end()) == values.end();
+}
+
+}  // namespace
+
+TEST_CASE("playback cells: the twist is taken relative to the bound of the cell's largest corner") {
+  // Under 40 mV the peak bound is its 2 mV floor
+  CHECK(cell_twist(propagation({1, 2}, {0.2, 0.3}, {0, 0, 0, 0.01}), {0, 0, 0}, 1) == Approx(5));
+  // Twist 10 mV at 510 mV: 5 % of 510 mV is 25.5 mV
+  CHECK(cell_twist(propagation({1, 2}, {0.2, 0.3}, {0.5, 0.5, 0.5, 0.51}), {0, 0, 0}, 1) == Approx(0.01 / 0.0255));
+  // |0.4 - 0.1 - 0.1 + 0.1| = 0.3 against 20 mV, the bound of 0.4 and not of 0.1
+  CHECK(cell_twist(propagation({1, 2}, {0.2, 0.3}, {0.4, 0.1, 0.1, 0.1}), {0, 0, 0}, 1) == Approx(15));
+  CHECK(cell_twist(propagation({1, 2}, {0.2, 0.3}, {0.1, 0.1, 0.1, 0.4}), {0, 0, 0}, 1) == Approx(15));
+
+  // A width table in ns: 4 ps of twist against 5 % of 104 ps, and against the 2 ps floor
+  auto width = propagation({1, 2}, {0.2, 0.3}, {0.1, 0.1, 0.1, 0.104});
+  width.kind = "propagated_noise_width_low";
+  CHECK(cell_twist(width, {0, 0, 0}, 1e-9) == Approx(0.004 / 0.0052));
+  width.values = {0.01, 0.01, 0.01, 0.014};
+  CHECK(cell_twist(width, {0, 0, 0}, 1e-9) == Approx(2));
+
+  // An additive table does not twist
+  CHECK(cell_twist(propagation({1, 2, 4}, {0.2, 0.3}, {0.1, 0.2, 0.15, 0.25, 0.3, 0.4}), {1, 0, 0}, 1) == Approx(0));
+
+  CHECK_THROWS_AS(cell_twist(width, {1, 0, 0}, 1e-9), InputError);
+  CHECK_THROWS_AS(cell_twist(width, {0, 0}, 1e-9), InputError);
+  width.kind = "cell_rise";
+  CHECK_THROWS_AS(cell_twist(width, {0, 0, 0}, 1e-9), InputError);
+}
+
+TEST_CASE("playback cells: CI takes the last cell and the four of largest twist, the larger of two in either order") {
+  const std::vector<double> widths = {1, 2, 4, 8}, heights = {0.2, 0.3, 0.4, 0.5};
+  // Twists in mV, all values under 40 mV so the bound is 2 mV throughout. Cells (0, 2) and (1, 0) take 2 and
+  // 1 mV in turn for the fourth place; the last cell has no twist and is taken all the same.
+  auto table_of = [&](double first, double second) {
+    return twisted(widths, heights, {0, 0, 0, 0},
+                   {{0.005, 0.0005, first}, {second, 0.004, 0.0002}, {0.003, 0.0001, 0}});
+  };
+
+  for (auto [first, second] : {std::pair{0.002, 0.001}, std::pair{0.001, 0.002}}) {
+    auto table = table_of(first, second);
+    REQUIRE(distinct(table.values));
+    REQUIRE(table.values.back() < 0.04);
+    auto cells = playback_cells(table, 1, PlaybackSample::ci);
+    REQUIRE(cells.size() == 5);
+    CHECK(cells.front() == TableCell{2, 2, 0});
+    CHECK(chosen(cells, {0, 0}));
+    CHECK(chosen(cells, {1, 1}));
+    CHECK(chosen(cells, {2, 0}));
+    CHECK(chosen(cells, {0, 2}) == (first > second));
+    CHECK(chosen(cells, {1, 0}) == (second > first));
+    CHECK_FALSE(chosen(cells, {0, 1}));
+    CHECK_FALSE(chosen(cells, {1, 2}));
+    CHECK_FALSE(chosen(cells, {2, 1}));
+  }
+
+  // Equal twists: the lower number, cell (0, 2), takes the place
+  auto tied = playback_cells(table_of(0.002, 0.002), 1, PlaybackSample::ci);
+  CHECK(chosen(tied, {0, 2}));
+  CHECK_FALSE(chosen(tied, {1, 0}));
+}
+
+TEST_CASE("playback cells: the ranking is relative to the bound, not the raw twist") {
+  // The last width entry lies 500 mV up, so the cells of the second width interval have a bound near 27 mV.
+  // Relative twists: (0, 2) 2.5, (0, 1) 2, (0, 0) 1.5, (1, 1) 30 mV over 28.7 mV, (1, 0) 20 mV over 26.5 mV.
+  // By raw twist (0, 0) would be left out.
+  auto table = twisted({1, 2, 4}, {0.2, 0.3, 0.4, 0.5}, {0, 0, 0.5},
+                       {{0.003, 0.004, 0.005}, {0.020, 0.030, 0.001}});
+  REQUIRE(distinct(table.values));
+  CHECK(cell_twist(table, {1, 0, 0}, 1) == Approx(0.020 / peak_bound(table.values[2 * 4 + 1])));
+  CHECK(cell_twist(table, {1, 0, 0}, 1) < cell_twist(table, {1, 1, 0}, 1));
+  CHECK(cell_twist(table, {1, 1, 0}, 1) < cell_twist(table, {0, 0, 0}, 1));
+  auto cells = playback_cells(table, 1, PlaybackSample::ci);
+  REQUIRE(cells.size() == 5);
+  CHECK(cells.front() == TableCell{1, 2, 0});
+  CHECK(chosen(cells, {0, 0}));
+  CHECK_FALSE(chosen(cells, {1, 0}));
+}
+
+TEST_CASE("playback cells: the point lies 0.3 into the width interval and 0.7 into the height interval") {
+  auto table = twisted({1, 2, 4, 8}, {0.2, 0.3, 0.4, 0.5}, {0, 0, 0, 0},
+                       {{0.005, 0, 0}, {0, 0, 0}, {0, 0, 0}});
+  auto point = cell_point(table, {1, 2, 0});
+  REQUIRE(point.size() == 3);
+  CHECK(point[0] == 2 + 0.3 * (4 - 2));
+  CHECK(point[1] == 0.4 + 0.7 * (0.5 - 0.4));
+  CHECK(point[2] == 0.004);
+  CHECK_FALSE(on_grid(table.indices[0], point[0]));
+  CHECK_FALSE(on_grid(table.indices[1], point[1]));
+  CHECK_THROWS_AS(cell_point(table, {3, 0, 0}), InputError);
+  CHECK_THROWS_AS(cell_point(table, {0, 0, 1}), InputError);
+
+  // The three points, then one in each of the five cells
+  auto points = table_points(table, 1, PlaybackSample::ci);
+  auto cells = playback_cells(table, 1, PlaybackSample::ci);
+  REQUIRE(points.size() == 8);
+  for (size_t k = 0; k < 3; ++k) CHECK(points[k] == playback_points(table)[k]);
+  for (size_t k = 0; k < cells.size(); ++k) CHECK(points[3 + k] == cell_point(table, cells[k]));
+  CHECK(points[3] == std::vector<double>{4 + 0.3 * (8 - 4), 0.4 + 0.7 * (0.5 - 0.4), 0.004});
+}
+
+TEST_CASE("playback cells: the full sample takes every cell") {
+  auto table = twisted({1, 2, 4, 8}, {0.2, 0.3, 0.4, 0.5}, {0, 0, 0, 0},
+                       {{0.005, 0, 0}, {0, 0, 0}, {0, 0, 0}});
+  auto cells = playback_cells(table, 1, PlaybackSample::full);
+  REQUIRE(cells.size() == 9);
+  for (size_t a = 0; a < 3; ++a)
+    for (size_t b = 0; b < 3; ++b) CHECK(cells[3 * a + b] == TableCell{a, b, 0});
+  CHECK(table_points(table, 1, PlaybackSample::full).size() == 12);
+
+  CHECK(playback_sample("ci") == PlaybackSample::ci);
+  CHECK(playback_sample("full") == PlaybackSample::full);
+  CHECK_THROWS_AS(playback_sample("nosuch"), InputError);
+}
+
+TEST_CASE("playback cells: a table of one row or one column ranks its intervals by the chord of their neighbours") {
+  // Straight at 1 mV a step but for 4 mV up at the fourth entry: the entries around it lie 2 mV off their
+  // chords and it 4 mV, so the first interval has no bend and is the one left out
+  std::vector<double> straight = {0.010, 0.011, 0.012, 0.017, 0.014, 0.015, 0.016};
+  auto row = propagation({2}, {0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8}, straight);
+  CHECK(cell_twist(row, {0, 0, 0}, 1) == Approx(0));
+  CHECK(cell_twist(row, {0, 1, 0}, 1) == Approx(1));
+  CHECK(cell_twist(row, {0, 2, 0}, 1) == Approx(2));
+  CHECK(cell_twist(row, {0, 5, 0}, 1) == Approx(0));
+  auto cells = playback_cells(row, 1, PlaybackSample::ci);
+  CHECK(cells == std::vector<TableCell>{{0, 5, 0}, {0, 2, 0}, {0, 3, 0}, {0, 1, 0}, {0, 4, 0}});
+  CHECK(cell_point(row, {0, 5, 0}) == std::vector<double>{2, 0.7 + 0.7 * (0.8 - 0.7), 0.004});
+
+  // The same values in ns down one column, against the 2 ps floor of a width
+  auto column = propagation({1, 2, 3, 4, 5, 6, 7}, {0.3}, straight);
+  column.kind = "propagated_noise_width_high";
+  CHECK(cell_twist(column, {3, 0, 0}, 1e-9) == Approx(2));
+  cells = playback_cells(column, 1e-9, PlaybackSample::ci);
+  CHECK(cells == std::vector<TableCell>{{5, 0, 0}, {2, 0, 0}, {3, 0, 0}, {1, 0, 0}, {4, 0, 0}});
+  CHECK(cell_point(column, {5, 0, 0}) == std::vector<double>{6 + 0.3 * (7 - 6), 0.3, 0.004});
+  CHECK(playback_cells(column, 1e-9, PlaybackSample::full).size() == 6);
+}
+
+TEST_CASE("playback cells: an immunity table of five intervals or fewer is played in every interval") {
+  LibertyTable immunity{"noise_immunity_low", "t", {"input_noise_width", "total_output_net_capacitance"},
+                        {{1, 2, 4, 8, 16}, {0.004}}, {0.60, 0.55, 0.52, 0.50, 0.49}};
+  // The chord at 2 misses by 23.3 mV against 30 mV and bends both intervals around it alike, so the lower
+  // one comes first
+  auto cells = playback_cells(immunity, 1, PlaybackSample::ci);
+  CHECK(cell_twist(immunity, {0, 0}, 1) == Approx((0.6 - 0.08 / 3 - 0.55) / 0.03));
+  CHECK(cells == std::vector<TableCell>{{3, 0}, {0, 0}, {1, 0}, {2, 0}});
+  CHECK(cell_point(immunity, {3, 0}) == std::vector<double>{8 + 0.3 * 8, 0.004});
+  // The first and middle points of today fall in the same place on two entries, and are run once
+  immunity.indices[0] = {1, 3};
+  immunity.values = {0.6, 0.5};
+  CHECK(playback_cells(immunity, 1, PlaybackSample::ci) == std::vector<TableCell>{{0, 0}});
+  CHECK(table_points(immunity, 1, PlaybackSample::ci).size() == 3);
+}
+
+TEST_CASE("playback cells: a table whose values do not match its index is refused") {
+  auto table = twisted({1, 2, 4}, {0.2, 0.3, 0.4}, {0, 0, 0}, {{0.001, 0}, {0, 0}});
+  auto extra = table;
+  extra.values.push_back(0.05);
+  auto short_of = table;
+  short_of.values.pop_back();
+  for (auto* garbled : {&extra, &short_of}) {
+    CHECK_THROWS_AS(playback_points(*garbled), InputError);
+    CHECK_THROWS_AS(playback_cells(*garbled, 1, PlaybackSample::ci), InputError);
+    CHECK_THROWS_AS(playback_cells(*garbled, 1, PlaybackSample::full), InputError);
+    CHECK_THROWS_AS(cell_twist(*garbled, {0, 0, 0}, 1), InputError);
+    CHECK_THROWS_AS(cell_point(*garbled, {0, 0, 0}), InputError);
+    CHECK_THROWS_AS(table_points(*garbled, 1, PlaybackSample::ci), InputError);
+  }
+  auto empty = table;
+  empty.indices[1].clear();
+  CHECK_THROWS_AS(playback_cells(empty, 1, PlaybackSample::ci), InputError);
+  auto single = propagation({1}, {0.2}, {0.01});
+  CHECK_THROWS_AS(playback_cells(single, 1, PlaybackSample::ci), InputError);
 }

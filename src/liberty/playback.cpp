@@ -31,6 +31,39 @@ constexpr double kInfinite = std::numeric_limits<double>::infinity();
 // the level of the noise study's glitch points
 const char* kLevelNames[] = {"low", "high"};
 
+constexpr double kCellWidthShare = 0.3;
+constexpr double kCellHeightShare = 0.7;
+constexpr size_t kTwistCells = 4;
+
+// Every axis with a variable and an entry, and one value for each grid point
+void check_shape(const LibertyTable& table) {
+  if (table.indices.empty() || table.variables.size() != table.indices.size())
+    throw InputError(table.kind + " has " + std::to_string(table.indices.size()) + " indices for " +
+                     std::to_string(table.variables.size()) + " variables");
+  size_t points = 1;
+  for (size_t axis = 0; axis < table.indices.size(); ++axis) {
+    if (table.indices[axis].empty()) throw InputError(table.kind + " has an empty index for " + table.variables[axis]);
+    points *= table.indices[axis].size();
+  }
+  if (table.values.size() != points)
+    throw InputError(table.kind + " holds " + std::to_string(table.values.size()) + " values where its index gives " +
+                     std::to_string(points));
+}
+
+size_t flat_index(const LibertyTable& table, const std::vector<size_t>& at) {
+  size_t flat = 0;
+  for (size_t axis = 0; axis < at.size(); ++axis) flat = flat * table.indices[axis].size() + at[axis];
+  return flat;
+}
+
+std::vector<size_t> varying_axes(const LibertyTable& table) {
+  std::vector<size_t> axes;
+  for (size_t axis = 0; axis < table.indices.size(); ++axis)
+    if (table.indices[axis].size() > 1) axes.push_back(axis);
+  if (axes.empty()) throw InputError(table.kind + " has one entry on every axis, so no point lies off its grid");
+  return axes;
+}
+
 double inside(const std::vector<double>& index, size_t interval, double share) {
   return index[interval] + share * (index[interval + 1] - index[interval]);
 }
@@ -40,9 +73,7 @@ std::vector<double> values_along(const LibertyTable& table, size_t axis, std::ve
   std::vector<double> values;
   for (size_t i = 0; i < table.indices[axis].size(); ++i) {
     at[axis] = i;
-    size_t flat = 0;
-    for (size_t a = 0; a < at.size(); ++a) flat = flat * table.indices[a].size() + at[a];
-    values.push_back(table.values.at(flat));
+    values.push_back(table.values.at(flat_index(table, at)));
   }
   return values;
 }
@@ -431,10 +462,9 @@ double high_level_error(double group, const std::vector<double>& arcs) {
 }
 
 std::vector<std::vector<double>> playback_points(const LibertyTable& table) {
+  check_shape(table);
+  varying_axes(table);
   size_t axes = table.indices.size();
-  bool varies = false;
-  for (auto& index : table.indices) varies = varies || index.size() > 1;
-  if (!varies) throw InputError(table.kind + " has one entry on every axis, so no point lies off its grid");
 
   struct Placement {
     bool last = false;   // the last interval, else the middle or first one
@@ -473,6 +503,125 @@ std::vector<std::vector<double>> playback_points(const LibertyTable& table) {
   return points;
 }
 
+double table_bound(const std::string& kind, double value) {
+  auto starts = [&](const char* prefix) { return kind.rfind(prefix, 0) == 0; };
+  if (starts("noise_immunity")) return immunity_bound(value);
+  if (starts("propagated_noise_height")) return peak_bound(value);
+  if (starts("propagated_noise_width")) return width_bound(value);
+  throw InputError(kind + " is no noise table, so it has no playback bound");
+}
+
+PlaybackSample playback_sample(const std::string& name) {
+  if (name == "ci") return PlaybackSample::ci;
+  if (name == "full") return PlaybackSample::full;
+  throw InputError("the sample '" + name + "' is neither ci nor full");
+}
+
+double cell_twist(const LibertyTable& table, const TableCell& cell, double unit) {
+  check_shape(table);
+  auto axes = varying_axes(table);
+  if (cell.size() != table.indices.size())
+    throw InputError(table.kind + ": a cell of " + std::to_string(cell.size()) + " axes for " +
+                     std::to_string(table.indices.size()));
+  for (size_t axis = 0; axis < cell.size(); ++axis)
+    if (cell[axis] + (table.indices[axis].size() > 1 ? 1 : 0) >= table.indices[axis].size())
+      throw InputError(table.kind + ": the cell's " + table.variables[axis] + " interval " + std::to_string(cell[axis]) +
+                       " lies outside its index");
+  auto relative = [&](double bend, double largest) { return std::fabs(bend) * unit / table_bound(table.kind, largest * unit); };
+
+  // One axis: an inner entry against the chord of its neighbours
+  if (axes.size() == 1) {
+    size_t axis = axes.front();
+    const auto& index = table.indices[axis];
+    auto values = values_along(table, axis, cell);
+    double worst = 0;
+    for (size_t entry : {cell[axis], cell[axis] + 1}) {
+      if (entry == 0 || entry + 1 == index.size()) continue;
+      double share = (index[entry] - index[entry - 1]) / (index[entry + 1] - index[entry - 1]);
+      double chord = values[entry - 1] + share * (values[entry + 1] - values[entry - 1]);
+      double largest = std::max({std::fabs(values[entry - 1]), std::fabs(values[entry]), std::fabs(values[entry + 1])});
+      worst = std::max(worst, relative(values[entry] - chord, largest));
+    }
+    return worst;
+  }
+
+  // Two axes or more: the alternating sum over the corners
+  double twist = 0, largest = 0;
+  for (size_t corner = 0; corner < (size_t{1} << axes.size()); ++corner) {
+    auto at = cell;
+    int upper = 0;
+    for (size_t k = 0; k < axes.size(); ++k)
+      if ((corner >> k) & 1) {
+        ++at[axes[k]];
+        ++upper;
+      }
+    double value = table.values.at(flat_index(table, at));
+    twist += (static_cast<int>(axes.size()) - upper) % 2 == 0 ? value : -value;
+    largest = std::max(largest, std::fabs(value));
+  }
+  return relative(twist, largest);
+}
+
+std::vector<TableCell> playback_cells(const LibertyTable& table, double unit, PlaybackSample sample) {
+  check_shape(table);
+  varying_axes(table);
+
+  std::vector<TableCell> cells;
+  TableCell cell(table.indices.size(), 0);
+  for (;;) {
+    cells.push_back(cell);
+    size_t axis = cell.size();
+    while (axis-- > 0) {
+      if (cell[axis] + 2 < table.indices[axis].size()) {
+        ++cell[axis];
+        break;
+      }
+      cell[axis] = 0;
+    }
+    if (axis == static_cast<size_t>(-1)) break;
+  }
+  if (sample == PlaybackSample::full) return cells;
+
+  // The last cell, then the others by twist, ties to the lower number
+  TableCell last = cells.back();
+  std::vector<std::pair<double, size_t>> ranked;
+  for (size_t i = 0; i + 1 < cells.size(); ++i) ranked.push_back({cell_twist(table, cells[i], unit), i});
+  std::stable_sort(ranked.begin(), ranked.end(), [](auto& a, auto& b) { return a.first > b.first; });
+  std::vector<TableCell> chosen = {last};
+  for (size_t k = 0; k < ranked.size() && k < kTwistCells; ++k) chosen.push_back(cells[ranked[k].second]);
+  return chosen;
+}
+
+std::vector<double> cell_point(const LibertyTable& table, const TableCell& cell) {
+  check_shape(table);
+  if (cell.size() != table.indices.size())
+    throw InputError(table.kind + ": a cell of " + std::to_string(cell.size()) + " axes for " +
+                     std::to_string(table.indices.size()));
+  std::vector<double> point;
+  for (size_t axis = 0; axis < cell.size(); ++axis) {
+    const auto& index = table.indices[axis];
+    if (cell[axis] + (index.size() > 1 ? 1 : 0) >= index.size())
+      throw InputError(table.kind + ": the cell's " + table.variables[axis] + " interval " + std::to_string(cell[axis]) +
+                       " lies outside its index");
+    if (index.size() == 1) {
+      point.push_back(index.front());
+      continue;
+    }
+    double share = table.variables[axis] == "input_noise_height" ? kCellHeightShare : kCellWidthShare;
+    point.push_back(inside(index, cell[axis], share));
+  }
+  return point;
+}
+
+std::vector<std::vector<double>> table_points(const LibertyTable& table, double unit, PlaybackSample sample) {
+  auto points = playback_points(table);
+  for (auto& cell : playback_cells(table, unit, sample)) {
+    auto point = cell_point(table, cell);
+    if (std::find(points.begin(), points.end(), point) == points.end()) points.push_back(point);
+  }
+  return points;
+}
+
 std::map<std::string, int> side_from_when(const std::string& when, const std::vector<std::string>& inputs,
                                           const std::string& related_pin) {
   std::map<std::string, int> side;
@@ -501,7 +650,7 @@ std::map<std::string, int> side_from_when(const std::string& when, const std::ve
 namespace {
 
 NoisePlan plan_noise(const std::vector<CellArcs>& cells, const LibertyView& view, double supply,
-                     const std::string& library) {
+                     const std::string& library, PlaybackSample sample) {
   NoisePlan plan;
   std::map<std::string, size_t> spec_index;
   auto glitch_of = [&](const Arc& arc, int level, double width, double height) {
@@ -533,7 +682,7 @@ NoisePlan plan_noise(const std::vector<CellArcs>& cells, const LibertyView& view
 
         // Immunity: the table's height at an unseen width against the true immunity there
         const auto& immunity = tables.at("noise_immunity" + suffix);
-        for (auto& point : playback_points(immunity)) {
+        for (auto& point : table_points(immunity, view.voltage_unit, sample)) {
           auto glitch = table_point(immunity, point, view, supply, where);
           if (glitch.height >= 0) throw InputError(where + " noise_immunity" + suffix + " runs over input_noise_height");
           double height = lookup(immunity, point) * view.voltage_unit;
@@ -559,10 +708,10 @@ NoisePlan plan_noise(const std::vector<CellArcs>& cells, const LibertyView& view
         // Propagated noise: peak and width at unseen heights and widths
         for (const char* kind : {"propagated_noise_height", "propagated_noise_width"}) {
           const auto& table = tables.at(kind + suffix);
-          for (auto& point : playback_points(table)) {
+          bool width = std::string(kind) == "propagated_noise_width";
+          for (auto& point : table_points(table, width ? view.time_unit : view.voltage_unit, sample)) {
             auto glitch = table_point(table, point, view, supply, where);
             if (glitch.height < 0) throw InputError(where + " " + kind + suffix + " has no input_noise_height");
-            bool width = std::string(kind) == "propagated_noise_width";
             double value = lookup(table, point) * (width ? view.time_unit : view.voltage_unit);
             PendingItem entry;
             entry.item = {kind, where + " w " + ps(glitch.width) + " h " + mv(glitch.height * supply), value, 0, 0, 0};
@@ -601,7 +750,7 @@ PlaybackOutcome run_playback(const PlaybackSetting& setting) {
     check_ports(kit, netlist, cells.back(), setting.library);
     levels.push_back(level_checks(cells.back(), view));
   }
-  auto plan = plan_noise(cells, view, corner.vdd, setting.library);
+  auto plan = plan_noise(cells, view, corner.vdd, setting.library, setting.sample);
 
   PlaybackOutcome outcome;
   outcome.library = setting.library;

@@ -13,6 +13,15 @@
 
 namespace nadir {
 
+// Which cells of each noise table are played back
+enum class PlaybackSample {
+  ci,    // the three points, the last cell and the cells of largest twist
+  full,  // the three points and every cell
+};
+
+// "ci" or "full"; any other name is an input error.
+PlaybackSample playback_sample(const std::string& name);
+
 struct PlaybackSetting {
   std::string kit_name = "ihp-sg13g2";
   std::string corner;
@@ -20,6 +29,7 @@ struct PlaybackSetting {
   std::string limits = "signoff/liberty.limits.toml";
   std::string noise_study = "studies/noise.toml";
   std::string out;      // the run folder
+  PlaybackSample sample = PlaybackSample::ci;
   int workers = 1;
 };
 
@@ -61,6 +71,9 @@ double width_bound(double simulated);
 double immunity_bound(double height);
 inline constexpr double kLevelBound = 1e-3;
 
+// The bound of a noise table's kind at a value in SI units.
+double table_bound(const std::string& kind, double value);
+
 // How far a pin's group level lies from the arcs' direct levels. A low level
 // (VIL, VOH) must lie at or below every arc's and a high level (VIH, VOL) at
 // or above, so that the group holds for each arc, and it must equal one arc's:
@@ -74,8 +87,38 @@ double high_level_error(double group, const std::vector<double>& arcs);
 // input_noise_height the first and the middle point take the interval with
 // the steepest rise short of the last, at the other axes' lower entries. An
 // axis of one entry keeps it, a point that falls twice is kept once, and a
-// table whose axes all hold one entry is an input error.
+// table whose axes all hold one entry, or whose value count does not match its
+// index, is an input error.
 std::vector<std::vector<double>> playback_points(const LibertyTable& table);
+
+// CELLS INSIDE A TABLE
+// A cell is given by the lower entry of its interval on each axis, 0 on an
+// axis of one entry. Cells are numbered with the first axis slowest, as the
+// values run.
+using TableCell = std::vector<size_t>;
+
+// How far a cell bends, relative to the table's bound; `unit` is the SI value
+// of one unit of the table's values. On two axes or more it is the twist
+// |f11 - f10 - f01 + f00| (the alternating sum over the cell's corners) over
+// the bound of the largest of those values. On one axis it is the larger, over
+// the interval's two ends, of an inner entry's distance from the chord of its
+// neighbours over the bound of the largest of the three values. An end entry
+// of the table has no chord and gives zero.
+double cell_twist(const LibertyTable& table, const TableCell& cell, double unit);
+
+// The cells a table is played back in. The full sample takes every cell. CI
+// takes the last cell and the four others of largest twist, the lower number
+// first where two are equal, so every cell of a table of five cells or fewer.
+// A table whose value count does not match its index is an input error.
+std::vector<TableCell> playback_cells(const LibertyTable& table, double unit, PlaybackSample sample);
+
+// The point inside a cell: 0.7 into its height interval and 0.3 into every
+// other interval, the one entry of an axis that has one.
+std::vector<double> cell_point(const LibertyTable& table, const TableCell& cell);
+
+// The three points of playback_points, then the point of each cell of
+// playback_cells, a point that falls twice kept once.
+std::vector<std::vector<double>> table_points(const LibertyTable& table, double unit, PlaybackSample sample);
 
 // The side state of a timing group from its `when`, such as "A&!B": every
 // input but the related pin named once. A cell of one input needs none.
