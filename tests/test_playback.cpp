@@ -291,11 +291,12 @@ namespace {
 // a width entry, and the twists of the cells below and left of each entry, so that every corner differs
 // and cell (a, b) has the twist twists[a][b] exactly
 LibertyTable twisted(const std::vector<double>& widths, const std::vector<double>& heights,
-                     const std::vector<double>& offsets, const std::vector<std::vector<double>>& twists) {
+                     const std::vector<double>& offsets, const std::vector<std::vector<double>>& twists,
+                     double width_step = 0.001, double height_step = 0.0043) {
   std::vector<double> values;
   for (size_t i = 0; i < widths.size(); ++i)
     for (size_t j = 0; j < heights.size(); ++j) {
-      double value = 0.001 * i + 0.0043 * j + offsets[i];
+      double value = width_step * i + height_step * j + offsets[i];
       for (size_t a = 0; a < i; ++a)
         for (size_t b = 0; b < j; ++b) value += twists[a][b];
       values.push_back(value);
@@ -366,10 +367,18 @@ TEST_CASE("playback cells: CI takes the last cell and the four of largest twist,
     CHECK_FALSE(chosen(cells, {2, 1}));
   }
 
-  // Equal twists: the lower number, cell (0, 2), takes the place
-  auto tied = playback_cells(table_of(0.002, 0.002), 1, PlaybackSample::ci);
-  CHECK(chosen(tied, {0, 2}));
-  CHECK_FALSE(chosen(tied, {1, 0}));
+  // Equal twists, in steps of 2^-10 V so that they come out equal to the last bit: the lower number, cell
+  // (0, 2), takes the place
+  const double step = 1.0 / 1024;
+  auto tied = twisted(widths, heights, {0, 0, 0, 0},
+                      {{5 * step, step / 2, 2 * step}, {2 * step, 4 * step, step / 4}, {3 * step, step / 8, 0}}, step,
+                      4.25 * step);
+  REQUIRE(distinct(tied.values));
+  REQUIRE(tied.values.back() < 0.04);
+  REQUIRE(cell_twist(tied, {0, 2, 0}, 1) == cell_twist(tied, {1, 0, 0}, 1));
+  auto cells = playback_cells(tied, 1, PlaybackSample::ci);
+  CHECK(chosen(cells, {0, 2}));
+  CHECK_FALSE(chosen(cells, {1, 0}));
 }
 
 TEST_CASE("playback cells: the ranking is relative to the bound, not the raw twist") {
