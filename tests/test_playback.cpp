@@ -473,13 +473,15 @@ TEST_CASE("playback cells: an immunity table of five intervals or fewer is playe
   CHECK(table_points(immunity, 1, PlaybackSample::ci).size() == 3);
 }
 
-TEST_CASE("playback cells: a table whose values do not match its index is refused") {
+TEST_CASE("playback cells: a table whose values do not match its index, or are no numbers, is refused") {
   auto table = twisted({1, 2, 4}, {0.2, 0.3, 0.4}, {0, 0, 0}, {{0.001, 0}, {0, 0}});
   auto extra = table;
   extra.values.push_back(0.05);
   auto short_of = table;
   short_of.values.pop_back();
-  for (auto* garbled : {&extra, &short_of}) {
+  auto not_a_number = table;
+  not_a_number.values[4] = std::nan("");
+  for (auto* garbled : {&extra, &short_of, &not_a_number}) {
     CHECK_THROWS_AS(playback_points(*garbled), InputError);
     CHECK_THROWS_AS(playback_cells(*garbled, 1, PlaybackSample::ci), InputError);
     CHECK_THROWS_AS(playback_cells(*garbled, 1, PlaybackSample::full), InputError);

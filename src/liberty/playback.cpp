@@ -35,7 +35,7 @@ constexpr double kCellWidthShare = 0.3;
 constexpr double kCellHeightShare = 0.7;
 constexpr size_t kTwistCells = 4;
 
-// Every axis with a variable and an entry, and one value for each grid point
+// Every axis with a variable and an entry, and one finite value for each grid point
 void check_shape(const LibertyTable& table) {
   if (table.indices.empty() || table.variables.size() != table.indices.size())
     throw InputError(table.kind + " has " + std::to_string(table.indices.size()) + " indices for " +
@@ -48,6 +48,22 @@ void check_shape(const LibertyTable& table) {
   if (table.values.size() != points)
     throw InputError(table.kind + " holds " + std::to_string(table.values.size()) + " values where its index gives " +
                      std::to_string(points));
+  for (double value : table.values)
+    if (!std::isfinite(value)) throw InputError(table.kind + " holds the value '" + format_number(value) + "'");
+}
+
+// A cell's interval on each axis lies inside the index, and is 0 on an axis of one entry
+void check_cell(const LibertyTable& table, const std::vector<size_t>& cell) {
+  check_shape(table);
+  if (cell.size() != table.indices.size())
+    throw InputError(table.kind + ": a cell of " + std::to_string(cell.size()) + " axes for " +
+                     std::to_string(table.indices.size()));
+  for (size_t axis = 0; axis < cell.size(); ++axis) {
+    size_t count = table.indices[axis].size();
+    if (cell[axis] + (count > 1 ? 1 : 0) >= count)
+      throw InputError(table.kind + ": the cell's " + table.variables[axis] + " interval " +
+                       std::to_string(cell[axis]) + " lies outside its index");
+  }
 }
 
 size_t flat_index(const LibertyTable& table, const std::vector<size_t>& at) {
@@ -518,16 +534,11 @@ PlaybackSample playback_sample(const std::string& name) {
 }
 
 double cell_twist(const LibertyTable& table, const TableCell& cell, double unit) {
-  check_shape(table);
+  check_cell(table, cell);
   auto axes = varying_axes(table);
-  if (cell.size() != table.indices.size())
-    throw InputError(table.kind + ": a cell of " + std::to_string(cell.size()) + " axes for " +
-                     std::to_string(table.indices.size()));
-  for (size_t axis = 0; axis < cell.size(); ++axis)
-    if (cell[axis] + (table.indices[axis].size() > 1 ? 1 : 0) >= table.indices[axis].size())
-      throw InputError(table.kind + ": the cell's " + table.variables[axis] + " interval " + std::to_string(cell[axis]) +
-                       " lies outside its index");
-  auto relative = [&](double bend, double largest) { return std::fabs(bend) * unit / table_bound(table.kind, largest * unit); };
+  auto relative = [&](double bend, double largest) {
+    return std::fabs(bend) * unit / table_bound(table.kind, largest * unit);
+  };
 
   // One axis: an inner entry against the chord of its neighbours
   if (axes.size() == 1) {
@@ -566,26 +577,24 @@ std::vector<TableCell> playback_cells(const LibertyTable& table, double unit, Pl
   check_shape(table);
   varying_axes(table);
 
-  std::vector<TableCell> cells;
-  TableCell cell(table.indices.size(), 0);
-  for (;;) {
-    cells.push_back(cell);
-    size_t axis = cell.size();
-    while (axis-- > 0) {
-      if (cell[axis] + 2 < table.indices[axis].size()) {
-        ++cell[axis];
-        break;
+  // Every cell, the first axis slowest
+  std::vector<TableCell> cells = {TableCell(table.indices.size(), 0)};
+  for (size_t axis = 0; axis < table.indices.size(); ++axis) {
+    std::vector<TableCell> grown;
+    for (auto& cell : cells)
+      for (size_t i = 0; i + 1 < std::max<size_t>(table.indices[axis].size(), 2); ++i) {
+        grown.push_back(cell);
+        grown.back()[axis] = i;
       }
-      cell[axis] = 0;
-    }
-    if (axis == static_cast<size_t>(-1)) break;
+    cells = grown;
   }
   if (sample == PlaybackSample::full) return cells;
 
   // The last cell, then the others by twist, ties to the lower number
   TableCell last = cells.back();
   std::vector<std::pair<double, size_t>> ranked;
-  for (size_t i = 0; i + 1 < cells.size(); ++i) ranked.push_back({cell_twist(table, cells[i], unit), i});
+  for (size_t i = 0; i + 1 < cells.size(); ++i)
+    ranked.push_back({cell_twist(table, cells[i], unit), i});
   std::stable_sort(ranked.begin(), ranked.end(), [](auto& a, auto& b) { return a.first > b.first; });
   std::vector<TableCell> chosen = {last};
   for (size_t k = 0; k < ranked.size() && k < kTwistCells; ++k) chosen.push_back(cells[ranked[k].second]);
@@ -593,16 +602,10 @@ std::vector<TableCell> playback_cells(const LibertyTable& table, double unit, Pl
 }
 
 std::vector<double> cell_point(const LibertyTable& table, const TableCell& cell) {
-  check_shape(table);
-  if (cell.size() != table.indices.size())
-    throw InputError(table.kind + ": a cell of " + std::to_string(cell.size()) + " axes for " +
-                     std::to_string(table.indices.size()));
+  check_cell(table, cell);
   std::vector<double> point;
   for (size_t axis = 0; axis < cell.size(); ++axis) {
     const auto& index = table.indices[axis];
-    if (cell[axis] + (index.size() > 1 ? 1 : 0) >= index.size())
-      throw InputError(table.kind + ": the cell's " + table.variables[axis] + " interval " + std::to_string(cell[axis]) +
-                       " lies outside its index");
     if (index.size() == 1) {
       point.push_back(index.front());
       continue;

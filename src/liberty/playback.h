@@ -87,8 +87,8 @@ double high_level_error(double group, const std::vector<double>& arcs);
 // input_noise_height the first and the middle point take the interval with
 // the steepest rise short of the last, at the other axes' lower entries. An
 // axis of one entry keeps it, a point that falls twice is kept once, and a
-// table whose axes all hold one entry, or whose value count does not match its
-// index, is an input error.
+// table whose axes all hold one entry, whose value count does not match its
+// index or that holds a value that is no finite number, is an input error.
 std::vector<std::vector<double>> playback_points(const LibertyTable& table);
 
 // CELLS INSIDE A TABLE
@@ -109,7 +109,8 @@ double cell_twist(const LibertyTable& table, const TableCell& cell, double unit)
 // The cells a table is played back in. The full sample takes every cell. CI
 // takes the last cell and the four others of largest twist, the lower number
 // first where two are equal, so every cell of a table of five cells or fewer.
-// A table whose value count does not match its index is an input error.
+// A table whose value count does not match its index, or that holds a value
+// that is no finite number, is an input error.
 std::vector<TableCell> playback_cells(const LibertyTable& table, double unit, PlaybackSample sample);
 
 // The point inside a cell: 0.7 into its height interval and 0.3 into every
