@@ -498,6 +498,66 @@ TEST_CASE("a path error just past 10 % in either sense misses") {
   CHECK_FALSE(within_path_bound(std::nan("")));
 }
 
+// STEP AND STOP
+
+TEST_CASE("the fine step is the least slew on the path over 10") {
+  // _57_/Y and _58_/B of the first path at tt_1p20V_25C, 25.099 ps
+  auto first = parse_path_report(read_file(kTtReport)).front();
+  CHECK(fine_path_step(first, 0.2236e-9) == Approx(2.5099e-12).epsilon(1e-9));
+
+  // The least slew on the first pin, on the last, or the transition itself
+  ReportedPath path = first;
+  for (auto& point : path.points) point.slew = 50e-12;
+  path.points.front().slew = 30e-12;
+  path.points.back().slew = 40e-12;
+  CHECK(fine_path_step(path, 0.2236e-9) == Approx(3e-12));
+  std::swap(path.points.front().slew, path.points.back().slew);
+  CHECK(fine_path_step(path, 0.2236e-9) == Approx(3e-12));
+  CHECK(fine_path_step(path, 20e-12) == Approx(2e-12));
+
+  auto flat = path;
+  flat.points[5].slew = 0;
+  CHECK_THROWS_AS(fine_path_step(flat, 0.2236e-9), InputError);
+  flat.points[5].slew = std::nan("");
+  CHECK_THROWS_AS(fine_path_step(flat, 0.2236e-9), InputError);
+  CHECK_THROWS_AS(fine_path_step(path, 0), InputError);
+}
+
+TEST_CASE("the stop lies the longest path and the path's own delay after the start ramp") {
+  CHECK(path_stop(0.3e-9, 0.3e-9, 1e-9, 1.4e-9) == Approx(3.2e-9));
+  CHECK(path_stop(0, 0.6e-9, 2e-9, 2e-9) == Approx(5e-9));
+
+  // A path just longer than the longest, or a garbled input
+  CHECK_THROWS_AS(path_stop(0, 0.6e-9, 2.001e-9, 2e-9), InputError);
+  CHECK_THROWS_AS(path_stop(-1e-12, 0.3e-9, 1e-9, 1e-9), InputError);
+  CHECK_THROWS_AS(path_stop(0.3e-9, 0, 1e-9, 1e-9), InputError);
+  CHECK_THROWS_AS(path_stop(0.3e-9, 0.3e-9, 0, 1e-9), InputError);
+  CHECK_THROWS_AS(path_stop(0.3e-9, 0.3e-9, std::nan(""), 1e-9), InputError);
+  CHECK_THROWS_AS(path_stop(0.3e-9, 0.3e-9, 1e-9, std::nan("")), InputError);
+}
+
+TEST_CASE("a step change just past 1 % in either sense misses") {
+  CHECK(within_step_bound(0.00999));
+  CHECK(within_step_bound(-0.00999));
+  CHECK_FALSE(within_step_bound(0.01001));
+  CHECK_FALSE(within_step_bound(-0.01001));
+  CHECK_FALSE(within_step_bound(std::nan("")));
+}
+
+TEST_CASE("an end level just past 10 % of the supply from its rail misses") {
+  CHECK(settled_at_rail(1.2 - 0.1199, 1.2, true));
+  CHECK_FALSE(settled_at_rail(1.2 - 0.1201, 1.2, true));
+  CHECK_FALSE(settled_at_rail(1.2 + 0.1201, 1.2, true));
+  CHECK(settled_at_rail(0.0399, 0.4, false));
+  CHECK_FALSE(settled_at_rail(0.0401, 0.4, false));
+  CHECK_FALSE(settled_at_rail(-0.0401, 0.4, false));
+
+  // Each rail judged against the other misses
+  CHECK_FALSE(settled_at_rail(0, 1.2, true));
+  CHECK_FALSE(settled_at_rail(1.2, 1.2, false));
+  CHECK_FALSE(settled_at_rail(std::nan(""), 1.2, true));
+}
+
 // THE PATHS TIMED
 
 TEST_CASE("a report whose first path is false times the next true paths, one an endpoint") {

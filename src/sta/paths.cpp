@@ -316,6 +316,32 @@ bool same_route(const ReportedPath& one, const ReportedPath& other) {
 
 bool within_path_bound(double error) { return std::fabs(error) <= kPathBound; }
 
+double fine_path_step(const ReportedPath& path, double transition) {
+  double least = transition;
+  for (auto& point : path.points) {
+    if (!(point.slew > 0)) throw InputError("the slew at " + point.pin + " is not positive");
+    least = std::min(least, point.slew);
+  }
+  if (!(least > 0)) throw InputError("the input transition of the path to " + path.end + " is not positive");
+  return least / kPathStepDivisor / 2;
+}
+
+double path_stop(double edge_at, double transition, double delay, double longest) {
+  if (!(edge_at >= 0) || !(transition > 0) || !(delay > 0))
+    throw InputError("a path's stop needs a ramp from a time not before zero, a positive transition and a positive delay");
+  if (!(longest >= delay))
+    throw InputError("a path of " + format_number(delay) + " s is longer than the longest reported, " +
+                     format_number(longest) + " s");
+  return edge_at + transition / 0.6 + longest + delay;
+}
+
+bool within_step_bound(double change) { return std::fabs(change) <= kPathStepBound; }
+
+bool settled_at_rail(double level, double supply, bool rising) {
+  double rail = rising ? supply : 0;
+  return std::fabs(level - rail) <= kEndLevelBound * supply;
+}
+
 size_t worst_error(const std::vector<double>& errors) {
   if (errors.empty()) throw InputError("a path has no error to pick from");
   size_t worst = 0;
@@ -545,7 +571,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     deck.end_rising = edges.end_rising;
     deck.held = side.held;
     deck.edge_at = corner_paths.transition;
-    deck.stop = deck.edge_at + deck.transition / 0.6 + 3 * run.reported.delay();
+    deck.stop = path_stop(deck.edge_at, deck.transition, run.reported.delay(), corner_paths.longest);
     deck.step = step;
     deck.title = "adder4 at " + context.name + ", " + edges.start + " " + edge_word(edges.start_rising) + " to " +
                  edges.end + " " + edge_word(edges.end_rising) + ", side vector " + std::to_string(side.bits) +
@@ -602,6 +628,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     if (reported.size() > kReportedPaths)
       throw InputError("sta reported " + std::to_string(reported.size()) + " paths at " + name + ", more than asked for");
     corner_paths.reported = reported.size();
+    corner_paths.longest = reported.front().delay();
 
     // The paths timed
     std::map<size_t, std::vector<SideVector>> sides;
@@ -619,9 +646,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       PathRun run;
       run.reported = reported[i];
       run.sensitising = sides.at(i).size();
-      double least_slew = corner_paths.transition;
-      for (auto& point : run.reported.points) least_slew = std::min(least_slew, point.slew);
-      run.step = least_slew / kPathStepDivisor / 2;
+      run.step = fine_path_step(run.reported, corner_paths.transition);
       for (size_t position : spanning_subset(run.sensitising, kMostSideVectors)) {
         VectorRun vector;
         vector.side = sides.at(i)[position];
@@ -649,8 +674,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       auto fine = read_deck_result(deck_run.folder, fine_status[j]);
       vector.delay = fine.delay;
       vector.end_level = fine.end_level;
-      double rail = run.reported.points.back().rising ? supply : 0;
-      if (std::fabs(fine.end_level - rail) > 0.1 * supply)
+      if (!settled_at_rail(fine.end_level, supply, run.reported.points.back().rising))
         run.faults.push_back("side vector " + std::to_string(vector.side.bits) + ": the end output stands at " +
                              format_number(fine.end_level) + " V at the stop time");
       if (!(fine.delay > 0))
@@ -716,7 +740,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     try {
       run.ngspice_coarse = read_deck_result(coarse_runs[j].folder, coarse_status[j]).delay;
       run.step_change = run.ngspice_coarse / run.ngspice - 1;
-      if (!(std::fabs(run.step_change) <= kPathStepBound))
+      if (!within_step_bound(run.step_change))
         run.faults.push_back("halving the step moves the slowest delay by " + percent(run.step_change) +
                              ", more than " + format_number(100 * kPathStepBound) + " %");
     } catch (const InputError& error) {

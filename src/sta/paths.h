@@ -18,8 +18,14 @@ namespace nadir {
 constexpr double kPathBound = 0.10;
 constexpr double kPathStepBound = 0.01;
 
-// The coarse time step is the least slew on the path over this, and the fine one half of it
-constexpr double kPathStepDivisor = 20;
+// The coarse time step is the least slew on the path over this, and the fine
+// one half of it. The move that the step check measures grows about fourfold
+// each time the step doubles, and at this divisor it would stay within
+// kPathStepBound with both steps doubled once more.
+constexpr double kPathStepDivisor = 5;
+
+// The end output must stand this close to its rail at the stop, a share of the supply
+constexpr double kEndLevelBound = 0.10;
 
 // Paths timed a corner, each to its own endpoint
 constexpr size_t kTimedPaths = 3;
@@ -166,6 +172,25 @@ std::string vector_case_tcl(const VectorCase& vector, const PathEdges& path, con
 // Whether a path's error lies within kPathBound
 bool within_path_bound(double error);
 
+// The fine time step of a path's decks: the least of the input transition
+// and every slew on the reported path, over kPathStepDivisor, halved. A slew
+// or transition that is not positive is an input error.
+double fine_path_step(const ReportedPath& path, double transition);
+
+// The stop time of a path's deck: the end of the start ramp (`edge_at` plus
+// the 20 % to 80 % transition over 0.6), then the longest path OpenSTA reports
+// at the corner, by when every edge the ramp starts has arrived, and then the
+// path's own delay, so that the end level is read one delay of the path after
+// the last edge. A delay longer than the longest is an input error.
+double path_stop(double edge_at, double transition, double delay, double longest);
+
+// Whether doubling the step moved the slowest delay by at most kPathStepBound
+bool within_step_bound(double change);
+
+// Whether the end output's level at the stop lies within kEndLevelBound of
+// the supply of the rail it switches to
+bool settled_at_rail(double level, double supply, bool rising);
+
 // Whether two reports follow the same pins with the same edges
 bool same_route(const ReportedPath& one, const ReportedPath& other);
 
@@ -200,6 +225,7 @@ struct CornerPaths {
   double transition = 0;  // s
   double load = 0;        // F
   size_t reported = 0;    // paths in OpenSTA's report
+  double longest = 0;     // s, the first path of the report
   std::vector<ReportedPath> false_paths;
   size_t same_endpoint = 0;
   std::vector<std::string> faults;  // the corner's check cannot run
