@@ -319,6 +319,172 @@ TEST_CASE("a table refined in width misses past its cap of widths or rounds") {
   CHECK_THROWS_AS(refine_table({1, 0.5, 4}, {0.2, 1.0}, knee, kNoiseMiddleVolts, "falling"), InputError);
 }
 
+// CELL CENTRES
+
+namespace {
+
+// A plane that rises more along the height than along the width over the cell
+// from 1 to 4 tau and 0.6 to 1.0, plus a bump that vanishes on that cell's
+// edges and peaks at d * 0.09 in its centre (2.5 tau, 0.8)
+double bump(double width, double height, double d) {
+  double plane = 0.1 + 0.02 * width + 0.3 * height;
+  if (width <= 1 || width >= 4 || height <= 0.6 || height >= 1.0) return plane;
+  return plane + d * (width - 1) * (4 - width) * (height - 0.6) * (1.0 - height);
+}
+
+// The mean of a refined table's cell corners, or the line between the ends of an interval
+double interpolated(const GridValue& value, double w0, double w1, double h0, double h1, double width, double height) {
+  double u = (width - w0) / (w1 - w0);
+  double v = (height - h0) / (h1 - h0);
+  return (1 - u) * (1 - v) * value(w0, h0) + (1 - u) * v * value(w0, h1) + u * (1 - v) * value(w1, h0) +
+         u * v * value(w1, h1);
+}
+
+// Every interval middle and cell centre of a refined table within 2.5 % or the floor of `value`
+void check_refined(const RefinedTable& table, const GridValue& value, double floor) {
+  const auto& ws = table.widths;
+  const auto& hs = table.heights;
+  auto check = [&](size_t i, size_t j, double width, double height) {
+    double simulated = value(width, height);
+    double line = interpolated(value, ws[i], ws[i + 1], hs[j], hs[j + 1], width, height);
+    INFO(width << " tau, " << height);
+    CHECK(std::fabs(line - simulated) <= std::max(0.025 * std::fabs(simulated), floor));
+  };
+  for (size_t i = 0; i + 1 < ws.size(); ++i)
+    for (size_t j = 0; j + 1 < hs.size(); ++j) {
+      double width = (ws[i] + ws[i + 1]) / 2;
+      double height = (hs[j] + hs[j + 1]) / 2;
+      check(i, j, width, hs[j]);
+      check(i, j, width, hs[j + 1]);
+      check(i, j, ws[i], height);
+      check(i, j, ws[i + 1], height);
+      check(i, j, width, height);
+    }
+}
+
+}  // namespace
+
+TEST_CASE("a bump inside a cell passes at its corners and edge middles, misses at its centre and is refined") {
+  GridValue value = [](double width, double height) { return bump(width, height, 1.0); };
+  const std::vector<double> widths = {0.5, 1, 4};
+  const std::vector<double> heights = {0.2, 0.6, 1.0};
+  for (double width : {1.0, 2.5, 4.0})
+    for (double height : {0.6, 0.8, 1.0}) {
+      if (width == 2.5 && height == 0.8) continue;
+      CHECK(value(width, height) == Catch::Approx(0.1 + 0.02 * width + 0.3 * height));
+    }
+  CHECK(value(2.5, 0.8) - (0.1 + 0.05 + 0.24) == Catch::Approx(0.09));
+
+  auto refined = refine_table(widths, heights, value, kNoiseMiddleVolts, "propagated_noise_height_low");
+  CHECK(refined.miss.empty());
+  CHECK(holds(refined.heights, 0.8));
+  CHECK(holds(refined.widths, 2.5));
+  CHECK(refined.widths.front() == 0.5);
+  CHECK(refined.heights.front() == 0.2);
+  check_refined(refined, value, kNoiseMiddleVolts);
+
+  // The cells outside the bump gain nothing
+  for (double width : refined.widths) CHECK_FALSE((width > 0.5 && width < 1));
+  for (double height : refined.heights) CHECK_FALSE((height > 0.2 && height < 0.6));
+}
+
+TEST_CASE("a bilinear table passes at every centre however large its twist") {
+  for (double d : {0.0, 0.05, -0.05, 40.0, -40.0, 1e4}) {
+    INFO("d = " << d);
+    GridValue value = [d](double width, double height) { return 0.01 + 0.02 * width + 0.3 * height + d * width * height; };
+    auto refined = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, value, kNoiseMiddleVolts, "bilinear");
+    CHECK(refined.added_widths == 0);
+    CHECK(refined.added_heights == 0);
+    CHECK(refined.centres == 4);
+    CHECK(refined.miss.empty());
+  }
+}
+
+TEST_CASE("a centre 2.5 % off the mean of its corners, just past and just inside, of the run's value") {
+  // A plane whose centre of the cell from 1 to 4 tau and 0.6 to 1.0 alone is
+  // moved, so that the mean of its corners is 390 mV there
+  for (auto [centre, gains] : {std::pair{0.39 / 1.0251, true}, std::pair{0.39 / 1.0249, false},
+                               std::pair{0.39 / 0.9749, true}, std::pair{0.39 / 0.9751, false}}) {
+    INFO(centre);
+    GridValue value = [centre = centre](double width, double height) {
+      return near(width, 2.5) && near(height, 0.8) ? centre : 0.1 + 0.02 * width + 0.3 * height;
+    };
+    auto refined = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, value, kNoiseMiddleVolts, "share");
+    CHECK((refined.added_widths + refined.added_heights > 0) == gains);
+    CHECK(refined.miss.empty());
+  }
+}
+
+TEST_CASE("a small centre is held to 1 mV, and an output width to 1 ps, either side of the floor") {
+  for (auto [off, gains] : {std::pair{1.01e-3, true}, std::pair{0.99e-3, false}, std::pair{-1.01e-3, true},
+                            std::pair{-0.99e-3, false}}) {
+    INFO(off);
+    GridValue value = [off = off](double width, double height) {
+      return near(width, 2.5) && near(height, 0.8) ? 10e-3 + off : 10e-3;
+    };
+    auto refined = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, value, kNoiseMiddleVolts, "floor");
+    CHECK((refined.added_widths + refined.added_heights > 0) == gains);
+  }
+  for (auto [off, gains] : {std::pair{1.01e-12, true}, std::pair{0.99e-12, false}}) {
+    INFO(off);
+    GridValue value = [off = off](double width, double height) {
+      return near(width, 2.5) && near(height, 0.8) ? 20e-12 - off : 20e-12;
+    };
+    auto refined = refine_width_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, value, "floor");
+    CHECK((refined.added_widths + refined.added_heights > 0) == gains);
+  }
+}
+
+TEST_CASE("a cell whose value moves more along one axis gains the middle of that axis, in either order") {
+  // Summed over the cell's two edges: along the width 3 + 3, along the height 1 + 1
+  CHECK(moves_more(0, 1, 3, 4) == CellAxis::width);
+  CHECK(moves_more(0, 3, 1, 4) == CellAxis::height);
+  CHECK(moves_more(4, 3, 1, 0) == CellAxis::width);
+  CHECK(moves_more(4, 1, 3, 0) == CellAxis::height);
+  // Just either side of a tie, and a tie, which goes to the width
+  CHECK(moves_more(0, 1, 1.001, 2) == CellAxis::width);
+  CHECK(moves_more(0, 1.001, 1, 2) == CellAxis::height);
+  CHECK(moves_more(0, 1, 1, 2) == CellAxis::width);
+
+  // The bump on a plane steeper in height, then on one steeper in width; one
+  // round lets the centre's own split be seen.
+  for (bool steeper_in_width : {false, true}) {
+    INFO("steeper in width: " << steeper_in_width);
+    GridValue value = [steeper_in_width](double width, double height) {
+      double tilt = steeper_in_width ? 0.2 * width : 0.0;
+      return bump(width, height, 1.0) + tilt;
+    };
+    auto refined = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, value, kNoiseMiddleVolts, "axis", kMaxAddedHeights,
+                                kMaxAddedWidths, 1);
+    CHECK(holds(refined.widths, 2.5) == steeper_in_width);
+    CHECK(holds(refined.heights, 0.8) == !steeper_in_width);
+    CHECK(refined.added_widths + refined.added_heights == 1);
+    CHECK_THAT(refined.miss, Catch::Matchers::ContainsSubstring("axis still gained entries at cell centres in round 1 "
+                                                                "of at most 1"));
+  }
+}
+
+TEST_CASE("a centre that misses at the cap of its axis carries its miss, the cap counting every entry added") {
+  GridValue value = [](double width, double height) { return bump(width, height, 1.0); };
+  auto none = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, value, kNoiseMiddleVolts, "propagated_noise_height_high", 0);
+  CHECK(none.added_heights == 0);
+  CHECK(none.added_widths == 0);
+  CHECK_THAT(none.miss, Catch::Matchers::StartsWith("propagated_noise_height_high at the cell centre width 2.5 tau "
+                                                    "and height 0.8 of the supply: table 390 mV, simulation 480 mV"));
+  CHECK_THAT(none.miss, Catch::Matchers::ContainsSubstring("with 0 widths and 0 heights added of at most 24 and 0"));
+
+  // The centre adds the one height allowed, and a middle of the new cells then needs another
+  auto one = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, value, kNoiseMiddleVolts, "propagated_noise_height_high", 1);
+  CHECK(one.added_heights == 1);
+  CHECK(holds(one.heights, 0.8));
+  CHECK_THAT(one.miss, Catch::Matchers::ContainsSubstring("with 1 heights added of at most 1"));
+
+  // The width table's cap works alike
+  GridValue seconds = [](double width, double height) { return 1e-9 * bump(width, height, 1.0); };
+  auto width_table = refine_width_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, seconds, "propagated_noise_width_low", 0);
+  CHECK_THAT(width_table.miss, Catch::Matchers::ContainsSubstring("propagated_noise_width_low at the cell centre"));
+}
+
 TEST_CASE("an immunity table gains widths only between widths with an immunity") {
   // Absent below 1 tau, then falling steeply towards 2 tau
   auto immunity = [](double width) {
@@ -338,6 +504,88 @@ TEST_CASE("an immunity table gains widths only between widths with an immunity")
   CHECK(capped.miss.find("noise_immunity_low at width") != std::string::npos);
   auto flat = refine_immunity_widths({0.5, 1, 2, 4}, [](double) { return 0.4; }, "flat");
   CHECK(flat.added == 0);
+}
+
+// ONE-ENTRY IMMUNITY TABLES
+
+namespace {
+
+// An immunity of 380 mV falling slowly with width, present from `from` tau
+std::function<double(double)> immunity_from(double from, std::vector<double>* asked = nullptr) {
+  return [from, asked](double width) {
+    if (asked) asked->push_back(width);
+    return width >= from ? 0.38 - 0.005 * width : std::nan("");
+  };
+}
+
+}  // namespace
+
+TEST_CASE("an immunity present at the widest width only is bisected toward the last width without one") {
+  // From the middle of the last interval: 3 tau has none, 3.5 tau has one
+  auto middle = bisect_immunity_widths({0.5, 1, 2, 4}, immunity_from(3.2), "noise_immunity_low");
+  CHECK(middle.heights == std::vector<double>{0.5, 1, 2, 3.5, 4});
+  CHECK(middle.added == 1);
+  CHECK(middle.middles == 2);
+  CHECK(middle.miss.empty());
+
+  // Just past 3.75 tau, found at the fourth and last step
+  auto last = bisect_immunity_widths({0.5, 1, 2, 4}, immunity_from(3.8), "noise_immunity_low");
+  CHECK(last.heights == std::vector<double>{0.5, 1, 2, 3.875, 4});
+  CHECK(last.middles == kImmunityBisections);
+  CHECK(last.miss.empty());
+
+  // The table then holds two entries
+  std::vector<Figure> figures;
+  std::vector<double> seconds;
+  auto immunity = immunity_from(3.8);
+  for (double width : last.heights) {
+    double volts = immunity(width);
+    figures.push_back(std::isnan(volts) ? Figure::absent("none") : Figure::of(volts));
+    seconds.push_back(width * 1e-10);
+  }
+  auto table = immunity_table(seconds, figures, 3.4e-15);
+  CHECK(table.widths.size() == 2);
+  CHECK(absent_entry("noise_immunity_low", table, 1e-10, 0.4).empty());
+}
+
+TEST_CASE("an immunity table left with one entry after its bisections fails by name") {
+  for (double from : {3.9, 4.0}) {
+    INFO("present from " << from << " tau");
+    auto bisected = bisect_immunity_widths({0.5, 1, 2, 4}, immunity_from(from), "noise_immunity_high");
+    CHECK(bisected.heights == std::vector<double>{0.5, 1, 2, 4});
+    CHECK(bisected.added == 0);
+    CHECK(bisected.middles == kImmunityBisections);
+    CHECK(bisected.miss == "noise_immunity_high holds one entry, at width 4 tau, its immunity absent at width 2 tau "
+                           "and at each of 4 bisections up to 3.875 tau");
+  }
+  // Fewer steps leave the case found at the fourth one short
+  auto short_of = bisect_immunity_widths({0.5, 1, 2, 4}, immunity_from(3.8), "noise_immunity_low", 3);
+  CHECK_THAT(short_of.miss, Catch::Matchers::ContainsSubstring("each of 3 bisections up to 3.75 tau"));
+
+  // The merge names a one-entry table that reaches it
+  NoiseImmunityTable one{{1.0534e-9}, 3.4e-15, {0.3799}};
+  CHECK(absent_entry("noise_immunity_low", one, 2.6334e-10, 0.4) ==
+        "noise_immunity_low holds one entry, at width 4 tau (1053 ps)");
+}
+
+TEST_CASE("an immunity table of two entries or more, or of none, is not bisected") {
+  for (double from : {0.1, 2.0, 1.5}) {
+    INFO("present from " << from << " tau");
+    std::vector<double> asked;
+    auto bisected = bisect_immunity_widths({0.5, 1, 2, 4}, immunity_from(from, &asked), "noise_immunity_low");
+    CHECK(bisected.heights == std::vector<double>{0.5, 1, 2, 4});
+    CHECK(bisected.middles == 0);
+    CHECK(bisected.miss.empty());
+    for (double width : asked) CHECK(holds({0.5, 1, 2, 4}, width));
+  }
+  auto none = bisect_immunity_widths({0.5, 1, 2, 4}, [](double) { return std::nan(""); }, "noise_immunity_low");
+  CHECK(none.heights == std::vector<double>{0.5, 1, 2, 4});
+  CHECK(none.middles == 0);
+  CHECK(none.miss.empty());
+  // Absent at the widest width with one inside is the arc's absent entry, not a bisection
+  auto gap = bisect_immunity_widths({0.5, 1, 2, 4}, [](double width) { return width < 4 ? 0.3 : std::nan(""); },
+                                    "noise_immunity_low");
+  CHECK(gap.middles == 0);
 }
 
 // GRID

@@ -129,7 +129,7 @@ RefinedHeights refine_axis(const std::vector<double>& start, size_t across,
         ++result.middles;
         double line = (low + high) / 2;
         double off = line - simulated;
-        double share = std::fabs(off) / std::max(kNoiseMiddleShare * std::fabs(simulated), floor);
+        double share = bound_excess(line, simulated, kNoiseMiddleShare, floor);
         excess[j] = std::max(excess[j], share);
         if (share > worst) {
           worst = share;
@@ -186,7 +186,104 @@ RefinedHeights refine_heights_after(const std::vector<double>& start, const std:
       "heights", [&](double height, size_t i) { return grid_point(widths[i], height); });
 }
 
+struct CentreCheck {
+  std::vector<double> widths;
+  std::vector<double> heights;
+  int added_widths = 0;
+  int added_heights = 0;
+  int centres = 0;
+  std::string miss;
+};
+
+// One pass over the cells of a table: every centre against the mean of its
+// corners, the misses split along the axis that moves more, as many as each
+// axis may still gain.
+CentreCheck check_centres(const RefinedTable& table, const GridValue& value, double floor, const std::string& what,
+                          int max_heights, int max_widths) {
+  const auto& widths = table.widths;
+  const auto& heights = table.heights;
+  bool volts = floor == kNoiseMiddleVolts;
+  double scale = volts ? 1e3 : 1e12;
+  const char* unit = volts ? "mV" : "ps";
+
+  CentreCheck check;
+  check.widths = widths;
+  check.heights = heights;
+  if (widths.size() < 2 || heights.size() < 2) return check;
+  std::vector<double> split_width(widths.size() - 1, 0), split_height(heights.size() - 1, 0);
+  double worst = 0;
+  std::string worst_text;
+  for (size_t i = 0; i + 1 < widths.size(); ++i)
+    for (size_t j = 0; j + 1 < heights.size(); ++j) {
+      double low_low = value(widths[i], heights[j]);
+      double low_high = value(widths[i], heights[j + 1]);
+      double high_low = value(widths[i + 1], heights[j]);
+      double high_high = value(widths[i + 1], heights[j + 1]);
+      if (std::isnan(low_low) || std::isnan(low_high) || std::isnan(high_low) || std::isnan(high_high)) continue;
+      double width = (widths[i] + widths[i + 1]) / 2;
+      double height = (heights[j] + heights[j + 1]) / 2;
+      double simulated = value(width, height);
+      if (std::isnan(simulated)) continue;
+      ++check.centres;
+      double mean = (low_low + low_high + high_low + high_high) / 4;
+      double excess = bound_excess(mean, simulated, kNoiseMiddleShare, floor);
+      if (excess > worst) {
+        worst = excess;
+        char text[320];
+        std::snprintf(text, sizeof text, ": table %.4g %s, simulation %.4g %s, off by %.4g %s against 2.5 %% or 1 %s",
+                      mean * scale, unit, simulated * scale, unit, std::fabs(mean - simulated) * scale, unit, unit);
+        worst_text = what + " at the cell centre " + grid_point(width, height) + text;
+      }
+      if (excess <= 1) continue;
+      if (moves_more(low_low, low_high, high_low, high_high) == CellAxis::width)
+        split_width[i] = std::max(split_width[i], excess);
+      else
+        split_height[j] = std::max(split_height[j], excess);
+    }
+
+  // The worst cells first, as many as each axis may still gain
+  auto wanted = [](const std::vector<double>& excess) {
+    return std::count_if(excess.begin(), excess.end(), [](double value) { return value > 0; });
+  };
+  if (wanted(split_width) == 0 && wanted(split_height) == 0) return check;
+  auto chosen = [](std::vector<double> excess, int allowed) {
+    std::vector<size_t> order;
+    for (size_t k = 0; k < excess.size(); ++k)
+      if (excess[k] > 0) order.push_back(k);
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return excess[a] > excess[b]; });
+    for (size_t rank = std::max(allowed, 0); rank < order.size(); ++rank) excess[order[rank]] = 0;
+    return excess;
+  };
+  split_width = chosen(split_width, max_widths - table.added_widths);
+  split_height = chosen(split_height, max_heights - table.added_heights);
+  check.added_widths = static_cast<int>(wanted(split_width));
+  check.added_heights = static_cast<int>(wanted(split_height));
+  if (check.added_widths == 0 && check.added_heights == 0) {
+    check.miss = worst_text + ", with " + std::to_string(table.added_widths) + " widths and " +
+                 std::to_string(table.added_heights) + " heights added of at most " + std::to_string(max_widths) +
+                 " and " + std::to_string(max_heights);
+    return check;
+  }
+  auto split = [](const std::vector<double>& axis, const std::vector<double>& excess) {
+    std::vector<double> refined;
+    for (size_t k = 0; k < axis.size(); ++k) {
+      refined.push_back(axis[k]);
+      if (k + 1 < axis.size() && excess[k] > 0) refined.push_back((axis[k] + axis[k + 1]) / 2);
+    }
+    return refined;
+  };
+  check.widths = split(widths, split_width);
+  check.heights = split(heights, split_height);
+  return check;
+}
+
 }  // namespace
+
+CellAxis moves_more(double low_low, double low_high, double high_low, double high_high) {
+  double along_width = std::fabs(high_low - low_low) + std::fabs(high_high - low_high);
+  double along_height = std::fabs(low_high - low_low) + std::fabs(high_high - high_low);
+  return along_height > along_width ? CellAxis::height : CellAxis::width;
+}
 
 RefinedHeights refine_heights(const std::vector<double>& start, const std::vector<double>& widths,
                               const NoiseValue& value, double floor, const std::string& what, int max_added) {
@@ -198,6 +295,32 @@ RefinedHeights refine_immunity_widths(const std::vector<double>& widths, const s
   return refine_axis(
       widths, 1, [&](double width, size_t) { return immunity(width); }, kNoiseMiddleVolts, what, max_added, 0, "widths",
       [&](double width, size_t) { return "width " + share_text(width) + " tau"; });
+}
+
+RefinedHeights bisect_immunity_widths(const std::vector<double>& widths, const std::function<double(double)>& immunity,
+                                      const std::string& what, int steps) {
+  RefinedHeights result;
+  result.heights = widths;
+  if (widths.size() < 2 || std::isnan(immunity(widths.back()))) return result;
+  for (size_t i = 0; i + 1 < widths.size(); ++i)
+    if (!std::isnan(immunity(widths[i]))) return result;
+
+  double absent = widths[widths.size() - 2];
+  double present = widths.back();
+  for (int step = 0; step < steps; ++step) {
+    double middle = (absent + present) / 2;
+    ++result.middles;
+    if (!std::isnan(immunity(middle))) {
+      result.heights.insert(result.heights.end() - 1, middle);
+      result.added = 1;
+      return result;
+    }
+    absent = middle;
+  }
+  result.miss = what + " holds one entry, at width " + share_text(present) + " tau, its immunity absent at width " +
+                share_text(widths[widths.size() - 2]) + " tau and at each of " + std::to_string(steps) +
+                " bisections up to " + share_text(absent) + " tau";
+  return result;
 }
 
 RefinedTable refine_table(const std::vector<double>& widths, const std::vector<double>& heights,
@@ -225,9 +348,25 @@ RefinedTable refine_table(const std::vector<double>& widths, const std::vector<d
     table.middles += along_widths.middles;
     table.miss = along_widths.miss;
     if (!table.miss.empty()) return table;
-    if (along_widths.added == 0) return table;
+
+    // Centres wait for a round whose new widths have had their heights checked
+    std::string gained = "widths";
+    int added = along_widths.added;
+    if (added == 0) {
+      auto centres = check_centres(table, value, floor, what, max_heights, max_widths);
+      table.widths = centres.widths;
+      table.heights = centres.heights;
+      table.added_widths += centres.added_widths;
+      table.added_heights += centres.added_heights;
+      table.centres += centres.centres;
+      table.miss = centres.miss;
+      if (!table.miss.empty()) return table;
+      gained = "entries at cell centres";
+      added = centres.added_widths + centres.added_heights;
+    }
+    if (added == 0) return table;
     if (round + 1 >= max_rounds) {
-      table.miss = what + " still gained widths in round " + std::to_string(round + 1) + " of at most " +
+      table.miss = what + " still gained " + gained + " in round " + std::to_string(round + 1) + " of at most " +
                    std::to_string(max_rounds);
       return table;
     }
@@ -291,6 +430,7 @@ std::string absent_entry(const std::string& name, const NoiseImmunityTable& tabl
   if (table.widths.empty() || table.heights.empty()) return name + " holds no entry";
   for (size_t i = 0; i < table.heights.size() && i < table.widths.size(); ++i)
     if (!std::isfinite(table.heights[i])) return name + " is absent at " + width_text(table.widths[i], tau);
+  if (table.widths.size() == 1) return name + " holds one entry, at " + width_text(table.widths[0], tau);
   return "";
 }
 
@@ -381,13 +521,12 @@ std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cel
             .first->second;
       };
       std::string low_high = level == 0 ? "_low" : "_high";
-      auto immunity_widths = refine_immunity_widths(
-          grid.immunity_widths,
-          [&](double width) {
-            const auto& figure = immunity_at(width);
-            return figure.present() ? *figure.value : kAbsent;
-          },
-          "noise_immunity" + low_high);
+      auto immunity_volts = [&](double width) {
+        const auto& figure = immunity_at(width);
+        return figure.present() ? *figure.value : kAbsent;
+      };
+      auto bisected = bisect_immunity_widths(grid.immunity_widths, immunity_volts, "noise_immunity" + low_high);
+      auto immunity_widths = refine_immunity_widths(bisected.heights, immunity_volts, "noise_immunity" + low_high);
       if (!immunity_widths.miss.empty()) misses.push_back(where + ": " + immunity_widths.miss);
       std::vector<Figure> immunity;
       double least = grid.heights.back();
@@ -424,7 +563,9 @@ std::vector<TimingGroup> run_noise_tables(const Kit& kit, const std::string& cel
 
       // An absent entry is never filled, so the arc is written without its tables
       auto absent = absent_entry("noise_immunity" + low_high, immunity_heights, tau, corner.vdd);
-      if (!absent.empty()) {
+      if (!bisected.miss.empty()) {
+        misses.push_back(where + ": " + bisected.miss);
+      } else if (!absent.empty()) {
         auto present = [](const Figure& figure) { return figure.present(); };
         auto first = std::find_if(immunity.begin(), immunity.end(), present);
         auto gap = std::find_if_not(first == immunity.end() ? immunity.begin() : first, immunity.end(), present);

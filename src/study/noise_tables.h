@@ -33,7 +33,8 @@ inline constexpr double kNoiseMiddleVolts = 1e-3;
 inline constexpr double kNoiseMiddleSeconds = 1e-12;
 inline constexpr int kMaxAddedHeights = 24;  // on each table
 inline constexpr int kMaxAddedWidths = 24;   // on each table
-inline constexpr int kMaxRefineRounds = 4;   // of heights then widths
+inline constexpr int kMaxRefineRounds = 4;   // of heights, widths and cell centres
+inline constexpr int kImmunityBisections = 4;  // toward a one-entry immunity table's last absent width
 
 // An immunity table from the narrowest width whose immunity is present to the
 // widest width of the grid. An absent immunity at a wider width stays in the
@@ -73,14 +74,27 @@ struct RefinedTable {
   int added_widths = 0;
   int added_heights = 0;
   int middles = 0;
+  int centres = 0;  // cell centres compared
   std::string miss;
 };
 
-// Both indices of one propagated-noise table. The heights are refined across
-// the widths as refine_heights does, then the widths across the heights by the
-// same rule on the middle of each width interval, and again in turn until a
-// round adds no width. A table that misses after max_widths added widths, or
-// still gains widths in round max_rounds, carries that in `miss`.
+// The axis along which a cell's value moves more: the absolute differences of
+// its corners along each axis, summed over the cell's two edges of that axis.
+// A tie goes to the width. Corners are named by width, then height.
+enum class CellAxis { width, height };
+CellAxis moves_more(double low_low, double low_high, double high_low, double high_high);
+
+// Both indices of one propagated-noise table. A round refines the heights
+// across the widths as refine_heights does, then the widths across the heights
+// by the same rule on the middle of each width interval. In a round that adds
+// no width the centre of every cell is run and compared with the mean of its
+// four corners by the same rule, and a cell that misses gains the middle of
+// the axis along which its value moves more, the worst cells first. The next
+// round checks the new entries in turn, and the rounds end with one that adds
+// neither a width nor an entry at a centre. A cell with an absent corner or
+// centre is not split. A table that misses after max_heights added heights or
+// max_widths added widths, whatever check added them, or still gains entries
+// in round max_rounds, carries that in `miss`.
 RefinedTable refine_table(const std::vector<double>& widths, const std::vector<double>& heights,
                           const GridValue& value, double floor, const std::string& what,
                           int max_heights = kMaxAddedHeights, int max_widths = kMaxAddedWidths,
@@ -105,6 +119,15 @@ RefinedTable refine_width_table(const std::vector<double>& widths, const std::ve
 RefinedHeights refine_immunity_widths(const std::vector<double>& widths, const std::function<double(double)>& immunity,
                                       const std::string& what, int max_added = kMaxAddedWidths);
 
+// The widths of an immunity table (tau) whose immunity (V, NaN where absent) is
+// present at the widest width only. The interval below it is bisected, `steps`
+// times at most, each middle whose immunity is absent becoming the new lower
+// end, and the first middle with an immunity joins the widths. Where none is
+// found the table would hold one entry, and `miss` names it. Other widths come
+// back as given.
+RefinedHeights bisect_immunity_widths(const std::vector<double>& widths, const std::function<double(double)>& immunity,
+                                      const std::string& what, int steps = kImmunityBisections);
+
 // The heights above the highest one whose value is absent at some width.
 std::vector<double> present_from(const std::vector<double>& heights, size_t widths, const NoiseValue& value);
 
@@ -112,6 +135,8 @@ std::vector<double> present_from(const std::vector<double>& heights, size_t widt
 // The first absent entry of a noise table (widths in s, heights in V), named
 // by its table, its width in tau and its height as a share of the supply, or
 // "NAME holds no entry" for an empty table; empty where every entry is present.
+// An immunity table of one entry is named too, because it has no width
+// interval to play back.
 std::string absent_entry(const std::string& name, const NoiseImmunityTable& table, double tau, double supply);
 std::string absent_entry(const std::string& name, const PropagatedNoiseTable& table, double tau, double supply);
 
@@ -124,7 +149,8 @@ std::vector<std::string> absent_noise_entries(const TimingGroup& group, double t
 // output drives one sg13g2_inv_1, its window, doublings and session step are
 // those of `settings`, and tau is the corner's. Low and high are the input's
 // static level 0 and 1. The grid is run at every immunity width and height,
-// the immunity searched at every immunity width, and the propagated-noise
+// the immunity searched at every immunity width and at the bisections of
+// bisect_immunity_widths, and the propagated-noise
 // tables run at the widths from the grid's lowest height to the least immunity
 // over the immunity widths, or to the full supply where no width has one,
 // before their heights are refined.

@@ -224,6 +224,10 @@ double bilinear(const TimingTable& table, double transition, double load) {
   return (1 - u) * (1 - v) * f[i][j] + (1 - u) * v * f[i][j + 1] + u * (1 - v) * f[i + 1][j] + u * v * f[i + 1][j + 1];
 }
 
+double bound_excess(double table, double simulated, double share, double floor) {
+  return std::fabs(table - simulated) / std::max(share * std::fabs(simulated), floor);
+}
+
 RefinedTables refine_timing_tables(const TimingAxes& start,
                                    const std::function<TimingValues(double transition, double load)>& run,
                                    int max_added) {
@@ -253,7 +257,7 @@ RefinedTables refine_timing_tables(const TimingAxes& start,
       for (size_t k = 0; k < tables.size(); ++k) {
         double table_value = bilinear(tables[k], transition, load);
         double off = table_value - simulated[k];
-        double excess = std::fabs(off) / std::max(kMiddleShare * std::fabs(simulated[k]), kMiddleSeconds);
+        double excess = bound_excess(table_value, simulated[k], kMiddleShare, kMiddleSeconds);
         largest = std::max(largest, excess);
         if (excess > worst) {
           worst = excess;

@@ -81,6 +81,10 @@ void check_pulse_input(const std::vector<double>& time, const std::vector<double
 // Bilinear value of a table at a point inside its axes; a point outside fails.
 double bilinear(const TimingTable& table, double transition, double load);
 
+// A table value's distance from its simulation in bounds of `share` of the
+// simulation or `floor`, whichever is larger, so that above 1 it misses.
+double bound_excess(double table, double simulated, double share, double floor);
+
 // Half of signoff's between-points bound of 5 % or 2 ps
 inline constexpr double kMiddleShare = 0.025;
 inline constexpr double kMiddleSeconds = 1e-12;
