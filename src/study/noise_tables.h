@@ -33,7 +33,7 @@ inline constexpr double kNoiseMiddleVolts = 1e-3;
 inline constexpr double kNoiseMiddleSeconds = 1e-12;
 inline constexpr int kMaxAddedHeights = 24;  // on each table
 inline constexpr int kMaxAddedWidths = 24;   // on each table
-inline constexpr int kMaxRefineRounds = 4;   // of heights, widths and cell centres
+inline constexpr int kMaxRefineRounds = 8;   // of heights, widths and cell centres
 inline constexpr int kImmunityBisections = 4;  // toward a one-entry immunity table's last absent width
 
 // An immunity table from the narrowest width whose immunity is present to the
