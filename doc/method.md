@@ -453,7 +453,7 @@ A path with more than 32 such vectors would run 32 of its n, the i-th at positio
 The deck (`decks/direct/path.sp`) holds the corner's header, the kit's cell netlist, every instance as an X line of the kit's subcircuit, a straight ramp on the start input that spans the transition from 20 % to 80 % (full ramp the transition over 0.6), DC levels of the side vector on the other inputs and the load as a capacitor on every output.
 The delay runs from the start input's 50 % to the end output's 50 %, as OpenSTA's does.
 Each deck runs as its own `ngspice -b` process.
-Every side vector runs at the fine maximum time step, the least slew on the path over 40. The side vector with the slowest delay runs again at the coarse step, the least slew over 20.
+Every side vector runs at the fine maximum time step, the least slew on the path over 10. The side vector with the slowest delay runs again at the coarse step, the least slew over 5.
 
 Each simulated side vector is then timed again in OpenSTA as ngspice runs it (`sta/path_vector.tcl`): every other input is held at its level with `set_case_analysis`, and every arc whose input pin the vector holds constant is disabled with `set_disable_timing`.
 The disabling is needed because OpenSTA 3.1.0, as installed, still merges into a pin the slew of an arc from a pin that `set_case_analysis` holds, which OpenSTA's pull request "dcalc: no slew merge for constant disabled arcs" repairs upstream.
@@ -461,52 +461,59 @@ A held input then still carries the corner's input transition into the path thro
 OpenSTA's path under the vector must follow the reported path's pins and edges, or the path fails.
 
 A path passes when OpenSTA's delay under each simulated side vector lies within 10 % of that vector's ngspice delay, and halving the step moves the slowest vector's delay by at most 1 %, a tenth of that bound.
-The end output must also lie within 10 % of the supply of its rail at the stop time in every side vector's run. The stop time is the ramp plus three times OpenSTA's delay after the edge starts.
+The end output must also lie within 10 % of the supply of its rail at the stop time in every side vector's run. The stop time is the end of the input ramp, plus the longest path that OpenSTA reports at the corner, plus the path's own OpenSTA delay.
 `nadir paths` prints each path's worst error over its vectors with the vector, OpenSTA's delay with no case set against the slowest ngspice delay, and the fastest and the slowest delay with their side vectors. It exits 1 on any miss and 2 on an input it cannot read.
 
 OpenSTA's delay with no case set is what a user's run of the adder reports. It is printed beside the check and is not the check, since in it every input ramps and each held input's slew reaches the path, which no single vector of ngspice does.
 
-We ran the fine deck of the first path at tt_1p20V_25C again with its `tran` step replaced, and its delay moved against the gate's fine step as follows.
+#### Time step and stop
 
-| step, least slew over | move |
-|---|---|
-| 1 | +1.93 % |
-| 2 | +0.54 % |
-| 5 | +0.08 % |
-| 10 | +0.02 % |
-| 20 (the gate's coarse step) | +0.00 % |
+We ran the slowest side vector of every timed path again with its `tran` step and maximum step at 0.5 to 16 times the earlier fine step, the least slew over 40 (a driver over the decks of `nadir paths` on the committed CI libraries). The table gives the step check's figure at each fine step, the delay at twice the step over the delay at the step, less one, at its worst over the three paths of a corner.
+
+| corner | ×0.5 | ×1 | ×2 | ×4 (taken) | ×8 | ×16 |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | +0.0013 % | +0.0035 % | +0.0150 % | +0.0613 % | +0.2700 % | +0.885 % |
+| ss_1p08V_125C | +0.0013 % | +0.0033 % | +0.0137 % | +0.0537 % | +0.2388 % | +0.948 % |
+| ff_1p32V_m40C | +0.0011 % | +0.0046 % | +0.0190 % | +0.0746 % | +0.3233 % | +1.299 % |
+| tt_0p60V_27C | +0.0018 % | +0.0015 % | +0.0062 % | +0.0247 % | +0.0968 % | +0.738 % |
+| ss_0p40V_27C | +0.0024 % | +0.0034 % | +0.0030 % | +0.0039 % | +0.0396 % | +0.195 % |
+
+The figure grows about fourfold each time the step doubles. We take the coarsest fine step at which the check would still pass with both steps doubled once more, which keeps a factor of about four in hand against a path whose least slew misjudges the fastest edge. That is four times the earlier step, where the figure is at most +0.075 %, and +0.32 % with both steps doubled. At eight times the earlier step, doubling again gives +1.30 %.
+The 15 decks took 160 s of processor time at the earlier step, 48.7 s at four times it and 29.9 s at eight times it, and each deck spends a further 0.66 s loading the models.
+
+The end output entered the band within 10 % of the supply of its rail between 0.59 and 0.91 of OpenSTA's delay after the ramp ended, and the delay was the same for stops from 1.25 to 3 delays.
+The end level is read after every edge that the ramp starts has arrived, and no edge arrives later than the longest path that OpenSTA reports at the corner, false or not, so the stop follows the ramp by that path and then by the path's own delay. On the adder this is 2.00 to 2.38 delays after the ramp, against three delays before, and a deck takes 16 to 22 % less processor time.
 
 #### Results
 
-The figures below come from these commands on the CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), run on 23 December 2026 beside a full-sample Liberty run on four other cores.
+The figures below come from these commands on the committed CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), copied to `build/liberty/`, on six shared cores.
 
 ```
-make liberty JOBS=4
 build/nadir map-corners
-build/nadir paths -j 4
+build/nadir paths -j 3
 ```
 
 The check is the worst error over a path's simulated side vectors, OpenSTA's delay under the vector's case over that vector's ngspice delay, less one.
-The last column is OpenSTA's delay with no case set over the slowest ngspice delay, less one, which is printed and not judged.
+The column before the last is OpenSTA's delay with no case set over the slowest ngspice delay, less one, which is printed and not judged, and the last is the step check's figure.
 Every side vector that sensitises a path was run: 4 for each path to sum[3] and cout, 16 for each path to sum[2].
 
-| corner | path | worst vector | OpenSTA under it | its ngspice | error | no case set |
-|---|---|---|---|---|---|---|
-| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 194 | 846.6 ps | 827.0766 ps | +2.36 % | +6.06 % |
-| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 135 | 777.0 ps | 758.9402 ps | +2.38 % | +7.31 % |
-| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 164 | 622.5 ps | 601.2771 ps | +3.53 % | +7.10 % |
-| ss_1p08V_125C | b[0] fall to sum[3] fall | 134 | 1.293 ns | 1.274724 ns | +1.47 % | +3.41 % |
-| ss_1p08V_125C | b[0] fall to cout fall | 135 | 1.186 ns | 1.168594 ns | +1.45 % | +4.31 % |
-| ss_1p08V_125C | b[0] fall to sum[2] rise | 164 | 939.0 ps | 916.3069 ps | +2.48 % | +4.38 % |
-| ff_1p32V_m40C | b[0] fall to sum[3] fall | 134 | 582.0 ps | 563.5495 ps | +3.27 % | +8.87 % |
-| ff_1p32V_m40C | b[0] fall to cout fall | 135 | 535.2 ps | 517.6686 ps | +3.38 % | +10.15 % |
-| ff_1p32V_m40C | b[0] rise to sum[2] fall | 151 | 433.6 ps | 414.7808 ps | +4.54 % | +9.18 % |
-| tt_0p60V_27C | b[0] fall to sum[3] fall | 134 | 10.03 ns | 10.16966 ns | −1.37 % | +0.95 % |
-| tt_0p60V_27C | b[0] fall to cout fall | 135 | 9.334 ns | 9.474240 ns | −1.48 % | +2.83 % |
-| tt_0p60V_27C | a[0] rise to sum[2] fall | 162 | 7.673 ns | 7.672942 ns | +0.00 % | +1.33 % |
-| ss_0p40V_27C | b[0] fall to sum[3] fall | 134 | 1.651 µs | 1.689697 µs | −2.27 % | −0.01 % |
-| ss_0p40V_27C | b[0] fall to cout fall | 135 | 1.555 µs | 1.592424 µs | −2.37 % | +1.82 % |
-| ss_0p40V_27C | a[0] rise to sum[2] fall | 142 | 1.278 µs | 1.314284 µs | −2.79 % | −2.26 % |
+| corner | path | worst vector | OpenSTA under it | its ngspice | error | no case set | step check |
+|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 194 | 846.6 ps | 827.2299 ps | +2.34 % | +6.04 % | +0.061 % |
+| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 135 | 777.0 ps | 759.0717 ps | +2.36 % | +7.29 % | +0.057 % |
+| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 164 | 622.5 ps | 601.3680 ps | +3.51 % | +7.09 % | +0.051 % |
+| ss_1p08V_125C | b[0] fall to sum[3] fall | 134 | 1.293 ns | 1.274930 ns | +1.45 % | +3.40 % | +0.054 % |
+| ss_1p08V_125C | b[0] fall to cout fall | 135 | 1.186 ns | 1.168793 ns | +1.43 % | +4.29 % | +0.054 % |
+| ss_1p08V_125C | b[0] fall to sum[2] rise | 164 | 939.0 ps | 916.4419 ps | +2.46 % | +4.37 % | +0.049 % |
+| ff_1p32V_m40C | b[0] fall to sum[3] fall | 134 | 582.0 ps | 563.6827 ps | +3.25 % | +8.85 % | +0.075 % |
+| ff_1p32V_m40C | b[0] fall to cout fall | 135 | 535.2 ps | 517.7788 ps | +3.36 % | +10.13 % | +0.069 % |
+| ff_1p32V_m40C | b[0] rise to sum[2] fall | 151 | 433.6 ps | 414.8423 ps | +4.52 % | +9.17 % | +0.047 % |
+| tt_0p60V_27C | b[0] fall to sum[3] fall | 134 | 10.03 ns | 10.170190 ns | −1.38 % | +0.95 % | +0.017 % |
+| tt_0p60V_27C | b[0] fall to cout fall | 135 | 9.334 ns | 9.474965 ns | −1.49 % | +2.82 % | +0.025 % |
+| tt_0p60V_27C | a[0] rise to sum[2] fall | 176 | 7.673 ns | 7.673209 ns | +0.00 % | +1.33 % | +0.013 % |
+| ss_0p40V_27C | b[0] fall to sum[3] fall | 134 | 1.651 µs | 1.689793 µs | −2.27 % | −0.02 % | +0.002 % |
+| ss_0p40V_27C | b[0] fall to cout fall | 135 | 1.555 µs | 1.592511 µs | −2.38 % | +1.82 % | +0.004 % |
+| ss_0p40V_27C | a[0] rise to sum[2] fall | 134 | 1.278 µs | 1.314349 µs | −2.79 % | −2.26 % | +0.003 % |
 
 At ss_0p40V_27C two longer paths were skipped, and they are the only false paths before the third true path at any corner.
 
@@ -518,15 +525,14 @@ At ss_0p40V_27C two longer paths were skipped, and they are the only false paths
 Both enter bit 0's carry through the NAND of a[0] and b[0]. With a[0] high, b[0] rising pulls that NAND low, and it holds bit 0's carry NAND high before the edge through the propagate branch arrives, so the carry never switches.
 The next paths in the report to those two endpoints are true, and they are timed above.
 At each corner 59 to 62 longer paths went to an endpoint already timed and were left out untried.
-Halving the step moved the slowest delay of no path by more than 0.005 %.
-
-The slowest and the fastest side vector of a path lie at most 7.2 ppm apart in ngspice (tt_1p20V_25C, path to sum[2]), so the choice of vector does not account for the gap between OpenSTA with no case set and ngspice, which reaches +10.15 % on the carry path at ff_1p32V_m40C.
+The slowest and the fastest side vector of a path lie at most 7.1 ppm apart in ngspice (ss_1p08V_125C, path to sum[2]), and ngspice prints the delay to seven digits, so one step of the last digit is 0.6 to 1 ppm.
+OpenSTA gives every side vector of a path the same delay, since every stage is an inverter or a NAND whose side input the path holds at its non-controlling level. A rule that let one run stand for the vectors that OpenSTA cannot tell apart would leave one vector per path, the arbitrary state that the comparison with every sensitising state rules out, so every sensitising vector is still simulated.
+The spread shows that the choice of vector does not account for the gap between OpenSTA with no case set and ngspice, which reaches +10.15 % on the carry path at ff_1p32V_m40C.
 That gap is OpenSTA's slew merging, not the tables. In the deck of that path with side vector 225, run again with a `meas` of each net's 50 %, 20 % and 80 % crossings added, OpenSTA with no case set gives `_58_/Y` a rising slew of 64.2 ps where ngspice gives 26.3 ps, since its other input `cin` ramps over 0.2236 ns in OpenSTA and is held in ngspice. The next stage, `_59_`, then takes 50.2 ps in OpenSTA against 36.8 ps in ngspice.
 With the vector's case and the arcs from held pins disabled, the same path takes 535.2 ps, +3.4 %.
 
 `make check` runs `nadir paths -j $(JOBS)` after `nadir map-corners`.
-In the run above, at `-j 4`, the five corners took 424 s of wall time and 1,645 s of processor time, nearly all of it in the 135 decks (120 side vectors at the fine step and 15 at the coarse); the 120 OpenSTA runs under a vector's case take well under a second each.
-A side vector of the first path at ss_0p40V_27C, the deck with the most time steps, took 20 s on its own in an earlier run.
+In the run above the five corners took 386 s of processor time (1,332 s with the earlier step and stop), nearly all of it in the 135 decks (120 side vectors at the fine step and 15 at the coarse), of which about 89 s is ngspice loading the models once a deck. The 120 OpenSTA runs under a vector's case take well under a second each.
 
 ## Timing study
 
