@@ -39,13 +39,18 @@ const char* kUsage = R"(usage:
                                         of each corner
   nadir tau [--kit K] [--update studies/noise.toml]
                                         measures tau at every supply step at tt and writes its table
-  nadir liberty --corner C [--sample ci|full] [-j N]
+  nadir liberty --corner C [--sample ci|full] [--tables KINDS] [-j N]
                                         characterises the sample's cells of studies/liberty.toml at one
                                         corner of signoff/liberty.limits.toml and writes
                                         build/liberty/sg13g2_nadir_C.lib (build/liberty/SAMPLE/ for another
                                         sample); a cell whose tables miss is left out and named, and
                                         each input that differs from the provenance of the library
-                                        committed under liberty/SAMPLE/ is named
+                                        committed under liberty/SAMPLE/ is named. --tables takes a comma
+                                        list of timing (delay and transition tables), levels
+                                        (input_voltage and output_voltage groups) and noise (the six
+                                        noise tables), all three by default; a partial library
+                                        characterises and writes only those, with every cell, pin,
+                                        leakage and timing group
   nadir playback --corner C [--sample ci|full] [--library FILE] [-j N]
                                         reads the library written for the corner back and runs its
                                         voltage groups and noise tables against direct ngspice decks
@@ -101,7 +106,7 @@ const std::map<std::string, Grammar>& grammars() {
       {"report", {{"kit", "sample", "corners", "out", "noise-study"}, 1}},
       {"tau", {{"kit", "update"}}},
       {"map", {{"out"}, 1}},
-      {"liberty", {{"kit", "corner", "sample", "jobs"}}},
+      {"liberty", {{"kit", "corner", "sample", "tables", "jobs"}}},
       {"map-corners", {{"sample"}}},
       {"playback", {{"kit", "corner", "sample", "library", "jobs"}}},
       {"paths", {{"corner", "sample", "jobs"}}},
@@ -493,6 +498,7 @@ int liberty(const Options& options, const std::string& command) {
   setting.corner = options.get("corner", "");
   if (setting.corner.empty()) throw InputError("liberty needs --corner");
   setting.sample = options.get("sample", setting.sample);
+  if (options.flags.count("tables")) setting.tables = parse_table_kinds(options.flags.at("tables"));
   setting.workers = worker_count(options);
   setting.out = run_folder(setting.kit_name, setting.sample, setting.corner, "liberty");
   setting.library = liberty_path(setting.sample, setting.corner);
@@ -502,6 +508,7 @@ int liberty(const Options& options, const std::string& command) {
 
   std::cout << "tau at " << setting.corner << " = " << format_number(outcome.tau) << " s, at tt_1p20V_25C "
             << format_number(outcome.tau_nominal) << " s\n";
+  std::cout << "tables: " << setting.tables.text() << "\n";
   for (auto& cell : outcome.library.cells)
     for (auto& group : cell.timing)
       std::cout << "table " << cell.name << " " << group.related_pin << " " << group.cell_rise.transitions.size()

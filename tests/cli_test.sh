@@ -460,5 +460,45 @@ check "the raised vfbo moves the delay tables" \
   '! diff -q <(sed "0,/\*\//d" "$written") <(sed "0,/\*\//d" "$committed") >/dev/null'
 rm -rf "$work"
 
+# A PARTIAL LIBRARY RUNS AND WRITES ONLY THE KINDS OF TABLE ASKED FOR
+work=$(scratch)
+cp -r "$root/signoff" "$work/"
+printf '\n[sample.one]\ncells = ["sg13g2_inv_1"]\n' >>"$work/studies/liberty.toml"
+written="$work/build/liberty/one/sg13g2_nadir_tt_1p20V_25C.lib"
+mkdir -p "$(dirname "$written")"
+echo "an earlier library" >"$written"
+shards() { grep -o "done: [^,]*" "$work/out.txt" | cut -c7- | sort | tr '\n' ' '; }
+body() { sed '0,/\*\//d' "$written"; }
+code=$(run liberty --corner tt_1p20V_25C --sample one --tables delays -j 2)
+check "an unknown table kind exits 2" \
+  '[ "$code" = 2 ] && grep -q "table kind .delays. in .delays. is none of timing, levels and noise" "$work/out.txt"'
+code=$(run liberty --corner tt_1p20V_25C --sample one --tables timing,levels,timing -j 2)
+check "a table kind named twice exits 2" '[ "$code" = 2 ] && grep -q "table kind timing is named twice" "$work/out.txt"'
+code=$(run liberty --corner tt_1p20V_25C --sample one --tables "" -j 2)
+check "an empty list of table kinds exits 2" '[ "$code" = 2 ]'
+check "nothing ran for the refused kinds" '[ ! -e "$work/build/runs" ] && [ "$(cat "$written")" = "an earlier library" ]'
+
+code=$(run liberty --corner tt_1p20V_25C --sample one --tables levels -j 2)
+check "the levels run exits 0" '[ "$code" = 0 ] && grep -qx "tables: levels" "$work/out.txt"'
+check "the levels run runs the pins and transfer-curve shards alone" \
+  '[ "$(shards)" = "cells:sg13g2_inv_1 pins:sg13g2_inv_1 " ]'
+check "the levels library holds both voltage groups" \
+  'grep -q "^  input_voltage (sg13g2_inv_1_A) {$" "$written" && grep -q "^  output_voltage (sg13g2_inv_1_Y) {$" "$written"'
+check "the levels library holds the one timing group with no table" \
+  '[ "$(grep -c "^      timing () {$" "$written")" = 1 ] && ! body | grep -Eq "_template|cell_rise|cell_fall|_transition|noise"'
+check "the levels library names its kinds in its opening line" 'head -n 1 "$written" | grep -q -- "--tables levels "'
+cp "$written" "$work/levels.lib"
+
+code=$(run liberty --corner tt_1p20V_25C --sample one --tables timing -j 2)
+check "the timing run exits 0" '[ "$code" = 0 ] && grep -qx "tables: timing" "$work/out.txt"'
+check "the timing run runs the pins and timing shards alone" '[ "$(shards)" = "pins:sg13g2_inv_1 timing:sg13g2_inv_1/A/- " ]'
+check "the timing library holds the four delay and transition tables" \
+  '[ "$(grep -Ec "^        (cell_rise|rise_transition|cell_fall|fall_transition) \(" "$written")" = 4 ]'
+check "the timing library holds no voltage group or noise table" '! body | grep -Eq "input_voltage|output_voltage|noise"'
+check "both libraries hold the same cell and pin" \
+  'diff <(grep -E "^ *(area|capacitance|rise_capacitance|fall_capacitance|value|function|related_pin|timing_sense) " "$work/levels.lib") \
+        <(grep -E "^ *(area|capacitance|rise_capacitance|fall_capacitance|value|function|related_pin|timing_sense) " "$written")'
+rm -rf "$work"
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]

@@ -108,4 +108,28 @@ inline Library refined_library() {
   return library;
 }
 
+// The library holding only the kinds given, every table and level of the
+// other kinds cleared as a partial characterisation leaves them.
+inline Library partial_library(Library library, const TableKinds& kinds) {
+  for (auto [held, name] : {std::pair{kinds.timing, "timing"}, std::pair{kinds.levels, "levels"},
+                            std::pair{kinds.noise, "noise"}})
+    if (held) library.name += std::string("_") + name;
+  library.tables = kinds;
+  for (auto& cell : library.cells) {
+    if (!kinds.levels) {
+      for (auto& pin : cell.inputs) pin.vil = pin.vih = kUnmeasured;
+      cell.vol = cell.voh = kUnmeasured;
+    }
+    for (auto& group : cell.timing) {
+      if (!kinds.timing) group.cell_rise = group.cell_fall = group.rise_transition = group.fall_transition = {};
+      if (!kinds.noise) {
+        group.noise_immunity_low = group.noise_immunity_high = {};
+        group.propagated_noise_height_low = group.propagated_noise_height_high = {};
+        group.propagated_noise_width_low = group.propagated_noise_width_high = {};
+      }
+    }
+  }
+  return library;
+}
+
 }  // namespace nadir

@@ -5,9 +5,11 @@
 #include <cmath>
 #include <functional>
 #include <limits>
+#include <set>
 
 #include "liberty/characterise.h"
 #include "liberty/lef.h"
+#include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "liberty_cases.h"
 #include "util.h"
@@ -29,6 +31,33 @@ std::vector<int> table_of(size_t inputs, const std::function<bool(const std::vec
 bool holds(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 const std::string kLef = "tests/cases/cells_excerpt.lef";
+
+// Every group kind and attribute name under a group, each once
+void names_under(const LibertyGroup& group, std::set<std::string>& names) {
+  for (auto& attribute : group.attributes) names.insert(attribute.name);
+  for (auto& child : group.groups) {
+    names.insert(child.kind);
+    names_under(child, names);
+  }
+}
+
+std::set<std::string> names_in(const std::string& text) {
+  std::set<std::string> names;
+  names_under(parse_liberty(text, "the written library"), names);
+  return names;
+}
+
+// Whether the lines of part stand in whole, in order, among the lines of text
+bool lines_within(const std::string& part, const std::string& text) {
+  auto lines = split_lines(text);
+  size_t at = 0;
+  for (auto& line : split_lines(part)) {
+    while (at < lines.size() && lines[at] != line) ++at;
+    if (at == lines.size()) return false;
+    ++at;
+  }
+  return true;
+}
 
 }  // namespace
 
@@ -322,4 +351,114 @@ TEST_CASE("the cells a sample writes without noise tables") {
   CHECK_THROWS_AS(load_cells_without_noise(cases + "without_noise_garbled.toml", "ci"), InputError);
   CHECK(load_cells_without_noise("studies/liberty.toml", "ci") == std::vector<std::string>{"sg13g2_buf_1"});
   CHECK(load_cells_without_noise("studies/liberty.toml", "full").empty());
+}
+
+// PARTIAL LIBRARIES
+
+TEST_CASE("a list of table kinds, in any order") {
+  auto kinds = parse_table_kinds("timing");
+  CHECK((kinds.timing && !kinds.levels && !kinds.noise));
+  kinds = parse_table_kinds("noise,levels");
+  CHECK((!kinds.timing && kinds.levels && kinds.noise));
+  kinds = parse_table_kinds("levels, timing");
+  CHECK((kinds.timing && kinds.levels && !kinds.noise));
+  kinds = parse_table_kinds("timing,levels,noise");
+  CHECK((kinds.timing && kinds.levels && kinds.noise));
+  CHECK(TableKinds{}.text() == "timing, levels, noise");
+  CHECK(parse_table_kinds("noise").text() == "noise");
+}
+
+TEST_CASE("an unknown, empty or repeated table kind is refused") {
+  CHECK_THROWS_WITH(parse_table_kinds("delays"),
+                    Catch::Matchers::ContainsSubstring("table kind 'delays' in 'delays' is none of"));
+  for (const char* list : {"", ",", "timing,", ",levels", "Timing", "timing;levels", "timing levels", "all"})
+    CHECK_THROWS_AS(parse_table_kinds(list), InputError);
+  CHECK_THROWS_WITH(parse_table_kinds("levels,timing,levels"),
+                    Catch::Matchers::ContainsSubstring("table kind levels is named twice"));
+}
+
+TEST_CASE("each kind of table writes exactly its own groups") {
+  const std::set<std::string> timing = {"lu_table_template", "cell_rise", "rise_transition", "cell_fall",
+                                        "fall_transition", "variable_1", "variable_2", "index_1", "index_2", "values"};
+  const std::set<std::string> levels = {"input_voltage", "output_voltage", "vil", "vih", "vimin", "vimax",
+                                        "vol", "voh", "vomin", "vomax"};
+  const std::set<std::string> noise = {"noise_lut_template", "propagation_lut_template", "noise_immunity_low",
+                                       "noise_immunity_high", "propagated_noise_height_low",
+                                       "propagated_noise_height_high", "propagated_noise_width_low",
+                                       "propagated_noise_width_high", "variable_1", "variable_2", "index_1",
+                                       "index_2", "values"};
+  Library whole = noise_hand_library();
+  std::string full = write_liberty(whole);
+  auto full_names = names_in(full);
+  for (auto* names : {&timing, &levels, &noise})
+    for (auto& name : *names) CHECK(full_names.count(name) == 1);
+
+  for (auto [kind, own] : {std::pair{"timing", &timing}, std::pair{"levels", &levels}, std::pair{"noise", &noise}}) {
+    INFO("--tables " << kind);
+    Library library = partial_library(whole, parse_table_kinds(kind));
+    library.name = whole.name;
+    std::string text = write_liberty(library);
+
+    // Nothing is gained, and every name the other kinds alone use is gone
+    std::set<std::string> expected;
+    for (auto& name : full_names) {
+      bool others = false;
+      for (auto* names : {&timing, &levels, &noise})
+        if (names != own && names->count(name) && !own->count(name)) others = true;
+      if (!others) expected.insert(name);
+    }
+    CHECK(names_in(text) == expected);
+
+    // The rest is the whole library's text, line for line
+    CHECK(lines_within(text, full));
+    CHECK(holds(text, "    pin (A) {\n      direction : input;\n      capacitance : 0.0034;\n"));
+    CHECK(holds(text, "      timing () {\n        related_pin : \"A\";\n        timing_sense : negative_unate;\n"));
+    CHECK(holds(text, "      when : \"A\";\n      value : 21.5;\n"));
+  }
+}
+
+TEST_CASE("a partial library is read back, each kind with its own tables") {
+  Library whole = noise_hand_library();
+  auto view = read_liberty_view(write_liberty(partial_library(whole, parse_table_kinds("timing"))), "timing");
+  REQUIRE(view.cells.size() == 1);
+  CHECK(view.input_voltages.empty());
+  CHECK(view.output_voltages.empty());
+  auto& tables = view.cells[0].pins.at(1).timing.at(0).tables;
+  CHECK(tables.size() == 4);
+  CHECK(tables.count("rise_transition") == 1);
+
+  view = read_liberty_view(write_liberty(partial_library(whole, parse_table_kinds("levels"))), "levels");
+  CHECK(view.input_voltages.size() == 1);
+  CHECK(view.output_voltages.at("test_inv_Y").low == Catch::Approx(0.02));
+  CHECK(view.cells[0].pins.at(1).timing.at(0).related_pin == "A");
+  CHECK(view.cells[0].pins.at(1).timing.at(0).tables.empty());
+
+  view = read_liberty_view(write_liberty(partial_library(whole, parse_table_kinds("noise"))), "noise");
+  CHECK(view.input_voltages.empty());
+  CHECK(view.cells[0].pins.at(1).timing.at(0).tables.size() == 6);
+}
+
+TEST_CASE("a partial library refuses a kind it does not hold, and a kind it holds must be whole") {
+  Library whole = noise_hand_library();
+  auto fails = [&](const std::string& kinds, const std::function<void(CellModel&)>& change, const std::string& message) {
+    Library library = partial_library(whole, parse_table_kinds(kinds));
+    change(library.cells[0]);
+    CHECK_THROWS_WITH(write_liberty(library), Catch::Matchers::ContainsSubstring(message));
+  };
+  fails("timing", [](CellModel& cell) { cell.vol = 0.02; }, "VOL is measured, but the library holds no voltage groups");
+  fails("timing,noise", [](CellModel& cell) { cell.inputs[0].vih = 0.34; }, "VIH is measured");
+  fails("levels", [](CellModel& cell) { cell.timing[0].fall_transition = table_2x2(1e-12, 2e-12, 3e-12, 4e-12); },
+        "holds fall_transition, but the library holds no timing tables");
+  fails("levels,timing", [&](CellModel& cell) { cell.timing[0].noise_immunity_low = whole.cells[0].timing[0].noise_immunity_low; },
+        "carries 1 of its six noise tables");
+  fails("timing,levels", [&](CellModel& cell) { cell.timing = whole.cells[0].timing; },
+        "holds noise tables, but the library holds none");
+  fails("noise,levels", [](CellModel& cell) { cell.voh = kUnmeasured; }, "VOH");
+  fails("timing", [](CellModel& cell) { cell.timing[0].cell_rise = {}; }, "index_1 is absent");
+
+  Library none = partial_library(whole, parse_table_kinds("levels"));
+  none.tables.levels = false;
+  none.cells[0].inputs[0].vil = none.cells[0].inputs[0].vih = kUnmeasured;
+  none.cells[0].vol = none.cells[0].voh = kUnmeasured;
+  CHECK_THROWS_WITH(write_liberty(none), Catch::Matchers::ContainsSubstring("holds no kind of table"));
 }

@@ -1,6 +1,8 @@
 // ctest liberty_readers: OpenSTA reads the writer's output for the hand-worked
-// case, for a case with refined table indices and for the hand-worked noise
-// case with no warning, and Yosys reads all three. A reader that is missing or does not start fails the test.
+// case, for a case with refined table indices, for the hand-worked noise case
+// and for partial libraries of it with no warning (one without timing tables
+// with exactly one warning 1311 a timing group), and Yosys reads them all. A
+// reader that is missing or does not start fails the test.
 #include <cstdio>
 #include <string>
 
@@ -37,7 +39,25 @@ void read_back(const Library& library, const std::string& folder, Expectations& 
   auto sta = run_sta(folder, library.name, path);
   std::printf("sta on %s (exit %d):\n%s", library.name.c_str(), sta.status, sta.output.c_str());
   expect(sta.status == 0, library.name + ": sta exited with " + std::to_string(sta.status));
-  expect(complaints(sta.output).empty(), library.name + ": sta complained:\n" + complaints(sta.output));
+  // A library without timing tables draws warning 1311 for each of its
+  // timing groups, which hold only the arc and its other tables.
+  std::string complained = complaints(sta.output);
+  if (!library.tables.timing) {
+    size_t groups = 0;
+    for (auto& cell : library.cells) groups += cell.timing.size();
+    size_t warned = 0;
+    std::string others;
+    for (auto& line : split_lines(complained)) {
+      bool bare = line.find("Warning 1311: ") != std::string::npos &&
+                  line.find("no table models found in timing group") != std::string::npos;
+      if (bare) ++warned;
+      else others += line + "\n";
+    }
+    expect(warned == groups, library.name + ": sta gave " + std::to_string(warned) + " warnings 1311 for " +
+                                 std::to_string(groups) + " timing groups");
+    complained = others;
+  }
+  expect(complained.empty(), library.name + ": sta complained:\n" + complained);
   expect(sta.output.find("CELLS " + cells + "\n") != std::string::npos, library.name + ": sta did not list " + cells + " cells");
 
   // YOSYS
@@ -59,6 +79,8 @@ int main() {
     read_back(hand_library(), folder, expect);
     read_back(refined_library(), folder, expect);
     read_back(noise_hand_library(), folder, expect);
+    for (const char* kinds : {"timing", "levels", "noise", "timing,levels"})
+      read_back(partial_library(noise_hand_library(), parse_table_kinds(kinds)), folder, expect);
 
     // The complaint check must see a warning: the hand case with its template
     // index reversed draws OpenSTA's non-increasing index warning.

@@ -557,19 +557,24 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   outcome.tau = measure_corner_tau(kit, corner, header, netlist_path, "decks");
   outcome.tau_nominal = measure_corner_tau(kit, nominal, nominal_header, netlist_path, "decks");
 
+  // Only the shards of the kinds asked for run, and the pins shards always
+  const TableKinds& tables = setting.tables;
   std::vector<std::pair<size_t, std::string>> noise_parts, timing_parts;
   std::vector<std::string> parts;
+  std::map<std::string, std::vector<Arc>> cell_arcs;
   for (auto& cell_name : cells) {
     auto cell = ports_from_file(kit, netlist_path, cell_name);
     load_cell_deck(kit, cell, "decks/cells.sp", cell_fields(cell, kit.cells, header, netlist_path, corner.vdd));
     auto arcs = discover_arcs(cell, read_truth_table(cell, corner.vdd));
     if (arcs.empty()) throw InputError("cell " + cell_name + " has no arc at " + corner.name);
     for (auto& arc : arcs) {
-      if (noise_of(cell_name)) noise_parts.emplace_back(device_count(netlist, cell_name), "noise:" + arc.key());
-      timing_parts.emplace_back(device_count(netlist, cell_name), "timing:" + arc.key());
+      if (tables.noise && noise_of(cell_name))
+        noise_parts.emplace_back(device_count(netlist, cell_name), "noise:" + arc.key());
+      if (tables.timing) timing_parts.emplace_back(device_count(netlist, cell_name), "timing:" + arc.key());
     }
+    cell_arcs[cell_name] = arcs;
     parts.push_back("pins:" + cell_name);
-    parts.push_back("cells:" + cell_name);
+    if (tables.levels) parts.push_back("cells:" + cell_name);
   }
   // The noise shards run the most transients, so they start first.
   std::vector<std::string> ordered;
@@ -609,11 +614,14 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   };
 
   // The immunity tables' load: one sg13g2_inv_1 input at this corner
-  if (std::find(cells.begin(), cells.end(), kLoadCell) == cells.end())
-    throw InputError("the noise tables are loaded by one " + std::string(kLoadCell) + " input, which sample " +
-                     setting.sample + " does not hold");
-  const auto load_pin = read_pin_model(folder_of("pins:" + std::string(kLoadCell)) + "/pins.toml").inputs.at(0);
-  double load = std::max(load_pin.rise_capacitance, load_pin.fall_capacitance);
+  double load = 0;
+  if (tables.noise) {
+    if (std::find(cells.begin(), cells.end(), kLoadCell) == cells.end())
+      throw InputError("the noise tables are loaded by one " + std::string(kLoadCell) + " input, which sample " +
+                       setting.sample + " does not hold");
+    const auto load_pin = read_pin_model(folder_of("pins:" + std::string(kLoadCell)) + "/pins.toml").inputs.at(0);
+    load = std::max(load_pin.rise_capacitance, load_pin.fall_capacitance);
+  }
 
   // LIBRARY
   Library& library = outcome.library;
@@ -621,32 +629,41 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   library.corner = corner;
   library.generated_by = setting.command;
   library.provenance = provenance;
+  library.tables = tables;
   for (auto& cell_name : cells) {
     CellModel cell = read_pin_model(folder_of("pins:" + cell_name) + "/pins.toml");
     if (cell.name != cell_name) throw InputError("the pins shard of " + cell_name + " holds " + cell.name);
     cell.area = lef_macro_area_from_file(kit.cells.lef, cell_name);
     std::string misses;
-    for (size_t i = 0; i < ordered.size(); ++i) {
-      if (!starts_with(ordered[i], "timing:" + cell_name + "/")) continue;
-      bool with_noise = noise_of(cell_name);
-      std::vector<TimingGroup> noise;
-      if (with_noise)
-        noise = read_noise_groups(folder_of("noise:" + ordered[i].substr(7)) + "/noise.toml");
-      else
-        outcome.noise_left_out.push_back(ordered[i].substr(7) + ": not run, the cell is in sample." + setting.sample +
-                                         ".without_noise of " + setting.study);
-      auto groups = read_timing_groups(folders[i] + "/timing.toml");
-      for (auto& group : groups)
-        if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
-      if (with_noise)
-        for (auto& line : merge_noise_groups(groups, noise, ordered[i].substr(7), load, outcome.tau, corner.vdd))
+    for (auto& arc : cell_arcs.at(cell_name)) {
+      std::string key = arc.key();
+      std::vector<TimingGroup> groups;
+      if (tables.timing) {
+        groups = read_timing_groups(folder_of("timing:" + key) + "/timing.toml");
+        for (auto& group : groups)
+          if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
+      } else {
+        TimingGroup group;
+        group.related_pin = arc.pin;
+        group.side = arc.side;
+        group.inverting = arc.inverting;
+        groups.push_back(group);
+      }
+      if (tables.noise && noise_of(cell_name)) {
+        auto noise = read_noise_groups(folder_of("noise:" + key) + "/noise.toml");
+        for (auto& line : merge_noise_groups(groups, noise, key, load, outcome.tau, corner.vdd))
           outcome.noise_left_out.push_back(line);
+      } else if (tables.noise) {
+        outcome.noise_left_out.push_back(key + ": not run, the cell is in sample." + setting.sample +
+                                         ".without_noise of " + setting.study);
+      }
       cell.timing.insert(cell.timing.end(), groups.begin(), groups.end());
     }
-    auto transfers = std::find(ordered.begin(), ordered.end(), "cells:" + cell_name);
-    std::string absent = set_cell_levels(cell, read_arc_transfers(folders[transfers - ordered.begin()] + "/cells.toml"),
-                                         corner.name);
-    if (!absent.empty()) misses += (misses.empty() ? "" : "; ") + absent;
+    if (tables.levels) {
+      std::string absent = set_cell_levels(cell, read_arc_transfers(folder_of("cells:" + cell_name) + "/cells.toml"),
+                                           corner.name);
+      if (!absent.empty()) misses += (misses.empty() ? "" : "; ") + absent;
+    }
     if (!misses.empty()) outcome.left_out.push_back(cell_name + ": " + misses);
     else library.cells.push_back(cell);
   }

@@ -24,6 +24,7 @@ struct LibertySetting {
   std::string library;    // the .lib to write
   std::string committed;  // the .lib of liberty/ whose provenance this one is compared with
   std::string command;
+  TableKinds tables;      // the kinds characterised and written
 };
 
 // A library's provenance against that of the committed library: each changed
@@ -83,7 +84,10 @@ ProvenanceCheck check_provenance(const Provenance& now, const std::string& commi
 // bound, or whose transfer curve has no VIL and VIH at the corner, is left out of
 // the library and named in the outcome; when every cell is left out no library
 // is written. The library's provenance is compared with the committed one's
-// whether or not it is written.
+// whether or not it is written. With only some kinds of table in the setting,
+// only their shards and the pins shards run, the timing groups of an arc are
+// written bare where timing is not asked for, and only those kinds can leave
+// a cell out.
 LibertyOutcome run_liberty(const LibertySetting& setting);
 
 struct LibertyShard {

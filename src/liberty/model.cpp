@@ -55,4 +55,30 @@ LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::
   throw InputError("corner '" + name + "' is not in " + limits + "; its corners: " + known);
 }
 
+std::string TableKinds::text() const {
+  std::string text;
+  for (auto [held, name] : {std::pair{timing, "timing"}, std::pair{levels, "levels"}, std::pair{noise, "noise"}})
+    if (held) text += (text.empty() ? "" : ", ") + std::string(name);
+  return text.empty() ? "none" : text;
+}
+
+TableKinds parse_table_kinds(const std::string& list) {
+  TableKinds kinds{false, false, false};
+  std::string rest = list;
+  while (true) {
+    size_t comma = rest.find(',');
+    std::string name = trim(rest.substr(0, comma));
+    bool* held = name == "timing" ? &kinds.timing : name == "levels" ? &kinds.levels
+                                                   : name == "noise"  ? &kinds.noise
+                                                                      : nullptr;
+    if (!held)
+      throw InputError("table kind '" + name + "' in '" + list + "' is none of timing, levels and noise");
+    if (*held) throw InputError("table kind " + name + " is named twice in '" + list + "'");
+    *held = true;
+    if (comma == std::string::npos) break;
+    rest = rest.substr(comma + 1);
+  }
+  return kinds;
+}
+
 }  // namespace nadir

@@ -96,11 +96,28 @@ struct CellModel {
   std::vector<LeakageState> leakage;
 };
 
+// The kinds of table a library is characterised for. Timing is the four delay
+// and transition tables of each timing group, levels the input_voltage and
+// output_voltage groups, noise the six noise tables of each timing group. The
+// cells, their pins, leakage and timing groups are written with any kind.
+struct TableKinds {
+  bool timing = true;
+  bool levels = true;
+  bool noise = true;
+
+  std::string text() const;  // such as "timing, levels, noise"
+};
+
+// A comma-separated list of kinds, such as "timing" or "levels,noise". An
+// empty list, an unknown kind and a kind named twice are input errors.
+TableKinds parse_table_kinds(const std::string& list);
+
 struct Library {
   std::string name;  // sg13g2_nadir_CORNER
   LibertyCorner corner;
   std::string generated_by;  // the command that wrote it
   Provenance provenance;     // what it was made from, for its opening comment
+  TableKinds tables;         // the kinds written, each held by every cell
   std::vector<CellModel> cells;
 };
 

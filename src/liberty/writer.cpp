@@ -316,6 +316,10 @@ void write_table(std::ostringstream& out, const char* kind, const TimingTable& t
   out << pad << "}\n";
 }
 
+bool is_empty(const TimingTable& table) {
+  return table.transitions.empty() && table.loads.empty() && table.values.empty();
+}
+
 // A level must lie inside the supply, and the low level below the high one
 void expect_levels(double low, double high, double supply, const std::string& low_name, const std::string& high_name,
                    const std::string& what) {
@@ -330,7 +334,13 @@ void expect_levels(double low, double high, double supply, const std::string& lo
 // Library-level voltage groups are named after the cell and pin they belong to
 std::string voltage_group_name(const CellModel& cell, const std::string& pin) { return cell.name + "_" + pin; }
 
-void check_cell(const CellModel& cell, double supply) {
+// A kind the library does not hold must be empty in every cell, so that
+// nothing characterised is silently dropped.
+void expect_unmeasured(double level, const std::string& what) {
+  if (!std::isnan(level)) throw InputError(what + " is measured, but the library holds no voltage groups");
+}
+
+void check_cell(const CellModel& cell, double supply, const TableKinds& kinds) {
   expect_name(cell.name, "cell name");
   std::string where = "cell " + cell.name;
   positive(cell.area, where + " area");
@@ -342,7 +352,12 @@ void check_cell(const CellModel& cell, double supply) {
     if (!names.insert(pin.name).second) throw InputError(where + " lists input " + pin.name + " twice");
     positive(pin.rise_capacitance, where + " pin " + pin.name + " rise_capacitance");
     positive(pin.fall_capacitance, where + " pin " + pin.name + " fall_capacitance");
-    expect_levels(pin.vil, pin.vih, supply, "VIL", "VIH", where + " pin " + pin.name);
+    if (kinds.levels) {
+      expect_levels(pin.vil, pin.vih, supply, "VIL", "VIH", where + " pin " + pin.name);
+    } else {
+      expect_unmeasured(pin.vil, where + " pin " + pin.name + " VIL");
+      expect_unmeasured(pin.vih, where + " pin " + pin.name + " VIH");
+    }
   }
   size_t states = size_t{1} << cell.inputs.size();
   if (cell.truth_table.size() != states)
@@ -352,7 +367,12 @@ void check_cell(const CellModel& cell, double supply) {
     if (level != 0 && level != 1) throw InputError(where + " has a truth table entry that is not 0 or 1");
   expect_name(cell.output, where + " output");
   if (names.count(cell.output)) throw InputError(where + " output " + cell.output + " is also an input");
-  expect_levels(cell.vol, cell.voh, supply, "VOL", "VOH", where + " output " + cell.output);
+  if (kinds.levels) {
+    expect_levels(cell.vol, cell.voh, supply, "VOL", "VOH", where + " output " + cell.output);
+  } else {
+    expect_unmeasured(cell.vol, where + " output " + cell.output + " VOL");
+    expect_unmeasured(cell.voh, where + " output " + cell.output + " VOH");
+  }
   if (cell.timing.empty()) throw InputError(where + " has no timing group");
 
   std::set<std::pair<std::string, std::map<std::string, int>>> groups;
@@ -360,11 +380,14 @@ void check_cell(const CellModel& cell, double supply) {
     std::string what = where + " timing group " + group.related_pin + " " + when_of(side_levels(cell, group.side));
     if (!groups.insert({group.related_pin, group.side}).second) throw InputError(what + " is written twice");
     expect_sense(cell, group, what);
-    expect_table(group.cell_rise, what + " cell_rise");
-    expect_table(group.rise_transition, what + " rise_transition");
-    expect_table(group.cell_fall, what + " cell_fall");
-    expect_table(group.fall_transition, what + " fall_transition");
+    for (auto [name, table] : {std::pair{"cell_rise", &group.cell_rise}, std::pair{"rise_transition", &group.rise_transition},
+                               std::pair{"cell_fall", &group.cell_fall},
+                               std::pair{"fall_transition", &group.fall_transition}}) {
+      if (kinds.timing) expect_table(*table, what + " " + name);
+      else if (!is_empty(*table)) throw InputError(what + " holds " + name + ", but the library holds no timing tables");
+    }
     if (has_noise(group, what)) {
+      if (!kinds.noise) throw InputError(what + " holds noise tables, but the library holds none");
       auto tables = noise_tables(group);
       for (auto& [name, table] : tables.immunity) expect_immunity(*table, what + " " + name);
       for (auto& [name, table] : tables.propagated) expect_propagated(*table, what + " " + name);
@@ -405,7 +428,7 @@ void write_voltage_groups(std::ostringstream& out, const CellModel& cell, double
   out << "  }\n";
 }
 
-void write_cell(std::ostringstream& out, const CellModel& cell) {
+void write_cell(std::ostringstream& out, const CellModel& cell, const TableKinds& kinds) {
   std::vector<std::string> input_names;
   for (auto& pin : cell.inputs) input_names.push_back(pin.name);
   std::string function = liberty_function(input_names, cell.truth_table);
@@ -437,14 +460,14 @@ void write_cell(std::ostringstream& out, const CellModel& cell) {
     out << "      capacitance : " << number(std::max(pin.rise_capacitance, pin.fall_capacitance) * kPicofarads) << ";\n";
     out << "      rise_capacitance : " << number(pin.rise_capacitance * kPicofarads) << ";\n";
     out << "      fall_capacitance : " << number(pin.fall_capacitance * kPicofarads) << ";\n";
-    out << "      input_voltage : " << voltage_group_name(cell, pin.name) << ";\n";
+    if (kinds.levels) out << "      input_voltage : " << voltage_group_name(cell, pin.name) << ";\n";
     out << "    }\n";
   }
 
   out << "    pin (" << cell.output << ") {\n";
   out << "      direction : output;\n";
   out << "      function : \"" << function << "\";\n";
-  out << "      output_voltage : " << voltage_group_name(cell, cell.output) << ";\n";
+  if (kinds.levels) out << "      output_voltage : " << voltage_group_name(cell, cell.output) << ";\n";
   for (auto& group : cell.timing) {
     auto levels = side_levels(cell, group.side);
     out << "      timing () {\n";
@@ -455,10 +478,12 @@ void write_cell(std::ostringstream& out, const CellModel& cell) {
       out << "        when : \"" << when_of(levels) << "\";\n";
       out << "        sdf_cond : \"" << sdf_cond_of(levels) << "\";\n";
     }
-    write_table(out, "cell_rise", group.cell_rise, kNanoseconds);
-    write_table(out, "rise_transition", group.rise_transition, kNanoseconds);
-    write_table(out, "cell_fall", group.cell_fall, kNanoseconds);
-    write_table(out, "fall_transition", group.fall_transition, kNanoseconds);
+    if (kinds.timing) {
+      write_table(out, "cell_rise", group.cell_rise, kNanoseconds);
+      write_table(out, "rise_transition", group.rise_transition, kNanoseconds);
+      write_table(out, "cell_fall", group.cell_fall, kNanoseconds);
+      write_table(out, "fall_transition", group.fall_transition, kNanoseconds);
+    }
     if (has_noise(group, "")) {
       write_noise_table(out, "noise_immunity_low", group.noise_immunity_low);
       write_noise_table(out, "noise_immunity_high", group.noise_immunity_high);
@@ -545,17 +570,20 @@ std::string write_liberty(const Library& library) {
   finite(library.corner.temperature, "corner temperature");
   std::string opening = opening_comment(library);
   if (library.cells.empty()) throw InputError("library " + library.name + " has no cells");
+  if (!library.tables.timing && !library.tables.levels && !library.tables.noise)
+    throw InputError("library " + library.name + " holds no kind of table");
   if (library.cells.front().timing.empty()) throw InputError("cell " + library.cells.front().name + " has no timing group");
 
   // The first table of each shape gives its template's index
   std::map<std::string, const TimingTable*> templates;
   std::vector<std::string> template_order;
-  for (auto& cell : library.cells)
-    for (auto& group : cell.timing)
-      for (auto* table : {&group.cell_rise, &group.rise_transition, &group.cell_fall, &group.fall_transition}) {
-        expect_table(*table, "cell " + cell.name + " pin " + group.related_pin);
-        if (templates.emplace(template_of(*table), table).second) template_order.push_back(template_of(*table));
-      }
+  if (library.tables.timing)
+    for (auto& cell : library.cells)
+      for (auto& group : cell.timing)
+        for (auto* table : {&group.cell_rise, &group.rise_transition, &group.cell_fall, &group.fall_transition}) {
+          expect_table(*table, "cell " + cell.name + " pin " + group.related_pin);
+          if (templates.emplace(template_of(*table), table).second) template_order.push_back(template_of(*table));
+        }
 
   // The same for the noise tables, checked first so that a bad table is named
   std::map<std::string, const NoiseImmunityTable*> immunity_templates;
@@ -629,10 +657,10 @@ std::string write_liberty(const Library& library) {
   std::set<std::string> cells;
   for (auto& cell : library.cells) {
     if (!cells.insert(cell.name).second) throw InputError("cell " + cell.name + " is written twice");
-    check_cell(cell, library.corner.vdd);
-    write_voltage_groups(out, cell, library.corner.vdd);
+    check_cell(cell, library.corner.vdd, library.tables);
+    if (library.tables.levels) write_voltage_groups(out, cell, library.corner.vdd);
   }
-  for (auto& cell : library.cells) write_cell(out, cell);
+  for (auto& cell : library.cells) write_cell(out, cell, library.tables);
   out << "}\n";
   return out.str();
 }
