@@ -1,4 +1,4 @@
-APT_PACKAGES := cmake g++ make patch rsync libtomlplusplus-dev catch2
+APT_PACKAGES := cmake g++ make patch rsync libtomlplusplus-dev catch2 ccache
 JOBS := $(shell nproc)
 SHELL := /bin/bash
 # Each part of CI prints its wall and processor time, children included
@@ -22,8 +22,15 @@ deps:
 	fi
 	@command -v sta >/dev/null 2>&1 || { echo "OpenSTA (sta) is not on PATH; the Liberty checks need it"; exit 1; }
 
+# The compiler cache lives in build/ccache, so that it works with an empty HOME
+# and every signoff fault copy of the build folder takes it along. Paths under
+# the project are hashed relative to its root, so a copy elsewhere hits it.
+CACHE_SETTINGS := CCACHE_DIR=$(CURDIR)/build/ccache CCACHE_BASEDIR=$(CURDIR)
+
 build: deps
-	$(COST) { cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake -j $(JOBS); }
+	$(COST) { export $(CACHE_SETTINGS); \
+	  cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache && \
+	  cmake --build build/cmake -j $(JOBS); }
 
 run: build
 	build/nadir run --kit ihp-sg13g2 --corner tt --study devices

@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine, from a clone of this repository, 
 | the main job: the CI sample of the device and cell studies on ihp-sg13g2 at tt, each against its baseline and direct decks | `make run` |
 | the tests: build, unit and command-line tests, the Liberty views of the CI sample, `signoff run` on the four configurations, the mapping, the noise playback, the timed paths and the pending list, as CI runs them | `make check` |
 
-Both install the Debian packages the build needs (CMake, g++, toml++, Catch2, patch, rsync, and Yosys where none is on the machine) when they are missing.
+Both install the Debian packages the build needs (CMake, g++, toml++, Catch2, patch, rsync, ccache, and Yosys where none is on the machine) when they are missing.
 OpenSTA (`sta`) must be on the machine, as signoff needs it too, and `make` stops with a message where it is not.
 ngspice 45 with libngspice is taken from the machine; where no ngspice is installed, Debian's `ngspice` and `libngspice0-dev` are installed instead, and the report then names the version change against the baselines.
 The process kits are read from `$PDK_ROOT`.
@@ -28,7 +28,7 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 |---|---|
 | `build/nadir run --kit K --corner C --study devices\|cells [--sample ci\|full] [-j N]` | runs a study at one corner, writes `results.csv`, `direct.csv` and `report.md` into `build/runs/K/C/STUDY/` for the CI sample or `build/runs/K/full/C/STUDY/` for the full sample (`--out` names another folder), and compares with `baselines/K/SAMPLE/STUDY/C.csv` |
 | `build/nadir run --kit ihp-sg13g2 --corner C --study noise [-j N]` | runs the glitch transients and the immunity search of the noise study at one corner, one shard an arc, each point also as a direct `ngspice -b` deck, and compares with `baselines/ihp-sg13g2/ci/noise/C.csv`; until a baseline is accepted it exits 2 after writing the complete run |
-| `build/nadir liberty --corner C [--sample ci\|full] [-j N]` | characterises the cells of `studies/liberty.toml` at one corner of `signoff/liberty.limits.toml`, with their timing and noise tables, and writes `build/liberty/sg13g2_nadir_C.lib` (`build/liberty/full/` for the full sample); a cell whose tables miss their bound is left out and named |
+| `build/nadir liberty --corner C [--sample ci\|full] [--tables KINDS] [-j N]` | characterises the cells of `studies/liberty.toml` at one corner of `signoff/liberty.limits.toml`, with their timing and noise tables, and writes `build/liberty/sg13g2_nadir_C.lib` (`build/liberty/full/` for the full sample); a cell whose tables miss their bound is left out and named. `--tables` limits the run to some kinds of table (see below) |
 | `build/nadir playback --corner C [--sample ci\|full] [-j N]` | reads the corner's written library back and runs its voltage groups and noise tables against direct ngspice decks at points the tables never held; exits 1 on a miss, or on a timing group written without noise tables that has no row in `signoff/pending` |
 | `build/nadir map-corners` | maps `sta/adder4.v` onto every written CI library that holds the cells it needs, checks the mapped netlist and its sums, and names each other corner with its pending key |
 | `build/nadir map LIBERTY` | the same mapping onto one library |
@@ -51,11 +51,28 @@ A flag that the command does not take, a flag given twice (other than `--option`
 A run holds a lock on its folder while it runs, so a second run into the same folder exits 2 and `nadir accept` takes only a run that has ended.
 The calibration also exits 1 when a threshold lies more than 1 mV from the notes, and 2 when a reference figure has no figure of ours.
 
+`nadir liberty --tables` takes a comma-separated list of the kinds below, all three by default, and runs only their shards.
+A partial library still holds every cell with its pins, capacitances, leakage and one timing group an arc, and its opening line names the command with its kinds.
+An unknown kind, a kind named twice or an empty list exits 2 before anything runs.
+
+| kind | shards run | groups written |
+|---|---|---|
+| `timing` | one an arc | `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` in each timing group, with their templates |
+| `levels` | the transfer curves, one a cell | the `input_voltage` and `output_voltage` groups and the pins' references to them |
+| `noise` | one an arc | the six noise tables in each timing group, with their templates |
+
+OpenSTA warns once for each timing group of a library without timing tables (warning 1311, no table models), so such a library serves the playback and not timing.
+
 `make check` runs the build, the unit and command-line tests (`ctest`) and `nadir check-baselines`, then two lanes side by side, and last `nadir check-pending` on the pending list.
 One lane is `signoff run signoff/noise.toml`. The other is `signoff run signoff/nadir.toml` and `signoff run signoff/calibration.toml`, then `nadir liberty` at the five Liberty corners, `signoff run signoff/liberty.toml`, `nadir map-corners`, `nadir playback` at each corner whose library is written and `nadir paths`.
 The noise bench has its own configuration, `signoff/noise.toml`, on the corners of `signoff/nadir.limits.toml`: signoff shares the cores among a configuration's faults, and among the eight faults of one configuration the noise fault's three corners ran one after another on one core.
 The calibration configuration holds the worst difference from the notes at 1 mV (`calibration_reference`), and its fault `dropped_vds_half` must fail that row.
 The Liberty configuration has signoff read each library with OpenSTA and Yosys, simulate its delay and transition tables again, compare the kit corners with the kit's tables, and compare the libraries just built with those committed under `liberty/ci/`.
+
+Every compile goes through ccache, whose store is `build/ccache`, so that it works with an empty HOME.
+signoff copies the build folder into each fault's copy of the project, and a fault that patches C++ rebuilds with `tests/faults/rebuild.sh`, which hashes paths relative to the copy's root.
+It therefore compiles only the sources that its patch changed, and its build log lists each compile with its cache result.
+The two Liberty faults write only the tables they target at tt_1p20V_25C: `transition_10_90` the timing tables, which signoff's arcs check simulates again, and `output_pick_swapped` the voltage groups, which `nadir playback` checks.
 
 ## Layout
 
