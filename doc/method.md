@@ -363,7 +363,7 @@ These tables thus state more immunity than the cells have, within the bound.
 
 The glitch decks are written from `decks/direct/noise.sp`, the noise study's direct deck, with its trapezoid glitch of edges w/5, one `sg13g2_inv_1` as the load, the side inputs held as the timing group's `when` states them, and a maximum step of min(w, τ)/400, the direct divisor of `studies/noise.toml`, with τ measured at the corner.
 The window runs 20 τ past the glitch and is doubled until the output is back within 1 mV, at most five times, as in the noise study.
-The deck measures the output's crossings of half its peak, and the width is the time from the first to the last.
+The deck measures the output's crossings of half its peak, and the width is the time the output spends beyond it, the sum of its stretches, as in the study and the tables.
 The decks run as separate processes, `-j N` at a time.
 
 Each noise table is played back at three points that no table entry holds.
@@ -376,6 +376,19 @@ Each noise table is played back at three points that no table entry holds.
 
 The steepest interval lies at the knee of the peak's rise with height, where a straight line between grid heights was found far off the simulation (R23).
 None of the points is an interval's midpoint, where the writer's own refinement runs.
+
+Besides its three points, each noise table is played back inside its cells, because three points a table passed a table whose last cell missed by three times its bound (the case below).
+A cell lies between two neighbouring widths and two neighbouring heights, and its point lies 0.3 into the width interval and 0.7 into the height interval, off both the interval middles and the cell centre where the refinement runs. An immunity table, or a table of one row or one column, has intervals in place of cells, and its point lies 0.3 into the interval.
+
+- With `--sample full` every cell and every interval is played back.
+- CI plays back the last cell and the four other cells of largest twist |f₁₁ − f₁₀ − f₀₁ + f₀₀| relative to the bound of the table's kind, taken of the largest of the cell's four values.
+- On one axis an interval's bend is the larger, over its two ends, of an inner entry's distance from the straight line between its neighbours, relative to the bound of the largest of the three values. CI takes the last interval and the four others of largest bend, which is every interval of the immunity tables written today.
+- Equal twists go to the lower cell, counted with the width slowest, so the choice follows from the table alone and never from the run or the commit.
+
+A point that falls twice is run once. A table whose value count does not match its index, or that holds a value that is not a finite number, is an input error.
+A deck in every cell of the CI libraries would cost 85 to 108 processor-minutes (R30). On the committed CI libraries of c69bded the cells CI chooses raised the playback of the five corners from 6.7 to 15.3 processor-minutes (`build/nadir playback --corner C -j 3` at each corner), and found misses inside cells at four corners that the three points had passed, the worst the case below.
+
+The case: nand2_2 A with B high, `propagated_noise_width_low` of the CI library of `tt_0p60V_27C` written at c69bded, read 198.7 ps in its last cell at 0.8164 ns and 0.4273 V, where the direct deck gives 172.3 ps against a bound of 8.6 ps, while the cell's four corners agreed with ngspice within 0.6 ps and the middles of its edges within 1.8 %. ctest `playback_last_cell` reads the committed library at that point and runs the playback's own deck there.
 A load axis (`total_output_net_capacitance`) must hold the one entry of the `sg13g2_inv_1` load, because the deck drives that load and nothing else, and a table over more loads is an input error.
 A timing group with some but not all six noise tables is an input error, and one with none is named on a `no noise table:` line.
 
@@ -745,7 +758,9 @@ With 2 τ added, `build/noise_tables_sample CELL CORNER 0.5,1,2,4 0.2,0.4,0.6,0.
 - **Width table start.** A width table starts above the highest height at which any run made for it, at a grid width, an added width or a middle, has a peak under 2 mV, because at low heights the peak comes from coupling and need not grow with height. From the high level of nand2_2 B at `tt_0p60V_27C`, 0.25 τ gives 6.44 mV at 0.2 of the supply, 1.80 mV at 0.4 and 0.52 mV at 0.5, so that table starts at 0.7 (`build/noise_tables_sample sg13g2_nand2_2 tt_0p60V_27C 0.25,0.5,1,2,4 0.2,0.3,0.4,0.5,0.6,0.7,0.8,1.0`). A table left without a height is a miss.
 - **Added heights.** The middle of every height interval is run at every width and compared with the straight line between its ends. Where one differs by more than half the playback bound, 2.5 % of the run or 1 mV for a peak and 2.5 % or 1 ps for a width, whichever is larger, the middle joins that table's index and the two new intervals are checked in turn, the worst intervals first. Each table gains its own heights from the same runs, so the peak and width tables of one level can have different indices.
 - **Added widths.** Once its heights are refined, a propagated-noise table's widths are refined by the same rule: the middle of every width interval is run at every height of the table and joins the widths where it misses the straight line by more than half the playback bound. The heights are then refined again across the new widths, and so on until a round adds no width. An immunity table gains widths the same way, with the immunity searched at the middle of each interval whose ends both have one, against 2.5 % of the immunity or 1 mV.
-- **Cap.** A table gains at most 24 heights and 24 widths in at most 4 rounds. A table that still misses gives its worst middle point. The arc's timing group is then written without its six noise tables, the arc is named on a `noise tables left out:` line, and it must stand in `signoff/pending` under `noise_tables:playback:CORNER/ARC`, which `nadir playback` checks. A cell stays in the library for its timing.
+- **Cell centres.** In a round whose widths gain nothing, the centre of every cell of a propagated-noise table is run and compared with the mean of its four corners, the bilinear value there, against the same half of the playback bound, because the middles of the edges cannot see a term that vanishes on every edge of a cell. A cell that misses gains the middle of the axis along which its value moves more, the axis with the larger sum of absolute corner differences over the cell's two edges (a tie goes to the width). The worst cells go first, and the next round checks each new row or column at its own interval middles. On the case of the playback (nand2_2 A, `tt_0p60V_27C`) the width table grew from 7 × 9 to 18 × 19 entries and reads 172.3 ps at 0.8164 ns and 427.3 mV, where ngspice gives 172.3 ps, and 183.8 ps at the former centre, where ngspice gives 183.7 ps (`build/noise_tables_sample sg13g2_nand2_2 tt_0p60V_27C 0.5,1,4 0.2,0.4,0.6,0.8,1`).
+- **One-entry immunity table.** Where an immunity table would start at its widest width with one entry, the interval below that width is bisected four times at most. Each middle without an immunity becomes the new lower end, and the first middle with one joins the table's own index. A table still left with one entry is the arc's miss by name, because the playback cannot place a point off a single width. At `ss_0p40V_27C` on the widths 0.5, 1 and 4 τ both low immunity tables of nand2_2 held one entry at 4 τ, and both gained 2.5 τ (A 345.8 mV, B 371.3 mV) with the bisection (R33).
+- **Cap.** A table gains at most 24 heights and 24 widths in at most 8 rounds, whatever check added them. With 4 rounds, three width tables were still gaining centre entries in their fourth round within their entry caps, and all three meet their bound with 8. A table that still misses gives its worst middle point. The arc's timing group is then written without its six noise tables, the arc is named on a `noise tables left out:` line, and it must stand in `signoff/pending` under `noise_tables:playback:CORNER/ARC`, which `nadir playback` checks. A cell stays in the library for its timing.
 - **Cells without noise tables.** A sample's `without_noise` list names cells whose timing groups are written without noise tables and whose noise shards are not run. They need the same pending rows. The CI sample names buf_1: in `make liberty` at commit 32552b1 its width tables missed at the caps at all five corners, and its noise shard was the last of each corner to end, 738 to 872 s after the corner started.
 
 Unit tests hold the start width, the start height of a width table, the added heights on a synthetic exponential peak, a middle just past and just inside 2.5 % and the 1 mV and 1 ps floors, the worst interval first in both orders, the cap, and an absent entry that fails the writer.
