@@ -37,7 +37,7 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 | `build/nadir run ... --option NAME=VALUE` | the same with a simulator option set on the header's `.option` line (repeatable); the report states the change and the largest shift it caused |
 | `build/nadir accept --kit K --corner C --study S` | takes the last run of that study and corner as its new baseline; a run that failed or disagrees with its direct decks is refused |
 | `build/nadir run --kit sky130 --corner tt --study calibration [--doc doc/calibration.md]` | runs the SKY130 device study, compares it with `baselines/sky130/ci/devices/tt.csv` and its direct decks, and compares the thresholds with the reference notes "Threshold and the regions"; writes `calibration.md` in its run folder and, with `--doc`, at that path |
-| `build/nadir bench devices\|cells\|noise\|calibration` | the command of a bench under `signoff run` |
+| `build/nadir bench devices\|cells\|noise\|noise_direct\|calibration` | the command of a bench under `signoff run`; `noise` runs the noise study's session alone and `noise_direct` the session with its direct decks, so that a fault aimed at the session's rows reruns the session only |
 | `build/nadir report width --out doc/vth_width.md` | writes the table of Vth_cc against W from the last device run at tt, ss and ff |
 | `build/nadir report margins --out doc/noise_margins.md` | writes each cell's worst NM at each step and its lowest functional supply from the last full cells run (`--sample full`) at tt, ss and ff |
 | `build/nadir report immunity --out doc/noise_immunity.md` | writes each cell's noise immunity height at every CI supply, level and width from the last CI noise run at tt, ss and ff |
@@ -63,9 +63,9 @@ An unknown kind, a kind named twice or an empty list exits 2 before anything run
 
 OpenSTA warns once for each timing group of a library without timing tables (warning 1311, no table models), so such a library serves the playback and not timing.
 
-`make check` runs the build, the unit and command-line tests (`ctest`) and `nadir check-baselines`, then two lanes side by side, and last `nadir check-pending` on the pending list.
+`make check` runs the build, the unit and command-line tests (`ctest`) and `nadir check-baselines`, then two lanes, side by side on four cores or more and one after the other on fewer, and last `nadir check-pending` on the pending list. Each part prints a `cost` line with its wall and processor time.
 One lane is `signoff run signoff/noise.toml`. The other is `signoff run signoff/nadir.toml` and `signoff run signoff/calibration.toml`, then `nadir liberty` at the five Liberty corners, `signoff run signoff/liberty.toml`, `nadir map-corners`, `nadir playback` at every corner and `nadir paths`.
-The noise bench has its own configuration, `signoff/noise.toml`, on the corners of `signoff/nadir.limits.toml`: signoff shares the cores among a configuration's faults, and among the eight faults of one configuration the noise fault's three corners ran one after another on one core.
+The noise benches have their own configuration, `signoff/noise.toml`, on the corners of `signoff/nadir.limits.toml`, because signoff shares the cores among a configuration's faults. Bench `noise` holds the drift and immunity rows and bench `noise_direct` the direct-deck rows, so the fault `immunity_linear` reruns the session alone.
 The calibration configuration holds the worst difference from the notes at 1 mV (`calibration_reference`), and its fault `dropped_vds_half` must fail that row.
 The Liberty configuration has signoff read each library with OpenSTA and Yosys, simulate its delay and transition tables again, compare the kit corners with the kit's tables, and compare the libraries just built with those committed under `liberty/ci/`.
 
