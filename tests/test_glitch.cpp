@@ -266,6 +266,116 @@ TEST_CASE("settled within 1 mV of the level at t = 0, either side of the limit")
   CHECK_FALSE(settled({}));
 }
 
+// EARLY END OF THE SETTLE WINDOW
+
+namespace {
+
+// Samples at t = 0, 1, 2, ... of an output resting at 0.6 V (high) or 0 V (low),
+// with the input glitch ending at t = 3.
+constexpr double kAfter = 3;
+
+std::vector<double> steps_of(const std::vector<double>& out) {
+  std::vector<double> time;
+  for (size_t i = 0; i < out.size(); ++i) time.push_back(static_cast<double>(i));
+  return time;
+}
+
+SettleScan scan(const std::vector<double>& out, bool rests_high, double after = kAfter) {
+  return scan_settle(steps_of(out), out, rests_high, after);
+}
+
+}  // namespace
+
+TEST_CASE("the settle band lies 1 mV either side of the level") {
+  auto band = settle_band(0.6);
+  CHECK(band.low == Catch::Approx(0.599).epsilon(1e-12));
+  CHECK(band.high == Catch::Approx(0.601).epsilon(1e-12));
+}
+
+TEST_CASE("an output that never leaves its settle band runs the full window") {
+  auto still = scan({0.6, 0.6, 0.6005, 0.5995, 0.6, 0.6, 0.6}, true);
+  CHECK_FALSE(still.end);
+  CHECK_FALSE(still.away);
+
+  // Exactly 1 mV off is still inside the band, and so is no departure.
+  auto band = settle_band(0.6);
+  auto edge = scan({0.6, band.low, 0.6, 0.6, 0.6, 0.6}, true);
+  CHECK_FALSE(edge.end);
+  CHECK_FALSE(edge.away);
+  auto low_edge = scan({0.0, 0.0, settle_band(0.0).high, 0.0, 0.0, 0.0}, false);
+  CHECK_FALSE(low_edge.end);
+
+  // A kick away from the other rail is no departure, however large.
+  CHECK_FALSE(scan({0.6, 0.65, 0.6, 0.6, 0.6, 0.6}, true).end);
+  CHECK_FALSE(scan({0.0, -0.05, 0.0, 0.0, 0.0, 0.0}, false).end);
+}
+
+TEST_CASE("a departure just past the band and back after the input glitch ends the window at the return") {
+  auto band = settle_band(0.6);
+  double past = std::nextafter(band.low, 0.0);
+  auto dip = scan({0.6, 0.6, 0.6, 0.6, past, 0.6, 0.6, 0.6}, true);
+  REQUIRE(dip.end);
+  CHECK(*dip.end == 5);
+
+  double over = std::nextafter(settle_band(0.0).high, 1.0);
+  auto rise = scan({0.0, 0.0, 0.0, 0.0, over, 0.0, 0.0}, false);
+  REQUIRE(rise.end);
+  CHECK(*rise.end == 5);
+}
+
+TEST_CASE("a departure and return while the input glitch lasts ends nothing") {
+  // Away at t = 1, back at t = 2, and inside from then on
+  auto early = scan({0.6, 0.55, 0.6, 0.6, 0.6, 0.6, 0.6}, true);
+  CHECK_FALSE(early.end);
+  CHECK_FALSE(early.away);
+  auto rise = scan({0.0, 0.05, 0.0, 0.0, 0.0, 0.0, 0.0}, false);
+  CHECK_FALSE(rise.end);
+
+  // A return at exactly the glitch's end is not after it; one sample later is.
+  auto at_end = scan({0.6, 0.55, 0.55, 0.6, 0.6, 0.6}, true);
+  CHECK_FALSE(at_end.end);
+  auto just_after = scan({0.6, 0.55, 0.55, 0.6, 0.6, 0.6}, true, std::nextafter(kAfter, 0.0));
+  REQUIRE(just_after.end);
+  CHECK(*just_after.end == 3);
+}
+
+TEST_CASE("a departure during the input glitch and a return after it ends the window at the return") {
+  auto dip = scan({0.6, 0.5, 0.3, 0.4, 0.55, 0.5995, 0.6, 0.6}, true);
+  REQUIRE(dip.end);
+  CHECK(*dip.end == 5);
+  auto rise = scan({0.0, 0.1, 0.3, 0.2, 0.05, 0.0005, 0.0, 0.0}, false);
+  REQUIRE(rise.end);
+  CHECK(*rise.end == 5);
+}
+
+TEST_CASE("a late hump after the input glitch ends the window after its return, not at the first sample inside") {
+  // Inside at t = 4 and 5, before the hump arrives at t = 6 to 8
+  auto late = scan({0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.55, 0.4, 0.55, 0.6, 0.6}, true);
+  REQUIRE(late.end);
+  CHECK(*late.end == 9);
+
+  // The same after a small departure and return while the input glitch lasts
+  auto both = scan({0.6, 0.59, 0.6, 0.6, 0.6, 0.6, 0.55, 0.4, 0.55, 0.6, 0.6}, true);
+  REQUIRE(both.end);
+  CHECK(*both.end == 9);
+
+  // A return that overshoots past the band on the far side counts only once inside
+  auto overshoot = scan({0.0, 0.0, 0.0, 0.0, 0.2, 0.1, -0.01, -0.002, -0.0005, 0.0}, false);
+  REQUIRE(overshoot.end);
+  CHECK(*overshoot.end == 8);
+}
+
+TEST_CASE("an output still away at the end of its samples has no early end") {
+  auto away = scan({0.6, 0.6, 0.6, 0.6, 0.5, 0.4}, true);
+  CHECK_FALSE(away.end);
+  CHECK(away.away);
+}
+
+TEST_CASE("the settle scan fails on empty or ragged vectors") {
+  CHECK_THROWS_AS(scan_settle({}, {}, true, kAfter), PointError);
+  CHECK_THROWS_AS(scan_settle({0, 1}, {0.6, 0.6, 0.6}, true, kAfter), PointError);
+}
+
 TEST_CASE("glitch shape by hand: edges of w/5, a flat top of 4w/5, and width w at half height") {
   double width = 2.633e-10;
   auto shape = glitch_shape(width);

@@ -24,6 +24,28 @@ bool settled(double start, double end) { return std::fabs(end - start) <= kSettl
 
 bool settled(const std::vector<double>& out) { return !out.empty() && settled(out.front(), out.back()); }
 
+// EARLY END OF THE SETTLE WINDOW
+SettleBand settle_band(double level) { return {level - kSettleVolts, level + kSettleVolts}; }
+
+SettleScan scan_settle(const std::vector<double>& time, const std::vector<double>& out, bool rests_high, double after) {
+  if (out.empty() || time.size() != out.size()) throw PointError("the output's vectors are empty or ragged");
+  auto band = settle_band(out.front());
+  SettleScan scan;
+  for (size_t i = 0; i < out.size(); ++i) {
+    bool inside = out[i] >= band.low && out[i] <= band.high;
+    if (!scan.away) {
+      scan.away = rests_high ? out[i] < band.low : out[i] > band.high;
+    } else if (inside) {
+      scan.away = false;
+      if (time[i] > after) {
+        scan.end = i;
+        return scan;
+      }
+    }
+  }
+  return scan;
+}
+
 // OUTPUT GLITCH WIDTH
 namespace {
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <functional>
+#include <optional>
 #include <vector>
 
 #include "extract/figure.h"
@@ -28,6 +29,26 @@ double glitch_peak(double start, double lowest, double highest, bool rests_high)
 // The output ends within 1 mV of its level at t = 0.
 bool settled(const std::vector<double>& out);
 bool settled(double start, double end);
+
+// EARLY END OF THE SETTLE WINDOW
+// A glitch transient may end before its window once the output has left the
+// band of kSettleVolts around its level at t = 0 toward the other rail and is
+// back inside it at a sample after the input glitch has ended. A return while
+// the input glitch lasts ends nothing, and the output must leave again, so that
+// a glitch arriving late through several stages is not cut off (R34).
+struct SettleBand {
+  double low = 0;
+  double high = 0;
+};
+SettleBand settle_band(double level);
+
+struct SettleScan {
+  std::optional<size_t> end;  // the first sample at which the window may end
+  bool away = false;          // left the band toward the other rail since its last return
+};
+
+// The rule over the samples so far, `after` being the end of the input glitch
+SettleScan scan_settle(const std::vector<double>& time, const std::vector<double>& out, bool rests_high, double after);
 
 // OUTPUT GLITCH WIDTH
 // Half a peak under 1 mV lies inside the settle bound, where a settled output

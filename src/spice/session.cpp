@@ -3,6 +3,7 @@
 #include <ngspice/sharedspice.h>
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <cstring>
 #include <regex>
@@ -85,6 +86,10 @@ Session::Session() {
 
 void Session::on_line(const std::string& line) { transcript_.push_back(line); }
 void Session::on_init(const std::vector<std::string>& names) {
+  if (resuming_) {
+    if (names != init_names_) vectors_changed_ = true;
+    return;
+  }
   init_names_ = names;
   rows_.clear();
 }
@@ -119,6 +124,9 @@ void Session::command(const std::string& line) {
   std::vector<char> buffer(line.begin(), line.end());
   buffer.push_back('\0');
   int status = ngSpice_Command(buffer.data());
+  // ngspice keeps the parsed form of every command until it is sent a null
+  // command, about 1 kB for an alter, which thousands of points would add up.
+  ngSpice_Command(nullptr);
   check(line, status, 0);
 }
 
@@ -150,7 +158,10 @@ Table Session::collect(const std::string& line) {
   rows_.clear();
   scale_index_ = -1;
   command(line);
+  return table_of(line);
+}
 
+Table Session::table_of(const std::string& line) const {
   Table table;
   table.names = init_names_;
   table.columns.assign(init_names_.size(), {});
@@ -175,18 +186,117 @@ Table Session::analyse(const std::string& line, size_t expected_points) {
 
 Table Session::transient(const std::string& line, double stop) {
   ++transients_;
-  size_t said = transcript_.size();
   Table table = collect(line);
-  const auto& time = table.sweep();
-  if (time.size() < 3 || time.front() != 0.0 || std::fabs(time.back() - stop) > 1e-6 * stop) {
-    std::string complaint;
-    for (size_t i = said; i < transcript_.size(); ++i)
-      if (!trim(transcript_[i]).empty()) complaint += (complaint.empty() ? "" : " / ") + trim(transcript_[i]);
-    throw PointError("'" + line + "' delivered " + std::to_string(time.size()) + " points ending at " +
-                     format_number(time.empty() ? 0.0 : time.back()) + " s, expected the run to end at " +
-                     format_number(stop) + " s" + (complaint.empty() ? "" : "; ngspice: " + complaint));
-  }
+  check_time(table, line, stop, false, transcript_);
   return table;
+}
+
+void Session::check_time(const Table& table, const std::string& line, double stop, bool ended,
+                         const std::vector<std::string>& said) const {
+  const auto& time = table.sweep();
+  bool rising = true;
+  for (size_t i = 1; i < time.size() && ended; ++i) rising = rising && time[i] > time[i - 1];
+  bool end = !time.empty() && (ended ? time.back() < stop : std::fabs(time.back() - stop) <= 1e-6 * stop);
+  if (time.size() >= 3 && time.front() == 0.0 && rising && end) return;
+
+  std::string complaint;
+  for (auto& text : said)
+    if (!trim(text).empty()) complaint += (complaint.empty() ? "" : " / ") + trim(text);
+  std::string expected = ended ? "a halt before " + format_number(stop) + " s" : "the run to end at " + format_number(stop) + " s";
+  throw PointError("'" + line + "' delivered " + std::to_string(time.size()) + " points ending at " +
+                   format_number(time.empty() ? 0.0 : time.back()) + " s" + (rising ? "" : ", its time not rising") +
+                   ", expected " + expected + (complaint.empty() ? "" : "; ngspice: " + complaint));
+}
+
+// BREAKPOINTS
+// Each breakpoint is deleted by its number once it has halted the run or the
+// run has ended, so that `status` lists exactly the one just set. `delete all`
+// is not used because it also clears the deck's save list.
+// Where the first condition of a stop command is on the time, ngspice adds a
+// time point there, so a halted transient would step differently from a plain
+// one. The session's own "when time > 0" adds nothing, and every other
+// condition on the time comes second.
+int Session::arm(const std::string& conditions) {
+  command("stop " + conditions);
+  command("status");
+  std::vector<int> numbers;
+  for (auto& text : transcript_) {
+    std::smatch match;
+    if (std::regex_search(text, match, std::regex(R"(^\s*([0-9]+)\s+stop\b)"))) numbers.push_back(std::stoi(match[1]));
+  }
+  if (numbers.size() == 1) return numbers.front();
+  for (int number : numbers) command("delete " + std::to_string(number));
+  throw PointError("ngspice listed " + std::to_string(numbers.size()) + " breakpoints after 'stop " + conditions +
+                   "', expected one");
+}
+
+Session::Halted Session::transient(const std::string& line, double stop, const Breakpoint& next) {
+  ++transients_;
+  init_names_.clear();
+  rows_.clear();
+  scale_index_ = -1;
+  vectors_changed_ = false;
+
+  // A condition met at the run's last time point ends the run without halting
+  // it, and ngspice then keeps the halt pending for the next analysis, so no
+  // breakpoint may hold that close to `stop`.
+  char before_end[64];
+  std::snprintf(before_end, sizeof before_end, " when time < %.17g", stop * (1 - 2e-6));
+
+  Halted run;
+  std::vector<std::string> said;
+  std::string conditions = "when time > 0";
+  bool resume = false;
+  int armed = -1;
+  try {
+    while (true) {
+      armed = arm(conditions + before_end);
+      resuming_ = resume;
+      command(resume ? "resume" : line);
+      resuming_ = false;
+      said.insert(said.end(), transcript_.begin(), transcript_.end());
+
+      // ngspice says "pause requested" for a halt only where no earlier message
+      // is pending (after gmin stepping it repeats that one), and "simulation
+      // interrupted" for every halt.
+      std::regex met(R"(^\s*)" + std::to_string(armed) + R"(\s*:\s*condition met)");
+      bool halted = false, paused = false;
+      for (auto& text : transcript_) {
+        halted = halted || std::regex_search(text, met);
+        paused = paused || text.find("simulation interrupted") != std::string::npos;
+      }
+      command("delete " + std::to_string(armed));
+      armed = -1;
+      if (vectors_changed_) throw PointError("'" + line + "' changed its vectors when resumed");
+      if (halted != paused)
+        throw PointError("'" + line + "' " + (halted ? "met its breakpoint without halting" : "halted without its breakpoint") +
+                         " (stop " + conditions + before_end + ")");
+      if (!halted) break;
+
+      auto following = next(table_of(line));
+      if (!following) {
+        run.ended = true;
+        break;
+      }
+      if (std::regex_search(*following, std::regex(R"(^\s*when\s+time\b)")))
+        throw PointError("breakpoint 'stop " + *following + "' starts with the time, at which ngspice would add a time point");
+      conditions = *following;
+      resume = true;
+    }
+  } catch (...) {
+    resuming_ = false;
+    if (armed >= 0) {
+      try {
+        command("delete " + std::to_string(armed));
+      } catch (const PointError&) {
+      }
+    }
+    throw;
+  }
+
+  run.table = table_of(line);
+  check_time(run.table, line, stop, run.ended, said);
+  return run;
 }
 
 void Session::set_dc(const std::string& source, double volts) {

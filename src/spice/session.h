@@ -1,6 +1,8 @@
 #pragma once
 
+#include <functional>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -43,6 +45,20 @@ class Session {
   // points. Fails unless the time vector runs from 0 to `stop`.
   Table transient(const std::string& line, double stop);
 
+  // A transient that ngspice halts at breakpoints. `next` is called once the
+  // first time step is done and again at each halt, with the vectors so far,
+  // and returns the conditions of the next `stop` command (such as
+  // "when v(out) < 0.599"), or nothing to end the transient at that halt. A
+  // first condition on the time, at which ngspice would add a time point, fails.
+  // Fails unless the time vector rises from 0 to `stop`, or to the halt at
+  // which `next` ended it.
+  struct Halted {
+    Table table;
+    bool ended = false;  // at a halt, before `stop`
+  };
+  using Breakpoint = std::function<std::optional<std::string>(const Table&)>;
+  Halted transient(const std::string& line, double stop, const Breakpoint& next);
+
   // Sets a source's DC value with alter and reads it back.
   void set_dc(const std::string& source, double volts);
 
@@ -63,11 +79,17 @@ class Session {
   Session();
   void check(const std::string& what, int status, size_t first_line);
   Table collect(const std::string& line);
+  Table table_of(const std::string& line) const;
+  void check_time(const Table& table, const std::string& line, double stop, bool ended,
+                  const std::vector<std::string>& said) const;
+  int arm(const std::string& conditions);
 
   std::vector<std::string> transcript_;
   std::vector<std::string> init_names_;
   std::vector<std::vector<double>> rows_;
   int scale_index_ = -1;
+  bool resuming_ = false;       // a resumed run announces its vectors again
+  bool vectors_changed_ = false;
   bool loaded_ = false;
   bool exited_ = false;
   int exit_status_ = 0;

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <toml++/toml.hpp>
@@ -184,18 +186,51 @@ void set_static_level(const CellPorts& cell, const GlitchPoint& point) {
 
 namespace {
 
+// Thresholds go to ngspice with every digit, so that its breakpoints compare
+// the output with the same doubles as scan_settle.
+std::string exact_number(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.17g", value);
+  return text;
+}
+
+// The glitch transient ends early by scan_settle: ngspice halts it where the
+// output leaves the settle band toward the other rail, and again where it is
+// back inside, which ends the transient once the input glitch is over.
 // At some glitch widths ngspice stops at the glitch's first corner with
 // "Timestep too small", a rounding error short of the corner on the step grid.
 // The run is made again once at a step 0.1 % finer, which steps past it.
-Table glitch_transient(const GlitchPoint& point, const GlitchRun& run, double divisor) {
+Session::Halted glitch_transient(const GlitchPoint& point, const GlitchRun& run, double divisor) {
   auto& session = Session::get();
+  bool high = output_rests_high(point.arc, point.level);
+  double after = glitch_shape(point.width_tau * point.tau).end;
+  auto next = [&](const Table& so_far) -> std::optional<std::string> {
+    const auto& out = so_far.column("out");
+    auto scan = scan_settle(so_far.sweep(), out, high, after);
+    if (scan.end) return std::nullopt;
+    auto band = settle_band(out.front());
+    if (scan.away) return "when v(out) >= " + exact_number(band.low) + " when v(out) <= " + exact_number(band.high);
+    return high ? "when v(out) < " + exact_number(band.low) : "when v(out) > " + exact_number(band.high);
+  };
+
+  auto attempt = [&](double steps) {
+    auto halted = session.transient(tran_line(point, run.stop, steps), run.stop, next);
+    if (halted.ended) {
+      const auto& time = halted.table.sweep();
+      auto scan = scan_settle(time, halted.table.column("out"), high, after);
+      if (!scan.end || *scan.end + 1 != time.size())
+        throw PointError("the transient halted at " + format_number(time.back()) +
+                         " s, where the output is not back from the glitch after it ended");
+    }
+    return halted;
+  };
   try {
-    return session.transient(tran_line(point, run.stop, divisor), run.stop);
+    return attempt(divisor);
   } catch (const PointError& error) {
     if (std::string(error.what()).find("Timestep too small") == std::string::npos) throw;
   }
   session.command("destroy all");
-  return session.transient(tran_line(point, run.stop, divisor * kFinerStep), run.stop);
+  return attempt(divisor * kFinerStep);
 }
 
 }  // namespace
@@ -213,13 +248,15 @@ GlitchRun run_glitch(const NoiseStudy& study, const GlitchPoint& point) {
     run.stop = shape.end + window;
     session.command("alter @v_" + lower(point.arc.pin) + "[pulse] = [ " +
                     pulse_of(base, glitch_top(point), shape, 10 * run.stop) + " ]");
-    Table table = glitch_transient(point, run, study.session_step);
+    auto halted = glitch_transient(point, run, study.session_step);
+    const Table& table = halted.table;
     check_input(table, node, point);
     const auto& out = table.column("out");
-    bool done = settled(out);
+    bool done = halted.ended || settled(out);
     if (done) {
       run.peak = glitch_peak(out, high);
       run.width = glitch_width(table.sweep(), out, high);
+      run.end = table.sweep().back();
     }
     session.command("destroy all");
     if (done) return run;

@@ -62,6 +62,7 @@ struct GlitchRun {
   double peak = 0;
   Figure width;       // output width at half the peak, s
   double stop = 0;    // end of the final window, s
+  double end = 0;     // where the session's transient ended, at or before stop, s
   int doublings = 0;
 };
 
@@ -78,10 +79,12 @@ std::vector<Arc> load_noise_deck(const Kit& kit, const CellPorts& cell, double s
 void set_static_level(const CellPorts& cell, const GlitchPoint& point);
 
 // One glitch transient in the session's loaded noise deck, its window doubled
-// until the output settles within 1 mV. An output that never settles fails the point.
+// until the output settles within 1 mV. The transient ends before its window
+// where scan_settle allows, and an output that never settles fails the point.
 GlitchRun run_glitch(const NoiseStudy& study, const GlitchPoint& point);
 
-// A point to run again as a direct deck, with the session's final window.
+// A point to run again as a direct deck, with the session's final window in
+// full, never cut at the session's early end.
 struct DirectGlitch {
   GlitchPoint point;
   std::string key;
