@@ -10,6 +10,7 @@
 
 #include "liberty/lef.h"
 #include "liberty/levels.h"
+#include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "run/run.h"
 #include "spice/session.h"
@@ -27,16 +28,6 @@ namespace {
 
 const char* kNominalCorner = "tt_1p20V_25C";
 const char* kLoadCell = "sg13g2_inv_1";
-
-LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::string& name,
-                          const std::string& limits) {
-  std::string known;
-  for (auto& corner : corners) {
-    if (corner.name == name) return corner;
-    known += (known.empty() ? "" : ", ") + corner.name;
-  }
-  throw InputError("corner '" + name + "' is not in " + limits + "; its corners: " + known);
-}
 
 std::string corner_header(const Kit& kit, const LibertyCorner& corner, const std::string& path) {
   return write_header_file(kit.header(corner.name, corner.process, corner.vdd, corner.temperature), path);
@@ -424,6 +415,38 @@ std::string set_cell_levels(CellModel& cell, const std::vector<ArcTransfer>& arc
   return "";
 }
 
+std::vector<std::string> merge_noise_groups(std::vector<TimingGroup>& timing, const std::vector<TimingGroup>& noise,
+                                            const std::string& arc, double load, double tau, double supply) {
+  std::vector<std::string> left_out;
+  for (auto& group : timing) {
+    auto found = std::find_if(noise.begin(), noise.end(), [&](const TimingGroup& other) {
+      return other.related_pin == group.related_pin && other.side == group.side;
+    });
+    if (found == noise.end()) throw InputError("no noise tables for " + arc);
+
+    // Noise tables that miss, or hold an absent entry, leave the arc's six out and the cell in
+    if (!found->miss.empty()) {
+      left_out.push_back(arc + ": " + found->miss);
+      continue;
+    }
+    auto absent = absent_noise_entries(*found, tau, supply);
+    if (!absent.empty()) {
+      std::string text;
+      for (auto& entry : absent) text += (text.empty() ? "" : "; ") + entry;
+      left_out.push_back(arc + ": " + text);
+      continue;
+    }
+    group.noise_immunity_low = found->noise_immunity_low;
+    group.noise_immunity_high = found->noise_immunity_high;
+    for (auto* table : {&group.noise_immunity_low, &group.noise_immunity_high}) table->load = load;
+    group.propagated_noise_height_low = found->propagated_noise_height_low;
+    group.propagated_noise_height_high = found->propagated_noise_height_high;
+    group.propagated_noise_width_low = found->propagated_noise_width_low;
+    group.propagated_noise_width_high = found->propagated_noise_width_high;
+  }
+  return left_out;
+}
+
 std::vector<std::string> load_liberty_cells(const std::string& path, const std::string& sample) {
   auto table = read_toml(path);
   auto* cells = table["sample"][sample]["cells"].as_array();
@@ -458,6 +481,43 @@ std::string liberty_path(const std::string& sample, const std::string& corner) {
   return "build/liberty/" + (sample == "ci" ? "" : sample + "/") + "sg13g2_nadir_" + corner + ".lib";
 }
 
+std::string committed_liberty_path(const std::string& sample, const std::string& corner) {
+  return "liberty/" + sample + "/sg13g2_nadir_" + corner + ".lib";
+}
+
+Provenance library_provenance(const Kit& kit, const std::vector<std::string>& header,
+                              const std::vector<std::string>& cells, const NoiseStudy& noise,
+                              const std::string& ngspice) {
+  Provenance provenance = provenance_of(header, kit.osdi, ngspice);
+  provenance.init = kit.init;
+  for (auto& path : {kit.cells.netlist, kit.cells.lef}) {
+    if (!file_exists(path)) throw InputError("cell file not found: " + path);
+    provenance.files.emplace_back(fold_pdk_root(path), sha256_file(path));
+  }
+  std::string netlist = read_file(kit.cells.netlist);
+  for (auto& cell : cells) provenance.cells[cell] = sha256_hex(subckt_text(netlist, cell));
+  provenance.settings["noise.session_step"] = noise.session_step;
+  provenance.settings["noise.window_tau"] = noise.window_tau;
+  provenance.settings["noise.doublings"] = noise.doublings;
+  return provenance;
+}
+
+ProvenanceCheck check_provenance(const Provenance& now, const std::string& committed) {
+  ProvenanceCheck check;
+  check.committed = committed;
+  if (!file_exists(committed)) {
+    check.not_compared = "no library is committed at " + committed;
+    return check;
+  }
+  // A committed library that names no provenance is reported, not taken as unchanged
+  try {
+    check.changes = compare_provenance(now, read_liberty_provenance(read_file(committed), committed));
+  } catch (const InputError& error) {
+    check.not_compared = error.what();
+  }
+  return check;
+}
+
 LibertyOutcome run_liberty(const LibertySetting& setting) {
   auto corners = load_liberty_corners(setting.limits);
   auto corner = find_corner(corners, setting.corner, setting.limits);
@@ -480,12 +540,19 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   std::string netlist_path = absolute_path(kit.cells.netlist);
   std::string netlist = read_file(netlist_path);
 
-  std::string header = absolute_path(corner_header(kit, corner, setting.out + "/header.spice"));
+  auto header_lines = kit.header(corner.name, corner.process, corner.vdd, corner.temperature);
+  std::string header = absolute_path(write_header_file(header_lines, setting.out + "/header.spice"));
   std::string nominal_header = absolute_path(corner_header(kit, nominal, setting.out + "/nominal_header.spice"));
 
-  // TAU AND ARCS
+  // PROVENANCE
+  // The inputs are hashed before any shard runs, so that the library names what it was made from.
   LibertyOutcome outcome;
   auto& session = Session::get();
+  Provenance provenance = library_provenance(kit, header_lines, cells, load_noise_settings(setting.noise_study),
+                                             session.version());
+  outcome.provenance = check_provenance(provenance, setting.committed);
+
+  // TAU AND ARCS
   for (auto& line : kit.init) session.command(line);
   outcome.tau = measure_corner_tau(kit, corner, header, netlist_path, "decks");
   outcome.tau_nominal = measure_corner_tau(kit, nominal, nominal_header, netlist_path, "decks");
@@ -553,6 +620,7 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   library.name = "sg13g2_nadir_" + corner.name;
   library.corner = corner;
   library.generated_by = setting.command;
+  library.provenance = provenance;
   for (auto& cell_name : cells) {
     CellModel cell = read_pin_model(folder_of("pins:" + cell_name) + "/pins.toml");
     if (cell.name != cell_name) throw InputError("the pins shard of " + cell_name + " holds " + cell.name);
@@ -567,30 +635,13 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
       else
         outcome.noise_left_out.push_back(ordered[i].substr(7) + ": not run, the cell is in sample." + setting.sample +
                                          ".without_noise of " + setting.study);
-      for (auto& group : read_timing_groups(folders[i] + "/timing.toml")) {
+      auto groups = read_timing_groups(folders[i] + "/timing.toml");
+      for (auto& group : groups)
         if (!group.miss.empty()) misses += (misses.empty() ? "" : "; ") + group.miss;
-        cell.timing.push_back(group);
-        if (!with_noise) continue;
-
-        auto found = std::find_if(noise.begin(), noise.end(), [&](const TimingGroup& other) {
-          return other.related_pin == group.related_pin && other.side == group.side;
-        });
-        if (found == noise.end()) throw InputError("no noise tables for " + ordered[i]);
-
-        // Noise tables that miss leave the arc's six out, and the cell in
-        if (!found->miss.empty()) {
-          outcome.noise_left_out.push_back(ordered[i].substr(7) + ": " + found->miss);
-          continue;
-        }
-        auto& written = cell.timing.back();
-        for (auto* table : {&found->noise_immunity_low, &found->noise_immunity_high}) table->load = load;
-        written.noise_immunity_low = found->noise_immunity_low;
-        written.noise_immunity_high = found->noise_immunity_high;
-        written.propagated_noise_height_low = found->propagated_noise_height_low;
-        written.propagated_noise_height_high = found->propagated_noise_height_high;
-        written.propagated_noise_width_low = found->propagated_noise_width_low;
-        written.propagated_noise_width_high = found->propagated_noise_width_high;
-      }
+      if (with_noise)
+        for (auto& line : merge_noise_groups(groups, noise, ordered[i].substr(7), load, outcome.tau, corner.vdd))
+          outcome.noise_left_out.push_back(line);
+      cell.timing.insert(cell.timing.end(), groups.begin(), groups.end());
     }
     auto transfers = std::find(ordered.begin(), ordered.end(), "cells:" + cell_name);
     std::string absent = set_cell_levels(cell, read_arc_transfers(folders[transfers - ordered.begin()] + "/cells.toml"),

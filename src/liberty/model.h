@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "kit/kit.h"
+
 namespace nadir {
 
 // One corner of signoff/liberty.limits.toml.
@@ -19,6 +21,10 @@ struct LibertyCorner {
 // The corners of a locked limits file, in its order. A missing or garbled file,
 // or a corner without its process, supply or temperature, is an input error.
 std::vector<LibertyCorner> load_liberty_corners(const std::string& path);
+
+// The corner of that name; one the limits file `limits` lacks is an input error.
+LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::string& name,
+                          const std::string& limits);
 
 // A table over input transition (index_1, s) and output load (index_2, F), in
 // SI units; values[i][j] belongs to index_1[i] and index_2[j].
@@ -94,6 +100,7 @@ struct Library {
   std::string name;  // sg13g2_nadir_CORNER
   LibertyCorner corner;
   std::string generated_by;  // the command that wrote it
+  Provenance provenance;     // what it was made from, for its opening comment
   std::vector<CellModel> cells;
 };
 
