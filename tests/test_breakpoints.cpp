@@ -110,6 +110,64 @@ int main() {
     expect(after.names == plain.names && after.points() == plain.points() && same_start(after, plain),
            "the plain transient after a halted one differs from the first");
 
+    // A LONG CONJUNCTION
+    // Every clause of one stop command must hold, the last as much as the first,
+    // up to the room the session leaves for them.
+    std::string padding;
+    while (padding.size() + 60 < kBreakpointChars) padding += " when v(vdd) > 0.5";
+    std::string long_dip = "when v(out) < 0.5" + padding;
+    auto conjunction = session.transient(line, stop, [&](const Table& so_far) -> std::optional<std::string> {
+      if (so_far.sweep().back() == ended_at) return std::nullopt;
+      return long_dip;
+    });
+    session.command("destroy all");
+    std::printf("long conjunction of %zu characters: %s at %g s\n", long_dip.size(),
+                conjunction.ended ? "ended" : "not ended", conjunction.table.sweep().back());
+    expect(conjunction.ended && conjunction.table.sweep().back() == ended_at,
+           "a long conjunction did not halt where its one clause that changes first holds");
+    auto never = session.transient(line, stop, [&](const Table& so_far) -> std::optional<std::string> {
+      if (so_far.sweep().back() == ended_at) return std::nullopt;
+      return long_dip + " when v(vdd) > 1";
+    });
+    session.command("destroy all");
+    expect(!never.ended && never.table.points() == plain.points(),
+           "a long conjunction whose last clause never holds halted the run");
+    expect(listed_stops() == 0, "a breakpoint is left after the long conjunctions");
+
+    // TOO LONG FOR LIBNGSPICE
+    // libngspice cuts a command of more than 1023 characters, so the session
+    // refuses it before it is sent.
+    try {
+      session.transient(line, stop, [&](const Table&) -> std::optional<std::string> {
+        return long_dip + " when v(vdd) > 0.5 when v(vdd) > 0.5 when v(vdd) > 0.5";
+      });
+      expect(false, "a breakpoint longer than the session's room passed");
+    } catch (const PointError& error) {
+      std::printf("too long: %.120s\n", error.what());
+    }
+    session.command("destroy all");
+    expect(listed_stops() == 0, "a breakpoint is left after the one too long");
+    try {
+      session.command("echo " + std::string(kCommandChars - 4, 'x'));
+      expect(false, "a command of 1024 characters passed");
+    } catch (const PointError& error) {
+      std::printf("command of 1024 characters: %.80s\n", error.what());
+    }
+    session.command("echo " + std::string(kCommandChars - 5, 'x'));
+
+    // A NODE NOT SAVED
+    // A breakpoint reads the saved vectors only, and ngspice says so at each step.
+    try {
+      session.transient(line, stop, [&](const Table&) -> std::optional<std::string> {
+        return std::string("when v(vss) > 1");
+      });
+      expect(false, "a breakpoint on a node not saved passed");
+    } catch (const PointError& error) {
+      std::printf("node not saved: %.120s\n", error.what());
+    }
+    session.command("destroy all");
+    expect(listed_stops() == 0, "a breakpoint is left after the one on a node not saved");
+
     // SHORT FOR ANOTHER REASON
     // A run that ends without a halt short of the stop it was given fails.
     try {

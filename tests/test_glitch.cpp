@@ -280,8 +280,12 @@ std::vector<double> steps_of(const std::vector<double>& out) {
   return time;
 }
 
+Table output_table(const std::vector<double>& time, const std::vector<double>& out) {
+  return {"time", {"time", "out"}, {time, out}};
+}
+
 SettleScan scan(const std::vector<double>& out, bool rests_high, double after = kAfter) {
-  return scan_settle(steps_of(out), out, rests_high, after);
+  return scan_settle(output_table(steps_of(out), out), "out", {}, rests_high, after);
 }
 
 }  // namespace
@@ -372,8 +376,8 @@ TEST_CASE("an output still away at the end of its samples has no early end") {
 }
 
 TEST_CASE("the settle scan fails on empty or ragged vectors") {
-  CHECK_THROWS_AS(scan_settle({}, {}, true, kAfter), PointError);
-  CHECK_THROWS_AS(scan_settle({0, 1}, {0.6, 0.6, 0.6}, true, kAfter), PointError);
+  CHECK_THROWS_AS(scan_settle(output_table({}, {}), "out", {}, true, kAfter), PointError);
+  CHECK_THROWS_AS(scan_settle(output_table({0, 1}, {0.6, 0.6, 0.6}), "out", {}, true, kAfter), PointError);
 }
 
 TEST_CASE("glitch shape by hand: edges of w/5, a flat top of 4w/5, and width w at half height") {

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 #include "spice/session.h"
 #include "util.h"
@@ -27,23 +28,94 @@ bool settled(const std::vector<double>& out) { return !out.empty() && settled(ou
 // EARLY END OF THE SETTLE WINDOW
 SettleBand settle_band(double level) { return {level - kSettleVolts, level + kSettleVolts}; }
 
-SettleScan scan_settle(const std::vector<double>& time, const std::vector<double>& out, bool rests_high, double after) {
-  if (out.empty() || time.size() != out.size()) throw PointError("the output's vectors are empty or ragged");
-  auto band = settle_band(out.front());
+namespace {
+
+bool inside(const SettleBand& band, double value) { return value >= band.low && value <= band.high; }
+
+std::string exact_number(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.17g", value);
+  return text;
+}
+
+std::string band_conditions(const std::string& node, const SettleBand& band) {
+  return "when v(" + node + ") >= " + exact_number(band.low) + " when v(" + node + ") <= " + exact_number(band.high);
+}
+
+}  // namespace
+
+SettleScan scan_settle(const Table& table, const std::string& output, const std::vector<std::string>& nodes,
+                       bool rests_high, double after) {
+  const auto& time = table.sweep();
+  if (time.empty()) throw PointError("the settle scan has no samples");
+  std::vector<std::string> names = {output};
+  names.insert(names.end(), nodes.begin(), nodes.end());
+  std::vector<const std::vector<double>*> columns;
+  std::vector<SettleBand> bands;
+  for (auto& name : names) {
+    const auto& column = table.column(name);
+    if (column.size() != time.size())
+      throw PointError("vector " + name + " holds " + std::to_string(column.size()) + " samples, the time " +
+                       std::to_string(time.size()));
+    for (double value : column)
+      if (!std::isfinite(value)) throw PointError("vector " + name + " holds a sample that is not a number");
+    columns.push_back(&column);
+    bands.push_back(settle_band(column.front()));
+  }
+
+  const auto& out = *columns.front();
   SettleScan scan;
-  for (size_t i = 0; i < out.size(); ++i) {
-    bool inside = out[i] >= band.low && out[i] <= band.high;
+  for (size_t i = 0; i < time.size(); ++i) {
     if (!scan.away) {
-      scan.away = rests_high ? out[i] < band.low : out[i] > band.high;
-    } else if (inside) {
+      scan.away = rests_high ? out[i] < bands[0].low : out[i] > bands[0].high;
+      continue;
+    }
+    if (!inside(bands[0], out[i])) continue;
+    if (time[i] <= after) {
       scan.away = false;
-      if (time[i] > after) {
-        scan.end = i;
-        return scan;
-      }
+      continue;
+    }
+    bool all = true;
+    for (size_t k = 1; k < columns.size() && all; ++k) all = inside(bands[k], (*columns[k])[i]);
+    if (all) {
+      scan.end = i;
+      break;
     }
   }
+
+  size_t last = scan.end ? *scan.end : time.size() - 1;
+  for (size_t k = 0; k < columns.size(); ++k)
+    if (!inside(bands[k], (*columns[k])[last])) scan.outside.push_back(names[k]);
   return scan;
+}
+
+std::optional<std::string> settle_breakpoint(const Table& table, const SettleScan& scan, const std::string& output,
+                                             const std::vector<std::string>& nodes, bool rests_high, double after,
+                                             size_t room) {
+  if (scan.end) return std::nullopt;
+  auto band_of = [&](const std::string& node) { return settle_band(table.column(node).front()); };
+  auto out_band = band_of(output);
+  std::string conditions;
+  if (!scan.away) {
+    conditions = rests_high ? "when v(" + output + ") < " + exact_number(out_band.low)
+                            : "when v(" + output + ") > " + exact_number(out_band.high);
+  } else if (table.sweep().back() <= after) {
+    conditions = band_conditions(output, out_band);
+  } else {
+    std::vector<std::string> order = scan.outside;
+    std::vector<std::string> all = {output};
+    all.insert(all.end(), nodes.begin(), nodes.end());
+    for (auto& node : all)
+      if (std::find(order.begin(), order.end(), node) == order.end()) order.push_back(node);
+    for (auto& node : order) {
+      std::string more = band_conditions(node, band_of(node));
+      if (conditions.size() + 1 + more.size() > room) break;
+      conditions += (conditions.empty() ? "" : " ") + more;
+    }
+  }
+  if (conditions.empty() || conditions.size() > room)
+    throw PointError("the conditions of a settle breakpoint take more than " + std::to_string(room) + " characters");
+  return conditions;
 }
 
 // OUTPUT GLITCH WIDTH

@@ -2,9 +2,11 @@
 
 #include <functional>
 #include <optional>
+#include <string>
 #include <vector>
 
 #include "extract/figure.h"
+#include "spice/session.h"
 
 namespace nadir {
 
@@ -33,9 +35,13 @@ bool settled(double start, double end);
 // EARLY END OF THE SETTLE WINDOW
 // A glitch transient may end before its window once the output has left the
 // band of kSettleVolts around its level at t = 0 toward the other rail and is
-// back inside it at a sample after the input glitch has ended. A return while
-// the input glitch lasts ends nothing, and the output must leave again, so that
-// a glitch arriving late through several stages is not cut off (R34).
+// back inside it, at a sample after the input glitch has ended at which every
+// watched node of the circuit is inside its own band around its own level at
+// t = 0. A circuit whose every node is at its operating point has nothing left
+// to propagate, whereas an output back inside alone can still be followed by a
+// second hump from a stack node that is still away. A return of the output
+// while the input glitch lasts ends nothing, and the output must leave again,
+// so that a glitch arriving late through several stages is not cut off (R34).
 struct SettleBand {
   double low = 0;
   double high = 0;
@@ -43,12 +49,30 @@ struct SettleBand {
 SettleBand settle_band(double level);
 
 struct SettleScan {
-  std::optional<size_t> end;  // the first sample at which the window may end
-  bool away = false;          // left the band toward the other rail since its last return
+  std::optional<size_t> end;          // the first sample at which the window may end
+  bool away = false;                  // the output left toward the other rail since its last return within the glitch
+  std::vector<std::string> outside;   // watched nodes outside their band at the last sample, the output first
 };
 
-// The rule over the samples so far, `after` being the end of the input glitch
-SettleScan scan_settle(const std::vector<double>& time, const std::vector<double>& out, bool rests_high, double after);
+// The rule over the samples so far, `after` being the end of the input glitch.
+// `nodes` are the watched nodes besides the output. A node missing from the
+// table, a vector of another length than the time and a sample that is not a
+// number throw PointError.
+SettleScan scan_settle(const Table& table, const std::string& output, const std::vector<std::string>& nodes,
+                       bool rests_high, double after);
+
+// The conditions of the breakpoint at which ngspice is to halt next, at most
+// `room` characters, or nothing where the scan ends the window at the last
+// sample. Before the output has left, ngspice halts where it leaves toward the
+// other rail, and while the input glitch lasts, where the output is back in
+// its band. After the glitch it halts where every watched node is inside its
+// band, or, where their conditions take more than `room`, where those that fit
+// are, the nodes outside first, so that no sample at which the window may end
+// is passed over. Thresholds carry every digit, so that ngspice compares with
+// the doubles of scan_settle.
+std::optional<std::string> settle_breakpoint(const Table& table, const SettleScan& scan, const std::string& output,
+                                             const std::vector<std::string>& nodes, bool rests_high, double after,
+                                             size_t room);
 
 // OUTPUT GLITCH WIDTH
 // Half a peak under 1 mV lies inside the settle bound, where a settled output

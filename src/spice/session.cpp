@@ -121,6 +121,9 @@ void Session::check(const std::string& what, int status, size_t first_line) {
 // thousands of points.
 void Session::command(const std::string& line) {
   transcript_.clear();
+  if (line.size() > kCommandChars)
+    throw PointError("the command '" + line.substr(0, 40) + " ...' takes " + std::to_string(line.size()) +
+                     " characters, more than the " + std::to_string(kCommandChars) + " that libngspice reads");
   std::vector<char> buffer(line.begin(), line.end());
   buffer.push_back('\0');
   int status = ngSpice_Command(buffer.data());
@@ -151,6 +154,7 @@ void Session::load_deck(const std::vector<std::string>& lines) {
   int status = ngSpice_Circ(pointers.data());
   check("loading the deck", status, 0);
   loaded_ = true;
+  ++decks_;
 }
 
 Table Session::collect(const std::string& line) {
@@ -278,6 +282,9 @@ Session::Halted Session::transient(const std::string& line, double stop, const B
         run.ended = true;
         break;
       }
+      if (following->size() > kBreakpointChars)
+        throw PointError("breakpoint 'stop " + following->substr(0, 40) + " ...' takes more than " +
+                         std::to_string(kBreakpointChars) + " characters");
       if (std::regex_search(*following, std::regex(R"(^\s*when\s+time\b)")))
         throw PointError("breakpoint 'stop " + *following + "' starts with the time, at which ngspice would add a time point");
       conditions = *following;

@@ -28,6 +28,14 @@ struct Table {
 // Fails the point unless every sample holds the value a source was set to.
 void expect_constant(const std::vector<double>& values, double expected, const std::string& what);
 
+// libngspice copies each command into a buffer of 1024 bytes and cuts a longer
+// one without its terminator, so a command may take at most this many characters.
+inline constexpr size_t kCommandChars = 1023;
+
+// The room left in a `stop` command for the conditions a breakpoint callback
+// returns, beside the session's own condition on the time.
+inline constexpr size_t kBreakpointChars = kCommandChars - 64;
+
 // The process's one libngspice instance.
 class Session {
  public:
@@ -49,7 +57,8 @@ class Session {
   // first time step is done and again at each halt, with the vectors so far,
   // and returns the conditions of the next `stop` command (such as
   // "when v(out) < 0.599"), or nothing to end the transient at that halt. A
-  // first condition on the time, at which ngspice would add a time point, fails.
+  // first condition on the time, at which ngspice would add a time point, fails,
+  // and so do conditions longer than kBreakpointChars.
   // Fails unless the time vector rises from 0 to `stop`, or to the halt at
   // which `next` ended it.
   struct Halted {
@@ -67,6 +76,7 @@ class Session {
 
   const std::vector<std::string>& transcript() const { return transcript_; }
   long transients() const { return transients_; }
+  long decks() const { return decks_; }  // decks loaded so far
   std::string version() const { return version_; }
 
   // Callback state, public for the C callbacks only
@@ -94,6 +104,7 @@ class Session {
   bool exited_ = false;
   int exit_status_ = 0;
   long transients_ = 0;
+  long decks_ = 0;
   std::string version_;
 };
 

@@ -1,5 +1,6 @@
 #include "study/cells.h"
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 #include <sstream>
@@ -86,6 +87,42 @@ CellPorts read_cell_ports(const std::string& netlist_text, const std::string& ce
   if (ports.output.empty()) throw InputError("cell " + cell + " has no output among the kit's output names");
   if (ports.inputs.empty()) throw InputError("cell " + cell + " has no inputs");
   return ports;
+}
+
+std::vector<std::string> internal_nets(const std::string& netlist_text, const CellPorts& cell) {
+  std::set<std::string> ports;
+  for (auto& port : cell.ports) ports.insert(lower(port));
+
+  // Continuation lines join their card first
+  std::vector<std::string> cards;
+  for (auto& line : split_lines(subckt_text(netlist_text, cell.name))) {
+    if (starts_with(line, "+")) {
+      if (cards.empty()) throw InputError("cell " + cell.name + " opens with a continuation line");
+      cards.back() += " " + line.substr(1);
+    } else {
+      cards.push_back(line);
+    }
+  }
+
+  std::vector<std::string> nets;
+  for (auto& card : cards) {
+    std::istringstream line(card);
+    std::vector<std::string> words;
+    for (std::string word; line >> word && word.find('=') == std::string::npos;) words.push_back(word);
+    char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(card[0])));
+    if (kind == '.') continue;
+    size_t count = 0;
+    if (kind == 'm' && words.size() >= 6) count = 4;
+    if (kind == 'x' && words.size() >= 3) count = words.size() - 2;
+    if (std::string("rcld").find(kind) != std::string::npos && words.size() >= 3) count = 2;
+    if (count == 0) throw InputError("cell " + cell.name + ": cannot read the nets of the card '" + card + "'");
+    for (size_t i = 1; i <= count; ++i) {
+      std::string net = lower(words[i]);
+      if (ports.count(net) || net == "0" || net == "gnd") continue;
+      if (std::find(nets.begin(), nets.end(), net) == nets.end()) nets.push_back(net);
+    }
+  }
+  return nets;
 }
 
 Fields cell_fields(const CellPorts& cell, const CellPins& pins, const std::string& header,

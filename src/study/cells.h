@@ -23,6 +23,11 @@ CellPorts read_cell_ports(const std::string& netlist_text, const std::string& ce
 // netlist and the copy that signoff writes hash alike.
 std::string subckt_text(const std::string& netlist_text, const std::string& cell);
 
+// The nets of a cell's .subckt other than its ports, in lower case as ngspice
+// names them, from the node positions of its MOSFET, subcircuit, resistor,
+// capacitor, inductor and diode cards. Any other card is an input error.
+std::vector<std::string> internal_nets(const std::string& netlist_text, const CellPorts& cell);
+
 // Output level (0 or 1) for each input vector, bit i of the index being input i.
 using TruthTable = std::vector<int>;
 

@@ -103,6 +103,17 @@ void check_input(const Table& table, const std::string& node, const GlitchPoint&
     throw PointError(node + " is not one glitch of width " + format_number(width) + " s at half height");
 }
 
+// The nodes the early end watches besides the output, and the deck they belong to
+struct WatchedNodes {
+  long deck = -1;
+  std::vector<std::string> nodes;
+};
+
+WatchedNodes& watched_nodes() {
+  static WatchedNodes watched;
+  return watched;
+}
+
 Fields noise_fields(const CellPorts& cell, const Kit& kit, const std::string& header, const std::string& netlist,
                     double supply) {
   auto fields = cell_fields(cell, kit.cells, header, netlist, supply);
@@ -169,7 +180,20 @@ bool output_rests_high(const Arc& arc, int level) { return arc.inverting ? level
 
 std::vector<Arc> load_noise_deck(const Kit& kit, const CellPorts& cell, double supply, const std::string& header_path,
                                  const std::string& netlist_path, const std::string& decks_dir) {
+  auto nets = internal_nets(read_file(netlist_path), cell);
   load_cell_deck(kit, cell, decks_dir + "/noise.sp", noise_fields(cell, kit, header_path, netlist_path, kit.vdd));
+
+  // Watched nodes of the early end
+  // The load's output is watched too, because it couples back into the output
+  // through the load's gate to drain capacitance while it is still moving.
+  auto& session = Session::get();
+  std::vector<std::string> watched = {"load"};
+  for (auto& net : nets) watched.push_back("x1." + net);
+  std::string saves = "save";
+  for (auto& node : watched) saves += " v(" + node + ")";
+  session.command(saves);
+  watched_nodes() = {session.decks(), watched};
+
   return discover_arcs(cell, read_truth_table(cell, supply));
 }
 
@@ -186,17 +210,8 @@ void set_static_level(const CellPorts& cell, const GlitchPoint& point) {
 
 namespace {
 
-// Thresholds go to ngspice with every digit, so that its breakpoints compare
-// the output with the same doubles as scan_settle.
-std::string exact_number(double value) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.17g", value);
-  return text;
-}
-
-// The glitch transient ends early by scan_settle: ngspice halts it where the
-// output leaves the settle band toward the other rail, and again where it is
-// back inside, which ends the transient once the input glitch is over.
+// The glitch transient ends early by scan_settle: ngspice halts it where
+// settle_breakpoint says, and it ends at the halt where the rule holds.
 // At some glitch widths ngspice stops at the glitch's first corner with
 // "Timestep too small", a rounding error short of the corner on the step grid.
 // The run is made again once at a step 0.1 % finer, which steps past it.
@@ -204,23 +219,22 @@ Session::Halted glitch_transient(const GlitchPoint& point, const GlitchRun& run,
   auto& session = Session::get();
   bool high = output_rests_high(point.arc, point.level);
   double after = glitch_shape(point.width_tau * point.tau).end;
-  auto next = [&](const Table& so_far) -> std::optional<std::string> {
-    const auto& out = so_far.column("out");
-    auto scan = scan_settle(so_far.sweep(), out, high, after);
-    if (scan.end) return std::nullopt;
-    auto band = settle_band(out.front());
-    if (scan.away) return "when v(out) >= " + exact_number(band.low) + " when v(out) <= " + exact_number(band.high);
-    return high ? "when v(out) < " + exact_number(band.low) : "when v(out) > " + exact_number(band.high);
+  auto& watched = watched_nodes();
+  if (watched.deck != session.decks()) throw PointError("the session holds no noise deck loaded by load_noise_deck");
+  const auto& nodes = watched.nodes;
+  auto next = [&](const Table& so_far) {
+    auto scan = scan_settle(so_far, "out", nodes, high, after);
+    return settle_breakpoint(so_far, scan, "out", nodes, high, after, kBreakpointChars);
   };
 
   auto attempt = [&](double steps) {
     auto halted = session.transient(tran_line(point, run.stop, steps), run.stop, next);
     if (halted.ended) {
       const auto& time = halted.table.sweep();
-      auto scan = scan_settle(time, halted.table.column("out"), high, after);
+      auto scan = scan_settle(halted.table, "out", nodes, high, after);
       if (!scan.end || *scan.end + 1 != time.size())
         throw PointError("the transient halted at " + format_number(time.back()) +
-                         " s, where the output is not back from the glitch after it ended");
+                         " s, where the early end's rule does not hold");
     }
     return halted;
   };

@@ -70,7 +70,8 @@ struct GlitchRun {
 inline constexpr double kFinerStep = 1.001;
 
 // Loads decks/noise.sp for one cell, its output driving one sg13g2_inv_1, and
-// returns the cell's arcs from its truth table at `supply`.
+// returns the cell's arcs from its truth table at `supply`. The cell's internal
+// nets and the load's output are saved too, for the early end to watch.
 std::vector<Arc> load_noise_deck(const Kit& kit, const CellPorts& cell, double supply, const std::string& header_path,
                                  const std::string& netlist_path, const std::string& decks_dir);
 
