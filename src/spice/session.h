@@ -1,6 +1,8 @@
 #pragma once
 
+#include <functional>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -26,6 +28,14 @@ struct Table {
 // Fails the point unless every sample holds the value a source was set to.
 void expect_constant(const std::vector<double>& values, double expected, const std::string& what);
 
+// libngspice copies each command into a buffer of 1024 bytes and cuts a longer
+// one without its terminator, so a command may take at most this many characters.
+inline constexpr size_t kCommandChars = 1023;
+
+// The room left in a `stop` command for the conditions a breakpoint callback
+// returns, beside the session's own condition on the time.
+inline constexpr size_t kBreakpointChars = kCommandChars - 64;
+
 // The process's one libngspice instance.
 class Session {
  public:
@@ -43,6 +53,21 @@ class Session {
   // points. Fails unless the time vector runs from 0 to `stop`.
   Table transient(const std::string& line, double stop);
 
+  // A transient that ngspice halts at breakpoints. `next` is called once the
+  // first time step is done and again at each halt, with the vectors so far,
+  // and returns the conditions of the next `stop` command (such as
+  // "when v(out) < 0.599"), or nothing to end the transient at that halt. A
+  // first condition on the time, at which ngspice would add a time point, fails,
+  // and so do conditions longer than kBreakpointChars.
+  // Fails unless the time vector rises from 0 to `stop`, or to the halt at
+  // which `next` ended it.
+  struct Halted {
+    Table table;
+    bool ended = false;  // at a halt, before `stop`
+  };
+  using Breakpoint = std::function<std::optional<std::string>(const Table&)>;
+  Halted transient(const std::string& line, double stop, const Breakpoint& next);
+
   // Sets a source's DC value with alter and reads it back.
   void set_dc(const std::string& source, double volts);
 
@@ -51,6 +76,7 @@ class Session {
 
   const std::vector<std::string>& transcript() const { return transcript_; }
   long transients() const { return transients_; }
+  long decks() const { return decks_; }  // decks loaded so far
   std::string version() const { return version_; }
 
   // Callback state, public for the C callbacks only
@@ -63,15 +89,22 @@ class Session {
   Session();
   void check(const std::string& what, int status, size_t first_line);
   Table collect(const std::string& line);
+  Table table_of(const std::string& line) const;
+  void check_time(const Table& table, const std::string& line, double stop, bool ended,
+                  const std::vector<std::string>& said) const;
+  int arm(const std::string& conditions);
 
   std::vector<std::string> transcript_;
   std::vector<std::string> init_names_;
   std::vector<std::vector<double>> rows_;
   int scale_index_ = -1;
+  bool resuming_ = false;       // a resumed run announces its vectors again
+  bool vectors_changed_ = false;
   bool loaded_ = false;
   bool exited_ = false;
   int exit_status_ = 0;
   long transients_ = 0;
+  long decks_ = 0;
   std::string version_;
 };
 

@@ -62,6 +62,7 @@ struct GlitchRun {
   double peak = 0;
   Figure width;       // output width at half the peak, s
   double stop = 0;    // end of the final window, s
+  double end = 0;     // where the session's transient ended, at or before stop, s
   int doublings = 0;
 };
 
@@ -69,7 +70,8 @@ struct GlitchRun {
 inline constexpr double kFinerStep = 1.001;
 
 // Loads decks/noise.sp for one cell, its output driving one sg13g2_inv_1, and
-// returns the cell's arcs from its truth table at `supply`.
+// returns the cell's arcs from its truth table at `supply`. The cell's internal
+// nets and the load's output are saved too, for the early end to watch.
 std::vector<Arc> load_noise_deck(const Kit& kit, const CellPorts& cell, double supply, const std::string& header_path,
                                  const std::string& netlist_path, const std::string& decks_dir);
 
@@ -78,10 +80,12 @@ std::vector<Arc> load_noise_deck(const Kit& kit, const CellPorts& cell, double s
 void set_static_level(const CellPorts& cell, const GlitchPoint& point);
 
 // One glitch transient in the session's loaded noise deck, its window doubled
-// until the output settles within 1 mV. An output that never settles fails the point.
+// until the output settles within 1 mV. The transient ends before its window
+// where scan_settle allows, and an output that never settles fails the point.
 GlitchRun run_glitch(const NoiseStudy& study, const GlitchPoint& point);
 
-// A point to run again as a direct deck, with the session's final window.
+// A point to run again as a direct deck, with the session's final window in
+// full, never cut at the session's early end.
 struct DirectGlitch {
   GlitchPoint point;
   std::string key;
