@@ -2,7 +2,9 @@
 // glitch of 0.25 tau (tests/cases/noise_mux2_quarter_tau.toml, sample quarter),
 // whose output glitch comes through three stages after the input glitch has
 // ended (R34). Each point's peak and width with the session's early end must
-// equal those of the same point run to the end of its full window.
+// equal those of the same point run to the end of its full window. With the
+// word "reached", it checks instead that one point of the case ended early
+// behind a late output glitch, so that the case reaches what it guards.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -28,7 +30,8 @@ constexpr double kWidthShare = 1e-3;
 
 }  // namespace
 
-int main() {
+int main(int argc, char** argv) {
+  bool reached = argc > 1 && std::string(argv[1]) == "reached";
   Expectations expect;
   try {
     auto [kit, header] = session_setup("build/test-early-end");
@@ -77,7 +80,10 @@ int main() {
     std::printf("%d points ended early, %d of them with the output still within 1 mV as the input glitch ended; "
                 "%d ran their full window\n",
                 early, late, full_runs);
-    expect(late >= 1, "no point ended early after an output glitch that arrived behind the input glitch");
+    if (reached) {
+      expect(late >= 1, "no point ended early after an output glitch that arrived behind the input glitch");
+      return expect.failures == 0 ? 0 : 1;
+    }
     expect(full_runs >= 1, "every point ended early, none whose output stayed within 1 mV");
   } catch (const std::exception& error) {
     std::printf("FAIL: %s\n", error.what());
