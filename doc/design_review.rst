@@ -392,3 +392,38 @@ Each case is a test in ``make check``, and each test but T5 was run on the code 
      - medium
      - Rows ``goals:noise_full_run:tt`` and ``cells:peak_gain:tt``, ``:ss`` and ``:ff``, each with its measured figure and the run that made it.
      - ``make check`` prints the list.
+
+Noise tables checked inside every cell
+--------------------------------------
+
+The findings of the review of the noise-table, budget, power and provenance revision that this work builds, and the case that motivated it, with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - nand2_2 A with B high, ``propagated_noise_width_low`` of the CI library of ``tt_0p60V_27C`` written at c69bded, read 198.7 ps in its last cell at 0.8164 ns and 0.4273 V where ngspice gives 172.3 ps, against a bound of 8.6 ps. Its four corners agreed within 0.6 ps and the middles of its edges within 1.8 %, so the refinement passed it, and the playback's point in that cell lay where the error was 10.27 ps against 13.05 ps.
+     - high
+     - The centre of every cell of a propagated-noise table is run and compared with the bilinear value of its corners against half the playback bound, and a cell that misses gains the middle of the axis along which its value moves more. The playback runs one point inside the last cell and the four cells of largest twist of every table in CI, and inside every cell with ``--sample full``.
+     - ctest ``playback_last_cell`` holds that point against the playback's own deck: on the committed library of c69bded it failed (198.8 ps against 172.3 ps, error 26.46 ps against 8.616 ps). Unit tests "a bump inside a cell passes at its corners and edge middles, misses at its centre and is refined", "a bilinear table passes at every centre however large its twist", "a centre 2.5 % off the mean of its corners, just past and just inside, of the run's value", "a small centre is held to 1 mV, and an output width to 1 ps, either side of the floor", "a cell whose value moves more along one axis gains the middle of that axis, in either order" and the eight "playback cells: ..." cases. ``build/noise_tables_sample sg13g2_nand2_2 tt_0p60V_27C 0.5,1,4 0.2,0.4,0.6,0.8,1`` gives the refined table 172.3 ps at that point.
+   * - R30
+     - The 2-core CI budget could not be met by the levers it named.
+     - high
+     - Every part's processor time is printed by ``make check`` (``cost`` lines). The session's glitch window ends early where every node of the circuit is back at its level (R34); C++ fault builds go through ccache and compile only their patched source; the two Liberty faults write only the tables they target; the noise bench's direct decks are a bench of their own, so the immunity fault reruns the session alone; the timed paths run at a step four times coarser, taken from their convergence curve, and stop after the longest reported path; on fewer than four cores the two lanes of ``make check`` run one after the other. In CI the playback runs five cells a table, chosen from the table alone.
+     - The 2-core run of ``.ci/run`` on a clean clone and its processor time by part in the method notes ("CI cost on two cores").
+   * - R33
+     - A one-entry immunity table is never played back. On the CI grid of 0.5, 1 and 4 τ both low immunity tables of nand2_2 at ``ss_0p40V_27C`` held one entry, at 4 τ.
+     - medium
+     - The interval below the widest width is bisected four times at most until the table holds two entries, and a table still left with one entry is the arc's named miss.
+     - Unit tests "an immunity present at the widest width only is bisected toward the last width without one", "an immunity table left with one entry after its bisections fails by name" and "an immunity table of two entries or more, or of none, is not bisected". ``build/noise_tables_sample sg13g2_nand2_2 ss_0p40V_27C 0.5,1,4 0.2,0.4,0.6,0.8,1``: both low tables gained 2.5 τ (A 345.8 mV, B 371.3 mV).
+   * - R34
+     - A window that ends once the output is back within 1 mV of its level would end before a glitch that arrives late. A first rule, the output having left its level and come back after the input glitch, still lost the second hump of nor3_1 A (B=0, C=0) from the high level at 0.6 V, 0.5 τ and full height: the width fell from 335.7 ps to 8.9 ps, flagged by the baseline and the full-window direct deck.
+     - medium
+     - The window ends early only at a sample after the input glitch where the output has left its level toward the other rail and come back within 1 mV, and every node of the circuit (the cell's internal nets, the output and the load's output) is within 1 mV of its own level at t = 0. ngspice breakpoints read only saved vectors, so the deck saves those nodes. The direct decks keep the full window.
+     - ctest ``noise_second_hump`` on the nor3_1 case (failed on the first rule, 8.95 ps against 335.67 ps); ctest ``noise_early_end``, every peak and width of the mux2_1 select arc at 0.25 τ equal to the full window's; unit tests in ``tests/test_settle_nodes.cpp``; ctest ``session_breakpoints``. The CI noise bench at tt, ss and ff gives results identical to the full window's with no drift and no direct disagreement. ctest ``noise_early_end_reached`` is a listed miss: with every node held, none of the mux2_1 points ends early.
