@@ -356,14 +356,14 @@ rm -rf "$work"
 
 # A LINK INSIDE A RUN FOLDER IS REMOVED, NEVER FOLLOWED
 work=$(scratch)
-code=$(run run --study cells --corner tt -j 4)
+code=$(run run --study devices --corner tt -j 2)
 outside=$(mktemp -d "${TMPDIR:-/tmp}/nadir-outside.XXXXXX")
 echo kept >"$outside/kept.txt"
-ln -s "$outside" "$work/build/runs/ihp-sg13g2/tt/cells/link"
-code=$(run run --study cells --corner tt -j 4)
+ln -s "$outside" "$work/build/runs/ihp-sg13g2/tt/devices/link"
+code=$(run run --study devices --corner tt -j 2)
 check "a run over a folder holding a link exits 0" '[ "$code" = 0 ]'
 check "the link's target keeps its file" '[ -f "$outside/kept.txt" ]'
-check "the link itself is gone" '[ ! -L "$work/build/runs/ihp-sg13g2/tt/cells/link" ]'
+check "the link itself is gone" '[ ! -L "$work/build/runs/ihp-sg13g2/tt/devices/link" ]'
 rm -rf "$work" "$outside"
 
 # TWO RUNS INTO ONE FOLDER
