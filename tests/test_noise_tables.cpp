@@ -471,7 +471,7 @@ TEST_CASE("a centre that misses at the cap of its axis carries its miss, the cap
   CHECK(none.added_widths == 0);
   CHECK_THAT(none.miss, Catch::Matchers::StartsWith("propagated_noise_height_high at the cell centre width 2.5 tau "
                                                     "and height 0.8 of the supply: table 390 mV, simulation 480 mV"));
-  CHECK_THAT(none.miss, Catch::Matchers::ContainsSubstring("with 0 widths and 0 heights added of at most 24 and 0"));
+  CHECK_THAT(none.miss, Catch::Matchers::ContainsSubstring("with 0 widths and 0 heights added of at most " + std::to_string(kMaxAddedWidths) + " and 0"));
 
   // The centre adds the one height allowed, and a middle of the new cells then needs another
   auto one = refine_table({0.5, 1, 4}, {0.2, 0.6, 1.0}, value, kNoiseMiddleVolts, "propagated_noise_height_high", 1);

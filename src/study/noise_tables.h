@@ -31,8 +31,8 @@ NoiseGrid load_noise_grid(const std::string& path, const std::string& sample);
 inline constexpr double kNoiseMiddleShare = 0.025;
 inline constexpr double kNoiseMiddleVolts = 1e-3;
 inline constexpr double kNoiseMiddleSeconds = 1e-12;
-inline constexpr int kMaxAddedHeights = 24;  // on each table
-inline constexpr int kMaxAddedWidths = 24;   // on each table
+inline constexpr int kMaxAddedHeights = 32;  // on each table
+inline constexpr int kMaxAddedWidths = 32;   // on each table
 inline constexpr int kMaxRefineRounds = 8;   // of heights, widths and cell centres
 inline constexpr int kImmunityBisections = 4;  // toward a one-entry immunity table's last absent width
 

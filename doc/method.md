@@ -744,7 +744,7 @@ The grid is in `studies/liberty.toml` under `[sample.ci.noise]` and `[sample.ful
 |---|---|---|
 | widths (τ of the corner) | 0.5, 1, 2, 4 | 0.25, 0.5, 1, 2, 4 |
 | start heights (share of the supply) | 0.2, 0.4, 0.6, 0.8, 1.0 | 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0 |
-| heights added to a propagated table | at most 24 | at most 24 |
+| heights and widths added to a propagated table | at most 32 of each | at most 32 of each |
 
 The widths stop at 4 τ because at 8 τ the width table of inv_1 at `tt_1p20V_25C` from the high level still missed its bound after 24 added heights (8 τ and 0.392 of the supply: table 43.34 ps, simulation 40.48 ps; `build/noise_tables_sample sg13g2_inv_1 tt_1p20V_25C 1,4,8 0.2,0.4,0.6,0.8,1`, a test driver in `tests/`).
 The CI grid first had the widths 0.5, 1 and 4 τ. On it the immunity tables of buf_1 at every corner, and of nand2_2 at `ss_0p40V_27C` from the low level, held one width, since a glitch of 0.5 or 1 τ at full height does not carry through, and the playback cannot place a point off a grid of one entry, so it refused them.
@@ -760,7 +760,7 @@ With 2 τ added, `build/noise_tables_sample CELL CORNER 0.5,1,2,4 0.2,0.4,0.6,0.
 - **Added widths.** Once its heights are refined, a propagated-noise table's widths are refined by the same rule: the middle of every width interval is run at every height of the table and joins the widths where it misses the straight line by more than half the playback bound. The heights are then refined again across the new widths, and so on until a round adds no width. An immunity table gains widths the same way, with the immunity searched at the middle of each interval whose ends both have one, against 2.5 % of the immunity or 1 mV.
 - **Cell centres.** In a round whose widths gain nothing, the centre of every cell of a propagated-noise table is run and compared with the mean of its four corners, the bilinear value there, against the same half of the playback bound, because the middles of the edges cannot see a term that vanishes on every edge of a cell. A cell that misses gains the middle of the axis along which its value moves more, the axis with the larger sum of absolute corner differences over the cell's two edges (a tie goes to the width). The worst cells go first, and the next round checks each new row or column at its own interval middles. On the case of the playback (nand2_2 A, `tt_0p60V_27C`) the width table grew from 7 × 9 to 18 × 19 entries and reads 172.3 ps at 0.8164 ns and 427.3 mV, where ngspice gives 172.3 ps, and 183.8 ps at the former centre, where ngspice gives 183.7 ps (`build/noise_tables_sample sg13g2_nand2_2 tt_0p60V_27C 0.5,1,4 0.2,0.4,0.6,0.8,1`).
 - **One-entry immunity table.** Where an immunity table would start at its widest width with one entry, the interval below that width is bisected four times at most. Each middle without an immunity becomes the new lower end, and the first middle with one joins the table's own index. A table still left with one entry is the arc's miss by name, because the playback cannot place a point off a single width. At `ss_0p40V_27C` on the widths 0.5, 1 and 4 τ both low immunity tables of nand2_2 held one entry at 4 τ, and both gained 2.5 τ (A 345.8 mV, B 371.3 mV) with the bisection (R33).
-- **Cap.** A table gains at most 24 heights and 24 widths in at most 8 rounds, whatever check added them. With 4 rounds, three width tables were still gaining centre entries in their fourth round within their entry caps, and all three meet their bound with 8. A table that still misses gives its worst middle point. The arc's timing group is then written without its six noise tables, the arc is named on a `noise tables left out:` line, and it must stand in `signoff/pending` under `noise_tables:playback:CORNER/ARC`, which `nadir playback` checks. A cell stays in the library for its timing.
+- **Cap.** A table gains at most 32 heights and 32 widths in at most 8 rounds, whatever check added them. With 4 rounds, three width tables were still gaining centre entries in their fourth round within their entry caps, and all three meet their bound with 8. With the centre checks and caps of 24, `make liberty` at commit 860071b left out the noise tables of inv_1 at `tt_1p20V_25C`, `ss_1p08V_125C` and `ff_1p32V_m40C` and of both nand2_2 arcs at `ss_1p08V_125C`, each a width table 1.13 to 1.45 ps off at its cap against 1 ps; with caps of 32 every one of them met its bound (`build/noise_tables_sample CELL CORNER`, 105 to 154 s of processor time for inv_1 and 508 s for nand2_2 at `ss_1p08V_125C`). A table that still misses gives its worst middle point. The arc's timing group is then written without its six noise tables, the arc is named on a `noise tables left out:` line, and it must stand in `signoff/pending` under `noise_tables:playback:CORNER/ARC`, which `nadir playback` checks. A cell stays in the library for its timing.
 - **Cells without noise tables.** A sample's `without_noise` list names cells whose timing groups are written without noise tables and whose noise shards are not run. They need the same pending rows. The CI sample names buf_1: in `make liberty` at commit 32552b1 its width tables missed at the caps at all five corners, and its noise shard was the last of each corner to end, 738 to 872 s after the corner started.
 
 Unit tests hold the start width, the start height of a width table, the added heights on a synthetic exponential peak, a middle just past and just inside 2.5 % and the 1 mV and 1 ps floors, the worst interval first in both orders, the cap, and an absent entry that fails the writer.
