@@ -2,8 +2,6 @@
 set -u
 bin=$1
 root=$(pwd)
-passed=0
-failed=0
 
 scratch() {
   local dir
@@ -14,16 +12,7 @@ scratch() {
   echo "$dir"
 }
 
-check() {
-  local name=$1 condition=$2
-  if eval "$condition"; then
-    passed=$((passed + 1))
-  else
-    failed=$((failed + 1))
-    echo "FAIL: $name ($condition)"
-    [ -f "$work/out.txt" ] && sed 's/^/    /' "$work/out.txt" | tail -n 20
-  fi
-}
+source "$(dirname "$0")/check.sh"
 
 # Every process working inside the scratch folder: a run, its shards and their
 # ngspice decks. The script itself stays in the project's root, so other runs

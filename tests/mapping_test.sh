@@ -3,8 +3,6 @@ set -u
 bin=$1
 root=$(pwd)
 cases="$root/tests/cases/mapping"
-passed=0
-failed=0
 
 scratch() {
   local dir
@@ -13,16 +11,7 @@ scratch() {
   echo "$dir"
 }
 
-check() {
-  local name=$1 condition=$2
-  if eval "$condition"; then
-    passed=$((passed + 1))
-  else
-    failed=$((failed + 1))
-    echo "FAIL: $name ($condition)"
-    [ -f "$work/out.txt" ] && sed 's/^/    /' "$work/out.txt" | tail -n 20
-  fi
-}
+source "$(dirname "$0")/check.sh"
 
 map() {
   (cd "$work" && "$bin" map "$@" >out.txt 2>&1)
