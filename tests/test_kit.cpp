@@ -80,6 +80,7 @@ TEST_CASE("a missing library section, an unclosed one, one that calls itself or 
   CHECK_THROWS_AS(library_section(folder + "/models.lib", "tt_loop"), InputError);
 }
 
+// Each case writes its own folder, because ctest runs the cases side by side
 TEST_CASE("a section line without its section name fails") {
   make_dirs("build/test-kits");
   std::string text = read_file("kits/sky130.toml");
@@ -94,16 +95,16 @@ TEST_CASE("a section line without its section name fails") {
 }
 
 TEST_CASE("a kit description without its size suffix, or with another one, fails") {
-  make_dirs("build/test-kits");
+  make_dirs("build/test-kits-suffix");
   std::string text = read_file("kits/sky130.toml");
   const std::string line = "size_suffix = \"\"\n";
   auto at = text.find(line);
   REQUIRE(at != std::string::npos);
   std::string before = text.substr(0, at), after = text.substr(at + line.size());
-  write_file_atomic("build/test-kits/sky130.toml", before + after);
-  CHECK_THROWS_AS(load_kit("build/test-kits", "sky130"), InputError);
-  write_file_atomic("build/test-kits/sky130.toml", before + "size_suffix = \"n\"\n" + after);
-  CHECK_THROWS_AS(load_kit("build/test-kits", "sky130"), InputError);
-  write_file_atomic("build/test-kits/sky130.toml", text);
-  CHECK(load_kit("build/test-kits", "sky130").size_suffix.empty());
+  write_file_atomic("build/test-kits-suffix/sky130.toml", before + after);
+  CHECK_THROWS_AS(load_kit("build/test-kits-suffix", "sky130"), InputError);
+  write_file_atomic("build/test-kits-suffix/sky130.toml", before + "size_suffix = \"n\"\n" + after);
+  CHECK_THROWS_AS(load_kit("build/test-kits-suffix", "sky130"), InputError);
+  write_file_atomic("build/test-kits-suffix/sky130.toml", text);
+  CHECK(load_kit("build/test-kits-suffix", "sky130").size_suffix.empty());
 }
