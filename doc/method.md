@@ -785,21 +785,19 @@ The refined table gains 0.4, 0.575, 0.6125, 0.65, 0.6875, 0.725, 0.7625 and 0.83
 
 ### CI cost
 
-`make liberty` writes the five CI libraries side by side, each corner by `build/nadir liberty --corner C -j 2`, ten shards at a time on the 8 cores.
-In the run whose libraries are committed under `liberty/ci/` it took 14.6 minutes of wall time and 96 minutes of processor time.
+`make liberty` writes the five CI libraries side by side, each corner by `build/nadir liberty --corner C -j 2`.
+The table gives the noise shards' transients and session processor time, and every shard's, before the cell-centre checks (the 2-core run of `.ci/run` on a clean clone of c69bded's code, commit 7610a52) and after them with the early window end and caps of 32 (`make liberty` at commit bc2df98, the run whose libraries are committed under `liberty/ci/`, on 8 cores).
 
-| corner | noise transients | noise processor time (s) | all shards' transients | all shards' processor time (s) |
-|---|---|---|---|---|
-| `tt_1p20V_25C` | 8,355 | 1,027 | 10,008 | 1,119 |
-| `ss_1p08V_125C` | 10,174 | 1,259 | 11,832 | 1,365 |
-| `ff_1p32V_m40C` | 9,409 | 1,192 | 11,107 | 1,277 |
-| `tt_0p60V_27C` | 8,063 | 1,027 | 10,146 | 1,154 |
-| `ss_0p40V_27C` | 6,477 | 835 | 9,728 | 1,069 |
+| corner | noise transients before | after | noise processor time (s) before | after | all shards' processor time (s) before | after |
+|---|---|---|---|---|---|---|
+| `tt_1p20V_25C` | 4,849 | 11,969 | 508 | 441 | 593 | 528 |
+| `ss_1p08V_125C` | 7,377 | 18,428 | 789 | 647 | 870 | 742 |
+| `ff_1p32V_m40C` | 5,468 | 11,975 | 596 | 454 | 674 | 540 |
+| `tt_0p60V_27C` | 4,627 | 8,816 | 519 | 404 | 630 | 531 |
+| `ss_0p40V_27C` | 4,170 | 7,545 | 453 | 384 | 665 | 618 |
 
-These figures are from the run with buf_1's noise shards, before the CI sample named buf_1 in `without_noise`.
-The refinement in width raised the noise transients from about 1,000 a corner to 6,500 to 10,200, against about 1,450 in the budget of the design.
-The last shard of each corner to end was buf_1's noise shard, 738 to 872 s after the corner started, and it set the wall time.
-The two Liberty faults of `signoff/liberty.toml` each write the `tt_1p20V_25C` library again, so in CI that shard also set the time of the faults.
+The centre checks more than double the noise transients, and the early end of the session's window pays for them: a transient costs 0.035 to 0.051 s of processor time after, against 0.105 to 0.109 s before.
+buf_1 stands in `without_noise` and runs no noise shard in CI. Run again with the centre checks at each corner (`build/noise_tables_sample sg13g2_buf_1 CORNER`, 3,167 to 4,950 transients and 390 to 600 s of processor time a corner), its width tables still miss at their cap before any centre is checked, with the figures of its rows in `signoff/pending`.
 
 ## Liberty writer
 
