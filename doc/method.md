@@ -392,25 +392,25 @@ The case: nand2_2 A with B high, `propagated_noise_width_low` of the CI library 
 A load axis (`total_output_net_capacitance`) must hold the one entry of the `sg13g2_inv_1` load, because the deck drives that load and nothing else, and a table over more loads is an input error.
 A timing group with some but not all six noise tables is an input error, and one with none is named on a `no noise table:` line.
 
-The playback of the CI libraries written by `make liberty` (`build/nadir playback --corner C -j 8`, 16 to 20 s a corner) passed at every corner.
-Each cell gives the worst error of its kind with the bound at that item in brackets. The three timing groups of inv_1 and nand2_2 carry their noise tables, 18 items of each table kind a corner (16 immunity items at `ss_0p40V_27C`, where the low immunity tables of nand2_2 start at 2 τ), and buf_1's group is written without them and stands in `signoff/pending` (see "Noise tables").
+The playback of the CI libraries committed under `liberty/ci/` (`make playback`, `build/nadir playback --corner C -j 8` at each corner, 134 s of wall time and 14.6 processor-minutes for the five) passed at every corner.
+Each cell gives the worst error of its kind with the bound at that item in brackets, and the number of items. The three timing groups of inv_1 and nand2_2 carry their noise tables, and buf_1's group is written without them and stands in `signoff/pending` (see "Noise tables").
 
 | corner | input_voltage | output_voltage | noise_immunity | propagated_noise_height | propagated_noise_width | direct decks |
 |---|---|---|---|---|---|---|
-| `tt_1p20V_25C` | 0.0004 mV (1 mV) | 0.003 mV (1 mV) | 19.72 mV (49.07 mV) | 0.8113 mV (2 mV) | 0.9881 ps (2 ps) | 110 |
-| `ss_1p08V_125C` | 0.0004 mV (1 mV) | 0.004 mV (1 mV) | 19 mV (42.36 mV) | 0.8922 mV (2.824 mV) | 0.7729 ps (2 ps) | 110 |
-| `ff_1p32V_m40C` | 0.0005 mV (1 mV) | 0.003 mV (1 mV) | 15.95 mV (40.43 mV) | 0.8286 mV (4.393 mV) | 0.9152 ps (2 ps) | 111 |
-| `tt_0p60V_27C` | 0.0004 mV (1 mV) | 0.0005 mV (1 mV) | 9.467 mV (27.04 mV) | 1.798 mV (4.528 mV) | 10.27 ps (13.05 ps) | 130 |
-| `ss_0p40V_27C` | 0.0005 mV (1 mV) | 0.00053 mV (1 mV) | 3.334 mV (17.31 mV) | 0.7825 mV (2 mV) | 260.8 ps (642.5 ps) | 132 |
+| `tt_1p20V_25C` | 0.0004 mV (1 mV), 8 | 0.003 mV (1 mV), 6 | 23.33 mV (52.29 mV), 38 | 0.8113 mV (2 mV), 48 | 0.7936 ps (2 ps), 48 | 251 |
+| `ss_1p08V_125C` | 0.0004 mV (1 mV), 8 | 0.004 mV (1 mV), 6 | 19 mV (42.36 mV), 35 | 4.28 mV (9.972 mV), 48 | 0.8341 ps (2 ps), 48 | 238 |
+| `ff_1p32V_m40C` | 0.0005 mV (1 mV), 8 | 0.003 mV (1 mV), 6 | 19.3 mV (42.54 mV), 40 | 7.005 mV (17.47 mV), 48 | 0.8695 ps (2 ps), 48 | 256 |
+| `tt_0p60V_27C` | 0.0004 mV (1 mV), 8 | 0.0005 mV (1 mV), 6 | 9.467 mV (27.04 mV), 34 | 1.118 mV (2.642 mV), 48 | 5.59 ps (11.77 ps), 48 | 272 |
+| `ss_0p40V_27C` | 0.0005 mV (1 mV), 8 | 0.00053 mV (1 mV), 6 | 3.334 mV (17.31 mV), 30 | 1.039 mV (2.791 mV), 48 | 91.85 ps (190.6 ps), 48 | 276 |
 
 The table playback runs in ctest `noise_playback` on the hand-written case `tests/cases/playback/inv_tt_0p60V_27C.lib`: `sg13g2_inv_1` at `tt_0p60V_27C` with its six noise tables printed from direct decks by the driver `build/playback_tables` (its command line is in the file).
-On 7 widths (0.5 to 4 τ) and 19 heights the case passes (`build/nadir playback --corner tt_0p60V_27C --library tests/cases/playback/inv_tt_0p60V_27C.lib -j 3`).
+On 15 widths (0.5 to 4 τ in steps of 0.25 τ) and 27 heights the case passes (`build/nadir playback --corner tt_0p60V_27C --library tests/cases/playback/inv_tt_0p60V_27C.lib -j 8`). On the 7 widths and 19 heights it first had, its three points a table passed, and the points inside its cells missed ten times, the worst 12.16 ps against 6.897 ps (low level, 605.7 ps, 441 mV).
 
 | kind | worst error | bound there | point |
 |---|---|---|---|
-| `noise_immunity` | 1.87 mV | 27.16 mV | high level, 0.67 τ |
-| `propagated_noise_height` | 4.49 mV | 7.51 mV | high level, 1.17 τ, 0.46 V |
-| `propagated_noise_width` | 1.90 ps | 5.06 ps | low level, 0.67 τ, 0.58 V |
+| `noise_immunity` | 1.989 mV | 27.75 mV | high level, 151.4 ps |
+| `propagated_noise_height` | 6.168 mV | 22.65 mV | high level, 175.6 ps, 580 mV |
+| `propagated_noise_width` | 6.301 ps | 7.695 ps | high level, 612.3 ps, 430.5 mV |
 
 On coarser grids the playback found misses.
 On 4 widths (0.5, 1, 2 and 4 τ) and 15 heights the former output-peak measure of the immunity at 1.33 τ gave peaks 18.6 mV (low level) and 20.0 mV (high) from half the supply against 15 mV, and the peak table missed by 39.0 mV at 0.55 V (against 24.3 mV) and 30.7 mV at 0.52 V (against 21.4 mV), so a width axis in doubling steps needs points between them as the height axis does.
