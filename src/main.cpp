@@ -489,6 +489,34 @@ int paths(const Options& options) {
       for (auto& fault : run.faults) std::cout << "fault: " << corner.corner << " path " << i + 1 << ": " << fault << "\n";
       passed = passed && run.faults.empty();
     }
+    size_t timed = 0;
+    double lowest = 0, highest = 0;
+    for (auto& change : corner.changes)
+      for (auto& end : change.ends)
+        if (end.delay > 0) {
+          lowest = timed == 0 ? end.error : std::min(lowest, end.error);
+          highest = timed == 0 ? end.error : std::max(highest, end.error);
+          ++timed;
+        }
+    std::cout << "  single-input changes: " << corner.changes.size() << " changes, each input rising and falling under "
+              << kChangeSideVectors << " side vectors, " << timed << " output edges timed, window "
+              << seconds_text(corner.change_window) << " s, steps " << seconds_text(corner.change_steps.low) << " to "
+              << seconds_text(corner.change_steps.high) << " s\n";
+    if (corner.coarse_group) {
+      auto& change = corner.changes[corner.change_worst.change];
+      auto& end = change.ends[corner.change_worst.end];
+      std::cout << "    errors from " << percent_text(lowest) << " to " << percent_text(highest) << "; at worst "
+                << percent_text(end.error) << ", " << change.start << (change.rising ? " rise" : " fall") << " to "
+                << end.end << (end.rising ? " rise" : " fall") << " under " << side_text(change.side) << ", "
+                << (end.opensta.points.size() - 2) / 2 << " stages: opensta " << seconds_text(end.opensta.delay())
+                << " s, ngspice " << fine_seconds_text(end.delay) << " s\n";
+      auto& pair = corner.changes[*corner.coarse_group];
+      std::cout << "    the changes of " << pair.start << " under side vector " << pair.side.bits
+                << " at twice the step: largest move " << percent_text(corner.change_step_change) << "\n";
+    }
+    for (auto& fault : corner.change_faults)
+      std::cout << "fault: " << corner.corner << " changes: " << fault << "\n";
+    passed = passed && corner.change_faults.empty() && timed > 0;
     for (auto& fault : corner.faults) std::cout << "fault: " << corner.corner << ": " << fault << "\n";
     passed = passed && corner.faults.empty();
   }

@@ -660,3 +660,251 @@ TEST_CASE("the deck of the hand netlist's path from b to z") {
   CHECK_THROWS_AS(path_deck(text, deck, hand_netlist(), no_cell, pins), InputError);
   CHECK(spice_node("a[0]") == "n_a_0_");
 }
+
+// SINGLE-INPUT CHANGES
+
+namespace {
+
+std::vector<std::string> end_names(const InputChange& change) {
+  std::vector<std::string> names;
+  for (auto& end : change.ends) names.push_back(end.end + (end.rising ? " rise" : " fall"));
+  return names;
+}
+
+}  // namespace
+
+TEST_CASE("every change of each input of the hand netlist, with the outputs it flips") {
+  // y follows a, and z is ab | !c
+  auto changes = input_changes(hand_netlist(), hand_logic(), 2);
+  REQUIRE(changes.size() == 12);
+  using Ends = std::vector<std::string>;
+  std::vector<std::tuple<std::string, bool, unsigned, Ends>> expected = {
+      {"a", true, 0, {"y rise"}},           {"a", false, 0, {"y fall"}},
+      {"a", true, 3, {"y rise", "z rise"}}, {"a", false, 3, {"y fall", "z fall"}},
+      {"b", true, 0, {}},                   {"b", false, 0, {}},
+      {"b", true, 3, {"z rise"}},           {"b", false, 3, {"z fall"}},
+      {"c", true, 0, {"z fall"}},           {"c", false, 0, {"z rise"}},
+      {"c", true, 3, {}},                   {"c", false, 3, {}},
+  };
+  for (size_t k = 0; k < changes.size(); ++k) {
+    auto& [start, rising, bits, ends] = expected[k];
+    CHECK(changes[k].start == start);
+    CHECK(changes[k].rising == rising);
+    CHECK(changes[k].side.bits == bits);
+    CHECK(end_names(changes[k]) == ends);
+  }
+  CHECK(changes[2].side.held == std::map<std::string, int>{{"b", 1}, {"c", 1}});
+  CHECK(changes[8].side.held == std::map<std::string, int>{{"a", 0}, {"b", 0}});
+  CHECK_THROWS_AS(input_changes(hand_netlist(), hand_logic(), 1), InputError);
+  auto no_cell = hand_logic();
+  no_cell.erase("sg13g2_inv_1");
+  CHECK_THROWS_AS(input_changes(hand_netlist(), no_cell, 2), InputError);
+}
+
+TEST_CASE("OpenSTA times each change's end under its case, and every case is undone before the next") {
+  // held_slew.lib by hand: b's changes take 0.12 ns with u1's arc from c
+  // disabled, c's take 0.1 + 0.3 = 0.4 ns through the slow slew of u1's A arc.
+  // Were b's case (c held high, that arc disabled) left standing, c's changes
+  // would have no path.
+  auto netlist = read_gate_netlist(read_file(kCases + "held_slew.v"), "held_slew");
+  auto cells = liberty_cell_logic(parse_liberty(read_file(kCases + "held_slew.lib"), "held_slew.lib"), "held_slew.lib");
+  auto changes = input_changes(netlist, cells, 2);
+  std::vector<VectorCase> cases;
+  size_t ends = 0;
+  for (auto& change : changes) {
+    cases.push_back(vector_case(netlist, cells, PathEdges{change.start, change.rising, "", false, {}}, change.side));
+    ends += change.ends.size();
+  }
+  REQUIRE(ends == 4);
+  std::string folder = "build/tests/changes_sta";
+  make_dirs(folder);
+  VectorRunFiles files{absolute_path(kCases + "held_slew.lib"), absolute_path(kCases + "held_slew.v"), "held_slew",
+                       absolute_path("sta/changes.tcl")};
+  write_file_atomic(folder + "/run.tcl", changes_tcl(changes, cases, files, 0.8, 0.01));
+  auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(folder + "/run.tcl")}, "");
+  REQUIRE(sta.status == 0);
+  CHECK(sta_complaints(sta.output).empty());
+  auto paths = parse_case_reports(sta.output, ends);
+  std::vector<double> expected = {0.12e-9, 0.12e-9, 0.4e-9, 0.4e-9};
+  for (size_t i = 0; i < paths.size(); ++i) CHECK(paths[i].delay() == Approx(expected[i]).margin(1e-15));
+  CHECK(paths[0].start == "b");
+  CHECK(paths[0].points.back().rising);
+  CHECK_FALSE(paths[1].points.back().rising);
+  CHECK(paths[2].start == "c");
+  CHECK(paths[2].points[1].pin == "u1/A");
+}
+
+TEST_CASE("the Tcl of the changes lists one case an end with its held inputs and disabled arcs") {
+  InputChange change{"b[0]", false, {1, {{"a[0]", 1}, {"cin", 0}}}, {}};
+  change.ends.push_back({});
+  change.ends.back().end = "sum[0]";
+  change.ends.back().rising = true;
+  InputChange quiet{"b[0]", true, {0, {{"a[0]", 0}, {"cin", 0}}}, {}};
+  VectorCase held;
+  held.held = change.side.held;
+  held.disabled = {{"_44_", "A", "Y"}};
+  VectorCase other;
+  other.held = quiet.side.held;
+  VectorRunFiles files{"/lib/x.lib", "/sta/adder4_mapped.v", "adder4", "/sta/changes.tcl"};
+  auto text = changes_tcl({change, quiet}, {held, other}, files, 0.2236, 0.01732);
+  CHECK(text ==
+        "set liberty {/lib/x.lib}\n"
+        "set netlist {/sta/adder4_mapped.v}\n"
+        "set design {adder4}\n"
+        "set transition 0.2236\n"
+        "set load 0.01732\n"
+        "set cases [list \\\n"
+        "  [list {b[0]} fall {sum[0]} rise [list {a[0]} 1 {cin} 0] [list {_44_} {A} {Y}]]]\n"
+        "source {/sta/changes.tcl}\n");
+  CHECK_THROWS_AS(changes_tcl({change}, {held, other}, files, 0.2236, 0.01732), InputError);
+  CHECK_THROWS_AS(changes_tcl({change, quiet}, {held, other}, files, 0, 0.01732), InputError);
+  CHECK_THROWS_AS(changes_tcl({change, quiet}, {held, other}, files, 0.2236, -1), InputError);
+}
+
+TEST_CASE("the case reports are read in order, and a garbled or missing case is refused") {
+  // Two cases cut from the report of our own OpenSTA run at tt_1p20V_25C
+  std::string report = read_file(kTtReport);
+  auto first = report.find("Startpoint:");
+  auto second = report.find("Startpoint:", first + 1);
+  auto third = report.find("Startpoint:", second + 1);
+  REQUIRE(third != std::string::npos);
+  std::string units = report.substr(0, first);
+  std::string one = report.substr(first, second - first), two = report.substr(second, third - second);
+  auto whole = units + "nadir case 0\n" + one + "nadir case 1\n" + two;
+  auto paths = parse_case_reports(whole, 2);
+  REQUIRE(paths.size() == 2);
+  auto direct = parse_path_report(units + one + two);
+  CHECK(paths[0].delay() == direct[0].delay());
+  CHECK(paths[1].delay() == direct[1].delay());
+
+  SECTION("a case fewer than asked") { CHECK_THROWS_AS(parse_case_reports(whole, 3), InputError); }
+  SECTION("a case more than asked") { CHECK_THROWS_AS(parse_case_reports(whole, 1), InputError); }
+  SECTION("out of order") {
+    CHECK_THROWS_AS(parse_case_reports(units + "nadir case 1\n" + one + "nadir case 0\n" + two, 2), InputError);
+  }
+  SECTION("repeated") {
+    CHECK_THROWS_AS(parse_case_reports(units + "nadir case 0\n" + one + "nadir case 0\n" + two, 2), InputError);
+  }
+  SECTION("a case without a path") {
+    CHECK_THROWS_AS(parse_case_reports(units + "nadir case 0\n" + one + "nadir case 1\n", 2), InputError);
+  }
+  SECTION("a case with two paths") {
+    CHECK_THROWS_AS(parse_case_reports(units + "nadir case 0\n" + one + two + "nadir case 1\n" + two, 2), InputError);
+  }
+  SECTION("a report before the first case") {
+    CHECK_THROWS_AS(parse_case_reports(units + one + "nadir case 0\n" + one + "nadir case 1\n" + two, 2), InputError);
+  }
+  SECTION("no units") { CHECK_THROWS_AS(parse_case_reports("nadir case 0\n" + one + "nadir case 1\n" + two, 2), InputError); }
+  SECTION("nothing") { CHECK_THROWS_AS(parse_case_reports("", 1), InputError); }
+}
+
+TEST_CASE("OpenSTA's path under a change must follow nets that switch, each with its edge") {
+  auto netlist = hand_netlist();
+  auto cells = hand_logic();
+  auto changes = input_changes(netlist, cells, 2);
+  auto& a_rise = changes[2];  // b and c high: y and z rise
+  PathEdges to_z{"a", true, "z", true, {stage("u1", "A", true, false), stage("u4", "A", false, true)}};
+  PathEdges to_y{"a", true, "y", true, {stage("u2", "A", true, false), stage("u3", "B", false, true)}};
+  CHECK(off_change_pin(reported(to_z, 1e-9), netlist, cells, a_rise) == "");
+  CHECK(off_change_pin(reported(to_y, 1e-9), netlist, cells, a_rise) == "");
+  auto wrong_edge = to_z;
+  wrong_edge.stages[0].output_rising = true;
+  CHECK(off_change_pin(reported(wrong_edge, 1e-9), netlist, cells, a_rise) == "u1/Y");
+  // The fall of a: the same route with every edge turned
+  PathEdges to_z_fall{"a", false, "z", false, {stage("u1", "A", false, true), stage("u4", "A", true, false)}};
+  CHECK(off_change_pin(reported(to_z_fall, 1e-9), netlist, cells, changes[3]) == "");
+  CHECK(off_change_pin(reported(to_z, 1e-9), netlist, cells, changes[3]) == "a");
+  // b with a and c high: u4 switches z, but u3's output y stays high
+  PathEdges through_y{"b", true, "y", true, {stage("u1", "B", true, false), stage("u3", "A", false, true)}};
+  CHECK(off_change_pin(reported(through_y, 1e-9), netlist, cells, changes[6]) == "u3/Y");
+}
+
+TEST_CASE("the worst change is the farthest error from zero, in either order") {
+  auto with_errors = [](std::vector<std::vector<double>> errors) {
+    std::vector<InputChange> changes(errors.size());
+    for (size_t k = 0; k < errors.size(); ++k)
+      for (double error : errors[k]) {
+        changes[k].ends.push_back({});
+        changes[k].ends.back().error = error;
+      }
+    return changes;
+  };
+  auto one = worst_change(with_errors({{0.02}, {}, {-0.09, 0.05}}));
+  CHECK(one.change == 2);
+  CHECK(one.end == 0);
+  auto other = worst_change(with_errors({{-0.09, 0.05}, {}, {0.02}}));
+  CHECK(other.change == 0);
+  CHECK(other.end == 0);
+  auto positive = worst_change(with_errors({{0.05, 0.11}, {-0.1}}));
+  CHECK(positive.change == 0);
+  CHECK(positive.end == 1);
+  CHECK_THROWS_AS(worst_change(with_errors({{}, {}})), InputError);
+  CHECK_THROWS_AS(worst_change(with_errors({{std::nan("")}})), InputError);
+}
+
+TEST_CASE("the deck of c's rise and fall in the hand netlist under side vector 0") {
+  CellPins pins;
+  pins.supply = "VDD";
+  pins.ground = "VSS";
+  pins.outputs = {"X", "Y"};
+  std::string spice = read_file(kCases + "hand_cells.spice");
+  std::map<std::string, CellPorts> cells = {{"sg13g2_inv_1", read_cell_ports(spice, "sg13g2_inv_1", pins)},
+                                            {"sg13g2_nand2_2", read_cell_ports(spice, "sg13g2_nand2_2", pins)}};
+  auto all = input_changes(hand_netlist(), hand_logic(), 2);
+  std::vector<InputChange> changes = {all[8], all[9]};
+  ChangeDeck deck;
+  deck.title = "hand, c rising and falling under side vector 0";
+  deck.header_path = "/corner/header.spice";
+  deck.netlist_path = "/kit/cells.spice";
+  deck.supply = 0.6;
+  deck.transition = 3e-10;
+  deck.load = 1.5e-14;
+  deck.window = 2e-9;
+  deck.step = 1e-12;
+
+  std::string text = read_template("decks/direct/changes.sp");
+  auto lines = change_deck(text, deck, changes, hand_netlist(), cells, pins);
+  auto expected = split_lines(read_file(kCases + "hand_changes.sp"));
+  while (!expected.empty() && starts_with(expected.front(), "**")) expected.erase(expected.begin());
+  CHECK(lines == expected);
+  CHECK(change_window_start(0, 3e-10, 2e-9) == Approx(3e-10));
+  CHECK(change_window_start(1, 3e-10, 2e-9) == Approx(2.3e-9));
+
+  auto short_window = deck;
+  short_window.window = 4.9e-10;
+  CHECK_THROWS_AS(change_deck(text, short_window, changes, hand_netlist(), cells, pins), InputError);
+  CHECK_THROWS_AS(change_deck(text, deck, {changes[1], changes[0]}, hand_netlist(), cells, pins), InputError);
+  CHECK_THROWS_AS(change_deck(text, deck, {changes[0]}, hand_netlist(), cells, pins), InputError);
+  CHECK_THROWS_AS(change_deck(text, deck, {all[8], all[11]}, hand_netlist(), cells, pins), InputError);
+  CHECK_THROWS_AS(change_deck(text, deck, {all[0], changes[1]}, hand_netlist(), cells, pins), InputError);
+  auto unheld = changes;
+  unheld[0].side.held.erase("a");
+  unheld[1].side.held.erase("a");
+  CHECK_THROWS_AS(change_deck(text, deck, unheld, hand_netlist(), cells, pins), InputError);
+}
+
+TEST_CASE("a change deck's step is the least slew of its changes' paths over 10") {
+  std::vector<InputChange> changes(2);
+  changes[0].ends.resize(1);
+  changes[1].ends.resize(2);
+  PathEdges edges{"a", true, "y", true, {stage("u2", "A", true, false), stage("u3", "B", false, true)}};
+  for (auto* end : {&changes[0].ends[0], &changes[1].ends[0], &changes[1].ends[1]}) end->opensta = reported(edges, 1e-9);
+  changes[1].ends[1].opensta.points[2].slew = 3e-11;
+  CHECK(change_step(changes, 2e-10) == Approx(3e-12));
+  CHECK(change_step(changes, 2e-11) == Approx(2e-12));
+  std::swap(changes[0], changes[1]);
+  CHECK(change_step(changes, 2e-10) == Approx(3e-12));
+  changes[0].ends[1].opensta.points[2].slew = 0;
+  CHECK_THROWS_AS(change_step(changes, 2e-10), InputError);
+  CHECK_THROWS_AS(change_step({}, 0), InputError);
+}
+TEST_CASE("a template with two repeated lines fills each from its own list") {
+  std::string text = "* {{TITLE}}\n*repeat {{ELEMENT}}\n.control\n*repeat {{MEASURE}} {{TITLE}}\n.endc\n";
+  auto lines = fill_template_lists(text, {{"TITLE", "t"}},
+                                   {{"ELEMENT", {{{"ELEMENT", "r1 a 0 1"}}, {{"ELEMENT", "r2 b 0 1"}}}},
+                                    {"MEASURE", {{{"MEASURE", "meas x"}}}}},
+                                   "the test");
+  CHECK(lines == std::vector<std::string>{"* t", "r1 a 0 1", "r2 b 0 1", ".control", "meas x t", ".endc"});
+  CHECK_THROWS_AS(fill_template_lists(text, {{"TITLE", "t"}}, {{"ELEMENT", {}}}, "the test"), InputError);
+  CHECK_THROWS_AS(fill_template_lists("*repeat r1 a 0 1\n", {}, {{"ELEMENT", {}}}, "the test"), InputError);
+}

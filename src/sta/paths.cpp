@@ -366,47 +366,30 @@ std::string level_text(double volts) { return format_number(volts); }
 
 }  // namespace
 
-std::vector<std::string> path_deck(const std::string& template_text, const PathDeck& deck, const GateNetlist& netlist,
-                                   const std::map<std::string, CellPorts>& cells, const CellPins& pins) {
-  if (!(deck.supply > 0) || !(deck.transition > 0) || !(deck.load > 0) || !(deck.step > 0) || !(deck.edge_at >= 0) ||
-      !(deck.stop > deck.edge_at + deck.transition / 0.6))
-    throw InputError("a path deck needs a positive supply, transition, load and step, and a stop after the ramp");
+namespace {
 
-  // Nodes, one name a net
-  std::map<std::string, std::string> nodes;
-  std::map<std::string, std::string> nets_of_node;
-  auto node_of = [&](const std::string& net) {
-    auto known = nodes.find(net);
-    if (known != nodes.end()) return known->second;
+// The SPICE node of each net, one name a net
+class DeckNodes {
+ public:
+  std::string operator()(const std::string& net) {
+    auto known = nodes_.find(net);
+    if (known != nodes_.end()) return known->second;
     std::string node = spice_node(net);
-    auto taken = nets_of_node.emplace(node, net);
+    auto taken = nets_of_node_.emplace(node, net);
     if (!taken.second) throw InputError("nets " + taken.first->second + " and " + net + " share SPICE node " + node);
-    return nodes[net] = node;
-  };
-
-  std::vector<Fields> elements;
-  auto element = [&](const std::string& line) { elements.push_back({{"ELEMENT", line}}); };
-
-  // Inputs
-  bool started = false;
-  for (auto& input : netlist.inputs) {
-    std::string name = "v_" + node_of(input).substr(2) + " " + node_of(input) + " 0 ";
-    if (input == deck.start) {
-      double from = deck.start_rising ? 0 : deck.supply, to = deck.supply - from;
-      double end = deck.edge_at + deck.transition / 0.6;
-      element(name + "pwl(0 " + level_text(from) + " " + format_number(deck.edge_at) + " " + level_text(from) + " " +
-              format_number(end) + " " + level_text(to) + ")");
-      started = true;
-      continue;
-    }
-    auto held = deck.held.find(input);
-    if (held == deck.held.end()) throw InputError("the path deck holds no level for input " + input);
-    element(name + "dc " + level_text(held->second * deck.supply));
+    return nodes_[net] = node;
   }
-  if (!started) throw InputError("the path deck's start " + deck.start + " is not an input");
-  if (deck.held.size() + 1 != netlist.inputs.size()) throw InputError("the path deck holds a level for a net that is no input");
+  bool has(const std::string& net) const { return nodes_.count(net) > 0; }
 
-  // Instances
+ private:
+  std::map<std::string, std::string> nodes_;
+  std::map<std::string, std::string> nets_of_node_;
+};
+
+// Every instance as an X line of the kit's subcircuit with its ports in
+// subcircuit order, then the load on every output
+void cell_elements(const GateNetlist& netlist, const std::map<std::string, CellPorts>& cells, const CellPins& pins,
+                   double load, DeckNodes& node_of, std::vector<Fields>& elements) {
   for (auto& instance : netlist.instances) {
     auto cell = cells.find(instance.cell);
     if (cell == cells.end()) throw InputError("no subcircuit ports for cell " + instance.cell);
@@ -422,12 +405,47 @@ std::vector<std::string> path_deck(const std::string& template_text, const PathD
     for (auto& [pin, net] : instance.pins)
       if (std::find(cell->second.ports.begin(), cell->second.ports.end(), pin) == cell->second.ports.end())
         throw InputError("instance " + instance.name + " connects pin " + pin + ", which subcircuit " + instance.cell + " lacks");
-    element(line + " " + instance.cell);
+    elements.push_back({{"ELEMENT", line + " " + instance.cell}});
   }
+  for (auto& output : netlist.outputs)
+    elements.push_back({{"ELEMENT", "c_" + node_of(output).substr(2) + " " + node_of(output) + " 0 " + format_number(load)}});
+}
 
-  // Loads
-  for (auto& output : netlist.outputs) element("c_" + node_of(output).substr(2) + " " + node_of(output) + " 0 " + format_number(deck.load));
-  if (!nodes.count(deck.end) || std::find(netlist.outputs.begin(), netlist.outputs.end(), deck.end) == netlist.outputs.end())
+std::string source_name(const std::string& node) { return "v_" + node.substr(2); }
+
+}  // namespace
+
+std::vector<std::string> path_deck(const std::string& template_text, const PathDeck& deck, const GateNetlist& netlist,
+                                   const std::map<std::string, CellPorts>& cells, const CellPins& pins) {
+  if (!(deck.supply > 0) || !(deck.transition > 0) || !(deck.load > 0) || !(deck.step > 0) || !(deck.edge_at >= 0) ||
+      !(deck.stop > deck.edge_at + deck.transition / 0.6))
+    throw InputError("a path deck needs a positive supply, transition, load and step, and a stop after the ramp");
+
+  DeckNodes node_of;
+  std::vector<Fields> elements;
+  auto element = [&](const std::string& line) { elements.push_back({{"ELEMENT", line}}); };
+
+  // Inputs
+  bool started = false;
+  for (auto& input : netlist.inputs) {
+    std::string name = source_name(node_of(input)) + " " + node_of(input) + " 0 ";
+    if (input == deck.start) {
+      double from = deck.start_rising ? 0 : deck.supply, to = deck.supply - from;
+      double end = deck.edge_at + deck.transition / 0.6;
+      element(name + "pwl(0 " + level_text(from) + " " + format_number(deck.edge_at) + " " + level_text(from) + " " +
+              format_number(end) + " " + level_text(to) + ")");
+      started = true;
+      continue;
+    }
+    auto held = deck.held.find(input);
+    if (held == deck.held.end()) throw InputError("the path deck holds no level for input " + input);
+    element(name + "dc " + level_text(held->second * deck.supply));
+  }
+  if (!started) throw InputError("the path deck's start " + deck.start + " is not an input");
+  if (deck.held.size() + 1 != netlist.inputs.size()) throw InputError("the path deck holds a level for a net that is no input");
+
+  cell_elements(netlist, cells, pins, deck.load, node_of, elements);
+  if (!node_of.has(deck.end) || std::find(netlist.outputs.begin(), netlist.outputs.end(), deck.end) == netlist.outputs.end())
     throw InputError("the path deck's end " + deck.end + " is not an output");
 
   Fields fields = {
@@ -438,12 +456,230 @@ std::vector<std::string> path_deck(const std::string& template_text, const PathD
       {"STEP", format_number(deck.step)},
       {"STOP", format_number(deck.stop)},
       {"HALF", format_number(deck.supply / 2)},
-      {"START", nodes.at(deck.start)},
+      {"START", node_of(deck.start)},
       {"START_EDGE", deck.start_rising ? "rise" : "fall"},
-      {"END", nodes.at(deck.end)},
+      {"END", node_of(deck.end)},
       {"END_EDGE", deck.end_rising ? "rise" : "fall"},
   };
   return fill_template(template_text, fields, elements, "the path deck");
+}
+
+// SINGLE-INPUT CHANGES
+
+std::vector<InputChange> input_changes(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                                       size_t side_vectors) {
+  size_t count = netlist.inputs.size();
+  if (count < 2 || count > 16) throw InputError("single-input changes need 2 to 16 inputs");
+  if (side_vectors < 2) throw InputError("single-input changes need at least two side vectors");
+  std::vector<InputChange> changes;
+  for (size_t s = 0; s < count; ++s) {
+    for (size_t position : spanning_subset(size_t{1} << (count - 1), side_vectors)) {
+      SideVector side;
+      side.bits = static_cast<unsigned>(position);
+      unsigned low = 0;
+      for (size_t i = 0, bit = 0; i < count; ++i) {
+        if (i == s) continue;
+        int level = (side.bits >> bit++) & 1;
+        side.held[netlist.inputs[i]] = level;
+        low |= static_cast<unsigned>(level) << i;
+      }
+      unsigned high = low | (1u << s);
+      auto at_low = evaluate(netlist, cells, low);
+      auto at_high = evaluate(netlist, cells, high);
+      for (bool rising : {true, false}) {
+        InputChange change{netlist.inputs[s], rising, side, {}};
+        for (auto& output : netlist.outputs)
+          if (at_low.at(output) != at_high.at(output)) {
+            ChangeEnd end;
+            end.end = output;
+            end.rising = (rising ? at_high : at_low).at(output) == 1;
+            change.ends.push_back(end);
+          }
+        changes.push_back(change);
+      }
+    }
+  }
+  return changes;
+}
+
+std::string changes_tcl(const std::vector<InputChange>& changes, const std::vector<VectorCase>& cases,
+                        const VectorRunFiles& files, double transition, double load) {
+  if (!(transition > 0) || !(load > 0)) throw InputError("the changes' OpenSTA run needs a positive transition and load");
+  if (cases.size() != changes.size()) throw InputError("the changes' OpenSTA run needs one case a change");
+  std::ostringstream text;
+  text << "set liberty " << braced(files.liberty) << "\n"
+       << "set netlist " << braced(files.netlist) << "\n"
+       << "set design " << braced(files.design) << "\n"
+       << "set transition " << format_number(transition) << "\n"
+       << "set load " << format_number(load) << "\n"
+       << "set cases [list";
+  for (size_t k = 0; k < changes.size(); ++k)
+    for (auto& end : changes[k].ends) {
+      text << " \\\n  [list " << braced(changes[k].start) << " " << edge_name(changes[k].rising) << " " << braced(end.end)
+           << " " << edge_name(end.rising) << " [list";
+      for (auto& [input, level] : cases[k].held) text << " " << braced(input) << " " << level;
+      text << "] [list";
+      for (auto& arc : cases[k].disabled) text << " " << braced(arc.instance) << " " << braced(arc.from) << " " << braced(arc.to);
+      text << "]]";
+    }
+  text << "]\nsource " << braced(files.script) << "\n";
+  return text.str();
+}
+
+std::vector<ReportedPath> parse_case_reports(const std::string& text, size_t count) {
+  static const std::regex marker(R"(^nadir case (\d+)\s*$)");
+  auto lines = split_lines(text);
+  std::string units;
+  std::vector<std::string> chunks;
+  for (size_t i = 0; i < lines.size(); ++i) {
+    std::smatch found;
+    if (std::regex_match(lines[i], found, marker)) {
+      if (std::stoul(found[1].str()) != chunks.size())
+        throw InputError("the case reports: case " + found[1].str() + " where case " + std::to_string(chunks.size()) +
+                         " was due, at line " + std::to_string(i + 1));
+      chunks.emplace_back();
+      continue;
+    }
+    (chunks.empty() ? units : chunks.back()) += lines[i] + "\n";
+  }
+  if (chunks.size() != count)
+    throw InputError("the case reports hold " + std::to_string(chunks.size()) + " cases, not " + std::to_string(count));
+  std::vector<ReportedPath> paths;
+  for (size_t k = 0; k < chunks.size(); ++k) {
+    std::vector<ReportedPath> found;
+    try {
+      found = parse_path_report(units + chunks[k]);
+    } catch (const InputError& error) {
+      throw InputError("case " + std::to_string(k) + ": " + error.what());
+    }
+    if (found.size() != 1)
+      throw InputError("case " + std::to_string(k) + " holds " + std::to_string(found.size()) + " paths, not one");
+    paths.push_back(found.front());
+  }
+  // The units alone must parse, so that nothing but units comes before the first case
+  static const std::regex unit_line(R"(^\s*(time|capacitance|resistance|voltage|current|power|distance)\s+\S+\s*$)");
+  for (auto& line : split_lines(units))
+    if (!trim(line).empty() && !std::regex_match(line, unit_line))
+      throw InputError("the case reports: a line before the first case that is not a unit: '" + trim(line) + "'");
+  return paths;
+}
+
+std::string off_change_pin(const ReportedPath& path, const GateNetlist& netlist,
+                           const std::map<std::string, CellLogic>& cells, const InputChange& change) {
+  auto start = std::find(netlist.inputs.begin(), netlist.inputs.end(), change.start);
+  if (start == netlist.inputs.end()) throw InputError("change start " + change.start + " is not an input of the netlist");
+  unsigned low = 0;
+  for (size_t i = 0; i < netlist.inputs.size(); ++i)
+    if (netlist.inputs[i] != change.start) low |= static_cast<unsigned>(change.side.held.at(netlist.inputs[i])) << i;
+  auto before = evaluate(netlist, cells, change.rising ? low : low | (1u << (start - netlist.inputs.begin())));
+  auto after = evaluate(netlist, cells, change.rising ? low | (1u << (start - netlist.inputs.begin())) : low);
+  // Each pin's net: a port's own name, an instance pin's net from the netlist
+  std::map<std::string, std::string> net_of;
+  for (auto& instance : netlist.instances)
+    for (auto& [pin, net] : instance.pins) net_of[instance.name + "/" + pin] = net;
+  for (auto& point : path.points) {
+    auto net = net_of.count(point.pin) ? net_of.at(point.pin) : point.pin;
+    if (!before.count(net) || !after.count(net)) return point.pin;
+    if (before.at(net) == after.at(net) || (after.at(net) == 1) != point.rising) return point.pin;
+  }
+  return "";
+}
+
+double change_window_start(size_t k, double transition, double window) { return transition + k * window; }
+
+std::vector<std::string> change_deck(const std::string& template_text, const ChangeDeck& deck,
+                                     const std::vector<InputChange>& changes, const GateNetlist& netlist,
+                                     const std::map<std::string, CellPorts>& cells, const CellPins& pins) {
+  double ramp = deck.transition / 0.6;
+  if (!(deck.supply > 0) || !(deck.transition > 0) || !(deck.load > 0) || !(deck.step > 0) || !(deck.window > ramp))
+    throw InputError("a change deck needs a positive supply, transition, load and step, and a window longer than the ramp");
+  if (changes.size() != 2 || !changes[0].rising || changes[1].rising || changes[0].start != changes[1].start ||
+      changes[0].side.held != changes[1].side.held)
+    throw InputError("a change deck needs one start rising and then falling under one side vector");
+  const std::string& start = changes.front().start;
+  const auto& held = changes.front().side.held;
+  if (std::find(netlist.inputs.begin(), netlist.inputs.end(), start) == netlist.inputs.end())
+    throw InputError("the change deck's start " + start + " is not an input");
+  if (held.size() + 1 != netlist.inputs.size()) throw InputError("the change deck holds a level for a net that is no input");
+
+  DeckNodes node_of;
+  std::vector<Fields> elements;
+  // The run goes on ten steps past the last window, so that its end level is read inside the run
+  double stop = change_window_start(2, deck.transition, deck.window) + 10 * deck.step;
+
+  // The start ramps up and back, each edge at the start of its window; every other input holds its level
+  for (auto& input : netlist.inputs) {
+    std::string line = source_name(node_of(input)) + " " + node_of(input) + " 0 ";
+    if (input == start) {
+      line += "pwl(0 0";
+      for (size_t k = 0; k < 2; ++k) {
+        double at = change_window_start(k, deck.transition, deck.window);
+        line += " " + format_number(at) + " " + level_text(k == 0 ? 0 : deck.supply) + " " + format_number(at + ramp) +
+                " " + level_text(k == 0 ? deck.supply : 0);
+      }
+      line += ")";
+    } else {
+      auto level = held.find(input);
+      if (level == held.end()) throw InputError("the change deck holds no level for input " + input);
+      line += "dc " + level_text(level->second * deck.supply);
+    }
+    elements.push_back({{"ELEMENT", line}});
+  }
+  cell_elements(netlist, cells, pins, deck.load, node_of, elements);
+
+  std::vector<Fields> measures;
+  auto measure = [&](const std::string& line) { measures.push_back({{"MEASURE", line}}); };
+  std::string half = format_number(deck.supply / 2);
+  for (size_t k = 0; k < 2; ++k) {
+    double from = change_window_start(k, deck.transition, deck.window), to = from + deck.window;
+    std::string span = " from=" + format_number(from) + " to=" + format_number(to);
+    std::string name = "c" + std::to_string(k);
+    measure("meas tran " + name + "_in when v(" + node_of(start) + ")=" + half + " " + edge_name(changes[k].rising) +
+            "=1" + span);
+    for (size_t j = 0; j < changes[k].ends.size(); ++j) {
+      auto& end = changes[k].ends[j];
+      if (std::find(netlist.outputs.begin(), netlist.outputs.end(), end.end) == netlist.outputs.end())
+        throw InputError("the change deck's end " + end.end + " is not an output");
+      std::string v = "v(" + node_of(end.end) + ")", e = name + "e" + std::to_string(j);
+      measure("meas tran " + e + "_out when " + v + "=" + half + " " + edge_name(end.rising) + "=last" + span);
+      measure("meas tran " + e + "_before find " + v + " at=" + format_number(from));
+      measure("meas tran " + e + "_after find " + v + " at=" + format_number(to));
+    }
+  }
+
+  Fields fields = {
+      {"TITLE", deck.title},
+      {"HEADER", deck.header_path},
+      {"NETLIST", deck.netlist_path},
+      {"VDD", format_number(deck.supply)},
+      {"STEP", format_number(deck.step)},
+      {"STOP", format_number(stop)},
+  };
+  return fill_template_lists(template_text, fields, {{"ELEMENT", elements}, {"MEASURE", measures}}, "the change deck");
+}
+
+double change_step(const std::vector<InputChange>& changes, double transition) {
+  double least = transition;
+  for (auto& change : changes)
+    for (auto& end : change.ends)
+      for (auto& point : end.opensta.points) {
+        if (!(point.slew > 0)) throw InputError("the slew at " + point.pin + " is not positive");
+        least = std::min(least, point.slew);
+      }
+  if (!(least > 0)) throw InputError("the input transition of a change deck is not positive");
+  return least / kPathStepDivisor / 2;
+}
+
+ChangeIndex worst_change(const std::vector<InputChange>& changes) {
+  std::optional<ChangeIndex> worst;
+  for (size_t k = 0; k < changes.size(); ++k)
+    for (size_t j = 0; j < changes[k].ends.size(); ++j) {
+      double error = changes[k].ends[j].error;
+      if (!std::isfinite(error)) throw InputError("a change's error is not a number");
+      if (!worst || std::fabs(error) > std::fabs(changes[worst->change].ends[worst->end].error)) worst = {k, j};
+    }
+  if (!worst) throw InputError("no change has an end to pick from");
+  return *worst;
 }
 
 // THE CHECK
@@ -473,10 +709,11 @@ double unit_of(const LibertyGroup& library, const std::string& path, const std::
 
 struct DeckRun {
   size_t corner = 0;
-  size_t path = 0;
+  size_t path = 0;    // or the change group
   size_t vector = 0;
   std::string folder;
   double cost = 0;  // time steps, for the order of the jobs
+  bool change = false;
 };
 
 struct DeckResult {
@@ -514,14 +751,75 @@ std::vector<int> run_decks(const std::vector<DeckRun>& decks, int workers) {
 }
 
 // OpenSTA on one script, its log beside it; `where` names the run in a complaint
-std::vector<ReportedPath> sta_paths(const std::string& script, const std::string& log, const std::string& where) {
+std::string sta_output(const std::string& script, const std::string& log, const std::string& where) {
   auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(script)}, "");
   write_file_atomic(log, sta.output);
   if (sta.status == 126 || sta.status == 127) throw InputError("sta could not be started; is OpenSTA on the PATH?");
   if (sta.status != 0) throw InputError("sta exited with " + std::to_string(sta.status) + ", log " + log);
   auto complaints = sta_complaints(sta.output);
   if (!complaints.empty()) throw InputError("sta at " + where + ": " + complaints.front());
-  return parse_path_report(sta.output);
+  return sta.output;
+}
+
+std::vector<ReportedPath> sta_paths(const std::string& script, const std::string& log, const std::string& where) {
+  return parse_path_report(sta_output(script, log, where));
+}
+
+// The rise and the fall of one start input under one side vector, which one deck
+// runs, in input_changes' order; a pair that flips no output has no deck
+struct ChangeGroup {
+  size_t first = 0;
+  size_t count = 0;
+};
+
+std::vector<ChangeGroup> change_groups(const std::vector<InputChange>& changes) {
+  std::vector<ChangeGroup> groups;
+  for (size_t k = 0; k + 1 < changes.size(); k += 2)
+    if (!changes[k].ends.empty() || !changes[k + 1].ends.empty()) groups.push_back({k, 2});
+  return groups;
+}
+
+// The delays and levels of one change deck, into its changes' ends. A measure
+// that ngspice did not print is a fault of its change, and so is an end level
+// off its rail.
+std::vector<std::string> read_change_deck(const std::string& folder, int status, double supply,
+                                          std::vector<InputChange>& changes, const ChangeGroup& group, bool coarse) {
+  std::vector<std::string> faults;
+  if (status != 0) return {"ngspice -b " + folder + "/deck.sp exited with " + std::to_string(status)};
+  Measures measures;
+  try {
+    measures = parse_direct_output(read_file(folder + "/deck.log"), folder + "/deck.sp");
+  } catch (const InputError& error) {
+    return {error.what()};
+  }
+  for (size_t i = 0; i < group.count; ++i) {
+    auto& change = changes[group.first + i];
+    std::string name = "c" + std::to_string(i);
+    for (size_t j = 0; j < change.ends.size(); ++j) {
+      auto& end = change.ends[j];
+      std::string e = name + "e" + std::to_string(j);
+      std::string where = change.start + " " + edge_word(change.rising) + " under side vector " +
+                          std::to_string(change.side.bits) + " to " + end.end + " " + edge_word(end.rising) + ": ";
+      try {
+        double delay = measures.required(e + "_out") - measures.required(name + "_in");
+        if (coarse) {
+          end.coarse = delay;
+          continue;
+        }
+        end.delay = delay;
+        end.before = measures.required(e + "_before");
+        end.after = measures.required(e + "_after");
+        if (!(delay > 0)) faults.push_back(where + "ngspice gives a delay of " + format_number(delay) + " s");
+        if (!settled_at_rail(end.before, supply, !end.rising))
+          faults.push_back(where + "the end stands at " + format_number(end.before) + " V as the ramp starts");
+        if (!settled_at_rail(end.after, supply, end.rising))
+          faults.push_back(where + "the end stands at " + format_number(end.after) + " V at the window's end");
+      } catch (const InputError& error) {
+        faults.push_back(where + error.what());
+      }
+    }
+  }
+  return faults;
 }
 
 // Everything a corner's decks need
@@ -551,6 +849,9 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
   std::string script = absolute_path(setting.script);
   if (!file_exists(setting.vector_script)) throw InputError("there is no file " + setting.vector_script);
   std::string vector_script = absolute_path(setting.vector_script);
+  if (!file_exists(setting.changes_script)) throw InputError("there is no file " + setting.changes_script);
+  std::string changes_script = absolute_path(setting.changes_script);
+  std::string change_template = read_template(setting.decks_dir + "/direct/changes.sp");
 
   std::vector<CornerPaths> results;
   std::vector<CornerDecks> contexts;
@@ -578,6 +879,37 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
                  ", step " + format_number(step) + " s";
     return std::pair{path_deck(deck_template, deck, context.netlist, context.ports, kit.cells), deck.stop / step};
   };
+
+  // The deck of one pair of changes, at its fine step times `factor`, with its folder and cost
+  struct ChangeRun {
+    std::vector<std::string> lines;
+    std::string folder;
+    double step = 0;
+    double cost = 0;
+  };
+  auto change_deck_for = [&](const CornerPaths& corner_paths, const CornerDecks& context, const ChangeGroup& group,
+                             double factor) {
+    std::vector<InputChange> changes(corner_paths.changes.begin() + group.first,
+                                     corner_paths.changes.begin() + group.first + group.count);
+    ChangeRun run;
+    run.step = factor * change_step(changes, corner_paths.transition);
+    std::string start = changes.front().start, side = std::to_string(changes.front().side.bits);
+    ChangeDeck deck;
+    deck.title = "adder4 at " + context.name + ", " + start + " rising and falling under side vector " + side +
+                 ", step " + format_number(run.step) + " s";
+    deck.header_path = context.header;
+    deck.netlist_path = cells_path;
+    deck.supply = context.supply;
+    deck.transition = corner_paths.transition;
+    deck.load = corner_paths.load;
+    deck.window = corner_paths.change_window;
+    deck.step = run.step;
+    run.lines = change_deck(change_template, deck, changes, context.netlist, context.ports, kit.cells);
+    run.folder = context.folder + "/changes/" + spice_node(start) + "_side" + side + (factor == 1 ? "" : "_coarse");
+    run.cost = 2 * deck.window / deck.step;
+    return run;
+  };
+
 
   for (auto& name : setting.corners) {
     auto corner = std::find_if(corners.begin(), corners.end(), [&](const LibertyCorner& c) { return c.name == name; });
@@ -659,14 +991,62 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       }
       corner_paths.paths.push_back(run);
     }
+
+    // Every single-input change, timed in OpenSTA under its case in one run
+    corner_paths.changes = input_changes(context.netlist, logic, kChangeSideVectors);
+    std::vector<VectorCase> cases;
+    size_t ends = 0;
+    for (auto& change : corner_paths.changes) {
+      cases.push_back(vector_case(context.netlist, logic, PathEdges{change.start, change.rising, "", false, {}}, change.side));
+      ends += change.ends.size();
+    }
+    std::string changes_folder = context.folder + "/changes";
+    make_dirs(changes_folder);
+    write_file_atomic(changes_folder + "/opensta.tcl",
+                      changes_tcl(corner_paths.changes, cases,
+                                  {context.liberty, context.netlist_path, "adder4", changes_script},
+                                  corner_paths.transition / time_unit, corner_paths.load / capacitance_unit));
+    auto change_paths = parse_case_reports(
+        sta_output(changes_folder + "/opensta.tcl", changes_folder + "/opensta.log", name + ", single-input changes"),
+        ends);
+    size_t at = 0;
+    for (auto& change : corner_paths.changes)
+      for (auto& end : change.ends) {
+        end.opensta = change_paths[at++];
+        auto off = off_change_pin(end.opensta, context.netlist, logic, change);
+        if (!off.empty())
+          corner_paths.change_faults.push_back(change.start + " " + edge_word(change.rising) + " under side vector " +
+                                               std::to_string(change.side.bits) + " to " + end.end +
+                                               ": OpenSTA's path passes " + off +
+                                               " with an edge that the change does not give it");
+      }
+    corner_paths.change_window = corner_paths.transition / 0.6 + kChangeWindowPaths * corner_paths.longest;
+
+    // One deck a start input and side vector
+    auto groups = change_groups(corner_paths.changes);
+    for (size_t g = 0; g < groups.size(); ++g) {
+      auto run = change_deck_for(corner_paths, context, groups[g], 1);
+      write_direct_deck(kit, run.lines, run.folder);
+      fine_runs.push_back({results.size(), g, 0, run.folder, run.cost, true});
+      corner_paths.change_steps.low = g == 0 ? run.step : std::min(corner_paths.change_steps.low, run.step);
+      corner_paths.change_steps.high = std::max(corner_paths.change_steps.high, run.step);
+    }
     results.push_back(corner_paths);
     contexts.push_back(context);
   }
 
-  // NGSPICE, EVERY SIDE VECTOR AT THE FINE STEP
+  // NGSPICE, EVERY SIDE VECTOR AT THE FINE STEP, AND EVERY CHANGE DECK
   auto fine_status = run_decks(fine_runs, setting.workers);
   for (size_t j = 0; j < fine_runs.size(); ++j) {
     auto& deck_run = fine_runs[j];
+    if (deck_run.change) {
+      auto& corner = results[deck_run.corner];
+      auto groups = change_groups(corner.changes);
+      auto faults = read_change_deck(deck_run.folder, fine_status[j], contexts[deck_run.corner].supply, corner.changes,
+                                     groups[deck_run.path], false);
+      corner.change_faults.insert(corner.change_faults.end(), faults.begin(), faults.end());
+      continue;
+    }
     auto& run = results[deck_run.corner].paths[deck_run.path];
     auto& vector = run.vectors[deck_run.vector];
     double supply = contexts[deck_run.corner].supply;
@@ -716,8 +1096,38 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       run.worst = worst_error(errors);
     }
 
-  // The slowest side vector again at the coarse step
+  // Each change's OpenSTA delay against its ngspice delay; the deck of the
+  // farthest error runs again at twice the step
   std::vector<DeckRun> coarse_runs;
+  for (size_t c = 0; c < results.size(); ++c) {
+    auto& corner = results[c];
+    bool timed = !corner.changes.empty();
+    for (auto& change : corner.changes)
+      for (auto& end : change.ends) {
+        if (!(end.delay > 0)) {
+          timed = false;
+          continue;
+        }
+        end.error = end.opensta.delay() / end.delay - 1;
+        if (!within_path_bound(end.error))
+          corner.change_faults.push_back(change.start + " " + edge_word(change.rising) + " under side vector " +
+                                         std::to_string(change.side.bits) + " to " + end.end + " " +
+                                         edge_word(end.rising) + ": OpenSTA misses ngspice by " + percent(end.error) +
+                                         ", more than " + format_number(100 * kPathBound) + " %");
+      }
+    if (!timed) continue;
+    corner.change_worst = worst_change(corner.changes);
+    auto groups = change_groups(corner.changes);
+    for (size_t g = 0; g < groups.size(); ++g) {
+      if (corner.change_worst.change != groups[g].first && corner.change_worst.change != groups[g].first + 1) continue;
+      auto run = change_deck_for(corner, contexts[c], groups[g], 2);
+      write_direct_deck(kit, run.lines, run.folder);
+      coarse_runs.push_back({c, g, 0, run.folder, run.cost, true});
+      corner.coarse_group = groups[g].first;
+    }
+  }
+
+  // The slowest side vector again at the coarse step
   for (size_t c = 0; c < results.size(); ++c)
     for (size_t p = 0; p < results[c].paths.size(); ++p) {
       auto& run = results[c].paths[p];
@@ -736,6 +1146,26 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     }
   auto coarse_status = run_decks(coarse_runs, setting.workers);
   for (size_t j = 0; j < coarse_runs.size(); ++j) {
+    if (coarse_runs[j].change) {
+      auto& corner = results[coarse_runs[j].corner];
+      auto groups = change_groups(corner.changes);
+      auto& group = groups[coarse_runs[j].path];
+      auto faults = read_change_deck(coarse_runs[j].folder, coarse_status[j], contexts[coarse_runs[j].corner].supply,
+                                     corner.changes, group, true);
+      corner.change_faults.insert(corner.change_faults.end(), faults.begin(), faults.end());
+      if (!faults.empty()) continue;
+      for (size_t k = group.first; k < group.first + group.count; ++k)
+        for (auto& end : corner.changes[k].ends) {
+          double move = end.coarse / end.delay - 1;
+          if (std::fabs(move) > std::fabs(corner.change_step_change)) corner.change_step_change = move;
+        }
+      if (!within_step_bound(corner.change_step_change))
+        corner.change_faults.push_back("halving the step of the changes of " + corner.changes[group.first].start +
+                                       " under side vector " + std::to_string(corner.changes[group.first].side.bits) +
+                                       " moves a delay by " + percent(corner.change_step_change) + ", more than " +
+                                       format_number(100 * kPathStepBound) + " %");
+      continue;
+    }
     auto& run = results[coarse_runs[j].corner].paths[coarse_runs[j].path];
     try {
       run.ngspice_coarse = read_deck_result(coarse_runs[j].folder, coarse_status[j]).delay;
@@ -746,6 +1176,19 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     } catch (const InputError& error) {
       run.faults.push_back(error.what());
     }
+  }
+
+  // Every timed end of every change, one line a case in the order of the OpenSTA run
+  for (size_t c = 0; c < results.size(); ++c) {
+    std::ostringstream table;
+    table << "case,start,start_edge,side_vector,end,end_edge,ngspice_s,opensta_s,error\n";
+    size_t number = 0;
+    for (auto& change : results[c].changes)
+      for (auto& end : change.ends)
+        table << number++ << "," << change.start << "," << edge_word(change.rising) << "," << change.side.bits << ","
+              << end.end << "," << edge_word(end.rising) << "," << format_number(end.delay) << ","
+              << format_number(end.opensta.delay()) << "," << format_number(end.error) << "\n";
+    write_file_atomic(contexts[c].folder + "/changes/changes.csv", table.str());
   }
   return results;
 }

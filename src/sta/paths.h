@@ -220,6 +220,101 @@ struct PathRun {
   std::vector<std::string> faults;
 };
 
+// SINGLE-INPUT CHANGES
+
+// Each input switches, rising and falling, under this many side vectors, a
+// spanning subset of all levels of the other inputs.
+constexpr size_t kChangeSideVectors = 6;
+
+// Each change's window is its ramp and then this many times the longest path
+// that OpenSTA reports at the corner, by when every edge the ramp starts has
+// arrived. An end off its rail at the window's end is a fault, not a delay.
+constexpr double kChangeWindowPaths = 1.5;
+
+// One output that a change flips
+struct ChangeEnd {
+  std::string end;              // output port bit
+  bool rising = false;
+  double delay = 0;             // s, ngspice: start at 50 % to the end's last 50 % crossing in the window
+  double before = 0;            // V, the end's level as the start ramp begins
+  double after = 0;             // V, at the window's end
+  double coarse = 0;            // s, at twice the step, in the deck run again only
+  ReportedPath opensta;         // OpenSTA's slowest path under the change's case
+  double error = 0;             // OpenSTA over ngspice, less one
+};
+
+// One change of one input under one side vector, with every output it flips
+struct InputChange {
+  std::string start;
+  bool rising = false;
+  SideVector side;
+  std::vector<ChangeEnd> ends;  // in the netlist's output order
+};
+
+// Every change of each input in the netlist's order, under each side vector
+// of the spanning subset of `side_vectors`, rising before falling, with the
+// outputs whose level it flips. A change that flips no output has no ends.
+std::vector<InputChange> input_changes(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                                       size_t side_vectors);
+
+// The Tcl lines that set the variables of sta/changes.tcl and source it:
+// each case is one end of one change, with the change's held inputs and
+// disabled arcs, and OpenSTA's report of it follows a line "nadir case N",
+// N counting the ends of `changes` in order from 0.
+std::string changes_tcl(const std::vector<InputChange>& changes, const std::vector<VectorCase>& cases,
+                        const VectorRunFiles& files, double transition, double load);
+
+// The path reports of a changes.tcl run by case number. The units precede the
+// first case, and every case from 0 to `count` - 1 must hold one path. A case
+// missing, repeated, out of order or holding other than one path, or a line
+// before the first case that is not a unit, is an input error.
+std::vector<ReportedPath> parse_case_reports(const std::string& text, size_t count);
+
+// Whether OpenSTA's path under a change follows nets that the change switches,
+// each with the edge the logic gives it. Returns the first pin that does not,
+// or empty.
+std::string off_change_pin(const ReportedPath& path, const GateNetlist& netlist,
+                           const std::map<std::string, CellLogic>& cells, const InputChange& change);
+
+// The deck of one input's rise and then fall under one side vector, every
+// other input held at its level. The rise ramps at the transition's time and
+// the fall one window later, and the run stops ten steps after the fall's
+// window. `window` must exceed the ramp.
+struct ChangeDeck {
+  std::string title;
+  std::string header_path;
+  std::string netlist_path;
+  double supply = 0;
+  double transition = 0;  // s, 20 % to 80 %, of every input ramp
+  double load = 0;        // F, on every output
+  double window = 0;      // s
+  double step = 0;        // s
+};
+
+// The start of change k's window in a change deck, the rise's (0) or the fall's (1)
+double change_window_start(size_t k, double transition, double window);
+
+// Deck lines from decks/direct/changes.sp for one rise and the fall after it
+// under one side vector, as input_changes gives them. Measures per change k: c{k}_in, the start's
+// 50 % crossing; per end j: c{k}e{j}_out, the end's last 50 % crossing in its
+// edge's sense within the window, c{k}e{j}_before and c{k}e{j}_after, its level
+// at the window's start and end.
+std::vector<std::string> change_deck(const std::string& template_text, const ChangeDeck& deck,
+                                     const std::vector<InputChange>& changes, const GateNetlist& netlist,
+                                     const std::map<std::string, CellPorts>& cells, const CellPins& pins);
+
+// Where among changes and their ends the error farthest from zero lies, the first on a tie
+struct ChangeIndex {
+  size_t change = 0;
+  size_t end = 0;
+};
+ChangeIndex worst_change(const std::vector<InputChange>& changes);
+
+// The fine step of a change deck: the least of the input transition and every
+// slew on OpenSTA's paths of its changes, over kPathStepDivisor, halved. A
+// slew or transition that is not positive is an input error.
+double change_step(const std::vector<InputChange>& changes, double transition);
+
 struct CornerPaths {
   std::string corner;
   double transition = 0;  // s
@@ -230,6 +325,13 @@ struct CornerPaths {
   size_t same_endpoint = 0;
   std::vector<std::string> faults;  // the corner's check cannot run
   std::vector<PathRun> paths;
+  std::vector<InputChange> changes;
+  IndexSpan change_steps;                  // s, the least and greatest fine step of the change decks
+  double change_window = 0;                // s
+  ChangeIndex change_worst;                // the farthest error over every timed end
+  std::optional<size_t> coarse_group;      // the first change of the pair whose deck runs again at twice the step
+  double change_step_change = 0;           // that deck's largest move of a delay, coarse over fine less one
+  std::vector<std::string> change_faults;  // a miss or a run that failed, one a line
 };
 
 struct PathsSetting {
@@ -237,6 +339,7 @@ struct PathsSetting {
   std::string limits = "signoff/liberty.limits.toml";
   std::string script = "sta/paths.tcl";
   std::string vector_script = "sta/path_vector.tcl";
+  std::string changes_script = "sta/changes.tcl";
   std::string decks_dir = "decks";
   std::vector<std::string> corners;
   std::map<std::string, std::string> libraries;  // corner to its Liberty file

@@ -42,6 +42,26 @@ std::vector<std::string> fill_template(const std::string& text, const Fields& fi
   return lines;
 }
 
+std::vector<std::string> fill_template_lists(const std::string& text, const Fields& fields,
+                                             const std::map<std::string, std::vector<Fields>>& repeats,
+                                       const std::string& what) {
+  std::vector<std::string> lines;
+  const std::string marker = "*repeat ";
+  for (auto& line : split_lines(text)) {
+    if (!starts_with(line, marker)) {
+      lines.push_back(substitute(line, fields, {}, what));
+      continue;
+    }
+    size_t open = line.find("{{"), close = line.find("}}", open == std::string::npos ? 0 : open);
+    if (open == std::string::npos || close == std::string::npos)
+      throw InputError(what + ": a repeated line without a placeholder: '" + line + "'");
+    auto list = repeats.find(line.substr(open + 2, close - open - 2));
+    if (list == repeats.end()) throw InputError(what + ": no list for the repeated line '" + line + "'");
+    for (auto& entry : list->second) lines.push_back(substitute(line.substr(marker.size()), fields, entry, what));
+  }
+  return lines;
+}
+
 std::string read_template(const std::string& path) {
   if (!file_exists(path)) throw InputError("deck template not found: " + path);
   return read_file(path);

@@ -14,6 +14,14 @@ using Fields = std::map<std::string, std::string>;
 std::vector<std::string> fill_template(const std::string& text, const Fields& fields,
                                        const std::vector<Fields>& repeats, const std::string& what);
 
+// The same for a template with several repeated lines: each "*repeat " line is
+// written once for each entry of the list named by its first placeholder. A
+// repeated line without a placeholder, or whose first one names no list, is
+// an error.
+std::vector<std::string> fill_template_lists(const std::string& text, const Fields& fields,
+                                             const std::map<std::string, std::vector<Fields>>& repeats,
+                                       const std::string& what);
+
 std::string read_template(const std::string& path);
 
 }  // namespace nadir

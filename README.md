@@ -32,7 +32,7 @@ The project needs the `signoff` tool on the machine. It is the project's sign-of
 | `build/nadir playback --corner C [--sample ci\|full] [-j N]` | reads the corner's written library back and runs its voltage groups and noise tables against direct ngspice decks at points the tables never held; exits 1 on a miss, on a timing group written without noise tables that has no row in `signoff/pending`, and on a corner whose library is not written unless `liberty:liberty:C/present` stands there |
 | `build/nadir map-corners` | maps `sta/adder4.v` onto every written CI library that holds the cells it needs, checks the mapped netlist and its sums, and names each other corner with its pending key |
 | `build/nadir map LIBERTY` | the same mapping onto one library |
-| `build/nadir paths [--corner C] [-j N]` | times the three longest paths of the mapped adder that can be sensitised, one an endpoint, in OpenSTA at every corner that map-corners runs, simulates each whole at transistor level in ngspice for every side vector that sensitises it, times each such vector again in OpenSTA with its other inputs held, and fails when OpenSTA misses a vector's ngspice delay by more than 10 %, that delay moves by more than 1 % when the time step is halved, or a corner has fewer than three true paths |
+| `build/nadir paths [--corner C] [-j N]` | times the three longest paths of the mapped adder that can be sensitised, one an endpoint, in OpenSTA at every corner that map-corners runs, simulates each whole at transistor level in ngspice for every side vector that sensitises it, times each such vector again in OpenSTA with its other inputs held, and fails when OpenSTA misses a vector's ngspice delay by more than 10 %, that delay moves by more than 1 % when the time step is halved, or a corner has fewer than three true paths; it also changes every input, rising and falling, under 6 side vectors, simulates each change in ngspice and times every output it flips in OpenSTA under the same held inputs, against the same 10 % and 1 %, and writes every such edge to `build/paths/CORNER/changes/changes.csv` |
 | `build/nadir tau [--update studies/noise.toml]` | measures the tt delay τ of an `sg13g2_inv_1` driven by one and driving one at every supply step and writes it into the noise study's tau table, on which its glitch widths are based |
 | `build/nadir run ... --option NAME=VALUE` | the same with a simulator option set on the header's `.option` line (repeatable); the report states the change and the largest shift it caused |
 | `build/nadir accept --kit K --corner C --study S` | takes the last run of that study and corner as its new baseline; a run that failed or disagrees with its direct decks is refused |

@@ -497,6 +497,26 @@ The 15 decks took 160 s of processor time at the earlier step, 48.7 s at four ti
 The end output entered the band within 10 % of the supply of its rail between 0.59 and 0.91 of OpenSTA's delay after the ramp ended, and the delay was the same for stops from 1.25 to 3 delays.
 The end level is read after every edge that the ramp starts has arrived, and no edge arrives later than the longest path that OpenSTA reports at the corner, false or not, so the stop follows the ramp by that path and then by the path's own delay. On the adder this is 2.00 to 2.38 delays after the ramp, against three delays before, and a deck takes 16 to 22 % less processor time.
 
+#### Single-input changes
+
+The three longest paths leave the short ones untimed, in which the loads of the early stages weigh most. `nadir paths` therefore also changes every input of the adder, rising and then falling, under 6 side vectors, the spanning subset of the 256 levels of the other inputs (positions 0, 51, 102, 153, 204 and 255, bit i being the i-th other input in the netlist's order).
+The outputs whose level the change flips are its ends; a change that flips none would not be run. On the adder each of the 108 changes a corner flips at least one output, so 54 decks run a corner and 136 output edges are timed.
+
+OpenSTA times every end in one run of `sta/changes.tcl` a corner: for each end it holds the other inputs with `set_case_analysis`, disables the arcs from the pins that the change leaves constant, as for a side vector of a path, reports the slowest path from the start's edge to the end's edge, and undoes both before the next end.
+Every pin of that path must lie on a net that the change switches, with the edge that the logic gives it, or the end is a fault.
+
+ngspice runs one deck (`decks/direct/changes.sp`) a start input and side vector: every other input at its DC level, the start a straight ramp of the corner's input transition rising at the transition's time, and falling one window later.
+A window is the ramp and then 1.5 times the longest path that OpenSTA reports at the corner, by when every edge that the ramp starts has arrived.
+The delay runs from the start's 50 % to the end's last 50 % crossing in its edge's sense within the window, so that a glitch before the final edge does not shorten it. The end must stand within 10 % of the supply of its old rail as the ramp starts, and of its new rail at the window's end, or the end is a fault.
+The deck's step is the least slew on OpenSTA's paths of its two changes, or the input transition where that is less, over 10, as for a path. The deck of the end with the farthest error runs again at twice the step, and no delay in it may move by more than 1 %.
+The check is each end's OpenSTA delay over its ngspice delay, less one, within 10 %.
+Every timed end is written to `build/paths/CORNER/changes/changes.csv`.
+
+An earlier form ran all six side vectors of an input in one deck, each settling for a window before its rise. Its delays differed from the form above by up to 0.5 % (b[3] rising to sum[3] under side vector 255 at ff_1p32V_m40C: 180.87 ps against 181.68 ps), because a side vector reached by a transient from the one before did not leave every internal node where the DC operating point puts it. Each deck now starts from its own operating point, as the path decks do.
+
+ctest `paths_change_deck` is the second simulation: the rise and fall of c in `tests/cases/paths/hand.v` under side vector 0, on the kit's cells at tt_1p20V_25C, in one change deck against each edge in its own path deck. They agree within 0.001 % (78.3067 ps against 78.30663 ps, 67.442 ps against 67.44157 ps), against 0.2 % allowed.
+The unit test "OpenSTA times each change's end under its case, and every case is undone before the next" runs `sta/changes.tcl` on `tests/cases/paths/held_slew.v`, whose delays are worked by hand: 0.12 ns for the changes of b and 0.4 ns for those of c, which would have no path were b's case left standing.
+
 #### Results
 
 The figures below come from these commands on the committed CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), copied to `build/liberty/`, on six shared cores.
