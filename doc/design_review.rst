@@ -336,6 +336,11 @@ A case found while building the timed paths, with the change and the test or run
      - medium
      - A glitch stopped that way runs once more at a step 0.1 % finer, and the session names ngspice's complaint when a transient ends short.
      - ctest ``noise_finer_step``, which failed before the change.
+   * - P6
+     - Pin capacitance counted charge drawn after the cell's delay point; short paths missed by +10.5 % at ff_1p32V_m40C.
+     - high
+     - Charge until the output crosses half the supply; every single-input change is timed.
+     - ctest ``pins_direct``, ``paths_change_deck``; ``nadir paths``.
 
 Repairs from the third review
 -----------------------------

@@ -1,3 +1,4 @@
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
 #include <cmath>
@@ -7,6 +8,7 @@
 #include "study/pins.h"
 
 using namespace nadir;
+using Catch::Approx;
 
 TEST_CASE("charge integral takes each interval's end value, off the samples at either end") {
   std::vector<double> time = {0, 1, 3, 4};
@@ -46,4 +48,30 @@ TEST_CASE("an edge has settled with its output within 1 mV of its rail, and not 
   CHECK_FALSE(edge_unsettled(edge).empty());
   edge = {3e-15, 1e-18, std::numeric_limits<double>::infinity()};
   CHECK_FALSE(edge_unsettled(edge).empty());
+}
+
+TEST_CASE("the output's first crossing of half the supply is interpolated, in its own sense and window") {
+  std::vector<double> time = {0, 1, 2, 3, 4, 5};
+  std::vector<double> out = {1.2, 1.0, 0.4, 0.8, 0.2, 0.0};
+  // Falling through 0.6 between 1 and 2: 1 + 0.4 / 0.6
+  CHECK(first_crossing(time, out, 0.6, false, 0, 5) == Approx(1 + 0.4 / 0.6));
+  // The rise back through 0.6 between 2 and 3, and the second fall after it
+  CHECK(first_crossing(time, out, 0.6, true, 0, 5) == Approx(2.5));
+  CHECK(first_crossing(time, out, 0.6, false, 2.5, 5) == Approx(3 + 0.2 / 0.6));
+  // A crossing just before the window's start is not taken, nor one just after its end
+  CHECK(first_crossing(time, out, 0.6, false, 1.7, 3.5) == Approx(3 + 0.2 / 0.6));
+  CHECK_THROWS_AS(first_crossing(time, out, 0.6, false, 1.7, 3.3), PointError);
+  CHECK_THROWS_AS(first_crossing(time, out, 1.5, true, 0, 5), PointError);
+  CHECK_THROWS_AS(first_crossing(time, {1.2, 1.0}, 0.6, false, 0, 5), PointError);
+}
+
+TEST_CASE("a level between samples is interpolated, and one outside them fails") {
+  std::vector<double> time = {0, 1, 3};
+  std::vector<double> values = {0, 1.2, 0.6};
+  CHECK(level_at(time, values, 0.5) == Approx(0.6));
+  CHECK(level_at(time, values, 2) == Approx(0.9));
+  CHECK(level_at(time, values, 3) == Approx(0.6));
+  CHECK_THROWS_AS(level_at(time, values, 3.5), PointError);
+  CHECK_THROWS_AS(level_at(time, values, -0.1), PointError);
+  CHECK_THROWS_AS(level_at(time, {0, 1}, 0.5), PointError);
 }

@@ -1,5 +1,6 @@
 // ctest pins_direct: the pin study's leakage of sg13g2_nand2_2 with both
-// inputs low and its input capacitance of A on a rising edge, at
+// inputs low and its input capacitance of A on a rising edge (the charge until
+// the output falls through half the supply, over the supply), at
 // tt_1p20V_25C, against a second deck written apart from the study and run as
 // its own ngspice -b process, within 2 %.
 #include <cmath>
@@ -49,6 +50,10 @@ int main() {
     double y_end = measures.required("y_end");
     std::printf("second deck output at 3 ns: %.4f mV\n", y_end * 1e3);
     expect(std::fabs(y_end) <= 1e-3, "the second deck's output has not settled within 1 mV of ground by 3 ns");
+
+    double a_at_half = measures.required("a_at_y_half");
+    std::printf("second deck input when the output crosses half the supply: %.4f V\n", a_at_half);
+    expect(std::fabs(a_at_half - 1.2) <= 1.2e-3, "the second deck's input is off its rail when the output crosses half the supply");
 
     compare("leakage A=0 B=0", leakage, measures.required("leakage_both_low"), 1e-12, "pW", expect);
     compare("capacitance A rising", capacitance, measures.required("capacitance_a_rise"), 1e-15, "fF", expect);

@@ -108,6 +108,28 @@ PulseRun run_pulse(const CellPorts& cell, const Arc& arc, double supply, double 
   size_t at = sample_at(time, fall_start);
   double split = time[at];
   PulseRun run;
+  // Each edge's charge up to the output's first crossing of half the supply,
+  // where the input must already stand at its rail, so that the figure is the
+  // pin's and not the ramp's
+  const auto& input = table.column(node_of(arc.pin));
+  double half = supply / 2;
+  auto to_delay = [&](double from, double to, bool input_rising) {
+    bool output_rising = (input_rising ? high_rail : low_rail) > half;
+    double crossing = 0;
+    try {
+      crossing = first_crossing(time, out, half, output_rising, from, to);
+    } catch (const PointError&) {
+      // Not yet switched in this window: the edge has not settled, and the window doubles
+      return std::nan("");
+    }
+    double level = level_at(time, input, crossing);
+    if (std::fabs(level - (input_rising ? supply : 0)) > kRailShare * supply)
+      throw PointError("the input stands at " + format_number(level) + " V, off its rail, when the output crosses half "
+                       "the supply");
+    return integrate(time, delivered, from, crossing);
+  };
+  run.rise.to_delay = to_delay(0, split, true);
+  run.fall.to_delay = to_delay(split, stop, false);
   run.rise.charge = integrate(time, delivered, 0, split);
   run.rise.tail = integrate(time, delivered, split - window / 2, split);
   run.rise.output_deviation = deviation(time, out, high_rail, split - window / 2, split);
@@ -120,8 +142,35 @@ PulseRun run_pulse(const CellPorts& cell, const Arc& arc, double supply, double 
 
 }  // namespace
 
+double first_crossing(const std::vector<double>& time, const std::vector<double>& values, double level, bool rising,
+                      double from, double to) {
+  if (time.size() != values.size() || time.size() < 2) throw PointError("a crossing over mismatched or too few samples");
+  for (size_t i = 1; i < time.size(); ++i) {
+    if (time[i] < from || time[i - 1] > to) continue;
+    double a = values[i - 1] - level, b = values[i] - level;
+    bool crosses = rising ? (a < 0 && b >= 0) : (a > 0 && b <= 0);
+    if (!crosses) continue;
+    double at = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b);
+    if (at >= from && at <= to) return at;
+  }
+  throw PointError(std::string("the output does not ") + (rising ? "rise" : "fall") + " through " + format_number(level) +
+                   " V between " + format_number(from) + " and " + format_number(to) + " s");
+}
+
+double level_at(const std::vector<double>& time, const std::vector<double>& values, double at) {
+  if (time.size() != values.size() || time.empty() || at < time.front() || at > time.back())
+    throw PointError("a level at " + format_number(at) + " s lies outside the samples");
+  for (size_t i = 1; i < time.size(); ++i)
+    if (time[i] >= at) {
+      double span = time[i] - time[i - 1];
+      return span > 0 ? values[i - 1] + (values[i] - values[i - 1]) * (at - time[i - 1]) / span : values[i];
+    }
+  return values.back();
+}
+
 std::string edge_unsettled(const EdgeCharge& edge) {
-  if (!std::isfinite(edge.charge) || !std::isfinite(edge.tail) || !std::isfinite(edge.output_deviation))
+  if (!std::isfinite(edge.to_delay) || !std::isfinite(edge.charge) || !std::isfinite(edge.tail) ||
+      !std::isfinite(edge.output_deviation))
     return "a charge or the output is not finite";
   if (edge.output_deviation > kSettleVolts)
     return "the output lies up to " + format_number(edge.output_deviation * 1e3) +
@@ -190,7 +239,7 @@ PinFigures run_pins_session(const Kit& kit, const std::string& cell_name, double
         reason = rise.empty() ? "falling edge: " + fall : "rising edge: " + rise;
         continue;
       }
-      InputPin figure{pin, run.rise.charge / supply, -run.fall.charge / supply};
+      InputPin figure{pin, run.rise.to_delay / supply, -run.fall.to_delay / supply};
       if (!(figure.rise_capacitance > 0) || !(figure.fall_capacitance > 0))
         throw PointError(where + ": an edge drew no positive charge from its source");
       figures.inputs.push_back(figure);

@@ -10,21 +10,34 @@
 
 namespace nadir {
 
+// The input must lie this share of the supply from its rail when the output
+// crosses half the supply
+constexpr double kRailShare = 1e-3;
+
 struct PinSettings {
   double load = 1e-15;         // F, the smallest table load
   double ramp_share = 0.01;    // each input edge, 0 to 100 %, as a share of the window
   double first_window = 1e-9;  // s, each edge's settling span before any doubling
   int doublings = 14;
-  double step_divisor = 100;   // the maximum time step is the window over this
+  double step_divisor = 1000;  // the maximum time step is the window over this
 };
 
 // Charge delivered by an input source over one edge, and what shows whether
 // the cell had settled by the end of the edge's span.
 struct EdgeCharge {
+  double to_delay = 0;          // C, from the edge's start until the output first crosses half the supply
   double charge = 0;            // C, over the whole span
   double tail = 0;              // C, over the last half of the settling window
   double output_deviation = 0;  // V, the output's largest distance from its rail over that last half
 };
+
+// The first time in [from, to] at which `values` crosses `level` in the sense
+// given, interpolated between samples. None is a PointError.
+double first_crossing(const std::vector<double>& time, const std::vector<double>& values, double level, bool rising,
+                      double from, double to);
+
+// The level of samples at time `at`, interpolated between the two around it
+double level_at(const std::vector<double>& time, const std::vector<double>& values, double at);
 
 // Why an edge has not settled, or empty: the output must lie within 1 mV of
 // its rail over the whole last half of the window.
@@ -47,9 +60,11 @@ struct PinFigures {
   long transients = 0;
 };
 
-// Input capacitance by charge over swing for each input, in the side state of
-// its first arc, and the supply's leakage power in every input state, from one
-// deck loaded once at the header's corner and `supply`.
+// Input capacitance for each input, in the side state of its first arc: the
+// charge the input draws from the start of its edge until the cell's output
+// first crosses half the supply, over the supply, with the input at its rail by
+// then. Also the supply's leakage power in every input state. One deck loaded
+// once at the header's corner and `supply`.
 PinFigures run_pins_session(const Kit& kit, const std::string& cell_name, double supply,
                             const std::string& header_path, const std::string& netlist_path,
                             const std::string& decks_dir, const PinSettings& settings = {});

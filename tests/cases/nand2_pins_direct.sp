@@ -1,6 +1,7 @@
 * Second simulation of the pin study for sg13g2_nand2_2 at 1.2 V, written apart
 * from decks/pins.sp: the leakage with A and B low as a plain DC supply current,
-* and the charge drawn by a rising A with B high as a measured integral.
+* and the charge drawn by a rising A with B high as a measured integral from the
+* start of the edge until the output falls through half the supply.
 .include {{HEADER}}
 .include {{NETLIST}}
 vsupply vdd 0 dc 1.2
@@ -16,7 +17,9 @@ let leakage_both_low = -i(vsupply) * 1.2
 print leakage_both_low
 alter vinb dc=1.2
 tran 0.5p 3n 0 0.5p
-meas tran charge_a_rise integ i(vina) from=0 to=3n
+meas tran y_half when v(y)=0.6 fall=1
+meas tran a_at_y_half find v(a) at=y_half
+meas tran charge_a_rise integ i(vina) from=0 to=y_half
 let capacitance_a_rise = -charge_a_rise / 1.2
 print capacitance_a_rise
 meas tran y_end find v(y) at=3n

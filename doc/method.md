@@ -519,11 +519,11 @@ The unit test "OpenSTA times each change's end under its case, and every case is
 
 #### Results
 
-The figures below come from these commands on the committed CI libraries (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), copied to `build/liberty/`, on six shared cores.
+The figures below come from these commands on the CI libraries committed under `liberty/ci/` with the pin capacitance taken to each cell's delay point (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), copied to `build/liberty/`, on eight cores shared with a signoff run.
 
 ```
 build/nadir map-corners
-build/nadir paths -j 3
+build/nadir paths -j 5
 ```
 
 The check is the worst error over a path's simulated side vectors, OpenSTA's delay under the vector's case over that vector's ngspice delay, less one.
@@ -532,40 +532,50 @@ Every side vector that sensitises a path was run: 4 for each path to sum[3] and 
 
 | corner | path | worst vector | OpenSTA under it | its ngspice | error | no case set | step check |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 194 | 846.6 ps | 827.2299 ps | +2.34 % | +6.04 % | +0.061 % |
-| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 135 | 777.0 ps | 759.0717 ps | +2.36 % | +7.29 % | +0.057 % |
-| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 164 | 622.5 ps | 601.3680 ps | +3.51 % | +7.09 % | +0.051 % |
-| ss_1p08V_125C | b[0] fall to sum[3] fall | 134 | 1.293 ns | 1.274930 ns | +1.45 % | +3.40 % | +0.054 % |
-| ss_1p08V_125C | b[0] fall to cout fall | 135 | 1.186 ns | 1.168793 ns | +1.43 % | +4.29 % | +0.054 % |
-| ss_1p08V_125C | b[0] fall to sum[2] rise | 164 | 939.0 ps | 916.4419 ps | +2.46 % | +4.37 % | +0.049 % |
-| ff_1p32V_m40C | b[0] fall to sum[3] fall | 134 | 582.0 ps | 563.6827 ps | +3.25 % | +8.85 % | +0.075 % |
-| ff_1p32V_m40C | b[0] fall to cout fall | 135 | 535.2 ps | 517.7788 ps | +3.36 % | +10.13 % | +0.069 % |
-| ff_1p32V_m40C | b[0] rise to sum[2] fall | 151 | 433.6 ps | 414.8423 ps | +4.52 % | +9.17 % | +0.047 % |
-| tt_0p60V_27C | b[0] fall to sum[3] fall | 134 | 10.03 ns | 10.170190 ns | −1.38 % | +0.95 % | +0.017 % |
-| tt_0p60V_27C | b[0] fall to cout fall | 135 | 9.334 ns | 9.474965 ns | −1.49 % | +2.82 % | +0.025 % |
-| tt_0p60V_27C | a[0] rise to sum[2] fall | 176 | 7.673 ns | 7.673209 ns | +0.00 % | +1.33 % | +0.013 % |
-| ss_0p40V_27C | b[0] fall to sum[3] fall | 134 | 1.651 µs | 1.689793 µs | −2.27 % | −0.02 % | +0.002 % |
-| ss_0p40V_27C | b[0] fall to cout fall | 135 | 1.555 µs | 1.592511 µs | −2.38 % | +1.82 % | +0.004 % |
-| ss_0p40V_27C | a[0] rise to sum[2] fall | 134 | 1.278 µs | 1.314349 µs | −2.79 % | −2.26 % | +0.003 % |
+| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 224 | 781.8 ps | 827.1976 ps | −5.48 % | −1.77 % | +0.05 % |
+| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 225 | 718.2 ps | 759.0448 ps | −5.39 % | −0.42 % | +0.04 % |
+| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 210 | 572.8 ps | 601.3552 ps | −4.75 % | −1.15 % | +0.04 % |
+| ss_1p08V_125C | b[0] fall to sum[3] fall | 224 | 1.195 ns | 1.274899 ns | −6.29 % | −4.37 % | +0.05 % |
+| ss_1p08V_125C | b[0] fall to cout fall | 225 | 1.096 ns | 1.168745 ns | −6.24 % | −3.35 % | +0.04 % |
+| ss_1p08V_125C | b[0] fall to sum[2] rise | 211 | 864.0 ps | 916.4165 ps | −5.72 % | −3.75 % | +0.04 % |
+| ff_1p32V_m40C | b[0] fall to sum[3] fall | 224 | 536.5 ps | 563.6534 ps | −4.81 % | +0.66 % | +0.06 % |
+| ff_1p32V_m40C | b[0] fall to cout fall | 225 | 493.9 ps | 517.7554 ps | −4.60 % | +2.08 % | +0.05 % |
+| ff_1p32V_m40C | b[0] rise to sum[2] fall | 224 | 398.1 ps | 414.826 ps | −4.03 % | +0.62 % | +0.04 % |
+| tt_0p60V_27C | b[0] fall to sum[3] fall | 134 | 9.316 ns | 10.17013 ns | −8.40 % | −6.09 % | +0.02 % |
+| tt_0p60V_27C | b[0] fall to cout fall | 135 | 8.679 ns | 9.474809 ns | −8.40 % | −4.08 % | +0.02 % |
+| tt_0p60V_27C | b[0] rise to sum[2] fall | 150 | 7.131 ns | 7.681401 ns | −7.16 % | −5.63 % | +0.01 % |
+| ss_0p40V_27C | b[0] fall to sum[3] fall | 134 | 1.539 µs | 1.689791 µs | −8.90 % | −6.71 % | +0.00 % |
+| ss_0p40V_27C | b[0] fall to cout fall | 135 | 1.451 µs | 1.592498 µs | −8.88 % | −4.69 % | +0.00 % |
+| ss_0p40V_27C | a[0] rise to sum[2] fall | 134 | 1.193 µs | 1.314348 µs | −9.26 % | −8.61 % | +0.00 % |
+
+Every long path is now faster in OpenSTA than in ngspice, by 4.0 to 6.3 % at the kit corners and by 7.2 to 9.3 % at the two low supplies, so the low supplies keep less than 1 % of the bound in hand on the 11-stage path at ss_0p40V_27C.
 
 At ss_0p40V_27C two longer paths were skipped, and they are the only false paths before the third true path at any corner.
 
 | corner | false path, not simulated | OpenSTA |
 |---|---|---|
-| ss_0p40V_27C | b[0] rise to sum[3] fall, 15 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _88_/A _89_/A _91_/B _92_/B` | 1.705 µs |
-| ss_0p40V_27C | b[0] rise to cout fall, 13 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _86_/B _87_/B` | 1.637 µs |
+| ss_0p40V_27C | b[0] rise to sum[3] fall, 15 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _88_/A _89_/A _91_/B _92_/B` | 1.586 µs |
+| ss_0p40V_27C | b[0] rise to cout fall, 13 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _86_/B _87_/B` | 1.528 µs |
 
 Both enter bit 0's carry through the NAND of a[0] and b[0]. With a[0] high, b[0] rising pulls that NAND low, and it holds bit 0's carry NAND high before the edge through the propagate branch arrives, so the carry never switches.
 The next paths in the report to those two endpoints are true, and they are timed above.
-At each corner 59 to 62 longer paths went to an endpoint already timed and were left out untried.
-The slowest and the fastest side vector of a path lie at most 7.1 ppm apart in ngspice (ss_1p08V_125C, path to sum[2]), and ngspice prints the delay to seven digits, so one step of the last digit is 0.6 to 1 ppm.
+At each corner 59 to 61 longer paths went to an endpoint already timed and were left out untried.
+The slowest and the fastest side vector of a path lie at most 7.2 ppm apart in ngspice (tt_1p20V_25C, path to sum[2]), and ngspice prints the delay to seven digits, so one step of the last digit is 0.6 to 1 ppm.
 OpenSTA gives every side vector of a path the same delay, since every stage is an inverter or a NAND whose side input the path holds at its non-controlling level. A rule that let one run stand for the vectors that OpenSTA cannot tell apart would leave one vector per path, the arbitrary state that the comparison with every sensitising state rules out, so every sensitising vector is still simulated.
-The spread shows that the choice of vector does not account for the gap between OpenSTA with no case set and ngspice, which reaches +10.15 % on the carry path at ff_1p32V_m40C.
-That gap is OpenSTA's slew merging, not the tables. In the deck of that path with side vector 225, run again with a `meas` of each net's 50 %, 20 % and 80 % crossings added, OpenSTA with no case set gives `_58_/Y` a rising slew of 64.2 ps where ngspice gives 26.3 ps, since its other input `cin` ramps over 0.2236 ns in OpenSTA and is held in ngspice. The next stage, `_59_`, then takes 50.2 ps in OpenSTA against 36.8 ps in ngspice.
-With the vector's case and the arcs from held pins disabled, the same path takes 535.2 ps, +3.4 %.
+OpenSTA with no case set is slower than under a vector's case, by 0.7 to 7.0 %, because every held input then ramps and its slew is merged into the gate it drives, which no single vector of ngspice does (the unit test of `held_slew.v` above shows the merge on a hand case).
+
+The single-input changes of the same run, each corner's 136 output edges:
+
+| corner | lowest error | highest error | farthest end | its step check |
+|---|---|---|---|---|
+| tt_1p20V_25C | −3.49 % | +3.00 % | b[2] rise to sum[3] rise, side vector 204, 8 stages: 417.4 ps against 432.4658 ps | +0.04 % |
+| ss_1p08V_125C | −4.39 % | +1.45 % | a[2] rise to sum[3] rise, side vector 102, 8 stages: 612.8 ps against 640.9397 ps | +0.04 % |
+| ff_1p32V_m40C | −2.94 % | +4.12 % | b[3] rise to sum[3] rise, side vector 255, 4 stages: 189.2 ps against 181.6712 ps | +0.05 % |
+| tt_0p60V_27C | −6.09 % | +2.39 % | a[0] rise to sum[1] rise, side vector 153, 10 stages: 5.919 ns against 6.30325 ns | +0.01 % |
+| ss_0p40V_27C | −8.31 % | +3.32 % | a[0] rise to sum[1] rise, side vector 153, 10 stages: 956.9 ns against 1.043538 µs | +0.01 % |
 
 `make check` runs `nadir paths -j $(JOBS)` after `nadir map-corners`.
-In the run above the five corners took 386 s of processor time (1,332 s with the earlier step and stop), nearly all of it in the 135 decks (120 side vectors at the fine step and 15 at the coarse), of which about 89 s is ngspice loading the models once a deck. The 120 OpenSTA runs under a vector's case take well under a second each.
+In the run above the five corners took 1,844 s of processor time (user and system), nearly all of it in the ngspice decks: 135 for the longest paths (120 side vectors at the fine step and 15 at the coarse) and 275 for the changes (270 at the fine step and 5 at the coarse). The longest paths alone took 386 s in an earlier run. Each deck spends about 0.66 s loading the models, and each corner's OpenSTA runs take well under a second each.
 
 ## Timing study
 
@@ -665,7 +675,12 @@ The truth table and the arcs come from DC operating points at the corner's suppl
 Each input is driven while the other inputs hold the side state of its first arc.
 The input ramps from 0 to the supply, stays high for one window, ramps back and stays low for another window.
 Both ramps are straight and last 1 % of the window. A fixed 10 ps ramp was not resolved at a window of 131 µs, where the input sample at the start of the falling ramp was already off the supply.
-The rise capacitance is the charge delivered by the input source from t = 0 to the start of the falling ramp, divided by the supply, and the fall capacitance is the charge returned over the rest of the run, divided by the supply.
+
+The rise capacitance is the charge delivered by the input source from t = 0 until the output first crosses half the supply after the rising ramp, divided by the supply, and the fall capacitance is the charge returned from the start of the falling ramp until the output's next crossing, divided by the supply.
+The crossing is interpolated between samples, and so is the charge of the sample interval it falls in.
+The input must stand within 0.1 % of the supply of its rail at the crossing, or the cell fails, so that the figure is the pin's and not the ramp's: the gate charge of the input's devices at the rail and the Miller charge of the output's first half swing.
+A path through the cell moves on when its output crosses half the supply, which is the cell's delay point. The charge the input draws after it, the Miller charge of the output's second half swing and the slow terms below, loads only the tail of the driver's edge.
+An edge whose output has not crossed half the supply within its window has not settled, and the window doubles.
 
 The window starts at 1 ns and is doubled, at most 14 times, until the output lies within 1 mV of its rail over the whole last half of each edge's window.
 An input that has not settled by then fails its cell.
@@ -674,16 +689,14 @@ The deck integrates with backward Euler (`.option method=gear maxord=1`), and th
 That sum equals the change of the charge stored by the input's devices at any time step, since backward Euler forms each current from that change.
 With the trapezoidal rule the current of an ideally driven gate alternates in sign after each ramp corner, and the output rang by 14 mV at long windows. With second-order Gear and a trapezoidal sum, inv_1 moved by 3 % between steps of window/100 and window/1600.
 
-The maximum time step is the window divided by 100.
+The maximum time step is the window divided by 1000, since the figure now ends at a crossing that the step must resolve: at window/100, buf_1 moved by 0.67 % when the step was halved.
 ctest `pins_step` runs inv_1, nand2_2 and buf_1 at `tt_1p20V_25C` and `ss_0p40V_27C` at that step and at half of it, and no capacitance may move by more than 0.1 %.
-The worst of its 16 capacitances moved by 0.011 % (nand2_2 B falling at `ss_0p40V_27C`).
+The worst of its 16 capacitances moved by 0.053 % (buf_1 A falling at `tt_1p20V_25C`).
 
-The charge counts everything the input source delivers over the span, and two slow terms remain in it.
+Two slow terms lie after the crossing and are left out with the rest of the charge after it.
 
-- The input's DC gate current is about 40 pA at `tt_1p20V_25C`, which adds about 0.0005 % to the nand2_2 A charge over its 1 ns window.
-- After the output has settled, the node between the two NMOS devices of nand2_2 keeps rising below threshold when B falls with A high, and draws charge through the gate of the lower device. The B fall capacitance read 6.431, 6.466, 6.501 and 6.545 fF at windows of 1, 8, 64 and 512 ns at `tt_1p20V_25C`, and 4.944, 5.045, 5.149 and 5.294 fF at 0.256, 2.05, 16.4 and 131 µs at `ss_0p40V_27C`. We take the figure at the first window in which the output has settled, because charge that flows later does not load a driver during its edge.
-
-A ramp of 10 ps and one of 2.56 ns gave the same nand2_2 A rise capacitance at `ss_0p40V_27C` (5.3452 fF), as a charge between two settled states should.
+- The input's DC gate current is about 40 pA at `tt_1p20V_25C`.
+- After the output has settled, the node between the two NMOS devices of nand2_2 keeps rising below threshold when B falls with A high, and draws charge through the gate of the lower device over windows of up to 131 µs.
 
 ### Leakage
 
@@ -705,28 +718,30 @@ From `build/pins_step_test` (ctest `pins_step`), with 1 fF on the output.
 
 | corner | cell | pin | rise (fF) | fall (fF) | window | leakage mean (pW) |
 |---|---|---|---|---|---|---|
-| `tt_1p20V_25C` | inv_1 | A | 3.7490 | 3.7490 | 1 ns | 47.377 |
-| `tt_1p20V_25C` | nand2_2 | A | 6.6419 | 6.6418 | 1 ns | 115.89 |
-| `tt_1p20V_25C` | nand2_2 | B | 6.5542 | 6.4305 | 1 ns | |
-| `tt_1p20V_25C` | buf_1 | A | 2.7986 | 2.7986 | 1 ns | 95.955 |
-| `ss_0p40V_27C` | inv_1 | A | 3.0931 | 3.0931 | 128 ns | 0.36986 |
-| `ss_0p40V_27C` | nand2_2 | A | 5.3452 | 5.3453 | 256 ns | 0.80134 |
-| `ss_0p40V_27C` | nand2_2 | B | 5.2241 | 4.9437 | 256 ns | |
-| `ss_0p40V_27C` | buf_1 | A | 2.3098 | 2.3098 | 256 ns | 0.65644 |
+| `tt_1p20V_25C` | inv_1 | A | 3.2067 | 3.1618 | 1 ns | 47.377 |
+| `tt_1p20V_25C` | nand2_2 | A | 5.4906 | 5.6071 | 1 ns | 115.89 |
+| `tt_1p20V_25C` | nand2_2 | B | 5.9819 | 5.4793 | 1 ns | |
+| `tt_1p20V_25C` | buf_1 | A | 2.7148 | 2.6457 | 1 ns | 95.955 |
+| `ss_0p40V_27C` | inv_1 | A | 2.6203 | 2.6071 | 128 ns | 0.36986 |
+| `ss_0p40V_27C` | nand2_2 | A | 4.4929 | 4.5124 | 256 ns | 0.80134 |
+| `ss_0p40V_27C` | nand2_2 | B | 4.7394 | 4.2491 | 256 ns | |
+| `ss_0p40V_27C` | buf_1 | A | 2.2578 | 2.2927 | 256 ns | 0.65644 |
 
-A cell took 0.17 to 0.25 s at `tt_1p20V_25C` and 0.32 to 0.45 s at `ss_0p40V_27C`, each in one process on one core, with 1 to 18 transients.
+A cell took 0.20 to 0.34 s at `tt_1p20V_25C` and 0.73 to 1.96 s at `ss_0p40V_27C`, each in one process on one core, with 1 to 18 transients.
+signoff's arcs check, which compares the capacitance with its own charge over swing within a factor of 1.35, passes every pin of the five CI libraries (`signoff run signoff/liberty.toml`); its charge over swing is at most 1.19 times the library's figure (nand2_2 A at `tt_0p60V_27C`, 5.917 fF against 4.972 fF).
 
 ### Second simulation
 
 ctest `pins_direct` compares two figures of nand2_2 at `tt_1p20V_25C` with a deck written apart from the study (`tests/cases/nand2_pins_direct.sp`) and run as its own `ngspice -b` process, within 2 %.
-That deck drives A with a 20 ps PWL ramp, integrates with the default trapezoidal rule at a fixed 0.5 ps step and takes the charge with `meas tran ... integ` over 3 ns, and it reads the leakage from the supply current of a plain `op`.
+That deck drives A with a 20 ps PWL ramp, integrates with the default trapezoidal rule at a fixed 0.5 ps step and takes the charge with `meas tran ... integ` until its own `meas tran ... when` of the output's fall through half the supply, where A stands at 1.2000 V, and it reads the leakage from the supply current of a plain `op`.
 
 | figure | study | second deck | difference |
 |---|---|---|---|
 | leakage, A=0 B=0 | 92.922 pW | 92.922 pW | 0.000 % |
-| capacitance of A, rising | 6.6419 fF | 6.6406 fF | +0.020 % |
+| capacitance of A, rising | 5.4906 fF | 5.489 fF | +0.030 % |
 
 Both decks solve the same operating point, so the leakage agrees exactly. That comparison checks the source whose current is counted, its sign and the unit, not the model.
+The fault `pin_charge_whole` of `signoff/liberty.toml` takes the whole charge of each edge again; the second deck catches it (6.6419 fF against 5.489 fF, +21.0 %).
 
 ## Noise tables
 
@@ -806,7 +821,7 @@ The refined table gains 0.4, 0.575, 0.6125, 0.65, 0.6875, 0.725, 0.7625 and 0.83
 ### CI cost
 
 `make liberty` writes the five CI libraries side by side, each corner by `build/nadir liberty --corner C -j 2`.
-The table gives the noise shards' transients and session processor time, and every shard's, before the cell-centre checks (the 2-core run of `.ci/run` on a clean clone of c69bded's code, commit 7610a52) and after them with the early window end and caps of 32 (`make liberty` at commit bc2df98, the run whose libraries are committed under `liberty/ci/`, on 8 cores).
+The table gives the noise shards' transients and session processor time, and every shard's, before the cell-centre checks (the 2-core run of `.ci/run` on a clean clone of c69bded's code, commit 7610a52) and after them with the early window end and caps of 32 (`make liberty` at commit bc2df98, on 8 cores).
 
 | corner | noise transients before | after | noise processor time (s) before | after | all shards' processor time (s) before | after |
 |---|---|---|---|---|---|---|
