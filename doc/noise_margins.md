@@ -2,7 +2,7 @@
 
 # Noise margins against supply
 
-Worst NM over the arcs of each cell, in mV, at each supply step of the run, and the lowest step at which every arc has both unity-gain points and NM > 0. A negative NM is reported as measured, and "absent" means an arc had no valid unity-gain pair there.
+Worst NM over the arcs of each cell, in mV, at each supply step of the run, and the lowest step at which every arc has both unity-gain points and NM > 0. A negative NM is reported as measured, and "absent" means an arc had no valid unity-gain pair there. The runs are at 27 °C on nominal devices, without local mismatch. Cells can fail at these supplies under other conditions: a21oi_1 and xor2_1 at 150 mV at tt with local mismatch, and nand2_2, a21oi_1 and xor2_1 at 200 mV at ff and 125 °C.
 
 ## sg13g2_inv_1
 
