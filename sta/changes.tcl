@@ -13,13 +13,7 @@ foreach name {liberty netlist design transition load cases} {
   }
 }
 
-read_liberty $liberty
-read_verilog $netlist
-link_design $design
-report_units
-
-set_input_transition $transition [all_inputs]
-set_load $load [all_outputs]
+source [file join [file dirname [info script]] adder_design.tcl]
 
 set number 0
 foreach case $cases {

@@ -16,13 +16,7 @@ foreach name {start_edge end_edge} {
   }
 }
 
-read_liberty $liberty
-read_verilog $netlist
-link_design $design
-report_units
-
-set_input_transition $transition [all_inputs]
-set_load $load [all_outputs]
+source [file join [file dirname [info script]] adder_design.tcl]
 foreach {port level} $held {
   set_case_analysis $level [get_ports $port]
 }

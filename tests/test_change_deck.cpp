@@ -38,20 +38,18 @@ int main() {
       throw InputError("the hand netlist's first change of c does not flip z alone");
 
     const double supply = 1.2, transition = 1e-10, load = 1e-14, window = 2e-9, step = 5e-13;
-    ChangeDeck deck{"hand, every change of c", header, cells_path, supply, transition, load, window, step};
+    AdderDeck circuit{"hand, c rising and falling under side vector 0", header, cells_path, supply, transition, load, step};
+    ChangeDeck deck;
+    static_cast<AdderDeck&>(deck) = circuit;
+    deck.window = window;
     auto job = direct_deck_job(kit, change_deck(read_template("decks/direct/changes.sp"), deck, changes, netlist, ports,
                                                 kit.cells),
                                folder + "/changes");
     std::vector<Job> jobs = {job};
-    std::vector<double> path_delays;
     for (bool rising : {true, false}) {
       PathDeck path;
+      static_cast<AdderDeck&>(path) = circuit;
       path.title = std::string("hand, c ") + (rising ? "rise" : "fall");
-      path.header_path = header;
-      path.netlist_path = cells_path;
-      path.supply = supply;
-      path.transition = transition;
-      path.load = load;
       path.start = "c";
       path.start_rising = rising;
       path.end = "z";
@@ -59,7 +57,6 @@ int main() {
       path.held = {{"a", 0}, {"b", 0}};
       path.edge_at = transition;
       path.stop = path.edge_at + window;
-      path.step = step;
       jobs.push_back(direct_deck_job(kit, path_deck(read_template("decks/direct/path.sp"), path, netlist, ports, kit.cells),
                                      folder + (rising ? "/path_rise" : "/path_fall")));
     }

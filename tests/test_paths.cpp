@@ -27,6 +27,26 @@ std::map<std::string, CellLogic> hand_logic() {
 
 GateNetlist hand_netlist() { return read_gate_netlist(read_file(kCases + "hand.v"), "hand"); }
 
+CellPins hand_pins() {
+  CellPins pins;
+  pins.supply = "VDD";
+  pins.ground = "VSS";
+  pins.outputs = {"X", "Y"};
+  return pins;
+}
+
+// The ports of the hand netlist's cells, from tests/cases/paths/hand_cells.spice
+std::map<std::string, CellPorts> hand_ports(const CellPins& pins) {
+  std::string spice = read_file(kCases + "hand_cells.spice");
+  return {{"sg13g2_inv_1", read_cell_ports(spice, "sg13g2_inv_1", pins)},
+          {"sg13g2_nand2_2", read_cell_ports(spice, "sg13g2_nand2_2", pins)}};
+}
+
+// The circuit fields that the hand decks share
+AdderDeck hand_circuit(const std::string& title) {
+  return {title, "/corner/header.spice", "/kit/cells.spice", 0.6, 3e-10, 1.5e-14, 1e-12};
+}
+
 PathStage stage(const std::string& instance, const std::string& input, bool input_rising, bool output_rising) {
   return {instance, input, input_rising, "Y", output_rising};
 }
@@ -620,20 +640,10 @@ TEST_CASE("a report out of order of delay is refused") {
 // DECK
 
 TEST_CASE("the deck of the hand netlist's path from b to z") {
-  CellPins pins;
-  pins.supply = "VDD";
-  pins.ground = "VSS";
-  pins.outputs = {"X", "Y"};
-  std::string spice = read_file(kCases + "hand_cells.spice");
-  std::map<std::string, CellPorts> cells = {{"sg13g2_inv_1", read_cell_ports(spice, "sg13g2_inv_1", pins)},
-                                            {"sg13g2_nand2_2", read_cell_ports(spice, "sg13g2_nand2_2", pins)}};
+  CellPins pins = hand_pins();
+  auto cells = hand_ports(pins);
   PathDeck deck;
-  deck.title = "hand, b fall to z fall";
-  deck.header_path = "/corner/header.spice";
-  deck.netlist_path = "/kit/cells.spice";
-  deck.supply = 0.6;
-  deck.transition = 3e-10;
-  deck.load = 1.5e-14;
+  static_cast<AdderDeck&>(deck) = hand_circuit("hand, b fall to z fall");
   deck.start = "b";
   deck.start_rising = false;
   deck.end = "z";
@@ -641,7 +651,6 @@ TEST_CASE("the deck of the hand netlist's path from b to z") {
   deck.held = {{"a", 1}, {"c", 1}};
   deck.edge_at = 3e-10;
   deck.stop = 4e-9;
-  deck.step = 1e-12;
 
   std::string text = read_template("decks/direct/path.sp");
   auto lines = path_deck(text, deck, hand_netlist(), cells, pins);
@@ -747,12 +756,9 @@ TEST_CASE("the Tcl of the changes lists one case an end with its held inputs and
   other.held = quiet.side.held;
   VectorRunFiles files{"/lib/x.lib", "/sta/adder4_mapped.v", "adder4", "/sta/changes.tcl"};
   auto text = changes_tcl({change, quiet}, {held, other}, files, 0.2236, 0.01732);
-  CHECK(text ==
-        "set liberty {/lib/x.lib}\n"
-        "set netlist {/sta/adder4_mapped.v}\n"
-        "set design {adder4}\n"
-        "set transition 0.2236\n"
-        "set load 0.01732\n"
+  // The lines before the cases are those of a vector's case, tested above
+  REQUIRE(starts_with(text, "set liberty {/lib/x.lib}\n"));
+  CHECK(text.substr(text.find("set cases")) ==
         "set cases [list \\\n"
         "  [list {b[0]} fall {sum[0]} rise [list {a[0]} 1 {cin} 0] [list {_44_} {A} {Y}]]]\n"
         "source {/sta/changes.tcl}\n");
@@ -843,24 +849,13 @@ TEST_CASE("the worst change is the farthest error from zero, in either order") {
 }
 
 TEST_CASE("the deck of c's rise and fall in the hand netlist under side vector 0") {
-  CellPins pins;
-  pins.supply = "VDD";
-  pins.ground = "VSS";
-  pins.outputs = {"X", "Y"};
-  std::string spice = read_file(kCases + "hand_cells.spice");
-  std::map<std::string, CellPorts> cells = {{"sg13g2_inv_1", read_cell_ports(spice, "sg13g2_inv_1", pins)},
-                                            {"sg13g2_nand2_2", read_cell_ports(spice, "sg13g2_nand2_2", pins)}};
+  CellPins pins = hand_pins();
+  auto cells = hand_ports(pins);
   auto all = input_changes(hand_netlist(), hand_logic(), 2);
   std::vector<InputChange> changes = {all[8], all[9]};
   ChangeDeck deck;
-  deck.title = "hand, c rising and falling under side vector 0";
-  deck.header_path = "/corner/header.spice";
-  deck.netlist_path = "/kit/cells.spice";
-  deck.supply = 0.6;
-  deck.transition = 3e-10;
-  deck.load = 1.5e-14;
+  static_cast<AdderDeck&>(deck) = hand_circuit("hand, c rising and falling under side vector 0");
   deck.window = 2e-9;
-  deck.step = 1e-12;
 
   std::string text = read_template("decks/direct/changes.sp");
   auto lines = change_deck(text, deck, changes, hand_netlist(), cells, pins);

@@ -284,18 +284,24 @@ std::string braced(const std::string& word) {
 
 std::string edge_name(bool rising) { return rising ? "rise" : "fall"; }
 
+// The variables that sta/adder_design.tcl reads
+std::string design_tcl(const VectorRunFiles& files, double transition, double load) {
+  std::ostringstream text;
+  text << "set liberty " << braced(files.liberty) << "\n"
+       << "set netlist " << braced(files.netlist) << "\n"
+       << "set design " << braced(files.design) << "\n"
+       << "set transition " << format_number(transition) << "\n"
+       << "set load " << format_number(load) << "\n";
+  return text.str();
+}
+
 }  // namespace
 
 std::string vector_case_tcl(const VectorCase& vector, const PathEdges& path, const VectorRunFiles& files,
                             double transition, double load) {
   if (!(transition > 0) || !(load > 0)) throw InputError("a vector's OpenSTA run needs a positive transition and load");
   std::ostringstream text;
-  text << "set liberty " << braced(files.liberty) << "\n"
-       << "set netlist " << braced(files.netlist) << "\n"
-       << "set design " << braced(files.design) << "\n"
-       << "set transition " << format_number(transition) << "\n"
-       << "set load " << format_number(load) << "\n"
-       << "set start " << braced(path.start) << "\n"
+  text << design_tcl(files, transition, load) << "set start " << braced(path.start) << "\n"
        << "set start_edge " << edge_name(path.start_rising) << "\n"
        << "set end " << braced(path.end) << "\n"
        << "set end_edge " << edge_name(path.end_rising) << "\n"
@@ -413,6 +419,16 @@ void cell_elements(const GateNetlist& netlist, const std::map<std::string, CellP
 
 std::string source_name(const std::string& node) { return "v_" + node.substr(2); }
 
+// The template fields of every deck of the adder
+Fields adder_fields(const AdderDeck& deck, double stop) {
+  return {{"TITLE", deck.title},
+          {"HEADER", deck.header_path},
+          {"NETLIST", deck.netlist_path},
+          {"VDD", format_number(deck.supply)},
+          {"STEP", format_number(deck.step)},
+          {"STOP", format_number(stop)}};
+}
+
 }  // namespace
 
 std::vector<std::string> path_deck(const std::string& template_text, const PathDeck& deck, const GateNetlist& netlist,
@@ -448,19 +464,14 @@ std::vector<std::string> path_deck(const std::string& template_text, const PathD
   if (!node_of.has(deck.end) || std::find(netlist.outputs.begin(), netlist.outputs.end(), deck.end) == netlist.outputs.end())
     throw InputError("the path deck's end " + deck.end + " is not an output");
 
-  Fields fields = {
-      {"TITLE", deck.title},
-      {"HEADER", deck.header_path},
-      {"NETLIST", deck.netlist_path},
-      {"VDD", format_number(deck.supply)},
-      {"STEP", format_number(deck.step)},
-      {"STOP", format_number(deck.stop)},
+  Fields fields = adder_fields(deck, deck.stop);
+  fields.insert({
       {"HALF", format_number(deck.supply / 2)},
       {"START", node_of(deck.start)},
       {"START_EDGE", deck.start_rising ? "rise" : "fall"},
       {"END", node_of(deck.end)},
       {"END_EDGE", deck.end_rising ? "rise" : "fall"},
-  };
+  });
   return fill_template(template_text, fields, elements, "the path deck");
 }
 
@@ -507,12 +518,7 @@ std::string changes_tcl(const std::vector<InputChange>& changes, const std::vect
   if (!(transition > 0) || !(load > 0)) throw InputError("the changes' OpenSTA run needs a positive transition and load");
   if (cases.size() != changes.size()) throw InputError("the changes' OpenSTA run needs one case a change");
   std::ostringstream text;
-  text << "set liberty " << braced(files.liberty) << "\n"
-       << "set netlist " << braced(files.netlist) << "\n"
-       << "set design " << braced(files.design) << "\n"
-       << "set transition " << format_number(transition) << "\n"
-       << "set load " << format_number(load) << "\n"
-       << "set cases [list";
+  text << design_tcl(files, transition, load) << "set cases [list";
   for (size_t k = 0; k < changes.size(); ++k)
     for (auto& end : changes[k].ends) {
       text << " \\\n  [list " << braced(changes[k].start) << " " << edge_name(changes[k].rising) << " " << braced(end.end)
@@ -647,15 +653,7 @@ std::vector<std::string> change_deck(const std::string& template_text, const Cha
     }
   }
 
-  Fields fields = {
-      {"TITLE", deck.title},
-      {"HEADER", deck.header_path},
-      {"NETLIST", deck.netlist_path},
-      {"VDD", format_number(deck.supply)},
-      {"STEP", format_number(deck.step)},
-      {"STOP", format_number(stop)},
-  };
-  return fill_template_lists(template_text, fields, {{"ELEMENT", elements}, {"MEASURE", measures}}, "the change deck");
+  return fill_template_lists(template_text, adder_fields(deck, stop), {{"ELEMENT", elements}, {"MEASURE", measures}}, "the change deck");
 }
 
 double change_step(const std::vector<InputChange>& changes, double transition) {
@@ -857,15 +855,21 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
   std::vector<CornerDecks> contexts;
   std::vector<DeckRun> fine_runs;
 
-  auto path_deck_for = [&](const CornerPaths& corner_paths, const CornerDecks& context, const PathRun& run,
-                           const SideVector& side, double step) {
-    auto edges = path_edges(run.reported);
-    PathDeck deck;
+  // The corner's circuit, which every deck of the adder at it shares
+  auto adder_deck = [&](AdderDeck& deck, const CornerPaths& corner_paths, const CornerDecks& context, double step) {
     deck.header_path = context.header;
     deck.netlist_path = cells_path;
     deck.supply = context.supply;
     deck.transition = corner_paths.transition;
     deck.load = corner_paths.load;
+    deck.step = step;
+  };
+
+  auto path_deck_for = [&](const CornerPaths& corner_paths, const CornerDecks& context, const PathRun& run,
+                           const SideVector& side, double step) {
+    auto edges = path_edges(run.reported);
+    PathDeck deck;
+    adder_deck(deck, corner_paths, context, step);
     deck.start = edges.start;
     deck.start_rising = edges.start_rising;
     deck.end = edges.end;
@@ -873,7 +877,6 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     deck.held = side.held;
     deck.edge_at = corner_paths.transition;
     deck.stop = path_stop(deck.edge_at, deck.transition, run.reported.delay(), corner_paths.longest);
-    deck.step = step;
     deck.title = "adder4 at " + context.name + ", " + edges.start + " " + edge_word(edges.start_rising) + " to " +
                  edges.end + " " + edge_word(edges.end_rising) + ", side vector " + std::to_string(side.bits) +
                  ", step " + format_number(step) + " s";
@@ -895,15 +898,10 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     run.step = factor * change_step(changes, corner_paths.transition);
     std::string start = changes.front().start, side = std::to_string(changes.front().side.bits);
     ChangeDeck deck;
+    adder_deck(deck, corner_paths, context, run.step);
     deck.title = "adder4 at " + context.name + ", " + start + " rising and falling under side vector " + side +
                  ", step " + format_number(run.step) + " s";
-    deck.header_path = context.header;
-    deck.netlist_path = cells_path;
-    deck.supply = context.supply;
-    deck.transition = corner_paths.transition;
-    deck.load = corner_paths.load;
     deck.window = corner_paths.change_window;
-    deck.step = run.step;
     run.lines = change_deck(change_template, deck, changes, context.netlist, context.ports, kit.cells);
     run.folder = context.folder + "/changes/" + spice_node(start) + "_side" + side + (factor == 1 ? "" : "_coarse");
     run.cost = 2 * deck.window / deck.step;

@@ -100,13 +100,18 @@ std::vector<std::string> sta_complaints(const std::string& log);
 
 // THE PATH DECK
 
-struct PathDeck {
+// What every deck of the whole adder holds
+struct AdderDeck {
   std::string title;
   std::string header_path;
   std::string netlist_path;  // the kit's cell netlist
   double supply = 0;
-  double transition = 0;  // s, 20 % to 80 %
+  double transition = 0;  // s, 20 % to 80 %, of every input ramp
   double load = 0;        // F, on every output
+  double step = 0;        // s
+};
+
+struct PathDeck : AdderDeck {
   std::string start;
   bool start_rising = false;
   std::string end;
@@ -114,7 +119,6 @@ struct PathDeck {
   std::map<std::string, int> held;  // level of every other input
   double edge_at = 0;               // s, where the start input leaves its rail
   double stop = 0;                  // s
-  double step = 0;                  // s
 };
 
 // Deck lines from decks/direct/path.sp: every instance as an X line of the
@@ -280,15 +284,8 @@ std::string off_change_pin(const ReportedPath& path, const GateNetlist& netlist,
 // other input held at its level. The rise ramps at the transition's time and
 // the fall one window later, and the run stops ten steps after the fall's
 // window. `window` must exceed the ramp.
-struct ChangeDeck {
-  std::string title;
-  std::string header_path;
-  std::string netlist_path;
-  double supply = 0;
-  double transition = 0;  // s, 20 % to 80 %, of every input ramp
-  double load = 0;        // F, on every output
-  double window = 0;      // s
-  double step = 0;        // s
+struct ChangeDeck : AdderDeck {
+  double window = 0;  // s
 };
 
 // The start of change k's window in a change deck, the rise's (0) or the fall's (1)
