@@ -888,3 +888,25 @@ The values are parsed from the copy of the notes in `tests/fixtures`, and a miss
 
 A reference name with no row of ours, or with an absent figure, fails the run.
 The gm peak is set beside the notes' value in the report but not bounded, because the notes give it to three digits.
+
+## CI cost on two cores
+
+`.ci/run` on a clean clone of commit 1880b6f, with an empty HOME, passed under `taskset -c 0,1` in 6,094 s and under `taskset -c 2-7` in 2,096 s. On two cores the two lanes of `make check` run one after the other. The limit is 60 minutes on two cores, so the 2-core run stands in `signoff/pending` as `goals:ci_two_cores`.
+
+| part | wall on 2 cores (s) | processor time on 2 cores (s) | wall on 6 cores (s) | processor time on 6 cores (s) |
+|---|---|---|---|---|
+| build | 126 | 243 | 53 | 249 |
+| ctest | 409 | 807 | 190 | 786 |
+| signoff noise | 1,719 | 2,762 | 1,410 | 3,005 |
+| Liberty, five corners | 1,364 | 2,694 | 763 | 2,952 |
+| signoff nadir | 511 | 945 | 359 | 979 |
+| signoff calibration | 76 | 131 | 67 | 118 |
+| signoff liberty | 439 | 859 | 227 | 846 |
+| map-corners | 2 | 2 | 2 | 2 |
+| playback | 523 | 1,023 | 167 | 902 |
+| paths | 925 | 1,828 | 268 | 1,534 |
+| whole run | 6,094 | 11,294 | 2,096 | 11,373 |
+
+The Liberty corners' wall time is that of the last corner to end, since they run side by side, and the 6-core lanes overlap, so their walls do not add up to the whole.
+The paths took 392 s of processor time in the last 6-core CI run before the single-input changes, and take 1,534 s with them (270 more decks at the fine step).
+
