@@ -5,6 +5,7 @@
 #include <limits>
 
 #include "spice/session.h"
+#include "extract/waveform.h"
 #include "study/pins.h"
 
 using namespace nadir;
@@ -68,10 +69,10 @@ TEST_CASE("the output's first crossing of half the supply is interpolated, in it
 TEST_CASE("a level between samples is interpolated, and one outside them fails") {
   std::vector<double> time = {0, 1, 3};
   std::vector<double> values = {0, 1.2, 0.6};
-  CHECK(level_at(time, values, 0.5) == Approx(0.6));
-  CHECK(level_at(time, values, 2) == Approx(0.9));
-  CHECK(level_at(time, values, 3) == Approx(0.6));
-  CHECK_THROWS_AS(level_at(time, values, 3.5), PointError);
-  CHECK_THROWS_AS(level_at(time, values, -0.1), PointError);
-  CHECK_THROWS_AS(level_at(time, {0, 1}, 0.5), PointError);
+  CHECK(value_at(time, values, 0.5) == Approx(0.6));
+  CHECK(value_at(time, values, 2) == Approx(0.9));
+  CHECK(value_at(time, values, 3) == Approx(0.6));
+  CHECK_THROWS_AS(value_at(time, values, 3.5), PointError);
+  CHECK_THROWS_AS(value_at(time, values, -0.1), PointError);
+  CHECK_THROWS_AS(value_at(time, {0, 1}, 0.5), PointError);
 }

@@ -235,13 +235,18 @@ DelaySpread delay_spread(const std::vector<double>& delays) {
 
 // OPENSTA UNDER ONE SIDE VECTOR
 
-VectorCase vector_case(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
-                       const PathEdges& path, const SideVector& side) {
-  auto start = std::find(netlist.inputs.begin(), netlist.inputs.end(), path.start);
-  if (start == netlist.inputs.end()) throw InputError("path start " + path.start + " is not an input of the netlist");
+namespace {
+
+// The input vectors with the start low and high under a side vector, bit i
+// being input i. A side vector that holds a level other than 0 or 1, misses an
+// input or holds a net that is no input is an input error.
+std::pair<unsigned, unsigned> start_vectors(const GateNetlist& netlist, const std::string& start,
+                                            const SideVector& side) {
+  auto at = std::find(netlist.inputs.begin(), netlist.inputs.end(), start);
+  if (at == netlist.inputs.end()) throw InputError("start " + start + " is not an input of the netlist");
   unsigned low = 0;
   for (size_t i = 0; i < netlist.inputs.size(); ++i) {
-    if (netlist.inputs[i] == path.start) continue;
+    if (netlist.inputs[i] == start) continue;
     auto held = side.held.find(netlist.inputs[i]);
     if (held == side.held.end()) throw InputError("side vector " + std::to_string(side.bits) + " holds no level for input " + netlist.inputs[i]);
     if (held->second != 0 && held->second != 1)
@@ -251,7 +256,14 @@ VectorCase vector_case(const GateNetlist& netlist, const std::map<std::string, C
   }
   if (side.held.size() + 1 != netlist.inputs.size())
     throw InputError("side vector " + std::to_string(side.bits) + " holds a net that is no input");
-  unsigned high = low | (1u << (start - netlist.inputs.begin()));
+  return {low, low | (1u << (at - netlist.inputs.begin()))};
+}
+
+}  // namespace
+
+VectorCase vector_case(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                       const PathEdges& path, const SideVector& side) {
+  auto [low, high] = start_vectors(netlist, path.start, side);
   auto at_low = evaluate(netlist, cells, low);
   auto at_high = evaluate(netlist, cells, high);
 
@@ -283,6 +295,13 @@ std::string braced(const std::string& word) {
 }
 
 std::string edge_name(bool rising) { return rising ? "rise" : "fall"; }
+
+// A change's end as faults name it
+std::string change_text(const InputChange& change, const ChangeEnd& end) {
+  return change.start + " " + edge_name(change.rising) + " under side vector " + std::to_string(change.side.bits) +
+         " to " + end.end + " " + edge_name(end.rising);
+}
+
 
 // The variables that sta/adder_design.tcl reads
 std::string design_tcl(const VectorRunFiles& files, double transition, double load) {
@@ -572,13 +591,9 @@ std::vector<ReportedPath> parse_case_reports(const std::string& text, size_t cou
 
 std::string off_change_pin(const ReportedPath& path, const GateNetlist& netlist,
                            const std::map<std::string, CellLogic>& cells, const InputChange& change) {
-  auto start = std::find(netlist.inputs.begin(), netlist.inputs.end(), change.start);
-  if (start == netlist.inputs.end()) throw InputError("change start " + change.start + " is not an input of the netlist");
-  unsigned low = 0;
-  for (size_t i = 0; i < netlist.inputs.size(); ++i)
-    if (netlist.inputs[i] != change.start) low |= static_cast<unsigned>(change.side.held.at(netlist.inputs[i])) << i;
-  auto before = evaluate(netlist, cells, change.rising ? low : low | (1u << (start - netlist.inputs.begin())));
-  auto after = evaluate(netlist, cells, change.rising ? low | (1u << (start - netlist.inputs.begin())) : low);
+  auto [low, high] = start_vectors(netlist, change.start, change.side);
+  auto before = evaluate(netlist, cells, change.rising ? low : high);
+  auto after = evaluate(netlist, cells, change.rising ? high : low);
   // Each pin's net: a port's own name, an instance pin's net from the netlist
   std::map<std::string, std::string> net_of;
   for (auto& instance : netlist.instances)
@@ -657,15 +672,10 @@ std::vector<std::string> change_deck(const std::string& template_text, const Cha
 }
 
 double change_step(const std::vector<InputChange>& changes, double transition) {
-  double least = transition;
+  double step = fine_path_step(ReportedPath{}, transition);
   for (auto& change : changes)
-    for (auto& end : change.ends)
-      for (auto& point : end.opensta.points) {
-        if (!(point.slew > 0)) throw InputError("the slew at " + point.pin + " is not positive");
-        least = std::min(least, point.slew);
-      }
-  if (!(least > 0)) throw InputError("the input transition of a change deck is not positive");
-  return least / kPathStepDivisor / 2;
+    for (auto& end : change.ends) step = std::min(step, fine_path_step(end.opensta, transition));
+  return step;
 }
 
 ChangeIndex worst_change(const std::vector<InputChange>& changes) {
@@ -707,7 +717,7 @@ double unit_of(const LibertyGroup& library, const std::string& path, const std::
 
 struct DeckRun {
   size_t corner = 0;
-  size_t path = 0;    // or the change group
+  size_t path = 0;    // or the first change of a change deck
   size_t vector = 0;
   std::string folder;
   double cost = 0;  // time steps, for the order of the jobs
@@ -725,8 +735,6 @@ DeckResult read_deck_result(const std::string& folder, int status) {
   auto measures = parse_direct_output(read_file(log), folder + "/deck.sp");
   return {measures.required("path_delay"), measures.required("end_level")};
 }
-
-std::string edge_word(bool rising) { return rising ? "rise" : "fall"; }
 
 std::string percent(double share) {
   char text[32];
@@ -763,25 +771,22 @@ std::vector<ReportedPath> sta_paths(const std::string& script, const std::string
   return parse_path_report(sta_output(script, log, where));
 }
 
-// The rise and the fall of one start input under one side vector, which one deck
-// runs, in input_changes' order; a pair that flips no output has no deck
-struct ChangeGroup {
-  size_t first = 0;
-  size_t count = 0;
-};
-
-std::vector<ChangeGroup> change_groups(const std::vector<InputChange>& changes) {
-  std::vector<ChangeGroup> groups;
+// One deck runs the rise and the fall of one start input under one side
+// vector: changes `first` and `first` + 1 in input_changes' order. The first
+// change of every pair that flips an output, in order; a pair that flips none
+// has no deck.
+std::vector<size_t> change_pairs(const std::vector<InputChange>& changes) {
+  std::vector<size_t> pairs;
   for (size_t k = 0; k + 1 < changes.size(); k += 2)
-    if (!changes[k].ends.empty() || !changes[k + 1].ends.empty()) groups.push_back({k, 2});
-  return groups;
+    if (!changes[k].ends.empty() || !changes[k + 1].ends.empty()) pairs.push_back(k);
+  return pairs;
 }
 
 // The delays and levels of one change deck, into its changes' ends. A measure
 // that ngspice did not print is a fault of its change, and so is an end level
 // off its rail.
 std::vector<std::string> read_change_deck(const std::string& folder, int status, double supply,
-                                          std::vector<InputChange>& changes, const ChangeGroup& group, bool coarse) {
+                                          std::vector<InputChange>& changes, size_t first, bool coarse) {
   std::vector<std::string> faults;
   if (status != 0) return {"ngspice -b " + folder + "/deck.sp exited with " + std::to_string(status)};
   Measures measures;
@@ -790,14 +795,13 @@ std::vector<std::string> read_change_deck(const std::string& folder, int status,
   } catch (const InputError& error) {
     return {error.what()};
   }
-  for (size_t i = 0; i < group.count; ++i) {
-    auto& change = changes[group.first + i];
+  for (size_t i = 0; i < 2; ++i) {
+    auto& change = changes[first + i];
     std::string name = "c" + std::to_string(i);
     for (size_t j = 0; j < change.ends.size(); ++j) {
       auto& end = change.ends[j];
       std::string e = name + "e" + std::to_string(j);
-      std::string where = change.start + " " + edge_word(change.rising) + " under side vector " +
-                          std::to_string(change.side.bits) + " to " + end.end + " " + edge_word(end.rising) + ": ";
+      std::string where = change_text(change, end) + ": ";
       try {
         double delay = measures.required(e + "_out") - measures.required(name + "_in");
         if (coarse) {
@@ -877,8 +881,8 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     deck.held = side.held;
     deck.edge_at = corner_paths.transition;
     deck.stop = path_stop(deck.edge_at, deck.transition, run.reported.delay(), corner_paths.longest);
-    deck.title = "adder4 at " + context.name + ", " + edges.start + " " + edge_word(edges.start_rising) + " to " +
-                 edges.end + " " + edge_word(edges.end_rising) + ", side vector " + std::to_string(side.bits) +
+    deck.title = "adder4 at " + context.name + ", " + edges.start + " " + edge_name(edges.start_rising) + " to " +
+                 edges.end + " " + edge_name(edges.end_rising) + ", side vector " + std::to_string(side.bits) +
                  ", step " + format_number(step) + " s";
     return std::pair{path_deck(deck_template, deck, context.netlist, context.ports, kit.cells), deck.stop / step};
   };
@@ -890,10 +894,9 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     double step = 0;
     double cost = 0;
   };
-  auto change_deck_for = [&](const CornerPaths& corner_paths, const CornerDecks& context, const ChangeGroup& group,
+  auto change_deck_for = [&](const CornerPaths& corner_paths, const CornerDecks& context, size_t first,
                              double factor) {
-    std::vector<InputChange> changes(corner_paths.changes.begin() + group.first,
-                                     corner_paths.changes.begin() + group.first + group.count);
+    std::vector<InputChange> changes(corner_paths.changes.begin() + first, corner_paths.changes.begin() + first + 2);
     ChangeRun run;
     run.step = factor * change_step(changes, corner_paths.transition);
     std::string start = changes.front().start, side = std::to_string(changes.front().side.bits);
@@ -1013,20 +1016,18 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
         end.opensta = change_paths[at++];
         auto off = off_change_pin(end.opensta, context.netlist, logic, change);
         if (!off.empty())
-          corner_paths.change_faults.push_back(change.start + " " + edge_word(change.rising) + " under side vector " +
-                                               std::to_string(change.side.bits) + " to " + end.end +
-                                               ": OpenSTA's path passes " + off +
+          corner_paths.change_faults.push_back(change_text(change, end) + ": OpenSTA's path passes " + off +
                                                " with an edge that the change does not give it");
       }
     corner_paths.change_window = corner_paths.transition / 0.6 + kChangeWindowPaths * corner_paths.longest;
 
     // One deck a start input and side vector
-    auto groups = change_groups(corner_paths.changes);
-    for (size_t g = 0; g < groups.size(); ++g) {
-      auto run = change_deck_for(corner_paths, context, groups[g], 1);
+    for (size_t first : change_pairs(corner_paths.changes)) {
+      auto run = change_deck_for(corner_paths, context, first, 1);
       write_direct_deck(kit, run.lines, run.folder);
-      fine_runs.push_back({results.size(), g, 0, run.folder, run.cost, true});
-      corner_paths.change_steps.low = g == 0 ? run.step : std::min(corner_paths.change_steps.low, run.step);
+      fine_runs.push_back({results.size(), first, 0, run.folder, run.cost, true});
+      corner_paths.change_steps.low =
+          corner_paths.change_steps.low == 0 ? run.step : std::min(corner_paths.change_steps.low, run.step);
       corner_paths.change_steps.high = std::max(corner_paths.change_steps.high, run.step);
     }
     results.push_back(corner_paths);
@@ -1039,9 +1040,8 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     auto& deck_run = fine_runs[j];
     if (deck_run.change) {
       auto& corner = results[deck_run.corner];
-      auto groups = change_groups(corner.changes);
       auto faults = read_change_deck(deck_run.folder, fine_status[j], contexts[deck_run.corner].supply, corner.changes,
-                                     groups[deck_run.path], false);
+                                     deck_run.path, false);
       corner.change_faults.insert(corner.change_faults.end(), faults.begin(), faults.end());
       continue;
     }
@@ -1108,21 +1108,16 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
         }
         end.error = end.opensta.delay() / end.delay - 1;
         if (!within_path_bound(end.error))
-          corner.change_faults.push_back(change.start + " " + edge_word(change.rising) + " under side vector " +
-                                         std::to_string(change.side.bits) + " to " + end.end + " " +
-                                         edge_word(end.rising) + ": OpenSTA misses ngspice by " + percent(end.error) +
+          corner.change_faults.push_back(change_text(change, end) + ": OpenSTA misses ngspice by " + percent(end.error) +
                                          ", more than " + format_number(100 * kPathBound) + " %");
       }
     if (!timed) continue;
     corner.change_worst = worst_change(corner.changes);
-    auto groups = change_groups(corner.changes);
-    for (size_t g = 0; g < groups.size(); ++g) {
-      if (corner.change_worst.change != groups[g].first && corner.change_worst.change != groups[g].first + 1) continue;
-      auto run = change_deck_for(corner, contexts[c], groups[g], 2);
-      write_direct_deck(kit, run.lines, run.folder);
-      coarse_runs.push_back({c, g, 0, run.folder, run.cost, true});
-      corner.coarse_group = groups[g].first;
-    }
+    size_t first = corner.change_worst.change - corner.change_worst.change % 2;
+    auto run = change_deck_for(corner, contexts[c], first, 2);
+    write_direct_deck(kit, run.lines, run.folder);
+    coarse_runs.push_back({c, first, 0, run.folder, run.cost, true});
+    corner.coarse_group = first;
   }
 
   // The slowest side vector again at the coarse step
@@ -1146,20 +1141,19 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
   for (size_t j = 0; j < coarse_runs.size(); ++j) {
     if (coarse_runs[j].change) {
       auto& corner = results[coarse_runs[j].corner];
-      auto groups = change_groups(corner.changes);
-      auto& group = groups[coarse_runs[j].path];
+      size_t first = coarse_runs[j].path;
       auto faults = read_change_deck(coarse_runs[j].folder, coarse_status[j], contexts[coarse_runs[j].corner].supply,
-                                     corner.changes, group, true);
+                                     corner.changes, first, true);
       corner.change_faults.insert(corner.change_faults.end(), faults.begin(), faults.end());
       if (!faults.empty()) continue;
-      for (size_t k = group.first; k < group.first + group.count; ++k)
+      for (size_t k = first; k < first + 2; ++k)
         for (auto& end : corner.changes[k].ends) {
           double move = end.coarse / end.delay - 1;
           if (std::fabs(move) > std::fabs(corner.change_step_change)) corner.change_step_change = move;
         }
       if (!within_step_bound(corner.change_step_change))
-        corner.change_faults.push_back("halving the step of the changes of " + corner.changes[group.first].start +
-                                       " under side vector " + std::to_string(corner.changes[group.first].side.bits) +
+        corner.change_faults.push_back("halving the step of the changes of " + corner.changes[first].start +
+                                       " under side vector " + std::to_string(corner.changes[first].side.bits) +
                                        " moves a delay by " + percent(corner.change_step_change) + ", more than " +
                                        format_number(100 * kPathStepBound) + " %");
       continue;
@@ -1183,8 +1177,8 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     size_t number = 0;
     for (auto& change : results[c].changes)
       for (auto& end : change.ends)
-        table << number++ << "," << change.start << "," << edge_word(change.rising) << "," << change.side.bits << ","
-              << end.end << "," << edge_word(end.rising) << "," << format_number(end.delay) << ","
+        table << number++ << "," << change.start << "," << edge_name(change.rising) << "," << change.side.bits << ","
+              << end.end << "," << edge_name(end.rising) << "," << format_number(end.delay) << ","
               << format_number(end.opensta.delay()) << "," << format_number(end.error) << "\n";
     write_file_atomic(contexts[c].folder + "/changes/changes.csv", table.str());
   }

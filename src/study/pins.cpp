@@ -3,6 +3,7 @@
 #include <cmath>
 
 #include "extract/glitch.h"
+#include "extract/waveform.h"
 #include "spice/session.h"
 #include "study/deck.h"
 #include "util.h"
@@ -122,7 +123,7 @@ PulseRun run_pulse(const CellPorts& cell, const Arc& arc, double supply, double 
       // Not yet switched in this window: the edge has not settled, and the window doubles
       return std::nan("");
     }
-    double level = level_at(time, input, crossing);
+    double level = value_at(time, input, crossing);
     if (std::fabs(level - (input_rising ? supply : 0)) > kRailShare * supply)
       throw PointError("the input stands at " + format_number(level) + " V, off its rail, when the output crosses half "
                        "the supply");
@@ -145,27 +146,10 @@ PulseRun run_pulse(const CellPorts& cell, const Arc& arc, double supply, double 
 double first_crossing(const std::vector<double>& time, const std::vector<double>& values, double level, bool rising,
                       double from, double to) {
   if (time.size() != values.size() || time.size() < 2) throw PointError("a crossing over mismatched or too few samples");
-  for (size_t i = 1; i < time.size(); ++i) {
-    if (time[i] < from || time[i - 1] > to) continue;
-    double a = values[i - 1] - level, b = values[i] - level;
-    bool crosses = rising ? (a < 0 && b >= 0) : (a > 0 && b <= 0);
-    if (!crosses) continue;
-    double at = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b);
-    if (at >= from && at <= to) return at;
-  }
+  for (auto& found : crossings(time, values, level, from, to))
+    if (found.rising == rising) return found.time;
   throw PointError(std::string("the output does not ") + (rising ? "rise" : "fall") + " through " + format_number(level) +
                    " V between " + format_number(from) + " and " + format_number(to) + " s");
-}
-
-double level_at(const std::vector<double>& time, const std::vector<double>& values, double at) {
-  if (time.size() != values.size() || time.empty() || at < time.front() || at > time.back())
-    throw PointError("a level at " + format_number(at) + " s lies outside the samples");
-  for (size_t i = 1; i < time.size(); ++i)
-    if (time[i] >= at) {
-      double span = time[i] - time[i - 1];
-      return span > 0 ? values[i - 1] + (values[i] - values[i - 1]) * (at - time[i - 1]) / span : values[i];
-    }
-  return values.back();
 }
 
 std::string edge_unsettled(const EdgeCharge& edge) {

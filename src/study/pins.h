@@ -31,13 +31,10 @@ struct EdgeCharge {
   double output_deviation = 0;  // V, the output's largest distance from its rail over that last half
 };
 
-// The first time in [from, to] at which `values` crosses `level` in the sense
-// given, interpolated between samples. None is a PointError.
+// The first of the crossings of `level` in [from, to] in the sense given. None
+// is a PointError.
 double first_crossing(const std::vector<double>& time, const std::vector<double>& values, double level, bool rising,
                       double from, double to);
-
-// The level of samples at time `at`, interpolated between the two around it
-double level_at(const std::vector<double>& time, const std::vector<double>& values, double at);
 
 // Why an edge has not settled, or empty: the output must lie within 1 mV of
 // its rail over the whole last half of the window.

@@ -7,6 +7,7 @@
 #include <map>
 #include <sstream>
 
+#include "extract/waveform.h"
 #include "spice/session.h"
 #include "study/noise.h"
 #include "util.h"
@@ -19,25 +20,6 @@ namespace {
 constexpr double kRampShare = 0.6;
 constexpr int kStepReruns = 3;
 
-struct Crossing {
-  double time = 0;
-  bool rising = false;
-};
-
-// Crossings of `level` whose times lie inside [from, to].
-std::vector<Crossing> crossings(const std::vector<double>& time, const std::vector<double>& v, double level,
-                                double from, double to) {
-  std::vector<Crossing> found;
-  for (size_t i = 0; i + 1 < v.size(); ++i) {
-    double a = v[i] - level;
-    double b = v[i + 1] - level;
-    if (!((a < 0 && b > 0) || (a > 0 && b < 0) || (a == 0 && b != 0))) continue;
-    double at = a == 0 ? time[i] : time[i] + a / (a - b) * (time[i + 1] - time[i]);
-    if (at >= from && at <= to) found.push_back({at, b > a});
-  }
-  return found;
-}
-
 double one_crossing(const std::vector<double>& time, const std::vector<double>& v, double level, double from,
                     double to, bool rising, const std::string& what) {
   auto found = crossings(time, v, level, from, to);
@@ -46,14 +28,6 @@ double one_crossing(const std::vector<double>& time, const std::vector<double>& 
                      " times between " + format_number(from) + " and " + format_number(to) + " s, not once " +
                      (rising ? "rising" : "falling"));
   return found.front().time;
-}
-
-double value_at(const std::vector<double>& time, const std::vector<double>& v, double t) {
-  if (time.empty() || t < time.front() || t > time.back()) throw PointError("no sample about " + format_number(t) + " s");
-  size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
-  if (i == time.size()) return v.back();
-  if (i == 0) return v.front();
-  return v[i - 1] + (t - time[i - 1]) / (time[i] - time[i - 1]) * (v[i] - v[i - 1]);
 }
 
 bool near_rail(double volts, double rail, double supply) {
