@@ -73,7 +73,10 @@ const char* kUsage = R"(usage:
                                         transistor level in ngspice for every side vector that sensitises
                                         it, and fails when OpenSTA misses the slowest by more than 10 %,
                                         halving the step moves that delay by more than 1 %, or a corner has
-                                        fewer than three true paths; writes build/paths/CORNER
+                                        fewer than three true paths; also times every single-input change,
+                                        and the carry's (cin under a=0101 b=1010) at the middle of every
+                                        interval of the library's transition and load axes;
+                                        writes build/paths/CORNER
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -517,6 +520,47 @@ int paths(const Options& options) {
     for (auto& fault : corner.change_faults)
       std::cout << "fault: " << corner.corner << " changes: " << fault << "\n";
     passed = passed && corner.change_faults.empty() && timed > 0;
+
+    // The carry sweep, a line a point
+    auto edge_text = [](bool rising) { return rising ? " rise" : " fall"; };
+    auto point_text = [](const SweepPoint& point) {
+      return "transition " + seconds_text(point.transition) + " s, load " + seconds_text(point.load) + " F";
+    };
+    if (!corner.sweep.empty()) {
+      auto& pair = corner.sweep.front().changes;
+      std::cout << "  carry sweep: " << pair.front().start << " rising and falling under " << side_text(pair.front().side)
+                << ", " << corner.sweep.size() << " points, " << pair[0].ends.size() + pair[1].ends.size()
+                << " output edges each\n";
+    }
+    for (auto& run : corner.sweep) {
+      std::cout << "    " << point_text(run.point) << ":";
+      std::optional<double> carry, lowest, highest;
+      for (auto& change : run.changes)
+        for (auto& end : change.ends) {
+          if (!(end.delay > 0)) continue;
+          if (change.rising && end.end == kSweepEnd && end.rising) carry = end.error;
+          lowest = std::min(lowest.value_or(end.error), end.error);
+          highest = std::max(highest.value_or(end.error), end.error);
+        }
+      if (carry)
+        std::cout << " " << run.changes.front().start << " rise to " << kSweepEnd << " rise " << percent_text(*carry)
+                  << ",";
+      if (lowest) std::cout << " every end from " << percent_text(*lowest) << " to " << percent_text(*highest);
+      else std::cout << " not timed";
+      std::cout << "\n";
+    }
+    if (corner.sweep_coarse) {
+      auto& run = corner.sweep[corner.sweep_worst.run];
+      auto& change = run.changes[corner.sweep_worst.at.change];
+      auto& end = change.ends[corner.sweep_worst.at.end];
+      std::cout << "    at worst " << percent_text(end.error) << ", " << change.start << edge_text(change.rising) << " to "
+                << end.end << edge_text(end.rising) << " at " << point_text(run.point) << ", "
+                << (end.opensta.points.size() - 2) / 2 << " stages: opensta " << seconds_text(end.opensta.delay())
+                << " s, ngspice " << fine_seconds_text(end.delay) << " s\n"
+                << "    that point at twice the step: largest move " << percent_text(corner.sweep_step_change) << "\n";
+    }
+    for (auto& fault : corner.sweep_faults) std::cout << "fault: " << corner.corner << " sweep: " << fault << "\n";
+    passed = passed && corner.sweep_faults.empty() && corner.sweep_coarse.has_value();
     for (auto& fault : corner.faults) std::cout << "fault: " << corner.corner << ": " << fault << "\n";
     passed = passed && corner.faults.empty();
   }

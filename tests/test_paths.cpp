@@ -1,6 +1,8 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <algorithm>
 #include <cmath>
+#include <set>
 
 #include "kit/kit.h"
 #include "sta/paths.h"
@@ -902,4 +904,205 @@ TEST_CASE("a template with two repeated lines fills each from its own list") {
   CHECK(lines == std::vector<std::string>{"* t", "r1 a 0 1", "r2 b 0 1", ".control", "meas x t", ".endc"});
   CHECK_THROWS_AS(fill_template_lists(text, {{"TITLE", "t"}}, {{"ELEMENT", {}}}, "the test"), InputError);
   CHECK_THROWS_AS(fill_template_lists("*repeat r1 a 0 1\n", {}, {{"ELEMENT", {}}}, "the test"), InputError);
+}
+
+// THE CARRY SWEEP
+
+namespace {
+
+// A library of one cell_rise table a cell with the given index_1 and index_2
+std::string axes_library(const std::vector<std::pair<std::string, std::string>>& tables) {
+  std::string text = "library (axes) {\n  time_unit : \"1ns\";\n  capacitive_load_unit (1,pf);\n";
+  for (size_t i = 0; i < tables.size(); ++i)
+    text += "  cell (c" + std::to_string(i) + ") {\n    pin (Y) {\n      direction : output;\n      timing () {\n" +
+            "        cell_rise (delay_template) {\n          index_1 (\"" + tables[i].first + "\");\n" +
+            "          index_2 (\"" + tables[i].second + "\");\n        }\n      }\n    }\n  }\n";
+  return text + "}\n";
+}
+
+TableAxes axes_of(const std::vector<std::pair<std::string, std::string>>& tables) {
+  return common_table_axes(parse_liberty(axes_library(tables), "axes.lib"), "axes.lib");
+}
+
+}  // namespace
+
+TEST_CASE("the common axes hold the index values that every timing table holds") {
+  // The second table lacks 0.1 and 0.01, the third adds 0.05 and 0.1
+  auto axes = axes_of({{"0.02, 0.1, 0.2, 2.5", "0.001, 0.01, 0.3"},
+                       {"0.02, 0.2, 0.5, 2.5", "0.001, 0.3"},
+                       {"0.02, 0.05, 0.1, 0.2, 2.5", "0.001, 0.01, 0.1, 0.3"}});
+  CHECK(axes.transition == std::vector<double>{0.02, 0.2, 2.5});
+  CHECK(axes.load == std::vector<double>{0.001, 0.3});
+
+  // The characteriser's added points at ss_0p40V_27C: five more than the seven
+  // of the starting grid are on every arc's transition axis
+  std::string path = "liberty/ci/sg13g2_nadir_ss_0p40V_27C.lib";
+  auto ss = common_table_axes(parse_liberty(read_file(path), path), path);
+  CHECK(ss.transition == std::vector<double>{30.89, 69.08, 154.5, 249.95, 345.4, 452.125, 558.85, 772.3, 1249.65,
+                                             1727, 2794.5, 3862});
+  CHECK(ss.load == std::vector<double>{0.001, 0.002587, 0.006694, 0.01732, 0.04481, 0.1159, 0.3});
+}
+
+TEST_CASE("tables that share fewer than two index values, or a garbled or missing index, are refused") {
+  CHECK_THROWS_AS(axes_of({{"0.02, 0.2, 2.5", "0.001, 0.3"}, {"0.02, 0.1, 2", "0.001, 0.3"}}), InputError);
+  CHECK_THROWS_AS(axes_of({{"0.02, 0.2, 2.5", "0.001, 0.3"}, {"0.02, 0.2, 2.5", "0.002, 0.3"}}), InputError);
+  CHECK_THROWS_AS(axes_of({{"0.02, 0.2, 2.5", "0.001, 0.3"}, {"0.01, 0.1, 1", "0.002, 0.2"}}), InputError);
+  CHECK_THROWS_AS(axes_of({{"0.02, 0.2, 2.5", "0.001, 0.3"}, {"0.02, x, 2.5", "0.001, 0.3"}}), InputError);
+  CHECK_THROWS_AS(axes_of({{"0.02, 0.2, 2.5", "0.001, 0.3"}, {"2.5, 0.2, 0.02", "0.001, 0.3"}}), InputError);
+  std::string missing = replaced(axes_library({{"0.02, 0.2, 2.5", "0.001, 0.3"}}), "index_2 (\"0.001, 0.3\");", "");
+  CHECK_THROWS_AS(common_table_axes(parse_liberty(missing, "missing.lib"), "missing.lib"), InputError);
+  std::string none = replaced(axes_library({{"0.02, 0.2, 2.5", "0.001, 0.3"}}), "cell_rise", "other");
+  CHECK_THROWS_AS(common_table_axes(parse_liberty(none, "none.lib"), "none.lib"), InputError);
+}
+
+TEST_CASE("each interval's middle lies between its ends, the last interval included") {
+  // Every interval of the axis differs, so a middle taken from a neighbour shows
+  std::vector<double> axis = {1e-9, 2e-9, 5e-9, 7e-9, 20e-9};
+  auto middles = interval_middles(axis);
+  REQUIRE(middles.size() == 4);
+  for (size_t i = 0; i < middles.size(); ++i) {
+    CHECK(middles[i] > axis[i]);
+    CHECK(middles[i] < axis[i + 1]);
+    CHECK(middles[i] == middle_of_span(axis[i], axis[i + 1]));
+  }
+  CHECK(middles.front() == 1.414e-9);
+  CHECK(middles.back() == 11.83e-9);
+
+  CHECK_THROWS_AS(interval_middles({1e-9}), InputError);
+  CHECK_THROWS_AS(interval_middles({}), InputError);
+  CHECK_THROWS_AS(interval_middles({2e-9, 1e-9}), InputError);
+  CHECK_THROWS_AS(interval_middles({0, 1e-9}), InputError);
+  CHECK_THROWS_AS(interval_middles({1.0001, 1.0002}), InputError);
+}
+
+TEST_CASE("the sweep takes each transition middle at the load, then each load middle at the first transition middle") {
+  // The starting grid at ss_0p40V_27C
+  std::vector<double> transitions = {30.89e-9, 69.08e-9, 154.5e-9, 345.4e-9, 772.3e-9, 1727e-9, 3862e-9};
+  std::vector<double> loads = {1e-15, 2.587e-15, 6.694e-15, 17.32e-15, 44.81e-15, 115.9e-15, 300e-15};
+  auto points = sweep_points(transitions, loads, 17.32e-15);
+  REQUIRE(points.size() == 12);
+  for (size_t i = 0; i < 6; ++i) {
+    CHECK(points[i].transition == middle_of_span(transitions[i], transitions[i + 1]));
+    CHECK(points[i].load == 17.32e-15);
+  }
+  for (size_t i = 0; i < 6; ++i) {
+    CHECK(points[6 + i].transition == points[0].transition);
+    CHECK(points[6 + i].load == middle_of_span(loads[i], loads[i + 1]));
+  }
+  CHECK(points[0].transition == 46.19e-9);
+  CHECK(points[5].transition == 2583e-9);
+  CHECK(points[6].load == 1.608e-15);
+  CHECK(points[11].load == 186.5e-15);
+
+  CHECK_THROWS_AS(sweep_points(transitions, {1e-15}, 17.32e-15), InputError);
+  CHECK_THROWS_AS(sweep_points({30.89e-9}, loads, 17.32e-15), InputError);
+  CHECK_THROWS_AS(sweep_points(transitions, loads, 0), InputError);
+}
+
+TEST_CASE("the worst of the sweep is the farthest error from zero over its points, in either order") {
+  auto run_with = [](std::vector<std::vector<double>> errors) {
+    SweepRun run;
+    run.changes.resize(errors.size());
+    for (size_t k = 0; k < errors.size(); ++k)
+      for (double error : errors[k]) {
+        run.changes[k].ends.push_back({});
+        run.changes[k].ends.back().error = error;
+      }
+    return run;
+  };
+  auto near = run_with({{0.05, -0.02}, {0.03}});
+  auto far = run_with({{-0.04}, {0.08, -0.119}});
+  auto one = worst_sweep({near, far});
+  CHECK(one.run == 1);
+  CHECK(one.at.change == 1);
+  CHECK(one.at.end == 1);
+  auto other = worst_sweep({far, near});
+  CHECK(other.run == 0);
+  CHECK(other.at.change == 1);
+  CHECK(other.at.end == 1);
+  auto quiet = run_with({{}, {}});
+  CHECK(worst_sweep({quiet, near}).run == 1);
+
+  CHECK_THROWS_AS(worst_sweep({}), InputError);
+  CHECK_THROWS_AS(worst_sweep({quiet}), InputError);
+  CHECK_THROWS_AS(worst_sweep({near, run_with({{std::nan("")}, {}})}), InputError);
+}
+
+TEST_CASE("the carry's pair on the mapped adder flips every sum and cout, and OpenSTA times it through nets that switch") {
+  std::string library = "liberty/ci/sg13g2_nadir_ss_0p40V_27C.lib";
+  std::string netlist_path = "tests/fixtures/adder4_mapped_ss_0p40V_27C.v";
+  auto netlist = read_gate_netlist(read_file(netlist_path), "adder4");
+  auto logic = liberty_cell_logic(parse_liberty(read_file(library), library), library);
+  auto pair = change_pair(netlist, logic, kSweepStart, kSweepSide);
+  REQUIRE(pair.size() == 2);
+  CHECK(pair[0].rising);
+  CHECK_FALSE(pair[1].rising);
+  // a[3] a[2] a[1] a[0] b[3] b[2] b[1] b[0] as bits 0 to 7: 0 1 0 1 1 0 1 0
+  CHECK(pair[0].side.bits == 90);
+  CHECK(end_names(pair[0]) == std::vector<std::string>{"sum[3] fall", "sum[2] fall", "sum[1] fall", "sum[0] fall",
+                                                       "cout rise"});
+  CHECK(end_names(pair[1]) == std::vector<std::string>{"sum[3] rise", "sum[2] rise", "sum[1] rise", "sum[0] rise",
+                                                       "cout fall"});
+
+  // The same pair as input_changes gives it
+  auto all = input_changes(netlist, logic, 2);
+  auto same = std::find_if(all.begin(), all.end(), [](const InputChange& change) { return change.start == "cin"; });
+  REQUIRE(same != all.end());
+  auto other = change_pair(netlist, logic, "cin", same->side.held);
+  CHECK(other[0].side.bits == same->side.bits);
+  CHECK(end_names(other[0]) == end_names(*same));
+
+  auto unheld = kSweepSide;
+  unheld.erase("b[0]");
+  CHECK_THROWS_AS(change_pair(netlist, logic, kSweepStart, unheld), InputError);
+  auto extra = kSweepSide;
+  extra["cin"] = 0;
+  CHECK_THROWS_AS(change_pair(netlist, logic, kSweepStart, extra), InputError);
+  CHECK_THROWS_AS(change_pair(netlist, logic, "d", kSweepSide), InputError);
+
+  // OpenSTA at the first point of the sweep there: 46.19 ns and 17.32 fF
+  std::vector<VectorCase> cases;
+  for (auto& change : pair)
+    cases.push_back(vector_case(netlist, logic, PathEdges{change.start, change.rising, "", false, {}}, change.side));
+  std::string folder = "build/tests/sweep_sta";
+  make_dirs(folder);
+  VectorRunFiles files{absolute_path(library), absolute_path(netlist_path), "adder4", absolute_path("sta/changes.tcl")};
+  write_file_atomic(folder + "/run.tcl", changes_tcl(pair, cases, files, 46.19, 0.01732));
+  auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(folder + "/run.tcl")}, "");
+  REQUIRE(sta.status == 0);
+  CHECK(sta_complaints(sta.output).empty());
+  auto paths = parse_case_reports(sta.output, 10);
+  for (size_t k = 0, at = 0; k < 2; ++k)
+    for (size_t j = 0; j < pair[k].ends.size(); ++j, ++at) {
+      CHECK(paths[at].end == pair[k].ends[j].end);
+      CHECK(off_change_pin(paths[at], netlist, logic, pair[k]) == "");
+    }
+  CHECK(paths[4].end == "cout");
+  std::set<std::string> cells;
+  for (size_t i = 1; i + 1 < paths[4].points.size(); ++i) cells.insert(paths[4].points[i].cell);
+  CHECK(cells == std::set<std::string>{"sg13g2_nand2_2"});
+  CHECK((paths[4].points.size() - 2) / 2 == 8);
+}
+
+TEST_CASE("a sweep window covers the ramp and the longest delay plus output slew, by half again") {
+  // The later 50 % crossing has the shorter tail, and the longer tail decides
+  std::vector<InputChange> changes(2);
+  changes[0].ends.resize(1);
+  changes[1].ends.resize(1);
+  PathEdges edges{"a", true, "y", true, {stage("u2", "A", true, false), stage("u3", "B", false, true)}};
+  changes[0].ends[0].opensta = reported(edges, 1e-9);
+  changes[0].ends[0].opensta.points.back().slew = 0.1e-9;
+  changes[1].ends[0].opensta = reported(edges, 0.8e-9);
+  changes[1].ends[0].opensta.points.back().slew = 0.5e-9;
+  CHECK(sweep_window(changes, 0.3e-9) == Approx(0.5e-9 + 1.5 * 1.3e-9));
+  std::swap(changes[0], changes[1]);
+  CHECK(sweep_window(changes, 0.3e-9) == Approx(0.5e-9 + 1.5 * 1.3e-9));
+
+  CHECK_THROWS_AS(sweep_window(changes, 0), InputError);
+  auto pathless = changes;
+  pathless[1].ends[0].opensta = ReportedPath{};
+  CHECK_THROWS_AS(sweep_window(pathless, 0.3e-9), InputError);
+  auto quiet = changes;
+  quiet[0].ends.clear();
+  CHECK_THROWS_AS(sweep_window(quiet, 0.3e-9), InputError);
 }

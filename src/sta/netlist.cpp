@@ -4,6 +4,7 @@
 #include <cctype>
 #include <cmath>
 #include <functional>
+#include <iterator>
 #include <set>
 
 #include "util.h"
@@ -61,9 +62,13 @@ std::vector<double> index_values(const LibertyGroup& table, const std::string& n
 
 }  // namespace
 
-TableSpans common_table_spans(const LibertyGroup& library, const std::string& path) {
+namespace {
+
+// Each cell_rise, cell_fall, rise_transition and fall_transition table of the
+// library with its index_1 and index_2; a library without one is an input error
+void for_each_timing_table(const LibertyGroup& library, const std::string& path,
+                           const std::function<void(const std::vector<double>&, const std::vector<double>&)>& visit) {
   static const std::set<std::string> kinds = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-  TableSpans spans{{0, INFINITY}, {0, INFINITY}};
   int tables = 0;
   for (auto& cell : library.groups) {
     if (cell.kind != "cell") continue;
@@ -74,21 +79,50 @@ TableSpans common_table_spans(const LibertyGroup& library, const std::string& pa
         for (auto& table : timing.groups) {
           if (!kinds.count(table.kind)) continue;
           std::string what = path + ": " + table.kind + " of " + cell.names.at(0) + "/" + pin.names.at(0);
-          auto transitions = index_values(table, "index_1", what);
-          auto loads = index_values(table, "index_2", what);
-          spans.transition.low = std::max(spans.transition.low, transitions.front());
-          spans.transition.high = std::min(spans.transition.high, transitions.back());
-          spans.load.low = std::max(spans.load.low, loads.front());
-          spans.load.high = std::min(spans.load.high, loads.back());
+          visit(index_values(table, "index_1", what), index_values(table, "index_2", what));
           ++tables;
         }
       }
     }
   }
   if (tables == 0) throw InputError(path + " holds no timing table");
+}
+
+}  // namespace
+
+TableSpans common_table_spans(const LibertyGroup& library, const std::string& path) {
+  TableSpans spans{{0, INFINITY}, {0, INFINITY}};
+  for_each_timing_table(library, path, [&](const std::vector<double>& transitions, const std::vector<double>& loads) {
+    spans.transition.low = std::max(spans.transition.low, transitions.front());
+    spans.transition.high = std::min(spans.transition.high, transitions.back());
+    spans.load.low = std::max(spans.load.low, loads.front());
+    spans.load.high = std::min(spans.load.high, loads.back());
+  });
   if (!(spans.transition.low < spans.transition.high) || !(spans.load.low < spans.load.high))
     throw InputError(path + ": the timing tables share no span of transition and load");
   return spans;
+}
+
+TableAxes common_table_axes(const LibertyGroup& library, const std::string& path) {
+  std::optional<TableAxes> axes;
+  auto keep_shared = [](std::vector<double>& kept, const std::vector<double>& values) {
+    std::vector<double> shared;
+    std::set_intersection(kept.begin(), kept.end(), values.begin(), values.end(), std::back_inserter(shared));
+    kept = shared;
+  };
+  for_each_timing_table(library, path, [&](const std::vector<double>& transitions, const std::vector<double>& loads) {
+    if (!axes) {
+      axes = TableAxes{transitions, loads};
+      return;
+    }
+    keep_shared(axes->transition, transitions);
+    keep_shared(axes->load, loads);
+  });
+  if (axes->transition.size() < 2 || axes->load.size() < 2)
+    throw InputError(path + ": the timing tables share " + std::to_string(axes->transition.size()) +
+                     " transition and " + std::to_string(axes->load.size()) +
+                     " load index values, fewer than two on an axis");
+  return *axes;
 }
 
 // MAPPED NETLIST

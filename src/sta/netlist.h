@@ -36,6 +36,16 @@ struct TableSpans {
 // fall_transition table of the library covers.
 TableSpans common_table_spans(const LibertyGroup& library, const std::string& path);
 
+// The index values that every one of those tables holds, in the library's
+// units and rising. The characteriser only adds points to the grid that each
+// arc starts from, so these hold that grid, and any point added to every arc.
+// Fewer than two values on an axis is an input error.
+struct TableAxes {
+  std::vector<double> transition;  // index_1
+  std::vector<double> load;        // index_2
+};
+TableAxes common_table_axes(const LibertyGroup& library, const std::string& path);
+
 // MAPPED NETLIST
 
 struct Instance {

@@ -504,32 +504,44 @@ std::vector<InputChange> input_changes(const GateNetlist& netlist, const std::ma
   std::vector<InputChange> changes;
   for (size_t s = 0; s < count; ++s) {
     for (size_t position : spanning_subset(size_t{1} << (count - 1), side_vectors)) {
-      SideVector side;
-      side.bits = static_cast<unsigned>(position);
-      unsigned low = 0;
-      for (size_t i = 0, bit = 0; i < count; ++i) {
-        if (i == s) continue;
-        int level = (side.bits >> bit++) & 1;
-        side.held[netlist.inputs[i]] = level;
-        low |= static_cast<unsigned>(level) << i;
-      }
-      unsigned high = low | (1u << s);
-      auto at_low = evaluate(netlist, cells, low);
-      auto at_high = evaluate(netlist, cells, high);
-      for (bool rising : {true, false}) {
-        InputChange change{netlist.inputs[s], rising, side, {}};
-        for (auto& output : netlist.outputs)
-          if (at_low.at(output) != at_high.at(output)) {
-            ChangeEnd end;
-            end.end = output;
-            end.rising = (rising ? at_high : at_low).at(output) == 1;
-            change.ends.push_back(end);
-          }
-        changes.push_back(change);
-      }
+      std::map<std::string, int> held;
+      for (size_t i = 0, bit = 0; i < count; ++i)
+        if (i != s) held[netlist.inputs[i]] = (position >> bit++) & 1;
+      auto pair = change_pair(netlist, cells, netlist.inputs[s], held);
+      changes.insert(changes.end(), pair.begin(), pair.end());
     }
   }
   return changes;
+}
+
+std::vector<InputChange> change_pair(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                                     const std::string& start, const std::map<std::string, int>& held) {
+  if (netlist.inputs.size() < 2 || netlist.inputs.size() > 16) throw InputError("a change pair needs 2 to 16 inputs");
+  SideVector side;
+  side.held = held;
+  unsigned bit = 0;
+  for (auto& input : netlist.inputs) {
+    if (input == start) continue;
+    auto level = held.find(input);
+    if (level != held.end() && level->second == 1) side.bits |= 1u << bit;
+    ++bit;
+  }
+  auto [low, high] = start_vectors(netlist, start, side);
+  auto at_low = evaluate(netlist, cells, low);
+  auto at_high = evaluate(netlist, cells, high);
+  std::vector<InputChange> pair;
+  for (bool rising : {true, false}) {
+    InputChange change{start, rising, side, {}};
+    for (auto& output : netlist.outputs)
+      if (at_low.at(output) != at_high.at(output)) {
+        ChangeEnd end;
+        end.end = output;
+        end.rising = (rising ? at_high : at_low).at(output) == 1;
+        change.ends.push_back(end);
+      }
+    pair.push_back(change);
+  }
+  return pair;
 }
 
 std::string changes_tcl(const std::vector<InputChange>& changes, const std::vector<VectorCase>& cases,
@@ -699,6 +711,60 @@ double middle_of_span(double low, double high) {
   return std::strtod(text, nullptr);
 }
 
+// THE CARRY SWEEP
+
+std::vector<double> interval_middles(const std::vector<double>& axis) {
+  if (axis.size() < 2) throw InputError("an axis of " + std::to_string(axis.size()) + " values has no interval");
+  std::vector<double> middles;
+  for (size_t i = 1; i < axis.size(); ++i) {
+    double middle = middle_of_span(axis[i - 1], axis[i]);
+    if (!(middle > axis[i - 1] && middle < axis[i]))
+      throw InputError("the interval from " + format_number(axis[i - 1]) + " to " + format_number(axis[i]) +
+                       " has no middle to four figures");
+    middles.push_back(middle);
+  }
+  return middles;
+}
+
+std::vector<SweepPoint> sweep_points(const std::vector<double>& transitions, const std::vector<double>& loads,
+                                     double load) {
+  if (!(load > 0)) throw InputError("a sweep needs a positive load");
+  auto transition_middles = interval_middles(transitions);
+  std::vector<SweepPoint> points;
+  for (double transition : transition_middles) points.push_back({transition, load});
+  for (double middle : interval_middles(loads)) points.push_back({transition_middles.front(), middle});
+  return points;
+}
+
+double sweep_window(const std::vector<InputChange>& changes, double transition) {
+  if (!(transition > 0)) throw InputError("a sweep window needs a positive transition");
+  double longest = 0;
+  for (auto& change : changes) {
+    if (change.ends.empty()) throw InputError("the change of " + change.start + " in a sweep flips no output");
+    for (auto& end : change.ends) {
+      if (end.opensta.points.empty()) throw InputError("the end " + end.end + " of a sweep has no OpenSTA path");
+      longest = std::max(longest, end.opensta.delay() + end.opensta.points.back().slew);
+    }
+  }
+  return transition / 0.6 + kChangeWindowPaths * longest;
+}
+
+SweepIndex worst_sweep(const std::vector<SweepRun>& runs) {
+  auto error_at = [&](const SweepIndex& index) {
+    return runs[index.run].changes[index.at.change].ends[index.at.end].error;
+  };
+  std::optional<SweepIndex> worst;
+  for (size_t r = 0; r < runs.size(); ++r) {
+    if (std::all_of(runs[r].changes.begin(), runs[r].changes.end(),
+                    [](const InputChange& change) { return change.ends.empty(); }))
+      continue;
+    SweepIndex here{r, worst_change(runs[r].changes)};
+    if (!worst || std::fabs(error_at(here)) > std::fabs(error_at(*worst))) worst = here;
+  }
+  if (!worst) throw InputError("no sweep point has an end to pick from");
+  return *worst;
+}
+
 namespace {
 
 double unit_of(const LibertyGroup& library, const std::string& path, const std::string& name, const std::string& base) {
@@ -715,13 +781,15 @@ double unit_of(const LibertyGroup& library, const std::string& path, const std::
   return unit_scale(found[1].str(), found[2].str(), text);
 }
 
+enum class DeckKind { path, change, sweep };
+
 struct DeckRun {
   size_t corner = 0;
-  size_t path = 0;    // or the first change of a change deck
+  size_t path = 0;    // or the first change of a change deck, or the run of a sweep deck
   size_t vector = 0;
   std::string folder;
   double cost = 0;  // time steps, for the order of the jobs
-  bool change = false;
+  DeckKind kind = DeckKind::path;
 };
 
 struct DeckResult {
@@ -824,6 +892,22 @@ std::vector<std::string> read_change_deck(const std::string& folder, int status,
   return faults;
 }
 
+// The largest move of a delay of changes `first` and `first` + 1 at twice the step, coarse over fine less one
+double largest_move(const std::vector<InputChange>& changes, size_t first) {
+  double largest = 0;
+  for (size_t k = first; k < first + 2; ++k)
+    for (auto& end : changes[k].ends) {
+      double move = end.coarse / end.delay - 1;
+      if (std::fabs(move) > std::fabs(largest)) largest = move;
+    }
+  return largest;
+}
+
+// A sweep point as faults name it
+std::string point_text(const SweepPoint& point) {
+  return "sweep at " + format_number(point.transition) + " s and " + format_number(point.load) + " F";
+}
+
 // Everything a corner's decks need
 struct CornerDecks {
   std::string name;
@@ -860,12 +944,12 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
   std::vector<DeckRun> fine_runs;
 
   // The corner's circuit, which every deck of the adder at it shares
-  auto adder_deck = [&](AdderDeck& deck, const CornerPaths& corner_paths, const CornerDecks& context, double step) {
+  auto adder_deck = [&](AdderDeck& deck, const CornerDecks& context, double transition, double load, double step) {
     deck.header_path = context.header;
     deck.netlist_path = cells_path;
     deck.supply = context.supply;
-    deck.transition = corner_paths.transition;
-    deck.load = corner_paths.load;
+    deck.transition = transition;
+    deck.load = load;
     deck.step = step;
   };
 
@@ -873,7 +957,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
                            const SideVector& side, double step) {
     auto edges = path_edges(run.reported);
     PathDeck deck;
-    adder_deck(deck, corner_paths, context, step);
+    adder_deck(deck, context, corner_paths.transition, corner_paths.load, step);
     deck.start = edges.start;
     deck.start_rising = edges.start_rising;
     deck.end = edges.end;
@@ -887,28 +971,41 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     return std::pair{path_deck(deck_template, deck, context.netlist, context.ports, kit.cells), deck.stop / step};
   };
 
-  // The deck of one pair of changes, at its fine step times `factor`, with its folder and cost
+  // The deck of one pair of changes at a transition and load, at its fine step
+  // times `factor`, in `folder`, or beside it with _coarse when the factor is not 1
   struct ChangeRun {
     std::vector<std::string> lines;
     std::string folder;
     double step = 0;
     double cost = 0;
   };
-  auto change_deck_for = [&](const CornerPaths& corner_paths, const CornerDecks& context, size_t first,
-                             double factor) {
-    std::vector<InputChange> changes(corner_paths.changes.begin() + first, corner_paths.changes.begin() + first + 2);
+  auto change_deck_for = [&](const CornerDecks& context, const std::vector<InputChange>& changes, double transition,
+                             double load, double window, double factor, const std::string& folder) {
     ChangeRun run;
-    run.step = factor * change_step(changes, corner_paths.transition);
-    std::string start = changes.front().start, side = std::to_string(changes.front().side.bits);
+    run.step = factor * change_step(changes, transition);
     ChangeDeck deck;
-    adder_deck(deck, corner_paths, context, run.step);
-    deck.title = "adder4 at " + context.name + ", " + start + " rising and falling under side vector " + side +
-                 ", step " + format_number(run.step) + " s";
-    deck.window = corner_paths.change_window;
+    adder_deck(deck, context, transition, load, run.step);
+    deck.title = "adder4 at " + context.name + ", " + changes.front().start + " rising and falling under side vector " +
+                 std::to_string(changes.front().side.bits) + ", transition " + format_number(transition) + " s, load " +
+                 format_number(load) + " F, step " + format_number(run.step) + " s";
+    deck.window = window;
     run.lines = change_deck(change_template, deck, changes, context.netlist, context.ports, kit.cells);
-    run.folder = context.folder + "/changes/" + spice_node(start) + "_side" + side + (factor == 1 ? "" : "_coarse");
+    run.folder = folder + (factor == 1 ? "" : "_coarse");
     run.cost = 2 * deck.window / deck.step;
     return run;
+  };
+
+  // The pair of changes from `first` at the corner's transition and load
+  auto pair_deck_for = [&](const CornerPaths& corner_paths, const CornerDecks& context, size_t first, double factor) {
+    std::vector<InputChange> changes(corner_paths.changes.begin() + first, corner_paths.changes.begin() + first + 2);
+    std::string folder = context.folder + "/changes/" + spice_node(changes.front().start) + "_side" +
+                         std::to_string(changes.front().side.bits);
+    return change_deck_for(context, changes, corner_paths.transition, corner_paths.load, corner_paths.change_window,
+                           factor, folder);
+  };
+
+  auto sweep_folder = [](const CornerDecks& context, size_t point) {
+    return context.folder + "/sweep/point" + std::to_string(point + 1);
   };
 
 
@@ -1023,12 +1120,59 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
 
     // One deck a start input and side vector
     for (size_t first : change_pairs(corner_paths.changes)) {
-      auto run = change_deck_for(corner_paths, context, first, 1);
+      auto run = pair_deck_for(corner_paths, context, first, 1);
       write_direct_deck(kit, run.lines, run.folder);
-      fine_runs.push_back({results.size(), first, 0, run.folder, run.cost, true});
+      fine_runs.push_back({results.size(), first, 0, run.folder, run.cost, DeckKind::change});
       corner_paths.change_steps.low =
           corner_paths.change_steps.low == 0 ? run.step : std::min(corner_paths.change_steps.low, run.step);
       corner_paths.change_steps.high = std::max(corner_paths.change_steps.high, run.step);
+    }
+
+    // The carry sweep, one OpenSTA run and one change deck a point
+    auto axes = common_table_axes(library, liberty);
+    for (auto& value : axes.transition) value *= time_unit;
+    for (auto& value : axes.load) value *= capacitance_unit;
+    auto sweep_pair = change_pair(context.netlist, logic, kSweepStart, kSweepSide);
+    std::vector<VectorCase> sweep_cases;
+    size_t sweep_ends = 0;
+    for (auto& change : sweep_pair) {
+      sweep_cases.push_back(
+          vector_case(context.netlist, logic, PathEdges{change.start, change.rising, "", false, {}}, change.side));
+      sweep_ends += change.ends.size();
+    }
+    auto points = sweep_points(axes.transition, axes.load, corner_paths.load);
+    for (size_t i = 0; i < points.size(); ++i) {
+      SweepRun run{points[i], sweep_pair};
+      std::string folder = sweep_folder(context, i);
+      make_dirs(folder);
+      write_file_atomic(folder + "/opensta.tcl",
+                        changes_tcl(run.changes, sweep_cases,
+                                    {context.liberty, context.netlist_path, "adder4", changes_script},
+                                    run.point.transition / time_unit, run.point.load / capacitance_unit));
+      auto found = parse_case_reports(
+          sta_output(folder + "/opensta.tcl", folder + "/opensta.log", name + ", sweep point " + std::to_string(i + 1)),
+          sweep_ends);
+      size_t at = 0;
+      for (auto& change : run.changes)
+        for (auto& end : change.ends) {
+          end.opensta = found[at++];
+          auto off = off_change_pin(end.opensta, context.netlist, logic, change);
+          if (!off.empty())
+            corner_paths.sweep_faults.push_back(point_text(run.point) + ": " + change_text(change, end) +
+                                                ": OpenSTA's path passes " + off +
+                                                " with an edge that the change does not give it");
+        }
+      // Every output that the pair flips is an end, and OpenSTA's slowest path
+      // to it under the change's case is its last edge, so the longest of these
+      // covers every edge that reaches an output. An end is read at its rail,
+      // which it reaches about one output slew after its 50 % crossing, and at
+      // the heaviest loads that slew is as long as the delay, so it is added.
+      run.window = sweep_window(run.changes, run.point.transition);
+      auto deck = change_deck_for(context, run.changes, run.point.transition, run.point.load, run.window, 1, folder);
+      run.step = deck.step;
+      write_direct_deck(kit, deck.lines, deck.folder);
+      fine_runs.push_back({results.size(), corner_paths.sweep.size(), 0, deck.folder, deck.cost, DeckKind::sweep});
+      corner_paths.sweep.push_back(run);
     }
     results.push_back(corner_paths);
     contexts.push_back(context);
@@ -1038,7 +1182,15 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
   auto fine_status = run_decks(fine_runs, setting.workers);
   for (size_t j = 0; j < fine_runs.size(); ++j) {
     auto& deck_run = fine_runs[j];
-    if (deck_run.change) {
+    if (deck_run.kind == DeckKind::sweep) {
+      auto& corner = results[deck_run.corner];
+      auto& run = corner.sweep[deck_run.path];
+      for (auto& fault : read_change_deck(deck_run.folder, fine_status[j], contexts[deck_run.corner].supply,
+                                          run.changes, 0, false))
+        corner.sweep_faults.push_back(point_text(run.point) + ": " + fault);
+      continue;
+    }
+    if (deck_run.kind == DeckKind::change) {
       auto& corner = results[deck_run.corner];
       auto faults = read_change_deck(deck_run.folder, fine_status[j], contexts[deck_run.corner].supply, corner.changes,
                                      deck_run.path, false);
@@ -1114,10 +1266,37 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     if (!timed) continue;
     corner.change_worst = worst_change(corner.changes);
     size_t first = corner.change_worst.change - corner.change_worst.change % 2;
-    auto run = change_deck_for(corner, contexts[c], first, 2);
+    auto run = pair_deck_for(corner, contexts[c], first, 2);
     write_direct_deck(kit, run.lines, run.folder);
-    coarse_runs.push_back({c, first, 0, run.folder, run.cost, true});
+    coarse_runs.push_back({c, first, 0, run.folder, run.cost, DeckKind::change});
     corner.coarse_group = first;
+  }
+
+  // The same for the sweep, its farthest error over every point and end
+  for (size_t c = 0; c < results.size(); ++c) {
+    auto& corner = results[c];
+    bool timed = !corner.sweep.empty();
+    for (auto& run : corner.sweep)
+      for (auto& change : run.changes)
+        for (auto& end : change.ends) {
+          if (!(end.delay > 0)) {
+            timed = false;
+            continue;
+          }
+          end.error = end.opensta.delay() / end.delay - 1;
+          if (!within_path_bound(end.error))
+            corner.sweep_faults.push_back(point_text(run.point) + ": " + change_text(change, end) +
+                                          ": OpenSTA misses ngspice by " + percent(end.error) + ", more than " +
+                                          format_number(100 * kPathBound) + " %");
+        }
+    if (!timed) continue;
+    corner.sweep_worst = worst_sweep(corner.sweep);
+    auto& run = corner.sweep[corner.sweep_worst.run];
+    auto deck = change_deck_for(contexts[c], run.changes, run.point.transition, run.point.load, run.window, 2,
+                                sweep_folder(contexts[c], corner.sweep_worst.run));
+    write_direct_deck(kit, deck.lines, deck.folder);
+    coarse_runs.push_back({c, corner.sweep_worst.run, 0, deck.folder, deck.cost, DeckKind::sweep});
+    corner.sweep_coarse = corner.sweep_worst.run;
   }
 
   // The slowest side vector again at the coarse step
@@ -1139,18 +1318,29 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     }
   auto coarse_status = run_decks(coarse_runs, setting.workers);
   for (size_t j = 0; j < coarse_runs.size(); ++j) {
-    if (coarse_runs[j].change) {
+    if (coarse_runs[j].kind == DeckKind::sweep) {
+      auto& corner = results[coarse_runs[j].corner];
+      auto& run = corner.sweep[coarse_runs[j].path];
+      auto faults = read_change_deck(coarse_runs[j].folder, coarse_status[j], contexts[coarse_runs[j].corner].supply,
+                                     run.changes, 0, true);
+      for (auto& fault : faults) corner.sweep_faults.push_back(point_text(run.point) + ": " + fault);
+      if (!faults.empty()) continue;
+      corner.sweep_step_change = largest_move(run.changes, 0);
+      if (!within_step_bound(corner.sweep_step_change))
+        corner.sweep_faults.push_back(point_text(run.point) + ": halving the step of the changes of " +
+                                      run.changes.front().start + " moves a delay by " +
+                                      percent(corner.sweep_step_change) + ", more than " +
+                                      format_number(100 * kPathStepBound) + " %");
+      continue;
+    }
+    if (coarse_runs[j].kind == DeckKind::change) {
       auto& corner = results[coarse_runs[j].corner];
       size_t first = coarse_runs[j].path;
       auto faults = read_change_deck(coarse_runs[j].folder, coarse_status[j], contexts[coarse_runs[j].corner].supply,
                                      corner.changes, first, true);
       corner.change_faults.insert(corner.change_faults.end(), faults.begin(), faults.end());
       if (!faults.empty()) continue;
-      for (size_t k = first; k < first + 2; ++k)
-        for (auto& end : corner.changes[k].ends) {
-          double move = end.coarse / end.delay - 1;
-          if (std::fabs(move) > std::fabs(corner.change_step_change)) corner.change_step_change = move;
-        }
+      corner.change_step_change = largest_move(corner.changes, first);
       if (!within_step_bound(corner.change_step_change))
         corner.change_faults.push_back("halving the step of the changes of " + corner.changes[first].start +
                                        " under side vector " + std::to_string(corner.changes[first].side.bits) +
@@ -1181,6 +1371,20 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
               << end.end << "," << edge_name(end.rising) << "," << format_number(end.delay) << ","
               << format_number(end.opensta.delay()) << "," << format_number(end.error) << "\n";
     write_file_atomic(contexts[c].folder + "/changes/changes.csv", table.str());
+  }
+
+  // Every end of the sweep, one line a point and end
+  for (size_t c = 0; c < results.size(); ++c) {
+    std::ostringstream table;
+    table << "transition_s,load_f,start,start_edge,end,end_edge,ngspice_s,opensta_s,error\n";
+    for (auto& run : results[c].sweep)
+      for (auto& change : run.changes)
+        for (auto& end : change.ends)
+          table << format_number(run.point.transition) << "," << format_number(run.point.load) << "," << change.start
+                << "," << edge_name(change.rising) << "," << end.end << "," << edge_name(end.rising) << ","
+                << format_number(end.delay) << "," << format_number(end.opensta.delay()) << ","
+                << format_number(end.error) << "\n";
+    write_file_atomic(contexts[c].folder + "/sweep/sweep.csv", table.str());
   }
   return results;
 }

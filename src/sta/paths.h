@@ -261,6 +261,12 @@ struct InputChange {
 std::vector<InputChange> input_changes(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
                                        size_t side_vectors);
 
+// The rise and then the fall of `start`, every other input held at its level
+// in `held`, with the outputs each flips. A held level for a net that is no
+// input, or no level for an input, is an input error.
+std::vector<InputChange> change_pair(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                                     const std::string& start, const std::map<std::string, int>& held);
+
 // The Tcl lines that set the variables of sta/changes.tcl and source it:
 // each case is one end of one change, with the change's held inputs and
 // disabled arcs, and OpenSTA's report of it follows a line "nadir case N",
@@ -312,6 +318,52 @@ ChangeIndex worst_change(const std::vector<InputChange>& changes);
 // slew or transition that is not positive is an input error.
 double change_step(const std::vector<InputChange>& changes, double transition);
 
+// THE CARRY SWEEP
+
+// The carry's change pair, timed over the library's axes: cin under
+// a = 0101 and b = 1010, where every bit propagates, so the carry passes
+// through every bit on its way to cout.
+inline const std::string kSweepStart = "cin";
+inline const std::string kSweepEnd = "cout";
+inline const std::map<std::string, int> kSweepSide = {
+    {"a[3]", 0}, {"a[2]", 1}, {"a[1]", 0}, {"a[0]", 1}, {"b[3]", 1}, {"b[2]", 0}, {"b[1]", 1}, {"b[0]", 0}};
+
+struct SweepPoint {
+  double transition = 0;  // s
+  double load = 0;        // F
+};
+
+// The geometric middle of each interval of an axis, as middle_of_span gives
+// it. An axis of fewer than two values, or one that does not rise from above
+// zero, is an input error.
+std::vector<double> interval_middles(const std::vector<double>& axis);
+
+// The middle of each transition interval at `load`, then the middle of each
+// load interval at the first transition interval's middle, all in SI
+std::vector<SweepPoint> sweep_points(const std::vector<double>& transitions, const std::vector<double>& loads,
+                                     double load);
+
+// The change pair at one point, in one OpenSTA run and one change deck
+struct SweepRun {
+  SweepPoint point;
+  std::vector<InputChange> changes;  // the rise, then the fall
+  double window = 0;                 // s
+  double step = 0;                   // s, fine
+};
+
+// The window of a sweep deck: the ramp, then kChangeWindowPaths times the
+// longest delay plus output slew over the OpenSTA paths of its ends. A change
+// without an end, an end without its path, or a transition that is not
+// positive is an input error.
+double sweep_window(const std::vector<InputChange>& changes, double transition);
+
+// Where among the runs, their changes and ends the error farthest from zero lies, the first on a tie
+struct SweepIndex {
+  size_t run = 0;
+  ChangeIndex at;
+};
+SweepIndex worst_sweep(const std::vector<SweepRun>& runs);
+
 struct CornerPaths {
   std::string corner;
   double transition = 0;  // s
@@ -329,6 +381,11 @@ struct CornerPaths {
   std::optional<size_t> coarse_group;      // the first change of the pair whose deck runs again at twice the step
   double change_step_change = 0;           // that deck's largest move of a delay, coarse over fine less one
   std::vector<std::string> change_faults;  // a miss or a run that failed, one a line
+  std::vector<SweepRun> sweep;             // in the order of sweep_points
+  SweepIndex sweep_worst;
+  std::optional<size_t> sweep_coarse;      // into sweep, the run whose deck runs again at twice the step
+  double sweep_step_change = 0;            // that deck's largest move of a delay, coarse over fine less one
+  std::vector<std::string> sweep_faults;
 };
 
 struct PathsSetting {
@@ -358,7 +415,10 @@ double middle_of_span(double low, double high);
 // beside it. An unreadable library, netlist or report is an input error.
 // Fewer than three true paths is a fault of the corner, and a deck that fails,
 // a vector whose OpenSTA path leaves the reported route and a miss are faults
-// of the path's run.
+// of the path's run. The carry's change pair runs at every point of
+// sweep_points over the library's common axes, and there a miss, a failed deck,
+// an end off its rail or an OpenSTA path off the change is a fault of the
+// corner's sweep.
 std::vector<CornerPaths> run_paths(const PathsSetting& setting);
 
 }  // namespace nadir

@@ -517,6 +517,31 @@ An earlier form ran all six side vectors of an input in one deck, each settling 
 ctest `paths_change_deck` is the second simulation: the rise and fall of c in `tests/cases/paths/hand.v` under side vector 0, on the kit's cells at tt_1p20V_25C, in one change deck against each edge in its own path deck. They agree within 0.001 % (78.3067 ps against 78.30663 ps, 67.442 ps against 67.44157 ps), against 0.2 % allowed.
 The unit test "OpenSTA times each change's end under its case, and every case is undone before the next" runs `sta/changes.tcl` on `tests/cases/paths/held_slew.v`, whose delays are worked by hand: 0.12 ns for the changes of b and 0.4 ns for those of c, which would have no path were b's case left standing.
 
+#### Carry sweep
+
+The runs above time each corner at one transition and one load, while a library's tables are read over their whole axes. `nadir paths` therefore also times the carry's change pair at a sweep of points over the axes: cin rising and then falling with a = 0101 and b = 1010 (a[0] = 1, b[0] = 0 and so on), where every bit propagates and the carry reaches cout through 8 NAND stages. The pair flips every sum and cout, so each point times 10 output edges.
+
+The axes are the index values that every delay and transition table of the corner's library holds. The characteriser only adds points to the grid that each arc starts from, so these hold that grid, and also the points that it added to every arc. On the CI libraries that is 8 transition values at the kit corners, 9 at tt_0p60V_27C and 12 at ss_0p40V_27C, and 7 load values (8 at tt_0p60V_27C).
+The sweep takes the geometric middle of every transition interval, at the corner's load, and then the geometric middle of every load interval, at the first transition interval's middle. That gives 13 points at the kit corners, 15 at tt_0p60V_27C and 17 at ss_0p40V_27C.
+
+Each point has its own run of `sta/changes.tcl` for the 10 ends under their cases, and its own change deck at the point's transition and load, with the step taken as for the other change decks.
+The window is the ramp and then 1.5 times the longest OpenSTA delay plus output slew over the point's ends. An end is read at its rail, which it reaches about one output slew after its 50 % crossing. At 186.5 fF that slew is nearly as long as the delay (0.53 ns against 0.85 ns for sum[3] at tt_1p20V_25C), and a window without the slew left sum[3] off its rail there at every corner (0.136 V of 1.2 V at tt_1p20V_25C).
+Each end must lie within 10 % of ngspice, every OpenSTA path must follow nets that the change switches, and each end must stand at its rails. The deck of the farthest error over the corner's points runs again at twice the step, and no delay in it may move by more than 1 %.
+Every end is written to `build/paths/CORNER/sweep/sweep.csv`, and `nadir paths` prints a line a point with the cin rise to cout rise error and the range over the 10 ends.
+
+We ran the sweep on the committed CI libraries with `build/nadir paths -j 4` after `build/nadir map-corners`, on four cores of a shared machine. Every line of the earlier checks was printed as before. The sweep passes at the kit corners and misses at both low supplies, where OpenSTA is fastest against ngspice at the fast transitions and light loads.
+
+| corner | cin rise to cout rise | farthest end | its point | step check |
+|---|---|---|---|---|
+| tt_1p20V_25C | −6.49 % to −2.96 % | −7.30 %, sum[2] fall | 29.91 ps, 4.161 fF | +0.03 % |
+| ss_1p08V_125C | −7.04 % to −3.17 % | −7.71 %, sum[2] fall | 29.91 ps, 4.161 fF | +0.02 % |
+| ff_1p32V_m40C | −5.96 % to −3.04 % | −6.50 %, sum[2] fall | 29.91 ps, 10.77 fF | +0.04 % |
+| tt_0p60V_27C | −9.78 % to −2.11 % | −11.54 %, sum[2] fall | 314.6 ps, 1.608 fF | −0.01 % |
+| ss_0p40V_27C | −11.86 % to −1.46 % | −14.59 %, sum[2] fall | 46.19 ns, 1.608 fF | −0.02 % |
+
+At ss_0p40V_27C some end misses at 9 of the 17 points, at every transition up to 293.8 ns and at every load at 46.19 ns but the heaviest. The carry itself misses at 8 of them, at 46.19 ns and 17.32 fF by −11.59 % (757.99 ns in OpenSTA). At tt_0p60V_27C the carry stays within −9.78 %, and sum[2] and sum[3] miss at 314.6 ps and loads up to 23.2 fF.
+The sweep added 43 % to the processor time of `nadir paths` (4,345 s against 3,033 s without it, and 18.9 against 13.3 minutes of wall time on four cores).
+
 #### Results
 
 The figures below come from these commands on the CI libraries committed under `liberty/ci/` with the pin capacitance taken to each cell's delay point (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), copied to `build/liberty/`, on eight cores shared with a signoff run.
