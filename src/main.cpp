@@ -116,7 +116,7 @@ const std::map<std::string, Grammar>& grammars() {
       {"playback", {{"kit", "corner", "sample", "library", "jobs"}}},
       {"paths", {{"corner", "sample", "jobs"}}},
       {"liberty-shard", {{"kit", "corner", "limits", "part", "header", "netlist", "tau", "tau-nominal", "study",
-                          "sample", "noise-study", "out"}}},
+                          "sample", "noise-study", "driver", "out"}}},
       {"check-pending", {{}, 1}},
       {"check-baselines", {{}, 1}},
   };
@@ -590,6 +590,15 @@ int liberty(const Options& options, const std::string& command) {
   std::cout << "tau at " << setting.corner << " = " << format_number(outcome.tau) << " s, at tt_1p20V_25C "
             << format_number(outcome.tau_nominal) << " s\n";
   std::cout << "tables: " << setting.tables.text() << "\n";
+  if (setting.tables.timing) {
+    auto& driver = outcome.driver;
+    std::cout << "driver waveform: three sg13g2_buf_1, each loaded by " << format_number(driver.load)
+              << " F, a ramp of " << format_number(driver.transition) << " s into the first; the last rises in "
+              << format_number(driver.output_rise) << " s and falls in " << format_number(driver.output_fall)
+              << " s (20 % to 80 %), from 0.1 % to 99.9 % in " << format_number(driver.waveform.rise.length())
+              << " and " << format_number(driver.waveform.fall.length()) << " times that; halving the step "
+              << format_number(driver.step) << " s moves a shape time by " << format_number(driver.step_move) << "\n";
+  }
   for (auto& cell : outcome.library.cells)
     for (auto& group : cell.timing)
       std::cout << "table " << cell.name << " " << group.related_pin << " " << group.cell_rise.transitions.size()
@@ -702,6 +711,7 @@ int liberty_shard(const Options& options) {
   shard.study = options.get("study", shard.study);
   shard.sample = options.get("sample", shard.sample);
   shard.noise_study = options.get("noise-study", shard.noise_study);
+  shard.driver = options.get("driver", "");
   shard.out = options.get("out", "");
   run_liberty_shard(shard);
   return 0;

@@ -24,15 +24,23 @@ inline Provenance hand_provenance(const std::string& corner, const std::string& 
   return provenance;
 }
 
+// The driver waveform of the hand case: unequal rise and fall shapes, each
+// with a 20 % to 80 % time of 1, at the two transitions of the tables
+inline DriverWaveform hand_driver() {
+  return {{{0, 0.2, 0.5, 0.8, 1}, {0, 0.5, 1, 1.5, 2.5}}, {{0, 0.2, 0.5, 0.8, 1}, {0, 0.25, 0.75, 1.25, 2}},
+          {0.02e-9, 0.5e-9}};
+}
+
 // The hand-worked case of tests/cases: one inverter, one timing group on a
-// 2 x 2 table, two leakage states, unequal pin capacitances and its voltage
-// groups.
+// 2 x 2 table, two leakage states, unequal pin capacitances, its voltage
+// groups and the hand driver waveform.
 inline Library hand_library() {
   Library library;
   library.name = "hand_case";
   library.corner = {"tt_1p20V_25C", "tt", 1.2, 25, false};
   library.generated_by = "tests/liberty_cases.h hand_library";
   library.provenance = hand_provenance("tt_1p20V_25C", "25", "1.2");
+  library.driver = hand_driver();
 
   CellModel cell;
   cell.name = "test_inv";

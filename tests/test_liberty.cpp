@@ -378,8 +378,11 @@ TEST_CASE("an unknown, empty or repeated table kind is refused") {
 }
 
 TEST_CASE("each kind of table writes exactly its own groups") {
-  const std::set<std::string> timing = {"lu_table_template", "cell_rise", "rise_transition", "cell_fall",
-                                        "fall_transition", "variable_1", "variable_2", "index_1", "index_2", "values"};
+  const std::set<std::string> timing = {"lu_table_template",   "cell_rise",         "rise_transition",
+                                        "cell_fall",           "fall_transition",   "variable_1",
+                                        "variable_2",          "index_1",           "index_2",
+                                        "values",              "normalized_driver_waveform",
+                                        "driver_waveform_name", "driver_waveform_rise", "driver_waveform_fall"};
   const std::set<std::string> levels = {"input_voltage", "output_voltage", "vil", "vih", "vimin", "vimax",
                                         "vol", "voh", "vomin", "vomax"};
   const std::set<std::string> noise = {"noise_lut_template", "propagation_lut_template", "noise_immunity_low",

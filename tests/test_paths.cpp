@@ -44,9 +44,11 @@ std::map<std::string, CellPorts> hand_ports(const CellPins& pins) {
           {"sg13g2_nand2_2", read_cell_ports(spice, "sg13g2_nand2_2", pins)}};
 }
 
-// The circuit fields that the hand decks share
+// The circuit fields that the hand decks share, with a rise and a fall of
+// unequal shapes, each 2.5 and 2 times its 20 % to 80 % time long
 AdderDeck hand_circuit(const std::string& title) {
-  return {title, "/corner/header.spice", "/kit/cells.spice", 0.6, 3e-10, 1.5e-14, 1e-12};
+  return {title, "/corner/header.spice", "/kit/cells.spice", 0.6, 3e-10, 1.5e-14, 1e-12,
+          {{0, 0.2, 0.5, 0.8, 1}, {0, 0.5, 1, 1.5, 2.5}}, {{0, 0.2, 0.5, 0.8, 1}, {0, 0.25, 0.75, 1.25, 2}}};
 }
 
 PathStage stage(const std::string& instance, const std::string& input, bool input_rising, bool output_rising) {
@@ -546,8 +548,8 @@ TEST_CASE("the fine step is the least slew on the path over 10") {
 }
 
 TEST_CASE("the stop lies the longest path and the path's own delay after the start ramp") {
-  CHECK(path_stop(0.3e-9, 0.3e-9, 1e-9, 1.4e-9) == Approx(3.2e-9));
-  CHECK(path_stop(0, 0.6e-9, 2e-9, 2e-9) == Approx(5e-9));
+  CHECK(path_stop(0.3e-9, 0.5e-9, 1e-9, 1.4e-9) == Approx(3.2e-9));
+  CHECK(path_stop(0, 1e-9, 2e-9, 2e-9) == Approx(5e-9));
 
   // A path just longer than the longest, or a garbled input
   CHECK_THROWS_AS(path_stop(0, 0.6e-9, 2.001e-9, 2e-9), InputError);
@@ -867,9 +869,12 @@ TEST_CASE("the deck of c's rise and fall in the hand netlist under side vector 0
   CHECK(change_window_start(0, 3e-10, 2e-9) == Approx(3e-10));
   CHECK(change_window_start(1, 3e-10, 2e-9) == Approx(2.3e-9));
 
+  // The window must outlast the longer edge, the rise of 0.75 ns
   auto short_window = deck;
-  short_window.window = 4.9e-10;
+  short_window.window = 7.49e-10;
   CHECK_THROWS_AS(change_deck(text, short_window, changes, hand_netlist(), cells, pins), InputError);
+  short_window.window = 7.51e-10;
+  CHECK_NOTHROW(change_deck(text, short_window, changes, hand_netlist(), cells, pins));
   CHECK_THROWS_AS(change_deck(text, deck, {changes[1], changes[0]}, hand_netlist(), cells, pins), InputError);
   CHECK_THROWS_AS(change_deck(text, deck, {changes[0]}, hand_netlist(), cells, pins), InputError);
   CHECK_THROWS_AS(change_deck(text, deck, {all[8], all[11]}, hand_netlist(), cells, pins), InputError);

@@ -37,9 +37,9 @@ struct Waves {
   std::vector<double> time, in, out;
 };
 
-// A 100 ps ramp held for 900 ps, so the return edge starts at 1000 ps and the
-// run ends at 2000 ps.
-const PulseShape kShape{100 * ps, 900 * ps};
+// A 100 ps ramp (60 ps from 20 % to 80 %) held for 900 ps, so the return edge
+// starts at 1000 ps and the run ends at 2000 ps.
+const PulseShape kShape{60 * ps, straight_edge(), straight_edge(), 900 * ps};
 
 Waves waves(const std::vector<std::pair<double, double>>& out) {
   std::vector<std::pair<double, double>> in = {

@@ -14,6 +14,7 @@
 #include "kit/kit.h"
 #include "liberty/model.h"
 #include "spice/session.h"
+#include "study/driver.h"
 #include "study/timing.h"
 #include "session_setup.h"
 #include "util.h"
@@ -61,6 +62,7 @@ int main(int argc, char** argv) {
     for (const LibertyCorner* corner : {&nominal, &low}) {
       std::string header = corner == &nominal ? nominal_header : low_header;
       auto axes = timing_axes(*corner, tau_low, tau_nominal);
+      auto driver = corner_driver_waveform(kit, *corner, axes, header, kit.cells.netlist, "decks").waveform;
       for (std::string cell_name : {"sg13g2_inv_1", "sg13g2_nand2_2"}) {
         auto cell = ports_from_file(kit, kit.cells.netlist, cell_name);
         auto arcs = load_timing_deck(kit, cell, corner->vdd, header, kit.cells.netlist, "decks");
@@ -74,9 +76,9 @@ int main(int argc, char** argv) {
             TimingGuess guess{ramp, 7 * ramp};
             PulseSettings coarse_settings{divisor, kHoldDoublings};
             PulseSettings fine_settings{2 * divisor, kHoldDoublings};
-            auto coarse = run_timing_point(cell, *arc, corner->vdd, transition, load, guess, coarse_settings);
+            auto coarse = run_timing_point(cell, *arc, corner->vdd, transition, load, guess, driver, coarse_settings);
             auto fine = run_timing_point(cell, *arc, corner->vdd, transition, load, {guess.transition, coarse.shape.hold},
-                                         fine_settings);
+                                         driver, fine_settings);
             for (size_t k = 0; k < kTimingTables.size(); ++k) {
               double move = fine.values[k] - coarse.values[k];
               double bound = std::max(kMoveShare * std::fabs(fine.values[k]), kMoveSeconds);
@@ -100,7 +102,8 @@ int main(int argc, char** argv) {
     // A HOLD THAT NEVER SETTLES
     // At ss_0p40V_27C a hold of 1 ps, not doubled, ends long before the output arrives.
     try {
-      run_timing_point(last_cell, last_arc, low.vdd, 1e-9, 1e-15, {1e-9, 1e-12}, {divisor, 0});
+      run_timing_point(last_cell, last_arc, low.vdd, 1e-9, 1e-15, {1e-9, 1e-12}, {straight_edge(), straight_edge(), {}},
+                       {divisor, 0});
       expect(false, "a hold of 1 ps at 0.4 V gave figures");
     } catch (const PointError& error) {
       std::string message = error.what();

@@ -10,6 +10,7 @@
 #include "kit/kit.h"
 #include "liberty/model.h"
 #include "spice/session.h"
+#include "study/driver.h"
 #include "study/timing.h"
 #include "util.h"
 
@@ -68,7 +69,10 @@ int main(int argc, char** argv) {
     auto axes = timing_axes(corner, tau, tau_nominal);
     long before = session.transients();
     auto study_started = std::chrono::steady_clock::now();
-    auto groups = run_timing_session(kit, cell, corner, axes, header, kit.cells.netlist, "decks");
+    auto driver = corner_driver_waveform(kit, corner, axes, header, kit.cells.netlist, "decks");
+    std::printf("driver: the chain's last stage rises in %.5g s and falls in %.5g s, step move %.3g\n",
+                driver.output_rise, driver.output_fall, driver.step_move);
+    auto groups = run_timing_session(kit, cell, corner, axes, driver.waveform, header, kit.cells.netlist, "decks");
     auto ended = std::chrono::steady_clock::now();
     double seconds = std::chrono::duration<double>(ended - started).count();
     double study_seconds = std::chrono::duration<double>(ended - study_started).count();

@@ -557,8 +557,19 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   outcome.tau = measure_corner_tau(kit, corner, header, netlist_path, "decks");
   outcome.tau_nominal = measure_corner_tau(kit, nominal, nominal_header, netlist_path, "decks");
 
-  // Only the shards of the kinds asked for run, and the pins shards always
+  // DRIVER WAVEFORM
+  // The timing tables take their input edges from a chain of buffers at the
+  // middle of the axes, since a straight ramp has no tail and the stage after
+  // a real cell waits for it at low supplies.
   const TableKinds& tables = setting.tables;
+  std::string driver_path = absolute_path(setting.out) + "/driver.toml";
+  if (tables.timing) {
+    outcome.driver = corner_driver_waveform(kit, corner, timing_axes(corner, outcome.tau, outcome.tau_nominal), header,
+                                            netlist_path, "decks");
+    write_driver_waveform(driver_path, outcome.driver.waveform);
+  }
+
+  // Only the shards of the kinds asked for run, and the pins shards always
   std::vector<std::pair<size_t, std::string>> noise_parts, timing_parts;
   std::vector<std::string> parts;
   std::map<std::string, std::vector<Arc>> cell_arcs;
@@ -592,7 +603,8 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
     jobs.push_back({{self_path(), "liberty-shard", "--kit", kit.name, "--corner", corner.name, "--limits",
                      setting.limits, "--part", ordered[i], "--header", header, "--netlist", netlist_path, "--tau",
                      format_number(outcome.tau), "--tau-nominal", format_number(outcome.tau_nominal), "--study",
-                     setting.study, "--sample", setting.sample, "--noise-study", setting.noise_study, "--out", folder},
+                     setting.study, "--sample", setting.sample, "--noise-study", setting.noise_study, "--driver",
+                     driver_path, "--out", folder},
                     folder + "/shard.log"});
     folders.push_back(folder);
   }
@@ -630,6 +642,7 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   library.generated_by = setting.command;
   library.provenance = provenance;
   library.tables = tables;
+  if (tables.timing) library.driver = outcome.driver.waveform;
   for (auto& cell_name : cells) {
     CellModel cell = read_pin_model(folder_of("pins:" + cell_name) + "/pins.toml");
     if (cell.name != cell_name) throw InputError("the pins shard of " + cell_name + " holds " + cell.name);
@@ -702,8 +715,8 @@ void run_liberty_shard(const LibertyShard& shard) {
     std::string arc = shard.part.substr(7);
     std::string cell_name = arc.substr(0, arc.find('/'));
     auto axes = timing_axes(corner, shard.tau, shard.tau_nominal);
-    auto groups = run_timing_session(kit, cell_name, corner, axes, shard.header_path, shard.netlist_path, "decks",
-                                     {arc});
+    auto groups = run_timing_session(kit, cell_name, corner, axes, read_driver_waveform(shard.driver),
+                                     shard.header_path, shard.netlist_path, "decks", {arc});
     transients = session.transients();
     write_timing_groups(shard.out + "/timing.toml", groups);
   } else if (starts_with(shard.part, "noise:")) {

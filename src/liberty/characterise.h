@@ -8,6 +8,7 @@
 #include "extract/figure.h"
 #include "kit/kit.h"
 #include "liberty/model.h"
+#include "study/driver.h"
 #include "study/noise.h"
 
 namespace nadir {
@@ -44,6 +45,7 @@ struct LibertyOutcome {
   std::vector<std::string> noise_left_out;
   double tau = 0;                     // inverter delay at the corner, s
   double tau_nominal = 0;             // the same at tt_1p20V_25C
+  DriverRun driver;                   // with timing tables
   long transients = 0;
   double session_seconds = 0;
   long noise_transients = 0;        // of the noise shards alone
@@ -102,6 +104,7 @@ struct LibertyShard {
   std::string study = "studies/liberty.toml";
   std::string sample = "ci";
   std::string noise_study = "studies/noise.toml";
+  std::string driver;  // the driver waveform's TOML, for the timing shards
   std::string out;
 };
 

@@ -1,11 +1,43 @@
 #include "liberty/model.h"
 
+#include <algorithm>
+#include <cmath>
+
 #include <toml++/toml.hpp>
 
 #include "toml_file.h"
 #include "util.h"
 
 namespace nadir {
+
+// EDGE SHAPES
+double EdgeShape::time_at(double share) const {
+  if (shares.size() < 2 || times.size() != shares.size() || !(share >= 0 && share <= 1))
+    throw InputError("an edge shape is read at share " + format_number(share) + " outside it");
+  size_t i = std::min<size_t>(std::upper_bound(shares.begin(), shares.end(), share) - shares.begin(), shares.size() - 1) - 1;
+  return times[i] + (share - shares[i]) * (times[i + 1] - times[i]) / (shares[i + 1] - shares[i]);
+}
+
+EdgeShape straight_edge() { return {{0, 0.2, 0.5, 0.8, 1}, {0, 1.0 / 3, 5.0 / 6, 4.0 / 3, 5.0 / 3}}; }
+
+void check_edge_shape(const EdgeShape& shape, const std::string& what) {
+  const auto& shares = shape.shares;
+  const auto& times = shape.times;
+  if (shares.size() < 3 || times.size() != shares.size())
+    throw InputError(what + ": an edge shape needs three points or more, a time for each share");
+  if (shares.front() != 0 || shares.back() != 1)
+    throw InputError(what + ": an edge shape's shares must run from 0 to 1");
+  if (times.front() != 0) throw InputError(what + ": an edge shape's times must start at 0");
+  for (size_t i = 1; i < shares.size(); ++i)
+    if (!(shares[i] > shares[i - 1]) || !(times[i] > times[i - 1]))
+      throw InputError(what + ": an edge shape's shares and times must both rise");
+  for (double mark : {0.2, 0.5, 0.8})
+    if (std::find(shares.begin(), shares.end(), mark) == shares.end())
+      throw InputError(what + ": an edge shape must hold the share " + format_number(mark));
+  double span = shape.time_at(0.8) - shape.time_at(0.2);
+  if (std::fabs(span - 1) > 1e-6)
+    throw InputError(what + ": an edge shape's 20 % to 80 % time is " + format_number(span) + ", not 1");
+}
 
 std::vector<LibertyCorner> load_liberty_corners(const std::string& path) {
   if (!file_exists(path)) throw InputError("Liberty limits file not found: " + path);

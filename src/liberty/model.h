@@ -26,6 +26,36 @@ std::vector<LibertyCorner> load_liberty_corners(const std::string& path);
 LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::string& name,
                           const std::string& limits);
 
+// A normalised input edge: the time at which it makes each share of its swing,
+// in units of its 20 % to 80 % time and from 0 at share 0. A falling edge
+// makes share s of its fall at time s gives.
+struct EdgeShape {
+  std::vector<double> shares;  // from 0 to 1, rising, holding 0.2, 0.5 and 0.8
+  std::vector<double> times;   // from 0, rising
+
+  double time_at(double share) const;  // linear between the points
+  double length() const { return times.empty() ? 0 : times.back(); }
+  bool empty() const { return shares.empty(); }
+};
+
+// The straight ramp: 0 to 1 in 1 / 0.6 of its 20 % to 80 % time
+EdgeShape straight_edge();
+
+// Shares not from 0 to 1, not rising or without 0.2, 0.5 and 0.8, times not
+// from 0 or not rising, or a 20 % to 80 % time other than 1 (to 1e-6) are
+// input errors.
+void check_edge_shape(const EdgeShape& shape, const std::string& what);
+
+// The input edges that a library's timing tables were taken with, and that its
+// normalized_driver_waveform groups give every input pin, one row at each of
+// `transitions` (s), all rows of one edge the same shape.
+struct DriverWaveform {
+  EdgeShape rise, fall;
+  std::vector<double> transitions;
+
+  bool empty() const { return rise.empty() && fall.empty(); }
+};
+
 // A table over input transition (index_1, s) and output load (index_2, F), in
 // SI units; values[i][j] belongs to index_1[i] and index_2[j].
 struct TimingTable {
@@ -118,6 +148,7 @@ struct Library {
   std::string generated_by;  // the command that wrote it
   Provenance provenance;     // what it was made from, for its opening comment
   TableKinds tables;         // the kinds written, each held by every cell
+  DriverWaveform driver;     // with timing tables, required
   std::vector<CellModel> cells;
 };
 

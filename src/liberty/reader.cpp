@@ -569,11 +569,29 @@ LibertyView read_liberty_view(const std::string& text, const std::string& what) 
     if (template_kinds().count(group.kind) && !templates.emplace(group.name(), &group).second)
       throw InputError(what + ": template " + group.name() + " is defined twice");
 
+  // DRIVER WAVEFORMS
+  for (auto* group : library.children("normalized_driver_waveform")) {
+    std::string name = optional_value(*group, "driver_waveform_name", what + " normalized_driver_waveform");
+    auto table = table_of(*group, templates, what + " normalized_driver_waveform " + name);
+    if (table.variables != std::vector<std::string>{"input_net_transition", "normalized_voltage"})
+      throw InputError(what + ": normalized_driver_waveform " + name + " is not over input_net_transition and normalized_voltage");
+    if (!view.driver_waveforms.emplace(name, table).second)
+      throw InputError(what + ": normalized_driver_waveform " + name + " is defined twice");
+  }
+
   // CELLS
   for (auto* cell_group : library.children("cell")) {
     LibertyCell cell;
     cell.name = cell_group->name();
     std::string where = what + " cell " + cell.name;
+    std::string both = optional_value(*cell_group, "driver_waveform", where);
+    cell.driver_rise = optional_value(*cell_group, "driver_waveform_rise", where);
+    cell.driver_fall = optional_value(*cell_group, "driver_waveform_fall", where);
+    if (cell.driver_rise.empty()) cell.driver_rise = both;
+    if (cell.driver_fall.empty()) cell.driver_fall = both;
+    for (auto& name : {cell.driver_rise, cell.driver_fall})
+      if (!name.empty() && !view.driver_waveforms.count(name))
+        throw InputError(where + " names the driver waveform " + name + ", which the library does not hold");
     std::vector<std::string> inputs;
     for (auto* pin_group : cell_group->children("pin"))
       if (simple_value(*pin_group, "direction", where + " pin " + pin_group->name()) == "input")
@@ -616,6 +634,42 @@ LibertyView read_liberty_view(const std::string& text, const std::string& what) 
     view.cells.push_back(cell);
   }
   return view;
+}
+
+DriverWaveform view_driver_edges(const LibertyView& view, double transition, const std::string& what) {
+  if (view.cells.empty()) throw InputError(what + " holds no cell");
+  for (auto& cell : view.cells)
+    if (cell.driver_rise != view.cells.front().driver_rise || cell.driver_fall != view.cells.front().driver_fall)
+      throw InputError(what + ": cells " + view.cells.front().name + " and " + cell.name + " name different driver waveforms");
+
+  DriverWaveform driver{straight_edge(), straight_edge(), {}};
+  for (auto [name, edge] : {std::pair{view.cells.front().driver_rise, &driver.rise},
+                            std::pair{view.cells.front().driver_fall, &driver.fall}}) {
+    if (name.empty()) continue;
+    const auto& table = view.driver_waveforms.at(name);
+    const auto& slews = table.indices[0];
+    const auto& shares = table.indices[1];
+    size_t nearest = 0;
+    for (size_t i = 1; i < slews.size(); ++i)
+      if (std::fabs(slews[i] * view.time_unit - transition) < std::fabs(slews[nearest] * view.time_unit - transition))
+        nearest = i;
+    EdgeShape row;
+    for (size_t j = 0; j < shares.size(); ++j) {
+      row.shares.push_back((shares[j] - shares.front()) / (shares.back() - shares.front()));
+      row.times.push_back(table.values[nearest * shares.size() + j]);
+    }
+    auto marks = [&](double share) {
+      auto at = std::find(row.shares.begin(), row.shares.end(), share);
+      if (at == row.shares.end())
+        throw InputError(what + ": driver waveform " + name + " holds no point at " + format_number(share) + " of the swing");
+      return row.times[at - row.shares.begin()];
+    };
+    double start = row.times.front(), span = marks(0.8) - marks(0.2);
+    for (double& time : row.times) time = (time - start) / span;
+    check_edge_shape(row, what + " driver waveform " + name);
+    *edge = row;
+  }
+  return driver;
 }
 
 LibertyView read_liberty_view_file(const std::string& path) {

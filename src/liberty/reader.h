@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "kit/kit.h"
+#include "liberty/model.h"
 
 namespace nadir {
 
@@ -85,6 +86,8 @@ struct LibertyPin {
 
 struct LibertyCell {
   std::string name;
+  std::string driver_rise;  // driver_waveform_rise, else driver_waveform, or empty
+  std::string driver_fall;
   std::vector<LibertyPin> pins;
 };
 
@@ -96,6 +99,7 @@ struct LibertyView {
   double capacitance_unit = 0;  // F
   std::map<std::string, LibertyVoltage> input_voltages;
   std::map<std::string, LibertyVoltage> output_voltages;
+  std::map<std::string, LibertyTable> driver_waveforms;  // normalized_driver_waveform by driver_waveform_name
   std::vector<LibertyCell> cells;
 };
 
@@ -119,6 +123,14 @@ std::vector<int> function_truth_table(const std::string& function, const std::ve
 // errors, the function's naming its line.
 LibertyView read_liberty_view(const std::string& text, const std::string& what);
 LibertyView read_liberty_view_file(const std::string& path);
+
+// The input edges that a library's cells name with driver_waveform_rise and
+// driver_waveform_fall, each the row of its normalized_driver_waveform nearest
+// `transition` (s), the first on a tie, normalised to its own 20 % to 80 %
+// time; straight edges when no cell names one. Cells that name different
+// waveforms, a name without its group, and a row that check_edge_shape
+// refuses are input errors.
+DriverWaveform view_driver_edges(const LibertyView& view, double transition, const std::string& what);
 
 // PROVENANCE
 

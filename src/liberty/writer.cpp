@@ -428,6 +428,45 @@ void write_voltage_groups(std::ostringstream& out, const CellModel& cell, double
   out << "  }\n";
 }
 
+// The driver waveform's template and its two groups, rise and fall
+const char* kDriverTemplate = "driver_waveform_template";
+const char* kDriverRise = "nadir_driver_rise";
+const char* kDriverFall = "nadir_driver_fall";
+
+void check_driver(const DriverWaveform& driver, const std::string& library) {
+  if (driver.empty()) throw InputError("library " + library + " has timing tables and no driver waveform");
+  check_edge_shape(driver.rise, "library " + library + " driver rise");
+  check_edge_shape(driver.fall, "library " + library + " driver fall");
+  if (driver.rise.shares != driver.fall.shares)
+    throw InputError("library " + library + ": the driver's rise and fall are sampled at different shares");
+  if (driver.transitions.empty()) throw InputError("library " + library + ": the driver waveform has no transition");
+  for (size_t i = 0; i < driver.transitions.size(); ++i)
+    if (!(driver.transitions[i] > 0) || (i > 0 && driver.transitions[i] <= driver.transitions[i - 1]))
+      throw InputError("library " + library + ": the driver waveform's transitions must be positive and rise");
+}
+
+void write_driver(std::ostringstream& out, const DriverWaveform& driver) {
+  out << "  lu_table_template (" << kDriverTemplate << ") {\n";
+  out << "    variable_1 : input_net_transition;\n";
+  out << "    variable_2 : normalized_voltage;\n";
+  out << "    index_1 (\"" << number_list(driver.transitions, kNanoseconds) << "\");\n";
+  out << "    index_2 (\"" << number_list(driver.rise.shares, 1) << "\");\n";
+  out << "  }\n";
+  for (auto [name, shape] : {std::pair{kDriverRise, &driver.rise}, std::pair{kDriverFall, &driver.fall}}) {
+    out << "  normalized_driver_waveform (" << kDriverTemplate << ") {\n";
+    out << "    driver_waveform_name : \"" << name << "\";\n";
+    out << "    index_1 (\"" << number_list(driver.transitions, kNanoseconds) << "\");\n";
+    out << "    index_2 (\"" << number_list(shape->shares, 1) << "\");\n";
+    std::vector<std::vector<double>> rows;
+    for (double transition : driver.transitions) {
+      rows.emplace_back();
+      for (double time : shape->times) rows.back().push_back(time * transition);
+    }
+    write_values(out, "  ", rows, kNanoseconds);
+    out << "  }\n";
+  }
+}
+
 void write_cell(std::ostringstream& out, const CellModel& cell, const TableKinds& kinds) {
   std::vector<std::string> input_names;
   for (auto& pin : cell.inputs) input_names.push_back(pin.name);
@@ -444,6 +483,10 @@ void write_cell(std::ostringstream& out, const CellModel& cell, const TableKinds
 
   out << "  cell (" << cell.name << ") {\n";
   out << "    area : " << number(cell.area) << ";\n";
+  if (kinds.timing) {
+    out << "    driver_waveform_rise : \"" << kDriverRise << "\";\n";
+    out << "    driver_waveform_fall : \"" << kDriverFall << "\";\n";
+  }
   out << "    cell_leakage_power : " << number(total / states.size() * kPicowatts) << ";\n";
   for (auto* state : states) {
     std::vector<std::pair<std::string, int>> levels;
@@ -573,6 +616,7 @@ std::string write_liberty(const Library& library) {
   if (!library.tables.timing && !library.tables.levels && !library.tables.noise)
     throw InputError("library " + library.name + " holds no kind of table");
   if (library.cells.front().timing.empty()) throw InputError("cell " + library.cells.front().name + " has no timing group");
+  if (library.tables.timing) check_driver(library.driver, library.name);
 
   // The first table of each shape gives its template's index
   std::map<std::string, const TimingTable*> templates;
@@ -637,6 +681,7 @@ std::string write_liberty(const Library& library) {
     out << "    index_2 (\"" << number_list(templates.at(name)->loads, kPicofarads) << "\");\n";
     out << "  }\n";
   }
+  if (library.tables.timing) write_driver(out, library.driver);
   for (auto& name : immunity_order) {
     out << "  noise_lut_template (" << name << ") {\n";
     out << "    variable_1 : input_noise_width;\n";

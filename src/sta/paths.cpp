@@ -351,13 +351,13 @@ double fine_path_step(const ReportedPath& path, double transition) {
   return least / kPathStepDivisor / 2;
 }
 
-double path_stop(double edge_at, double transition, double delay, double longest) {
-  if (!(edge_at >= 0) || !(transition > 0) || !(delay > 0))
-    throw InputError("a path's stop needs a ramp from a time not before zero, a positive transition and a positive delay");
+double path_stop(double edge_at, double edge_length, double delay, double longest) {
+  if (!(edge_at >= 0) || !(edge_length > 0) || !(delay > 0))
+    throw InputError("a path's stop needs an edge from a time not before zero, a positive edge length and a positive delay");
   if (!(longest >= delay))
     throw InputError("a path of " + format_number(delay) + " s is longer than the longest reported, " +
                      format_number(longest) + " s");
-  return edge_at + transition / 0.6 + longest + delay;
+  return edge_at + edge_length + longest + delay;
 }
 
 bool within_step_bound(double change) { return std::fabs(change) <= kPathStepBound; }
@@ -388,6 +388,15 @@ std::string spice_node(const std::string& net) {
 namespace {
 
 std::string level_text(double volts) { return format_number(volts); }
+
+// The PWL points of one edge from `from` to `to` volts, starting at `at`
+std::string edge_points(const EdgeShape& shape, double at, double transition, double from, double to) {
+  check_edge_shape(shape, "an input edge");
+  std::string text;
+  for (size_t i = 0; i < shape.shares.size(); ++i)
+    text += " " + format_number(at + shape.times[i] * transition) + " " + level_text(from + shape.shares[i] * (to - from));
+  return text;
+}
 
 }  // namespace
 
@@ -452,9 +461,9 @@ Fields adder_fields(const AdderDeck& deck, double stop) {
 
 std::vector<std::string> path_deck(const std::string& template_text, const PathDeck& deck, const GateNetlist& netlist,
                                    const std::map<std::string, CellPorts>& cells, const CellPins& pins) {
-  if (!(deck.supply > 0) || !(deck.transition > 0) || !(deck.load > 0) || !(deck.step > 0) || !(deck.edge_at >= 0) ||
-      !(deck.stop > deck.edge_at + deck.transition / 0.6))
-    throw InputError("a path deck needs a positive supply, transition, load and step, and a stop after the ramp");
+  if (!(deck.supply > 0) || !(deck.transition > 0) || !(deck.load > 0) || !(deck.step > 0) || !(deck.edge_at > 0) ||
+      !(deck.stop > deck.edge_at + deck.edge_length(deck.start_rising)))
+    throw InputError("a path deck needs a positive supply, transition, load, step and edge time, and a stop after the edge");
 
   DeckNodes node_of;
   std::vector<Fields> elements;
@@ -466,9 +475,8 @@ std::vector<std::string> path_deck(const std::string& template_text, const PathD
     std::string name = source_name(node_of(input)) + " " + node_of(input) + " 0 ";
     if (input == deck.start) {
       double from = deck.start_rising ? 0 : deck.supply, to = deck.supply - from;
-      double end = deck.edge_at + deck.transition / 0.6;
-      element(name + "pwl(0 " + level_text(from) + " " + format_number(deck.edge_at) + " " + level_text(from) + " " +
-              format_number(end) + " " + level_text(to) + ")");
+      element(name + "pwl(0 " + level_text(from) +
+              edge_points(deck.start_rising ? deck.rise : deck.fall, deck.edge_at, deck.transition, from, to) + ")");
       started = true;
       continue;
     }
@@ -623,9 +631,9 @@ double change_window_start(size_t k, double transition, double window) { return 
 std::vector<std::string> change_deck(const std::string& template_text, const ChangeDeck& deck,
                                      const std::vector<InputChange>& changes, const GateNetlist& netlist,
                                      const std::map<std::string, CellPorts>& cells, const CellPins& pins) {
-  double ramp = deck.transition / 0.6;
-  if (!(deck.supply > 0) || !(deck.transition > 0) || !(deck.load > 0) || !(deck.step > 0) || !(deck.window > ramp))
-    throw InputError("a change deck needs a positive supply, transition, load and step, and a window longer than the ramp");
+  double edge = std::max(deck.edge_length(true), deck.edge_length(false));
+  if (!(deck.supply > 0) || !(deck.transition > 0) || !(deck.load > 0) || !(deck.step > 0) || !(deck.window > edge))
+    throw InputError("a change deck needs a positive supply, transition, load and step, and a window longer than its edges");
   if (changes.size() != 2 || !changes[0].rising || changes[1].rising || changes[0].start != changes[1].start ||
       changes[0].side.held != changes[1].side.held)
     throw InputError("a change deck needs one start rising and then falling under one side vector");
@@ -640,16 +648,14 @@ std::vector<std::string> change_deck(const std::string& template_text, const Cha
   // The run goes on ten steps past the last window, so that its end level is read inside the run
   double stop = change_window_start(2, deck.transition, deck.window) + 10 * deck.step;
 
-  // The start ramps up and back, each edge at the start of its window; every other input holds its level
+  // The start rises and falls back, each edge at the start of its window; every other input holds its level
   for (auto& input : netlist.inputs) {
     std::string line = source_name(node_of(input)) + " " + node_of(input) + " 0 ";
     if (input == start) {
       line += "pwl(0 0";
-      for (size_t k = 0; k < 2; ++k) {
-        double at = change_window_start(k, deck.transition, deck.window);
-        line += " " + format_number(at) + " " + level_text(k == 0 ? 0 : deck.supply) + " " + format_number(at + ramp) +
-                " " + level_text(k == 0 ? deck.supply : 0);
-      }
+      for (size_t k = 0; k < 2; ++k)
+        line += edge_points(k == 0 ? deck.rise : deck.fall, change_window_start(k, deck.transition, deck.window),
+                            deck.transition, k == 0 ? 0 : deck.supply, k == 0 ? deck.supply : 0);
       line += ")";
     } else {
       auto level = held.find(input);
@@ -881,7 +887,7 @@ std::vector<std::string> read_change_deck(const std::string& folder, int status,
         end.after = measures.required(e + "_after");
         if (!(delay > 0)) faults.push_back(where + "ngspice gives a delay of " + format_number(delay) + " s");
         if (!settled_at_rail(end.before, supply, !end.rising))
-          faults.push_back(where + "the end stands at " + format_number(end.before) + " V as the ramp starts");
+          faults.push_back(where + "the end stands at " + format_number(end.before) + " V as the start's edge begins");
         if (!settled_at_rail(end.after, supply, end.rising))
           faults.push_back(where + "the end stands at " + format_number(end.after) + " V at the window's end");
       } catch (const InputError& error) {
@@ -918,6 +924,7 @@ struct CornerDecks {
   std::map<std::string, CellLogic> logic;
   double time_unit = 1;         // s
   double capacitance_unit = 1;  // F
+  LibertyView view;             // for the driver waveform at each transition
   GateNetlist netlist;
   std::map<std::string, CellPorts> ports;
   std::string folder;
@@ -951,6 +958,9 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     deck.transition = transition;
     deck.load = load;
     deck.step = step;
+    auto driver = view_driver_edges(context.view, deck.transition, context.liberty);
+    deck.rise = driver.rise;
+    deck.fall = driver.fall;
   };
 
   auto path_deck_for = [&](const CornerPaths& corner_paths, const CornerDecks& context, const PathRun& run,
@@ -964,7 +974,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     deck.end_rising = edges.end_rising;
     deck.held = side.held;
     deck.edge_at = corner_paths.transition;
-    deck.stop = path_stop(deck.edge_at, deck.transition, run.reported.delay(), corner_paths.longest);
+    deck.stop = path_stop(deck.edge_at, deck.edge_length(deck.start_rising), run.reported.delay(), corner_paths.longest);
     deck.title = "adder4 at " + context.name + ", " + edges.start + " " + edge_name(edges.start_rising) + " to " +
                  edges.end + " " + edge_name(edges.end_rising) + ", side vector " + std::to_string(side.bits) +
                  ", step " + format_number(step) + " s";
@@ -1028,6 +1038,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     context.liberty = absolute_path(liberty);
     context.netlist_path = absolute_path(netlist_path);
     context.logic = logic;
+    context.view = read_liberty_view(read_file(liberty), liberty);
     context.time_unit = time_unit;
     context.capacitance_unit = capacitance_unit;
     context.netlist = read_gate_netlist(read_file(netlist_path), "adder4");
@@ -1116,7 +1127,9 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
           corner_paths.change_faults.push_back(change_text(change, end) + ": OpenSTA's path passes " + off +
                                                " with an edge that the change does not give it");
       }
-    corner_paths.change_window = corner_paths.transition / 0.6 + kChangeWindowPaths * corner_paths.longest;
+    auto driver = view_driver_edges(context.view, corner_paths.transition, context.liberty);
+    corner_paths.change_window = std::max(driver.rise.length(), driver.fall.length()) * corner_paths.transition +
+                                 kChangeWindowPaths * corner_paths.longest;
 
     // One deck a start input and side vector
     for (size_t first : change_pairs(corner_paths.changes)) {

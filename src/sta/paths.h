@@ -106,9 +106,13 @@ struct AdderDeck {
   std::string header_path;
   std::string netlist_path;  // the kit's cell netlist
   double supply = 0;
-  double transition = 0;  // s, 20 % to 80 %, of every input ramp
+  double transition = 0;  // s, 20 % to 80 %, of every input edge
   double load = 0;        // F, on every output
   double step = 0;        // s
+  EdgeShape rise = straight_edge();  // the library's driver waveform at the transition
+  EdgeShape fall = straight_edge();
+
+  double edge_length(bool rising) const { return (rising ? rise : fall).length() * transition; }  // 0 % to 100 %
 };
 
 struct PathDeck : AdderDeck {
@@ -122,8 +126,8 @@ struct PathDeck : AdderDeck {
 };
 
 // Deck lines from decks/direct/path.sp: every instance as an X line of the
-// kit's subcircuit with its ports in subcircuit order, the start input a
-// straight ramp, every other input a DC level and every output the load.
+// kit's subcircuit with its ports in subcircuit order, the start input one
+// edge of the deck's shape, every other input a DC level and every output the load.
 std::vector<std::string> path_deck(const std::string& template_text, const PathDeck& deck, const GateNetlist& netlist,
                                    const std::map<std::string, CellPorts>& cells, const CellPins& pins);
 
@@ -139,7 +143,7 @@ std::string spice_node(const std::string& net);
 // holds constant, for set_disable_timing. OpenSTA 3.1.0, as installed, still
 // merges the slew of an arc from a constant pin into the pin it drives (the
 // fault that OpenSTA's pull request "dcalc: no slew merge for constant disabled
-// arcs" repairs), so the arc is disabled outright: a held input's ramp never
+// arcs" repairs), so the arc is disabled outright: a held input's edge never
 // reaches the timed path, as in ngspice, where it is a DC level.
 struct VectorCase {
   std::map<std::string, int> held;
@@ -181,12 +185,12 @@ bool within_path_bound(double error);
 // or transition that is not positive is an input error.
 double fine_path_step(const ReportedPath& path, double transition);
 
-// The stop time of a path's deck: the end of the start ramp (`edge_at` plus
-// the 20 % to 80 % transition over 0.6), then the longest path OpenSTA reports
-// at the corner, by when every edge the ramp starts has arrived, and then the
-// path's own delay, so that the end level is read one delay of the path after
-// the last edge. A delay longer than the longest is an input error.
-double path_stop(double edge_at, double transition, double delay, double longest);
+// The stop time of a path's deck: the end of the start edge (`edge_at` plus
+// its length from 0 % to 100 %), then the longest path OpenSTA reports at the
+// corner, by when every edge the start's edge sets off has arrived, and then
+// the path's own delay, so that the end level is read one delay of the path
+// after the last edge. A delay longer than the longest is an input error.
+double path_stop(double edge_at, double edge_length, double delay, double longest);
 
 // Whether doubling the step moved the slowest delay by at most kPathStepBound
 bool within_step_bound(double change);
@@ -230,8 +234,8 @@ struct PathRun {
 // spanning subset of all levels of the other inputs.
 constexpr size_t kChangeSideVectors = 6;
 
-// Each change's window is its ramp and then this many times the longest path
-// that OpenSTA reports at the corner, by when every edge the ramp starts has
+// Each change's window is its longer input edge and then this many times the
+// longest path that OpenSTA reports at the corner, by when every edge it starts has
 // arrived. An end off its rail at the window's end is a fault, not a delay.
 constexpr double kChangeWindowPaths = 1.5;
 
@@ -240,7 +244,7 @@ struct ChangeEnd {
   std::string end;              // output port bit
   bool rising = false;
   double delay = 0;             // s, ngspice: start at 50 % to the end's last 50 % crossing in the window
-  double before = 0;            // V, the end's level as the start ramp begins
+  double before = 0;            // V, the end's level as the start's edge begins
   double after = 0;             // V, at the window's end
   double coarse = 0;            // s, at twice the step, in the deck run again only
   ReportedPath opensta;         // OpenSTA's slowest path under the change's case
@@ -287,9 +291,9 @@ std::string off_change_pin(const ReportedPath& path, const GateNetlist& netlist,
                            const std::map<std::string, CellLogic>& cells, const InputChange& change);
 
 // The deck of one input's rise and then fall under one side vector, every
-// other input held at its level. The rise ramps at the transition's time and
+// other input held at its level. The rise starts at the transition's time and
 // the fall one window later, and the run stops ten steps after the fall's
-// window. `window` must exceed the ramp.
+// window. `window` must exceed both edges.
 struct ChangeDeck : AdderDeck {
   double window = 0;  // s
 };

@@ -55,9 +55,16 @@ void check_axis(const std::vector<double>& axis, const std::string& what) {
 }
 
 
-std::string pulse_of(double base, double top, const PulseShape& shape) {
-  return format_number(base) + " " + format_number(top) + " 0 " + format_number(shape.ramp) + " " +
-         format_number(shape.ramp) + " " + format_number(shape.hold) + " " + format_number(10 * shape.stop());
+// A source held at one level for the whole pulse
+std::string level_pwl(double level, const PulseShape& shape) {
+  return "0 " + format_number(level) + " " + format_number(shape.stop()) + " " + format_number(level);
+}
+
+std::string edge_pwl(const EdgeShape& edge, double start, double transition, double top, double stop) {
+  std::string text = start > 0 ? "0 0 " : "";
+  for (size_t i = 0; i < edge.shares.size(); ++i)
+    text += format_number(start + edge.times[i] * transition) + " " + format_number(edge.shares[i] * top) + " ";
+  return text + format_number(stop) + " " + format_number(top);
 }
 
 std::array<TimingTable, 4> tables_of(const TimingAxes& axes,
@@ -160,22 +167,22 @@ void check_pulse_input(const std::vector<double>& time, const std::vector<double
     throw PointError(node + " runs from " + format_number(*lowest) + " to " + format_number(*highest) +
                      " V, altered to 0 and " + format_number(supply) + " V");
 
-  double tolerance = 1e-3 * shape.ramp;
+  double tolerance = 1e-3 * shape.transition / kRampShare;
+  double rise_half = shape.rise.time_at(0.5) * shape.transition;
+  double fall_half = shape.back() + shape.fall.time_at(0.5) * shape.transition;
   double rise = one_crossing(time, in, supply / 2, 0, shape.back(), true, node);
   double fall = one_crossing(time, in, supply / 2, shape.back(), time.back(), false, node);
-  if (std::fabs(rise - shape.ramp / 2) > tolerance || std::fabs(fall - shape.back() - shape.ramp / 2) > tolerance)
+  if (std::fabs(rise - rise_half) > tolerance || std::fabs(fall - fall_half) > tolerance)
     throw PointError(node + " crosses half the supply at " + format_number(rise) + " and " + format_number(fall) +
-                     " s, altered to " + format_number(shape.ramp / 2) + " and " +
-                     format_number(shape.back() + shape.ramp / 2) + " s");
+                     " s, altered to " + format_number(rise_half) + " and " + format_number(fall_half) + " s");
   double rise_time = one_crossing(time, in, 0.8 * supply, 0, shape.back(), true, node) -
                      one_crossing(time, in, 0.2 * supply, 0, shape.back(), true, node);
   double fall_time = one_crossing(time, in, 0.2 * supply, shape.back(), time.back(), false, node) -
                      one_crossing(time, in, 0.8 * supply, shape.back(), time.back(), false, node);
-  double transition = kRampShare * shape.ramp;
   for (double measured : {rise_time, fall_time})
-    if (std::fabs(measured - transition) > 1e-3 * transition)
+    if (std::fabs(measured - shape.transition) > 1e-3 * shape.transition)
       throw PointError(node + " takes " + format_number(measured) + " s from 20 % to 80 %, altered to " +
-                       format_number(transition) + " s");
+                       format_number(shape.transition) + " s");
 }
 
 // INTERPOLATION
@@ -317,6 +324,16 @@ RefinedTables refine_timing_tables(const TimingAxes& start,
   return result;
 }
 
+std::string rising_pwl(const PulseShape& shape, double supply) {
+  check_edge_shape(shape.rise, "the rising input edge");
+  return edge_pwl(shape.rise, 0, shape.transition, supply, shape.stop());
+}
+
+std::string falling_pwl(const PulseShape& shape, double supply) {
+  check_edge_shape(shape.fall, "the falling input edge");
+  return edge_pwl(shape.fall, shape.back(), shape.transition, -supply, shape.stop());
+}
+
 // SESSION
 std::vector<Arc> load_timing_deck(const Kit& kit, const CellPorts& cell, double supply, const std::string& header_path,
                                   const std::string& netlist_path, const std::string& decks_dir) {
@@ -325,7 +342,7 @@ std::vector<Arc> load_timing_deck(const Kit& kit, const CellPorts& cell, double 
 }
 
 PointRun run_timing_point(const CellPorts& cell, const Arc& arc, double supply, double transition, double load,
-                          const TimingGuess& guess, const PulseSettings& settings) {
+                          const TimingGuess& guess, const DriverWaveform& driver, const PulseSettings& settings) {
   if (!(settings.step_divisor >= 1)) throw InputError("the timing study's time step divisor is not set");
   if (!(transition > 0) || !(load > 0) || !(guess.transition > 0) || !(guess.hold > 0))
     throw InputError("a timing point needs a positive transition, load, expected transition and hold");
@@ -333,13 +350,14 @@ PointRun run_timing_point(const CellPorts& cell, const Arc& arc, double supply, 
   std::string node = "in_" + lower(arc.pin);
 
   PointRun run;
-  run.shape = {transition / kRampShare, guess.hold};
+  run.shape.transition = transition;
+  run.shape.rise = driver.rise;
+  run.shape.fall = driver.fall;
+  run.shape.hold = guess.hold;
   session.set_dc("vdd", supply);
   for (auto& input : cell.inputs) {
     double level = input == arc.pin ? 0.0 : arc.side.at(input) * supply;
     session.set_dc("v_" + lower(input), level);
-    if (input != arc.pin)
-      session.command("alter @v_" + lower(input) + "[pulse] = [ " + pulse_of(level, level, run.shape) + " ]");
   }
   session.command("alter @cload[capacitance] = " + format_number(load));
   double altered = session.read_back("@cload[capacitance]");
@@ -348,10 +366,20 @@ PointRun run_timing_point(const CellPorts& cell, const Arc& arc, double supply, 
 
   double expected = guess.transition;
   for (int reruns = 0;; ++reruns) {
-    double step = std::min(run.shape.ramp, expected) / settings.step_divisor;
+    double step = std::min(transition / kRampShare, expected) / settings.step_divisor;
     TimingValues values;
     while (true) {
-      session.command("alter @v_" + lower(arc.pin) + "[pulse] = [ " + pulse_of(0, supply, run.shape) + " ]");
+      // Each input is two sources in series, the second carrying the falling edge
+      for (auto& input : cell.inputs) {
+        std::string source = lower(input);
+        if (input == arc.pin) {
+          session.command("alter @v_" + source + "[pwl] = [ " + rising_pwl(run.shape, supply) + " ]");
+          session.command("alter @vf_" + source + "[pwl] = [ " + falling_pwl(run.shape, supply) + " ]");
+        } else {
+          session.command("alter @v_" + source + "[pwl] = [ " + level_pwl(arc.side.at(input) * supply, run.shape) + " ]");
+          session.command("alter @vf_" + source + "[pwl] = [ " + level_pwl(0, run.shape) + " ]");
+        }
+      }
       double stop = run.shape.stop();
       Table table = session.transient(
           "tran " + format_number(step) + " " + format_number(stop) + " 0 " + format_number(step), stop);
@@ -374,7 +402,8 @@ PointRun run_timing_point(const CellPorts& cell, const Arc& arc, double supply, 
     }
 
     double measured = std::min(values[2], values[3]);
-    if (std::min(run.shape.ramp, expected) <= std::min(run.shape.ramp, measured)) {
+    double edge = transition / kRampShare;
+    if (std::min(edge, expected) <= std::min(edge, measured)) {
       run.values = values;
       run.step = step;
       return run;
@@ -388,9 +417,9 @@ PointRun run_timing_point(const CellPorts& cell, const Arc& arc, double supply, 
 }
 
 std::vector<TimingGroup> run_timing_session(const Kit& kit, const std::string& cell_name, const LibertyCorner& corner,
-                                            const TimingAxes& axes, const std::string& header_path,
-                                            const std::string& netlist_path, const std::string& decks_dir,
-                                            const std::vector<std::string>& only) {
+                                            const TimingAxes& axes, const DriverWaveform& driver,
+                                            const std::string& header_path, const std::string& netlist_path,
+                                            const std::string& decks_dir, const std::vector<std::string>& only) {
   check_corner_header(header_path, corner);
   auto cell = ports_from_file(kit, netlist_path, cell_name);
   auto arcs = load_timing_deck(kit, cell, corner.vdd, header_path, netlist_path, decks_dir);
@@ -426,7 +455,7 @@ std::vector<TimingGroup> run_timing_session(const Kit& kit, const std::string& c
 
     auto refined = refine_timing_tables(axes, [&](double transition, double load) {
       try {
-        auto run = run_timing_point(cell, arc, corner.vdd, transition, load, guess_for(transition, load));
+        auto run = run_timing_point(cell, arc, corner.vdd, transition, load, guess_for(transition, load), driver);
         runs[{transition, load}] = run;
         return run.values;
       } catch (const PointError& error) {

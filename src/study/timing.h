@@ -40,14 +40,24 @@ using TimingValues = std::array<double, 4>;
 inline constexpr std::array<const char*, 4> kTimingTables = {"cell_rise", "cell_fall", "rise_transition",
                                                              "fall_transition"};
 
-// One pulse of the arc's input: from 0 up to the supply in `ramp` (0 % to 100 %),
-// `hold` at the supply, back down in `ramp`, then `hold` again to the end.
+// One pulse of the arc's input: a rising edge from 0 up to the supply, `hold`
+// at the supply, a falling edge back down, then `hold` again to the end. Each
+// edge takes `transition` from 20 % to 80 % in the shape of its EdgeShape.
 struct PulseShape {
-  double ramp = 0;
+  double transition = 0;
+  EdgeShape rise = straight_edge();
+  EdgeShape fall = straight_edge();
   double hold = 0;
-  double back() const { return ramp + hold; }  // start of the return edge
-  double stop() const { return 2 * (ramp + hold); }
+  double ramp() const { return rise.length() * transition; }  // the rising edge, 0 % to 100 %
+  double back() const { return ramp() + hold; }                // start of the falling edge
+  double stop() const { return back() + fall.length() * transition + hold; }
 };
+
+// The points of the pulse's two edges, each as the values of one PWL source
+// of two in series: the rising edge with the hold after it, and the falling
+// edge as a fall from 0 to minus the supply.
+std::string rising_pwl(const PulseShape& shape, double supply);
+std::string falling_pwl(const PulseShape& shape, double supply);
 
 struct EdgeTiming {
   double delay = 0;       // input 50 % to output 50 %
@@ -72,7 +82,7 @@ bool pulse_settled(const std::vector<double>& time, const std::vector<double>& o
 TimingValues measure_pulse(const std::vector<double>& time, const std::vector<double>& in,
                            const std::vector<double>& out, double supply, const PulseShape& shape, bool inverting);
 
-// The input must show the pulse that was altered in: its levels, its ramp
+// The input must show the pulse that was altered in: its levels, its 20 % to 80 %
 // time and the times of its edges.
 void check_pulse_input(const std::vector<double>& time, const std::vector<double>& in, double supply,
                        const PulseShape& shape, const std::string& node);
@@ -139,20 +149,21 @@ std::vector<Arc> load_timing_deck(const Kit& kit, const CellPorts& cell, double 
                                   const std::string& netlist_path, const std::string& decks_dir);
 
 // One pulse on a deck of load_timing_deck at `supply`: the side inputs at their
-// levels, the arc's input ramped over transition / 0.6, the load altered in.
+// levels, the arc's input an edge of `driver` each way, the load altered in.
 // The hold is doubled until the output settles, at most settings.doublings
 // times, and the run is repeated with a finer step while the measured output
-// transition is below the guess. The maximum step is min(ramp, transition)
-// / settings.step_divisor.
+// transition is below the guess. The maximum step is min(transition / 0.6,
+// output transition) / settings.step_divisor.
 PointRun run_timing_point(const CellPorts& cell, const Arc& arc, double supply, double transition, double load,
-                          const TimingGuess& guess, const PulseSettings& settings = {});
+                          const TimingGuess& guess, const DriverWaveform& driver, const PulseSettings& settings = {});
 
 // The timing groups of every arc of one cell at one corner, or of the arcs
-// named in `only` by key, from one deck loaded once. The header must be the
-// corner's. A key in `only` that is not an arc of the cell is an input error.
+// named in `only` by key, from one deck loaded once, each input edge in the
+// shape of `driver`. The header must be the corner's. A key in `only` that is
+// not an arc of the cell is an input error.
 std::vector<TimingGroup> run_timing_session(const Kit& kit, const std::string& cell, const LibertyCorner& corner,
-                                            const TimingAxes& axes, const std::string& header_path,
-                                            const std::string& netlist_path, const std::string& decks_dir,
-                                            const std::vector<std::string>& only = {});
+                                            const TimingAxes& axes, const DriverWaveform& driver,
+                                            const std::string& header_path, const std::string& netlist_path,
+                                            const std::string& decks_dir, const std::vector<std::string>& only = {});
 
 }  // namespace nadir
