@@ -339,8 +339,13 @@ A case found while building the timed paths, with the change and the test or run
    * - P6
      - Pin capacitance counted charge drawn after the cell's delay point; short paths missed by +10.5 % at ff_1p32V_m40C.
      - high
-     - Charge until the output crosses half the supply; every single-input change is timed.
+     - Charge until the output crosses half the supply; each input's change is timed under 6 of the 256 side vectors of the other inputs.
      - ctest ``pins_direct``, ``paths_change_deck``; ``nadir paths``.
+   * - P7
+     - Tables taken with straight ramps: carry paths 14.6 % fast at ss_0p40V_27C.
+     - high
+     - Tables, signoff and path decks use a buffer chain's edge as the driver waveform.
+     - ctest ``driver_direct``; ``nadir paths`` carry sweep.
 
 Repairs from the third review
 -----------------------------

@@ -939,12 +939,11 @@ TEST_CASE("the common axes hold the index values that every timing table holds")
   CHECK(axes.transition == std::vector<double>{0.02, 0.2, 2.5});
   CHECK(axes.load == std::vector<double>{0.001, 0.3});
 
-  // The characteriser's added points at ss_0p40V_27C: five more than the seven
-  // of the starting grid are on every arc's transition axis
+  // The characteriser's added points at ss_0p40V_27C: one more than the seven
+  // of the starting grid is on every arc's transition axis
   std::string path = "liberty/ci/sg13g2_nadir_ss_0p40V_27C.lib";
   auto ss = common_table_axes(parse_liberty(read_file(path), path), path);
-  CHECK(ss.transition == std::vector<double>{30.89, 69.08, 154.5, 249.95, 345.4, 452.125, 558.85, 772.3, 1249.65,
-                                             1727, 2794.5, 3862});
+  CHECK(ss.transition == std::vector<double>{30.89, 69.08, 154.5, 345.4, 772.3, 1727, 2794.5, 3862});
   CHECK(ss.load == std::vector<double>{0.001, 0.002587, 0.006694, 0.01732, 0.04481, 0.1159, 0.3});
 }
 
@@ -1099,9 +1098,9 @@ TEST_CASE("a sweep window covers the ramp and the longest delay plus output slew
   changes[0].ends[0].opensta.points.back().slew = 0.1e-9;
   changes[1].ends[0].opensta = reported(edges, 0.8e-9);
   changes[1].ends[0].opensta.points.back().slew = 0.5e-9;
-  CHECK(sweep_window(changes, 0.3e-9) == Approx(0.5e-9 + 1.5 * 1.3e-9));
+  CHECK(sweep_window(changes, 0.5e-9) == Approx(0.5e-9 + 1.5 * 1.3e-9));
   std::swap(changes[0], changes[1]);
-  CHECK(sweep_window(changes, 0.3e-9) == Approx(0.5e-9 + 1.5 * 1.3e-9));
+  CHECK(sweep_window(changes, 0.5e-9) == Approx(0.5e-9 + 1.5 * 1.3e-9));
 
   CHECK_THROWS_AS(sweep_window(changes, 0), InputError);
   auto pathless = changes;

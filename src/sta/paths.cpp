@@ -742,8 +742,8 @@ std::vector<SweepPoint> sweep_points(const std::vector<double>& transitions, con
   return points;
 }
 
-double sweep_window(const std::vector<InputChange>& changes, double transition) {
-  if (!(transition > 0)) throw InputError("a sweep window needs a positive transition");
+double sweep_window(const std::vector<InputChange>& changes, double edge_length) {
+  if (!(edge_length > 0)) throw InputError("a sweep window needs a positive edge length");
   double longest = 0;
   for (auto& change : changes) {
     if (change.ends.empty()) throw InputError("the change of " + change.start + " in a sweep flips no output");
@@ -752,7 +752,7 @@ double sweep_window(const std::vector<InputChange>& changes, double transition) 
       longest = std::max(longest, end.opensta.delay() + end.opensta.points.back().slew);
     }
   }
-  return transition / 0.6 + kChangeWindowPaths * longest;
+  return edge_length + kChangeWindowPaths * longest;
 }
 
 SweepIndex worst_sweep(const std::vector<SweepRun>& runs) {
@@ -1180,7 +1180,8 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       // covers every edge that reaches an output. An end is read at its rail,
       // which it reaches about one output slew after its 50 % crossing, and at
       // the heaviest loads that slew is as long as the delay, so it is added.
-      run.window = sweep_window(run.changes, run.point.transition);
+      auto edges = view_driver_edges(context.view, run.point.transition, context.liberty);
+      run.window = sweep_window(run.changes, std::max(edges.rise.length(), edges.fall.length()) * run.point.transition);
       auto deck = change_deck_for(context, run.changes, run.point.transition, run.point.load, run.window, 1, folder);
       run.step = deck.step;
       write_direct_deck(kit, deck.lines, deck.folder);

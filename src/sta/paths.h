@@ -355,11 +355,11 @@ struct SweepRun {
   double step = 0;                   // s, fine
 };
 
-// The window of a sweep deck: the ramp, then kChangeWindowPaths times the
-// longest delay plus output slew over the OpenSTA paths of its ends. A change
-// without an end, an end without its path, or a transition that is not
-// positive is an input error.
-double sweep_window(const std::vector<InputChange>& changes, double transition);
+// The window of a sweep deck: the longer input edge (0 % to 100 %), then
+// kChangeWindowPaths times the longest delay plus output slew over the
+// OpenSTA paths of its ends. A change without an end, an end without its
+// path, or an edge length that is not positive is an input error.
+double sweep_window(const std::vector<InputChange>& changes, double edge_length);
 
 // Where among the runs, their changes and ends the error farthest from zero lies, the first on a tie
 struct SweepIndex {

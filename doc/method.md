@@ -605,13 +605,14 @@ In the run above the five corners took 1,844 s of processor time (user and syste
 ## Timing study
 
 The timing study gives the delay and transition tables of a Liberty view, for one cell at one Liberty corner, with the corner's own process, supply and temperature in its header.
-One deck (`decks/timing.sp`) is loaded per cell and corner. Each input is a pulse source, and the output drives an ideal capacitor `cload`.
+One deck (`decks/timing.sp`) is loaded per cell and corner. Each input is two PWL sources in series, and the output drives an ideal capacitor `cload`.
 The arcs come from the truth table at the corner's supply, as in the cell study.
 
 Each grid point is one transient with one pulse on the arc's input, while the side inputs sit at their levels.
-The input ramps straight from 0 to the supply, holds, and ramps back, so the two input edges give both output edges.
-A ramp lasts the index transition divided by 0.6, because a straight ramp spans 20 % to 80 % in 0.6 of its time.
-The ramp time and the load are altered in, and the load is read back with `print @cload[capacitance]`.
+The input rises from 0 to the supply, holds, and falls back, so the two input edges give both output edges.
+Each edge has the shape of the corner's driver waveform (below), scaled so that it spans the index transition from 20 % to 80 %.
+The first source carries the rise and the second the fall, because libngspice cuts a command at 1023 characters and one `alter` of both edges as one PWL would exceed it.
+Both edges and the load are altered in, and the load is read back with `print @cload[capacitance]`.
 Before the output is read, the session checks that the input starts and ends at 0, reaches the supply, crosses half the supply at the altered times and takes the index transition from 20 % to 80 % on each edge, all within 0.1 %.
 
 | figure | from | to |
@@ -628,10 +629,11 @@ The hold before the return edge and the window after it are equal.
 The first hold is the longer delay plus six times the longer output transition of the nearest point already run below in both transition and load, scaled by the larger ratio of transition or load, and seven ramp times for an arc's first point.
 The hold is doubled until the output lies within 0.1 % of the supply of its rail before the return edge and at the end, at most eight times, and an output that has still not settled fails its point.
 
-The maximum time step is the smaller of the ramp time and the expected output transition, divided by 20.
-The expected transition is the shorter output transition of that nearest point, or the ramp time for an arc's first point. When the point's own transition comes out shorter, the transient is run again with 0.9 of it.
+The maximum time step is the smaller of the index transition over 0.6 (a straight ramp's length) and the expected output transition, divided by 20.
+The expected transition is the shorter output transition of that nearest point, or the transition over 0.6 for an arc's first point. When the point's own transition comes out shorter, the transient is run again with 0.9 of it.
 
 ctest `timing_step` runs inv_1 A and nand2_2 A with B high at tt_1p20V_25C and ss_0p40V_27C, at the smallest and largest transition and load, with the divisor and with twice it, and holds every delay and transition to a move of 0.5 % or 0.2 ps.
+The table below was taken with straight ramps. With each corner's driver waveform (below), `build/timing_step_test` gives a worst move of 0.295 of the bound for 20 against 40.
 
 | divisor against | worst move, share of 0.5 % or 0.2 ps |
 |---|---|
@@ -641,6 +643,37 @@ ctest `timing_step` runs inv_1 A and nand2_2 A with B high at tt_1p20V_25C and s
 | 40 against 80 | 0.080 |
 
 We take 20, because 10 passes with little margin on only 16 points an arc.
+
+### Driver waveform
+
+A straight ramp has no tail, while the output of a real cell approaches its rail slowly after its 20 % to 80 % span. A cell whose output rises as its input falls waits for that tail, because its PMOS still conducts below threshold, and at 0.4 V the stage after a real cell was up to 49 % slower than the tables taken with ramps gave.
+The timing tables are therefore taken with the edge of a real driving cell.
+
+At each corner `decks/driver.sp` runs three sg13g2_buf_1 in a chain under the corner's header, each loaded by a capacitor of the middle load of the axes (17.32 fF), the first driven by a straight ramp of the middle transition of the axes.
+The last buffer's rise and fall, each from its level before the edge to its level after it, give the shapes.
+Each shape holds the time at 23 shares of the swing (0, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2 to 0.8 in steps of 0.1, 0.85, 0.9, 0.93, 0.95, 0.97, 0.98, 0.99, 0.995, 1), in units of the edge's own 20 % to 80 % time and from 0 at share 0.
+Shares 0 and 1 are where the edge is 0.1 % of the swing off its levels.
+A share below half takes its last crossing before the edge's one crossing of half the swing, and a share above half its first crossing after it, so that a bump before the edge is left out.
+The step is the smaller of the input ramp and the chain's own output transitions, over 40, and the chain runs again at half that step. No shape time may move by more than 0.01 of the 20 % to 80 % time, or the corner fails.
+
+| corner | chain's rise, fall (20 % to 80 %) | 0 % to 100 % over 20 % to 80 %, rise and fall | step move |
+|---|---|---|---|
+| tt_1p20V_25C | 78.55 ps, 60.98 ps | 3.65, 3.12 | 0.00086 |
+| ss_1p08V_125C | 121.9 ps, 100.4 ps | 3.53, 3.02 | 0.00073 |
+| ff_1p32V_m40C | 50.61 ps, 41.60 ps | 3.73, 3.33 | 0.00103 |
+| tt_0p60V_27C | 637.8 ps, 723.6 ps | 2.78, 2.56 | 0.00077 |
+| ss_0p40V_27C | 78.29 ns, 126.5 ns | 2.25, 2.35 | 0.00082 |
+
+From the `make liberty` run, on eight cores, that wrote the libraries committed under `liberty/ci/`. A straight ramp is 1.67 times its 20 % to 80 % time long.
+
+The library holds the two shapes as `normalized_driver_waveform` groups (`nadir_driver_rise` and `nadir_driver_fall`) on a template over `input_net_transition` and `normalized_voltage`, with one row at the first and one at the last transition of the axes, both of the same shape, and each cell names them with `driver_waveform_rise` and `driver_waveform_fall`.
+OpenSTA 3.1.0 and Yosys 0.69 read these groups with no warning (ctest `liberty_readers`).
+signoff's arcs check drives its own runs with the row nearest each slew, so with rows of one shape its runs and ours have the same edges at every transition.
+`nadir paths` drives the adder's switching input with the same edge, read back from the library.
+
+ctest `driver_direct` is the second simulation: nand2_2 B with A high at ss_0p40V_27C, at the second transition and the third load of the axes, from the timing study against a deck written apart from it (`tests/cases/nand2_driver_direct.sp`), whose B is one PWL of the driver's rise and fall, run as its own `ngspice -b` process.
+The two agree within 0.006 % (cell_rise 80.721 ns against 80.726 ns, cell_fall 144.121 ns against 144.113 ns), against 1 % allowed, and the same deck with straight ramps gives 18.8 % and 7.5 % less.
+The fault `driver_ignored` of `signoff/liberty.toml` takes straight ramps in the study again while the library still declares the waveform, and that test catches it.
 
 ### Axes
 
@@ -663,6 +696,7 @@ At ss_0p40V_27C the rise and fall transitions change from load-limited to input-
 
 ### Sample run
 
+The figures of this section were taken with straight ramps, before the driver waveform.
 The CI cells at all five corners, one process a cell and corner, two at a time (`build/timing_sample CELL CORNER`, a test driver in `tests/`), with the step divisor 20 and at most 16 added points an axis. The times are of the timing session on one core, without τ.
 
 | cell | corner | arcs | points added (transitions, loads) | transients | time (s) |
@@ -700,6 +734,7 @@ The truth table and the arcs come from DC operating points at the corner's suppl
 Each input is driven while the other inputs hold the side state of its first arc.
 The input ramps from 0 to the supply, stays high for one window, ramps back and stays low for another window.
 Both ramps are straight and last 1 % of the window. A fixed 10 ps ramp was not resolved at a window of 131 µs, where the input sample at the start of the falling ramp was already off the supply.
+The pin study does not use the driver waveform of the timing tables, because the input must stand at its rail when the output crosses half the supply (below), and the waveform's tail would still be moving there.
 
 The rise capacitance is the charge delivered by the input source from t = 0 until the output first crosses half the supply after the rising ramp, divided by the supply, and the fall capacitance is the charge returned from the start of the falling ramp until the output's next crossing, divided by the supply.
 The crossing is interpolated between samples, and so is the charge of the sample interval it falls in.
