@@ -426,7 +426,7 @@ Its unit tests use a 3 × 3 table whose entries all differ, off the grid in both
 ### Timed paths
 
 `nadir paths` times the mapped adder in OpenSTA at every corner that `nadir map-corners` runs, and simulates the longest paths that can switch, each whole at transistor level, in ngspice.
-`sta/paths.tcl` reads the corner's library and `build/sta/CORNER/adder4_mapped.v`, sets one input transition on every input (`set_input_transition`, no driving cell, so an ideal ramp) and one load on every output (`set_load`).
+`sta/paths.tcl` reads the corner's library and `build/sta/CORNER/adder4_mapped.v`, sets one input transition on every input (`set_input_transition`, no driving cell, so the edge of the library's driver waveform) and one load on every output (`set_load`).
 It reports paths in order of delay with `report_checks -path_delay max -unconstrained -group_path_count 200 -endpoint_path_count 40`, up to 200 paths and up to 40 to one endpoint.
 The report is read in `src/sta/paths.cpp`, and any OpenSTA warning or error, a line the reader does not know, or paths out of order of delay exit 2.
 
@@ -463,7 +463,7 @@ A path with more than 32 such vectors would run 32 of its n, the i-th at positio
 
 #### Deck and pass
 
-The deck (`decks/direct/path.sp`) holds the corner's header, the kit's cell netlist, every instance as an X line of the kit's subcircuit, a straight ramp on the start input that spans the transition from 20 % to 80 % (full ramp the transition over 0.6), DC levels of the side vector on the other inputs and the load as a capacitor on every output.
+The deck (`decks/direct/path.sp`) holds the corner's header, the kit's cell netlist, every instance as an X line of the kit's subcircuit, an edge of the library's driver waveform on the start input that spans the transition from 20 % to 80 %, read from the library as signoff reads it (the row nearest the transition), DC levels of the side vector on the other inputs and the load as a capacitor on every output.
 The delay runs from the start input's 50 % to the end output's 50 %, as OpenSTA's does.
 Each deck runs as its own `ngspice -b` process.
 Every side vector runs at the fine maximum time step, the least slew on the path over 10. The side vector with the slowest delay runs again at the coarse step, the least slew over 5.
@@ -474,7 +474,7 @@ A held input then still carries the corner's input transition into the path thro
 OpenSTA's path under the vector must follow the reported path's pins and edges, or the path fails.
 
 A path passes when OpenSTA's delay under each simulated side vector lies within 10 % of that vector's ngspice delay, and halving the step moves the slowest vector's delay by at most 1 %, a tenth of that bound.
-The end output must also lie within 10 % of the supply of its rail at the stop time in every side vector's run. The stop time is the end of the input ramp, plus the longest path that OpenSTA reports at the corner, plus the path's own OpenSTA delay.
+The end output must also lie within 10 % of the supply of its rail at the stop time in every side vector's run. The stop time is the end of the input edge, plus the longest path that OpenSTA reports at the corner, plus the path's own OpenSTA delay.
 `nadir paths` prints each path's worst error over its vectors with the vector, OpenSTA's delay with no case set against the slowest ngspice delay, and the fastest and the slowest delay with their side vectors. It exits 1 on any miss and 2 on an input it cannot read.
 
 OpenSTA's delay with no case set is what a user's run of the adder reports. It is printed beside the check and is not the check, since in it every input ramps and each held input's slew reaches the path, which no single vector of ngspice does.
@@ -505,8 +505,8 @@ The outputs whose level the change flips are its ends; a change that flips none 
 OpenSTA times every end in one run of `sta/changes.tcl` a corner: for each end it holds the other inputs with `set_case_analysis`, disables the arcs from the pins that the change leaves constant, as for a side vector of a path, reports the slowest path from the start's edge to the end's edge, and undoes both before the next end.
 Every pin of that path must lie on a net that the change switches, with the edge that the logic gives it, or the end is a fault.
 
-ngspice runs one deck (`decks/direct/changes.sp`) a start input and side vector: every other input at its DC level, the start a straight ramp of the corner's input transition rising at the transition's time, and falling one window later.
-A window is the ramp and then 1.5 times the longest path that OpenSTA reports at the corner, by when every edge that the ramp starts has arrived.
+ngspice runs one deck (`decks/direct/changes.sp`) a start input and side vector: every other input at its DC level, the start an edge of the library's driver waveform at the corner's input transition, rising at the transition's time and falling one window later.
+A window is the longer edge and then 1.5 times the longest path that OpenSTA reports at the corner, by when every edge that the ramp starts has arrived.
 The delay runs from the start's 50 % to the end's last 50 % crossing in its edge's sense within the window, so that a glitch before the final edge does not shorten it. The end must stand within 10 % of the supply of its old rail as the ramp starts, and of its new rail at the window's end, or the end is a fault.
 The deck's step is the least slew on OpenSTA's paths of its two changes, or the input transition where that is less, over 10, as for a path. The deck of the end with the farthest error runs again at twice the step, and no delay in it may move by more than 1 %.
 The check is each end's OpenSTA delay over its ngspice delay, less one, within 10 %.
@@ -543,6 +543,18 @@ At ss_0p40V_27C some end misses at 9 of the 17 points, at every transition up to
 The sweep added 43 % to the processor time of `nadir paths` (4,345 s against 3,033 s without it, and 18.9 against 13.3 minutes of wall time on four cores).
 
 #### Results
+
+With the driver waveform, `build/nadir map-corners; build/nadir paths -j 8` on the CI libraries committed with it gives these worst errors (OpenSTA over ngspice, less one).
+
+| corner | three longest paths | single-input changes | carry sweep, worst end |
+|---|---|---|---|
+| tt_1p20V_25C | +1.86 % to +2.64 % | +2.09 % to +8.07 % | +4.54 % |
+| ss_1p08V_125C | +1.51 % to +2.25 % | +1.65 % to +7.07 % | +4.75 % |
+| ff_1p32V_m40C | +2.22 % to +2.92 % | +2.47 % to +8.31 % | +4.68 % |
+| tt_0p60V_27C | +0.62 % to +0.98 % | +1.22 % to +6.72 % | +6.45 % |
+| ss_0p40V_27C | +0.83 % to +1.99 % | +0.58 % to +8.29 % | +10.13 %, a miss: cin fall to sum[0] rise, 3 stages, at 3.285 µs and 17.32 fF |
+
+Every error is now positive, so OpenSTA is pessimistic. The one miss lies at the slowest transition of ss_0p40V_27C, where the driver shape, taken at the middle transition, has a longer tail than the edges inside the adder. The tables further below are of the run before the driver waveform.
 
 The figures below come from these commands on the CI libraries committed under `liberty/ci/` with the pin capacitance taken to each cell's delay point (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), copied to `build/liberty/`, on eight cores shared with a signoff run.
 
@@ -646,7 +658,7 @@ We take 20, because 10 passes with little margin on only 16 points an arc.
 
 ### Driver waveform
 
-A straight ramp has no tail, while the output of a real cell approaches its rail slowly after its 20 % to 80 % span. A cell whose output rises as its input falls waits for that tail, because its PMOS still conducts below threshold, and at 0.4 V the stage after a real cell was up to 49 % slower than the tables taken with ramps gave.
+A straight ramp has no tail, while the output of a real cell approaches its rail slowly after its 20 % to 80 % span. A cell whose output rises as its input falls waits for that tail, because its PMOS still conducts below threshold. In ctest `driver_direct` (below) at 0.4 V a straight ramp gives a cell_rise 18.8 % shorter than the driver's edge of the same transition.
 The timing tables are therefore taken with the edge of a real driving cell.
 
 At each corner `decks/driver.sp` runs three sg13g2_buf_1 in a chain under the corner's header, each loaded by a capacitor of the middle load of the axes (17.32 fF), the first driven by a straight ramp of the middle transition of the axes.
