@@ -43,24 +43,6 @@ size_t device_count(const std::string& netlist, const std::string& cell) {
 }
 
 // SERIALISATION
-toml::array number_array(const std::vector<double>& values) {
-  toml::array array;
-  for (double value : values) array.push_back(value);
-  return array;
-}
-
-std::vector<double> numbers_of(const toml::node_view<const toml::node>& node, const std::string& what) {
-  auto* array = node.as_array();
-  if (!array) throw InputError(what + " is missing");
-  std::vector<double> values;
-  for (auto& item : *array) {
-    auto value = item.value<double>();
-    if (!value || !std::isfinite(*value)) throw InputError(what + " holds a value that is not a number");
-    values.push_back(*value);
-  }
-  return values;
-}
-
 toml::table table_of(const TimingTable& table) {
   toml::array rows;
   for (auto& row : table.values) rows.push_back(number_array(row));
@@ -156,12 +138,6 @@ std::map<std::string, int> levels_from(const toml::node_view<const toml::node>& 
     levels[std::string(pin.str())] = static_cast<int>(*level);
   }
   return levels;
-}
-
-void write_toml(const std::string& path, const toml::table& table) {
-  std::ostringstream text;
-  text << table << "\n";
-  write_file_atomic(path, text.str());
 }
 
 std::string required_text(const toml::node_view<const toml::node>& node, const std::string& what) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <algorithm>
 #include <limits>
 #include <map>
 #include <string>
@@ -54,6 +55,8 @@ struct DriverWaveform {
   std::vector<double> transitions;
 
   bool empty() const { return rise.empty() && fall.empty(); }
+  // s, the longer of the two edges from 0 % to 100 % at a transition
+  double longest_edge(double transition) const { return std::max(rise.length(), fall.length()) * transition; }
 };
 
 // A table over input transition (index_1, s) and output load (index_2, F), in

@@ -1127,9 +1127,9 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
           corner_paths.change_faults.push_back(change_text(change, end) + ": OpenSTA's path passes " + off +
                                                " with an edge that the change does not give it");
       }
-    auto driver = view_driver_edges(context.view, corner_paths.transition, context.liberty);
-    corner_paths.change_window = std::max(driver.rise.length(), driver.fall.length()) * corner_paths.transition +
-                                 kChangeWindowPaths * corner_paths.longest;
+    corner_paths.change_window =
+        view_driver_edges(context.view, corner_paths.transition, context.liberty).longest_edge(corner_paths.transition) +
+        kChangeWindowPaths * corner_paths.longest;
 
     // One deck a start input and side vector
     for (size_t first : change_pairs(corner_paths.changes)) {
@@ -1181,7 +1181,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       // which it reaches about one output slew after its 50 % crossing, and at
       // the heaviest loads that slew is as long as the delay, so it is added.
       auto edges = view_driver_edges(context.view, run.point.transition, context.liberty);
-      run.window = sweep_window(run.changes, std::max(edges.rise.length(), edges.fall.length()) * run.point.transition);
+      run.window = sweep_window(run.changes, edges.longest_edge(run.point.transition));
       auto deck = change_deck_for(context, run.changes, run.point.transition, run.point.load, run.window, 1, folder);
       run.step = deck.step;
       write_direct_deck(kit, deck.lines, deck.folder);

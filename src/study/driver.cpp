@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <optional>
-#include <sstream>
 #include <toml++/toml.hpp>
 
 #include "extract/waveform.h"
@@ -151,27 +150,6 @@ DriverRun corner_driver_waveform(const Kit& kit, const LibertyCorner& corner, co
 }
 
 // SERIALISATION
-namespace {
-
-toml::array number_array(const std::vector<double>& values) {
-  toml::array array;
-  for (double value : values) array.push_back(value);
-  return array;
-}
-
-std::vector<double> numbers_at(const toml::node_view<const toml::node>& node, const std::string& what) {
-  auto* array = node.as_array();
-  if (!array) throw InputError(what + " is missing");
-  std::vector<double> values;
-  for (auto& item : *array) {
-    auto value = item.value<double>();
-    if (!value || !std::isfinite(*value)) throw InputError(what + " holds a value that is not a number");
-    values.push_back(*value);
-  }
-  return values;
-}
-
-}  // namespace
 
 void write_driver_waveform(const std::string& path, const DriverWaveform& waveform) {
   check_edge_shape(waveform.rise, path + ": rise");
@@ -181,19 +159,17 @@ void write_driver_waveform(const std::string& path, const DriverWaveform& wavefo
                                          {"times", number_array(waveform.rise.times)}}},
                     {"fall", toml::table{{"shares", number_array(waveform.fall.shares)},
                                          {"times", number_array(waveform.fall.times)}}}};
-  std::ostringstream text;
-  text << table << "\n";
-  write_file_atomic(path, text.str());
+  write_toml(path, table);
 }
 
 DriverWaveform read_driver_waveform(const std::string& path) {
   auto file = read_toml(path);
   toml::node_view<const toml::node> root(file);
   DriverWaveform waveform;
-  waveform.transitions = numbers_at(root["transitions"], path + ": transitions");
+  waveform.transitions = numbers_of(root["transitions"], path + ": transitions");
   for (auto [edge, name] : {std::pair{&waveform.rise, "rise"}, std::pair{&waveform.fall, "fall"}}) {
-    edge->shares = numbers_at(root[name]["shares"], path + ": " + name + ".shares");
-    edge->times = numbers_at(root[name]["times"], path + ": " + name + ".times");
+    edge->shares = numbers_of(root[name]["shares"], path + ": " + name + ".shares");
+    edge->times = numbers_of(root[name]["times"], path + ": " + name + ".times");
     check_edge_shape(*edge, path + ": " + name);
   }
   return waveform;
