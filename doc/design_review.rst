@@ -344,7 +344,7 @@ A case found while building the timed paths, with the change and the test or run
    * - P7
      - Tables taken with straight ramps: carry paths 14.6 % fast at ss_0p40V_27C.
      - high
-     - Tables, signoff and path decks use a buffer chain's edge as the driver waveform.
+     - Tables, signoff and path decks use as driver waveform the edge of four inverters, each loaded by the axes' middle load.
      - ctest ``driver_direct``; ``nadir paths`` carry sweep.
 
 Repairs from the third review

@@ -68,7 +68,7 @@ Provenance nominal_provenance() {
   Kit kit = load_kit("kits", "ihp-sg13g2");
   return library_provenance(kit, kit.header("tt_1p20V_25C", "tt", 1.2, 25),
                             {"sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_buf_1"},
-                            load_noise_settings("studies/noise.toml"), "ngspice-45");
+                            load_noise_settings("studies/noise.toml"), "decks/driver.sp", "ngspice-45");
 }
 
 // A library holding this provenance, written to `path`
@@ -115,8 +115,9 @@ TEST_CASE("a library's provenance over the kit reads back whole", "[provenance]"
   commit_library(provenance, path);
   check_same(read_liberty_provenance(read_file(path), path), provenance);
   CHECK(provenance.cells.size() == 3);
-  bool netlist = false, lef = false, parameters = false;
+  bool netlist = false, lef = false, parameters = false, driver = false;
   for (auto& [file, hash] : provenance.files) {
+    driver |= file == "decks/driver.sp" && hash == sha256_file("decks/driver.sp");
     netlist |= file == "$PDK_ROOT" + kNetlist;
     lef |= file == "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
     parameters |= file == kParameters;
@@ -124,6 +125,29 @@ TEST_CASE("a library's provenance over the kit reads back whole", "[provenance]"
   CHECK(netlist);
   CHECK(lef);
   CHECK(parameters);
+  CHECK(driver);
+}
+
+TEST_CASE("a changed driver waveform deck is named, and a missing one refused", "[provenance]") {
+  std::string folder = "build/test-provenance/driver";
+  make_dirs(folder);
+
+  // The committed library was made from another driver deck
+  auto before = nominal_provenance();
+  int found = 0;
+  for (auto& [file, hash] : before.files)
+    if (file == "decks/driver.sp") hash = sha256_hex("another deck"), ++found;
+  REQUIRE(found == 1);
+  std::string committed = folder + "/committed.lib";
+  commit_library(before, committed);
+  auto check = check_provenance(nominal_provenance(), committed);
+  CHECK(check.changes.inputs ==
+        std::vector<std::string>{"file changed: decks/driver.sp sha256 " + sha256_file("decks/driver.sp")});
+
+  Kit kit = load_kit("kits", "ihp-sg13g2");
+  CHECK_THROWS_AS(library_provenance(kit, kit.header("tt_1p20V_25C", "tt", 1.2, 25), {"sg13g2_inv_1"},
+                                     load_noise_settings("studies/noise.toml"), folder + "/absent.sp", "ngspice-45"),
+                  InputError);
 }
 
 TEST_CASE("the writer refuses a provenance it cannot carry in its comment", "[provenance]") {

@@ -463,13 +463,15 @@ std::string committed_liberty_path(const std::string& sample, const std::string&
 
 Provenance library_provenance(const Kit& kit, const std::vector<std::string>& header,
                               const std::vector<std::string>& cells, const NoiseStudy& noise,
-                              const std::string& ngspice) {
+                              const std::string& driver_deck, const std::string& ngspice) {
   Provenance provenance = provenance_of(header, kit.osdi, ngspice);
   provenance.init = kit.init;
   for (auto& path : {kit.cells.netlist, kit.cells.lef}) {
     if (!file_exists(path)) throw InputError("cell file not found: " + path);
     provenance.files.emplace_back(fold_pdk_root(path), sha256_file(path));
   }
+  if (!file_exists(driver_deck)) throw InputError("driver waveform deck not found: " + driver_deck);
+  provenance.files.emplace_back(driver_deck, sha256_file(driver_deck));
   std::string netlist = read_file(kit.cells.netlist);
   for (auto& cell : cells) provenance.cells[cell] = sha256_hex(subckt_text(netlist, cell));
   provenance.settings["noise.session_step"] = noise.session_step;
@@ -525,7 +527,7 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   LibertyOutcome outcome;
   auto& session = Session::get();
   Provenance provenance = library_provenance(kit, header_lines, cells, load_noise_settings(setting.noise_study),
-                                             session.version());
+                                             "decks/driver.sp", session.version());
   outcome.provenance = check_provenance(provenance, setting.committed);
 
   // TAU AND ARCS
@@ -534,7 +536,7 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   outcome.tau_nominal = measure_corner_tau(kit, nominal, nominal_header, netlist_path, "decks");
 
   // DRIVER WAVEFORM
-  // The timing tables take their input edges from a chain of buffers at the
+  // The timing tables take their input edges from a chain of inverters at the
   // middle of the axes, since a straight ramp has no tail and the stage after
   // a real cell waits for it at low supplies.
   const TableKinds& tables = setting.tables;

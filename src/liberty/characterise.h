@@ -69,11 +69,12 @@ std::string committed_liberty_path(const std::string& sample, const std::string&
 
 // What a library of these cells is made from: the corner's header with every
 // model and OSDI file it loads, the cell netlist and LEF as whole files and
-// each cell's .subckt text, the kit's session commands, the noise study's
-// window and step, and the ngspice version.
+// each cell's .subckt text, the driver waveform's deck `driver_deck` (a path
+// from the project's root, recorded as given), the kit's session commands,
+// the noise study's window and step, and the ngspice version.
 Provenance library_provenance(const Kit& kit, const std::vector<std::string>& header,
                               const std::vector<std::string>& cells, const NoiseStudy& noise,
-                              const std::string& ngspice);
+                              const std::string& driver_deck, const std::string& ngspice);
 
 // Reads the committed library's provenance and compares this one with it.
 ProvenanceCheck check_provenance(const Provenance& now, const std::string& committed);

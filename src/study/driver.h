@@ -42,7 +42,7 @@ struct DriverRun {
   int transients = 0;
 };
 
-// The edges of the last of three sg13g2_buf_1 of decks/driver.sp at the
+// The edges of the last of four sg13g2_inv_1 of decks/driver.sp at the
 // corner's supply, each stage loaded by `load`, the first driven by a straight
 // ramp of `transition`. The run is repeated at half the step, and a shape
 // time that moves by more than kDriverStepBound fails.

@@ -544,17 +544,21 @@ The sweep added 43 % to the processor time of `nadir paths` (4,345 s against 3,0
 
 #### Results
 
-With the driver waveform, `build/nadir map-corners; build/nadir paths -j 8` on the CI libraries committed with it gives these worst errors (OpenSTA over ngspice, less one).
+With the driver waveform, `build/nadir map-corners; build/nadir paths -j 6` on the CI libraries committed with it gives these errors (OpenSTA over ngspice, less one), with the carry sweep's lowest and highest end over its 13 points.
 
-| corner | three longest paths | single-input changes | carry sweep, worst end |
+| corner | three longest paths | single-input changes | carry sweep, every end |
 |---|---|---|---|
-| tt_1p20V_25C | +1.86 % to +2.64 % | +2.09 % to +8.07 % | +4.54 % |
-| ss_1p08V_125C | +1.51 % to +2.25 % | +1.65 % to +7.07 % | +4.75 % |
-| ff_1p32V_m40C | +2.22 % to +2.92 % | +2.47 % to +8.31 % | +4.68 % |
-| tt_0p60V_27C | +0.62 % to +0.98 % | +1.22 % to +6.72 % | +6.45 % |
-| ss_0p40V_27C | +0.83 % to +1.99 % | +0.58 % to +8.29 % | +10.13 %, a miss: cin fall to sum[0] rise, 3 stages, at 3.285 µs and 17.32 fF |
+| tt_1p20V_25C | −0.64 % to +0.08 % | +0.15 % to +5.86 % | −1.37 % to +3.19 % |
+| ss_1p08V_125C | −1.08 % to −0.28 % | −0.36 % to +4.89 % | −1.87 % to +3.33 % |
+| ff_1p32V_m40C | −0.21 % to +0.41 % | +0.55 % to +6.35 % | −3.05 % to +3.09 % |
+| tt_0p60V_27C | −1.26 % to −0.78 % | −0.04 % to +5.26 % | −3.63 % to +5.24 % |
+| ss_0p40V_27C | −0.24 % to +0.64 % | −0.26 % to +7.60 % | −4.06 % to +7.90 % |
 
-Every error is now positive, so OpenSTA is pessimistic. The one miss lies at the slowest transition of ss_0p40V_27C, where the driver shape, taken at the middle transition, has a longer tail than the edges inside the adder. The tables further below are of the run before the driver waveform.
+The largest errors are pessimistic: a[3] fall to sum[3] fall, 2 stages, at the kit corners, and at ss_0p40V_27C cin fall to sum[0] rise at the slowest transition, 3.285 µs, where the adder's inner edges follow their slow inputs and have shorter tails than the driver shape.
+Halving the step moved no delay by more than 0.09 %.
+
+The chain of sg13g2_buf_1, inv_1, nand2_2 (A, B high), inv_1, nand2_2 (B, A high), buf_1 and inv_1, whose stages drive 0, 2, 0, 3, 1, 2 and 0 more inv_1 inputs, with one more on its input and 1 fF on its output, was run once outside the bench, in a deck and an OpenSTA script written for it, with the library's driver edge at its input: at ss_0p40V_27C and 395.2 ns OpenSTA gives 865.4 ns and ngspice 929.9 ns with the input rising (−6.93 %), 929.6 ns against 952.0 ns falling (−2.35 %); at tt_0p60V_27C and 2.001 ns, 5.027 ns against 5.280 ns (−4.79 %) and 5.395 ns against 5.576 ns (−3.25 %). Halving the step of the ss_0p40V_27C run moved its delays by at most 0.003 %. The chain is not part of `nadir paths`.
+The tables further below are of the run before the driver waveform.
 
 The figures below come from these commands on the CI libraries committed under `liberty/ci/` with the pin capacitance taken to each cell's delay point (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), copied to `build/liberty/`, on eight cores shared with a signoff run.
 
@@ -645,7 +649,7 @@ The maximum time step is the smaller of the index transition over 0.6 (a straigh
 The expected transition is the shorter output transition of that nearest point, or the transition over 0.6 for an arc's first point. When the point's own transition comes out shorter, the transient is run again with 0.9 of it.
 
 ctest `timing_step` runs inv_1 A and nand2_2 A with B high at tt_1p20V_25C and ss_0p40V_27C, at the smallest and largest transition and load, with the divisor and with twice it, and holds every delay and transition to a move of 0.5 % or 0.2 ps.
-The table below was taken with straight ramps. With each corner's driver waveform (below), `build/timing_step_test` gives a worst move of 0.295 of the bound for 20 against 40.
+The table below was taken with straight ramps. With each corner's driver waveform (below), `build/timing_step_test` gives a worst move of 0.315 of the bound for 20 against 40.
 
 | divisor against | worst move, share of 0.5 % or 0.2 ps |
 |---|---|
@@ -658,23 +662,24 @@ We take 20, because 10 passes with little margin on only 16 points an arc.
 
 ### Driver waveform
 
-A straight ramp has no tail, while the output of a real cell approaches its rail slowly after its 20 % to 80 % span. A cell whose output rises as its input falls waits for that tail, because its PMOS still conducts below threshold. In ctest `driver_direct` (below) at 0.4 V a straight ramp gives a cell_rise 18.8 % shorter than the driver's edge of the same transition.
+A straight ramp has no tail, while the output of a real cell approaches its rail slowly after its 20 % to 80 % span. A cell whose output rises as its input falls waits for that tail, because its PMOS still conducts below threshold. In ctest `driver_direct` (below) at 0.4 V a straight ramp gives a cell_rise 18.7 % shorter than the driver's edge of the same transition.
 The timing tables are therefore taken with the edge of a real driving cell.
 
-At each corner `decks/driver.sp` runs three sg13g2_buf_1 in a chain under the corner's header, each loaded by a capacitor of the middle load of the axes (17.32 fF), the first driven by a straight ramp of the middle transition of the axes.
-The last buffer's rise and fall, each from its level before the edge to its level after it, give the shapes.
+At each corner `decks/driver.sp` runs four sg13g2_inv_1 in a chain under the corner's header, each loaded by a capacitor of the middle load of the axes (17.32 fF), the first driven by a straight ramp of the middle transition of the axes.
+The last inverter's rise and fall, each from its level before the edge to its level after it, give the shapes.
+Its input is the edge of an inverter at the same load, so the shape lies between an edge set by its load alone, with the longest tail, and one that follows a slow input, as the inner edges of the adder do at the slowest transitions.
 Each shape holds the time at 23 shares of the swing (0, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2 to 0.8 in steps of 0.1, 0.85, 0.9, 0.93, 0.95, 0.97, 0.98, 0.99, 0.995, 1), in units of the edge's own 20 % to 80 % time and from 0 at share 0.
 Shares 0 and 1 are where the edge is 0.1 % of the swing off its levels.
 A share below half takes its last crossing before the edge's one crossing of half the swing, and a share above half its first crossing after it, so that a bump before the edge is left out.
 The step is the smaller of the input ramp and the chain's own output transitions, over 40, and the chain runs again at half that step. No shape time may move by more than 0.01 of the 20 % to 80 % time, or the corner fails.
 
-| corner | chain's rise, fall (20 % to 80 %) | 0 % to 100 % over 20 % to 80 %, rise and fall | step move |
+| corner | chain's rise, fall (20 % to 80 %) | 0.1 % to 99.9 % over 20 % to 80 %, rise and fall | step move |
 |---|---|---|---|
-| tt_1p20V_25C | 78.55 ps, 60.98 ps | 3.65, 3.12 | 0.00086 |
-| ss_1p08V_125C | 121.9 ps, 100.4 ps | 3.53, 3.02 | 0.00073 |
-| ff_1p32V_m40C | 50.61 ps, 41.60 ps | 3.73, 3.33 | 0.00103 |
-| tt_0p60V_27C | 637.8 ps, 723.6 ps | 2.78, 2.56 | 0.00077 |
-| ss_0p40V_27C | 78.29 ns, 126.5 ns | 2.25, 2.35 | 0.00082 |
+| tt_1p20V_25C | 83.60 ps, 72.82 ps | 3.72, 3.13 | 0.00088 |
+| ss_1p08V_125C | 129.7 ps, 117.7 ps | 3.62, 3.06 | 0.00086 |
+| ff_1p32V_m40C | 55.11 ps, 49.25 ps | 3.77, 3.31 | 0.00076 |
+| tt_0p60V_27C | 674.3 ps, 751.0 ps | 2.91, 2.68 | 0.00068 |
+| ss_0p40V_27C | 85.08 ns, 125.7 ns | 2.53, 2.43 | 0.00082 |
 
 From the `make liberty` run, on eight cores, that wrote the libraries committed under `liberty/ci/`. A straight ramp is 1.67 times its 20 % to 80 % time long.
 
@@ -684,7 +689,7 @@ signoff's arcs check drives its own runs with the row nearest each slew, so with
 `nadir paths` drives the adder's switching input with the same edge, read back from the library.
 
 ctest `driver_direct` is the second simulation: nand2_2 B with A high at ss_0p40V_27C, at the second transition and the third load of the axes, from the timing study against a deck written apart from it (`tests/cases/nand2_driver_direct.sp`), whose B is one PWL of the driver's rise and fall, run as its own `ngspice -b` process.
-The two agree within 0.006 % (cell_rise 80.721 ns against 80.726 ns, cell_fall 144.121 ns against 144.113 ns), against 1 % allowed, and the same deck with straight ramps gives 18.8 % and 7.5 % less.
+The two agree within 0.006 % (cell_rise 80.631 ns against 80.636 ns, cell_fall 139.107 ns against 139.099 ns), against 1 % allowed, and the same deck with straight ramps gives 18.7 % and 4.2 % less.
 The fault `driver_ignored` of `signoff/liberty.toml` takes straight ramps in the study again while the library still declares the waveform, and that test catches it.
 
 ### Axes
@@ -909,7 +914,7 @@ buf_1 stands in `without_noise` and runs no noise shard in CI. Run again with th
 ## Liberty writer
 
 `write_liberty` writes one library from the model of `src/liberty/model.h`, converting the program's SI units to ns, pF and pW.
-The file opens with a block comment that says it is generated and names the command that wrote it, followed by its provenance in the lines of a results table: the ngspice version, temperature, options and session init, the header lines, the SHA-256 of every model and OSDI file the header loads, of the cell netlist and LEF as whole files and of each cell's `.subckt` text, and the noise study's window and step. The reader refuses a comment without them, and `nadir liberty` compares them with the committed library (Liberty views).
+The file opens with a block comment that says it is generated and names the command that wrote it, followed by its provenance in the lines of a results table: the ngspice version, temperature, options and session init, the header lines, the SHA-256 of every model and OSDI file the header loads, of the cell netlist and LEF as whole files, of the driver waveform's deck `decks/driver.sp` and of each cell's `.subckt` text, and the noise study's window and step. The reader refuses a comment without them, and `nadir liberty` compares them with the committed library (Liberty views).
 
 The header follows the kit's conventions: the units, thresholds of 50 % for delay and 20 % and 80 % for slew with `slew_derate_from_library` 1, `nom_process` 1 with the corner's `nom_voltage` and `nom_temperature`, and one `operating_conditions` group named after the corner and named by `default_operating_conditions`.
 Each table shape has its own `lu_table_template` over `input_net_transition` and `total_output_net_capacitance`, named after its size, such as `delay_template_12x11`, with the index of the first table of that shape.
