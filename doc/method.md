@@ -968,22 +968,22 @@ The gm peak is set beside the notes' value in the report but not bounded, becaus
 
 ## CI cost on two cores
 
-`.ci/run` on a clean clone of commit 1880b6f, with an empty HOME, passed under `taskset -c 0,1` in 6,094 s and under `taskset -c 2-7` in 2,096 s. On two cores the two lanes of `make check` run one after the other. The limit is 60 minutes on two cores, so the 2-core run stands in `signoff/pending` as `goals:ci_two_cores`.
+`.ci/run` on a clean clone of commit 30ec469, with an empty HOME, passed under `taskset -c 0,1` in 12,471 s, and passed under `taskset -c 2-7` in 4,233 s. The two runs shared the machine, each on its own cores. On two cores the two lanes of `make check` run one after the other. The limit is 60 minutes on two cores, so the 2-core run stands in `signoff/pending` as `goals:ci_two_cores`.
 
 | part | wall on 2 cores (s) | processor time on 2 cores (s) | wall on 6 cores (s) | processor time on 6 cores (s) |
 |---|---|---|---|---|
-| build | 126 | 243 | 53 | 249 |
-| ctest | 409 | 807 | 190 | 786 |
-| signoff noise | 1,719 | 2,762 | 1,410 | 3,005 |
-| Liberty, five corners | 1,364 | 2,694 | 763 | 2,952 |
-| signoff nadir | 511 | 945 | 359 | 979 |
-| signoff calibration | 76 | 131 | 67 | 118 |
-| signoff liberty | 439 | 859 | 227 | 846 |
-| map-corners | 2 | 2 | 2 | 2 |
-| playback | 523 | 1,023 | 167 | 902 |
-| paths | 925 | 1,828 | 268 | 1,534 |
-| whole run | 6,094 | 11,294 | 2,096 | 11,373 |
+| build | 242 | 467 | 101 | 467 |
+| ctest | 789 | 1,561 | 450 | 1,730 |
+| signoff noise | 3,331 | 5,287 | 2,685 | 5,471 |
+| Liberty, five corners | 2,826 | 5,633 | 1,336 | 5,116 |
+| signoff nadir | 897 | 1,632 | 657 | 1,832 |
+| signoff calibration | 147 | 252 | 123 | 216 |
+| signoff liberty | 1,232 | 2,403 | 518 | 2,286 |
+| map-corners | 4 | 4 | 3 | 3 |
+| playback | 1,001 | 1,958 | 361 | 1,909 |
+| paths | 2,000 | 3,955 | 683 | 3,883 |
+| whole run | 12,471 | 23,151 | 4,233 | 22,913 |
 
 The Liberty corners' wall time is that of the last corner to end, since they run side by side, and the 6-core lanes overlap, so their walls do not add up to the whole.
-The paths took 392 s of processor time in the last 6-core CI run before the single-input changes, and take 1,534 s with them (270 more decks at the fine step).
+Processor time is user and system time together. The 6-core run of 1880b6f, on an unshared machine, took 2,096 s and 11,373 s of processor time; every part now takes about twice its processor time then, and the change was not traced part by part.
 
