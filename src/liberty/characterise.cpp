@@ -527,7 +527,7 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   LibertyOutcome outcome;
   auto& session = Session::get();
   Provenance provenance = library_provenance(kit, header_lines, cells, load_noise_settings(setting.noise_study),
-                                             "decks/driver.sp", session.version());
+                                             driver_deck_path("decks"), session.version());
   outcome.provenance = check_provenance(provenance, setting.committed);
 
   // TAU AND ARCS

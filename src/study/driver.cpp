@@ -72,7 +72,7 @@ DriverRun measure_driver_waveform(const Kit& kit, double supply, double transiti
   session.load_osdi(kit.osdi);
   Fields fields = {{"HEADER", header_path}, {"NETLIST", netlist_path}, {"VDD", format_number(supply)},
                    {"LOAD", format_number(load)}};
-  session.load_deck(fill_template(read_template(decks_dir + "/driver.sp"), fields, {}, "driver deck"));
+  session.load_deck(fill_template(read_template(driver_deck_path(decks_dir)), fields, {}, "driver deck"));
   session.command("save v(n0) v(n3)");
   session.set_dc("vdd", supply);
 

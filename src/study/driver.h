@@ -31,6 +31,10 @@ EdgeShape normalised_edge(const std::vector<double>& time, const std::vector<dou
 // The largest difference of two shapes' times at their shares, which must be the same
 double shape_distance(const EdgeShape& one, const EdgeShape& other);
 
+// The driver waveform's deck in a folder of decks, as the measurement reads it
+// and the library's provenance hashes it
+inline std::string driver_deck_path(const std::string& decks_dir) { return decks_dir + "/driver.sp"; }
+
 struct DriverRun {
   DriverWaveform waveform;      // rise and fall; the caller sets its transitions
   double transition = 0;        // s, the straight ramp into the chain, 20 % to 80 %

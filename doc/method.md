@@ -667,7 +667,6 @@ The timing tables are therefore taken with the edge of a real driving cell.
 
 At each corner `decks/driver.sp` runs four sg13g2_inv_1 in a chain under the corner's header, each loaded by a capacitor of the middle load of the axes (17.32 fF), the first driven by a straight ramp of the middle transition of the axes.
 The last inverter's rise and fall, each from its level before the edge to its level after it, give the shapes.
-Its input is the edge of an inverter at the same load, so the shape lies between an edge set by its load alone, with the longest tail, and one that follows a slow input, as the inner edges of the adder do at the slowest transitions.
 Each shape holds the time at 23 shares of the swing (0, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2 to 0.8 in steps of 0.1, 0.85, 0.9, 0.93, 0.95, 0.97, 0.98, 0.99, 0.995, 1), in units of the edge's own 20 % to 80 % time and from 0 at share 0.
 Shares 0 and 1 are where the edge is 0.1 % of the swing off its levels.
 A share below half takes its last crossing before the edge's one crossing of half the swing, and a share above half its first crossing after it, so that a bump before the edge is left out.
