@@ -74,9 +74,10 @@ const char* kUsage = R"(usage:
                                         it, and fails when OpenSTA misses the slowest by more than 10 %,
                                         halving the step moves that delay by more than 1 %, or a corner has
                                         fewer than three true paths; also times every single-input change,
-                                        and the carry's (cin under a=0101 b=1010) at the middle of every
-                                        interval of the library's transition and load axes;
-                                        writes build/paths/CORNER
+                                        the carry's (cin under a=0101 b=1010) at the middle of every
+                                        interval of the library's transition and load axes, and the rise
+                                        and fall through the fan-out-of-four chain sta/fo4_chain.v at the
+                                        first and the middle transition; writes build/paths/CORNER
   nadir check-pending FILE              fails when a pending row names an accuracy check
   nadir check-baselines DIR             fails when a baseline file is over 200 kB
   nadir help                            this text
@@ -561,6 +562,36 @@ int paths(const Options& options) {
     }
     for (auto& fault : corner.sweep_faults) std::cout << "fault: " << corner.corner << " sweep: " << fault << "\n";
     passed = passed && corner.sweep_faults.empty() && corner.sweep_coarse.has_value();
+
+    // The fan-out-of-four chain, a line a point
+    if (!corner.chain.empty())
+      std::cout << "  fo4 chain: " << kChainStart << " rising and falling to " << kChainEnd << ", "
+                << corner.chain.size() << " points\n";
+    for (auto& run : corner.chain) {
+      std::string line;
+      for (auto& change : run.changes)
+        for (auto& end : change.ends) {
+          line += (line.empty() ? " " : "; ") + change.start + edge_text(change.rising) + " to " + end.end +
+                  edge_text(end.rising);
+          if (end.delay > 0)
+            line += " ngspice " + fine_seconds_text(end.delay) + " s, opensta " + seconds_text(end.opensta.delay()) +
+                    " s, " + percent_text(end.error);
+          else
+            line += " not timed";
+        }
+      std::cout << "    " << point_text(run.point) << ":" << line << "\n";
+    }
+    if (corner.chain_coarse) {
+      auto& run = corner.chain[corner.chain_worst.run];
+      auto& change = run.changes[corner.chain_worst.at.change];
+      auto& end = change.ends[corner.chain_worst.at.end];
+      std::cout << "    at worst " << percent_text(end.error) << ", " << change.start << edge_text(change.rising) << " to "
+                << end.end << edge_text(end.rising) << " at " << point_text(run.point) << ", "
+                << (end.opensta.points.size() - 2) / 2 << " stages\n"
+                << "    that point at twice the step: largest move " << percent_text(corner.chain_step_change) << "\n";
+    }
+    for (auto& fault : corner.chain_faults) std::cout << "fault: " << corner.corner << " chain: " << fault << "\n";
+    passed = passed && corner.chain_faults.empty() && corner.chain_coarse.has_value();
     for (auto& fault : corner.faults) std::cout << "fault: " << corner.corner << ": " << fault << "\n";
     passed = passed && corner.faults.empty();
   }

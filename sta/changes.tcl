@@ -1,10 +1,10 @@
-# Times every end of every single-input change of the mapped adder at one
-# corner, as ngspice runs it: the other inputs held, and no arc from a pin
-# that the change leaves constant. The caller sets liberty, netlist, design,
-# transition and load as for paths.tcl, and cases, a list with one entry an
-# end: {start start_edge end end_edge held disabled}, held being input port
-# and level pairs and disabled instance, from pin and to pin triples. Then it
-# sources this script:
+# Times every end of single-input changes of the mapped adder, or of the
+# fan-out-of-four chain, at one corner, as ngspice runs them: the other inputs
+# held, and no arc from a pin that the change leaves constant. The caller sets
+# liberty, netlist, design, transition and load as for paths.tcl, and cases, a
+# list with one entry an end: {start start_edge end end_edge held disabled},
+# held being input port and level pairs and disabled instance, from pin and to
+# pin triples. Then it sources this script:
 #   sta -no_splash -no_init -exit RUN.tcl
 # Each case's report follows a line "nadir case N", N counting from 0.
 foreach name {liberty netlist design transition load cases} {

@@ -1110,3 +1110,182 @@ TEST_CASE("a sweep window covers the ramp and the longest delay plus output slew
   quiet[0].ends.clear();
   CHECK_THROWS_AS(sweep_window(quiet, 0.3e-9), InputError);
 }
+
+// THE FAN-OUT-OF-FOUR CHAIN
+
+namespace {
+
+const std::string kChainNetlist = "sta/fo4_chain.v";
+
+std::map<std::string, CellLogic> ss_logic() {
+  std::string library = "liberty/ci/sg13g2_nadir_ss_0p40V_27C.lib";
+  return liberty_cell_logic(parse_liberty(read_file(library), library), library);
+}
+
+// The chain's change pair with one error on each end
+SweepRun chain_run(const std::vector<InputChange>& pair, double rise_error, double fall_error) {
+  SweepRun run;
+  run.changes = pair;
+  run.changes[0].ends.at(0).error = rise_error;
+  run.changes[1].ends.at(0).error = fall_error;
+  return run;
+}
+
+}  // namespace
+
+TEST_CASE("the chain netlist holds nine inverters in series behind the buffer, each series net loaded by four") {
+  auto netlist = read_chain_netlist(kChainNetlist);
+  auto logic = ss_logic();
+  CHECK(netlist.inputs == std::vector<std::string>{"in"});
+  CHECK(netlist.outputs == std::vector<std::string>{"out"});
+  REQUIRE(netlist.instances.size() == 64);
+
+  // Drivers and receivers of every net
+  std::map<std::string, std::vector<const Instance*>> drivers;
+  std::map<std::string, size_t> receivers;
+  size_t open_outputs = 0;
+  for (auto& instance : netlist.instances) {
+    auto& cell = logic.at(instance.cell);
+    for (auto& [pin, net] : instance.pins) {
+      if (pin == cell.output) drivers[net].push_back(&instance);
+      else ++receivers[net];
+    }
+    if (!instance.pins.count(cell.output)) ++open_outputs;
+  }
+  CHECK(drivers.count("in") == 0);
+  for (auto& [net, count] : receivers)
+    if (net != "in") CHECK(drivers[net].size() == 1);
+  CHECK(drivers.at("out").size() == 1);
+  CHECK(receivers.count("out") == 0);
+  CHECK(receivers.at("in") == 1);
+  CHECK(open_outputs == 27);
+
+  // From out back to the buffer, every net before out loaded by four
+  std::string net = "out";
+  size_t series = 0;
+  while (drivers.at(net).front()->cell == "sg13g2_inv_1") {
+    ++series;
+    net = drivers.at(net).front()->pins.at("A");
+    CHECK(receivers.at(net) == 4);
+  }
+  CHECK(series == 9);
+  CHECK(drivers.at(net).front()->cell == "sg13g2_buf_1");
+  CHECK(drivers.at(net).front()->pins.at("A") == "in");
+
+  // Nine inversions: out falls as in rises
+  auto pair = change_pair(netlist, logic, kChainStart, {});
+  REQUIRE(pair.size() == 2);
+  CHECK(end_names(pair[0]) == std::vector<std::string>{"out fall"});
+  CHECK(end_names(pair[1]) == std::vector<std::string>{"out rise"});
+  CHECK(pair[0].side.held.empty());
+  CHECK_THROWS_AS(change_pair(netlist, logic, kChainStart, {{"in", 0}}), InputError);
+}
+
+TEST_CASE("the chain's points are the axis's first transition and the corner's middle, at the middle load") {
+  // The common axis and middle transition and load at ss_0p40V_27C
+  std::vector<double> transitions = {30.89e-9, 69.08e-9, 154.5e-9, 345.4e-9, 772.3e-9, 1727e-9, 2794.5e-9, 3862e-9};
+  auto points = chain_points(transitions, 345.4e-9, 17.32e-15);
+  REQUIRE(points.size() == 2);
+  CHECK(points[0].transition == transitions.front());
+  CHECK(points[1].transition == 345.4e-9);
+  CHECK(points[0].load == 17.32e-15);
+  CHECK(points[1].load == 17.32e-15);
+
+  CHECK_NOTHROW(chain_points(transitions, 30.9e-9, 17.32e-15));
+  CHECK_THROWS_AS(chain_points(transitions, 30.89e-9, 17.32e-15), InputError);
+  CHECK_THROWS_AS(chain_points(transitions, 20e-9, 17.32e-15), InputError);
+  CHECK_THROWS_AS(chain_points({}, 345.4e-9, 17.32e-15), InputError);
+  CHECK_THROWS_AS(chain_points({0, 69.08e-9}, 345.4e-9, 17.32e-15), InputError);
+  CHECK_THROWS_AS(chain_points(transitions, 345.4e-9, 0), InputError);
+}
+
+TEST_CASE("the worst of the chain is the farthest error from zero over its points, in either order") {
+  auto pair = change_pair(read_chain_netlist(kChainNetlist), ss_logic(), kChainStart, {});
+  auto first = chain_run(pair, 0.05, -0.12);
+  auto middle = chain_run(pair, -0.131, 0.02);
+  auto one = worst_sweep({first, middle});
+  CHECK(one.run == 1);
+  CHECK(one.at.change == 0);
+  auto other = worst_sweep({middle, first});
+  CHECK(other.run == 0);
+  CHECK(other.at.change == 0);
+  auto fall_worse = chain_run(pair, -0.03, 0.1311);
+  auto worst = worst_sweep({middle, fall_worse});
+  CHECK(worst.run == 1);
+  CHECK(worst.at.change == 1);
+  CHECK(worst.at.end == 0);
+}
+
+TEST_CASE("a missing or garbled chain netlist is refused") {
+  CHECK_THROWS_AS(read_chain_netlist(kCases + "no_such_chain.v"), InputError);
+  CHECK_THROWS_AS(read_chain_netlist(kCases + "fo4_chain_garbled.v"), InputError);
+
+  std::string text = read_file(kChainNetlist);
+  std::string folder = "build/tests/chain_netlist";
+  make_dirs(folder);
+  auto refused = [&](const std::string& name, const std::string& changed) {
+    write_file_atomic(folder + "/" + name + ".v", changed);
+    return read_chain_netlist(folder + "/" + name + ".v");
+  };
+  CHECK_NOTHROW(refused("same", text));
+  CHECK_THROWS_AS(refused("renamed", replaced(text, "module fo4_chain(", "module chain(")), InputError);
+  CHECK_THROWS_AS(refused("second_input", replaced(replaced(text, "(in, out)", "(in, enable, out)"), "  input in;\n",
+                                                   "  input in;\n  input enable;\n")),
+                  InputError);
+  CHECK_THROWS_AS(refused("cut", text.substr(0, text.size() / 2)), InputError);
+}
+
+TEST_CASE("the chain's deck gives each open inverter output its own node and loads out alone") {
+  auto netlist = read_chain_netlist(kChainNetlist);
+  auto pair = change_pair(netlist, ss_logic(), kChainStart, {});
+  CellPins pins = hand_pins();
+  auto cells = hand_ports(pins);
+  cells["sg13g2_buf_1"] = read_cell_ports(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n", "sg13g2_buf_1", pins);
+  ChangeDeck deck;
+  static_cast<AdderDeck&>(deck) = hand_circuit("fo4_chain, in rising and falling");
+  deck.window = 2e-9;
+  auto lines = change_deck(read_template("decks/direct/changes.sp"), deck, pair, netlist, cells, pins);
+  size_t instances = 0, loads = 0;
+  for (auto& line : lines) {
+    if (starts_with(line, "x")) ++instances;
+    if (starts_with(line, "c_")) ++loads;
+  }
+  CHECK(instances == 64);
+  CHECK(loads == 1);
+  CHECK(std::find(lines.begin(), lines.end(), "c_out n_out 0 1.5e-14") != lines.end());
+  CHECK(std::find(lines.begin(), lines.end(), "xbuffer n_stage0 n_in vdd vss sg13g2_buf_1") != lines.end());
+  CHECK(std::find(lines.begin(), lines.end(), "xleaf8_3 n_leaf8_3_Y n_branch8_3 vdd vss sg13g2_inv_1") != lines.end());
+  CHECK(std::count_if(lines.begin(), lines.end(), [](const std::string& line) { return starts_with(line, "v_"); }) == 1);
+  CHECK(std::any_of(lines.begin(), lines.end(), [](const std::string& line) { return starts_with(line, "v_in n_in 0 pwl(0 0 "); }));
+}
+
+TEST_CASE("OpenSTA times the chain's rise and fall through the buffer and the nine series inverters") {
+  std::string library = "liberty/ci/sg13g2_nadir_ss_0p40V_27C.lib";
+  auto netlist = read_chain_netlist(kChainNetlist);
+  auto logic = ss_logic();
+  auto pair = change_pair(netlist, logic, kChainStart, {});
+  std::vector<VectorCase> cases;
+  for (auto& change : pair) {
+    cases.push_back(vector_case(netlist, logic, PathEdges{change.start, change.rising, "", false, {}}, change.side));
+    CHECK(cases.back().disabled.empty());
+  }
+
+  // The chain's first point there: 30.89 ns and 17.32 fF
+  std::string folder = "build/tests/chain_sta";
+  make_dirs(folder);
+  VectorRunFiles files{absolute_path(library), absolute_path(kChainNetlist), kChainDesign,
+                       absolute_path("sta/changes.tcl")};
+  write_file_atomic(folder + "/run.tcl", changes_tcl(pair, cases, files, 30.89, 0.01732));
+  auto sta = run_process({"sta", "-no_splash", "-no_init", "-exit", absolute_path(folder + "/run.tcl")}, "");
+  REQUIRE(sta.status == 0);
+  CHECK(sta_complaints(sta.output).empty());
+  auto paths = parse_case_reports(sta.output, 2);
+  for (size_t k = 0; k < 2; ++k) {
+    CHECK(off_change_pin(paths[k], netlist, logic, pair[k]) == "");
+    auto edges = path_edges(paths[k]);
+    REQUIRE(edges.stages.size() == 10);
+    CHECK(edges.stages.front().instance == "buffer");
+    for (size_t i = 1; i < 10; ++i) CHECK(edges.stages[i].instance == "inv" + std::to_string(i));
+    CHECK(edges.end_rising == !edges.start_rising);
+  }
+}

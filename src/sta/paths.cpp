@@ -296,10 +296,15 @@ std::string braced(const std::string& word) {
 
 std::string edge_name(bool rising) { return rising ? "rise" : "fall"; }
 
+// A change's side vector as faults and titles name it, nothing when no input is held
+std::string side_text(const SideVector& side) {
+  return side.held.empty() ? "" : " under side vector " + std::to_string(side.bits);
+}
+
 // A change's end as faults name it
 std::string change_text(const InputChange& change, const ChangeEnd& end) {
-  return change.start + " " + edge_name(change.rising) + " under side vector " + std::to_string(change.side.bits) +
-         " to " + end.end + " " + edge_name(end.rising);
+  return change.start + " " + edge_name(change.rising) + side_text(change.side) + " to " + end.end + " " +
+         edge_name(end.rising);
 }
 
 
@@ -524,7 +529,7 @@ std::vector<InputChange> input_changes(const GateNetlist& netlist, const std::ma
 
 std::vector<InputChange> change_pair(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
                                      const std::string& start, const std::map<std::string, int>& held) {
-  if (netlist.inputs.size() < 2 || netlist.inputs.size() > 16) throw InputError("a change pair needs 2 to 16 inputs");
+  if (netlist.inputs.empty() || netlist.inputs.size() > 16) throw InputError("a change pair needs 1 to 16 inputs");
   SideVector side;
   side.held = held;
   unsigned bit = 0;
@@ -771,6 +776,31 @@ SweepIndex worst_sweep(const std::vector<SweepRun>& runs) {
   return *worst;
 }
 
+// THE FAN-OUT-OF-FOUR CHAIN
+
+GateNetlist read_chain_netlist(const std::string& path) {
+  if (!file_exists(path)) throw InputError("there is no chain netlist " + path);
+  GateNetlist netlist;
+  try {
+    netlist = read_gate_netlist(read_file(path), kChainDesign);
+  } catch (const InputError& error) {
+    throw InputError(path + ": " + error.what());
+  }
+  if (netlist.inputs != std::vector<std::string>{kChainStart} || netlist.outputs != std::vector<std::string>{kChainEnd})
+    throw InputError(path + ": module " + kChainDesign + " must have the one input " + kChainStart +
+                     " and the one output " + kChainEnd);
+  return netlist;
+}
+
+std::vector<SweepPoint> chain_points(const std::vector<double>& transitions, double middle_transition, double load) {
+  if (transitions.empty()) throw InputError("the chain needs a transition axis");
+  if (!(load > 0) || !(transitions.front() > 0)) throw InputError("the chain needs a positive load and first transition");
+  if (!(middle_transition > transitions.front()))
+    throw InputError("the chain's middle transition " + format_number(middle_transition) +
+                     " s is not above the axis's first, " + format_number(transitions.front()) + " s");
+  return {{transitions.front(), load}, {middle_transition, load}};
+}
+
 namespace {
 
 double unit_of(const LibertyGroup& library, const std::string& path, const std::string& name, const std::string& base) {
@@ -787,11 +817,11 @@ double unit_of(const LibertyGroup& library, const std::string& path, const std::
   return unit_scale(found[1].str(), found[2].str(), text);
 }
 
-enum class DeckKind { path, change, sweep };
+enum class DeckKind { path, change, sweep, chain };
 
 struct DeckRun {
   size_t corner = 0;
-  size_t path = 0;    // or the first change of a change deck, or the run of a sweep deck
+  size_t path = 0;    // or the first change of a change deck, or the run of a sweep or chain deck
   size_t vector = 0;
   std::string folder;
   double cost = 0;  // time steps, for the order of the jobs
@@ -909,14 +939,31 @@ double largest_move(const std::vector<InputChange>& changes, size_t first) {
   return largest;
 }
 
-// A sweep point as faults name it
-std::string point_text(const SweepPoint& point) {
-  return "sweep at " + format_number(point.transition) + " s and " + format_number(point.load) + " F";
+// The runs of one change pair over points: the carry sweep's or the chain's
+struct PointPart {
+  std::string name;
+  std::vector<SweepRun>& runs;
+  SweepIndex& worst;
+  std::optional<size_t>& coarse;
+  double& step_change;
+  std::vector<std::string>& faults;
+};
+
+PointPart point_part(CornerPaths& corner, DeckKind kind) {
+  if (kind == DeckKind::chain)
+    return {"chain", corner.chain, corner.chain_worst, corner.chain_coarse, corner.chain_step_change, corner.chain_faults};
+  return {"sweep", corner.sweep, corner.sweep_worst, corner.sweep_coarse, corner.sweep_step_change, corner.sweep_faults};
 }
 
-// Everything a corner's decks need
+// A point as faults name it
+std::string point_text(const PointPart& part, const SweepPoint& point) {
+  return part.name + " at " + format_number(point.transition) + " s and " + format_number(point.load) + " F";
+}
+
+// Everything a corner's decks of one netlist need
 struct CornerDecks {
   std::string name;
+  std::string design;  // the netlist's top module
   double supply = 0;
   std::string header;
   std::string liberty;       // absolute
@@ -975,7 +1022,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     deck.held = side.held;
     deck.edge_at = corner_paths.transition;
     deck.stop = path_stop(deck.edge_at, deck.edge_length(deck.start_rising), run.reported.delay(), corner_paths.longest);
-    deck.title = "adder4 at " + context.name + ", " + edges.start + " " + edge_name(edges.start_rising) + " to " +
+    deck.title = context.design + " at " + context.name + ", " + edges.start + " " + edge_name(edges.start_rising) + " to " +
                  edges.end + " " + edge_name(edges.end_rising) + ", side vector " + std::to_string(side.bits) +
                  ", step " + format_number(step) + " s";
     return std::pair{path_deck(deck_template, deck, context.netlist, context.ports, kit.cells), deck.stop / step};
@@ -995,8 +1042,8 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     run.step = factor * change_step(changes, transition);
     ChangeDeck deck;
     adder_deck(deck, context, transition, load, run.step);
-    deck.title = "adder4 at " + context.name + ", " + changes.front().start + " rising and falling under side vector " +
-                 std::to_string(changes.front().side.bits) + ", transition " + format_number(transition) + " s, load " +
+    deck.title = context.design + " at " + context.name + ", " + changes.front().start + " rising and falling" +
+                 side_text(changes.front().side) + ", transition " + format_number(transition) + " s, load " +
                  format_number(load) + " F, step " + format_number(run.step) + " s";
     deck.window = window;
     run.lines = change_deck(change_template, deck, changes, context.netlist, context.ports, kit.cells);
@@ -1014,9 +1061,60 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
                            factor, folder);
   };
 
-  auto sweep_folder = [](const CornerDecks& context, size_t point) {
-    return context.folder + "/sweep/point" + std::to_string(point + 1);
+  auto point_folder = [](const CornerDecks& context, const PointPart& part, size_t point) {
+    return context.folder + "/" + part.name + "/point" + std::to_string(point + 1);
   };
+
+  // One change pair at each point, in one OpenSTA run and one change deck a point
+  auto time_points = [&](CornerPaths& corner_paths, const CornerDecks& context, DeckKind kind,
+                         const std::vector<InputChange>& pair, const std::vector<SweepPoint>& points) {
+    auto part = point_part(corner_paths, kind);
+    std::vector<VectorCase> cases;
+    size_t ends = 0;
+    for (auto& change : pair) {
+      cases.push_back(vector_case(context.netlist, context.logic, PathEdges{change.start, change.rising, "", false, {}},
+                                  change.side));
+      ends += change.ends.size();
+    }
+    for (size_t i = 0; i < points.size(); ++i) {
+      SweepRun run{points[i], pair};
+      std::string folder = point_folder(context, part, i);
+      make_dirs(folder);
+      write_file_atomic(folder + "/opensta.tcl",
+                        changes_tcl(run.changes, cases,
+                                    {context.liberty, context.netlist_path, context.design, changes_script},
+                                    run.point.transition / context.time_unit, run.point.load / context.capacitance_unit));
+      auto found = parse_case_reports(sta_output(folder + "/opensta.tcl", folder + "/opensta.log",
+                                                 context.name + ", " + part.name + " point " + std::to_string(i + 1)),
+                                      ends);
+      size_t at = 0;
+      for (auto& change : run.changes)
+        for (auto& end : change.ends) {
+          end.opensta = found[at++];
+          auto off = off_change_pin(end.opensta, context.netlist, context.logic, change);
+          if (!off.empty())
+            part.faults.push_back(point_text(part, run.point) + ": " + change_text(change, end) +
+                                  ": OpenSTA's path passes " + off + " with an edge that the change does not give it");
+        }
+      // Every output that the pair flips is an end, and OpenSTA's slowest path
+      // to it under the change's case is its last edge, so the longest of these
+      // covers every edge that reaches an output. An end is read at its rail,
+      // which it reaches about one output slew after its 50 % crossing, and at
+      // the heaviest loads that slew is as long as the delay, so it is added.
+      auto edges = view_driver_edges(context.view, run.point.transition, context.liberty);
+      run.window = sweep_window(run.changes, edges.longest_edge(run.point.transition));
+      auto deck = change_deck_for(context, run.changes, run.point.transition, run.point.load, run.window, 1, folder);
+      run.step = deck.step;
+      write_direct_deck(kit, deck.lines, deck.folder);
+      fine_runs.push_back({results.size(), part.runs.size(), 0, deck.folder, deck.cost, kind});
+      part.runs.push_back(run);
+    }
+  };
+
+  // The chain's netlist and cells, the same at every corner
+  auto chain_netlist = read_chain_netlist(setting.chain_netlist);
+  std::string chain_path = absolute_path(setting.chain_netlist);
+  std::vector<CornerDecks> chain_contexts;
 
 
   for (auto& name : setting.corners) {
@@ -1034,6 +1132,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     double capacitance_unit = unit_of(library, liberty, "capacitive_load_unit", "f");
     CornerDecks context;
     context.name = name;
+    context.design = "adder4";
     context.supply = corner->vdd;
     context.liberty = absolute_path(liberty);
     context.netlist_path = absolute_path(netlist_path);
@@ -1041,7 +1140,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     context.view = read_liberty_view(read_file(liberty), liberty);
     context.time_unit = time_unit;
     context.capacitance_unit = capacitance_unit;
-    context.netlist = read_gate_netlist(read_file(netlist_path), "adder4");
+    context.netlist = read_gate_netlist(read_file(netlist_path), context.design);
     for (auto& instance : context.netlist.instances)
       if (!context.ports.count(instance.cell))
         context.ports[instance.cell] = read_cell_ports(cells_text, instance.cell, kit.cells);
@@ -1113,7 +1212,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     make_dirs(changes_folder);
     write_file_atomic(changes_folder + "/opensta.tcl",
                       changes_tcl(corner_paths.changes, cases,
-                                  {context.liberty, context.netlist_path, "adder4", changes_script},
+                                  {context.liberty, context.netlist_path, context.design, changes_script},
                                   corner_paths.transition / time_unit, corner_paths.load / capacitance_unit));
     auto change_paths = parse_case_reports(
         sta_output(changes_folder + "/opensta.tcl", changes_folder + "/opensta.log", name + ", single-input changes"),
@@ -1141,67 +1240,39 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       corner_paths.change_steps.high = std::max(corner_paths.change_steps.high, run.step);
     }
 
-    // The carry sweep, one OpenSTA run and one change deck a point
+    // The carry sweep
     auto axes = common_table_axes(library, liberty);
     for (auto& value : axes.transition) value *= time_unit;
     for (auto& value : axes.load) value *= capacitance_unit;
-    auto sweep_pair = change_pair(context.netlist, logic, kSweepStart, kSweepSide);
-    std::vector<VectorCase> sweep_cases;
-    size_t sweep_ends = 0;
-    for (auto& change : sweep_pair) {
-      sweep_cases.push_back(
-          vector_case(context.netlist, logic, PathEdges{change.start, change.rising, "", false, {}}, change.side));
-      sweep_ends += change.ends.size();
-    }
-    auto points = sweep_points(axes.transition, axes.load, corner_paths.load);
-    for (size_t i = 0; i < points.size(); ++i) {
-      SweepRun run{points[i], sweep_pair};
-      std::string folder = sweep_folder(context, i);
-      make_dirs(folder);
-      write_file_atomic(folder + "/opensta.tcl",
-                        changes_tcl(run.changes, sweep_cases,
-                                    {context.liberty, context.netlist_path, "adder4", changes_script},
-                                    run.point.transition / time_unit, run.point.load / capacitance_unit));
-      auto found = parse_case_reports(
-          sta_output(folder + "/opensta.tcl", folder + "/opensta.log", name + ", sweep point " + std::to_string(i + 1)),
-          sweep_ends);
-      size_t at = 0;
-      for (auto& change : run.changes)
-        for (auto& end : change.ends) {
-          end.opensta = found[at++];
-          auto off = off_change_pin(end.opensta, context.netlist, logic, change);
-          if (!off.empty())
-            corner_paths.sweep_faults.push_back(point_text(run.point) + ": " + change_text(change, end) +
-                                                ": OpenSTA's path passes " + off +
-                                                " with an edge that the change does not give it");
-        }
-      // Every output that the pair flips is an end, and OpenSTA's slowest path
-      // to it under the change's case is its last edge, so the longest of these
-      // covers every edge that reaches an output. An end is read at its rail,
-      // which it reaches about one output slew after its 50 % crossing, and at
-      // the heaviest loads that slew is as long as the delay, so it is added.
-      auto edges = view_driver_edges(context.view, run.point.transition, context.liberty);
-      run.window = sweep_window(run.changes, edges.longest_edge(run.point.transition));
-      auto deck = change_deck_for(context, run.changes, run.point.transition, run.point.load, run.window, 1, folder);
-      run.step = deck.step;
-      write_direct_deck(kit, deck.lines, deck.folder);
-      fine_runs.push_back({results.size(), corner_paths.sweep.size(), 0, deck.folder, deck.cost, DeckKind::sweep});
-      corner_paths.sweep.push_back(run);
-    }
+    time_points(corner_paths, context, DeckKind::sweep, change_pair(context.netlist, logic, kSweepStart, kSweepSide),
+                sweep_points(axes.transition, axes.load, corner_paths.load));
+
+    // The fan-out-of-four chain, its input's rise and fall with nothing held
+    CornerDecks chain_context = context;
+    chain_context.design = kChainDesign;
+    chain_context.netlist = chain_netlist;
+    chain_context.netlist_path = chain_path;
+    for (auto& instance : chain_netlist.instances)
+      if (!chain_context.ports.count(instance.cell))
+        chain_context.ports[instance.cell] = read_cell_ports(cells_text, instance.cell, kit.cells);
+    time_points(corner_paths, chain_context, DeckKind::chain, change_pair(chain_netlist, logic, kChainStart, {}),
+                chain_points(axes.transition, corner_paths.transition, corner_paths.load));
+
     results.push_back(corner_paths);
     contexts.push_back(context);
+    chain_contexts.push_back(chain_context);
   }
 
   // NGSPICE, EVERY SIDE VECTOR AT THE FINE STEP, AND EVERY CHANGE DECK
   auto fine_status = run_decks(fine_runs, setting.workers);
   for (size_t j = 0; j < fine_runs.size(); ++j) {
     auto& deck_run = fine_runs[j];
-    if (deck_run.kind == DeckKind::sweep) {
-      auto& corner = results[deck_run.corner];
-      auto& run = corner.sweep[deck_run.path];
+    if (deck_run.kind == DeckKind::sweep || deck_run.kind == DeckKind::chain) {
+      auto part = point_part(results[deck_run.corner], deck_run.kind);
+      auto& run = part.runs[deck_run.path];
       for (auto& fault : read_change_deck(deck_run.folder, fine_status[j], contexts[deck_run.corner].supply,
                                           run.changes, 0, false))
-        corner.sweep_faults.push_back(point_text(run.point) + ": " + fault);
+        part.faults.push_back(point_text(part, run.point) + ": " + fault);
       continue;
     }
     if (deck_run.kind == DeckKind::change) {
@@ -1240,7 +1311,7 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       for (auto& vector : run.vectors) {
         std::string folder = context.folder + "/path" + std::to_string(p + 1) + "/side" + std::to_string(vector.side.bits);
         auto tcl = vector_case_tcl(vector_case(context.netlist, context.logic, edges, vector.side), edges,
-                                   {context.liberty, context.netlist_path, "adder4", vector_script},
+                                   {context.liberty, context.netlist_path, context.design, vector_script},
                                    results[c].transition / context.time_unit, results[c].load / context.capacitance_unit);
         write_file_atomic(folder + "/opensta.tcl", tcl);
         std::string where = "side vector " + std::to_string(vector.side.bits) + ": ";
@@ -1286,32 +1357,34 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     corner.coarse_group = first;
   }
 
-  // The same for the sweep, its farthest error over every point and end
-  for (size_t c = 0; c < results.size(); ++c) {
-    auto& corner = results[c];
-    bool timed = !corner.sweep.empty();
-    for (auto& run : corner.sweep)
-      for (auto& change : run.changes)
-        for (auto& end : change.ends) {
-          if (!(end.delay > 0)) {
-            timed = false;
-            continue;
+  // The same for the sweep and the chain, each its farthest error over every point and end
+  for (size_t c = 0; c < results.size(); ++c)
+    for (DeckKind kind : {DeckKind::sweep, DeckKind::chain}) {
+      auto part = point_part(results[c], kind);
+      auto& context = kind == DeckKind::chain ? chain_contexts[c] : contexts[c];
+      bool timed = !part.runs.empty();
+      for (auto& run : part.runs)
+        for (auto& change : run.changes)
+          for (auto& end : change.ends) {
+            if (!(end.delay > 0)) {
+              timed = false;
+              continue;
+            }
+            end.error = end.opensta.delay() / end.delay - 1;
+            if (!within_path_bound(end.error))
+              part.faults.push_back(point_text(part, run.point) + ": " + change_text(change, end) +
+                                    ": OpenSTA misses ngspice by " + percent(end.error) + ", more than " +
+                                    format_number(100 * kPathBound) + " %");
           }
-          end.error = end.opensta.delay() / end.delay - 1;
-          if (!within_path_bound(end.error))
-            corner.sweep_faults.push_back(point_text(run.point) + ": " + change_text(change, end) +
-                                          ": OpenSTA misses ngspice by " + percent(end.error) + ", more than " +
-                                          format_number(100 * kPathBound) + " %");
-        }
-    if (!timed) continue;
-    corner.sweep_worst = worst_sweep(corner.sweep);
-    auto& run = corner.sweep[corner.sweep_worst.run];
-    auto deck = change_deck_for(contexts[c], run.changes, run.point.transition, run.point.load, run.window, 2,
-                                sweep_folder(contexts[c], corner.sweep_worst.run));
-    write_direct_deck(kit, deck.lines, deck.folder);
-    coarse_runs.push_back({c, corner.sweep_worst.run, 0, deck.folder, deck.cost, DeckKind::sweep});
-    corner.sweep_coarse = corner.sweep_worst.run;
-  }
+      if (!timed) continue;
+      part.worst = worst_sweep(part.runs);
+      auto& run = part.runs[part.worst.run];
+      auto deck = change_deck_for(context, run.changes, run.point.transition, run.point.load, run.window, 2,
+                                  point_folder(context, part, part.worst.run));
+      write_direct_deck(kit, deck.lines, deck.folder);
+      coarse_runs.push_back({c, part.worst.run, 0, deck.folder, deck.cost, kind});
+      part.coarse = part.worst.run;
+    }
 
   // The slowest side vector again at the coarse step
   for (size_t c = 0; c < results.size(); ++c)
@@ -1332,19 +1405,18 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     }
   auto coarse_status = run_decks(coarse_runs, setting.workers);
   for (size_t j = 0; j < coarse_runs.size(); ++j) {
-    if (coarse_runs[j].kind == DeckKind::sweep) {
-      auto& corner = results[coarse_runs[j].corner];
-      auto& run = corner.sweep[coarse_runs[j].path];
+    if (coarse_runs[j].kind == DeckKind::sweep || coarse_runs[j].kind == DeckKind::chain) {
+      auto part = point_part(results[coarse_runs[j].corner], coarse_runs[j].kind);
+      auto& run = part.runs[coarse_runs[j].path];
       auto faults = read_change_deck(coarse_runs[j].folder, coarse_status[j], contexts[coarse_runs[j].corner].supply,
                                      run.changes, 0, true);
-      for (auto& fault : faults) corner.sweep_faults.push_back(point_text(run.point) + ": " + fault);
+      for (auto& fault : faults) part.faults.push_back(point_text(part, run.point) + ": " + fault);
       if (!faults.empty()) continue;
-      corner.sweep_step_change = largest_move(run.changes, 0);
-      if (!within_step_bound(corner.sweep_step_change))
-        corner.sweep_faults.push_back(point_text(run.point) + ": halving the step of the changes of " +
-                                      run.changes.front().start + " moves a delay by " +
-                                      percent(corner.sweep_step_change) + ", more than " +
-                                      format_number(100 * kPathStepBound) + " %");
+      part.step_change = largest_move(run.changes, 0);
+      if (!within_step_bound(part.step_change))
+        part.faults.push_back(point_text(part, run.point) + ": halving the step of the changes of " +
+                              run.changes.front().start + " moves a delay by " + percent(part.step_change) +
+                              ", more than " + format_number(100 * kPathStepBound) + " %");
       continue;
     }
     if (coarse_runs[j].kind == DeckKind::change) {
@@ -1387,19 +1459,21 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     write_file_atomic(contexts[c].folder + "/changes/changes.csv", table.str());
   }
 
-  // Every end of the sweep, one line a point and end
-  for (size_t c = 0; c < results.size(); ++c) {
-    std::ostringstream table;
-    table << "transition_s,load_f,start,start_edge,end,end_edge,ngspice_s,opensta_s,error\n";
-    for (auto& run : results[c].sweep)
-      for (auto& change : run.changes)
-        for (auto& end : change.ends)
-          table << format_number(run.point.transition) << "," << format_number(run.point.load) << "," << change.start
-                << "," << edge_name(change.rising) << "," << end.end << "," << edge_name(end.rising) << ","
-                << format_number(end.delay) << "," << format_number(end.opensta.delay()) << ","
-                << format_number(end.error) << "\n";
-    write_file_atomic(contexts[c].folder + "/sweep/sweep.csv", table.str());
-  }
+  // Every end of the sweep and of the chain, one line a point and end
+  for (size_t c = 0; c < results.size(); ++c)
+    for (DeckKind kind : {DeckKind::sweep, DeckKind::chain}) {
+      auto part = point_part(results[c], kind);
+      std::ostringstream table;
+      table << "transition_s,load_f,start,start_edge,end,end_edge,ngspice_s,opensta_s,error\n";
+      for (auto& run : part.runs)
+        for (auto& change : run.changes)
+          for (auto& end : change.ends)
+            table << format_number(run.point.transition) << "," << format_number(run.point.load) << "," << change.start
+                  << "," << edge_name(change.rising) << "," << end.end << "," << edge_name(end.rising) << ","
+                  << format_number(end.delay) << "," << format_number(end.opensta.delay()) << ","
+                  << format_number(end.error) << "\n";
+      write_file_atomic(contexts[c].folder + "/" + part.name + "/" + part.name + ".csv", table.str());
+    }
   return results;
 }
 

@@ -266,8 +266,9 @@ std::vector<InputChange> input_changes(const GateNetlist& netlist, const std::ma
                                        size_t side_vectors);
 
 // The rise and then the fall of `start`, every other input held at its level
-// in `held`, with the outputs each flips. A held level for a net that is no
-// input, or no level for an input, is an input error.
+// in `held`, with the outputs each flips. A netlist of one input holds none. A
+// held level for a net that is no input, or no level for an input, is an input
+// error.
 std::vector<InputChange> change_pair(const GateNetlist& netlist, const std::map<std::string, CellLogic>& cells,
                                      const std::string& start, const std::map<std::string, int>& held);
 
@@ -368,6 +369,25 @@ struct SweepIndex {
 };
 SweepIndex worst_sweep(const std::vector<SweepRun>& runs);
 
+// THE FAN-OUT-OF-FOUR CHAIN
+
+// sta/fo4_chain.v: a buffer and nine inverters in series from in to out. The
+// buffer and each of the first eight drive the next and three more inverters,
+// each of which drives one inverter with its output open.
+inline const std::string kChainDesign = "fo4_chain";
+inline const std::string kChainStart = "in";
+inline const std::string kChainEnd = "out";
+
+// The chain's netlist, with in its only input and out its only output. A
+// missing file, or text the reader refuses, is an input error.
+GateNetlist read_chain_netlist(const std::string& path);
+
+// The chain's points: the first transition of the library's common axis, then
+// the corner's middle transition, both at `load`, in SI. An empty axis, a load
+// or first transition that is not positive, or a middle not above the first
+// transition is an input error.
+std::vector<SweepPoint> chain_points(const std::vector<double>& transitions, double middle_transition, double load);
+
 struct CornerPaths {
   std::string corner;
   double transition = 0;  // s
@@ -390,6 +410,11 @@ struct CornerPaths {
   std::optional<size_t> sweep_coarse;      // into sweep, the run whose deck runs again at twice the step
   double sweep_step_change = 0;            // that deck's largest move of a delay, coarse over fine less one
   std::vector<std::string> sweep_faults;
+  std::vector<SweepRun> chain;             // in the order of chain_points
+  SweepIndex chain_worst;
+  std::optional<size_t> chain_coarse;      // into chain, the run whose deck runs again at twice the step
+  double chain_step_change = 0;
+  std::vector<std::string> chain_faults;
 };
 
 struct PathsSetting {
@@ -398,6 +423,7 @@ struct PathsSetting {
   std::string script = "sta/paths.tcl";
   std::string vector_script = "sta/path_vector.tcl";
   std::string changes_script = "sta/changes.tcl";
+  std::string chain_netlist = "sta/fo4_chain.v";
   std::string decks_dir = "decks";
   std::vector<std::string> corners;
   std::map<std::string, std::string> libraries;  // corner to its Liberty file
@@ -422,7 +448,9 @@ double middle_of_span(double low, double high);
 // of the path's run. The carry's change pair runs at every point of
 // sweep_points over the library's common axes, and there a miss, a failed deck,
 // an end off its rail or an OpenSTA path off the change is a fault of the
-// corner's sweep.
+// corner's sweep. The rise and fall of the fan-out-of-four chain's input run
+// the same way at each of chain_points, at the corner's middle load, and
+// their faults are the corner's chain's.
 std::vector<CornerPaths> run_paths(const PathsSetting& setting);
 
 }  // namespace nadir
