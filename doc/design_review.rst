@@ -344,8 +344,13 @@ A case found while building the timed paths, with the change and the test or run
    * - P7
      - Tables taken with straight ramps: carry paths 14.6 % fast at ss_0p40V_27C.
      - high
-     - Tables, signoff and path decks use as driver waveform the edge of four inverters, each loaded by the axes' middle load.
+     - Tables, signoff and path decks use a driver waveform from a chain of inverters.
      - ctest ``driver_direct``; ``nadir paths`` carry sweep.
+   * - P8
+     - Fan-out-of-four inv_1 chain 14.6 % fast at ss_0p40V_27C: the driver edge ended as into a capacitor.
+     - high
+     - Driver from a fan-out-of-four chain; slew thresholds 5 % and 95 %.
+     - ``nadir paths`` chain.
 
 Repairs from the third review
 -----------------------------

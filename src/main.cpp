@@ -623,10 +623,10 @@ int liberty(const Options& options, const std::string& command) {
   std::cout << "tables: " << setting.tables.text() << "\n";
   if (setting.tables.timing) {
     auto& driver = outcome.driver;
-    std::cout << "driver waveform: four sg13g2_inv_1, each loaded by " << format_number(driver.load)
-              << " F, a ramp of " << format_number(driver.transition) << " s into the first; the last rises in "
+    std::cout << "driver waveform: a chain of sg13g2_inv_1 at a fan-out of four, a ramp of "
+              << format_number(driver.transition) << " s into the first; its fourth net rises in "
               << format_number(driver.output_rise) << " s and falls in " << format_number(driver.output_fall)
-              << " s (20 % to 80 %), from 0.1 % to 99.9 % in " << format_number(driver.waveform.rise.length())
+              << " s (slews), from 0.1 % to 99.9 % in " << format_number(driver.waveform.rise.length())
               << " and " << format_number(driver.waveform.fall.length()) << " times that; halving the step "
               << format_number(driver.step) << " s moves a shape time by " << format_number(driver.step_move) << "\n";
   }

@@ -1,7 +1,7 @@
 # Reports the longest paths of the mapped adder at one corner in order of
 # delay. The caller sets liberty, netlist, transition (library time unit,
-# 20 % to 80 %), load (library capacitance unit), path_count and
-# endpoint_path_count and then sources this script:
+# the slew between the library's thresholds), load (library capacitance
+# unit), path_count and endpoint_path_count and then sources this script:
 #   sta -no_splash -no_init -exit RUN.tcl
 foreach name {liberty netlist transition load path_count endpoint_path_count} {
   if {![info exists $name]} {

@@ -25,9 +25,9 @@ inline Provenance hand_provenance(const std::string& corner, const std::string& 
 }
 
 // The driver waveform of the hand case: unequal rise and fall shapes, each
-// with a 20 % to 80 % time of 1, at the two transitions of the tables
+// with a slew of 1, at the two transitions of the tables
 inline DriverWaveform hand_driver() {
-  return {{{0, 0.2, 0.5, 0.8, 1}, {0, 0.5, 1, 1.5, 2.5}}, {{0, 0.2, 0.5, 0.8, 1}, {0, 0.25, 0.75, 1.25, 2}},
+  return {{{0, 0.05, 0.5, 0.95, 1}, {0, 0.5, 1, 1.5, 2.5}}, {{0, 0.05, 0.5, 0.95, 1}, {0, 0.25, 0.75, 1.25, 2}},
           {0.02e-9, 0.5e-9}};
 }
 

@@ -51,21 +51,21 @@ size_t at_share(const EdgeShape& shape, double share) {
 
 // EDGE SHAPES
 
-TEST_CASE("the straight edge is a ramp of 1 / 0.6 of its 20 % to 80 % time") {
+TEST_CASE("the straight edge is a ramp of 1 / 0.9 of its 5 % to 95 % time") {
   auto ramp = straight_edge();
   CHECK_NOTHROW(check_edge_shape(ramp, "ramp"));
-  CHECK(ramp.length() == Approx(1 / 0.6));
-  CHECK(ramp.time_at(0.5) == Approx(0.5 / 0.6));
+  CHECK(ramp.length() == Approx(1 / 0.9));
+  CHECK(ramp.time_at(0.5) == Approx(0.5 / 0.9));
   // Off the points, in the last interval
-  CHECK(ramp.time_at(0.9) == Approx(0.9 / 0.6));
+  CHECK(ramp.time_at(0.97) == Approx(0.97 / 0.9));
   CHECK_THROWS_AS(ramp.time_at(1.01), InputError);
   CHECK_THROWS_AS(ramp.time_at(-0.01), InputError);
 }
 
 TEST_CASE("an edge shape off its form fails") {
-  EdgeShape good{{0, 0.2, 0.5, 0.8, 1}, {0, 0.5, 1, 1.5, 2.5}};
+  EdgeShape good{{0, 0.05, 0.5, 0.95, 1}, {0, 0.5, 1, 1.5, 2.5}};
   CHECK_NOTHROW(check_edge_shape(good, "good"));
-  // A 20 % to 80 % time just past 1e-6 off 1, and just inside it
+  // A 5 % to 95 % time just past 1e-6 off 1, and just inside it
   auto wide = good;
   wide.times[3] = 1.5 + 2e-6;
   wide.times[4] = 2.5 + 2e-6;
@@ -98,21 +98,22 @@ TEST_CASE("a straight rising edge normalises to the straight shape") {
   auto shape = normalised_edge(edge.time, edge.v, 0, 3 * ns, true, "ramp");
   CHECK(shape.shares == kDriverShares);
   CHECK(shape.times.front() == 0);
-  CHECK(shape.time_at(0.5) == Approx((0.5 - 0.001) / 0.6).epsilon(1e-4));
-  CHECK(shape.length() == Approx(0.998 / 0.6).epsilon(1e-4));
-  CHECK(shape.time_at(0.8) - shape.time_at(0.2) == Approx(1));
+  CHECK(shape.time_at(0.5) == Approx((0.5 - 0.001) / 0.9).epsilon(1e-4));
+  CHECK(shape.length() == Approx(0.998 / 0.9).epsilon(1e-4));
+  CHECK(shape.time_at(0.95) - shape.time_at(0.05) == Approx(1));
 }
 
-TEST_CASE("a tail after 80 % lengthens the shape, and a falling edge is read down") {
+TEST_CASE("a slow tail lengthens the slew and the shape, and a falling edge is read down") {
   // Falls from 1 V: 1 to 0.2 V over 0.6 ns, then 0.2 V to 0 over 1.2 ns
   auto edge = through({{0, 1}, {1 * ns, 1}, {1.6 * ns, 0.2}, {2.8 * ns, 0}, {4 * ns, 0}});
   auto shape = normalised_edge(edge.time, edge.v, 0, 4 * ns, false, "tail");
-  // 20 % of the fall at 1.15 ns, 80 % at 1.6 ns, so the unit is 0.45 ns;
-  // 99.9 % at 1.6 + 1.2 * 0.199 / 0.2 ns
+  // 5 % of the fall at 1.0375 ns, 95 % in the tail at 2.5 ns, so the unit is
+  // 1.4625 ns; 99.9 % at 1.6 + 1.2 * 0.199 / 0.2 ns
   double start = 1 * ns + 0.6 * ns * 0.001 / 0.8;
-  CHECK(shape.time_at(0.8) - shape.time_at(0.2) == Approx(1));
-  CHECK(shape.times[at_share(shape, 0.5)] == Approx((1.375 * ns - start) / (0.45 * ns)).epsilon(1e-3));
-  CHECK(shape.length() == Approx((1.6 * ns + 1.2 * ns * 0.199 / 0.2 - start) / (0.45 * ns)).epsilon(1e-3));
+  CHECK(shape.time_at(0.95) - shape.time_at(0.05) == Approx(1));
+  CHECK(shape.times[at_share(shape, 0.95)] == Approx((2.5 * ns - start) / (1.4625 * ns)).epsilon(1e-3));
+  CHECK(shape.times[at_share(shape, 0.5)] == Approx((1.375 * ns - start) / (1.4625 * ns)).epsilon(1e-3));
+  CHECK(shape.length() == Approx((1.6 * ns + 1.2 * ns * 0.199 / 0.2 - start) / (1.4625 * ns)).epsilon(1e-3));
   CHECK_THROWS_AS(normalised_edge(edge.time, edge.v, 0, 4 * ns, true, "tail"), PointError);
 }
 
@@ -135,8 +136,8 @@ TEST_CASE("an edge with no single half crossing, or short samples, fails") {
 }
 
 TEST_CASE("the distance of two shapes is their largest difference, in either order") {
-  EdgeShape one{{0, 0.2, 0.5, 0.8, 1}, {0, 0.5, 1, 1.5, 2.5}};
-  EdgeShape other{{0, 0.2, 0.5, 0.8, 1}, {0, 0.6, 1, 1.5, 2.2}};
+  EdgeShape one{{0, 0.05, 0.5, 0.95, 1}, {0, 0.5, 1, 1.5, 2.5}};
+  EdgeShape other{{0, 0.05, 0.5, 0.95, 1}, {0, 0.6, 1, 1.5, 2.2}};
   CHECK(shape_distance(one, other) == Approx(0.3));
   CHECK(shape_distance(other, one) == Approx(0.3));
   auto near_end = other;
@@ -149,15 +150,15 @@ TEST_CASE("the distance of two shapes is their largest difference, in either ord
 // THE PULSE OF A TIMING POINT
 
 TEST_CASE("a pulse's two PWL sources carry its edges in their own shapes") {
-  PulseShape shape{60e-12, {{0, 0.2, 0.5, 0.8, 1}, {0, 0.5, 1, 1.5, 2.5}},
-                   {{0, 0.2, 0.5, 0.8, 1}, {0, 0.25, 0.75, 1.25, 2}}, 900e-12};
+  PulseShape shape{60e-12, {{0, 0.05, 0.5, 0.95, 1}, {0, 0.5, 1, 1.5, 2.5}},
+                   {{0, 0.05, 0.5, 0.95, 1}, {0, 0.25, 0.75, 1.25, 2}}, 900e-12};
   // The rise lasts 150 ps, so the fall starts at 1050 ps and, 120 ps long, the run ends at 2070 ps
   CHECK(shape.ramp() == Approx(150e-12));
   CHECK(shape.back() == Approx(1050e-12));
   CHECK(shape.stop() == Approx(2070e-12));
-  CHECK(rising_pwl(shape, 1.2) == "0 0 3e-11 0.24 6e-11 0.6 9e-11 0.96 1.5e-10 1.2 2.07e-09 1.2");
+  CHECK(rising_pwl(shape, 1.2) == "0 0 3e-11 0.06 6e-11 0.6 9e-11 1.14 1.5e-10 1.2 2.07e-09 1.2");
   CHECK(falling_pwl(shape, 1.2) ==
-        "0 0 1.05e-09 -0 1.065e-09 -0.24 1.095e-09 -0.6 1.125e-09 -0.96 1.17e-09 -1.2 2.07e-09 -1.2");
+        "0 0 1.05e-09 -0 1.065e-09 -0.06 1.095e-09 -0.6 1.125e-09 -1.14 1.17e-09 -1.2 2.07e-09 -1.2");
   auto bad = shape;
   bad.fall.times[0] = 0.1;
   CHECK_THROWS_AS(falling_pwl(bad, 1.2), InputError);
@@ -183,7 +184,7 @@ TEST_CASE("a library of timing tables without its driver waveform fails the writ
   library.driver.transitions = {0.5e-9, 0.02e-9};
   CHECK_THROWS_AS(write_liberty(library), InputError);
   library = hand_library();
-  library.driver.fall.shares = {0, 0.2, 0.5, 0.8, 1.0};
+  library.driver.fall.shares = {0, 0.05, 0.5, 0.95, 1.0};
   library.driver.fall.times = {0, 0.3, 1, 1.3, 2};
   library.driver.fall.shares[1] = 0.21;
   CHECK_THROWS_AS(write_liberty(library), InputError);
@@ -200,7 +201,7 @@ TEST_CASE("each edge takes the row of its waveform nearest the transition, the f
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
     index_1 ("1, 3");
-    index_2 ("0, 0.2, 0.5, 0.8, 1");
+    index_2 ("0, 0.05, 0.5, 0.95, 1");
   }
   normalized_driver_waveform (wave) {
     driver_waveform_name : "up";
@@ -216,7 +217,7 @@ TEST_CASE("each edge takes the row of its waveform nearest the transition, the f
            fall + "\";\n  }\n";
   };
   auto view = read_liberty_view(head + cell("one", "up", "down") + cell("two", "up", "down") + "}\n", "rows");
-  // 20 % to 80 % is 2 time units in each first row, 6 and 2 in the second rows
+  // 5 % to 95 % is 2 time units in each first row, 6 and 2 in the second rows
   auto low = view_driver_edges(view, 1.9e-9, "rows");
   CHECK(low.rise.times == std::vector<double>{0, 0.5, 1, 1.5, 2.5});
   CHECK(low.fall.times == std::vector<double>{0, 0.5, 1, 1.5, 2});

@@ -66,7 +66,7 @@ int main() {
       if (candidate.pin == "B") arc = &candidate;
     if (!arc) throw InputError("sg13g2_nand2_2 has no arc from B");
     double transition = axes.transitions[1], load = axes.loads[2];
-    double ramp = transition / 0.6;
+    double ramp = straight_edge().length() * transition;
     auto point = run_timing_point(cell, *arc, low.vdd, transition, load, {ramp, 7 * ramp}, driver);
     double study_rise = point.values[0], study_fall = point.values[1];
 

@@ -45,10 +45,10 @@ std::map<std::string, CellPorts> hand_ports(const CellPins& pins) {
 }
 
 // The circuit fields that the hand decks share, with a rise and a fall of
-// unequal shapes, each 2.5 and 2 times its 20 % to 80 % time long
+// unequal shapes, each 2.5 and 2 times its slew long
 AdderDeck hand_circuit(const std::string& title) {
   return {title, "/corner/header.spice", "/kit/cells.spice", 0.6, 3e-10, 1.5e-14, 1e-12,
-          {{0, 0.2, 0.5, 0.8, 1}, {0, 0.5, 1, 1.5, 2.5}}, {{0, 0.2, 0.5, 0.8, 1}, {0, 0.25, 0.75, 1.25, 2}}};
+          {{0, 0.05, 0.5, 0.95, 1}, {0, 0.5, 1, 1.5, 2.5}}, {{0, 0.05, 0.5, 0.95, 1}, {0, 0.25, 0.75, 1.25, 2}}};
 }
 
 PathStage stage(const std::string& instance, const std::string& input, bool input_rising, bool output_rising) {
@@ -939,11 +939,11 @@ TEST_CASE("the common axes hold the index values that every timing table holds")
   CHECK(axes.transition == std::vector<double>{0.02, 0.2, 2.5});
   CHECK(axes.load == std::vector<double>{0.001, 0.3});
 
-  // The characteriser's added points at ss_0p40V_27C: one more than the seven
-  // of the starting grid is on every arc's transition axis
+  // The characteriser's added points at ss_0p40V_27C: two more than the seven
+  // of the starting grid are on every arc's transition axis
   std::string path = "liberty/ci/sg13g2_nadir_ss_0p40V_27C.lib";
   auto ss = common_table_axes(parse_liberty(read_file(path), path), path);
-  CHECK(ss.transition == std::vector<double>{30.89, 69.08, 154.5, 345.4, 772.3, 1727, 2794.5, 3862});
+  CHECK(ss.transition == std::vector<double>{30.89, 69.08, 154.5, 249.95, 345.4, 558.85, 772.3, 1727, 3862});
   CHECK(ss.load == std::vector<double>{0.001, 0.002587, 0.006694, 0.01732, 0.04481, 0.1159, 0.3});
 }
 

@@ -37,9 +37,9 @@ struct Waves {
   std::vector<double> time, in, out;
 };
 
-// A 100 ps ramp (60 ps from 20 % to 80 %) held for 900 ps, so the return edge
+// A 100 ps ramp (90 ps from 5 % to 95 %) held for 900 ps, so the return edge
 // starts at 1000 ps and the run ends at 2000 ps.
-const PulseShape kShape{60 * ps, straight_edge(), straight_edge(), 900 * ps};
+const PulseShape kShape{90 * ps, straight_edge(), straight_edge(), 900 * ps};
 
 Waves waves(const std::vector<std::pair<double, double>>& out) {
   std::vector<std::pair<double, double>> in = {
@@ -131,24 +131,24 @@ TEST_CASE("the timing axes at a kit corner, and scaled by the inverter delays be
 // MEASUREMENT
 TEST_CASE("delay and transition of both edges of an inverting pulse, by hand") {
   auto w = inverting();
-  // Input 50 % at 50 and 1050 ps; output 50 % at 130 and 1190 ps, 20 % to 80 % in 60 and 120 ps.
-  check_values(measure_pulse(w.time, w.in, w.out, kSupply, kShape, true), {140 * ps, 80 * ps, 120 * ps, 60 * ps});
+  // Input 50 % at 50 and 1050 ps; output 50 % at 130 and 1190 ps, 5 % to 95 % in 90 and 180 ps.
+  check_values(measure_pulse(w.time, w.in, w.out, kSupply, kShape, true), {140 * ps, 80 * ps, 180 * ps, 90 * ps});
   auto fall = measure_edge(w.time, w.in, w.out, kSupply, 0, kShape.back(), true, false);
   CHECK_THAT(fall.delay, WithinAbs(80 * ps, 1e-6 * ps));
-  CHECK_THAT(fall.transition, WithinAbs(60 * ps, 1e-6 * ps));
+  CHECK_THAT(fall.transition, WithinAbs(90 * ps, 1e-6 * ps));
 }
 
 TEST_CASE("delay and transition of both edges of a non-inverting pulse, by hand") {
   auto w = following();
-  // Output 50 % at 160 and 1070 ps, 20 % to 80 % in 120 and 36 ps.
-  check_values(measure_pulse(w.time, w.in, w.out, kSupply, kShape, false), {110 * ps, 20 * ps, 120 * ps, 36 * ps});
+  // Output 50 % at 160 and 1070 ps, 5 % to 95 % in 180 and 54 ps.
+  check_values(measure_pulse(w.time, w.in, w.out, kSupply, kShape, false), {110 * ps, 20 * ps, 180 * ps, 54 * ps});
 }
 
 TEST_CASE("an output that crosses its 50 % before the input's gives a negative delay") {
   auto w = waves({{0, kSupply}, {10 * ps, kSupply}, {60 * ps, 0}, {1000 * ps, 0}, {1020 * ps, kSupply},
                   {2000 * ps, kSupply}});
   // Output 50 % at 35 and 1010 ps against the input's 50 and 1050 ps.
-  check_values(measure_pulse(w.time, w.in, w.out, kSupply, kShape, true), {-40 * ps, -15 * ps, 12 * ps, 30 * ps});
+  check_values(measure_pulse(w.time, w.in, w.out, kSupply, kShape, true), {-40 * ps, -15 * ps, 18 * ps, 45 * ps});
 }
 
 TEST_CASE("a missing or repeated crossing fails the edge") {
@@ -159,8 +159,8 @@ TEST_CASE("a missing or repeated crossing fails the edge") {
   // Measured as the wrong sense
   CHECK_THROWS_AS(measure_edge(w.time, w.in, w.out, kSupply, 0, kShape.back(), true, true), PointError);
   CHECK_THROWS_AS(measure_pulse(w.time, w.in, w.out, kSupply, kShape, false), PointError);
-  // Down through 20 %, back above 50 % and down again
-  auto bounce = waves({{0, kSupply}, {80 * ps, kSupply}, {130 * ps, 0.1}, {180 * ps, 0.8}, {250 * ps, 0},
+  // Down through 5 %, back above 50 % and down again
+  auto bounce = waves({{0, kSupply}, {80 * ps, kSupply}, {130 * ps, 0.05}, {180 * ps, 0.8}, {250 * ps, 0},
                        {1090 * ps, 0}, {1290 * ps, kSupply}, {2000 * ps, kSupply}});
   CHECK_THROWS_AS(measure_pulse(bounce.time, bounce.in, bounce.out, kSupply, kShape, true), PointError);
   // An input that never reaches half the supply

@@ -536,9 +536,10 @@ LibertyOutcome run_liberty(const LibertySetting& setting) {
   outcome.tau_nominal = measure_corner_tau(kit, nominal, nominal_header, netlist_path, "decks");
 
   // DRIVER WAVEFORM
-  // The timing tables take their input edges from a chain of inverters at the
-  // middle of the axes, since a straight ramp has no tail and the stage after
-  // a real cell waits for it at low supplies.
+  // The timing tables take their input edges from a chain of inverters loaded
+  // by switching receivers, since a straight ramp, or an edge into a
+  // capacitor, ends too soon, and the stage after a real cell waits for the
+  // end at low supplies.
   const TableKinds& tables = setting.tables;
   std::string driver_path = absolute_path(setting.out) + "/driver.toml";
   if (tables.timing) {

@@ -18,7 +18,10 @@ double EdgeShape::time_at(double share) const {
   return times[i] + (share - shares[i]) * (times[i + 1] - times[i]) / (shares[i + 1] - shares[i]);
 }
 
-EdgeShape straight_edge() { return {{0, 0.2, 0.5, 0.8, 1}, {0, 1.0 / 3, 5.0 / 6, 4.0 / 3, 5.0 / 3}}; }
+EdgeShape straight_edge() {
+  double length = 1 / (kSlewUpper - kSlewLower);
+  return {{0, kSlewLower, 0.5, kSlewUpper, 1}, {0, kSlewLower * length, 0.5 * length, kSlewUpper * length, length}};
+}
 
 void check_edge_shape(const EdgeShape& shape, const std::string& what) {
   const auto& shares = shape.shares;
@@ -31,12 +34,12 @@ void check_edge_shape(const EdgeShape& shape, const std::string& what) {
   for (size_t i = 1; i < shares.size(); ++i)
     if (!(shares[i] > shares[i - 1]) || !(times[i] > times[i - 1]))
       throw InputError(what + ": an edge shape's shares and times must both rise");
-  for (double mark : {0.2, 0.5, 0.8})
+  for (double mark : {kSlewLower, 0.5, kSlewUpper})
     if (std::find(shares.begin(), shares.end(), mark) == shares.end())
       throw InputError(what + ": an edge shape must hold the share " + format_number(mark));
-  double span = shape.time_at(0.8) - shape.time_at(0.2);
+  double span = shape.time_at(kSlewUpper) - shape.time_at(kSlewLower);
   if (std::fabs(span - 1) > 1e-6)
-    throw InputError(what + ": an edge shape's 20 % to 80 % time is " + format_number(span) + ", not 1");
+    throw InputError(what + ": an edge shape's slew is " + format_number(span) + ", not 1");
 }
 
 std::vector<LibertyCorner> load_liberty_corners(const std::string& path) {

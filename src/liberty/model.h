@@ -27,11 +27,19 @@ std::vector<LibertyCorner> load_liberty_corners(const std::string& path);
 LibertyCorner find_corner(const std::vector<LibertyCorner>& corners, const std::string& name,
                           const std::string& limits);
 
+// The slew thresholds of every library, table and edge shape, as shares of the
+// swing. At 0.4 V and 0.6 V a receiving gate switches late in its input's
+// edge, so the end of the edge sets most of its delay. A net whose receivers
+// switch together is held back there, and a 90 % threshold fell on that
+// shoulder and moved with the receivers' count, so the slew runs to 95 %.
+constexpr double kSlewLower = 0.05;
+constexpr double kSlewUpper = 0.95;
+
 // A normalised input edge: the time at which it makes each share of its swing,
-// in units of its 20 % to 80 % time and from 0 at share 0. A falling edge
+// in units of its slew (kSlewLower to kSlewUpper) and from 0 at share 0. A falling edge
 // makes share s of its fall at time s gives.
 struct EdgeShape {
-  std::vector<double> shares;  // from 0 to 1, rising, holding 0.2, 0.5 and 0.8
+  std::vector<double> shares;  // from 0 to 1, rising, holding kSlewLower, 0.5 and kSlewUpper
   std::vector<double> times;   // from 0, rising
 
   double time_at(double share) const;  // linear between the points
@@ -39,12 +47,12 @@ struct EdgeShape {
   bool empty() const { return shares.empty(); }
 };
 
-// The straight ramp: 0 to 1 in 1 / 0.6 of its 20 % to 80 % time
+// The straight ramp: 0 to 1 in 1 / 0.9 of its slew
 EdgeShape straight_edge();
 
-// Shares not from 0 to 1, not rising or without 0.2, 0.5 and 0.8, times not
-// from 0 or not rising, or a 20 % to 80 % time other than 1 (to 1e-6) are
-// input errors.
+// Shares not from 0 to 1, not rising or without kSlewLower, 0.5 and
+// kSlewUpper, times not from 0 or not rising, or a slew other than 1 (to 1e-6)
+// are input errors.
 void check_edge_shape(const EdgeShape& shape, const std::string& what);
 
 // The input edges that a library's timing tables were taken with, and that its

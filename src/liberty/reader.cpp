@@ -664,7 +664,7 @@ DriverWaveform view_driver_edges(const LibertyView& view, double transition, con
         throw InputError(what + ": driver waveform " + name + " holds no point at " + format_number(share) + " of the swing");
       return row.times[at - row.shares.begin()];
     };
-    double start = row.times.front(), span = marks(0.8) - marks(0.2);
+    double start = row.times.front(), span = marks(kSlewUpper) - marks(kSlewLower);
     for (double& time : row.times) time = (time - start) / span;
     check_edge_shape(row, what + " driver waveform " + name);
     *edge = row;

@@ -126,8 +126,8 @@ LibertyView read_liberty_view_file(const std::string& path);
 
 // The input edges that a library's cells name with driver_waveform_rise and
 // driver_waveform_fall, each the row of its normalized_driver_waveform nearest
-// `transition` (s), the first on a tie, normalised to its own 20 % to 80 %
-// time; straight edges when no cell names one. Cells that name different
+// `transition` (s), the first on a tie, normalised to its own slew;
+// straight edges when no cell names one. Cells that name different
 // waveforms, a name without its group, and a row that check_edge_shape
 // refuses are input errors.
 DriverWaveform view_driver_edges(const LibertyView& view, double transition, const std::string& what);

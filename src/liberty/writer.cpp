@@ -661,8 +661,10 @@ std::string write_liberty(const Library& library) {
   out << "  pulling_resistance_unit : \"1kohm\";\n";
   for (const char* edge : {"rise", "fall"}) out << "  input_threshold_pct_" << edge << " : 50;\n";
   for (const char* edge : {"rise", "fall"}) out << "  output_threshold_pct_" << edge << " : 50;\n";
-  for (const char* edge : {"rise", "fall"}) out << "  slew_lower_threshold_pct_" << edge << " : 20;\n";
-  for (const char* edge : {"rise", "fall"}) out << "  slew_upper_threshold_pct_" << edge << " : 80;\n";
+  for (const char* edge : {"rise", "fall"})
+    out << "  slew_lower_threshold_pct_" << edge << " : " << format_number(100 * kSlewLower) << ";\n";
+  for (const char* edge : {"rise", "fall"})
+    out << "  slew_upper_threshold_pct_" << edge << " : " << format_number(100 * kSlewUpper) << ";\n";
   out << "  slew_derate_from_library : 1;\n";
   out << "  nom_process : 1;\n";
   out << "  nom_voltage : " << number(library.corner.vdd) << ";\n";

@@ -106,7 +106,7 @@ struct AdderDeck {
   std::string header_path;
   std::string netlist_path;  // the kit's cell netlist
   double supply = 0;
-  double transition = 0;  // s, 20 % to 80 %, of every input edge
+  double transition = 0;  // s, the slew of every input edge
   double load = 0;        // F, on every output
   double step = 0;        // s
   EdgeShape rise = straight_edge();  // the library's driver waveform at the transition

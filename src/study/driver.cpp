@@ -49,7 +49,7 @@ EdgeShape normalised_edge(const std::vector<double>& time, const std::vector<dou
   EdgeShape shape;
   shape.shares = kDriverShares;
   auto index = [&](double share) { return std::find(kDriverShares.begin(), kDriverShares.end(), share) - kDriverShares.begin(); };
-  double span = at[index(0.8)] - at[index(0.2)];
+  double span = at[index(kSlewUpper)] - at[index(kSlewLower)];
   for (double t : at) shape.times.push_back((t - at.front()) / span);
   check_edge_shape(shape, what);
   return shape;
@@ -63,22 +63,18 @@ double shape_distance(const EdgeShape& one, const EdgeShape& other) {
   return largest;
 }
 
-DriverRun measure_driver_waveform(const Kit& kit, double supply, double transition, double load,
-                                  const std::string& header_path, const std::string& netlist_path,
-                                  const std::string& decks_dir) {
-  if (!(supply > 0) || !(transition > 0) || !(load > 0))
-    throw InputError("the driver waveform needs a positive supply, transition and load");
+DriverRun measure_driver_waveform(const Kit& kit, double supply, double transition, const std::string& header_path,
+                                  const std::string& netlist_path, const std::string& decks_dir) {
+  if (!(supply > 0) || !(transition > 0)) throw InputError("the driver waveform needs a positive supply and transition");
   auto& session = Session::get();
   session.load_osdi(kit.osdi);
-  Fields fields = {{"HEADER", header_path}, {"NETLIST", netlist_path}, {"VDD", format_number(supply)},
-                   {"LOAD", format_number(load)}};
+  Fields fields = {{"HEADER", header_path}, {"NETLIST", netlist_path}, {"VDD", format_number(supply)}};
   session.load_deck(fill_template(read_template(driver_deck_path(decks_dir)), fields, {}, "driver deck"));
   session.command("save v(n0) v(n3)");
   session.set_dc("vdd", supply);
 
   DriverRun run;
   run.transition = transition;
-  run.load = load;
   PulseShape shape;
   shape.transition = transition;
   shape.hold = 20 * shape.ramp();
@@ -106,8 +102,10 @@ DriverRun measure_driver_waveform(const Kit& kit, double supply, double transiti
         edges.rise = normalised_edge(time, out, 0, shape.back(), true, "the driver's rising edge");
         edges.fall = normalised_edge(time, out, shape.back(), time.back(), false, "the driver's falling edge");
         auto span = [&](double from, double to, bool rising) {
-          auto low = crossings(time, out, 0.2 * supply, from, to), high = crossings(time, out, 0.8 * supply, from, to);
-          if (low.size() != 1 || high.size() != 1) throw PointError("the driver's edge crosses 20 % or 80 % more than once");
+          auto low = crossings(time, out, kSlewLower * supply, from, to);
+          auto high = crossings(time, out, kSlewUpper * supply, from, to);
+          if (low.size() != 1 || high.size() != 1)
+            throw PointError("the driver's edge crosses a slew threshold more than once");
           return rising ? high.front().time - low.front().time : low.front().time - high.front().time;
         };
         edges.rise_time = span(0, shape.back(), true);
@@ -123,15 +121,16 @@ DriverRun measure_driver_waveform(const Kit& kit, double supply, double transiti
   };
 
   // The step follows the faster of the input ramp and the chain's own edges
-  auto first = pulse(transition / 0.6 / kDriverStepDivisor);
-  run.step = std::min({transition / 0.6, first.rise_time, first.fall_time}) / kDriverStepDivisor;
+  double ramp = shape.rise.length() * transition;
+  auto first = pulse(ramp / kDriverStepDivisor);
+  run.step = std::min({ramp, first.rise_time, first.fall_time}) / kDriverStepDivisor;
   auto coarse = pulse(run.step);
   auto fine = pulse(run.step / 2);
   run.step /= 2;
   run.step_move = std::max(shape_distance(coarse.rise, fine.rise), shape_distance(coarse.fall, fine.fall));
   if (run.step_move > kDriverStepBound)
     throw PointError("halving the driver deck's step moves a shape time by " + format_number(run.step_move) +
-                     " of the edge's 20 % to 80 % time, more than " + format_number(kDriverStepBound));
+                     " of the edge's slew, more than " + format_number(kDriverStepBound));
   run.waveform.rise = fine.rise;
   run.waveform.fall = fine.fall;
   run.output_rise = fine.rise_time;
@@ -143,8 +142,8 @@ DriverRun corner_driver_waveform(const Kit& kit, const LibertyCorner& corner, co
                                  const std::string& header_path, const std::string& netlist_path,
                                  const std::string& decks_dir) {
   if (axes.transitions.empty() || axes.loads.empty()) throw InputError("the driver waveform needs the timing axes");
-  auto run = measure_driver_waveform(kit, corner.vdd, axes.transitions[axes.transitions.size() / 2],
-                                     axes.loads[axes.loads.size() / 2], header_path, netlist_path, decks_dir);
+  auto run = measure_driver_waveform(kit, corner.vdd, axes.transitions[axes.transitions.size() / 2], header_path,
+                                     netlist_path, decks_dir);
   run.waveform.transitions = {axes.transitions.front(), axes.transitions.back()};
   return run;
 }

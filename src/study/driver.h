@@ -16,7 +16,7 @@ inline const std::vector<double> kDriverShares = {0,   0.005, 0.01, 0.02, 0.05, 
 inline constexpr double kEdgeEndShare = 1e-3;
 
 // Halving the driver deck's step may move a share's time by at most this
-// part of the edge's 20 % to 80 % time.
+// part of the edge's slew.
 inline constexpr double kDriverStepBound = 0.01;
 inline constexpr int kDriverStepDivisor = 40;
 
@@ -37,26 +37,26 @@ inline std::string driver_deck_path(const std::string& decks_dir) { return decks
 
 struct DriverRun {
   DriverWaveform waveform;      // rise and fall; the caller sets its transitions
-  double transition = 0;        // s, the straight ramp into the chain, 20 % to 80 %
-  double load = 0;              // F, on each stage
-  double output_rise = 0;       // s, the last stage's 20 % to 80 % rise
+  double transition = 0;        // s, the slew of the straight ramp into the chain
+  double output_rise = 0;       // s, the slew of the measured stage's rise
   double output_fall = 0;
   double step = 0;              // s, of the run whose shapes are kept
-  double step_move = 0;         // against the run at twice the step, in 20 % to 80 % times
+  double step_move = 0;         // against the run at twice the step, in slews
   int transients = 0;
 };
 
-// The edges of the last of four sg13g2_inv_1 of decks/driver.sp at the
-// corner's supply, each stage loaded by `load`, the first driven by a straight
-// ramp of `transition`. The run is repeated at half the step, and a shape
-// time that moves by more than kDriverStepBound fails.
-DriverRun measure_driver_waveform(const Kit& kit, double supply, double transition, double load,
-                                  const std::string& header_path, const std::string& netlist_path,
-                                  const std::string& decks_dir);
+// The edges of net n3 of decks/driver.sp at the corner's supply: a chain of
+// sg13g2_inv_1 whose every net has four inv_1 receivers, each driving one
+// more, and whose first stage is driven by a straight ramp of `transition`.
+// Receivers that switch late in an edge pull its end back, so the edge ends as
+// a net between cells does, not as one into a capacitor. The run is repeated
+// at half the step, and a shape time that moves by more than kDriverStepBound
+// fails.
+DriverRun measure_driver_waveform(const Kit& kit, double supply, double transition, const std::string& header_path,
+                                  const std::string& netlist_path, const std::string& decks_dir);
 
-// The driver waveform of a corner's timing tables: the chain loaded by the
-// middle load of the axes and driven at their middle transition, with rows at
-// their first and last transitions.
+// The driver waveform of a corner's timing tables: the chain driven at the
+// middle transition of the axes, with rows at their first and last transitions.
 DriverRun corner_driver_waveform(const Kit& kit, const LibertyCorner& corner, const TimingAxes& axes,
                                  const std::string& header_path, const std::string& netlist_path,
                                  const std::string& decks_dir);

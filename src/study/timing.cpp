@@ -16,8 +16,8 @@ namespace nadir {
 
 namespace {
 
-// A straight ramp spans 20 % to 80 % in 0.6 of its full time.
-constexpr double kRampShare = 0.6;
+// A straight ramp spans its slew in this share of its full time
+constexpr double kRampShare = kSlewUpper - kSlewLower;
 constexpr int kStepReruns = 3;
 
 double one_crossing(const std::vector<double>& time, const std::vector<double>& v, double level, double from,
@@ -125,10 +125,10 @@ EdgeTiming measure_edge(const std::vector<double>& time, const std::vector<doubl
                         bool output_rises) {
   double input_half = one_crossing(time, in, supply / 2, from, to, input_rises, "the input");
   double half = one_crossing(time, out, supply / 2, from, to, output_rises, "the output");
-  double low = one_crossing(time, out, 0.2 * supply, from, to, output_rises, "the output");
-  double high = one_crossing(time, out, 0.8 * supply, from, to, output_rises, "the output");
+  double low = one_crossing(time, out, kSlewLower * supply, from, to, output_rises, "the output");
+  double high = one_crossing(time, out, kSlewUpper * supply, from, to, output_rises, "the output");
   EdgeTiming edge{half - input_half, output_rises ? high - low : low - high};
-  if (!(edge.transition > 0)) throw PointError("the output passes 80 % before 20 % of its edge");
+  if (!(edge.transition > 0)) throw PointError("the output passes its upper slew threshold before its lower one");
   return edge;
 }
 
@@ -175,13 +175,13 @@ void check_pulse_input(const std::vector<double>& time, const std::vector<double
   if (std::fabs(rise - rise_half) > tolerance || std::fabs(fall - fall_half) > tolerance)
     throw PointError(node + " crosses half the supply at " + format_number(rise) + " and " + format_number(fall) +
                      " s, altered to " + format_number(rise_half) + " and " + format_number(fall_half) + " s");
-  double rise_time = one_crossing(time, in, 0.8 * supply, 0, shape.back(), true, node) -
-                     one_crossing(time, in, 0.2 * supply, 0, shape.back(), true, node);
-  double fall_time = one_crossing(time, in, 0.2 * supply, shape.back(), time.back(), false, node) -
-                     one_crossing(time, in, 0.8 * supply, shape.back(), time.back(), false, node);
+  double rise_time = one_crossing(time, in, kSlewUpper * supply, 0, shape.back(), true, node) -
+                     one_crossing(time, in, kSlewLower * supply, 0, shape.back(), true, node);
+  double fall_time = one_crossing(time, in, kSlewLower * supply, shape.back(), time.back(), false, node) -
+                     one_crossing(time, in, kSlewUpper * supply, shape.back(), time.back(), false, node);
   for (double measured : {rise_time, fall_time})
     if (std::fabs(measured - shape.transition) > 1e-3 * shape.transition)
-      throw PointError(node + " takes " + format_number(measured) + " s from 20 % to 80 %, altered to " +
+      throw PointError(node + " takes " + format_number(measured) + " s between its slew thresholds, altered to " +
                        format_number(shape.transition) + " s");
 }
 

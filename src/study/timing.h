@@ -11,7 +11,7 @@
 
 namespace nadir {
 
-// Input transitions (20 % to 80 %, s) and output loads (F) of a timing table,
+// Input transitions (slews, s) and output loads (F) of a timing table,
 // both rising.
 struct TimingAxes {
   std::vector<double> transitions;
@@ -42,7 +42,7 @@ inline constexpr std::array<const char*, 4> kTimingTables = {"cell_rise", "cell_
 
 // One pulse of the arc's input: a rising edge from 0 up to the supply, `hold`
 // at the supply, a falling edge back down, then `hold` again to the end. Each
-// edge takes `transition` from 20 % to 80 % in the shape of its EdgeShape.
+// edge takes `transition` between the slew thresholds in the shape of its EdgeShape.
 struct PulseShape {
   double transition = 0;
   EdgeShape rise = straight_edge();
@@ -61,11 +61,11 @@ std::string falling_pwl(const PulseShape& shape, double supply);
 
 struct EdgeTiming {
   double delay = 0;       // input 50 % to output 50 %
-  double transition = 0;  // output 20 % to 80 % of the rails 0 and supply
+  double transition = 0;  // output slew, of the rails 0 and supply
 };
 
 // The output edge that follows the input edge inside [from, to]. Each of the
-// input's 50 % and the output's 20, 50 and 80 % levels must be crossed exactly
+// input's 50 % and the output's 50 % and slew threshold levels must be crossed exactly
 // once there, in the edge's direction; otherwise the point fails.
 EdgeTiming measure_edge(const std::vector<double>& time, const std::vector<double>& in,
                         const std::vector<double>& out, double supply, double from, double to, bool input_rises,
@@ -82,8 +82,8 @@ bool pulse_settled(const std::vector<double>& time, const std::vector<double>& o
 TimingValues measure_pulse(const std::vector<double>& time, const std::vector<double>& in,
                            const std::vector<double>& out, double supply, const PulseShape& shape, bool inverting);
 
-// The input must show the pulse that was altered in: its levels, its 20 % to 80 %
-// time and the times of its edges.
+// The input must show the pulse that was altered in: its levels, its slew
+// and the times of its edges.
 void check_pulse_input(const std::vector<double>& time, const std::vector<double>& in, double supply,
                        const PulseShape& shape, const std::string& node);
 
@@ -152,7 +152,7 @@ std::vector<Arc> load_timing_deck(const Kit& kit, const CellPorts& cell, double 
 // levels, the arc's input an edge of `driver` each way, the load altered in.
 // The hold is doubled until the output settles, at most settings.doublings
 // times, and the run is repeated with a finer step while the measured output
-// transition is below the guess. The maximum step is min(transition / 0.6,
+// transition is below the guess. The maximum step is min(ramp length,
 // output transition) / settings.step_divisor.
 PointRun run_timing_point(const CellPorts& cell, const Arc& arc, double supply, double transition, double load,
                           const TimingGuess& guess, const DriverWaveform& driver, const PulseSettings& settings = {});

@@ -1,7 +1,7 @@
 ** The deck of tests/cases/paths/hand.v for the rise and fall of input c under
 ** side vector 0 (a and b low, so z falls as c rises), as the test in
-** tests/test_paths.cpp sets it: the hand rise from 0.3 ns (shares 0.2, 0.5,
-** 0.8 and 1 at 0.5, 1, 1.5 and 2.5 times 0.3 ns after it) and the hand fall
+** tests/test_paths.cpp sets it: the hand rise from 0.3 ns (shares 0.05, 0.5,
+** 0.95 and 1 at 0.5, 1, 1.5 and 2.5 times 0.3 ns after it) and the hand fall
 ** one window of 2 ns later (at 0.25, 0.75, 1.25 and 2 times 0.3 ns after it).
 ** Written out by hand from that setting, hand.v and the port order of
 ** hand_cells.spice.
@@ -12,7 +12,7 @@ vdd vdd 0 dc 0.6
 vss vss 0 dc 0
 v_a n_a 0 dc 0
 v_b n_b 0 dc 0
-v_c n_c 0 pwl(0 0 3e-10 0 4.5e-10 0.12 6e-10 0.3 7.5e-10 0.48 1.05e-09 0.6 2.3e-09 0.6 2.375e-09 0.48 2.525e-09 0.3 2.675e-09 0.12 2.9e-09 0)
+v_c n_c 0 pwl(0 0 3e-10 0 4.5e-10 0.03 6e-10 0.3 7.5e-10 0.57 1.05e-09 0.6 2.3e-09 0.6 2.375e-09 0.57 2.525e-09 0.3 2.675e-09 0.03 2.9e-09 0)
 xu1 n_n1 n_a n_b vdd vss sg13g2_nand2_2
 xu2 n_n2 n_a vdd vss sg13g2_inv_1
 xu3 n_y n_n1 n_n2 vdd vss sg13g2_nand2_2

@@ -72,7 +72,7 @@ The Liberty configuration has signoff read each library with OpenSTA and Yosys, 
 Every compile goes through ccache, whose store is `build/ccache`, so that it works with an empty HOME.
 signoff copies the build folder into each fault's copy of the project, and a fault that patches C++ rebuilds with `tests/faults/rebuild.sh`, which hashes paths relative to the copy's root.
 It therefore compiles only the sources that its patch changed, and its build log lists each compile with its cache result.
-The two Liberty faults write only the tables they target at tt_1p20V_25C: `transition_10_90` the timing tables, which signoff's arcs check simulates again, and `output_pick_swapped` the voltage groups, which `nadir playback` checks.
+The two Liberty faults write only the tables they target at tt_1p20V_25C: `transition_20_80` the timing tables, which signoff's arcs check simulates again, and `output_pick_swapped` the voltage groups, which `nadir playback` checks.
 
 ## Layout
 

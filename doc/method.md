@@ -433,7 +433,7 @@ The report is read in `src/sta/paths.cpp`, and any OpenSTA warning or error, a l
 The transition and the load are the geometric middle of the span that every delay and transition table of the corner's library covers, to four significant figures.
 The load spans 1 fF to 300 fF at every corner, and the transition 20 ps to 2.5 ns at the kit corners, scaled at the two low-supply corners by their τ over that of tt_1p20V_25C.
 
-| corner | input transition (20 % to 80 %) | output load |
+| corner | input transition (5 % to 95 %) | output load |
 |---|---|---|
 | tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_m40C | 0.2236 ns | 17.32 fF |
 | tt_0p60V_27C | 2.352 ns | 17.32 fF |
@@ -463,7 +463,7 @@ A path with more than 32 such vectors would run 32 of its n, the i-th at positio
 
 #### Deck and pass
 
-The deck (`decks/direct/path.sp`) holds the corner's header, the kit's cell netlist, every instance as an X line of the kit's subcircuit, an edge of the library's driver waveform on the start input that spans the transition from 20 % to 80 %, read from the library as signoff reads it (the row nearest the transition), DC levels of the side vector on the other inputs and the load as a capacitor on every output.
+The deck (`decks/direct/path.sp`) holds the corner's header, the kit's cell netlist, every instance as an X line of the kit's subcircuit, an edge of the library's driver waveform on the start input that spans the transition between the library's slew thresholds, read from the library as signoff reads it (the row nearest the transition), DC levels of the side vector on the other inputs and the load as a capacitor on every output.
 The delay runs from the start input's 50 % to the end output's 50 %, as OpenSTA's does.
 Each deck runs as its own `ngspice -b` process.
 Every side vector runs at the fine maximum time step, the least slew on the path over 10. The side vector with the slowest delay runs again at the coarse step, the least slew over 5.
@@ -521,102 +521,46 @@ The unit test "OpenSTA times each change's end under its case, and every case is
 
 The runs above time each corner at one transition and one load, while a library's tables are read over their whole axes. `nadir paths` therefore also times the carry's change pair at a sweep of points over the axes: cin rising and then falling with a = 0101 and b = 1010 (a[0] = 1, b[0] = 0 and so on), where every bit propagates and the carry reaches cout through 8 NAND stages. The pair flips every sum and cout, so each point times 10 output edges.
 
-The axes are the index values that every delay and transition table of the corner's library holds. The characteriser only adds points to the grid that each arc starts from, so these hold that grid, and also the points that it added to every arc. On the CI libraries that is 8 transition values at the kit corners, 9 at tt_0p60V_27C and 12 at ss_0p40V_27C, and 7 load values (8 at tt_0p60V_27C).
-The sweep takes the geometric middle of every transition interval, at the corner's load, and then the geometric middle of every load interval, at the first transition interval's middle. That gives 13 points at the kit corners, 15 at tt_0p60V_27C and 17 at ss_0p40V_27C.
+The axes are the index values that every delay and transition table of the corner's library holds. The characteriser only adds points to the grid that each arc starts from, so these hold that grid, and also the points that it added to every arc. On the CI libraries that is 7 transition values at every corner but ss_0p40V_27C, which has 9, and 7 load values.
+The sweep takes the geometric middle of every transition interval, at the corner's load, and then the geometric middle of every load interval, at the first transition interval's middle. That gives 12 points a corner and 14 at ss_0p40V_27C.
 
 Each point has its own run of `sta/changes.tcl` for the 10 ends under their cases, and its own change deck at the point's transition and load, with the step taken as for the other change decks.
 The window is the ramp and then 1.5 times the longest OpenSTA delay plus output slew over the point's ends. An end is read at its rail, which it reaches about one output slew after its 50 % crossing. At 186.5 fF that slew is nearly as long as the delay (0.53 ns against 0.85 ns for sum[3] at tt_1p20V_25C), and a window without the slew left sum[3] off its rail there at every corner (0.136 V of 1.2 V at tt_1p20V_25C).
 Each end must lie within 10 % of ngspice, every OpenSTA path must follow nets that the change switches, and each end must stand at its rails. The deck of the farthest error over the corner's points runs again at twice the step, and no delay in it may move by more than 1 %.
 Every end is written to `build/paths/CORNER/sweep/sweep.csv`, and `nadir paths` prints a line a point with the cin rise to cout rise error and the range over the 10 ends.
 
-We ran the sweep on the committed CI libraries with `build/nadir paths -j 4` after `build/nadir map-corners`, on four cores of a shared machine. Every line of the earlier checks was printed as before. The sweep passes at the kit corners and misses at both low supplies, where OpenSTA is fastest against ngspice at the fast transitions and light loads.
+#### Fan-out-of-four chain
 
-| corner | cin rise to cout rise | farthest end | its point | step check |
-|---|---|---|---|---|
-| tt_1p20V_25C | −6.49 % to −2.96 % | −7.30 %, sum[2] fall | 29.91 ps, 4.161 fF | +0.03 % |
-| ss_1p08V_125C | −7.04 % to −3.17 % | −7.71 %, sum[2] fall | 29.91 ps, 4.161 fF | +0.02 % |
-| ff_1p32V_m40C | −5.96 % to −3.04 % | −6.50 %, sum[2] fall | 29.91 ps, 10.77 fF | +0.04 % |
-| tt_0p60V_27C | −9.78 % to −2.11 % | −11.54 %, sum[2] fall | 314.6 ps, 1.608 fF | −0.01 % |
-| ss_0p40V_27C | −11.86 % to −1.46 % | −14.59 %, sum[2] fall | 46.19 ns, 1.608 fF | −0.02 % |
+The adder's nets are driven by nand2_2 and mostly load one to three inputs, some of whose gates hold their outputs. A net whose receivers all switch ends otherwise (Driver waveform), so `nadir paths` also times `sta/fo4_chain.v` at every corner: `in` drives one sg13g2_buf_1, and nine sg13g2_inv_1 follow in series to `out`.
+The buffer and each of the first eight inverters drive the next stage and three more inv_1, each of which drives one inv_1 with its output open, so every series net has four switching receivers. The ninth drives `out` alone, loaded by the corner's load.
 
-At ss_0p40V_27C some end misses at 9 of the 17 points, at every transition up to 293.8 ns and at every load at 46.19 ns but the heaviest. The carry itself misses at 8 of them, at 46.19 ns and 17.32 fF by −11.59 % (757.99 ns in OpenSTA). At tt_0p60V_27C the carry stays within −9.78 %, and sum[2] and sum[3] miss at 314.6 ps and loads up to 23.2 fF.
-The sweep added 43 % to the processor time of `nadir paths` (4,345 s against 3,033 s without it, and 18.9 against 13.3 minutes of wall time on four cores).
+The chain runs as the carry sweep does, with `in` rising and then falling under no side vector, at two points: the first transition of the library's common axis and the corner's transition, both at the corner's load.
+Each point has its own run of `sta/changes.tcl` and its own change deck. Each end must lie within 10 % of ngspice and stand at its rails, and OpenSTA's path must follow the chain. The deck of the farthest error runs again at twice the step, and no delay in it may move by more than 1 %.
+Every end is written to `build/paths/CORNER/chain/chain.csv`.
 
 #### Results
 
-With the driver waveform, `build/nadir map-corners; build/nadir paths -j 6` on the CI libraries committed with it gives these errors (OpenSTA over ngspice, less one), with the carry sweep's lowest and highest end over its 13 points.
+`build/nadir map-corners; build/nadir paths -j 4` on the CI libraries committed with the driver of the fan-out-of-four chain and slew thresholds of 5 % and 95 % gives these errors (OpenSTA over ngspice, less one). For the three longest paths the column gives the worst vector of each path, and for the sweep and the chain every end.
 
-| corner | three longest paths | single-input changes | carry sweep, every end |
-|---|---|---|---|
-| tt_1p20V_25C | −0.64 % to +0.08 % | +0.15 % to +5.86 % | −1.37 % to +3.19 % |
-| ss_1p08V_125C | −1.08 % to −0.28 % | −0.36 % to +4.89 % | −1.87 % to +3.33 % |
-| ff_1p32V_m40C | −0.21 % to +0.41 % | +0.55 % to +6.35 % | −3.05 % to +3.09 % |
-| tt_0p60V_27C | −1.26 % to −0.78 % | −0.04 % to +5.26 % | −3.63 % to +5.24 % |
-| ss_0p40V_27C | −0.24 % to +0.64 % | −0.26 % to +7.60 % | −4.06 % to +7.90 % |
-
-The largest errors are pessimistic: a[3] fall to sum[3] fall, 2 stages, at the kit corners, and at ss_0p40V_27C cin fall to sum[0] rise at the slowest transition, 3.285 µs, where the adder's inner edges follow their slow inputs and have shorter tails than the driver shape.
-Halving the step moved no delay by more than 0.09 %.
-
-The chain of sg13g2_buf_1, inv_1, nand2_2 (A, B high), inv_1, nand2_2 (B, A high), buf_1 and inv_1, whose stages drive 0, 2, 0, 3, 1, 2 and 0 more inv_1 inputs, with one more on its input and 1 fF on its output, was run once outside the bench, in a deck and an OpenSTA script written for it, with the library's driver edge at its input: at ss_0p40V_27C and 395.2 ns OpenSTA gives 865.4 ns and ngspice 929.9 ns with the input rising (−6.93 %), 929.6 ns against 952.0 ns falling (−2.35 %); at tt_0p60V_27C and 2.001 ns, 5.027 ns against 5.280 ns (−4.79 %) and 5.395 ns against 5.576 ns (−3.25 %). Halving the step of the ss_0p40V_27C run moved its delays by at most 0.003 %. The chain is not part of `nadir paths`.
-The tables further below are of the run before the driver waveform.
-
-The figures below come from these commands on the CI libraries committed under `liberty/ci/` with the pin capacitance taken to each cell's delay point (OpenSTA 3.1.0, ngspice-45, Yosys 0.69), copied to `build/liberty/`, on eight cores shared with a signoff run.
-
-```
-build/nadir map-corners
-build/nadir paths -j 5
-```
-
-The check is the worst error over a path's simulated side vectors, OpenSTA's delay under the vector's case over that vector's ngspice delay, less one.
-The column before the last is OpenSTA's delay with no case set over the slowest ngspice delay, less one, which is printed and not judged, and the last is the step check's figure.
-Every side vector that sensitises a path was run: 4 for each path to sum[3] and cout, 16 for each path to sum[2].
-
-| corner | path | worst vector | OpenSTA under it | its ngspice | error | no case set | step check |
-|---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | b[0] fall to sum[3] fall, 16 stages | 224 | 781.8 ps | 827.1976 ps | −5.48 % | −1.77 % | +0.05 % |
-| tt_1p20V_25C | b[0] fall to cout fall, 14 stages | 225 | 718.2 ps | 759.0448 ps | −5.39 % | −0.42 % | +0.04 % |
-| tt_1p20V_25C | b[0] fall to sum[2] rise, 11 stages | 210 | 572.8 ps | 601.3552 ps | −4.75 % | −1.15 % | +0.04 % |
-| ss_1p08V_125C | b[0] fall to sum[3] fall | 224 | 1.195 ns | 1.274899 ns | −6.29 % | −4.37 % | +0.05 % |
-| ss_1p08V_125C | b[0] fall to cout fall | 225 | 1.096 ns | 1.168745 ns | −6.24 % | −3.35 % | +0.04 % |
-| ss_1p08V_125C | b[0] fall to sum[2] rise | 211 | 864.0 ps | 916.4165 ps | −5.72 % | −3.75 % | +0.04 % |
-| ff_1p32V_m40C | b[0] fall to sum[3] fall | 224 | 536.5 ps | 563.6534 ps | −4.81 % | +0.66 % | +0.06 % |
-| ff_1p32V_m40C | b[0] fall to cout fall | 225 | 493.9 ps | 517.7554 ps | −4.60 % | +2.08 % | +0.05 % |
-| ff_1p32V_m40C | b[0] rise to sum[2] fall | 224 | 398.1 ps | 414.826 ps | −4.03 % | +0.62 % | +0.04 % |
-| tt_0p60V_27C | b[0] fall to sum[3] fall | 134 | 9.316 ns | 10.17013 ns | −8.40 % | −6.09 % | +0.02 % |
-| tt_0p60V_27C | b[0] fall to cout fall | 135 | 8.679 ns | 9.474809 ns | −8.40 % | −4.08 % | +0.02 % |
-| tt_0p60V_27C | b[0] rise to sum[2] fall | 150 | 7.131 ns | 7.681401 ns | −7.16 % | −5.63 % | +0.01 % |
-| ss_0p40V_27C | b[0] fall to sum[3] fall | 134 | 1.539 µs | 1.689791 µs | −8.90 % | −6.71 % | +0.00 % |
-| ss_0p40V_27C | b[0] fall to cout fall | 135 | 1.451 µs | 1.592498 µs | −8.88 % | −4.69 % | +0.00 % |
-| ss_0p40V_27C | a[0] rise to sum[2] fall | 134 | 1.193 µs | 1.314348 µs | −9.26 % | −8.61 % | +0.00 % |
-
-Every long path is now faster in OpenSTA than in ngspice, by 4.0 to 6.3 % at the kit corners and by 7.2 to 9.3 % at the two low supplies, so the low supplies keep less than 1 % of the bound in hand on the 11-stage path at ss_0p40V_27C.
-
-At ss_0p40V_27C two longer paths were skipped, and they are the only false paths before the third true path at any corner.
-
-| corner | false path, not simulated | OpenSTA |
-|---|---|---|
-| ss_0p40V_27C | b[0] rise to sum[3] fall, 15 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _88_/A _89_/A _91_/B _92_/B` | 1.586 µs |
-| ss_0p40V_27C | b[0] rise to cout fall, 13 stages, through `_54_/B _56_/A _57_/A _58_/B _59_/B _64_/A _65_/B _66_/A _81_/A _82_/B _84_/B _86_/B _87_/B` | 1.528 µs |
-
-Both enter bit 0's carry through the NAND of a[0] and b[0]. With a[0] high, b[0] rising pulls that NAND low, and it holds bit 0's carry NAND high before the edge through the propagate branch arrives, so the carry never switches.
-The next paths in the report to those two endpoints are true, and they are timed above.
-At each corner 59 to 61 longer paths went to an endpoint already timed and were left out untried.
-The slowest and the fastest side vector of a path lie at most 7.2 ppm apart in ngspice (tt_1p20V_25C, path to sum[2]), and ngspice prints the delay to seven digits, so one step of the last digit is 0.6 to 1 ppm.
-OpenSTA gives every side vector of a path the same delay, since every stage is an inverter or a NAND whose side input the path holds at its non-controlling level. A rule that let one run stand for the vectors that OpenSTA cannot tell apart would leave one vector per path, the arbitrary state that the comparison with every sensitising state rules out, so every sensitising vector is still simulated.
-OpenSTA with no case set is slower than under a vector's case, by 0.7 to 7.0 %, because every held input then ramps and its slew is merged into the gate it drives, which no single vector of ngspice does (the unit test of `held_slew.v` above shows the merge on a hand case).
-
-The single-input changes of the same run, each corner's 136 output edges:
-
-| corner | lowest error | highest error | farthest end | its step check |
+| corner | three longest paths | single-input changes | carry sweep | fan-out-of-four chain |
 |---|---|---|---|---|
-| tt_1p20V_25C | −3.49 % | +3.00 % | b[2] rise to sum[3] rise, side vector 204, 8 stages: 417.4 ps against 432.4658 ps | +0.04 % |
-| ss_1p08V_125C | −4.39 % | +1.45 % | a[2] rise to sum[3] rise, side vector 102, 8 stages: 612.8 ps against 640.9397 ps | +0.04 % |
-| ff_1p32V_m40C | −2.94 % | +4.12 % | b[3] rise to sum[3] rise, side vector 255, 4 stages: 189.2 ps against 181.6712 ps | +0.05 % |
-| tt_0p60V_27C | −6.09 % | +2.39 % | a[0] rise to sum[1] rise, side vector 153, 10 stages: 5.919 ns against 6.30325 ns | +0.01 % |
-| ss_0p40V_27C | −8.31 % | +3.32 % | a[0] rise to sum[1] rise, side vector 153, 10 stages: 956.9 ns against 1.043538 µs | +0.01 % |
+| tt_1p20V_25C | +2.18 % to +3.00 % | +1.39 % to +7.72 % | +0.34 % to +4.52 % | −2.46 % to −2.21 % |
+| ss_1p08V_125C | +1.33 % to +2.17 % | +0.71 % to +6.03 % | +0.16 % to +3.45 % | −2.75 % to −2.54 % |
+| ff_1p32V_m40C | +3.11 % to +3.51 % | +1.90 % to +8.63 % | +0.60 % to +5.26 % | −2.59 % to −2.25 % |
+| tt_0p60V_27C | +0.20 % to +1.10 % | −0.37 % to +5.67 % | −2.07 % to +3.81 % | −5.33 % to −4.39 % |
+| ss_0p40V_27C | +2.84 % to +5.31 % | +1.20 % to +9.68 % | −1.15 % to +7.66 % | −5.99 % to −4.68 % |
+
+The chain's two points are the first transition of the axis (20 ps at the kit corners, 0.2104 ns at tt_0p60V_27C, 30.89 ns at ss_0p40V_27C) and the corner's transition, both at 17.32 fF. At ss_0p40V_27C and 30.89 ns ngspice gives 1.2452 µs with `in` rising and OpenSTA 1.177 µs.
+The largest errors are pessimistic and lie on short paths through the adder's XOR stages: a[2] fall to sum[2] fall, 6 stages, at the kit corners, and b[2] rise to sum[2] rise, 4 stages, at ss_0p40V_27C. Their nets are driven by nand2_2 and load inputs whose gates partly hold their outputs, so they end sooner than the chain's nets, whose shape the tables take, and their receivers draw less than the pin capacitance, which counts the Miller charge of a gate that switches.
+The two sides are 15.7 % apart at ss_0p40V_27C, so the bound leaves 0.3 % in hand on the changes there and 1.4 % at ff_1p32V_m40C.
+Halving the step moved no delay by more than 0.20 %.
+No path longer than the third one timed was false at any corner, and 60 to 63 longer paths a corner went to an endpoint already timed and were left out untried.
+OpenSTA gives every side vector of a path the same delay, since every stage is an inverter or a NAND whose side input the path holds at its non-controlling level, while ngspice puts the slowest and the fastest vector of a path at most 8.6 ppm apart. Every sensitising vector is still simulated, because a rule that let one run stand for the vectors OpenSTA cannot tell apart would leave the arbitrary state that the comparison with every sensitising state rules out.
+The run took 9.6 minutes of wall time and 29.6 minutes of processor time on four cores, beside a signoff run and ctest.
+
+The chain of sg13g2_buf_1, inv_1, nand2_2 (A, B high), inv_1, nand2_2 (B, A high), buf_1 and inv_1, whose stages drive 0, 2, 0, 3, 1, 2 and 0 more inv_1 inputs, with one more on its input and 1 fF on its output, was run outside the bench, in a deck and an OpenSTA script written for it, with the library's driver edge at its input: at ss_0p40V_27C and 395.2 ns OpenSTA gives 761.1 ns and ngspice 803.9 ns with the input rising (−5.32 %), 825.2 ns against 832.9 ns falling (−0.92 %); at tt_0p60V_27C and 2.001 ns, 4.420 ns against 4.658 ns (−5.11 %) and 4.901 ns against 5.072 ns (−3.38 %).
 
 `make check` runs `nadir paths -j $(JOBS)` after `nadir map-corners`.
-In the run above the five corners took 1,844 s of processor time (user and system), nearly all of it in the ngspice decks: 135 for the longest paths (120 side vectors at the fine step and 15 at the coarse) and 275 for the changes (270 at the fine step and 5 at the coarse). The longest paths alone took 386 s in an earlier run. Each deck spends about 0.66 s loading the models, and each corner's OpenSTA runs take well under a second each.
 
 ## Timing study
 
@@ -626,18 +570,24 @@ The arcs come from the truth table at the corner's supply, as in the cell study.
 
 Each grid point is one transient with one pulse on the arc's input, while the side inputs sit at their levels.
 The input rises from 0 to the supply, holds, and falls back, so the two input edges give both output edges.
-Each edge has the shape of the corner's driver waveform (below), scaled so that it spans the index transition from 20 % to 80 %.
+Each edge has the shape of the corner's driver waveform (below), scaled so that it spans the index transition between the slew thresholds, 5 % and 95 % of the supply.
 The first source carries the rise and the second the fall, because libngspice cuts a command at 1023 characters and one `alter` of both edges as one PWL would exceed it.
 Both edges and the load are altered in, and the load is read back with `print @cload[capacitance]`.
-Before the output is read, the session checks that the input starts and ends at 0, reaches the supply, crosses half the supply at the altered times and takes the index transition from 20 % to 80 % on each edge, all within 0.1 %.
+Before the output is read, the session checks that the input starts and ends at 0, reaches the supply, crosses half the supply at the altered times and takes the index transition from 5 % to 95 % on each edge, all within 0.1 %.
 
 | figure | from | to |
 |---|---|---|
 | delay | input at 50 % of the supply | output at 50 % |
-| transition | output at 20 % of the supply | output at 80 % |
+| transition | output at 5 % of the supply | output at 95 % |
 
 Each of these levels must be crossed exactly once in its edge's direction, or the point fails.
 The first input edge rises, so an inverting arc takes its `cell_fall` and `fall_transition` from the first edge and its `cell_rise` and `rise_transition` from the return edge.
+
+The slew thresholds sit at 5 % and 95 % because at 0.4 V and 0.6 V the end of an edge sets most of the next stage's delay, and a net whose receivers switch together is held back just there (Driver waveform, below).
+At 10 % and 90 % the 90 % crossing of such a net falls on that shoulder, so the slew of the driver shape, and with it every table, moved with the receivers' count.
+We wrote the timing tables of ss_0p40V_27C from a chain at a fan-out of three and of four and timed them with `nadir paths`, on copies of the project (`nadir liberty --corner ss_0p40V_27C --tables timing`, then `nadir map-corners` and `nadir paths --corner ss_0p40V_27C`, with the chain timed at the first transition and 17.32 fF in a deck and an OpenSTA script written for the purpose).
+At 10 % and 90 % the chain's worst error went from +8.9 % at a fan-out of three to −1.6 % at four, and the worst single-input change from +17.0 % to +12.9 %. At 5 % and 95 % they went from −4.6 % to −6.0 % and from +9.3 % to +9.7 %.
+The kit ships its libraries at 20 % and 80 %, and signoff's reference check reads the thresholds of both: a copy of the earlier CI libraries whose thresholds alone were rewritten from 20 % and 80 % to 10 % and 90 % moved the kit medians from 2.6 % to 3.3 % up to 13.9 % to 14.6 % (`signoff run signoff/liberty.toml --only reference`). Our edges end more slowly than a ramp, so with 5 % and 95 % the kit medians rise, to 10.50 %, 10.66 % and 10.94 % at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C against 25 % (`signoff run signoff/liberty.toml` on the committed libraries).
 
 ### Hold and time step
 
@@ -645,11 +595,11 @@ The hold before the return edge and the window after it are equal.
 The first hold is the longer delay plus six times the longer output transition of the nearest point already run below in both transition and load, scaled by the larger ratio of transition or load, and seven ramp times for an arc's first point.
 The hold is doubled until the output lies within 0.1 % of the supply of its rail before the return edge and at the end, at most eight times, and an output that has still not settled fails its point.
 
-The maximum time step is the smaller of the index transition over 0.6 (a straight ramp's length) and the expected output transition, divided by 20.
-The expected transition is the shorter output transition of that nearest point, or the transition over 0.6 for an arc's first point. When the point's own transition comes out shorter, the transient is run again with 0.9 of it.
+The maximum time step is the smaller of the index transition over 0.9 (a straight ramp's length) and the expected output transition, divided by 20.
+The expected transition is the shorter output transition of that nearest point, or the transition over 0.9 for an arc's first point. When the point's own transition comes out shorter, the transient is run again with 0.9 of it.
 
 ctest `timing_step` runs inv_1 A and nand2_2 A with B high at tt_1p20V_25C and ss_0p40V_27C, at the smallest and largest transition and load, with the divisor and with twice it, and holds every delay and transition to a move of 0.5 % or 0.2 ps.
-The table below was taken with straight ramps. With each corner's driver waveform (below), `build/timing_step_test` gives a worst move of 0.315 of the bound for 20 against 40.
+The table below was taken with straight ramps. With each corner's driver waveform (below) and slew thresholds of 5 % and 95 %, `build/timing_step_test` gives a worst move of 0.850 of the bound for 20 against 40 (nand2_2 A at ss_0p40V_27C, 3.862 µs and 300 fF, fall_transition −0.036 %).
 
 | divisor against | worst move, share of 0.5 % or 0.2 ps |
 |---|---|
@@ -662,25 +612,26 @@ We take 20, because 10 passes with little margin on only 16 points an arc.
 
 ### Driver waveform
 
-A straight ramp has no tail, while the output of a real cell approaches its rail slowly after its 20 % to 80 % span. A cell whose output rises as its input falls waits for that tail, because its PMOS still conducts below threshold. In ctest `driver_direct` (below) at 0.4 V a straight ramp gives a cell_rise 18.7 % shorter than the driver's edge of the same transition.
-The timing tables are therefore taken with the edge of a real driving cell.
+A straight ramp has no tail, while the output of a real cell approaches its rail slowly at the end of its edge. A cell whose output rises as its input falls waits for that tail, because its PMOS still conducts below threshold.
+How a net ends depends on its receivers as well as its driver. A receiver switches late in its input's edge at 0.4 V and 0.6 V, and the Miller charge of its output then holds the net back near its rail. An edge into a capacitor ends far sooner. At ss_0p40V_27C the falling net of an inv_1 with four inv_1 receivers takes 0.41 of its 10 % to 90 % time from 80 % to 90 % of its swing, and the fall of an inv_1 loaded by 17.32 fF in a chain of such stages takes 0.18.
+The timing tables are therefore taken with the edge of a net between cells.
 
-At each corner `decks/driver.sp` runs four sg13g2_inv_1 in a chain under the corner's header, each loaded by a capacitor of the middle load of the axes (17.32 fF), the first driven by a straight ramp of the middle transition of the axes.
-The last inverter's rise and fall, each from its level before the edge to its level after it, give the shapes.
-Each shape holds the time at 23 shares of the swing (0, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2 to 0.8 in steps of 0.1, 0.85, 0.9, 0.93, 0.95, 0.97, 0.98, 0.99, 0.995, 1), in units of the edge's own 20 % to 80 % time and from 0 at share 0.
+At each corner `decks/driver.sp` runs a chain of five sg13g2_inv_1 under the corner's header. Every net of the chain has four inv_1 receivers, the next stage and three more, and each of those three drives one more inv_1, so that every receiver switches into a load. The last net has four receivers of that kind. The first stage is driven by a straight ramp of the middle transition of the axes.
+The rise and fall of the fourth net, each from its level before the edge to its level after it, give the shapes. By that net the edge no longer depends on the ramp.
+Each shape holds the time at 23 shares of the swing (0, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2 to 0.8 in steps of 0.1, 0.85, 0.9, 0.93, 0.95, 0.97, 0.98, 0.99, 0.995, 1), in units of the edge's own slew and from 0 at share 0.
 Shares 0 and 1 are where the edge is 0.1 % of the swing off its levels.
 A share below half takes its last crossing before the edge's one crossing of half the swing, and a share above half its first crossing after it, so that a bump before the edge is left out.
-The step is the smaller of the input ramp and the chain's own output transitions, over 40, and the chain runs again at half that step. No shape time may move by more than 0.01 of the 20 % to 80 % time, or the corner fails.
+The step is the smaller of the input ramp and the chain's own slews, over 40, and the chain runs again at half that step. No shape time may move by more than 0.01 of the slew, or the corner fails.
 
-| corner | chain's rise, fall (20 % to 80 %) | 0.1 % to 99.9 % over 20 % to 80 %, rise and fall | step move |
+| corner | rise, fall (5 % to 95 %) | 0.1 % to 99.9 % over the slew, rise and fall | step move |
 |---|---|---|---|
-| tt_1p20V_25C | 83.60 ps, 72.82 ps | 3.72, 3.13 | 0.00088 |
-| ss_1p08V_125C | 129.7 ps, 117.7 ps | 3.62, 3.06 | 0.00086 |
-| ff_1p32V_m40C | 55.11 ps, 49.25 ps | 3.77, 3.31 | 0.00076 |
-| tt_0p60V_27C | 674.3 ps, 751.0 ps | 2.91, 2.68 | 0.00068 |
-| ss_0p40V_27C | 85.08 ns, 125.7 ns | 2.53, 2.43 | 0.00082 |
+| tt_1p20V_25C | 159.2 ps, 135.8 ps | 1.83, 2.08 | 0.0020 |
+| ss_1p08V_125C | 238.1 ps, 207.9 ps | 1.84, 2.06 | 0.0025 |
+| ff_1p32V_m40C | 109.2 ps, 96.82 ps | 1.86, 2.04 | 0.0018 |
+| tt_0p60V_27C | 1.195 ns, 1.251 ns | 2.09, 1.84 | 0.0013 |
+| ss_0p40V_27C | 130.0 ns, 193.5 ns | 1.97, 1.49 | 0.0013 |
 
-From the `make liberty` run, on eight cores, that wrote the libraries committed under `liberty/ci/`. A straight ramp is 1.67 times its 20 % to 80 % time long.
+From the `make liberty` run, on eight cores, that wrote the libraries committed under `liberty/ci/`. A straight ramp is 1.11 times its slew long.
 
 The library holds the two shapes as `normalized_driver_waveform` groups (`nadir_driver_rise` and `nadir_driver_fall`) on a template over `input_net_transition` and `normalized_voltage`, with one row at the first and one at the last transition of the axes, both of the same shape, and each cell names them with `driver_waveform_rise` and `driver_waveform_fall`.
 OpenSTA 3.1.0 and Yosys 0.69 read these groups with no warning (ctest `liberty_readers`).
@@ -688,7 +639,7 @@ signoff's arcs check drives its own runs with the row nearest each slew, so with
 `nadir paths` drives the adder's switching input with the same edge, read back from the library.
 
 ctest `driver_direct` is the second simulation: nand2_2 B with A high at ss_0p40V_27C, at the second transition and the third load of the axes, from the timing study against a deck written apart from it (`tests/cases/nand2_driver_direct.sp`), whose B is one PWL of the driver's rise and fall, run as its own `ngspice -b` process.
-The two agree within 0.006 % (cell_rise 80.631 ns against 80.636 ns, cell_fall 139.107 ns against 139.099 ns), against 1 % allowed, and the same deck with straight ramps gives 18.7 % and 4.2 % less.
+The two agree within 0.02 % (cell_rise 60.229 ns against 60.241 ns, cell_fall 120.504 ns against 120.516 ns), against 1 % allowed, and the same deck with straight ramps gives 17.25 % and 2.43 % less.
 The fault `driver_ignored` of `signoff/liberty.toml` takes straight ramps in the study again while the library still declares the waveform, and that test catches it.
 
 ### Axes
@@ -915,7 +866,7 @@ buf_1 stands in `without_noise` and runs no noise shard in CI. Run again with th
 `write_liberty` writes one library from the model of `src/liberty/model.h`, converting the program's SI units to ns, pF and pW.
 The file opens with a block comment that says it is generated and names the command that wrote it, followed by its provenance in the lines of a results table: the ngspice version, temperature, options and session init, the header lines, the SHA-256 of every model and OSDI file the header loads, of the cell netlist and LEF as whole files, of the driver waveform's deck `decks/driver.sp` and of each cell's `.subckt` text, and the noise study's window and step. The reader refuses a comment without them, and `nadir liberty` compares them with the committed library (Liberty views).
 
-The header follows the kit's conventions: the units, thresholds of 50 % for delay and 20 % and 80 % for slew with `slew_derate_from_library` 1, `nom_process` 1 with the corner's `nom_voltage` and `nom_temperature`, and one `operating_conditions` group named after the corner and named by `default_operating_conditions`.
+The header follows the kit's conventions but for the slew thresholds: the units, thresholds of 50 % for delay and 5 % and 95 % for slew (Timing study) with `slew_derate_from_library` 1, `nom_process` 1 with the corner's `nom_voltage` and `nom_temperature`, and one `operating_conditions` group named after the corner and named by `default_operating_conditions`.
 Each table shape has its own `lu_table_template` over `input_net_transition` and `total_output_net_capacitance`, named after its size, such as `delay_template_12x11`, with the index of the first table of that shape.
 Each table also writes its own `index_1` and `index_2`, because the refined indices of two tables of one shape can differ.
 OpenSTA 3.1.0 reads a table whose index differs from its template's with no warning, but the Liberty reader of Yosys's ABC stops on an assertion when a table's index length differs from its template's, so a single template for every table cannot serve.
