@@ -36,8 +36,8 @@ constexpr double kSlewLower = 0.05;
 constexpr double kSlewUpper = 0.95;
 
 // A normalised input edge: the time at which it makes each share of its swing,
-// in units of its slew (kSlewLower to kSlewUpper) and from 0 at share 0. A falling edge
-// makes share s of its fall at time s gives.
+// in units of its slew (kSlewLower to kSlewUpper) and from 0 at share 0. A
+// falling edge makes share s of its fall at time s gives.
 struct EdgeShape {
   std::vector<double> shares;  // from 0 to 1, rising, holding kSlewLower, 0.5 and kSlewUpper
   std::vector<double> times;   // from 0, rising

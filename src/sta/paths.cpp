@@ -1331,6 +1331,18 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       run.worst = worst_error(errors);
     }
 
+  // One end's error, and a fault line after `prefix` when it misses; false
+  // for an end that has no ngspice delay
+  auto judge_end = [](const InputChange& change, ChangeEnd& end, const std::string& prefix,
+                      std::vector<std::string>& faults) {
+    if (!(end.delay > 0)) return false;
+    end.error = end.opensta.delay() / end.delay - 1;
+    if (!within_path_bound(end.error))
+      faults.push_back(prefix + change_text(change, end) + ": OpenSTA misses ngspice by " + percent(end.error) +
+                       ", more than " + format_number(100 * kPathBound) + " %");
+    return true;
+  };
+
   // Each change's OpenSTA delay against its ngspice delay; the deck of the
   // farthest error runs again at twice the step
   std::vector<DeckRun> coarse_runs;
@@ -1338,16 +1350,8 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
     auto& corner = results[c];
     bool timed = !corner.changes.empty();
     for (auto& change : corner.changes)
-      for (auto& end : change.ends) {
-        if (!(end.delay > 0)) {
-          timed = false;
-          continue;
-        }
-        end.error = end.opensta.delay() / end.delay - 1;
-        if (!within_path_bound(end.error))
-          corner.change_faults.push_back(change_text(change, end) + ": OpenSTA misses ngspice by " + percent(end.error) +
-                                         ", more than " + format_number(100 * kPathBound) + " %");
-      }
+      for (auto& end : change.ends)
+        if (!judge_end(change, end, "", corner.change_faults)) timed = false;
     if (!timed) continue;
     corner.change_worst = worst_change(corner.changes);
     size_t first = corner.change_worst.change - corner.change_worst.change % 2;
@@ -1365,17 +1369,8 @@ std::vector<CornerPaths> run_paths(const PathsSetting& setting) {
       bool timed = !part.runs.empty();
       for (auto& run : part.runs)
         for (auto& change : run.changes)
-          for (auto& end : change.ends) {
-            if (!(end.delay > 0)) {
-              timed = false;
-              continue;
-            }
-            end.error = end.opensta.delay() / end.delay - 1;
-            if (!within_path_bound(end.error))
-              part.faults.push_back(point_text(part, run.point) + ": " + change_text(change, end) +
-                                    ": OpenSTA misses ngspice by " + percent(end.error) + ", more than " +
-                                    format_number(100 * kPathBound) + " %");
-          }
+          for (auto& end : change.ends)
+            if (!judge_end(change, end, point_text(part, run.point) + ": ", part.faults)) timed = false;
       if (!timed) continue;
       part.worst = worst_sweep(part.runs);
       auto& run = part.runs[part.worst.run];

@@ -46,8 +46,9 @@ struct DriverRun {
 };
 
 // The edges of net n3 of decks/driver.sp at the corner's supply: a chain of
-// sg13g2_inv_1 whose every net has four inv_1 receivers, each driving one
-// more, and whose first stage is driven by a straight ramp of `transition`.
+// sg13g2_inv_1 whose every net has four inv_1 receivers, the next stage and
+// three that each drive one more inv_1, and whose first stage is driven by a
+// straight ramp of `transition`.
 // Receivers that switch late in an edge pull its end back, so the edge ends as
 // a net between cells does, not as one into a capacitor. The run is repeated
 // at half the step, and a shape time that moves by more than kDriverStepBound
