@@ -918,22 +918,21 @@ The gm peak is set beside the notes' value in the report but not bounded, becaus
 
 ## CI cost on two cores
 
-`.ci/run` on a clean clone of commit 30ec469, with an empty HOME, passed under `taskset -c 0,1` in 12,471 s, and passed under `taskset -c 2-7` in 4,233 s. The two runs shared the machine, each on its own cores. On two cores the two lanes of `make check` run one after the other. The limit is 60 minutes on two cores, so the 2-core run stands in `signoff/pending` as `goals:ci_two_cores`.
+`.ci/run` on clean clones with an empty HOME passed under `taskset -c 0,1` in 7,678 s (commit 1c9c07d) and under `taskset -c 2-7` in 2,898 s (commit fcfc220, which differs from it only in comments and in how `nadir paths` judges an end, with the same output). The two runs shared the machine, each on its own cores. On two cores the two lanes of `make check` run one after the other. The limit is 60 minutes on two cores, so the 2-core run stands in `signoff/pending` as `goals:ci_two_cores`.
 
 | part | wall on 2 cores (s) | processor time on 2 cores (s) | wall on 6 cores (s) | processor time on 6 cores (s) |
 |---|---|---|---|---|
-| build | 242 | 467 | 101 | 467 |
-| ctest | 789 | 1,561 | 450 | 1,730 |
-| signoff noise | 3,331 | 5,287 | 2,685 | 5,471 |
-| Liberty, five corners | 2,826 | 5,633 | 1,336 | 5,116 |
-| signoff nadir | 897 | 1,632 | 657 | 1,832 |
-| signoff calibration | 147 | 252 | 123 | 216 |
-| signoff liberty | 1,232 | 2,403 | 518 | 2,286 |
-| map-corners | 4 | 4 | 3 | 3 |
-| playback | 1,001 | 1,958 | 361 | 1,909 |
-| paths | 2,000 | 3,955 | 683 | 3,883 |
-| whole run | 12,471 | 23,151 | 4,233 | 22,913 |
+| build | 241 | 342 | 85 | 354 |
+| ctest | 570 | 1,117 | 345 | 1,189 |
+| signoff noise | 2,299 | 3,580 | 1,866 | 3,623 |
+| Liberty, five corners | 1,678 | 3,330 | 897 | 3,493 |
+| signoff nadir | 717 | 1,275 | 470 | 1,275 |
+| signoff calibration | 100 | 171 | 102 | 178 |
+| signoff liberty | 904 | 1,772 | 469 | 2,129 |
+| map-corners | 2 | 2 | 2 | 2 |
+| playback | 509 | 994 | 245 | 1,304 |
+| paths | 660 | 1,292 | 284 | 1,554 |
+| whole run | 7,678 | 13,874 | 2,898 | 15,100 |
 
 The Liberty corners' wall time is that of the last corner to end, since they run side by side, and the 6-core lanes overlap, so their walls do not add up to the whole.
-Processor time is user and system time together. The 6-core run of 1880b6f, on an unshared machine, took 2,096 s and 11,373 s of processor time; every part now takes about twice its processor time then, and the change was not traced part by part.
-
+Processor time is user and system time together. The runs of 30ec469 took 23,151 s and 22,913 s of processor time and the 6-core run of 1880b6f 11,373 s; the cause of the difference between those runs was not traced.
