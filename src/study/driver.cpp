@@ -48,8 +48,8 @@ EdgeShape normalised_edge(const std::vector<double>& time, const std::vector<dou
 
   EdgeShape shape;
   shape.shares = kDriverShares;
-  auto index = [&](double share) { return std::find(kDriverShares.begin(), kDriverShares.end(), share) - kDriverShares.begin(); };
-  double span = at[index(kSlewUpper)] - at[index(kSlewLower)];
+  EdgeShape crossed{kDriverShares, at};
+  double span = crossed.time_at(kSlewUpper) - crossed.time_at(kSlewLower);
   for (double t : at) shape.times.push_back((t - at.front()) / span);
   check_edge_shape(shape, what);
   return shape;
